@@ -1,6 +1,6 @@
 # Impasta DLL: build, test and main runs.
 #   make loop    the 400 MHz lock at the typical corner (transistors + logic), its figures,
-#                and docs/plots/lock_tt.png
+#                and doc/plots/lock_tt.png
 #   make test    measurement-code tests, the logic's self-checking bench and reset test
 #   make line    the delay-line bench at the typical corner
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
@@ -21,7 +21,7 @@ logic: logic-cosim
 
 loop: logic-cosim
 	signoff sim $(CONFIG) loop400 --corner tt
-	$(PYTHON) benches/plot_lock.py $(SIMDIR)/loop400.txt -o docs/plots/lock_tt.png \
+	$(PYTHON) benches/plot_lock.py $(SIMDIR)/loop400.txt -o doc/plots/lock_tt.png \
 		--vcp-p xcore.vcp_p --vcp-n xcore.vcp_n --title "loop400, tt: transistor loop with its logic"
 
 line:

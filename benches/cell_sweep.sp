@@ -5,13 +5,13 @@
 *   sed -e 's/ tt$/ ss/' -e 's/^.temp 27/.temp 125/' -e 's/VDDV=1.80/VDDV=1.71/' \
 *       /work/main/benches/cell_sweep.sp > cs_ss.sp && ngspice -b cs_ss.sp        (ss)
 *   the same with ff, -40 and 1.89 for ff.
-*   (The signoff corners add res/cap high at ss and low at ff; the figures in docs/blocks/line.md
+*   (The signoff corners add res/cap high at ss and low at ff; the figures in doc/blocks/line.md
 *   were run with the kit's files for those, through the same deck with the .lib line swapped.)
 * Where a cell latches, its delay measure fails and the printed td is meaningless: read the swing.
 * It prints, per I1 share: the cell's delay (differential zero crossings, mean of both edges),
 * the single-ended swing of its output and of the next cell's output, at 500 MHz.
 * A cell "switches" when its output swing is >= 90 % of 0.4 V (0.36 V). Result (R7): see
-* docs/blocks/line.md; the clamp is about I1 = 0.55-0.58 Ibias, and at 0.65 Ibias the cells latch
+* doc/blocks/line.md; the clamp is about I1 = 0.55-0.58 Ibias, and at 0.65 Ibias the cells latch
 * (tt, ff) or swing 0.31 V (ss).
 * Chain: ideal CML source -> shaper cell -> DUT cell -> next cell -> load cell, each output with
 * the line's 10 fF tap wire estimate; vctrl/vctrlb from diode-connected tail copies (the

@@ -8,7 +8,7 @@ would at each frequency, and prints the line rows' figures (architecture section
 
 The table (one corner)
 ----------------------
-- p[i]: control points, % of the span (docs/conventions.md: 0 % = the short end, the shortest
+- p[i]: control points, % of the span (doc/conventions.md: 0 % = the short end, the shortest
   delay, high vd; 100 % = the long end, the longest delay, low vd); 11 or more, strictly
   increasing, from 0 to 100. Between points everything is linear in p.
 - vd[i]: vd = vcp_p - vcp_n at each point, V (reported beside lock points only).

@@ -119,7 +119,7 @@ OPTIONS = ".options method=trap noopiter\n"
 
 # A lock run, read to within its +-80 ps limit, takes the charge tolerance 10 times the default
 # (1e-13 C): half the timepoints of the closed loop, and int_clk's edges within 4.7 ps of the
-# default tolerance's over the first 60 ns of loop400 at tt (docs/notes/sim-budget.md).
+# default tolerance's over the first 60 ns of loop400 at tt (doc/notes/sim-budget.md).
 # Jitter and offset benches keep the default.
 LOCK_OPTIONS = ".options method=trap noopiter chgtol=1e-13\n"
 

@@ -13,7 +13,7 @@ buffer; the PD and pump in the last two):
    the span, shortest delay) to -0.45 V (100 %), the span of spice/dll_vctrl_buf.spice. The
    delay for tap k, from the ext_clk edge that causes it to int_clk's rising edge, is the tap's
    own crossing plus the mux and output buffer's delay read on tap 16 (the mux's tap paths are
-   equal within 0.6 ps, docs/blocks/path.md). The window's replica delay is read on its inner
+   equal within 0.6 ps, doc/blocks/path.md). The window's replica delay is read on its inner
    nodes at every point.
 2. samplers: the window and the PD alone, ext_clk at 400 MHz and an int clock 5 ps a cycle
    slower, so int's edge sweeps from 250 ps early to 700 ps late, one step a cycle, with vd = 0
@@ -48,7 +48,7 @@ SWEEP_FROM = -250e-12
 SWEEP_TO = 700e-12
 VD_SHORT, VD_LONG = 0.45, -0.45   # span ends: spice/dll_vctrl_buf.spice
 POINTS = 11
-SWING = 0.4                   # V, single-ended CML swing (docs/conventions.md)
+SWING = 0.4                   # V, single-ended CML swing (doc/conventions.md)
 STEPS = 100                   # longest step T/100 for delays read to a picosecond
 TAPS = range(1, 17)
 # the bias generator, one 20 uA current for each block and vcm, in every deck

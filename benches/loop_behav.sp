@@ -14,7 +14,7 @@
 * then released (the logic releases it on clk_div); Vctrl starts centred (vd = 0: the logic
 * resets into CENTRE with centre = 1); the register port idle (reg_we = 0) unless start_inv
 * below is set; the run goes on until well after `locked` rises (tstop).
-* Measures: see docs/blocks/loop_behav.md (edge error, lock time, state times).
+* Measures: see doc/blocks/loop_behav.md (edge error, lock time, state times).
 
 * ----- blocks: behavioural references (swap one for spice/<block>.spice) -----
 .include benches/behav/dll_bias.spice
@@ -30,7 +30,7 @@
 .include spice/dll_core.spice
 
 * ----- models for a swapped-in transistor block (not needed while all blocks are behavioural):
-* uncomment, with the corner's .temp and vdd from docs/conventions.md
+* uncomment, with the corner's .temp and vdd from doc/conventions.md
 * .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * ----- corner and stimulus -----

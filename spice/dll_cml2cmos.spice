@@ -6,12 +6,12 @@
 *  1. nfet source followers shift the common mode down by one Vgs (0.7-0.75 V with body
 *     effect), so that the pair below can work under a pfet diode: at vdd - 0.2 V an nfet
 *     pair sits in triode under a pfet diode (about 0.13 V of Vds, tt and ss; see
-*     docs/notes/path-c2c-headroom.md).
+*     doc/notes/path-c2c-headroom.md).
 *  2. a five-transistor amplifier: the in_p-side drain x is pulled down directly by its own
 *     device and up by a 1:1 pfet mirror of the in_n side. x swings rail to rail, falls when
 *     in_p rises. One mirror only: its two edges differ by a few ps (duty 49.3-50.2 % over
 *     corners at 250-500 MHz), where a two-mirror (rail-to-rail OTA) node differed more and a
-*     cross-coupled duty corrector cost 60 ps (see docs/notes/path-c2c-speed.md).
+*     cross-coupled duty corrector cost 60 ps (see doc/notes/path-c2c-speed.md).
 *  3. one inverter drives the 80 fF: one stage from x is faster than two (FO4 in SKY130 is
 *     55-65 ps at tt).
 * Bias: ib takes 20 uA into the reference diode; followers 2 x 60 uA, pair 480 uA. The pair's

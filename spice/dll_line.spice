@@ -31,7 +31,7 @@ XM4 out_n out_p s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 XM6 s1 vctrlb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 * symmetric loads, lvt pfets (|Vt| ~0.3 V, so both conduct within a 0.4 V swing; the regular
 * pfet's 0.9 V threshold left the triode device saturated at the low level and the falling
-* edge with a 1 ns tail, see docs/notes/line-load-settling.md):
+* edge with a 1 ns tail, see doc/notes/line-load-settling.md):
 * triode pfet on vbp (vbp ~0.8 V tt: 4 kohm large-signal at Ibias) in parallel with a
 * diode-connected pfet (low incremental resistance near the low level: fast settling)
 XM7 out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2
@@ -53,7 +53,7 @@ XMR1 rep vdd rt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 * replica load: half of one side of a cell (m halved), so rep = the cell's low level
 XMR7 rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1
 XMR8 rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
-* swing reference, vref = vdd - 0.4 V at every corner (docs/notes/line-swing-ref.md): a divider
+* swing reference, vref = vdd - 0.4 V at every corner (doc/notes/line-swing-ref.md): a divider
 * R1 (vdd-vref) / R2 (vref-y) over a weak-inversion lvt pfet diode (y = vdd - Vd), with 20 uA
 * pulled from vref and 20 uA from y:  vdd - vref = Vd R1/(R1+R2) + 20 uA (R1 || R2).
 * The resistor part rises with the res corner (+-15 %), Vd falls at ss/125 C and rises at

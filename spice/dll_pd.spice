@@ -15,7 +15,7 @@
 *   (NAND3 into a NAND latch), and held released until en falls. The first rising edges the
 *   flops see are then the nearest pair (|error| < T/2 with 50 % duty): a detector enabled
 *   between a ref edge and a late fb edge can't take the fb edge for a lead. A release at an
-*   arbitrary moment of the interval raced the earlier edge (docs/notes/pd-arming-race.md).
+*   arbitrary moment of the interval raced the earlier edge (doc/notes/pd-arming-race.md).
 * - Two TSPC set-on-rising-edge flops (D = 1) with an active-high reset rst.
 * - Reset: rst = NAND(armed, NAND(u_i, d_i)); the loop through the flops' clear is the reset
 *   delay: the least pulse on up and dn is 158 ps at ff, 283 ps at ss (>= 100 ps, no dead zone).

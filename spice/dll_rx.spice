@@ -4,7 +4,7 @@
 * Stages:
 *  1. single-ended to differential: an nfet pair compares clk with vref = 0.66 vdd (a
 *     divider, decoupled). vref sits above the middle for two reasons (see
-*     docs/notes/path-rx-vref.md): with clk low the pair's common source stays clear of
+*     doc/notes/path-rx-vref.md): with clk low the pair's common source stays clear of
 *     the tail's saturation (at vdd/2 it fell to 0.18 V), and on a falling clk that
 *     common source must slew down to vref - Vgs, which a higher vref shortens; at
 *     0.66 vdd the rising and falling delays agree within 4 ps at every corner for

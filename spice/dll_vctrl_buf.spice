@@ -12,7 +12,7 @@
 *   I2 tail nfet_01v8 W=4 L=1, I1 tail nfet_01v8 W=2 L=1.
 * Pole (vd to vctrlb / vctrl, 17 cells attached, run pole.sp): at vd = 0 79-134 / 53-85 MHz
 * over corners; at the short end (I1 ~ 7-12 uA) 31-35 MHz. Target >= 125 MHz: NOT MET
-* (docs/notes/line-buffer-pole.md).
+* (doc/notes/line-buffer-pole.md).
 .subckt dll_vctrl_buf vcp_p vcp_n ib vctrl vctrlb vdd vss
 * reference device of every ib port (conventions): 20 uA
 XB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -46,7 +46,7 @@ XOFF da pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 XPD1 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XPM1 vctrlb da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 * pmos copies of ib at L = 2 um and ~1.25 uA/um (low Vsg): at W = 2, L = 1 the Vds difference
-* between the pb diode and XPF cost 7 % of Ibias at ss (docs/notes/line-buffer-headroom.md);
+* between the pb diode and XPF cost 7 % of Ibias at ss (doc/notes/line-buffer-headroom.md);
 * W = 15.7 trims I1 + I2 to 99-102 uA over the span and corners
 * I2 = Ibias - I1 by construction: a fixed 100 uA (5 x the pmos reference) into vctrl, less a
 * copy of I1 taken by a device of the I1 tail's geometry on vctrlb; the rest runs in the I2 diode

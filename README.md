@@ -29,14 +29,14 @@ ngspice through `d_cosim` in the closed-loop benches.
 ```
 
 Sign chain: `int_clk` late ⇒ UP ⇒ `vcp_p - vcp_n` rises ⇒ more current in the cells' input
-pairs ⇒ shorter delay. Blocks, ports and budgets: `docs/conventions.md` and
-`docs/blocks/`; the plan it follows is the project's architecture.
+pairs ⇒ shorter delay. Blocks, ports and budgets: `doc/conventions.md` and
+`doc/blocks/`; the plan it follows is the project's architecture.
 
 ## Results
 
 All figures below are **schematic** (transistor schematics with estimated wire capacitors)
 from `.ci/run` on a clean clone of commit e278a33 (2026-12-20, "CI run e278a33"), read from its
-`signoff run signoff/impasta.toml`; the full table with every block is `docs/datasheet.md`.
+`signoff run signoff/impasta.toml`; the full table with every block is `doc/datasheet.md`.
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
@@ -53,11 +53,11 @@ from `.ci/run` on a clean clone of commit e278a33 (2026-12-20, "CI run e278a33")
 | logic bench failures (0), too-fast clock flagged (1), unknown outputs after reset (0) | 0, 1, 0 | | | met (runs once) |
 | static phase error, jitter, supply jitter, power, lock time and bandwidth (model), flow | | | | not built: `signoff/pending` |
 
-The lock transient at tt (`docs/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from CI run
+The lock transient at tt (`doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from CI run
 e278a33's waveform; `make loop` draws it anew): the start inversion, the tap search from 4 to
 9 taps, then the fine loop.
 
-![lock at tt](docs/plots/lock_tt.png)
+![lock at tt](doc/plots/lock_tt.png)
 
 Every figure names the run that made it. "schematic" means transistor schematics with
 estimated wire capacitors; nothing is drawn or extracted yet, and no model row is built.
@@ -79,7 +79,7 @@ d_cosim, Verilator, Icarus Verilog, the `signoff` command), from the repository 
 
     python3 -m pip install pytest numpy matplotlib
     make loop     # the 400 MHz lock at tt: transistors + logic; prints the lock figures and
-                  # writes docs/plots/lock_tt.png (about 45 CPU minutes, one thread)
+                  # writes doc/plots/lock_tt.png (about 45 CPU minutes, one thread)
     make test     # measurement-code tests, the logic's self-checking bench and reset test
 
 `make line` runs the delay-line bench at tt, `make signoff` the whole sign-off, `make pending`
@@ -91,6 +91,6 @@ prints `signoff/pending`.
 
 `spice/` blocks · `rtl/` logic · `tb/` logic benches · `benches/` decks, command benches,
 measurement code and the behavioural loop reference (`benches/behav/`) · `signoff/`
-configuration and pending list · `tests/` pytest and its cases · `docs/` datasheet, review
-table (`docs/review.md`), design-failure notes (`docs/notes/`), block pages (`docs/blocks/`),
+configuration and pending list · `tests/` pytest and its cases · `doc/` datasheet, review
+table (`doc/review.md`), design-failure notes (`doc/notes/`), block pages (`doc/blocks/`),
 plots.

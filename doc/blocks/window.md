@@ -94,7 +94,7 @@ tt: 481 uA at 400 MHz, 512 uA at 500 MHz, against the first cut's 995 uA at 400 
   td_c = 169.3 ps at tt against 156.9 ps with the drains on vdd (td_c check deck `tdc.sp`, same
   run folder, the line's cell in both chains). The first cut's W / td_c (1.37 at tt, 1.34 at
   ss) was read against the high td_c: against 156.9 ps its tt W of 233 ps is 1.49. The bench
-  now passes vdd in; note docs/notes/window-bench-tapload.md.
+  now passes vdd in; note doc/notes/window-bench-tapload.md.
 
 Runs that shaped it (same run folder, path-check decks `quick*.sp`, `q2_*.sp`): the half-current
 copy of the replica bias put vbp 6 mV low at tt, 15 mV high at ss and 14 mV low at ff and
@@ -102,7 +102,7 @@ moved W by -2 % / +2 % (tt / ss) against the exact copy, so the exact copy stays
 in the CML-to-CMOS converter made its falling edge lag its rising one by about 115 ps at tt
 (early's T/2 boundary near 1.3-1.4 ns at 400 MHz) and W grow 7.6 % from tt to ss against
 td_c's 3.4 %; at 20 uA: 31 ps and 6.7 %. With both, the first full tt/ss/ff set (W / td_c 1.37,
-1.51, 1.30 at 400 MHz) was out at ss. Design failure on the way: docs/notes/window-alive-pulse.md.
+1.51, 1.30 at 400 MHz) was out at ss. Design failure on the way: doc/notes/window-alive-pulse.md.
 
 ## Not done
 

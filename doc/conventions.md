@@ -33,7 +33,7 @@ the blocks' designers so that the blocks fit together. Every block and bench kee
   late ⇒ UP ⇒ `vd` rises ⇒ I2 up, I1 down ⇒ delay falls.
 - Span: the range of `vd` over which the buffer moves I1 between its ends, meant as 0 and
   about 0.5 Ibias. As built (spice/dll_vctrl_buf.spice) it is `vd` = +0.45 V to -0.45 V, with
-  I1 from 7-12 uA (not 0) up to 55-57 uA at the three corners (docs/blocks/line.md). Span
+  I1 from 7-12 uA (not 0) up to 55-57 uA at the three corners (doc/blocks/line.md). Span
   position in % is taken along the delay: 0 % = the short end (shortest delay, `vd` =
   +0.45 V), 100 % = the long end (longest delay, `vd` = -0.45 V), linear in `vd` between.
   `td_c` is one cell's delay at the centre of the span (`vd` = 0, which `centre` sets).

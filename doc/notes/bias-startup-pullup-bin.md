@@ -13,4 +13,4 @@ small and medium widths; the geometry was legal but outside what the ss model ca
 (under 2 uA). Rule kept for the other blocks: no pfet_01v8 longer than 8 um.
 
 **Run.** /work/runs/cp, one-device op checks at ss; then `benches/bias_startup.sp` at tt, ss, ff
-(starts on both ramps at every corner; figures in docs/blocks/cp_bias.md).
+(starts on both ramps at every corner; figures in doc/blocks/cp_bias.md).

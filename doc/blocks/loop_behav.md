@@ -155,5 +155,5 @@ blocks through the same bench (a configuration naming `benches/behav/{cell}.spic
 schematic, tt, this session), it locked 628 reference cycles after reset with a 296° start.
 On transistors it locked at tt and ss in CI run e278a33 (740 and 772 cycles; README). No
 block broke lock on the way; what failed were two benches' simulation budgets and an
-ngspice error at the operating point, each with a note (docs/notes/loop400-first-run-budget.md,
-docs/notes/bench-op-gmin.md).
+ngspice error at the operating point, each with a note (doc/notes/loop400-first-run-budget.md,
+doc/notes/bench-op-gmin.md).

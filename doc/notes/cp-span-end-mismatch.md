@@ -2,7 +2,7 @@
 
 **Seen.** `benches/cp_char.sp` at ss after the Icp trim (run cp2): up/dn mismatch of the pulses
 whose mid-point lies at 0.40 < |vd| <= 0.45 V is -2.80 % (vd > 0) and +3.31 % (vd < 0), over the
-2 % limit. The line's span is vd = -0.45..+0.45 V (docs/blocks/line.md), wider than the band the
+2 % limit. The line's span is vd = -0.45..+0.45 V (doc/blocks/line.md), wider than the band the
 bench calls the span (|vd| <= 0.4 V, where ss gives -1.22 / +1.35 %). Not caused by the trim:
 the untrimmed pump (run cp) gave -3.52 / +3.73 % in the same band. tt (-1.11 / +1.12 %) and ff
 (-0.23 / +0.15 %) meet 2 % there.

@@ -17,4 +17,4 @@ was not the mux's.
 **Fix.** `wc_tapload` takes `vdd` as a port and every instance passes it. The bench's td_c is
 now measured on the line's own cell under the line's own replica bias (spice/dll_line.spice),
 and the window was sized against that figure: W / td_c 1.34..1.42 over tt, ss, ff at 400 and
-500 MHz (docs/blocks/window.md).
+500 MHz (doc/blocks/window.md).

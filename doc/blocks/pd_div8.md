@@ -103,4 +103,4 @@ sweep lines (±50 ps points). The ff run is of the deck as committed.
   mismatch are for the spe bench.
 - Up/upb crossing skew is about 11 ps at ss (see the note on the output pairs).
 - The detector's supply current was not measured.
-- Design failures: `docs/notes/pd-arming-race.md`, `docs/notes/pd-output-skew.md`.
+- Design failures: `doc/notes/pd-arming-race.md`, `doc/notes/pd-output-skew.md`.

@@ -79,8 +79,8 @@ ff (ss 0.31 V, latches at 0.7). Delay at I1 = 0 / 0.3 / 0.55 Ibias: 104 / 161 / 
 ## Open
 
 - ss long end of the span: td(80 %) 1.21, td(100 %) 1.31 td_c, tap 16 swing 0.358 V at 100 %
-  (0.361 V at 90 %): `docs/notes/line-fine-reach-ss.md`.
-- Buffer pole 31-134 MHz against >= 125 MHz: `docs/notes/line-buffer-pole.md`.
+  (0.361 V at 90 %): `doc/notes/line-fine-reach-ss.md`.
+- Buffer pole 31-134 MHz against >= 125 MHz: `doc/notes/line-buffer-pole.md`.
 - Line current 1.80-1.83 mA at tt, at or just over its 1.8 mA budget.
 - Pairs at minimum length (swing at 500 MHz): noise and mismatch not yet checked against
   sigma(td) <= 0.7 ps per cell.

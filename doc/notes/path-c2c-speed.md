@@ -19,4 +19,4 @@ few ps; measured duty 49.3-50.2 % at 250 and 500 MHz over tt, ss, ff without a c
 Tail 480 uA. Delay: 140 ps tt, 183 ps ss, 124 ps ff (c2c_only.sp).
 
 **Run.** /work/runs/path: c2c_only.sp with the variants c2c_v2.bak (dual OTA), c2c_v3.spice,
-c2c_5t.spice; benches/path_char.sp for the figures in docs/blocks/path.md.
+c2c_5t.spice; benches/path_char.sp for the figures in doc/blocks/path.md.

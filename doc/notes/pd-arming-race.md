@@ -41,4 +41,4 @@ error of 1000 ps (250 ps of both-low interval) at tt and ss (`arm_range_ps`).
 
 `pd_char.sp` at tt, part 3: before, `arm_wrong` = 4; after, `arm_wrong` = 0 over the 20
 starts, every start arms on the third (one start: fourth) reference edge after `en`. Figures at
-every corner: `docs/blocks/pd_div8.md`.
+every corner: `doc/blocks/pd_div8.md`.

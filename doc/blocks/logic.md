@@ -66,7 +66,7 @@ comes on top (counted in the model's lock-time rows).
   `late` = 1 only if W > T/2 − δ; the window's own budget (W ≤ 0.8 ns, δ = 140 ps) keeps
   `late` = 0 there up to 500 MHz. So `late` = 1 at the 32nd clean cycle ends in FAIL (too
   fast). Without it a clock too fast for the window went unflagged in 6 of 9 starts
-  (`docs/notes/logic-too-fast-lock.md`).
+  (`doc/notes/logic-too-fast-lock.md`).
 - **A decision that never agrees.** If 32 samples pass without 4 (INVERT) or 3 (SEARCH)
   agreeing in a row, the sequencer ends in FAIL (lock) rather than hang.
 - **LOST**, the state after a loss of lock without auto-relock, and the alive probes while

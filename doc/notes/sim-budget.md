@@ -27,7 +27,7 @@ transistor count and the timepoints. KLU as the solver gave no gain (2 min 23 s 
 2 min 30 s on 20 ns at 5 ps). The loop bench uses T/50, the tools notes' step for frequency
 and lock runs. The first loop400 run, at a 5 ps step, was stopped after 30 CPU minutes; the
 third, at T/50 with the default tolerances, ran out of its 45 minutes
-(docs/notes/loop400-first-run-budget.md).
+(doc/notes/loop400-first-run-budget.md).
 
 On the closed loop at tt (60 ns from reset, cells of the third run, one thread):
 

@@ -114,7 +114,7 @@ estimate was 6.1 mW (receiver 0.9, mux 4.1, buffer and port 1.1).
   buffer), supply sensitivity in ps/mV (R9), and the real delay cell as the receiver's load
   (20 fF a side was used).
 
-## Design failures (docs/notes)
+## Design failures (doc/notes)
 
 - path-c2c-headroom.md: an nfet pair at the CML common mode has no room under pfet diodes.
   Followers fixed it, then wider followers fixed the ss tail starving.

@@ -29,6 +29,6 @@ two crossings): keepers at the middle nodes (17 / 33 / 5 ps), full-strength outp
 ## What remains
 
 The transmission gate does not track an inverter across corners: at ss the crossings still
-differ by about 11 ps, at ff by about 5 ps (see `docs/blocks/pd_div8.md`). The two pairs are
+differ by about 11 ps, at ff by about 5 ps (see `doc/blocks/pd_div8.md`). The two pairs are
 identical, so the effect is the same on up and dn and cancels at lock to first order; it is
 left for the pump designer to judge against the pump's switch timing.

@@ -31,7 +31,7 @@ The wide range is the `line` bench's reading of architecture section 3 on measur
 | its peak-to-peak (T/50 steps, loose charge tolerance: not a jitter figure) | 9.1 ps | 11.2 ps | 10.9 ps |
 | CPU minutes | 44.9 | 40.9 | 75.4 |
 
-All schematic, loop400 in CI run e278a33; `docs/plots/lock_tt.png` shows the tt run.
+All schematic, loop400 in CI run e278a33; `doc/plots/lock_tt.png` shows the tt run.
 
 ## Delay line (line bench, 500 MHz, schematic, CI run e278a33)
 
@@ -51,15 +51,15 @@ All schematic, loop400 in CI run e278a33; `docs/plots/lock_tt.png` shows the tt 
 
 | block | main figures (tt) | source |
 |---|---|---|
-| bias | 20 µA per output (±15 %: 19.8 / 22.4 / 19.5 µA at tt / ss / ff), vcm 0.80 V, 199 µA, starts on 1 µs and 100 µs ramps | docs/blocks/cp_bias.md, `benches/bias_startup.sp` |
-| pump | Icp 39.8 / 39.8 µA up / dn, mismatch ≤ 0.6 % over ±0.4 V, CM error 2 mV | docs/blocks/cp_bias.md, `benches/cp_char.sp` (run cp2) |
-| receiver | 56 ps, inv 0/1 within 0.3 ps, 361 µA | docs/blocks/path.md, `benches/path_char.sp` |
-| mux16 | 110 ps, tap paths within 0.4 ps, 2.09 mA | docs/blocks/path.md |
-| output buffer | 147 ps on the mux into 80 fF, duty 50.1 % | docs/blocks/path.md |
-| phase detector | least pulse 208 ps, offset 0.03 ps, ref/fb skew 0.03 ps, arms on both-low | docs/blocks/pd_div8.md, `benches/pd_char.sp` |
-| divide-by-8 | 25 MHz-3 GHz at every corner, 52 µA at 1 GHz | docs/blocks/pd_div8.md, `benches/div8_char.sp` |
-| window | 199 transistors, 481 µA at 400 MHz | docs/blocks/window.md, `benches/window_char.sp` |
-| line, control buffer | 1.80-1.83 mA line, 195-284 µA buffer, 0.15 ps/mV | docs/blocks/line.md, `benches/line_tune.sp` |
+| bias | 20 µA per output (±15 %: 19.8 / 22.4 / 19.5 µA at tt / ss / ff), vcm 0.80 V, 199 µA, starts on 1 µs and 100 µs ramps | doc/blocks/cp_bias.md, `benches/bias_startup.sp` |
+| pump | Icp 39.8 / 39.8 µA up / dn, mismatch ≤ 0.6 % over ±0.4 V, CM error 2 mV | doc/blocks/cp_bias.md, `benches/cp_char.sp` (run cp2) |
+| receiver | 56 ps, inv 0/1 within 0.3 ps, 361 µA | doc/blocks/path.md, `benches/path_char.sp` |
+| mux16 | 110 ps, tap paths within 0.4 ps, 2.09 mA | doc/blocks/path.md |
+| output buffer | 147 ps on the mux into 80 fF, duty 50.1 % | doc/blocks/path.md |
+| phase detector | least pulse 208 ps, offset 0.03 ps, ref/fb skew 0.03 ps, arms on both-low | doc/blocks/pd_div8.md, `benches/pd_char.sp` |
+| divide-by-8 | 25 MHz-3 GHz at every corner, 52 µA at 1 GHz | doc/blocks/pd_div8.md, `benches/div8_char.sp` |
+| window | 199 transistors, 481 µA at 400 MHz | doc/blocks/window.md, `benches/window_char.sp` |
+| line, control buffer | 1.80-1.83 mA line, 195-284 µA buffer, 0.15 ps/mV | doc/blocks/line.md, `benches/line_tune.sp` |
 
 ## Not measured yet
 

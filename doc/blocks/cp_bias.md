@@ -72,10 +72,10 @@ rows start from a higher vd than before (given in the row).
 | centring time from vd = 0.47 V (ff 0.52 V) to abs(vd) < 4 mV, ns | 2.96 | 5.41 | 1.67 | 100 (aim) |
 | CM after centring, mV | -0.00 | -0.12 | +0.01 | |
 
-(a) The line's span is vd = -0.45..+0.45 V (docs/blocks/line.md), wider than the bench's
+(a) The line's span is vd = -0.45..+0.45 V (doc/blocks/line.md), wider than the bench's
 "span" (abs(vd) <= 0.4 V). Mean UP against mean DN pulse current over the pulses whose mid-point
 lies in the band (2-3 pulses each way), computed by /work/runs/cp2/bands.py from the bench's
-cp_pulses.dat. ss fails 2 % there (docs/notes/cp-span-end-mismatch.md); before the trim it was
+cp_pulses.dat. ss fails 2 % there (doc/notes/cp-span-end-mismatch.md); before the trim it was
 -3.52 / +3.73 % in the same band (run cp data), so the trim did not cause it. The bench sweeps
 with 28-56 pulses of one direction in a row, which leaves the dummy nodes 50-90 mV off their
 outputs; with UP and DN pulses alternating at a held vd (as near lock; ss, run cp2, deck
@@ -120,7 +120,7 @@ with its mean (about 6.7 %).
   0.40 < abs(vd) <= 0.45 V), and at the range ends (0.4 < abs(vd) < 0.5 V) it reaches 4.0 % at
   ss, in the bench's one-sided pulse trains (dummy nodes 50-90 mV off their outputs, least
   headroom at the high output). With alternating pulses at +-0.43 V, ss, it is 1.4 %
-  (docs/notes/cp-dummy-tracking.md, docs/notes/cp-span-end-mismatch.md). Open: the bench figure
+  (doc/notes/cp-dummy-tracking.md, doc/notes/cp-span-end-mismatch.md). Open: the bench figure
   over the line's span at ss.
 - A UP or DN pulse held much longer than ~1 ns (not produced by the PD in normal operation)
   lets the dummy node drift about 0.1 V/ns; the pump recovers over a few cycles.
