@@ -7,8 +7,8 @@ Run through the sign-off, once a corner:  signoff sim signoff/impasta.toml loop4
    int_clk edge of the third cycle gives the delay still needed; where that is below T/2
    (phase error below pi), the main run starts with MODE's start inversion set, so that it
    starts above pi.
-2. Main run: ext_clk at 400 MHz, the ten blocks in transistors, the logic in d_cosim, from
-   reset with Vctrl centred. A MODE write (auto-relock on, start inversion as the pre-run
+2. Main run: ext_clk at 400 MHz through a driver of two kit inverters, the ten blocks in
+   transistors, the logic in d_cosim, from reset with Vctrl centred. A MODE write (auto-relock on, start inversion as the pre-run
    chose) follows the reset's release. The run stops 64 reference cycles after the logic
    raises `locked`, where the logic raises `cal_fail`, or at 1,600 cycles (past the
    specification's 1,500-cycle lock time).
@@ -16,8 +16,10 @@ Run through the sign-off, once a corner:  signoff sim signoff/impasta.toml loop4
 Figures:
   start_error_deg  phase error (delay still needed, in degrees of T) at the last int_clk edge
                    before the logic's first decision, inversion as started
-  locked           1 if `locked` stays high over the last 64 cycles and the measured edge
-                   error stays within +-80 ps over them
+  locked           1 if over the last 64 cycles `locked` stays high, each ext_clk cycle holds
+                   exactly one int_clk rising edge, the edge error stays within +-80 ps,
+                   and the final vd lies inside the span
+  edges_ok, vd_mv  the edge count's verdict and the final vd
   lock_cycles      reference cycles from the reset's release to `locked`
   error_ps         mean int_clk - ext_clk edge error over the last 64 cycles (int late > 0)
   error_pp_ps      its peak-to-peak over those cycles
@@ -29,13 +31,15 @@ locked, cal_fail) stays in the run folder for benches/plot_lock.py.
 
 import os
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import deck                                  # noqa: E402
+import inlock                                # noqa: E402
 import measure                               # noqa: E402
-from measure import figure, note             # noqa: E402
+from measure import MeasureError, figure, note  # noqa: E402
 
 F_REF = 400e6
 T = 1 / F_REF
@@ -58,7 +62,7 @@ def pre_run(c):
     text = (f"loop400 pre-run: open loop at taps = 4, inv = 0, Vctrl centred\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + deck.clock("ext_clk", c.vdd, T)
+            + inlock.driver(c.vdd, T, 0)
             + deck.core()
             # the logic's outputs held: inv 0, sel 3 (taps 4), centre 1, PD off, clr 0
             + "".join(deck.level(n, c.vdd, v) for n, v in
@@ -98,7 +102,7 @@ def main_run(c, mode):
     text = (f"loop400 main run: transistor loop with the logic, 400 MHz, {c.name}\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + deck.clock("ext_clk", c.vdd, T)
+            + inlock.driver(c.vdd, T, 0)
             + deck.core()
             # rst_n starts high and falls at 10 ps: the logic sees the asserting edge
             + f"vrst_n rst_n 0 pwl(0 {c.vdd:.4f} 10p {c.vdd:.4f} 60p 0 {T_RESET:.6g} 0 "
@@ -140,6 +144,56 @@ def main_run(c, mode):
     return cpu
 
 
+class Hold(NamedTuple):
+    locked: bool
+    flag: bool          # the logic's locked flag high over the whole hold window
+    edges_ok: bool      # exactly one int_clk rising edge in each ext_clk cycle of the window
+    within: bool        # every edge error of the window within +-ERROR_LIMIT
+    vd_ok: bool         # the final vd inside the span
+    errors: np.ndarray  # edge errors of the window, s (NaN where no int_clk edge is near)
+    vd: float           # the final vd, V
+    flag_rises: np.ndarray
+
+
+def judge(t, ext_clk, int_clk, locked, vd, vdd, period=T, hold=HOLD_CYCLES, limit=ERROR_LIMIT,
+          span=inlock.SPAN):
+    """Lock over the run's last `hold` ext_clk cycles (architecture section 6, loop400; L8).
+
+    Locked needs all four: the logic's flag high over the window, exactly one int_clk rising
+    edge in each cycle of it (cycles taken from half a period before each ext_clk edge to half
+    a period after), every edge error within +-limit, and the final vd inside the span. A run
+    shorter than the window, or a garbled waveform, raises MeasureError.
+    """
+    t = np.asarray(t, dtype=float)
+    for name, wave in (("ext_clk", ext_clk), ("int_clk", int_clk), ("locked", locked), ("vd", vd)):
+        if np.shape(wave) != t.shape:
+            raise MeasureError(f"{name} has {np.size(wave)} samples, time has {t.size}")
+        if not np.isfinite(wave).all():
+            raise MeasureError(f"{name} holds NaN or inf")
+    half, hyst = vdd / 2, 0.2 * vdd
+    ext = measure.edges(t, ext_clk, half, "rise", hysteresis=hyst)
+    fb = measure.edges(t, int_clk, half, "rise", hysteresis=hyst)
+    hold_from = t[-1] - hold * period
+    if hold_from < t[0]:
+        raise MeasureError(f"the run lasts {(t[-1] - t[0]) / period:.1f} cycles, under the "
+                           f"{hold}-cycle hold window")
+    window = ext[(ext >= hold_from) & (ext <= t[-1] - period / 2)]
+    if window.size < hold - 2:
+        raise MeasureError(f"{window.size} ext_clk edges in the hold window of {hold} cycles")
+    counts = (np.searchsorted(fb, window + period / 2) - np.searchsorted(fb, window - period / 2))
+    edges_ok = fb.size > 0 and bool((counts == 1).all())
+    errors = (measure.phase_error(window, fb, period=period, strict=False) if fb.size
+              else np.full(window.size, np.nan))
+    within = bool((np.abs(errors) <= limit).all())
+    flag = measure.held_high(t, locked, half, since=hold_from)
+    high = np.asarray(locked) > half
+    rises = t[1:][high[1:] & ~high[:-1]]
+    vd_end = float(vd[-1])
+    vd_ok = span[0] <= vd_end <= span[1]
+    return Hold(flag and edges_ok and within and vd_ok, flag, edges_ok, within, vd_ok,
+                errors, vd_end, rises)
+
+
 def evaluate(c, mode, cpu):
     w = measure.read_wrdata(os.path.join(c.dir, "loop400.txt"))
     t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
@@ -168,28 +222,25 @@ def evaluate(c, mode, cpu):
     needed = measure.needed_delay(ext, before[-1:])[0]
     figure("start_error_deg", 360 * needed / T)
 
-    locked_hi = w["locked"] > half
-    rise = t[1:][locked_hi[1:] & ~locked_hi[:-1]]
-    t_end = t[-1]
-    hold_from = t_end - HOLD_CYCLES * T
-    ok_flag = measure.held_high(t, w["locked"], half, since=hold_from)
-    last_ext = ext[(ext >= hold_from) & (ext <= t_end - T / 2)]
-    err = measure.phase_error(last_ext, fb, period=T, strict=False)
-    good = err[~np.isnan(err)]
-    within = good.size >= HOLD_CYCLES - 2 and bool((abs(good) <= ERROR_LIMIT).all())
-    figure("locked", int(ok_flag and within and rise.size > 0))
-    if rise.size:
-        figure("lock_cycles", (rise[0] - T_RESET) / T)
+    hold = judge(t, w["ext_clk"], w["int_clk"], w["locked"], w["xcore.vcp_p"] - w["xcore.vcp_n"], c.vdd)
+    figure("locked", hold.locked)
+    if hold.flag_rises.size:
+        figure("lock_cycles", (hold.flag_rises[0] - T_RESET) / T)
+    good = hold.errors[~np.isnan(hold.errors)]
     if good.size:
         figure("error_ps", good.mean() * 1e12)
         figure("error_pp_ps", measure.peak_to_peak(good) * 1e12)
-    figure("taps", 1 + sum(level_at(f"sel{i}", t_end) << i for i in range(4)))
-    figure("inv", level_at("inv", t_end))
-    figure("cal_fail", level_at("cal_fail", t_end))
+    figure("edges_ok", hold.edges_ok)
+    figure("vd_mv", hold.vd * 1e3)
+    figure("taps", 1 + sum(level_at(f"sel{i}", t[-1]) << i for i in range(4)))
+    figure("inv", level_at("inv", t[-1]))
+    figure("cal_fail", level_at("cal_fail", t[-1]))
     figure("cpu_minutes", cpu / 60)
     note(f"{c.name}: start inversion {'set' if mode & MODE_START_INV else 'clear'}; "
-         f"run ended at {t_end * 1e9:.1f} ns; locked flag rose at "
-         f"{', '.join(f'{x * 1e9:.1f} ns' for x in rise) or 'never'}")
+         f"run ended at {t[-1] * 1e9:.1f} ns; locked flag rose at "
+         f"{', '.join(f'{x * 1e9:.1f} ns' for x in hold.flag_rises) or 'never'}; hold window: "
+         f"flag {int(hold.flag)}, one edge a cycle {int(hold.edges_ok)}, within "
+         f"+-{ERROR_LIMIT * 1e12:.0f} ps {int(hold.within)}, vd in the span {int(hold.vd_ok)}")
 
 
 def main():

@@ -1,0 +1,404 @@
+"""The started-in-lock form of the transistor loop, which the spe, jitter, supply and power benches share."""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from typing import NamedTuple
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import deck                                  # noqa: E402
+import measure                               # noqa: E402
+from measure import MeasureError, figure, note  # noqa: E402
+
+# First control point of the pre-run, V of vd (the second is 0, by centring)
+PRE_VD = 0.15
+SPAN = (-0.45, 0.45)
+
+# Pump and loop capacitor as the conventions give them, for the loop's per-cycle gain beta
+ICP = 40e-6
+CLOOP = 2e-12
+
+SETTLE_TOL = 1e-12
+SETTLE_WINDOW = 32
+CHECK_CYCLES = 16
+MAX_CYCLES = 400
+
+# Tap sampled for the mux and output buffer's delay in the pre-run
+PRE_SEL = 7
+
+
+def driver(vdd, period, delay):
+    """ext_clk from a clean source through two kit inverters on the bench's own supply (vdrv)."""
+    inverter = ("xdrv{s}p {o} {i} vdrv vdrv sky130_fd_pr__pfet_01v8 w={wp} l=0.15 "
+                "ad={ap:.4g} as={ap:.4g} pd={pp:.4g} ps={pp:.4g}\n"
+                "xdrv{s}n {o} {i} 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 "
+                "ad={an:.4g} as={an:.4g} pd={pn:.4g} ps={pn:.4g}\n")
+    text = f"vdrv vdrv 0 {vdd:.4f}\n" + deck.clock("ext_src", vdd, period, delay)
+    for stage, (i, o, wn, wp) in enumerate([("ext_src", "ext_mid", 1, 2), ("ext_mid", "ext_clk", 4, 8)]):
+        text += inverter.format(s=stage, i=i, o=o, wn=wn, wp=wp, an=0.29 * wn, ap=0.29 * wp,
+                                pn=2 * (wn + 0.29), pp=2 * (wp + 0.29))
+    return text
+
+
+def held(taps, inv, pd_en=None, vdd=1.8):
+    """The logic's outputs as level sources: tap count, inversion, centre 0, clr 0, and pd_en
+    (a PWL text, or 0 when None)."""
+    sel = taps - 1
+    if not 0 <= sel <= 15:
+        raise ValueError(f"tap count {taps} is outside 1..16")
+    text = "".join(deck.level(f"sel{i}", vdd, (sel >> i) & 1) for i in range(4))
+    text += deck.level("inv", vdd, inv) + deck.level("centre", vdd, 0) + deck.level("clr", vdd, 0)
+    text += f"vpd_en pd_en 0 {pd_en}\n" if pd_en else deck.level("pd_en", vdd, 0)
+    return text
+
+
+def preset_ic(vd, cm):
+    return f".ic v(xcore.vcp_p)={cm + vd / 2:.5f} v(xcore.vcp_n)={cm - vd / 2:.5f}\n"
+
+
+# ---------------------------------------------------------------------------------------------
+# Pre-run: the open loop at two control points in one transient
+
+class Table(NamedTuple):
+    """Delays at one open-loop control point, s: ext_clk's rising edge to each tap's rising
+    crossing (rise) and its falling edge to each tap's falling crossing (fall), and the mux
+    and output buffer from the selected tap's rising crossing to int_clk's."""
+    vd: float
+    rise: np.ndarray
+    fall: np.ndarray
+    out: float
+    half: float     # ext_clk's falling edge after its rising edge at the port
+
+
+def tap_delays(w, vdd, start):
+    """Read one control point of a pre-run waveform: the tap crossings that follow the first
+    ext_clk rising edge after `start`, and its next falling edge, each tap chained to the one
+    before (a tap may lag ext_clk by more than a period). Returns (rise, fall, out, half)."""
+    t = w.time
+    hyst = 0.2 * vdd
+    rise = measure.edges(t, w["ext_clk"], vdd / 2, "rise", hyst)
+    fall = measure.edges(t, w["ext_clk"], vdd / 2, "fall", hyst)
+    rise = rise[rise >= start]
+    if rise.size == 0:
+        raise MeasureError(f"pre-run: no ext_clk rising edge after {start * 1e9:.3f} ns")
+    t_rise = rise[0]
+    after = fall[fall > t_rise]
+    if after.size == 0:
+        raise MeasureError(f"pre-run: no ext_clk falling edge after {t_rise * 1e9:.3f} ns")
+    t_fall = after[0]
+
+    def chain(first, kind):
+        times = []
+        last = first
+        for k in range(1, 17):
+            diff = w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"]
+            cross = measure.edges(t, diff, 0.0, kind, 0.1)
+            cross = cross[cross > last]
+            if cross.size == 0:
+                raise MeasureError(f"pre-run: tap {k} has no {kind} crossing after "
+                                   f"{last * 1e9:.3f} ns: the line does not pass the clock")
+            times.append(cross[0])
+            last = cross[0]
+        return np.array(times)
+
+    taps_rise = chain(t_rise, "rise")
+    taps_fall = chain(t_fall, "fall")
+    out = measure.edges(t, w["int_clk"], vdd / 2, "rise", hyst)
+    out = out[out > taps_rise[PRE_SEL]]
+    if out.size == 0:
+        raise MeasureError("pre-run: no int_clk edge after the selected tap's")
+    return taps_rise - t_rise, taps_fall - t_fall, out[0] - taps_rise[PRE_SEL], t_fall - t_rise
+
+
+def pre_run_times(period):
+    """Times of the pre-run: (first reading's start, centring from, to, second reading's
+    start, end). Every tap's edge is in within 6 ns of ext_clk's at vd = 0 and above; centring
+    from PRE_VD takes under 3 ns."""
+    first = period
+    centre_on = 2 * period + 6e-9
+    centre_off = centre_on + 4e-9
+    second = centre_off
+    return first, centre_on, centre_off, second, second + 1.5 * period + 6e-9
+
+
+def pre_run(c, period, tag="pre"):
+    """Open loop with the pump held: the delays at vd = PRE_VD (preset by .ic) and, after a
+    centring pulse, at vd = 0, each read at the vd measured then. Returns the Preset."""
+    cm = 4 * c.vdd / 9
+    first, centre_on, centre_off, second, t_stop = pre_run_times(period)
+    probes = (["ext_clk", "int_clk", "xcore.vcm", "xcore.vcp_p", "xcore.vcp_n"]
+              + [f"xcore.t{k}_{s}" for k in range(1, 17) for s in "pn"])
+    centre = (f"vcentre centre 0 pwl(0 0 {centre_on:.6g} 0 {centre_on + 50e-12:.6g} {c.vdd:.4f} "
+              f"{centre_off:.6g} {c.vdd:.4f} {centre_off + 50e-12:.6g} 0)\n")
+    text = (f"started-in-lock pre-run: open loop at vd = {PRE_VD * 1e3:+.0f} mV, then centred\n"
+            + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + driver(c.vdd, period, period / 2)
+            + deck.core()
+            + held(PRE_SEL + 1, 0, vdd=c.vdd).replace(deck.level("centre", c.vdd, 0), centre)
+            + preset_ic(PRE_VD, cm)
+            + deck.OPTIONS
+            + ".save " + " ".join(f"v({x})" for x in probes) + "\n"
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + f"tran 2p {t_stop:.6g} 0 {period / 50:.6g}\n"
+            + f"wrdata {tag}.txt " + " ".join(f"v({x})" for x in probes) + "\n"
+            + deck.DONE + ".endc\n.end\n")
+    _, cpu = deck.run(c, tag, text)
+    w = measure.read_wrdata(os.path.join(c.dir, tag + ".txt"))
+    vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
+    tables = []
+    for start, stop in ((first, centre_on), (second, t_stop)):
+        inside = (w.time >= start) & (w.time <= stop)
+        tables.append(Table(float(vd[inside].mean()), *tap_delays(w, c.vdd, start)))
+    vcm = float(w["xcore.vcm"][-1])
+    inv, taps, vd_lock, delay, gain = choose(tables, period)
+    beta = 2 * ICP * abs(gain) / CLOOP
+    latency = math.ceil(delay / period)
+    note(f"pre-run: vd {tables[0].vd * 1e3:+.1f} and {tables[1].vd * 1e3:+.1f} mV read; "
+         f"inv {inv}, {taps} taps, vd {vd_lock * 1e3:+.1f} mV, delay {delay * 1e12:.0f} ps "
+         f"(m = {latency}), gain {gain * 1e12 * 1e-3:.2f} ps/mV, beta {beta:.3f}, "
+         f"vcm {vcm:.4f} V, {cpu / 60:.2f} CPU minutes")
+    return Preset(inv, taps, vd_lock, vcm, delay, gain, latency, beta, cpu)
+
+
+def choose(tables, period, span=SPAN, rule="sequencer"):
+    """The inversion, tap count and vd that put int_clk's rising edge on ext_clk's.
+
+    For each inversion and tap count, the edge error against the nearest ext_clk rising edge
+    is fitted in vd through the control points (a line through two, a quadratic through
+    three). rule "sequencer" takes the codes that the logic's coarse lock reaches from vd = 0:
+    inverted when int_clk's edge at 4 taps lies within half a period after ext_clk's, then
+    the fewest taps from 4 whose edge is at or after ext_clk's. rule "centre" takes, of every
+    inversion and tap count, the lock point nearest the span's centre. Returns (inv, taps, vd,
+    delay, gain); MeasureError where the codes have no lock point inside the span.
+    """
+    vds = np.array([tab.vd for tab in tables])
+    if len(vds) < 2 or np.min(np.abs(np.diff(np.sort(vds)))) < 1e-3:
+        raise MeasureError(f"the pre-run needs two or more distinct control points (got {list(vds)})")
+    if rule not in ("sequencer", "centre"):
+        raise ValueError(f"rule must be 'sequencer' or 'centre', not {rule!r}")
+    degree = min(2, len(vds) - 1)
+
+    def fits(inv, taps):
+        if inv:
+            delay = np.array([tab.fall[taps - 1] + tab.out for tab in tables])
+            lead = delay + np.array([tab.half for tab in tables])
+        else:
+            delay = np.array([tab.rise[taps - 1] + tab.out for tab in tables])
+            lead = delay
+        # the edge error against the ext_clk rising edge nearest the centre's edge
+        at_centre = np.polyval(np.polyfit(vds, lead, degree), 0.0)
+        turns = np.round(at_centre / period)
+        return np.polyfit(vds, lead - turns * period, degree), np.polyfit(vds, delay, degree)
+
+    def lock_point(inv, taps):
+        error, delay = fits(inv, taps)
+        roots = np.roots(error) if degree > 1 else np.array([-error[1] / error[0]])
+        roots = np.real(roots[np.abs(np.imag(roots)) < 1e-12])
+        found = []
+        for vd in roots[(roots >= span[0]) & (roots <= span[1])]:
+            gain = float(np.polyval(np.polyder(error), vd))
+            if gain < 0:
+                found.append((inv, taps, float(vd), float(np.polyval(delay, vd)), gain))
+        return min(found, key=lambda x: abs(x[2])) if found else None
+
+    if rule == "centre":
+        points = [lock_point(inv, taps) for inv in (0, 1) for taps in range(1, 17)]
+        points = [x for x in points if x is not None]
+        if not points:
+            raise MeasureError(f"no tap count and inversion puts int_clk on ext_clk inside the span "
+                               f"at {1e-6 / period:.0f} MHz")
+        return min(points, key=lambda x: abs(x[2]))
+
+    # the sequencer: INVERT at 4 taps, then SEARCH upwards
+    start = np.polyval(fits(0, 4)[0], 0.0) % period
+    inv = int(start < period / 2)
+    for taps in range(4, 17):
+        if np.polyval(fits(inv, taps)[0], 0.0) >= 0:
+            point = lock_point(inv, taps)
+            if point is None:
+                raise MeasureError(f"the sequencer's codes (inv {inv}, {taps} taps) have no lock "
+                                   f"point inside the span at {1e-6 / period:.0f} MHz")
+            return point
+    raise MeasureError(f"no tap count up to 16 reaches ext_clk's edge at {1e-6 / period:.0f} MHz "
+                       f"(inv {inv})")
+
+
+class Preset(NamedTuple):
+    inv: int
+    taps: int
+    vd: float
+    cm: float
+    delay: float     # ext_clk edge (rising, or falling when inverted) to int_clk's rising edge
+    gain: float      # d(delay)/d(vd), s/V (negative: more vd, less delay)
+    latency: int     # m = ceil(delay / T)
+    beta: float      # per-cycle correction 2 Icp |gain| / C
+    cpu: float
+
+
+# ---------------------------------------------------------------------------------------------
+# The main run, driven through ngspice's pipe mode so that it can stop once settled
+
+class Ngspice:
+    """One ngspice process in pipe mode: commands in, the log kept, errors stop the bench."""
+
+    def __init__(self, c, name, text):
+        self.c = c
+        self.name = name
+        self.path = os.path.join(c.dir, name + ".sp")
+        with open(self.path, "w") as out:
+            out.write(text)
+        self.log = open(os.path.join(c.dir, name + ".log"), "w")
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        self.process = subprocess.Popen(["ngspice", "-p", self.path], cwd=c.dir, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, bufsize=1)
+        self.marks = 0
+        self.command("set num_threads=1\nset wr_singlescale\nset wr_vecnames")
+
+    def command(self, text):
+        self.marks += 1
+        mark = f"bench_mark_{self.marks}"
+        self.process.stdin.write(text.rstrip("\n") + f"\necho {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.fail(lines, "ngspice ended")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        self.log.flush()
+        errors = [x for x in lines if x.startswith("Error") or "Timestep too small" in x
+                  or "simulation(s) aborted" in x]
+        if errors:
+            self.fail(lines, errors[0].strip())
+        return lines
+
+    def fail(self, lines, why):
+        sys.stdout.write("".join("# " + x for x in lines[-30:]))
+        self.process.kill()
+        sys.exit(f"ngspice failed on {self.name}.sp: {why}")
+
+    def close(self):
+        """End ngspice; returns its CPU seconds."""
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.process.wait()
+        self.log.close()
+        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.before
+
+
+class Locked:
+    """A main run started in lock, driven to settled; benches run on from `now` and read `errors`."""
+
+    def __init__(self, c, name, period, preset, save=(), supply=None, extra="", steps=200,
+                 options=deck.OPTIONS, max_cycles=MAX_CYCLES):
+        self.c, self.name, self.period, self.preset = c, name, period, preset
+        self.max_cycles = max_cycles
+        self.t_first = period / 2
+        self.t_enable = self.t_first + (preset.latency + 2) * period + period / 2
+        self.vectors = ["ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n"] + list(save)
+        pd_en = (f"pwl(0 0 {self.t_enable:.6g} 0 {self.t_enable + 50e-12:.6g} {c.vdd:.4f})")
+        text = (f"{name}: started in lock at {1e-6 / period:.0f} MHz, {c.name}\n"
+                + c.includes()
+                + (supply or f"vdd vdd 0 {c.vdd:.4f}\n")
+                + driver(c.vdd, period, self.t_first)
+                + deck.core()
+                + held(preset.taps, preset.inv, pd_en, c.vdd)
+                + preset_ic(preset.vd, preset.cm)
+                + extra
+                + options
+                + ".save " + " ".join(self.save_name(v) for v in self.vectors) + "\n"
+                + ".end\n")
+        self.spice = Ngspice(c, name, text)
+        self.t_end = self.t_first + (preset.latency + 3 + max_cycles + 200) * period
+        self.spice.command(f"stop when time > {self.t_enable:.6g}\n"
+                           f"tran 2p {self.t_end:.6g} 0 {period / steps:.6g}")
+        self.now = self.t_enable
+        # settled no sooner than 5/beta cycles after the loop closes: the two windows may
+        # start earlier where 5/beta is under their 64 cycles
+        self.min_cycles = max(0, math.ceil(5 / preset.beta) - 2 * SETTLE_WINDOW)
+        self.settle = None
+        self.cpu = None
+
+    @staticmethod
+    def save_name(vector):
+        return vector if vector.startswith(("i(", "@")) else f"v({vector})"
+
+    def run_to(self, t_stop):
+        """Run on until t_stop."""
+        if t_stop <= self.now:
+            return
+        self.spice.command(f"delete all\nstop when time > {t_stop:.6g}\nresume")
+        self.now = t_stop
+
+    def alter(self, text):
+        self.spice.command(text)
+
+    def waveforms(self):
+        path = os.path.join(self.c.dir, self.name + ".txt")
+        self.spice.command(f"wrdata {path} " + " ".join(self.save_name(v) for v in self.vectors))
+        return measure.read_wrdata(path)
+
+    def edge_errors(self, w=None, since=None):
+        """int_clk minus ext_clk edge error for each ext_clk rising edge from `since` (default:
+        the loop's closing) up to a half period before the run's end; returns (ext edges, errors)."""
+        w = w or self.waveforms()
+        hyst = 0.2 * self.c.vdd
+        ext = measure.edges(w.time, w["ext_clk"], self.c.vdd / 2, "rise", hyst)
+        fb = measure.edges(w.time, w["int_clk"], self.c.vdd / 2, "rise", hyst)
+        since = self.t_enable if since is None else since
+        ext = ext[(ext > since) & (ext < w.time[-1] - self.period / 2)]
+        if ext.size == 0:
+            raise MeasureError(f"{self.name}: no ext_clk edge to measure after {since * 1e9:.2f} ns")
+        return ext, measure.phase_error(ext, fb, period=self.period)
+
+    def run_until_settled(self):
+        """Run in steps of CHECK_CYCLES until two successive 32-cycle means agree within 1 ps,
+        no sooner than 5/beta cycles after the loop closes, or until max_cycles; prints
+        settle_ps and settle_cycles and returns whether it settled."""
+        needed = self.min_cycles + 2 * SETTLE_WINDOW
+        cycles = 0
+        while True:
+            step = max(1, min(CHECK_CYCLES, self.max_cycles - cycles))
+            self.run_to(self.now + step * self.period)
+            cycles += step
+            if cycles < needed and cycles < self.max_cycles:
+                continue
+            _, errors = self.edge_errors()
+            if errors.size < needed:
+                if cycles < self.max_cycles:
+                    continue
+                raise MeasureError(f"{self.name}: {errors.size} cycles measured in {cycles}, "
+                                   f"{needed} needed to judge settling")
+            self.settle = measure.settle(errors, SETTLE_TOL, SETTLE_WINDOW, self.min_cycles)
+            if self.settle.settled or cycles >= self.max_cycles:
+                break
+        figure("settle_ps", self.settle.diff * 1e12)
+        figure("settle_cycles", self.settle.cycle if self.settle.settled else errors.size)
+        note(f"{self.name}: mean edge error {errors[-SETTLE_WINDOW:].mean() * 1e12:+.2f} ps over "
+             f"the last {SETTLE_WINDOW} cycles; 5/beta = {5 / self.preset.beta:.0f} cycles")
+        return self.settle.settled
+    def close(self):
+        self.cpu = self.spice.close() + self.preset.cpu
+        return self.cpu
+
+
+def start(c, name, f_ref, **options):
+    """Pre-run, then the main run settled; a run that does not settle prints its figures, says
+    so and exits non-zero."""
+    period = 1 / f_ref
+    preset = pre_run(c, period, tag=name + "_pre")
+    run = Locked(c, name, period, preset, **options)
+    if not run.run_until_settled():
+        figure("cpu_minutes", run.close() / 60)
+        sys.exit(f"{name}: the loop did not settle to {SETTLE_TOL * 1e12:.0f} ps within "
+                 f"{run.max_cycles} cycles (last difference {run.settle.diff * 1e12:.2f} ps)")
+    return run

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""jitter: deterministic jitter at lock at 400 MHz, started in lock, noiseless transistor run."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import deck                      # noqa: E402
+import inlock                    # noqa: E402
+import measure                   # noqa: E402
+from measure import figure, note  # noqa: E402
+
+F_REF = 400e6
+CYCLES = 64
+STEPS = 200
+
+
+def main():
+    c = deck.Corner()
+    period = 1 / F_REF
+    run = inlock.start(c, "jitter", F_REF, steps=STEPS)
+
+    t0 = run.now
+    run.run_to(t0 + (CYCLES + 1) * period)
+    w = run.waveforms()
+    _, errors = run.edge_errors(w, since=t0)
+    errors = measure.window(errors, CYCLES, 0)
+    figure("dj_pp_ps", measure.peak_to_peak(errors) * 1e12)
+    figure("error_ps", errors.mean() * 1e12)
+    cm = (w["xcore.vcp_p"] + w["xcore.vcp_n"]) / 2
+    vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
+    figure("vd_mv", vd[-1] * 1e3)
+    figure("cm_mv", cm[-1] * 1e3)
+    figure("cpu_minutes", run.close() / 60)
+    note(f"jitter: {CYCLES} cycles from {t0 * 1e9:.2f} ns; pump common mode "
+         f"{cm[w.time.searchsorted(run.t_enable)] * 1e3:.1f} mV at the loop's closing")
+
+
+if __name__ == "__main__":
+    main()

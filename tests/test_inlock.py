@@ -1,0 +1,194 @@
+"""Tests of the started-in-lock pre-run's reading (benches/inlock.py) on tables and waveforms with known delays."""
+
+import numpy as np
+import pytest
+
+import inlock
+import measure
+from measure import MeasureError
+
+T = 2.5e-9
+RX = 56e-12
+OUT = 300e-12
+VDD = 1.8
+
+
+def cell(vd):
+    """A cell delay falling linearly with vd: 230 ps at the centre, 260 ps/V."""
+    return 230e-12 - 260e-12 * vd
+
+
+def tables(vds=(inlock.PRE_VD, 0.0), rx=RX, out=OUT, half=T / 2, fall_extra=0.0):
+    return [inlock.Table(vd, rx + cell(vd) * np.arange(1, 17),
+                         rx + fall_extra + cell(vd) * np.arange(1, 17), out, half) for vd in vds]
+
+
+def solutions(fall_extra=0.0, half=T / 2, span=0.45):
+    """Every (|vd|, inv, taps, vd) that aligns the edge in the linear model, by hand."""
+    found = []
+    for inv in (0, 1):
+        for taps in range(1, 17):
+            for turns in range(0, 5):
+                target = turns * T - (half if inv else 0.0) - RX - OUT - (fall_extra if inv else 0.0)
+                vd = (230e-12 - target / taps) / 260e-12
+                if abs(vd) <= span:
+                    found.append((abs(vd), inv, taps, vd))
+    return sorted(found)
+
+
+def test_sequencer_without_inversion():
+    # at 4 taps the edge is 1,276 ps after ext_clk's, past half a period: no inversion; the
+    # edge error at vd = 0 first turns positive at 10 taps (+156 ps), locked at
+    # 356 ps + 10 td = 2.5 ns, td = 214.4 ps, vd = +60 mV (the short side, as the fine loop finds it)
+    inv, taps, vd, delay, gain = inlock.choose(tables(), T)
+    assert (inv, taps) == (0, 10)
+    assert vd == pytest.approx((230e-12 - (T - RX - OUT) / 10) / 260e-12, abs=1e-4)
+    assert delay == pytest.approx(T, abs=0.1e-12)
+    assert gain == pytest.approx(-10 * 260e-12, rel=1e-6)
+
+
+def test_sequencer_with_inversion():
+    # out 100 ps: at 4 taps the edge is 1,076 ps after ext_clk's, inside half a period: invert;
+    # from the falling edge 1,250 + 156 + 230 k turns positive at 5 taps, td = 218.8 ps
+    inv, taps, vd, delay, gain = inlock.choose(tables(out=100e-12), T)
+    assert (inv, taps) == (1, 5)
+    assert vd == pytest.approx((230e-12 - (T / 2 - RX - 100e-12) / 5) / 260e-12, abs=1e-4)
+    assert delay == pytest.approx(T / 2, abs=0.1e-12)
+    assert gain == pytest.approx(-5 * 260e-12, rel=1e-6)
+
+
+def test_sequencer_reads_the_falling_delays_when_inverted():
+    # 60 ps more on the falling side only: the inverted search reaches at 5 taps still, with
+    # td = 206.8 ps
+    inv, taps, vd, _, _ = inlock.choose(tables(out=100e-12, fall_extra=60e-12), T)
+    assert (inv, taps) == (1, 5)
+    assert vd == pytest.approx((230e-12 - (T / 2 - RX - 60e-12 - 100e-12) / 5) / 260e-12, abs=1e-4)
+
+
+def test_sequencer_lock_point_outside_the_span():
+    with pytest.raises(MeasureError, match="no lock point"):
+        inlock.choose(tables(), T, span=(-0.05, 0.05))
+
+
+def test_sequencer_clock_too_slow():
+    # 100 MHz: 16 taps of 230 ps never reach ext_clk's next edge
+    with pytest.raises(MeasureError, match="no tap count up to 16"):
+        inlock.choose(tables(half=5e-9), 10e-9)
+
+
+def solutions(fall_extra=0.0, half=T / 2, span=0.45):
+    """Every (|vd|, inv, taps, vd) that aligns the edge in the linear model, by hand."""
+    found = []
+    for inv in (0, 1):
+        for taps in range(1, 17):
+            for turns in range(0, 5):
+                target = turns * T - (half if inv else 0.0) - RX - OUT - (fall_extra if inv else 0.0)
+                vd = (230e-12 - target / taps) / 260e-12
+                if abs(vd) <= span:
+                    found.append((abs(vd), inv, taps, vd))
+    return sorted(found)
+
+
+def test_centre_nearest_the_centre():
+    _, inv_best, taps_best, vd_best = solutions()[0]
+    inv, taps, vd, delay, gain = inlock.choose(tables(), T, rule="centre")
+    assert (inv, taps) == (inv_best, taps_best)
+    assert vd == pytest.approx(vd_best, abs=1e-4)
+    assert delay == pytest.approx(RX + OUT + taps * cell(vd), abs=0.1e-12)
+    assert gain == pytest.approx(-taps * 260e-12, rel=1e-6)
+
+
+def test_centre_reads_the_falling_delays_when_inverted():
+    plain, shifted = solutions()[0], solutions(fall_extra=120e-12)[0]
+    assert plain[1:3] != shifted[1:3]
+    inv, taps, vd, _, _ = inlock.choose(tables(fall_extra=120e-12), T, rule="centre")
+    assert (inv, taps) == shifted[1:3]
+    assert vd == pytest.approx(shifted[3], abs=1e-4)
+
+
+def test_centre_within_a_narrow_span():
+    inv, taps, vd, _, _ = inlock.choose(tables(), T, span=(-0.040, -0.030), rule="centre")
+    assert -0.040 <= vd <= -0.030
+    assert [x for x in solutions() if -0.040 <= x[3] <= -0.030][0][1:3] == (inv, taps)
+
+
+def test_centre_with_no_solution_in_the_span():
+    with pytest.raises(MeasureError, match="no tap count"):
+        inlock.choose(tables(), T, span=(-0.001, 0.001), rule="centre")
+
+
+@pytest.mark.parametrize("rule", ["sequencer", "centre"])
+def test_choose_rejects_a_delay_rising_with_vd(rule):
+    # the sign chain makes the delay fall as vd rises; a table the other way round has no lock
+    mirrored = [tab._replace(vd=-tab.vd) for tab in tables()]
+    with pytest.raises(MeasureError):
+        inlock.choose(mirrored, T, rule=rule)
+
+
+def test_choose_needs_distinct_points():
+    with pytest.raises(MeasureError, match="distinct"):
+        inlock.choose(tables(vds=(0.1, 0.1)), T)
+
+
+def test_choose_unknown_rule():
+    with pytest.raises(ValueError, match="rule"):
+        inlock.choose(tables(), T, rule="nearest")
+
+
+# ---------------------------------------------------------------------------------------------
+# tap_delays on a synthetic pre-run waveform
+
+def ramp(t, times, rising_first=True):
+    """0..1 square wave toggling at `times` with 40 ps linear edges."""
+    v = np.zeros_like(t)
+    for i, x in enumerate(times):
+        step = np.clip((t - x) / 40e-12 + 0.5, 0, 1)
+        v += step if i % 2 == 0 else -step
+    return v if rising_first else 1 - v
+
+
+def prerun_waves(td=230e-12, out=OUT, rx=RX, fall_extra=0.0):
+    t = np.arange(0, 12e-9, 2e-12)
+    ext_rise = [T / 2 + k * T for k in range(4)]
+    ext_times = sorted(ext_rise + [r + T / 2 for r in ext_rise])
+    w = measure.Waveforms({"time": t, "v(ext_clk)": VDD * ramp(t, ext_times)}, "synthetic")
+    for k in range(1, 17):
+        times = []
+        for r in ext_rise:
+            times += [r + rx + k * td, r + T / 2 + rx + fall_extra + k * td]
+        swing = ramp(t, times)
+        w[f"v(xcore.t{k}_p)"] = VDD - 0.4 + 0.4 * swing
+        w[f"v(xcore.t{k}_n)"] = VDD - 0.4 * swing
+    sel = inlock.PRE_SEL + 1
+    w["v(int_clk)"] = VDD * ramp(t, sorted(
+        [r + rx + sel * td + out for r in ext_rise] + [r + T / 2 + rx + sel * td + out for r in ext_rise]))
+    return w
+
+
+def test_tap_delays_known_answer():
+    rise, fall, out, half = inlock.tap_delays(prerun_waves(fall_extra=15e-12), VDD, T)
+    assert rise == pytest.approx(RX + 230e-12 * np.arange(1, 17), abs=0.5e-12)
+    assert fall == pytest.approx(RX + 15e-12 + 230e-12 * np.arange(1, 17), abs=0.5e-12)
+    assert out == pytest.approx(OUT, abs=0.5e-12)
+    assert half == pytest.approx(T / 2, abs=0.5e-12)
+
+
+def test_tap_delays_past_a_period():
+    # 16 taps of 330 ps reach 5.3 ns, two periods: each tap is chained to the one before
+    rise, _, _, _ = inlock.tap_delays(prerun_waves(td=330e-12), VDD, T)
+    assert rise[-1] == pytest.approx(RX + 16 * 330e-12, abs=0.5e-12)
+
+
+def test_tap_delays_dead_tap():
+    w = prerun_waves()
+    w["v(xcore.t12_p)"] = np.full_like(w.time, VDD - 0.2)
+    w["v(xcore.t12_n)"] = np.full_like(w.time, VDD - 0.2)
+    with pytest.raises(MeasureError, match="tap 12"):
+        inlock.tap_delays(w, VDD, T)
+
+
+def test_tap_delays_missing_column():
+    w = prerun_waves()
+    del w["v(int_clk)"]
+    with pytest.raises(MeasureError, match="int_clk"):
+        inlock.tap_delays(w, VDD, T)
