@@ -4,6 +4,7 @@
 #   make test    measurement-code tests, the logic's self-checking bench and reset test
 #   make line    the delay-line bench at the typical corner
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
+#   make lock-corners  loop400 at every corner, outside CI (sweeps/lock.toml)
 # Sign-off runs need the project's `signoff` command on PATH (README).
 
 SHELL   := /bin/bash
@@ -11,7 +12,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/impasta.toml
 SIMDIR  := build/signoff/impasta.sim.loop400/spec/loop400/tt
 
-.PHONY: all logic loop line test pytest signoff pending clean
+.PHONY: all logic loop line test pytest signoff lock-corners pending clean
 
 all: logic
 
@@ -34,6 +35,9 @@ test: pytest logic-bench logic-reset
 
 signoff: logic-cosim
 	signoff run $(CONFIG)
+
+lock-corners: logic-cosim
+	signoff run sweeps/lock.toml
 
 pending:
 	@cat signoff/pending

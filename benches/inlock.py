@@ -22,13 +22,20 @@ SPAN = (-0.45, 0.45)
 ICP = 40e-6
 CLOOP = 2e-12
 
+# Supply steps of the pre-run, V
+SUPPLY_STEP = 0.018
+
 SETTLE_TOL = 1e-12
 SETTLE_WINDOW = 32
+SETTLE_WINDOWS = 3
 CHECK_CYCLES = 16
 MAX_CYCLES = 400
 
 # Tap sampled for the mux and output buffer's delay in the pre-run
 PRE_SEL = 7
+
+# Cycles of switching before the pre-run's first reading
+WARM_CYCLES = 8
 
 
 def driver(vdd, period, delay):
@@ -115,28 +122,44 @@ def tap_delays(w, vdd, start):
 
 
 def pre_run_times(period):
-    """Times of the pre-run: (first reading's start, centring from, to, second reading's
-    start, end). Every tap's edge is in within 6 ns of ext_clk's at vd = 0 and above; centring
-    from PRE_VD takes under 3 ns."""
-    first = period
-    centre_on = 2 * period + 6e-9
-    centre_off = centre_on + 4e-9
-    second = centre_off
-    return first, centre_on, centre_off, second, second + 1.5 * period + 6e-9
+    """Start and end of the pre-run's readings: at PRE_VD, then (after a 4 ns centring pulse)
+    at vd = 0, then at vdd + and - SUPPLY_STEP, each after a 1 ns ramp. Returns a list of
+    (start, end).
+
+    The delays drift by 10 to 40 ps over the first cycles of switching (tt, 13 taps), so the
+    first reading waits WARM_CYCLES and each later one two cycles. Every tap's edge comes
+    within 6 ns of ext_clk's at vd = 0 and above, and centring from PRE_VD takes under 3 ns.
+    """
+    reading = 1.5 * period + 6e-9
+    first = (WARM_CYCLES * period, WARM_CYCLES * period + reading)
+    second = (first[1] + 4e-9 + 2 * period, first[1] + 4e-9 + 2 * period + reading)
+    high = (second[1] + 2 * period, second[1] + 2 * period + reading)
+    low = (high[1] + 2 * period, high[1] + 2 * period + reading)
+    return [first, second, high, low]
 
 
-def pre_run(c, period, tag="pre"):
+def pre_run(c, period, tag="pre", supply_steps=False):
     """Open loop with the pump held: the delays at vd = PRE_VD (preset by .ic) and, after a
-    centring pulse, at vd = 0, each read at the vd measured then. Returns the Preset."""
+    centring pulse, at vd = 0, each read at the vd measured then; with supply_steps, also at
+    vd = 0 and vdd + and - SUPPLY_STEP. Returns the Preset."""
     cm = 4 * c.vdd / 9
-    first, centre_on, centre_off, second, t_stop = pre_run_times(period)
+    readings = pre_run_times(period)[:4 if supply_steps else 2]
+    centre_on, centre_off = readings[0][1], readings[0][1] + 4e-9
+    t_stop = readings[-1][1]
     probes = (["ext_clk", "int_clk", "xcore.vcm", "xcore.vcp_p", "xcore.vcp_n"]
               + [f"xcore.t{k}_{s}" for k in range(1, 17) for s in "pn"])
     centre = (f"vcentre centre 0 pwl(0 0 {centre_on:.6g} 0 {centre_on + 50e-12:.6g} {c.vdd:.4f} "
               f"{centre_off:.6g} {c.vdd:.4f} {centre_off + 50e-12:.6g} 0)\n")
+    if supply_steps:
+        up, down = readings[1][1], readings[2][1]
+        supply = (f"vdd vdd 0 pwl(0 {c.vdd:.4f} {up:.6g} {c.vdd:.4f} {up + 1e-9:.6g} "
+                  f"{c.vdd + SUPPLY_STEP:.4f} {down:.6g} {c.vdd + SUPPLY_STEP:.4f} "
+                  f"{down + 1e-9:.6g} {c.vdd - SUPPLY_STEP:.4f})\n")
+    else:
+        supply = f"vdd vdd 0 {c.vdd:.4f}\n"
     text = (f"started-in-lock pre-run: open loop at vd = {PRE_VD * 1e3:+.0f} mV, then centred\n"
             + c.includes()
-            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + supply
             + driver(c.vdd, period, period / 2)
             + deck.core()
             + held(PRE_SEL + 1, 0, vdd=c.vdd).replace(deck.level("centre", c.vdd, 0), centre)
@@ -151,18 +174,23 @@ def pre_run(c, period, tag="pre"):
     w = measure.read_wrdata(os.path.join(c.dir, tag + ".txt"))
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
     tables = []
-    for start, stop in ((first, centre_on), (second, t_stop)):
+    for start, stop in readings:
         inside = (w.time >= start) & (w.time <= stop)
         tables.append(Table(float(vd[inside].mean()), *tap_delays(w, c.vdd, start)))
     vcm = float(w["xcore.vcm"][-1])
-    inv, taps, vd_lock, delay, gain = choose(tables, period)
+    inv, taps, vd_lock, delay, gain = choose(tables[:2], period)
     beta = 2 * ICP * abs(gain) / CLOOP
     latency = math.ceil(delay / period)
+    sensitivity = math.nan
+    if supply_steps:
+        high, low = tables[2], tables[3]
+        path = (lambda tab: tab.fall[taps - 1] + tab.out) if inv else (lambda tab: tab.rise[taps - 1] + tab.out)
+        sensitivity = (path(high) - path(low)) / (2 * SUPPLY_STEP * 1e3)
     note(f"pre-run: vd {tables[0].vd * 1e3:+.1f} and {tables[1].vd * 1e3:+.1f} mV read; "
          f"inv {inv}, {taps} taps, vd {vd_lock * 1e3:+.1f} mV, delay {delay * 1e12:.0f} ps "
          f"(m = {latency}), gain {gain * 1e12 * 1e-3:.2f} ps/mV, beta {beta:.3f}, "
          f"vcm {vcm:.4f} V, {cpu / 60:.2f} CPU minutes")
-    return Preset(inv, taps, vd_lock, vcm, delay, gain, latency, beta, cpu)
+    return Preset(inv, taps, vd_lock, vcm, delay, gain, latency, beta, cpu, sensitivity)
 
 
 def choose(tables, period, span=SPAN, rule="sequencer"):
@@ -238,6 +266,21 @@ class Preset(NamedTuple):
     latency: int     # m = ceil(delay / T)
     beta: float      # per-cycle correction 2 Icp |gain| / C
     cpu: float
+    supply: float = math.nan   # the path's delay per mV of vdd at vd = 0, s/mV (supply_steps)
+
+
+def settled(errors, tol=SETTLE_TOL, window=SETTLE_WINDOW, count=SETTLE_WINDOWS):
+    """Whether the means of the last `count` successive `window`-cycle windows of an error
+    series each agree with the one before within tol; returns (settled, the largest of those
+    differences).
+
+    Three windows, not two: a pair of windows either side of the loop's overshoot agrees
+    while the error is still moving (power at tt: 0.61 ps at 80 cycles, then 5 ps more).
+    """
+    errors = measure.window(errors, window * count)
+    means = errors.reshape(count, window).mean(axis=1)
+    diff = float(np.abs(np.diff(means)).max())
+    return diff <= tol, diff
 
 
 # ---------------------------------------------------------------------------------------------
@@ -322,9 +365,6 @@ class Locked:
         self.spice.command(f"stop when time > {self.t_enable:.6g}\n"
                            f"tran 2p {self.t_end:.6g} 0 {period / steps:.6g}")
         self.now = self.t_enable
-        # settled no sooner than 5/beta cycles after the loop closes: the two windows may
-        # start earlier where 5/beta is under their 64 cycles
-        self.min_cycles = max(0, math.ceil(5 / preset.beta) - 2 * SETTLE_WINDOW)
         self.settle = None
         self.cpu = None
 
@@ -361,10 +401,10 @@ class Locked:
         return ext, measure.phase_error(ext, fb, period=self.period)
 
     def run_until_settled(self):
-        """Run in steps of CHECK_CYCLES until two successive 32-cycle means agree within 1 ps,
-        no sooner than 5/beta cycles after the loop closes, or until max_cycles; prints
-        settle_ps and settle_cycles and returns whether it settled."""
-        needed = self.min_cycles + 2 * SETTLE_WINDOW
+        """Run in steps of CHECK_CYCLES until the loop has settled (see `settled`), no sooner
+        than 5/beta cycles after the loop closes, or until max_cycles; prints settle_ps and
+        settle_cycles and returns whether it settled."""
+        needed = max(math.ceil(5 / self.preset.beta), SETTLE_WINDOWS * SETTLE_WINDOW)
         cycles = 0
         while True:
             step = max(1, min(CHECK_CYCLES, self.max_cycles - cycles))
@@ -373,29 +413,28 @@ class Locked:
             if cycles < needed and cycles < self.max_cycles:
                 continue
             _, errors = self.edge_errors()
-            if errors.size < needed:
-                if cycles < self.max_cycles:
-                    continue
-                raise MeasureError(f"{self.name}: {errors.size} cycles measured in {cycles}, "
-                                   f"{needed} needed to judge settling")
-            self.settle = measure.settle(errors, SETTLE_TOL, SETTLE_WINDOW, self.min_cycles)
-            if self.settle.settled or cycles >= self.max_cycles:
+            if errors.size < needed and cycles < self.max_cycles:
+                continue
+            ok, diff = settled(errors)
+            self.settle = measure.Settle(ok, errors.size if ok else None, diff)
+            if ok or cycles >= self.max_cycles:
                 break
-        figure("settle_ps", self.settle.diff * 1e12)
-        figure("settle_cycles", self.settle.cycle if self.settle.settled else errors.size)
+        figure("settle_ps", diff * 1e12)
+        figure("settle_cycles", errors.size)
         note(f"{self.name}: mean edge error {errors[-SETTLE_WINDOW:].mean() * 1e12:+.2f} ps over "
              f"the last {SETTLE_WINDOW} cycles; 5/beta = {5 / self.preset.beta:.0f} cycles")
-        return self.settle.settled
+        return ok
+
     def close(self):
         self.cpu = self.spice.close() + self.preset.cpu
         return self.cpu
 
 
-def start(c, name, f_ref, **options):
+def start(c, name, f_ref, supply_steps=False, **options):
     """Pre-run, then the main run settled; a run that does not settle prints its figures, says
     so and exits non-zero."""
     period = 1 / f_ref
-    preset = pre_run(c, period, tag=name + "_pre")
+    preset = pre_run(c, period, tag=name + "_pre", supply_steps=supply_steps)
     run = Locked(c, name, period, preset, **options)
     if not run.run_until_settled():
         figure("cpu_minutes", run.close() / 60)

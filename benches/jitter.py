@@ -13,15 +13,17 @@ from measure import figure, note  # noqa: E402
 F_REF = 400e6
 CYCLES = 64
 STEPS = 200
+# at T/200 a cycle costs 6 to 10 CPU seconds: the run ends unsettled rather than pass 30 minutes
+MAX_CYCLES = 160
 
 
 def main():
     c = deck.Corner()
     period = 1 / F_REF
-    run = inlock.start(c, "jitter", F_REF, steps=STEPS)
+    run = inlock.start(c, "jitter", F_REF, steps=STEPS, max_cycles=MAX_CYCLES)
 
     t0 = run.now
-    run.run_to(t0 + (CYCLES + 1) * period)
+    run.run_to(t0 + (CYCLES + 2) * period)
     w = run.waveforms()
     _, errors = run.edge_errors(w, since=t0)
     errors = measure.window(errors, CYCLES, 0)

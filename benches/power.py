@@ -22,7 +22,7 @@ def main():
 
     # mean power over whole cycles, ext_clk edge to edge
     t0 = run.now
-    run.run_to(t0 + (CYCLES + 1) * period)
+    run.run_to(t0 + (CYCLES + 2) * period)
     w = run.waveforms()
     ext, errors = run.edge_errors(w, since=t0)
     start, stop = ext[0], ext[CYCLES]

@@ -43,7 +43,7 @@ def main():
     run = inlock.start(c, "spe", F_REF, steps=STEPS, save=PROBES)
 
     t0 = run.now
-    run.run_to(t0 + (CYCLES + 1) * period)
+    run.run_to(t0 + (CYCLES + 2) * period)
     w = run.waveforms()
     _, errors = run.edge_errors(w, since=t0)
     errors = measure.window(errors, CYCLES, 0)

@@ -192,3 +192,53 @@ def test_tap_delays_missing_column():
     del w["v(int_clk)"]
     with pytest.raises(MeasureError, match="int_clk"):
         inlock.tap_delays(w, VDD, T)
+
+
+# ---------------------------------------------------------------------------------------------
+# settled: three successive 32-cycle windows
+
+def test_settled_constant_offset():
+    ok, diff = inlock.settled(np.full(100, -22e-12))
+    assert ok and diff == pytest.approx(0.0, abs=1e-18)
+
+
+def test_settled_reads_the_last_windows():
+    # a 200 ps start that decays with beta = 0.1 is settled by cycle 150, not by cycle 100
+    errors = -15e-12 + 200e-12 * np.exp(-0.1 * np.arange(150))
+    assert inlock.settled(errors)[0]
+    ok, diff = inlock.settled(errors[:100])
+    assert not ok and diff > 1e-12
+
+
+def test_settled_drift_of_one_ps_per_window_and_a_half():
+    # 1.5 ps between window means: not settled; 0.5 ps: settled
+    assert not inlock.settled(np.arange(96) * 1.5e-12 / 32)[0]
+    assert inlock.settled(np.arange(96) * 0.5e-12 / 32)[0]
+
+
+def test_settled_overshoot_fools_two_windows_not_three():
+    # an overshoot whose turning point sits between two windows, then a slow drift back
+    n = np.arange(96)
+    errors = -17e-12 + 0.004e-12 * (n - 32) ** 2
+    first, second, third = errors.reshape(3, 32).mean(axis=1)
+    assert abs(second - first) < 1e-12 < abs(third - second)
+    assert not inlock.settled(errors)[0]
+
+
+def test_settled_picks_the_larger_difference_in_either_order():
+    up = np.concatenate([np.zeros(32), np.full(32, 0.3e-12), np.full(32, 2.0e-12)])
+    down = up[::-1].copy()
+    assert inlock.settled(up)[1] == pytest.approx(1.7e-12)
+    assert inlock.settled(down)[1] == pytest.approx(1.7e-12)
+
+
+def test_settled_too_few_cycles():
+    with pytest.raises(MeasureError, match="does not fit"):
+        inlock.settled(np.zeros(95))
+
+
+def test_settled_garbled():
+    errors = np.zeros(96)
+    errors[50] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        inlock.settled(errors)
