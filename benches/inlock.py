@@ -15,7 +15,7 @@ import measure                               # noqa: E402
 from measure import MeasureError, figure, note  # noqa: E402
 
 # First control point of the pre-run, V of vd (the second is 0, by centring)
-PRE_VD = 0.15
+PRE_VD = 0.10
 SPAN = (-0.45, 0.45)
 
 # Pump and loop capacitor as the conventions give them, for the loop's per-cycle gain beta

@@ -9,10 +9,24 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import deck                      # noqa: E402
 import inlock                    # noqa: E402
-from measure import figure, note  # noqa: E402
+import measure                   # noqa: E402
+from measure import MeasureError, figure, note  # noqa: E402
 
 F_REF = 500e6
 CYCLES = 32
+
+
+def mean_power(t, current, vdd, start, stop):
+    """Mean power that a supply of `vdd` delivers from `start` to `stop`, from the current
+    through its source as ngspice gives it (negative while the source delivers power)."""
+    t, current = measure._waveform(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"power window {start:.6g}..{stop:.6g} is not inside the run "
+                           f"({t[0]:.6g}..{t[-1]:.6g})")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    delivered = -np.interp(times, t, current)
+    return vdd * np.trapezoid(delivered, times) / (stop - start)
 
 
 def main():
@@ -26,12 +40,7 @@ def main():
     w = run.waveforms()
     ext, errors = run.edge_errors(w, since=t0)
     start, stop = ext[0], ext[CYCLES]
-    t = w.time
-    inside = (t >= start) & (t <= stop)
-    current = -np.interp(np.concatenate(([start], t[inside], [stop])), t, w["i(vdd)"])
-    times = np.concatenate(([start], t[inside], [stop]))
-    power = c.vdd * np.trapezoid(current, times) / (stop - start)
-    figure("power_mw", power * 1e3)
+    figure("power_mw", mean_power(w.time, w["i(vdd)"], c.vdd, start, stop) * 1e3)
     figure("error_ps", errors[:CYCLES].mean() * 1e12)
     figure("cpu_minutes", run.close() / 60)
     note(f"power: {CYCLES} cycles from {start * 1e9:.2f} ns, vdd {c.vdd:.3f} V")

@@ -15,6 +15,7 @@ from measure import figure, note  # noqa: E402
 F_REF = 400e6
 CYCLES = 32
 STEPS = 50
+MAX_CYCLES = 160
 # the detector's inputs after its first inverter pair, and its outputs
 PROBES = ["xcore.xpd.refi", "xcore.xpd.fbi", "xcore.up", "xcore.dn"]
 
@@ -40,7 +41,7 @@ def detector(w, vdd, start, stop):
 def main():
     c = deck.Corner()
     period = 1 / F_REF
-    run = inlock.start(c, "spe", F_REF, steps=STEPS, save=PROBES)
+    run = inlock.start(c, "spe", F_REF, steps=STEPS, save=PROBES, max_cycles=MAX_CYCLES)
 
     t0 = run.now
     run.run_to(t0 + (CYCLES + 2) * period)

@@ -67,3 +67,51 @@ mobility terms), `res_xhigh_po` (and its `_0p69` wrapper), `res_high_po` and `ca
 The pump and the detector are ordinary instances of these devices, so their mismatch is on in
 every sample. The pre-run and the main run of one sample use the same seed and the same order
 of device instances, so they draw the same sample.
+
+## The loop at lock
+
+At lock both pump outputs pulse every cycle for the detector's reset width (220 ps at tt) and
+the difference of the two widths carries the correction. The figures below are schematic, tt,
+400 MHz, codes as the sequencer picks them (9 taps, no inversion, vd about +50 mV), from the
+started-in-lock run of `benches/tolerance.py` at loop400's options (T/50, chgtol 1e-13), run
+by hand in the `jitter` bench's tt environment (branch inlock, 2026-12-20).
+
+| cycle after pd_en | edge error (ps) | vd (mV) | pump common mode (mV) | common-mode rate (mV a cycle) |
+|---:|---:|---:|---:|---:|
+| 0 | +51.2 | +53.5 | 800.2 | -0.47 |
+| 16 | -15.8 | +69.2 | 792.5 | -0.34 |
+| 40 | -17.4 | +61.9 | 788.6 | -0.133 |
+| 80 | -15.6 | +53.8 | 784.5 | -0.079 |
+| 120 | -14.7 | +49.0 | 782.0 | -0.048 |
+| 160 | -14.2 | +46.0 | 780.4 | -0.030 |
+| 198 | -13.9 | +44.2 | 779.5 | -0.022 |
+
+The +51 ps at the start is the pre-run's preset error (a line through two control points,
++150 mV and 0, where the delay is curved; `PRE_VD` is now 100 mV).
+
+The common mode falls from vcm with a time constant of about 115 cycles, because the CMFB acts
+only during the pulses. The control buffer reads it (design review L4): the delay moves
++5.1 ps per mV of common mode against -2.81 ps per mV of vd, taken from the same run (cycles
+100 to 198, where the edge moved 1.2 ps while vd fell 6.9 mV and the common mode 3.6 mV).
+The loop follows the drift with a lag, and over cycles 40 to 190 the edge error fits
+
+    error = -13.2 ps + 30.5 ps x (common-mode rate in mV a cycle)
+
+within 0.05 ps. The first term is the loop's static offset, the second its tracking error.
+The 30.5 ps per mV a cycle is 5.1 ps/mV over an effective per-cycle gain of 0.17.
+
+**Edge wander in loop400.** The lock run from reset (CI run e278a33, tt) ended with the edge
+between -17 and -26 ps, wandering with a period of 20-30 cycles (16 ps peak-to-peak over the
+last 100 cycles), while the common mode drifted from 798 to 756 mV. That drift is the same
+effect, larger, and it is the cause: 42 mV of common mode is worth 214 ps of delay that the
+loop must take out with vd, and at 5.1 ps/mV a common-mode ripple of 1.5 mV on a 20-30 cycle
+period moves the edge by about 8 ps each way before the loop (time constant about 6 cycles)
+catches up. The mean of -22 ps is the static offset plus a tracking error of about -9 ps
+(0.3 mV a cycle of drift). What makes the common mode ripple in loop400 was not isolated: the
+started-in-lock runs, which hold the logic's outputs as levels, show a smooth drift at both
+charge tolerances, so the remaining candidates are the logic's own activity through its
+bridges (the `clr` probe every 128 cycles, the divided clock) and the longer history from
+reset. The solver's loose charge tolerance is not the cause (see the comparison in the
+simulation budget). Removing the buffer's common-mode response (L4) removes the path by which
+any common-mode movement reaches the edge, so the fix is the same as for the slow settling
+(doc/notes/lock-cm-drift.md).
