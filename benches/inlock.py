@@ -180,7 +180,7 @@ def pre_run(c, period, tag="pre", supply_steps=False):
     vcm = float(w["xcore.vcm"][-1])
     inv, taps, vd_lock, delay, gain = choose(tables[:2], period)
     beta = 2 * ICP * abs(gain) / CLOOP
-    latency = math.ceil(delay / period)
+    latency = math.ceil(delay / period - 1e-6)
     sensitivity = math.nan
     if supply_steps:
         high, low = tables[2], tables[3]

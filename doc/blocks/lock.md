@@ -66,52 +66,53 @@ design uses: `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt` (thresho
 mobility terms), `res_xhigh_po` (and its `_0p69` wrapper), `res_high_po` and `cap_mim_m3_1`.
 The pump and the detector are ordinary instances of these devices, so their mismatch is on in
 every sample. The pre-run and the main run of one sample use the same seed and the same order
-of device instances, so they draw the same sample.
+of device instances, and ngspice then draws the same values: a small deck under `tt_mm` with
+seed 3 (two `nfet_01v8`, one `res_xhigh_po_0p69`) gave the same two thresholds (743.5 and
+771.0 mV) with and without an extra source and an `.ic` line.
 
 ## The loop at lock
 
 At lock both pump outputs pulse every cycle for the detector's reset width (220 ps at tt) and
 the difference of the two widths carries the correction. The figures below are schematic, tt,
-400 MHz, codes as the sequencer picks them (9 taps, no inversion, vd about +50 mV), from the
-started-in-lock run of `benches/tolerance.py` at loop400's options (T/50, chgtol 1e-13), run
-by hand in the `jitter` bench's tt environment (branch inlock, 2026-12-20).
+400 MHz, with the codes the sequencer picks (9 taps, no inversion, preset vd +53.5 mV). They
+come from `benches/tolerance.py`, run by hand in the `jitter` bench's tt environment (branch
+inlock, 2026-12-20): one pre-run, then the same started-in-lock run for 200 cycles at T/50,
+once with ngspice's default tolerances and once with loop400's chgtol = 1e-13.
 
-| cycle after pd_en | edge error (ps) | vd (mV) | pump common mode (mV) | common-mode rate (mV a cycle) |
+| cycle after pd_en | error, default (ps) | common mode, default (mV) | error, chgtol 1e-13 (ps) | common mode, chgtol 1e-13 (mV) |
 |---:|---:|---:|---:|---:|
-| 0 | +51.2 | +53.5 | 800.2 | -0.47 |
-| 16 | -15.8 | +69.2 | 792.5 | -0.34 |
-| 40 | -17.4 | +61.9 | 788.6 | -0.133 |
-| 80 | -15.6 | +53.8 | 784.5 | -0.079 |
-| 120 | -14.7 | +49.0 | 782.0 | -0.048 |
-| 160 | -14.2 | +46.0 | 780.4 | -0.030 |
-| 198 | -13.9 | +44.2 | 779.5 | -0.022 |
+| 0 | +40.6 | 800.2 | +51.2 | 800.2 |
+| 40 | -30.2 | 782.8 | -17.4 | 788.6 |
+| 100 | -22.7 | 768.0 | -15.1 | 783.1 |
+| 128 | -20.0 | 763.2 (least) | -14.6 | 781.6 |
+| 143 | -2.1 | 765.4 | -14.4 | 781.0 |
+| 198 | -5.5 | 768.8 | -13.9 | 779.5 |
 
-The +51 ps at the start is the pre-run's preset error (a line through two control points,
-+150 mV and 0, where the delay is curved; `PRE_VD` is now 100 mV).
+The +41 to +51 ps at the start is the pre-run's preset error (a line through two control
+points, +150 mV and 0, where the delay is curved; `PRE_VD` is now 100 mV).
 
-The common mode falls from vcm with a time constant of about 115 cycles, because the CMFB acts
-only during the pulses. The control buffer reads it (design review L4): the delay moves
-+5.1 ps per mV of common mode against -2.81 ps per mV of vd, taken from the same run (cycles
-100 to 198, where the edge moved 1.2 ps while vd fell 6.9 mV and the common mode 3.6 mV).
-The loop follows the drift with a lag, and over cycles 40 to 190 the edge error fits
+**The pump's common mode.** The capacitors start at vcm, and the common mode of vcp_p and
+vcp_n falls by 37 mV in 128 cycles, turns, and comes back up slowly while it rings: from cycle
+140 on it wiggles by about 1 mV on a period of 6 to 12 cycles. The CMFB acts only during the
+pulses, so this loop is slow and, as the run shows, underdamped.
 
-    error = -13.2 ps + 30.5 ps x (common-mode rate in mV a cycle)
+**The line reads it.** The control buffer responds to the common mode (design review L4). In
+the run at chgtol 1e-13, cycles 100 to 198, the edge moved 1.2 ps while vd fell 6.9 mV and the
+common mode 3.6 mV, which gives +5.1 ps of delay per mV of common mode against -2.81 ps per mV
+of vd: the loop must move vd by 1.8 mV for every mV the common mode moves, and lags it while
+it does. In that run the edge error over cycles 40 to 190 fits
+-13.2 ps + 30.5 ps x (common-mode rate in mV a cycle) within 0.05 ps.
 
-within 0.05 ps. The first term is the loop's static offset, the second its tracking error.
-The 30.5 ps per mV a cycle is 5.1 ps/mV over an effective per-cycle gain of 0.17.
-
-**Edge wander in loop400.** The lock run from reset (CI run e278a33, tt) ended with the edge
-between -17 and -26 ps, wandering with a period of 20-30 cycles (16 ps peak-to-peak over the
-last 100 cycles), while the common mode drifted from 798 to 756 mV. That drift is the same
-effect, larger, and it is the cause: 42 mV of common mode is worth 214 ps of delay that the
-loop must take out with vd, and at 5.1 ps/mV a common-mode ripple of 1.5 mV on a 20-30 cycle
-period moves the edge by about 8 ps each way before the loop (time constant about 6 cycles)
-catches up. The mean of -22 ps is the static offset plus a tracking error of about -9 ps
-(0.3 mV a cycle of drift). What makes the common mode ripple in loop400 was not isolated: the
-started-in-lock runs, which hold the logic's outputs as levels, show a smooth drift at both
-charge tolerances, so the remaining candidates are the logic's own activity through its
-bridges (the `clr` probe every 128 cycles, the divided clock) and the longer history from
-reset. The solver's loose charge tolerance is not the cause (see the comparison in the
-simulation budget). Removing the buffer's common-mode response (L4) removes the path by which
-any common-mode movement reaches the edge, so the fix is the same as for the slow settling
-(doc/notes/lock-cm-drift.md).
+**Edge wander at lock.** The lock run from reset (loop400, CI run e278a33, tt) ended with the
+edge between -17 and -26 ps, wandering with a period of 20-30 cycles (16 ps peak-to-peak over
+the last 100 cycles) while the common mode drifted from 798 to 756 mV. The started-in-lock run
+at the default tolerances shows the same thing without the logic: the edge follows the common
+mode, from -30 ps while it falls fastest to -2 ps where it turns (cycles 128 to 143), and
+then wanders between -3.4 and -9.5 ps as it rings. The cause is the pump's slow, underdamped
+common-mode loop seen through the buffer's common-mode response: at 5.1 ps/mV, a ripple of
+1.5 mV moves the edge by about 8 ps each way before the loop (per-cycle gain about 0.1)
+catches up, and the drift itself adds a tracking error of about 30 ps per mV a cycle. The
+charge tolerance of loop400 (1e-13) damps this: the same run at chgtol 1e-13 drifts only
+21 mV in 200 cycles and its edge varies 0.6 ps over the last 64 cycles, against 10.1 ps at the
+default. The fix is L4's (a buffer that ignores the common mode); a CMFB that holds between
+pulses would remove the drift itself (doc/notes/lock-cm-drift.md).

@@ -56,11 +56,58 @@ By block, the window detector is 397 of the 1,037 transistors and the phase dete
 
 ## The started-in-lock run by hand
 
-No started-in-lock bench exists yet (spe, jitter, supply and power are pending). To size them,
-one run of that form was made by hand at tt: the core with the logic's outputs held (9 taps,
+Before the started-in-lock benches existed, one run of that form was made by hand at tt: the core with the logic's outputs held (9 taps,
 inv 0, as the line bench's algorithm picks at 400 MHz), the pump's capacitors preset to the
 line bench's lock point, pd_en low for m + 2 = 4 cycles, 300 ns with the default tolerances
 and T/50. It took 4.1 CPU minutes (0.71 s of analysis per simulated ns, without the logic).
 The edge error went from +89 ps to about -20 ps and was still moving: the last two 32-cycle
 means differed by 5.6 ps, so it had not met R3's 1 ps test after 115 measured cycles; the
 benches will need more cycles than 5/β = 50 suggests.
+
+## The started-in-lock benches
+
+The benches of `benches/inlock.py` (doc/blocks/lock.md) each run a pre-run (one open-loop
+transient, with its own parse and operating point) and a main run driven in pipe mode. On this
+machine, shared with seven other sessions (load 10-15 on 8 cores), a cycle of the closed core
+costs far more than the hand run above suggested, because the closed loop at the default
+tolerances takes about 240 timepoints a cycle whatever the longest step:
+
+| run (tt, schematic, branch inlock, 2026-12-20) | longest step, options | cycles | CPU minutes | CPU s a cycle |
+|---|---|---|---|---|
+| pre-run, three separate decks at 500 MHz (first version) | T/100, default | 3 × 5 | 3.15 | |
+| pre-run, one deck, two control points, 500 / 400 MHz | T/50, default | 16 / 12 | 1.4-1.6 | |
+| pre-run with 8 warm-up cycles, 400 MHz | T/50, default | 19 | 2.5-2.9 | |
+| jitter, first run (ended at 66 cycles by a counting fault in the bench) | T/200, default | 66 | about 11.5 | about 9.5 |
+| power, third run (ended by a fault in the bench after settling) | T/50, default | 130 at 500 MHz | not recorded | |
+| `tolerance.py`, pre-run (first control point at 150 mV) | T/50, default | 19 | 2.88 | |
+| `tolerance.py`, the same start at loop400's options | T/50, chgtol 1e-13 | 200 | 16.2 | 4.9 |
+| `tolerance.py`, the same start at the default tolerances | T/50, default | 200 | 18.8 | 5.7 |
+| spe, pre-run (first control point at 100 mV) | T/50, default | 19 | 2.50 | |
+
+Over locked cycles the charge tolerance saves only 14 % (16.2 against 18.8 CPU minutes for
+the same 200 cycles), against 63 % of the timepoints over the first 60 ns of loop400 above.
+
+## Lock options against the default over locked cycles (design review L9)
+
+`benches/tolerance.py` at tt (run by hand in the `jitter` bench's environment, branch inlock,
+2026-12-20, schematic): one pre-run, then the same started-in-lock run, 9 taps, no
+inversion, 400 MHz, T/50, for 200 cycles, once with `deck.LOCK_OPTIONS` (chgtol 1e-13) and
+once with `deck.OPTIONS` (the default). Edge errors compared cycle by cycle from cycle 40 after
+pd_en rose, when both were within 31 ps of ext_clk:
+
+| figure | chgtol 1e-13 | default |
+|---|---|---|
+| mean edge error, cycles 40-198 | -15.0 ps | -16.5 ps |
+| peak-to-peak, last 64 cycles | 0.6 ps | 10.1 ps |
+| pump common mode at cycle 198 | 779.5 mV | 768.8 mV (least 763.2 mV at cycle 128) |
+| largest difference of one cycle's edge, cycles 40-198 | 12.9 ps | |
+| mean difference, cycles 40-198 / last 64 cycles | +1.5 ps / -7.9 ps | |
+
+The loose tolerance is not a small error over locked cycles: it damps the pump's slow
+common-mode loop (doc/notes/lock-cm-drift.md), which the line reads at 5.1 ps/mV, and moves
+single edges by up to 12.9 ps. For loop400's verdict (edges within +-80 ps, flag, one edge a
+cycle, vd in the span) that is inside the margin, and loop400 keeps chgtol 1e-13: the default
+would cost little in lock but 2.7 times the timepoints in the start-up phase measured above,
+and the run is 45 CPU minutes already. loop400's `error_ps` and `error_pp_ps` are therefore
+not offset or jitter figures, and the benches that give those (spe, jitter, supply, power)
+keep the default tolerances.
