@@ -429,15 +429,22 @@ class Locked:
         self.cpu = self.spice.close() + self.preset.cpu
         return self.cpu
 
+    def finish(self):
+        """End the run: print cpu_minutes, and exit non-zero where the loop did not settle (the
+        figures printed before are then those of an unsettled loop and pass no row)."""
+        figure("cpu_minutes", self.close() / 60)
+        if not self.settle.settled:
+            sys.exit(f"{self.name}: the loop did not settle to {SETTLE_TOL * 1e12:.0f} ps within "
+                     f"{self.max_cycles} cycles (last difference {self.settle.diff * 1e12:.2f} ps)")
+
 
 def start(c, name, f_ref, supply_steps=False, **options):
-    """Pre-run, then the main run settled; a run that does not settle prints its figures, says
-    so and exits non-zero."""
+    """Pre-run, then the main run until settled or its cycle limit; the bench reads its figures
+    from there and ends with `finish`, which fails the run if the loop did not settle."""
     period = 1 / f_ref
     preset = pre_run(c, period, tag=name + "_pre", supply_steps=supply_steps)
     run = Locked(c, name, period, preset, **options)
     if not run.run_until_settled():
-        figure("cpu_minutes", run.close() / 60)
-        sys.exit(f"{name}: the loop did not settle to {SETTLE_TOL * 1e12:.0f} ps within "
-                 f"{run.max_cycles} cycles (last difference {run.settle.diff * 1e12:.2f} ps)")
+        note(f"{name}: NOT SETTLED within {run.max_cycles} cycles; the figures below are read "
+             f"all the same and the bench ends with an error")
     return run

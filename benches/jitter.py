@@ -33,9 +33,9 @@ def main():
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
     figure("vd_mv", vd[-1] * 1e3)
     figure("cm_mv", cm[-1] * 1e3)
-    figure("cpu_minutes", run.close() / 60)
     note(f"jitter: {CYCLES} cycles from {t0 * 1e9:.2f} ns; pump common mode "
          f"{cm[w.time.searchsorted(run.t_enable)] * 1e3:.1f} mV at the loop's closing")
+    run.finish()
 
 
 if __name__ == "__main__":

@@ -42,8 +42,8 @@ def main():
     start, stop = ext[0], ext[CYCLES]
     figure("power_mw", mean_power(w.time, w["i(vdd)"], c.vdd, start, stop) * 1e3)
     figure("error_ps", errors[:CYCLES].mean() * 1e12)
-    figure("cpu_minutes", run.close() / 60)
     note(f"power: {CYCLES} cycles from {start * 1e9:.2f} ns, vdd {c.vdd:.3f} V")
+    run.finish()
 
 
 if __name__ == "__main__":

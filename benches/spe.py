@@ -57,8 +57,8 @@ def main():
     cm = (w["xcore.vcp_p"] + w["xcore.vcp_n"]) / 2
     figure("vd_mv", vd[-1] * 1e3)
     figure("cm_mv", cm[-1] * 1e3)
-    figure("cpu_minutes", run.close() / 60)
     note(f"spe: seed {os.environ.get('SIGNOFF_SEED', 'none')}, {CYCLES} cycles from {t0 * 1e9:.2f} ns")
+    run.finish()
 
 
 if __name__ == "__main__":

@@ -46,10 +46,10 @@ def main():
     errors = errors[ext < t_off]
     figure("sij_pp_ps", measure.peak_to_peak(errors) * 1e12)
     figure("sij_mean_ps", errors.mean() * 1e12)
-    figure("cpu_minutes", run.close() / 60)
     note(f"supply: ripple on at {t_on * 1e9:.2f} ns, {errors.size} cycles read from "
          f"{t_read * 1e9:.2f} ns; static ps/mV from the pre-run's steps at vd = 0 with the "
          f"chosen codes, loop open")
+    run.finish()
 
 
 if __name__ == "__main__":
