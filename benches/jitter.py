@@ -13,8 +13,9 @@ from measure import figure, note  # noqa: E402
 F_REF = 400e6
 CYCLES = 64
 STEPS = 200
-# at T/200 a cycle costs 6 to 10 CPU seconds: the run ends unsettled rather than pass 30 minutes
-MAX_CYCLES = 160
+# at T/200 a cycle costs about 9.5 CPU seconds: a run that has not settled at its first check
+# ends there rather than pass 30 CPU minutes
+MAX_CYCLES = 96
 
 
 def main():

@@ -14,6 +14,7 @@ from measure import MeasureError, figure, note  # noqa: E402
 
 F_REF = 500e6
 CYCLES = 32
+MAX_CYCLES = 200
 
 
 def mean_power(t, current, vdd, start, stop):
@@ -32,7 +33,7 @@ def mean_power(t, current, vdd, start, stop):
 def main():
     c = deck.Corner()
     period = 1 / F_REF
-    run = inlock.start(c, "power", F_REF, save=["i(vdd)"], steps=50)
+    run = inlock.start(c, "power", F_REF, save=["i(vdd)"], steps=50, max_cycles=MAX_CYCLES)
 
     # mean power over whole cycles, ext_clk edge to edge
     t0 = run.now

@@ -15,10 +15,10 @@ F_RIPPLE = 10e6
 RIPPLE = 0.018
 QUIET_CYCLES = 64
 MEASURED_PERIODS = 3
-# T/100, not the jitter bench's T/200: settling, one skipped and three measured ripple periods
-# are 230 cycles or more, which at T/200 take over 30 CPU minutes (doc/notes/sim-budget.md)
-STEPS = 100
-MAX_CYCLES = 160
+# T/50, not the jitter bench's T/200: settling, one skipped and three read ripple periods are
+# 260 cycles or more, over 30 CPU minutes at T/200 or T/100 (doc/notes/sim-budget.md)
+STEPS = 50
+MAX_CYCLES = 96
 
 
 def main():

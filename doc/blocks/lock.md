@@ -49,13 +49,19 @@ the ports, so late is positive.
 
 | bench | frequency | longest step | cycle limit | figures |
 |---|---|---|---|---|
-| power | 500 MHz | T/50 | 400 | `power_mw` (mean vdd power over 32 cycles, ext_clk edge to edge) |
-| jitter | 400 MHz | T/200 | 160 | `dj_pp_ps` (peak-to-peak error over 64 cycles after settling) |
-| supply | 400 MHz | T/100 | 160 | `sij_pp_ps`, `quiet_pp_ps`, `static_ps_per_mv` |
-| spe | 400 MHz | T/50 | 400 | `offset_ps` (mean error over 32 cycles), `pd_skew_ps`, `up_minus_dn_ps` |
+| power | 500 MHz | T/50 | 200 | `power_mw` (mean vdd power over 32 cycles, ext_clk edge to edge) |
+| jitter | 400 MHz | T/200 | 96 | `dj_pp_ps` (peak-to-peak error over 64 cycles after settling) |
+| supply | 400 MHz | T/50 | 96 | `sij_pp_ps`, `quiet_pp_ps`, `static_ps_per_mv` |
+| spe | 400 MHz | T/50 | 160 | `offset_ps` (mean error over 32 cycles), `pd_skew_ps`, `up_minus_dn_ps` |
 
 Every bench also prints `settle_ps`, `settle_cycles` and `cpu_minutes`. All use ngspice's
-default tolerances.
+default tolerances. The supply bench takes T/50 rather than the jitter bench's T/200: its
+settling, one skipped and three read ripple periods come to 260 cycles or more, and at about
+9.5 CPU seconds a cycle at T/200 (doc/notes/sim-budget.md) that is over 30 CPU minutes. At the
+default tolerances the closed loop takes about 240 timepoints a cycle, so T/50 binds only
+between edges. The cycle limits keep a run that does not settle near 30 CPU minutes. Where a run has not
+settled by its limit, the bench still prints what it reads, marked as unsettled, and exits
+non-zero so that no row passes on it.
 
 ## Mismatch in the spe samples
 

@@ -111,3 +111,26 @@ would cost little in lock but 2.7 times the timepoints in the start-up phase mea
 and the run is 45 CPU minutes already. loop400's `error_ps` and `error_pp_ps` are therefore
 not offset or jitter figures, and the benches that give those (spe, jitter, supply, power)
 keep the default tolerances.
+
+## What the started-in-lock benches cost CI
+
+At the default tolerances a cycle of the closed core costs 5.7 CPU seconds at T/50 and about
+9.5 at T/200 on this machine, and the pre-run 2.5-2.9 CPU minutes. A bench needs at least 96
+cycles to show settling (three 32-cycle windows) plus what it reads, and with today's pump and
+buffer the loop does not settle within 200 cycles (doc/notes/lock-cm-drift.md). So a run
+costs, up to its cycle limit:
+
+| bench | runs a landing | CPU minutes a run, settled at 96 cycles | at its cycle limit |
+|---|---|---|---|
+| spe (T/50, limit 160, 32 cycles read) | 24 | about 15 | about 21 |
+| power (T/50 at 500 MHz, limit 200, 32 read) | 1 | about 12 | about 20 |
+| jitter (T/200, limit 96, 64 read) | 3 | about 29 | about 29 |
+| supply (T/50, limit 96, 161 read) | 1 | about 28 | about 28 |
+
+These are estimates from the per-cycle costs above, not runs. spe alone comes to 360-500 CPU
+minutes, the whole landing's budget, against the 4-6 CPU minutes a sample aimed at; jitter
+and supply are close to 30 CPU minutes a run, and their cycle limits allow settling only at
+the first check. Neither fits until the loop settles near 96
+cycles (L4 and the pump's CMFB) and the cost of a closed-loop cycle comes down; where that
+cost goes (about 240 timepoints a cycle at the default tolerances, against 50 set by T/50) has
+not been traced.
