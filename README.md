@@ -92,5 +92,5 @@ prints `signoff/pending`.
 `spice/` blocks · `rtl/` logic · `tb/` logic benches · `benches/` decks, command benches,
 measurement code and the behavioural loop reference (`benches/behav/`) · `signoff/`
 configuration and pending list · `tests/` pytest and its cases · `doc/` datasheet, review
-table (`doc/review.md`), design-failure notes (`doc/notes/`), block pages (`doc/blocks/`),
+table (`doc/design_review.rst`), design-failure notes (`doc/notes/`), block pages (`doc/blocks/`),
 plots.
