@@ -10,31 +10,34 @@
 * --- core -------------------------------------------------------------------------------
 * PMOS mirror of the core and of every output: L = 2 um for output resistance and matching,
 * W = 4 x 4 um keeps |Vgs| - |Vth| near 0.2 V, so the outputs stay saturated down to vdd - 0.3 V.
-xmp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
-xmp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
+xmp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 * NMOS pair: unit W=4 L=2 (L well above minimum for matching); K = 4 units in the degenerated leg
-xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1
-xmn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4
+xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xmn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 * degeneration resistor, xhigh_po 2 kohm/sq, R ~ 6 kohm: 19.8 uA at tt. The kit's xhigh_po
 * corners (+15 % at ss, -15 % at ff) offset the mobility's: ss 125 C runs ~13 % above tt,
 * ff -40 C ~1 % below, so tt is set 1 % low to centre the spread in the +-15 % budget.
 xr1 rs vss vss sky130_fd_pr__res_xhigh_po w=1 l=2.74
 * --- start-up -----------------------------------------------------------------------------
-* A weak long PMOS (two W=0.42 L=8 in series; longer single pfets fail the ss model bins) pulls st high while the core is off; st turns on xms3, which pulls the PMOS
-* gate pg down and lifts the NMOS gate ng until the loop takes over; the running core's ng
-* (about 0.8 V) then holds st low through xms2 and xms3 is off (source at ng, gate at 0).
-xms1a sm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
-xms1b st vss sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
-xms2 st ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-xms3 pg st ng vss sky130_fd_pr__nfet_01v8 w=1 l=1
+* A weak long PMOS (two W=0.42 L=8 in series; longer single pfets fail the ss model bins)
+* pulls st high while the core is off, and xms3 then pulls the PMOS gate pg down. It injects
+* into that one node only: a path from pg to ng needed Vsg + Vgs above the supply when cold.
+* xms2 copies the core's NMOS diode, so st falls once the core carries more than the pull-up's
+* ~1 uA, and running at 20 uA it holds st within millivolts of vss.
+xms1a sm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1b st vss sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms2 st ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* start device: tens of uA with st at vdd, below 1 nA leakage with st at vss
+xms3 pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- outputs: 20 uA each, same device as the core's mirror ---------------------------------
-xo1 ib_rx   pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
-xo2 ib_line pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
-xo3 ib_mux  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
-xo4 ib_c2c  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
-xo5 ib_cp   pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
-xo6 ib_buf  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
-xo7 ib_win  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
+xo1 ib_rx   pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xo2 ib_line pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xo3 ib_mux  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xo4 ib_c2c  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xo5 ib_cp   pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xo6 ib_buf  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xo7 ib_win  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 * --- vcm: 5 + 4 matched 10 kohm units from vdd to vss: vcm = 4/9 vdd = 0.80 V at 1.80 V --------
 * 20 uA, 22 kohm source resistance; the ratio holds over corners, so the pump's output
 * range keeps its share of headroom on both sides.

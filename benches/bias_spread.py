@@ -1,0 +1,96 @@
+"""The bias's output current over process x resistor corner x temperature, each taken alone.
+
+Run by hand from the project's root: python3 benches/bias_spread.py [NETLIST]. It writes one
+deck for each process and resistor corner in build/bias_spread/, runs them two at a time, and
+prints each output current and its deviation from the tt, nominal-resistor, 27 C value.
+"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+KIT = "/opt/pdk/sky130A/libs.tech/combined"
+PROCESSES = ["tt", "ss", "ff"]
+RESISTORS = {"low": "res_low__cap_low", "nom": "res_typical__cap_typical", "high": "res_high__cap_high"}
+PARAMETERS = {"low": ("res_low", "cap_low"), "nom": ("res_nom", "cap_nom"), "high": ("res_high", "cap_high")}
+TEMPERATURES = [-40, 27, 125]
+VDD = 1.80
+
+
+def header(process, resistor):
+    res, cap = PARAMETERS[resistor]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in [f"parameters_fet_{process}", f"parameters_{res}", f"parameters_{cap}", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]:
+        lines.append(f".include {KIT}/continuous/{name}.spice")
+    lines += [f".include {KIT}/corners/{process}.spice",
+              f".include {KIT}/corners/{process}/specialized_cells.spice",
+              f".include {KIT}/rescap/{RESISTORS[resistor]}.spice",
+              f".include {KIT}/rescap/{RESISTORS[resistor]}__lin.spice"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(process, resistor, netlist):
+    ops = "".join(f"option temp={t}\nop\nprint i(vcp) v(vcm) v(xb.st)\n" for t in TEMPERATURES)
+    return f"""* bias spread, {process}, res {resistor}
+{header(process, resistor)}.include {netlist}
+vdd vdd 0 {VDD}
+xb ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcm vdd 0 dll_bias
+vcp ib5 d5 0
+xd5 d5 d5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.nodeset v(xb.ng)=0.9
+.options noopiter
+.control
+set num_threads=1
+{ops}echo bench_done
+.endc
+.end
+"""
+
+
+def run(job):
+    process, resistor, netlist, folder = job
+    path = os.path.join(folder, f"spread_{process}_{resistor}.sp")
+    with open(path, "w") as out:
+        out.write(deck(process, resistor, netlist))
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    text = result.stdout
+    currents = [float(x) for x in re.findall(r"^i\(vcp\) = ([-+0-9.eE]+)", text, re.M)]
+    if result.returncode != 0 or "bench_done" not in text or len(currents) != len(TEMPERATURES):
+        sys.exit(f"ngspice failed on {path}")
+    return process, resistor, currents
+
+
+def main():
+    netlist = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else "spice/dll_bias.spice")
+    folder = os.path.abspath("build/bias_spread")
+    os.makedirs(folder, exist_ok=True)
+    jobs = [(p, r, netlist, folder) for p in PROCESSES for r in RESISTORS]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        results = {(p, r): c for p, r, c in pool.map(run, jobs)}
+    typical = results[("tt", "nom")][TEMPERATURES.index(27)]
+    print(f"{'process':8} {'res':5} " + " ".join(f"{t:>14}" for t in TEMPERATURES))
+    worst = []
+    for (process, resistor), currents in results.items():
+        cells = []
+        for current in currents:
+            deviation = (current / typical - 1) * 100
+            worst.append(deviation)
+            cells.append(f"{current * 1e6:6.2f} {deviation:+6.1f}%")
+        print(f"{process:8} {resistor:5} " + " ".join(cells))
+    print(f"typical_ua = {typical * 1e6:.3f}")
+    print(f"spread_low_pct = {min(worst):.1f}")
+    print(f"spread_high_pct = {max(worst):.1f}")
+
+
+if __name__ == "__main__":
+    main()
