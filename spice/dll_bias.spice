@@ -1,33 +1,31 @@
-* dll_bias: Impasta bias generator (architecture, section 2; conventions, "Bias").
-* Constant-gm (beta-multiplier) reference with start-up, PMOS mirrors sourcing 20 uA (tt) out of
-* each ib_* port into a block's diode-connected nfet_01v8 W=2 L=1, and the pump's common-mode
-* reference vcm = 0.80 V at tt (0.444 vdd, a divider of matched unit resistors).
-*
-* Core: I = 2 / (un Cox (W/L)1 R^2) * (1 - 1/sqrt(K))^2, K = 4; start-up injects into it
-* until the loop holds itself.
-* Supply: core 2 x 20 uA, seven outputs 7 x 20 uA, vcm divider 20 uA, start-up < 2 uA: ~0.2 mA.
+* dll_bias: Impasta bias generator, a resistorless current reference with start-up and mirrors
+* Core: I = 2 b3^2 (n UT ln K)^2 / b4 (b3, b4 the betas of xmn3 and xmn4, K = 4), about 5 uA;
+* no resistor sets it, and mobility against UT^2 leaves it within -1..+8 % over process and
+* temperature. Each ib_* port sources 4 x the core's current, 20 uA at tt, into a block's
+* diode-connected nfet_01v8 W=2 L=1; vcm = 4/9 vdd (0.80 V at tt) from matched resistors.
 .subckt dll_bias ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win vcm vdd vss
 * --- core -------------------------------------------------------------------------------
-* PMOS mirror of the core and of every output: L = 2 um for output resistance and matching,
-* W = 4 x 4 um keeps |Vgs| - |Vth| near 0.2 V, so the outputs stay saturated down to vdd - 0.3 V.
-xmp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xmp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* NMOS pair: unit W=4 L=2 (L well above minimum for matching); K = 4 units in the degenerated leg
-xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xmn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* degeneration resistor, xhigh_po 2 kohm/sq, R ~ 6 kohm: 19.8 uA at tt. The kit's xhigh_po
-* corners (+15 % at ss, -15 % at ff) offset the mobility's: ss 125 C runs ~13 % above tt,
-* ff -40 C ~1 % below, so tt is set 1 % low to centre the spread in the +-15 % budget.
-xr1 rs vss vss sky130_fd_pr__res_xhigh_po w=1 l=2.74
+* PMOS mirror: one W=4 L=2 unit per branch, a quarter of each output (same current density)
+xmp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp3 gb pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS pair near weak inversion (W/L = 40 at 5 uA), so rs sits at n UT ln K (47 mV at 27 C)
+xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+xmn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
+* triode device in place of the resistor; W sets the current (about 3.5 % per 1 % of W)
+xmn3 rs gb vss vss sky130_fd_pr__nfet_01v8 w=2.855 l=4 ad=0.828 as=0.828 pd=6.29 ps=6.29
+* its gate bias: a long diode in strong inversion (gb ~1.2 V), b3/b4 well above the lower
+* limit of 1, below which the core has no operating point of its own
+xmn4 gb gb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- start-up -----------------------------------------------------------------------------
 * A weak long PMOS (two W=0.42 L=8 in series; longer single pfets fail the ss model bins)
 * pulls st high while the core is off, and xms3 then pulls the PMOS gate pg down. It injects
 * into that one node only: a path from pg to ng needed Vsg + Vgs above the supply when cold.
 * xms2 copies the core's NMOS diode, so st falls once the core carries more than the pull-up's
-* ~1 uA, and running at 20 uA it holds st within millivolts of vss.
+* 0.5-0.9 uA, and running at 5 uA it holds st within millivolts of vss.
 xms1a sm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms1b st vss sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms2 st ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2 st ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 * start device: tens of uA with st at vdd, below 1 nA leakage with st at vss
 xms3 pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- outputs: 20 uA each, same device as the core's mirror ---------------------------------
