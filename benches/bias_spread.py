@@ -47,7 +47,7 @@ xd3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.nodeset v(xb.ng)=0.9
+.nodeset v(xb.ng)=0.55
 .options noopiter
 .control
 set num_threads=1
@@ -57,17 +57,40 @@ set num_threads=1
 """
 
 
+def read_currents(text, count=len(TEMPERATURES)):
+    """The ib_cp currents an ngspice log prints, one for each temperature, in amperes."""
+    if "bench_done" not in text:
+        raise ValueError("the log has no bench_done mark: ngspice stopped early")
+    words = re.findall(r"^i\(vcp\) = (\S+)", text, re.M)
+    if len(words) != count:
+        raise ValueError(f"the log prints {len(words)} ib_cp currents, not {count}")
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        raise ValueError(f"an ib_cp current is not a number: {words}") from None
+
+
+def spread(results):
+    """Each current's deviation from the tt, nominal-resistor, 27 C one, in %, and the extremes."""
+    typical = results[("tt", "nom")][TEMPERATURES.index(27)]
+    deviations = {key: [(current / typical - 1) * 100 for current in currents]
+                  for key, currents in results.items()}
+    every = [value for values in deviations.values() for value in values]
+    return typical, deviations, min(every), max(every)
+
+
 def run(job):
     process, resistor, netlist, folder = job
     path = os.path.join(folder, f"spread_{process}_{resistor}.sp")
     with open(path, "w") as out:
         out.write(deck(process, resistor, netlist))
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    text = result.stdout
-    currents = [float(x) for x in re.findall(r"^i\(vcp\) = ([-+0-9.eE]+)", text, re.M)]
-    if result.returncode != 0 or "bench_done" not in text or len(currents) != len(TEMPERATURES):
-        sys.exit(f"ngspice failed on {path}")
-    return process, resistor, currents
+    if result.returncode != 0:
+        sys.exit(f"ngspice failed on {path} (exit {result.returncode})")
+    try:
+        return process, resistor, read_currents(result.stdout)
+    except ValueError as fault:
+        sys.exit(f"{path}: {fault}")
 
 
 def main():
@@ -77,19 +100,15 @@ def main():
     jobs = [(p, r, netlist, folder) for p in PROCESSES for r in RESISTORS]
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         results = {(p, r): c for p, r, c in pool.map(run, jobs)}
-    typical = results[("tt", "nom")][TEMPERATURES.index(27)]
+
+    typical, deviations, lowest, highest = spread(results)
     print(f"{'process':8} {'res':5} " + " ".join(f"{t:>14}" for t in TEMPERATURES))
-    worst = []
-    for (process, resistor), currents in results.items():
-        cells = []
-        for current in currents:
-            deviation = (current / typical - 1) * 100
-            worst.append(deviation)
-            cells.append(f"{current * 1e6:6.2f} {deviation:+6.1f}%")
-        print(f"{process:8} {resistor:5} " + " ".join(cells))
+    for key, currents in results.items():
+        cells = [f"{current * 1e6:6.2f} {deviation:+6.1f}%" for current, deviation in zip(currents, deviations[key])]
+        print(f"{key[0]:8} {key[1]:5} " + " ".join(cells))
     print(f"typical_ua = {typical * 1e6:.3f}")
-    print(f"spread_low_pct = {min(worst):.1f}")
-    print(f"spread_high_pct = {max(worst):.1f}")
+    print(f"spread_low_pct = {lowest:.1f}")
+    print(f"spread_high_pct = {highest:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,18 +1,14 @@
-* bias_startup: dll_bias on 1 us and 100 us supply ramps against a copy started at the running point
-* Three copies of the bias, each output into a block's reference diode (nfet_01v8 W=2 L=1)
-* behind a 0 V ammeter. Copy a sees a 1 us ramp, copy b a 100 us ramp, copy c the supply on
-* from the start with its ng node set to 0.9 V in the operating point, so that it runs whatever
-* its start-up does. start_*_ratio is ib_cp of a ramped copy over copy c's, both averaged over
-* the last 10 us; start_*_us is the time from the ramp's start to 90 % of copy c's current.
+* dll_bias start-up on 1 us and 100 us supply ramps (design review L2)
 .title bias_startup
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/dll_bias.spice
 
-* supplies: 0 V for 1 us, then a linear ramp to vdd
+* supplies: 0 V for 1 us, then a 1 us (a) or 100 us (b) ramp to vdd; c on from the start
 va vdda 0 pwl(0 0 1u 0 2u {vdd})
 vb vddb 0 pwl(0 0 1u 0 101u {vdd})
 vc vddc 0 {vdd}
 
+* each output into a block's reference diode, behind a 0 V ammeter
 .subckt loads ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win
 v1 ib_rx   d1 0
 v2 ib_line d2 0
@@ -37,6 +33,9 @@ xbb b1 b2 b3 b4 b5 b6 b7 vcmb vddb 0 dll_bias
 xlb b1 b2 b3 b4 b5 b6 b7 loads
 xbc c1 c2 c3 c4 c5 c6 c7 vcmc vddc 0 dll_bias
 xlc c1 c2 c3 c4 c5 c6 c7 loads
+* Copy c has its ng node held at 0.9 V, above the running point, in the operating point: it
+* settles to the running point whatever its start-up does, and the ramped copies are read
+* against it.
 .ic v(xbc.ng)=0.9
 
 * noopiter: a plain Newton step from zero overflows the poly resistor's body expression
@@ -63,6 +62,7 @@ let tb = 150u
 meas tran ta when i(v.xla.v5)=level90 rise=1
 meas tran tb when i(v.xlb.v5)=level90 rise=1
 
+* each ramped copy's ib_cp over the running copy's
 let start_1us_ratio = ia/ic
 let start_100us_ratio = ib/ic
 let start_1us_us = (ta - 1u)*1e6
