@@ -1,35 +1,82 @@
 # Bias generator and charge pump: measured figures
 
-Blocks `dll_bias` (spice/dll_bias.spice) and `dll_cp` (spice/dll_cp.spice); benches
-`benches/bias_startup.sp` and `benches/cp_char.sp` (plain ngspice, corner chosen by the marked
-lines at the top of each deck). Corners: tt 27 C 1.80 V; ss 125 C 1.71 V, res and cap high;
-ff -40 C 1.89 V, res and cap low. Every figure below is schematic (no layout), ngspice 45, one
-thread. The pump is fed from `dll_bias` in its bench.
+Blocks `dll_bias` (spice/dll_bias.spice) and `dll_cp` (spice/dll_cp.spice). The bias has the
+sign-off bench `bias` (benches/bias_startup.sp, run by `signoff sim signoff/impasta.toml bias
+--corner CORNER`) and the by-hand sweep benches/bias_spread.py; the pump has the plain ngspice
+deck benches/cp_char.sp (corner chosen by the marked lines at the top). Corners: tt 27 C 1.80 V;
+ss 125 C 1.71 V, res and cap high; ff -40 C 1.89 V, res and cap low. Every figure below is
+schematic (no layout), ngspice 45, one thread.
 
 ## dll_bias
 
-Constant-gm (beta-multiplier) core, K = 4, xhigh_po degeneration (~6 kohm), NMOS start-up
-(weak PMOS pull-up, injection into the core until it holds itself), seven PMOS mirror outputs
-(W4 L2 x 4) into the blocks' reference diodes (nfet W2 L1), vcm = 4/9 vdd from nine matched
-10 kohm xhigh_po units (20 uA, 22 kohm source resistance).
+The core is a resistorless current reference. An NMOS pair near weak inversion (`xmn1`, and
+`xmn2` with K = 4 times its width) puts n UT ln K across a triode NMOS (`xmn3`, W 2.855 L 4)
+in place of the usual resistor, and that device's gate is biased by a long diode in strong
+inversion (`xmn4`, W 1 L 8) fed from the same PMOS mirror. The current settles where the two
+agree, I = 2 b3^2 (n UT ln K)^2 / b4, about 5 uA. No resistor enters it, and the mobility and
+UT^2 terms nearly cancel over temperature. Each output mirrors 4 times the core's current
+(W4 L2 x 4 against one W4 L2 unit, at the same current density) into a block's reference diode
+(nfet W2 L1). vcm = 4/9 vdd comes from nine matched 10 kohm xhigh_po units (20 uA, 22 kohm
+source resistance).
 
-| figure | tt | ss | ff | budget |
+The start-up pulls the PMOS gate `pg` to vss through `xms3` while `st` is high. A weak pull-up
+(two pfet W0.42 L8 in series, 0.5-1.0 uA) holds `st` high until `xms2`, a copy of the core's
+NMOS diode, carries more than that; running, `st` sits at 3-8 mV and `xms3` leaks at most 11 pA
+(ff, 125 C, 1.89 V), under 1e-5 of the core's current. The earlier start-up stuck when cold
+(doc/notes/bias-cold-start.md), and the earlier constant-gm core followed temperature and the
+resistor corner (doc/notes/bias-current-spread.md).
+
+Every device has junction areas and perimeters (single finger, ad = as = 0.29 W um^2,
+pd = ps = 2 (W + 0.29) um; the kit's models run with scale = 1u, so these are the wrapper's
+units).
+
+### Output current over process, resistor corner and temperature
+
+benches/bias_spread.py at 1.80 V, ib_cp into its reference diode, operating point (branch bias,
+2026-12-20, schematic). The resistor corner moves no figure (the three rows of each process are
+equal to the last digit), so one row a process is given. Deviation is from the tt, nominal,
+27 C value.
+
+| process | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 21.22 uA (+6.2 %) | 19.99 uA (0.0 %) | 20.42 uA (+2.2 %) |
+| ss | 21.35 uA (+6.9 %) | 20.11 uA (+0.6 %) | 20.51 uA (+2.6 %) |
+| ff | 21.09 uA (+5.5 %) | 19.87 uA (-0.6 %) | 20.33 uA (+1.7 %) |
+
+The constant-gm core before it spanned 11.5-42.6 uA (-42.7 % to +115.3 %) over the same 27
+points. The budget is +-15 %.
+
+### Start-up bench
+
+`signoff sim signoff/impasta.toml bias --corner tt` (and `ss`, `ff`), branch bias, 2026-12-20,
+schematic. Three copies of the bias: one on a 1 us supply ramp, one on a 100 us ramp, and one
+with the supply on from the start and its `ng` held above the running point in the operating
+point, which gives the running current. Each ratio is ib_cp of a ramped copy over that of the
+running copy, averaged over the last 10 us of a 150 us run. Rows run at every corner for
+-40 / 27 / 125 C and 1.71 / 1.89 V (18 runs).
+
+| figure | row, limit | tt | ss | ff |
 |---|---|---|---|---|
-| each ib_* output, uA (all seven equal in nominal runs) | 19.79 | 22.44 | 19.48 | 20, +-15 % |
-| deviation from 20 uA | -1.0 % | +12.2 % | -2.6 % | +-15 % |
-| vcm, V | 0.800 | 0.760 | 0.840 | 0.80 at tt |
-| bias supply current, uA | 198.9 | 219.2 | 201.1 | 300 |
-| start-up, 1 us ramp: ib_cp at 90 % of final, us after the ramp starts | 1.17 | 1.19 | 1.13 | starts |
-| start-up, 100 us ramp: same | 88.7 | 87.5 | 95.2 | starts |
+| start_1us_ratio, all six points | bias_start_1us, >= 0.9 | 1.000 | 1.000 | 1.000 |
+| start_100us_ratio, all six points | bias_start_100us, >= 0.9 | 1.000 | 1.000 | 1.000 |
+| running_ua, least and most | bias_current, 17-23 uA | 19.38-21.99 | 19.65-22.31 | 19.13-21.68 |
+| 90 % of ib_cp, 1 us ramp, us from the ramp's start | | 0.81-0.94 | 0.85-0.96 | 0.78-0.92 |
+| 90 % of ib_cp, 100 us ramp, us from the ramp's start | | 82.3-89.2 | 83.4-89.5 | 81.6-89.0 |
+| bias supply current, uA | | 169.8-192.4 | 169.3-192.1 | 171.3-193.8 |
+| vcm at 1.71 / 1.89 V | | 0.760 / 0.840 | 0.760 / 0.840 | 0.760 / 0.840 |
 
-On the 100 us ramp the outputs follow the supply (90 % of the final current is reached while
-vdd is still rising, at about 1.6 V); on the 1 us ramp they settle 0.13-0.19 us after the ramp
-ends. Both copies reach the same final currents as a plain operating point (no stuck state).
-The core's temperature and corner spread: the kit's xhigh_po corner (+15 % at ss, -15 % at ff)
-partly offsets the mobility; tt is set 1 % low to centre the spread in the budget. Note: in the
-kit as simulated, xhigh_po shows no temperature coefficient (24.4 kohm for the same part at
-27 C and 125 C in the ss corner), so silicon with the model's intended tc1 (-2.5e-3/K) would push
-ss higher: a risk to recheck against measured data.
+On both ramps the outputs follow the supply and reach 90 % before the ramp ends. At the CI
+corners' own points the outputs carry 19.99 uA (tt, from the sweep), 20.09 uA (ss, 125 C,
+1.71 V) and 21.68 uA (ff, -40 C, 1.89 V); the constant-gm core gave 19.79 / 22.44 / 19.48 uA,
+so the pump's and the line's ss and ff figures above and in the other block pages were taken
+with about 10 % more (ss) and 10 % less (ff) current than they now get. The current rises
+about 3 % for each 90 mV of supply (the core's PMOS branches other than the diode see vdd).
+One run is about 8 s of CPU (ngspice, with the models' loading); a corner's six runs take
+about 64-71 CPU seconds through signoff, 3.3 CPU minutes for the three corners.
+
+The old netlist in this bench (ss, -40 C, 1.71 V, `--at temp=-40 --at vdd=1.71`) gives
+start_1us_ratio = start_100us_ratio = 0.038 (0.43 uA against 11.4 uA): the bench catches the
+cold stick.
 
 ## dll_cp
 
@@ -131,10 +178,11 @@ with its mean (about 6.7 %).
 
 ## Bias mismatch
 
-tt_mm, 10 samples (seeds 1-10), outputs into a fixed 0.87 V (the reference diode's tt voltage):
-output current mean 20.23 uA, sigma 1.11 uA over all 70 outputs (5.5 %, mostly the core,
-common to all outputs of a sample); spread between the seven outputs of one sample (max - min)
-2.1-7.2 %; vcm mean 0.801 V, sigma 7.9 mV. The +-15 % budget is met over corners at nominal
-mismatch only: ss (+12.2 %) plus a 2-sigma core shift would exceed it. Not fixed: larger core
-devices (the K = 4 pair and the PMOS mirror) would cut the core's sigma.
-Deck: /work/runs/cp/mcb/mc_bias.sp (run folder).
+tt_mm by hand (device mismatch on, 12 samples, seeds 1-12, 1.80 V, 27 C, ib_cp into its
+reference diode; deck from benches/bias_spread.py with MC_MM_SWITCH = 1, branch bias,
+2026-12-20, schematic): mean 20.52 uA, sigma 0.98 uA (4.8 %). The constant-gm core in the same
+run (same start-up) gave mean 20.72 uA, sigma 1.47 uA (7.1 %). The current rises about 2.2 % for each 1 % of
+`xmn3`'s width, so that device and the K = 4 pair (n UT ln K is 47 mV,
+and a 1 mV offset moves the current about 4 %) carry most of the spread. Larger devices in the
+pair would cut it further. Not rerun: the spread between the seven outputs of one sample (the
+mirrors are unchanged: 2.1-7.2 % before) and vcm (unchanged divider: sigma 7.9 mV).
