@@ -12,7 +12,7 @@ xmp3 gb pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 * NMOS pair near weak inversion (W/L = 40 at 5 uA), so rs sits at n UT ln K (47 mV at 27 C)
 xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 xmn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
-* triode device in place of the resistor; W sets the current (about 3.5 % per 1 % of W)
+* triode device in place of the resistor; W sets the current (about 2.2 % per 1 % of W)
 xmn3 rs gb vss vss sky130_fd_pr__nfet_01v8 w=2.855 l=4 ad=0.828 as=0.828 pd=6.29 ps=6.29
 * its gate bias: a long diode in strong inversion (gb ~1.2 V), b3/b4 well above the lower
 * limit of 1, below which the core has no operating point of its own

@@ -13,12 +13,12 @@ temperature. The kit's process corners barely move mobility (ss and ff within 2 
 high x -40 / 27 / 125 C at 1.80 V, branch bias, 2026-12-20, schematic).
 
 1. Constant-gm as built: -42.7 % to +115.3 %.
-2. Constant-gm with an iso_pw resistor (tc about +3.5e-3/K) in series with the xhigh_po, three
-   quarters of the resistance at 27 C: temperature flattened to -10..+1 % at each resistor
+2. Constant-gm with an iso_pw resistor (tc about +3.5e-3/K) in series with the xhigh_po, seven
+   tenths of the resistance at 27 C: temperature flattened to -10..+1 % at each resistor
    corner, but the p-well's +-27 % corner widened the resistor spread to -36 % / +67 %.
 3. The resistor replaced by a triode NMOS whose gate sits on `ng`: in strong inversion such a
-   core has no current of its own (both sides scale as sqrt(I)), and the start-up's 0.7 uA set
-   it, whatever the device's length.
+   core has no current of its own (both sides scale as sqrt(I)), and the start-up set it near
+   0.7 uA, whatever the device's length.
 4. The triode NMOS (`xmn3`) with its gate on a separate long diode in strong inversion (`xmn4`,
    fed from the PMOS mirror), the pair `xmn1` / `xmn2` near weak inversion, core at 5 uA and
    outputs at 4 times that: -0.6 % to +6.9 %, 19.99 uA at tt. Kept.
@@ -28,7 +28,7 @@ has no operating point of its own below it: a W1 L1 triode device against a W1 L
 back to the start-up's current). Lengths 4 and 8 um put `gb` near 1.2 V and bring the
 current's sensitivity to `xmn3`'s width down from 3.5 to 2.2 % per %. Over supply the current
 moves about 3 % for each 90 mV, so over temperature, supply and the three corners the outputs
-stay within 19.1-22.3 uA (-4.4 % to +11.6 %). Mismatch sigma at tt is 4.8 % (7.1 % before).
+stay within 19.1-22.3 uA (-4.3 % to +11.6 %). Mismatch sigma at tt is 4.8 % (7.1 % before).
 
 **Run.** `python3 benches/bias_spread.py` (about 6 CPU seconds) and `signoff sim
 signoff/impasta.toml bias --corner tt` (and ss, ff), branch bias, 2026-12-20, schematic; the
