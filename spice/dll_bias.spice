@@ -1,6 +1,6 @@
 * dll_bias: Impasta bias generator, a resistorless current reference with start-up and mirrors
 * Core: I = 2 b3^2 (n UT ln K)^2 / b4 (b3, b4 the betas of xmn3 and xmn4, K = 4), about 5 uA;
-* no resistor sets it, and mobility against UT^2 leaves it within -1..+8 % over process and
+* no resistor sets it, and mobility against UT^2 leaves it within 0..+8 % over process and
 * temperature. Each ib_* port sources 4 x the core's current, 20 uA at tt, into a block's
 * diode-connected nfet_01v8 W=2 L=1; vcm = 4/9 vdd (0.80 V at tt) from matched resistors.
 .subckt dll_bias ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win vcm vdd vss
@@ -9,11 +9,15 @@
 xmp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp3 gb pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS pair near weak inversion (W/L = 40 at 5 uA), so rs sits at n UT ln K (47 mV at 27 C)
+* NMOS pair near weak inversion (W/L = 40 at 5 uA), so rs sits near n UT ln K (44 mV at 27 C)
 xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
-xmn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
+xmn2 nd ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
+* Cascode: holds xmn2's drain at 0.12-0.17 V whatever the supply; without it xmn2's output
+* conductance moved the current 6 % over 1.71-1.89 V (now 2 %). Low Vt and wide, so that pg
+* keeps 0.2 V across it at ss, -40 C, 1.71 V, where pg falls to 0.33 V.
+xmc pg ng nd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
 * triode device in place of the resistor; W sets the current (about 2.2 % per 1 % of W)
-xmn3 rs gb vss vss sky130_fd_pr__nfet_01v8 w=2.855 l=4 ad=0.828 as=0.828 pd=6.29 ps=6.29
+xmn3 rs gb vss vss sky130_fd_pr__nfet_01v8 w=3.065 l=4 ad=0.889 as=0.889 pd=6.71 ps=6.71
 * its gate bias: a long diode in strong inversion (gb ~1.2 V), b3/b4 well above the lower
 * limit of 1, below which the core has no operating point of its own
 xmn4 gb gb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,7 +26,7 @@ xmn4 gb gb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 * pulls st high while the core is off, and xms3 then pulls the PMOS gate pg down. It injects
 * into that one node only: a path from pg to ng needed Vsg + Vgs above the supply when cold.
 * xms2 copies the core's NMOS diode, so st falls once the core carries more than the pull-up's
-* 0.5-0.9 uA, and running at 5 uA it holds st within millivolts of vss.
+* 0.5-1.0 uA, and running at 5 uA it holds st within millivolts of vss.
 xms1a sm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms1b st vss sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms2 st ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
