@@ -10,18 +10,19 @@ schematic (no layout), ngspice 45, one thread.
 ## dll_bias
 
 The core is a resistorless current reference. An NMOS pair near weak inversion (`xmn1`, and
-`xmn2` with K = 4 times its width) puts n UT ln K across a triode NMOS (`xmn3`, W 2.855 L 4)
-in place of the usual resistor, and that device's gate is biased by a long diode in strong
+`xmn2` with K = 4 times its width) puts about n UT ln K across a triode NMOS (`xmn3`, W 3.065
+L 4) in place of the usual resistor, and that device's gate is biased by a long diode in strong
 inversion (`xmn4`, W 1 L 8) fed from the same PMOS mirror. The current settles where the two
 agree, I = 2 b3^2 (n UT ln K)^2 / b4, about 5 uA. No resistor enters it, and the mobility and
-UT^2 terms nearly cancel over temperature. Each output mirrors 4 times the core's current
-(W4 L2 x 4 against one W4 L2 unit, at the same current density) into a block's reference diode
-(nfet W2 L1). vcm = 4/9 vdd comes from nine matched 10 kohm xhigh_po units (20 uA, 22 kohm
-source resistance).
+UT^2 terms nearly cancel over temperature. A low-Vt cascode (`xmc`) holds `xmn2`'s drain at
+0.12-0.17 V, so the supply does not reach the pair. Each output mirrors 4 times the core's
+current (W4 L2 x 4 against one W4 L2 unit, at the same current density) into a block's
+reference diode (nfet W2 L1). vcm = 4/9 vdd comes from nine matched 10 kohm xhigh_po units
+(20 uA, 22 kohm source resistance).
 
 The start-up pulls the PMOS gate `pg` to vss through `xms3` while `st` is high. A weak pull-up
 (two pfet W0.42 L8 in series, 0.5-1.0 uA) holds `st` high until `xms2`, a copy of the core's
-NMOS diode, carries more than that; running, `st` sits at 3-8 mV and `xms3` leaks at most 11 pA
+NMOS diode, carries more than that. Running, `st` sits at 3-8 mV and `xms3` leaks at most 11 pA
 (ff, 125 C, 1.89 V), under 1e-5 of the core's current. The earlier start-up stuck when cold
 (doc/notes/bias-cold-start.md), and the earlier constant-gm core followed temperature and the
 resistor corner (doc/notes/bias-current-spread.md).
@@ -33,18 +34,18 @@ units).
 ### Output current over process, resistor corner and temperature
 
 benches/bias_spread.py at 1.80 V, ib_cp into its reference diode, operating point (branch bias,
-2026-12-20, schematic). The resistor corner moves no figure (the three rows of each process are
-equal to the last digit), so one row a process is given. Deviation is from the tt, nominal,
-27 C value.
+2026-12-20, schematic, about 6 CPU seconds). The resistor corner moves no figure (the three rows
+of each process agree to the last digit), so one row a process is given. Deviation is from the
+tt, nominal, 27 C value.
 
 | process | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 21.22 uA (+6.2 %) | 19.99 uA (0.0 %) | 20.42 uA (+2.2 %) |
-| ss | 21.35 uA (+6.9 %) | 20.11 uA (+0.6 %) | 20.51 uA (+2.6 %) |
-| ff | 21.09 uA (+5.5 %) | 19.87 uA (-0.6 %) | 20.33 uA (+1.7 %) |
+| tt | 21.45 uA (+7.2 %) | 20.00 uA (0.0 %) | 20.27 uA (+1.4 %) |
+| ss | 21.44 uA (+7.2 %) | 19.95 uA (-0.3 %) | 20.14 uA (+0.7 %) |
+| ff | 21.42 uA (+7.1 %) | 20.01 uA (+0.1 %) | 20.36 uA (+1.8 %) |
 
-The constant-gm core before it spanned 11.5-42.6 uA (-42.7 % to +115.3 %) over the same 27
-points. The budget is +-15 %.
+The budget is +-15 %. The constant-gm core before it spanned 11.3-42.6 uA (-42.7 % to
++115.3 %) over the same 27 points. The current rises about 2 % from 1.71 to 1.89 V.
 
 ### Start-up bench
 
@@ -59,24 +60,23 @@ running copy, averaged over the last 10 us of a 150 us run. Rows run at every co
 |---|---|---|---|---|
 | start_1us_ratio, all six points | bias_start_1us, >= 0.9 | 1.000 | 1.000 | 1.000 |
 | start_100us_ratio, all six points | bias_start_100us, >= 0.9 | 1.000 | 1.000 | 1.000 |
-| running_ua, least and most | bias_current, 17-23 uA | 19.38-21.99 | 19.65-22.31 | 19.13-21.68 |
-| 90 % of ib_cp, 1 us ramp, us from the ramp's start | | 0.81-0.94 | 0.85-0.96 | 0.78-0.92 |
-| 90 % of ib_cp, 100 us ramp, us from the ramp's start | | 82.3-89.2 | 83.4-89.5 | 81.6-89.0 |
-| bias supply current, uA | | 169.8-192.4 | 169.3-192.1 | 171.3-193.8 |
+| running_ua, least and most | bias_current, 17-23 uA | 19.81-21.63 | 19.91-21.85 | 19.67-21.38 |
+| 90 % of ib_cp, 1 us ramp, us from the ramp's start | | 0.81-0.94 | 0.84-0.96 | 0.79-0.93 |
+| 90 % of ib_cp, 100 us ramp, us from the ramp's start | | 74.7-85.4 | 75.8-86.1 | 73.8-84.6 |
+| bias supply current, uA | | 173.1-189.6 | 171.4-188.5 | 175.5-191.4 |
 | vcm at 1.71 / 1.89 V | | 0.760 / 0.840 | 0.760 / 0.840 | 0.760 / 0.840 |
 
 On both ramps the outputs follow the supply and reach 90 % before the ramp ends. At the CI
-corners' own points the outputs carry 19.99 uA (tt, from the sweep), 20.09 uA (ss, 125 C,
-1.71 V) and 21.68 uA (ff, -40 C, 1.89 V); the constant-gm core gave 19.79 / 22.44 / 19.48 uA,
-so the pump's and the line's ss and ff figures above and in the other block pages were taken
-with about 10 % more (ss) and 10 % less (ff) current than they now get. The current rises
-about 3 % for each 90 mV of supply (the core's PMOS branches other than the diode see vdd).
-One run is about 8 s of CPU (ngspice, with the models' loading); a corner's six runs take
-about 64-71 CPU seconds through signoff, 3.3 CPU minutes for the three corners.
+corners' own points the outputs carry 20.00 uA (tt, from the sweep), 20.00 uA (ss, 125 C,
+1.71 V) and 21.38 uA (ff, -40 C, 1.89 V); the constant-gm core gave 19.79 / 22.44 / 19.48 uA,
+so the pump's ss and ff figures below, and those of other blocks taken with the old bias, had
+about 12 % more (ss) and 9 % less (ff) current than they now get. One run is about 8 s of CPU
+(ngspice, the models' loading included); a corner's six runs take 62-64 CPU seconds through
+signoff, about 3.1 CPU minutes for the three corners.
 
-The old netlist in this bench (ss, -40 C, 1.71 V, `--at temp=-40 --at vdd=1.71`) gives
-start_1us_ratio = start_100us_ratio = 0.038 (0.43 uA against 11.4 uA): the bench catches the
-cold stick.
+The netlist before the fix in this bench (ss, -40 C, 1.71 V, `--at temp=-40 --at vdd=1.71`)
+gives start_1us_ratio = start_100us_ratio = 0.038 (0.43 uA against 11.4 uA): the bench catches
+the cold stick.
 
 ## dll_cp
 
@@ -180,9 +180,9 @@ with its mean (about 6.7 %).
 
 tt_mm by hand (device mismatch on, 12 samples, seeds 1-12, 1.80 V, 27 C, ib_cp into its
 reference diode; deck from benches/bias_spread.py with MC_MM_SWITCH = 1, branch bias,
-2026-12-20, schematic): mean 20.52 uA, sigma 0.98 uA (4.8 %). The constant-gm core in the same
-run (same start-up) gave mean 20.72 uA, sigma 1.47 uA (7.1 %). The current rises about 2.2 % for each 1 % of
-`xmn3`'s width, so that device and the K = 4 pair (n UT ln K is 47 mV,
-and a 1 mV offset moves the current about 4 %) carry most of the spread. Larger devices in the
-pair would cut it further. Not rerun: the spread between the seven outputs of one sample (the
-mirrors are unchanged: 2.1-7.2 % before) and vcm (unchanged divider: sigma 7.9 mV).
+2026-12-20, schematic): mean 20.64 uA, sigma 0.97 uA (4.7 %). The constant-gm core in the same
+run (same start-up) gave mean 20.72 uA, sigma 1.47 uA (7.1 %). The current rises about 2.2 %
+for each 1 % of `xmn3`'s width, and about 4 % for each 1 mV of offset in the K = 4 pair (n UT
+ln K is 44 mV), so these devices carry most of the spread; larger ones would cut it further.
+Not rerun: the spread between the seven outputs of one sample (the mirrors are unchanged:
+2.1-7.2 % before) and vcm (unchanged divider: sigma 7.9 mV).

@@ -21,14 +21,20 @@ high x -40 / 27 / 125 C at 1.80 V, branch bias, 2026-12-20, schematic).
    0.7 uA, whatever the device's length.
 4. The triode NMOS (`xmn3`) with its gate on a separate long diode in strong inversion (`xmn4`,
    fed from the PMOS mirror), the pair `xmn1` / `xmn2` near weak inversion, core at 5 uA and
-   outputs at 4 times that: -0.6 % to +6.9 %, 19.99 uA at tt. Kept.
+   outputs at 4 times that: -0.6 % to +6.9 %, 19.99 uA at tt. But the current rose 6 % from
+   1.71 to 1.89 V (2.8 % before): `xmn2`'s drain follows `pg`, and its output conductance
+   shifts the pair's 47 mV by 1.2 mV.
+5. As 4, with a low-Vt cascode (`xmc`, W10 L0.5 x 16, gate on `ng`) holding `xmn2`'s drain at
+   0.12-0.17 V, and `xmn3` widened from 2.855 to 3.065 um for 20 uA: -0.3 % to +7.2 %,
+   20.00 uA at tt, 2 % from 1.71 to 1.89 V. Kept.
 
-**Fix.** Attempt 4. I = 2 b3^2 (n UT ln K)^2 / b4, with b3 / b4 kept well above 1 (the core
+**Fix.** Attempt 5. I = 2 b3^2 (n UT ln K)^2 / b4, with b3 / b4 kept well above 1 (the core
 has no operating point of its own below it: a W1 L1 triode device against a W1 L2 diode fell
 back to the start-up's current). Lengths 4 and 8 um put `gb` near 1.2 V and bring the
-current's sensitivity to `xmn3`'s width down from 3.5 to 2.2 % per %. Over supply the current
-moves about 3 % for each 90 mV, so over temperature, supply and the three corners the outputs
-stay within 19.1-22.3 uA (-4.3 % to +11.6 %). Mismatch sigma at tt is 4.8 % (7.1 % before).
+current's sensitivity to `xmn3`'s width down from 3.5 to 2.2 % per %. The cascode is low-Vt
+and wide because `pg` falls to 0.33 V at ss, -40 C, 1.71 V, which leaves it 0.2 V. Over
+temperature, supply and the three corners the outputs stay within 19.67-21.85 uA (-1.7 % to
++9.3 %). Mismatch sigma at tt is 4.7 % (7.1 % before).
 
 **Run.** `python3 benches/bias_spread.py` (about 6 CPU seconds) and `signoff sim
 signoff/impasta.toml bias --corner tt` (and ss, ff), branch bias, 2026-12-20, schematic; the
