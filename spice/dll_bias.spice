@@ -21,6 +21,10 @@ xmn3 rs gb vss vss sky130_fd_pr__nfet_01v8 w=3.065 l=4 ad=0.889 as=0.889 pd=6.71
 * its gate bias: a long diode in strong inversion (gb ~1.2 V), b3/b4 well above the lower
 * limit of 1, below which the core has no operating point of its own
 xmn4 gb gb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pg to vdd, about 7 pF of PMOS gate: pg follows the supply above the core's bandwidth, so the
+* outputs reject supply ripple by 32 dB from 1 to 30 MHz (21 dB without, the cascode's and
+* xmn2's capacitance holding pg to ground)
+xcpg vdd pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
 * --- start-up -----------------------------------------------------------------------------
 * A weak long PMOS (two W=0.42 L=8 in series; longer single pfets fail the ss model bins)
 * pulls st high while the core is off, and xms3 then pulls the PMOS gate pg down. It injects

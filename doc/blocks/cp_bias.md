@@ -15,7 +15,8 @@ L 4) in place of the usual resistor, and that device's gate is biased by a long 
 inversion (`xmn4`, W 1 L 8) fed from the same PMOS mirror. The current settles where the two
 agree, I = 2 b3^2 (n UT ln K)^2 / b4, about 5 uA. No resistor enters it, and the mobility and
 UT^2 terms nearly cancel over temperature. A low-Vt cascode (`xmc`) holds `xmn2`'s drain at
-0.12-0.17 V, so the supply does not reach the pair. Each output mirrors 4 times the core's
+0.12-0.17 V, so the supply does not reach the pair, and about 7 pF of PMOS gate from `pg` to
+vdd (`xcpg`) makes `pg` follow the supply above the core's bandwidth. Each output mirrors 4 times the core's
 current (W4 L2 x 4 against one W4 L2 unit, at the same current density) into a block's
 reference diode (nfet W2 L1). vcm = 4/9 vdd comes from nine matched 10 kohm xhigh_po units
 (20 uA, 22 kohm source resistance).
@@ -47,6 +48,17 @@ tt, nominal, 27 C value.
 The budget is +-15 %. The constant-gm core before it spanned 11.3-42.6 uA (-42.7 % to
 +115.3 %) over the same 27 points. The current rises about 2 % from 1.71 to 1.89 V.
 
+Supply rejection, ib_cp's diode voltage against vdd (ac, tt, 27 C, 1.80 V, deck from
+benches/bias_spread.py, branch bias, 2026-12-20, schematic):
+
+| frequency | 1 kHz | 100 kHz | 1 MHz | 10 MHz | 30 MHz | 100 MHz | 1 GHz |
+|---|---|---|---|---|---|---|---|
+| this core, dB | -36.9 | -35.5 | -32.4 | -32.6 | -32.7 | -28.8 | -12.2 |
+| constant-gm core, dB | -32.9 | -32.9 | -32.9 | -32.7 | -32.4 | -29.1 | -12.0 |
+
+Without `xcpg` the new core fell to -21 dB from 1 MHz up. The diode's noise voltage integrated
+from 1 kHz to 1 GHz is 0.64 mV rms for both cores (0.63 mV for the constant-gm one).
+
 ### Start-up bench
 
 `signoff sim signoff/impasta.toml bias --corner tt` (and `ss`, `ff`), branch bias, 2026-12-20,
@@ -61,18 +73,19 @@ running copy, averaged over the last 10 us of a 150 us run. Rows run at every co
 | start_1us_ratio, all six points | bias_start_1us, >= 0.9 | 1.000 | 1.000 | 1.000 |
 | start_100us_ratio, all six points | bias_start_100us, >= 0.9 | 1.000 | 1.000 | 1.000 |
 | running_ua, least and most | bias_current, 17-23 uA | 19.81-21.63 | 19.91-21.85 | 19.67-21.38 |
-| 90 % of ib_cp, 1 us ramp, us from the ramp's start | | 0.81-0.94 | 0.84-0.96 | 0.79-0.93 |
-| 90 % of ib_cp, 100 us ramp, us from the ramp's start | | 74.7-85.4 | 75.8-86.1 | 73.8-84.6 |
+| 90 % of ib_cp, 1 us ramp, us from the ramp's start | | 0.89-0.99 | 0.92-1.02 | 0.85-0.97 |
+| 90 % of ib_cp, 100 us ramp, us from the ramp's start | | 75.2-85.8 | 76.3-86.6 | 74.3-85.1 |
 | bias supply current, uA | | 173.1-189.6 | 171.4-188.5 | 175.5-191.4 |
 | vcm at 1.71 / 1.89 V | | 0.760 / 0.840 | 0.760 / 0.840 | 0.760 / 0.840 |
 
-On both ramps the outputs follow the supply and reach 90 % before the ramp ends. At the CI
+On both ramps the outputs follow the supply and reach 90 % by the end of the ramp (at ss on the
+1 us ramp, 0.02 us after it). At the CI
 corners' own points the outputs carry 20.00 uA (tt, from the sweep), 20.00 uA (ss, 125 C,
 1.71 V) and 21.38 uA (ff, -40 C, 1.89 V); the constant-gm core gave 19.79 / 22.44 / 19.48 uA,
 so the pump's ss and ff figures below, and those of other blocks taken with the old bias, had
-about 12 % more (ss) and 9 % less (ff) current than they now get. One run is about 8 s of CPU
-(ngspice, the models' loading included); a corner's six runs take 62-64 CPU seconds through
-signoff, about 3.1 CPU minutes for the three corners.
+about 12 % more (ss) and 9 % less (ff) current than they now get. One run is 7-9 s of CPU
+(ngspice, the models' loading included); a corner's six runs take 43-55 CPU seconds through
+signoff, about 2.4 CPU minutes for the three corners.
 
 The netlist before the fix in this bench (ss, -40 C, 1.71 V, `--at temp=-40 --at vdd=1.71`)
 gives start_1us_ratio = start_100us_ratio = 0.038 (0.43 uA against 11.4 uA): the bench catches
