@@ -57,7 +57,8 @@ benches/bias_spread.py, branch bias, 2026-12-20, schematic):
 | constant-gm core, dB | -32.9 | -32.9 | -32.9 | -32.7 | -32.4 | -29.1 | -12.0 |
 
 Without `xcpg` the new core fell to -21 dB from 1 MHz up. The diode's noise voltage integrated
-from 1 kHz to 1 GHz is 0.64 mV rms for both cores (0.63 mV for the constant-gm one).
+from 1 kHz to 1 GHz (.noise, same deck) is 0.62 mV rms, against 0.63 mV with the constant-gm
+core.
 
 ### Start-up bench
 
