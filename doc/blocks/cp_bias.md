@@ -16,9 +16,9 @@ inversion (`xmn4`, W 1 L 8) fed from the same PMOS mirror. The current settles w
 agree, I = 2 b3^2 (n UT ln K)^2 / b4, about 5 uA. No resistor enters it, and the mobility and
 UT^2 terms nearly cancel over temperature. A low-Vt cascode (`xmc`) holds `xmn2`'s drain at
 0.12-0.17 V, so the supply does not reach the pair, and about 7 pF of PMOS gate from `pg` to
-vdd (`xcpg`) makes `pg` follow the supply above the core's bandwidth. Each output mirrors 4 times the core's
-current (W4 L2 x 4 against one W4 L2 unit, at the same current density) into a block's
-reference diode (nfet W2 L1). vcm = 4/9 vdd comes from nine matched 10 kohm xhigh_po units
+vdd (`xcpg`) makes `pg` follow the supply above the core's bandwidth. Each output mirrors 4
+times the core's current (W4 L2 x 4 against one W4 L2 unit, at the same current density) into
+a block's reference diode (nfet W2 L1). vcm = 4/9 vdd comes from nine matched 10 kohm xhigh_po units
 (20 uA, 22 kohm source resistance).
 
 The start-up pulls the PMOS gate `pg` to vss through `xms3` while `st` is high. A weak pull-up

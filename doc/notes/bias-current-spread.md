@@ -34,7 +34,10 @@ back to the start-up's current). Lengths 4 and 8 um put `gb` near 1.2 V and brin
 current's sensitivity to `xmn3`'s width down from 3.5 to 2.2 % per %. The cascode is low-Vt
 and wide because `pg` falls to 0.33 V at ss, -40 C, 1.71 V, which leaves it 0.2 V. Over
 temperature, supply and the three corners the outputs stay within 19.67-21.85 uA (-1.7 % to
-+9.3 %). Mismatch sigma at tt is 4.7 % (7.1 % before).
++9.3 %). Mismatch sigma at tt is 4.7 % (7.1 % before). The wide pair and cascode on `pg` also
+held it to ground at high frequency, so the outputs rejected supply ripple by only 21 dB from
+1 MHz up (33 dB before); about 7 pF of PMOS gate from `pg` to vdd (`xcpg`) brings it back to
+32 dB up to 30 MHz.
 
 **Run.** `python3 benches/bias_spread.py` (about 6 CPU seconds) and `signoff sim
 signoff/impasta.toml bias --corner tt` (and ss, ff), branch bias, 2026-12-20, schematic; the
