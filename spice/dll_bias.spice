@@ -1,10 +1,8 @@
-* dll_bias: Impasta bias generator, a resistorless current reference with start-up and mirrors
-* Core: I = 2 b3^2 (n UT ln K)^2 / b4 (b3, b4 the betas of xmn3 and xmn4, K = 4), about 5 uA;
-* no resistor sets it, and mobility against UT^2 leaves it within 0..+8 % over process and
-* temperature. Each ib_* port sources 4 x the core's current, 20 uA at tt, into a block's
-* diode-connected nfet_01v8 W=2 L=1; vcm = 4/9 vdd (0.80 V at tt) from matched resistors.
+* dll_bias: Impasta bias generator (resistorless reference, start-up, 20 uA mirrors, vcm)
 .subckt dll_bias ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win vcm vdd vss
 * --- core -------------------------------------------------------------------------------
+* I = 2 b3^2 (n UT ln K)^2 / b4 (b3, b4 of xmn3 and xmn4, K = 4), about 5 uA: no resistor sets
+* it, and mobility against UT^2 holds it within 0..+8 % over process and temperature
 * PMOS mirror: one W=4 L=2 unit per branch, a quarter of each output (same current density)
 xmp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,7 +34,7 @@ xms1b st vss sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.
 xms2 st ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 * start device: tens of uA with st at vdd, below 1 nA leakage with st at vss
 xms3 pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- outputs: 20 uA each, same device as the core's mirror ---------------------------------
+* --- outputs: 4 x the core, 20 uA each at tt, into each block's nfet W=2 L=1 diode ----------
 xo1 ib_rx   pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xo2 ib_line pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xo3 ib_mux  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4

@@ -85,8 +85,9 @@ corners' own points the outputs carry 20.00 uA (tt, from the sweep), 20.00 uA (s
 1.71 V) and 21.38 uA (ff, -40 C, 1.89 V); the constant-gm core gave 19.79 / 22.44 / 19.48 uA,
 so the pump's ss and ff figures below, and those of other blocks taken with the old bias, had
 about 12 % more (ss) and 9 % less (ff) current than they now get. One run is 7-9 s of CPU
-(ngspice, the models' loading included); a corner's six runs take 43-55 CPU seconds through
-signoff, about 2.4 CPU minutes for the three corners.
+(ngspice, the models' loading included); a corner's six runs took 43-75 CPU seconds through
+signoff over several runs on a shared machine, at most about 3.5 CPU minutes for the three
+corners.
 
 The netlist before the fix in this bench (ss, -40 C, 1.71 V, `--at temp=-40 --at vdd=1.71`)
 gives start_1us_ratio = start_100us_ratio = 0.038 (0.43 uA against 11.4 uA): the bench catches
