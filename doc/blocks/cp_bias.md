@@ -186,8 +186,9 @@ with its mean (about 6.7 %).
   over the line's span at ss.
 - A UP or DN pulse held much longer than ~1 ns (not produced by the PD in normal operation)
   lets the dummy node drift about 0.1 V/ns; the pump recovers over a few cycles.
-- Supply: bias 0.36 mW and pump 0.43 mW (236 uA) at tt leave ~0.31 mW of the architecture's
-  1.1 mW "CP + buffer + bias" line for dll_vctrl_buf.
+- Supply: bias 0.32 mW (about 176 uA at 1.80 V, 27 C, from the bias bench's 173 and 178 uA at
+  1.71 and 1.89 V) and pump 0.43 mW (236 uA) at tt leave ~0.35 mW of the architecture's 1.1 mW
+  "CP + buffer + bias" line for dll_vctrl_buf.
 - Not run: pump supply rejection, a transient with the real PD driving up/dn (ideal 40 ps
   edges here), a long hold at ss for leakage, the mismatch run after the trim.
 
