@@ -1,31 +1,28 @@
-# logic.mk: the Impasta logic's builds and benches (included by the top Makefile; also
-# runs alone from the repository root: make -f logic.mk logic-bench).
-#   logic-lint     Verilator -Wall lint of rtl/ (no warning allowed)
-#   logic-bench    Verilator build and run of the self-checking bench tb/tb_dll_logic.sv;
-#                  log in build/logic/bench.log; prints failures, fast_clock_flagged and
-#                  the pass/fail count
-#   logic-reset    Icarus reset test tb/reset_x.sv; prints unknown_outputs
-#   logic-figures  both, printing only the three figures (the signoff "logic" bench)
-#   logic-cosim    build/logic/dll_logic_cosim.so for ngspice's d_cosim (ngspice vlnggen)
-# Everything is built from source into build/logic/; no -march=native anywhere.
+# The logic's lint, benches and d_cosim build (included by the top Makefile).
 
 LOGIC_RTL   := rtl/dll_logic.sv rtl/dll_seq.sv rtl/dll_sync2.sv rtl/dll_reset_sync.sv
 LOGIC_COSIM := rtl/dll_logic_cosim.sv $(LOGIC_RTL)
 LOGIC_TB    := tb/dll_loop_model.sv tb/tb_dll_logic.sv
+LOGIC_SVH   := tb/dll_counts.svh
 LOGIC_OUT   := build/logic
 VERILATOR   ?= verilator
 IVERILOG    ?= iverilog
 VVP         ?= vvp
 NGSPICE     ?= ngspice
+PYTHON      ?= python3
 
 .PHONY: logic-lint logic-bench logic-reset logic-figures logic-cosim
 
 logic-lint:
 	$(VERILATOR) --lint-only -Wall --top-module dll_logic_cosim $(LOGIC_COSIM)
 
-$(LOGIC_OUT)/bench/tb_dll_logic: $(LOGIC_RTL) $(LOGIC_TB)
+# the bench's copy of the sequencer's counts
+$(LOGIC_SVH): model/sequencer_counts.json model/gen_counts_svh.py
+	$(PYTHON) model/gen_counts_svh.py
+
+$(LOGIC_OUT)/bench/tb_dll_logic: $(LOGIC_RTL) $(LOGIC_TB) $(LOGIC_SVH)
 	@mkdir -p $(LOGIC_OUT)
-	$(VERILATOR) --binary --timing -Wno-ZERODLY --top-module tb_dll_logic \
+	$(VERILATOR) --binary --timing -Wno-ZERODLY -Itb --top-module tb_dll_logic \
 		-Mdir $(LOGIC_OUT)/bench -o tb_dll_logic $(LOGIC_RTL) $(LOGIC_TB) \
 		> $(LOGIC_OUT)/bench_build.log 2>&1 \
 		|| { tail -40 $(LOGIC_OUT)/bench_build.log; exit 1; }

@@ -1,25 +1,18 @@
 `timescale 1ps/1ps
-// reset_x: Icarus reset test of dll_logic (architecture, section 6, logic).
-//
-// Every input is driven from time 0, the register interface included (writes to every
-// address while reset is held), clk_div runs at 125 MHz (8 ns, 1 GHz / 8), and the window
-// inputs change every cycle. rst_n is held low for 10 cycles, then released between clock
-// edges. From the release on, all 18 output bits (inv, sel, centre, pd_en, clr, locked,
-// cal_fail, reg_rdata at each of the four addresses) are sampled at both clock edges for
-// 64 cycles. Prints `unknown_outputs = N`: the number of output bits seen x or z at least
-// once after the release (0 passes). Also prints how many were unknown while reset was held
-// after its first edge, for information.
+// Reset test of the logic in Icarus: every output at its reset value while rst_n is low with
+// no clock, and no unknown output after the release.
 module reset_x;
     logic       clk_div   = 1'b0;
-    logic       rst_n     = 1'b0;
-    logic       early     = 1'b1;
+    logic       clk_run   = 1'b0;
+    logic       rst_n     = 1'b1;
+    logic       early     = 1'b0;
     logic       late      = 1'b0;
-    logic       lag       = 1'b1;
+    logic       lag       = 1'b0;
     logic       lead      = 1'b0;
     logic       alive     = 1'b1;
-    logic [1:0] reg_addr  = 2'd0;
-    logic [7:0] reg_wdata = 8'ha5;
-    logic       reg_we    = 1'b1;
+    logic [1:0] reg_addr  = 2'd2;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_we    = 1'b0;
     logic       inv, centre, pd_en, clr, locked, cal_fail;
     logic [3:0] sel;
     logic [7:0] reg_rdata;
@@ -30,51 +23,134 @@ module reset_x;
         .inv, .sel, .centre, .pd_en, .clr, .locked, .cal_fail, .reg_rdata
     );
 
-    always #4000 clk_div = ~clk_div;
-
-    // inputs change a quarter cycle after each rising edge (fixed-seed sequence)
-    int unsigned seed = 32'd1;
-    always @(posedge clk_div) begin
-        #2000;
-        {early, late, lag, lead, alive} = $random(seed);
-        reg_addr  = $random(seed);
-        reg_wdata = $random(seed);
-        reg_we    = (rst_n == 1'b0) ? 1'b1 : 1'b0;   // writes while reset is held only
+    // clk_div at 125 MHz while clk_run is set; it stops where it is
+    always begin
+        #4000;
+        if (clk_run) clk_div = ~clk_div;
     end
 
-    logic [17:0] outs;
-    logic [17:0] unknown_after = '0;
-    logic [17:0] unknown_during = '0;
-    assign outs = {reg_rdata, cal_fail, locked, clr, pd_en, centre, sel, inv};
+    // window inputs: held, or a fixed-seed random sequence
+    int unsigned seed = 32'd1;
+    bit random_inputs = 1'b0;
+    always @(posedge clk_div) begin
+        #2000;
+        if (random_inputs) {early, late, lag, lead, alive} = $random(seed);
+    end
 
-    function automatic logic [17:0] xz_bits(input logic [17:0] v);
-        logic [17:0] r;
-        for (int i = 0; i < 18; i++) r[i] = (v[i] === 1'bx) || (v[i] === 1'bz);
-        return r;
+    // outputs: the pins, then reg_rdata at each address
+    localparam logic [41:0] RESET_VALUE = {8'h03, 8'h00, 8'h00, 8'h02,
+                                           1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 4'd3, 1'b0};
+    logic [41:0] bad_bits = '0;
+    int n_checks = 0;
+
+    function automatic logic [9:0] pins();
+        return {cal_fail, locked, clr, pd_en, centre, sel, inv};
     endfunction
 
-    int n_after, n_during;
+    // every output, reg_rdata read at each address in turn; reg_addr restored
+    task automatic read_all(output logic [41:0] v);
+        logic [1:0] a0;
+        a0 = reg_addr;
+        v[9:0] = pins();
+        for (int a = 0; a < 4; a++) begin
+            reg_addr = a[1:0];
+            #1 v[10 + 8 * a +: 8] = reg_rdata;
+        end
+        reg_addr = a0;
+        #1;
+    endtask
+
+    task automatic expect_reset(input string when);
+        logic [41:0] v, wrong;
+        read_all(v);
+        for (int i = 0; i < 42; i++) wrong[i] = (v[i] !== RESET_VALUE[i]);
+        bad_bits = bad_bits | wrong;
+        n_checks++;
+        if (wrong != '0) $display("reset_x: %s: outputs %h, reset values %h", when, v, RESET_VALUE);
+    endtask
+
+    task automatic expect_known(input string when);
+        logic [41:0] v, unknown;
+        read_all(v);
+        for (int i = 0; i < 42; i++) unknown[i] = (v[i] === 1'bx) || (v[i] === 1'bz);
+        bad_bits = bad_bits | unknown;
+        n_checks++;
+        if (unknown != '0) $display("reset_x: %s: unknown outputs %h", when, v);
+    endtask
+
+    // a write as the host makes it: strobe for two cycles, address and data for five
+    task automatic reg_write(input logic [1:0] a, input logic [7:0] d);
+        @(negedge clk_div);
+        #1500 reg_addr = a; reg_wdata = d;
+        reg_we = 1'b1;
+        repeat (2) @(negedge clk_div);
+        reg_we = 1'b0;
+        repeat (3) @(negedge clk_div);
+        reg_addr = 2'd2;
+    endtask
+
+    // reset asserted with the clock stopped, held, then released with the clock running
+    task automatic reset_stopped(input string name, input int stop_ps);
+        clk_run = 1'b0;
+        #(stop_ps);
+        rst_n = 1'b0;
+        #1 expect_reset({name, ", at once"});
+        #50000 expect_reset({name, ", 50 ns on"});
+        clk_run = 1'b1;
+        repeat (4) begin
+            @(posedge clk_div);
+            #100 expect_reset({name, ", clock running"});
+        end
+        @(negedge clk_div);
+        #1000 rst_n = 1'b1;
+        repeat (32) begin
+            @(posedge clk_div);
+            #100 expect_known({name, ", after release"});
+            @(negedge clk_div);
+            #100 expect_known({name, ", after release"});
+        end
+    endtask
 
     initial begin
-        // reset held for 10 cycles; sample it after its first edge
-        repeat (2) @(posedge clk_div);
-        repeat (8) begin
-            @(negedge clk_div);
-            unknown_during = unknown_during | xz_bits(outs);
-        end
-        #1000 rst_n = 1'b1;   // released between edges
-        #1 unknown_after = unknown_after | xz_bits(outs);
-        repeat (64) begin
+        // power-up: no clock at all
+        #1000 rst_n = 1'b0;
+        #1000 expect_reset("power-up, no clock");
+        #50000 expect_reset("power-up, 50 ns on");
+        clk_run = 1'b1;
+        repeat (4) @(posedge clk_div);
+        #1000 rst_n = 1'b1;
+        repeat (32) begin
             @(posedge clk_div);
-            #1 unknown_after = unknown_after | xz_bits(outs);
-            @(negedge clk_div);
-            #1 unknown_after = unknown_after | xz_bits(outs);
+            #100 expect_known("power-up, after release");
         end
-        n_after  = $countones(unknown_after);
-        n_during = $countones(unknown_during);
-        $display("reset_x: unknown bits while reset held: %0d (mask %b)", n_during, unknown_during);
-        $display("reset_x: unknown bits after release:    %0d (mask %b)", n_after, unknown_after);
-        $display("unknown_outputs = %0d", n_after);
+
+        // locked on an override, every register written
+        reg_write(2'd0, 8'h05);
+        reg_write(2'd1, 8'h9a);
+        repeat (60) @(posedge clk_div);
+        if (!(locked && inv && sel == 4'd10 && !centre && pd_en))
+            $display("reset_x: the override did not lock (locked %b inv %b sel %0d)", locked, inv, sel);
+        reset_stopped("locked, clock stopped high", 2000);
+
+        // FAIL (no int_clk): alive held low
+        alive = 1'b0;
+        repeat (60) @(posedge clk_div);
+        if (!cal_fail) $display("reset_x: no FAIL with alive low");
+        alive = 1'b1;
+        @(negedge clk_div);
+        reset_stopped("failed, clock stopped low", 2000);
+
+        // random inputs and writes, stopped mid-sequence
+        random_inputs = 1'b1;
+        repeat (6) begin
+            reg_write(2'($random(seed)), 8'($random(seed)));
+            repeat (5 + ($random(seed) & 15)) @(posedge clk_div);
+            reset_stopped("random inputs", 500 + ($random(seed) & 8191));
+        end
+
+        $display("reset_x: %0d checks, output bits wrong or unknown: %0d (mask %h)",
+                 n_checks, $countones(bad_bits), bad_bits);
+        $display("unknown_outputs = %0d", $countones(bad_bits));
         $finish;
     end
 endmodule
