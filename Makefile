@@ -1,7 +1,7 @@
 # Impasta DLL: build, test and main runs.
 #   make loop    the 400 MHz lock at the typical corner (transistors + logic), its figures,
 #                and doc/plots/lock_tt.png
-#   make test    measurement-code tests, the logic's self-checking bench and reset test
+#   make test    measurement-code tests, the logic's lint, self-checking bench and reset test
 #   make line    the delay-line bench at the typical corner
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
 # Sign-off runs need the project's `signoff` command on PATH (README).
@@ -30,7 +30,7 @@ line:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest logic-bench logic-reset
+test: pytest logic-lint logic-bench logic-reset
 
 signoff: logic-cosim
 	signoff run $(CONFIG)

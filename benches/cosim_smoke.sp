@@ -5,7 +5,7 @@ cosim_smoke: dll_logic in ngspice through d_cosim (Verilator), bridges set to 10
 * What it shows: clk_div at 125 MHz (1 GHz / 8) and rst_n drive the logic; alive is held
 * high and early = late = lag = lead = 0, so INVERT keeps inv = 0 and SEARCH finds no
 * (1,0) at any tap count: sel walks 3..15 (taps 4..16), then FAIL (range) with cal_fail = 1
-* and STATUS (reg_addr = 2) = 0xc4. A second reset at 1300 ns brings the outputs back.
+* and STATUS (reg_addr = 2) = 0x04 (cal_fail, code 0). A second reset at 1300 ns brings the outputs back.
 * Prints each output's value at set times as "name = value".
 *
 * d_cosim vectors (rtl/dll_logic_cosim.sv): the instance lists each vector's most

@@ -1,11 +1,7 @@
 `timescale 1ps/1ps
-// dll_sync2: two-flop synchroniser for the window's sampler outputs.
-//
-// early, late, lag, lead and alive come from flops clocked by int_clk, which has no fixed
-// phase to clk_div. Each bit passes two flops on clk_div; the first may go metastable, the
-// second gives it a whole 8 ns cycle to resolve. The bits are synchronised independently:
-// the sequencer only ever acts on several agreeing samples, so a bit that lands one cycle
-// late costs a sample, never a wrong decision. Latency: two clk_div cycles.
+// Two-flop synchroniser for the window's samplers, which int_clk clocks.
+// Each bit is synchronised alone: the sequencer acts only on several agreeing samples, so a
+// bit that lands a cycle late costs a sample, never a wrong decision.
 module dll_sync2 #(
     parameter int WIDTH = 5
 ) (
