@@ -1,170 +1,200 @@
 # Logic: sequencer, lock detection, registers
 
-The Impasta logic (architecture, section 4) in synthesisable SystemVerilog, on `clk_div`
-(`ext_clk` / 8; 8 ns at the 1 GHz divider limit).
+The logic runs on `clk_div` (`ext_clk` / 8, 8 ns at the divider's 1 GHz limit). From reset or
+a register write it centres the control, picks the inversion from `early`, steps the tap count
+until the window reads (1,0), and then runs the fine loop until `lag` and `lead` have stayed
+clear for 32 cycles in a row. A loss of lock returns to the fine loop with taps, inversion and
+control kept; only a fine loop that then times out starts the calibration again, and only with
+auto-relock set. Every output comes from a flop with an asynchronous reset, except `reg_rdata`,
+which is a multiplexer of such flops.
 
 | file | module | what |
 |---|---|---|
-| `rtl/dll_logic.sv` | `dll_logic` | top: reset synchroniser, window synchronisers, MODE/TAP_OVR, read-back |
-| `rtl/dll_seq.sv` | `dll_seq` | start-up sequencer, lock and loss-of-lock detection, fail codes |
-| `rtl/dll_sync2.sv` | `dll_sync2` | two-flop synchroniser (early, late, lag, lead, alive come from int_clk flops) |
-| `rtl/dll_reset_sync.sv` | `dll_reset_sync` | rst_n: asynchronous assert, synchronous release |
-| `rtl/dll_logic_cosim.sv` | `dll_logic_cosim` | one input and one output vector for ngspice's d_cosim |
-| `tb/dll_loop_model.sv` | `dll_loop_model` | behavioural loop for the bench (line, window samplers, pump) |
+| `rtl/dll_logic.sv` | `dll_logic` | top: reset and input synchronisers, write strobe, MODE and TAP_OVR, read-back |
+| `rtl/dll_seq.sv` | `dll_seq` | sequencer, lock and loss-of-lock detection, fail codes |
+| `rtl/dll_sync2.sv` | `dll_sync2` | two-flop synchroniser for the window's samplers |
+| `rtl/dll_reset_sync.sv` | `dll_reset_sync` | `rst_n`: asynchronous assert, release on a `clk_div` edge |
+| `rtl/dll_logic_cosim.sv` | `dll_logic_cosim` | one input and one output vector for ngspice's `d_cosim` |
+| `tb/dll_loop_model.sv` | `dll_loop_model` | behavioural loop for the bench |
 | `tb/tb_dll_logic.sv` | `tb_dll_logic` | self-checking Verilator bench |
+| `tb/dll_counts.svh` | | the bench's copy of `model/sequencer_counts.json` (made by `model/gen_counts_svh.py`) |
 | `tb/reset_x.sv` | `reset_x` | Icarus reset test |
-| `logic.mk` | | `logic-lint`, `logic-bench`, `logic-reset`, `logic-figures`, `logic-cosim` |
-| `benches/cosim_smoke.sp` | | d_cosim smoke deck |
 
 ## Ports
 
-In: `clk_div rst_n early late lag lead alive reg_addr[1:0] reg_wdata[7:0] reg_we`.
-Out: `inv sel[3:0] centre pd_en clr locked cal_fail reg_rdata[7:0]`. Every output except
-`reg_rdata` is a flop output (no glitches into the analog blocks). `sel` = taps − 1.
+| port | dir | width | reset | function |
+|---|---|---|---|---|
+| `clk_div` | in | 1 | | `ext_clk` / 8 |
+| `rst_n` | in | 1 | | asynchronous reset, active low |
+| `early late lag lead alive` | in | 1 each | | window samplers (int_clk domain), two-flop synchronised |
+| `reg_addr` | in | 2 | | register address |
+| `reg_wdata` | in | 8 | | write data |
+| `reg_we` | in | 1 | | write strobe, asynchronous to `clk_div` |
+| `inv` | out | 1 | 0 | receiver inversion |
+| `sel` | out | 4 | 3 | taps − 1 |
+| `centre` | out | 1 | 1 | pump outputs shorted to `vcm` |
+| `pd_en` | out | 1 | 0 | phase detector enable |
+| `clr` | out | 1 | 0 | clears `alive` |
+| `locked` | out | 1 | 0 | lock flag |
+| `cal_fail` | out | 1 | 0 | calibration failed (code in STATUS) |
+| `reg_rdata` | out | 8 | register at `reg_addr` | read data, combinational from `reg_addr` |
 
-- `rst_n` low clears every flop at once, clock or no clock; the release passes two flops on
-  `clk_div`, so the logic leaves reset on the second `clk_div` edge after `rst_n` rises.
-  A register write in those two cycles is lost.
-- The five window inputs pass `dll_sync2` (two cycles of latency), each bit on its own: the
-  sequencer acts only on several agreeing samples.
-- The register port is synchronous to `clk_div`: a write takes place on the edge where
-  `reg_we` = 1. `reg_rdata` follows `reg_addr` combinationally.
+`rst_n` low puts every output at its reset value at once, clock or no clock. The logic leaves
+reset on the second `clk_div` edge after `rst_n` rises.
 
-## State machine
+**Writes.** `reg_we` passes two flops and an edge detector, so a strobe writes once however long
+it stays high, on the third `clk_div` edge after it rises (the fourth if the first flop resolves
+late). The host holds `reg_we` high for at least one `clk_div` cycle and keeps `reg_addr` and
+`reg_wdata` steady from the strobe's rise for four cycles. STATUS[7:6] count the writes taken,
+modulo 4, and serve as the acknowledge: a host reads them before and after a write. The
+strobe's flops leave reset with `rst_n` itself, two edges before the rest, so a strobe raised in
+the first two cycles after reset is taken on the first edge out of reset.
 
-Counts in `clk_div` cycles, as section 4 gives them; E0 is the edge that enters a state.
-
-| state | outputs | what happens | exit |
-|---|---|---|---|
-| CENTRE (0) | centre 1, pd_en 0; taps/inv from the registers: wide taps 4, inv = MODE[2]; fallback taps 16, inv 0; TAP_OVR enabled: its taps (at least 4) and inv | 4 cycles | INVERT (wide); FINE (fallback or override) |
-| INVERT (1) | clr in the first cycle | settle 2, synchroniser 2, then samples of `early` until 4 agree in a row (decision at E8 at the soonest) | inv ^= early → SEARCH |
-| SEARCH (2) | clr in the first cycle of each tap count | settle 2, synchroniser 2, then (early, late) samples until 3 agree (7 cycles a count at the soonest) | (1,0) → FINE; (1,1) after a tap step → FAIL (too fast); else taps + 1; no (1,0) at 16 → FAIL (range) |
-| FINE (3) | centre 0, pd_en 1; clr on entry and every 16 cycles | from the third cycle (synchroniser), counts cycles with lag = lead = 0 in a row | 32 in a row with late = 0 → LOCKED; with late = 1 → FAIL (too fast); 512 cycles → FAIL (lock) |
-| LOCKED (4) | locked 1; clr every 16 cycles | counts cycles with lag or lead in a row | 4 → loss of lock: sticky flag, locked 0, CENTRE if MODE[1] (auto-relock) else LOST |
-| LOST (5) | locked 0, pd_en 1 (loop keeps running) | waits | reset or a register write |
-| FAIL (6) | cal_fail 1, centre 1, pd_en 0, code; taps and inv kept | waits | reset or a MODE or TAP_OVR write |
-
-A MODE or TAP_OVR write (any value) enters CENTRE from any state on the write's own edge:
-pd_en 0 and centre 1 at once, taps and inv from the new register values one cycle later. It
-clears cal_fail, the code and the sticky loss-of-lock flag. An auto-relock enters CENTRE too
-but keeps the sticky flag.
-
-**alive and clr (R6).** Every decision needs alive = 1 read after a clr pulse. INVERT and
-SEARCH pulse clr in the first cycle of each decision and read alive with the last sample,
-at least 6 cycles later. FINE and LOCKED pulse clr on entry and every 16 cycles after, and
-read alive 5 cycles after each pulse; FINE's lock decision needs one such read since entry.
-alive = 0 at any read → FAIL (no int_clk).
-
-**Worst lock time from reset** (wide, 16 taps): 2 (reset release) + 4 + 8 + 13 · 7 + 34 =
-139 cycles = 1,112 reference cycles if the fine loop is clean at once (section 4's 1,096
-plus the reset release's two cycles). Time the fine loop takes to bring the edge inside δ
-comes on top (counted in the model's lock-time rows).
-
-### Beyond the table of section 4
-
-- **late at the lock decision.** At a true lock the edge lies within δ of `ext_clk`'s, where
-  `late` = 1 only if W > T/2 − δ; the window's own budget (W ≤ 0.8 ns, δ = 140 ps) keeps
-  `late` = 0 there up to 500 MHz. So `late` = 1 at the 32nd clean cycle ends in FAIL (too
-  fast). Without it a clock too fast for the window went unflagged in 6 of 9 starts
-  (`doc/notes/logic-too-fast-lock.md`).
-- **A decision that never agrees.** If 32 samples pass without 4 (INVERT) or 3 (SEARCH)
-  agreeing in a row, the sequencer ends in FAIL (lock) rather than hang.
-- **LOST**, the state after a loss of lock without auto-relock, and the alive probes while
-  LOCKED (a stopped int_clk while locked ends in FAIL (no int_clk) within about 20 cycles).
-
-## Register map
+## Registers
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0 | MODE | r/w | [0] fallback (1 = fallback, 0 = wide); [1] auto-relock; [2] start inversion; [7:3] read 0 | 0x02 |
+| 0 | MODE | r/w | [0] fallback (1) or wide (0); [1] auto-relock; [2] start inversion; [7:3] read 0 | 0x02 |
 | 1 | TAP_OVR | r/w | [7] enable; [4] inv; [3:0] taps − 1 (below 3 used as 3); [6:5] read 0 | 0x00 |
-| 2 | STATUS | read | [0] locked; [1] loss of lock (sticky); [2] cal_fail; [4:3] fail code (0 range, 1 too fast, 2 lock, 3 no int_clk; valid while cal_fail = 1); [5] inv; [7:6] (taps − 1)[3:2] | — |
-| 3 | TAPS | read | [3:0] taps − 1; [6:4] state (numbers above); [7] inv | — |
+| 2 | STATUS | read | [0] locked; [1] loss of lock, sticky; [2] cal_fail; [4:3] fail code (0 range, 1 too fast, 2 lock, 3 no int_clk); [5] inv; [7:6] writes taken, modulo 4 | 0x00 |
+| 3 | TAPS | read | [3:0] taps − 1; [6:4] state (numbers below); [7] inv | 0x03 |
 
-Writes to 2 and 3 are ignored and do not restart.
+A write to MODE or TAP_OVR, of any value, enters CENTRE from any state on the edge that takes
+it, with pd_en 0 and centre 1 at once and the new taps and inversion one cycle later. It clears
+cal_fail, the fail code and the sticky loss-of-lock flag. Writes to STATUS and TAPS are counted
+and otherwise ignored.
 
-## Self-checking bench (`make logic-bench`)
+## Sequence
 
-`tb/dll_loop_model.sv` stands in for the analog loop: `ext_clk` of period T; each edge comes
-back as `int_clk` after D = d0 + taps · td(vd) + inv · T/2 (modulo T, ±3 ps seeded jitter);
-td(vd) = td_c (0.6 + 0.8 x), x the span position (0 at vd = +0.3 V, shortest delay); the window
-samplers act at each int↑ as architecture section 2 defines them (W = 1.35 td(vd), δ =
-140 ps); alive is set by int↑ and cleared by clr; the pump moves vd by 2 Icp / C = 4e-5 V per
-ps of edge error each cycle while pd_en = 1 (int late → vd up → delay down); centre = 1 holds
-vd at 0. Corner-like sets: ff (td_c 190 ps, d0 400 ps), tt (300, 600), ss (520, 900).
+Counts in `clk_div` cycles, from the edge that enters a state to the edge that decides. Each
+count is in `model/sequencer_counts.json`, which the phase-domain model and the bench share.
 
-| case | expected | checks |
-|---|---|---|
-| reset values, read-back | MODE 0x02, TAP_OVR 0x00, MODE/TAP_OVR read back, STATUS ignores writes | 5 |
-| wide lock, ff/tt/ss × 250/400/500 MHz | locked, no cal_fail, within 1,500 reference cycles, no sooner than 34 cycles of FINE, one clr per decision and at FINE's start, STATUS right, lock held 64 cycles with the edge inside δ, clr every 16 cycles while locked | 9 each |
-| wide, MODE start inversion | as above | 9 |
-| fallback 250 MHz, ff/tt/ss | locked on 16 taps, inv 0, no search, held, probed | 6 each |
-| too slow (ff, 100 MHz) | FAIL (range) at 16 taps, parked | 4 |
-| too fast (ss, 1 GHz; W 702 ps ≥ T/2 500 ps), and at 8 path delays | FAIL (too fast), never locked, parked: sets `fast_clock_flagged` | 3 each |
-| ss 714, 800, 900 MHz (W ≥ T/2 at the span centre only) | a true lock (edge inside δ) or FAIL (too fast); never a false lock. Last run: 714 and 800 locked truly, 900 flagged | 3, 3, 1 |
-| dead pump (tt 400 MHz, Icp 0) | FAIL (lock) after 512 cycles of FINE | 4 |
-| int_clk stopped from reset | FAIL (no int_clk) | 3 |
-| int_clk stops while locked | FAIL (no int_clk) within 24 cycles | 3 |
-| lag forced 3 cycles, then 4 (no auto-relock) | 3: still locked; 4: loss of lock, sticky, LOST | 2 |
-| 400 → 250 MHz step, auto-relock | locked falls, sticky flag, relocks at 250 MHz, flag kept, held | 8 |
-| 400 → 250 MHz step, no auto-relock | LOST, loop running, not failed; a MODE write restarts, clears the flag, relocks | 6 |
-| MODE write during SEARCH | CENTRE, taps 4, pd_en 0; then locks | 10 |
-| MODE write while locked (wide → fallback) | pd_en 0 at once, 16 taps inv 0 next cycle, locks in fallback | 7 |
-| TAP_OVR write while locked (10 taps, inv) | restart, locks on the override without search; TAP_OVR off restarts and locks in wide | 18 |
-| asynchronous reset while locked | outputs to reset values with no clock edge; relocks | 2 |
+| state | outputs | what happens | exit |
+|---|---|---|---|
+| CENTRE (0) | centre 1, pd_en 0; taps and inv from the registers (wide 4 taps, inv = MODE[2]; fallback 16 taps, inv 0; TAP_OVR enabled: its taps and inv) | 4 cycles | INVERT (wide); FINE (fallback or override) |
+| INVERT (1) | clr in the first cycle | settle 2, synchroniser 2, then `early` samples until 4 agree in a row (8 cycles at the soonest); after 32 samples, the majority | inv ^= early → SEARCH |
+| SEARCH (2) | clr in the first cycle of each tap count | settle 2, synchroniser 2, then (early, late) samples until 3 agree (7 cycles a count at the soonest); after 32 samples, the majority of each bit | (1,0) → FINE; (1,1) after a tap step → FAIL (too fast); else one tap more; no (1,0) at 16 taps → FAIL (range) |
+| FINE (3) | centre 0, pd_en 1 | from the third cycle (synchroniser), counts cycles with lag = lead = 0 in a row | 32 in a row → LOCKED (FAIL (too fast) if late = 1 then); 512 cycles → FAIL (lock), or CENTRE after a loss of lock with auto-relock |
+| LOCKED (4) | locked 1 | counts cycles with lag or lead in a row | 4 → loss of lock: sticky flag, locked 0, back to FINE with taps, inv and Vctrl kept |
+| FAIL (5) | cal_fail 1, centre 1, pd_en 0; taps and inv kept | waits | reset or a MODE or TAP_OVR write |
 
-Each check prints `ok` or `FAIL` with its measured value; the lock cases also print taps, inv,
-span position and lock time. The last three lines are `failures = N`,
-`fast_clock_flagged = 1|0` and `N passed, N failed`. Last run: 214 passed, 0 failed,
-`fast_clock_flagged = 1`; wide lock times 496-720 reference cycles, fallback 304-312.
+Worst lock time from reset in wide mode, the fine loop clean at once: 2 (reset release) + 4 +
+8 + 13 · 7 + 34 = 139 cycles, 1,112 reference cycles (1,096 plus the release). The fine loop's
+pull-in comes on top. A decision that takes the majority costs 28 cycles more (INVERT) or 29
+(a SEARCH count).
 
-Mutations run by hand on a copy of `dll_seq.sv` (not kept): no late rule → 18 failures and
-`fast_clock_flagged = 0`; no alive check in INVERT/SEARCH → 1 failure (int_clk stopped ends in
-FAIL (range)); lock after 8 clean cycles → 12 failures; no alive probe every 16 cycles in
-FINE/LOCKED → 22 failures; loss of lock after 3 or 5 cycles → 1 failure each.
+**alive and clr.** Every INVERT and SEARCH decision pulses clr in its first cycle and reads
+alive with its last sample, at least 6 cycles later. FINE and LOCKED pulse clr on entering FINE
+from CENTRE or the search and every 16 cycles after, through any loss of lock, and read alive 5 cycles
+after each pulse; FINE's lock decision needs one such read. alive = 0 at a read ends in FAIL (no
+int_clk).
 
-## Reset test (`make logic-reset`)
+**Beyond the table of the plan.**
+- `late` = 1 at the 32nd clean cycle ends in FAIL (too fast). At a true lock the edge lies
+  within δ of `ext_clk`'s, where `late` = 1 only if W > T/2 − δ; without the rule a clock too
+  fast for the window went unflagged (`doc/notes/logic-too-fast-lock.md`).
+- SEARCH takes the majority too when 32 samples pass without 3 agreeing, where the earlier
+  logic ended in FAIL (lock). A tap count whose edge sits on a region's boundary then cannot
+  fail a healthy part (`doc/notes/logic-invert-at-pi.md`).
 
-Icarus (`iverilog -g2012`). Every input driven from time 0, writes to all four addresses while
-reset is held, window inputs changing each cycle, `clk_div` at 8 ns; reset released between
-edges; all 18 output bits (reg_rdata at each address) sampled at both edges for 64 cycles.
-Prints `unknown_outputs = N`, output bits seen x or z after the release. Last run: 0. (With
-`sel`'s reset value removed by hand, it prints 10.)
+## Self-checking bench (`make -f logic.mk logic-bench`)
 
-`make -s logic-figures` prints only `failures`, `fast_clock_flagged` and `unknown_outputs`
-(the signoff bench `logic`).
+`tb/dll_loop_model.sv` stands in for the loop. Each `ext_clk` edge comes back as an `int_clk`
+edge D = d0 + taps · td(vd) + inv · T/2 later (modulo T), with ±3 ps of seeded random jitter
+and, where a case sets them, periodic jitter and a static offset at which the pump balances.
+td(vd) = td_c (0.6 + 0.8 x), x the span position (0 at vd = +0.3 V, the shortest delay). For
+m = ceil(D/T) cycles after a tap or inversion change the samplers read random values (the
+line's latency). The samplers otherwise act at each int↑ as the architecture defines them
+(W = 1.35 td(vd), δ = 140 ps); the pump moves vd by 4e-5 V per ps of edge error each cycle
+while pd_en = 1; centre = 1 holds vd at 0. Corner-like sets: ff (td_c 190 ps, d0 400 ps), tt
+(300, 600), ss (520, 900).
 
-## Co-simulation (`make logic-cosim`)
+A decision checker replays every decision from the synchronised samples the sequencer saw
+and the counts of `tb/dll_counts.svh`, and compares its length, its outcome, the taps,
+inversion and fail code with the logic's. Each case reports its decisions as one check, and
+the run ends with the shortest and longest length of each kind against the counts.
 
-`ngspice vlnggen` builds `build/logic/dll_logic_cosim.so` from `dll_logic_cosim` (vlnggen
-names its output after the first `*.v` argument, so the Makefile passes an empty anchor
-file `build/logic/dll_logic_cosim.v` and reads the sources from `rtl/`).
+| case | expected |
+|---|---|
+| reset values, read-back | MODE 0x02, TAP_OVR 0x00, STATUS 0x00, TAPS 0x03; read-back; STATUS counts writes |
+| wide lock, ff/tt/ss × 250/400/500 MHz; MODE start inversion | locked within 1,500 reference cycles, one clr a decision, held 64 cycles inside δ, probed every 16 |
+| fallback 250 MHz, ff/tt/ss | locked on 16 taps, inv 0, no search |
+| too slow (ff, 100 MHz) | FAIL (range) at 16 taps |
+| too fast (ss, 1 GHz, W ≥ T/2), at 8 path delays | FAIL (too fast), never locked: sets `fast_clock_flagged` |
+| too fast, a path delay whose search reads (1,1) after a step | FAIL (too fast) from SEARCH at the predicted tap count, FINE never entered |
+| ss 714, 800, 900 MHz (W ≥ T/2 at the span centre only) | a true lock or FAIL (too fast), never a false lock |
+| dead pump | FAIL (lock) after 512 cycles of FINE |
+| pump offset −200 ps (lead) and +200 ps (lag) | FAIL (lock), edge settled outside δ |
+| offset ±80 ps with 12 ps pk-pk periodic jitter | locked and held 1,024 cycles, no loss of lock |
+| int_clk stopped from reset, while locked, in FINE after a loss | FAIL (no int_clk), within 24 cycles once running |
+| lag for 3 cycles, in bursts of 3 with one clean cycle between, then 4 | locked through the bursts; 4: loss of lock, FINE with taps, inv and Vctrl kept, relocked without recentring |
+| lead for 3 cycles, then 4 | as for lag |
+| lag every 20 cycles in FINE | never 32 clean in a row: FAIL (lock) after 512 cycles |
+| phase step +500 ps while locked (slow loop) | loss of lock, relocked in FINE, no recentring |
+| dead pump after a +300 ps step, with and without auto-relock | FINE gives up after 512 cycles; CENTRE and a new lock, or FAIL (lock) |
+| frequency step 400 → 250 MHz | loss of lock, sticky flag, relocked at 250 MHz |
+| MODE write in SEARCH, while locked; TAP_OVR on and off while locked | CENTRE at once, then locks as written |
+| 24 writes at random phases, strobes 1 to 8 cycles long | each taken once: 24 restarts, write count right |
+| a write 0, 1 and 2 cycles after reset | taken once |
+| 400 starts at π (edge within ±2 ps of T/2 at 4 taps) | none ends in FAIL |
+| asynchronous reset while locked | outputs at reset values with no clock edge; relocks |
 
-- `din[17:0]` = {reg_we, reg_wdata[7:0], reg_addr[1:0], alive, lead, lag, late, early, rst_n,
-  clk_div}; `dout[17:0]` = {reg_rdata[7:0], cal_fail, locked, clr, pd_en, centre, sel[3:0],
-  inv}. 1 + 8 + 2 + 5 + 2 = 18 input bits.
-- In the instance line each vector is listed most significant bit first (vlnggen's shim
-  maps the first port to the vector's top bit):
+The last three lines are `failures = N`, `fast_clock_flagged = 1|0` and `N passed, N failed`.
+Last run (`make -f logic.mk logic-bench`, branch logic, 2026-12-20, model): 318 passed,
+0 failed, `fast_clock_flagged = 1`; 3,203 decisions matched; lengths CENTRE 4, INVERT 8..36,
+SEARCH 7..33, FINE 34..512, loss of lock 4; wide lock in 496-719 reference cycles, fallback in
+288-304; 14 of the 400 starts at π decided INVERT by majority, none failed. The bench and the
+reset test take 1.1 CPU minutes with the Verilator build, 1 s to run.
 
-```
-adut [d_we d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_a1 d_a0
-+ d_alive d_lead d_lag d_late d_early d_rst_n d_clk]
-+ [d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0
-+ d_cal_fail d_locked d_clr d_pd_en d_centre d_sel3 d_sel2 d_sel1 d_sel0 d_inv] dll_logic
-.model dll_logic d_cosim(simulation="build/logic/dll_logic_cosim.so" delay=10p)
-.model adc_vdd2 adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
-.model dac_vdd dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=10p t_fall=10p)
-```
+## Reset test (`make -f logic.mk logic-reset`)
 
-  d_cosim's own output `delay` also defaults to 1 ns: set it as well as the bridges'.
-- `benches/cosim_smoke.sp` (from the repository root: `ngspice -b benches/cosim_smoke.sp`):
-  alive high, the other samplers low, so the search runs through every tap count and ends
-  in FAIL (range). Last run: taps 4 in reset, 6 at 300 ns, 12 at 600 ns, 16 at 1.2 µs with
-  cal_fail = vdd and STATUS = 196 (0xc4); cal_fail rose at 866 ns; 14 clr pulses (INVERT,
-  SEARCH, 12 steps); after a second reset (asserted at 1,300 ns, read at 1,305 ns with no
-  clock edge between) taps 4 and cal_fail 0.
+Icarus (`iverilog -g2012`). `rst_n` falls at power-up with no clock, then eight times with the
+clock stopped (high or low): once locked on an override with every register written, once in
+FAIL (no int_clk), and six times after random inputs and writes. Each time every output, and
+`reg_rdata` at each address, is compared with its reset value at once, 50 ns later, and for four
+clock cycles with `rst_n` still low; after each release every output is checked known for 32
+cycles. `unknown_outputs` counts the output bits (42: ten pins and four read-back bytes) ever
+wrong or unknown. Last run (branch logic, 2026-12-20): 594 checks, `unknown_outputs = 0`.
+
+## Planted faults
+
+Each patch in `tests/faults/` is a slip a designer could make; signoff applies it to a copy and
+the row must fail. Results from applying each patch with `patch -p1` to a copy and running
+`make -s -f logic.mk logic-figures` (branch logic, 2026-12-20):
+
+| fault | slip | row | result |
+|---|---|---|---|
+| `logic_lock_count` | lock after 8 clean cycles | logic_bench | 47 failures |
+| `logic_lock_lead` | FINE's clean count ignores lead | logic_bench | 9 failures |
+| `logic_clean_in_row` | a lag or lead cycle holds the clean count instead of clearing it | logic_bench | 6 failures |
+| `logic_loss_count` | a clean cycle in LOCKED does not clear the loss count | logic_bench | 5 failures |
+| `logic_search_samples` | SEARCH on 2 agreeing samples | logic_bench | 48 failures |
+| `logic_settle` | no settle time before INVERT and SEARCH samples | logic_bench | 50 failures |
+| `logic_fast_step` | (1,1) after a tap step taken as one more step | logic_bench | 6 failures, `fast_clock_flagged = 0` |
+| `logic_reset_async` | the reset synchroniser asserts on a clock edge only | logic_reset_x | `unknown_outputs = 35` |
+| `logic_reset_state` | the sequencer's state left out of reset | logic_reset_x | `unknown_outputs = 3` |
+
+## Co-simulation (`make -f logic.mk logic-cosim`)
+
+`ngspice vlnggen` builds `build/logic/dll_logic_cosim.so` from `dll_logic_cosim`; vlnggen names
+its output after the first `*.v` argument, so the make file passes an empty anchor file and
+reads the sources from `rtl/`. The vectors, each listed most significant bit first in the
+instance line (`benches/deck.py`, `LOGIC_IN` and `LOGIC_OUT`):
+
+| vector | bits |
+|---|---|
+| `din[17:0]` | {reg_we, reg_wdata[7:0], reg_addr[1:0], alive, lead, lag, late, early, rst_n, clk_div} |
+| `dout[17:0]` | {reg_rdata[7:0], cal_fail, locked, clr, pd_en, centre, sel[3:0], inv} |
+
+d_cosim's own output `delay` defaults to 1 ns, an eighth of the logic's clock: set it as well
+as the bridges'. `benches/cosim_smoke.sp` holds alive high and the other samplers low, so the
+search runs through every tap count and ends in FAIL (range). Last run (a copy under
+`build/cosim_smoke/`, branch logic, 2026-12-20): taps 4 in reset, 6 at 300 ns, 12 at 600 ns,
+16 at 1.2 µs with cal_fail high and STATUS 0x04; cal_fail rose at 866 ns; 14 clr pulses; after
+a second reset with no clock edge, taps 4 and cal_fail 0. The run took 1 s.
 
 ## Synthesis
 
-Yosys (`read_slang`, generic `synth`, by hand): 72 flops, 512 cells in all, no warnings. The
-ORFS flow and its timing at 8 ns are the flow script's (architecture, section 6, flow).
+Yosys (`read_slang`, generic `synth`, by hand, branch logic, 2026-12-20): 90 flops, all with an
+asynchronous reset or set, 588 cells, no warnings. The ORFS flow and its timing at 8 ns are the
+flow script's.
