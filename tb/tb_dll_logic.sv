@@ -72,7 +72,6 @@ module tb_dll_logic;
     int   min_len[6] = '{9999, 9999, 9999, 9999, 9999, 9999};
     int   max_len[6] = '{0, 0, 0, 0, 0, 0};
     int   majority_decisions = 0;
-    int   fine_timeouts = 0;
     int   restarts = 0;
 
     task automatic dec_error(input string what);
@@ -223,7 +222,6 @@ module tb_dll_logic;
                 end else begin
                     exp_len   = FINE_TIMEOUT;
                     exp_state = (d_relock && dut.mode_relock) ? S_CENTRE : S_FAIL;
-                    fine_timeouts++;
                 end
                 if (len != exp_len) dec_error({nm, $sformatf(": FINE wants %0d", exp_len)});
                 if (st != exp_state) dec_error({nm, $sformatf(": next state %0d, wants %0d", st, exp_state)});
@@ -326,9 +324,6 @@ module tb_dll_logic;
     task automatic cycles(input int n);
         repeat (n) @(posedge clk_div);
     endtask
-
-    real t_div;   // clk_div period, ps
-    always @(posedge clk_div) t_div = 8.0 * m.T_ps;
 
     task automatic reg_read(input logic [1:0] a, output logic [7:0] d);
         @(negedge clk_div);
@@ -481,8 +476,9 @@ module tb_dll_logic;
         return (d > m.T_ps / 2.0) ? m.T_ps - d : d;
     endfunction
 
-    // The search on the model's regions at the span centre, without jitter. clear = 0 when
-    // a tap count it visits reads within `margin` of a region's boundary.
+    // The search on the model's regions at the span centre, without jitter: the tap count
+    // where it ends and its fail code (-1 for FINE). clear = 0 when a tap count it visits
+    // reads within `margin` of a region's boundary.
     task automatic predict_search(input bit start_inv, input real margin, output int taps,
                                   output bit inv_out, output int outcome, output bit clear);
         real te, w;
@@ -500,7 +496,7 @@ module tb_dll_logic;
                 circ_dist(te, w) < margin || circ_dist(te, w + m.T_ps / 2.0) < margin)
                 clear = 1'b0;
             r = m.region(taps, inv_out);
-            if (r == 2'b10) begin outcome = S_FINE; return; end
+            if (r == 2'b10) return;
             if (r == 2'b11 && stepped) begin outcome = F_FAST; return; end
             if (taps == 16) begin outcome = F_RANGE; return; end
             stepped = 1'b1;
