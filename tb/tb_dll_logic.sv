@@ -240,6 +240,16 @@ module tb_dll_logic;
         endcase
     endtask
 
+    // the longest a state may wait for its decision; LOCKED and FAIL may wait for ever
+    function automatic int longest(input int st);
+        case (st)
+            S_CENTRE:           return CENTRE_CYCLES;
+            S_INVERT, S_SEARCH: return FIRST_SAMPLE + INVERT_MAX_SAMPLES;
+            S_FINE:             return FINE_TIMEOUT;
+            default:            return -2;
+        endcase
+    endfunction
+
     always @(negedge clk_div) begin
         int st;
         neg_n++;
@@ -258,6 +268,9 @@ module tb_dll_logic;
                 dec_check(st);
                 dec_start(st, prev);
             end
+            if (neg_n - d_entry == longest(d_state) + 1)
+                dec_error($sformatf("state %0d entered at %0d: no decision after %0d cycles",
+                                    d_state, d_entry, longest(d_state)));
             hist.push_back({dut.early_s, dut.late_s, dut.lag_s, dut.lead_s, dut.alive_s});
             restart_q = dut.restart;
         end

@@ -111,7 +111,8 @@ while pd_en = 1; centre = 1 holds vd at 0. Corner-like sets: ff (td_c 190 ps, d0
 
 A decision checker replays every decision from the synchronised samples the sequencer saw
 and the counts of `tb/dll_counts.svh`, and compares its length, its outcome, the taps,
-inversion and fail code with the logic's. Each case reports its decisions as one check, and
+inversion and fail code with the logic's; a state that outstays its longest decision (CENTRE
+4, INVERT and SEARCH 36, FINE 512 cycles) is an error too. Each case reports its decisions as one check, and
 the run ends with the shortest and longest length of each kind against the counts.
 
 | case | expected |
