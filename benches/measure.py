@@ -385,6 +385,31 @@ def settle(errors, tol, window=32, min_cycles=0):
 
 
 # ---------------------------------------------------------------------------------------------
+# The simulator's work
+
+class Work(NamedTuple):
+    timepoints: int
+    iterations: int
+
+
+def solver_work(log):
+    """Transient timepoints and Newton iterations from the last 'rusage all' report in a log.
+
+    CPU seconds on a shared machine follow the load beside the run; these counts do not.
+    """
+    counts = []
+    for label in ("Transient timepoints", "Transient iterations"):
+        found = re.findall(rf"^{label} = (.*?)\s*$", log, re.MULTILINE)
+        if not found:
+            raise MeasureError(f"no '{label} = ' line in the log: the deck needs 'rusage all'")
+        try:
+            counts.append(int(found[-1]))
+        except ValueError:
+            raise MeasureError(f"'{label} = {found[-1]}' is not a count") from None
+    return Work(*counts)
+
+
+# ---------------------------------------------------------------------------------------------
 # Printing figures
 
 # A bench reports a figure as a line 'name = number' (the form the sign-off's manual gives for

@@ -501,3 +501,35 @@ def test_held_high_reads_the_logic_flag():
     assert not measure.held_high(t, flag, LEVEL, 1.0e-9)       # at 1000 ps the flag is still low
     with pytest.raises(MeasureError, match=r"no sample at or after t = 4e-09 \(the run ends at 3e-09\)"):
         measure.held_high(t, flag, LEVEL, 4e-9)
+
+
+RUSAGE = """Transient iterations = {iterations}
+Circuit Equations = 4483
+Transient timepoints = {points}
+Accepted timepoints = 944
+Rejected timepoints = 180
+Transient iterations for the last time point = 0
+Transient analysis time = 81.5286
+"""
+
+
+@pytest.mark.parametrize("first, last", [((900, 4100), (1125, 5786)), ((1125, 5786), (900, 4100))])
+def test_solver_work_reads_the_last_report(first, last):
+    log = ("progress 1e-07 locked 0 cal_fail 0\n"
+           + RUSAGE.format(points=first[0], iterations=first[1])
+           + "echo checkpoint\n"
+           + RUSAGE.format(points=last[0], iterations=last[1]) + "bench_done\n")
+    work = measure.solver_work(log)
+    assert work == measure.Work(timepoints=last[0], iterations=last[1])
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Transient analysis time = 81.5\nbench_done\n", "rusage all"),
+    (RUSAGE.format(points=1125, iterations=5786).replace("Transient iterations = 5786\n", ""),
+     "Transient iterations"),
+    (RUSAGE.format(points="1.1e3", iterations=5786), "not a count"),
+    (RUSAGE.format(points=1125, iterations=""), "not a count"),
+])
+def test_solver_work_garbled(log, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.solver_work(log)
