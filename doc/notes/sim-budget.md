@@ -64,3 +64,92 @@ and T/50. It took 4.1 CPU minutes (0.71 s of analysis per simulated ns, without 
 The edge error went from +89 ps to about -20 ps and was still moving: the last two 32-cycle
 means differed by 5.6 ps, so it had not met R3's 1 ps test after 115 measured cycles; the
 benches will need more cycles than 5/β = 50 suggests.
+
+## Where the closed loop's extra time goes
+
+We split the closed loop's cost on short runs of loop400's main deck from reset, built from
+`benches/deck.py` and `benches/loop400.py` with the kit's `tt` models, 27 °C, 1.80 V,
+chgtol 1e-13 (LOCK_OPTIONS) and a longest step of T/50, one thread. These were hand runs in the
+run folder `build/simcost/` of branch simcost on 2026-12-20, all schematic. Each variant
+changes one thing against the closed loop, and the counts come from `rusage all` at
+checkpoints. Seconds are a poor measure on the shared machine. Three runs with identical counts (latch
+and its two variants below) took 11.4, 19.7 and 23.5 ms per Newton iteration, depending on
+the load beside them, so timepoints and iterations are the figures to compare.
+
+| run | what changed | span | timepoints per ns | rejected per ns | iterations per ns | analysis s per ns |
+|---|---|---|---|---|---|---|
+| closed | loop400's main deck: the logic in d_cosim between its two bridges | 30-200 ns | 36.5 | 5.5 | 186 | 3.0 |
+| replay | the logic's outputs replayed by PWL sources from the closed run (20 ps edges), no XSPICE part | 30-110 ns | 24.8 | 0 | 142 | 1.6 |
+| static | the logic's outputs held by level sources at CENTRE's values (4 taps, inv 0) | 30-200 ns | 25.6 | 0.4 | 145 | 2.8 |
+| detached | static core, with the logic and both bridges running into dummy nets | 30-110 ns | 34.7 | 4.7 | 181 | 1.8 |
+| adc_cosim | static core, adc_bridge and d_cosim only | 30-60 ns | 35.0 | 4.7 | 182 | 2.8 |
+| adc_only | static core, the input adc_bridge only | 30-60 ns | 34.8 | 4.7 | 181 | 2.8 |
+| adc_regs | static core, one adc_bridge on the 11 register inputs (static levels) only | 0-30 ns | 34.6 | 4.3 | 178 | 2.7 |
+| adc_live | static core, one adc_bridge on the window's outputs, rst_n and clk_div only | 0-30 ns | 34.8 | 4.3 | 179 | 2.8 |
+| latch | static core plus two XSPICE digital inverters in a loop, with no analog port | 0-30 ns | 34.7 | 4.3 | 178 | 2.0 |
+| latch, itl4 40 | as latch, 40 iterations allowed per timepoint | 0-30 ns | 34.7 | 4.3 | 178 | 3.5 |
+| closed, itl4 40 | as closed, 40 iterations allowed per timepoint | 30-60 ns | 36.6 | 5.6 | 189 | 5.9 |
+| latch, maxord 2 | as latch, maxord given explicitly | 0-30 ns | 34.7 | 4.3 | 178 | 4.2 |
+| static, maxord 1 | as static, backward Euler only | 0-30 ns | 48.3 | 11.9 | 242 | 5.1 |
+
+The closed loop takes 1.43 times the timepoints and 1.28 times the Newton iterations of the
+same core with its logic's outputs held, and it rejects about 14 timepoints a reference cycle
+where the held core rejects one. The replay shows that the logic's activity itself costs
+nothing measurable. The reset, the MODE write, the inversion change at 120 ns and the first
+clr pulse at 180 ns did not move the closed loop's rate either (36.3 to 36.7 points per ns in
+every interval). The whole overhead appears as soon as any XSPICE code model is in the deck.
+One adc_bridge on static levels, or two digital inverters that touch no analog node, cost as
+much as the logic with both bridges. So it is not the bridges' delays, edge rates or
+thresholds, not d_cosim, not the dac's breakpoints, and not the window, the PD or the divider,
+whose devices are the same in every row. The operating point and the first 26 timepoints are
+bit-identical with and without the code model. The runs part at 110 ps, a few steps after the
+end of ext_clk's first ramp, and the extra rejections are not Newton failures (itl4 40 changes
+no count).
+
+It is a property of ngspice-45, and a minimal deck shows it in a second: 100 ns of a pulse
+into an RC ladder with a diode, at a 50 ps longest step.
+
+```
+step control with and without a code model
+vclk in 0 pulse(0 1.8 0 50p 50p 1.2n 2.5n)
+r1 in a 1k
+c1 a 0 100f
+r2 a b 1k
+c2 b 0 100f
+d1 b 0 dmod
+.model dmod d(is=1e-14 cjo=10f)
+r3 b c 2k
+c3 c 0 200f
+a_latch1 d_p d_q dinv
+a_latch2 d_q d_p dinv
+.model dinv d_inverter(rise_delay=10p fall_delay=10p)
+.options method=trap
+.control
+tran 5p 100n 0 50p
+rusage all
+.endc
+```
+
+Without the two `a_latch` lines it takes 2,489 timepoints and rejects none; with them it takes
+2,925 and rejects 79. An analog-only gain code model in their place does the same. With a sine
+source both forms take 2,011 points, and with a tanh-edged behavioural source 2,012 and 2,940.
+The extra points are not wasted: with the code model the ramp crossings of node b lie within
+0.4 ps of a reference run (reltol 1e-6, 0.5 ps step), against 1.7 ps without it. The step
+control behaves as if it were stricter near sharp edges whenever a code model is loaded. We
+did not find the line in ngspice that does it.
+
+Nothing in the bench's bridges removes this cost, and loosening the step control would give
+back the accuracy it buys, so loop400's deck is left as it is. The loop's logic must stay in
+d_cosim. The cheaper path is the one design review L6 already took: benches that do not need
+the logic (tworun400, the started-in-lock benches) hold its outputs by sources and pay no such
+overhead. Two points follow for the budget:
+
+- A run with d_cosim costs about 1.3 times the iterations of the same core without it. That
+  is 1.3 of the factor of about two seen in CI. The rest of that factor compares CPU seconds
+  taken under different loads (the 0.71 s/ns started-in-lock run against the CI loop400
+  runs), and phases that these short runs did not reach (SEARCH's tap changes, FINE's PD),
+  which were not measured here.
+- Budget comparisons should carry timepoints and Newton iterations beside CPU minutes, since
+  seconds per iteration varied by a factor of two between identical runs on this machine.
+  loop400's main run now ends with `rusage all` and prints both counts as a note in its log
+  (`measure.solver_work`).
