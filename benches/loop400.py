@@ -135,8 +135,11 @@ def main_run(c, mode):
             + f"  if t_end < {t_max:.6g}\n"
             + "    delete all\n    stop when time > $&t_end\n    resume\n  end\nend\n"
             + "wrdata loop400.txt " + " ".join(f"v({n})" for n in SAVED) + "\n"
+            + "rusage all\n"
             + deck.DONE + ".endc\n.end\n")
-    _, cpu = deck.run(c, "loop400", text)
+    out, cpu = deck.run(c, "loop400", text)
+    work = measure.solver_work(out)
+    note(f"main run: {work.timepoints} timepoints, {work.iterations} Newton iterations")
     return cpu
 
 
