@@ -330,7 +330,9 @@ class Ngspice:
         sys.exit(f"ngspice failed on {self.name}.sp: {why}")
 
     def close(self):
-        """End ngspice; returns its CPU seconds."""
+        """End ngspice; returns its CPU seconds, and notes its timepoints and iterations."""
+        work = measure.solver_work("".join(self.command("rusage all")))
+        note(f"{self.name}: {work.timepoints} timepoints, {work.iterations} Newton iterations")
         self.process.stdin.write("quit\n")
         self.process.stdin.close()
         self.process.wait()
