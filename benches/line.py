@@ -3,8 +3,8 @@
 
 Run through the sign-off:  signoff sim signoff/impasta.toml line --corner tt
 
-Three decks, transistors throughout (bias, receiver, line, mux, output buffer, window, control
-buffer; the PD and pump in the last two):
+Two decks, transistors throughout (bias, receiver, line, mux, output buffer, window, control
+buffer; the PD in the second):
 
 1. taps: ext_clk at 500 MHz (every cell must switch at full swing there, R7) through receiver,
    line, mux (sel = 15: tap 16) and output buffer, with the window and the PD on int_clk as in
@@ -21,8 +21,7 @@ buffer; the PD and pump in the last two):
    output: early's zero, W (late), the lag and lead thresholds (+-delta, second review case 3),
    and the PD's zero (the error at which its up and dn pulses are equally wide). alive is
    cleared and set again.
-3. sign (R5): from centred Vctrl, the PD sees int_clk 300 ps late for 24 cycles; the pump,
-   buffer and line must raise vd and shorten the line: sign_ok.
+The sign chain (R5) has a bench of its own, benches/sign.py.
 
 benches/coarse.py runs the coarse-lock algorithm on the table (W at each point = the sweep's W
 at p_c moved by the replica delay's change from p_c; z from the sweep, whose paths have no
@@ -65,11 +64,11 @@ def line_path(c):
     return (f"vdd vdd 0 {c.vdd:.4f}\n"
             + BIAS
             + "xrx ext_clk inv ib_rx rx_p rx_n vdd 0 dll_rx\n"
-            f"xline rx_p rx_n {taps} vctrl vctrlb ib_line vdd 0 dll_line\n"
+            f"xline rx_p rx_n {taps} vctrl vctrlb ib_rep vdd 0 dll_line\n"
             f"xmux {taps} sel0 sel1 sel2 sel3 ib_mux mux_p mux_n vdd 0 dll_mux16\n"
             "xc2c mux_p mux_n ib_c2c int_clk vdd 0 dll_cml2cmos\n"
             "cport int_clk 0 50f\n"
-            "xbuf vcp_p vcp_n ib_buf vctrl vctrlb vdd 0 dll_vctrl_buf\n"
+            "xbuf vcp_p vcp_n ib_buf vctrl vctrlb ib_rep vdd 0 dll_vctrl_buf\n"
             # vcp_p = vcm + vd/2, vcp_n = vcm - vd/2 around the bias's own vcm
             "vdp vcp_p vcm 0\nvdn vcm vcp_n 0\n"
             "xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd 0 dll_window\n"
@@ -140,7 +139,7 @@ def sweep_deck(c):
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
             + BIAS
-            + "xbuf vcm vcm ib_buf vctrl vctrlb vdd 0 dll_vctrl_buf\n"
+            + "xbuf vcm vcm ib_buf vctrl vctrlb ib_rep vdd 0 dll_vctrl_buf\n"
             + "xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd 0 dll_window\n"
             + "xpd ext_clk int_clk pd_en up upb dn dnb vdd 0 dll_pd\n"
             + "cport int_clk 0 50f\n"
@@ -213,53 +212,6 @@ def read_sweep(c, t0):
     return dict(z=z, W=W, lag=lag, lead=lead, pd_zero=pd_zero, alive_ok=alive_low and alive_high)
 
 
-def sign_deck(c):
-    T = 1 / F_SWEEP
-    t_on = 10 * T
-    t_stop = t_on + 24 * T
-    taps = " ".join(f"t{k}_p t{k}_n" for k in TAPS)
-    return ("line bench, sign: UP-only pulses through PD, pump, buffer and line\n"
-            + c.includes()
-            + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + BIAS
-            + "xrx ext_clk inv ib_rx rx_p rx_n vdd 0 dll_rx\n"
-            + f"xline rx_p rx_n {taps} vctrl vctrlb ib_line vdd 0 dll_line\n"
-            + "xpd ext_clk fb pd_en up upb dn dnb vdd 0 dll_pd\n"
-            + "xcp up upb dn dnb centre ib_cp vcm vcp_p vcp_n vdd 0 dll_cp\n"
-            + "xbuf vcp_p vcp_n ib_buf vctrl vctrlb vdd 0 dll_vctrl_buf\n"
-            + deck.clock("ext_clk", c.vdd, T, delay=1e-9)
-            + deck.clock("fb", c.vdd, T, delay=1e-9 + 300e-12)
-            + deck.level("inv", c.vdd, 0)
-            + f"vcentre centre 0 pwl(0 {c.vdd:.4f} {t_on:.6g} {c.vdd:.4f} {t_on + 50e-12:.6g} 0)\n"
-            + f"vpd_en pd_en 0 pwl(0 0 {t_on:.6g} 0 {t_on + 50e-12:.6g} {c.vdd:.4f})\n"
-            + deck.OPTIONS
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {t_stop:.6g} 0 {T / 50:.6g}\n"
-            + "wrdata sign.txt v(ext_clk) v(t16_p) v(t16_n) v(vcp_p) v(vcp_n)\n"
-            + deck.DONE + ".endc\n.end\n"), t_on
-
-
-def read_sign(c, t_on):
-    w = measure.read_wrdata(os.path.join(c.dir, "sign.txt"))
-    t, half = w.time, c.vdd / 2
-    ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=0.2 * c.vdd)
-    t16 = measure.edges(t, w["t16_p"] - w["t16_n"], 0.0, "rise", hysteresis=0.2 * SWING)
-    # the line started from its operating point: tap 16's n-th rising edge belongs to
-    # ext_clk's n-th; the delay of the last edge out before the PD started, and of the last
-    n_before = int(np.searchsorted(t16, t_on)) - 1
-    n_last = min(t16.size, ext.size) - 1
-    if n_before < 0 or n_last <= n_before:
-        raise measure.MeasureError("sign: tap 16 passed no edge before or after the PD started")
-
-    def delay_at(n):
-        return t16[n] - ext[n]
-    d_start, d_end = delay_at(n_before), delay_at(n_last)
-    vd = w["vcp_p"] - w["vcp_n"]
-    vd_start = float(vd[np.searchsorted(t, t_on)])
-    vd_end = float(vd[-1])
-    return d_start, d_end, vd_start, vd_end
-
-
 def main():
     c = deck.Corner()
     # 1. taps
@@ -279,10 +231,6 @@ def main():
     text, t0 = sweep_deck(c)
     deck.run(c, "sweep", text)
     s = read_sweep(c, t0)
-    # 3. sign
-    text, t_on = sign_deck(c)
-    deck.run(c, "sign", text)
-    d_start, d_end, vd_start, vd_end = read_sign(c, t_on)
 
     i_c = POINTS // 2                       # vd = 0
     p_c = p[i_c]
@@ -307,11 +255,6 @@ def main():
     figure("lead_threshold_ps", -s["lead"] * 1e12)
     figure("alive_ok", int(s["alive_ok"]))
     coarse.report(coarse.LineTable.from_dict(table, where="line table"))
-    note(f"sign: vd {vd_start * 1e3:.0f} -> {vd_end * 1e3:.0f} mV, tap 16 delay "
-         f"{d_start * 1e12:.0f} -> {d_end * 1e12:.0f} ps over 24 cycles of UP")
-    figure("sign_dvd_mv", (vd_end - vd_start) * 1e3)
-    figure("sign_dtd_ps", (d_end - d_start) * 1e12)
-    figure("sign_ok", int(vd_end > vd_start + 0.02 and d_end < d_start - 5e-12))
 
 
 if __name__ == "__main__":

@@ -22,12 +22,11 @@ vddl vddl 0 {VDDV}
 vddb vddb 0 {VDDV}
 vinp in_p 0 pulse({VDDV-0.4} {VDDV} 0 {TR} {TR} {PER/2-TR} {PER})
 vinn in_n 0 pulse({VDDV} {VDDV-0.4} 0 {TR} {TR} {PER/2-TR} {PER})
-iibl vddl ibl 20u
 iibb vddb ibb 20u
 vcm vcm 0 0.8
 vdp vcp_p vcm 0
 vdn vcm vcp_n 0
-xbuf vcp_p vcp_n ibb vctrl vctrlb vddb 0 dll_vctrl_buf
+xbuf vcp_p vcp_n ibb vctrl vctrlb ibl vddb 0 dll_vctrl_buf
 xline in_p in_n
 + t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n
 + t9_p t9_n t10_p t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n t16_p t16_n

@@ -9,14 +9,15 @@
 * local nets get nothing extra.
 .subckt dll_core ext_clk int_clk inv sel0 sel1 sel2 sel3 centre pd_en clr
 + early late lag lead alive clk_div vdd vss
-* bias: one 20 uA current per block, and the pump's common-mode reference
+* bias: one 20 uA current per block, and the pump's common-mode reference; ib_line stays
+* unconnected (its mirror sits at vdd and draws nothing): the line's replica runs on ib_rep
 xbias ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win vcm vdd vss dll_bias
 * receiver: ext_clk (CMOS) to CML, optionally inverted
 xrx ext_clk inv ib_rx rx_p rx_n vdd vss dll_rx
-* delay line: 16 cells, replica bias inside
+* delay line: 16 cells, replica bias inside, fed from the control buffer's Ibias reference (L5)
 xline rx_p rx_n
 + t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n t9_p t9_n t10_p t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n t16_p t16_n
-+ vctrl vctrlb ib_line vdd vss dll_line
++ vctrl vctrlb ib_rep vdd vss dll_line
 * tap selection: tap sel+1
 xmux t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n t9_p t9_n t10_p t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n t16_p t16_n
 + sel0 sel1 sel2 sel3 ib_mux mux_p mux_n vdd vss dll_mux16
@@ -27,7 +28,7 @@ xpd ext_clk int_clk pd_en up upb dn dnb vdd vss dll_pd
 * differential charge pump with its loop capacitors
 xcp up upb dn dnb centre ib_cp vcm vcp_p vcp_n vdd vss dll_cp
 * control buffer: vcp_p - vcp_n to the cells' tail gates, I1 + I2 constant
-xbuf vcp_p vcp_n ib_buf vctrl vctrlb vdd vss dll_vctrl_buf
+xbuf vcp_p vcp_n ib_buf vctrl vctrlb ib_rep vdd vss dll_vctrl_buf
 * window detector and lock samplers, clocked by int_clk
 xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd vss dll_window
 * divide-by-8 of ext_clk for the logic
