@@ -100,3 +100,29 @@ def value_at(vd, y, at):
     if not vd[0] <= at <= vd[-1]:
         raise MeasureError(f"span: vd = {at:.3f} V lies outside the sweep {vd[0]:.3f}..{vd[-1]:.3f} V")
     return float(np.interp(at, vd, y))
+
+
+def read_sweep(path):
+    """Columns of a DC sweep written by wrdata (set wr_singlescale, set wr_vecnames): the first
+    named 'v-sweep', the sweep's values. Raises MeasureError for an empty file, a missing header,
+    a ragged row, a word that is not a number, or NaN and inf."""
+    with open(path) as sweep:
+        rows = [line.split() for line in sweep if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: empty file")
+    names = rows[0]
+    if names[0].lower() != "v-sweep":
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not 'v-sweep' (a DC sweep written "
+                           "with 'set wr_singlescale' and 'set wr_vecnames')")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: header only, no data rows")
+    for number, words in enumerate(rows[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}: ragged row {number}: {len(words)} values for {len(names)} names")
+    try:
+        table = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.isfinite(table).all():
+        raise MeasureError(f"{path}: NaN or inf in the sweep")
+    return {name: table[:, i] for i, name in enumerate(names)}

@@ -49,9 +49,11 @@ def vbuf_deck(c):
 
 
 def read(c, name):
-    w = measure.read_wrdata(os.path.join(c.dir, f"vbuf_{name}.txt"))
-    columns = list(w)
-    return w.time, w[columns[1]], w[columns[2]]
+    columns = span.read_sweep(os.path.join(c.dir, f"vbuf_{name}.txt"))
+    names = list(columns)
+    if len(names) != 3:
+        raise measure.MeasureError(f"vbuf_{name}.txt: columns {names}, not vd, I1, I2")
+    return columns[names[0]], columns[names[1]], columns[names[2]]
 
 
 def cm_ratio(vd, i1, i1_up, i1_down, vd_short, vd_long):
@@ -66,8 +68,29 @@ def cm_ratio(vd, i1, i1_up, i1_down, vd_short, vd_long):
     return float(ratio[k]), float(vd[inside][k])
 
 
+def dc_init(c):
+    """Run ngspice with the sign-off's init less its HSPICE compatibility mode.
+
+    Under ngbehavior=hsa every point of a DC sweep over dll_core restarts with gmin stepping
+    (a three-sweep run had not finished in 10 minutes, where 1.5 CPU minutes do without it;
+    doc/notes/vbuf-bench-timeout.md). The deck uses no HSPICE syntax, so the mode is dropped
+    for this bench alone; every other line of the init is kept.
+    """
+    source = os.environ.get("SPICE_USERINIT_DIR")
+    lines = []
+    if source and os.path.exists(os.path.join(source, ".spiceinit")):
+        with open(os.path.join(source, ".spiceinit")) as init:
+            lines = [line for line in init if "ngbehavior" not in line]
+    folder = os.path.join(c.dir, "dc_init")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.writelines(lines or ["set num_threads=1\n"])
+    os.environ["SPICE_USERINIT_DIR"] = folder
+
+
 def main():
     c = deck.Corner()
+    dc_init(c)
     _, cpu = deck.run(c, "vbuf", vbuf_deck(c))
     vd, i1, i2 = read(c, "mid")
     _, i1_up, _ = read(c, "up")

@@ -137,3 +137,26 @@ def test_sweep_text():
     assert span.sweep_command(0.8, -0.8, 0.01) == "dc vspan_vd 0.8 -0.8 -0.01\n"
     with pytest.raises(MeasureError):
         span.sweep_command(0.1, 0.1, 0.01)
+
+
+def test_read_sweep(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("v-sweep @m[id] @n[id]\n-0.1 1e-5 2e-5\n0.0 2e-5 3e-5\n0.1 3e-5 4e-5\n")
+    columns = span.read_sweep(good)
+    assert list(columns) == ["v-sweep", "@m[id]", "@n[id]"]
+    assert columns["@n[id]"][2] == pytest.approx(4e-5)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "empty"),
+    ("time v(a)\n0 1\n1 2\n", "v-sweep"),
+    ("v-sweep a\n", "header only"),
+    ("v-sweep a\n0 1\n1\n", "ragged"),
+    ("v-sweep a\n0 1\n1 x\n", "not a number"),
+    ("v-sweep a\n0 1\n1 nan\n", "NaN"),
+])
+def test_read_sweep_garbled(tmp_path, text, match):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=match):
+        span.read_sweep(path)

@@ -1,0 +1,76 @@
+"""Tests of the sign and vbuf benches' readers on synthetic runs with known answers."""
+
+import numpy as np
+import pytest
+
+import sign
+import vbuf
+from measure import MeasureError, Waveforms
+
+
+def test_sign_period_puts_the_edge_a_third_late():
+    for delay in (3.1e-9, 4.4e-9, 6.0e-9):
+        period = sign.sign_period(delay)
+        assert 2.0e-9 <= period <= 3.6e-9
+        assert (delay / period) % 1 == pytest.approx(sign.LAG)
+
+
+def test_sign_period_short_path():
+    assert sign.sign_period(0.6e-9) == pytest.approx(0.6e-9 / 0.3)
+
+
+def run(vd_end, delay_end, t_on=25e-9, period=2.5e-9, cycles=34):
+    """A sign run: path 4 ns until pd_en, then moving linearly to delay_end; vd from 0 to vd_end."""
+    ext = 1e-9 + period * np.arange(cycles)
+    delays = np.where(ext < t_on, 4e-9, 4e-9 + (delay_end - 4e-9) * (ext - t_on) / (ext[-1] - t_on))
+    t = np.linspace(0, ext[-1] + 5e-9, 2000)
+    vd = np.where(t < t_on, 0.0, vd_end * (t - t_on) / (t[-1] - t_on))
+    w = Waveforms({"time": t, "v(xcore.vcp_p)": 0.8 + vd / 2, "v(xcore.vcp_n)": 0.8 - vd / 2}, "synthetic")
+    return ext, delays, w, t_on
+
+
+def test_read_sign_right_way():
+    d_start, d_end, vd_start, vd_end = sign.read_sign(*run(0.15, 3.3e-9))
+    assert d_start == pytest.approx(4e-9)
+    assert d_end == pytest.approx(3.3e-9)
+    assert vd_start == pytest.approx(0.0, abs=1e-3)
+    assert vd_end == pytest.approx(0.15)
+
+
+def test_read_sign_wrong_way_keeps_its_sign():
+    d_start, d_end, vd_start, vd_end = sign.read_sign(*run(-0.15, 4.6e-9))
+    assert d_end > d_start and vd_end < vd_start
+
+
+def test_read_sign_without_edges_before_raises():
+    ext, delays, w, t_on = run(0.15, 3.3e-9)
+    with pytest.raises(MeasureError, match="before"):
+        sign.read_sign(ext, delays, w, 0.5e-9)
+
+
+def test_cm_ratio_picks_the_worst_inside_the_span():
+    # I1 falls 80 uA/V; the common mode moves it 4 uA/V above vd = 0.3 V and 1 uA/V below
+    vd = np.linspace(-0.9, 0.9, 181)
+    i1 = 50e-6 - 80e-6 * vd
+    cm = np.where(vd > 0.3, 4e-6, 1e-6)
+    up, down = i1 + cm * vbuf.CM_STEP, i1 - cm * vbuf.CM_STEP
+    ratio, where = vbuf.cm_ratio(vd, i1, up, down, 0.5, -0.5)
+    assert ratio == pytest.approx(4e-6 / 80e-6, rel=1e-6)
+    assert where > 0.3
+    ratio, where = vbuf.cm_ratio(vd, i1, up, down, 0.25, -0.5)
+    assert ratio == pytest.approx(1e-6 / 80e-6, rel=1e-6)
+
+
+def test_cm_ratio_sign_does_not_matter():
+    vd = np.linspace(-0.9, 0.9, 181)
+    i1 = 50e-6 - 80e-6 * vd
+    up = vbuf.cm_ratio(vd, i1, i1 + 2e-6 * vbuf.CM_STEP, i1 - 2e-6 * vbuf.CM_STEP, 0.5, -0.5)[0]
+    down = vbuf.cm_ratio(vd, i1, i1 - 2e-6 * vbuf.CM_STEP, i1 + 2e-6 * vbuf.CM_STEP, 0.5, -0.5)[0]
+    assert up == pytest.approx(down) == pytest.approx(2e-6 / 80e-6)
+
+
+def test_cm_ratio_needs_points_inside():
+    vd = np.linspace(-0.9, 0.9, 181)
+    i1 = 50e-6 - 80e-6 * vd
+    with pytest.raises(MeasureError, match="inside"):
+        vbuf.cm_ratio(vd, i1, i1, i1, 0.005, -0.005)

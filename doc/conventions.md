@@ -20,6 +20,9 @@ the blocks' designers so that the blocks fit together. Every block and bench kee
   the `ib` port of one block. A block's `ib` port is the drain and gate of a diode-connected
   `nfet_01v8` to `vss`, W = 2 um, L = 1 um (the reference device), from which the block
   mirrors what it needs. `ib` ports: `ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win`.
+- The line's replica bias is the one exception: its `ib` takes the control buffer's `ib_rep`,
+  20 uA from the pmos reference that sources Ibias, so the replica and the cells share one
+  reference (L5). `ib_line` stays unconnected (its mirror sits at `vdd` and draws nothing).
 - `vcm` (from `dll_bias`): the pump's common-mode reference, 0.80 V at tt.
 
 ## Delay cell and control (`dll_line`, `dll_vctrl_buf`)
@@ -31,12 +34,13 @@ the blocks' designers so that the blocks fit together. Every block and bench kee
   (stated in `spice/dll_line.spice`), so each cell's tails copy I2 and I1 1:1.
 - `vd = vcp_p - vcp_n` is the loop's control voltage. Sign chain (architecture §1): `int_clk`
   late ⇒ UP ⇒ `vd` rises ⇒ I2 up, I1 down ⇒ delay falls.
-- Span: the range of `vd` over which the buffer moves I1 between its ends, meant as 0 and
-  about 0.5 Ibias. As built (spice/dll_vctrl_buf.spice) it is `vd` = +0.45 V to -0.45 V, with
-  I1 from 7-12 uA (not 0) up to 55-57 uA at the three corners (doc/blocks/line.md). Span
-  position in % is taken along the delay: 0 % = the short end (shortest delay, `vd` =
-  +0.45 V), 100 % = the long end (longest delay, `vd` = -0.45 V), linear in `vd` between.
-  `td_c` is one cell's delay at the centre of the span (`vd` = 0, which `centre` sets).
+- Span: the range of `vd` over which the buffer moves I1 between its clamp limits, about 0 and
+  0.54 Ibias. Its ends are measured at each corner (`benches/span.py`, bench `vbuf`): on a DC
+  sweep of `vd` at the pump's own common mode, the short end is where dI1/dvd, above the
+  steepest point, has fallen to 10 % of its largest value, the long end the same below it.
+  Span position in % is taken along the delay: 0 % = the short end (shortest delay), 100 % =
+  the long end (longest delay), linear in `vd` between. `td_c` is one cell's delay at the centre
+  of the span (`vd` = 0, which `centre` sets).
 - Tap k (1..16) is the output of cell k; the mux selects tap `sel + 1` (`sel[3:0]` = taps − 1).
 
 ## Phase detector, pump

@@ -16,15 +16,14 @@ Schematic, not drawn yet: the line carries estimated wire capacitors (10 fF a ta
   W = 2 L = 1.
 - **Replica bias**: a half-scale half cell at 50 uA held by an OTA at vref; vref = vdd - 0.42 V
   from a resistor divider over a weak-inversion lvt pfet diode, whose corner trend cancels the
-  resistor's (0.421 / 0.413 / 0.403 V at tt / ss / ff).
-- **Buffer**: an unequal, degenerated nmos pair (lvt W = 16 / L = 0.5 on the I1 side, lvt
-  W = 1 / L = 4 square-law device on the other, tails 50 / 19 uA, 12.5 kohm) steers Ia; I1 =
-  Ia - 10 uA into the I1 diode; I2 = 100 uA - copy of I1 into the I2 diode, so I1 + I2 = Ibias.
-  I1(vd) is concave (steep at the short end, flat at the long end), which offsets the cell's
-  convex delay-versus-I1 curve.
-- **Span**: vd = +0.45 V (0 %, shortest) to -0.45 V (100 %, longest); vcp_p, vcp_n within
-  0.575..1.025 V. I1 at 0 % is 7-12 uA rather than 0 (conventions: 0 % = I1 at 0); where I1
-  reaches 0 beyond +0.45 V was not measured.
+  resistor's (0.421 / 0.413 / 0.403 V at tt / ss / ff). Its 20 uA comes from the control
+  buffer's `ib_rep`, the pmos reference that also sources Ibias (L5).
+- **Buffer**: `doc/blocks/vctrl_buf.md`. Level-shifting followers and a degenerated nmos pair
+  on cascoded tails; I1 = Ia - 10 uA, clamped at 0 and at about 0.54 Ibias; I1 + I2 = Ibias.
+  The tables below were taken with the first buffer (tails in triode, L4) and are to be retaken.
+- **Span**: measured at each corner by the bench `vbuf` where I1 meets its clamps
+  (`benches/span.py`): hand sweeps give +0.40 / -0.33 V at tt, +0.55 / -0.41 V at ss and
+  +0.33 / -0.28 V at ff (short / long end).
 - **Clamp (R7)**, `cell_sweep`: a cell switches at >= 0.36 V at 500 MHz up to I1 = 0.55 Ibias at
   every corner and latches at 0.65 Ibias (tt, ff). The buffer reaches 0.55-0.57 Ibias at the long
   end (soft clamp), a little past 0.55 at tt and ff, where tap 16 still swings >= 0.373 V.

@@ -1,0 +1,82 @@
+# Control buffer (`dll_vctrl_buf`)
+
+The buffer turns the pump's differential voltage `vd = vcp_p - vcp_n` into the gate voltages of
+the delay cells' tails: `vctrlb` for I1 (cross-coupled pair) and `vctrl` for I2 (input pair),
+with I1 + I2 = Ibias. More `vd` gives less I1 and a shorter delay (sign chain). Schematic, not
+drawn. File `spice/dll_vctrl_buf.spice`; benches `vbuf` (DC, this page) and `sign` (R5).
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `vcp_p`, `vcp_n` | in | the pump's outputs, around vcm (0.444 vdd); gates only, no DC current |
+| `ib` | in | 20 uA from `dll_bias` (`ib_buf`) into the reference diode |
+| `vctrl` | out | gate of a diode copy of the cells' I2 tail (nfet W = 4, L = 1) |
+| `vctrlb` | out | gate of a diode copy of the cells' I1 tail (nfet W = 2, L = 1) |
+| `ib_rep` | out | 20 uA sourced from the pmos reference that sources Ibias, into the line's `ib` (replica bias, L5) |
+
+## Circuit
+
+Two lvt pmos followers, bulk on source, lift `vcp_p` and `vcp_n` by 0.45-0.55 V. They drive an
+nmos pair with unequal, cascoded tails (57 and 19 uA) and a resistor of about 6.5 kohm between
+the sources. The I1 side's drain current Ia, less a fixed Ioff of 10 uA, goes through a 1:1 lvt
+pmos mirror into the `vctrlb` diode, so I1 = Ia - Ioff. The mirror cannot carry negative current,
+which clamps I1 at 0 at the short end; at the long end the other device turns off and I1 stops
+at Ta + Tb - Ioff, about 0.54 Ibias. I2 is a fixed 5 x 20 uA into `vctrl` less a copy of I1,
+so I1 + I2 = Ibias holds up to one mirror error.
+
+Because the tails stay in saturation, cascoded, over the whole span, a change of the pump's
+common mode moves both of the pair's sources together and leaves the split of the tail current
+alone. The followers exist only for that headroom: without them the pair's sources sit at
+0.05-0.3 V. Their own current sources run at a quarter of the main reference's density so that
+the follower on the higher input keeps its current at ss.
+
+## Why vd drifted at lock (L4)
+
+The first buffer's tails sat in triode at 0.05-0.2 V and its square-law device on `vcp_p`
+hardly conducted, so I1 followed `vcp_n` alone: at tt it moved +67 uA/V with the common mode and
+-38 uA/V with `vd` at the centre (hand DC sweep on the line's tails, deck `dc_tt.sp`). The
+pump's common mode is only corrected while a pulse is on (its CMFB acts through the sources
+during pulses), so after `centre` releases it it settles over many cycles. The loop holds the
+edge, and with it I1, so every millivolt the common mode moves is answered by about 1.7 mV of
+`vd` the other way. This accounts for the `vd` drift of 60 to 0 mV over 250 cycles that the
+review saw while the edge held, with a common-mode settling of roughly 35 mV. The common mode
+itself was not recorded in that run, so the mechanism follows from the measured gains. Started-in-lock
+benches show it by their `settle_ps`.
+
+The present buffer answers the common mode with at most 6-8 % of its answer to `vd` anywhere
+in the span, so such a settling moves `vd` by under 3 mV.
+
+## Figures
+
+Hand DC sweeps, bias + buffer + line (run folder `/tmp/bufrun`, `red.py`, branch buf,
+2026-12-20), schematic, the pump's outputs forced at vcm ± vd/2 and ±20 mV of common mode,
+I1 and I2 read in the tails of cell 8:
+
+| figure | tt | ss | ff |
+|---|---:|---:|---:|
+| span, short end (V of vd) | +0.404 | +0.550 | +0.332 |
+| span, long end (V of vd) | -0.326 | -0.410 | -0.276 |
+| I1 at the long end (uA) | 54.4 | 59.2 | 54.9 |
+| I1 at vd = 0 (uA) | 36.4 | 40.2 | 36.5 |
+| largest dI1/dvd (uA/V) | 95 | 81 | 116 |
+| dI1/dVcm at vd = 0 (uA/V) | 0.4 | 0.7 | 0.4 |
+| common-mode ratio, worst over the span | 0.059 | 0.077 | 0.058 |
+| I1 + I2 over the span (uA) | 99.5-101.5 | 109.4-112.6 | 100.0-101.8 |
+| vcm (V) | 0.800 | 0.760 | 0.840 |
+
+The bench `vbuf` reads the same figures on the whole core with the pump held; its runs are
+listed under Runs below.
+
+## Open
+
+- Span width. The span is 0.73 V wide at tt, 0.96 V at ss and 0.61 V at ff (the first buffer's
+  was about 0.98 V at tt). A narrower span raises the line's delay gain dtd/dvd; the line bench
+  decides whether β stays within 0.3 at ff. The spread comes from the resistor degeneration
+  (res corner) and the temperature of each corner.
+- I1 at the centre is 0.36-0.40 Ibias (the first buffer 0.46), which shortens td_c and moves
+  the fine-reach ratios toward the long end's benefit. The line's tuning table in `line.md` was
+  taken with the first buffer and must be retaken.
+- Pole (>= 125 MHz): see Runs.
+- Supply current about 0.37 mA (the first buffer 0.20-0.28 mA), over the share of the 1.1 mW
+  budget for pump, buffer and bias.
