@@ -23,7 +23,7 @@ import span                                  # noqa: E402
 from measure import figure, note             # noqa: E402
 
 CM_STEP = 0.02
-VD_FROM, VD_TO, VD_STEP = -0.9, 0.9, 0.01
+VD_FROM, VD_TO, VD_STEP = -0.7, 0.8, 0.01
 I1 = "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
 I2 = "@m.xcore.xline.xc8.xm5.msky130_fd_pr__nfet_01v8[id]"
 OFFSETS = {"mid": 0.0, "up": CM_STEP, "down": -CM_STEP}

@@ -1,17 +1,23 @@
 # line: control-buffer pole below 5x the loop bandwidth
 
-**Seen in.** AC run `pole.sp` (run folder `/work/runs/line`): buffer with the 17 cells of the
-line on vctrl and vctrlb, small signal on vd. -3 dB of vctrlb / vctrl, final circuit:
-at vd = 0: 106/68 MHz (tt), 79/53 (ss), 134/85 (ff); at vd = +0.45 V (0 %): 35/32, 35/31, 34/33;
-at -0.45 V (100 %): 263/133, 149/77, 455/213. Target: >= 125 MHz (5 x 25 MHz). An earlier cut
-with a W = 4 / L = 1 I1 mirror had 158-294 / 72-124 MHz at vd = 0; widening that mirror to
-W = 16 / L = 2 (needed at ss, see line-buffer-headroom.md) cost about a third.
+**Seen in.** AC runs of the buffer with the 17 cells of the line on vctrl and vctrlb, small
+signal on vd, -3 dB of vctrlb / vctrl. First buffer (run folder `/work/runs/line`, `pole.sp`):
+at vd = 0 106/68 MHz (tt), 79/53 (ss), 134/85 (ff); at the short end 31-35 MHz; at the long end
+133-455 MHz. Present buffer (run folder `/tmp/bufrun`, `pole.py`, branch buf, 2026-12-20): at
+vd = 0 75/56 MHz (tt), 63/47 (ss), 89/67 (ff); near the short end (tt, vd = +0.35 V, I1 about
+7 uA) 24/22 MHz; near the long end 224/79 (tt), 100/56 (ss), 251/89 (ff). Target: >= 125 MHz
+(5 x 25 MHz). Not met.
 
-**Cause.** vctrl carries 17 I2 tails (W = 4, L = 1), the I2 diode, the I1 copy and the drains of
-the 100 uA pmos source (5 x W = 15.7, L = 2), and reaches vd only through the vctrlb path (two
-poles in cascade). The I1 mirror's diode node carries W = 16 + 16 + 8 um of L = 2 pmos. At the
-short end I1 is 7-12 uA, so the I1 diode's gm is small.
+**Cause.** vctrl carries 17 I2 tails (W = 4, L = 1), the I2 diode, the I1 copy and the drains
+of the 100 uA pmos source, and reaches vd only through the vctrlb path (two poles in cascade).
+At the short end I1 is small, so the I1 diode's gm is small. The present buffer adds the
+follower and pair nodes and a wider I1 mirror, and lost about a quarter at the centre.
 
-**Fix (not done).** Cascoded, smaller pmos mirrors (the Vsd mismatch the wide devices fix then
-disappears), smaller tail devices (fewer femtofarads per cell on vctrl and vctrlb), and an I1
-floor near 10-15 uA at the short end. Left open; the loop model should take the measured poles.
+**Attempts.** (1) I1 mirror W = 4 / L = 1 (158-294 / 72-124 MHz at vd = 0) was in triode at ss;
+(2) W = 16 / L = 2 fixed that at a third of the bandwidth; (3) the present W = 32 / L = 1 mirror
+keeps the pair's drain headroom (L4) at about the same gate area.
+
+**Next.** Diodes k times the cells' tails with k times the current (gm up by k, the load
+capacitance nearly unchanged), or I2 driven straight from the pair's other branch so that the
+two poles stand side by side instead of in cascade. The loop model should take the measured
+poles.

@@ -1,12 +1,15 @@
-# vbuf: the first bench run timed out
+# vbuf: the first bench runs timed out
 
-**Seen in.** `signoff sim signoff/impasta.toml vbuf --corner tt` (branch buf, 2026-12-20): the
-bench had not finished after its 10 minutes, with three sweeps of vd in 5 mV steps over
-dll_core.
+**Seen in.** `signoff sim signoff/impasta.toml vbuf --corner tt` (branch buf, 2026-12-20):
+not finished after 10 minutes with 5 mV steps, nor after 20 minutes with 10 mV steps, while the
+same deck run by hand took 1.5 CPU minutes for its three sweeps.
 
-**Cause.** Each DC point of the whole core costs 0.1-0.3 s of CPU (hand runs `v2/s1.sp`,
-`v2/s2.sp`: 1.7-1.8 CPU minutes for three sweeps in 10 mV steps), more while other benches
-share the machine; 5 mV steps doubled the points for no gain, since the span reader
-interpolates between points.
+**Cause.** The sign-off's ngspice init sets `ngbehavior=hsa`. Under it every point of a DC
+sweep over dll_core fails its Newton step and restarts with gmin stepping (hand runs `v2/t3.sp`,
+`v2/t4.sp`, `v2/t6.sp` in `/tmp/bufrun`: 31 points unfinished after 150-200 s with the mode, 38-46 s
+without it; raising itl1 and itl2 to 1000 did not help).
 
-**Fix.** 10 mV steps and a 20-minute limit.
+**Fix.** The vbuf bench runs ngspice with a copy of the sign-off's init less the
+`ngbehavior` line (the deck uses no HSPICE syntax), 10 mV steps, vd from -0.7 to +0.8 V:
+1.3-2.2 CPU minutes a corner. Any other DC sweep over the core (such as the line bench's span
+sweep through `benches/span.py`) will meet the same trouble.
