@@ -65,8 +65,32 @@ I1 and I2 read in the tails of cell 8:
 | I1 + I2 over the span (uA) | 99.5-101.5 | 109.4-112.6 | 100.0-101.8 |
 | vcm (V) | 0.800 | 0.760 | 0.840 |
 
-The bench `vbuf` reads the same figures on the whole core with the pump held; its runs are
-listed under Runs below.
+The bench `vbuf` reads the same figures on the whole core with the pump held (`signoff sim
+signoff/impasta.toml vbuf`, branch buf, 2026-12-20, schematic):
+
+| figure | tt | ss | ff |
+|---|---:|---:|---:|
+| `cm_ratio_max` (row `vbuf_cm`, at most 0.1) | 0.059 | 0.077 | not finished |
+| `span_short_vd` (V) | +0.404 | +0.550 |  |
+| `span_long_vd` (V) | -0.326 | -0.410 |  |
+| `i1_short_share` (I1 / Ibias) | 0.001 | 0.002 |  |
+| `i1_long_share` (I1 / Ibias) | 0.536 | 0.526 |  |
+| `ibias_ua` at vd = 0 | 100.8 | 111.7 |  |
+| CPU minutes | 2.2 | 1.3 | over 6 |
+
+At ff (-40 C) the whole core's DC sweep still restarts with gmin stepping at every point, and
+the bench had not finished when this page was written (`doc/notes/vbuf-bench-timeout.md`); the
+hand sweep above (bias, buffer and line) gives 0.058 there.
+
+The bench `sign` at tt (same branch and date): `sign_ok` = 1, vd rose 184 mV and the path
+shortened by 833 ps over 24 cycles of UP, 5.7 CPU minutes. With the fault
+`tests/faults/vctrl_buf_swapped.patch` applied to a copy, the same run gave `sign_ok` = 0
+(vd +596 mV, path +2278 ps), 5.4 CPU minutes.
+
+Poles, AC with the 17 cells attached (run folder `/tmp/bufrun`, `pole.py`), -3 dB of vctrlb /
+vctrl: at vd = 0 75/56 MHz (tt), 63/47 (ss), 89/67 (ff); near the short end (tt, +0.35 V)
+24/22 MHz; near the long end 224/79 (tt), 100/56 (ss), 251/89 (ff). The target of 125 MHz is
+not met (`doc/notes/line-buffer-pole.md`).
 
 ## Open
 
@@ -74,9 +98,11 @@ listed under Runs below.
   was about 0.98 V at tt). A narrower span raises the line's delay gain dtd/dvd; the line bench
   decides whether β stays within 0.3 at ff. The spread comes from the resistor degeneration
   (res corner) and the temperature of each corner.
-- I1 at the centre is 0.36-0.40 Ibias (the first buffer 0.46), which shortens td_c and moves
-  the fine-reach ratios toward the long end's benefit. The line's tuning table in `line.md` was
-  taken with the first buffer and must be retaken.
-- Pole (>= 125 MHz): see Runs.
-- Supply current about 0.37 mA (the first buffer 0.20-0.28 mA), over the share of the 1.1 mW
-  budget for pump, buffer and bias.
+- I1 at the centre is 0.36-0.40 Ibias (the first buffer 0.46). That shortens td_c, and leaves
+  more of the delay range above the centre, where the first buffer fell short at ss
+  (td(100 %) = 1.31 td_c). The line's tuning table in `line.md` was taken with the first buffer
+  and must be retaken.
+- Pole below 125 MHz (above).
+- Supply current: the buffer now has seven 10-20 uA branches besides Ibias and I1, more than the
+  first buffer's 0.20-0.28 mA; not yet measured against the 1.1 mW budget for pump, buffer and
+  bias.

@@ -13,3 +13,10 @@ without it; raising itl1 and itl2 to 1000 did not help).
 `ngbehavior` line (the deck uses no HSPICE syntax), 10 mV steps, vd from -0.7 to +0.8 V:
 1.3-2.2 CPU minutes a corner. Any other DC sweep over the core (such as the line bench's span
 sweep through `benches/span.py`) will meet the same trouble.
+
+**Still open at ff.** At ff (-40 C) every point restarts with gmin stepping even without the
+compatibility mode (ngspice reports a near-singular matrix at `xcore.xbias.b2` first), and the
+run passed 6 CPU minutes without finishing its first sweep. The hand sweep of bias, buffer and
+line at ff takes seconds. Likely next steps: start the sweep from the operating point at
+vd = 0 (two half sweeps), or give the core's one floating node (`ib_line`, now unconnected) a
+load.
