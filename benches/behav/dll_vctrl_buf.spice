@@ -9,10 +9,12 @@
 * and I1 (square-law fits of nfet_01v8 L = 1 um at tt 27 C: vt = 0.57 V, k = 110 uA/V^2 per um;
 * I2 tail W = 4 um, I1 tail W = 2 um, per spice/dll_line.spice), so the line's tails copy
 * I2 and I1. Output pole: 2 kohm into 0.5 pF (160 MHz, >= 5 x the loop's bandwidth).
-.subckt dll_vctrl_buf vcp_p vcp_n ib vctrl vctrlb vdd vss
+.subckt dll_vctrl_buf vcp_p vcp_n ib vctrl vctrlb ib_rep vdd vss
 + params: ibias=100u vt=0.57 k1=220u k2=440u
 * stands in for the block's 2 um / 1 um reference diode (about 0.6 V at 20 uA)
 r_ib ib vss 30k
+* the replica bias's 20 uA (port ib_rep)
+i_rep vdd ib_rep 20u
 b_r   r 0 v = max(min(0.25 - v(vcp_p,vcp_n)/1.6, 0.5), 0)
 b_vc  vc_i  vss v = {vt} + sqrt((1 - v(r))*{ibias}/{k2})
 b_vcb vcb_i vss v = {vt} + sqrt(v(r)*{ibias}/{k1})
