@@ -22,28 +22,28 @@ XRp vdd out_p vss sky130_fd_pr__res_high_po w=1 l=7
 XRn vdd out_n vss sky130_fd_pr__res_high_po w=1 l=7
 * input pairs: lvt for speed, L minimum; W = 4 um lets the 0.4 V input steer all of 140 uA
 * (output swing 0.40 V at every corner) for a few fF on each tap, the same on all 16
-XA1 out_n a_p ca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XA2 out_p a_n ca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XB1 out_n b_p cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XB2 out_p b_n cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+XA1 out_n a_p ca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA2 out_p a_n ca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB1 out_n b_p cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB2 out_p b_n cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * select switches: gates at the rails, in triode (about 0.2 V drop at 140 uA, tt)
-XSA ca sb tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
-XSB cb s tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+XSA ca sb tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSB cb s tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * tail: 7 x the reference device (W = 2, L = 1), 140 uA; L = 1 for supply rejection (R9)
-XT tail vt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7
+XT tail vt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
 .ends dll_mux16_m2
 
 * static inverter for the select complements
 .subckt dll_mux16_inv a y vdd vss
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends dll_mux16_inv
 
 .subckt dll_mux16 t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n
 + t8_p t8_n t9_p t9_n t10_p t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n
 + t16_p t16_n sel0 sel1 sel2 sel3 ib out_p out_n vdd vss
 * bias reference: the conventions' diode, 20 uA
-XREF ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XREF ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * select complements
 XI0 sel0 sb0 vdd vss dll_mux16_inv
 XI1 sel1 sb1 vdd vss dll_mux16_inv
