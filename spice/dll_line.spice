@@ -19,25 +19,25 @@
 .subckt dll_delay_cell in_p in_n out_p out_n vctrl vctrlb vbp vdd vss
 * input pair: lvt for gm at the 1.4..1.8 V CML levels; minimum length: at L = 0.3 the node
 * capacitance cost the swing at 500 MHz (cell_sweep: 0.35 V at I1 = 0.5 Ibias)
-XM1 out_n in_p s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XM2 out_p in_n s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+XM1 out_n in_p s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 out_p in_n s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * I2 tail: L = 1 um for output resistance (supply and common-mode rejection, R9)
-XM5 s2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+XM5 s2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cross-coupled pair: its gm x load R sets how much delay I1 adds; W = 8 gives about 3x the
 * I1 = 0 delay at I1 = 0.55 Ibias (cell_sweep, tt); minimum length as for the input pair
-XM3 out_p out_n s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XM4 out_n out_p s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
+XM3 out_p out_n s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 out_n out_p s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * I1 tail: I1 <= ~0.58 Ibias, half the I2 tail's width keeps vctrlb's load small
-XM6 s1 vctrlb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XM6 s1 vctrlb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * symmetric loads, lvt pfets (|Vt| ~0.3 V, so both conduct within a 0.4 V swing; the regular
 * pfet's 0.9 V threshold left the triode device saturated at the low level and the falling
 * edge with a 1 ns tail, see doc/notes/line-load-settling.md):
 * triode pfet on vbp (vbp ~0.8 V tt: 4 kohm large-signal at Ibias) in parallel with a
 * diode-connected pfet (low incremental resistance near the low level: fast settling)
-XM7 out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2
-XM8 out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
-XM9 out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2
-XM10 out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
+XM7 out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XM8 out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XM9 out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XM10 out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 .ends dll_delay_cell
 
 * ---------------------------------------------------------------------------------------------
@@ -45,34 +45,43 @@ XM10 out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
 * vref = vdd - 0.4 V; the OTA's output is vbp for every load. ib: 20 uA into the reference diode.
 .subckt dll_replica_bias ib vbp vdd vss
 * reference device of every ib port (conventions)
-XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-* replica sink: 2.5 x ib = 50 uA = Ibias / 2
-XMB1 rt ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica sink: Ibias / 2. W = 4.8, not 5: its drain sits above the reference diode's and the
+* cells' tails sit near the edge of saturation, so at W = 5 the replica ran 2-5 % above half a
+* cell's current and the cells swung 10 % under vref at ss, -40 C
+XMB1 rt ib vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 * replica input device (on, gate at vdd) at half the cell's width: same sink Vds as a cell
-XMR1 rep vdd rt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XMR1 rep vdd rt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica load: half of one side of a cell (m halved), so rep = the cell's low level
-XMR7 rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1
-XMR8 rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
-* swing reference, vref = vdd - 0.4 V at every corner (doc/notes/line-swing-ref.md): a divider
-* R1 (vdd-vref) / R2 (vref-y) over a weak-inversion lvt pfet diode (y = vdd - Vd), with 20 uA
-* pulled from vref and 20 uA from y:  vdd - vref = Vd R1/(R1+R2) + 20 uA (R1 || R2).
-* The resistor part rises with the res corner (+-15 %), Vd falls at ss/125 C and rises at
-* ff/-40 C. R1 = 7.6 um: vdd - vref = 0.421 / 0.413 / 0.403 V at tt / ss / ff (vr2 runs; set
-* 5 % above 0.4 V so that the cells' swing, a little below vref, is 0.40 V at tt). xhigh_po.
-XR1 vdd vref vss sky130_fd_pr__res_xhigh_po_0p69 l=7.6
-XR2 vref y vss sky130_fd_pr__res_xhigh_po_0p69 l=5
-XDR y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35
-XMB2 vref ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-XMB4 y ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XMR7 rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMR8 rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* swing reference: vdd - vref = dV R1/(R1+R2) + 20 uA (R1 || R2), where dV = vdd - y is the
+* difference of a regular and an lvt pfet's Vsg at 20 uA (a diode, then an lvt follower on its
+* own well). dV holds within 3 mV from -40 to 125 C but falls at ss and rises at ff (0.40 /
+* 0.46 / 0.51 V), against the resistor term, which rises with the res corner: vdd - vref =
+* 0.43-0.45 V at every corner and temperature with 20 uA, set above 0.4 V because the taps swing
+* 0.35-0.47 V against it at 500 MHz (doc/notes/line-swing-temperature.md). The earlier
+* weak-inversion diode fell 0.15 V from -40 to 125 C.
+XPA a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB5 a ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPF vss a y y sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 uA into the follower: an nfet copy of ib into a low-Vdsat pfet diode and its copy (vdd - y
+* is only 0.46 V)
+XMB6 p ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPP p p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPS y p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR1 vdd vref vss sky130_fd_pr__res_xhigh_po_0p69 l=6.5
+XR2 vref y vss sky130_fd_pr__res_xhigh_po_0p69 l=4.5
+XMB2 vref ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * OTA (10 uA): nmos pair, lvt pmos mirror (headroom at 1.71 V); rep on the diode side
 * (non-inverting), vref on the output side: rep low (load too weak) => vbp falls => load
 * stronger. Long narrow pair (W/L = 0.5): large Vgs puts ot low, so vbp may go down to ~0.5 V
 * (ss). Dominant pole: vbp's rail (34 load gates + wire).
-XMB3 ot ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-XMA1 om rep ot vss sky130_fd_pr__nfet_01v8 w=1 l=2
-XMA2 vbp vref ot vss sky130_fd_pr__nfet_01v8 w=1 l=2
-XMA3 om om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-XMA4 vbp om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XMB3 ot ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1 om rep ot vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2 vbp vref ot vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3 om om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA4 vbp om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dll_replica_bias
 
 * ---------------------------------------------------------------------------------------------
