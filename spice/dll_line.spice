@@ -23,10 +23,12 @@ XM1 out_n in_p s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=
 XM2 out_p in_n s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * I2 tail: L = 1 um for output resistance (supply and common-mode rejection, R9)
 XM5 s2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cross-coupled pair: its gm x load R sets how much delay I1 adds; W = 8 gives about 3x the
-* I1 = 0 delay at I1 = 0.55 Ibias (cell_sweep, tt); minimum length as for the input pair
-XM3 out_p out_n s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 out_n out_p s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cross-coupled pair: its gm x load R sets how much delay I1 adds. W = 6, not 8: the buffer
+* reaches I1 = 0.62 Ibias at ff, 125 C, where W = 8 swung 0.35 V and latched at 0.65 Ibias;
+* W = 6 swings 0.37 V at 0.6 Ibias there and 0.35 V at ss, -40 C (cell_sweep); minimum length
+* as for the input pair
+XM3 out_p out_n s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM4 out_n out_p s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * I1 tail: I1 <= ~0.58 Ibias, half the I2 tail's width keeps vctrlb's load small
 XM6 s1 vctrlb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * symmetric loads, lvt pfets (|Vt| ~0.3 V, so both conduct within a 0.4 V swing; the regular
