@@ -14,9 +14,10 @@ The table (one corner)
 - vd[i]: vd = vcp_p - vcp_n at each point, V (reported beside lock points only).
 - D[inv][k][i]: ps from the `ext_clk` edge that causes it (rising for inv = 0, falling for
   inv = 1) to `int_clk`'s rising edge; inv 0 and 1, taps k = 1..16; increasing with k and p.
-- W[i]: the window, ps: the t_e at which `late` switches. z[i]: `early`'s zero, ps: the t_e
-  at which `early` switches (ideally 0). Both measured on the window's own samplers.
 - p_c: the position at vd = 0, where `centre` holds Vctrl during the coarse lock.
+- W: the window, ps: the t_e at which `late` switches. z: `early`'s zero, ps: the t_e at which
+  `early` switches (ideally 0). Both measured on the window's own samplers with Vctrl centred,
+  as the coarse search runs.
 
 JSON layout (`python3 benches/coarse.py table.json`): one object with the same names,
   {"corner": "tt",                          optional, printed in a note
@@ -24,8 +25,8 @@ JSON layout (`python3 benches/coarse.py table.json`): one object with the same n
    "vd":  [0.31, ..., -0.29],               V
    "D":   {"0": {"1": [...], ..., "16": [...]},
            "1": {"1": [...], ..., "16": [...]}},   ps, one value a control point
-   "W":   [...],                            ps
-   "z":   [...],                            ps
+   "W":   415.1,                            ps, at p_c
+   "z":   0.0,                              ps, at p_c
    "p_c": 48.7}                             %
 (tests/cases/coarse_ideal.json is an example.) Keys of D may be numbers or their decimal
 strings; D may also be a list [inv 0, inv 1]. Bad input of any kind (a missing tap, points not
@@ -65,7 +66,8 @@ FIRST_TAP = 4         # CENTRE sets 4 taps; SEARCH starts there (architecture se
 MIN_POINTS = 11       # architecture section 6, "line": 11+ points over the span
 SPAN = (0.0, 100.0)   # %
 FINE_BAND = (20.0, 80.0)        # the locked Vctrl must lie in 20-80 % of the span
-GRID_MHZ = (150.0, 800.0, 1.01)  # 1 % frequency grid: f_j = 150 * 1.01**j up to 800 MHz
+GRID_MHZ = (50.0, 2500.0, 1.01)  # 1 % frequency grid over 50 MHz..2.5 GHz: f_j = 150 * 1.01**j
+GRID_ANCHOR_MHZ = 150.0
 CENTRE_MHZ = 375.0              # the wide range is the run of good grid points around it
 ROW_MHZ = (250.0, 500.0)        # the binding row's range
 FALLBACK_MHZ = 250.0
@@ -82,8 +84,8 @@ class LineTable:
     p: object        # control points, % of the span
     vd: object       # V at each point
     D: object        # D[inv][k][i], ps
-    W: object        # window, ps, at each point
-    z: object        # early's zero, ps, at each point
+    W: float         # window, ps, at p_c
+    z: float         # early's zero, ps, at p_c
     p_c: float       # the centre's position, %
     corner: str = ""
 
@@ -91,13 +93,10 @@ class LineTable:
         self.p = _points(self.p)
         n = self.p.size
         self.vd = _series(self.vd, "vd", n)
-        self.W = _series(self.W, "W", n)
-        self.z = _series(self.z, "z", n)
-        bad = np.flatnonzero(self.W <= 0)
-        if bad.size:
-            i = int(bad[0])
-            raise MeasureError(f"W[{i}] = {self.W[i]:g} ps at p = {self.p[i]:g} %: "
-                               "the window must be positive")
+        self.W = _number(self.W, "W")
+        self.z = _number(self.z, "z")
+        if self.W <= 0:
+            raise MeasureError(f"W = {self.W:g} ps: the window must be positive")
         self.p_c = _number(self.p_c, "p_c")
         if not SPAN[0] <= self.p_c <= SPAN[1]:
             raise MeasureError(f"p_c = {self.p_c:g} % lies outside the span 0..100 %")
@@ -122,13 +121,6 @@ class LineTable:
             return float(np.interp(delay, d, self.p))
         return float(self.p[i] + (delay - d[i]) * (self.p[i + 1] - self.p[i]) / (d[i + 1] - d[i]))
 
-    def window(self, p):
-        """W(p), ps."""
-        return float(np.interp(p, self.p, self.W))
-
-    def zero(self, p):
-        """z(p): early's zero, ps."""
-        return float(np.interp(p, self.p, self.z))
 
     def control(self, p):
         """vd(p), V, inside the span."""
@@ -303,8 +295,8 @@ def edge_time(line, k, inv, T):
 def samplers(line, k, inv, T):
     """(early, late) at taps k and inversion inv, with Vctrl centred (W and z at p_c)."""
     t_e = edge_time(line, k, inv, T)
-    early = (t_e - line.zero(line.p_c)) % T < T / 2
-    late = (t_e - line.window(line.p_c)) % T < T / 2
+    early = (t_e - line.z) % T < T / 2
+    late = (t_e - line.W) % T < T / 2
     return int(early), int(late)
 
 
@@ -377,10 +369,11 @@ def overlap_min(line):
 
 
 def frequency_grid():
-    """The 1 % grid f_j = 150 * 1.01**j, MHz, from 150 up to 800."""
+    """The 1 % grid f_j = 150 * 1.01**j, MHz, over 50..2500 MHz (j from -110 to 282)."""
     start, stop, ratio = GRID_MHZ
-    count = int(math.floor(math.log(stop / start) / math.log(ratio) + 1e-9)) + 1
-    return [start * ratio ** j for j in range(count)]
+    low = math.ceil(math.log(start / GRID_ANCHOR_MHZ) / math.log(ratio) - 1e-9)
+    high = math.floor(math.log(stop / GRID_ANCHOR_MHZ) / math.log(ratio) + 1e-9)
+    return [GRID_ANCHOR_MHZ * ratio ** j for j in range(low, high + 1)]
 
 
 def wide_range(results):
@@ -418,8 +411,8 @@ def report(line, file=None):
         note(text, file=file)
 
     td_c = (line.delay(0, TAPS, line.p_c) - line.delay(0, 1, line.p_c)) / (TAPS - 1)
-    say(f"corner {line.corner or '?'}: centre p_c = {line.p_c:.2f} %, W = {line.window(line.p_c):.1f} ps, "
-        f"z = {line.zero(line.p_c):.1f} ps, td_c ~ {td_c:.1f} ps (mean step, taps 1..16, inv 0)")
+    say(f"corner {line.corner or '?'}: centre p_c = {line.p_c:.2f} %, W = {line.W:.1f} ps, "
+        f"z = {line.z:.1f} ps, td_c ~ {td_c:.1f} ps (mean step, taps 1..16, inv 0)")
 
     results = [coarse_lock(line, f) for f in frequency_grid()]
 
@@ -431,7 +424,8 @@ def report(line, file=None):
     else:
         grid = frequency_grid()
         if span[0] == grid[0] or span[1] == grid[-1]:
-            say("the wide range reaches the end of the 150-800 MHz grid")
+            raise MeasureError(f"the wide range {span[0]:.1f}-{span[1]:.1f} MHz reaches the end of the "
+                               f"{grid[0]:.1f}-{grid[-1]:.1f} MHz grid: its end is the grid's, not the line's")
     figure("wide_fmin_mhz", span[0], file=file)
     figure("wide_fmax_mhz", span[1], file=file)
 

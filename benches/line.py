@@ -1,32 +1,23 @@
 #!/usr/bin/env python3
-"""line: the delay-line bench (architecture section 6, "line"), one corner a run.
+"""line: the delay line's tuning table and the coarse lock on it, at one corner and temperature.
 
-Run through the sign-off:  signoff sim signoff/impasta.toml line --corner tt
+Run through the sign-off:  signoff sim signoff/impasta.toml line --corner tt --at temp=125
 
-Three decks, transistors throughout (bias, receiver, line, mux, output buffer, window, control
-buffer; the PD and pump in the last two):
+Every deck is dll_core with the logic's outputs held, ext_clk from a source through two kit
+inverters, and int_clk from the output buffer with its port load.
 
-1. taps: ext_clk at 500 MHz (every cell must switch at full swing there, R7) through receiver,
-   line, mux (sel = 15: tap 16) and output buffer, with the window and the PD on int_clk as in
-   the core; vcp_p, vcp_n set to vcm +- vd/2 into the control buffer. One transient per
-   (inv, control point) reads all 16 taps at once (R10): 11 points from vd = +0.45 V (0 % of
-   the span, shortest delay) to -0.45 V (100 %), the span of spice/dll_vctrl_buf.spice. The
-   delay for tap k, from the ext_clk edge that causes it to int_clk's rising edge, is the tap's
-   own crossing plus the mux and output buffer's delay read on tap 16 (the mux's tap paths are
-   equal within 0.6 ps, doc/blocks/path.md). The window's replica delay is read on its inner
-   nodes at every point.
-2. samplers: the window and the PD alone, ext_clk at 400 MHz and an int clock 5 ps a cycle
-   slower, so int's edge sweeps from 250 ps early to 700 ps late, one step a cycle, with vd = 0
-   (p_c, where the coarse search runs). Each sampler's switching point comes from its own
-   output: early's zero, W (late), the lag and lead thresholds (+-delta, second review case 3),
-   and the PD's zero (the error at which its up and dn pulses are equally wide). alive is
-   cleared and set again.
-3. sign (R5): from centred Vctrl, the PD sees int_clk 300 ps late for 24 cycles; the pump,
-   buffer and line must raise vd and shorten the line: sign_ok.
+1. span: a DC sweep of vd at the pump's own common mode (the bias's vcm, where centre holds
+   it) gives the span's ends, where I1 meets its clamp limits (benches/span.py).
+2. taps: the pump held (pd_en = 0, centre = 0), its capacitors preset with .ic to vcm +- vd/2,
+   sel = 15, ext_clk at 500 MHz. One transient per (inv, control point) reads all 16 taps at
+   once (R10): the delay for tap k runs from the causing ext_clk edge to tap k's crossing, plus
+   the mux and output buffer's delay read on tap 16. vd at the end of each run says how far the
+   pump's leakage moved it.
+3. samplers: Vctrl centred, 16 taps, inv 0. ext_clk's edges are placed so that int_clk's edge
+   walks across early's zero and then across late's switching point, one step a cycle; the two
+   switching points are the window W and early's zero z that the coarse search sees.
 
-benches/coarse.py runs the coarse-lock algorithm on the table (W at each point = the sweep's W
-at p_c moved by the replica delay's change from p_c; z from the sweep, whose paths have no
-element biased from vctrl) and prints the range rows' figures.
+benches/coarse.py runs the coarse-lock algorithm on the table and prints the rows' figures.
 """
 
 import json
@@ -39,283 +30,290 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import coarse                                # noqa: E402
 import deck                                  # noqa: E402
 import measure                               # noqa: E402
-from measure import figure, note             # noqa: E402
+import span                                  # noqa: E402
+from measure import MeasureError, figure, note  # noqa: E402
 
 F_TAPS = 500e6
-F_SWEEP = 400e6
-SWEEP_STEP = 5e-12            # int's edge moves this much a cycle against ext's
-SWEEP_FROM = -250e-12
-SWEEP_TO = 700e-12
-VD_SHORT, VD_LONG = 0.45, -0.45   # span ends: spice/dll_vctrl_buf.spice
+SPAN_SWEEP = (-0.9, 0.9, 0.01)    # vd from, to, step (V)
+I1_TAIL = "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
 POINTS = 11
-SWING = 0.4                   # V, single-ended CML swing (doc/conventions.md)
+SWING = 0.4                   # V, single-ended CML swing
 STEPS = 100                   # longest step T/100 for delays read to a picosecond
 TAPS = range(1, 17)
-# the bias generator, one 20 uA current for each block and vcm, in every deck
-BIAS = "xbias ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win vcm vdd 0 dll_bias\n"
+FIRST_EDGE = 0.3e-9           # ext_clk's first causing edge
+FIRST_D16 = 7e-9              # tap 16's delay assumed before any is measured
+ZERO_SWEEP = (-60e-12, 61e-12, 10e-12)    # early's zero: t_e from, to, step
+WINDOW_SWEEP = (1.0, 1.8, 10e-12)         # W: t_e from 1.0 to 1.8 td_c
+SAMPLER_PERIOD = 2.2e-9       # about the period of the sampler run's ext_clk
+SAMPLER_STEPS = 50
+LOGIC_LEVELS = dict(sel0=1, sel1=1, sel2=1, sel3=1, pd_en=0, clr=0)
 
 
-def vd_points():
-    return [VD_SHORT + (VD_LONG - VD_SHORT) * i / (POINTS - 1) for i in range(POINTS)]
+def vd_points(short, long):
+    """POINTS control points from the short end (0 %) to the long end (100 %)."""
+    return [short + (long - short) * i / (POINTS - 1) for i in range(POINTS)]
 
 
-def line_path(c):
-    """Receiver, line, mux on tap 16, output buffer, with the window and PD as int_clk's load."""
-    taps = " ".join(f"t{k}_p t{k}_n" for k in TAPS)
-    return (f"vdd vdd 0 {c.vdd:.4f}\n"
-            + BIAS
-            + "xrx ext_clk inv ib_rx rx_p rx_n vdd 0 dll_rx\n"
-            f"xline rx_p rx_n {taps} vctrl vctrlb ib_line vdd 0 dll_line\n"
-            f"xmux {taps} sel0 sel1 sel2 sel3 ib_mux mux_p mux_n vdd 0 dll_mux16\n"
-            "xc2c mux_p mux_n ib_c2c int_clk vdd 0 dll_cml2cmos\n"
-            "cport int_clk 0 50f\n"
-            "xbuf vcp_p vcp_n ib_buf vctrl vctrlb vdd 0 dll_vctrl_buf\n"
-            # vcp_p = vcm + vd/2, vcp_n = vcm - vd/2 around the bias's own vcm
-            "vdp vcp_p vcm 0\nvdn vcm vcp_n 0\n"
-            "xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd 0 dll_window\n"
-            "xpd ext_clk int_clk pd_en up upb dn dnb vdd 0 dll_pd\n"
-            + "".join(deck.level(n, c.vdd, v) for n, v in
-                      [("sel0", 1), ("sel1", 1), ("sel2", 1), ("sel3", 1), ("pd_en", 0), ("clr", 0)]))
-
-
-def taps_deck(c):
-    T = 1 / F_TAPS
-    t_stop = 3 * T + 16 * 0.4e-9 + 1.5e-9
-    runs = []
-    saved = (["ext_clk", "int_clk"] + [f"t{k}_{s}" for k in TAPS for s in "pn"]
-             + [f"xwin.{n}" for n in WINDOW_INNER])
-    for inv in (0, 1):
-        for i, vd in enumerate(vd_points()):
-            runs.append(f"alter vinv dc = {c.vdd * inv:.4f}\n"
-                        f"alter vdp dc = {vd / 2:.5f}\nalter vdn dc = {vd / 2:.5f}\n"
-                        f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
-                        f"wrdata taps_{inv}_{i}.txt " + " ".join(f"v({n})" for n in saved) + "\n"
-                        "destroy all\n")
-    return ("line bench, taps: receiver, line, mux, output buffer, window\n"
-            + c.includes() + line_path(c)
-            + deck.clock("ext_clk", c.vdd, T, delay=1e-9)
-            + "vinv inv 0 0\n"
-            + deck.OPTIONS
+def core_deck(c, title, levels, source, control, ic="", options=deck.OPTIONS):
+    """dll_core with the given logic levels, ext_clk through the driver from `source`."""
+    return (f"line bench, {title}\n"
+            + c.includes()
+            + deck.DRIVER
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + deck.core()
+            + deck.driven("ext_clk", "ext_src")
+            + source
+            + "".join(deck.level(name, c.vdd, value) for name, value in levels.items())
+            + ic
+            + options
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + "".join(runs) + deck.DONE + ".endc\n.end\n")
+            + control + deck.DONE + ".endc\n.end\n")
 
 
-# The window's inner nodes read for its replica delay (spice/dll_window.spice): ext after its
-# converter pair, and extClkD after the same converter.
-WINDOW_INNER = ["e0", "e2"]
+# 1. the span, at the pump's common mode
+
+def span_deck(c):
+    """A DC sweep of vd with vcp_p, vcp_n held at the bias's own vcm +- vd/2 (benches/span.py);
+    I1 is read in the middle cell's I1 tail."""
+    levels = dict(LOGIC_LEVELS, inv=0, centre=0)
+    control = (f"save v(span_vd) v(xcore.vcm) {I1_TAIL}\n"
+               + span.sweep_command(*SPAN_SWEEP)
+               + f"let i1 = {I1_TAIL}\n"
+               "wrdata span.txt v(xcore.vcm) i1\n")
+    # Without noopiter: with it every point of the sweep starts again from gmin stepping (five
+    # times the CPU time); the sweep's first point converges from zero without it.
+    return core_deck(c, "span", levels, "vext ext_src 0 0\n", control,
+                     span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm"),
+                     options=".options method=trap\n")
 
 
-def read_taps(c, inv, i):
-    """One transient: D[k] for k = 1..16 (ps), tap 16's swing (V), the replica delay (ps)."""
-    w = measure.read_wrdata(os.path.join(c.dir, f"taps_{inv}_{i}.txt"))
-    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+def read_span(path):
+    """vd (V), vcm (V) and I1 (A) from the span sweep's wrdata file (the sweep variable first)."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 6 or len(lines[0]) != 3:
+        raise MeasureError(f"{path}: expected a header of 3 names and 5 or more rows")
+    try:
+        rows = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a row is not 3 numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != 3 or not np.isfinite(rows).all():
+        raise MeasureError(f"{path}: a row is not 3 finite numbers")
+    return rows[:, 0], rows[:, 1], rows[:, 2]
+
+
+# 2. the taps
+
+def tap_names():
+    return [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
+
+
+def tap_stop(d16):
+    """A taps run ends a period after int_clk's second edge, with tap 16's delay allowed to
+    grow 30 % from the estimate `d16` (the last point's)."""
+    T = 1 / F_TAPS
+    return FIRST_EDGE + T + 1.3 * d16 + 0.5e-9 + T
+
+
+def taps_deck(c, inv, vd, vcm, name="taps", d16=FIRST_D16):
+    """The causing edges (rising for inv 0, falling for inv 1) come at FIRST_EDGE and a period
+    later in both inversions: for inv 1 the source starts high."""
+    T = 1 / F_TAPS
+    levels = dict(LOGIC_LEVELS, inv=inv, centre=0)
+    saved = ["ext_clk", "int_clk"] + tap_names() + ["xcore.vcp_p", "xcore.vcp_n"]
+    ic = f".ic v(xcore.vcp_p)={vcm + vd / 2:.5f} v(xcore.vcp_n)={vcm - vd / 2:.5f}\n"
+    control = (f"tran 2p {tap_stop(d16):.6g} 0 {T / STEPS:.6g}\n"
+               f"wrdata {name}.txt " + " ".join(f"v({n})" for n in saved) + "\n")
+    source = deck.clock("ext_src", c.vdd, T, delay=FIRST_EDGE)
+    if inv:
+        source = source.replace(f"pulse(0 {c.vdd:.4f}", f"pulse({c.vdd:.4f} 0")
+    return core_deck(c, f"taps, inv {inv}, vd {vd:+.3f} V", levels, source, control, ic)
+
+
+def read_taps(w, inv, vdd, period=1 / F_TAPS):
+    """One transient: D[k] for k = 1..16 (s), tap 16's swing over the last period (V) and vd at
+    the start and the end (V).
+
+    The line starts from its operating point, so the n-th rising edge of every tap and of int_clk
+    belongs to the n-th causing edge of ext_clk (rising for inv 0, falling for inv 1); the second
+    is read. int_clk's edge minus tap 16's is the mux and output buffer's delay, added to every tap.
+    """
+    t, half, hyst = w.time, vdd / 2, 0.2 * vdd
     ext = measure.edges(t, w["ext_clk"], half, "fall" if inv else "rise", hysteresis=hyst)
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
-    diff = {k: w[f"t{k}_p"] - w[f"t{k}_n"] for k in TAPS}
-    tap = {k: measure.edges(t, diff[k], 0.0, "rise", hysteresis=0.2 * SWING) for k in TAPS}
-    # the second causing edge: the line started from its operating point, so the n-th rising
-    # edge of every tap and of int_clk belongs to the n-th causing edge
+    tap = {k: measure.edges(t, w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], 0.0, "rise",
+                            hysteresis=0.2 * SWING) for k in TAPS}
     n = 1
     for k in TAPS:
         if tap[k].size <= n:
-            raise measure.MeasureError(f"inv {inv}, point {i}: tap {k} has {tap[k].size} rising edges")
-    if out.size <= n or ext.size <= n:
-        raise measure.MeasureError(f"inv {inv}, point {i}: int_clk or ext_clk lacks its second edge")
-    after = out[n] - tap[16][n]           # mux and output buffer, read on tap 16
-    D = [(tap[k][n] - ext[n] + after) * 1e12 for k in TAPS]
-    last = t >= t[-1] - 1 / F_TAPS
-    swing = float(w["t16_p"][last].max() - w["t16_p"][last].min())
-    e0 = measure.edges(t, w["xwin.e0"], half, "rise", hysteresis=hyst)
-    e2 = measure.edges(t, w["xwin.e2"], half, "rise", hysteresis=hyst)
-    replica = (e2[n] - e0[n]) * 1e12 if min(e0.size, e2.size) > n else float("nan")
-    return D, swing, replica
+            raise MeasureError(f"inv {inv}: tap {k} has {tap[k].size} rising edges, {n + 1} needed")
+    if ext.size <= n:
+        raise MeasureError(f"inv {inv}: ext_clk has {ext.size} causing edges, {n + 1} needed")
+    if out.size <= n:
+        raise MeasureError(f"inv {inv}: int_clk has {out.size} rising edges, {n + 1} needed")
+    after = out[n] - tap[16][n]
+    if not 0 < after < period:
+        raise MeasureError(f"inv {inv}: int_clk's edge lies {after * 1e12:.1f} ps after tap 16's, "
+                           "not within one period: the edges are not paired")
+    D = [tap[k][n] - ext[n] + after for k in TAPS]
+    if D[0] <= 0 or any(b <= a for a, b in zip(D, D[1:])):
+        raise MeasureError(f"inv {inv}: tap delays not positive and increasing: "
+                           + " ".join(f"{d * 1e12:.0f}" for d in D) + " ps")
+    last = t >= t[-1] - period
+    swing = float(w["xcore.t16_p"][last].max() - w["xcore.t16_p"][last].min())
+    vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
+    return D, swing, float(vd[0]), float(vd[-1])
 
 
-def sweep_deck(c):
-    T = 1 / F_SWEEP
-    cycles = int(round((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP))
-    t0 = 4 * T
-    t_stop = t0 + (cycles + 1) * (T + SWEEP_STEP)
-    return ("line bench, samplers: window and PD, int sweeping against ext\n"
-            + c.includes()
-            + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + BIAS
-            + "xbuf vcm vcm ib_buf vctrl vctrlb vdd 0 dll_vctrl_buf\n"
-            + "xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd 0 dll_window\n"
-            + "xpd ext_clk int_clk pd_en up upb dn dnb vdd 0 dll_pd\n"
-            + "cport int_clk 0 50f\n"
-            + deck.clock("ext_clk", c.vdd, T, delay=t0)
-            + deck.clock("int_clk", c.vdd, T + SWEEP_STEP, delay=t0 + SWEEP_FROM)
-            + deck.level("pd_en", c.vdd, 1)
-            # clr: high for the first two cycles, so alive must be set again by int
-            + f"vclr clr 0 pwl(0 {c.vdd:.4f} {2 * T:.6g} {c.vdd:.4f} {2 * T + 50e-12:.6g} 0)\n"
-            + deck.OPTIONS
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
-            + "wrdata sweep.txt v(ext_clk) v(int_clk) v(early) v(late) v(lag) v(lead) v(alive) v(up) v(dn)\n"
-            + deck.DONE + ".endc\n.end\n"), t0
+# 3. the window's samplers
+
+def sampler_edges(targets, delay, m, start=FIRST_EDGE):
+    """ext_clk's rising edges so that int_clk's edge caused by edge j lands targets[j] after
+    edge j + m (delay = the ext_clk-to-int_clk delay, m = the edges it spans)."""
+    first = delay - targets[0]
+    e = [start + j * first / m for j in range(m)]
+    for j, target in enumerate(targets):
+        e.append(e[j] + delay - target)
+    return np.array(e)
 
 
-def switching_point(t_e, bits, rising):
-    """The t_e at which a sampler's output switches (0 to 1 if rising), midway between the
-    last sample before and the first after; a sampler that switches more than once, or never,
-    is an error."""
+def sampler_source(edges, vdd, edge=50e-12):
+    """A PWL clock with a rising edge at each time in `edges`, high for half of its own period."""
+    points = [(0.0, 0.0)]
+    for a, b in zip(edges[:-1], edges[1:]):
+        high = (b - a) / 2
+        points += [(a, 0.0), (a + edge, vdd), (a + high, vdd), (a + high + edge, 0.0)]
+    body = " ".join(f"{x:.6g} {y:.4f}" for x, y in points)
+    return f"vext ext_src 0 pwl({body})\n"
+
+
+def sampler_targets(td_c):
+    zero = np.arange(*ZERO_SWEEP)
+    low, high, step = WINDOW_SWEEP
+    window = np.arange(low * td_c, high * td_c, step)
+    return np.concatenate([zero, window])
+
+
+def sampler_deck(c, delay, td_c):
+    m = max(1, int(round(delay / SAMPLER_PERIOD)))
+    edges = sampler_edges(sampler_targets(td_c), delay, m)
+    levels = dict(LOGIC_LEVELS, inv=0, centre=1)
+    t_stop = edges[-1] + 0.5e-9
+    control = (f"tran 2p {t_stop:.6g} 0 {SAMPLER_PERIOD / SAMPLER_STEPS:.6g}\n"
+               "wrdata samplers.txt v(ext_clk) v(int_clk) v(early) v(late)\n")
+    return core_deck(c, "samplers", levels, sampler_source(edges, c.vdd), control)
+
+
+def switching_point(t_e, bits):
+    """The t_e at which a sampler's output goes from 0 to 1, midway between the highest t_e that
+    reads 0 and the lowest that reads 1; every 0 must lie below every 1 (one switch), else error."""
+    t_e = np.asarray(t_e, dtype=float)
     bits = np.asarray(bits, dtype=int)
-    target = (0, 1) if rising else (1, 0)
-    flips = np.flatnonzero(bits[1:] != bits[:-1])
-    if flips.size != 1 or (bits[flips[0]], bits[flips[0] + 1]) != target:
-        raise measure.MeasureError(f"sampler output {''.join(map(str, bits))} does not switch "
-                                   f"once {'up' if rising else 'down'} over the sweep")
-    j = flips[0]
-    return (t_e[j] + t_e[j + 1]) / 2
+    order = np.argsort(t_e, kind="stable")
+    t_e, bits = t_e[order], bits[order]
+    ones, zeros = t_e[bits == 1], t_e[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError(f"sampler reads {'1' if zeros.size == 0 else '0'} over the whole sweep "
+                           f"({t_e[0] * 1e12:.0f} to {t_e[-1] * 1e12:.0f} ps): its switching point "
+                           "lies outside")
+    if zeros.max() >= ones.min():
+        raise MeasureError(f"sampler reads 1 at {ones.min() * 1e12:.1f} ps and 0 at "
+                           f"{zeros.max() * 1e12:.1f} ps: it does not switch once")
+    return (zeros.max() + ones.min()) / 2
 
 
-def read_sweep(c, t0):
-    w = measure.read_wrdata(os.path.join(c.dir, "sweep.txt"))
-    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+def read_samplers(w, vdd):
+    """(z, W), s: early's and late's switching points against t_e, int_clk's rising edge minus
+    the nearest ext_clk rising edge. Each sampler's output is read midway to the next int_clk edge."""
+    t, half, hyst = w.time, vdd / 2, 0.2 * vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
-    fb = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
-    fb = fb[fb > t0 + SWEEP_FROM - 1e-12]
-    T = 1 / F_SWEEP
-    # each int edge against the ext edge of the same cycle (the sweep starts 250 ps early)
-    n = min(fb.size, ext[ext >= t0 - 1e-12].size) - 1
-    ext = ext[ext >= t0 - 1e-12][:n]
-    fb = fb[:n]
-    t_e = fb - ext
-    sample = np.minimum(fb + T / 2, t[-1])          # outputs are static half a cycle later
-    idx = np.searchsorted(t, sample)
-    bit = {name: (w[name][idx] > half).astype(int) for name in ("early", "late", "lag", "lead")}
-    z = switching_point(t_e, bit["early"], rising=True)
-    W = switching_point(t_e, bit["late"], rising=True)
-    lag = switching_point(t_e, bit["lag"], rising=True)
-    lead = switching_point(t_e, bit["lead"], rising=False)
-    # the PD's zero: up minus dn pulse width per cycle, crossing zero
-    widths = []
-    for name in ("up", "dn"):
-        r = measure.edges(t, w[name], half, "rise", hysteresis=hyst)
-        f = measure.edges(t, w[name], half, "fall", hysteresis=hyst)
-        per = []
-        for e, x in zip(ext, fb):
-            start = min(e, x) - T / 4
-            rr = r[(r > start) & (r < start + T / 2)]
-            ff = f[(f > rr[0]) & (f < rr[0] + T / 2)] if rr.size else np.array([])
-            per.append(ff[0] - rr[0] if rr.size and ff.size else 0.0)
-        widths.append(np.array(per))
-    gap = widths[0] - widths[1]
-    cross = np.flatnonzero((gap[:-1] <= 0) & (gap[1:] > 0))
-    if cross.size == 0:
-        raise measure.MeasureError("the PD's up - dn width never crosses zero over the sweep")
-    j = cross[0]
-    pd_zero = t_e[j] + (t_e[j + 1] - t_e[j]) * (-gap[j]) / (gap[j + 1] - gap[j])
-    # alive: cleared by clr for the first two cycles, set by int afterwards
-    alive_low = w["alive"][np.searchsorted(t, 1.5 * T)] < half
-    alive_high = w["alive"][-1] > half
-    return dict(z=z, W=W, lag=lag, lead=lead, pd_zero=pd_zero, alive_ok=alive_low and alive_high)
+    out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    if ext.size < 3 or out.size < 3:
+        raise MeasureError(f"samplers: {ext.size} ext_clk and {out.size} int_clk edges")
+    out = out[(out > ext[0]) & (out < ext[-1])]
+    if out.size < 2:
+        raise MeasureError("samplers: no int_clk edge between ext_clk's edges")
+    # each int_clk edge against its nearest ext_clk edge: phase_error gives ext minus int here
+    t_e = -measure.phase_error(out, ext, period=float(np.median(np.diff(ext))))
+    read_at = np.append((out[:-1] + out[1:]) / 2, min(out[-1] + np.median(np.diff(out)) / 2, t[-1]))
+    idx = np.minimum(np.searchsorted(t, read_at), t.size - 1)
+    bits = {name: (w[name][idx] > half).astype(int) for name in ("early", "late")}
+    return switching_point(t_e, bits["early"]), switching_point(t_e, bits["late"])
 
 
-def sign_deck(c):
-    T = 1 / F_SWEEP
-    t_on = 10 * T
-    t_stop = t_on + 24 * T
-    taps = " ".join(f"t{k}_p t{k}_n" for k in TAPS)
-    return ("line bench, sign: UP-only pulses through PD, pump, buffer and line\n"
-            + c.includes()
-            + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + BIAS
-            + "xrx ext_clk inv ib_rx rx_p rx_n vdd 0 dll_rx\n"
-            + f"xline rx_p rx_n {taps} vctrl vctrlb ib_line vdd 0 dll_line\n"
-            + "xpd ext_clk fb pd_en up upb dn dnb vdd 0 dll_pd\n"
-            + "xcp up upb dn dnb centre ib_cp vcm vcp_p vcp_n vdd 0 dll_cp\n"
-            + "xbuf vcp_p vcp_n ib_buf vctrl vctrlb vdd 0 dll_vctrl_buf\n"
-            + deck.clock("ext_clk", c.vdd, T, delay=1e-9)
-            + deck.clock("fb", c.vdd, T, delay=1e-9 + 300e-12)
-            + deck.level("inv", c.vdd, 0)
-            + f"vcentre centre 0 pwl(0 {c.vdd:.4f} {t_on:.6g} {c.vdd:.4f} {t_on + 50e-12:.6g} 0)\n"
-            + f"vpd_en pd_en 0 pwl(0 0 {t_on:.6g} 0 {t_on + 50e-12:.6g} {c.vdd:.4f})\n"
-            + deck.OPTIONS
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {t_stop:.6g} 0 {T / 50:.6g}\n"
-            + "wrdata sign.txt v(ext_clk) v(t16_p) v(t16_n) v(vcp_p) v(vcp_n)\n"
-            + deck.DONE + ".endc\n.end\n"), t_on
-
-
-def read_sign(c, t_on):
-    w = measure.read_wrdata(os.path.join(c.dir, "sign.txt"))
-    t, half = w.time, c.vdd / 2
-    ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=0.2 * c.vdd)
-    t16 = measure.edges(t, w["t16_p"] - w["t16_n"], 0.0, "rise", hysteresis=0.2 * SWING)
-    # the line started from its operating point: tap 16's n-th rising edge belongs to
-    # ext_clk's n-th; the delay of the last edge out before the PD started, and of the last
-    n_before = int(np.searchsorted(t16, t_on)) - 1
-    n_last = min(t16.size, ext.size) - 1
-    if n_before < 0 or n_last <= n_before:
-        raise measure.MeasureError("sign: tap 16 passed no edge before or after the PD started")
-
-    def delay_at(n):
-        return t16[n] - ext[n]
-    d_start, d_end = delay_at(n_before), delay_at(n_last)
-    vd = w["vcp_p"] - w["vcp_n"]
-    vd_start = float(vd[np.searchsorted(t, t_on)])
-    vd_end = float(vd[-1])
-    return d_start, d_end, vd_start, vd_end
-
+# ---------------------------------------------------------------------------------------------
 
 def main():
     c = deck.Corner()
-    # 1. taps
-    deck.run(c, "taps", taps_deck(c))
-    vds = vd_points()
-    p = [100.0 * i / (POINTS - 1) for i in range(POINTS)]
-    D = {0: {}, 1: {}}
-    swings, replica = [], []
-    for inv in (0, 1):
-        rows = [read_taps(c, inv, i) for i in range(POINTS)]
-        for k in TAPS:
-            D[inv][k] = [row[0][k - 1] for row in rows]
-        swings += [row[1] for row in rows]
-        if inv == 0:
-            replica = [row[2] for row in rows]
-    # 2. samplers at the centre
-    text, t0 = sweep_deck(c)
-    deck.run(c, "sweep", text)
-    s = read_sweep(c, t0)
-    # 3. sign
-    text, t_on = sign_deck(c)
-    deck.run(c, "sign", text)
-    d_start, d_end, vd_start, vd_end = read_sign(c, t_on)
+    cpu = 0.0
 
-    i_c = POINTS // 2                       # vd = 0
-    p_c = p[i_c]
-    W = [s["W"] * 1e12 + (r - replica[i_c]) for r in replica]
-    table = {"corner": c.name, "p": p, "vd": vds, "D": D, "W": W, "z": [s["z"] * 1e12] * POINTS,
+    _, seconds = deck.run(c, "span", span_deck(c))
+    cpu += seconds
+    sweep_vd, sweep_vcm, sweep_i1 = read_span(os.path.join(c.dir, "span.txt"))
+    vd_short, vd_long = span.ends(sweep_vd, sweep_i1)
+    vcm = span.value_at(sweep_vd, sweep_vcm, 0.0)
+    note(f"span: I1 {span.value_at(sweep_vd, sweep_i1, vd_short) * 1e6:.1f} uA at the short end, "
+         f"{span.value_at(sweep_vd, sweep_i1, vd_long) * 1e6:.1f} uA at the long end, "
+         f"{span.value_at(sweep_vd, sweep_i1, 0.0) * 1e6:.1f} uA at vd = 0")
+
+    vds = vd_points(vd_short, vd_long)
+    p = [100.0 * i / (POINTS - 1) for i in range(POINTS)]
+    D = {0: {k: [] for k in TAPS}, 1: {k: [] for k in TAPS}}
+    swings, drift = [], []
+    for inv in (0, 1):
+        d16 = FIRST_D16
+        for i, vd in enumerate(vds):
+            name = f"taps_{inv}_{i}"
+            _, seconds = deck.run(c, name, taps_deck(c, inv, vd, vcm, name, d16))
+            cpu += seconds
+            delays, swing, vd_start, vd_end = read_taps(
+                measure.read_wrdata(os.path.join(c.dir, name + ".txt")), inv, c.vdd)
+            d16 = delays[-1]
+            for k in TAPS:
+                D[inv][k].append(delays[k - 1] * 1e12)
+            swings.append(swing)
+            drift.append(vd_end - vd_start)
+            note(f"inv {inv}, {p[i]:.0f} %, vd {vd:+.3f} V: tap 16 swing {swing:.3f} V, "
+                 f"D(16) {delays[-1] * 1e12:.0f} ps, vd moved {(vd_end - vd_start) * 1e3:+.1f} mV")
+
+    # the centre, vd = 0, where centre holds Vctrl during the coarse search
+    p_c = 100.0 * vd_short / (vd_short - vd_long)
+    td = [(D[0][16][i] - D[0][1][i]) / 15 for i in range(POINTS)]
+    td_c = float(np.interp(p_c, p, td))
+
+    text = sampler_deck(c, float(np.interp(p_c, p, D[0][16])) * 1e-12, td_c * 1e-12)
+    _, seconds = deck.run(c, "samplers", text)
+    cpu += seconds
+    z, W = read_samplers(measure.read_wrdata(os.path.join(c.dir, "samplers.txt")), c.vdd)
+    if not z < W:
+        raise MeasureError(f"samplers: early switches at {z * 1e12:.0f} ps, after late at "
+                           f"{W * 1e12:.0f} ps")
+
+    table = {"corner": c.name, "p": p, "vd": vds, "D": D, "W": W * 1e12, "z": z * 1e12,
              "p_c": p_c}
     with open(os.path.join(c.dir, "line_table.json"), "w") as out:
         json.dump(table, out, indent=1)
-    td = [(D[0][16][i] - D[0][1][i]) / 15 for i in range(POINTS)]
+
     note(f"{c.name}: td per cell (ps) over the span 0..100 %: " + " ".join(f"{x:.0f}" for x in td))
-    note(f"{c.name}: replica delay (ps) over the span: " + " ".join(f"{x:.0f}" for x in replica))
-    figure("span_vd_short", VD_SHORT)
-    figure("span_vd_long", VD_LONG)
-    figure("td_c_ps", td[i_c])
+    figure("vcm_v", vcm)
+    figure("span_vd_short", vd_short)
+    figure("span_vd_long", vd_long)
+    figure("vd_drift_max_mv", max(abs(x) for x in drift) * 1e3)
+    figure("td_c_ps", td_c)
+    for share in (0, 20, 80, 100):
+        figure(f"td_{share}_over_td_c", float(np.interp(share, p, td)) / td_c)
     figure("t16_swing_min_v", min(swings))
-    figure("window_ps", s["W"] * 1e12)
-    figure("window_ratio", s["W"] * 1e12 / td[i_c])
-    figure("early_zero_ps", s["z"] * 1e12)
-    figure("pd_zero_ps", s["pd_zero"] * 1e12)
-    figure("early_vs_pd_ps", (s["z"] - s["pd_zero"]) * 1e12)
-    figure("lag_threshold_ps", s["lag"] * 1e12)
-    figure("lead_threshold_ps", -s["lead"] * 1e12)
-    figure("alive_ok", int(s["alive_ok"]))
+    figure("sampler_w_ps", W * 1e12)
+    figure("sampler_z_ps", z * 1e12)
     coarse.report(coarse.LineTable.from_dict(table, where="line table"))
-    note(f"sign: vd {vd_start * 1e3:.0f} -> {vd_end * 1e3:.0f} mV, tap 16 delay "
-         f"{d_start * 1e12:.0f} -> {d_end * 1e12:.0f} ps over 24 cycles of UP")
-    figure("sign_dvd_mv", (vd_end - vd_start) * 1e3)
-    figure("sign_dtd_ps", (d_end - d_start) * 1e12)
-    figure("sign_ok", int(vd_end > vd_start + 0.02 and d_end < d_start - 5e-12))
+    figure("cpu_minutes", cpu / 60)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except MeasureError as error:
         sys.exit(f"line: {error}")

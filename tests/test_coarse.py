@@ -25,16 +25,17 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 P = [10.0 * i for i in range(11)]   # 11 control points, 0..100 %
 
 
-def table(td, d0=500.0, p_c=50.0, W=None, z=0.0, shift1=0.0):
-    """A table dict: D[inv][k](p) = d0 + k td(p) (+ shift1 for inv 1), W = 1.35 td(p) unless given
-    (a number or a function of p), z constant, vd falling 6 mV a % from +0.3 V."""
-    window = W if callable(W) else (lambda p: 1.35 * td(p)) if W is None else (lambda p: W)
+def table(td, d0=500.0, p_c=50.0, W=None, z=0.0, shift1=0.0, td1=None):
+    """A table dict: D[inv][k](p) = d0 + k td(p) (+ shift1 for inv 1; td1 instead of td for inv 1
+    if given), W = 1.35 td(p_c) unless given, z at p_c, vd falling 6 mV a % from +0.3 V."""
+    cell = {0: td, 1: td1 or td}
     return {
         "p": list(P),
         "vd": [0.3 - 0.006 * p for p in P],
-        "D": {inv: {k: [d0 + k * td(p) + inv * shift1 for p in P] for k in range(1, 17)} for inv in (0, 1)},
-        "W": [window(p) for p in P],
-        "z": [z] * len(P),
+        "D": {inv: {k: [d0 + k * cell[inv](p) + inv * shift1 for p in P] for k in range(1, 17)}
+              for inv in (0, 1)},
+        "W": 1.35 * td(p_c) if W is None else W,
+        "z": z,
         "p_c": p_c,
     }
 
@@ -145,6 +146,37 @@ def test_overlap_ideal(ideal):
     assert overlap_min(ideal) == (pytest.approx(462.0, abs=1e-9), 4, 0)
 
 
+@pytest.mark.parametrize("slow_inv", [0, 1])
+def test_overlap_reads_both_inversions(slow_inv):
+    # Unequal inversions: one as the ideal line (least overlap 462 ps at k = 4), the other with a
+    # narrower tuning, td(p) = 280 + 0.5 p: td(20) = 290, td(80) = 320: 320 k - 290 (k + 1) =
+    # 30 k - 290, least at k = 4: -170 ps. The least must come from that one, in both orders.
+    narrow = lambda p: 280 + 0.5 * p   # noqa: E731
+    td, td1 = (narrow, IDEAL_TD) if slow_inv == 0 else (IDEAL_TD, narrow)
+    overlap, k, inv = overlap_min(line(td=td, td1=td1))
+    assert (overlap, k, inv) == (pytest.approx(-170.0, abs=1e-9), 4, slow_inv)
+
+
+def test_sampler_ties():
+    # t_e exactly at z reads early = 1 and exactly at W reads late = 1: each window is closed at
+    # its start. 500 MHz, T = 2000; td(p) = 290 + 0.4 p, td_c = 310, D(4) = d0 + 1240 at p_c.
+    td = lambda p: 290 + 0.4 * p   # noqa: E731
+    assert coarse.samplers(line(td=td, d0=760.0, W=300.0), 4, 0, 2000.0) == (1, 0)    # t_e = 0
+    assert coarse.samplers(line(td=td, d0=759.0, W=300.0), 4, 0, 2000.0) == (0, 0)    # T - 1
+    assert coarse.samplers(line(td=td, d0=1360.0, W=600.0), 4, 0, 2000.0) == (1, 1)   # t_e = W
+    assert coarse.samplers(line(td=td, d0=1359.0, W=600.0), 4, 0, 2000.0) == (1, 0)   # W - 1
+    # with z = 20 ps the early window starts there
+    assert coarse.samplers(line(td=td, d0=780.0, W=300.0, z=20.0), 4, 0, 2000.0) == (1, 0)
+    assert coarse.samplers(line(td=td, d0=779.0, W=300.0, z=20.0), 4, 0, 2000.0) == (0, 0)
+
+
+def test_nearest_edge_tie_reads_early():
+    # An edge exactly T/2 after ext_clk's is read against the next ext_clk edge (int early, -T/2).
+    assert coarse.nearest_edge_error(1000.0, 2000.0) == -1000.0
+    assert coarse.nearest_edge_error(999.0, 2000.0) == 999.0
+    assert coarse.nearest_edge_error(2001.0, 2000.0) == 1.0
+
+
 def test_overlap_gap_is_negative():
     # td(p) = 300 + 0.5 p: td(20) = 310, td(80) = 340: 340 k - 310 (k + 1) = 30 k - 310: -190 at k 4.
     overlap, k, _ = overlap_min(line(td=lambda p: 300 + 0.5 * p))
@@ -198,9 +230,24 @@ def figures(text):
 
 def test_grid():
     grid = frequency_grid()
-    # 150 * 1.01**j <= 800 up to j = floor(ln(5.333) / ln(1.01)) = 168: 169 points.
-    assert len(grid) == 169 and grid[0] == 150.0
-    assert grid[-1] == pytest.approx(150 * 1.01 ** 168) and grid[-1] < 800 < grid[-1] * 1.01
+    # 150 * 1.01**j over 50..2500 MHz: j from ceil(ln(1/3) / ln(1.01)) = -110 to
+    # floor(ln(16.67) / ln(1.01)) = 282, 393 points; 150 MHz itself is one of them.
+    assert len(grid) == 393 and 150.0 in grid
+    assert grid[0] == pytest.approx(150 * 1.01 ** -110) and grid[0] / 1.01 < 50 < grid[0]
+    assert grid[-1] == pytest.approx(150 * 1.01 ** 282) and grid[-1] < 2500 < grid[-1] * 1.01
+
+
+def test_range_on_the_grid_end_is_an_error(monkeypatch, ideal):
+    # On the first loop's grid (150-800 MHz) the ideal line locks in 20..80 % at every point
+    # (test_report_ideal's working), so its range would be the grid itself: an error, not a figure.
+    monkeypatch.setattr(coarse, "GRID_MHZ", (150.0, 800.0, 1.01))
+    assert frequency_grid()[0] == 150.0 and frequency_grid()[-1] < 800
+    with pytest.raises(MeasureError, match=r"reaches the end of the 150.0-798.1 MHz grid"):
+        coarse.report(ideal)
+    # A range that stops short of the low end only is still an error at the high end.
+    monkeypatch.setattr(coarse, "GRID_MHZ", (50.0, 800.0, 1.01))
+    with pytest.raises(MeasureError, match=r"93.0-798.1 MHz reaches the end of the 50.2-798.1 MHz grid"):
+        coarse.report(ideal)
 
 
 def ideal_lock_pct(f):
@@ -213,27 +260,30 @@ def ideal_lock_pct(f):
 
 
 def test_report_ideal(ideal, capsys):
-    # Over the whole grid the ideal line locks in 20..80 %: with inv 0 (T <= 3460), the first k
-    # with 500 + 307.5 k >= T gives td = (T - 500)/k in (307.5 (k - 1)/k, 307.5], >= 256 for
-    # k >= 6 (p >= 32 %) and for k = 5 at T >= 2000 (td >= 300); above T = 3460 inv 1 with
-    # D = T/2 (td from 246, p 28.4 %) and above 578 MHz inv 1 with D = 3T/2 (td >= 256). So the
-    # range is the whole grid, 150 to 798.15 MHz; the extremes over 250..500 MHz follow
+    # With inv 0 (T <= 3460), the first k with 500 + 307.5 k >= T gives td = (T - 500)/k in
+    # (307.5 (k - 1)/k, 307.5], >= 256 for k >= 6 (p >= 32 %) and for k = 5 at T >= 2000
+    # (td >= 300); above T = 3460 inv 1, the first k with D(k) >= T/2, td = (T/2 - 500)/k above
+    # 307.5 (k - 1)/k >= 230.6 ps (k >= 4), inside 20..80 % (222..393 ps), as long as 16 taps
+    # reach T/2: 500 + 16 * 307.5 = 5420 >= T/2, f >= 92.25 MHz. Below that FAIL (range), so the
+    # range starts at the first grid point above 92.25 MHz. The extremes over 250..500 MHz follow
     # ideal_lock_pct on the grid (least just under 289 MHz, where inv 1 starts at 5 taps).
     coarse.report(ideal)
     got = figures(capsys.readouterr().out)
     grid = frequency_grid()
     row = [ideal_lock_pct(f) for f in grid if 250 <= f <= 500]
     expected = {
-        "wide_fmin_mhz": 150, "wide_fmax_mhz": grid[-1],
+        "wide_fmin_mhz": min(f for f in grid if f >= 92.25),
         "lock_vctrl_min_pct": min(row), "lock_vctrl_max_pct": max(row), "wide_fail_count": 0,
         "overlap_min_ps": 462,
         "fallback_lock_pct": ideal_pct(218.75), "fallback_margin_pct": ideal_pct(218.75),
         "taps_400": 7, "inv_400": 0, "lock_pct_400": ideal_pct(2000 / 7),
     }
-    assert set(got) == set(expected)
+    assert set(got) == set(expected) | {"wide_fmax_mhz"}
     for name, value in expected.items():
         assert got[name] == pytest.approx(value, rel=1e-5), name   # figure() prints 6 digits
     assert 28.4 < min(row) < 30 and max(row) < 50
+    assert 500 < got["wide_fmax_mhz"] < grid[-1]
+    assert coarse_lock(ideal, grid[grid.index(min(f for f in grid if f >= 92.25)) - 1]).reason == "range"
 
 
 def test_wide_range_ends_inside_the_grid(capsys):
@@ -284,7 +334,7 @@ def test_json_case_is_the_ideal_line():
     for inv in (0, 1):
         for k in range(1, 17):
             assert data["D"][str(inv)][str(k)] == pytest.approx(ref["D"][inv][k], abs=1e-4)
-    assert data["W"] == pytest.approx(ref["W"], abs=1e-4)
+    assert data["W"] == pytest.approx(ref["W"], abs=1e-4) and data["z"] == ref["z"]
 
 
 def test_command(capsys):
@@ -344,7 +394,7 @@ def _repeat_point(d):
 
 
 def _nan_window(d):
-    d["W"][3] = float("nan")
+    d["W"] = float("nan")
 
 
 def _nan_delay(d):
@@ -360,7 +410,7 @@ def _p_not_increasing(d):
 
 
 def _ten_points(d):
-    for key in ("p", "vd", "W", "z"):
+    for key in ("p", "vd"):
         d[key] = d[key][:10]
 
 
@@ -376,12 +426,16 @@ def _centre_outside(d):
     d["p_c"] = 120.0
 
 
-def _short_window(d):
-    d["W"] = d["W"][:-1]
+def _short_vd(d):
+    d["vd"] = d["vd"][:-1]
+
+
+def _window_list(d):
+    d["W"] = [d["W"]] * 11
 
 
 def _negative_window(d):
-    d["W"][0] = -5.0
+    d["W"] = -5.0
 
 
 def _no_inv_1(d):
@@ -393,13 +447,13 @@ def _tap_17(d):
 
 
 def _word_for_number(d):
-    d["z"][4] = "zero"
+    d["z"] = "zero"
 
 
 @pytest.mark.parametrize("change, message", [
     (_drop_tap, r"D\[inv=1\] has no tap 9 \(taps 1..16 are all needed\)"),
     (_repeat_point, r"control points do not increase at p\[5\] \(40 % after 40 %\)"),
-    (_nan_window, r"W\[3\] is nan \(not a finite number\)"),
+    (_nan_window, r"W is nan \(not a finite number\)"),
     (_nan_delay, r"D\[inv=0\]\[tap 7\]\[2\] is nan \(not a finite number\)"),
     (_k_not_increasing, r"D not increasing in k: D\[inv=0\] at p = 30 %: "
                         r"tap 8's 2252.5 ps is not above tap 7's 2253.5 ps"),
@@ -409,11 +463,12 @@ def _word_for_number(d):
     (_short_span, r"control points run from 0 to 90 %: they must cover the span, from 0 to 100 %"),
     (_wide_span, r"control points run from -5 to 100 %"),
     (_centre_outside, r"p_c = 120 % lies outside the span 0..100 %"),
-    (_short_window, r"W has 10 values for 11 control points"),
-    (_negative_window, r"W\[0\] = -5 ps at p = 0 %: the window must be positive"),
+    (_short_vd, r"vd has 10 values for 11 control points"),
+    (_window_list, r"W: \[.*\] is not a number"),
+    (_negative_window, r"W = -5 ps: the window must be positive"),
     (_no_inv_1, r"D: inv 1 is missing"),
     (_tap_17, r"D\[inv=0\] has tap 17: taps run 1..16"),
-    (_word_for_number, r"z\[4\]: 'zero' is not a number"),
+    (_word_for_number, r"z: 'zero' is not a number"),
 ])
 def test_bad_input(change, message):
     with pytest.raises(MeasureError, match=message):

@@ -1,0 +1,247 @@
+"""Tests of the line bench's readers (benches/line.py) on synthetic waveforms with known delays."""
+
+import numpy as np
+import pytest
+
+import line
+from measure import MeasureError, Waveforms
+
+VDD = 1.8
+T = 2e-9
+STEP = 2e-12
+RAMP = 60e-12
+D0 = 56e-12           # receiver to tap 1's input
+TD = 250e-12          # one cell
+AFTER = 260e-12       # mux and output buffer, tap 16 to int_clk
+
+
+def square(t, rises, falls, low, high, ramp=RAMP):
+    """A clock from `low` with a linear ramp at each rising and falling time."""
+    points = [(0.0, low)]
+    for time, kind in sorted([(r, 1) for r in rises] + [(f, 0) for f in falls]):
+        start = points[-1][1]
+        end = high if kind else low
+        points += [(time, start), (time + ramp, end)]
+    x, y = zip(*points)
+    return np.interp(t, x, y)
+
+
+def ext_edges(first=1e-9, count=7):
+    rises = first + T * np.arange(count)
+    return rises, rises + T / 2
+
+
+def taps_waves(inv, delays=None, after=AFTER, vd=(0.2, 0.199), stop=15e-9, drop_tap=None):
+    """ext_clk at 500 MHz; tap k crosses `delays[k-1]` after each causing ext_clk edge (rising for
+    inv 0, falling for inv 1); int_clk rises `after` behind tap 16 and falls half a period later."""
+    t = np.arange(0.0, stop, STEP)
+    rises, falls = ext_edges()
+    cause = (falls if inv else rises) + 25e-12       # ext_clk's 50 % points (50 ps edges)
+    other = (rises if inv else falls) + 25e-12
+    if delays is None:
+        delays = [D0 + k * TD for k in range(1, 17)]
+    columns = {"time": t, "v(ext_clk)": square(t, rises, falls, 0.0, VDD, 50e-12)}
+    for k in range(1, 17):
+        up = cause + delays[k - 1] - RAMP / 2
+        down = other + delays[k - 1] - RAMP / 2
+        diff = square(t, up, down, -0.2, 0.2)
+        if k == drop_tap:
+            diff = np.full_like(t, 0.2)
+        columns[f"v(xcore.t{k}_p)"] = VDD - 0.2 + diff
+        columns[f"v(xcore.t{k}_n)"] = VDD - 0.2 - diff
+    up16 = cause + delays[15] + after - 50e-12 / 2
+    columns["v(int_clk)"] = square(t, up16, up16 + T / 2, 0.0, VDD, 50e-12)
+    columns["v(xcore.vcp_p)"] = 0.8 + np.linspace(vd[0], vd[1], t.size) / 2
+    columns["v(xcore.vcp_n)"] = 0.8 - np.linspace(vd[0], vd[1], t.size) / 2
+    return Waveforms(columns, "synthetic")
+
+
+@pytest.mark.parametrize("inv", [0, 1])
+def test_taps_known_delays_both_edges(inv):
+    D, swing, vd_start, vd_end = line.read_taps(taps_waves(inv), inv, VDD)
+    # every tap: its own delay plus the mux and output buffer's, read on tap 16
+    expected = [D0 + k * TD + AFTER for k in range(1, 17)]
+    assert np.allclose(D, expected, atol=0.5e-12)
+    assert swing == pytest.approx(0.4, abs=1e-3)
+    assert (vd_start, vd_end) == (pytest.approx(0.2), pytest.approx(0.199))
+
+
+def test_taps_unequal_cells_and_mux_delay():
+    # cells of unequal delay and a different mux-and-buffer delay: each read exactly
+    delays = np.cumsum([D0 + 200e-12] + [180e-12 + 7e-12 * k for k in range(15)])
+    D, _, _, _ = line.read_taps(taps_waves(0, delays=list(delays), after=333e-12), 0, VDD)
+    assert np.allclose(D, delays + 333e-12, atol=0.5e-12)
+    assert D[15] - D[0] == pytest.approx(delays[15] - delays[0], abs=0.5e-12)
+
+
+def test_taps_inversion_reads_the_falling_edge():
+    # Waves made for inv 1 and read as inv 0 pair each tap with the rising edge T/2 before its
+    # falling one: the delays come out T/2 long, so the reader must be told which edge causes them.
+    waves = taps_waves(1)
+    right, _, _, _ = line.read_taps(waves, 1, VDD)
+    wrong, _, _, _ = line.read_taps(waves, 0, VDD)
+    assert np.allclose(np.array(wrong) - np.array(right), T / 2, atol=0.5e-12)
+
+
+def test_taps_delays_longer_than_a_period():
+    # 16 cells of 400 ps: tap 16 at 6.5 ns, three periods behind its causing edge
+    delays = [D0 + k * 400e-12 for k in range(1, 17)]
+    D, _, _, _ = line.read_taps(taps_waves(0, delays=delays), 0, VDD)
+    assert D[15] == pytest.approx(delays[15] + AFTER, abs=0.5e-12)
+
+
+def test_taps_garbled():
+    with pytest.raises(MeasureError, match=r"tap 7 has 0 rising edges, 2 needed"):
+        line.read_taps(taps_waves(0, drop_tap=7), 0, VDD)
+    with pytest.raises(MeasureError, match=r"int_clk's edge lies .* not within one period"):
+        line.read_taps(taps_waves(0, after=2.5e-9), 0, VDD)
+    waves = taps_waves(0)
+    del waves["v(xcore.t3_n)"]
+    with pytest.raises(MeasureError, match=r"no column 'xcore.t3_n'"):
+        line.read_taps(waves, 0, VDD)
+    short = taps_waves(0, stop=3.5e-9)
+    with pytest.raises(MeasureError, match=r"tap \d+ has 1 rising edges|int_clk has"):
+        line.read_taps(short, 0, VDD)
+    swapped = [D0 + k * TD for k in range(1, 17)]
+    swapped[4], swapped[5] = swapped[5], swapped[4]
+    with pytest.raises(MeasureError, match=r"not positive and increasing"):
+        line.read_taps(taps_waves(0, delays=swapped), 0, VDD)
+
+
+# ---------------------------------------------------------------------------------------------
+# The window's samplers
+
+def sampler_waves(targets, z, W, delay=4.4e-9, m=2, flop=80e-12):
+    """ext_clk from line.sampler_edges; int_clk rises delay after each ext_clk edge; early and
+    late switch `flop` after each int_clk edge to ext's level then (t_e >= z) and extClkD's
+    (t_e >= W), t_e against the nearest ext_clk edge."""
+    edges = line.sampler_edges(np.asarray(targets), delay, m)
+    periods = np.diff(edges)
+    falls = edges[:-1] + periods / 2
+    ints = edges[:len(targets)] + delay
+    stop = ints[-1] + 1e-9
+    t = np.arange(0.0, stop, STEP)
+    nearest = edges[np.argmin(np.abs(ints[:, None] - edges[None, :]), axis=1)]
+    t_e = ints - nearest
+    early = square(t, ints[t_e >= z] + flop, ints[t_e < z] + flop, 0.0, VDD, 30e-12)
+    late = square(t, ints[t_e >= W] + flop, ints[t_e < W] + flop, 0.0, VDD, 30e-12)
+    columns = {"time": t, "v(ext_clk)": square(t, edges[:-1], falls, 0.0, VDD, 50e-12),
+               "v(int_clk)": square(t, ints, ints + 1e-9, 0.0, VDD, 50e-12),
+               "v(early)": early, "v(late)": late}
+    return Waveforms(columns, "synthetic")
+
+
+def test_sampler_edges_place_the_targets():
+    targets = np.array([-80e-12, 0.0, 35e-12, 300e-12, 306e-12])
+    e = line.sampler_edges(targets, 4.4e-9, 2)
+    # the int_clk edge caused by edge j lands targets[j] after edge j + 2
+    assert np.allclose(e[:5] + 4.4e-9 - e[2:7], targets, atol=1e-18)
+    assert (np.diff(e) > 1.8e-9).all()
+
+
+@pytest.mark.parametrize("z, W", [(-12e-12, 331e-12), (17e-12, 287e-12)])
+def test_samplers_known_switching_points(z, W):
+    # 5 ps steps around the zero and 6 ps steps from 270 ps: each point read midway between the
+    # sweep's neighbours around it
+    targets = np.concatenate([np.arange(-80e-12, 81e-12, 5e-12), 270e-12 + 6e-12 * np.arange(20)])
+    got_z, got_W = line.read_samplers(sampler_waves(targets, z, W), VDD)
+    below_z = targets[targets < z].max()
+    above_z = targets[targets >= z].min()
+    below_W = targets[targets < W].max()
+    above_W = targets[targets >= W].min()
+    assert got_z == pytest.approx((below_z + above_z) / 2, abs=0.2e-12)
+    assert got_W == pytest.approx((below_W + above_W) / 2, abs=0.2e-12)
+
+
+def test_samplers_swapped_or_flat():
+    targets = np.concatenate([np.arange(-80e-12, 81e-12, 5e-12), 270e-12 + 6e-12 * np.arange(20)])
+    waves = sampler_waves(targets, 0.0, 300e-12)
+    swapped = Waveforms(dict(waves, **{"v(early)": waves["v(late)"], "v(late)": waves["v(early)"]}), "swapped")
+    z, W = line.read_samplers(swapped, VDD)
+    assert z > W                     # the caller's check: a window must lie after the zero
+    with pytest.raises(MeasureError, match=r"reads 0 over the whole sweep"):
+        line.read_samplers(sampler_waves(targets, 0.0, 900e-12), VDD)
+    with pytest.raises(MeasureError, match=r"reads 1 over the whole sweep"):
+        line.read_samplers(sampler_waves(targets, -200e-12, 300e-12), VDD)
+
+
+def test_switching_point_needs_one_switch():
+    t_e = np.array([0.0, 10.0, 20.0, 30.0, 40.0])
+    assert line.switching_point(t_e, [0, 0, 1, 1, 1]) == 15.0
+    assert line.switching_point(t_e[::-1], [1, 1, 1, 0, 0]) == 15.0        # any order of samples
+    with pytest.raises(MeasureError, match=r"reads 1 at 10.0 ps and 0 at 30.0 ps"):
+        line.switching_point(t_e * 1e-12, [0, 1, 0, 0, 1])
+    # a tie: the same t_e read as 0 and as 1 is no switching point
+    with pytest.raises(MeasureError, match=r"does not switch once"):
+        line.switching_point(np.array([0.0, 10e-12, 10e-12, 20e-12]), [0, 0, 1, 1])
+
+
+def test_read_span(tmp_path):
+    path = tmp_path / "span.txt"
+    rows = "".join(f"{v:.3f} 0.84 {50e-6 - 40e-6 * v:.6e}\n" for v in np.arange(-0.9, 0.91, 0.1))
+    path.write_text(" v-sweep v(xcore.vcm) i1\n" + rows)
+    vd, vcm, i1 = line.read_span(path)
+    assert vd.size == 19 and vd[0] == pytest.approx(-0.9) and (vcm == 0.84).all()
+    assert i1[0] == pytest.approx(86e-6)
+    path.write_text(" v-sweep v(xcore.vcm) i1\n" + rows.replace("0.84", "nan", 1))
+    with pytest.raises(MeasureError, match=r"not 3 finite numbers"):
+        line.read_span(path)
+    path.write_text(" v-sweep i1\n" + rows)
+    with pytest.raises(MeasureError, match=r"a header of 3 names"):
+        line.read_span(path)
+    path.write_text(" v-sweep v(xcore.vcm) i1\n" + rows.replace("0.84", "x", 1))
+    with pytest.raises(MeasureError, match=r"a row is not 3 numbers"):
+        line.read_span(path)
+    with pytest.raises(MeasureError, match=r"cannot read"):
+        line.read_span(tmp_path / "absent.txt")
+
+
+def test_control_points_run_from_the_short_end():
+    points = line.vd_points(0.6, -0.4)
+    assert len(points) == 11 and points[0] == 0.6 and points[-1] == pytest.approx(-0.4)
+    assert points[5] == pytest.approx(0.1)
+
+
+def test_decks_hold_the_pump_and_drive_ext_clk():
+    class Corner:
+        vdd = 1.8
+        name = "tt"
+
+        def includes(self):
+            return ".include header\n"
+    text = line.taps_deck(Corner(), 1, -0.27, 0.8)
+    assert ".ic v(xcore.vcp_p)=0.66500 v(xcore.vcp_n)=0.93500" in text
+    held = line.span_deck(Corner())
+    assert "espan_p xcore.vcp_p span_c span_vd 0 0.5" in held and "dc vspan_vd -0.9 0.9 0.01" in held
+    assert "vpd_en pd_en 0 0.0000" in text and "vcentre centre 0 0.0000" in text
+    assert "vinv inv 0 1.8000" in text
+    assert "xdrv_ext_clk ext_src ext_clk vdd 0 bench_driver" in text
+    assert "vext_src ext_src 0 pulse" in text and "vext_clk" not in text
+    assert "xcore ext_clk int_clk" in text
+
+
+def test_inverted_run_starts_high():
+    class Corner:
+        vdd = 1.8
+        name = "tt"
+
+        def includes(self):
+            return ""
+    # inv 1: the falling edges cause the taps' rising ones, at the same times as inv 0's rising
+    assert "pulse(1.8000 0 3e-10" in line.taps_deck(Corner(), 1, 0.0, 0.8)
+    assert "pulse(0 1.8000 3e-10" in line.taps_deck(Corner(), 0, 0.0, 0.8)
+    # the run ends a period after int_clk's second edge, tap 16 allowed 30 % over its estimate
+    assert line.tap_stop(4e-9) == pytest.approx(0.3e-9 + 2e-9 + 5.2e-9 + 0.5e-9 + 2e-9)
+    assert "tran 2p 1e-08 0 2e-11" in line.taps_deck(Corner(), 0, 0.0, 0.8, d16=4e-9)
+
+
+def test_plot_tuning_writes_small_png(tmp_path, capsys):
+    import plot_tuning
+    out = tmp_path / "tuning.png"
+    cases = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+    assert plot_tuning.main([str(cases / "coarse_ideal.json"), "-o", str(out)]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and out.stat().st_size < 150_000
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"p": [0, 100]}')
+    assert plot_tuning.main([str(bad), "-o", str(out)]) == 2
+    assert "plot_tuning:" in capsys.readouterr().err
