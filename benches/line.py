@@ -123,7 +123,8 @@ def taps_deck(c, inv, vd, vcm, name="taps", d16=FIRST_D16):
     later in both inversions: for inv 1 the source starts high."""
     T = 1 / F_TAPS
     levels = dict(LOGIC_LEVELS, inv=inv, centre=0)
-    saved = ["ext_clk", "int_clk"] + tap_names() + ["xcore.vcp_p", "xcore.vcp_n"]
+    saved = (["ext_clk", "int_clk"] + tap_names()
+             + ["xcore.vcp_p", "xcore.vcp_n", "xcore.mux_p", "xcore.mux_n"])
     ic = f".ic v(xcore.vcp_p)={vcm + vd / 2:.5f} v(xcore.vcp_n)={vcm - vd / 2:.5f}\n"
     control = (f"tran 2p {tap_stop(d16):.6g} 0 {T / STEPS:.6g}\n"
                f"wrdata {name}.txt " + " ".join(f"v({n})" for n in saved) + "\n")
@@ -134,8 +135,8 @@ def taps_deck(c, inv, vd, vcm, name="taps", d16=FIRST_D16):
 
 
 def read_taps(w, inv, vdd, period=1 / F_TAPS):
-    """One transient: D[k] for k = 1..16 (s), tap 16's swing over the last period (V) and vd at
-    the start and the end (V).
+    """One transient: D[k] for k = 1..16 (s), tap 16's swing over the last period (V), vd at the
+    start and the end (V), and the mux and output buffer's delay (s).
 
     The line starts from its operating point, so the n-th rising edge of every tap and of int_clk
     belongs to the n-th causing edge of ext_clk (rising for inv 0, falling for inv 1); the second
@@ -165,7 +166,18 @@ def read_taps(w, inv, vdd, period=1 / F_TAPS):
     last = t >= t[-1] - period
     swing = float(w["xcore.t16_p"][last].max() - w["xcore.t16_p"][last].min())
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
-    return D, swing, float(vd[0]), float(vd[-1])
+    return D, swing, float(vd[0]), float(vd[-1]), after
+
+
+def buffer_delay(w, vdd):
+    """The output buffer's delay alone (s): the mux output's second rising crossing to int_clk's
+    second rising edge."""
+    t = w.time
+    mux = measure.edges(t, w["xcore.mux_p"] - w["xcore.mux_n"], 0.0, "rise", hysteresis=0.2 * SWING)
+    out = measure.edges(t, w["int_clk"], vdd / 2, "rise", hysteresis=0.2 * vdd)
+    if mux.size < 2 or out.size < 2:
+        raise MeasureError(f"the mux output has {mux.size} and int_clk {out.size} rising edges, 2 needed")
+    return out[1] - mux[1]
 
 
 # 3. the window's samplers
@@ -262,20 +274,22 @@ def main():
     vds = vd_points(vd_short, vd_long)
     p = [100.0 * i / (POINTS - 1) for i in range(POINTS)]
     D = {0: {k: [] for k in TAPS}, 1: {k: [] for k in TAPS}}
-    swings, drift = [], []
+    swings, drift, afters, buffers = [], [], [], []
     for inv in (0, 1):
         d16 = FIRST_D16
         for i, vd in enumerate(vds):
             name = f"taps_{inv}_{i}"
             _, seconds = deck.run(c, name, taps_deck(c, inv, vd, vcm, name, d16))
             cpu += seconds
-            delays, swing, vd_start, vd_end = read_taps(
-                measure.read_wrdata(os.path.join(c.dir, name + ".txt")), inv, c.vdd)
+            waves = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
+            delays, swing, vd_start, vd_end, after = read_taps(waves, inv, c.vdd)
+            buffers.append(buffer_delay(waves, c.vdd))
             d16 = delays[-1]
             for k in TAPS:
                 D[inv][k].append(delays[k - 1] * 1e12)
             swings.append(swing)
             drift.append(vd_end - vd_start)
+            afters.append(after)
             note(f"inv {inv}, {p[i]:.0f} %, vd {vd:+.3f} V: tap 16 swing {swing:.3f} V, "
                  f"D(16) {delays[-1] * 1e12:.0f} ps, vd moved {(vd_end - vd_start) * 1e3:+.1f} mV")
 
@@ -306,6 +320,9 @@ def main():
     for share in (0, 20, 80, 100):
         figure(f"td_{share}_over_td_c", float(np.interp(share, p, td)) / td_c)
     figure("t16_swing_min_v", min(swings))
+    figure("t16_swing_max_v", max(swings))
+    figure("mux_c2c_max_ps", max(afters) * 1e12)
+    figure("c2c_max_ps", max(buffers) * 1e12)
     figure("sampler_w_ps", W * 1e12)
     figure("sampler_z_ps", z * 1e12)
     coarse.report(coarse.LineTable.from_dict(table, where="line table"))

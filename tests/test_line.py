@@ -51,6 +51,8 @@ def taps_waves(inv, delays=None, after=AFTER, vd=(0.2, 0.199), stop=15e-9, drop_
         columns[f"v(xcore.t{k}_n)"] = VDD - 0.2 - diff
     up16 = cause + delays[15] + after - 50e-12 / 2
     columns["v(int_clk)"] = square(t, up16, up16 + T / 2, 0.0, VDD, 50e-12)
+    mux = square(t, up16 + 25e-12 - 150e-12 - RAMP / 2, up16 - 125e-12 - RAMP / 2 + T / 2, -0.2, 0.2)
+    columns["v(xcore.mux_p)"], columns["v(xcore.mux_n)"] = VDD - 0.2 + mux, VDD - 0.2 - mux
     columns["v(xcore.vcp_p)"] = 0.8 + np.linspace(vd[0], vd[1], t.size) / 2
     columns["v(xcore.vcp_n)"] = 0.8 - np.linspace(vd[0], vd[1], t.size) / 2
     return Waveforms(columns, "synthetic")
@@ -58,18 +60,21 @@ def taps_waves(inv, delays=None, after=AFTER, vd=(0.2, 0.199), stop=15e-9, drop_
 
 @pytest.mark.parametrize("inv", [0, 1])
 def test_taps_known_delays_both_edges(inv):
-    D, swing, vd_start, vd_end = line.read_taps(taps_waves(inv), inv, VDD)
+    D, swing, vd_start, vd_end, after = line.read_taps(taps_waves(inv), inv, VDD)
     # every tap: its own delay plus the mux and output buffer's, read on tap 16
     expected = [D0 + k * TD + AFTER for k in range(1, 17)]
     assert np.allclose(D, expected, atol=0.5e-12)
     assert swing == pytest.approx(0.4, abs=1e-3)
     assert (vd_start, vd_end) == (pytest.approx(0.2), pytest.approx(0.199))
+    assert after == pytest.approx(AFTER, abs=0.5e-12)
+    # the mux output crosses 150 ps before int_clk's 50 % point
+    assert line.buffer_delay(taps_waves(inv), VDD) == pytest.approx(150e-12, abs=0.5e-12)
 
 
 def test_taps_unequal_cells_and_mux_delay():
     # cells of unequal delay and a different mux-and-buffer delay: each read exactly
     delays = np.cumsum([D0 + 200e-12] + [180e-12 + 7e-12 * k for k in range(15)])
-    D, _, _, _ = line.read_taps(taps_waves(0, delays=list(delays), after=333e-12), 0, VDD)
+    D, _, _, _, _ = line.read_taps(taps_waves(0, delays=list(delays), after=333e-12), 0, VDD)
     assert np.allclose(D, delays + 333e-12, atol=0.5e-12)
     assert D[15] - D[0] == pytest.approx(delays[15] - delays[0], abs=0.5e-12)
 
@@ -78,15 +83,15 @@ def test_taps_inversion_reads_the_falling_edge():
     # Waves made for inv 1 and read as inv 0 pair each tap with the rising edge T/2 before its
     # falling one: the delays come out T/2 long, so the reader must be told which edge causes them.
     waves = taps_waves(1)
-    right, _, _, _ = line.read_taps(waves, 1, VDD)
-    wrong, _, _, _ = line.read_taps(waves, 0, VDD)
+    right, _, _, _, _ = line.read_taps(waves, 1, VDD)
+    wrong, _, _, _, _ = line.read_taps(waves, 0, VDD)
     assert np.allclose(np.array(wrong) - np.array(right), T / 2, atol=0.5e-12)
 
 
 def test_taps_delays_longer_than_a_period():
     # 16 cells of 400 ps: tap 16 at 6.5 ns, three periods behind its causing edge
     delays = [D0 + k * 400e-12 for k in range(1, 17)]
-    D, _, _, _ = line.read_taps(taps_waves(0, delays=delays), 0, VDD)
+    D, _, _, _, _ = line.read_taps(taps_waves(0, delays=delays), 0, VDD)
     assert D[15] == pytest.approx(delays[15] + AFTER, abs=0.5e-12)
 
 
