@@ -6,8 +6,8 @@ Run through the sign-off:  signoff sim signoff/impasta.toml line --corner tt --a
 Every deck is dll_core with the logic's outputs held, ext_clk from a source through two kit
 inverters, and int_clk from the output buffer with its port load.
 
-1. span: a DC sweep of vd at the pump's own common mode (the bias's vcm, where centre holds
-   it) gives the span's ends, where I1 meets its clamp limits (benches/span.py).
+1. span: vd ramped up and down at the pump's own common mode (the bias's vcm, where centre
+   holds it) gives the span's ends, where I1 meets its clamp limits (benches/span.py).
 2. taps: the pump held (pd_en = 0, centre = 0), its capacitors preset with .ic to vcm +- vd/2,
    sel = 15, ext_clk at 500 MHz. One transient per (inv, control point) reads all 16 taps at
    once (R10): the delay for tap k runs from the causing ext_clk edge to tap k's crossing, plus
@@ -34,7 +34,8 @@ import span                                  # noqa: E402
 from measure import MeasureError, figure, note  # noqa: E402
 
 F_TAPS = 500e6
-SPAN_SWEEP = (-0.9, 0.9, 0.01)    # vd from, to, step (V)
+SPAN_RAMP = (-1.0, 1.0, 450e-9)   # vd from, to (V), and the time of one ramp
+SPAN_HOLD = 20e-9
 I1_TAIL = "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
 POINTS = 11
 SWING = 0.4                   # V, single-ended CML swing
@@ -73,36 +74,47 @@ def core_deck(c, title, levels, source, control, ic="", options=deck.OPTIONS):
 # 1. the span, at the pump's common mode
 
 def span_deck(c):
-    """A DC sweep of vd with vcp_p, vcp_n held at the bias's own vcm +- vd/2 (benches/span.py);
-    I1 is read in the middle cell's I1 tail."""
+    """vd ramped up and back down with vcp_p, vcp_n held at the bias's own vcm +- vd/2
+    (benches/span.py's elements); I1 is read in the middle cell's I1 tail.
+
+    A DC sweep of the whole core fell back on gmin stepping at most points (its dynamic logic
+    has floating nodes), 5-10 CPU minutes a sweep, and at one corner its first point settled on
+    another solution. A slow ramp each way costs under a minute; the mean of the two
+    directions cancels the buffer's lag to first order."""
+    low, high, ramp = SPAN_RAMP
     levels = dict(LOGIC_LEVELS, inv=0, centre=0)
+    elements = span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm").replace(
+        f"{span.SOURCE} span_vd 0 dc 0",
+        f"{span.SOURCE} span_vd 0 pwl(0 {low} {SPAN_HOLD:.6g} {low} {SPAN_HOLD + ramp:.6g} {high} "
+        f"{2 * SPAN_HOLD + ramp:.6g} {high} {2 * SPAN_HOLD + 2 * ramp:.6g} {low})")
+    if "pwl(" not in elements:
+        raise MeasureError("span: benches/span.py no longer writes its vd source as expected")
     control = (f"save v(span_vd) v(xcore.vcm) {I1_TAIL}\n"
-               + span.sweep_command(*SPAN_SWEEP)
-               + f"let i1 = {I1_TAIL}\n"
-               "wrdata span.txt v(xcore.vcm) i1\n")
-    # Without noopiter: with it every point of the sweep starts again from gmin stepping (five
-    # times the CPU time); the sweep's first point converges from zero without it.
-    return core_deck(c, "span", levels, "vext ext_src 0 0\n", control,
-                     span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm"),
-                     options=".options method=trap\n")
+               f"tran 1n {2 * SPAN_HOLD + 2 * ramp:.6g} 0 1n\n"
+               f"let i1 = {I1_TAIL}\n"
+               "wrdata span.txt v(span_vd) v(xcore.vcm) i1\n")
+    return core_deck(c, "span", levels, "vext ext_src 0 0\n", control, elements)
 
 
-def read_span(path):
-    """vd (V), vcm (V) and I1 (A) from the span sweep's wrdata file (the sweep variable first)."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 6 or len(lines[0]) != 3:
-        raise MeasureError(f"{path}: expected a header of 3 names and 5 or more rows")
-    try:
-        rows = np.array(lines[1:], dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a row is not 3 numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != 3 or not np.isfinite(rows).all():
-        raise MeasureError(f"{path}: a row is not 3 finite numbers")
-    return rows[:, 0], rows[:, 1], rows[:, 2]
+def read_span(w):
+    """vd (V, a grid inside the ramp), vcm (V) and I1 (A, the mean of the rising and falling
+    ramps at each vd) from the span run's waveforms."""
+    low, high, ramp = SPAN_RAMP
+    t, vd, i1 = w.time, w["span_vd"], w["i1"]
+    up = (t >= SPAN_HOLD) & (t <= SPAN_HOLD + ramp)
+    down = (t >= 2 * SPAN_HOLD + ramp) & (t <= 2 * SPAN_HOLD + 2 * ramp)
+    if up.sum() < 20 or down.sum() < 20:
+        raise MeasureError(f"span: {up.sum()} points on the rising ramp and {down.sum()} on the "
+                           "falling one, 20 each needed")
+    ends = (vd[up][0], vd[up][-1], vd[down][0], vd[down][-1])
+    if ((np.diff(vd[up]) < 0).any() or (np.diff(vd[down]) > 0).any()
+            or max(abs(x - y) for x, y in zip(ends, (low, high, high, low))) > 0.01):
+        raise MeasureError("span: vd does not follow its ramps from "
+                           f"{low:g} to {high:g} V and back")
+    grid = np.arange(low + 0.02, high - 0.0199, 0.01)
+    rising = np.interp(grid, vd[up], i1[up])
+    falling = np.interp(grid, vd[down][::-1], i1[down][::-1])
+    return grid, float(np.mean(w["xcore.vcm"])), (rising + falling) / 2
 
 
 # 2. the taps
@@ -264,9 +276,8 @@ def main():
 
     _, seconds = deck.run(c, "span", span_deck(c))
     cpu += seconds
-    sweep_vd, sweep_vcm, sweep_i1 = read_span(os.path.join(c.dir, "span.txt"))
+    sweep_vd, vcm, sweep_i1 = read_span(measure.read_wrdata(os.path.join(c.dir, "span.txt")))
     vd_short, vd_long = span.ends(sweep_vd, sweep_i1)
-    vcm = span.value_at(sweep_vd, sweep_vcm, 0.0)
     note(f"span: I1 {span.value_at(sweep_vd, sweep_i1, vd_short) * 1e6:.1f} uA at the short end, "
          f"{span.value_at(sweep_vd, sweep_i1, vd_long) * 1e6:.1f} uA at the long end, "
          f"{span.value_at(sweep_vd, sweep_i1, 0.0) * 1e6:.1f} uA at vd = 0")

@@ -181,24 +181,44 @@ def test_switching_point_needs_one_switch():
         line.switching_point(np.array([0.0, 10e-12, 10e-12, 20e-12]), [0, 0, 1, 1])
 
 
-def test_read_span(tmp_path):
-    path = tmp_path / "span.txt"
-    rows = "".join(f"{v:.3f} 0.84 {50e-6 - 40e-6 * v:.6e}\n" for v in np.arange(-0.9, 0.91, 0.1))
-    path.write_text(" v-sweep v(xcore.vcm) i1\n" + rows)
-    vd, vcm, i1 = line.read_span(path)
-    assert vd.size == 19 and vd[0] == pytest.approx(-0.9) and (vcm == 0.84).all()
-    assert i1[0] == pytest.approx(86e-6)
-    path.write_text(" v-sweep v(xcore.vcm) i1\n" + rows.replace("0.84", "nan", 1))
-    with pytest.raises(MeasureError, match=r"not 3 finite numbers"):
-        line.read_span(path)
-    path.write_text(" v-sweep i1\n" + rows)
-    with pytest.raises(MeasureError, match=r"a header of 3 names"):
-        line.read_span(path)
-    path.write_text(" v-sweep v(xcore.vcm) i1\n" + rows.replace("0.84", "x", 1))
-    with pytest.raises(MeasureError, match=r"a row is not 3 numbers"):
-        line.read_span(path)
-    with pytest.raises(MeasureError, match=r"cannot read"):
-        line.read_span(tmp_path / "absent.txt")
+def span_waves(lag=5e-9, points=2000):
+    """vd ramped as the span run does; I1 = a smooth clamp between 0 and 60 uA around vd = 0.2 V,
+    seen through a first-order lag, so the rising ramp reads it late and the falling one early."""
+    low, high, ramp = line.SPAN_RAMP
+    hold = line.SPAN_HOLD
+    t = np.linspace(0.0, 2 * hold + 2 * ramp, points)
+    vd = np.interp(t, [0, hold, hold + ramp, 2 * hold + ramp, 2 * hold + 2 * ramp], [low, low, high, high, low])
+    delayed = np.interp(t - lag, t, vd, left=low)
+    i1 = 30e-6 * (1 - np.tanh((delayed - 0.2) / 0.15))
+    return Waveforms({"time": t, "v(span_vd)": vd, "v(xcore.vcm)": np.full(points, 0.84),
+                      "i1": i1}, "synthetic"), (lambda v: 30e-6 * (1 - np.tanh((v - 0.2) / 0.15)))
+
+
+def test_read_span_cancels_the_lag():
+    waves, true = span_waves()
+    vd, vcm, i1 = line.read_span(waves)
+    assert vcm == pytest.approx(0.84)
+    assert vd[0] == pytest.approx(-0.98) and vd[-1] == pytest.approx(0.98, abs=1e-9)
+    # a 5 ns lag on 4.4 mV/ns shifts each ramp by 22 mV; the mean is within 1 % of I1's range
+    assert np.abs(i1 - true(vd)).max() < 0.6e-6
+    lagged, _ = span_waves(lag=0.0)
+    assert np.abs(line.read_span(lagged)[2] - true(vd)).max() < 0.1e-6
+
+
+def test_read_span_garbled():
+    waves, _ = span_waves(points=30)
+    with pytest.raises(MeasureError, match=r"20 each needed"):
+        line.read_span(waves)
+    waves, _ = span_waves()
+    flat = Waveforms(dict(waves, **{"v(span_vd)": np.zeros(waves.time.size)}), "not ramped")
+    with pytest.raises(MeasureError, match=r"does not follow its ramps from -1 to 1 V and back"):
+        line.read_span(flat)
+    backwards = Waveforms(dict(waves, **{"v(span_vd)": -waves["v(span_vd)"]}), "backwards")
+    with pytest.raises(MeasureError, match=r"does not follow its ramps"):
+        line.read_span(backwards)
+    del waves["i1"]
+    with pytest.raises(MeasureError, match=r"no column 'i1'"):
+        line.read_span(waves)
 
 
 def test_control_points_run_from_the_short_end():
@@ -217,7 +237,8 @@ def test_decks_hold_the_pump_and_drive_ext_clk():
     text = line.taps_deck(Corner(), 1, -0.27, 0.8)
     assert ".ic v(xcore.vcp_p)=0.66500 v(xcore.vcp_n)=0.93500" in text
     held = line.span_deck(Corner())
-    assert "espan_p xcore.vcp_p span_c span_vd 0 0.5" in held and "dc vspan_vd -0.9 0.9 0.01" in held
+    assert "espan_p xcore.vcp_p span_c span_vd 0 0.5" in held
+    assert "vspan_vd span_vd 0 pwl(0 -1.0 2e-08 -1.0 4.7e-07 1.0 4.9e-07 1.0 9.4e-07 -1.0)" in held
     assert "vpd_en pd_en 0 0.0000" in text and "vcentre centre 0 0.0000" in text
     assert "vinv inv 0 1.8000" in text
     assert "xdrv_ext_clk ext_src ext_clk vdd 0 bench_driver" in text
