@@ -47,6 +47,7 @@ ZERO_SWEEP = (-60e-12, 61e-12, 10e-12)    # early's zero: t_e from, to, step
 WINDOW_SWEEP = (1.0, 1.8, 10e-12)         # W: t_e from 1.0 to 1.8 td_c
 SAMPLER_PERIOD = 2.2e-9       # about the period of the sampler run's ext_clk
 SAMPLER_STEPS = 50
+SAMPLER_SKIP = 2              # int_clk edges read before the samplers are trusted
 LOGIC_LEVELS = dict(sel0=1, sel1=1, sel2=1, sel3=1, pd_en=0, clr=0)
 
 
@@ -215,10 +216,12 @@ def sampler_source(edges, vdd, edge=50e-12):
 
 
 def sampler_targets(td_c):
+    """The t_e of each int_clk edge: SAMPLER_SKIP edges at the first, while the samplers leave
+    their operating-point state, then the sweeps across z and W."""
     zero = np.arange(*ZERO_SWEEP)
     low, high, step = WINDOW_SWEEP
     window = np.arange(low * td_c, high * td_c, step)
-    return np.concatenate([zero, window])
+    return np.concatenate([np.full(SAMPLER_SKIP, zero[0]), zero, window])
 
 
 def sampler_deck(c, delay, td_c):
@@ -257,7 +260,7 @@ def read_samplers(w, vdd):
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
     if ext.size < 3 or out.size < 3:
         raise MeasureError(f"samplers: {ext.size} ext_clk and {out.size} int_clk edges")
-    out = out[(out > ext[0]) & (out < ext[-1])]
+    out = out[(out > ext[0]) & (out < ext[-1])][SAMPLER_SKIP:]
     if out.size < 2:
         raise MeasureError("samplers: no int_clk edge between ext_clk's edges")
     # each int_clk edge against its nearest ext_clk edge: phase_error gives ext minus int here
