@@ -2,7 +2,8 @@
 #   make loop    the 400 MHz lock at the typical corner (transistors + logic), its figures,
 #                and doc/plots/lock_tt.png
 #   make test    measurement-code tests, the logic's self-checking bench and reset test
-#   make line    the delay-line bench at the typical corner
+#   make line    the delay-line bench at the typical corner, both temperature ends, and
+#                doc/plots/tuning_tt.png
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
 # Sign-off runs need the project's `signoff` command on PATH (README).
 
@@ -10,6 +11,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/impasta.toml
 SIMDIR  := build/signoff/impasta.sim.loop400/spec/loop400/tt
+LINEDIR := build/signoff/impasta.sim.line/spec/line
 
 .PHONY: all logic loop line test pytest signoff pending clean
 
@@ -26,6 +28,8 @@ loop: logic-cosim
 
 line:
 	signoff sim $(CONFIG) line --corner tt
+	$(PYTHON) benches/plot_tuning.py $(LINEDIR)/tt_temp_125.0/line_table.json -o doc/plots/tuning_tt.png \
+		--title "line bench, tt, 125 C: ext_clk to int_clk against span position"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
