@@ -44,11 +44,15 @@ TAPS = range(1, 17)
 FIRST_EDGE = 0.3e-9           # ext_clk's first causing edge
 FIRST_D16 = 7e-9              # tap 16's delay assumed before any is measured
 ZERO_SWEEP = (-60e-12, 61e-12, 10e-12)    # early's zero: t_e from, to, step
-WINDOW_SWEEP = (1.0, 1.8, 10e-12)         # W: t_e from 1.0 to 1.8 td_c
+WINDOW_SWEEP = (1.0, 1.8, 15e-12)         # W: t_e from 1.0 to 1.8 td_c
 SAMPLER_PERIOD = 2.2e-9       # about the period of the sampler run's ext_clk
 SAMPLER_STEPS = 50
 SAMPLER_SKIP = 2              # int_clk edges read before the samplers are trusted
 LOGIC_LEVELS = dict(sel0=1, sel1=1, sel2=1, sel3=1, pd_en=0, clr=0)
+
+
+class ShortRun(MeasureError):
+    """A taps run that ended before the edges it needed."""
 
 
 def vd_points(short, long):
@@ -125,10 +129,11 @@ def tap_names():
 
 
 def tap_stop(d16):
-    """A taps run ends a period after int_clk's second edge, with tap 16's delay allowed to
-    grow 30 % from the estimate `d16` (the last point's)."""
+    """A taps run ends just after int_clk's second edge, with tap 16's delay allowed to grow
+    20 % from the estimate `d16` (the last point's). Tap 16 has toggled since
+    FIRST_EDGE + D(16), so its last period is a full swing."""
     T = 1 / F_TAPS
-    return FIRST_EDGE + T + 1.3 * d16 + 0.5e-9 + T
+    return FIRST_EDGE + T + 1.2 * d16 + 0.6e-9
 
 
 def taps_deck(c, inv, vd, vcm, name="taps", d16=FIRST_D16):
@@ -163,11 +168,11 @@ def read_taps(w, inv, vdd, period=1 / F_TAPS):
     n = 1
     for k in TAPS:
         if tap[k].size <= n:
-            raise MeasureError(f"inv {inv}: tap {k} has {tap[k].size} rising edges, {n + 1} needed")
+            raise ShortRun(f"inv {inv}: tap {k} has {tap[k].size} rising edges, {n + 1} needed")
     if ext.size <= n:
-        raise MeasureError(f"inv {inv}: ext_clk has {ext.size} causing edges, {n + 1} needed")
+        raise ShortRun(f"inv {inv}: ext_clk has {ext.size} causing edges, {n + 1} needed")
     if out.size <= n:
-        raise MeasureError(f"inv {inv}: int_clk has {out.size} rising edges, {n + 1} needed")
+        raise ShortRun(f"inv {inv}: int_clk has {out.size} rising edges, {n + 1} needed")
     after = out[n] - tap[16][n]
     if not 0 < after < period:
         raise MeasureError(f"inv {inv}: int_clk's edge lies {after * 1e12:.1f} ps after tap 16's, "
@@ -293,10 +298,18 @@ def main():
         d16 = FIRST_D16
         for i, vd in enumerate(vds):
             name = f"taps_{inv}_{i}"
-            _, seconds = deck.run(c, name, taps_deck(c, inv, vd, vcm, name, d16))
-            cpu += seconds
-            waves = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
-            delays, swing, vd_start, vd_end, after = read_taps(waves, inv, c.vdd)
+            # a run cut short by a steep step in delay (near the latch) is run once more, long
+            for estimate in (d16, max(2 * d16, FIRST_D16)):
+                _, seconds = deck.run(c, name, taps_deck(c, inv, vd, vcm, name, estimate))
+                cpu += seconds
+                waves = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
+                try:
+                    delays, swing, vd_start, vd_end, after = read_taps(waves, inv, c.vdd)
+                    break
+                except ShortRun as error:
+                    if estimate != d16:
+                        raise
+                    note(f"{name}: {error}; run again with room for twice the delay")
             buffers.append(buffer_delay(waves, c.vdd))
             d16 = delays[-1]
             for k in TAPS:

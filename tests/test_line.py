@@ -96,7 +96,7 @@ def test_taps_delays_longer_than_a_period():
 
 
 def test_taps_garbled():
-    with pytest.raises(MeasureError, match=r"tap 7 has 0 rising edges, 2 needed"):
+    with pytest.raises(line.ShortRun, match=r"tap 7 has 0 rising edges, 2 needed"):
         line.read_taps(taps_waves(0, drop_tap=7), 0, VDD)
     with pytest.raises(MeasureError, match=r"int_clk's edge lies .* not within one period"):
         line.read_taps(taps_waves(0, after=2.5e-9), 0, VDD)
@@ -105,7 +105,7 @@ def test_taps_garbled():
     with pytest.raises(MeasureError, match=r"no column 'xcore.t3_n'"):
         line.read_taps(waves, 0, VDD)
     short = taps_waves(0, stop=3.5e-9)
-    with pytest.raises(MeasureError, match=r"tap \d+ has 1 rising edges|int_clk has"):
+    with pytest.raises(line.ShortRun, match=r"tap \d+ has 1 rising edges|int_clk has"):
         line.read_taps(short, 0, VDD)
     swapped = [D0 + k * TD for k in range(1, 17)]
     swapped[4], swapped[5] = swapped[5], swapped[4]
@@ -256,9 +256,9 @@ def test_inverted_run_starts_high():
     # inv 1: the falling edges cause the taps' rising ones, at the same times as inv 0's rising
     assert "pulse(1.8000 0 3e-10" in line.taps_deck(Corner(), 1, 0.0, 0.8)
     assert "pulse(0 1.8000 3e-10" in line.taps_deck(Corner(), 0, 0.0, 0.8)
-    # the run ends a period after int_clk's second edge, tap 16 allowed 30 % over its estimate
-    assert line.tap_stop(4e-9) == pytest.approx(0.3e-9 + 2e-9 + 5.2e-9 + 0.5e-9 + 2e-9)
-    assert "tran 2p 1e-08 0 2e-11" in line.taps_deck(Corner(), 0, 0.0, 0.8, d16=4e-9)
+    # the run ends after int_clk's second edge, tap 16 allowed 20 % over its estimate
+    assert line.tap_stop(4e-9) == pytest.approx(0.3e-9 + 2e-9 + 4.8e-9 + 0.6e-9)
+    assert "tran 2p 7.7e-09 0 2e-11" in line.taps_deck(Corner(), 0, 0.0, 0.8, d16=4e-9)
 
 
 def test_plot_tuning_writes_small_png(tmp_path, capsys):
