@@ -13,9 +13,10 @@ inverters, and int_clk from the output buffer with its port load.
    once (R10): the delay for tap k runs from the causing ext_clk edge to tap k's crossing, plus
    the mux and output buffer's delay read on tap 16. vd at the end of each run says how far the
    pump's leakage moved it.
-3. samplers: Vctrl centred, 16 taps, inv 0. ext_clk's edges are placed so that int_clk's edge
-   walks across early's zero and then across late's switching point, one step a cycle; the two
-   switching points are the window W and early's zero z that the coarse search sees.
+3. samplers: Vctrl centred, 16 taps, inv 0. A short run at the sampler run's own period gives
+   the delay there; then ext_clk's edges are placed so that int_clk's edge walks across early's
+   zero and then across late's switching point, one step a cycle. The two switching points are
+   the window W and early's zero z that the coarse search sees.
 
 benches/coarse.py runs the coarse-lock algorithm on the table and prints the rows' figures.
 """
@@ -45,7 +46,7 @@ FIRST_EDGE = 0.3e-9           # ext_clk's first causing edge
 FIRST_D16 = 7e-9              # tap 16's delay assumed before any is measured
 ZERO_SWEEP = (-60e-12, 61e-12, 10e-12)    # early's zero: t_e from, to, step
 WINDOW_SWEEP = (1.0, 1.8, 15e-12)         # W: t_e from 1.0 to 1.8 td_c
-SAMPLER_PERIOD = 2.2e-9       # about the period of the sampler run's ext_clk
+SAMPLER_PERIOD = 2e-9         # about the period of the sampler run's ext_clk
 SAMPLER_STEPS = 50
 SAMPLER_SKIP = 2              # int_clk edges read before the samplers are trusted
 LOGIC_LEVELS = dict(sel0=1, sel1=1, sel2=1, sel3=1, pd_en=0, clr=0)
@@ -229,8 +230,41 @@ def sampler_targets(td_c):
     return np.concatenate([np.full(SAMPLER_SKIP, zero[0]), zero, window])
 
 
-def sampler_deck(c, delay, td_c):
+def sampler_span(delay):
+    """The edges an int_clk edge lags its causing ext_clk edge by, and ext_clk's period."""
     m = max(1, int(round(delay / SAMPLER_PERIOD)))
+    return m, delay / m
+
+
+def delay_deck(c, d16):
+    """Vctrl centred, 16 taps, inv 0, ext_clk at the sampler run's period: the delay there.
+
+    Near the span's long end the delay depends on the period (the cells settle further between
+    edges), so the table's 500 MHz delay at the centre misses the sampler run's by up to 100 ps."""
+    _, period = sampler_span(d16)
+    levels = dict(LOGIC_LEVELS, inv=0, centre=1)
+    t_stop = FIRST_EDGE + period + 1.3 * d16 + 0.6e-9
+    control = (f"tran 2p {t_stop:.6g} 0 {period / SAMPLER_STEPS:.6g}\n"
+               "wrdata delay.txt v(ext_clk) v(int_clk)\n")
+    return core_deck(c, "delay at the centre", levels,
+                     deck.clock("ext_src", c.vdd, period, delay=FIRST_EDGE), control)
+
+
+def read_delay(w, vdd):
+    """ext_clk's second rising edge to int_clk's second (s): the line starts from its
+    operating point, so the n-th edges belong together."""
+    t, half, hyst = w.time, vdd / 2, 0.2 * vdd
+    ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
+    out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    if ext.size < 2 or out.size < 2:
+        raise MeasureError(f"delay: {ext.size} ext_clk and {out.size} int_clk edges, 2 each needed")
+    if not out[1] > ext[1]:
+        raise MeasureError("delay: int_clk's second edge comes before ext_clk's")
+    return out[1] - ext[1]
+
+
+def sampler_deck(c, delay, td_c):
+    m, _ = sampler_span(delay)
     edges = sampler_edges(sampler_targets(td_c), delay, m)
     levels = dict(LOGIC_LEVELS, inv=0, centre=1)
     t_stop = edges[-1] + 0.5e-9
@@ -325,7 +359,10 @@ def main():
     td = [(D[0][16][i] - D[0][1][i]) / 15 for i in range(POINTS)]
     td_c = float(np.interp(p_c, p, td))
 
-    text = sampler_deck(c, float(np.interp(p_c, p, D[0][16])) * 1e-12, td_c * 1e-12)
+    _, seconds = deck.run(c, "delay", delay_deck(c, float(np.interp(p_c, p, D[0][16])) * 1e-12))
+    cpu += seconds
+    centre_delay = read_delay(measure.read_wrdata(os.path.join(c.dir, "delay.txt")), c.vdd)
+    text = sampler_deck(c, centre_delay, td_c * 1e-12)
     _, seconds = deck.run(c, "samplers", text)
     cpu += seconds
     z, W = read_samplers(measure.read_wrdata(os.path.join(c.dir, "samplers.txt")), c.vdd)

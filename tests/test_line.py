@@ -271,3 +271,18 @@ def test_plot_tuning_writes_small_png(tmp_path, capsys):
     bad.write_text('{"p": [0, 100]}')
     assert plot_tuning.main([str(bad), "-o", str(out)]) == 2
     assert "plot_tuning:" in capsys.readouterr().err
+
+
+def test_read_delay():
+    # a 2.5 ns period, int_clk 5.3 ns behind each ext_clk edge: two periods and 300 ps
+    t = np.arange(0.0, 12e-9, STEP)
+    rises = 0.3e-9 + 2.5e-9 * np.arange(4)
+    ext = square(t, rises, rises + 1.25e-9, 0.0, VDD, 50e-12)
+    out = square(t, rises + 5.3e-9, rises + 6.55e-9, 0.0, VDD, 50e-12)
+    waves = Waveforms({"time": t, "v(ext_clk)": ext, "v(int_clk)": out}, "synthetic")
+    assert line.read_delay(waves, VDD) == pytest.approx(5.3e-9, abs=0.5e-12)
+    assert line.sampler_span(5.3e-9) == (3, pytest.approx(5.3e-9 / 3))
+    assert line.sampler_span(1.2e-9) == (1, pytest.approx(1.2e-9))
+    late = Waveforms({"time": t, "v(ext_clk)": ext, "v(int_clk)": np.zeros(t.size)}, "no int_clk")
+    with pytest.raises(MeasureError, match=r"0 int_clk edges, 2 each needed"):
+        line.read_delay(late, VDD)
