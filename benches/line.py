@@ -46,7 +46,7 @@ FIRST_EDGE = 0.3e-9           # ext_clk's first causing edge
 FIRST_D16 = 7e-9              # tap 16's delay assumed before any is measured
 ZERO_SWEEP = (-60e-12, 61e-12, 10e-12)    # early's zero: t_e from, to, step
 WINDOW_SWEEP = (1.0, 1.8, 15e-12)         # W: t_e from 1.0 to 1.8 td_c
-SAMPLER_PERIOD = 2e-9         # about the period of the sampler run's ext_clk
+SAMPLER_PERIOD = 2e-9         # the shortest period of the sampler run's ext_clk
 SAMPLER_STEPS = 50
 SAMPLER_SKIP = 2              # int_clk edges read before the samplers are trusted
 LOGIC_LEVELS = dict(sel0=1, sel1=1, sel2=1, sel3=1, pd_en=0, clr=0)
@@ -231,8 +231,9 @@ def sampler_targets(td_c):
 
 
 def sampler_span(delay):
-    """The edges an int_clk edge lags its causing ext_clk edge by, and ext_clk's period."""
-    m = max(1, int(round(delay / SAMPLER_PERIOD)))
+    """The edges an int_clk edge lags its causing ext_clk edge by, and ext_clk's period, which is
+    kept at 2 ns or longer: at 570 MHz cells near the latch dropped edges (ff, 125 C)."""
+    m = max(1, int(delay // SAMPLER_PERIOD))
     return m, delay / m
 
 

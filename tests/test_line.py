@@ -281,7 +281,8 @@ def test_read_delay():
     out = square(t, rises + 5.3e-9, rises + 6.55e-9, 0.0, VDD, 50e-12)
     waves = Waveforms({"time": t, "v(ext_clk)": ext, "v(int_clk)": out}, "synthetic")
     assert line.read_delay(waves, VDD) == pytest.approx(5.3e-9, abs=0.5e-12)
-    assert line.sampler_span(5.3e-9) == (3, pytest.approx(5.3e-9 / 3))
+    assert line.sampler_span(5.3e-9) == (2, pytest.approx(2.65e-9))
+    assert line.sampler_span(3.9e-9) == (1, pytest.approx(3.9e-9))
     assert line.sampler_span(1.2e-9) == (1, pytest.approx(1.2e-9))
     late = Waveforms({"time": t, "v(ext_clk)": ext, "v(int_clk)": np.zeros(t.size)}, "no int_clk")
     with pytest.raises(MeasureError, match=r"0 int_clk edges, 2 each needed"):
