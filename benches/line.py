@@ -1,31 +1,24 @@
 #!/usr/bin/env python3
-"""line: the delay-line bench (architecture section 6, "line"), one corner a run.
+"""line: the delay line's tuning table and the coarse lock on it, at one corner and temperature.
 
-Run through the sign-off:  signoff sim signoff/impasta.toml line --corner tt
+Run through the sign-off:  signoff sim signoff/impasta.toml line --corner tt --at temp=125
 
-Two decks, transistors throughout (bias, receiver, line, mux, output buffer, window, control
-buffer; the PD in the second):
+Every deck is dll_core with the logic's outputs held, ext_clk from a source through two kit
+inverters, and int_clk from the output buffer with its port load.
 
-1. taps: ext_clk at 500 MHz (every cell must switch at full swing there, R7) through receiver,
-   line, mux (sel = 15: tap 16) and output buffer, with the window and the PD on int_clk as in
-   the core; vcp_p, vcp_n set to vcm +- vd/2 into the control buffer. One transient per
-   (inv, control point) reads all 16 taps at once (R10): 11 points from vd = +0.45 V (0 % of
-   the span, shortest delay) to -0.45 V (100 %), the span of spice/dll_vctrl_buf.spice. The
-   delay for tap k, from the ext_clk edge that causes it to int_clk's rising edge, is the tap's
-   own crossing plus the mux and output buffer's delay read on tap 16 (the mux's tap paths are
-   equal within 0.6 ps, doc/blocks/path.md). The window's replica delay is read on its inner
-   nodes at every point.
-2. samplers: the window and the PD alone, ext_clk at 400 MHz and an int clock 5 ps a cycle
-   slower, so int's edge sweeps from 250 ps early to 700 ps late, one step a cycle, with vd = 0
-   (p_c, where the coarse search runs). Each sampler's switching point comes from its own
-   output: early's zero, W (late), the lag and lead thresholds (+-delta, second review case 3),
-   and the PD's zero (the error at which its up and dn pulses are equally wide). alive is
-   cleared and set again.
-The sign chain (R5) has a bench of its own, benches/sign.py.
+1. span: vd ramped up and down at the pump's own common mode (the bias's vcm, where centre
+   holds it) gives the span's ends, where I1 meets its clamp limits (benches/span.py).
+2. taps: the pump held (pd_en = 0, centre = 0), its capacitors preset with .ic to vcm +- vd/2,
+   sel = 15, ext_clk at 500 MHz. One transient per (inv, control point) reads all 16 taps at
+   once (R10): the delay for tap k runs from the causing ext_clk edge to tap k's crossing, plus
+   the mux and output buffer's delay read on tap 16. vd at the end of each run says how far the
+   pump's leakage moved it.
+3. samplers: Vctrl centred, 16 taps, inv 0. A short run at the sampler run's own period gives
+   the delay there; then ext_clk's edges are placed so that int_clk's edge walks across early's
+   zero and then across late's switching point, one step a cycle. The two switching points are
+   the window W and early's zero z that the coarse search sees.
 
-benches/coarse.py runs the coarse-lock algorithm on the table (W at each point = the sweep's W
-at p_c moved by the replica delay's change from p_c; z from the sweep, whose paths have no
-element biased from vctrl) and prints the range rows' figures.
+benches/coarse.py runs the coarse-lock algorithm on the table and prints the rows' figures.
 """
 
 import json
@@ -38,227 +31,371 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import coarse                                # noqa: E402
 import deck                                  # noqa: E402
 import measure                               # noqa: E402
-from measure import figure, note             # noqa: E402
+import span                                  # noqa: E402
+from measure import MeasureError, figure, note  # noqa: E402
 
 F_TAPS = 500e6
-F_SWEEP = 400e6
-SWEEP_STEP = 5e-12            # int's edge moves this much a cycle against ext's
-SWEEP_FROM = -250e-12
-SWEEP_TO = 700e-12
-VD_SHORT, VD_LONG = 0.45, -0.45   # span ends: spice/dll_vctrl_buf.spice
+SPAN_RAMP = (-1.0, 1.0, 450e-9)   # vd from, to (V), and the time of one ramp
+SPAN_HOLD = 20e-9
+I1_TAIL = "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
 POINTS = 11
-SWING = 0.4                   # V, single-ended CML swing (doc/conventions.md)
+SWING = 0.4                   # V, single-ended CML swing
 STEPS = 100                   # longest step T/100 for delays read to a picosecond
 TAPS = range(1, 17)
-# the bias generator, one 20 uA current for each block and vcm, in every deck
-BIAS = "xbias ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win vcm vdd 0 dll_bias\n"
+FIRST_EDGE = 0.3e-9           # ext_clk's first causing edge
+FIRST_D16 = 7e-9              # tap 16's delay assumed before any is measured
+ZERO_SWEEP = (-60e-12, 61e-12, 10e-12)    # early's zero: t_e from, to, step
+WINDOW_SWEEP = (1.0, 1.8, 15e-12)         # W: t_e from 1.0 to 1.8 td_c
+SAMPLER_PERIOD = 2e-9         # the shortest period of the sampler run's ext_clk
+SAMPLER_STEPS = 50
+SAMPLER_SKIP = 2              # int_clk edges read before the samplers are trusted
+LOGIC_LEVELS = dict(sel0=1, sel1=1, sel2=1, sel3=1, pd_en=0, clr=0)
 
 
-def vd_points():
-    return [VD_SHORT + (VD_LONG - VD_SHORT) * i / (POINTS - 1) for i in range(POINTS)]
+class ShortRun(MeasureError):
+    """A taps run that ended before the edges it needed."""
 
 
-def line_path(c):
-    """Receiver, line, mux on tap 16, output buffer, with the window and PD as int_clk's load."""
-    taps = " ".join(f"t{k}_p t{k}_n" for k in TAPS)
-    return (f"vdd vdd 0 {c.vdd:.4f}\n"
-            + BIAS
-            + "xrx ext_clk inv ib_rx rx_p rx_n vdd 0 dll_rx\n"
-            f"xline rx_p rx_n {taps} vctrl vctrlb ib_rep vdd 0 dll_line\n"
-            f"xmux {taps} sel0 sel1 sel2 sel3 ib_mux mux_p mux_n vdd 0 dll_mux16\n"
-            "xc2c mux_p mux_n ib_c2c int_clk vdd 0 dll_cml2cmos\n"
-            "cport int_clk 0 50f\n"
-            "xbuf vcp_p vcp_n ib_buf vctrl vctrlb ib_rep vdd 0 dll_vctrl_buf\n"
-            # vcp_p = vcm + vd/2, vcp_n = vcm - vd/2 around the bias's own vcm
-            "vdp vcp_p vcm 0\nvdn vcm vcp_n 0\n"
-            "xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd 0 dll_window\n"
-            "xpd ext_clk int_clk pd_en up upb dn dnb vdd 0 dll_pd\n"
-            + "".join(deck.level(n, c.vdd, v) for n, v in
-                      [("sel0", 1), ("sel1", 1), ("sel2", 1), ("sel3", 1), ("pd_en", 0), ("clr", 0)]))
+def vd_points(short, long):
+    """POINTS control points from the short end (0 %) to the long end (100 %)."""
+    return [short + (long - short) * i / (POINTS - 1) for i in range(POINTS)]
 
 
-def taps_deck(c):
-    T = 1 / F_TAPS
-    t_stop = 3 * T + 16 * 0.4e-9 + 1.5e-9
-    runs = []
-    saved = (["ext_clk", "int_clk"] + [f"t{k}_{s}" for k in TAPS for s in "pn"]
-             + [f"xwin.{n}" for n in WINDOW_INNER])
-    for inv in (0, 1):
-        for i, vd in enumerate(vd_points()):
-            runs.append(f"alter vinv dc = {c.vdd * inv:.4f}\n"
-                        f"alter vdp dc = {vd / 2:.5f}\nalter vdn dc = {vd / 2:.5f}\n"
-                        f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
-                        f"wrdata taps_{inv}_{i}.txt " + " ".join(f"v({n})" for n in saved) + "\n"
-                        "destroy all\n")
-    return ("line bench, taps: receiver, line, mux, output buffer, window\n"
-            + c.includes() + line_path(c)
-            + deck.clock("ext_clk", c.vdd, T, delay=1e-9)
-            + "vinv inv 0 0\n"
-            + deck.OPTIONS
+def core_deck(c, title, levels, source, control, ic="", options=deck.OPTIONS):
+    """dll_core with the given logic levels, ext_clk through the driver from `source`."""
+    return (f"line bench, {title}\n"
+            + c.includes()
+            + deck.DRIVER
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + deck.core()
+            + deck.driven("ext_clk", "ext_src")
+            + source
+            + "".join(deck.level(name, c.vdd, value) for name, value in levels.items())
+            + ic
+            + options
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + "".join(runs) + deck.DONE + ".endc\n.end\n")
+            + control + deck.DONE + ".endc\n.end\n")
 
 
-# The window's inner nodes read for its replica delay (spice/dll_window.spice): ext after its
-# converter pair, and extClkD after the same converter.
-WINDOW_INNER = ["e0", "e2"]
+# 1. the span, at the pump's common mode
+
+def span_deck(c):
+    """vd ramped up and back down with vcp_p, vcp_n held at the bias's own vcm +- vd/2
+    (benches/span.py's elements); I1 is read in the middle cell's I1 tail.
+
+    A DC sweep of the whole core fell back on gmin stepping at most points (its dynamic logic
+    has floating nodes), 5-10 CPU minutes a sweep, and at one corner its first point settled on
+    another solution. A slow ramp each way costs under a minute; the mean of the two
+    directions cancels the buffer's lag to first order."""
+    low, high, ramp = SPAN_RAMP
+    levels = dict(LOGIC_LEVELS, inv=0, centre=0)
+    elements = span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm").replace(
+        f"{span.SOURCE} span_vd 0 dc 0",
+        f"{span.SOURCE} span_vd 0 pwl(0 {low} {SPAN_HOLD:.6g} {low} {SPAN_HOLD + ramp:.6g} {high} "
+        f"{2 * SPAN_HOLD + ramp:.6g} {high} {2 * SPAN_HOLD + 2 * ramp:.6g} {low})")
+    if "pwl(" not in elements:
+        raise MeasureError("span: benches/span.py no longer writes its vd source as expected")
+    control = (f"save v(span_vd) v(xcore.vcm) {I1_TAIL}\n"
+               f"tran 1n {2 * SPAN_HOLD + 2 * ramp:.6g} 0 1n\n"
+               f"let i1 = {I1_TAIL}\n"
+               "wrdata span.txt v(span_vd) v(xcore.vcm) i1\n")
+    return core_deck(c, "span", levels, "vext ext_src 0 0\n", control, elements)
 
 
-def read_taps(c, inv, i):
-    """One transient: D[k] for k = 1..16 (ps), tap 16's swing (V), the replica delay (ps)."""
-    w = measure.read_wrdata(os.path.join(c.dir, f"taps_{inv}_{i}.txt"))
-    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+def read_span(w):
+    """vd (V, a grid inside the ramp), vcm (V) and I1 (A, the mean of the rising and falling
+    ramps at each vd) from the span run's waveforms."""
+    low, high, ramp = SPAN_RAMP
+    t, vd, i1 = w.time, w["span_vd"], w["i1"]
+    up = (t >= SPAN_HOLD) & (t <= SPAN_HOLD + ramp)
+    down = (t >= 2 * SPAN_HOLD + ramp) & (t <= 2 * SPAN_HOLD + 2 * ramp)
+    if up.sum() < 20 or down.sum() < 20:
+        raise MeasureError(f"span: {up.sum()} points on the rising ramp and {down.sum()} on the "
+                           "falling one, 20 each needed")
+    ends = (vd[up][0], vd[up][-1], vd[down][0], vd[down][-1])
+    if ((np.diff(vd[up]) < 0).any() or (np.diff(vd[down]) > 0).any()
+            or max(abs(x - y) for x, y in zip(ends, (low, high, high, low))) > 0.01):
+        raise MeasureError("span: vd does not follow its ramps from "
+                           f"{low:g} to {high:g} V and back")
+    grid = np.arange(low + 0.02, high - 0.0199, 0.01)
+    rising = np.interp(grid, vd[up], i1[up])
+    falling = np.interp(grid, vd[down][::-1], i1[down][::-1])
+    return grid, float(np.mean(w["xcore.vcm"])), (rising + falling) / 2
+
+
+# 2. the taps
+
+def tap_names():
+    return [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
+
+
+def tap_stop(d16):
+    """A taps run ends just after int_clk's second edge, with tap 16's delay allowed to grow
+    20 % from the estimate `d16` (the last point's). Tap 16 has toggled since
+    FIRST_EDGE + D(16), so its last period is a full swing."""
+    T = 1 / F_TAPS
+    return FIRST_EDGE + T + 1.2 * d16 + 0.6e-9
+
+
+def taps_deck(c, inv, vd, vcm, name="taps", d16=FIRST_D16):
+    """The causing edges (rising for inv 0, falling for inv 1) come at FIRST_EDGE and a period
+    later in both inversions: for inv 1 the source starts high."""
+    T = 1 / F_TAPS
+    levels = dict(LOGIC_LEVELS, inv=inv, centre=0)
+    saved = (["ext_clk", "int_clk"] + tap_names()
+             + ["xcore.vcp_p", "xcore.vcp_n", "xcore.mux_p", "xcore.mux_n"])
+    ic = f".ic v(xcore.vcp_p)={vcm + vd / 2:.5f} v(xcore.vcp_n)={vcm - vd / 2:.5f}\n"
+    control = (f"tran 2p {tap_stop(d16):.6g} 0 {T / STEPS:.6g}\n"
+               f"wrdata {name}.txt " + " ".join(f"v({n})" for n in saved) + "\n")
+    source = deck.clock("ext_src", c.vdd, T, delay=FIRST_EDGE)
+    if inv:
+        source = source.replace(f"pulse(0 {c.vdd:.4f}", f"pulse({c.vdd:.4f} 0")
+    return core_deck(c, f"taps, inv {inv}, vd {vd:+.3f} V", levels, source, control, ic)
+
+
+def read_taps(w, inv, vdd, period=1 / F_TAPS):
+    """One transient: D[k] for k = 1..16 (s), tap 16's swing over the last period (V), vd at the
+    start and the end (V), and the mux and output buffer's delay (s).
+
+    The line starts from its operating point, so the n-th rising edge of every tap and of int_clk
+    belongs to the n-th causing edge of ext_clk (rising for inv 0, falling for inv 1); the second
+    is read. int_clk's edge minus tap 16's is the mux and output buffer's delay, added to every tap.
+    """
+    t, half, hyst = w.time, vdd / 2, 0.2 * vdd
     ext = measure.edges(t, w["ext_clk"], half, "fall" if inv else "rise", hysteresis=hyst)
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
-    diff = {k: w[f"t{k}_p"] - w[f"t{k}_n"] for k in TAPS}
-    tap = {k: measure.edges(t, diff[k], 0.0, "rise", hysteresis=0.2 * SWING) for k in TAPS}
-    # the second causing edge: the line started from its operating point, so the n-th rising
-    # edge of every tap and of int_clk belongs to the n-th causing edge
+    tap = {k: measure.edges(t, w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], 0.0, "rise",
+                            hysteresis=0.2 * SWING) for k in TAPS}
     n = 1
     for k in TAPS:
         if tap[k].size <= n:
-            raise measure.MeasureError(f"inv {inv}, point {i}: tap {k} has {tap[k].size} rising edges")
-    if out.size <= n or ext.size <= n:
-        raise measure.MeasureError(f"inv {inv}, point {i}: int_clk or ext_clk lacks its second edge")
-    after = out[n] - tap[16][n]           # mux and output buffer, read on tap 16
-    D = [(tap[k][n] - ext[n] + after) * 1e12 for k in TAPS]
-    last = t >= t[-1] - 1 / F_TAPS
-    swing = float(w["t16_p"][last].max() - w["t16_p"][last].min())
-    e0 = measure.edges(t, w["xwin.e0"], half, "rise", hysteresis=hyst)
-    e2 = measure.edges(t, w["xwin.e2"], half, "rise", hysteresis=hyst)
-    replica = (e2[n] - e0[n]) * 1e12 if min(e0.size, e2.size) > n else float("nan")
-    return D, swing, replica
+            raise ShortRun(f"inv {inv}: tap {k} has {tap[k].size} rising edges, {n + 1} needed")
+    if ext.size <= n:
+        raise ShortRun(f"inv {inv}: ext_clk has {ext.size} causing edges, {n + 1} needed")
+    if out.size <= n:
+        raise ShortRun(f"inv {inv}: int_clk has {out.size} rising edges, {n + 1} needed")
+    after = out[n] - tap[16][n]
+    if not 0 < after < period:
+        raise MeasureError(f"inv {inv}: int_clk's edge lies {after * 1e12:.1f} ps after tap 16's, "
+                           "not within one period: the edges are not paired")
+    D = [tap[k][n] - ext[n] + after for k in TAPS]
+    if D[0] <= 0 or any(b <= a for a, b in zip(D, D[1:])):
+        raise MeasureError(f"inv {inv}: tap delays not positive and increasing: "
+                           + " ".join(f"{d * 1e12:.0f}" for d in D) + " ps")
+    last = t >= t[-1] - period
+    swing = float(w["xcore.t16_p"][last].max() - w["xcore.t16_p"][last].min())
+    vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
+    return D, swing, float(vd[0]), float(vd[-1]), after
 
 
-def sweep_deck(c):
-    T = 1 / F_SWEEP
-    cycles = int(round((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP))
-    t0 = 4 * T
-    t_stop = t0 + (cycles + 1) * (T + SWEEP_STEP)
-    return ("line bench, samplers: window and PD, int sweeping against ext\n"
-            + c.includes()
-            + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + BIAS
-            + "xbuf vcm vcm ib_buf vctrl vctrlb ib_rep vdd 0 dll_vctrl_buf\n"
-            + "xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd 0 dll_window\n"
-            + "xpd ext_clk int_clk pd_en up upb dn dnb vdd 0 dll_pd\n"
-            + "cport int_clk 0 50f\n"
-            + deck.clock("ext_clk", c.vdd, T, delay=t0)
-            + deck.clock("int_clk", c.vdd, T + SWEEP_STEP, delay=t0 + SWEEP_FROM)
-            + deck.level("pd_en", c.vdd, 1)
-            # clr: high for the first two cycles, so alive must be set again by int
-            + f"vclr clr 0 pwl(0 {c.vdd:.4f} {2 * T:.6g} {c.vdd:.4f} {2 * T + 50e-12:.6g} 0)\n"
-            + deck.OPTIONS
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
-            + "wrdata sweep.txt v(ext_clk) v(int_clk) v(early) v(late) v(lag) v(lead) v(alive) v(up) v(dn)\n"
-            + deck.DONE + ".endc\n.end\n"), t0
+def buffer_delay(w, vdd):
+    """The output buffer's delay alone (s): the mux output's second rising crossing to int_clk's
+    second rising edge."""
+    t = w.time
+    mux = measure.edges(t, w["xcore.mux_p"] - w["xcore.mux_n"], 0.0, "rise", hysteresis=0.2 * SWING)
+    out = measure.edges(t, w["int_clk"], vdd / 2, "rise", hysteresis=0.2 * vdd)
+    if mux.size < 2 or out.size < 2:
+        raise MeasureError(f"the mux output has {mux.size} and int_clk {out.size} rising edges, 2 needed")
+    return out[1] - mux[1]
 
 
-def switching_point(t_e, bits, rising):
-    """The t_e at which a sampler's output switches (0 to 1 if rising), midway between the
-    last sample before and the first after; a sampler that switches more than once, or never,
-    is an error."""
-    bits = np.asarray(bits, dtype=int)
-    target = (0, 1) if rising else (1, 0)
-    flips = np.flatnonzero(bits[1:] != bits[:-1])
-    if flips.size != 1 or (bits[flips[0]], bits[flips[0] + 1]) != target:
-        raise measure.MeasureError(f"sampler output {''.join(map(str, bits))} does not switch "
-                                   f"once {'up' if rising else 'down'} over the sweep")
-    j = flips[0]
-    return (t_e[j] + t_e[j + 1]) / 2
+# 3. the window's samplers
+
+def sampler_edges(targets, delay, m, start=FIRST_EDGE):
+    """ext_clk's rising edges so that int_clk's edge caused by edge j lands targets[j] after
+    edge j + m (delay = the ext_clk-to-int_clk delay, m = the edges it spans)."""
+    first = delay - targets[0]
+    e = [start + j * first / m for j in range(m)]
+    for j, target in enumerate(targets):
+        e.append(e[j] + delay - target)
+    return np.array(e)
 
 
-def read_sweep(c, t0):
-    w = measure.read_wrdata(os.path.join(c.dir, "sweep.txt"))
-    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+def sampler_source(edges, vdd, edge=50e-12):
+    """A PWL clock with a rising edge at each time in `edges`, high for half of its own period."""
+    points = [(0.0, 0.0)]
+    for a, b in zip(edges[:-1], edges[1:]):
+        high = (b - a) / 2
+        points += [(a, 0.0), (a + edge, vdd), (a + high, vdd), (a + high + edge, 0.0)]
+    body = " ".join(f"{x:.6g} {y:.4f}" for x, y in points)
+    return f"vext ext_src 0 pwl({body})\n"
+
+
+def sampler_targets(td_c):
+    """The t_e of each int_clk edge: SAMPLER_SKIP edges at the first, while the samplers leave
+    their operating-point state, then the sweeps across z and W."""
+    zero = np.arange(*ZERO_SWEEP)
+    low, high, step = WINDOW_SWEEP
+    window = np.arange(low * td_c, high * td_c, step)
+    return np.concatenate([np.full(SAMPLER_SKIP, zero[0]), zero, window])
+
+
+def sampler_span(delay):
+    """The edges an int_clk edge lags its causing ext_clk edge by, and ext_clk's period, which is
+    kept at 2 ns or longer: at 570 MHz cells near the latch dropped edges (ff, 125 C)."""
+    m = max(1, int(delay // SAMPLER_PERIOD))
+    return m, delay / m
+
+
+def delay_deck(c, d16):
+    """Vctrl centred, 16 taps, inv 0, ext_clk at the sampler run's period: the delay there.
+
+    Near the span's long end the delay depends on the period (the cells settle further between
+    edges), so the table's 500 MHz delay at the centre misses the sampler run's by up to 100 ps."""
+    _, period = sampler_span(d16)
+    levels = dict(LOGIC_LEVELS, inv=0, centre=1)
+    t_stop = FIRST_EDGE + period + 1.3 * d16 + 0.6e-9
+    control = (f"tran 2p {t_stop:.6g} 0 {period / SAMPLER_STEPS:.6g}\n"
+               "wrdata delay.txt v(ext_clk) v(int_clk)\n")
+    return core_deck(c, "delay at the centre", levels,
+                     deck.clock("ext_src", c.vdd, period, delay=FIRST_EDGE), control)
+
+
+def read_delay(w, vdd):
+    """ext_clk's second rising edge to int_clk's second (s): the line starts from its
+    operating point, so the n-th edges belong together."""
+    t, half, hyst = w.time, vdd / 2, 0.2 * vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
-    fb = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
-    fb = fb[fb > t0 + SWEEP_FROM - 1e-12]
-    T = 1 / F_SWEEP
-    # each int edge against the ext edge of the same cycle (the sweep starts 250 ps early)
-    n = min(fb.size, ext[ext >= t0 - 1e-12].size) - 1
-    ext = ext[ext >= t0 - 1e-12][:n]
-    fb = fb[:n]
-    t_e = fb - ext
-    sample = np.minimum(fb + T / 2, t[-1])          # outputs are static half a cycle later
-    idx = np.searchsorted(t, sample)
-    bit = {name: (w[name][idx] > half).astype(int) for name in ("early", "late", "lag", "lead")}
-    z = switching_point(t_e, bit["early"], rising=True)
-    W = switching_point(t_e, bit["late"], rising=True)
-    lag = switching_point(t_e, bit["lag"], rising=True)
-    lead = switching_point(t_e, bit["lead"], rising=False)
-    # the PD's zero: up minus dn pulse width per cycle, crossing zero
-    widths = []
-    for name in ("up", "dn"):
-        r = measure.edges(t, w[name], half, "rise", hysteresis=hyst)
-        f = measure.edges(t, w[name], half, "fall", hysteresis=hyst)
-        per = []
-        for e, x in zip(ext, fb):
-            start = min(e, x) - T / 4
-            rr = r[(r > start) & (r < start + T / 2)]
-            ff = f[(f > rr[0]) & (f < rr[0] + T / 2)] if rr.size else np.array([])
-            per.append(ff[0] - rr[0] if rr.size and ff.size else 0.0)
-        widths.append(np.array(per))
-    gap = widths[0] - widths[1]
-    cross = np.flatnonzero((gap[:-1] <= 0) & (gap[1:] > 0))
-    if cross.size == 0:
-        raise measure.MeasureError("the PD's up - dn width never crosses zero over the sweep")
-    j = cross[0]
-    pd_zero = t_e[j] + (t_e[j + 1] - t_e[j]) * (-gap[j]) / (gap[j + 1] - gap[j])
-    # alive: cleared by clr for the first two cycles, set by int afterwards
-    alive_low = w["alive"][np.searchsorted(t, 1.5 * T)] < half
-    alive_high = w["alive"][-1] > half
-    return dict(z=z, W=W, lag=lag, lead=lead, pd_zero=pd_zero, alive_ok=alive_low and alive_high)
+    out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    if ext.size < 2 or out.size < 2:
+        raise MeasureError(f"delay: {ext.size} ext_clk and {out.size} int_clk edges, 2 each needed")
+    if not out[1] > ext[1]:
+        raise MeasureError("delay: int_clk's second edge comes before ext_clk's")
+    return out[1] - ext[1]
 
+
+def sampler_deck(c, delay, td_c):
+    m, _ = sampler_span(delay)
+    edges = sampler_edges(sampler_targets(td_c), delay, m)
+    levels = dict(LOGIC_LEVELS, inv=0, centre=1)
+    t_stop = edges[-1] + 0.5e-9
+    control = (f"tran 2p {t_stop:.6g} 0 {SAMPLER_PERIOD / SAMPLER_STEPS:.6g}\n"
+               "wrdata samplers.txt v(ext_clk) v(int_clk) v(early) v(late)\n")
+    return core_deck(c, "samplers", levels, sampler_source(edges, c.vdd), control)
+
+
+def switching_point(t_e, bits):
+    """The t_e at which a sampler's output goes from 0 to 1, midway between the highest t_e that
+    reads 0 and the lowest that reads 1; every 0 must lie below every 1 (one switch), else error."""
+    t_e = np.asarray(t_e, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    order = np.argsort(t_e, kind="stable")
+    t_e, bits = t_e[order], bits[order]
+    ones, zeros = t_e[bits == 1], t_e[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError(f"sampler reads {'1' if zeros.size == 0 else '0'} over the whole sweep "
+                           f"({t_e[0] * 1e12:.0f} to {t_e[-1] * 1e12:.0f} ps): its switching point "
+                           "lies outside")
+    if zeros.max() >= ones.min():
+        raise MeasureError(f"sampler reads 1 at {ones.min() * 1e12:.1f} ps and 0 at "
+                           f"{zeros.max() * 1e12:.1f} ps: it does not switch once")
+    return (zeros.max() + ones.min()) / 2
+
+
+def read_samplers(w, vdd):
+    """(z, W), s: early's and late's switching points against t_e, int_clk's rising edge minus
+    the nearest ext_clk rising edge. Each sampler's output is read midway to the next int_clk edge."""
+    t, half, hyst = w.time, vdd / 2, 0.2 * vdd
+    ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
+    out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    if ext.size < 3 or out.size < 3:
+        raise MeasureError(f"samplers: {ext.size} ext_clk and {out.size} int_clk edges")
+    out = out[(out > ext[0]) & (out < ext[-1])][SAMPLER_SKIP:]
+    if out.size < 2:
+        raise MeasureError("samplers: no int_clk edge between ext_clk's edges")
+    # each int_clk edge against its nearest ext_clk edge: phase_error gives ext minus int here
+    t_e = -measure.phase_error(out, ext, period=float(np.median(np.diff(ext))))
+    read_at = np.append((out[:-1] + out[1:]) / 2, min(out[-1] + np.median(np.diff(out)) / 2, t[-1]))
+    idx = np.minimum(np.searchsorted(t, read_at), t.size - 1)
+    bits = {name: (w[name][idx] > half).astype(int) for name in ("early", "late")}
+    return switching_point(t_e, bits["early"]), switching_point(t_e, bits["late"])
+
+
+# ---------------------------------------------------------------------------------------------
 
 def main():
     c = deck.Corner()
-    # 1. taps
-    deck.run(c, "taps", taps_deck(c))
-    vds = vd_points()
-    p = [100.0 * i / (POINTS - 1) for i in range(POINTS)]
-    D = {0: {}, 1: {}}
-    swings, replica = [], []
-    for inv in (0, 1):
-        rows = [read_taps(c, inv, i) for i in range(POINTS)]
-        for k in TAPS:
-            D[inv][k] = [row[0][k - 1] for row in rows]
-        swings += [row[1] for row in rows]
-        if inv == 0:
-            replica = [row[2] for row in rows]
-    # 2. samplers at the centre
-    text, t0 = sweep_deck(c)
-    deck.run(c, "sweep", text)
-    s = read_sweep(c, t0)
+    cpu = 0.0
 
-    i_c = POINTS // 2                       # vd = 0
-    p_c = p[i_c]
-    W = [s["W"] * 1e12 + (r - replica[i_c]) for r in replica]
-    table = {"corner": c.name, "p": p, "vd": vds, "D": D, "W": W, "z": [s["z"] * 1e12] * POINTS,
+    _, seconds = deck.run(c, "span", span_deck(c))
+    cpu += seconds
+    sweep_vd, vcm, sweep_i1 = read_span(measure.read_wrdata(os.path.join(c.dir, "span.txt")))
+    vd_short, vd_long = span.ends(sweep_vd, sweep_i1)
+    note(f"span: I1 {span.value_at(sweep_vd, sweep_i1, vd_short) * 1e6:.1f} uA at the short end, "
+         f"{span.value_at(sweep_vd, sweep_i1, vd_long) * 1e6:.1f} uA at the long end, "
+         f"{span.value_at(sweep_vd, sweep_i1, 0.0) * 1e6:.1f} uA at vd = 0")
+
+    vds = vd_points(vd_short, vd_long)
+    p = [100.0 * i / (POINTS - 1) for i in range(POINTS)]
+    D = {0: {k: [] for k in TAPS}, 1: {k: [] for k in TAPS}}
+    swings, drift, afters, buffers = [], [], [], []
+    for inv in (0, 1):
+        d16 = FIRST_D16
+        for i, vd in enumerate(vds):
+            name = f"taps_{inv}_{i}"
+            # a run cut short by a steep step in delay (near the latch) is run once more, long
+            for estimate in (d16, max(2 * d16, FIRST_D16)):
+                _, seconds = deck.run(c, name, taps_deck(c, inv, vd, vcm, name, estimate))
+                cpu += seconds
+                waves = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
+                try:
+                    delays, swing, vd_start, vd_end, after = read_taps(waves, inv, c.vdd)
+                    break
+                except ShortRun as error:
+                    if estimate != d16:
+                        raise
+                    note(f"{name}: {error}; run again with room for twice the delay")
+            buffers.append(buffer_delay(waves, c.vdd))
+            d16 = delays[-1]
+            for k in TAPS:
+                D[inv][k].append(delays[k - 1] * 1e12)
+            swings.append(swing)
+            drift.append(vd_end - vd_start)
+            afters.append(after)
+            note(f"inv {inv}, {p[i]:.0f} %, vd {vd:+.3f} V: tap 16 swing {swing:.3f} V, "
+                 f"D(16) {delays[-1] * 1e12:.0f} ps, vd moved {(vd_end - vd_start) * 1e3:+.1f} mV")
+
+    # the centre, vd = 0, where centre holds Vctrl during the coarse search
+    p_c = 100.0 * vd_short / (vd_short - vd_long)
+    td = [(D[0][16][i] - D[0][1][i]) / 15 for i in range(POINTS)]
+    td_c = float(np.interp(p_c, p, td))
+
+    _, seconds = deck.run(c, "delay", delay_deck(c, float(np.interp(p_c, p, D[0][16])) * 1e-12))
+    cpu += seconds
+    centre_delay = read_delay(measure.read_wrdata(os.path.join(c.dir, "delay.txt")), c.vdd)
+    text = sampler_deck(c, centre_delay, td_c * 1e-12)
+    _, seconds = deck.run(c, "samplers", text)
+    cpu += seconds
+    z, W = read_samplers(measure.read_wrdata(os.path.join(c.dir, "samplers.txt")), c.vdd)
+    if not z < W:
+        raise MeasureError(f"samplers: early switches at {z * 1e12:.0f} ps, after late at "
+                           f"{W * 1e12:.0f} ps")
+
+    table = {"corner": c.name, "p": p, "vd": vds, "D": D, "W": W * 1e12, "z": z * 1e12,
              "p_c": p_c}
     with open(os.path.join(c.dir, "line_table.json"), "w") as out:
         json.dump(table, out, indent=1)
-    td = [(D[0][16][i] - D[0][1][i]) / 15 for i in range(POINTS)]
+
     note(f"{c.name}: td per cell (ps) over the span 0..100 %: " + " ".join(f"{x:.0f}" for x in td))
-    note(f"{c.name}: replica delay (ps) over the span: " + " ".join(f"{x:.0f}" for x in replica))
-    figure("span_vd_short", VD_SHORT)
-    figure("span_vd_long", VD_LONG)
-    figure("td_c_ps", td[i_c])
+    figure("vcm_v", vcm)
+    figure("span_vd_short", vd_short)
+    figure("span_vd_long", vd_long)
+    figure("vd_drift_max_mv", max(abs(x) for x in drift) * 1e3)
+    figure("td_c_ps", td_c)
+    for share in (0, 20, 80, 100):
+        figure(f"td_{share}_over_td_c", float(np.interp(share, p, td)) / td_c)
     figure("t16_swing_min_v", min(swings))
-    figure("window_ps", s["W"] * 1e12)
-    figure("window_ratio", s["W"] * 1e12 / td[i_c])
-    figure("early_zero_ps", s["z"] * 1e12)
-    figure("pd_zero_ps", s["pd_zero"] * 1e12)
-    figure("early_vs_pd_ps", (s["z"] - s["pd_zero"]) * 1e12)
-    figure("lag_threshold_ps", s["lag"] * 1e12)
-    figure("lead_threshold_ps", -s["lead"] * 1e12)
-    figure("alive_ok", int(s["alive_ok"]))
+    figure("t16_swing_max_v", max(swings))
+    figure("mux_c2c_max_ps", max(afters) * 1e12)
+    figure("c2c_max_ps", max(buffers) * 1e12)
+    figure("sampler_w_ps", W * 1e12)
+    figure("sampler_z_ps", z * 1e12)
     coarse.report(coarse.LineTable.from_dict(table, where="line table"))
+    figure("cpu_minutes", cpu / 60)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except MeasureError as error:
         sys.exit(f"line: {error}")
