@@ -1,96 +1,44 @@
-* dll_window: window detector and lock samplers of the Impasta DLL (architecture, sections 2-3;
-* design review R1, R4, R6, R8; conventions, "Window samplers"). Second cut: leaner (fewer
-* devices, about half the current of the first cut), same ports, same function.
+* dll_window: window detector and lock samplers of the Impasta DLL.
 *
-* Ports: ext int vctrl vctrlb ib clr early late lag lead alive vdd vss
-*   ext    ext_clk, CMOS 0/vdd
-*   int    int_clk, CMOS 0/vdd (the sampling clock)
-*   vctrl  gate voltage of the line cells' I2 tail (input pair), vctrlb of their I1 tail
-*   ib     20 uA into the pin, into a diode-connected nfet_01v8 W=2 L=1 (conventions, "Bias")
-*   clr    CMOS, 1 clears alive (held clear while 1)
-*   early late lag lead alive: CMOS outputs, static between int rising edges
-*
-* Samplers, all clocked by int's rising edge after int's own converter pair, with t_e the time of
-* int's edge after ext's at the ports:
+* Every sampler is clocked by int's rising edge after int's own converter pair; t_e is int's
+* edge after ext's at the ports:
 *   early = ext at int rise                       (1 for t_e in [0, T/2))
 *   late  = extClkD at int rise, extClkD = ext delayed by W = 1.25..1.5 td_c
 *   lag   = ext delayed by delta at int rise      (1 when int is late by more than delta)
 *   lead  = NOT(ext at int rise delayed by delta) (1 when int is early by more than delta)
 *   alive = set by int rise, cleared while clr = 1
-*   delta = 140 ps +- 20 over corners.
 *
-* Structure (R1: the window's own path is part of W and of early's zero)
 *   ext -> CMOS-to-CML -> ext_p/n (CML) --> CML-to-CMOS --> e0 (early D, lead D) --> delta --> e1 (lag D)
-*                                       '-> replica cell -> CML-to-CMOS --> e2 (late D)
+*                                       '-> line cell -> CML-to-CMOS --> e2 (late D)
 *   int -> CMOS-to-CML -> int_p/n (CML) --> CML-to-CMOS --> c0 (clock of early, late, lag; alive)
 *                                       |                                  '-> delta --> c1 (clock of lead)
-*                                       '-> dummy: the replica cell's input pair alone
-* The three converters are one subcircuit, the two delta elements another, and every converter
-* or delta output carries the same gate load (dummies below), so ext's and int's paths match and
-* early's zero sits at t_e = 0 up to the flop's aperture, trimmed once for all four samplers.
-* W is the replica cell's delay (plus its added load) between two matched paths; it tracks the
-* line's cell delay because the cell is a copy of dll_delay_cell on the same vctrl / vctrlb and a
-* replica load bias of the same design. delta is a current-starved ramp from ib, so it follows
-* ib, C and vdd / 2 rather than gate speed: lag / lead at +-135 ps (tt, ss), +-129 ps (ff).
-* Nodes e0 and e2 are read by benches/line.py (replica delay = e2's rise minus e0's): keep them.
+*                                       '-> dummy: the cell's input pair alone
+* ext's and int's paths are one converter subcircuit each and carry equal pin loads, so early's
+* zero sits at t_e = 0 up to the flop's aperture. W is one dll_delay_cell (the line's own
+* subcircuit, on the same vctrl / vctrlb, under the line's own dll_replica_bias) with added load:
+* it tracks td_c because it is the line's cell. delta is a current-starved
+* ramp from ib, so it follows ib, C and vdd / 2 rather than gate speed.
+* Nodes e0 and e2 (replica delay = e2's rise minus e0's) are read by the line bench: keep them.
+
+* dll_delay_cell and dll_replica_bias; ngspice keeps the first definition, so a deck that also
+* includes the line's file reads them once
+.include dll_line.spice
 
 * ------------------------------------------------------------------------------------------
 * Helper gates (prefixed dll_window_ so they cannot collide with other blocks)
 * ------------------------------------------------------------------------------------------
 .subckt dll_window_inv a y vdd vss wn=0.42 wp=0.84
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dll_window_inv
 
 * y = NOT(a AND b); a next to the output
 .subckt dll_window_nand2 a b y vdd vss wn=0.84 wp=0.84
-XMNA y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMNB n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMNA y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dll_window_nand2
-
-* ------------------------------------------------------------------------------------------
-* dll_window_cell: COPY OF dll_delay_cell (spice/dll_line.spice), device for device. It must stay
-* equal to it, so that W tracks the line's cell delay td_c: change both or neither.
-* ------------------------------------------------------------------------------------------
-.subckt dll_window_cell in_p in_n out_p out_n vctrl vctrlb vbp vdd vss
-XM1 out_n in_p s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XM2 out_p in_n s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XM5 s2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
-XM3 out_p out_n s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XM4 out_n out_p s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XM6 s1 vctrlb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-XM7 out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2
-XM8 out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
-XM9 out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2
-XM10 out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
-.ends dll_window_cell
-
-* ------------------------------------------------------------------------------------------
-* dll_window_rbias: COPY OF dll_replica_bias (spice/dll_line.spice) less its reference diode
-* (the block has its own on ib): a half cell at half scale (50 uA) fully switched, held by an
-* OTA at vref = vdd - 0.4 V (resistor divider over an lvt pfet diode); vbp biases the window
-* cell and every CML stage of this block. Must stay equal to dll_replica_bias. (A copy at half
-* its currents saved 50 uA but put vbp 15 mV above the line's at ss and 14 mV below at ff,
-* which moved W by -2 % at tt and +2 % at ss against the exact copy: not kept.)
-* ------------------------------------------------------------------------------------------
-.subckt dll_window_rbias ib vbp vdd vss
-XMB1 rt ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1
-XMR1 rep vdd rt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-XMR7 rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1
-XMR8 rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
-XR1 vdd vref vss sky130_fd_pr__res_xhigh_po_0p69 l=7.6
-XR2 vref y vss sky130_fd_pr__res_xhigh_po_0p69 l=5
-XDR y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35
-XMB2 vref ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-XMB4 y ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-XMB3 ot ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-XMA1 om rep ot vss sky130_fd_pr__nfet_01v8 w=1 l=2
-XMA2 vbp vref ot vss sky130_fd_pr__nfet_01v8 w=1 l=2
-XMA3 om om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-XMA4 vbp om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-.ends dll_window_rbias
 
 * ------------------------------------------------------------------------------------------
 * dll_window_c2l: CMOS to CML at 25 uA (tail 1.25 x ib). Gate drives: in_p through INV-INV,
@@ -104,11 +52,11 @@ Xi0 a ab vdd vss dll_window_inv wn=0.42 wp=0.84
 Xi1 ab at vdd vss dll_window_inv wn=0.42 wp=0.84
 XM1 out_n at t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 out_p ab t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT t ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1
-XML1 out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XML2 out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
-XML3 out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XML4 out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
+XMT t ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XML1 out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2 out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML3 out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML4 out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends dll_window_c2l
 
 * ------------------------------------------------------------------------------------------
@@ -124,13 +72,13 @@ XML4 out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
 .subckt dll_window_l2c in_p in_n y ib vdd vss
 XF1 vdd in_p lp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF2 vdd in_n ln vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFT1 lp ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
-XFT2 ln ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
+XFT1 lp ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFT2 ln ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM1 m lp t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 o ln t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3 m m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.42 ps=1.42
-XM4 o m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.42 ps=1.42
-XMT t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XM3 m m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 o m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xi0 o ob vdd vss dll_window_inv wn=0.42 wp=0.84
 Xi1 ob y vdd vss dll_window_inv wn=1.68 wp=3.36
 .ends dll_window_l2c
@@ -143,9 +91,9 @@ Xi1 ob y vdd vss dll_window_inv wn=1.68 wp=3.36
 * that edge is starved. Nothing but the restoring inverter hangs on r (window-alive-pulse note).
 * ------------------------------------------------------------------------------------------
 .subckt dll_window_dly a y r ib vdd vss ws=3
-XP r a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN r a s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XS s ib vss vss sky130_fd_pr__nfet_01v8 w={ws} l=1
+XP r a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN r a s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS s ib vss vss sky130_fd_pr__nfet_01v8 w={ws} l=1 ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
 Xo r y vdd vss dll_window_inv wn=0.84 wp=1.68
 .ends dll_window_dly
 
@@ -156,17 +104,17 @@ Xo r y vdd vss dll_window_inv wn=0.84 wp=1.68
 * inverter of d). Clock pin: about 4 um of gate; data pins 1 um lvt.
 * ------------------------------------------------------------------------------------------
 .subckt dll_window_saff clk d db q qb vdd vss
-XMT tl clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15
-XM1 n1 d tl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-XM2 n2 db tl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-XM3 sn rn n1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XM4 rn sn n2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XM5 sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XM6 rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XM7 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XM8 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XM9 n1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XM10 n2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMT tl clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM1 n1 d tl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 n2 db tl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3 sn rn n1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM4 rn sn n2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM5 sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM6 rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM7 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM8 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM9 n1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM10 n2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xq sn qb q vdd vss dll_window_nand2
 Xqb rn q qb vdd vss dll_window_nand2
 .ends dll_window_saff
@@ -176,9 +124,9 @@ Xqb rn q qb vdd vss dll_window_nand2
 * ------------------------------------------------------------------------------------------
 .subckt dll_window ext int vctrl vctrlb ib clr early late lag lead alive vdd vss
 + cw=2.7 ng=2 wsd=3 wd0n=3.6 wd0p=6.7 wd2n=5.5 wd2p=7.6 wd1n=0.5 wd1p=2.5
-* reference device (conventions): 20 uA in, every current mirrored from it
-XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-Xrb ib vbp vdd vss dll_window_rbias
+* the line's replica bias: its diode on ib is this block's reference device, every current
+* here is mirrored from it, and its vbp biases the replica cell and every CML load here
+Xrb ib vbp vdd vss dll_replica_bias
 
 * input converters, identical
 Xce ext ext_p ext_n ib vbp vdd vss dll_window_c2l
@@ -186,20 +134,20 @@ Xci int int_p int_n ib vbp vdd vss dll_window_c2l
 
 * ext side: direct, and through the replica cell (extClkD)
 Xle0 ext_p ext_n e0 ib vdd vss dll_window_l2c
-Xcw ext_p ext_n ew_p ew_n vctrl vctrlb vbp vdd vss dll_window_cell
+Xcw ext_p ext_n ew_p ew_n vctrl vctrlb vbp vdd vss dll_delay_cell
 Xle2 ew_p ew_n e2 ib vdd vss dll_window_l2c
 * added load on the replica cell: W = 1.25..1.5 td_c
 XCw1 ew_p vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 XCw2 ew_n vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
-XGw1 vss ew_p vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m={ng}
-XGw2 vss ew_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m={ng}
+XGw1 vss ew_p vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={ng}
+XGw2 vss ew_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={ng}
 
 * int side: direct, and a dummy of the replica cell's input (its input pair on a small tail,
 * drains on vdd), so int_p/n carry about the load of ext_p/n at a fifth of the cell's current
 Xli0 int_p int_n c0 ib vdd vss dll_window_l2c
-XDM1 vdd int_p dms vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XDM2 vdd int_n dms vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XDMT dms vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+XDM1 vdd int_p dms vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDM2 vdd int_n dms vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDMT dms vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * delta: e1 = e0 + delta (lag's data), c1 = c0 + delta (lead's clock)
 Xde e0 e1 re ib vdd vss dll_window_dly ws={wsd}
@@ -219,23 +167,23 @@ Xfd c1 e0 e0b nc_d lead vdd vss dll_window_saff
 * pin-load equalisation: c0 drives 3 flop clocks, a delta element and alive's gate; e0 and e2
 * get dummy gates to the same load (nfet + pfet, source and drain on their rail); e1 (flop data
 * + inverter) is made up to c1's load (one flop clock + alive's inverter)
-XQe0n vss e0 vss vss sky130_fd_pr__nfet_01v8 w={wd0n} l=0.15
-XQe0p vdd e0 vdd vdd sky130_fd_pr__pfet_01v8 w={wd0p} l=0.15
-XQe2n vss e2 vss vss sky130_fd_pr__nfet_01v8 w={wd2n} l=0.15
-XQe2p vdd e2 vdd vdd sky130_fd_pr__pfet_01v8 w={wd2p} l=0.15
-XQe1n vss e1 vss vss sky130_fd_pr__nfet_01v8 w={wd1n} l=0.15
-XQe1p vdd e1 vdd vdd sky130_fd_pr__pfet_01v8 w={wd1p} l=0.15
+XQe0n vss e0 vss vss sky130_fd_pr__nfet_01v8 w={wd0n} l=0.15 ad={0.29*wd0n} as={0.29*wd0n} pd={2*(wd0n+0.29)} ps={2*(wd0n+0.29)}
+XQe0p vdd e0 vdd vdd sky130_fd_pr__pfet_01v8 w={wd0p} l=0.15 ad={0.29*wd0p} as={0.29*wd0p} pd={2*(wd0p+0.29)} ps={2*(wd0p+0.29)}
+XQe2n vss e2 vss vss sky130_fd_pr__nfet_01v8 w={wd2n} l=0.15 ad={0.29*wd2n} as={0.29*wd2n} pd={2*(wd2n+0.29)} ps={2*(wd2n+0.29)}
+XQe2p vdd e2 vdd vdd sky130_fd_pr__pfet_01v8 w={wd2p} l=0.15 ad={0.29*wd2p} as={0.29*wd2p} pd={2*(wd2p+0.29)} ps={2*(wd2p+0.29)}
+XQe1n vss e1 vss vss sky130_fd_pr__nfet_01v8 w={wd1n} l=0.15 ad={0.29*wd1n} as={0.29*wd1n} pd={2*(wd1n+0.29)} ps={2*(wd1n+0.29)}
+XQe1p vdd e1 vdd vdd sky130_fd_pr__pfet_01v8 w={wd1p} l=0.15 ad={0.29*wd1p} as={0.29*wd1p} pd={2*(wd1p+0.29)} ps={2*(wd1p+0.29)}
 
 * alive: pulled set through c0 (int's converted edge) in series with c1b (c1 inverted: int's
 * edge delayed by delta), a pulse of about delta after each int rise; clr = 1 clears it and
 * blocks the set. A stopped int (high or low) never sets it. Weak keeper (L = 1): static.
 Xcb clr clrb vdd vss dll_window_inv
 Xc1b c1 c1b vdd vss dll_window_inv
-XAN1 aqn clrb an1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XAN2 an1 c1b an2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XAN3 an2 c0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XAP aqn clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XAN1 aqn clrb an1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAN2 an1 c1b an2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAN3 an2 c0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAP aqn clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xoa aqn alive vdd vss dll_window_inv wn=0.84 wp=1.68
-XKN aqn alive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XKP aqn alive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XKN aqn alive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP aqn alive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dll_window
