@@ -68,6 +68,23 @@ def core():
             "cport int_clk 0 50f\n")
 
 
+# Two kit inverters between a bench's clock source and a core input (L11): the source drives a
+# small inverter, which drives one sized for the ext_clk net (receiver, PD, window, divider and
+# 15 fF of wire). Junction areas as on every device.
+DRIVER = """.subckt bench_driver in out vdd vss
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends bench_driver
+"""
+
+
+def driven(name, source):
+    """Node `name` driven from node `source` through the two inverters (the same polarity)."""
+    return f"xdrv_{name} {source} {name} vdd 0 bench_driver\n"
+
+
 def clock(name, vdd, period, delay=0.0, edge=50e-12):
     """A CMOS clock with 50 ps edges and a 50 % duty cycle, first rising edge at `delay`."""
     high = period / 2 - edge

@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+"""window: the window's and the PD's switching points, swept on the core's own samplers."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import deck                                  # noqa: E402
+import measure                               # noqa: E402
+from measure import figure, note             # noqa: E402
+
+# The sweep. int_clk comes from the output buffer, so its edge can only move against ext_clk's
+# through ext_clk's period: int's edge from ext edge n meets ext edge n + m (m whole periods of
+# line latency), and t_e = D - (T_n + ... + T_n+m-1). Each period is set to (D - target) / m
+# with the target t_e growing by STEP a cycle, at one tap count and a held Vctrl. Two stretches
+# are swept: around zero (early, lag, lead and the PD), then around W, with a jump between.
+F_NOMINAL = 400e6
+ZERO_SPAN = (-200e-12, 200e-12)   # lead's and lag's thresholds are read out to +-160 ps
+W_SPAN = (1.05, 1.75)         # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
+SKIP = 3                      # cycles after the jump while pd_en falls and the line settles
+STEP = 6e-12
+SETTLE = 8                    # cycles at the first target while the line fills and clr is high
+PERIOD_BAND = (2.2e-9, 2.8e-9)  # the sweep's mean period is picked inside this band
+EDGE = 50e-12                 # the source's edges, into the two-inverter driver
+STEPS = 50                    # longest time step T / 50
+LOAD = 5e-15                  # a synchroniser flop's input and its wire, on each sampler output
+TAPS = range(1, 17)
+MIN_TAPS = 5
+
+
+class Sweep(dict):
+    """Per int_clk edge: t_e (s), the local period (s), and each sampler's bit."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
+
+def source(vdd, rises, periods):
+    """ext_clk from a PWL source through the two-inverter driver: a rising edge at each of
+    `rises` (at the source), 50 % duty."""
+    points = ["0 0"]
+    for t, period in zip(rises, periods):
+        points += [f"{t:.10g} 0", f"{t + EDGE:.10g} {vdd:.4f}",
+                   f"{t + period / 2:.10g} {vdd:.4f}", f"{t + period / 2 + EDGE:.10g} 0"]
+    lines = ["vsrc ext_src 0 pwl("]
+    for i in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[i:i + 8]))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n" + deck.DRIVER + deck.driven("ext_clk", "ext_src")
+
+
+def core_deck(c, title, taps, rises, periods, pd_en, clr, saved, t_stop, data):
+    """dll_core with the logic's nets held, ext_clk from `source`, Vctrl centred (centre = 1)."""
+    sel = taps - 1
+    levels = [("inv", 0), ("centre", 1)] + ([("pd_en", pd_en)] if pd_en is not None else [])
+    levels += [(f"sel{i}", (sel >> i) & 1) for i in range(4)]
+    T = float(np.mean(periods))
+    return (f"window bench, {title}\n"
+            + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + source(c.vdd, rises, periods)
+            + deck.core()
+            + "".join(f"cl_{n} {n} 0 {LOAD:.3g}\n" for n in ("early", "late", "lag", "lead", "alive"))
+            + f"cl_clk_div clk_div 0 {2 * LOAD:.3g}\n"
+            + "".join(deck.level(n, c.vdd, v) for n, v in levels)
+            + clr
+            + deck.OPTIONS
+            + ".save " + " ".join(f"v({n})" for n in saved) + "\n"
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
+            + f"wrdata {data} " + " ".join(f"v({n})" for n in saved) + "\n"
+            + deck.DONE + ".endc\n.end\n")
+
+
+def tap_nodes(k):
+    return [f"xcore.t{k}_p", f"xcore.t{k}_n"]
+
+
+def pre_deck(c):
+    """16 taps at 400 MHz, open loop: the delay of every tap count, and td_c."""
+    T = 1 / F_NOMINAL
+    n = 6
+    rises = [T * (i + 1) for i in range(n)]
+    saved = ["ext_clk", "int_clk"] + [x for k in TAPS for x in tap_nodes(k)]
+    clr = deck.level("clr", c.vdd, 0)
+    return core_deck(c, "pre-run: 16 taps at 400 MHz", 16, rises, [T] * n, 0, clr, saved,
+                     T * (n + 1), "pre.txt")
+
+
+def read_pre(path, vdd):
+    """(D[k] for k = 1..16, td_c), in s, from the pre-run's second ext_clk edge."""
+    w = measure.read_wrdata(path)
+    t = w.time
+    ext = measure.edges(t, w["ext_clk"], vdd / 2, "rise", hysteresis=0.2 * vdd)
+    out = measure.edges(t, w["int_clk"], vdd / 2, "rise", hysteresis=0.2 * vdd)
+    tap = {}
+    for k in TAPS:
+        diff = w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"]
+        tap[k] = measure.edges(t, diff, 0.0, "rise", hysteresis=0.1)
+    return delays(ext, out, tap)
+
+
+def delays(ext, out, tap, n=1):
+    """The line started from its operating point, so the n-th rising edge of every tap and of
+    int_clk belongs to ext_clk's n-th: D[k] = tap k's edge - ext's + (int_clk's - tap 16's)."""
+    for name, e in [("ext_clk", ext), ("int_clk", out)] + [(f"tap {k}", tap[k]) for k in TAPS]:
+        if len(e) <= n:
+            raise measure.MeasureError(f"pre-run: {name} has {len(e)} rising edges, {n + 1} needed")
+    after = out[n] - tap[16][n]
+    D = np.array([tap[k][n] - ext[n] + after for k in TAPS])
+    if (np.diff(D) <= 0).any() or after <= 0:
+        raise measure.MeasureError("pre-run: tap delays do not grow along the line")
+    return D, (D[15] - D[0]) / 15
+
+
+def targets(td_c):
+    """The sweep's t_e, cycle by cycle: SETTLE cycles at the first, then the two stretches."""
+    zero = np.arange(ZERO_SPAN[0], ZERO_SPAN[1] + STEP / 2, STEP)
+    late = np.arange(W_SPAN[0] * td_c, W_SPAN[1] * td_c + STEP / 2, STEP)
+    return np.concatenate([np.full(SETTLE, zero[0]), zero, late])
+
+
+def plan(D, middle):
+    """(taps, m) of the sweep: the most periods of latency, then the mean period nearest
+    2.5 ns, that put the sweep's `middle` t_e inside PERIOD_BAND."""
+    best = None
+    for m in (3, 2, 1):
+        for taps in range(MIN_TAPS, 17):
+            T = (D[taps - 1] - middle) / m
+            if PERIOD_BAND[0] <= T <= PERIOD_BAND[1]:
+                score = abs(T - 1 / F_NOMINAL)
+                if best is None or score < best[0]:
+                    best = (score, taps, m)
+        if best:
+            break
+    if best is None:
+        raise measure.MeasureError(f"no tap count puts the sweep's middle inside the period band "
+                                   f"(D = {np.round(D * 1e12)} ps)")
+    return best[1], best[2]
+
+
+def schedule(m, delay, target):
+    """Rising-edge times and periods of ext_clk: period j = (delay - target[j]) / m, so that
+    int's edge from ext edge n lands at the mean of target[n .. n+m-1] after ext edge n + m.
+    m spare cycles at the end close the last target."""
+    target = np.concatenate([target, np.full(m, target[-1])])
+    periods = (delay - target) / m
+    rises = np.cumsum(np.concatenate([[periods[0]], periods[:-1]]))
+    return list(rises), list(periods)
+
+
+def sweep_deck(c, taps, m, delay, target):
+    """The sweep: the PD runs over the stretch around zero only. Its pulses reach the pump,
+    which centre holds through its switch's resistance, and move vd by some mV, so pd_en falls
+    at the jump and W and td_c are read with Vctrl at the centre."""
+    rises, periods = schedule(m, delay, target)
+    times = stretches(rises, periods, target, m)
+    t_clr, t_zero_end, t_end, t_stop_clr = (times[k] for k in ("t_clr", "t_zero_end", "t_end", "t_stop_clr"))
+    v = f"{c.vdd:.4f}"
+    clr = (f"vclr clr 0 pwl(0 {v} {t_clr:.10g} {v} {t_clr + 50e-12:.10g} 0 "
+           f"{t_end:.10g} 0 {t_end + 50e-12:.10g} {v} {t_stop_clr:.10g} {v} {t_stop_clr + 50e-12:.10g} 0)\n"
+           f"vpd_en_run pd_en 0 pwl(0 {v} {t_zero_end:.10g} {v} {t_zero_end + 50e-12:.10g} 0)\n")
+    saved = (["ext_clk", "int_clk", "early", "late", "lag", "lead", "alive", "clr",
+              "xcore.up", "xcore.dn"] + tap_nodes(1) + tap_nodes(16))
+    text = core_deck(c, f"sweep at {taps} taps", taps, rises, periods, None, clr, saved,
+                     times["t_stop"], "sweep.txt")
+    return text, times
+
+
+def stretches(rises, periods, target, m):
+    """The times that part the sweep: clr's fall, the first swept int edge, the end of the
+    stretch around zero (pd_en falls), the first int edge read around W, the sweep's end, and,
+    with ext_clk stopped (held low) after it, clr's second pulse and the run's stop."""
+    jump = int(np.flatnonzero(np.diff(target) > 1.5 * STEP)[0]) + 1
+    t_end = rises[-1] + periods[-1]
+    t_stop_clr = t_end + 3 * periods[-1]
+    return dict(t_clr=rises[SETTLE - 2] + periods[SETTLE - 2] / 2,
+                t_sweep=rises[SETTLE + m] - periods[SETTLE + m] / 2,
+                t_zero_end=rises[jump - 1 + m] + periods[jump - 1 + m] / 2,
+                t_late=rises[jump + m + SKIP] - periods[jump + m + SKIP] / 2,
+                t_end=t_end, t_stop_clr=t_stop_clr, t_stop=t_stop_clr + 3 * periods[-1])
+
+
+# ---------------------------------------------------------------------------------------------
+# Readers
+
+def sample(t, ext, fb, outputs, vdd):
+    """For each int_clk edge in fb: t_e against the nearest ext_clk edge, the local period, and
+    each output's bit half a period after the edge (the samplers' outputs are static then)."""
+    ext = np.asarray(ext, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if ext.size < 3 or fb.size < 2:
+        raise measure.MeasureError(f"too few clock edges to sweep (ext {ext.size}, int {fb.size})")
+    j = np.clip(np.searchsorted(ext, fb), 1, ext.size - 1)
+    nearest = np.where(fb - ext[j - 1] < ext[j] - fb, j - 1, j)
+    t_e = fb - ext[nearest]
+    period = np.diff(ext)[np.clip(nearest, 0, ext.size - 2)]
+    keep = fb + period / 2 < t[-1]
+    out = Sweep(t_e=t_e[keep], period=period[keep], fb=fb[keep], ext=ext[nearest][keep])
+    idx = np.searchsorted(t, fb[keep] + period[keep] / 2)
+    for name, v in outputs.items():
+        out[name] = (np.asarray(v)[idx] > vdd / 2).astype(int)
+    return out
+
+
+def switching_point(t_e, bits, rising):
+    """The t_e at which a sampler's output switches (0 to 1 if rising), midway between the
+    largest t_e read on one side and the least on the other. The samples are taken in order of
+    t_e, which the PD's pump pulses ruffle by a few ps from cycle to cycle; a sampler whose
+    output switches more than once in that order, or never, is an error."""
+    t_e = np.asarray(t_e, dtype=float)
+    bits = np.asarray(bits)
+    if t_e.size != bits.size or t_e.size < 2:
+        raise measure.MeasureError(f"{t_e.size} sweep points against {bits.size} samples")
+    if not np.isfinite(t_e).all():
+        raise measure.MeasureError("the sweep's t_e is not finite")
+    if not np.isin(bits, (0, 1)).all():
+        raise measure.MeasureError("sampler samples are not 0 or 1")
+    order = np.argsort(t_e, kind="stable")
+    t_e, bits = t_e[order], bits[order].astype(int)
+    target = (0, 1) if rising else (1, 0)
+    flips = np.flatnonzero(bits[1:] != bits[:-1])
+    if flips.size != 1 or (bits[flips[0]], bits[flips[0] + 1]) != target:
+        raise measure.MeasureError(f"sampler output {''.join(map(str, bits))} does not switch "
+                                   f"once {'up' if rising else 'down'} over the sweep")
+    j = flips[0]
+    return (t_e[j] + t_e[j + 1]) / 2
+
+
+def pulse_widths(t, v, level, starts, span, hysteresis):
+    """Per start time: the width of the first pulse of v that rises in [start, start + span),
+    0 where none does (a detector output that stays low)."""
+    rise = measure.edges(t, v, level, "rise", hysteresis=hysteresis)
+    fall = measure.edges(t, v, level, "fall", hysteresis=hysteresis)
+    widths = []
+    for start, length in zip(starts, np.broadcast_to(span, np.shape(starts))):
+        r = rise[(rise >= start) & (rise < start + length)]
+        if r.size == 0:
+            widths.append(0.0)
+            continue
+        f = fall[fall > r[0]]
+        if f.size == 0:
+            raise measure.MeasureError(f"a pulse rising at {r[0]:.4g} s never falls")
+        widths.append(f[0] - r[0])
+    return np.array(widths)
+
+
+def pd_zero(t_e, up, dn):
+    """The t_e at which the PD's up and dn pulses are equally wide: in order of t_e, up - dn must
+    change sign once, from dn to up (int late widens up); found by linear interpolation."""
+    t_e = np.asarray(t_e, dtype=float)
+    gap = np.asarray(up, dtype=float) - np.asarray(dn, dtype=float)
+    if gap.size != t_e.size or gap.size < 2 or not (np.isfinite(gap).all() and np.isfinite(t_e).all()):
+        raise measure.MeasureError("PD widths do not match the sweep points")
+    order = np.argsort(t_e, kind="stable")
+    t_e, gap = t_e[order], gap[order]
+    sign = np.sign(gap)
+    sign[sign == 0] = 1
+    changes = np.flatnonzero(sign[1:] != sign[:-1])
+    if changes.size != 1 or sign[changes[0]] > 0:
+        raise measure.MeasureError(f"the PD's up - dn width changes sign {changes.size} times "
+                                   "over the sweep, not once from dn to up")
+    j = changes[0]
+    if t_e[j + 1] == t_e[j]:
+        return t_e[j]
+    return t_e[j] + (t_e[j + 1] - t_e[j]) * (-gap[j]) / (gap[j + 1] - gap[j])
+
+
+def read_sweep(w, vdd, times):
+    """Every switching point (s), td_c (s) and the alive checks from the sweep's waveforms.
+    times are the deck's: clr's fall, the first swept int edge, the end of the stretch around
+    zero, the start of the stretch around W, the sweep's end and the run's stop."""
+    t, half, hyst = w.time, vdd / 2, 0.2 * vdd
+    ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
+    fb = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    outputs = {n: w[n] for n in ("early", "late", "lag", "lead")}
+    zero = sample(t, ext, fb[(fb > times["t_sweep"]) & (fb < times["t_zero_end"])], outputs, vdd)
+    late = sample(t, ext, fb[(fb > times["t_late"]) & (fb < times["t_end"])], outputs, vdd)
+    result = dict(
+        z=switching_point(zero["t_e"], zero["early"], rising=True),
+        lag=switching_point(zero["t_e"], zero["lag"], rising=True),
+        lead=switching_point(zero["t_e"], zero["lead"], rising=False),
+        W=switching_point(late["t_e"], late["late"], rising=True))
+    # the PD: each edge pair's pulses rise after the earlier of its two edges and before the
+    # next pair's
+    starts = np.minimum(zero["ext"], zero["fb"])
+    up = pulse_widths(t, w["xcore.up"], half, starts, 0.9 * zero["period"], hyst)
+    dn = pulse_widths(t, w["xcore.dn"], half, starts, 0.9 * zero["period"], hyst)
+    result["pd_zero"] = pd_zero(zero["t_e"], up, dn)
+    result["pd_min_width"] = float(np.minimum(up, dn).min())
+    result["td_c"] = cell_delay(t, w, times["t_late"], times["t_end"])
+    # the local period at each switching point
+    for key, part in (("z", zero), ("lag", zero), ("lead", zero), ("W", late)):
+        order = np.argsort(part["t_e"])
+        result[f"period_{key}"] = float(np.interp(result[key], part["t_e"][order], part["period"][order]))
+    result["alive"] = alive_checks(t, w["alive"], half, times)
+    return result
+
+
+def cell_delay(t, w, start, end):
+    """td_c: (tap 16 - tap 1) / 15 on the ext edges between start and end. The line started from
+    its operating point, so the n-th rising edges of the two taps belong to one ext edge."""
+    t1 = measure.edges(t, w["xcore.t1_p"] - w["xcore.t1_n"], 0.0, "rise", hysteresis=0.1)
+    t16 = measure.edges(t, w["xcore.t16_p"] - w["xcore.t16_n"], 0.0, "rise", hysteresis=0.1)
+    n = min(t1.size, t16.size)
+    t1, t16 = t1[:n], t16[:n]
+    inside = (t1 > start) & (t16 < end)
+    if inside.sum() < 10:
+        raise measure.MeasureError(f"{inside.sum()} tap 1 / tap 16 edge pairs in the sweep for td_c")
+    td = (t16[inside] - t1[inside]) / 15
+    if td.min() <= 0 or td.max() > 1.5 * td.min():
+        raise measure.MeasureError("tap 16's edges do not follow tap 1's one for one")
+    return float(td.mean())
+
+
+def alive_checks(t, alive, half, times):
+    """alive: low at the end of the first clr pulse (int running), high at the end of the sweep,
+    low again after the second clr pulse with ext_clk stopped (int stopped, R6)."""
+    def at(when):
+        return float(np.interp(when, t, alive))
+    return dict(cleared=at(times["t_clr"]) < half,
+                set=at(times["t_end"]) > half,
+                stopped=at(times["t_stop"]) < half)
+
+
+# ---------------------------------------------------------------------------------------------
+
+def main():
+    c = deck.Corner()
+    _, cpu_pre = deck.run(c, "pre", pre_deck(c))
+    D, td_pre = read_pre(os.path.join(c.dir, "pre.txt"), c.vdd)
+    target = targets(td_pre)
+    taps, m = plan(D, (target.min() + target.max()) / 2)
+    note(f"{c.name}: pre-run at 400 MHz: D(k) {D[0] * 1e12:.0f} .. {D[-1] * 1e12:.0f} ps, "
+         f"td_c {td_pre * 1e12:.1f} ps; sweep at {taps} taps, {m} periods of latency, "
+         f"{len(target)} cycles, t_e {ZERO_SPAN[0] * 1e12:.0f} .. {ZERO_SPAN[1] * 1e12:.0f} ps "
+         f"and {W_SPAN[0] * td_pre * 1e12:.0f} .. {target[-1] * 1e12:.0f} ps")
+    text, times = sweep_deck(c, taps, m, D[taps - 1], target)
+    _, cpu_sweep = deck.run(c, "sweep", text)
+    r = read_sweep(measure.read_wrdata(os.path.join(c.dir, "sweep.txt")), c.vdd, times)
+    for key, name in (("z", "early"), ("W", "late"), ("lag", "lag"), ("lead", "lead")):
+        note(f"{name} switches at t_e = {r[key] * 1e12:.1f} ps, period there "
+             f"{r['period_' + key] * 1e9:.3f} ns")
+    note(f"alive: cleared {r['alive']['cleared']}, set {r['alive']['set']}, "
+         f"stays clear with int stopped {r['alive']['stopped']}")
+    figure("td_c_ps", r["td_c"] * 1e12)
+    figure("window_ps", r["W"] * 1e12)
+    figure("window_ratio", r["W"] / r["td_c"])
+    figure("early_zero_ps", r["z"] * 1e12)
+    figure("pd_zero_ps", r["pd_zero"] * 1e12)
+    figure("early_vs_pd_ps", (r["z"] - r["pd_zero"]) * 1e12)
+    figure("lag_threshold_ps", r["lag"] * 1e12)
+    figure("lead_threshold_ps", -r["lead"] * 1e12)
+    figure("pd_min_width_ps", r["pd_min_width"] * 1e12)
+    figure("alive_ok", int(all(r["alive"].values())))
+    figure("cpu_minutes", (cpu_pre + cpu_sweep) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"window: {error}")
