@@ -123,7 +123,7 @@ Xqb rn q qb vdd vss dll_window_nand2
 * the block
 * ------------------------------------------------------------------------------------------
 .subckt dll_window ext int vctrl vctrlb ib clr early late lag lead alive vdd vss
-+ cw=2.7 ng=2 wsd=3 wd0n=3.6 wd0p=6.7 wd2n=5.5 wd2p=7.6 wd1n=0.5 wd1p=2.5
++ cw=2.9 ng=2 wsd=3 wsc=2.6 wd0n=5.6 wd0p=10 wd2n=5.5 wd2p=7.6 wd1n=0.5 wd1p=2.5
 * the line's replica bias: its diode on ib is this block's reference device, every current
 * here is mirrored from it, and its vbp biases the replica cell and every CML load here
 Xrb ib vbp vdd vss dll_replica_bias
@@ -149,9 +149,11 @@ XDM1 vdd int_p dms vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 XDM2 vdd int_n dms vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDMT dms vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* delta: e1 = e0 + delta (lag's data), c1 = c0 + delta (lead's clock)
+* delta: e1 = e0 + delta (lag's data), c1 = c0 + delta (lead's clock). The lead side's element
+* is starved harder (wsc < wsd): with equal elements lead's threshold came out about 35 ps
+* nearer zero than lag's (window bench, tt)
 Xde e0 e1 re ib vdd vss dll_window_dly ws={wsd}
-Xdc c0 c1 rc ib vdd vss dll_window_dly ws={wsd}
+Xdc c0 c1 rc ib vdd vss dll_window_dly ws={wsc}
 
 * complements for the flops' db pins
 Xb0 e0 e0b vdd vss dll_window_inv
@@ -166,7 +168,9 @@ Xfd c1 e0 e0b nc_d lead vdd vss dll_window_saff
 
 * pin-load equalisation: c0 drives 3 flop clocks, a delta element and alive's gate; e0 and e2
 * get dummy gates to the same load (nfet + pfet, source and drain on their rail); e1 (flop data
-* + inverter) is made up to c1's load (one flop clock + alive's inverter)
+* + inverter) is made up to c1's load (one flop clock + alive's inverter). e0 carries more than
+* c0's load: with ext_clk from its driver and int_clk from the output buffer, early's zero sat
+* 30 ps early at tt, 17 ps ahead of the PD's (window bench); the extra gate delays e0 toward it
 XQe0n vss e0 vss vss sky130_fd_pr__nfet_01v8 w={wd0n} l=0.15 ad={0.29*wd0n} as={0.29*wd0n} pd={2*(wd0n+0.29)} ps={2*(wd0n+0.29)}
 XQe0p vdd e0 vdd vdd sky130_fd_pr__pfet_01v8 w={wd0p} l=0.15 ad={0.29*wd0p} as={0.29*wd0p} pd={2*(wd0p+0.29)} ps={2*(wd0p+0.29)}
 XQe2n vss e2 vss vss sky130_fd_pr__nfet_01v8 w={wd2n} l=0.15 ad={0.29*wd2n} as={0.29*wd2n} pd={2*(wd2n+0.29)} ps={2*(wd2n+0.29)}
