@@ -41,19 +41,17 @@ xmnc vpc nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 xmpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- current sources (L = 2 um for output resistance and matching; 4 x W16 lvt units for P,
 * 2 x W16 units for N) --------------------------------------------------------------------
-* P1, P2: 40 uA each, gates on vbp (CMFB master diode at 10 uA, ratio 4), lvt cascodes. The
-* cascodes are half the sources' width: their drains and the switches' are the node that jumps
-* at each switch-over, and its junction charge comes off the pulse (doc/notes/cp-junction-mismatch.md)
+* P1, P2: 40 uA each, gates on vbp (CMFB master diode at 10 uA, ratio 4), lvt cascodes
 xp1 p1s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
-xp1c p1d vpc p1s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xp1c p1d vpc p1s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 xp2 p2s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
-xp2c p2d vpc p2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-* N1, N2: 40 uA each from nb2, one-unit lvt cascodes on nb (the reference diode's gate, ~0.87 V: the
+xp2c p2d vpc p2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+* N1, N2: 40 uA each from nb2, lvt cascodes on nb (the reference diode's gate, ~0.87 V: the
 * sinks keep ~0.3 V across them)
 xn1 n1s nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xn1c n1d ib n1s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn1c n1d ib n1s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xn2 n2s nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xn2c n2d ib n2s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2c n2d ib n2s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 * ---- steering switches: lvt so that they conduct over the whole output span; W = 4 (P) and
 * 2 (N) keep the drop under ~0.1 V at 40 uA, headroom the cascodes need at vdd 1.71 V ------
 * (pfet_01v8_lvt has no bin below L = 0.35 um)
@@ -67,7 +65,7 @@ xsp2o p2d dnb vcp_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 xsp2d p2d dn  dum_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn2o n2d dn  vcp_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsn2d n2d dnb dum_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- dummy-node buffers: PMOS-input (lvt) unity followers, 80 uA tails -------------------
+* ---- dummy-node buffers: PMOS-input (lvt) unity followers, 40 uA tails -------------------
 * (input range to ~1.05 V at vdd 1.71 V; they carry the idle mismatch and, with the 0.5 pF
 * holding caps, ride out the 40 uA a pulse takes from a dummy node: ~50 mV per 500 ps)
 xbp vcp_p dum_p pb vdd vss cp_follower
@@ -97,16 +95,14 @@ xtpc vcp_p centre centreb vcm vdd vss cp_tg
 xtnc vcp_n centre centreb vcm vdd vss cp_tg
 .ends dll_cp
 
-* unity follower: PMOS lvt input pair (2 x W16 L1, near weak inversion: low |Vgs| for
-* headroom), 80 uA tail (four pb units), NMOS mirror load 2 x W4 L1; out follows in. Twice the
-* first cut's current and width, so the dummy node strays half as far from its output in a
-* one-sided pulse train (doc/notes/cp-junction-mismatch.md)
+* unity follower: PMOS lvt input pair (W16 L1, near weak inversion: low |Vgs| for headroom,
+* gm ~ 0.5 mS), 40 uA tail (two pb units), NMOS mirror load W4 L1; out follows in
 .subckt cp_follower in out pb vdd vss
-xt tl pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
-xi1 a in tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xi2 out out tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xl1 a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xl2 out a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xt tl pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
+xi1 a in tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xi2 out out tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xl1 a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl2 out a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cp_follower
 
 * transmission gate a-b, on for en = 1
