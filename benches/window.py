@@ -14,14 +14,20 @@ from measure import figure, note             # noqa: E402
 # The sweep. int_clk comes from the output buffer, so its edge can only move against ext_clk's
 # through ext_clk's period: int's edge from ext edge n meets ext edge n + m (m whole periods of
 # line latency), and t_e = D - (T_n + ... + T_n+m-1). Each period is set to (D - target) / m
-# with the target t_e growing by STEP a cycle, at one tap count and a held Vctrl. Two stretches
-# are swept: around zero (early, lag, lead and the PD), then around W, with a jump between.
+# with the target t_e growing by STEP a cycle, at one tap count and Vctrl centred. Three
+# stretches with jumps between: around zero (early, lag, lead), around W (late, and td_c), both
+# with pd_en low, then around zero again with the PD on. The PD's pulses reach the pump, which
+# centre holds only through its switch's resistance, so they move vd and the line's delay (the
+# loop closes weakly and pulls t_e toward the PD's zero): they run last, on their own stretch.
 F_NOMINAL = 400e6
-ZERO_SPAN = (-200e-12, 200e-12)   # lead's and lag's thresholds are read out to +-160 ps
+ZERO_SPAN = (-180e-12, 180e-12)   # lead's and lag's thresholds are read out to +-160 ps
 W_SPAN = (1.05, 1.75)         # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
-SKIP = 3                      # cycles after the jump while pd_en falls and the line settles
-STEP = 6e-12
+PD_SPAN = (-100e-12, 100e-12)
+STEP = 8e-12
 SETTLE = 8                    # cycles at the first target while the line fills and clr is high
+SKIP = 3                      # cycles read after a jump, while the line settles
+PRE_CYCLES = 12               # the pre-run's, at 400 MHz
+ARM = 4                       # more cycles after pd_en rises, while the PD arms
 PERIOD_BAND = (2.2e-9, 2.8e-9)  # the sweep's mean period is picked inside this band
 EDGE = 50e-12                 # the source's edges, into the two-inverter driver
 STEPS = 50                    # longest time step T / 50
@@ -81,7 +87,7 @@ def tap_nodes(k):
 def pre_deck(c):
     """16 taps at 400 MHz, open loop: the delay of every tap count, and td_c."""
     T = 1 / F_NOMINAL
-    n = 6
+    n = PRE_CYCLES
     rises = [T * (i + 1) for i in range(n)]
     saved = ["ext_clk", "int_clk"] + [x for k in TAPS for x in tap_nodes(k)]
     clr = deck.level("clr", c.vdd, 0)
@@ -90,7 +96,9 @@ def pre_deck(c):
 
 
 def read_pre(path, vdd):
-    """(D[k] for k = 1..16, td_c), in s, from the pre-run's second ext_clk edge."""
+    """(D[k] for k = 1..16, td_c), in s, from the pre-run's last ext_clk edge that reaches
+    int_clk. The first edges through the line come out some 70 ps early at 16 taps, while
+    the line's bias settles from its operating point."""
     w = measure.read_wrdata(path)
     t = w.time
     ext = measure.edges(t, w["ext_clk"], vdd / 2, "rise", hysteresis=0.2 * vdd)
@@ -99,7 +107,7 @@ def read_pre(path, vdd):
     for k in TAPS:
         diff = w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"]
         tap[k] = measure.edges(t, diff, 0.0, "rise", hysteresis=0.1)
-    return delays(ext, out, tap)
+    return delays(ext, out, tap, n=min(out.size, tap[16].size) - 1)
 
 
 def delays(ext, out, tap, n=1):
@@ -116,10 +124,13 @@ def delays(ext, out, tap, n=1):
 
 
 def targets(td_c):
-    """The sweep's t_e, cycle by cycle: SETTLE cycles at the first, then the two stretches."""
-    zero = np.arange(ZERO_SPAN[0], ZERO_SPAN[1] + STEP / 2, STEP)
-    late = np.arange(W_SPAN[0] * td_c, W_SPAN[1] * td_c + STEP / 2, STEP)
-    return np.concatenate([np.full(SETTLE, zero[0]), zero, late])
+    """The sweep's t_e, cycle by cycle (SETTLE cycles at the first, then the three stretches),
+    and the index where each stretch starts."""
+    parts = [np.arange(ZERO_SPAN[0], ZERO_SPAN[1] + STEP / 2, STEP),
+             np.arange(W_SPAN[0] * td_c, W_SPAN[1] * td_c + STEP / 2, STEP),
+             np.arange(PD_SPAN[0], PD_SPAN[1] + STEP / 2, STEP)]
+    starts = np.cumsum([SETTLE] + [len(p) for p in parts[:-1]])
+    return np.concatenate([np.full(SETTLE, parts[0][0])] + parts), list(starts)
 
 
 def plan(D, middle):
@@ -151,35 +162,37 @@ def schedule(m, delay, target):
     return list(rises), list(periods)
 
 
-def sweep_deck(c, taps, m, delay, target):
-    """The sweep: the PD runs over the stretch around zero only. Its pulses reach the pump,
-    which centre holds through its switch's resistance, and move vd by some mV, so pd_en falls
-    at the jump and W and td_c are read with Vctrl at the centre."""
+def sweep_deck(c, taps, m, delay, td_c):
+    target, starts = targets(td_c)
     rises, periods = schedule(m, delay, target)
-    times = stretches(rises, periods, target, m)
-    t_clr, t_zero_end, t_end, t_stop_clr = (times[k] for k in ("t_clr", "t_zero_end", "t_end", "t_stop_clr"))
+    times = stretches(rises, periods, starts, m)
     v = f"{c.vdd:.4f}"
+    t_clr, t_end, t_stop_clr, t_pd = (times[k] for k in ("t_clr", "t_end", "t_stop_clr", "t_pd_on"))
     clr = (f"vclr clr 0 pwl(0 {v} {t_clr:.10g} {v} {t_clr + 50e-12:.10g} 0 "
            f"{t_end:.10g} 0 {t_end + 50e-12:.10g} {v} {t_stop_clr:.10g} {v} {t_stop_clr + 50e-12:.10g} 0)\n"
-           f"vpd_en_run pd_en 0 pwl(0 {v} {t_zero_end:.10g} {v} {t_zero_end + 50e-12:.10g} 0)\n")
+           f"vpd_en_run pd_en 0 pwl(0 0 {t_pd:.10g} 0 {t_pd + 50e-12:.10g} {v})\n")
     saved = (["ext_clk", "int_clk", "early", "late", "lag", "lead", "alive", "clr",
               "xcore.up", "xcore.dn"] + tap_nodes(1) + tap_nodes(16))
     text = core_deck(c, f"sweep at {taps} taps", taps, rises, periods, None, clr, saved,
                      times["t_stop"], "sweep.txt")
-    return text, times
+    return text, times, len(target)
 
 
-def stretches(rises, periods, target, m):
-    """The times that part the sweep: clr's fall, the first swept int edge, the end of the
-    stretch around zero (pd_en falls), the first int edge read around W, the sweep's end, and,
-    with ext_clk stopped (held low) after it, clr's second pulse and the run's stop."""
-    jump = int(np.flatnonzero(np.diff(target) > 1.5 * STEP)[0]) + 1
+def stretches(rises, periods, starts, m):
+    """The times that part the sweep: clr's fall; the int edges read around zero, around W and
+    with the PD on (from, to); pd_en's rise; the sweep's end; and, with ext_clk stopped (held
+    low) after it, clr's second pulse and the run's stop. int's edge from ext edge n comes
+    near ext edge n + m."""
+    def edge(n, side):
+        return rises[n + m] + side * periods[n + m] / 2
+    zero, late, pd = starts
     t_end = rises[-1] + periods[-1]
     t_stop_clr = t_end + 3 * periods[-1]
     return dict(t_clr=rises[SETTLE - 2] + periods[SETTLE - 2] / 2,
-                t_sweep=rises[SETTLE + m] - periods[SETTLE + m] / 2,
-                t_zero_end=rises[jump - 1 + m] + periods[jump - 1 + m] / 2,
-                t_late=rises[jump + m + SKIP] - periods[jump + m + SKIP] / 2,
+                zero=(edge(zero, -1), edge(late - 1, +1)),
+                late=(edge(late + SKIP, -1), edge(pd - 1, +1)),
+                pd=(edge(pd + SKIP + ARM, -1), t_end),
+                t_pd_on=rises[pd] - periods[pd] / 2,
                 t_end=t_end, t_stop_clr=t_stop_clr, t_stop=t_stop_clr + 3 * periods[-1])
 
 
@@ -269,15 +282,17 @@ def pd_zero(t_e, up, dn):
 
 
 def read_sweep(w, vdd, times):
-    """Every switching point (s), td_c (s) and the alive checks from the sweep's waveforms.
-    times are the deck's: clr's fall, the first swept int edge, the end of the stretch around
-    zero, the start of the stretch around W, the sweep's end and the run's stop."""
+    """Every switching point (s), td_c (s) and the alive checks from the sweep's waveforms, with
+    the times that part the sweep (stretches)."""
     t, half, hyst = w.time, vdd / 2, 0.2 * vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
     fb = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
     outputs = {n: w[n] for n in ("early", "late", "lag", "lead")}
-    zero = sample(t, ext, fb[(fb > times["t_sweep"]) & (fb < times["t_zero_end"])], outputs, vdd)
-    late = sample(t, ext, fb[(fb > times["t_late"]) & (fb < times["t_end"])], outputs, vdd)
+
+    def part(name):
+        start, end = times[name]
+        return sample(t, ext, fb[(fb > start) & (fb < end)], outputs, vdd)
+    zero, late, pd = part("zero"), part("late"), part("pd")
     result = dict(
         z=switching_point(zero["t_e"], zero["early"], rising=True),
         lag=switching_point(zero["t_e"], zero["lag"], rising=True),
@@ -285,16 +300,17 @@ def read_sweep(w, vdd, times):
         W=switching_point(late["t_e"], late["late"], rising=True))
     # the PD: each edge pair's pulses rise after the earlier of its two edges and before the
     # next pair's
-    starts = np.minimum(zero["ext"], zero["fb"])
-    up = pulse_widths(t, w["xcore.up"], half, starts, 0.9 * zero["period"], hyst)
-    dn = pulse_widths(t, w["xcore.dn"], half, starts, 0.9 * zero["period"], hyst)
-    result["pd_zero"] = pd_zero(zero["t_e"], up, dn)
+    starts = np.minimum(pd["ext"], pd["fb"])
+    up = pulse_widths(t, w["xcore.up"], half, starts, 0.9 * pd["period"], hyst)
+    dn = pulse_widths(t, w["xcore.dn"], half, starts, 0.9 * pd["period"], hyst)
+    result["pd_zero"] = pd_zero(pd["t_e"], up, dn)
     result["pd_min_width"] = float(np.minimum(up, dn).min())
-    result["td_c"] = cell_delay(t, w, times["t_late"], times["t_end"])
+    result["pd_span"] = (float(pd["t_e"].min()), float(pd["t_e"].max()))
+    result["td_c"] = cell_delay(t, w, *times["late"])
     # the local period at each switching point
-    for key, part in (("z", zero), ("lag", zero), ("lead", zero), ("W", late)):
-        order = np.argsort(part["t_e"])
-        result[f"period_{key}"] = float(np.interp(result[key], part["t_e"][order], part["period"][order]))
+    for key, where in (("z", zero), ("lag", zero), ("lead", zero), ("W", late), ("pd_zero", pd)):
+        order = np.argsort(where["t_e"])
+        result[f"period_{key}"] = float(np.interp(result[key], where["t_e"][order], where["period"][order]))
     result["alive"] = alive_checks(t, w["alive"], half, times)
     return result
 
@@ -331,18 +347,18 @@ def main():
     c = deck.Corner()
     _, cpu_pre = deck.run(c, "pre", pre_deck(c))
     D, td_pre = read_pre(os.path.join(c.dir, "pre.txt"), c.vdd)
-    target = targets(td_pre)
+    target, _ = targets(td_pre)
     taps, m = plan(D, (target.min() + target.max()) / 2)
+    text, times, cycles = sweep_deck(c, taps, m, D[taps - 1], td_pre)
     note(f"{c.name}: pre-run at 400 MHz: D(k) {D[0] * 1e12:.0f} .. {D[-1] * 1e12:.0f} ps, "
          f"td_c {td_pre * 1e12:.1f} ps; sweep at {taps} taps, {m} periods of latency, "
-         f"{len(target)} cycles, t_e {ZERO_SPAN[0] * 1e12:.0f} .. {ZERO_SPAN[1] * 1e12:.0f} ps "
-         f"and {W_SPAN[0] * td_pre * 1e12:.0f} .. {target[-1] * 1e12:.0f} ps")
-    text, times = sweep_deck(c, taps, m, D[taps - 1], target)
+         f"{cycles} cycles")
     _, cpu_sweep = deck.run(c, "sweep", text)
     r = read_sweep(measure.read_wrdata(os.path.join(c.dir, "sweep.txt")), c.vdd, times)
-    for key, name in (("z", "early"), ("W", "late"), ("lag", "lag"), ("lead", "lead")):
+    for key, name in (("z", "early"), ("W", "late"), ("lag", "lag"), ("lead", "lead"), ("pd_zero", "the PD")):
         note(f"{name} switches at t_e = {r[key] * 1e12:.1f} ps, period there "
              f"{r['period_' + key] * 1e9:.3f} ns")
+    note(f"the PD's stretch read t_e {r['pd_span'][0] * 1e12:.0f} .. {r['pd_span'][1] * 1e12:.0f} ps")
     note(f"alive: cleared {r['alive']['cleared']}, set {r['alive']['set']}, "
          f"stays clear with int stopped {r['alive']['stopped']}")
     figure("td_c_ps", r["td_c"] * 1e12)

@@ -52,12 +52,12 @@ class Synthetic:
 
     def __init__(self, m=2, order=+1, lead_sign=+1, drop=None):
         taps_D = 4.9e-9
-        self.target = window.targets(self.TD)
+        self.target, starts = window.targets(self.TD)
         rises, periods = window.schedule(m, taps_D, self.target)
         rises, periods = np.array(rises), np.array(periods)
         self.t = np.arange(0.0, rises[-1] + 4 * periods[-1], 2e-12)
         t = self.t
-        self.times = window.stretches(list(rises), list(periods), self.target, m)
+        self.times = window.stretches(list(rises), list(periods), starts, m)
         # int edge n comes D after ext edge n: t_e(n) = D - (T_n + ... + T_n+m-1)
         fb = rises + taps_D
         fb = fb[fb < rises[-1]]
@@ -214,16 +214,16 @@ def test_read_sweep_known_points(sweep):
 def test_schedule_lands_on_targets(m):
     # int's edge from ext edge n, D later, against ext edge n + m: the mean of m targets
     D = 4.9e-9
-    target = window.targets(263e-12)
+    target, starts = window.targets(263e-12)
     rises, periods = map(np.array, window.schedule(m, D, target))
     n = np.arange(target.size)
     t_e = rises[n] + D - rises[n + m]
     want = np.array([target[i:i + m].mean() if i + m <= target.size else np.nan for i in n])
     ok = ~np.isnan(want)
     assert t_e[ok] == pytest.approx(want[ok], abs=1e-15)
-    steps = np.diff(t_e[window.SETTLE:])
-    assert (steps > 0).all()
-    assert np.median(steps) == pytest.approx(STEP, abs=1e-16)
+    for a, b in zip(starts, starts[1:] + [target.size]):
+        steps = np.diff(t_e[a:b - m + 1])
+        assert steps == pytest.approx(STEP, abs=1e-16)
 
 
 def test_read_sweep_m1():
@@ -248,7 +248,7 @@ def test_read_sweep_inverted_early():
 
 
 def test_read_sweep_missing_pd_pulse():
-    s = Synthetic(drop=[60])
+    s = Synthetic(drop=[-6])          # a cycle of the stretch with the PD on
     r = window.read_sweep(s.w, VDD, s.times)
     assert r["pd_min_width"] == 0.0
 
