@@ -122,3 +122,42 @@ charge tolerance of loop400 (1e-13) damps this: the same run at chgtol 1e-13 dri
 21 mV in 200 cycles and its edge varies 0.6 ps over the last 64 cycles, against 10.1 ps at the
 default. The fix is L4's (a buffer that ignores the common mode); a CMFB that holds between
 pulses would remove the drift itself (doc/notes/lock-cm-drift.md).
+
+## Static offset
+
+The loop settles where the pump's net charge a cycle is zero, at the detector's flops, not at
+the ports. The `spe` bench reads where the offset sits: `pd_skew_ps` is the delay of the
+detector's two input inverters on the `int_clk` side minus that on the `ext_clk` side (from
+each port's vdd/2 crossing to `xcore.xpd.fbi`, `xcore.xpd.refi`), and `up_minus_dn_ps` the mean
+of up's area less dn's over vdd, a cycle.
+
+The run below is `signoff sim signoff/impasta.toml spe --corner tt --samples 0` on branch
+inlock, 2026-12-20, schematic, before the new buffer, line and window were merged (codes 9
+taps, no inversion, default tolerances, T/50). It was stopped at 113 cycles to free the slot
+for the merged circuits, unsettled; the figures are its last 32 cycles.
+
+| figure | value |
+|---|---|
+| edge error at the ports, mean (peak-to-peak) | -22.4 ps (1.9 ps) |
+| detector input skew, int_clk side later | +13.5 ps |
+| up minus dn, a cycle | -3.5 ps |
+| ext_clk / int_clk rise time, 20-80 % | 43 / 66 ps |
+| pump common mode, its rate | 769.0 mV, -0.20 mV a cycle |
+| vd, its rate | +24.6 mV, -0.37 mV a cycle |
+
+This is the -22 ps that loop400 showed at tt without mismatch, and it splits three ways:
+
+- **Detector input skew, -13.5 ps.** `int_clk` carries the port's 50 fF and the wiring
+  estimate and rises in 66 ps; `ext_clk` from the bench's driver rises in 43 ps. The
+  detector's first inverters switch later on the slower edge, so the flops see `int_clk` 13.5
+  ps later than the ports do, and the loop puts it 13.5 ps early at the ports. The plan's
+  budget for this is 10 ps. The skew depends on the edge that the customer's driver gives
+  `ext_clk`; a detector fed from a copy of the output buffer that does not carry the port's
+  load, or input stages with a sharper threshold, would remove most of it.
+- **Tracking of the common-mode drift, about -6 ps.** The common mode was still falling 0.20
+  mV a cycle; at the 30.5 ps per mV a cycle found above, that is about -6 ps.
+- **Pump and detector at the lock point, about -3 ps.** The rest. Up is 3.5 ps narrower than
+  dn while vd still falls 0.37 mV a cycle, which at 40 uA into 2 pF asks 9.3 ps of net dn a
+  cycle: dn delivers about 2.6 % more charge than up at this common mode (769 mV, 31 mV below
+  the 800 mV at which the pump was trimmed to 0.1 %). That part is an estimate from the same
+  32 cycles, not a separate run.
