@@ -138,7 +138,7 @@ def pre_run_times(period):
     return [first, second, high, low]
 
 
-def pre_run(c, period, tag="pre", supply_steps=False):
+def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer"):
     """Open loop with the pump held: the delays at vd = PRE_VD (preset by .ic) and, after a
     centring pulse, at vd = 0, each read at the vd measured then; with supply_steps, also at
     vd = 0 and vdd + and - SUPPLY_STEP. Returns the Preset."""
@@ -178,7 +178,7 @@ def pre_run(c, period, tag="pre", supply_steps=False):
         inside = (w.time >= start) & (w.time <= stop)
         tables.append(Table(float(vd[inside].mean()), *tap_delays(w, c.vdd, start)))
     vcm = float(w["xcore.vcm"][-1])
-    inv, taps, vd_lock, delay, gain = choose(tables[:2], period)
+    inv, taps, vd_lock, delay, gain = choose(tables[:2], period, rule=rule)
     beta = 2 * ICP * abs(gain) / CLOOP
     latency = math.ceil(delay / period - 1e-6)
     sensitivity = math.nan
@@ -201,14 +201,15 @@ def choose(tables, period, span=SPAN, rule="sequencer"):
     three). rule "sequencer" takes the codes that the logic's coarse lock reaches from vd = 0:
     inverted when int_clk's edge at 4 taps lies within half a period after ext_clk's, then
     the fewest taps from 4 whose edge is at or after ext_clk's. rule "centre" takes, of every
-    inversion and tap count, the lock point nearest the span's centre. Returns (inv, taps, vd,
+    inversion and tap count, the lock point nearest the span's centre; rule "fallback" takes
+    16 taps without inversion (fallback mode). Returns (inv, taps, vd,
     delay, gain); MeasureError where the codes have no lock point inside the span.
     """
     vds = np.array([tab.vd for tab in tables])
     if len(vds) < 2 or np.min(np.abs(np.diff(np.sort(vds)))) < 1e-3:
         raise MeasureError(f"the pre-run needs two or more distinct control points (got {list(vds)})")
-    if rule not in ("sequencer", "centre"):
-        raise ValueError(f"rule must be 'sequencer' or 'centre', not {rule!r}")
+    if rule not in ("sequencer", "centre", "fallback"):
+        raise ValueError(f"rule must be 'sequencer', 'centre' or 'fallback', not {rule!r}")
     degree = min(2, len(vds) - 1)
 
     def fits(inv, taps):
@@ -241,6 +242,13 @@ def choose(tables, period, span=SPAN, rule="sequencer"):
             raise MeasureError(f"no tap count and inversion puts int_clk on ext_clk inside the span "
                                f"at {1e-6 / period:.0f} MHz")
         return min(points, key=lambda x: abs(x[2]))
+
+    if rule == "fallback":
+        point = lock_point(0, 16)
+        if point is None:
+            raise MeasureError(f"16 taps without inversion have no lock point inside the span "
+                               f"at {1e-6 / period:.0f} MHz")
+        return point
 
     # the sequencer: INVERT at 4 taps, then SEARCH upwards
     start = np.polyval(fits(0, 4)[0], 0.0) % period

@@ -242,3 +242,16 @@ def test_settled_garbled():
     errors[50] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         inlock.settled(errors)
+
+
+def test_fallback_sixteen_taps_without_inversion():
+    # 250 MHz: 356 ps + 16 td = 4 ns at td = 227.75 ps, vd = +8.7 mV
+    inv, taps, vd, delay, gain = inlock.choose(tables(half=2e-9), 4e-9, rule="fallback")
+    assert (inv, taps) == (0, 16)
+    assert vd == pytest.approx((230e-12 - (4e-9 - RX - OUT) / 16) / 260e-12, abs=1e-4)
+    assert gain == pytest.approx(-16 * 260e-12, rel=1e-6)
+
+
+def test_fallback_outside_the_span():
+    with pytest.raises(MeasureError, match="16 taps without inversion"):
+        inlock.choose(tables(half=2e-9), 4e-9, span=(0.05, 0.45), rule="fallback")
