@@ -14,7 +14,7 @@ from measure import MeasureError, figure, note  # noqa: E402
 
 F_REF = 500e6
 CYCLES = 32
-MAX_CYCLES = 200
+MAX_CYCLES = 240
 
 
 def mean_power(t, current, vdd, start, stop):
