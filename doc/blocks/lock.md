@@ -162,13 +162,21 @@ This is the -22 ps that loop400 showed at tt without mismatch, and it splits thr
   the 800 mV at which the pump was trimmed to 0.1 %). That part is an estimate from the same
   32 cycles, not a separate run.
 
+With the new control buffer merged, the same bench gives -10.9 ps at tt (results below). The
+pump's common mode still falls (800 → 778 mV over 177 cycles) but vd no longer follows it
+(+129.2 → +129.3 mV over the last 64 cycles), so the tracking term is gone and the loop settled
+in 143 cycles. Up and dn now match within 0.02 ps a cycle, and the offset is the detector's
+input skew (12.9 ps) less about 2 ps (doc/notes/pd-input-skew-in-core.md).
+
 ## Results
 
 | bench, row (limit) | run | figures |
 |---|---|---|
 | power, power_500 (<= 20 mW) | `signoff sim signoff/impasta.toml power --corner tt`, branch inlock, 2026-12-20, schematic, before the new buffer, line and window | `power_mw` = 11.0 (met), `settle_ps` = 0.52 at `settle_cycles` = 223, edge error -10.5 ps, 7 taps, no inversion, `cpu_minutes` = 23.3 |
 | spe, spe (+-80 ps, 3 sigma of 8 samples) | `signoff sim ... spe --corner tt --samples 0`, same branch and circuits, stopped at 113 cycles (unsettled) | -22.4 ps over its last 32 cycles (no mismatch), see "Static offset" |
+| spe, the same row | `signoff sim ... spe --corner tt --samples 0`, branch inlock after merging the new buffer, line and window, 2026-12-21, schematic | `offset_ps` = -10.9 (no mismatch), `settle_ps` = 0.74 at `settle_cycles` = 143, `pd_skew_ps` = 12.9, `up_minus_dn_ps` = 0.02, 5 taps inverted, vd +129 mV, common mode 778 mV, 14,289 timepoints, `cpu_minutes` = 17.0 |
 | jitter, dj_400 (<= 12 ps) | not run to the end; the first run stopped at 66 cycles on a fault of the bench (since fixed) | the started-in-lock run at the default tolerances wandered 10.1 ps peak-to-peak over its last 64 cycles (T/50, `tolerance.py`), unsettled |
 | supply, sij_400 (<= 25 ps) | not run | |
 
-No run with mismatch was made, and none at ss or ff.
+No run with mismatch was made, and none at ss or ff. jitter and supply were not run on the
+merged circuits.
