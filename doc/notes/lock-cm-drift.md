@@ -20,3 +20,8 @@ with vd.
 response) and to the pump's CMFB (hold the common mode between pulses). Until then the
 started-in-lock benches settle slowly or not at all within their cycle limits and say so in
 `settle_ps` and `settle_cycles`; none eases its settling test.
+
+**After the new buffer.** With the new control buffer merged, `spe` at tt (2026-12-21) still
+saw the common mode fall from 800 to 778 mV over 177 cycles, but vd held within 0.1 mV over the
+last 64 cycles and the loop settled in 143 cycles. The pump's slow common-mode loop is still
+there and still below vcm.
