@@ -173,6 +173,7 @@ input skew (12.9 ps) less about 2 ps (doc/notes/pd-input-skew-in-core.md).
 | bench, row (limit) | run | figures |
 |---|---|---|
 | power, power_500 (<= 20 mW) | `signoff sim signoff/impasta.toml power --corner tt`, branch inlock, 2026-12-20, schematic, before the new buffer, line and window | `power_mw` = 11.0 (met), `settle_ps` = 0.52 at `settle_cycles` = 223, edge error -10.5 ps, 7 taps, no inversion, `cpu_minutes` = 23.3 |
+| power, the same row | the same command, branch inlock after merging the new buffer, line and window, 2026-12-21, schematic | `power_mw` = 11.4 (met), `settle_ps` = 0.02 at `settle_cycles` = 127, edge error -13.9 ps, 8 taps, no inversion, `cpu_minutes` = 14.0 |
 | spe, spe (+-80 ps, 3 sigma of 8 samples) | `signoff sim ... spe --corner tt --samples 0`, same branch and circuits, stopped at 113 cycles (unsettled) | -22.4 ps over its last 32 cycles (no mismatch), see "Static offset" |
 | spe, the same row | `signoff sim ... spe --corner tt --samples 0`, branch inlock after merging the new buffer, line and window, 2026-12-21, schematic | `offset_ps` = -10.9 (no mismatch), `settle_ps` = 0.74 at `settle_cycles` = 143, `pd_skew_ps` = 12.9, `up_minus_dn_ps` = 0.02, 5 taps inverted, vd +129 mV, common mode 778 mV, 14,289 timepoints, `cpu_minutes` = 17.0 |
 | jitter, dj_400 (<= 12 ps) | not run to the end; the first run stopped at 66 cycles on a fault of the bench (since fixed) | the started-in-lock run at the default tolerances wandered 10.1 ps peak-to-peak over its last 64 cycles (T/50, `tolerance.py`), unsettled |

@@ -173,6 +173,7 @@ tolerances takes about 240 timepoints a cycle whatever the longest step:
 | `tolerance.py`, the same start at the default tolerances | T/50, default | 200 | 18.8 | 5.7 |
 | spe, pre-run (first control point at 100 mV) | T/50, default | 19 | 1.96-2.73 | |
 | power at 500 MHz, pre-run and main run to settling (223 cycles) and 34 more | T/50, default | 261 | 23.3 | about 4.9 |
+| power at 500 MHz after the merge (new buffer), settled at 127 cycles, 34 more | T/50, default | 161 | 14.0 | about 4.4 |
 | spe at 400 MHz after the merge (new buffer), settled at 143 cycles, 34 more: 14,289 timepoints, 72,940 iterations | T/50, default | 177 | 17.0 | about 4.9 |
 
 Over locked cycles the charge tolerance saves only 14 % (16.2 against 18.8 CPU minutes for
@@ -214,7 +215,7 @@ costs, up to its cycle limit:
 | bench | runs a landing | CPU minutes a run, settled at 96 cycles | at its cycle limit |
 |---|---|---|---|
 | spe (T/50, limit 160, 32 cycles read) | 24 | 17.0 measured (settled at 143, tt) | about 21 |
-| power (T/50 at 500 MHz, limit 240, 32 read) | 1 | about 12 | 23.3 measured (settled at 223) |
+| power (T/50 at 500 MHz, limit 240, 32 read) | 1 | 14.0 measured (settled at 127, tt) | 23.3 measured (settled at 223, before the merge) |
 | jitter (T/200, limit 96, 64 read) | 3 | about 29 | about 29 |
 | supply (T/50, limit 96, 161 read) | 1 | about 28 | about 28 |
 
