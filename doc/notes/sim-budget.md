@@ -173,7 +173,7 @@ tolerances takes about 240 timepoints a cycle whatever the longest step:
 | `tolerance.py`, the same start at the default tolerances | T/50, default | 200 | 18.8 | 5.7 |
 | spe, pre-run (first control point at 100 mV) | T/50, default | 19 | 1.96-2.73 | |
 | power at 500 MHz, pre-run and main run to settling (223 cycles) and 34 more | T/50, default | 261 | 23.3 | about 4.9 |
-| power at 500 MHz after the merge (new buffer), settled at 127 cycles, 34 more | T/50, default | 161 | 14.0 | about 4.4 |
+| power at 500 MHz after the merge (new buffer), settled at 127 cycles, 34 more: 11,967 timepoints, 61,748 iterations | T/50, default | 161 | 14.0 | about 4.4 |
 | spe at 400 MHz after the merge (new buffer), settled at 143 cycles, 34 more: 14,289 timepoints, 72,940 iterations | T/50, default | 177 | 17.0 | about 4.9 |
 
 Over locked cycles the charge tolerance saves only 14 % (16.2 against 18.8 CPU minutes for
