@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""model: the phase-domain model at one corner, fitted to block benches run here.
+
+Run through the sign-off:  signoff sim signoff/impasta.toml model --corner tt
+
+Two decks, each the whole dll_core with the logic's outputs held and ext_clk through 50 ohm
+with 100 ps edges:
+
+1. taps: mux on tap 16, PD off, Vctrl preset by .ic on the pump's capacitors at seven points
+   over the span; one transient a point reads all 16 taps (R10). Gives D_k(vd), the path's
+   delay for every tap count, hence K_k and m.
+2. pump: 8 taps, Vctrl centred, then the PD on with int_clk 250 ps late, and again 250 ps
+   early, the period chosen from the first deck. Each cycle's edge error against its change
+   of vd gives kcp up and dn, the reset pulse's drift and the dead zone; a twin of one loop
+   capacitor, charged by a known current, gives C and so Icp.
+
+The model (model/) then runs the start-up sequence on these fits.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import deck                                  # noqa: E402
+import measure                               # noqa: E402
+from measure import figure, note             # noqa: E402
+from model import fit, loop, sequence        # noqa: E402
+from model.dll import FAILED, Dll, frequency_grid  # noqa: E402
+from model.line import TAPS, FitError, Window      # noqa: E402
+
+F_TAPS = 500e6
+VD_POINTS = [0.45, 0.3, 0.15, 0.0, -0.15, -0.3, -0.45]   # the span, spice/dll_vctrl_buf.spice
+PUMP_TAPS = 8
+PUMP_ERROR = 250e-12
+PUMP_CYCLES = 48
+TWIN_CURRENT = 40e-6
+WINDOW_RATIO = 1.375      # W / td_c: the middle of the window's budget, 1.25..1.5
+STEPS = 100
+
+
+def driver(c, period, delay):
+    """ext_clk through 50 ohm from a source with 100 ps edges."""
+    high = period / 2 - 100e-12
+    return (f"vext ext_src 0 pulse(0 {c.vdd:.4f} {delay:.6g} 100p 100p {high:.6g} {period:.6g})\n"
+            "rext ext_src ext_clk 50\n")
+
+
+def held(c, sel, driven=()):
+    """The logic's outputs as static levels: taps sel + 1, no inversion, PD off, centre low;
+    the nets in `driven` are left to the deck."""
+    values = {f"sel{i}": (sel >> i) & 1 for i in range(4)}
+    values.update(inv=0, centre=0, pd_en=0, clr=0)
+    return "".join(deck.level(n, c.vdd, v) for n, v in values.items() if n not in driven)
+
+
+def control(body):
+    return (deck.OPTIONS + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + body + deck.DONE + ".endc\n.end\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck 1: delay against vd
+
+def taps_deck(c):
+    T = 1 / F_TAPS
+    t_stop = 3 * T + 16 * 0.4e-9 + 1.5e-9
+    saved = ["ext_clk", "int_clk"] + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
+    # vcp_p and vcp_n start at vcm +- vd/2; the PD is off and centre low, so the pump holds them
+    runs = "op\nlet cm = v(xcore.vcm)\nset vcm = \"$&cm\"\ndestroy all\n"
+    for i, vd in enumerate(VD_POINTS):
+        runs += (f"let a = $vcm + {vd / 2:.5f}\nlet b = $vcm - {vd / 2:.5f}\n"
+                 "alterparam vcpp = $&a\nalterparam vcpn = $&b\nreset\n"
+                 f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
+                 f"wrdata taps_{i}.txt " + " ".join(f"v({n})" for n in saved)
+                 + " v(xcore.vcp_p) v(xcore.vcp_n)\ndestroy all\n")
+    return ("model bench, taps: dll_core, mux on tap 16, Vctrl preset\n"
+            + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + driver(c, T, 1e-9)
+            + deck.core()
+            + held(c, 15)
+            + ".param vcpp=0.8 vcpn=0.8\n.ic v(xcore.vcp_p)={vcpp} v(xcore.vcp_n)={vcpn}\n"
+            + control(runs))
+
+
+def read_taps(c, i):
+    w = measure.read_wrdata(os.path.join(c.dir, f"taps_{i}.txt"))
+    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+    ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
+    out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    taps = {k: measure.edges(t, w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], 0.0, "rise",
+                             hysteresis=0.08) for k in TAPS}
+    vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
+    return fit.tap_delays(ext, taps, out), float(vd[0]), float(vd[-1])
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck 2: PD and pump
+
+def pump_periods(line):
+    """Periods that put int_clk PUMP_ERROR late and early at PUMP_TAPS with Vctrl centred."""
+    d = line.delay(PUMP_TAPS, 0.0)
+    for j in (1, 2, 3):
+        late, early = (d - PUMP_ERROR) / j, (d + PUMP_ERROR) / j
+        if late >= 2e-9 and early <= 4e-9:
+            return late, early
+    raise FitError(f"no period in 2..4 ns puts int_clk +-{PUMP_ERROR * 1e12:.0f} ps off "
+                   f"with {PUMP_TAPS} taps ({d * 1e12:.0f} ps)")
+
+
+def pump_deck(c, line):
+    periods = pump_periods(line)
+    fill = line.delay(16, 0.0) + 4e-9
+    runs = ""
+    for i, T in enumerate(periods):
+        t_stop = fill + PUMP_CYCLES * T
+        high = T / 2 - 100e-12
+        runs += (f"alter @vext[pulse] = [ 0 {c.vdd:.4f} 1n 100p 100p {high:.6g} {T:.6g} ]\n"
+                 f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
+                 f"wrdata pump_{i}.txt v(ext_clk) v(int_clk) v(xcore.vcp_p) v(xcore.vcp_n) v(pd_en) v(ct)\n"
+                 "destroy all\n")
+    # centre holds Vctrl at the span's centre while the line fills; then centre falls and the
+    # PD starts, as when the sequencer enters FINE
+    step = (f"pwl(0 {{a}} {fill:.6g} {{a}} {fill + 50e-12:.6g} {{b}})")
+    text = ("model bench, pump: dll_core, PD and pump from a known edge error\n"
+            + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + driver(c, periods[0], 1e-9)
+            + deck.core()
+            + held(c, PUMP_TAPS - 1, driven=("centre", "pd_en"))
+            + f"vcentre centre 0 {step.format(a=f'{c.vdd:.4f}', b='0')}\n"
+            + f"vpd_en pd_en 0 {step.format(a='0', b=f'{c.vdd:.4f}')}\n"
+            # twin of one loop capacitor, charged by a known current from 1 to 9 ns
+            + "xtwin ct 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33\n"
+            + f"itwin 0 ct pwl(0 0 1n 0 1.01n {TWIN_CURRENT:g} 9n {TWIN_CURRENT:g} 9.01n 0)\n"
+            + control(runs))
+    return text, periods, fill
+
+
+def read_pump(c, periods, fill):
+    errors, changes, caps = [], [], []
+    for i, T in enumerate(periods):
+        w = measure.read_wrdata(os.path.join(c.dir, f"pump_{i}.txt"))
+        t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+        ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
+        out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+        # cycles whose PD pulses come after pd_en rose
+        ext = ext[ext > fill + T / 2]
+        e, dvd = fit.per_cycle(t, w["xcore.vcp_p"] - w["xcore.vcp_n"], ext, out, T)
+        errors.append(e)
+        changes.append(dvd)
+        caps.append(fit.capacitance(t, w["ct"], TWIN_CURRENT, 2e-9, 8e-9))
+    return errors, changes, float(np.mean(caps))
+
+
+# ---------------------------------------------------------------------------------------------
+# The model on the fits
+
+def report(c, dll, cap):
+    pump = dll.pump
+    figure("icp_ua", pump.kcp * cap / 2 * 1e6)
+    figure("mismatch_pct", pump.mismatch * 100)
+    figure("dead_zone_ps", pump.dead_zone * 1e12)
+    figure("drift_ps", pump.drift / pump.kcp * 1e12)
+    figure("loop_cap_pf", cap * 1e12)
+    figure("td_c_ps", dll.line.cell_delay(0.0) * 1e12)
+
+    for f, tag in ((250e6, "250"), (400e6, "400"), (500e6, "500")):
+        point = dll.lock_point(1 / f)
+        if point is None:
+            note(f"{c.name}, {tag} MHz: the model finds no lock point")
+            continue
+        k, inv, vd, gain, m = point
+        figure(f"taps_{tag}", k)
+        figure(f"inv_{tag}", inv)
+        figure(f"vd_{tag}", vd)
+        figure(f"gain_{tag}_ps_per_v", gain * 1e12)
+        figure(f"beta_{tag}", dll.beta(k, vd))
+        figure(f"m_{tag}", m)
+
+    for f, tag, wide in ((250e6, "250", True), (500e6, "500", True), (250e6, "fallback_250", False)):
+        cycles, outcome = dll.lock_time(1 / f, wide)
+        if not outcome.locked:
+            note(f"{c.name}, {tag}: the sequence ends in FAIL ({outcome.fail}) at "
+                 f"{outcome.taps} taps, inv {outcome.inv}; printed as {FAILED} cycles")
+        else:
+            note(f"{c.name}, {tag}: {outcome.taps} taps, inv {outcome.inv}, "
+                 f"{outcome.fine_edges} divided cycles in FINE")
+        figure(f"lock_cycles_{tag}", cycles)
+
+    # bandwidth at every lock point the search reaches, and fallback's at 250 MHz
+    betas = []
+    for f in frequency_grid():
+        point = dll.lock_point(1 / f)
+        if point is not None:
+            betas.append((dll.beta(point[0], point[2]), f, point[0]))
+    point = dll.lock_point(1 / 250e6, wide=False)
+    if point is not None:
+        betas.append((dll.beta(point[0], point[2]), 250e6, point[0]))
+    if not betas:
+        raise FitError("no lock point over 250-500 MHz: no bandwidth to give")
+    b, f, k = max(betas)
+    note(f"{c.name}: largest beta {b:.3f} at {f / 1e6:.0f} MHz, {k} taps; "
+         f"{len(betas)} lock points on the 1 % grid")
+    figure("bw_ratio_max", loop.bandwidth_ratio(b))
+    steepest = max(dll.beta(16, v) for v in np.linspace(*dll.line.span, 91))
+    figure("bw_ratio_span_max", loop.bandwidth_ratio(steepest))
+
+
+def main():
+    c = deck.Corner()
+    counts = sequence.load_counts()
+
+    _, cpu_taps = deck.run(c, "taps", taps_deck(c))
+    rows = [read_taps(c, i) for i in range(len(VD_POINTS))]
+    drift = max(abs(end - start) for _, start, end in rows)
+    note(f"{c.name}: vd moved at most {drift * 1e3:.1f} mV over a taps transient")
+    starts = [start for _, start, _ in rows]
+    line = fit.line(starts, [d for d, _, _ in rows])
+    note(f"{c.name}: vd at the control points (V): " + " ".join(f"{v:+.3f}" for v in starts))
+    for k in (1, 4, 8, 16):
+        note(f"{c.name}: D_{k} (ps): " + " ".join(f"{line.delay(k, v) * 1e12:.0f}" for v in starts))
+
+    text, periods, fill = pump_deck(c, line)
+    _, cpu_pump = deck.run(c, "pump", text)
+    errors, changes, cap = read_pump(c, periods, fill)
+    pump, resolution = fit.pump(np.concatenate(errors), np.concatenate(changes))
+    note(f"{c.name}: kcp up {pump.up:.4g} V/s, dn {pump.dn:.4g} V/s, drift {pump.drift * 1e6:.1f} uV "
+         f"a cycle; smallest error sampled {resolution * 1e12:.1f} ps")
+    figure("dead_zone_resolution_ps", resolution * 1e12)
+
+    dll = Dll(line, pump, Window(WINDOW_RATIO * line.cell_delay(0.0)), counts)
+    report(c, dll, cap)
+    figure("cpu_minutes", (cpu_taps + cpu_pump) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, FitError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,1 @@
+"""Impasta's phase-domain model: the fine loop, the start-up sequence and their fits."""

@@ -1,0 +1,126 @@
+"""Readers that turn the block benches' edge times and samples into the model's parameters.
+
+Each takes plain arrays (edge times in s, voltages in V) and raises FitError, naming what is
+wrong, on input it cannot fit: a bench stops rather than feed the model a guess.
+"""
+
+import numpy as np
+
+from .line import TAPS, FitError, Line
+from .loop import Pump
+
+
+def _array(values, what, minimum=1):
+    a = np.asarray(values, dtype=float)
+    if a.ndim != 1:
+        raise FitError(f"{what}: a 1-D array is needed, got shape {a.shape}")
+    if a.size < minimum:
+        raise FitError(f"{what}: {a.size} values, at least {minimum} needed")
+    if not np.isfinite(a).all():
+        raise FitError(f"{what}: holds NaN or inf")
+    return a
+
+
+def tap_delays(ext, taps, out, n=1):
+    """D_k for k = 1..16 from one transient with the mux on tap 16.
+
+    ext, out: ext_clk's and int_clk's rising edges; taps[k]: tap k's differential rising
+    edges. The line starts from its operating point, so the n-th edge of every tap and of
+    int_clk belongs to ext_clk's n-th. D_k = tap k - ext + (int_clk - tap 16), the mux and
+    output buffer being read on tap 16.
+    """
+    ext = _array(ext, "ext_clk edges", n + 1)
+    out = _array(out, "int_clk edges", n + 1)
+    if set(taps) != set(TAPS):
+        raise FitError(f"edges for taps {sorted(taps)}, not 1..16")
+    edge = {k: _array(taps[k], f"tap {k} edges", n + 1)[n] for k in TAPS}
+    after = out[n] - edge[16]
+    if not 0 < after < 2e-9:
+        raise FitError(f"mux and output buffer read as {after * 1e12:.0f} ps: int_clk's edge "
+                       "does not follow tap 16's")
+    delays = {k: edge[k] - ext[n] + after for k in TAPS}
+    if delays[1] <= after:
+        raise FitError(f"tap 1 comes {(edge[1] - ext[n]) * 1e12:.0f} ps after ext_clk: "
+                       "not the causing edge")
+    return delays
+
+
+def line(vd, transients):
+    """The Line from one tap_delays() result a control point."""
+    if len(vd) != len(transients):
+        raise FitError(f"{len(vd)} control points but {len(transients)} transients")
+    return Line(vd, {k: [d[k] for d in transients] for k in TAPS})
+
+
+def per_cycle(t, vd, ext, out, period):
+    """Each reference cycle's edge error and the change of vd it caused.
+
+    e[n] = the int_clk edge nearest ext_clk's n-th, minus it; dvd[n] = vd half a period after
+    ext_clk's n-th edge minus vd half a period before, so the PD's pulses of cycle n lie between
+    (errors and reset pulses well under T/2).
+    """
+    t = _array(t, "time", 2)
+    vd = _array(vd, "vd", t.size)
+    if vd.size != t.size:
+        raise FitError(f"time has {t.size} samples, vd {vd.size}")
+    ext = _array(ext, "ext_clk edges", 2)
+    out = _array(out, "int_clk edges", 1)
+    inside = ext[(ext - period / 2 >= t[0]) & (ext + period / 2 <= t[-1])]
+    if inside.size == 0:
+        raise FitError("no ext_clk edge with half a period of waveform on each side")
+    nearest = out[np.clip(np.searchsorted(out, inside), 1, out.size - 1) - 1]
+    later = out[np.clip(np.searchsorted(out, inside), 0, out.size - 1)]
+    pick = np.where(np.abs(later - inside) < np.abs(nearest - inside), later, nearest)
+    errors = pick - inside
+    if np.any(np.abs(errors) >= period / 2):
+        raise FitError("an int_clk edge lies half a period or more from its ext_clk edge")
+    dvd = np.interp(inside + period / 2, t, vd) - np.interp(inside - period / 2, t, vd)
+    return errors, dvd
+
+
+def pump(errors, dvd, linear_from=50e-12, moving=0.5):
+    """The Pump from per-cycle errors and vd changes, cycles with the PD enabled only.
+
+    kcp up and dn and the per-cycle drift are a least-squares fit of
+    dvd = up * max(e, 0) + dn * min(e, 0) + drift over the cycles with |e| >= linear_from, which
+    must hold at least three of each sign. The dead zone is the largest |e| of a cycle below
+    linear_from whose correction (dvd - drift) is less than `moving` times the fit's; with
+    none, it is 0, resolved to the smallest |e| sampled, which is returned too.
+    """
+    e = _array(errors, "errors", 1)
+    dvd = _array(dvd, "vd changes", 1)
+    if e.size != dvd.size:
+        raise FitError(f"{e.size} errors but {dvd.size} vd changes")
+    big = np.abs(e) >= linear_from
+    if (e[big] > 0).sum() < 3 or (e[big] < 0).sum() < 3:
+        raise FitError(f"the fit needs three cycles of each sign beyond {linear_from * 1e12:.0f} ps; "
+                       f"got {(e[big] > 0).sum()} late and {(e[big] < 0).sum()} early")
+    # errors in ps keep the columns of one scale
+    x = np.column_stack([np.maximum(e[big], 0) / 1e-12, np.minimum(e[big], 0) / 1e-12,
+                         np.ones(big.sum())])
+    (up, dn, drift), *_ = np.linalg.lstsq(x, dvd[big], rcond=None)
+    up, dn = up / 1e-12, dn / 1e-12
+    if up <= 0 or dn <= 0:
+        raise FitError(f"kcp up {up:.3g} V/s, dn {dn:.3g} V/s: a late int_clk must raise vd "
+                       "and an early one lower it")
+    small = ~big
+    if small.sum() < 3:
+        raise FitError(f"the dead zone needs three cycles under {linear_from * 1e12:.0f} ps; "
+                       f"got {small.sum()}")
+    expected = np.where(e[small] > 0, up, dn) * e[small]
+    still = np.abs(dvd[small] - drift) < moving * np.abs(expected)
+    dead_zone = float(np.abs(e[small][still]).max()) if still.any() else 0.0
+    resolution = float(np.abs(e[small]).min())
+    return Pump(float(up), float(dn), float(drift), dead_zone), resolution
+
+
+def capacitance(t, v, current, t1, t2):
+    """C of a capacitor charged by a constant current between t1 and t2."""
+    t = _array(t, "time", 2)
+    v = _array(v, "capacitor voltage", t.size)
+    if not t[0] <= t1 < t2 <= t[-1]:
+        raise FitError(f"{t1:g}..{t2:g} s is not inside the waveform's {t[0]:g}..{t[-1]:g} s")
+    rise = np.interp(t2, t, v) - np.interp(t1, t, v)
+    if rise <= 0:
+        raise FitError(f"the capacitor did not charge ({rise * 1e3:.2f} mV)")
+    return current * (t2 - t1) / rise

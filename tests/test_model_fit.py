@@ -1,0 +1,123 @@
+"""Tests of model/fit.py, the readers from bench edges and samples to model parameters, on
+synthetic data with known answers and on garbled input."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit                              # noqa: E402
+from model.line import FitError                    # noqa: E402
+
+PS = 1e-12
+T = 2e-9
+
+
+def transient(d0=150 * PS, td=230 * PS, after=420 * PS, start=1e-9):
+    """Edges of one taps transient: ext at start + n T, tap k at + d0 + k td, int_clk after tap 16."""
+    ext = start + T * np.arange(4)
+    taps = {k: ext + d0 + k * td for k in range(1, 17)}
+    out = taps[16] + after
+    return ext, taps, out
+
+
+def test_tap_delays_known_answer():
+    ext, taps, out = transient()
+    delays = fit.tap_delays(ext, taps, out)
+    for k in (1, 8, 16):
+        assert delays[k] == pytest.approx(150 * PS + k * 230 * PS + 420 * PS)
+
+
+def test_tap_delays_garbled():
+    ext, taps, out = transient()
+    with pytest.raises(FitError, match="int_clk's edge does not follow"):
+        fit.tap_delays(ext, taps, taps[16] - 10 * PS)
+    short = dict(taps)
+    del short[7]
+    with pytest.raises(FitError, match="1..16"):
+        fit.tap_delays(ext, short, out)
+    with pytest.raises(FitError, match="at least 2"):
+        fit.tap_delays(ext[:1], taps, out)
+    bad = dict(taps)
+    bad[3] = np.array([np.nan, 1.0])
+    with pytest.raises(FitError, match="NaN"):
+        fit.tap_delays(ext, bad, out)
+
+
+def test_line_from_transients():
+    vd = [0.45, 0.0, -0.45]
+    rows = [fit.tap_delays(*transient(td=(230 - 250 * v) * PS)) for v in vd]
+    line = fit.line(vd, rows)
+    assert line.gain(4, 0.2) == pytest.approx(4 * 250 * PS)
+    with pytest.raises(FitError, match="3 control points but 2"):
+        fit.line(vd, rows[:2])
+
+
+def pump_waveform(errors, up, dn, drift, dead_zone=0.0):
+    """vd sampled every 10 ps, stepping at each cycle's PD pulse by the pump's law."""
+    n = len(errors)
+    ext = 1e-9 + T * np.arange(n)
+    out = ext + np.asarray(errors)
+    t = np.arange(0, ext[-1] + T, 10 * PS)
+    vd = np.zeros_like(t)
+    level = 0.0
+    for e, x in zip(errors, ext):
+        if abs(e) > dead_zone:
+            level += up * e if e > 0 else dn * e
+        level += drift
+        vd[t >= x + 300 * PS] = level
+    return t, vd, ext, out
+
+
+def test_pump_fit_recovers_gain_mismatch_and_drift():
+    errors = np.concatenate([250 * PS * 0.9 ** np.arange(25), -250 * PS * 0.9 ** np.arange(25)])
+    t, vd, ext, out = pump_waveform(errors, 4.2e7, 3.8e7, 20e-6)
+    e, dvd = fit.per_cycle(t, vd, ext, out, T)
+    assert e == pytest.approx(errors, abs=1e-15)
+    pump, resolution = fit.pump(e, dvd)
+    assert pump.up == pytest.approx(4.2e7, rel=1e-6)
+    assert pump.dn == pytest.approx(3.8e7, rel=1e-6)
+    assert pump.drift == pytest.approx(20e-6, rel=1e-4)
+    assert pump.mismatch == pytest.approx(0.1, rel=1e-5)
+    assert pump.dead_zone == 0.0
+    assert resolution == pytest.approx(250 * PS * 0.9 ** 24, rel=1e-6)
+
+
+def test_pump_fit_finds_the_dead_zone():
+    errors = np.concatenate([250 * PS * 0.9 ** np.arange(30), -250 * PS * 0.9 ** np.arange(30)])
+    t, vd, ext, out = pump_waveform(errors, 4e7, 4e7, 0.0, dead_zone=15 * PS)
+    pump, _ = fit.pump(*fit.per_cycle(t, vd, ext, out, T))
+    inside = np.abs(errors)[np.abs(errors) <= 15 * PS]
+    assert pump.dead_zone == pytest.approx(inside.max())
+    assert 13 * PS < pump.dead_zone <= 15 * PS
+
+
+def test_pump_fit_garbled():
+    errors = np.concatenate([250 * PS * 0.9 ** np.arange(25), -250 * PS * 0.9 ** np.arange(25)])
+    t, vd, ext, out = pump_waveform(errors, 4e7, 4e7, 0.0)
+    e, dvd = fit.per_cycle(t, vd, ext, out, T)
+    with pytest.raises(FitError, match="late int_clk must raise vd"):
+        fit.pump(e, -dvd)
+    with pytest.raises(FitError, match="three cycles of each sign"):
+        fit.pump(e[e > 0], dvd[e > 0])
+    with pytest.raises(FitError, match="errors but"):
+        fit.pump(e, dvd[:-1])
+    with pytest.raises(FitError, match="NaN"):
+        fit.pump(np.where(e > 0, np.nan, e), dvd)
+    with pytest.raises(FitError, match="dead zone needs three"):
+        keep = np.abs(e) >= 50 * PS
+        fit.pump(e[keep], dvd[keep])
+    with pytest.raises(FitError, match="half a period"):
+        fit.per_cycle(t, vd, ext, ext + 1.2e-9, T)
+
+
+def test_capacitance():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.clip(t - 1e-9, 0, 8e-9) * 40e-6 / 2.1e-12
+    assert fit.capacitance(t, v, 40e-6, 2e-9, 8e-9) == pytest.approx(2.1e-12)
+    with pytest.raises(FitError, match="did not charge"):
+        fit.capacitance(t, np.zeros_like(t), 40e-6, 2e-9, 8e-9)
+    with pytest.raises(FitError, match="not inside"):
+        fit.capacitance(t, v, 40e-6, 2e-9, 12e-9)
