@@ -36,7 +36,10 @@ F_TAPS = 500e6
 VD_POINTS = [0.45, 0.3, 0.15, 0.0, -0.15, -0.3, -0.45]   # the span, spice/dll_vctrl_buf.spice
 PUMP_TAPS = 8
 PUMP_ERROR = 250e-12
-PUMP_CYCLES = 48
+PUMP_CYCLES = 40
+# The PD arms on the third ext_clk edge after pd_en rises, or the fourth (doc/blocks/pd_div8.md);
+# the first three are left out of the fit.
+PUMP_ARMING = 3
 TWIN_CURRENT = 40e-6
 WINDOW_RATIO = 1.375      # W / td_c: the middle of the window's budget, 1.25..1.5
 STEPS = 100
@@ -95,7 +98,8 @@ def read_taps(c, i):
     taps = {k: measure.edges(t, w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], 0.0, "rise",
                              hysteresis=0.08) for k in TAPS}
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
-    return fit.tap_delays(ext, taps, out), float(vd[0]), float(vd[-1])
+    cm = (w["xcore.vcp_p"][0] + w["xcore.vcp_n"][0]) / 2
+    return fit.tap_delays(ext, taps, out), float(vd[0]), float(vd[-1]), float(cm)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -120,7 +124,7 @@ def pump_deck(c, line):
         t_stop = fill + PUMP_CYCLES * T
         high = T / 2 - 100e-12
         runs += (f"alter @vext[pulse] = [ 0 {c.vdd:.4f} 1n 100p 100p {high:.6g} {T:.6g} ]\n"
-                 f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
+                 f"tran 2p {t_stop:.6g} 0 {T / 50:.6g}\n"
                  f"wrdata pump_{i}.txt v(ext_clk) v(int_clk) v(xcore.vcp_p) v(xcore.vcp_n) v(pd_en) v(ct)\n"
                  "destroy all\n")
     # centre holds Vctrl at the span's centre while the line fills; then centre falls and the
@@ -148,8 +152,7 @@ def read_pump(c, periods, fill):
         t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
         ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
         out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
-        # cycles whose PD pulses come after pd_en rose
-        ext = ext[ext > fill + T / 2]
+        ext = ext[ext > fill][PUMP_ARMING:]
         e, dvd = fit.per_cycle(t, w["xcore.vcp_p"] - w["xcore.vcp_n"], ext, out, T)
         errors.append(e)
         changes.append(dvd)
@@ -165,7 +168,7 @@ def report(c, dll, cap):
     figure("icp_ua", pump.kcp * cap / 2 * 1e6)
     figure("mismatch_pct", pump.mismatch * 100)
     figure("dead_zone_ps", pump.dead_zone * 1e12)
-    figure("drift_ps", pump.drift / pump.kcp * 1e12)
+    figure("pump_offset_ps", pump.drift / pump.kcp * 1e12)
     figure("loop_cap_pf", cap * 1e12)
     figure("td_c_ps", dll.line.cell_delay(0.0) * 1e12)
 
@@ -211,16 +214,152 @@ def report(c, dll, cap):
     figure("bw_ratio_span_max", loop.bandwidth_ratio(steepest))
 
 
+# ---------------------------------------------------------------------------------------------
+# compare: the transistor loop started in lock against the model
+
+F_COMPARE = 400e6
+F_STEP = 416e6
+PHASE_STEP = 100e-12
+SETTLE_CYCLES = 64
+RESPONSE_CYCLES = 50
+
+
+def split_core():
+    """dll_core with the PD's ref on a port of its own, pd_ref, read from spice/dll_core.spice.
+
+    The phase step must reach the PD alone while the receiver's input stays as it was; the core
+    ties both to ext_clk, so the bench renames that one connection and changes nothing else.
+    """
+    with open(os.path.join(deck.ROOT, "spice", "dll_core.spice")) as file:
+        text = file.read()
+    header = ".subckt dll_core ext_clk "
+    pd = "\nxpd ext_clk int_clk "
+    if text.count(header) != 1 or text.count(pd) != 1:
+        raise FitError("spice/dll_core.spice: the subcircuit line or the PD's instance has changed; "
+                       "the compare bench cannot give the PD a ref of its own")
+    return (text.replace(header, ".subckt dll_core_pd_ref pd_ref ext_clk ")
+            .replace(pd, "\nxpd pd_ref int_clk "))
+
+
+def pwl_clock(name, c, rises, period_after):
+    """A clock through 50 ohm with 100 ps edges, rising at `rises`, high half of each cycle."""
+    points = ["0 0"]
+    for i, t in enumerate(rises):
+        width = (rises[i + 1] - t if i + 1 < len(rises) else period_after) / 2
+        points += [f"{t:.6g} 0", f"{t + 100e-12:.6g} {c.vdd:.4f}",
+                   f"{t + width:.6g} {c.vdd:.4f}", f"{t + width + 100e-12:.6g} 0"]
+    return (f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")\n"
+            f"r{name} {name}_src {name} 50\n")
+
+
+def compare_edges(point):
+    """ext_clk's and pd_ref's rising edges: pd_en low for m + 2 cycles, the loop settling,
+    then the phase step on pd_ref alone, then 400 -> 416 MHz on both."""
+    k, inv, vd, gain, m = point
+    T, T2 = 1 / F_COMPARE, 1 / F_STEP
+    start = m + 2
+    step = start + SETTLE_CYCLES
+    freq = step + RESPONSE_CYCLES
+    total = freq + RESPONSE_CYCLES + 2
+    ext = [1e-9 + n * T if n <= freq else 1e-9 + freq * T + (n - freq) * T2 for n in range(total)]
+    ref = [t + (PHASE_STEP if n >= step else 0.0) for n, t in enumerate(ext)]
+    return np.array(ext), np.array(ref), start, step, freq
+
+
+def compare_deck(c, vcm, point):
+    k, inv, vd, gain, m = point
+    ext, ref, start, step, freq = compare_edges(point)
+    T = 1 / F_COMPARE
+    t_on = ext[start] - T / 2
+    t_stop = ext[-1] + T / 2
+    text = ("model bench, compare: transistor loop started in lock, phase step on the PD's ref\n"
+            + c.includes()
+            + split_core()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + pwl_clock("ext_clk", c, ext, 1 / F_STEP)
+            + pwl_clock("pd_ref", c, ref, 1 / F_STEP)
+            + "xcore pd_ref ext_clk int_clk inv sel0 sel1 sel2 sel3 centre pd_en clr\n"
+            + "+ early late lag lead alive clk_div vdd 0 dll_core_pd_ref\n"
+            + "cport int_clk 0 50f\n"
+            + held(c, k - 1, driven=("inv", "pd_en"))
+            + deck.level("inv", c.vdd, inv)
+            + f"vpd_en pd_en 0 pwl(0 0 {t_on:.6g} 0 {t_on + 50e-12:.6g} {c.vdd:.4f})\n"
+            + f".ic v(xcore.vcp_p)={vcm + vd / 2:.5f} v(xcore.vcp_n)={vcm - vd / 2:.5f}\n"
+            + control(f"tran 2p {t_stop:.6g} 0 {T / 50:.6g}\n"
+                      "wrdata compare.txt v(pd_ref) v(int_clk) v(xcore.vcp_p) v(xcore.vcp_n)\n"))
+    return text, ext, ref, start, step, freq
+
+
+def compare(c, dll, vcm):
+    point = dll.lock_point(1 / F_COMPARE)
+    if point is None:
+        raise FitError(f"the model finds no lock point at {F_COMPARE / 1e6:.0f} MHz to start from")
+    k, inv, vd, gain, m = point
+    text, ext, ref, start, step, freq = compare_deck(c, vcm, point)
+    _, cpu = deck.run(c, "compare", text)
+    w = measure.read_wrdata(os.path.join(c.dir, "compare.txt"))
+    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+    ref_edges = measure.edges(t, w["pd_ref"], half, "rise", hysteresis=hyst)
+    out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    if ref_edges.size != ref.size:
+        raise measure.MeasureError(f"pd_ref shows {ref_edges.size} rising edges, the deck drew {ref.size}")
+    errors = measure.phase_error(ref_edges[start:], out, period=1 / F_COMPARE)
+    errors = np.concatenate([np.full(start, np.nan), errors])
+
+    # settling before the step (R3): the means of the last two 32-cycle windows
+    before = errors[step - SETTLE_CYCLES:step]
+    settle = abs(before[32:].mean() - before[:32].mean())
+    base = before[32:].mean()
+
+    # phase step: the model from the fit at the lock point, pump gain of the error's sign
+    b = dll.pump.dn * gain
+    measured = errors[step:step + RESPONSE_CYCLES] - base
+    model = loop.first_order(0.0, b, m, RESPONSE_CYCLES, step=-PHASE_STEP)
+    step_error = np.abs(model - measured).max() / PHASE_STEP * 100
+
+    # frequency step: the needed delay from the edges themselves, the line holding j of them
+    T = 1 / F_COMPARE
+    j = round(dll.line.delay(k, vd) / T + inv / 2)
+    falls = ext[:-1] + np.diff(ext) / 2
+    source = falls if inv else ext[:-1]
+    needed = ref[freq:freq + RESPONSE_CYCLES] - source[freq - j:freq - j + RESPONSE_CYCLES]
+    settled = errors[freq - 32:freq].mean()
+    measured_f = errors[freq:freq + RESPONSE_CYCLES] - settled
+    b_f = dll.pump.up * gain
+    model_f = loop.track(needed, b_f, m, delay0=needed[0])
+    swing = abs(needed[-1] - needed[0])
+    freq_error = np.abs(model_f - measured_f).max() / swing * 100
+
+    note(f"{c.name}: started at {k} taps, inv {inv}, vd {vd * 1e3:.1f} mV; beta {b:.4f} (dn), "
+         f"{b_f:.4f} (up); m = {m}; error before the step {base * 1e12:.1f} ps")
+    note("phase step, cycle: transistors / model (ps): " + " ".join(
+        f"{n}:{measured[n] * 1e12:.0f}/{model[n] * 1e12:.0f}" for n in range(0, RESPONSE_CYCLES, 3)))
+    note("frequency step, cycle: transistors / model (ps): " + " ".join(
+        f"{n}:{measured_f[n] * 1e12:.0f}/{model_f[n] * 1e12:.0f}" for n in range(0, RESPONSE_CYCLES, 3)))
+    figure("m", m)
+    figure("beta", b)
+    figure("settle_ps", settle * 1e12)
+    figure("step_error_pct", step_error)
+    figure("freq_step_peak_ps", np.abs(measured_f).max() * 1e12)
+    figure("freq_step_model_peak_ps", np.abs(model_f).max() * 1e12)
+    figure("freq_step_error_pct", freq_error)
+    return cpu
+
+
 def main():
     c = deck.Corner()
+    comparing = sys.argv[1:] == ["compare"]
+    if sys.argv[1:] not in ([], ["compare"]):
+        sys.exit("usage: model_bench.py [compare]")
     counts = sequence.load_counts()
 
     _, cpu_taps = deck.run(c, "taps", taps_deck(c))
     rows = [read_taps(c, i) for i in range(len(VD_POINTS))]
-    drift = max(abs(end - start) for _, start, end in rows)
+    drift = max(abs(end - start) for _, start, end, _ in rows)
     note(f"{c.name}: vd moved at most {drift * 1e3:.1f} mV over a taps transient")
-    starts = [start for _, start, _ in rows]
-    line = fit.line(starts, [d for d, _, _ in rows])
+    starts = [start for _, start, _, _ in rows]
+    vcm = float(np.mean([cm for *_, cm in rows]))
+    line = fit.line(starts, [row[0] for row in rows])
     note(f"{c.name}: vd at the control points (V): " + " ".join(f"{v:+.3f}" for v in starts))
     for k in (1, 4, 8, 16):
         note(f"{c.name}: D_{k} (ps): " + " ".join(f"{line.delay(k, v) * 1e12:.0f}" for v in starts))
@@ -234,8 +373,12 @@ def main():
     figure("dead_zone_resolution_ps", resolution * 1e12)
 
     dll = Dll(line, pump, Window(WINDOW_RATIO * line.cell_delay(0.0)), counts)
-    report(c, dll, cap)
-    figure("cpu_minutes", (cpu_taps + cpu_pump) / 60)
+    cpu = cpu_taps + cpu_pump
+    if comparing:
+        cpu += compare(c, dll, vcm)
+    else:
+        report(c, dll, cap)
+    figure("cpu_minutes", cpu / 60)
 
 
 if __name__ == "__main__":

@@ -21,28 +21,35 @@ def _array(values, what, minimum=1):
     return a
 
 
-def tap_delays(ext, taps, out, n=1):
+def tap_delays(ext, taps, out, n=2):
     """D_k for k = 1..16 from one transient with the mux on tap 16.
 
     ext, out: ext_clk's and int_clk's rising edges; taps[k]: tap k's differential rising
-    edges. The line starts from its operating point, so the n-th edge of every tap and of
-    int_clk belongs to ext_clk's n-th. D_k = tap k - ext + (int_clk - tap 16), the mux and
-    output buffer being read on tap 16.
+    edges. ext_clk's n-th edge is followed down the line: tap 1's first edge after it, then
+    each tap's first edge after the tap before (a cell delays by less than a period), then
+    int_clk's first edge after tap 16's. The first edges out of the operating point can die
+    at the long end of the span, so n is not 0. D_k = tap k - ext + (int_clk - tap 16), the
+    mux and output buffer being read on tap 16.
     """
     ext = _array(ext, "ext_clk edges", n + 1)
-    out = _array(out, "int_clk edges", n + 1)
+    out = _array(out, "int_clk edges", 1)
     if set(taps) != set(TAPS):
         raise FitError(f"edges for taps {sorted(taps)}, not 1..16")
-    edge = {k: _array(taps[k], f"tap {k} edges", n + 1)[n] for k in TAPS}
-    after = out[n] - edge[16]
-    if not 0 < after < 2e-9:
+    edge, last = {}, ext[n]
+    for k in TAPS:
+        later = _array(taps[k], f"tap {k} edges", 1)
+        later = later[later > last]
+        if later.size == 0:
+            raise FitError(f"tap {k} has no rising edge after {last * 1e9:.3f} ns")
+        edge[k] = last = later[0]
+    later = out[out > last]
+    if later.size == 0:
+        raise FitError(f"int_clk has no rising edge after tap 16's at {last * 1e9:.3f} ns")
+    after = later[0] - edge[16]
+    if after > 1e-9:
         raise FitError(f"mux and output buffer read as {after * 1e12:.0f} ps: int_clk's edge "
                        "does not follow tap 16's")
-    delays = {k: edge[k] - ext[n] + after for k in TAPS}
-    if delays[1] <= after:
-        raise FitError(f"tap 1 comes {(edge[1] - ext[n]) * 1e12:.0f} ps after ext_clk: "
-                       "not the causing edge")
-    return delays
+    return {k: edge[k] - ext[n] + after for k in TAPS}
 
 
 def line(vd, transients):

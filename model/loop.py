@@ -84,6 +84,24 @@ def first_order(e0, beta_value, m, cycles, step=0.0):
     return e
 
 
+def track(needed, beta_value, m, delay0=None):
+    """Linear loop following a needed delay: e[n] = d[n] - needed[n], with
+    d[n+1] = d[n] - beta e[n-m] and d[0] = delay0 (needed[0] unless given).
+
+    A phase step on the PD's ref alone is a step in `needed`; a frequency step changes it
+    over the cycles in which the line still holds edges of the old period.
+    """
+    needed = np.asarray(needed, dtype=float)
+    if m < 0 or needed.ndim != 1 or needed.size < 1:
+        raise ValueError(f"latency {m} must be >= 0 and needed delays a 1-D array")
+    d = needed[0] if delay0 is None else delay0
+    e = np.zeros(needed.size)
+    for n in range(needed.size):
+        e[n] = d - needed[n]
+        d -= beta_value * (e[n - m] if n >= m else 0.0)
+    return e
+
+
 def fine_lock(delay, pump, period, m, vd0=0.0, cycles=512, span=(-0.45, 0.45)):
     """The loop with its real delay curve: errors and vd over `cycles` reference cycles.
 

@@ -244,3 +244,16 @@ def test_line_with_the_wrong_sign_raises():
         Line(vd, {k: [700 * PS + (17 - k) * (229 * PS - 250 * PS * v) for v in vd] for k in range(1, 17)})
     with pytest.raises(FitError, match="1..16"):
         Line(vd, {k: [1e-9] * 7 for k in range(1, 16)})
+
+
+def test_track_matches_first_order_on_a_step():
+    needed = np.full(30, 2.5e-9 + 100 * PS)
+    for m in (0, 1, 3):
+        e = loop.track(needed, 0.15, m, delay0=2.5e-9)
+        assert e == pytest.approx(loop.first_order(0.0, 0.15, m, 30, step=-100 * PS), abs=1e-18)
+
+
+def test_track_follows_a_ramp_with_a_steady_lag():
+    # needed delay growing 1 ps a cycle: a first-order loop without latency lags by 1/beta ps
+    e = loop.track(2.5e-9 + PS * np.arange(400), 0.1, 0)
+    assert e[-1] == pytest.approx(-10 * PS, rel=1e-6)

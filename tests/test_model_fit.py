@@ -17,7 +17,7 @@ T = 2e-9
 
 def transient(d0=150 * PS, td=230 * PS, after=420 * PS, start=1e-9):
     """Edges of one taps transient: ext at start + n T, tap k at + d0 + k td, int_clk after tap 16."""
-    ext = start + T * np.arange(4)
+    ext = start + T * np.arange(5)
     taps = {k: ext + d0 + k * td for k in range(1, 17)}
     out = taps[16] + after
     return ext, taps, out
@@ -30,16 +30,29 @@ def test_tap_delays_known_answer():
         assert delays[k] == pytest.approx(150 * PS + k * 230 * PS + 420 * PS)
 
 
+def test_tap_delays_past_a_dead_first_edge():
+    # the first two edges die after tap 14: taps 15 and 16 and int_clk lack them
+    ext, taps, out = transient(td=400 * PS)
+    for k in (15, 16):
+        taps[k] = taps[k][2:]
+    delays = fit.tap_delays(ext, taps, out[2:])
+    assert delays[16] == pytest.approx(150 * PS + 16 * 400 * PS + 420 * PS)
+
+
 def test_tap_delays_garbled():
     ext, taps, out = transient()
-    with pytest.raises(FitError, match="int_clk's edge does not follow"):
-        fit.tap_delays(ext, taps, taps[16] - 10 * PS)
+    with pytest.raises(FitError, match="int_clk has no rising edge"):
+        fit.tap_delays(ext, taps, out[:1])
+    with pytest.raises(FitError, match="does not follow"):
+        fit.tap_delays(ext, taps, out + 3e-9)
     short = dict(taps)
     del short[7]
     with pytest.raises(FitError, match="1..16"):
         fit.tap_delays(ext, short, out)
-    with pytest.raises(FitError, match="at least 2"):
-        fit.tap_delays(ext[:1], taps, out)
+    with pytest.raises(FitError, match="at least 3"):
+        fit.tap_delays(ext[:2], taps, out)
+    with pytest.raises(FitError, match="tap 9 has no rising edge"):
+        fit.tap_delays(ext, {**taps, 9: taps[9][:1]}, out)
     bad = dict(taps)
     bad[3] = np.array([np.nan, 1.0])
     with pytest.raises(FitError, match="NaN"):
