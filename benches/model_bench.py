@@ -17,7 +17,7 @@ with 100 ps edges:
 The model (model/) then runs the start-up sequence on these fits.
 """
 
-import math
+import json
 import os
 import sys
 
@@ -234,11 +234,12 @@ def split_core():
         text = file.read()
     header = ".subckt dll_core ext_clk "
     pd = "\nxpd ext_clk int_clk "
-    if text.count(header) != 1 or text.count(pd) != 1:
+    end = ".ends dll_core"
+    if text.count(header) != 1 or text.count(pd) != 1 or text.count(end) != 1:
         raise FitError("spice/dll_core.spice: the subcircuit line or the PD's instance has changed; "
                        "the compare bench cannot give the PD a ref of its own")
     return (text.replace(header, ".subckt dll_core_pd_ref pd_ref ext_clk ")
-            .replace(pd, "\nxpd pd_ref int_clk "))
+            .replace(pd, "\nxpd pd_ref int_clk ").replace(end, ".ends dll_core_pd_ref"))
 
 
 def pwl_clock(name, c, rises, period_after):
@@ -315,20 +316,20 @@ def compare(c, dll, vcm):
     b = dll.pump.dn * gain
     measured = errors[step:step + RESPONSE_CYCLES] - base
     model = loop.first_order(0.0, b, m, RESPONSE_CYCLES, step=-PHASE_STEP)
-    step_error = np.abs(model - measured).max() / PHASE_STEP * 100
+    step_error = fit.step_error(model, measured, PHASE_STEP)
 
     # frequency step: the needed delay from the edges themselves, the line holding j of them
     T = 1 / F_COMPARE
     j = round(dll.line.delay(k, vd) / T + inv / 2)
     falls = ext[:-1] + np.diff(ext) / 2
     source = falls if inv else ext[:-1]
-    needed = ref[freq:freq + RESPONSE_CYCLES] - source[freq - j:freq - j + RESPONSE_CYCLES]
+    needed = fit.needed_delays(ref, source, j, freq, RESPONSE_CYCLES)
     settled = errors[freq - 32:freq].mean()
     measured_f = errors[freq:freq + RESPONSE_CYCLES] - settled
     b_f = dll.pump.up * gain
     model_f = loop.track(needed, b_f, m, delay0=needed[0])
     swing = abs(needed[-1] - needed[0])
-    freq_error = np.abs(model_f - measured_f).max() / swing * 100
+    freq_error = fit.step_error(model_f, measured_f, swing)
 
     note(f"{c.name}: started at {k} taps, inv {inv}, vd {vd * 1e3:.1f} mV; beta {b:.4f} (dn), "
          f"{b_f:.4f} (up); m = {m}; error before the step {base * 1e12:.1f} ps")
@@ -336,6 +337,11 @@ def compare(c, dll, vcm):
         f"{n}:{measured[n] * 1e12:.0f}/{model[n] * 1e12:.0f}" for n in range(0, RESPONSE_CYCLES, 3)))
     note("frequency step, cycle: transistors / model (ps): " + " ".join(
         f"{n}:{measured_f[n] * 1e12:.0f}/{model_f[n] * 1e12:.0f}" for n in range(0, RESPONSE_CYCLES, 3)))
+    with open(os.path.join(c.dir, "compare_response.json"), "w") as file:
+        json.dump({"corner": c.name, "taps": k, "inv": inv, "m": m, "beta": b,
+                   "phase_ps": {"transistors": list(measured * 1e12), "model": list(model * 1e12)},
+                   "frequency_ps": {"transistors": list(measured_f * 1e12),
+                                    "model": list(model_f * 1e12)}}, file, indent=1)
     figure("m", m)
     figure("beta", b)
     figure("settle_ps", settle * 1e12)

@@ -131,3 +131,28 @@ def capacitance(t, v, current, t1, t2):
     if rise <= 0:
         raise FitError(f"the capacitor did not charge ({rise * 1e3:.2f} mV)")
     return current * (t2 - t1) / rise
+
+
+def needed_delays(ref, source, j, first, count):
+    """The delay the path must have for int_clk to meet the PD's ref edges first..first+count-1.
+
+    The int_clk edge that meets ref edge n comes out of the path from the source edge n - j
+    (ext_clk's rising edge, or its falling edge with the inversion on).
+    """
+    ref = _array(ref, "ref edges", 1)
+    source = _array(source, "source edges", 1)
+    if j < 0 or first - j < 0 or first + count > ref.size or first - j + count > source.size:
+        raise FitError(f"edges {first}..{first + count - 1} with {j} in the path lie outside the "
+                       f"{ref.size} ref and {source.size} source edges")
+    return ref[first:first + count] - source[first - j:first - j + count]
+
+
+def step_error(model, measured, size):
+    """Largest |model - measured| over a response, in % of the step's size."""
+    model = _array(model, "model response", 1)
+    measured = _array(measured, "measured response", 1)
+    if model.size != measured.size:
+        raise FitError(f"model response has {model.size} cycles, the measured one {measured.size}")
+    if size <= 0:
+        raise FitError(f"step size {size:g} must be positive")
+    return float(np.abs(model - measured).max() / size * 100)

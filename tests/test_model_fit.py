@@ -134,3 +134,27 @@ def test_capacitance():
         fit.capacitance(t, np.zeros_like(t), 40e-6, 2e-9, 8e-9)
     with pytest.raises(FitError, match="not inside"):
         fit.capacitance(t, v, 40e-6, 2e-9, 12e-9)
+
+
+def test_needed_delays_across_a_frequency_step():
+    # 400 MHz up to edge 10, then 416 MHz; two edges in the path: the needed delay falls from
+    # 2 T to 2 T' over the two edges after the step
+    T1, T2 = 2.5e-9, 1 / 416e6
+    ext = np.array([n * T1 if n <= 10 else 10 * T1 + (n - 10) * T2 for n in range(20)])
+    needed = fit.needed_delays(ext, ext, 2, 9, 5)
+    assert needed == pytest.approx([2 * T1, 2 * T1, T1 + T2, 2 * T2, 2 * T2])
+    with pytest.raises(FitError, match="outside"):
+        fit.needed_delays(ext, ext, 2, 1, 5)
+    with pytest.raises(FitError, match="outside"):
+        fit.needed_delays(ext, ext, 2, 18, 5)
+
+
+def test_step_error_in_percent_both_signs():
+    model = np.array([-100.0, -100.0, -90.0, -81.0])
+    assert fit.step_error(model, model + np.array([0, 0, 12.0, 0]), 100) == pytest.approx(12)
+    assert fit.step_error(model, model - np.array([0, 0, 12.0, 0]), 100) == pytest.approx(12)
+    assert fit.step_error(model, model + 5, 50) == pytest.approx(10)
+    with pytest.raises(FitError, match="cycles"):
+        fit.step_error(model, model[:3], 100)
+    with pytest.raises(FitError, match="positive"):
+        fit.step_error(model, model, 0)
