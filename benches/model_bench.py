@@ -6,10 +6,10 @@ Run through the sign-off:  signoff sim signoff/impasta.toml model --corner tt
 Two decks, each the whole dll_core with the logic's outputs held and ext_clk through 50 ohm
 with 100 ps edges:
 
-1. taps: mux on tap 16, PD off, Vctrl preset by .ic on the pump's capacitors at seven points
-   over the span; one transient a point reads all 16 taps (R10). Gives D_k(vd), the path's
+1. taps: mux on tap 16, PD off, the pump's outputs held at vcm +- vd/2 at seven points over
+   the span; one transient a point reads all 16 taps (R10). Gives D_k(vd), the path's
    delay for every tap count, hence K_k and m.
-2. pump: 8 taps, Vctrl centred, then the PD on with int_clk 250 ps late, and again 250 ps
+2. pump: 8 taps or near, Vctrl centred, then the PD on with int_clk 250 ps late, and again 250 ps
    early, the period chosen from the first deck. Each cycle's edge error against its change
    of vd gives kcp up and dn, the reset pulse's drift and the dead zone; a twin of one loop
    capacitor, charged by a known current, gives C and so Icp.
@@ -34,7 +34,6 @@ from model.line import TAPS, FitError, Window      # noqa: E402
 
 F_TAPS = 500e6
 VD_POINTS = [0.45, 0.3, 0.15, 0.0, -0.15, -0.3, -0.45]   # the span, spice/dll_vctrl_buf.spice
-PUMP_TAPS = 8
 PUMP_ERROR = 250e-12
 PUMP_CYCLES = 40
 # The PD arms on the third ext_clk edge after pd_en rises, or the fourth (doc/blocks/pd_div8.md);
@@ -72,21 +71,22 @@ def taps_deck(c):
     T = 1 / F_TAPS
     t_stop = 3 * T + 16 * 0.4e-9 + 1.5e-9
     saved = ["ext_clk", "int_clk"] + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
-    # vcp_p and vcp_n start at vcm +- vd/2; the PD is off and centre low, so the pump holds them
-    runs = "op\nlet cm = v(xcore.vcm)\nset vcm = \"$&cm\"\ndestroy all\n"
+    runs = ""
     for i, vd in enumerate(VD_POINTS):
-        runs += (f"let a = $vcm + {vd / 2:.5f}\nlet b = $vcm - {vd / 2:.5f}\n"
-                 "alterparam vcpp = $&a\nalterparam vcpn = $&b\nreset\n"
+        runs += (f"alter vhold_p dc = {vd / 2:.5f}\nalter vhold_n dc = {vd / 2:.5f}\n"
                  f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
                  f"wrdata taps_{i}.txt " + " ".join(f"v({n})" for n in saved)
                  + " v(xcore.vcp_p) v(xcore.vcp_n)\ndestroy all\n")
-    return ("model bench, taps: dll_core, mux on tap 16, Vctrl preset\n"
+    # vcp_p and vcp_n held at vcm +- vd/2, as the line's own tuning table holds the control
+    # buffer's inputs: a preset by .ic alone made the operating point's gmin stepping print an
+    # error in the pump's resistor at ff (design note "model: the taps deck's preset printed an ngspice error at ff")
+    return ("model bench, taps: dll_core, mux on tap 16, Vctrl held\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
             + driver(c, T, 1e-9)
             + deck.core()
             + held(c, 15)
-            + ".param vcpp=0.8 vcpn=0.8\n.ic v(xcore.vcp_p)={vcpp} v(xcore.vcp_n)={vcpn}\n"
+            + "vhold_p xcore.vcp_p xcore.vcm 0\nvhold_n xcore.vcm xcore.vcp_n 0\n"
             + control(runs))
 
 
@@ -105,19 +105,20 @@ def read_taps(c, i):
 # ---------------------------------------------------------------------------------------------
 # Deck 2: PD and pump
 
-def pump_periods(line):
-    """Periods that put int_clk PUMP_ERROR late and early at PUMP_TAPS with Vctrl centred."""
-    d = line.delay(PUMP_TAPS, 0.0)
-    for j in (1, 2, 3):
-        late, early = (d - PUMP_ERROR) / j, (d + PUMP_ERROR) / j
-        if late >= 2e-9 and early <= 4e-9:
-            return late, early
-    raise FitError(f"no period in 2..4 ns puts int_clk +-{PUMP_ERROR * 1e12:.0f} ps off "
-                   f"with {PUMP_TAPS} taps ({d * 1e12:.0f} ps)")
+def pump_setting(line):
+    """A tap count and two periods in 2..4 ns that put int_clk PUMP_ERROR late and early with
+    Vctrl centred, the tap count as near 8 as allows."""
+    for k in sorted(range(4, 17), key=lambda k: (abs(k - 8), k)):
+        d = line.delay(k, 0.0)
+        for j in (1, 2, 3):
+            late, early = (d - PUMP_ERROR) / j, (d + PUMP_ERROR) / j
+            if late >= 2e-9 and early <= 4e-9:
+                return k, (late, early)
+    raise FitError(f"no tap count and period in 2..4 ns put int_clk +-{PUMP_ERROR * 1e12:.0f} ps off")
 
 
 def pump_deck(c, line):
-    periods = pump_periods(line)
+    taps, periods = pump_setting(line)
     fill = line.delay(16, 0.0) + 4e-9
     runs = ""
     for i, T in enumerate(periods):
@@ -135,14 +136,14 @@ def pump_deck(c, line):
             + f"vdd vdd 0 {c.vdd:.4f}\n"
             + driver(c, periods[0], 1e-9)
             + deck.core()
-            + held(c, PUMP_TAPS - 1, driven=("centre", "pd_en"))
+            + held(c, taps - 1, driven=("centre", "pd_en"))
             + f"vcentre centre 0 {step.format(a=f'{c.vdd:.4f}', b='0')}\n"
             + f"vpd_en pd_en 0 {step.format(a='0', b=f'{c.vdd:.4f}')}\n"
             # twin of one loop capacitor, charged by a known current from 1 to 9 ns
             + "xtwin ct 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33\n"
             + f"itwin 0 ct pwl(0 0 1n 0 1.01n {TWIN_CURRENT:g} 9n {TWIN_CURRENT:g} 9.01n 0)\n"
             + control(runs))
-    return text, periods, fill
+    return text, taps, periods, fill
 
 
 def read_pump(c, periods, fill):
@@ -370,7 +371,8 @@ def main():
     for k in (1, 4, 8, 16):
         note(f"{c.name}: D_{k} (ps): " + " ".join(f"{line.delay(k, v) * 1e12:.0f}" for v in starts))
 
-    text, periods, fill = pump_deck(c, line)
+    text, taps, periods, fill = pump_deck(c, line)
+    note(f"{c.name}: pump deck at {taps} taps, periods " + ", ".join(f"{T * 1e12:.0f}" for T in periods) + " ps")
     _, cpu_pump = deck.run(c, "pump", text)
     errors, changes, cap = read_pump(c, periods, fill)
     pump, resolution = fit.pump(np.concatenate(errors), np.concatenate(changes))

@@ -56,8 +56,8 @@ edges, and load int_clk with 50 fF.
 
 | deck | what it runs | what it gives |
 |---|---|---|
-| taps | mux on tap 16, PD off; vcp_p, vcp_n preset by `.ic` at vcm +- vd/2 for vd = +0.45 to -0.45 V in 0.15 V steps; one 13.9 ns transient at 500 MHz a point, all 16 taps read at once | D_k(vd) for k = 1..16 (receiver, k cells, mux and output buffer), monotone cubic between the points; K_k, td_c and m |
-| pump | 8 taps, Vctrl centred while the line fills, then centre low and the PD on for 40 cycles, once with int_clk 250 ps late and once 250 ps early (the period set from the taps deck); a twin of one loop capacitor charged by 40 uA | each cycle's error against its change of vd: kcp up and dn and the drift (least squares over \|e\| >= 50 ps), the dead zone (largest \|e\| under 50 ps whose correction is under half the fit's), C; Icp = kcp C / 2 |
+| taps | mux on tap 16, PD off; vcp_p, vcp_n held at vcm +- vd/2 for vd = +0.45 to -0.45 V in 0.15 V steps; one 13.9 ns transient at 500 MHz a point, all 16 taps read at once | D_k(vd) for k = 1..16 (receiver, k cells, mux and output buffer), monotone cubic between the points; K_k, td_c and m |
+| pump | the tap count nearest 8 that allows it, Vctrl centred while the line fills, then centre low and the PD on for 40 cycles, once with int_clk 250 ps late and once 250 ps early (the period set from the taps deck); a twin of one loop capacitor charged by 40 uA | each cycle's error against its change of vd: kcp up and dn and the drift (least squares over \|e\| >= 50 ps), the dead zone (largest \|e\| under 50 ps whose correction is under half the fit's), C; Icp = kcp C / 2 |
 
 The first three ext_clk edges after pd_en are left out, because the PD arms on the third or
 fourth (design note "model: the PD's arming cycles read as a weak UP current"). The taps reader
