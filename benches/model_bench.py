@@ -77,9 +77,9 @@ def taps_deck(c):
                  f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
                  f"wrdata taps_{i}.txt " + " ".join(f"v({n})" for n in saved)
                  + " v(xcore.vcp_p) v(xcore.vcp_n)\ndestroy all\n")
-    # vcp_p and vcp_n held at vcm +- vd/2, as the line's own tuning table holds the control
-    # buffer's inputs: a preset by .ic alone made the operating point's gmin stepping print an
-    # error in the pump's resistor at ff (design note "model: the taps deck's preset printed an ngspice error at ff")
+    # Hold vcp_p and vcp_n at vcm +- vd/2, as the line's tuning table holds the control
+    # buffer's inputs: a preset by .ic made the operating point's gmin stepping print an
+    # error in the pump's resistor at ff.
     return ("model bench, taps: dll_core, mux on tap 16, Vctrl held\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
@@ -382,10 +382,9 @@ def main():
 
     dll = Dll(line, pump, Window(WINDOW_RATIO * line.cell_delay(0.0)), counts)
     cpu = cpu_taps + cpu_pump
+    report(c, dll, cap)
     if comparing:
         cpu += compare(c, dll, vcm)
-    else:
-        report(c, dll, cap)
     figure("cpu_minutes", cpu / 60)
 
 
