@@ -196,6 +196,11 @@ def report(c, dll, cap):
                  f"{outcome.fine_edges} divided cycles in FINE")
         figure(f"lock_cycles_{tag}", cycles)
 
+    # the longest lock over the whole range, for the datasheet
+    worst = max((dll.lock_time(1 / f)[0], f) for f in frequency_grid())
+    note(f"{c.name}: longest lock over 250-500 MHz at {worst[1] / 1e6:.0f} MHz")
+    figure("lock_cycles_range_max", worst[0])
+
     # bandwidth at every lock point the search reaches, and fallback's at 250 MHz
     betas = []
     for f in frequency_grid():
