@@ -109,12 +109,15 @@ def test_mismatch_leaves_the_loop_where_drift_balances():
 def test_counts_match_the_rtl():
     text = RTL.read_text()
 
-    def param(name):
-        return int(text.split(f"{name} ")[1].split("d")[1].split(";")[0])
+    def param(*names):
+        for name in names:
+            if f" {name} " in text:
+                return int(text.split(f" {name} ")[1].split("'d")[1].split(";")[0])
+        raise AssertionError(f"rtl/dll_seq.sv has none of {names}")
     assert COUNTS.centre_cycles == param("CENTRE_LAST") + 1
     assert COUNTS.settle_cycles + COUNTS.sync_cycles == param("FIRST_SAMPLE")
-    assert COUNTS.invert_agree == param("INV_SAMPLES")
-    assert COUNTS.search_agree == param("SEARCH_SAMPLES")
+    assert COUNTS.invert_agree == param("INV_AGREE", "INV_SAMPLES")
+    assert COUNTS.search_agree == param("SEARCH_AGREE", "SEARCH_SAMPLES")
     assert COUNTS.invert_max_samples == param("LAST_SAMPLE") - param("FIRST_SAMPLE") + 1
     assert COUNTS.fine_timeout == param("FINE_LAST") + 1
     assert COUNTS.sync_cycles == param("FINE_SKIP")
