@@ -91,6 +91,24 @@ The largest bandwidth comes from fallback at 250 MHz (16 taps, beta 0.21). In wi
 search stops within the first few tap counts at every frequency, so FINE starts with the error
 inside delta and the lock time is the sequence's fixed part.
 
+## Comparison with the transistor loop (bench `compare`)
+
+The same script, run as `python3 benches/model_bench.py compare`, makes the fits above and
+then starts the corner's transistor loop in lock at 400 MHz: the model's tap count and
+inversion, vd preset by `.ic` at the model's lock point, pd_en low for m + 2 cycles, then 64
+cycles of the free loop (`settle_ps` compares their two 32-cycle means). A 100 ps step then
+delays the PD's ref alone, and 50 cycles later both clocks step from 400 to 416 MHz. Each
+response is the edge error against the PD's ref minus its mean before the step, and the model
+runs the same steps through the fine loop with the fitted beta and m: `step_error_pct` is the
+largest |model - transistors| over 50 cycles in % of the 100 ps step, and `freq_step_error_pct`
+the same in % of the change of the needed delay.
+
+The core ties the receiver's input and the PD's ref to the one port ext_clk, so the bench
+reads `spice/dll_core.spice` and renames that one connection (subcircuit `dll_core_pd_ref`,
+port `pd_ref` first), changing nothing else. A `pd_ref` port on `dll_core` itself, tied to
+ext_clk by every other deck, would let the bench instantiate the core unchanged. Both clocks
+come through 50 ohm with 100 ps edges; the PD's ref loses the 15 fF wire estimate of ext_clk.
+
 ## Not in the model
 
 - Element noise and the line's random jitter (row `rj_line`, stretch): not fitted yet; the
