@@ -310,7 +310,7 @@ def compare(c, dll, vcm):
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
     if ref_edges.size != ref.size:
         raise measure.MeasureError(f"pd_ref shows {ref_edges.size} rising edges, the deck drew {ref.size}")
-    errors = measure.phase_error(ref_edges[start:], out, period=1 / F_COMPARE)
+    errors = measure.phase_error(ref_edges[start:freq + RESPONSE_CYCLES], out, period=1 / F_COMPARE)
     errors = np.concatenate([np.full(start, np.nan), errors])
 
     # settling before the step (R3): the means of the last two 32-cycle windows
