@@ -30,7 +30,7 @@ import measure                               # noqa: E402
 from measure import figure, note             # noqa: E402
 from model import fit, loop, sequence        # noqa: E402
 from model.dll import FAILED, Dll, frequency_grid  # noqa: E402
-from model.line import TAPS, FitError, Window      # noqa: E402
+from model.path import TAPS, FitError, Window      # noqa: E402
 
 F_TAPS = 500e6
 VD_POINTS = [0.45, 0.3, 0.15, 0.0, -0.15, -0.3, -0.45]   # the span, spice/dll_vctrl_buf.spice

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import loop, sequence
-from .line import Line, Window
+from .path import Line, Window
 
 DELTA = 140e-12        # lag and lead samplers' threshold
 FAILED = 1_000_000     # lock time printed for a sequence that ends in FAIL

@@ -6,7 +6,7 @@ wrong, on input it cannot fit: a bench stops rather than feed the model a guess.
 
 import numpy as np
 
-from .line import TAPS, FitError, Line
+from .path import TAPS, FitError, Line
 from .loop import Pump
 
 

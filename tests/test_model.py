@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop, sequence                      # noqa: E402
 from model.dll import Dll                              # noqa: E402
-from model.line import FitError, Line, Window          # noqa: E402
+from model.path import FitError, Line, Window          # noqa: E402
 
 PS = 1e-12
 COUNTS = sequence.load_counts()

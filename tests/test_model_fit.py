@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit                              # noqa: E402
-from model.line import FitError                    # noqa: E402
+from model.path import FitError                    # noqa: E402
 
 PS = 1e-12
 T = 2e-9
