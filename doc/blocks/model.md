@@ -66,26 +66,30 @@ die at the span's long end (design note "model: the first edge died at the line'
 
 ## Results
 
-Schematic blocks, model figures. Runs: `signoff sim signoff/impasta.toml model --corner CORNER`,
-branch model, 2026-12-20.
+Schematic blocks, model figures, branch model, 2026-12-20. The tt column is the model part of
+`signoff sim signoff/impasta.toml compare --corner tt` (the compare transient itself ran out
+of time); ss is `signoff sim signoff/impasta.toml model --corner ss`. Both ran on the blocks
+before the merge of main at 00:03 (bias of that time). At ff the bench stopped on the pump fit
+(design note "model: the pump fit at ff gave a negative UP gain"), so the ff rows have no
+value yet.
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
-| Icp (uA) | 41.2 | 45.6 | |
-| up/dn mismatch (%) | -5.9 | -4.8 | |
-| pump drift as an edge error (ps) | 7.3 | 9.5 | |
-| dead zone (ps; smallest error sampled) | 0 (0.4) | 0 (0.3) | |
-| loop capacitor C (pF) | 2.00 | 2.24 | |
-| td_c (ps) | 256 | 216 | |
-| 250 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 7, 1, 46, 2110, 0.090, 1 | 8, 1, 49, 2061, 0.086, 1 | |
-| 400 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 9, 0, 40, 2709, 0.115, 1 | 5, 1, 160, 1121, 0.047, 1 | |
-| 500 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 7, 0, 46, 2110, 0.090, 2 | 8, 0, 49, 2061, 0.086, 2 | |
-| lock time, 250 MHz (cycles; row <= 1,500) | 608 | 664 | |
-| lock time, 500 MHz (cycles; row <= 1,500) | 608 | 664 | |
-| lock time, fallback at 250 MHz (cycles) | 320 | 320 | |
-| largest bandwidth / f_ref over 250-500 MHz (row <= 0.1) | 0.034 | 0.025 | |
-| steepest point of the span at 16 taps, bandwidth / f_ref | 0.037 | 0.028 | |
-| CPU minutes | 11.9 | 12.3 | |
+| Icp (uA) | 41.1 | 45.6 | no value |
+| up/dn mismatch (%) | -4.9 | -4.8 | no value |
+| pump drift as an edge error (ps) | 6.9 | 9.5 | no value |
+| dead zone (ps; smallest error sampled) | 0 (0.4) | 0 (0.3) | no value |
+| loop capacitor C (pF) | 2.00 | 2.24 | no value |
+| td_c (ps) | 256 | 216 | 280 (taps deck) |
+| 250 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 7, 1, 46, 2110, 0.089, 1 | 8, 1, 49, 2061, 0.086, 1 | |
+| 400 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 9, 0, 40, 2709, 0.114, 1 | 5, 1, 160, 1121, 0.047, 1 | |
+| 500 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 7, 0, 46, 2110, 0.089, 2 | 8, 0, 49, 2061, 0.086, 2 | |
+| lock time, 250 MHz (cycles; row <= 1,500) | 608 | 664 | no value |
+| lock time, 500 MHz (cycles; row <= 1,500) | 608 | 664 | no value |
+| lock time, fallback at 250 MHz (cycles) | 320 | 320 | no value |
+| largest bandwidth / f_ref over 250-500 MHz (row <= 0.1) | 0.033 | 0.025 | no value |
+| steepest point of the span at 16 taps, bandwidth / f_ref | 0.036 | 0.028 | no value |
+| CPU minutes of the model bench | 11.9 (earlier tt run) | 12.3 | |
 
 The largest bandwidth comes from fallback at 250 MHz (16 taps, beta 0.21). In wide mode the
 search stops within the first few tap counts at every frequency, so FINE starts with the error
