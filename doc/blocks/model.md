@@ -91,7 +91,9 @@ value yet.
 | steepest point of the span at 16 taps, bandwidth / f_ref | 0.036 | 0.028 | no value |
 | CPU minutes of the model bench | 11.9 (earlier tt run) | 12.3 | |
 
-The largest bandwidth comes from fallback at 250 MHz (16 taps, beta 0.21). In wide mode the
+The 250 and 500 MHz sequences are the same one, since both need 2 ns of path (half a 250 MHz
+period with the inversion on). The largest bandwidth comes from fallback at 250 MHz (16 taps,
+beta 0.21 at tt). In wide mode the
 search stops within the first few tap counts at every frequency, so FINE starts with the error
 inside delta and the lock time is the sequence's fixed part.
 
