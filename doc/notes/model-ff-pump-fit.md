@@ -14,6 +14,14 @@ message and are still to be told apart: the PD arming with the wrong sign at ff,
 drive vd away and let the error grow to where the nearest-edge pairing folds it, or the
 centring switch's release moving vd by more than a pulse's worth in the first counted cycles.
 
+**Hand run.** The pump deck's two halves were then run by hand in a scratch folder, each in a
+deck of its own and shortened to 24 cycles, on the same cells with the ff header written as
+the sign-off writes it. Both behaved: int_clk 296-309 ps late at the start with vd rising
+13 mV a cycle, and 200 ps early with vd falling 7.9 mV a cycle. The fit on those cycles gave
+kcp up 4.36e7 V/s, dn 4.78e7 V/s (mismatch -9.2 %), a drift of 0.34 mV a cycle and a dead zone
+of 3.7 ps. So the failure is not in the pump or PD at ff as such; it is still to be found in
+what differs in the bench's run (40 cycles, both halves in one ngspice session).
+
 **Next.** Rerun at ff with its own output folder (`--out build/signoff/model_ff`), print the
 cycles' errors and vd changes, and keep only cycles with |e| under T/4 in the fit if the
 pairing folds.
