@@ -91,6 +91,17 @@ value yet.
 | steepest point of the span at 16 taps, bandwidth / f_ref | 0.036 | 0.028 | no value |
 | CPU minutes of the model bench | 11.9 (earlier tt run) | 12.3 | |
 
+After the merge of main (new control buffer and bias), `signoff sim signoff/impasta.toml model
+--corner tt` (branch model, 2026-12-21, 13.5 CPU minutes) gave: td_c 209 ps; pump deck at 10
+taps, Icp 39.9 uA, mismatch -13.5 %, drift worth 17.8 ps, dead zone 0 (0.8 ps sampled); 8
+taps with inversion at 250 MHz and without at 500 MHz (vd 7 mV, K 2,920 ps/V, beta 0.124,
+m 1), 5 taps with inversion at 400 MHz (vd 83 mV, beta 0.064); lock time 664 cycles at 250
+and 500 MHz, 320 in fallback at 250 MHz, 776 at worst over 250-500 MHz (at 450 MHz);
+largest bandwidth 0.051 of f_ref (beta 0.32 in fallback at 250 MHz, 16 taps), 0.058 at the
+steepest point of the span. The delay now changes fastest near the span's centre (D_16 from
+3,691 to 4,819 ps between vd = 0 and -0.15 V), so beta at 16 taps passes the plan's 0.3 there,
+though the bandwidth stays within its row.
+
 The 250 and 500 MHz sequences are the same one, since both need 2 ns of path (half a 250 MHz
 period with the inversion on). The largest bandwidth comes from fallback at 250 MHz (16 taps,
 beta 0.21 at tt). In wide mode the
