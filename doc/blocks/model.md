@@ -126,6 +126,12 @@ port `pd_ref` first), changing nothing else. A `pd_ref` port on `dll_core` itsel
 ext_clk by every other deck, would let the bench instantiate the core unchanged. Both clocks
 come through 50 ohm with 100 ps edges; the PD's ref loses the 15 fF wire estimate of ext_clk.
 
+No comparison figure exists yet. The one run (`signoff sim signoff/impasta.toml compare
+--corner tt`, 2026-12-20, before the merge of main) made its fits and wrote the compare deck
+(169 cycles, 417 ns), then hit the bench's 45-minute limit, counted in wall time on a loaded
+machine, inside that transient. The limit is now 90 minutes. The analysis was checked on a
+synthetic waveform only.
+
 ## Not in the model
 
 - Element noise and the line's random jitter (row `rj_line`, stretch): not fitted yet; the
