@@ -1,0 +1,400 @@
+#!/usr/bin/env python3
+"""model: the phase-domain model at one corner, fitted to block benches run here.
+
+Run through the sign-off:  signoff sim signoff/impasta.toml model --corner tt
+
+Two decks, each the whole dll_core with the logic's outputs held and ext_clk through 50 ohm
+with 100 ps edges:
+
+1. taps: mux on tap 16, PD off, the pump's outputs held at vcm +- vd/2 at seven points over
+   the span; one transient a point reads all 16 taps (R10). Gives D_k(vd), the path's
+   delay for every tap count, hence K_k and m.
+2. pump: 8 taps or near, Vctrl centred, then the PD on with int_clk 250 ps late, and again 250 ps
+   early, the period chosen from the first deck. Each cycle's edge error against its change
+   of vd gives kcp up and dn, the reset pulse's drift and the dead zone; a twin of one loop
+   capacitor, charged by a known current, gives C and so Icp.
+
+The model (model/) then runs the start-up sequence on these fits.
+"""
+
+import json
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import deck                                  # noqa: E402
+import measure                               # noqa: E402
+from measure import figure, note             # noqa: E402
+from model import fit, loop, sequence        # noqa: E402
+from model.dll import FAILED, Dll, frequency_grid  # noqa: E402
+from model.path import TAPS, FitError, Window      # noqa: E402
+
+F_TAPS = 500e6
+VD_POINTS = [0.45, 0.3, 0.15, 0.0, -0.15, -0.3, -0.45]   # the span, spice/dll_vctrl_buf.spice
+PUMP_ERROR = 250e-12
+PUMP_CYCLES = 40
+# The PD arms on the third ext_clk edge after pd_en rises, or the fourth (doc/blocks/pd_div8.md);
+# the first three are left out of the fit.
+PUMP_ARMING = 3
+TWIN_CURRENT = 40e-6
+WINDOW_RATIO = 1.375      # W / td_c: the middle of the window's budget, 1.25..1.5
+STEPS = 100
+
+
+def driver(c, period, delay):
+    """ext_clk through 50 ohm from a source with 100 ps edges."""
+    high = period / 2 - 100e-12
+    return (f"vext ext_src 0 pulse(0 {c.vdd:.4f} {delay:.6g} 100p 100p {high:.6g} {period:.6g})\n"
+            "rext ext_src ext_clk 50\n")
+
+
+def held(c, sel, driven=()):
+    """The logic's outputs as static levels: taps sel + 1, no inversion, PD off, centre low;
+    the nets in `driven` are left to the deck."""
+    values = {f"sel{i}": (sel >> i) & 1 for i in range(4)}
+    values.update(inv=0, centre=0, pd_en=0, clr=0)
+    return "".join(deck.level(n, c.vdd, v) for n, v in values.items() if n not in driven)
+
+
+def control(body):
+    return (deck.OPTIONS + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + body + deck.DONE + ".endc\n.end\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck 1: delay against vd
+
+def taps_deck(c):
+    T = 1 / F_TAPS
+    t_stop = 3 * T + 16 * 0.4e-9 + 1.5e-9
+    saved = ["ext_clk", "int_clk"] + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
+    runs = ""
+    for i, vd in enumerate(VD_POINTS):
+        runs += (f"alter vhold_p dc = {vd / 2:.5f}\nalter vhold_n dc = {vd / 2:.5f}\n"
+                 f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
+                 f"wrdata taps_{i}.txt " + " ".join(f"v({n})" for n in saved)
+                 + " v(xcore.vcp_p) v(xcore.vcp_n)\ndestroy all\n")
+    # Hold vcp_p and vcp_n at vcm +- vd/2, as the line's tuning table holds the control
+    # buffer's inputs: a preset by .ic made the operating point's gmin stepping print an
+    # error in the pump's resistor at ff.
+    return ("model bench, taps: dll_core, mux on tap 16, Vctrl held\n"
+            + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + driver(c, T, 1e-9)
+            + deck.core()
+            + held(c, 15)
+            + "vhold_p xcore.vcp_p xcore.vcm 0\nvhold_n xcore.vcm xcore.vcp_n 0\n"
+            + control(runs))
+
+
+def read_taps(c, i):
+    w = measure.read_wrdata(os.path.join(c.dir, f"taps_{i}.txt"))
+    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+    ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
+    out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    taps = {k: measure.edges(t, w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], 0.0, "rise",
+                             hysteresis=0.08) for k in TAPS}
+    vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
+    cm = (w["xcore.vcp_p"][0] + w["xcore.vcp_n"][0]) / 2
+    return fit.tap_delays(ext, taps, out), float(vd[0]), float(vd[-1]), float(cm)
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck 2: PD and pump
+
+def pump_setting(line):
+    """A tap count and two periods in 2..4 ns that put int_clk PUMP_ERROR late and early with
+    Vctrl centred, the tap count as near 8 as allows."""
+    for k in sorted(range(4, 17), key=lambda k: (abs(k - 8), k)):
+        d = line.delay(k, 0.0)
+        for j in (1, 2, 3):
+            late, early = (d - PUMP_ERROR) / j, (d + PUMP_ERROR) / j
+            if late >= 2e-9 and early <= 4e-9:
+                return k, (late, early)
+    raise FitError(f"no tap count and period in 2..4 ns put int_clk +-{PUMP_ERROR * 1e12:.0f} ps off")
+
+
+def pump_deck(c, line):
+    taps, periods = pump_setting(line)
+    fill = line.delay(16, 0.0) + 4e-9
+    runs = ""
+    for i, T in enumerate(periods):
+        t_stop = fill + PUMP_CYCLES * T
+        high = T / 2 - 100e-12
+        runs += (f"alter @vext[pulse] = [ 0 {c.vdd:.4f} 1n 100p 100p {high:.6g} {T:.6g} ]\n"
+                 f"tran 2p {t_stop:.6g} 0 {T / 50:.6g}\n"
+                 f"wrdata pump_{i}.txt v(ext_clk) v(int_clk) v(xcore.vcp_p) v(xcore.vcp_n) v(pd_en) v(ct)\n"
+                 "destroy all\n")
+    # centre holds Vctrl at the span's centre while the line fills; then centre falls and the
+    # PD starts, as when the sequencer enters FINE
+    step = (f"pwl(0 {{a}} {fill:.6g} {{a}} {fill + 50e-12:.6g} {{b}})")
+    text = ("model bench, pump: dll_core, PD and pump from a known edge error\n"
+            + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + driver(c, periods[0], 1e-9)
+            + deck.core()
+            + held(c, taps - 1, driven=("centre", "pd_en"))
+            + f"vcentre centre 0 {step.format(a=f'{c.vdd:.4f}', b='0')}\n"
+            + f"vpd_en pd_en 0 {step.format(a='0', b=f'{c.vdd:.4f}')}\n"
+            # twin of one loop capacitor, charged by a known current from 1 to 9 ns
+            + "xtwin ct 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33\n"
+            + f"itwin 0 ct pwl(0 0 1n 0 1.01n {TWIN_CURRENT:g} 9n {TWIN_CURRENT:g} 9.01n 0)\n"
+            + control(runs))
+    return text, taps, periods, fill
+
+
+def read_pump(c, periods, fill):
+    errors, changes, caps = [], [], []
+    for i, T in enumerate(periods):
+        w = measure.read_wrdata(os.path.join(c.dir, f"pump_{i}.txt"))
+        t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+        ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
+        out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+        ext = ext[ext > fill][PUMP_ARMING:]
+        e, dvd = fit.per_cycle(t, w["xcore.vcp_p"] - w["xcore.vcp_n"], ext, out, T)
+        errors.append(e)
+        changes.append(dvd)
+        caps.append(fit.capacitance(t, w["ct"], TWIN_CURRENT, 2e-9, 8e-9))
+    return errors, changes, float(np.mean(caps))
+
+
+# ---------------------------------------------------------------------------------------------
+# The model on the fits
+
+def report(c, dll, cap):
+    pump = dll.pump
+    figure("icp_ua", pump.kcp * cap / 2 * 1e6)
+    figure("mismatch_pct", pump.mismatch * 100)
+    figure("dead_zone_ps", pump.dead_zone * 1e12)
+    figure("pump_offset_ps", pump.drift / pump.kcp * 1e12)
+    figure("loop_cap_pf", cap * 1e12)
+    figure("td_c_ps", dll.line.cell_delay(0.0) * 1e12)
+
+    for f, tag in ((250e6, "250"), (400e6, "400"), (500e6, "500")):
+        point = dll.lock_point(1 / f)
+        if point is None:
+            note(f"{c.name}, {tag} MHz: the model finds no lock point")
+            continue
+        k, inv, vd, gain, m = point
+        figure(f"taps_{tag}", k)
+        figure(f"inv_{tag}", inv)
+        figure(f"vd_{tag}", vd)
+        figure(f"gain_{tag}_ps_per_v", gain * 1e12)
+        figure(f"beta_{tag}", dll.beta(k, vd))
+        figure(f"m_{tag}", m)
+
+    for f, tag, wide in ((250e6, "250", True), (500e6, "500", True), (250e6, "fallback_250", False)):
+        cycles, outcome = dll.lock_time(1 / f, wide)
+        if not outcome.locked:
+            note(f"{c.name}, {tag}: the sequence ends in FAIL ({outcome.fail}) at "
+                 f"{outcome.taps} taps, inv {outcome.inv}; printed as {FAILED} cycles")
+        else:
+            note(f"{c.name}, {tag}: {outcome.taps} taps, inv {outcome.inv}, "
+                 f"{outcome.fine_edges} divided cycles in FINE")
+        figure(f"lock_cycles_{tag}", cycles)
+
+    # the longest lock over the whole range, for the datasheet
+    worst = max((dll.lock_time(1 / f)[0], f) for f in frequency_grid())
+    note(f"{c.name}: longest lock over 250-500 MHz at {worst[1] / 1e6:.0f} MHz")
+    figure("lock_cycles_range_max", worst[0])
+
+    # bandwidth at every lock point the search reaches, and fallback's at 250 MHz
+    betas = []
+    for f in frequency_grid():
+        point = dll.lock_point(1 / f)
+        if point is not None:
+            betas.append((dll.beta(point[0], point[2]), f, point[0]))
+    point = dll.lock_point(1 / 250e6, wide=False)
+    if point is not None:
+        betas.append((dll.beta(point[0], point[2]), 250e6, point[0]))
+    if not betas:
+        raise FitError("no lock point over 250-500 MHz: no bandwidth to give")
+    b, f, k = max(betas)
+    note(f"{c.name}: largest beta {b:.3f} at {f / 1e6:.0f} MHz, {k} taps; "
+         f"{len(betas)} lock points on the 1 % grid")
+    figure("bw_ratio_max", loop.bandwidth_ratio(b))
+    steepest = max(dll.beta(16, v) for v in np.linspace(*dll.line.span, 91))
+    figure("bw_ratio_span_max", loop.bandwidth_ratio(steepest))
+
+
+# ---------------------------------------------------------------------------------------------
+# compare: the transistor loop started in lock against the model
+
+F_COMPARE = 400e6
+F_STEP = 416e6
+PHASE_STEP = 100e-12
+SETTLE_CYCLES = 64
+RESPONSE_CYCLES = 50
+
+
+def split_core():
+    """dll_core with the PD's ref on a port of its own, pd_ref, read from spice/dll_core.spice.
+
+    The phase step must reach the PD alone while the receiver's input stays as it was; the core
+    ties both to ext_clk, so the bench renames that one connection and changes nothing else.
+    """
+    with open(os.path.join(deck.ROOT, "spice", "dll_core.spice")) as file:
+        text = file.read()
+    header = ".subckt dll_core ext_clk "
+    pd = "\nxpd ext_clk int_clk "
+    end = ".ends dll_core"
+    if text.count(header) != 1 or text.count(pd) != 1 or text.count(end) != 1:
+        raise FitError("spice/dll_core.spice: the subcircuit line or the PD's instance has changed; "
+                       "the compare bench cannot give the PD a ref of its own")
+    return (text.replace(header, ".subckt dll_core_pd_ref pd_ref ext_clk ")
+            .replace(pd, "\nxpd pd_ref int_clk ").replace(end, ".ends dll_core_pd_ref"))
+
+
+def pwl_clock(name, c, rises, period_after):
+    """A clock through 50 ohm with 100 ps edges, rising at `rises`, high half of each cycle."""
+    points = ["0 0"]
+    for i, t in enumerate(rises):
+        width = (rises[i + 1] - t if i + 1 < len(rises) else period_after) / 2
+        points += [f"{t:.6g} 0", f"{t + 100e-12:.6g} {c.vdd:.4f}",
+                   f"{t + width:.6g} {c.vdd:.4f}", f"{t + width + 100e-12:.6g} 0"]
+    return (f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")\n"
+            f"r{name} {name}_src {name} 50\n")
+
+
+def compare_edges(point):
+    """ext_clk's and pd_ref's rising edges: pd_en low for m + 2 cycles, the loop settling,
+    then the phase step on pd_ref alone, then 400 -> 416 MHz on both."""
+    k, inv, vd, gain, m = point
+    T, T2 = 1 / F_COMPARE, 1 / F_STEP
+    start = m + 2
+    step = start + SETTLE_CYCLES
+    freq = step + RESPONSE_CYCLES
+    total = freq + RESPONSE_CYCLES + 2
+    ext = [1e-9 + n * T if n <= freq else 1e-9 + freq * T + (n - freq) * T2 for n in range(total)]
+    ref = [t + (PHASE_STEP if n >= step else 0.0) for n, t in enumerate(ext)]
+    return np.array(ext), np.array(ref), start, step, freq
+
+
+def compare_deck(c, vcm, point):
+    k, inv, vd, gain, m = point
+    ext, ref, start, step, freq = compare_edges(point)
+    T = 1 / F_COMPARE
+    t_on = ext[start] - T / 2
+    t_stop = ext[-1] + T / 2
+    text = ("model bench, compare: transistor loop started in lock, phase step on the PD's ref\n"
+            + c.includes()
+            + split_core()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + pwl_clock("ext_clk", c, ext, 1 / F_STEP)
+            + pwl_clock("pd_ref", c, ref, 1 / F_STEP)
+            + "xcore pd_ref ext_clk int_clk inv sel0 sel1 sel2 sel3 centre pd_en clr\n"
+            + "+ early late lag lead alive clk_div vdd 0 dll_core_pd_ref\n"
+            + "cport int_clk 0 50f\n"
+            + held(c, k - 1, driven=("inv", "pd_en"))
+            + deck.level("inv", c.vdd, inv)
+            + f"vpd_en pd_en 0 pwl(0 0 {t_on:.6g} 0 {t_on + 50e-12:.6g} {c.vdd:.4f})\n"
+            + f".ic v(xcore.vcp_p)={vcm + vd / 2:.5f} v(xcore.vcp_n)={vcm - vd / 2:.5f}\n"
+            + control(f"tran 2p {t_stop:.6g} 0 {T / 50:.6g}\n"
+                      "wrdata compare.txt v(pd_ref) v(int_clk) v(xcore.vcp_p) v(xcore.vcp_n)\n"))
+    return text, ext, ref, start, step, freq
+
+
+def compare(c, dll, vcm):
+    point = dll.lock_point(1 / F_COMPARE)
+    if point is None:
+        raise FitError(f"the model finds no lock point at {F_COMPARE / 1e6:.0f} MHz to start from")
+    k, inv, vd, gain, m = point
+    text, ext, ref, start, step, freq = compare_deck(c, vcm, point)
+    _, cpu = deck.run(c, "compare", text)
+    w = measure.read_wrdata(os.path.join(c.dir, "compare.txt"))
+    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+    ref_edges = measure.edges(t, w["pd_ref"], half, "rise", hysteresis=hyst)
+    out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    if ref_edges.size != ref.size:
+        raise measure.MeasureError(f"pd_ref shows {ref_edges.size} rising edges, the deck drew {ref.size}")
+    errors = measure.phase_error(ref_edges[start:freq + RESPONSE_CYCLES], out, period=1 / F_COMPARE)
+    errors = np.concatenate([np.full(start, np.nan), errors])
+
+    # settling before the step (R3): the means of the last two 32-cycle windows
+    before = errors[step - SETTLE_CYCLES:step]
+    settle = abs(before[32:].mean() - before[:32].mean())
+    base = before[32:].mean()
+
+    # phase step: the model from the fit at the lock point, pump gain of the error's sign
+    b = dll.pump.dn * gain
+    measured = errors[step:step + RESPONSE_CYCLES] - base
+    model = loop.first_order(0.0, b, m, RESPONSE_CYCLES, step=-PHASE_STEP)
+    step_error = fit.step_error(model, measured, PHASE_STEP)
+
+    # frequency step: the needed delay from the edges themselves, the line holding j of them
+    T = 1 / F_COMPARE
+    j = round(dll.line.delay(k, vd) / T + inv / 2)
+    falls = ext[:-1] + np.diff(ext) / 2
+    source = falls if inv else ext[:-1]
+    needed = fit.needed_delays(ref, source, j, freq, RESPONSE_CYCLES)
+    settled = errors[freq - 32:freq].mean()
+    measured_f = errors[freq:freq + RESPONSE_CYCLES] - settled
+    b_f = dll.pump.up * gain
+    model_f = loop.track(needed, b_f, m, delay0=needed[0])
+    swing = abs(needed[-1] - needed[0])
+    freq_error = fit.step_error(model_f, measured_f, swing)
+
+    note(f"{c.name}: started at {k} taps, inv {inv}, vd {vd * 1e3:.1f} mV; beta {b:.4f} (dn), "
+         f"{b_f:.4f} (up); m = {m}; error before the step {base * 1e12:.1f} ps")
+    note("phase step, cycle: transistors / model (ps): " + " ".join(
+        f"{n}:{measured[n] * 1e12:.0f}/{model[n] * 1e12:.0f}" for n in range(0, RESPONSE_CYCLES, 3)))
+    note("frequency step, cycle: transistors / model (ps): " + " ".join(
+        f"{n}:{measured_f[n] * 1e12:.0f}/{model_f[n] * 1e12:.0f}" for n in range(0, RESPONSE_CYCLES, 3)))
+    with open(os.path.join(c.dir, "compare_response.json"), "w") as file:
+        json.dump({"corner": c.name, "taps": k, "inv": inv, "m": m, "beta": b,
+                   "phase_ps": {"transistors": list(measured * 1e12), "model": list(model * 1e12)},
+                   "frequency_ps": {"transistors": list(measured_f * 1e12),
+                                    "model": list(model_f * 1e12)}}, file, indent=1)
+    figure("m", m)
+    figure("beta", b)
+    figure("settle_ps", settle * 1e12)
+    figure("step_error_pct", step_error)
+    figure("freq_step_peak_ps", np.abs(measured_f).max() * 1e12)
+    figure("freq_step_model_peak_ps", np.abs(model_f).max() * 1e12)
+    figure("freq_step_error_pct", freq_error)
+    return cpu
+
+
+def main():
+    c = deck.Corner()
+    comparing = sys.argv[1:] == ["compare"]
+    if sys.argv[1:] not in ([], ["compare"]):
+        sys.exit("usage: model_bench.py [compare]")
+    counts = sequence.load_counts()
+
+    _, cpu_taps = deck.run(c, "taps", taps_deck(c))
+    rows = [read_taps(c, i) for i in range(len(VD_POINTS))]
+    drift = max(abs(end - start) for _, start, end, _ in rows)
+    note(f"{c.name}: vd moved at most {drift * 1e3:.1f} mV over a taps transient")
+    starts = [start for _, start, _, _ in rows]
+    vcm = float(np.mean([cm for *_, cm in rows]))
+    line = fit.line(starts, [row[0] for row in rows])
+    note(f"{c.name}: vd at the control points (V): " + " ".join(f"{v:+.3f}" for v in starts))
+    for k in (1, 4, 8, 16):
+        note(f"{c.name}: D_{k} (ps): " + " ".join(f"{line.delay(k, v) * 1e12:.0f}" for v in starts))
+
+    text, taps, periods, fill = pump_deck(c, line)
+    note(f"{c.name}: pump deck at {taps} taps, periods " + ", ".join(f"{T * 1e12:.0f}" for T in periods) + " ps")
+    _, cpu_pump = deck.run(c, "pump", text)
+    errors, changes, cap = read_pump(c, periods, fill)
+    pump, resolution = fit.pump(np.concatenate(errors), np.concatenate(changes))
+    note(f"{c.name}: kcp up {pump.up:.4g} V/s, dn {pump.dn:.4g} V/s, drift {pump.drift * 1e6:.1f} uV "
+         f"a cycle; smallest error sampled {resolution * 1e12:.1f} ps")
+    figure("dead_zone_resolution_ps", resolution * 1e12)
+
+    dll = Dll(line, pump, Window(WINDOW_RATIO * line.cell_delay(0.0)), counts)
+    cpu = cpu_taps + cpu_pump
+    report(c, dll, cap)
+    if comparing:
+        cpu += compare(c, dll, vcm)
+    figure("cpu_minutes", cpu / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, FitError) as error:
+        sys.exit(f"model: {error}")
