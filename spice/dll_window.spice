@@ -20,8 +20,9 @@
 * ramp from ib, so it follows ib, C and vdd / 2 rather than gate speed.
 * Nodes e0 and e2 (replica delay = e2's rise minus e0's) are read by the line bench: keep them.
 
-* dll_delay_cell and dll_replica_bias come from spice/dll_line.spice, which every deck that
-* holds the window includes too: the window uses the line's cells, never copies of them
+* dll_delay_cell and dll_replica_bias; ngspice keeps the first definition, so a deck that also
+* includes the line's file reads them once
+.include dll_line.spice
 
 * ------------------------------------------------------------------------------------------
 * Helper gates (prefixed dll_window_ so they cannot collide with other blocks)
