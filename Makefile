@@ -28,7 +28,7 @@ loop: logic-cosim
 
 line:
 	signoff sim $(CONFIG) line --corner tt
-	$(PYTHON) benches/plot_tuning.py $(LINEDIR)/tt_temp_125.0/line_table.json -o doc/plots/tuning_tt.png \
+	$(PYTHON) benches/plot_tuning.py $(LINEDIR)/tt_temp_125/line_table.json -o doc/plots/tuning_tt.png \
 		--title "line bench, tt, 125 C: ext_clk to int_clk against span position"
 
 pytest:
