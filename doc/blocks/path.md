@@ -3,9 +3,14 @@
 Three blocks carry the clock into and out of the line: the receiver (`ext_clk` CMOS to CML,
 with selectable inversion), the 16:1 tap mux, and the CML-to-CMOS output buffer that drives
 `int_clk`. Each takes its 20 uA `ib` into the conventions' reference diode (nfet_01v8
-W = 2, L = 1) and mirrors its tails with L = 1 um. All figures below are schematic,
-measured with `benches/path_char.sp` unless another deck is named. Decks named "run
-folder" are hand decks in /work/runs/path and are not in the repository.
+W = 2, L = 1) and mirrors its tails with L = 1 um. Every device now carries its junction
+areas and perimeters (ad = as = 0.29 W, pd = ps = 2 (W + 0.29), design review L1).
+
+The tables under "Measured figures" were measured before the junction areas were added, with
+`benches/path_char.sp` (schematic; decks named "run folder" are hand decks in /work/runs/path,
+not in the repository), and are kept as the first cut's record. The figures with junction
+areas come from the line bench, which reads the mux and output buffer inside `dll_core` on the
+line's own tap 16 ("With junction areas" below).
 
 ## Circuits
 
@@ -93,12 +98,27 @@ tt, 500 MHz: receiver 56 + mux 109 + buffer on the mux 147 = 312 ps, excluding t
 Supply current at 500 MHz, tt: 0.36 + 2.09 + 0.55 = 3.00 mA = 5.4 mW. The architecture's
 estimate was 6.1 mW (receiver 0.9, mux 4.1, buffer and port 1.1).
 
+### With junction areas (line bench)
+
+The line bench reads the mux and output buffer on tap 16 in `dll_core`, with the real port,
+PD and window loads on `int_clk` (schematic, junction areas on every device, the bias
+branch's `dll_bias`; previews before the merge, 2026-12-20):
+
+| run | output buffer alone (ps) | mux and buffer (ps) |
+|---|---|---|
+| ff, 125 C (`signoff sim ... line --corner ff --at temp=125 --out build/prevA`) | 157.8-160.0 | 286.0-290.3 |
+| ss, -40 C (`... --corner ss --at temp=-40 --out build/prevB`, 20 of 22 runs) | 232.8-241.2 | 378.2-386.0 |
+
+The buffer misses its 200 ps budget at ss, -40 C (doc/notes/path-c2c-cold.md). The line
+bench prints both figures at every corner and temperature end (`c2c_max_ps`,
+`mux_c2c_max_ps`).
+
 ## Limits and open points
 
-- **Output buffer margin at ss.** On the mux's own edges it takes 193-196 ps against 200.
-  With ib 15 % low at ss the buffer alone already needs 190-194 ps, so on the mux it probably
-  passes 200 ps (not run). Ways to buy margin: a larger tail, which raises ff's current
-  further above 0.6 mA, or faster mux output edges.
+- **Output buffer at ss.** Without junction areas it took 193-196 ps on the mux's edges at
+  ss, 125 C; with them and the core's loads it takes 233-241 ps at ss, -40 C, over its 200 ps
+  budget (doc/notes/path-c2c-cold.md). Ways to buy margin: a larger tail, which raises ff's
+  current further above 0.6 mA, or faster mux output edges.
 - **Swing tracks the poly corner.** Resistive loads with a constant ib give 0.40 V at the
   nominal-poly corners, 0.46-0.47 V with res high and 0.34 V with res low. A bias current
   that tracks the poly would narrow this. At 0.34 V the line's first cell still has to steer
@@ -116,6 +136,8 @@ estimate was 6.1 mW (receiver 0.9, mux 4.1, buffer and port 1.1).
 
 ## Design failures (doc/notes)
 
+- path-c2c-cold.md: with junction areas the output buffer takes 233-241 ps at ss, -40 C
+  (open).
 - path-c2c-headroom.md: an nfet pair at the CML common mode has no room under pfet diodes.
   Followers fixed it, then wider followers fixed the ss tail starving.
 - path-c2c-speed.md: the first buffer (rail-to-rail OTA, duty corrector, two inverters)
