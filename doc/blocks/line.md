@@ -1,87 +1,118 @@
-# Delay line and control buffer (`dll_line`, `dll_vctrl_buf`)
+# Delay line (`dll_line`) and its bench
 
-Schematic, not drawn yet: the line carries estimated wire capacitors (10 fF a tap net,
-40 fF on vctrl, vctrlb, vbp). Files: `spice/dll_line.spice` (`dll_delay_cell`,
-`dll_replica_bias`, `dll_line`), `spice/dll_vctrl_buf.spice`; benches `benches/cell_sweep.sp`
-(R7) and `benches/line_tune.sp` (R10).
+The line is 16 differential delay cells in series, a 17th cell as the dummy load of tap 16,
+and a replica bias that holds the cells' swing. It is a schematic with estimated wire
+capacitors (10 fF a tap net, 40 fF on vctrl, vctrlb and vbp) until it is drawn, and every
+device carries its junction areas and perimeters. The control buffer that feeds it
+(`dll_vctrl_buf`, doc/blocks/vctrl_buf.md) has its own page; its span is measured again here
+because the line's rows are read over it.
 
 ## Circuit
 
-- **Cell** (Yoo, "Analog Delay Locked Loop with Wide Locking Range", section II.C): lvt input pair
-  W = 4 / L = 0.15 on tail I2 (gate vctrl), lvt cross-coupled pair W = 8 / L = 0.15 on tail I1
-  (gate vctrlb), symmetric loads of `pfet_01v8_lvt` (triode on vbp, W = 2 x 2 / L = 0.35, in
-  parallel with a diode W = 1 x 2 / L = 0.35). More I1, more latch, longer delay. The delay comes
-  from the latch, not from capacitance, so the edges stay sharp at 500 MHz.
-- **Tails** (copied 1:1 by the buffer's diodes): I2 `nfet_01v8` W = 4 L = 1, I1 `nfet_01v8`
-  W = 2 L = 1.
-- **Replica bias**: a half-scale half cell at 50 uA held by an OTA at vref; vref = vdd - 0.42 V
-  from a resistor divider over a weak-inversion lvt pfet diode, whose corner trend cancels the
-  resistor's (0.421 / 0.413 / 0.403 V at tt / ss / ff). Its 20 uA comes from the control
-  buffer's `ib_rep`, the pmos reference that also sources Ibias (L5).
-- **Buffer**: `doc/blocks/vctrl_buf.md`. Level-shifting followers and a degenerated nmos pair
-  on cascoded tails; I1 = Ia - 10 uA, clamped at 0 and at about 0.54 Ibias; I1 + I2 = Ibias.
-  The tables below were taken with the first buffer (tails in triode, L4) and are to be retaken.
-- **Span**: measured at each corner by the bench `vbuf` where I1 meets its clamps
-  (`benches/span.py`): hand sweeps give +0.40 / -0.33 V at tt, +0.55 / -0.41 V at ss and
-  +0.33 / -0.28 V at ff (short / long end).
-- **Clamp (R7)**, `cell_sweep`: a cell switches at >= 0.36 V at 500 MHz up to I1 = 0.55 Ibias at
-  every corner and latches at 0.65 Ibias (tt, ff). The buffer reaches 0.55-0.57 Ibias at the long
-  end (soft clamp), a little past 0.55 at tt and ff, where tap 16 still swings >= 0.373 V.
+| part | devices | why |
+|---|---|---|
+| input pair | `nfet_01v8_lvt` W = 4 / L = 0.15, tail I2 (`nfet_01v8` W = 4 / L = 1, gate vctrl) | gm at the CML levels; minimum length for swing at 500 MHz |
+| cross-coupled pair | `nfet_01v8_lvt` W = 6 / L = 0.15, tail I1 (`nfet_01v8` W = 2 / L = 1, gate vctrlb) | more I1, more latch, longer delay; W = 6 still switches at the buffer's largest I1 |
+| loads | `pfet_01v8_lvt` triode on vbp (2 x W = 2 / L = 0.35) beside a diode (2 x W = 1 / L = 0.35) | symmetric load, both conduct within the swing |
+| replica | half a cell at half scale (50 uA, sink W = 4.8 / L = 1), OTA holding its low level at vref; its 20 uA is the control buffer's `ib_rep`, from the pmos reference that also sources Ibias (L5) | sets vbp for every load |
+| swing reference | vdd - vref = dV R1/(R1+R2) + 20 uA (R1 ∥ R2), dV = Vsg(`pfet_01v8`) - Vsg(`pfet_01v8_lvt`) at 20 uA, R1 = 6.5 um, R2 = 4.5 um of `res_xhigh_po_0p69` | flat over temperature; dV and the resistor term move oppositely with process |
 
-## Tuning table (`benches/line_tune.sp`, 500 MHz, ideal CML clock, ideal vcp and 20 uA ib)
+More I1 (vctrlb) gives a longer delay; I1 + I2 = Ibias comes from the buffer, so the swing
+and the delay at each point depend only on the share of I1. The swing reference holds
+vdd - vref at 0.43-0.45 V over every corner and both temperature ends with 20 uA (hand runs,
+deck `vref2.tpl`, doc/notes/line-swing-temperature.md); the taps swing a little below it at the
+long end, where the latch slows the edges.
 
-td = delay per cell, (tap 16 - tap 1) / 15, mean of both edges; slope = dtd/dvd (centred).
-Corners: tt 27 C 1.80 V; ss 125 C 1.71 V res/cap high; ff -40 C 1.89 V res/cap low.
+## The line bench (`benches/line.py`)
 
-| span % | vd (V) | tt td (ps) | tt slope (ps/V) | ss td | ss slope | ff td | ff slope |
-|---:|---:|---:|---:|---:|---:|---:|---:|
-| 0 | +0.45 | 117.2 | 159 | 131.5 | 156 | 107.0 | 164 |
-| 10 | +0.36 | 131.6 | 197 | 145.6 | 180 | 121.8 | 214 |
-| 20 | +0.27 | 152.7 | 261 | 163.9 | 222 | 145.6 | 297 |
-| 30 | +0.18 | 178.6 | 292 | 185.5 | 244 | 175.2 | 327 |
-| 40 | +0.09 | 205.3 | 282 | 207.8 | 237 | 204.5 | 314 |
-| 50 | +0.00 | 229.4 | 258 | 228.2 | 210 | 231.7 | 302 |
-| 60 | -0.09 | 251.6 | 245 | 245.6 | 183 | 258.9 | 305 |
-| 70 | -0.18 | 273.5 | 240 | 261.1 | 165 | 286.6 | 297 |
-| 80 | -0.27 | 294.8 | 225 | 275.4 | 152 | 312.3 | 249 |
-| 90 | -0.36 | 314.0 | 188 | 288.5 | 135 | 331.4 | 176 |
-| 100 | -0.45 | 328.6 | 163 | 299.8 | 126 | 343.9 | 139 |
+Each deck is `dll_core` with the logic's outputs held as static levels, `ext_clk` from a pulse
+source through two kit inverters (`bench_driver` in `benches/deck.py`), and `int_clk` from the
+output buffer with its 50 fF port. Three runs make the table:
 
-| figure | tt | ss | ff | target |
-|---|---:|---:|---:|---|
-| td_c (ps) | 229 | 228 | 232 | >= 190 ff, <= 530 ss |
-| td(0 %) / td_c | 0.51 | 0.58 | 0.46 | <= 0.6 |
-| td(20 %) / td_c | 0.67 | 0.72 | 0.63 | <= 0.75 |
-| td(80 %) / td_c | 1.29 | **1.21** | 1.35 | >= 1.25 |
-| td(100 %) / td_c | 1.43 | **1.31** | 1.48 | >= 1.4 |
-| dtd/dvd max (ps/V) | 292 | 244 | 327 | <= 470 |
-| dtd/dvd min, 20-80 % (ps/V) | 225 | 152 | 249 | >= 95 |
-| dtd/dvd min, 0-100 % (ps/V) | 159 | 126 | 139 | >= 95 |
-| tap 16 swing (V) | 0.373-0.404 | **0.358**-0.378 | 0.381-0.417 | >= 0.36; 0.4 +-10 % |
-| I1 over the span (uA) | 8.8-56.6 | 12.0-54.8 | 6.5-57.4 | 0 .. ~0.5 Ibias |
-| I1 + I2 (uA) | 98.9-100.5 | 98.1-100.0 | 100.1-101.4 | 100 |
-| line current (mA) | 1.80-1.83 | 1.78-1.81 | 1.83-1.86 | 1.8 at tt |
-| buffer current (uA) | 195-284 | 198-281 | 195-287 | (CP + buffer + bias 1.1 mW) |
+1. **span**: vd is ramped from -1 to +1 V and back (450 ns each way) with vcp_p, vcp_n held at
+   the bias's own vcm ± vd/2 by `benches/span.py`'s elements. I1 is read in the middle cell's
+   tail; the mean of both ramps cancels the buffer's lag. The span's ends are where I1 meets
+   its clamp limits (`span.ends`).
+2. **taps**: the pump is held (pd_en = 0, centre = 0) and its capacitors preset with `.ic` to
+   vcm ± vd/2. One transient per inversion and control point (11 points evenly over the
+   measured span) reads all 16 taps at 500 MHz. The delay for tap k runs from the causing
+   `ext_clk` edge (rising for inv 0, falling for inv 1) to tap k's second crossing, plus the
+   mux and output buffer's delay read on tap 16. vd moved by less than 0.1 mV over any run,
+   so the pump's leakage does not matter here.
+3. **samplers**: Vctrl centred (centre = 1), 16 taps, inv 0. `ext_clk`'s edges are placed so
+   that `int_clk`'s edge walks across `early`'s zero (-60..+60 ps) and then across `late`'s
+   switching point (1.0-1.8 td_c), 10 ps a cycle. The two switching points are z and W at
+   the centre, where the coarse search runs.
 
-Other figures (run folder `/work/runs/line`, decks `pole.sp` and `psr.sp`, final circuit):
-buffer -3 dB from vd to vctrlb / vctrl with the 17 cells attached, at vd = 0: 106/68 MHz tt,
-79/53 ss, 134/85 ff; at the short end (0 %) 31-35 MHz; at the long end 263/133 tt, 149/77 ss,
-455/213 ff. Target >= 125 MHz: **not met**. Supply at tt, vd = 0, vdd +-18 mV (ideal ib):
-229.15 -> 229.64 ps per cell, 0.014 ps/mV per cell, about 0.15 ps/mV for 2.5 ns of line
-(the whole path's budget is 0.3 ps/mV).
+`benches/coarse.py` then runs the coarse lock of architecture section 3 on the table at every
+point of a 1 % grid from 50 MHz to 2.5 GHz. A range that reaches either end of the grid is an
+error, not a figure (doc/notes/line-grid-end.md). `benches/plot_tuning.py` draws the table
+(`make line` writes `doc/plots/tuning_tt.png`).
 
-R7 (`benches/cell_sweep.sp`, final cell): a cell switches at >= 0.36 V at 500 MHz up to
-I1 = 0.55 Ibias at tt, ss (0.363 V) and ff; 0.6 Ibias gives 0.34-0.36 V; 0.65 latches at tt and
-ff (ss 0.31 V, latches at 0.7). Delay at I1 = 0 / 0.3 / 0.55 Ibias: 104 / 161 / 311 ps (tt),
-113 / 171 / 304 (ss), 97 / 152 / 315 (ff).
+| figure | meaning |
+|---|---|
+| `span_vd_short`, `span_vd_long` | measured span ends, V |
+| `vcm_v` | the pump's common mode the table was read at |
+| `td_c_ps` | one cell's delay at vd = 0 |
+| `td_0_over_td_c` ... `td_100_over_td_c` | fine and fallback reach (architecture section 3) |
+| `t16_swing_min_v`, `t16_swing_max_v` | tap 16's single-ended swing over both inversions and all points |
+| `mux_c2c_max_ps`, `c2c_max_ps` | tap 16 to `int_clk`, and the output buffer alone |
+| `sampler_w_ps`, `sampler_z_ps` | W and early's zero at the centre |
+| `vd_drift_max_mv` | the largest move of vd over a taps run |
+| `wide_fmin_mhz`, `wide_fmax_mhz`, `lock_vctrl_min_pct`, `lock_vctrl_max_pct`, `overlap_min_ps`, `fallback_margin_pct` | the line rows |
+| `cpu_minutes` | ngspice CPU time of the whole run |
+
+The window's full sampler sweep (W / td_c, the lag and lead thresholds, alive) is the
+`window` bench's, and the sign chain the `sign` bench's.
+
+## Results
+
+All figures are schematic (estimated wire capacitors, junction areas on every device). The
+previews ran this branch's line with the bias branch's resistorless `dll_bias` in place of the
+first-loop one, before the merge (2026-12-20); the ff, 125 C preview's last two steps (delay
+and samplers) were rerun from its own taps files after the sampler fix, with the bench's
+functions (`build/hand/finishA`).
+
+| figure | ff, 125 C (preview A) | ss, -40 C (preview B, 20 of 22 taps runs) |
+|---|---:|---:|
+| span ends, vd (V) | +0.859 / -0.331 | +0.361 / -0.381 |
+| I1 at the short / long end (uA) | 0.9 / 61.4 | 1.1 / 50.9 |
+| centre p_c (%) | 72.2 | 48.7 |
+| td per cell, 0 ... 100 % (ps) | 130 135 148 171 202 238 272 303 332 359 507 | 109 119 129 145 167 190 213 232 249 266 283 |
+| td_c (ps) | 309 | 187 |
+| td(0 / 20 / 80 / 100 %) / td_c | 0.42 / 0.48 / **1.07** / 1.64 | 0.58 / 0.69 / 1.33 / 1.51 |
+| D(16), 0 ... 100 % (ns) | 2.41 ... 8.31 | 2.16 ... 4.97 |
+| tap 16 swing (V) | 0.377-0.446 | **0.353**-0.390 |
+| W / z at the centre (ps) | 261.6 / -12.9 (W / td_c = **0.85**) | not run |
+| wide range (MHz) | **356.5-389.9** | |
+| locked Vctrl over 250-500 MHz (%) | 55.8-73.0, 9 grid points FAIL (too fast) | |
+| least overlap (ps) | 605 | |
+| fallback at 250 MHz (%) | 47.6 | |
+| samplers' delay and sweep, CPU (min) | 4.0 | |
+
+At ff, 125 C the window is narrower than one cell (W = 0.85 td_c against 1.25-1.5), so a tap
+step can jump over [0, W) and the search ends in FAIL (too fast) at nine of the grid's points
+in 250-500 MHz. The cell delay at the centre is long because the centre lies at 72 % of the
+span (doc/notes/line-centre-near-long-end.md); the window in these previews was the first
+loop's, whose replica does not follow the line's cell.
+
+TT
+
+The first loop's line gave tap 16 0.340-0.379 V over the span (design review L1, ss). The
+swing reference and the replica trim (doc/notes/line-swing-temperature.md) raise it to
+0.377-0.446 V at ff, 125 C and 0.353-0.390 V at ss, -40 C, where the long end still misses
+0.36 V by 7 mV.
 
 ## Open
 
-- ss long end of the span: td(80 %) 1.21, td(100 %) 1.31 td_c, tap 16 swing 0.358 V at 100 %
-  (0.361 V at 90 %): `doc/notes/line-fine-reach-ss.md`.
-- Buffer pole 31-134 MHz against >= 125 MHz: `doc/notes/line-buffer-pole.md`.
-- Line current 1.80-1.83 mA at tt, at or just over its 1.8 mA budget.
-- Pairs at minimum length (swing at 500 MHz): noise and mismatch not yet checked against
-  sigma(td) <= 0.7 ps per cell.
-- Bench stimulus is ideal (ib, vcp, CML clock); the receiver's and the pump's own levels are
-  not in these figures.
+- The window and the line must be read together on the merged circuits at every corner and
+  temperature end: W / td_c was 0.85 at ff, 125 C with the first loop's window.
+- The centre (vd = 0) lies at 72 % of the span at ff, 125 C and 49 % at ss, -40 C
+  (doc/notes/line-centre-near-long-end.md); fine reach at 80 % is 1.07 td_c there.
+- Tap 16 swings 0.353 V at the long end at ss, -40 C (R7 asks 0.36 V).
+- Tap 16 swings up to 0.446 V at ff, 125 C, 11 % over 0.4 V.
+- The output buffer takes 233-241 ps at ss, -40 C (doc/notes/path-c2c-cold.md).
+- The line bench's CPU time (`cpu_minutes`) is above the 15-minute aim; its samplers' run alone
+  takes 4 CPU minutes.
+- Pairs at minimum length: noise and mismatch not yet checked against sigma(td) <= 0.7 ps per
+  cell.

@@ -3,7 +3,7 @@
 **Seen in.** The line bench's tables with the bias branch's `dll_bias` (schematic,
 2026-12-20): at ff, 125 C the measured span runs from vd = +0.86 V (I1 = 0.9 uA) to -0.33 V
 (61.4 uA), so vd = 0, where `centre` holds Vctrl during the coarse search, lies at 72 % of the
-span (I1 = 55 uA); at ss, -40 C it lies at 37 % (span +0.36 to -0.60 V). The cell delay at
+span (I1 = 55 uA); at ss, -40 C it lies at 49 % (span +0.36 to -0.38 V). The cell delay at
 80 % is then only 1.07 td_c at ff, 125 C against the 1.25 td_c of the fine-reach budget.
 
 **Cause.** The control buffer's I1 against vd moves with process and temperature by about
