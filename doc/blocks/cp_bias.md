@@ -47,6 +47,29 @@ its includes pointed at the repository's `spice/` (decks /work/runs/cp2/cc_tt.sp
 cc_ff.sp; netlist as run kept as /work/runs/cp2/dll_cp_w15.spice.used). Before the trim (run cp,
 W16) the centre-band Icp was 37.35 / 42.06 / 36.92 uA at tt / ss / ff.
 
+**With junction areas (L1).** Every device of the pump now carries ad = as = 0.29 W and
+pd = ps = 2 (W + 0.29). The tables below are still run cp2's (no areas). The same bench, run
+again by hand with the areas (branch window, 2026-12-20, schematic; run folders `build/runs/cp`
+and `build/runs/cpchk/prevcp` of the worktree), gives:
+
+| figure | tt | ss | tt, bias of branch bias | budget |
+|---|---|---|---|---|
+| Icp up / dn, centre band, uA | 39.14 / 39.16 | 43.91 / 43.98 | 39.56 / 39.58 | 40 |
+| up/dn mismatch, centre band | -0.06 % | -0.17 % | -0.05 % | <= 2 % |
+| up/dn mismatch, outer span (+ / -) | **-2.16 / +2.12 %** | **-2.94 / +3.17 %** | **-2.08 / +2.04 %** | <= 2 % |
+| least pulse current over the span, % of centre (up / dn) | 97.9 / 97.8 | 96.8 / 96.3 | | >= 90 % |
+| common-mode error after release, mV | 5.9 | 11.3 | 6.1 | +-20 |
+| DC Icp at vd = 0, uA; worst DC mismatch over the span | 41.49; 0.27 % | 45.97; 0.30 % | | |
+| pump supply current, uA | 243.7 | 261.2 | | |
+| CPU minutes of the bench | 2.2 | 2.1 | not timed | |
+
+The first two columns use this branch's constant-gm bias, the third the resistorless bias of
+branch bias (20.0 uA at tt). The junction charge on the steering nodes doubled the pulsed
+mismatch of one-sided pulse trains, which now misses 2 % over the span's outer parts at tt and
+ss. Four attempts and why the best of them was taken back out are in
+doc/notes/cp-junction-mismatch.md. In the third column's run the bench's DC part read a least DC
+current of 49.8 % over the span, which its transient does not show; it was not looked into.
+
 Pulsed figures (transient part of the bench): 400 MHz cycles, 500 ps pulses (40 ps edges) swept
 vd 0 -> negative end -> positive end -> 0; Icp of a pulse = C dvd / (2 x 500 ps), C measured in
 the same run. Bands of vd: centre |vd| < 0.1 V; outer span 0.2 < |vd| <= 0.4 V; range ends

@@ -5,6 +5,16 @@ benches `benches/pd_char.sp` and `benches/div8_char.sp` run by hand at each corn
 1.80 V; ss 125 °C 1.71 V; ff -40 °C 1.89 V), ngspice 45, one thread, `method=trap`. No
 mismatch run yet: the detector's offset below is the systematic one.
 
+Every device carries its junction areas and perimeters (ad = as = 0.29 W, pd = ps =
+2 (W + 0.29)). The first cut rounded the areas to two digits (0.12 for 0.1218 um², up to 1.6 %
+low); they are now exact. Both benches were run again at tt afterwards (branch window,
+2026-12-20, run folders `build/runs/pd` and `build/runs/div8` of the worktree, schematic) and
+printed the tt column below to the last digit shown: least width 207.81 ps, skew -0.03 ps,
+offset +0.03 ps, arming right up to 1,000 ps with no wrong period; the divider ok from 25 to
+3,000 MHz and from any start. They took 20.7 and 8.3 CPU minutes. ss and ff were not run again:
+the change is under 2 % of a drain area, and the margins are wide (least width 158 ps at ff
+against 100 ps, skew 0.03 ps against 10 ps, divider range 3x the 1 GHz asked).
+
 ## `dll_pd`: self-initialising three-state detector
 
 Ports `ref fb en up upb dn dnb vdd vss`; ref = `ext_clk`, fb = `int_clk`.
