@@ -17,13 +17,15 @@ from measure import figure, note             # noqa: E402
 # with the target t_e growing by STEP a cycle, at one tap count and Vctrl centred. Three
 # stretches with jumps between: around zero (early, lag, lead), around W (late, and td_c), both
 # with pd_en low, then around zero again with the PD on. The PD's pulses reach the pump, which
-# centre holds only through its switch's resistance, so they move vd and the line's delay (the
-# loop closes weakly and pulls t_e toward the PD's zero): they run last, on their own stretch.
+# centre holds only through its switch's resistance, so they move vd and the line's delay: the
+# loop closes and holds t_e wherever it starts. The PD runs last, on its own stretch, which
+# steps PD_STEP a cycle so that t_e crosses the PD's zero before vd can follow.
 F_NOMINAL = 400e6
 ZERO_SPAN = (-180e-12, 180e-12)   # lead's and lag's thresholds are read out to +-160 ps
 W_SPAN = (1.05, 1.75)         # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
-PD_SPAN = (-100e-12, 100e-12)
+PD_SPAN = (-150e-12, 150e-12)
 STEP = 8e-12
+PD_STEP = 25e-12              # faster than the pump's pull can follow
 SETTLE = 8                    # cycles at the first target while the line fills and clr is high
 SKIP = 3                      # cycles read after a jump, while the line settles
 PRE_CYCLES = 12               # the pre-run's, at 400 MHz
@@ -128,7 +130,8 @@ def targets(td_c):
     and the index where each stretch starts."""
     parts = [np.arange(ZERO_SPAN[0], ZERO_SPAN[1] + STEP / 2, STEP),
              np.arange(W_SPAN[0] * td_c, W_SPAN[1] * td_c + STEP / 2, STEP),
-             np.arange(PD_SPAN[0], PD_SPAN[1] + STEP / 2, STEP)]
+             np.concatenate([np.full(SKIP + ARM, PD_SPAN[0]),
+                             np.arange(PD_SPAN[0], PD_SPAN[1] + PD_STEP / 2, PD_STEP)])]
     starts = np.cumsum([SETTLE] + [len(p) for p in parts[:-1]])
     return np.concatenate([np.full(SETTLE, parts[0][0])] + parts), list(starts)
 

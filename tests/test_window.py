@@ -221,9 +221,11 @@ def test_schedule_lands_on_targets(m):
     want = np.array([target[i:i + m].mean() if i + m <= target.size else np.nan for i in n])
     ok = ~np.isnan(want)
     assert t_e[ok] == pytest.approx(want[ok], abs=1e-15)
-    for a, b in zip(starts, starts[1:] + [target.size]):
+    zero, late, pd = starts
+    for a, b, step in ((zero, late, STEP), (late, pd, STEP),
+                       (pd + window.SKIP + window.ARM, target.size, window.PD_STEP)):
         steps = np.diff(t_e[a:b - m + 1])
-        assert steps == pytest.approx(STEP, abs=1e-16)
+        assert steps == pytest.approx(step, abs=1e-16)
 
 
 def test_read_sweep_m1():
