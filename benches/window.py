@@ -21,8 +21,10 @@ from measure import figure, note             # noqa: E402
 # loop closes and holds t_e wherever it starts. The PD runs last, on its own stretch, which
 # steps PD_STEP a cycle so that t_e crosses the PD's zero before vd can follow.
 F_NOMINAL = 400e6
-ZERO_SPAN = (-180e-12, 180e-12)   # lead's and lag's thresholds are read out to +-160 ps
-W_SPAN = (1.05, 1.75)         # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
+# The line's delay at the sweep's periods comes out up to 75 ps longer than the pre-run's at
+# 400 MHz (t_e above its target), so each stretch reaches that much lower than its thresholds.
+ZERO_SPAN = (-240e-12, 170e-12)   # lead's and lag's thresholds are read out to +-160 ps
+W_SPAN = (0.9, 1.65)          # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
 PD_SPAN = (-150e-12, 150e-12)
 STEP = 8e-12
 PD_STEP = 25e-12              # faster than the pump's pull can follow

@@ -15,7 +15,10 @@ by some millivolts, the line's delay follows, and a weak loop pulls t_e toward t
 With 16 taps in the path its gain compressed the sweep to about 0.45 of its set size.
 
 **Fix.** The window's samplers and td_c are read with pd_en low (Vctrl exactly centred), on two
-stretches: around zero and around W. The PD runs last, on a stretch of its own around zero,
-where the loop's pull only narrows the t_e it covers; its zero is read against the t_e
-measured at the ports, cycle by cycle. The readers take samples in order of t_e rather than in
-time order, so a cycle that steps back by a picosecond or two is no error.
+stretches: around zero and around W. The PD runs last, on a stretch of its own. At 8 ps a cycle
+that stretch still stayed 50-70 ps short of the PD's zero (ss, t_e -70 to -49 ps for targets
+-100 to +100 ps, up - dn from -56 to -41 ps): the loop held t_e. It now steps 25 ps a cycle
+from -150 to +150 ps, faster than vd can follow, and the zero is interpolated between the two
+cycles on either side (up - dn is linear there, 1.13 ps/ps in pd_char). The readers take
+samples in order of t_e rather than in time order, so a cycle that steps back by a picosecond
+or two is no error.
