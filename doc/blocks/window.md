@@ -1,113 +1,99 @@
 # dll_window: window detector and lock samplers
 
-File: `spice/dll_window.spice`. Bench: `benches/window_char.sp` (plain ngspice deck; the note at
-its top says how to run it and how to switch corner). Ports: `ext int vctrl vctrlb ib clr early
-late lag lead alive vdd vss` (unchanged).
+File: `spice/dll_window.spice`. Bench: `benches/window.py` (`signoff sim signoff/impasta.toml
+window --corner tt`), rows `window_width`, `window_max`, `early_zero`, `lag_threshold`,
+`lead_threshold`. The characterisation deck `benches/window_char.sp` (the block alone, ideal
+clocks) still runs, but its figures are not the rows'.
 
-This is the second, leaner cut: 199 transistors instead of 424, about 0.48 mA instead of
-1.0 mA at tt and 400 MHz, with the same function (architecture §2-3, design review R1, R4, R6,
-conventions "Window samplers").
+## Design
 
-## What it is
+ext and int each pass one CMOS-to-CML converter (`dll_window_c2l`, 25 uA, quarter-cell loads on
+vbp) and come back to CMOS through one CML-to-CMOS converter each (`dll_window_l2c`): ext's to
+`e0`, int's to `c0`, the clock of every sampler. Because both paths are the same subcircuits
+with the same pin loads, early's zero sits near t_e = 0. ext's CML also drives one
+`dll_delay_cell`, the line's own subcircuit on the same vctrl and vctrlb, under the line's own
+`dll_replica_bias`, with added load (MIM 2.9 x 2.9 um and two lvt gates W4 a side); a third
+converter turns its output into `e2` (extClkD). W is therefore one line cell plus a fixed load,
+and it follows td_c over the span and the corners. The replica bias's diode on `ib` is the
+block's reference device, and its vbp biases every CML load of the block. The block's file
+includes `spice/dll_line.spice` for the two subcircuits, so a deck that includes both files
+reads them once (ngspice keeps the first definition and warns about the second).
 
-- ext and int each pass one CMOS-to-CML converter (`dll_window_c2l`, 25 uA, quarter-cell loads
-  on the line's vbp). Each CML signal goes back to CMOS through the same converter
-  (`dll_window_l2c`: lvt followers 2 x 5 uA, nmos pair 20 uA, pmos mirror, two inverters):
-  ext's to `e0`, int's to `c0` (the sampling clock). ext's CML also drives the replica cell
-  (`dll_window_cell`, a copy of the line's `dll_delay_cell` on vctrl / vctrlb) with added load
-  (MIM 2.7 x 2.7 um plus two lvt gates W=4 L=0.15 a side), whose output passes a third
-  converter to `e2` (extClkD). int's CML carries a dummy of the cell's input pair (drains on
-  vdd, tail W=1 L=1 on vctrl, about 19 uA) so both CML nodes are loaded alike (R1).
-- delta: `dll_window_dly`, a current-starved inverter (pull-down through a W=3 L=1 mirror of ib,
-  no static current) and a restoring inverter. `e1` = e0 + delta (lag's data), `c1` = c0 +
-  delta (lead's clock). Only the rising edges are timed, so only that edge is starved.
-- Four sense-amplifier flops (`dll_window_saff`: StrongARM + NAND latch, static outputs), no
-  pin buffers; each data net's complement comes from one minimum inverter. early = (c0, e0),
-  late = (c0, e2), lag = (c0, e1), lead = NOT(c1, e0). The outputs are the NAND latches'.
-- Pin loads: c0 drives three flop clocks, a delta element and alive's gate; e0 and e2 carry
-  dummy gates (nfet + pfet, source and drain on their rail) to the same load, and e1 to c1's.
-- alive: a three-nfet stack (clrb, c1b, c0) pulls the latch node low for about delta after each
-  converted int rise (c0 high, c1 not yet); clr = 1 clears it through a pfet and blocks the set;
-  a weak keeper (L = 1) holds it. A stopped int (high or low) cannot set it (R6).
-- `dll_window_rbias`: an exact copy of `dll_replica_bias` (less its reference diode), 100 uA.
-- Nodes `e0` and `e2` keep their names and meaning (CMOS, rising with ext and with extClkD):
-  benches/line.py reads their edges.
+delta is a current-starved inverter and a restoring inverter (`dll_window_dly`): `e1` = e0 +
+delta is lag's data, `c1` = c0 + delta is lead's clock. The lead side's element is starved a
+little harder (pull-down W 2.6 um against 3 um), because with equal elements lead's threshold
+came out about 35 ps nearer zero than lag's. Four sense-amplifier flops with NAND latches give
+static outputs. `e0` carries more gate load than `c0`: with ext_clk from its driver and int_clk
+from the output buffer, early's zero sat about 30 ps early at tt, 17 ps ahead of the PD's.
 
-What changed from the first cut, and why it is smaller: the two CML delta buffers and their two
-converters became two current-starved CMOS delays (-42 devices, -180 uA static); the dummy
-replica cell became its input pair on a small tail (-7 devices, -80 uA); the converters run at
-25 / 30 uA instead of 50 / 40 uA (-80 uA) and lost the complement branches the old flops needed
-(-26 devices); the flops lost their 12 pin-buffer inverters each (-96 devices); the 25 output,
-dummy and pin-count inverters became 6 dummy gates and 3 complement inverters (-38 devices: the
-flops' own latches drive the outputs); alive went from 28 devices to 12. Dynamic current fell
-with the gate count.
+alive is pulled set for about delta after each converted int edge and cleared while clr = 1; a
+stopped int (high or low) cannot set it. Every device carries its junction areas.
+
+| port | dir | meaning |
+|---|---|---|
+| `ext`, `int` | in | ext_clk, int_clk (CMOS) |
+| `vctrl`, `vctrlb` | in | the line cells' tail gates |
+| `ib` | in | 20 uA from dll_bias into the reference diode |
+| `clr` | in | 1 clears alive |
+| `early`, `late`, `lag`, `lead`, `alive` | out | CMOS, static between int's rising edges |
+
+## The bench
+
+`benches/window.py` runs dll_core with Vctrl centred (centre = 1), ext_clk from a PWL source
+through two kit inverters and int_clk from the output buffer with 50 fF on the port. A short
+open-loop pre-run at 400 MHz gives the delay of every tap count and td_c. The sweep then picks
+a tap count and the m whole periods of latency that put its middle near 400 MHz, and sets
+ext_clk's period cycle by cycle so that int's edge moves 8 ps a cycle against ext's:
+-240..+170 ps (early, lag, lead) and 0.9..1.65 td_c (late, and td_c on the line's taps 1 and
+16) with pd_en low, then -150..+150 ps at 25 ps a cycle with the PD on, for its zero (the t_e
+where up and dn are equally wide). Each sampler's switching point lies midway between the nearest samples on either
+side; t_e is measured at the ports for every cycle. alive must be low at the end of a clr pulse
+while int runs, high at the end of the sweep, and low after a second clr pulse once ext_clk has
+stopped. The PD runs last because its pulses move vd through the centring switch
+(doc/notes/window-bench-pd-loop.md). The readers are tested in `tests/test_window.py`.
 
 ## Measured
 
-Bench: `benches/window_char.sp` (this version), run in the designer's run folder
-(/work/runs/window2, one ngspice, one thread) as `wc_tt.sp`, `wc_ss.sp`, `wc_ff.sp`: the bench
-with its four CORNER lines set and the include paths made absolute; logs `wc_<corner>.log`.
-Centre of the span (I2 = 75 uA, I1 = 25 uA into copies of the line's tail devices), ideal ib
-= 20 uA. td_c: one delay of a line-like chain of the line's own `dll_delay_cell` under the
-line's own `dll_replica_bias` (spice/dll_line.spice, included by the bench). Thresholds from
-6 ps steps (±3 ps), W at the ports from 6 ps steps around the coarse value. Current: the
-block's mean supply current over run A plus ib's 20 uA.
+All figures are schematic, from `signoff sim ... window` on 2026-12-20/21 in this worktree,
+and every switching point is t_e at the ports (int_clk's rising edge minus ext_clk's).
 
-| corner | f (MHz) | td_c (ps) | W at the ports (ps) | W / td_c | early's zero (ps) | lag (ps) | lead (ps) | current (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt 27 C 1.80 V | 400 | 156.9 | 221.2 | 1.41 | -3 | +135 | -135 | 481 |
-| tt 27 C 1.80 V | 500 | 156.7 | 214.8 | 1.37 | -3 | +135 | -135 | 512 |
-| ss 125 C 1.71 V | 400 | 162.3 | 227.2 | 1.40 | +3 | +135 | -135 | 465 |
-| ss 125 C 1.71 V | 500 | 162.0 | 229.3 | 1.42 | +3 | +135 | -135 | 496 |
-| ff -40 C 1.89 V | 400 | 156.2 | 221.2 | 1.42 | -3 | +129 | -129 | 498 |
-| ff -40 C 1.89 V | 500 | 155.9 | 208.8 | 1.34 | -9 | +129 | -129 | 530 |
+Run A: the circuits of this branch at commit 04955ab with the line, receiver, mux and output
+buffer of branch line and the bias generator of branch bias (a private copy of the
+configuration pointing at those files, `build/merged/impasta.toml`), bench as of commit 27db125
+(the PD's stretch at 8 ps a cycle). Run B: branch window after `git merge main` (commit
+11bc370, which adds the control buffer of branch buf), bench as of commit bbc819d.
 
-Limits: W = 1.25..1.5 td_c and <= 0.8 ns, early's zero within ±20 ps, delta = 140 ± 20 ps
-(lag and lead thresholds ±120..160 ps): met at every corner and frequency run. W / td_c is
-W at the ports over td_c; the bench also prints it with W taken from early's zero (1.38 to 1.44
-everywhere). W at the ports moves 6 ps (tt) and 12 ps (ff) between 400 and 500 MHz: one step of
-run C, plus early's zero at ff (-3 / -9 ps). The current is at most 530 uA (ff, 500 MHz);
-tt: 481 uA at 400 MHz, 512 uA at 500 MHz, against the first cut's 995 uA at 400 MHz.
+| figure | A, tt | A, ss | B, tt | limit |
+|---|---|---|---|---|
+| td_c at the span's centre (ps) | 276.3 | 255.7 | 215.9 | |
+| W (ps) | 352.2 | 362.9 | 221..289 (a) | <= 800 |
+| W / td_c | **1.27** | 1.42 | **1.02..1.34** (a) | 1.25..1.5 |
+| early's zero (ps) | -0.6 | -4.6 | -7.5 (b) | |
+| the PD's zero (ps) | -15.2 | not crossed (c) | -11.5 | |
+| early's zero - the PD's (ps) | +14.7 | | +4.0 | +-20 |
+| lag threshold (ps) | 135.4 | 136.8 | **120.5** (b) | 120..160 |
+| lead threshold (ps) | 138.1 | **157.4** | > 130 (a) | 120..160 |
+| least up or dn pulse (ps) | 218.2 | | 215.1 | >= 100 |
+| alive | ok | ok | ok | |
+| CPU minutes | 11.8 | 9.7 | 10.2 | < 15 |
 
-- alive (every corner, both frequencies, run A map): cleared while clr = 1, set by the first
-  converted int edge after clr falls (at ss 500 MHz the converted edge of cycle 15 came about
-  40 ps before clr began to fall and its set pulse, about delta long, outlasted clr, so alive
-  read 1 one cycle earlier: the intended behaviour, set by an edge once clr is 0); with int stopped low, 0 after a clr pulse (run D: below 1 uV
-  at tt and ff, 11 uV at ss).
-- vbp of the window's copy against the line's replica: 0.8353 / 0.8358 V tt, 0.6636 / 0.6638 V
-  ss, 0.9994 / 0.9996 V ff.
-- early's T/2 boundary (run A, T/32 steps): early falls between t_e = 1219 and 1297 ps at
-  400 MHz (T/2 = 1250) at every corner, and between 975 and 1038 ps (tt, ff) / 913 and 975 ps
-  (ss) at 500 MHz (T/2 = 1000), as in the first cut.
-- Transistor count: 199 sky130 fet instances after flattening (205 counting m); the first cut
-  counts 424 (434) the same way. (Count by a short script in the run folder; the first cut's
-  datasheet quoted 397 by another count.) By part: reference 1, replica bias 12, two input
-  converters 22, replica cell 10 + 2 load gates, dummy input pair 3, three CML-to-CMOS
-  converters 39, two delta elements 10, complements 6, four flops 76, load dummies 6, alive 12.
-- Static current by design (mirror ratios of ib): reference 20, replica bias 100, input
-  converters 50, replica cell 100 (I1 + I2), dummy pair 19, output converters 90: 379 uA; the
-  rest (about 100 uA at 400 MHz, 130 uA at 500 MHz) is switching.
-- Simulation cost: the bench's two frequencies took 276 s at tt, 244 s at ss and 381 s at ff
-  (first cut: about 7 min a frequency at tt).
-- td_c and the first cut's figures: the first bench's mux-pair tap load had its drains on a
-  node named vdd inside the subcircuit, which ngspice keeps local (floating drains); it gave
-  td_c = 169.3 ps at tt against 156.9 ps with the drains on vdd (td_c check deck `tdc.sp`, same
-  run folder, the line's cell in both chains). The first cut's W / td_c (1.37 at tt, 1.34 at
-  ss) was read against the high td_c: against 156.9 ps its tt W of 233 ps is 1.49. The bench
-  now passes vdd in; note doc/notes/window-bench-tapload.md.
+(a) Outside the stretch: the line's delay at the sweep's periods came out 50-75 ps longer than
+at the pre-run's 400 MHz, so the stretches started above lead's threshold and above W. The
+stretches now reach 60 ps lower (commit 46fa964). (b) From the two samples on either side
+(7 ps apart), read by hand from the run's waveforms. (c) The PD's stretch at 8 ps a cycle could
+not pull t_e across the PD's zero (doc/notes/window-bench-pd-loop.md); it now steps 25 ps.
 
-Runs that shaped it (same run folder, path-check decks `quick*.sp`, `q2_*.sp`): the half-current
-copy of the replica bias put vbp 6 mV low at tt, 15 mV high at ss and 14 mV low at ff and
-moved W by -2 % / +2 % (tt / ss) against the exact copy, so the exact copy stays; a 10 uA pair
-in the CML-to-CMOS converter made its falling edge lag its rising one by about 115 ps at tt
-(early's T/2 boundary near 1.3-1.4 ns at 400 MHz) and W grow 7.6 % from tt to ss against
-td_c's 3.4 %; at 20 uA: 31 ps and 6.7 %. With both, the first full tt/ss/ff set (W / td_c 1.37,
-1.51, 1.30 at 400 MHz) was out at ss. Design failure on the way: doc/notes/window-alive-pulse.md.
+The window was tuned in the last hour before the circuits were frozen from the first sweeps of
+run A at tt and ss (early's zero at -32 ps then, the PD's at -15 ps, lag 116 ps): more gate
+load on e0 moved early's zero by +31 ps (about twice the estimate), the lead side's delta
+lengthened, and the replica's MIM went from 2.7 to 2.9 um. Left thin: W / td_c at tt (1.27 in
+run A, below 1.34 in run B against td_c 216 ps), lead at ss (157 ps) and lag at tt in run B
+(120.5 ps). Their next steps: more replica load (W grows with the MIM and the two lvt gates),
+and the two delta elements' widths set from one run at all three corners.
 
 ## Not done
 
-- Mismatch (aperture and path match, delta) has not been run; nor a span sweep (W / td_c away
-  from the centre of the span), nor ib at its ±15 % corners (delta scales as 1/ib in its ramp
-  part, roughly like the CML delta buffer of the first cut).
-- The closed-loop decks have not been rerun with this version (their CPU time is the point of
-  the change: to be measured by the loop's owner).
+- Mismatch (aperture, path match, delta) has not been run, nor the window away from the span's
+  centre.
+- The bench sweeps the period by about ±10 % around its middle, so each switching point is read
+  at a slightly different frequency (printed beside it).
