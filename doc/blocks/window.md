@@ -43,7 +43,7 @@ stopped int (high or low) cannot set it. Every device carries its junction areas
 through two kit inverters and int_clk from the output buffer with 50 fF on the port. A short
 open-loop pre-run at 400 MHz gives the delay of every tap count and td_c. The sweep then picks
 a tap count and the m whole periods of latency that put its middle near 400 MHz, and sets
-ext_clk's period cycle by cycle so that int's edge moves 8 ps a cycle against ext's:
+ext_clk's period cycle by cycle so that int's edge moves 10 ps a cycle against ext's:
 -240..+170 ps (early, lag, lead) and 0.9..1.65 td_c (late, and td_c on the line's taps 1 and
 16) with pd_en low, then -150..+150 ps at 25 ps a cycle with the PD on, for its zero (the t_e
 where up and dn are equally wide). Each sampler's switching point lies midway between the nearest samples on either
@@ -63,25 +63,28 @@ configuration pointing at those files, `build/merged/impasta.toml`), bench as of
 (the PD's stretch at 8 ps a cycle). Run B: branch window after `git merge main` (commit
 11bc370, which adds the control buffer of branch buf), bench as of commit bbc819d.
 
-| figure | A, tt | A, ss | B, tt | limit |
-|---|---|---|---|---|
-| td_c at the span's centre (ps) | 276.3 | 255.7 | 215.9 | |
-| W (ps) | 352.2 | 362.9 | 221..289 (a) | <= 800 |
-| W / td_c | **1.27** | 1.42 | **1.02..1.34** (a) | 1.25..1.5 |
-| early's zero (ps) | -0.6 | -4.6 | -7.5 (b) | |
-| the PD's zero (ps) | -15.2 | not crossed (c) | -11.5 | |
-| early's zero - the PD's (ps) | +14.7 | | +4.0 | +-20 |
-| lag threshold (ps) | 135.4 | 136.8 | **120.5** (b) | 120..160 |
-| lead threshold (ps) | 138.1 | **157.4** | > 130 (a) | 120..160 |
-| least up or dn pulse (ps) | 218.2 | | 215.1 | >= 100 |
-| alive | ok | ok | ok | |
-| CPU minutes | 11.8 | 9.7 | 10.2 | < 15 |
+| figure | A, tt | A, ss | B, tt | B, ff | limit |
+|---|---|---|---|---|---|
+| td_c at the span's centre (ps) | 276.3 | 255.7 | 215.9 | 202.9 | |
+| W (ps) | 352.2 | 362.9 | 221..289 (a) | 205..264 (a) | <= 800 |
+| W / td_c | **1.27** | 1.42 | **1.02..1.34** (a) | **1.01..1.30** (a) | 1.25..1.5 |
+| early's zero (ps) | -0.6 | -4.6 | -7.5 (b) | about -9 (d) | |
+| the PD's zero (ps) | -15.2 | not crossed (c) | -11.5 | -9.7 | |
+| early's zero - the PD's (ps) | +14.7 | | +4.0 | about 0 | +-20 |
+| lag threshold (ps) | 135.4 | 136.8 | **120.5** (b) | **115** (b) | 120..160 |
+| lead threshold (ps) | 138.1 | **157.4** | > 130 (a) | > 139 (a) | 120..160 |
+| least up or dn pulse (ps) | 218.2 | | 215.1 | 161.4 | >= 100 |
+| alive | ok | ok | ok | ok | |
+| CPU minutes | 11.8 | 9.7 | 10.2 | **16.6** | < 15 |
 
 (a) Outside the stretch: the line's delay at the sweep's periods came out 50-75 ps longer than
 at the pre-run's 400 MHz, so the stretches started above lead's threshold and above W. The
 stretches now reach 60 ps lower (commit 46fa964). (b) From the two samples on either side
 (7 ps apart), read by hand from the run's waveforms. (c) The PD's stretch at 8 ps a cycle could
 not pull t_e across the PD's zero (doc/notes/window-bench-pd-loop.md); it now steps 25 ps.
+(d) At ff early read 1 at -13 ps, 0 at -5 ps and 1 from 0 ps on: one sample out of order near
+its zero, which the reader refuses, so the run gave no figures. The ff run took 16.6 CPU
+minutes at 8 ps a cycle; the bench now steps 10 ps (commit after 46fa964).
 
 The window was tuned in the last hour before the circuits were frozen from the first sweeps of
 run A at tt and ss (early's zero at -32 ps then, the PD's at -15 ps, lag 116 ps): more gate
