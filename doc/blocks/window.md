@@ -84,7 +84,7 @@ stretches now reach 60 ps lower (commit 46fa964). (b) From the two samples on ei
 not pull t_e across the PD's zero (doc/notes/window-bench-pd-loop.md); it now steps 25 ps.
 (d) At ff early read 1 at -13 ps, 0 at -5 ps and 1 from 0 ps on: one sample out of order near
 its zero, which the reader refuses, so the run gave no figures. The ff run took 16.6 CPU
-minutes at 8 ps a cycle; the bench now steps 10 ps (commit after 46fa964).
+minutes at 8 ps a cycle; the bench now steps 10 ps (commit ba3038e).
 
 The window was tuned in the last hour before the circuits were frozen from the first sweeps of
 run A at tt and ss (early's zero at -32 ps then, the PD's at -15 ps, lag 116 ps): more gate
