@@ -13,6 +13,9 @@
 * y > -1 (end stops, gain 20), so after each input crossing y ramps from -1 towards +1 and
 * crosses zero td (plus a fixed fraction of the input's edge) later. Outputs take tanh(y/0.15):
 * edges of about 0.45 td (10-90 %). 1 Gohm on each y keeps the operating point regular.
+* Beyond the end stops a 10 mS limiter (b_h) holds y near +-1: without it y has no DC path
+* there, Newton steps swing it by megavolts, and the operating point of a deck with
+* transistor blocks around the model does not converge. The ramp never reaches it.
 .subckt dll_mux16 t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n
 + t9_p t9_n t10_p t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n t16_p t16_n
 + sel0 sel1 sel2 sel3 ib out_p out_n vdd vss
@@ -48,6 +51,7 @@ b_x  x 0 v = tanh(v(l4_0)/0.375)
 b_y  0 y i = {1p/td}*v(x)*(v(x) > 0 ? max(min(20*(1 - v(y)), 1), 0) : max(min(20*(1 + v(y)), 1), 0))
 c_y  y 0 1p
 r_y y 0 1G
+b_h y 0 i = 0.01*(max(v(y) - 1, 0) + min(v(y) + 1, 0))
 b_p  out_p vss v = v(vdd,vss) - 0.2 + 0.2*tanh(v(y)/0.15)
 b_n  out_n vss v = v(vdd,vss) - 0.2 - 0.2*tanh(v(y)/0.15)
 .ends dll_mux16
