@@ -74,6 +74,15 @@ def clock(name, vdd, period, delay=0.0, edge=50e-12):
     return f"v{name} {name} 0 pulse(0 {vdd:.4f} {delay:.6g} {edge:.3g} {edge:.3g} {high:.6g} {period:.6g})\n"
 
 
+def driver(name, vdd, period, delay=0.0, edge=100e-12):
+    """A clock reaching node `name` through 50 ohm with 100 ps edges (architecture section 6,
+    L11): the source sits on node `name`_source, first rising edge at `delay`."""
+    high = period / 2 - edge
+    return (f"v{name} {name}_source 0 pulse(0 {vdd:.4f} {delay:.6g} {edge:.3g} {edge:.3g} "
+            f"{high:.6g} {period:.6g})\n"
+            f"r{name} {name}_source {name} 50\n")
+
+
 def level(name, vdd, value):
     """A static logic level on a node: 0 or 1."""
     return f"v{name} {name} 0 {vdd if value else 0:.4f}\n"
@@ -125,3 +134,45 @@ LOCK_OPTIONS = ".options method=trap noopiter chgtol=1e-13\n"
 
 # The last lines of every .control block: the mark that run() looks for.
 DONE = "echo bench_done\n"
+
+
+def held(vdd, inv, taps, pd_en_at=None, centre_until=None):
+    """The logic's outputs held as levels: inv, sel = taps - 1, clr 0; pd_en rising at
+    `pd_en_at` (never if None); centre high until `centre_until` (low throughout if None)."""
+    sel = taps - 1
+    text = "".join(level(n, vdd, v) for n, v in
+                                 [("inv", inv), ("clr", 0)] + [(f"sel{i}", (sel >> i) & 1) for i in range(4)])
+    for name, t_switch, start in (("pd_en", pd_en_at, 0), ("centre", centre_until, 1)):
+        if t_switch is None:
+            text += level(name, vdd, 0)
+        else:
+            a, b = (0, vdd) if start == 0 else (vdd, 0)
+            text += (f"v{name} {name} 0 pwl(0 {a:.4f} {t_switch:.6g} {a:.4f} "
+                     f"{t_switch + 50e-12:.6g} {b:.4f})\n")
+    return text
+
+
+def preset(vcm, vd):
+    """The pump's capacitors preset to vcm +- vd/2 (an .ic, released when the transient starts)."""
+    return f".ic v(xcore.vcp_p)={vcm + vd / 2:.5f} v(xcore.vcp_n)={vcm - vd / 2:.5f}\n"
+
+
+def without_subckts(text, names):
+    """A netlist's text with the .subckt ... .ends blocks of the given names left out."""
+    names = {n.lower() for n in names}
+    kept, skipping, found = [], False, set()
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if not skipping and head == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+            found.add(words[1].lower())
+            continue
+        if skipping:
+            if head == ".ends":
+                skipping = False
+            continue
+        kept.append(line)
+    if skipping or found != names:
+        raise ValueError(f"subcircuits not found whole in the netlist: {', '.join(sorted(names - found)) or 'an .ends'}")
+    return "".join(kept)

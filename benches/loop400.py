@@ -53,18 +53,18 @@ SAVED = ["ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n", "sel0", "sel1", "se
          "centre", "pd_en", "locked", "cal_fail"]
 
 
-def pre_run(c):
+def pre_run(c, clock=None, options=None):
     """Open loop, taps = 4, inv = 0, centred: the delay still needed at the third cycle."""
     text = (f"loop400 pre-run: open loop at taps = 4, inv = 0, Vctrl centred\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + deck.clock("ext_clk", c.vdd, T)
+            + (clock or deck.clock("ext_clk", c.vdd, T))
             + deck.core()
             # the logic's outputs held: inv 0, sel 3 (taps 4), centre 1, PD off, clr 0
             + "".join(deck.level(n, c.vdd, v) for n, v in
                       [("inv", 0), ("sel0", 1), ("sel1", 1), ("sel2", 0), ("sel3", 0),
                        ("centre", 1), ("pd_en", 0), ("clr", 0)])
-            + deck.OPTIONS
+            + (options or deck.OPTIONS)
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + f"tran 5p {4 * T:.6g} 0 {T / STEPS:.6g}\n"
             + "wrdata pre.txt v(ext_clk) v(int_clk)\n"
@@ -81,7 +81,7 @@ def pre_run(c):
     return needed
 
 
-def main_run(c, mode):
+def main_run(c, mode, clock=None, options=None):
     write = mode != MODE_AUTO_RELOCK
     # reg_we high for 30 ns up to T_WRITE_END: at least one clk_div edge after the reset's release
     # (the logic leaves reset on the second divided edge); a second write restarts again.
@@ -98,14 +98,14 @@ def main_run(c, mode):
     text = (f"loop400 main run: transistor loop with the logic, 400 MHz, {c.name}\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + deck.clock("ext_clk", c.vdd, T)
+            + (clock or deck.clock("ext_clk", c.vdd, T))
             + deck.core()
             # rst_n starts high and falls at 10 ps: the logic sees the asserting edge
             + f"vrst_n rst_n 0 pwl(0 {c.vdd:.4f} 10p {c.vdd:.4f} 60p 0 {T_RESET:.6g} 0 "
               f"{T_RESET + 50e-12:.6g} {c.vdd:.4f})\n"
             + we + regs
             + deck.logic(c.vdd)
-            + deck.LOCK_OPTIONS
+            + (options or deck.LOCK_OPTIONS)
             + ".save " + " ".join(f"v({n})" for n in SAVED) + "\n"
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             # the run goes in 100 ns pieces, each printing its progress to the log, until
@@ -140,7 +140,14 @@ def main_run(c, mode):
     return cpu
 
 
-def evaluate(c, mode, cpu):
+def evaluate(c, mode, cpu, prefix=""):
+    """Print the lock figures, each name after `prefix`, and return them by name."""
+    result = {}
+
+    def report(name, value):
+        result[name] = value
+        figure(prefix + name, value)
+
     w = measure.read_wrdata(os.path.join(c.dir, "loop400.txt"))
     t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
@@ -166,7 +173,7 @@ def evaluate(c, mode, cpu):
     if before.size == 0:
         sys.exit("no int_clk edge before the logic's first decision")
     needed = measure.needed_delay(ext, before[-1:])[0]
-    figure("start_error_deg", 360 * needed / T)
+    report("start_error_deg", 360 * needed / T)
 
     locked_hi = w["locked"] > half
     rise = t[1:][locked_hi[1:] & ~locked_hi[:-1]]
@@ -177,19 +184,20 @@ def evaluate(c, mode, cpu):
     err = measure.phase_error(last_ext, fb, period=T, strict=False)
     good = err[~np.isnan(err)]
     within = good.size >= HOLD_CYCLES - 2 and bool((abs(good) <= ERROR_LIMIT).all())
-    figure("locked", int(ok_flag and within and rise.size > 0))
+    report("locked", int(ok_flag and within and rise.size > 0))
     if rise.size:
-        figure("lock_cycles", (rise[0] - T_RESET) / T)
+        report("lock_cycles", (rise[0] - T_RESET) / T)
     if good.size:
-        figure("error_ps", good.mean() * 1e12)
-        figure("error_pp_ps", measure.peak_to_peak(good) * 1e12)
-    figure("taps", 1 + sum(level_at(f"sel{i}", t_end) << i for i in range(4)))
-    figure("inv", level_at("inv", t_end))
-    figure("cal_fail", level_at("cal_fail", t_end))
-    figure("cpu_minutes", cpu / 60)
+        report("error_ps", good.mean() * 1e12)
+        report("error_pp_ps", measure.peak_to_peak(good) * 1e12)
+    report("taps", 1 + sum(level_at(f"sel{i}", t_end) << i for i in range(4)))
+    report("inv", level_at("inv", t_end))
+    report("cal_fail", level_at("cal_fail", t_end))
+    report("cpu_minutes", cpu / 60)
     note(f"{c.name}: start inversion {'set' if mode & MODE_START_INV else 'clear'}; "
          f"run ended at {t_end * 1e9:.1f} ns; locked flag rose at "
          f"{', '.join(f'{x * 1e9:.1f} ns' for x in rise) or 'never'}")
+    return result
 
 
 def main():
