@@ -1,0 +1,236 @@
+"""Tests of benches/lockcheck.py and deck.without_subckts on edge lists with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+import deck
+import lockcheck
+from measure import MeasureError
+
+T = 2.5e-9
+T_FB = 4e-9
+PS = 1e-12
+
+
+def ten(errors_ps):
+    return np.array(errors_ps, dtype=float) * PS
+
+
+# ---------------------------------------------------------------------------------------------
+# count_ok
+
+def test_count_ok_clean_run():
+    assert lockcheck.count_ok(ten([40, 35, 31, 27, 24, 21, 19, 17, 15, 13]), [0] * 10, [0] * 10)
+
+
+@pytest.mark.parametrize("where", [0, 9])
+def test_count_ok_one_error_past_the_limit(where):
+    errors = [20.0] * 10
+    errors[where] = 80.5
+    assert not lockcheck.count_ok(ten(errors), [0] * 10, [0] * 10)
+    errors[where] = -80.5
+    assert not lockcheck.count_ok(ten(errors), [0] * 10, [0] * 10)
+    errors[where] = 79.5
+    assert lockcheck.count_ok(ten(errors), [0] * 10, [0] * 10)
+
+
+@pytest.mark.parametrize("which", ["lag", "lead"])
+def test_count_ok_one_sampler_cycle_high(which):
+    bits = [0] * 10
+    bits[6] = 1
+    quiet = [0] * 10
+    lag, lead = (bits, quiet) if which == "lag" else (quiet, bits)
+    assert not lockcheck.count_ok(ten([0] * 10), lag, lead)
+
+
+def test_count_ok_limit_is_not_doubled_or_halved():
+    errors = ten([60] * 10)
+    assert lockcheck.count_ok(errors, [0] * 10, [0] * 10, limit=80 * PS)
+    assert not lockcheck.count_ok(errors, [0] * 10, [0] * 10, limit=40 * PS)
+
+
+@pytest.mark.parametrize("errors, lag, lead", [
+    ([0] * 9, [0] * 9, [0] * 9),                         # nine cycles
+    ([0] * 10, [0] * 9, [0] * 10),                       # a lag level missing
+    ([0] * 10, [0] * 10, [0] * 9 + [2]),                 # not a logic level
+    ([0] * 9 + [math.nan], [0] * 10, [0] * 10),          # NaN error
+    ([], [], []),
+])
+def test_count_ok_garbled(errors, lag, lead):
+    with pytest.raises(MeasureError):
+        lockcheck.count_ok(np.array(errors, dtype=float) * PS, lag, lead)
+
+
+# ---------------------------------------------------------------------------------------------
+# sign_ok
+
+EARLY = ten([-38, -38, -36, -31, -26, -22, -19, -16, -14, -12])   # moves later by 26 ps
+LATE = ten([42, 42, 40, 35, 30, 26, 22, 19, 17, 15])               # moves earlier by 27 ps
+
+
+def test_sign_ok_both_moves_right():
+    sign = lockcheck.sign_ok(EARLY, LATE, 1 * PS)
+    assert sign.ok
+    assert sign.early_moved == pytest.approx(26 * PS)
+    assert sign.late_moved == pytest.approx(-27 * PS)
+
+
+def test_sign_ok_runs_swapped():
+    assert not lockcheck.sign_ok(LATE, EARLY, 1 * PS).ok
+
+
+def test_sign_ok_wrong_sign_loop():
+    # positive feedback: each start runs further away
+    assert not lockcheck.sign_ok(-LATE[::-1] - 5 * PS, -EARLY[::-1] + 5 * PS, 1 * PS).ok
+    assert not lockcheck.sign_ok(EARLY[::-1], LATE[::-1], 1 * PS).ok
+
+
+@pytest.mark.parametrize("side", ["early", "late"])
+def test_sign_ok_one_side_within_three_solver_errors(side):
+    small = ten([-38, -37, -36, -35, -35, -35, -35, -35, -35, -35])  # 3 ps later
+    if side == "early":
+        early, late = small, LATE
+    else:
+        early, late = EARLY, -small
+    assert lockcheck.sign_ok(early, late, 0.9 * PS).ok
+    assert not lockcheck.sign_ok(early, late, 1.1 * PS).ok
+
+
+@pytest.mark.parametrize("early, late, solver", [
+    (EARLY[:1], LATE, 1 * PS),
+    (EARLY, np.array([]), 1 * PS),
+    (EARLY, LATE, -1 * PS),
+    (EARLY, LATE, math.nan),
+    (np.append(EARLY, math.inf), LATE, 1 * PS),
+])
+def test_sign_ok_garbled(early, late, solver):
+    with pytest.raises(MeasureError):
+        lockcheck.sign_ok(early, late, solver)
+
+
+# ---------------------------------------------------------------------------------------------
+# edge_difference (the solver's edge error)
+
+def test_edge_difference_largest_either_sign():
+    own = np.arange(1, 11) * T
+    tight = own + ten([0.1, -0.4, 0.2, 1.3, -0.2, 0, 0, 0, 0, -2.0])
+    assert lockcheck.edge_difference(own, tight, 0, 9.5 * T) == pytest.approx(1.3 * PS)
+    assert lockcheck.edge_difference(tight, own, 0, 11 * T) == pytest.approx(2.0 * PS)
+
+
+def test_edge_difference_garbled():
+    own = np.arange(1, 11) * T
+    with pytest.raises(MeasureError):
+        lockcheck.edge_difference(own, own[:-2], 0, 11 * T)       # an edge missing
+    with pytest.raises(MeasureError):
+        lockcheck.edge_difference(own, own, 5 * T, 5 * T)         # empty stretch
+    with pytest.raises(MeasureError):
+        lockcheck.edge_difference(own[::-1], own, 0, 11 * T)      # not increasing
+
+
+# ---------------------------------------------------------------------------------------------
+# pull_in
+
+def decaying(first_ps, beta, count, offset_ps=-20.0, period=T_FB, start=10e-9, extra=None):
+    """ext edges and int edges whose error decays from first_ps to offset_ps by beta a cycle."""
+    n = np.arange(count)
+    ref = start + n * period
+    error = (offset_ps + (first_ps - offset_ps) * (1 - beta) ** n) * PS
+    fb = ref + error
+    if extra is not None:
+        fb = np.sort(np.append(fb, extra))
+    return ref, fb
+
+
+def test_pull_in_settles_and_locks():
+    ref, fb = decaying(450, 0.2, 400)
+    result = lockcheck.pull_in(ref, fb, T_FB)
+    assert result.locked and result.settled
+    assert result.error == pytest.approx(-20 * PS, abs=0.01 * PS)
+    assert result.settle <= 1 * PS
+    # 430 ps falls by 0.8 a cycle: the first window whose mean moves under 1 ps to the next
+    # starts near cycle 20, so the two windows end about 64 cycles later
+    assert 70 <= result.cycles <= 100
+
+
+def test_pull_in_offset_past_the_limit():
+    ref, fb = decaying(450, 0.2, 400, offset_ps=-85)
+    result = lockcheck.pull_in(ref, fb, T_FB)
+    assert result.settled and not result.locked
+    ref, fb = decaying(-450, 0.2, 400, offset_ps=85)
+    result = lockcheck.pull_in(ref, fb, T_FB)
+    assert result.settled and not result.locked
+    assert result.error == pytest.approx(85 * PS, abs=0.01 * PS)
+
+
+def test_pull_in_too_slow_to_settle():
+    ref, fb = decaying(450, 0.004, 400)
+    result = lockcheck.pull_in(ref, fb, T_FB)
+    assert not result.settled and not result.locked
+
+
+def test_pull_in_counts_only_max_cycles():
+    ref, fb = decaying(450, 0.02, 400)
+    assert lockcheck.pull_in(ref, fb, T_FB).settled
+    assert not lockcheck.pull_in(ref, fb, T_FB, max_cycles=200).settled
+
+
+def test_pull_in_extra_int_edge_in_the_windows():
+    ref, fb = decaying(450, 0.2, 400)
+    result = lockcheck.pull_in(ref, fb, T_FB)
+    extra = ref[result.cycles - 10] + 0.3 * T_FB
+    ref, fb = decaying(450, 0.2, 400, extra=extra)
+    broken = lockcheck.pull_in(ref, fb, T_FB)
+    assert not broken.locked or broken.cycles > result.cycles + 10
+
+
+def test_pull_in_int_edges_stop():
+    ref, fb = decaying(450, 0.2, 400)
+    result = lockcheck.pull_in(ref, fb[:300], T_FB)
+    assert not result.locked
+
+
+@pytest.mark.parametrize("ref, fb", [
+    (np.arange(10) * T_FB, np.arange(10) * T_FB),                           # too few cycles
+    (np.arange(100) * T_FB, np.array([])),                                  # no int_clk edge
+    (np.append(np.arange(100) * T_FB, 50 * T_FB), np.arange(100) * T_FB),   # ext not increasing
+])
+def test_pull_in_garbled(ref, fb):
+    with pytest.raises(MeasureError):
+        lockcheck.pull_in(ref, fb, T_FB)
+
+
+# ---------------------------------------------------------------------------------------------
+# without_subckts (the settling run's netlist)
+
+NETLIST = """* cells
+.subckt dll_line in_p in_n
++ t1_p t1_n vdd vss
+xc1 in_p in_n t1_p t1_n vdd vss dll_delay_cell
+.ends dll_line
+.subckt dll_delay_cell in_p in_n out_p out_n vdd vss
+m1 out_p in_p vss vss nfet
+.ends dll_delay_cell
+.SUBCKT dll_div8 clk clk_div vdd vss
+x1 clk clk_div vdd vss dll_div8_inv
+.ENDS dll_div8
+.subckt dll_div8_inv a y vdd vss
+.ends dll_div8_inv
+"""
+
+
+def test_without_subckts_drops_only_the_named():
+    text = deck.without_subckts(NETLIST, ["dll_line", "dll_div8"])
+    assert ".subckt dll_delay_cell" in text and ".subckt dll_div8_inv" in text
+    assert "dll_line in_p" not in text and "dll_div8 clk" not in text.lower()
+    assert "+ t1_p t1_n vdd vss" not in text
+    assert text.count(".ends") == 2
+
+
+def test_without_subckts_missing_or_open():
+    with pytest.raises(ValueError):
+        deck.without_subckts(NETLIST, ["dll_mux16"])
+    with pytest.raises(ValueError):
+        deck.without_subckts(".subckt dll_line a b\nm1 a b 0 0 nfet\n", ["dll_line"])
