@@ -1,0 +1,452 @@
+#!/usr/bin/env python3
+"""tworun400: the 400 MHz lock in the specification's two-run form, at one corner."""
+
+import copy
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import deck                                  # noqa: E402
+import lockcheck                             # noqa: E402
+import loop400                               # noqa: E402
+import measure                               # noqa: E402
+from measure import figure, note             # noqa: E402
+
+F_REF = 400e6
+T = 1 / F_REF
+FIRST_EDGE = T / 2              # ext_clk's first rising edge at its source
+VD_POINTS = (0.30, 0.15, 0.0, -0.15, -0.30)
+TAPS = range(1, 17)
+FIT_TAPS = range(4, 17)         # the tap counts the search visits
+READ_EDGE = 2                   # the ext_clk edge whose way through the line is read
+SWING = 0.4
+TUNE_STEPS = 100                # T/100: delays read to a picosecond
+BEHAV = ("dll_line", "dll_mux16", "dll_cml2cmos", "dll_div8")
+START_OFFSET = 40e-12           # the transistor run's start, either side of the settled edge
+CYCLES = 10
+ERROR_LIMIT = 80e-12
+HELD_STEPS = 100
+TIGHT_STEPS = 400
+TIGHT_OPTIONS = ".options method=trap noopiter reltol=1e-4 chgtol=1e-15\n"
+TIGHT_CYCLES = 4                # cycles after pd_en rises that the tighter run repeats
+SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xcore.mux_p",
+               "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"]
+              + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"])
+SAVED_HELD = ["ext_clk", "int_clk", "lag", "lead", "pd_en", "xcore.vcp_p", "xcore.vcp_n"]
+
+
+def clock(c):
+    return deck.driver("ext_clk", c.vdd, T, delay=FIRST_EDGE)
+
+
+def control(c, name, stop, steps, saved):
+    return (".save " + " ".join(f"v({n})" for n in saved) + "\n"
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + f"tran 2p {stop:.6g} 0 {T / steps:.6g}\n"
+            + f"wrdata {name}.txt " + " ".join(f"v({n})" for n in saved) + "\n"
+            + deck.DONE + ".endc\n.end\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# Tuning table
+
+def operating_point(c):
+    """The bias's vcm at this corner, and every core node's voltage as a .nodeset for the
+    hybrid decks, from an operating point of the transistor core with Vctrl centred."""
+    text = ("tworun400: operating point\n" + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n" + "vext_clk ext_clk 0 0\n" + deck.core()
+            + deck.held(c.vdd, 0, 16, centre_until=1.0)
+            + deck.OPTIONS
+            + ".control\nset num_threads=1\nop\nprint all\n" + deck.DONE + ".endc\n.end\n")
+    out, cpu = deck.run(c, "op", text)
+    values = dict(re.findall(r"^(xcore\.[\w.]+) = ([-+0-9.eE]+)$", out, flags=re.M))
+    if "xcore.vcm" not in values:
+        sys.exit("the operating point printed no vcm")
+    inside = tuple(f"xcore.{x}." for x in ("xline", "xmux", "xc2c", "xdiv"))
+    kept = [f"+ v({n})={float(v):.6g}" for n, v in values.items() if not n.startswith(inside)]
+    return float(values["xcore.vcm"]), ".nodeset\n" + "\n".join(kept) + "\n", cpu
+
+
+def tune_deck(c, name, vcm, vd, options):
+    stop = FIRST_EDGE + READ_EDGE * T + 8e-9
+    return (f"tworun400 tuning: open loop, 16 taps, vd = {vd:+.3f} V\n" + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c) + deck.core()
+            + deck.held(c.vdd, 0, 16)
+            + deck.preset(vcm, vd)
+            + options + control(c, name, stop, TUNE_STEPS, SAVED_TUNE))
+
+
+def read_path(c, name):
+    """One tuning transient: the receiver's delay, each tap's delay after the receiver, the
+    mux's and the output buffer's delays (all in s), and vctrl, vctrlb at the end."""
+    w = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
+    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+
+    def after(signal, when, level=0.0, band=0.2 * SWING):
+        found = measure.edges(t, signal, level, "rise", hysteresis=band)
+        found = found[found > when]
+        if found.size == 0:
+            raise measure.MeasureError(f"{name}: no rising edge after {when * 1e9:.3f} ns")
+        return found[0]
+
+    ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
+    if ext.size <= READ_EDGE:
+        raise measure.MeasureError(f"{name}: ext_clk has {ext.size} rising edges")
+    start = ext[READ_EDGE]
+    rx = after(w["xcore.rx_p"] - w["xcore.rx_n"], start)
+    taps, last = [], rx
+    for k in TAPS:
+        last = after(w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], last)
+        taps.append(last - rx)
+    mux = after(w["xcore.mux_p"] - w["xcore.mux_n"], last)
+    out = after(w["int_clk"], mux, half, hyst)
+    end = t >= t[-1] - T
+    return dict(rx=rx - start, taps=np.array(taps), mux=mux - last, c2c=out - mux,
+                vctrl=float(w["xcore.vctrl"][end].mean()), vctrlb=float(w["xcore.vctrlb"][end].mean()))
+
+
+def line_fit(taps):
+    """Least-squares cell delay and offset over the searched tap counts: taps[k-1] = a + k td."""
+    k = np.array(FIT_TAPS, dtype=float)
+    td, a = np.polyfit(k, taps[k.astype(int) - 1], 1)
+    return td, a
+
+
+def divider_delay(c):
+    """The divider alone: clk_div's rising edge after the ext_clk edge that causes it."""
+    stop = FIRST_EDGE + 20 * T
+    text = ("tworun400 tuning: the divider\n" + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c)
+            + "xdiv ext_clk clk_div vdd 0 dll_div8\n"
+            + deck.OPTIONS + control(c, "divider", stop, TUNE_STEPS, ["ext_clk", "clk_div"]))
+    _, cpu = deck.run(c, "divider", text)
+    w = measure.read_wrdata(os.path.join(c.dir, "divider.txt"))
+    half, hyst = c.vdd / 2, 0.2 * c.vdd
+    ext = measure.edges(w.time, w["ext_clk"], half, "rise", hysteresis=hyst)
+    div = measure.edges(w.time, w["clk_div"], half, "rise", hysteresis=hyst)
+    div = div[div > ext[1]]
+    if div.size < 2:
+        raise measure.MeasureError("the divider gave fewer than two rising edges in 20 cycles")
+    gaps = np.diff(div)
+    if (np.abs(gaps - 8 * T) > 0.05 * T).any():
+        raise measure.MeasureError(f"the divider's period is not 8 T: {gaps * 1e9} ns")
+    cause = ext[np.searchsorted(ext, div) - 1]
+    return float(np.mean(div - cause)), cpu
+
+
+# ---------------------------------------------------------------------------------------------
+# Behavioural blocks fitted to the table
+
+def control_vt(vctrl, vctrlb):
+    """The behavioural line's threshold: the one that keeps the table's vd_eq furthest inside
+    the model's +-0.4 V clamps, so that every point lands on the fitted curve."""
+    best, best_margin = None, 0.0
+    for vt in np.arange(0.0, min(np.min(vctrl), np.min(vctrlb)) - 0.05, 0.005):
+        x = vd_equivalent(vctrl, vctrlb, vt)
+        margin = 0.4 - np.abs(x).max()
+        if margin > best_margin and (np.diff(x) < 0).all():
+            best, best_margin = float(vt), margin
+    if best is None:
+        sys.exit("no threshold keeps the control voltages inside the behavioural line's range")
+    return best
+
+
+def vd_equivalent(vctrl, vctrlb, vt):
+    i1 = np.maximum(np.asarray(vctrlb) - vt, 0) ** 2
+    i2 = 2 * np.maximum(np.asarray(vctrl) - vt, 0) ** 2
+    return np.clip(0.4 - 1.6 * i1 / (i1 + i2 + 1e-30), -0.4, 0.4)
+
+
+def set_params(text, values, where, line_start=""):
+    """Each `key=value` set anew, on the one line (of those starting `line_start`) that holds it."""
+    lines = text.splitlines(keepends=True)
+    for key, value in values.items():
+        pattern = re.compile(rf"(?<![\w.]){key}=[^\s)]+")
+        hits = [i for i, line in enumerate(lines) if line.startswith(line_start) and pattern.search(line)]
+        if len(hits) != 1 or len(pattern.findall(lines[hits[0]])) != 1:
+            sys.exit(f"{where}: parameter {key} is not found exactly once")
+        lines[hits[0]] = pattern.sub(f"{key}={value}", lines[hits[0]])
+    return "".join(lines)
+
+
+def write_behav(c, fit):
+    """The four behavioural blocks with the fitted values, into the run folder."""
+    values = {
+        "dll_line": ("+ params:", {"tdc": f"{fit['tdc']:.6g}", "vt": f"{fit['vt']:.4f}",
+                                   "a1": f"{fit['a1']:.6g}", "a2": f"{fit['a2']:.6g}",
+                                   "a3": f"{fit['a3']:.6g}"}),
+        "dll_mux16": ("+ params:", {"td": f"{fit['mux']:.5g}"}),
+        "dll_cml2cmos": ("+ params:", {"td": f"{fit['c2c']:.5g}"}),
+        "dll_div8": (".model div_8", {"rise_delay": f"{fit['div']:.4g}", "fall_delay": f"{fit['div']:.4g}"}),
+    }
+    paths = []
+    for block in BEHAV:
+        source = os.path.join(deck.ROOT, "benches", "behav", block + ".spice")
+        line_start, new = values[block]
+        with open(source) as f:
+            text = set_params(f.read(), new, source, line_start)
+        path = os.path.join(c.dir, f"behav_{block}.spice")
+        with open(path, "w") as f:
+            f.write(text)
+        paths.append(path)
+    return paths
+
+
+# The hybrid decks start their operating point from the transistor core's (a .nodeset of every
+# node outside the four replaced blocks) with a plain Newton iteration: from zero, gmin stepping
+# with the behavioural ramps inside fails, and its failed steps print kit resistor errors.
+HYBRID_OPTIONS = ".options method=trap\n"
+HYBRID_LOCK_OPTIONS = ".options method=trap chgtol=1e-13\n"
+
+
+def hybrid_corner(c, fit, nodeset):
+    """A corner whose netlist has the four blocks behavioural and the other six in transistors."""
+    with open(c.netlist) as f:
+        text = deck.without_subckts(f.read(), BEHAV)
+    text += "".join(f".include {p}\n" for p in write_behav(c, fit)) + nodeset
+    hybrid = copy.copy(c)
+    hybrid.netlist = os.path.join(c.dir, "hybrid_netlist.spice")
+    with open(hybrid.netlist, "w") as f:
+        f.write(text)
+    return hybrid
+
+
+def cubic_fit(x, y):
+    """y = y0 (1 + a1 x + a2 x^2 + a3 x^3): y0, a1, a2, a3."""
+    a3, a2, a1, a0 = np.polyfit(x, y, 3)
+    return a0, a1 / a0, a2 / a0, a3 / a0
+
+
+def line_alone(c, fit, table, name):
+    """The behavioural line by itself, fed a CML edge pair, its controls held at each table
+    point's vctrl and vctrlb: the model's cell delay at each point, one transient a point."""
+    line = write_behav(c, fit)[0]
+    taps = " ".join(f"t{k}_p t{k}_n" for k in TAPS)
+    runs = ""
+    for i, p in enumerate(table):
+        runs += (f"alter vctrl dc = {p['vctrl']:.6f}\nalter vctrlb dc = {p['vctrlb']:.6f}\n"
+                 f"tran 1p {FIRST_EDGE + T + 8e-9:.6g} 0 {T / TUNE_STEPS:.6g}\n"
+                 f"wrdata {name}_{i}.txt " + " ".join(f"v(t{k}_p) v(t{k}_n)" for k in TAPS) + "\n"
+                 "destroy all\n")
+    high = c.vdd - SWING
+    text = (f"tworun400: the fitted behavioural line alone\n.include {line}\n"
+            f"vdd vdd 0 {c.vdd:.4f}\nvctrl vctrl 0 1\nvctrlb vctrlb 0 1\n"
+            f"vin_p in_p 0 pulse({high:.4f} {c.vdd:.4f} {FIRST_EDGE:.6g} 60p 60p {T / 2 - 60e-12:.6g} {T:.6g})\n"
+            f"vin_n in_n 0 pulse({c.vdd:.4f} {high:.4f} {FIRST_EDGE:.6g} 60p 60p {T / 2 - 60e-12:.6g} {T:.6g})\n"
+            f"xline in_p in_n {taps} vctrl vctrlb ib vdd 0 dll_line\n"
+            + deck.OPTIONS
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + runs + deck.DONE + ".endc\n.end\n")
+    _, cpu = deck.run(c, name, text)
+    cells = []
+    for i in range(len(table)):
+        w = measure.read_wrdata(os.path.join(c.dir, f"{name}_{i}.txt"))
+        crossings = [measure.edges(w.time, w[f"t{k}_p"] - w[f"t{k}_n"], 0.0, "rise", 0.2 * SWING) for k in TAPS]
+        # the second input edge: the first leaves a line still settling from its operating point
+        last, times = FIRST_EDGE + T, []
+        for found in crossings:
+            found = found[found > last]
+            if found.size == 0:
+                raise measure.MeasureError(f"{name}_{i}: the behavioural line lost its edge")
+            last = found[0]
+            times.append(last)
+        cells.append(line_fit(np.array(times))[0])
+    return np.array(cells), cpu
+
+
+def hybrid_deck(c, hybrid, name):
+    """The hybrid core open loop at vd = 0, held there by the pump's centring switch."""
+    stop = FIRST_EDGE + READ_EDGE * T + 8e-9
+    return (f"tworun400 tuning: behavioural line, mux, buffer and divider, vd = 0\n" + hybrid.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c) + deck.core()
+            + deck.held(c.vdd, 0, 16, centre_until=2 * stop)
+            + HYBRID_LOCK_OPTIONS + control(c, name, stop, TUNE_STEPS, SAVED_TUNE))
+
+
+def path_of(p):
+    return np.array([p["rx"] + p["taps"][k - 1] + p["mux"] + p["c2c"] for k in TAPS])
+
+
+def tune(c):
+    """Transistor table; the behavioural line fitted and checked alone at every point; its
+    scale and the mux and buffer offsets fitted and checked in the hybrid core at vd = 0."""
+    cpu = 0.0
+    vcm, nodeset, used = operating_point(c)
+    cpu += used
+    table = []
+    for i, vd in enumerate(VD_POINTS):
+        name = f"tune_{i}"
+        _, used = deck.run(c, name, tune_deck(c, name, vcm, vd, deck.OPTIONS))
+        cpu += used
+        table.append(read_path(c, name))
+    div, used = divider_delay(c)
+    cpu += used
+
+    vctrl = np.array([p["vctrl"] for p in table])
+    vctrlb = np.array([p["vctrlb"] for p in table])
+    vt = control_vt(vctrl, vctrlb)
+    x = vd_equivalent(vctrl, vctrlb, vt)
+    line = [line_fit(p["taps"]) for p in table]
+    td = np.array([a for a, _ in line])
+    centre = VD_POINTS.index(0.0)
+    # the behavioural ramps add about 14 ps (mux) and 16 ps (output buffer) to their td
+    fit = dict(vt=vt, div=max(div - 16e-12, 1e-12),
+               mux=table[centre]["mux"] + line[centre][1] - 14e-12,
+               c2c=table[centre]["c2c"] - 16e-12)
+    fit["tdc"], fit["a1"], fit["a2"], fit["a3"] = cubic_fit(x, td)
+
+    model, used = line_alone(c, fit, table, "line_alone1")
+    cpu += used
+    wanted = fit["tdc"] * (1 + fit["a1"] * x + fit["a2"] * x ** 2 + fit["a3"] * x ** 3) * td / model
+    fit["tdc"], fit["a1"], fit["a2"], fit["a3"] = cubic_fit(x, wanted)
+    model, used = line_alone(c, fit, table, "line_alone2")
+    cpu += used
+    cell_error = np.abs(model / td - 1).max()
+
+    hybrid = hybrid_corner(c, fit, nodeset)
+    _, used = deck.run(hybrid, "hybrid1", hybrid_deck(c, hybrid, "hybrid1"))
+    cpu += used
+    first = read_path(c, "hybrid1")
+    fit["tdc"] *= td[centre] / line_fit(first["taps"])[0]
+    fit["mux"] += (table[centre]["mux"] + line[centre][1]) - (first["mux"] + line_fit(first["taps"])[1])
+    fit["c2c"] += table[centre]["c2c"] - first["c2c"]
+    hybrid = hybrid_corner(c, fit, nodeset)
+    _, used = deck.run(hybrid, "hybrid2", hybrid_deck(c, hybrid, "hybrid2"))
+    cpu += used
+    second = read_path(c, "hybrid2")
+    error = (path_of(second) - path_of(table[centre]))[[k - 1 for k in FIT_TAPS]]
+
+    note(f"tuning, {c.name}: vcm {vcm:.4f} V; behavioural line vt {vt:.3f} V")
+    for vd, p, xe, cell in zip(VD_POINTS, table, x, model):
+        note(f"  vd {vd:+.2f} V (vd_eq {xe:+.3f}): cell {line_fit(p['taps'])[0] * 1e12:.1f} ps "
+             f"(model {cell * 1e12:.1f}), rx {p['rx'] * 1e12:.1f}, mux {p['mux'] * 1e12:.1f}, "
+             f"buffer {p['c2c'] * 1e12:.1f} ps; path at 4/8/12/16 taps "
+             + " / ".join(f"{path_of(p)[k - 1] * 1e12:.0f}" for k in (4, 8, 12, 16)) + " ps")
+    note(f"fit: tdc {fit['tdc'] * 1e12:.2f} ps, a1 {fit['a1']:.4f}, a2 {fit['a2']:.4f}, a3 {fit['a3']:.4f}, "
+         f"mux td {fit['mux'] * 1e12:.1f} ps, buffer td {fit['c2c'] * 1e12:.1f} ps, divider {div * 1e12:.1f} ps "
+         f"(its d_fdiv delay {fit['div'] * 1e12:.1f} ps)")
+    note("hybrid at vd = 0 against transistors, 4..16 taps: "
+         + " ".join(f"{e * 1e12:+.1f}" for e in error) + " ps")
+    figure("tune_cell_ps", td[centre] * 1e12)
+    figure("tune_divider_ps", div * 1e12)
+    figure("tune_cell_error_pct", cell_error * 100)
+    figure("tune_fit_error_ps", np.abs(error).max() * 1e12)
+    figure("tune_cpu_minutes", cpu / 60)
+    return dict(fit=fit, vcm=vcm, nodeset=nodeset, paths=np.array([path_of(p) for p in table]), cpu=cpu)
+
+
+# ---------------------------------------------------------------------------------------------
+# The settling run (behavioural line, mux, output buffer and divider; the logic in d_cosim)
+
+def settle(c, tuned):
+    hybrid = hybrid_corner(c, tuned["fit"], tuned["nodeset"])
+    hybrid.dir = os.path.join(c.dir, "settle")
+    os.makedirs(hybrid.dir, exist_ok=True)
+    needed = loop400.pre_run(hybrid, clock=clock(c), options=HYBRID_OPTIONS)
+    note(f"settling pre-run: delay still needed at taps = 4, inv = 0: {needed * 1e12:.0f} ps")
+    mode = loop400.MODE_AUTO_RELOCK | (loop400.MODE_START_INV if needed <= T / 2 else 0)
+    cpu = loop400.main_run(hybrid, mode, clock=clock(c), options=HYBRID_LOCK_OPTIONS)
+    result = loop400.evaluate(hybrid, mode, cpu, prefix="settle_")
+    w = measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt"))
+    end = w.time >= w.time[-1] - 32 * T
+    vd = float((w["xcore.vcp_p"][end] - w["xcore.vcp_n"][end]).mean())
+    cm = float((w["xcore.vcp_p"][end] + w["xcore.vcp_n"][end]).mean() / 2)
+    start_inv = int(bool(mode & loop400.MODE_START_INV))
+    figure("settle_inverted", int(result["inv"] != start_inv))
+    figure("settle_vd_mv", vd * 1e3)
+    return dict(taps=int(result["taps"]), inv=int(result["inv"]), vd=vd, cm=cm,
+                cpu=cpu, locked=result["locked"])
+
+
+# ---------------------------------------------------------------------------------------------
+# The transistor run, twice, from the settled codes
+
+def held_deck(c, name, codes, vcm, vd, pd_en_at, stop, steps, options):
+    return (f"tworun400 transistor run: held codes, vd = {vd * 1e3:+.1f} mV\n" + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c) + deck.core()
+            + deck.held(c.vdd, codes["inv"], codes["taps"], pd_en_at=pd_en_at)
+            + deck.preset(vcm, vd)
+            + options + control(c, name, stop, steps, SAVED_HELD))
+
+
+def held_edges(c, name):
+    w = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
+    half, hyst = c.vdd / 2, 0.2 * c.vdd
+    ext = measure.edges(w.time, w["ext_clk"], half, "rise", hysteresis=hyst)
+    out = measure.edges(w.time, w["int_clk"], half, "rise", hysteresis=hyst)
+    return w, ext, out
+
+
+def transistor(c, tuned, codes):
+    k = codes["taps"]
+    path = tuned["paths"][:, k - 1]
+    vd_axis = np.array(VD_POINTS)
+    slope = np.polyval(np.polyder(np.polyfit(vd_axis, path, 2)), codes["vd"])
+    if slope >= 0:
+        sys.exit(f"the path at {k} taps does not shorten as vd rises (slope {slope * 1e9:.1f} ps/mV)")
+    step = START_OFFSET / -slope
+    delay = float(np.polyval(np.polyfit(vd_axis, path, 2), codes["vd"]))
+    m = math.ceil(delay / T)
+    fill = m + 2
+    pd_en_at = FIRST_EDGE + fill * T - T / 4
+    stop = FIRST_EDGE + (fill + CYCLES - 1) * T + T / 2
+    figure("transistor_m", m)
+    figure("transistor_start_vd_mv", step * 1e3)
+
+    cpu = 0.0
+    errors, levels = {}, {}
+    for side, sign in (("early", +1), ("late", -1)):
+        name = f"held_{side}"
+        _, used = deck.run(c, name, held_deck(c, name, codes, codes["cm"], codes["vd"] + sign * step,
+                                              pd_en_at, stop, HELD_STEPS, deck.OPTIONS))
+        cpu += used
+        w, ext, out = held_edges(c, name)
+        ten = ext[fill:fill + CYCLES]
+        if ten.size != CYCLES:
+            raise measure.MeasureError(f"{name}: {ten.size} reference edges after pd_en, not {CYCLES}")
+        errors[side] = measure.phase_error(ten, out, period=T)
+        sample = np.searchsorted(w.time, ten + T / 2)
+        sample = np.minimum(sample, w.time.size - 1)
+        levels[side] = {n: (w[n][sample] > c.vdd / 2).astype(int) for n in ("lag", "lead")}
+        note(f"{side} start, vd {(codes['vd'] + sign * step) * 1e3:+.1f} mV: edge errors "
+             + " ".join(f"{e * 1e12:+.1f}" for e in errors[side]) + " ps")
+
+    # the solver's edge error: the early start again over its first cycles with reltol 1e-4,
+    # chgtol 1e-15 and a T/400 step, int_clk's edges compared with the bench's own
+    tight_stop = FIRST_EDGE + (fill + TIGHT_CYCLES) * T
+    _, used = deck.run(c, "held_tight", held_deck(c, "held_tight", codes, codes["cm"], codes["vd"] + step,
+                                                  pd_en_at, tight_stop, TIGHT_STEPS, TIGHT_OPTIONS))
+    cpu += used
+    _, _, tight = held_edges(c, "held_tight")
+    _, _, own = held_edges(c, "held_early")
+    solver = lockcheck.edge_difference(own, tight, FIRST_EDGE + 2 * T, tight_stop - T / 4)
+
+    count = all(lockcheck.count_ok(errors[s], levels[s]["lag"], levels[s]["lead"], ERROR_LIMIT, CYCLES)
+                for s in ("early", "late"))
+    sign = lockcheck.sign_ok(errors["early"], errors["late"], solver)
+    figure("transistor_count_ok", int(count))
+    figure("transistor_sign_ok", int(sign.ok))
+    figure("transistor_early_start_ps", errors["early"][0] * 1e12)
+    figure("transistor_early_moved_ps", sign.early_moved * 1e12)
+    figure("transistor_late_start_ps", errors["late"][0] * 1e12)
+    figure("transistor_late_moved_ps", sign.late_moved * 1e12)
+    figure("transistor_solver_error_ps", solver * 1e12)
+    figure("transistor_cpu_minutes", cpu / 60)
+    return cpu
+
+
+def main():
+    c = deck.Corner()
+    deck.build_logic()
+    tuned = tune(c)
+    codes = settle(c, tuned)
+    cpu = transistor(c, tuned, codes)
+    figure("cpu_minutes", (tuned["cpu"] + codes["cpu"] + cpu) / 60)
+
+
+if __name__ == "__main__":
+    main()
