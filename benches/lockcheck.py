@@ -1,7 +1,7 @@
-"""Judgements of the held-code transistor runs: tworun400's ten cycles and pullin250fb's pull-in."""
+"""Judgements of the held-code transistor runs: tworun400's ten cycles and pullin250fb's hold."""
 
 import math
-from typing import NamedTuple, Optional
+from typing import NamedTuple
 
 import numpy as np
 
@@ -78,36 +78,23 @@ def one_edge_a_cycle(ref, fb, period):
     return (high - low) == 1
 
 
-class PullIn(NamedTuple):
-    locked: bool
-    settled: bool
-    cycles: Optional[int]   # cycles from the start to the end of the two agreeing windows
-    settle: float           # |difference| of the two windows' means (settle_ps, in s)
-    error: float            # mean error of the second window (or of the last 32 cycles)
+class Hold(NamedTuple):
+    ok: bool
+    single: bool     # exactly one feedback edge within half a period of each reference edge
+    within: bool     # every edge error within +-limit
+    mean: float      # mean edge error (NaN where an edge is missing)
 
 
-def pull_in(ref, fb, period, limit=80e-12, tol=1e-12, window=32, max_cycles=400):
-    """Fallback pull-in: from the first reference edge given, the loop settles when two
-    successive `window`-cycle means agree within tol (measure.settle), within `max_cycles`;
-    locked when it settles with every error of both windows within +-limit and exactly one
-    feedback edge for each reference edge there."""
-    ref = measure._edge_list(ref, "reference edges")[:max_cycles]
-    fb = measure._edge_list(fb, "feedback edges")
-    if ref.size < 2 * window:
-        raise MeasureError(f"a pull-in needs {2 * window} reference cycles (got {ref.size})")
+def hold(ref, fb, period, limit=80e-12):
+    """Whether the loop holds over the reference edges given (the settled windows of a pull-in):
+    one feedback edge for each reference edge, and every edge error within +-limit."""
+    ref = measure._edge_list(ref, "reference edges")
+    if not (math.isfinite(limit) and limit > 0):
+        raise MeasureError(f"the error limit must be positive (got {limit})")
+    single = bool(one_edge_a_cycle(ref, fb, period).all())
+    if np.size(fb) == 0:
+        return Hold(False, False, False, math.nan)
     errors = measure.phase_error(ref, fb, period=period, strict=False)
-    single = one_edge_a_cycle(ref, fb, period)
-    bad = np.flatnonzero(np.isnan(errors) | ~single)
-    first = int(bad[-1]) + 1 if bad.size else 0
-    tail = errors[first:]
-    if tail.size < 2 * window:
-        last = errors[-window:]
-        mean = float(np.nanmean(last)) if np.isfinite(last).any() else float("nan")
-        return PullIn(False, False, None, float("nan"), mean)
-    found = measure.settle(tail, tol, window)
-    if not found.settled:
-        return PullIn(False, False, None, found.diff, float(np.mean(tail[-window:])))
-    end = first + found.cycle
-    both = errors[end - 2 * window:end]
-    locked = bool((np.abs(both) <= limit).all())
-    return PullIn(locked, True, end, found.diff, float(np.mean(both[window:])))
+    within = bool((np.abs(errors) <= limit).all())
+    mean = float(np.mean(errors))
+    return Hold(single and within, single, within, mean)

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import deck                                  # noqa: E402
+import inlock                                # noqa: E402
 import lockcheck                             # noqa: E402
 import loop400                               # noqa: E402
 import measure                               # noqa: E402
@@ -31,16 +32,26 @@ CYCLES = 10
 ERROR_LIMIT = 80e-12
 HELD_STEPS = 100
 TIGHT_STEPS = 400
-TIGHT_OPTIONS = ".options method=trap noopiter reltol=1e-4 chgtol=1e-15\n"
+# Every deck after the first starts its operating point from the centred core's (a .nodeset)
+# with a plain Newton iteration. Gmin stepping from zero, with the pump preset or the
+# behavioural ramps inside, fails at some corners, and its failed steps print kit resistor
+# errors, which void a run.
+NEWTON_OPTIONS = ".options method=trap\n"
+LOCK_OPTIONS = ".options method=trap chgtol=1e-13\n"
+TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
 TIGHT_CYCLES = 4                # cycles after pd_en rises that the tighter run repeats
 SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xcore.mux_p",
                "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"]
               + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"])
-SAVED_HELD = ["ext_clk", "int_clk", "lag", "lead", "pd_en", "xcore.vcp_p", "xcore.vcp_n"]
 
 
 def clock(c):
-    return deck.driver("ext_clk", c.vdd, T, delay=FIRST_EDGE)
+    return inlock.driver(c.vdd, T, FIRST_EDGE)
+
+
+def held(c, taps, centre=0):
+    text = inlock.held(taps, 0, vdd=c.vdd)
+    return text.replace(deck.level("centre", c.vdd, 0), deck.level("centre", c.vdd, centre))
 
 
 def control(c, name, stop, steps, saved):
@@ -55,11 +66,12 @@ def control(c, name, stop, steps, saved):
 # Tuning table
 
 def operating_point(c):
-    """The bias's vcm at this corner, and every core node's voltage as a .nodeset for the
-    hybrid decks, from an operating point of the transistor core with Vctrl centred."""
+    """The bias's vcm at this corner and every core node's voltage as a .nodeset, for the
+    transistor decks and (the four replaced blocks left out) for the hybrid decks, from an
+    operating point of the transistor core with Vctrl centred."""
     text = ("tworun400: operating point\n" + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n" + "vext_clk ext_clk 0 0\n" + deck.core()
-            + deck.held(c.vdd, 0, 16, centre_until=1.0)
+            + held(c, 16, centre=1)
             + deck.OPTIONS
             + ".control\nset num_threads=1\nop\nprint all\n" + deck.DONE + ".endc\n.end\n")
     out, cpu = deck.run(c, "op", text)
@@ -67,16 +79,20 @@ def operating_point(c):
     if "xcore.vcm" not in values:
         sys.exit("the operating point printed no vcm")
     inside = tuple(f"xcore.{x}." for x in ("xline", "xmux", "xc2c", "xdiv"))
-    kept = [f"+ v({n})={float(v):.6g}" for n, v in values.items() if not n.startswith(inside)]
-    return float(values["xcore.vcm"]), ".nodeset\n" + "\n".join(kept) + "\n", cpu
+
+    def nodeset(names):
+        return ".nodeset\n" + "".join(f"+ v({n})={float(values[n]):.6g}\n" for n in names)
+
+    return (float(values["xcore.vcm"]), nodeset(values),
+            nodeset([n for n in values if not n.startswith(inside)]), cpu)
 
 
-def tune_deck(c, name, vcm, vd, options):
+def tune_deck(c, name, vcm, vd, options, nodeset):
     stop = FIRST_EDGE + READ_EDGE * T + 8e-9
     return (f"tworun400 tuning: open loop, 16 taps, vd = {vd:+.3f} V\n" + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c) + deck.core()
-            + deck.held(c.vdd, 0, 16)
-            + deck.preset(vcm, vd)
+            + held(c, 16)
+            + inlock.preset_ic(vd, vcm) + nodeset
             + options + control(c, name, stop, TUNE_STEPS, SAVED_TUNE))
 
 
@@ -196,11 +212,6 @@ def write_behav(c, fit):
     return paths
 
 
-# The hybrid decks start their operating point from the transistor core's (a .nodeset of every
-# node outside the four replaced blocks) with a plain Newton iteration: from zero, gmin stepping
-# with the behavioural ramps inside fails, and its failed steps print kit resistor errors.
-HYBRID_OPTIONS = ".options method=trap\n"
-HYBRID_LOCK_OPTIONS = ".options method=trap chgtol=1e-13\n"
 
 
 def hybrid_corner(c, fit, nodeset):
@@ -263,8 +274,8 @@ def hybrid_deck(c, hybrid, name):
     stop = FIRST_EDGE + READ_EDGE * T + 8e-9
     return (f"tworun400 tuning: behavioural line, mux, buffer and divider, vd = 0\n" + hybrid.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c) + deck.core()
-            + deck.held(c.vdd, 0, 16, centre_until=2 * stop)
-            + HYBRID_LOCK_OPTIONS + control(c, name, stop, TUNE_STEPS, SAVED_TUNE))
+            + held(c, 16, centre=1)
+            + LOCK_OPTIONS + control(c, name, stop, TUNE_STEPS, SAVED_TUNE))
 
 
 def path_of(p):
@@ -275,12 +286,12 @@ def tune(c):
     """Transistor table; the behavioural line fitted and checked alone at every point; its
     scale and the mux and buffer offsets fitted and checked in the hybrid core at vd = 0."""
     cpu = 0.0
-    vcm, nodeset, used = operating_point(c)
+    vcm, full, nodeset, used = operating_point(c)
     cpu += used
     table = []
     for i, vd in enumerate(VD_POINTS):
         name = f"tune_{i}"
-        _, used = deck.run(c, name, tune_deck(c, name, vcm, vd, deck.OPTIONS))
+        _, used = deck.run(c, name, tune_deck(c, name, vcm, vd, NEWTON_OPTIONS, full))
         cpu += used
         table.append(read_path(c, name))
     div, used = divider_delay(c)
@@ -336,7 +347,7 @@ def tune(c):
     figure("tune_cell_error_pct", cell_error * 100)
     figure("tune_fit_error_ps", np.abs(error).max() * 1e12)
     figure("tune_cpu_minutes", cpu / 60)
-    return dict(fit=fit, vcm=vcm, nodeset=nodeset, paths=np.array([path_of(p) for p in table]), cpu=cpu)
+    return dict(fit=fit, vcm=vcm, full=full, nodeset=nodeset, paths=np.array([path_of(p) for p in table]), cpu=cpu)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -346,10 +357,10 @@ def settle(c, tuned):
     hybrid = hybrid_corner(c, tuned["fit"], tuned["nodeset"])
     hybrid.dir = os.path.join(c.dir, "settle")
     os.makedirs(hybrid.dir, exist_ok=True)
-    needed = loop400.pre_run(hybrid, clock=clock(c), options=HYBRID_OPTIONS)
+    needed = loop400.pre_run(hybrid, options=NEWTON_OPTIONS)
     note(f"settling pre-run: delay still needed at taps = 4, inv = 0: {needed * 1e12:.0f} ps")
     mode = loop400.MODE_AUTO_RELOCK | (loop400.MODE_START_INV if needed <= T / 2 else 0)
-    cpu = loop400.main_run(hybrid, mode, clock=clock(c), options=HYBRID_LOCK_OPTIONS)
+    cpu = loop400.main_run(hybrid, mode, options=LOCK_OPTIONS)
     result = loop400.evaluate(hybrid, mode, cpu, prefix="settle_")
     w = measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt"))
     end = w.time >= w.time[-1] - 32 * T
@@ -357,7 +368,6 @@ def settle(c, tuned):
     cm = float((w["xcore.vcp_p"][end] + w["xcore.vcp_n"][end]).mean() / 2)
     start_inv = int(bool(mode & loop400.MODE_START_INV))
     figure("settle_inverted", int(result["inv"] != start_inv))
-    figure("settle_vd_mv", vd * 1e3)
     return dict(taps=int(result["taps"]), inv=int(result["inv"]), vd=vd, cm=cm,
                 cpu=cpu, locked=result["locked"])
 
@@ -365,74 +375,77 @@ def settle(c, tuned):
 # ---------------------------------------------------------------------------------------------
 # The transistor run, twice, from the settled codes
 
-def held_deck(c, name, codes, vcm, vd, pd_en_at, stop, steps, options):
-    return (f"tworun400 transistor run: held codes, vd = {vd * 1e3:+.1f} mV\n" + c.includes()
-            + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c) + deck.core()
-            + deck.held(c.vdd, codes["inv"], codes["taps"], pd_en_at=pd_en_at)
-            + deck.preset(vcm, vd)
-            + options + control(c, name, stop, steps, SAVED_HELD))
-
-
-def held_edges(c, name):
-    w = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
+def ten_cycles(c, name, preset, steps, options, cycles, nodeset):
+    """The core on transistors with the logic's outputs held, started from a preset vd, pd_en
+    low for m + 2 cycles, then `cycles` reference cycles: ext_clk's edges, int_clk's edge
+    errors and lag and lead half a cycle after each ext_clk edge."""
+    run = inlock.Locked(c, name, T, preset, save=["lag", "lead"], steps=steps, options=options,
+                        max_cycles=cycles, extra=nodeset)
+    run.run_to(run.t_enable + (cycles + 0.5) * T)
+    w = run.waveforms()
     half, hyst = c.vdd / 2, 0.2 * c.vdd
-    ext = measure.edges(w.time, w["ext_clk"], half, "rise", hysteresis=hyst)
-    out = measure.edges(w.time, w["int_clk"], half, "rise", hysteresis=hyst)
-    return w, ext, out
+    ext = measure.edges(w.time, w["ext_clk"], half, "rise", hyst)
+    out = measure.edges(w.time, w["int_clk"], half, "rise", hyst)
+    ext = ext[ext > run.t_enable][:cycles]
+    if ext.size != cycles:
+        raise measure.MeasureError(f"{name}: {ext.size} ext_clk edges after pd_en rose, not {cycles}")
+    errors = measure.phase_error(ext, out, period=T, strict=False)
+    sample = np.minimum(np.searchsorted(w.time, ext + T / 2), w.time.size - 1)
+    levels = {n: (w[n][sample] > half).astype(int) for n in ("lag", "lead")}
+    return dict(ext=ext, out=out, errors=errors, levels=levels, t_enable=run.t_enable,
+                cpu=run.close())
 
 
 def transistor(c, tuned, codes):
     k = codes["taps"]
-    path = tuned["paths"][:, k - 1]
     vd_axis = np.array(VD_POINTS)
-    slope = np.polyval(np.polyder(np.polyfit(vd_axis, path, 2)), codes["vd"])
-    if slope >= 0:
-        sys.exit(f"the path at {k} taps does not shorten as vd rises (slope {slope * 1e9:.1f} ps/mV)")
-    step = START_OFFSET / -slope
-    delay = float(np.polyval(np.polyfit(vd_axis, path, 2), codes["vd"]))
-    m = math.ceil(delay / T)
-    fill = m + 2
-    pd_en_at = FIRST_EDGE + fill * T - T / 4
-    stop = FIRST_EDGE + (fill + CYCLES - 1) * T + T / 2
-    figure("transistor_m", m)
+    path = np.polyfit(vd_axis, tuned["paths"][:, k - 1], 2)
+    gain = float(np.polyval(np.polyder(path), codes["vd"]))
+    if gain >= 0:
+        sys.exit(f"the path at {k} taps does not shorten as vd rises ({gain * 1e9:.1f} ps/mV)")
+    step = START_OFFSET / -gain
+    delay = float(np.polyval(path, codes["vd"]))
+    latency = math.ceil(delay / T)
+    beta = 2 * inlock.ICP * abs(gain) / inlock.CLOOP
+    figure("transistor_m", latency)
     figure("transistor_start_vd_mv", step * 1e3)
 
+    def preset(vd):
+        return inlock.Preset(codes["inv"], k, vd, codes["cm"], delay, gain, latency, beta, 0.0)
+
     cpu = 0.0
-    errors, levels = {}, {}
+    runs = {}
     for side, sign in (("early", +1), ("late", -1)):
-        name = f"held_{side}"
-        _, used = deck.run(c, name, held_deck(c, name, codes, codes["cm"], codes["vd"] + sign * step,
-                                              pd_en_at, stop, HELD_STEPS, deck.OPTIONS))
-        cpu += used
-        w, ext, out = held_edges(c, name)
-        ten = ext[fill:fill + CYCLES]
-        if ten.size != CYCLES:
-            raise measure.MeasureError(f"{name}: {ten.size} reference edges after pd_en, not {CYCLES}")
-        errors[side] = measure.phase_error(ten, out, period=T)
-        sample = np.searchsorted(w.time, ten + T / 2)
-        sample = np.minimum(sample, w.time.size - 1)
-        levels[side] = {n: (w[n][sample] > c.vdd / 2).astype(int) for n in ("lag", "lead")}
+        runs[side] = ten_cycles(c, f"held_{side}", preset(codes["vd"] + sign * step), HELD_STEPS,
+                                NEWTON_OPTIONS, CYCLES, tuned["full"])
+        cpu += runs[side]["cpu"]
         note(f"{side} start, vd {(codes['vd'] + sign * step) * 1e3:+.1f} mV: edge errors "
-             + " ".join(f"{e * 1e12:+.1f}" for e in errors[side]) + " ps")
+             + " ".join(f"{e * 1e12:+.1f}" for e in runs[side]["errors"]) + " ps")
 
     # the solver's edge error: the early start again over its first cycles with reltol 1e-4,
     # chgtol 1e-15 and a T/400 step, int_clk's edges compared with the bench's own
-    tight_stop = FIRST_EDGE + (fill + TIGHT_CYCLES) * T
-    _, used = deck.run(c, "held_tight", held_deck(c, "held_tight", codes, codes["cm"], codes["vd"] + step,
-                                                  pd_en_at, tight_stop, TIGHT_STEPS, TIGHT_OPTIONS))
-    cpu += used
-    _, _, tight = held_edges(c, "held_tight")
-    _, _, own = held_edges(c, "held_early")
-    solver = lockcheck.edge_difference(own, tight, FIRST_EDGE + 2 * T, tight_stop - T / 4)
+    tight = ten_cycles(c, "held_tight", preset(codes["vd"] + step), TIGHT_STEPS, TIGHT_OPTIONS,
+                       TIGHT_CYCLES, tuned["full"])
+    cpu += tight["cpu"]
+    solver = lockcheck.edge_difference(runs["early"]["out"], tight["out"], FIRST_EDGE + 2 * T,
+                                       tight["ext"][-1] + T / 4)
 
-    count = all(lockcheck.count_ok(errors[s], levels[s]["lag"], levels[s]["lead"], ERROR_LIMIT, CYCLES)
-                for s in ("early", "late"))
-    sign = lockcheck.sign_ok(errors["early"], errors["late"], solver)
+    # a cycle without its int_clk edge fails both judgements
+    missing = [s for s in runs if np.isnan(runs[s]["errors"]).any()]
+    if missing:
+        note(f"int_clk edges missing in the {' and '.join(missing)} start: count and sign fail")
+        figure("transistor_count_ok", 0)
+        figure("transistor_sign_ok", 0)
+        figure("transistor_cpu_minutes", cpu / 60)
+        return cpu
+    count = all(lockcheck.count_ok(r["errors"], r["levels"]["lag"], r["levels"]["lead"], ERROR_LIMIT, CYCLES)
+                for r in runs.values())
+    sign = lockcheck.sign_ok(runs["early"]["errors"], runs["late"]["errors"], solver)
     figure("transistor_count_ok", int(count))
     figure("transistor_sign_ok", int(sign.ok))
-    figure("transistor_early_start_ps", errors["early"][0] * 1e12)
+    figure("transistor_early_start_ps", runs["early"]["errors"][0] * 1e12)
     figure("transistor_early_moved_ps", sign.early_moved * 1e12)
-    figure("transistor_late_start_ps", errors["late"][0] * 1e12)
+    figure("transistor_late_start_ps", runs["late"]["errors"][0] * 1e12)
     figure("transistor_late_moved_ps", sign.late_moved * 1e12)
     figure("transistor_solver_error_ps", solver * 1e12)
     figure("transistor_cpu_minutes", cpu / 60)

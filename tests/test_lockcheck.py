@@ -131,75 +131,64 @@ def test_edge_difference_garbled():
 
 
 # ---------------------------------------------------------------------------------------------
-# pull_in
+# hold (pullin250fb's settled windows)
 
-def decaying(first_ps, beta, count, offset_ps=-20.0, period=T_FB, start=10e-9, extra=None):
-    """ext edges and int edges whose error decays from first_ps to offset_ps by beta a cycle."""
-    n = np.arange(count)
-    ref = start + n * period
-    error = (offset_ps + (first_ps - offset_ps) * (1 - beta) ** n) * PS
-    fb = ref + error
-    if extra is not None:
-        fb = np.sort(np.append(fb, extra))
-    return ref, fb
+def settled_edges(offset_ps, count=96, period=T_FB, start=10e-9):
+    ref = start + np.arange(count) * period
+    return ref, ref + offset_ps * PS
 
 
-def test_pull_in_settles_and_locks():
-    ref, fb = decaying(450, 0.2, 400)
-    result = lockcheck.pull_in(ref, fb, T_FB)
-    assert result.locked and result.settled
-    assert result.error == pytest.approx(-20 * PS, abs=0.01 * PS)
-    assert result.settle <= 1 * PS
-    # 430 ps falls by 0.8 a cycle: the first window whose mean moves under 1 ps to the next
-    # starts near cycle 20, so the two windows end about 64 cycles later
-    assert 70 <= result.cycles <= 100
+@pytest.mark.parametrize("offset", [-79.0, 0.0, 79.0])
+def test_hold_inside_the_limit(offset):
+    ref, fb = settled_edges(offset)
+    result = lockcheck.hold(ref, fb, T_FB)
+    assert result.ok and result.single and result.within
+    assert result.mean == pytest.approx(offset * PS)
 
 
-def test_pull_in_offset_past_the_limit():
-    ref, fb = decaying(450, 0.2, 400, offset_ps=-85)
-    result = lockcheck.pull_in(ref, fb, T_FB)
-    assert result.settled and not result.locked
-    ref, fb = decaying(-450, 0.2, 400, offset_ps=85)
-    result = lockcheck.pull_in(ref, fb, T_FB)
-    assert result.settled and not result.locked
-    assert result.error == pytest.approx(85 * PS, abs=0.01 * PS)
+@pytest.mark.parametrize("offset", [-81.0, 81.0])
+def test_hold_outside_the_limit_either_side(offset):
+    ref, fb = settled_edges(offset)
+    result = lockcheck.hold(ref, fb, T_FB)
+    assert not result.ok and result.single and not result.within
 
 
-def test_pull_in_too_slow_to_settle():
-    ref, fb = decaying(450, 0.004, 400)
-    result = lockcheck.pull_in(ref, fb, T_FB)
-    assert not result.settled and not result.locked
+def test_hold_limit_not_doubled():
+    ref, fb = settled_edges(60.0)
+    assert lockcheck.hold(ref, fb, T_FB, limit=80 * PS).ok
+    assert not lockcheck.hold(ref, fb, T_FB, limit=40 * PS).ok
 
 
-def test_pull_in_counts_only_max_cycles():
-    ref, fb = decaying(450, 0.02, 400)
-    assert lockcheck.pull_in(ref, fb, T_FB).settled
-    assert not lockcheck.pull_in(ref, fb, T_FB, max_cycles=200).settled
+@pytest.mark.parametrize("where", [0, 50, 95])
+def test_hold_extra_int_edge(where):
+    ref, fb = settled_edges(-20.0)
+    fb = np.sort(np.append(fb, ref[where] + 0.3 * T_FB))
+    result = lockcheck.hold(ref, fb, T_FB)
+    assert not result.ok and not result.single
 
 
-def test_pull_in_extra_int_edge_in_the_windows():
-    ref, fb = decaying(450, 0.2, 400)
-    result = lockcheck.pull_in(ref, fb, T_FB)
-    extra = ref[result.cycles - 10] + 0.3 * T_FB
-    ref, fb = decaying(450, 0.2, 400, extra=extra)
-    broken = lockcheck.pull_in(ref, fb, T_FB)
-    assert not broken.locked or broken.cycles > result.cycles + 10
+@pytest.mark.parametrize("where", [0, 50, 95])
+def test_hold_missing_int_edge(where):
+    ref, fb = settled_edges(-20.0)
+    result = lockcheck.hold(ref, np.delete(fb, where), T_FB)
+    assert not result.ok and not result.single
 
 
-def test_pull_in_int_edges_stop():
-    ref, fb = decaying(450, 0.2, 400)
-    result = lockcheck.pull_in(ref, fb[:300], T_FB)
-    assert not result.locked
+def test_hold_no_int_edge():
+    ref, _ = settled_edges(0.0)
+    assert not lockcheck.hold(ref, np.array([]), T_FB).ok
 
 
-@pytest.mark.parametrize("ref, fb", [
-    (np.arange(10) * T_FB, np.arange(10) * T_FB),                           # too few cycles
-    (np.arange(100) * T_FB, np.array([])),                                  # no int_clk edge
-    (np.append(np.arange(100) * T_FB, 50 * T_FB), np.arange(100) * T_FB),   # ext not increasing
-])
-def test_pull_in_garbled(ref, fb):
+@pytest.mark.parametrize("ref", [np.array([]), np.array([1e-9, math.nan]), np.array([2e-9, 1e-9])])
+def test_hold_garbled(ref):
     with pytest.raises(MeasureError):
-        lockcheck.pull_in(ref, fb, T_FB)
+        lockcheck.hold(ref, np.array([1e-9]), T_FB)
+
+
+def test_hold_bad_limit():
+    ref, fb = settled_edges(0.0)
+    with pytest.raises(MeasureError):
+        lockcheck.hold(ref, fb, T_FB, limit=-80 * PS)
 
 
 # ---------------------------------------------------------------------------------------------

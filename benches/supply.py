@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""supply: supply-induced jitter at 400 MHz, 18 mV of 10 MHz ripple on vdd, started in lock."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import deck                      # noqa: E402
+import inlock                    # noqa: E402
+import measure                   # noqa: E402
+from measure import figure, note  # noqa: E402
+
+F_REF = 400e6
+F_RIPPLE = 10e6
+RIPPLE = 0.018
+QUIET_CYCLES = 64
+MEASURED_PERIODS = 3
+# T/100, not the jitter bench's T/200: settling, one skipped and three measured ripple periods
+# are 230 cycles or more, which at T/200 take over 30 CPU minutes (doc/notes/sim-budget.md)
+STEPS = 100
+MAX_CYCLES = 160
+
+
+def main():
+    c = deck.Corner()
+    period = 1 / F_REF
+    ripple_period = 1 / F_RIPPLE
+    supply = (f"vdd vdd_dc 0 {c.vdd:.4f}\n"
+              f"vripple vdd vdd_dc sin(0 0 {F_RIPPLE:.6g} 0)\n")
+    run = inlock.start(c, "supply", F_REF, supply_steps=True, steps=STEPS, supply=supply,
+                       max_cycles=MAX_CYCLES)
+    figure("static_ps_per_mv", run.preset.supply * 1e12)
+
+    # no ripple: the last 64 cycles before it, which hold the two settling windows
+    _, errors = run.edge_errors()
+    figure("quiet_pp_ps", measure.peak_to_peak(measure.window(errors, QUIET_CYCLES)) * 1e12)
+
+    # ripple on at a sine zero, one period skipped, three read
+    t_on = run.now
+    run.alter(f"alter @vripple[sin] = [ 0 {RIPPLE} {F_RIPPLE:.6g} {t_on:.9g} ]")
+    t_read = t_on + ripple_period
+    t_off = t_read + MEASURED_PERIODS * ripple_period
+    run.run_to(t_off + period)
+    w = run.waveforms()
+    ext, errors = run.edge_errors(w, since=t_read)
+    errors = errors[ext < t_off]
+    figure("sij_pp_ps", measure.peak_to_peak(errors) * 1e12)
+    figure("sij_mean_ps", errors.mean() * 1e12)
+    figure("cpu_minutes", run.close() / 60)
+    note(f"supply: ripple on at {t_on * 1e9:.2f} ns, {errors.size} cycles read from "
+         f"{t_read * 1e9:.2f} ns; static ps/mV from the pre-run's steps at vd = 0 with the "
+         f"chosen codes, loop open")
+
+
+if __name__ == "__main__":
+    main()
