@@ -157,23 +157,28 @@ def divider_delay(c):
 # ---------------------------------------------------------------------------------------------
 # Behavioural blocks fitted to the table
 
-def control_vt(vctrl, vctrlb):
-    """The behavioural line's threshold: the one that keeps the table's vd_eq furthest inside
-    the model's +-0.4 V clamps, so that every point lands on the fitted curve."""
-    best, best_margin = None, 0.0
-    for vt in np.arange(0.0, min(np.min(vctrl), np.min(vctrlb)) - 0.05, 0.005):
-        x = vd_equivalent(vctrl, vctrlb, vt)
-        margin = 0.4 - np.abs(x).max()
-        if margin > best_margin and (np.diff(x) < 0).all():
-            best, best_margin = float(vt), margin
+def control_fit(vctrl, vctrlb, centre):
+    """The behavioural line's threshold and k2/k1 from the table's control voltages: k2/k1 puts
+    vd_eq = 0 at the centre point, and of the thresholds that keep every point's vd_eq monotone
+    and 0.05 V inside the model's +-0.4 V clamps, the one that spreads them widest is taken."""
+    vctrl, vctrlb = np.asarray(vctrl), np.asarray(vctrlb)
+    best, best_spread = None, 0.0
+    for vt in np.arange(0.0, min(vctrl.min(), vctrlb.min()) - 0.05, 0.005):
+        ratio = 3 * (vctrlb[centre] - vt) ** 2 / (vctrl[centre] - vt) ** 2
+        x = vd_equivalent(vctrl, vctrlb, vt, ratio)
+        spread = x.max() - x.min()
+        if np.abs(x).max() <= 0.35 and (np.diff(x) < 0).all() and spread > best_spread:
+            best, best_spread = (float(vt), float(ratio)), spread
     if best is None:
         sys.exit("no threshold keeps the control voltages inside the behavioural line's range")
     return best
 
 
-def vd_equivalent(vctrl, vctrlb, vt):
+def vd_equivalent(vctrl, vctrlb, vt, ratio):
+    """The behavioural line's vd_eq: 0.4 - 1.6 I1 / (I1 + I2), I1 = k1 (vctrlb - vt)^2 and
+    I2 = k2 (vctrl - vt)^2 with k2 = ratio k1."""
     i1 = np.maximum(np.asarray(vctrlb) - vt, 0) ** 2
-    i2 = 2 * np.maximum(np.asarray(vctrl) - vt, 0) ** 2
+    i2 = ratio * np.maximum(np.asarray(vctrl) - vt, 0) ** 2
     return np.clip(0.4 - 1.6 * i1 / (i1 + i2 + 1e-30), -0.4, 0.4)
 
 
@@ -193,6 +198,7 @@ def write_behav(c, fit):
     """The four behavioural blocks with the fitted values, into the run folder."""
     values = {
         "dll_line": ("+ params:", {"tdc": f"{fit['tdc']:.6g}", "vt": f"{fit['vt']:.4f}",
+                                   "k1": "220u", "k2": f"{220e-6 * fit['ratio']:.6g}",
                                    "a1": f"{fit['a1']:.6g}", "a2": f"{fit['a2']:.6g}",
                                    "a3": f"{fit['a3']:.6g}"}),
         "dll_mux16": ("+ params:", {"td": f"{fit['mux']:.5g}"}),
@@ -299,13 +305,13 @@ def tune(c):
 
     vctrl = np.array([p["vctrl"] for p in table])
     vctrlb = np.array([p["vctrlb"] for p in table])
-    vt = control_vt(vctrl, vctrlb)
-    x = vd_equivalent(vctrl, vctrlb, vt)
+    centre = VD_POINTS.index(0.0)
+    vt, ratio = control_fit(vctrl, vctrlb, centre)
+    x = vd_equivalent(vctrl, vctrlb, vt, ratio)
     line = [line_fit(p["taps"]) for p in table]
     td = np.array([a for a, _ in line])
-    centre = VD_POINTS.index(0.0)
     # the behavioural ramps add about 14 ps (mux) and 16 ps (output buffer) to their td
-    fit = dict(vt=vt, div=max(div - 16e-12, 1e-12),
+    fit = dict(vt=vt, ratio=ratio, div=max(div - 16e-12, 1e-12),
                mux=table[centre]["mux"] + line[centre][1] - 14e-12,
                c2c=table[centre]["c2c"] - 16e-12)
     fit["tdc"], fit["a1"], fit["a2"], fit["a3"] = cubic_fit(x, td)
@@ -331,7 +337,7 @@ def tune(c):
     second = read_path(c, "hybrid2")
     error = (path_of(second) - path_of(table[centre]))[[k - 1 for k in FIT_TAPS]]
 
-    note(f"tuning, {c.name}: vcm {vcm:.4f} V; behavioural line vt {vt:.3f} V")
+    note(f"tuning, {c.name}: vcm {vcm:.4f} V; behavioural line vt {vt:.3f} V, k2/k1 {ratio:.3f}")
     for vd, p, xe, cell in zip(VD_POINTS, table, x, model):
         note(f"  vd {vd:+.2f} V (vd_eq {xe:+.3f}): cell {line_fit(p['taps'])[0] * 1e12:.1f} ps "
              f"(model {cell * 1e12:.1f}), rx {p['rx'] * 1e12:.1f}, mux {p['mux'] * 1e12:.1f}, "

@@ -223,3 +223,41 @@ def test_without_subckts_missing_or_open():
         deck.without_subckts(NETLIST, ["dll_mux16"])
     with pytest.raises(ValueError):
         deck.without_subckts(".subckt dll_line a b\nm1 a b 0 0 nfet\n", ["dll_line"])
+
+
+# ---------------------------------------------------------------------------------------------
+# tworun400's fit of the behavioural line's control law
+
+def square_law(vd, vt=0.5, ibias=1.0):
+    """Gate voltages of a buffer that moves I1 from 0.1 to 0.5 Ibias as vd goes +0.3 to -0.3 V."""
+    share = 0.3 - vd / 1.5
+    return vt + np.sqrt((1 - share) * ibias / 2), vt + np.sqrt(share * ibias)
+
+
+def test_control_fit_centres_and_spreads():
+    import tworun400
+    vd = np.array([0.3, 0.15, 0.0, -0.15, -0.3])
+    vctrl, vctrlb = square_law(vd)
+    vt, ratio = tworun400.control_fit(vctrl, vctrlb, 2)
+    x = tworun400.vd_equivalent(vctrl, vctrlb, vt, ratio)
+    assert x[2] == pytest.approx(0.0, abs=1e-9)
+    assert (np.diff(x) < 0).all() and np.abs(x).max() <= 0.35
+    assert x.max() - x.min() > 0.3
+
+
+def test_cubic_fit_recovers_a_known_law():
+    import tworun400
+    x = np.array([0.3, 0.15, 0.0, -0.15, -0.3])
+    td = 250e-12 * (1 - 1.2 * x + 0.3 * x ** 2 - 0.5 * x ** 3)
+    tdc, a1, a2, a3 = tworun400.cubic_fit(x, td)
+    assert tdc == pytest.approx(250e-12) and a1 == pytest.approx(-1.2)
+    assert a2 == pytest.approx(0.3) and a3 == pytest.approx(-0.5)
+
+
+def test_set_params_one_line_only():
+    import tworun400
+    text = ".model a adc(rise_delay=1p)\n.model div_8 d_fdiv(rise_delay=30p fall_delay=30p)\n"
+    out = tworun400.set_params(text, {"rise_delay": "50p"}, "test", ".model div_8")
+    assert "adc(rise_delay=1p)" in out and "d_fdiv(rise_delay=50p fall_delay=30p)" in out
+    with pytest.raises(SystemExit):
+        tworun400.set_params(text, {"rise_delay": "50p"}, "test")

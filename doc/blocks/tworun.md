@@ -1,0 +1,84 @@
+# The lock in two runs: tworun400 and pullin250fb
+
+The whole transistor loop takes 41-75 CPU minutes to lock from reset at 400 MHz, so the slow
+and fast corners prove the lock in the specification's two-run form instead
+(`benches/tworun400.py`, rows `lock_400`, `lock_400_start`, `lock_400_count`,
+`lock_400_sign`). A settling run with behavioural line, mux, output buffer and divider shows
+that the logic and the rest of the loop reach lock from reset; ten reference cycles on
+transistors alone, started from the codes it found, show that those codes hold lock and that
+the loop corrects in the right direction. Fallback mode's lock at 250 MHz is a separate pull-in
+on transistors (`benches/pullin250fb.py`, row `fallback_lock`). Both benches build on the
+started-in-lock form of `benches/inlock.py` (doc/blocks/lock.md): its `ext_clk` driver of two
+kit inverters, its level sources for the logic's outputs, its `.ic` preset of the pump and its
+pipe-mode main run.
+
+## tworun400
+
+The bench runs at one corner in four steps, all in the run folder.
+
+1. **Tuning table, transistors.** One operating point of the core, centred, gives vcm and every
+   core node's voltage. Then five open-loop transients with the pump preset to vd = +0.30,
+   +0.15, 0, -0.15 and -0.30 V (the logic's outputs held at 16 taps, no inversion) each read
+   one `ext_clk` edge through the receiver, all 16 taps, the mux and the output buffer, and
+   the control voltages `vctrl` and `vctrlb`. The divider alone gives its delay from `ext_clk`
+   to `clk_div`.
+2. **Fit.** The behavioural blocks of `benches/behav/` are fitted to the table. The line's
+   cell delay is the least-squares slope over taps 4 to 16, and the model's delay factor is a
+   cubic in its vd_eq, computed from the measured `vctrl` and `vctrlb` with a threshold chosen
+   to keep every point inside the model's clamps. The fitted line runs alone at the five
+   control-voltage pairs, and its delay factor is corrected once by the ratio it shows. The
+   mux's and the output buffer's delays take the offsets left at vd = 0 in a hybrid core (the
+   four behavioural blocks in a copy of `$SIGNOFF_NETLIST` from which their transistor
+   subcircuits are filtered out), which is run once more as a check. The divider's XSPICE
+   delay takes the measured delay less its bridges'.
+3. **Settling run.** loop400's own pre-run and main run (`benches/loop400.py`) on the hybrid
+   netlist: bias, receiver, detector, pump, control buffer and window in transistors, the
+   logic in d_cosim, from reset with Vctrl centred and MODE's start inversion chosen by the
+   pre-run so that the start lies above π, until the logic's `locked` flag has held for 64
+   cycles. loop400's judgement applies (flag high, one `int_clk` edge a cycle, error within
+   ±80 ps, vd inside the span).
+4. **Transistor run, twice.** Every block in transistors, the logic's outputs held at the
+   settled tap count and inversion, the pump preset to the settled vd plus, then minus, the vd
+   worth 40 ps (from the tuning table's slope at that tap count), pd_en low for m + 2 cycles,
+   then ten reference cycles at T/100 with ngspice's default tolerances. The solver's edge
+   error is the largest difference of `int_clk`'s edges between the early start and the same
+   start rerun at reltol 1e-4, chgtol 1e-15 and T/400, over the line's fill and the first four
+   cycles of the loop.
+
+Every deck after the first starts its operating point from the centred core's node voltages
+(doc/notes/tworun-operating-point.md).
+
+| figure | meaning |
+|---|---|
+| `tune_cell_ps` | transistor cell delay at vd = 0 |
+| `tune_divider_ps` | divider delay, `ext_clk` to `clk_div` |
+| `tune_cell_error_pct` | largest cell-delay error of the fitted line over the five points |
+| `tune_fit_error_ps` | largest path error of the hybrid core at vd = 0, 4 to 16 taps |
+| `settle_locked` | 1 when the settling run holds lock over its last 64 cycles (row `lock_400`) |
+| `settle_start_error_deg` | phase error at the start (row `lock_400_start`, above 180) |
+| `settle_inverted` | 1 when INVERT changed the inversion it started with |
+| `settle_lock_cycles` | reference cycles from the reset's release to `locked` |
+| `settle_taps`, `settle_inv`, `settle_vd_mv` | the codes and vd where it locked |
+| `transistor_count_ok` | 1 when `lag` and `lead` stay 0 and every error stays within ±80 ps, both starts (row `lock_400_count`) |
+| `transistor_sign_ok` | 1 when the early start moves later and the late start earlier, each by more than three solver errors (row `lock_400_sign`) |
+| `transistor_*_start_ps`, `transistor_*_moved_ps` | each start's first error and its move over the ten cycles |
+| `transistor_solver_error_ps` | the solver's edge error |
+| `tune_cpu_minutes`, `settle_cpu_minutes`, `transistor_cpu_minutes`, `cpu_minutes` | CPU time of each part and of the bench |
+
+A move counts from the cycle in which pd_en rises to the tenth; the line's latency m delays
+the first correction by m cycles, so about 10 - m cycles of correction show.
+
+## pullin250fb
+
+Fallback mode at 250 MHz: 16 taps, no inversion. inlock's pre-run with the fallback rule gives
+the lock point's latency m and the loop's gain, then the main run starts with the pump preset
+to vd = 0 (Vctrl centred), pd_en low for m + 2 cycles, and runs until the mean errors of three
+successive 32-cycle windows agree within 1 ps (inlock's reading of "settled") or 400 cycles.
+`locked` = 1 when it settled and, over those 96 cycles, every cycle holds exactly one
+`int_clk` edge and every error lies within ±80 ps. It prints `settle_ps`, `settle_cycles`,
+`error_ps` (mean over the last 96 cycles), `cycles`, `m`, `vd_mv` and `cpu_minutes`.
+
+## Results
+
+All figures are schematic (transistor schematics with estimated wire capacitors), except the
+settling run's line, mux, output buffer and divider, which are the fitted behavioural models.

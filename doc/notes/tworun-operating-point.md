@@ -1,0 +1,32 @@
+# tworun400: operating points of the hybrid and preset decks
+
+**Seen.** The first tworun400 runs at ss and ff (`signoff sim signoff/impasta.toml tworun400`,
+2026-12-20) stopped on ngspice errors at the operating point, the run voided as every run with
+an error is:
+
+- the hybrid deck (line, mux, output buffer and divider behavioural, the other six blocks in
+  transistors, vd preset by `.ic`): `Error: ... out of range for ^ in line
+  b.xcore.xcp.xrcn.brbody` (and `xbias.xrb4`), 350 times; dynamic gmin, true gmin and source
+  stepping all failed. With only the line behavioural it failed the same way; with only the
+  mux, the output buffer or the divider it converged;
+- the transistor tuning deck at ff with vd preset to +0.15 V: one such error in dynamic gmin
+  stepping, which then failed over to true gmin stepping.
+
+**Cause.** A behavioural ramp (`benches/behav/`) has no DC path beyond its end stops but its
+1 Gohm. A Newton step from y = 0 sends y to R K x, some 3.5 MV, where the end stop gives zero
+current and zero slope, so the next step returns y to 0: the iteration cycles, and the kit's
+poly resistors in the pump and bias see node voltages far out of range on the way. The
+transistor deck with a preset is close to the same edge: its first gmin steps also pass
+through such voltages at ff.
+
+ngspice's transient operating point (`optran 0 0 0 100n 10u 0`) avoided the printed errors but
+was wrong: the bias's vcm came out at -1.34 V and vctrlb at 0.22 V, and it ignores `.ic`, so
+the preset vd was lost.
+
+**Fix.** Each behavioural ramp gets a 10 mS limiter beyond +-1 (`b_h` in the line, mux and
+output buffer models); the ramp never reaches it, so the models' delays are unchanged. Every
+deck of tworun400 after its first starts from the centred transistor core's operating point:
+the first deck prints all node voltages, the later ones carry them as a `.nodeset` (without
+the four replaced blocks' inner nodes in the hybrid decks) and use a plain Newton iteration
+(no `noopiter`). The op of the hybrid deck then converges in the first iteration, with vcm
+0.7602 V and vctrl / vctrlb 0.988 / 1.077 V at ss, as on transistors, and no error line.
