@@ -1,35 +1,97 @@
 # Bias generator and charge pump: measured figures
 
-Blocks `dll_bias` (spice/dll_bias.spice) and `dll_cp` (spice/dll_cp.spice); benches
-`benches/bias_startup.sp` and `benches/cp_char.sp` (plain ngspice, corner chosen by the marked
-lines at the top of each deck). Corners: tt 27 C 1.80 V; ss 125 C 1.71 V, res and cap high;
-ff -40 C 1.89 V, res and cap low. Every figure below is schematic (no layout), ngspice 45, one
-thread. The pump is fed from `dll_bias` in its bench.
+Blocks `dll_bias` (spice/dll_bias.spice) and `dll_cp` (spice/dll_cp.spice). The bias has the
+sign-off bench `bias` (benches/bias_startup.sp, run by `signoff sim signoff/impasta.toml bias
+--corner CORNER`) and the by-hand sweep benches/bias_spread.py; the pump has the plain ngspice
+deck benches/cp_char.sp (corner chosen by the marked lines at the top). Corners: tt 27 C 1.80 V;
+ss 125 C 1.71 V, res and cap high; ff -40 C 1.89 V, res and cap low. Every figure below is
+schematic (no layout), ngspice 45, one thread.
 
 ## dll_bias
 
-Constant-gm (beta-multiplier) core, K = 4, xhigh_po degeneration (~6 kohm), NMOS start-up
-(weak PMOS pull-up, injection into the core until it holds itself), seven PMOS mirror outputs
-(W4 L2 x 4) into the blocks' reference diodes (nfet W2 L1), vcm = 4/9 vdd from nine matched
-10 kohm xhigh_po units (20 uA, 22 kohm source resistance).
+The core is a resistorless current reference. An NMOS pair near weak inversion (`xmn1`, and
+`xmn2` with K = 4 times its width) puts about n UT ln K across a triode NMOS (`xmn3`, W 3.065
+L 4) in place of the usual resistor, and that device's gate is biased by a long diode in strong
+inversion (`xmn4`, W 1 L 8) fed from the same PMOS mirror. The current settles where the two
+agree, I = 2 b3^2 (n UT ln K)^2 / b4, about 5 uA. No resistor enters it, and the mobility and
+UT^2 terms nearly cancel over temperature. A low-Vt cascode (`xmc`) holds `xmn2`'s drain at
+0.12-0.17 V, so the supply does not reach the pair, and about 7 pF of PMOS gate from `pg` to
+vdd (`xcpg`) makes `pg` follow the supply above the core's bandwidth. Each output mirrors 4
+times the core's current (W4 L2 x 4 against one W4 L2 unit, at the same current density) into
+a block's reference diode (nfet W2 L1). vcm = 4/9 vdd comes from nine matched 10 kohm xhigh_po units
+(20 uA, 22 kohm source resistance).
 
-| figure | tt | ss | ff | budget |
+The start-up pulls the PMOS gate `pg` to vss through `xms3` while `st` is high. A weak pull-up
+(two pfet W0.42 L8 in series, 0.5-1.0 uA) holds `st` high until `xms2`, a copy of the core's
+NMOS diode, carries more than that. Running, `st` sits at 3-8 mV and `xms3` leaks at most 11 pA
+(ff, 125 C, 1.89 V), under 1e-5 of the core's current. The earlier start-up stuck when cold
+(doc/notes/bias-cold-start.md), and the earlier constant-gm core followed temperature and the
+resistor corner (doc/notes/bias-current-spread.md).
+
+Every device has junction areas and perimeters (single finger, ad = as = 0.29 W um^2,
+pd = ps = 2 (W + 0.29) um; the kit's models run with scale = 1u, so these are the wrapper's
+units).
+
+### Output current over process, resistor corner and temperature
+
+benches/bias_spread.py at 1.80 V, ib_cp into its reference diode, operating point (branch bias,
+2026-12-20, schematic, about 6 CPU seconds). The resistor corner moves no figure (the three rows
+of each process agree to the last digit), so one row a process is given. Deviation is from the
+tt, nominal, 27 C value.
+
+| process | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 21.45 uA (+7.2 %) | 20.00 uA (0.0 %) | 20.27 uA (+1.4 %) |
+| ss | 21.44 uA (+7.2 %) | 19.95 uA (-0.3 %) | 20.14 uA (+0.7 %) |
+| ff | 21.42 uA (+7.1 %) | 20.01 uA (+0.1 %) | 20.36 uA (+1.8 %) |
+
+The budget is +-15 %. The constant-gm core before it spanned 11.3-42.6 uA (-42.7 % to
++115.3 %) over the same 27 points. The current rises about 2 % from 1.71 to 1.89 V.
+
+Supply rejection, ib_cp's diode voltage against vdd (ac, tt, 27 C, 1.80 V, deck from
+benches/bias_spread.py, branch bias, 2026-12-20, schematic):
+
+| frequency | 1 kHz | 100 kHz | 1 MHz | 10 MHz | 30 MHz | 100 MHz | 1 GHz |
+|---|---|---|---|---|---|---|---|
+| this core, dB | -36.9 | -35.5 | -32.4 | -32.6 | -32.7 | -28.8 | -12.2 |
+| constant-gm core, dB | -32.9 | -32.9 | -32.9 | -32.7 | -32.4 | -29.1 | -12.0 |
+
+Without `xcpg` the new core fell to -21 dB from 1 MHz up. The diode's noise voltage integrated
+from 1 kHz to 1 GHz (.noise, same deck) is 0.62 mV rms, against 0.63 mV with the constant-gm
+core.
+
+### Start-up bench
+
+`signoff sim signoff/impasta.toml bias --corner tt` (and `ss`, `ff`), branch bias, 2026-12-20,
+schematic. Three copies of the bias: one on a 1 us supply ramp, one on a 100 us ramp, and one
+with the supply on from the start and its `ng` held above the running point in the operating
+point, which gives the running current. Each ratio is ib_cp of a ramped copy over that of the
+running copy, averaged over the last 10 us of a 150 us run. Rows run at every corner for
+-40 / 27 / 125 C and 1.71 / 1.89 V (18 runs).
+
+| figure | row, limit | tt | ss | ff |
 |---|---|---|---|---|
-| each ib_* output, uA (all seven equal in nominal runs) | 19.79 | 22.44 | 19.48 | 20, +-15 % |
-| deviation from 20 uA | -1.0 % | +12.2 % | -2.6 % | +-15 % |
-| vcm, V | 0.800 | 0.760 | 0.840 | 0.80 at tt |
-| bias supply current, uA | 198.9 | 219.2 | 201.1 | 300 |
-| start-up, 1 us ramp: ib_cp at 90 % of final, us after the ramp starts | 1.17 | 1.19 | 1.13 | starts |
-| start-up, 100 us ramp: same | 88.7 | 87.5 | 95.2 | starts |
+| start_1us_ratio, all six points | bias_start_1us, >= 0.9 | 1.000 | 1.000 | 1.000 |
+| start_100us_ratio, all six points | bias_start_100us, >= 0.9 | 1.000 | 1.000 | 1.000 |
+| running_ua, least and most | bias_current, 17-23 uA | 19.81-21.63 | 19.91-21.85 | 19.67-21.38 |
+| 90 % of ib_cp, 1 us ramp, us from the ramp's start | | 0.89-0.99 | 0.92-1.02 | 0.85-0.97 |
+| 90 % of ib_cp, 100 us ramp, us from the ramp's start | | 75.2-85.8 | 76.3-86.6 | 74.3-85.1 |
+| bias supply current, uA | | 173.1-189.6 | 171.4-188.5 | 175.5-191.4 |
+| vcm at 1.71 / 1.89 V | | 0.760 / 0.840 | 0.760 / 0.840 | 0.760 / 0.840 |
 
-On the 100 us ramp the outputs follow the supply (90 % of the final current is reached while
-vdd is still rising, at about 1.6 V); on the 1 us ramp they settle 0.13-0.19 us after the ramp
-ends. Both copies reach the same final currents as a plain operating point (no stuck state).
-The core's temperature and corner spread: the kit's xhigh_po corner (+15 % at ss, -15 % at ff)
-partly offsets the mobility; tt is set 1 % low to centre the spread in the budget. Note: in the
-kit as simulated, xhigh_po shows no temperature coefficient (24.4 kohm for the same part at
-27 C and 125 C in the ss corner), so silicon with the model's intended tc1 (-2.5e-3/K) would push
-ss higher: a risk to recheck against measured data.
+On both ramps the outputs follow the supply and reach 90 % by the end of the ramp (at ss on the
+1 us ramp, 0.02 us after it). At the CI
+corners' own points the outputs carry 20.00 uA (tt, from the sweep), 20.00 uA (ss, 125 C,
+1.71 V) and 21.38 uA (ff, -40 C, 1.89 V); the constant-gm core gave 19.79 / 22.44 / 19.48 uA,
+so the pump's ss and ff figures below, and those of other blocks taken with the old bias, had
+about 12 % more (ss) and 9 % less (ff) current than they now get. One run is 7-9 s of CPU
+(ngspice, the models' loading included); a corner's six runs took 43-75 CPU seconds through
+signoff over several runs on a shared machine, at most about 3.5 CPU minutes for the three
+corners.
+
+The netlist before the fix in this bench (ss, -40 C, 1.71 V, `--at temp=-40 --at vdd=1.71`)
+gives start_1us_ratio = start_100us_ratio = 0.038 (0.43 uA against 11.4 uA): the bench catches
+the cold stick.
 
 ## dll_cp
 
@@ -124,17 +186,19 @@ with its mean (about 6.7 %).
   over the line's span at ss.
 - A UP or DN pulse held much longer than ~1 ns (not produced by the PD in normal operation)
   lets the dummy node drift about 0.1 V/ns; the pump recovers over a few cycles.
-- Supply: bias 0.36 mW and pump 0.43 mW (236 uA) at tt leave ~0.31 mW of the architecture's
-  1.1 mW "CP + buffer + bias" line for dll_vctrl_buf.
+- Supply: bias 0.32 mW (about 176 uA at 1.80 V, 27 C, from the bias bench's 173 and 178 uA at
+  1.71 and 1.89 V) and pump 0.43 mW (236 uA) at tt leave ~0.35 mW of the architecture's 1.1 mW
+  "CP + buffer + bias" line for dll_vctrl_buf.
 - Not run: pump supply rejection, a transient with the real PD driving up/dn (ideal 40 ps
   edges here), a long hold at ss for leakage, the mismatch run after the trim.
 
 ## Bias mismatch
 
-tt_mm, 10 samples (seeds 1-10), outputs into a fixed 0.87 V (the reference diode's tt voltage):
-output current mean 20.23 uA, sigma 1.11 uA over all 70 outputs (5.5 %, mostly the core,
-common to all outputs of a sample); spread between the seven outputs of one sample (max - min)
-2.1-7.2 %; vcm mean 0.801 V, sigma 7.9 mV. The +-15 % budget is met over corners at nominal
-mismatch only: ss (+12.2 %) plus a 2-sigma core shift would exceed it. Not fixed: larger core
-devices (the K = 4 pair and the PMOS mirror) would cut the core's sigma.
-Deck: /work/runs/cp/mcb/mc_bias.sp (run folder).
+tt_mm by hand (device mismatch on, 12 samples, seeds 1-12, 1.80 V, 27 C, ib_cp into its
+reference diode; deck from benches/bias_spread.py with MC_MM_SWITCH = 1, branch bias,
+2026-12-20, schematic): mean 20.64 uA, sigma 0.97 uA (4.7 %). The constant-gm core in the same
+run (same start-up) gave mean 20.72 uA, sigma 1.47 uA (7.1 %). The current rises about 2.2 %
+for each 1 % of `xmn3`'s width, and about 4 % for each 1 mV of offset in the K = 4 pair (n UT
+ln K is 44 mV), so these devices carry most of the spread; larger ones would cut it further.
+Not rerun: the spread between the seven outputs of one sample (the mirrors are unchanged:
+2.1-7.2 % before) and vcm (unchanged divider: sigma 7.9 mV).
