@@ -82,3 +82,47 @@ successive 32-cycle windows agree within 1 ps (inlock's reading of "settled") or
 
 All figures are schematic (transistor schematics with estimated wire capacitors), except the
 settling run's line, mux, output buffer and divider, which are the fitted behavioural models.
+
+### tworun400 at ss
+
+Run `signoff sim signoff/impasta.toml tworun400 --corner ss`, branch tworun after the merge of
+main's window, pump, buffer, line and bias (2026-12-21):
+
+| figure | value |
+|---|---|
+| cell delay at vd = 0 (transistors) | 224.6 ps |
+| cell delay over vd = +0.30 .. -0.30 V | 158.7 .. 330.3 ps |
+| receiver, mux, output buffer | 59.1, 173.4, 218.4 ps at vd = 0 |
+| path at 4 / 8 / 12 / 16 taps, vd = 0 | 1338 / 2236 / 3135 / 4034 ps |
+| divider, `ext_clk` to `clk_div` | 481.9 ps |
+| fitted line alone, largest cell-delay error | 0.32 % |
+| hybrid core against transistors at vd = 0, 4..16 taps | -4.5 to -18.5 ps (the behavioural path short, more so at more taps) |
+| tuning CPU | 5.6 minutes |
+| settling pre-run: delay still needed at 4 taps | 1167 ps, below T/2, so MODE's start inversion is set |
+
+The settling run and the transistor runs of this configuration had not finished when this page
+was written; their figures are in the run's log and are still to be entered here.
+
+Before the merge (same bench, 2026-12-20) the tuning gave a cell of 217.2 ps at vd = 0, a fit
+error of 12.5 ps and 4.9 CPU minutes; its settling run was stopped for the merge.
+
+### tworun400 at ff
+
+No complete run. The first run's fit chose a control threshold that put every table point far
+from the model's vd_eq = 0, extrapolated the cell delay there to -153 ps, and the fitted line
+passed no edge (`line_alone1_0`). The fit now centres vd_eq on the table's middle point
+(tdc 284 ps, control law residuals under 0.6 ps on that run's table). The ff run with the fix
+did not fit in the time before the merge; each of its open-loop tuning decks took about
+2 CPU minutes there, against 0.7 at ss, because the operating point fell back on true gmin
+stepping from the nodeset.
+
+### pullin250fb
+
+| corner | run | result |
+|---|---|---|
+| tt | first version of the bench (two-window settling, fixed 128 cycles), circuits before the merge, 2026-12-20 | locked = 1, settle_ps 0.98, error -21.7 ps, 75 cycles, 15.3 CPU minutes |
+| ss | this bench, circuits before the merge, 2026-12-20 | inside ±80 ps from cycle 8, but not settled to 1 ps after some 220 cycles (window means still moving about 3 ps); stopped at 24.6 CPU minutes (doc/notes/pullin-ss-slow-settle.md) |
+| ff | not run | |
+
+A run of 400 cycles at 250 MHz costs about 45 CPU minutes at ss, over the 30-minute budget of a
+bench run; the bench stops sooner only where the loop settles.
