@@ -120,6 +120,7 @@ stepping from the nodeset.
 
 | corner | run | result |
 |---|---|---|
+| tt | this bench after the merge of main's circuits, 2026-12-21 | locked = 1, settle_ps 0.24, settled after 111 cycles, error -14.9 ps, vd -28.4 mV (pre-run's lock point -43.9 mV, m = 2, β = 0.20), 13.8 CPU minutes |
 | tt | first version of the bench (two-window settling, fixed 128 cycles), circuits before the merge, 2026-12-20 | locked = 1, settle_ps 0.98, error -21.7 ps, 75 cycles, 15.3 CPU minutes |
 | ss | this bench, circuits before the merge, 2026-12-20 | inside ±80 ps from cycle 8, but not settled to 1 ps after some 220 cycles (window means still moving about 3 ps); stopped at 24.6 CPU minutes (doc/notes/pullin-ss-slow-settle.md) |
 | ff | not run | |
