@@ -100,8 +100,9 @@ main's window, pump, buffer, line and bias (2026-12-21):
 | tuning CPU | 5.6 minutes |
 | settling pre-run: delay still needed at 4 taps | 1167 ps, below T/2, so MODE's start inversion is set |
 
-The settling run and the transistor runs of this configuration had not finished when this page
-was written; their figures are in the run's log and are still to be entered here.
+The settling run of this configuration had used 23.6 CPU minutes and not yet ended when this
+page was written (loop400 on transistors takes 41 at ss); the transistor runs follow it. Their
+figures are still to be entered here.
 
 Before the merge (same bench, 2026-12-20) the tuning gave a cell of 217.2 ps at vd = 0, a fit
 error of 12.5 ps and 4.9 CPU minutes; its settling run was stopped for the merge.
@@ -122,8 +123,9 @@ stepping from the nodeset.
 |---|---|---|
 | tt | this bench after the merge of main's circuits, 2026-12-21 | locked = 1, settle_ps 0.24, settled after 111 cycles, error -14.9 ps, vd -28.4 mV (pre-run's lock point -43.9 mV, m = 2, β = 0.20), 13.8 CPU minutes |
 | tt | first version of the bench (two-window settling, fixed 128 cycles), circuits before the merge, 2026-12-20 | locked = 1, settle_ps 0.98, error -21.7 ps, 75 cycles, 15.3 CPU minutes |
+| ss | this bench after the merge of main's circuits, 2026-12-21 | locked = 1, settle_ps 0.62, settled after 111 cycles, error -14.0 ps, vd +21.6 mV (pre-run's lock point +17.9 mV, m = 1, β = 0.17), 11.2 CPU minutes |
 | ss | this bench, circuits before the merge, 2026-12-20 | inside ±80 ps from cycle 8, but not settled to 1 ps after some 220 cycles (window means still moving about 3 ps); stopped at 24.6 CPU minutes (doc/notes/pullin-ss-slow-settle.md) |
 | ff | not run | |
 
-A run of 400 cycles at 250 MHz costs about 45 CPU minutes at ss, over the 30-minute budget of a
-bench run; the bench stops sooner only where the loop settles.
+A run of 400 cycles at 250 MHz would cost about 45 CPU minutes at ss, over the 30-minute budget
+of a bench run; the bench stops sooner where the loop settles, as it now does at tt and ss.

@@ -16,6 +16,8 @@ common mode sags, so the control buffer's response to the common mode (design re
 most of the vd it is given. The tail's time constant is set by the common-mode feedback, not
 by β, so the 1 ps settling test of architecture section 6 waits on it.
 
-**Fix.** None in the bench: it reports what the loop does. The same run on the merged pump and
-buffer is the check; if the tail stays, the buffer's common-mode gain (L4's tenth of the vd
-gain) is the place to look, and the row stays pending with this note.
+**Fix.** None in the bench: it reports what the loop does. The same run on the circuits merged
+from main on 2026-12-21 (new pump and control buffer among them) settled: locked = 1,
+settle_ps 0.62 after 111 cycles, error -14.0 ps, vd +21.6 mV against the pre-run's +17.9 mV,
+11.2 CPU minutes (`signoff sim signoff/impasta.toml pullin250fb --corner ss`, branch tworun).
+The vd no longer runs away from the lock point, which fits the reading above.
