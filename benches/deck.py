@@ -142,3 +142,24 @@ LOCK_OPTIONS = ".options method=trap noopiter chgtol=1e-13\n"
 
 # The last lines of every .control block: the mark that run() looks for.
 DONE = "echo bench_done\n"
+
+
+def without_subckts(text, names):
+    """A netlist's text with the .subckt ... .ends blocks of the given names left out."""
+    names = {n.lower() for n in names}
+    kept, skipping, found = [], False, set()
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if not skipping and head == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+            found.add(words[1].lower())
+            continue
+        if skipping:
+            if head == ".ends":
+                skipping = False
+            continue
+        kept.append(line)
+    if skipping or found != names:
+        raise ValueError(f"subcircuits not found whole in the netlist: {', '.join(sorted(names - found)) or 'an .ends'}")
+    return "".join(kept)

@@ -57,7 +57,7 @@ SAVED = ["ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n", "sel0", "sel1", "se
          "centre", "pd_en", "locked", "cal_fail"]
 
 
-def pre_run(c):
+def pre_run(c, options=None):
     """Open loop, taps = 4, inv = 0, centred: the delay still needed at the third cycle."""
     text = (f"loop400 pre-run: open loop at taps = 4, inv = 0, Vctrl centred\n"
             + c.includes()
@@ -68,7 +68,7 @@ def pre_run(c):
             + "".join(deck.level(n, c.vdd, v) for n, v in
                       [("inv", 0), ("sel0", 1), ("sel1", 1), ("sel2", 0), ("sel3", 0),
                        ("centre", 1), ("pd_en", 0), ("clr", 0)])
-            + deck.OPTIONS
+            + (options or deck.OPTIONS)
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + f"tran 5p {4 * T:.6g} 0 {T / STEPS:.6g}\n"
             + "wrdata pre.txt v(ext_clk) v(int_clk)\n"
@@ -85,7 +85,7 @@ def pre_run(c):
     return needed
 
 
-def main_run(c, mode):
+def main_run(c, mode, options=None):
     write = mode != MODE_AUTO_RELOCK
     # reg_we high for 30 ns up to T_WRITE_END: at least one clk_div edge after the reset's release
     # (the logic leaves reset on the second divided edge); a second write restarts again.
@@ -109,7 +109,7 @@ def main_run(c, mode):
               f"{T_RESET + 50e-12:.6g} {c.vdd:.4f})\n"
             + we + regs
             + deck.logic(c.vdd)
-            + deck.LOCK_OPTIONS
+            + (options or deck.LOCK_OPTIONS)
             + ".save " + " ".join(f"v({n})" for n in SAVED) + "\n"
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             # the run goes in 100 ns pieces, each printing its progress to the log, until
@@ -197,7 +197,14 @@ def judge(t, ext_clk, int_clk, locked, vd, vdd, period=T, hold=HOLD_CYCLES, limi
                 errors, vd_end, rises)
 
 
-def evaluate(c, mode, cpu):
+def evaluate(c, mode, cpu, prefix=""):
+    """Print the lock figures, each name after `prefix`, and return them by name."""
+    result = {}
+
+    def report(name, value):
+        result[name] = value
+        report(prefix + name, value)
+
     w = measure.read_wrdata(os.path.join(c.dir, "loop400.txt"))
     t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
@@ -223,27 +230,28 @@ def evaluate(c, mode, cpu):
     if before.size == 0:
         sys.exit("no int_clk edge before the logic's first decision")
     needed = measure.needed_delay(ext, before[-1:])[0]
-    figure("start_error_deg", 360 * needed / T)
+    report("start_error_deg", 360 * needed / T)
 
     hold = judge(t, w["ext_clk"], w["int_clk"], w["locked"], w["xcore.vcp_p"] - w["xcore.vcp_n"], c.vdd)
-    figure("locked", hold.locked)
+    report("locked", hold.locked)
     if hold.flag_rises.size:
-        figure("lock_cycles", (hold.flag_rises[0] - T_RESET) / T)
+        report("lock_cycles", (hold.flag_rises[0] - T_RESET) / T)
     good = hold.errors[~np.isnan(hold.errors)]
     if good.size:
-        figure("error_ps", good.mean() * 1e12)
-        figure("error_pp_ps", measure.peak_to_peak(good) * 1e12)
-    figure("edges_ok", hold.edges_ok)
-    figure("vd_mv", hold.vd * 1e3)
-    figure("taps", 1 + sum(level_at(f"sel{i}", t[-1]) << i for i in range(4)))
-    figure("inv", level_at("inv", t[-1]))
-    figure("cal_fail", level_at("cal_fail", t[-1]))
-    figure("cpu_minutes", cpu / 60)
+        report("error_ps", good.mean() * 1e12)
+        report("error_pp_ps", measure.peak_to_peak(good) * 1e12)
+    report("edges_ok", hold.edges_ok)
+    report("vd_mv", hold.vd * 1e3)
+    report("taps", 1 + sum(level_at(f"sel{i}", t[-1]) << i for i in range(4)))
+    report("inv", level_at("inv", t[-1]))
+    report("cal_fail", level_at("cal_fail", t[-1]))
+    report("cpu_minutes", cpu / 60)
     note(f"{c.name}: start inversion {'set' if mode & MODE_START_INV else 'clear'}; "
          f"run ended at {t[-1] * 1e9:.1f} ns; locked flag rose at "
          f"{', '.join(f'{x * 1e9:.1f} ns' for x in hold.flag_rises) or 'never'}; hold window: "
          f"flag {int(hold.flag)}, one edge a cycle {int(hold.edges_ok)}, within "
          f"+-{ERROR_LIMIT * 1e12:.0f} ps {int(hold.within)}, vd in the span {int(hold.vd_ok)}")
+    return result
 
 
 def main():
