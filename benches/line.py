@@ -35,8 +35,8 @@ import span                                  # noqa: E402
 from measure import MeasureError, figure, note  # noqa: E402
 
 F_TAPS = 500e6
-SPAN_RAMP = (-1.0, 1.0, 450e-9)   # vd from, to (V), and the time of one ramp
-SPAN_HOLD = 20e-9
+SPAN_RAMP = span.RAMP
+SPAN_HOLD = span.HOLD
 I1_TAIL = "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
 POINTS = 11
 SWING = 0.4                   # V, single-ended CML swing
@@ -81,23 +81,12 @@ def core_deck(c, title, levels, source, control, ic="", options=deck.OPTIONS):
 
 def span_deck(c):
     """vd ramped up and back down with vcp_p, vcp_n held at the bias's own vcm +- vd/2
-    (benches/span.py's elements); I1 is read in the middle cell's I1 tail.
-
-    A DC sweep of the whole core fell back on gmin stepping at most points (its dynamic logic
-    has floating nodes), 5-10 CPU minutes a sweep, and at one corner its first point settled on
-    another solution. A slow ramp each way costs under a minute; the mean of the two
-    directions cancels the buffer's lag to first order."""
-    low, high, ramp = SPAN_RAMP
+    (benches/span.py); I1 is read in the middle cell's I1 tail."""
     levels = dict(LOGIC_LEVELS, inv=0, centre=0)
-    elements = span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm").replace(
-        f"{span.SOURCE} span_vd 0 dc 0",
-        f"{span.SOURCE} span_vd 0 pwl(0 {low} {SPAN_HOLD:.6g} {low} {SPAN_HOLD + ramp:.6g} {high} "
-        f"{2 * SPAN_HOLD + ramp:.6g} {high} {2 * SPAN_HOLD + 2 * ramp:.6g} {low})")
-    if "pwl(" not in elements:
-        raise MeasureError("span: benches/span.py no longer writes its vd source as expected")
+    elements = span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm")
     control = (f"save v(span_vd) v(xcore.vcm) {I1_TAIL}\n"
-               f"tran 1n {2 * SPAN_HOLD + 2 * ramp:.6g} 0 1n\n"
-               f"let i1 = {I1_TAIL}\n"
+               + span.ramp_command()
+               + f"let i1 = {I1_TAIL}\n"
                "wrdata span.txt v(span_vd) v(xcore.vcm) i1\n")
     return core_deck(c, "span", levels, "vext ext_src 0 0\n", control, elements)
 
@@ -105,22 +94,8 @@ def span_deck(c):
 def read_span(w):
     """vd (V, a grid inside the ramp), vcm (V) and I1 (A, the mean of the rising and falling
     ramps at each vd) from the span run's waveforms."""
-    low, high, ramp = SPAN_RAMP
-    t, vd, i1 = w.time, w["span_vd"], w["i1"]
-    up = (t >= SPAN_HOLD) & (t <= SPAN_HOLD + ramp)
-    down = (t >= 2 * SPAN_HOLD + ramp) & (t <= 2 * SPAN_HOLD + 2 * ramp)
-    if up.sum() < 20 or down.sum() < 20:
-        raise MeasureError(f"span: {up.sum()} points on the rising ramp and {down.sum()} on the "
-                           "falling one, 20 each needed")
-    ends = (vd[up][0], vd[up][-1], vd[down][0], vd[down][-1])
-    if ((np.diff(vd[up]) < 0).any() or (np.diff(vd[down]) > 0).any()
-            or max(abs(x - y) for x, y in zip(ends, (low, high, high, low))) > 0.01):
-        raise MeasureError("span: vd does not follow its ramps from "
-                           f"{low:g} to {high:g} V and back")
-    grid = np.arange(low + 0.02, high - 0.0199, 0.01)
-    rising = np.interp(grid, vd[up], i1[up])
-    falling = np.interp(grid, vd[down][::-1], i1[down][::-1])
-    return grid, float(np.mean(w["xcore.vcm"])), (rising + falling) / 2
+    grid, i1 = span.read_ramp(w.time, w["span_vd"], w["i1"])
+    return grid, float(np.mean(w["xcore.vcm"])), i1
 
 
 # 2. the taps

@@ -17,7 +17,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import deck                                  # noqa: E402
-import driver                                # noqa: E402
 import measure                               # noqa: E402
 from measure import figure, note             # noqa: E402
 
@@ -37,7 +36,7 @@ def core_deck(c, title, period, cycles, t_on=None):
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
             + deck.core()
-            + driver.inverter_pair("ext_src", "ext_clk")
+            + deck.DRIVER + deck.driven("ext_clk", "ext_src")
             + deck.clock("ext_src", c.vdd, period, delay=1e-9)
             + "".join(deck.level(n, c.vdd, v) for n, v in
                       [("inv", 0), ("sel0", 1), ("sel1", 1), ("sel2", 1), ("sel3", 1), ("clr", 0)])

@@ -1,10 +1,16 @@
 """The span of the control buffer: where I1 meets its clamp limits, at the pump's own common mode.
 
-A bench adds sweep_elements() to its deck and runs sweep_command() in its .control block: vd is
-swept with vcp_p = vcm + dcm + vd/2 and vcp_n = vcm + dcm - vd/2 around the bias's own vcm
-(dcm = 0 unless a common-mode step is asked for). ends() reads the sweep: the span's short end
-is the vd above the steepest point where |dI1/dvd| has fallen to CLAMP_FRACTION of its largest
-value, the long end the same below it (I1 falls as vd rises: sign chain).
+A bench adds sweep_elements() to its deck and runs ramp_command() in its .control block: vd is
+ramped up and back down with vcp_p = vcm + dcm + vd/2 and vcp_n = vcm + dcm - vd/2 around the
+bias's own vcm (dcm = 0 unless a common-mode step is asked for). read_ramp() takes the mean of
+the two directions at each vd, and ends() reads the result: the span's short end is the vd above
+the steepest point where |dI1/dvd| has fallen to CLAMP_FRACTION of its largest value, the long
+end the same below it (I1 falls as vd rises: sign chain).
+
+A slow ramp each way replaces a DC sweep: over the whole core a DC sweep fell back on gmin
+stepping at most points (the dynamic logic has floating nodes), 5-10 CPU minutes a sweep and
+more at ff, where a ramp costs under a minute, and the mean of the two directions cancels the
+buffer's lag to first order.
 """
 
 import numpy as np
@@ -14,24 +20,50 @@ from measure import MeasureError
 CLAMP_FRACTION = 0.1
 SOURCE = "vspan_vd"
 CM_SOURCE = "vspan_cm"
+RAMP = (-1.0, 1.0, 450e-9)   # vd from, to (V), and the time of one ramp
+HOLD = 20e-9                 # held at each end before the ramp turns
 
 
-def sweep_elements(vcp_p="vcp_p", vcp_n="vcp_n", vcm="vcm", cm_offset=0.0):
-    """Element lines that hold vcp_p, vcp_n at vcm + cm_offset +- vd/2, vd = V(SOURCE)."""
-    return (f"* span sweep: {vcp_p} = {vcm} + dcm + vd/2, {vcp_n} = {vcm} + dcm - vd/2\n"
-            f"{SOURCE} span_vd 0 dc 0\n"
+def sweep_elements(vcp_p="vcp_p", vcp_n="vcp_n", vcm="vcm", cm_offset=0.0, ramp=RAMP, hold=HOLD):
+    """Element lines that hold vcp_p, vcp_n at vcm + cm_offset +- vd/2, vd = V(SOURCE), which
+    ramps from ramp[0] to ramp[1] and back."""
+    low, high, time = ramp
+    return (f"* span ramp: {vcp_p} = {vcm} + dcm + vd/2, {vcp_n} = {vcm} + dcm - vd/2\n"
+            f"{SOURCE} span_vd 0 pwl(0 {low:.6g} {hold:.6g} {low:.6g} {hold + time:.6g} {high:.6g} "
+            f"{2 * hold + time:.6g} {high:.6g} {2 * hold + 2 * time:.6g} {low:.6g})\n"
             f"{CM_SOURCE} span_cm 0 dc {cm_offset:.6g}\n"
             f"espan_c span_c {vcm} span_cm 0 1\n"
             f"espan_p {vcp_p} span_c span_vd 0 0.5\n"
             f"espan_n span_c {vcp_n} span_vd 0 0.5\n")
 
 
-def sweep_command(vd_from=-0.8, vd_to=0.8, step=0.01):
-    """The .control line that sweeps vd from vd_from to vd_to."""
-    if step <= 0 or vd_from == vd_to:
-        raise MeasureError(f"span sweep from {vd_from} to {vd_to} V in steps of {step} V is empty")
-    signed = step if vd_to > vd_from else -step
-    return f"dc {SOURCE} {vd_from:.6g} {vd_to:.6g} {signed:.6g}\n"
+def ramp_command(ramp=RAMP, hold=HOLD):
+    """The .control line of one ramp up and back down."""
+    low, high, time = ramp
+    if time <= 0 or low >= high:
+        raise MeasureError(f"span ramp from {low} to {high} V in {time} s is empty")
+    return f"tran 1n {2 * hold + 2 * time:.6g} 0 1n\n"
+
+
+def read_ramp(t, vd, y, ramp=RAMP, hold=HOLD, step=0.01):
+    """(grid of vd, y at each grid point as the mean of the rising and the falling ramp)."""
+    low, high, time = ramp
+    t, vd, y = (np.asarray(a, dtype=float) for a in (t, vd, y))
+    up = (t >= hold) & (t <= hold + time)
+    down = (t >= 2 * hold + time) & (t <= 2 * hold + 2 * time)
+    if up.sum() < 20 or down.sum() < 20:
+        raise MeasureError(f"span: {up.sum()} points on the rising ramp and {down.sum()} on the "
+                           "falling one, 20 each needed")
+    ends = (vd[up][0], vd[up][-1], vd[down][0], vd[down][-1])
+    if ((np.diff(vd[up]) < 0).any() or (np.diff(vd[down]) > 0).any()
+            or max(abs(x - e) for x, e in zip(ends, (low, high, high, low))) > 0.01):
+        raise MeasureError(f"span: vd does not follow its ramps from {low:g} to {high:g} V and back")
+    if not np.isfinite(y[up | down]).all():
+        raise MeasureError("span: the ramp's reading holds NaN or inf")
+    grid = np.arange(low + 2 * step, high - 1.99 * step, step)
+    rising = np.interp(grid, vd[up], y[up])
+    falling = np.interp(grid, vd[down][::-1], y[down][::-1])
+    return grid, (rising + falling) / 2
 
 
 def _curve(vd, i1):
@@ -100,29 +132,3 @@ def value_at(vd, y, at):
     if not vd[0] <= at <= vd[-1]:
         raise MeasureError(f"span: vd = {at:.3f} V lies outside the sweep {vd[0]:.3f}..{vd[-1]:.3f} V")
     return float(np.interp(at, vd, y))
-
-
-def read_sweep(path):
-    """Columns of a DC sweep written by wrdata (set wr_singlescale, set wr_vecnames): the first
-    named 'v-sweep', the sweep's values. Raises MeasureError for an empty file, a missing header,
-    a ragged row, a word that is not a number, or NaN and inf."""
-    with open(path) as sweep:
-        rows = [line.split() for line in sweep if line.strip()]
-    if not rows:
-        raise MeasureError(f"{path}: empty file")
-    names = rows[0]
-    if names[0].lower() != "v-sweep":
-        raise MeasureError(f"{path}: first column is {names[0]!r}, not 'v-sweep' (a DC sweep written "
-                           "with 'set wr_singlescale' and 'set wr_vecnames')")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: header only, no data rows")
-    for number, words in enumerate(rows[1:], 2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path}: ragged row {number}: {len(words)} values for {len(names)} names")
-    try:
-        table = np.array(rows[1:], dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    if not np.isfinite(table).all():
-        raise MeasureError(f"{path}: NaN or inf in the sweep")
-    return {name: table[:, i] for i, name in enumerate(names)}

@@ -4,10 +4,8 @@
 Run through the sign-off:  signoff sim signoff/impasta.toml vbuf --corner tt
 
 dll_core with the pump held (pd_en = 0, centre = 0: every switch on vcp_p, vcp_n open) and its
-outputs forced by benches/span.py's sweep at the bias's own vcm, three times: at vcm and
-20 mV either side. I1 and I2 are read in the tails of cell 8 of the line. The pump's outputs
-are forced because a DC sweep has no loop capacitors to preset; the pump's held switches
-still load them as in the loop.
+outputs forced by benches/span.py's ramp at the bias's own vcm, three times: at vcm and
+20 mV either side. I1 and I2 are read in the tails of cell 8 of the line.
 """
 
 import os
@@ -17,13 +15,11 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import deck                                  # noqa: E402
-import driver                                # noqa: E402
 import measure                               # noqa: E402
 import span                                  # noqa: E402
 from measure import figure, note             # noqa: E402
 
 CM_STEP = 0.02
-VD_FROM, VD_TO, VD_STEP = -0.7, 0.8, 0.01
 I1 = "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
 I2 = "@m.xcore.xline.xc8.xm5.msky130_fd_pr__nfet_01v8[id]"
 OFFSETS = {"mid": 0.0, "up": CM_STEP, "down": -CM_STEP}
@@ -31,13 +27,13 @@ OFFSETS = {"mid": 0.0, "up": CM_STEP, "down": -CM_STEP}
 
 def vbuf_deck(c):
     runs = "".join(f"alter {span.CM_SOURCE} dc = {dcm}\n"
-                   + span.sweep_command(VD_FROM, VD_TO, VD_STEP)
-                   + f"wrdata vbuf_{name}.txt {I1} {I2}\n" for name, dcm in OFFSETS.items())
-    return ("vbuf: control buffer on the line's tails, pump held, vd swept\n"
+                   + span.ramp_command()
+                   + f"wrdata vbuf_{name}.txt v(span_vd) {I1} {I2}\n" for name, dcm in OFFSETS.items())
+    return ("vbuf: control buffer on the line's tails, pump held, vd ramped\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
             + deck.core()
-            + driver.inverter_pair("ext_src", "ext_clk")
+            + deck.DRIVER + deck.driven("ext_clk", "ext_src")
             + "vext ext_src 0 0\n"
             + "".join(deck.level(n, c.vdd, v) for n, v in
                       [("inv", 0), ("sel0", 1), ("sel1", 1), ("sel2", 1), ("sel3", 1),
@@ -45,15 +41,18 @@ def vbuf_deck(c):
             + span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm")
             + deck.OPTIONS
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"save {I1} {I2}\n" + runs + deck.DONE + ".endc\n.end\n")
+            + f"save v(span_vd) {I1} {I2}\n" + runs + deck.DONE + ".endc\n.end\n")
 
 
 def read(c, name):
-    columns = span.read_sweep(os.path.join(c.dir, f"vbuf_{name}.txt"))
-    names = list(columns)
-    if len(names) != 3:
-        raise measure.MeasureError(f"vbuf_{name}.txt: columns {names}, not vd, I1, I2")
-    return columns[names[0]], columns[names[1]], columns[names[2]]
+    """vd (a grid inside the ramp), I1 and I2 (A, the mean of both ramp directions)."""
+    w = measure.read_wrdata(os.path.join(c.dir, f"vbuf_{name}.txt"))
+    names = [n for n in list(w)[1:] if n.lower() not in ("span_vd", "v(span_vd)")]
+    if len(names) != 2:
+        raise measure.MeasureError(f"vbuf_{name}.txt: columns {list(w)}, not vd, I1, I2")
+    vd, i1 = span.read_ramp(w.time, w["span_vd"], w[names[0]])
+    _, i2 = span.read_ramp(w.time, w["span_vd"], w[names[1]])
+    return vd, i1, i2
 
 
 def cm_ratio(vd, i1, i1_up, i1_down, vd_short, vd_long):
@@ -68,29 +67,8 @@ def cm_ratio(vd, i1, i1_up, i1_down, vd_short, vd_long):
     return float(ratio[k]), float(vd[inside][k])
 
 
-def dc_init(c):
-    """Run ngspice with the sign-off's init less its HSPICE compatibility mode.
-
-    Under ngbehavior=hsa every point of a DC sweep over dll_core restarts with gmin stepping
-    (a three-sweep run had not finished in 10 minutes, where 1.5 CPU minutes do without it;
-    doc/notes/vbuf-bench-timeout.md). The deck uses no HSPICE syntax, so the mode is dropped
-    for this bench alone; every other line of the init is kept.
-    """
-    source = os.environ.get("SPICE_USERINIT_DIR")
-    lines = []
-    if source and os.path.exists(os.path.join(source, ".spiceinit")):
-        with open(os.path.join(source, ".spiceinit")) as init:
-            lines = [line for line in init if "ngbehavior" not in line]
-    folder = os.path.join(c.dir, "dc_init")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.writelines(lines or ["set num_threads=1\n"])
-    os.environ["SPICE_USERINIT_DIR"] = folder
-
-
 def main():
     c = deck.Corner()
-    dc_init(c)
     _, cpu = deck.run(c, "vbuf", vbuf_deck(c))
     vd, i1, i2 = read(c, "mid")
     _, i1_up, _ = read(c, "up")

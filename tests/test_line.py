@@ -238,7 +238,7 @@ def test_decks_hold_the_pump_and_drive_ext_clk():
     assert ".ic v(xcore.vcp_p)=0.66500 v(xcore.vcp_n)=0.93500" in text
     held = line.span_deck(Corner())
     assert "espan_p xcore.vcp_p span_c span_vd 0 0.5" in held
-    assert "vspan_vd span_vd 0 pwl(0 -1.0 2e-08 -1.0 4.7e-07 1.0 4.9e-07 1.0 9.4e-07 -1.0)" in held
+    assert "vspan_vd span_vd 0 pwl(0 -1 2e-08 -1 4.7e-07 1 4.9e-07 1 9.4e-07 -1)" in held
     assert "vpd_en pd_en 0 0.0000" in text and "vcentre centre 0 0.0000" in text
     assert "vinv inv 0 1.8000" in text
     assert "xdrv_ext_clk ext_src ext_clk vdd 0 bench_driver" in text

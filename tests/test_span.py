@@ -127,36 +127,28 @@ def test_value_at():
         span.value_at(vd, y, 0.3)
 
 
-def test_sweep_text():
-    text = span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm", cm_offset=0.02)
+def test_ramp_text():
+    text = span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm", cm_offset=0.02,
+                               ramp=(-0.5, 0.5, 100e-9), hold=10e-9)
     assert "espan_p xcore.vcp_p span_c span_vd 0 0.5" in text
     assert "espan_n span_c xcore.vcp_n span_vd 0 0.5" in text
     assert "espan_c span_c xcore.vcm span_cm 0 1" in text
     assert "vspan_cm span_cm 0 dc 0.02" in text
-    assert span.sweep_command(-0.8, 0.8, 0.01) == "dc vspan_vd -0.8 0.8 0.01\n"
-    assert span.sweep_command(0.8, -0.8, 0.01) == "dc vspan_vd 0.8 -0.8 -0.01\n"
+    assert "vspan_vd span_vd 0 pwl(0 -0.5 1e-08 -0.5 1.1e-07 0.5 1.2e-07 0.5 2.2e-07 -0.5)" in text
+    assert span.ramp_command((-0.5, 0.5, 100e-9), 10e-9) == "tran 1n 2.2e-07 0 1n\n"
     with pytest.raises(MeasureError):
-        span.sweep_command(0.1, 0.1, 0.01)
+        span.ramp_command((0.1, 0.1, 100e-9))
 
 
-def test_read_sweep(tmp_path):
-    good = tmp_path / "good.txt"
-    good.write_text("v-sweep @m[id] @n[id]\n-0.1 1e-5 2e-5\n0.0 2e-5 3e-5\n0.1 3e-5 4e-5\n")
-    columns = span.read_sweep(good)
-    assert list(columns) == ["v-sweep", "@m[id]", "@n[id]"]
-    assert columns["@n[id]"][2] == pytest.approx(4e-5)
-
-
-@pytest.mark.parametrize("text, match", [
-    ("", "empty"),
-    ("time v(a)\n0 1\n1 2\n", "v-sweep"),
-    ("v-sweep a\n", "header only"),
-    ("v-sweep a\n0 1\n1\n", "ragged"),
-    ("v-sweep a\n0 1\n1 x\n", "not a number"),
-    ("v-sweep a\n0 1\n1 nan\n", "NaN"),
-])
-def test_read_sweep_garbled(tmp_path, text, match):
-    path = tmp_path / "bad.txt"
-    path.write_text(text)
-    with pytest.raises(MeasureError, match=match):
-        span.read_sweep(path)
+def test_read_ramp_reads_both_directions():
+    low, high, time, hold = -0.5, 0.5, 100e-9, 10e-9
+    t = np.linspace(0, 2 * hold + 2 * time, 2001)
+    vd = np.interp(t, [0, hold, hold + time, 2 * hold + time, 2 * hold + 2 * time],
+                   [low, low, high, high, low])
+    lag = np.where(t < hold + time + hold / 2, 0.01, -0.01)
+    grid, y = span.read_ramp(t, vd, 3 * vd + lag, (low, high, time), hold)
+    assert np.abs(y - 3 * grid).max() < 1e-3
+    with pytest.raises(MeasureError, match="ramps"):
+        span.read_ramp(t, -vd, vd, (low, high, time), hold)
+    with pytest.raises(MeasureError, match="NaN"):
+        span.read_ramp(t, vd, np.where(t > hold * 3, np.nan, vd), (low, high, time), hold)
