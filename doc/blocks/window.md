@@ -86,13 +86,35 @@ not pull t_e across the PD's zero (doc/notes/window-bench-pd-loop.md); it now st
 its zero, which the reader refuses, so the run gave no figures. The ff run took 16.6 CPU
 minutes at 8 ps a cycle; the bench now steps 10 ps (commit ba3038e).
 
-The window was tuned in the last hour before the circuits were frozen from the first sweeps of
-run A at tt and ss (early's zero at -32 ps then, the PD's at -15 ps, lag 116 ps): more gate
-load on e0 moved early's zero by +31 ps (about twice the estimate), the lead side's delta
-lengthened, and the replica's MIM went from 2.7 to 2.9 um. Left thin: W / td_c at tt (1.27 in
-run A, below 1.34 in run B against td_c 216 ps), lead at ss (157 ps) and lag at tt in run B
-(120.5 ps). Their next steps: more replica load (W grows with the MIM and the two lvt gates),
-and the two delta elements' widths set from one run at all three corners.
+Runs C and D are branch window after the merge with the final stretches: C at tt with the bench
+at commit 46fa964 (8 ps a cycle), D at ff with the bench at commit ba3038e (10 ps a cycle).
+
+| figure | C, tt | D, ff | limit |
+|---|---|---|---|
+| td_c at the span's centre (ps) | 212.7 | 202.9 | |
+| W (ps) | 275.3 | 243.5 | <= 800 |
+| W / td_c | 1.29 | **1.20** | 1.25..1.5 |
+| early's zero (ps) | -5.1 | -26.2 | |
+| the PD's zero (ps) | -14.4 | -9.8 | |
+| early's zero - the PD's (ps) | +9.3 | -16.4 | +-20 |
+| lag threshold (ps) | 139.9 | 121.5 | 120..160 |
+| lead threshold (ps) | 140.4 | 144.3 | 120..160 |
+| least up or dn pulse (ps) | 217.8 | 160.9 | >= 100 |
+| alive | ok | ok | |
+| CPU minutes | 10.7 | **16.7** | < 15 |
+
+The window was tuned in the last hour before the circuits were frozen, from the first sweeps of
+run A at tt and ss (early's zero at -32 ps then, the PD's at -15 ps, lag 116 ps): more gate load
+on e0 moved early's zero by +31 ps (about twice the estimate), the lead side's delta
+lengthened, and the replica's MIM went from 2.7 to 2.9 um. On the merged circuits W / td_c
+misses 1.25 at ff (1.20) and is thin at tt (1.29): the merged control buffer put td_c at 213 ps
+(tt) against 276 ps before it, and the window's fixed load did not scale with it. The
+thresholds also move with the sweep's period: at tt, lag read 120.5 ps where the period was
+about 2.6 ns (run B) and 139.9 ps at 2.34 ns (run C), the same circuits; at ff early's zero read
+about -9 ps (run B, 8 ps a cycle) and -26 ps (run D). The next steps: W's added load sized on
+the merged line (and possibly made a part of the cell's own current, so that it scales), the
+window's period dependence looked into with the sweep held at one period a stretch, and the
+ff run brought under 15 CPU minutes (fewer cycles, or the PD's stretch shortened).
 
 ## Not done
 
