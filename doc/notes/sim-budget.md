@@ -8,6 +8,8 @@ thread each. Machine: 8 cores shared with other runs, so wall time is longer tha
 | loop400 (whole transistor loop + logic, 400 MHz, from reset; T/50, chgtol 1e-13) | tt | 44.9 | 817 (2,043 ns) | CI run e278a33 |
 | loop400 | ss | 40.9 | 849 (2,123 ns) | CI run e278a33 |
 | loop400 | ff | 75.4 | 753 (1,883 ns) | CI run e278a33 |
+| line bench (span ramp, 22 taps transients, delay and sampler runs; dll_core) | tt, 125 C | 19.8 | 22 x 7-10 ns at 500 MHz, 2 x 470 ns static, about 60 ns of samplers | `signoff sim signoff/impasta.toml line --corner tt`, branch line after merging main 4d3189b, 2026-12-21 |
+| line bench, delay and sampler runs alone | ff, 125 C | 4.0 | about 75 ns at 2.64 ns a cycle | rerun from preview A's taps files, `build/hand/finishA`, 2026-12-20 |
 | started-in-lock form, by hand (R3): core held at 9 taps, inv 0, vd preset to the line bench's 400 MHz lock point (34 mV), pd_en low 4 cycles, default tolerances | tt | 4.1 (ngspice's total; 3.6 in the transient) | 120 | hand run, deck `inlock_tt.sp` in this session's run folder; cells of CI run e278a33 |
 
 ## What sets the cost
