@@ -22,27 +22,27 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - ss, 500 MHz, td_c 520 ps: extClkD through CMOS-CML-CMOS conversion gives W of about 1.0 ns, so ``late`` = 1 at lock and FINE ends in FAIL (lock)
      - high
      - ext, extClkD and the sampler clock each pass one identical converter pair; W = 1.25-1.5 td_c and at most 0.8 ns; ``early``'s zero within ±20 ps of the PD's
-     - ``window`` bench, rows ``window_width``, ``window_max``, ``early_zero`` at tt, ss, ff
+     - ``window`` bench, rows ``window_width``, ``window_max``, ``early_zero`` at tt, ss, ff. W / td_c is 1.20 at ff on the merged circuits (pending), 1.29 at tt
    * - R2
      - 400 MHz, 100 ps step, m = 1 (tt) or 2 (ss): a model without latency decays at once and differs from the transistors by about 100 %
      - high
      - the model carries m = ceil(D/T); ``compare`` prints m and a frequency step
-     - ``compare`` bench, row ``model_step``
+     - ``compare`` part of ``benches/model_bench.py``, row ``model_step``: written, no figure yet (pending)
    * - R3
      - jitter bench at ss with pd_en high from t = 0 and an empty line: UP held about 5 ns, up to 1.5 ns of delay kick; the walk to the loop's own offset fills the window
      - high
      - pd_en low for m + 2 cycles; run until two successive 32-cycle means agree within 1 ps; print ``settle_ps``
-     - every started-in-lock bench prints ``settle_ps``
+     - ``benches/inlock.py``: settling needs three agreeing 32-cycle windows, since two agreed across an overshoot once; every started-in-lock bench prints ``settle_ps``
    * - R4
      - pump current 0: the lag stays up to td_c while ``late`` = 0, so a window-wide timer locks at six times the static limit
      - high
      - narrow ``lag`` and ``lead`` samplers at ±δ; lock after 32 clean cycles, loss after 4; writes restart
-     - logic bench dead-pump case (FAIL lock), row ``logic_bench``; thresholds in the ``window`` bench
+     - logic bench dead-pump case (FAIL lock), row ``logic_bench``; thresholds in the ``window`` bench (lag 140 / 122 ps, lead 140 / 144 ps at tt / ff)
    * - R5
      - UP wired to a longer delay (the PLL habit) gives positive feedback: the lag grows to W and FINE fails, while a model fitted with its own sign agrees with itself
      - high
      - the sign chain: int late, UP, vd up, more I2, shorter delay
-     - ``sign`` bench, row ``sign_ok``; fault ``circuit_sign`` (the buffer's inputs swapped)
+     - ``sign`` bench, row ``sign_ok``; fault ``circuit_sign`` (the buffer's inputs swapped) gives sign_ok = 0 at tt
    * - R6
      - ss, 800 MHz: the line stops passing the clock and frozen samplers keep (1,0), so the sequencer locks with no output clock; likewise a bias that never starts
      - high
@@ -52,7 +52,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - span as the buffer's 5-95 % of Ibias: past I1 of about 0.58 Ibias at 1.71 V the input pair cannot overpower the latch, and the line stops switching
      - high
      - the buffer steers a clamped share (about 0 to 0.5 Ibias) into I1; every cell must switch at full swing over that span
-     - ``line`` bench prints tap 16's least swing and the span ends; row ``line_swing`` with the drawn line
+     - ``line`` bench prints tap 16's least swing and the span ends; row ``line_swing`` with the drawn line. Open: 0.353 V at ss, -40 °C (pending ``line_swing_r7``)
    * - R8
      - ss, 625-754 MHz with W at least T/2: SEARCH reads (1,1) as "add a tap" and FAIL (lock) comes much later with the wrong code
      - medium
@@ -62,7 +62,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - tt: 0.5 ps/mV times 36 mV plus 12 ps deterministic is 30 ps against 25
      - high
      - delay path at most 0.3 ps/mV: tails of 1 µm or longer, or cascoded
-     - ``supply`` bench: no-ripple peak-to-peak and ps/mV, row ``sij_400``
+     - ``supply`` bench: no-ripple peak-to-peak and ps/mV, row ``sij_400``: written, not run yet (pending)
    * - R10
      - about 250 points a cycle and 880 cycles: the lock run is 25-37 minutes a corner
      - medium
@@ -72,17 +72,17 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - the search evaluates 13 tap counts and FINE adds two synchroniser cycles: 1,096 reference cycles, not 1,024
      - low
      - arithmetic corrected in the plan
-     - ``model`` bench, rows ``lock_time_250``, ``lock_time_500``
+     - ``model`` bench, rows ``lock_time_250``, ``lock_time_500``: 664 cycles at tt and ss; no figure at ff (pending)
    * - S1
      - a phase step applied at the receiver's input moves both PD inputs, so the model step row barely exercises the loop
      - medium
      - delay only the PD's ``ref`` by 100 ps, in the model and the transistors
-     - ``compare`` bench, row ``model_step``
+     - ``compare`` part of ``benches/model_bench.py`` delays only the PD's ref (a copy of dll_core with the PD's ref on a port of its own); no figure yet (pending)
    * - S2
      - fallback, 250 MHz: a PD that pairs the wrong edges at start drives away from the only lock point
      - high
      - the PD arms only at the start of an interval where ref and fb are both low
-     - ``benches/pd_char.sp`` (0 wrong-sign starts of 20 at tt, ss, ff); ``pullin250fb`` bench, row ``fallback_lock``
+     - ``benches/pd_char.sp`` (0 wrong-sign starts of 20 at tt, ss, ff); ``pullin250fb`` bench, row ``fallback_lock``: locked at tt and ss
    * - S3
      - δ = 100 ± 20 ps reaches 80 ps, inside the static-error limit plus jitter, so a good lock can be lost
      - medium
@@ -92,102 +92,102 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - the kit's wrappers default ad, as, pd, ps to 0: with 0.29 W areas the cell delay rises 6.5-9.8 % and tap 16's swing at ss falls to 0.345 V
      - high
      - areas and perimeters on every device, then retune
-     - every file in ``spice/``; the ``line`` bench's figures after the change
+     - every device in ``spice/`` has ad, as, pd, ps; the line retuned (cross-coupled pair 8 to 6 µm, new swing reference); the ``line`` bench's figures after the change
    * - L2
      - -40 °C on a 1 µs or 100 µs ramp to 1.71 V: the bias sticks at 0.4-0.9 µA instead of 20 µA
      - high
      - a start-up that injects into one node with a stronger start device
-     - ``bias`` bench over temperature and supply at every corner
+     - ``bias`` bench (rows ``bias_start_1us``, ``bias_start_100us``) at -40, 27, 125 °C and 1.71, 1.89 V at every corner: ratio 1.000 everywhere
    * - L3
      - tt, nominal resistors: 14.7 / 20.0 / 30.6 µA at -40 / 27 / 125 °C; 11.7 µA at ss, res high, -40 °C
      - medium
-     - a flatter reference, or blocks whose figures depend on ratios that cancel it
-     - ``bias`` bench; crossings sweep
+     - a resistorless reference (near-weak-inversion pair over a triode nfet, cascoded) replaces the constant-gm core: 19.7-21.9 µA over process, resistor corner, temperature and supply
+     - ``bias`` bench row ``bias_current`` (17-23 µA) at every temperature and supply; crossings sweep
    * - L4
      - tt: I1 moves +71 µA/V with the pump's common mode and -43 µA/V with vd; at lock vd drifts 60 to 0 mV over 250 cycles
      - high
      - tails in saturation or a pair whose common-mode response cancels; common-mode gain at most a tenth of the vd gain
-     - ``vbuf`` bench, row ``vbuf_cm``; ``settle_ps`` in the started-in-lock benches
+     - level-shift followers and cascoded tails: ``vbuf`` bench, row ``vbuf_cm``, 0.059 / 0.077 / 0.038 at tt / ss / ff; ``settle_ps`` in the started-in-lock benches
    * - L5
      - the replica runs on ``ib_line`` while the cells' Ibias comes from ``ib_buf``: 2-7 % apart within one mismatch sample
      - medium
      - the replica fed from the control buffer's Ibias mirror
-     - ``spice/dll_core.spice`` wiring; ``duty`` bench samples
+     - the buffer's ``ib_rep`` port feeds the replica (``spice/dll_core.spice``); ``duty`` bench samples (not built)
    * - L6
      - loop400 took 44.9 / 40.9 / 75.4 CPU minutes at tt / ss / ff
      - medium
      - loop400 in CI at tt; the two-run form at ss and ff; a transistor pull-in for fallback; loop400 at every corner as a recorded sweep
-     - rows ``lock_400_tt``, ``lock_400*``, ``fallback_lock``; ``make lock-corners``
+     - row ``lock_400_tt`` (loop400 at tt, 46 CPU minutes on the merged circuits); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb``; ``make lock-corners`` (not run yet)
    * - L7
      - ss starts 180.5° from lock against 180°; 19 of 400 logic-bench starts within ±2 ps of T/2 ended in FAIL (lock)
      - high
      - INVERT decides by majority when its samples run out; the two-run bench prints its inversion
-     - logic bench starts at π
+     - logic bench: 400 starts at π, 14 decided by majority, none failed
    * - L8
      - synthetic runs with one int_clk pulse missing or an extra pulse each cycle gave locked = 1
      - medium
      - exactly one int_clk rising edge per ext_clk cycle over the hold window, final vd inside the span
-     - ``tests/`` cases on loop400's evaluation
+     - ``tests/test_loop400.py``: missing pulse, extra pulse, vd outside the span
    * - L9
      - the loose charge tolerance was compared only while the loop was open
      - low
      - compare over locked cycles, or keep the default tolerance
-     - ``doc/notes/sim-budget.md``
+     - ``benches/tolerance.py``: over 200 locked cycles single edges differ by up to 12.9 ps and the mean by 1.5 ps, inside ±80 ps, so loop400 keeps the loose tolerance for its lock verdict only (``doc/notes/sim-budget.md``)
    * - L10
      - 150-798 MHz at every corner is the frequency grid, not a limit
      - medium
      - widen the grid until both ends fail; a figure on the grid's end is an error
-     - a pytest case with a table that locks everywhere
+     - ``tests/test_coarse.py``: a table that locks everywhere raises an error; grid 50 MHz-2.5 GHz
    * - L11
      - ext_clk from a zero-impedance source; the sampler sweep's int_clk ideal; the line bench leaves out dll_core's wire loads
      - medium
      - ext_clk through a real driver, int_clk from the output buffer, dll_core in every deck with more than one block
-     - the benches' decks
+     - ``deck.DRIVER`` in every deck; int_clk from the output buffer; ``tests/test_line.py`` checks the decks
    * - L12
      - ±0.45 V is printed as the span at every corner although it moves with corner and common mode
      - medium
      - the span's ends measured where I1 meets its clamp limits, at each corner
-     - ``vbuf`` and ``line`` benches print the span ends
+     - ``benches/span.py`` (a ramp up and back at the pump's common mode); ``vbuf`` and ``line`` benches print the span ends
    * - L13
      - planted slips that passed all 214 checks: lock ignoring lead, clean cycles not in a row, loss counter not cleared, fewer search samples, no settle time, (1,1) after a step ignored
      - high
      - directed cases, loop-model latency m, decision lengths checked
-     - each slip a ``[[fault]]`` on row ``logic_bench``
+     - each slip a ``[[fault]]`` on row ``logic_bench`` (5-50 failures each, patch applied to a copy)
    * - L14
      - a reset with its asynchronous assertion removed, or a state left out of reset, reported 0 unknown outputs
      - medium
      - assert reset with no clock; every output known and at its reset value
-     - both slips as ``[[fault]]`` entries on row ``logic_reset_x``
+     - both slips as ``[[fault]]`` entries on row ``logic_reset_x`` (35 and 3 unknown outputs)
    * - L15
      - with auto-relock any 4-cycle excursion recentres Vctrl and searches again: a phase jump on a DRAM clock
      - high
      - LOCKED returns to FINE with taps, inversion and Vctrl kept; recalibrate only when FINE times out
-     - logic bench excursion cases
+     - logic bench excursion and relock cases
    * - L16
      - a write in the first two cycles after reset is lost; a long strobe writes twice
      - medium
      - the write strobe synchronised into ``clk_div`` and acknowledged
-     - logic bench writes at random phases
+     - logic bench: 24 writes at random phases and widths, writes 0-2 cycles after reset; STATUS[7:6] counts writes
    * - L17
      - four planted slips passed the 100 measurement tests; the line bench's readers had none
      - medium
      - unequal tables for the two inversions; synthetic waveforms for each reader
-     - ``tests/``
+     - ``tests/test_line.py``, ``tests/test_coarse.py``: each planted slip fails a test
    * - P1
      - the two-run form's transistor run with pd_en high from t = 0: UP held at least 2.5 ns moves the edge 75 ps, so a -40 ps start reads ``lead`` on a good loop
      - high
      - pd_en low for m + 2 cycles; starts at the settled vd ± the vd worth 40 ps; the sign is right when each start moves toward the settled edge by more than three times the solver's error
-     - ``tworun400`` rows ``lock_400_count``, ``lock_400_sign``
+     - ``tworun400`` rows ``lock_400_count``, ``lock_400_sign``: the transistor run is written, never run yet (pending)
    * - P2
      - ff at 125 °C with 1.35 times CI's ff current gives td_c 141 ps, and 11 × 141 ps < 2.0 ns: wide mode fails near 250 MHz, a corner CI never ran
      - high
      - the line rows are read at -40 and 125 °C at every corner
-     - ``line`` bench at six temperature-corner pairs
+     - ``line`` bench at six temperature-corner pairs; the resistorless bias no longer rises with temperature
    * - P3
      - each two-run corner repeating the line bench and a settle from reset: CI at 60-110 minutes
      - medium
      - the settling run fits from a few transients of its own; two-run at ss and ff only; 360 CPU minutes a landing
-     - ``doc/notes/sim-budget.md``
+     - ``doc/notes/sim-budget.md``; tworun400's settling run still passes 30 CPU minutes at ss (pending)
    * - P4
      - the plan still said δ = 100 ± 20 ps
      - low
