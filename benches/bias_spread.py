@@ -1,9 +1,4 @@
-"""The bias's output current over process x resistor corner x temperature, each taken alone.
-
-Run by hand from the project's root: python3 benches/bias_spread.py [NETLIST]. It writes one
-deck for each process and resistor corner in build/bias_spread/, runs them two at a time, and
-prints each output current and its deviation from the tt, nominal-resistor, 27 C value.
-"""
+"""The bias's output current over process, resistor corner and temperature, each alone."""
 
 import concurrent.futures
 import os

@@ -1,54 +1,4 @@
-"""Impasta line bench, evaluation: the coarse lock of architecture section 3 on a measured delay table.
-
-The line bench measures, at one corner, the delay from `ext_clk` to `int_clk` through receiver,
-line, mux and output buffer for every tap and both inversions at 11 or more control points over
-the span, and the window's two switching points on its own samplers (R1, R10). This module
-runs the coarse-lock algorithm of architecture sections 3 and 4 on that table, as the logic
-would at each frequency, and prints the line rows' figures (architecture section 6, "line").
-
-The table (one corner)
-----------------------
-- p[i]: control points, % of the span (doc/conventions.md: 0 % = the short end, the shortest
-  delay, high vd; 100 % = the long end, the longest delay, low vd); 11 or more, strictly
-  increasing, from 0 to 100. Between points everything is linear in p.
-- vd[i]: vd = vcp_p - vcp_n at each point, V (reported beside lock points only).
-- D[inv][k][i]: ps from the `ext_clk` edge that causes it (rising for inv = 0, falling for
-  inv = 1) to `int_clk`'s rising edge; inv 0 and 1, taps k = 1..16; increasing with k and p.
-- p_c: the position at vd = 0, where `centre` holds Vctrl during the coarse lock.
-- W: the window, ps: the t_e at which `late` switches. z: `early`'s zero, ps: the t_e at which
-  `early` switches (ideally 0). Both measured on the window's own samplers with Vctrl centred,
-  as the coarse search runs.
-
-JSON layout (`python3 benches/coarse.py table.json`): one object with the same names,
-  {"corner": "tt",                          optional, printed in a note
-   "p":   [0, 10, ..., 100],                %
-   "vd":  [0.31, ..., -0.29],               V
-   "D":   {"0": {"1": [...], ..., "16": [...]},
-           "1": {"1": [...], ..., "16": [...]}},   ps, one value a control point
-   "W":   415.1,                            ps, at p_c
-   "z":   0.0,                              ps, at p_c
-   "p_c": 48.7}                             %
-(tests/cases/coarse_ideal.json is an example.) Keys of D may be numbers or their decimal
-strings; D may also be a list [inv 0, inv 1]. Bad input of any kind (a missing tap, points not
-increasing, NaN, D not increasing in k or p, fewer than 11 points, points not covering the span)
-raises MeasureError with a message naming what is wrong; the command prints it and exits 1.
-
-The algorithm, wide mode, at f (T = 1e6 / f ps)
-------------------------------------------------
-With Vctrl centred (p = p_c), int_clk's edge lies t_e = (D[inv][k](p_c) + inv T/2) mod T after
-an ext_clk rising edge; early = 1 when (t_e - z) mod T < T/2, late = 1 when (t_e - W) mod T <
-T/2 (z and W at p_c). CENTRE sets taps = 4, inv = 0; INVERT inverts when early = 1 at (4, 0);
-SEARCH from k = 4: (1,0) -> FINE at k; (1,1) after a step -> FAIL (too fast); else k + 1, and
-no (1,0) at 16 taps -> FAIL (range). FINE removes the lag by lowering the delay: the lock point
-is the p where D[inv][k](p) = D[inv][k](p_c) - lag, the lag being t_e as the PD sees it,
-against the nearest ext_clk edge (t_e itself in [0, W) when z >= 0). A lock point outside
-0..100 % is unlockable; it is extrapolated from the end segment, so the figure says how far
-outside. Fallback mode (16 taps, inv 0, FINE only) is in fallback_lock().
-
-Figures: wide_fmin_mhz, wide_fmax_mhz, lock_vctrl_min_pct, lock_vctrl_max_pct,
-wide_fail_count, overlap_min_ps, fallback_margin_pct, fallback_lock_pct, taps_400, inv_400,
-lock_pct_400; see report().
-"""
+"""The coarse lock on the line bench's delay table, and the line rows' figures."""
 
 import json
 import math
@@ -79,7 +29,7 @@ OF_INTEREST_MHZ = (250.0, 375.0, 400.0, 500.0)
 
 @dataclass
 class LineTable:
-    """One corner's measured line (see the module docstring). Checked when made."""
+    """One corner's measured line, checked when made."""
 
     p: object        # control points, % of the span
     vd: object       # V at each point
@@ -128,7 +78,7 @@ class LineTable:
 
     @classmethod
     def from_dict(cls, data, where="table"):
-        """A LineTable from a dict with the names of the module docstring's JSON layout."""
+        """A LineTable from a dict with the names of the JSON layout."""
         if not isinstance(data, Mapping):
             raise MeasureError(f"{where}: not a JSON object of named entries")
         needed = ("p", "vd", "D", "W", "z", "p_c")
@@ -144,8 +94,13 @@ class LineTable:
             raise MeasureError(f"{where}: {error}") from None
 
 
+# JSON layout (tests/cases/coarse_ideal.json):
+#   {"corner": "tt", "p": [0, ..., 100], "vd": [...], "W": 415.1, "z": 0.0, "p_c": 48.7,
+#    "D": {"0": {"1": [...], ..., "16": [...]}, "1": {...}}}
+# p and p_c in % of the span, vd in V, W, z and D in ps; corner is optional.
+
 def read_table(path):
-    """Read a LineTable from a JSON file laid out as in the module docstring."""
+    """Read a LineTable from a JSON file."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -473,7 +428,7 @@ def report(line, file=None):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0].startswith("-"):
-        print("usage: python3 benches/coarse.py table.json   (layout: the module docstring)", file=sys.stderr)
+        print("usage: python3 benches/coarse.py table.json   (layout: read_table)", file=sys.stderr)
         return 2
     try:
         report(read_table(argv[0]))

@@ -1,10 +1,4 @@
-"""Pieces of the Impasta decks that the command benches share.
-
-A command bench runs once a corner with SIGNOFF_HEADER (models, temperature, vdd) and
-SIGNOFF_NETLIST (the ten blocks) set; it writes its decks into SIGNOFF_DIR, runs ngspice
-there, one thread, and reads what ngspice wrote. The core's wiring, spice/dll_core.spice, is
-included after the blocks (architecture section 6).
-"""
+"""Pieces of the decks that the command benches share."""
 
 import os
 import resource

@@ -1,4 +1,4 @@
-"""The started-in-lock form of the transistor loop, which the spe, jitter, supply and power benches share."""
+"""The started-in-lock transistor loop that spe, jitter, supply and power share."""
 
 import math
 import os

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""jitter: deterministic jitter at lock at 400 MHz, started in lock, noiseless transistor run."""
+"""jitter: deterministic jitter at lock at 400 MHz, started in lock."""
 
 import os
 import sys

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""line: the delay line's tuning table and the coarse lock on it, at one corner and temperature.
-
-Run through the sign-off:  signoff sim signoff/impasta.toml line --corner tt --at temp=125
-
-Every deck is dll_core with the logic's outputs held, ext_clk from a source through two kit
-inverters, and int_clk from the output buffer with its port load.
-
-1. span: vd ramped up and down at the pump's own common mode (the bias's vcm, where centre
-   holds it) gives the span's ends, where I1 meets its clamp limits (benches/span.py).
-2. taps: the pump held (pd_en = 0, centre = 0), its capacitors preset with .ic to vcm +- vd/2,
-   sel = 15, ext_clk at 500 MHz. One transient per (inv, control point) reads all 16 taps at
-   once (R10): the delay for tap k runs from the causing ext_clk edge to tap k's crossing, plus
-   the mux and output buffer's delay read on tap 16. vd at the end of each run says how far the
-   pump's leakage moved it.
-3. samplers: Vctrl centred, 16 taps, inv 0. A short run at the sampler run's own period gives
-   the delay there; then ext_clk's edges are placed so that int_clk's edge walks across early's
-   zero and then across late's switching point, one step a cycle. The two switching points are
-   the window W and early's zero z that the coarse search sees.
-
-benches/coarse.py runs the coarse-lock algorithm on the table and prints the rows' figures.
-"""
+"""line: the delay line's tuning table and the coarse lock on it, one corner a run."""
 
 import json
 import os

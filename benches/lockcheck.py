@@ -1,4 +1,4 @@
-"""Judgements of the held-code transistor runs: tworun400's ten cycles and pullin250fb's hold."""
+"""Judgements of the held-code runs of tworun400 and pullin250fb."""
 
 import math
 from typing import NamedTuple

@@ -1,33 +1,5 @@
 #!/usr/bin/env python3
-"""loop400: the whole transistor loop with its logic, locking at 400 MHz (architecture §6).
-
-Run through the sign-off, once a corner:  signoff sim signoff/impasta.toml loop400 --corner tt
-
-1. Pre-run, three reference cycles open loop: taps = 4, inv = 0, Vctrl centred, PD off. The
-   int_clk edge of the third cycle gives the delay still needed; where that is below T/2
-   (phase error below pi), the main run starts with MODE's start inversion set, so that it
-   starts above pi.
-2. Main run: ext_clk at 400 MHz through a driver of two kit inverters, the ten blocks in
-   transistors, the logic in d_cosim, from reset with Vctrl centred. A MODE write (auto-relock on, start inversion as the pre-run
-   chose) follows the reset's release. The run stops 64 reference cycles after the logic
-   raises `locked`, where the logic raises `cal_fail`, or at 1,600 cycles (past the
-   specification's 1,500-cycle lock time).
-
-Figures:
-  start_error_deg  phase error (delay still needed, in degrees of T) at the last int_clk edge
-                   before the logic's first decision, inversion as started
-  locked           1 if over the last 64 cycles `locked` stays high, each ext_clk cycle holds
-                   exactly one int_clk rising edge, the edge error stays within +-80 ps,
-                   and the final vd lies inside the span
-  edges_ok, vd_mv  the edge count's verdict and the final vd
-  lock_cycles      reference cycles from the reset's release to `locked`
-  error_ps         mean int_clk - ext_clk edge error over the last 64 cycles (int late > 0)
-  error_pp_ps      its peak-to-peak over those cycles
-  taps, inv        the tap count and inversion the logic chose
-  cpu_minutes      CPU minutes of the main run (design review R10)
-The waveform loop400.txt (ext_clk, int_clk, vcp_p, vcp_n, sel0..3, inv, centre, pd_en,
-locked, cal_fail) stays in the run folder for benches/plot_lock.py.
-"""
+"""loop400: the whole transistor loop with its logic, locking at 400 MHz."""
 
 import os
 import sys
@@ -260,6 +232,8 @@ def main():
     needed = pre_run(c)
     note(f"pre-run: delay still needed at taps = 4, inv = 0: {needed * 1e12:.0f} ps "
          f"({360 * needed / T:.0f} deg)")
+    # Start inverted when less than half a period is still needed, so that the search starts
+    # above pi.
     mode = MODE_AUTO_RELOCK | (MODE_START_INV if needed <= T / 2 else 0)
     cpu = main_run(c, mode)
     evaluate(c, mode, cpu)

@@ -1,19 +1,4 @@
-"""Impasta measurement code: read ngspice waveforms and measure edges, phase, jitter and lock.
-
-Every bench script imports this module (NumPy only). Times are in the unit of the file's time
-column (seconds from ngspice); the functions keep whatever unit they are given, so a tolerance
-passed with an error series must be in that series' unit.
-
-Architecture, "Rows and how they are read", fixes what the benches measure:
-- phase error: for each `ext_clk` edge, the nearest `int_clk` edge minus it (int late = positive);
-- jitter: the peak-to-peak of that error over 64 cycles;
-- lock: the error within +-80 ps over the last 64 cycles (with the logic's flag);
-- settling ("Started in lock"): the mean error of two successive 32-cycle windows agrees
-  within 1 ps; the bench prints that difference as `settle_ps`.
-
-Bad input raises MeasureError (a ValueError) with a message naming the file, line, column or
-edge at fault: a bench must stop rather than print a figure from a garbled waveform.
-"""
+"""Reading ngspice waveforms and measuring edges, phase, jitter and lock."""
 
 import io
 import math
@@ -329,6 +314,9 @@ class Lock(NamedTuple):
     holds: bool           # |error| <= tol over (at least) the last `count` cycles
     first: Optional[int]  # first cycle from which |error| <= tol for every later cycle; None if the last is out
 
+
+# Every function keeps the unit it is given (s from ngspice), so a tolerance must be in the
+# unit of its error series.
 
 def lock(errors, tol, count):
     """Whether an error series holds within +-tol over its last `count` cycles, and since when.

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""model: the phase-domain model at one corner, fitted to block benches run here.
-
-Run through the sign-off:  signoff sim signoff/impasta.toml model --corner tt
-
-Two decks, each the whole dll_core with the logic's outputs held and ext_clk through 50 ohm
-with 100 ps edges:
-
-1. taps: mux on tap 16, PD off, the pump's outputs held at vcm +- vd/2 at seven points over
-   the span; one transient a point reads all 16 taps (R10). Gives D_k(vd), the path's
-   delay for every tap count, hence K_k and m.
-2. pump: 8 taps or near, Vctrl centred, then the PD on with int_clk 250 ps late, and again 250 ps
-   early, the period chosen from the first deck. Each cycle's edge error against its change
-   of vd gives kcp up and dn, the reset pulse's drift and the dead zone; a twin of one loop
-   capacitor, charged by a known current, gives C and so Icp.
-
-The model (model/) then runs the start-up sequence on these fits.
-"""
+"""model: the phase-domain model at one corner, fitted to block benches run here."""
 
 import json
 import os

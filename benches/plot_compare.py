@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the compare bench's responses, transistors against the model, from compare_response.json."""
+"""Plot the compare bench's responses, transistors against the model."""
 
 import argparse
 import json

@@ -1,16 +1,4 @@
-"""Plot a lock run: phase error per reference cycle, the loop's control voltage and the logic's codes.
-
-    python3 benches/plot_lock.py RUN.txt [-o lock.png] [--ext ext_clk] [--int int_clk] ...
-
-RUN.txt is the lock bench's wrdata file (`set wr_singlescale`, `set wr_vecnames`) holding the
-clocks, the pump's outputs and the logic's outputs through their bridges. Three panels share one
-axis in reference cycles:
-  1. phase error, int_clk rising edge minus the nearest ext_clk rising edge (ps, int late > 0);
-     cycles with no int_clk edge within half a period are left blank;
-  2. vd = vcp_p - vcp_n (V), the loop's control voltage (architecture, section 1);
-  3. the tap count (sel + 1), inv and locked.
-Writes an 800 x 600 PNG. Garbled input ends with a message on stderr and exit code 2.
-"""
+"""Plot a lock run: phase error per reference cycle, vd and the logic's codes."""
 
 import argparse
 import sys

@@ -1,12 +1,4 @@
-"""Plot the line's tuning curves: delay against span position for tap counts 4..16.
-
-    python3 benches/plot_tuning.py line_table.json [-o tuning.png] [--title TEXT]
-
-line_table.json is the table the line bench writes into its run folder (layout:
-benches/coarse.py). Solid lines are inv 0, dashed inv 1; the shaded band is 20-80 % of the span,
-and the dotted lines are whole periods at 500 MHz (2, 4, 6 ns ...), where the loop locks.
-Garbled input ends with a message on stderr and exit code 2.
-"""
+"""Plot the line's tuning curves: delay against span position for tap counts 4..16."""
 
 import argparse
 import sys

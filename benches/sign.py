@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""sign: UP-only pulses through PD, pump, buffer and line must shorten the delay (R5).
-
-Run through the sign-off:  signoff sim signoff/impasta.toml sign --corner tt
-
-dll_core with the logic's outputs held (16 taps, no inversion), ext_clk through two kit
-inverters. A short run with Vctrl centred reads the path delay D from ext_clk to int_clk; the
-sign run then clocks at T = D / (n + 0.3), so that int_clk is 0.3 T late and the PD gives UP
-pulses only. After ten cycles centred, pd_en rises and the loop runs 24 cycles: vd must rise
-and the path must shorten.
-"""
+"""sign: UP-only pulses through PD, pump, buffer and line must shorten the delay."""
 
 import os
 import sys

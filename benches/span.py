@@ -1,17 +1,4 @@
-"""The span of the control buffer: where I1 meets its clamp limits, at the pump's own common mode.
-
-A bench adds sweep_elements() to its deck and runs ramp_command() in its .control block: vd is
-ramped up and back down with vcp_p = vcm + dcm + vd/2 and vcp_n = vcm + dcm - vd/2 around the
-bias's own vcm (dcm = 0 unless a common-mode step is asked for). read_ramp() takes the mean of
-the two directions at each vd, and ends() reads the result: the span's short end is the vd above
-the steepest point where |dI1/dvd| has fallen to CLAMP_FRACTION of its largest value, the long
-end the same below it (I1 falls as vd rises: sign chain).
-
-A slow ramp each way replaces a DC sweep: over the whole core a DC sweep fell back on gmin
-stepping at most points (the dynamic logic has floating nodes), 5-10 CPU minutes a sweep and
-more at ff, where a ramp costs under a minute, and the mean of the two directions cancels the
-buffer's lag to first order.
-"""
+"""The control buffer's span, where I1 meets its clamp limits at the pump's own common mode."""
 
 import numpy as np
 
@@ -23,6 +10,11 @@ CM_SOURCE = "vspan_cm"
 RAMP = (-1.0, 1.0, 450e-9)   # vd from, to (V), and the time of one ramp
 HOLD = 20e-9                 # held at each end before the ramp turns
 
+
+# We ramp vd slowly each way instead of a DC sweep. Over the whole core a DC sweep fell back
+# on gmin stepping at most points (the dynamic logic has floating nodes) and took 5-10 CPU
+# minutes, more at ff, where a ramp costs under a minute. The mean of the two directions
+# cancels the buffer's lag to first order.
 
 def sweep_elements(vcp_p="vcp_p", vcp_n="vcp_n", vcm="vcm", cm_offset=0.0, ramp=RAMP, hold=HOLD):
     """Element lines that hold vcp_p, vcp_n at vcm + cm_offset +- vd/2, vd = V(SOURCE), which

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""supply: supply-induced jitter at 400 MHz, 18 mV of 10 MHz ripple on vdd, started in lock."""
+"""supply: jitter from 18 mV of 10 MHz ripple on vdd at 400 MHz, started in lock."""
 
 import os
 import sys

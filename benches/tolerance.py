@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""The lock runs' loose charge tolerance against the default, over locked cycles at 400 MHz.
-
-Run by hand with the sign-off's environment of one corner (SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, as a `signoff sim` run folder leaves them): one
-pre-run, then the same started-in-lock run twice for a fixed count of cycles at loop400's
-longest step (T/50), once with deck.LOCK_OPTIONS and once with deck.OPTIONS. Writes both
-edge-error series to tolerance.csv in the run folder.
-"""
+"""The lock runs' loose charge tolerance against the default, at 400 MHz."""
 
 import os
 import sys

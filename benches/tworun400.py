@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""tworun400: the 400 MHz lock in the specification's two-run form, at one corner."""
+"""tworun400: the 400 MHz lock in two runs, at one corner."""
 
 import copy
 import math

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""vbuf: the control buffer on its real loads, DC, one corner a run.
-
-Run through the sign-off:  signoff sim signoff/impasta.toml vbuf --corner tt
-
-dll_core with the pump held (pd_en = 0, centre = 0: every switch on vcp_p, vcp_n open) and its
-outputs forced by benches/span.py's ramp at the bias's own vcm, three times: at vcm and
-20 mV either side. I1 and I2 are read in the tails of cell 8 of the line.
-"""
+"""vbuf: the control buffer on its real loads, DC, one corner a run."""
 
 import os
 import sys

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""window: the window's and the PD's switching points, swept on the core's own samplers."""
+"""window: the window's and the PD's switching points on the core's own samplers."""
 
 import os
 import sys

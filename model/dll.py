@@ -1,4 +1,4 @@
-"""The whole loop at one corner: the line, the pump and the window, put through the sequence."""
+"""The whole loop at one corner: line, pump and window through the sequence."""
 
 from dataclasses import dataclass
 

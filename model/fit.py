@@ -1,8 +1,4 @@
-"""Readers that turn the block benches' edge times and samples into the model's parameters.
-
-Each takes plain arrays (edge times in s, voltages in V) and raises FitError, naming what is
-wrong, on input it cannot fit: a bench stops rather than feed the model a guess.
-"""
+"""Readers that turn the block benches' edges and samples into model parameters."""
 
 import numpy as np
 

@@ -1,4 +1,4 @@
-"""Write tb/dll_counts.svh, the logic bench's copy of the sequencer's counts, from model/sequencer_counts.json."""
+"""Write tb/dll_counts.svh from model/sequencer_counts.json."""
 import argparse
 import json
 import os

@@ -1,14 +1,4 @@
-"""The fine loop, sampled once a reference cycle.
-
-The edge error e_n is int_clk's rising edge minus ext_clk's (int late > 0). The pump moves the
-control voltage vd by kcp * e each cycle (kcp = 2 Icp / C, UP raises vd), and the line's delay
-falls by K_k per volt (K_k = k * dtd/dvd for k cells). A correction reaches int_clk only once
-the edges already in the path have left it, m = ceil(D / T) cycles later:
-
-    e[n+1] = e[n] - beta * e[n-m],    beta = 2 * Icp * K_k / C
-
-With m = 0 this is the plain first-order loop, e[n] = (1 - beta)^n e[0].
-"""
+"""The fine loop, sampled once a reference cycle."""
 
 import math
 from dataclasses import dataclass

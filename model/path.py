@@ -1,9 +1,4 @@
-"""The path's delay from ext_clk to int_clk against vd, for each tap count, from the fit.
-
-D_k(vd) is interpolated monotonically between the measured control points, and held at the
-span's ends (the control buffer's clamp). The loop's delay gain is K_k = -dD_k/dvd, in s/V,
-positive along the sign chain (vd up, delay down).
-"""
+"""The path's delay from ext_clk to int_clk against vd, for each tap count."""
 
 from dataclasses import dataclass
 

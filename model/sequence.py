@@ -1,19 +1,4 @@
-"""The start-up sequence from reset to LOCKED, counted in the sequencer's own divided cycles.
-
-The counts come from sequencer_counts.json, the table the logic bench checks against the RTL.
-Every state but FINE takes a fixed number of divided cycles once its samples agree, which they
-do at once in a noiseless model:
-
-    CENTRE   centre_cycles
-    INVERT   settle_cycles + sync_cycles + invert_agree
-    SEARCH   settle_cycles + sync_cycles + search_agree, at each tap count from 4
-    FINE     the first divided edge after fine_clean clean samples in a row; a sample is read
-             sync_cycles edges after it was taken, the first one on the edge after pd_en rose
-
-A divided cycle is 8 reference cycles. The reset is released between two clk_div edges (the
-divider has no reset), and the sequencer starts on the third edge after the release, since
-the reset synchroniser takes two.
-"""
+"""The start-up sequence from reset to LOCKED, in the sequencer's divided cycles."""
 
 import json
 import math
@@ -24,6 +9,8 @@ from typing import Callable, Optional
 import numpy as np
 
 DIVIDE = 8
+# The divider has no reset, so the reset is released between two clk_div edges and the
+# sequencer starts on the third edge after it, behind the two-stage reset synchroniser.
 RESET_SYNC_EDGES = 2
 TAPS_FIRST, TAPS_LAST = 4, 16
 COUNTS_FILE = Path(__file__).resolve().parent / "sequencer_counts.json"

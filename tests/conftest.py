@@ -1,4 +1,4 @@
-"""Put benches/ on the import path so that the tests import measure and plot_lock as the benches do."""
+"""Put benches/ on the import path, as the benches have it."""
 
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Tests of the started-in-lock benches' own readings on synthetic waveforms with known answers."""
+"""Tests of the started-in-lock benches' readings on synthetic waveforms."""
 
 import numpy as np
 import pytest

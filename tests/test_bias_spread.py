@@ -1,4 +1,4 @@
-"""Tests of benches/bias_spread.py: reading ngspice's currents and the spread around tt."""
+"""Tests of benches/bias_spread.py."""
 
 import pytest
 

@@ -1,10 +1,4 @@
-"""Tests of benches/coarse.py: the coarse lock of architecture section 3 on synthetic delay tables.
-
-Each table is a line built from a formula, D[inv][k](p) = D0 + k * td(p), with W and z given, so
-the search, the lock point and every figure can be worked out by hand; the working is in the
-comments. Delays are linear in p, so the module's linear interpolation is exact on them.
-Abbreviations: T the period, t_e = (D + inv T/2) mod T, (e, l) = (early, late).
-"""
+"""Tests of benches/coarse.py on synthetic delay tables."""
 
 import copy
 import json
@@ -23,6 +17,9 @@ from measure import MeasureError
 CASES = Path(__file__).resolve().parent / "cases"
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 P = [10.0 * i for i in range(11)]   # 11 control points, 0..100 %
+
+# Delays are linear in p, so the module's interpolation is exact on them. The working below
+# writes T for the period, t_e = (D + inv T/2) mod T and (e, l) for (early, late).
 
 
 def table(td, d0=500.0, p_c=50.0, W=None, z=0.0, shift1=0.0, td1=None):

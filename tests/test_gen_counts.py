@@ -1,4 +1,4 @@
-"""Tests of model/gen_counts_svh.py, which copies the sequencer's counts into the logic bench."""
+"""Tests of model/gen_counts_svh.py."""
 
 import json
 import subprocess

@@ -1,4 +1,4 @@
-"""Tests of the started-in-lock pre-run's reading (benches/inlock.py) on tables and waveforms with known delays."""
+"""Tests of the started-in-lock pre-run's readings (benches/inlock.py)."""
 
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""Tests of the line bench's readers (benches/line.py) on synthetic waveforms with known delays."""
+"""Tests of the line bench's readers (benches/line.py) on synthetic waveforms."""
 
 import numpy as np
 import pytest

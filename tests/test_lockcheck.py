@@ -1,4 +1,4 @@
-"""Tests of benches/lockcheck.py and deck.without_subckts on edge lists with known answers."""
+"""Tests of benches/lockcheck.py and deck.without_subckts."""
 
 import math
 

@@ -1,4 +1,4 @@
-"""Tests of loop400's lock verdict (benches/loop400.py judge) on synthetic runs with known edges."""
+"""Tests of loop400's lock verdict on synthetic runs."""
 
 import numpy as np
 import pytest

@@ -1,10 +1,4 @@
-"""Tests of benches/measure.py and benches/plot_lock.py on signals with known edges and on garbled input.
-
-Clocks are built from formulas: each edge is a tanh of known centre, sampled with non-uniform time
-steps as ngspice's are, so every edge time, offset, jitter and duty cycle is known exactly and the
-only error left is the linear interpolation's, bounded below (interp_bound) and used as tolerance.
-Garbled wrdata files are the small hand-written ones in tests/cases/.
-"""
+"""Tests of benches/measure.py and benches/plot_lock.py."""
 
 import argparse
 import math

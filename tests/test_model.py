@@ -1,4 +1,4 @@
-"""Tests of the phase-domain model (model/) on loops and sequences worked out by hand."""
+"""Tests of the phase-domain model on loops and sequences worked out by hand."""
 
 import json
 import math

@@ -1,5 +1,4 @@
-"""Tests of model/fit.py, the readers from bench edges and samples to model parameters, on
-synthetic data with known answers and on garbled input."""
+"""Tests of model/fit.py on synthetic data and on garbled input."""
 
 import sys
 from pathlib import Path

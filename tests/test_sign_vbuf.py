@@ -1,4 +1,4 @@
-"""Tests of the sign and vbuf benches' readers on synthetic runs with known answers."""
+"""Tests of the sign and vbuf benches' readers on synthetic runs."""
 
 import numpy as np
 import pytest

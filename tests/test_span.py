@@ -1,9 +1,4 @@
-"""Tests of benches/span.py on synthetic I1(vd) curves whose clamp points are known.
-
-The smooth curve has the slope -P sech^2((vd - c)/w), with w_short above the steepest point c and
-w_long below it; sech^2(x) = 0.1 at x = acosh(sqrt(10)) = 1.8184, so the ends lie at
-c + 1.8184 w_short and c - 1.8184 w_long.
-"""
+"""Tests of benches/span.py on synthetic I1(vd) curves."""
 
 import math
 
@@ -13,6 +8,8 @@ import pytest
 import span
 from measure import MeasureError
 
+# The slope is -P sech^2((vd - c)/w), and sech^2 = 0.1 at X10 = 1.8184, so the ends lie at
+# c + X10 w_short and c - X10 w_long.
 X10 = math.acosh(math.sqrt(10.0))
 
 

@@ -1,9 +1,4 @@
-"""Tests of benches/window.py's readers on synthetic sweeps with known switching points.
-
-Every waveform is piecewise linear (ramps between rails), as a PWL source would give, so each
-crossing found by linear interpolation is exact and the only error left is the sweep's own
-step: a switching point is read midway between two samples, within half a step of the truth.
-"""
+"""Tests of benches/window.py's readers on synthetic sweeps."""
 
 import numpy as np
 import pytest
@@ -15,6 +10,9 @@ from measure import MeasureError
 VDD = 1.8
 EDGE = 40e-12
 STEP = window.STEP
+
+# Piecewise-linear waveforms make every crossing exact, so a switching point read midway
+# between two samples is off by half a sweep step at most.
 
 
 def pwl(t, rises, falls, high=VDD):

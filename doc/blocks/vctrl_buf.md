@@ -82,6 +82,9 @@ At ff (-40 C) the whole core's DC sweep still restarts with gmin stepping at eve
 the bench had not finished when this page was written (`doc/notes/vbuf-bench-timeout.md`); the
 hand sweep above (bias, buffer and line) gives 0.058 there.
 
+The `sign` bench clocks at T = D / (n + 0.3), so that `int_clk` starts 0.3 T late and the PD
+gives UP pulses only, and raises `pd_en` after ten centred cycles for 24 cycles, over which vd
+must rise and the path shorten.
 The bench `sign` at tt (same branch and date): `sign_ok` = 1, vd rose 184 mV and the path
 shortened by 833 ps over 24 cycles of UP, 5.7 CPU minutes. With the fault
 `tests/faults/vctrl_buf_swapped.patch` applied to a copy, the same run gave `sign_ok` = 0
