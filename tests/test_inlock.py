@@ -76,19 +76,6 @@ def test_sequencer_clock_too_slow():
         inlock.choose(tables(half=5e-9), 10e-9)
 
 
-def solutions(fall_extra=0.0, half=T / 2, span=0.45):
-    """Every (|vd|, inv, taps, vd) that aligns the edge in the linear model, by hand."""
-    found = []
-    for inv in (0, 1):
-        for taps in range(1, 17):
-            for turns in range(0, 5):
-                target = turns * T - (half if inv else 0.0) - RX - OUT - (fall_extra if inv else 0.0)
-                vd = (230e-12 - target / taps) / 260e-12
-                if abs(vd) <= span:
-                    found.append((abs(vd), inv, taps, vd))
-    return sorted(found)
-
-
 def test_centre_nearest_the_centre():
     _, inv_best, taps_best, vd_best = solutions()[0]
     inv, taps, vd, delay, gain = inlock.choose(tables(), T, rule="centre")
