@@ -138,6 +138,17 @@ LOCK_OPTIONS = ".options method=trap noopiter chgtol=1e-13\n"
 DONE = "echo bench_done\n"
 
 
+def transient(saved, stop, step, data):
+    """The deck's end: save `saved`, one transient to `stop` at steps of `step` at most, and
+    wrdata of the saved nodes into `data`."""
+    nodes = " ".join(f"v({n})" for n in saved)
+    return (f".save {nodes}\n"
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + f"tran 2p {stop:.6g} 0 {step:.6g}\n"
+            + f"wrdata {data} {nodes}\n"
+            + DONE + ".endc\n.end\n")
+
+
 def without_subckts(text, names):
     """A netlist's text with the .subckt ... .ends blocks of the given names left out."""
     names = {n.lower() for n in names}

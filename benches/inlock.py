@@ -165,11 +165,7 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer"):
             + held(PRE_SEL + 1, 0, vdd=c.vdd).replace(deck.level("centre", c.vdd, 0), centre)
             + preset_ic(PRE_VD, cm)
             + deck.OPTIONS
-            + ".save " + " ".join(f"v({x})" for x in probes) + "\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {t_stop:.6g} 0 {period / 50:.6g}\n"
-            + f"wrdata {tag}.txt " + " ".join(f"v({x})" for x in probes) + "\n"
-            + deck.DONE + ".endc\n.end\n")
+            + deck.transient(probes, t_stop, period / 50, f"{tag}.txt"))
     _, cpu = deck.run(c, tag, text)
     w = measure.read_wrdata(os.path.join(c.dir, tag + ".txt"))
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]

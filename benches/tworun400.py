@@ -55,11 +55,7 @@ def held(c, taps, centre=0):
 
 
 def control(c, name, stop, steps, saved):
-    return (".save " + " ".join(f"v({n})" for n in saved) + "\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {stop:.6g} 0 {T / steps:.6g}\n"
-            + f"wrdata {name}.txt " + " ".join(f"v({n})" for n in saved) + "\n"
-            + deck.DONE + ".endc\n.end\n")
+    return deck.transient(saved, stop, T / steps, f"{name}.txt")
 
 
 # ---------------------------------------------------------------------------------------------

@@ -77,11 +77,7 @@ def core_deck(c, title, taps, rises, periods, pd_en, clr, saved, t_stop, data):
             + "".join(deck.level(n, c.vdd, v) for n, v in levels)
             + clr
             + deck.OPTIONS
-            + ".save " + " ".join(f"v({n})" for n in saved) + "\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
-            + f"wrdata {data} " + " ".join(f"v({n})" for n in saved) + "\n"
-            + deck.DONE + ".endc\n.end\n")
+            + deck.transient(saved, t_stop, T / STEPS, data))
 
 
 def tap_nodes(k):
