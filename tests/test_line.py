@@ -227,13 +227,15 @@ def test_control_points_run_from_the_short_end():
     assert points[5] == pytest.approx(0.1)
 
 
-def test_decks_hold_the_pump_and_drive_ext_clk():
-    class Corner:
-        vdd = 1.8
-        name = "tt"
+class Corner:
+    vdd = 1.8
+    name = "tt"
 
-        def includes(self):
-            return ".include header\n"
+    def includes(self):
+        return ".include header\n"
+
+
+def test_decks_hold_the_pump_and_drive_ext_clk():
     text = line.taps_deck(Corner(), 1, -0.27, 0.8)
     assert ".ic v(xcore.vcp_p)=0.66500 v(xcore.vcp_n)=0.93500" in text
     held = line.span_deck(Corner())
@@ -247,12 +249,6 @@ def test_decks_hold_the_pump_and_drive_ext_clk():
 
 
 def test_inverted_run_starts_high():
-    class Corner:
-        vdd = 1.8
-        name = "tt"
-
-        def includes(self):
-            return ""
     # inv 1: the falling edges cause the taps' rising ones, at the same times as inv 0's rising
     assert "pulse(1.8000 0 3e-10" in line.taps_deck(Corner(), 1, 0.0, 0.8)
     assert "pulse(0 1.8000 3e-10" in line.taps_deck(Corner(), 0, 0.0, 0.8)
