@@ -406,6 +406,15 @@ class Locked:
             raise MeasureError(f"{self.name}: no ext_clk edge to measure after {since * 1e9:.2f} ns")
         return ext, measure.phase_error(ext, fb, period=self.period)
 
+    def run_cycles(self, cycles):
+        """Run `cycles` reference cycles and two spare from now; returns the start, the
+        waveforms, and the ext_clk edges and edge errors from the start on."""
+        start = self.now
+        self.run_to(start + (cycles + 2) * self.period)
+        w = self.waveforms()
+        ext, errors = self.edge_errors(w, since=start)
+        return start, w, ext, errors
+
     def run_until_settled(self):
         """Run in steps of CHECK_CYCLES until the loop has settled (see `settled`), no sooner
         than 5/beta cycles after the loop closes, or until max_cycles; prints settle_ps and
@@ -442,6 +451,15 @@ class Locked:
         if not self.settle.settled:
             sys.exit(f"{self.name}: the loop did not settle to {SETTLE_TOL * 1e12:.0f} ps within "
                      f"{self.max_cycles} cycles (last difference {self.settle.diff * 1e12:.2f} ps)")
+
+
+def pump_figures(w):
+    """Print vd and the pump's common mode at the run's end; returns the common mode."""
+    vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
+    cm = (w["xcore.vcp_p"] + w["xcore.vcp_n"]) / 2
+    figure("vd_mv", vd[-1] * 1e3)
+    figure("cm_mv", cm[-1] * 1e3)
+    return cm
 
 
 def start(c, name, f_ref, supply_steps=False, **options):

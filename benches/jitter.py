@@ -20,20 +20,13 @@ MAX_CYCLES = 96
 
 def main():
     c = deck.Corner()
-    period = 1 / F_REF
     run = inlock.start(c, "jitter", F_REF, steps=STEPS, max_cycles=MAX_CYCLES)
 
-    t0 = run.now
-    run.run_to(t0 + (CYCLES + 2) * period)
-    w = run.waveforms()
-    _, errors = run.edge_errors(w, since=t0)
+    t0, w, _, errors = run.run_cycles(CYCLES)
     errors = measure.window(errors, CYCLES, 0)
     figure("dj_pp_ps", measure.peak_to_peak(errors) * 1e12)
     figure("error_ps", errors.mean() * 1e12)
-    cm = (w["xcore.vcp_p"] + w["xcore.vcp_n"]) / 2
-    vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
-    figure("vd_mv", vd[-1] * 1e3)
-    figure("cm_mv", cm[-1] * 1e3)
+    cm = inlock.pump_figures(w)
     note(f"jitter: {CYCLES} cycles from {t0 * 1e9:.2f} ns; pump common mode "
          f"{cm[w.time.searchsorted(run.t_enable)] * 1e3:.1f} mV at the loop's closing")
     run.finish()

@@ -32,14 +32,10 @@ def mean_power(t, current, vdd, start, stop):
 
 def main():
     c = deck.Corner()
-    period = 1 / F_REF
     run = inlock.start(c, "power", F_REF, save=["i(vdd)"], steps=50, max_cycles=MAX_CYCLES)
 
     # mean power over whole cycles, ext_clk edge to edge
-    t0 = run.now
-    run.run_to(t0 + (CYCLES + 2) * period)
-    w = run.waveforms()
-    ext, errors = run.edge_errors(w, since=t0)
+    _, w, ext, errors = run.run_cycles(CYCLES)
     start, stop = ext[0], ext[CYCLES]
     figure("power_mw", mean_power(w.time, w["i(vdd)"], c.vdd, start, stop) * 1e3)
     figure("error_ps", errors[:CYCLES].mean() * 1e12)

@@ -40,23 +40,16 @@ def detector(w, vdd, start, stop):
 
 def main():
     c = deck.Corner()
-    period = 1 / F_REF
     run = inlock.start(c, "spe", F_REF, steps=STEPS, save=PROBES, max_cycles=MAX_CYCLES)
 
-    t0 = run.now
-    run.run_to(t0 + (CYCLES + 2) * period)
-    w = run.waveforms()
-    _, errors = run.edge_errors(w, since=t0)
+    t0, w, _, errors = run.run_cycles(CYCLES)
     errors = measure.window(errors, CYCLES, 0)
     figure("offset_ps", errors.mean() * 1e12)
     figure("offset_pp_ps", measure.peak_to_peak(errors) * 1e12)
     skew, up_minus_dn = detector(w, c.vdd, t0, run.now)
     figure("pd_skew_ps", skew)
     figure("up_minus_dn_ps", up_minus_dn)
-    vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
-    cm = (w["xcore.vcp_p"] + w["xcore.vcp_n"]) / 2
-    figure("vd_mv", vd[-1] * 1e3)
-    figure("cm_mv", cm[-1] * 1e3)
+    inlock.pump_figures(w)
     note(f"spe: seed {os.environ.get('SIGNOFF_SEED', 'none')}, {CYCLES} cycles from {t0 * 1e9:.2f} ns")
     run.finish()
 

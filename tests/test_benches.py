@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import inlock
 import measure
 import power
 import spe
@@ -86,3 +87,35 @@ def test_detector_missing_probe():
     del w["v(xcore.xpd.fbi)"]
     with pytest.raises(MeasureError, match="fbi"):
         spe.detector(w, VDD, 5 * T, 30 * T)
+
+
+def test_pump_figures_read_the_last_sample(capsys):
+    w = measure.Waveforms({"time": np.array([0.0, 1e-9, 2e-9]),
+                           "v(xcore.vcp_p)": np.array([0.9, 0.85, 0.83]),
+                           "v(xcore.vcp_n)": np.array([0.7, 0.75, 0.77])}, "synthetic")
+    cm = inlock.pump_figures(w)
+    assert cm == pytest.approx([0.8, 0.8, 0.8])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["vd_mv"]) == pytest.approx(60.0)
+    assert float(figures["cm_mv"]) == pytest.approx(800.0)
+
+
+def test_run_cycles_runs_two_spare_cycles_and_reads_from_its_start():
+    class Run(inlock.Locked):
+        def __init__(self):
+            self.period, self.now, self.calls = T, 40e-9, []
+
+        def run_to(self, t_stop):
+            self.calls.append(("run_to", t_stop))
+            self.now = t_stop
+
+        def waveforms(self):
+            return "waves"
+
+        def edge_errors(self, w=None, since=None):
+            self.calls.append(("edge_errors", w, since))
+            return "ext", "errors"
+
+    run = Run()
+    assert run.run_cycles(32) == (40e-9, "waves", "ext", "errors")
+    assert run.calls == [("run_to", pytest.approx(40e-9 + 34 * T)), ("edge_errors", "waves", 40e-9)]
