@@ -1,4 +1,4 @@
-* dll_bias: Impasta bias generator (resistorless reference, start-up, 20 uA mirrors, vcm)
+* dll_bias: bias generator (resistorless reference, start-up, 20 uA mirrors, vcm)
 .subckt dll_bias ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win vcm vdd vss
 * --- core -------------------------------------------------------------------------------
 * I = 2 b3^2 (n UT ln K)^2 / b4 (b3, b4 of xmn3 and xmn4, K = 4), about 5 uA: no resistor sets

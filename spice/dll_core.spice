@@ -1,14 +1,7 @@
-* dll_core: the Impasta DLL's analog blocks wired together (architecture, section 1).
-* It includes none of the blocks: a deck includes every block's file, then this one.
-* The logic (rtl/) is not in here: a bench connects it through d_cosim to the ports
-* inv sel0..sel3 centre pd_en clr (logic outputs) and early late lag lead alive clk_div
-* (logic inputs).
-*
-* Wire capacitors: estimates for the nets between blocks, until the top is drawn. A net
-* crossing the macro (about 150 um of metal 2 at 0.1 fF/um, plus vias) is given 15 fF;
-* local nets get nothing extra.
+* dll_core: the analog blocks wired together
 .subckt dll_core ext_clk int_clk inv sel0 sel1 sel2 sel3 centre pd_en clr
 + early late lag lead alive clk_div vdd vss
+* This file includes no block: a deck includes every block's file, then this one.
 * bias: one 20 uA current per block, and the pump's common-mode reference; ib_line stays
 * unconnected (its mirror sits at vdd and draws nothing): the line's replica runs on ib_rep
 xbias ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win vcm vdd vss dll_bias
@@ -33,7 +26,8 @@ xbuf vcp_p vcp_n ib_buf vctrl vctrlb ib_rep vdd vss dll_vctrl_buf
 xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd vss dll_window
 * divide-by-8 of ext_clk for the logic
 xdiv ext_clk clk_div vdd vss dll_div8
-* estimated wiring of the nets that cross the macro
+* estimated wiring until the top is drawn: a net crossing the macro is about 150 um of metal 2
+* at 0.1 fF/um plus vias; local nets get nothing extra
 cw_int int_clk vss 15f
 cw_ext ext_clk vss 15f
 cw_vctrl vctrl vss 15f

@@ -1,24 +1,4 @@
-* dll_cp: Impasta differential charge pump (architecture, section 2; conventions, "Phase
-* detector, pump").
-*   up = 1: Icp = 40 uA into vcp_p and 40 uA out of vcp_n (vd = vcp_p - vcp_n rises, the
-*   sign chain of architecture section 1); dn = 1: the opposite. centre = 1 shorts vcp_p,
-*   vcp_n and vcm together.
-* Four cascoded current sources, each steered by a pair of switches between its output and a
-* dummy node that follows that output through a unity buffer (dum_p follows vcp_p, dum_n
-* follows vcp_n), so a source's drain sits at its output's voltage whether on or off: no
-* charge sharing that grows with vd, and the sources never stop.
-*   P1 (into vcp_p on up)  and N2 (out of vcp_p on dn) steer to dum_p when idle,
-*   P2 (into vcp_n on dn)  and N1 (out of vcp_n on up) steer to dum_n when idle;
-* idle, P1 feeds N2 through dum_p and P2 feeds N1 through dum_n: 80 uA in all.
-* Common mode: dum_p and dum_n are low-impedance copies of the outputs; two equal resistors
-* between them give (vcp_p + vcp_n)/2 at cm_s. An NMOS pair compares cm_s with vcm; the
-* diode on its vcm side is the master of the PMOS sources P1, P2, so the sources' level is
-* trimmed to the sinks' through every pump pulse (the only time the outputs are driven).
-* Bias: ib (20 uA from dll_bias) into the reference diode nfet W=2 L=1 (conventions); its gate
-* nb also serves as the NMOS cascode gate. An nfet copy of ib draws 20 uA from pb, a PMOS
-* diode that sets the buffers' tails and feeds nb2, the wide NMOS diode that sets the sinks
-* (low Vdsat for headroom: outputs span 0.55..1.05 V at vdd 1.71 V).
-* Supply (tt): sources 80 uA, buffers 2 x 40, CMFB 20, bias branches 3 x 20: 236 uA measured (run cp2, after the sink trim).
+* dll_cp: differential charge pump
 .subckt dll_cp up upb dn dnb centre ib vcm vcp_p vcp_n vdd vss
 * ---- bias -----------------------------------------------------------------------------
 * reference diode (the block's ib device, conventions "Bias")
@@ -52,6 +32,8 @@ xn1 n1s nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 xn1c n1d ib n1s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xn2 n2s nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 xn2c n2d ib n2s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+* Each source steers to a dummy node that follows its output, so its drain sits at the
+* output's voltage on or off: no charge sharing that grows with vd, and no source ever stops.
 * ---- steering switches: lvt so that they conduct over the whole output span; W = 4 (P) and
 * 2 (N) keep the drop under ~0.1 V at 40 uA, headroom the cascodes need at vdd 1.71 V ------
 * (pfet_01v8_lvt has no bin below L = 0.35 um)
@@ -76,7 +58,8 @@ xcdn dum_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * two matched xhigh_po resistors (about 100 kohm each; 2.5 uA of buffer current at vd = 0.5 V)
 xrcp dum_p cm_s vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
 xrcn dum_n cm_s vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
-* NMOS lvt pair (inputs ~0.8 V), 20 uA tail from nb2; vcm side drives the sources' master vbp
+* NMOS lvt pair (inputs ~0.8 V), 20 uA tail from nb2; vcm side drives the sources' master vbp.
+* The outputs are driven only during pulses, so the common mode is corrected only then.
 xmca cma cm_s cmt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmcb vbp vcm  cmt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmct cmt nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

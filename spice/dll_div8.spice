@@ -1,15 +1,4 @@
-* dll_div8: divide-by-8 of ext_clk for the Impasta logic clock (architecture, section 2).
-*
-* Three TSPC divide-by-2 stages in ripple. Each stage is the nine-transistor positive-edge
-* TSPC flop with its inverted output fed back to its input, so it toggles on every rising
-* clock edge. There is no reset: a toggle stage has no wrong state (whatever its nodes hold,
-* the first clock cycles settle them into the toggle), and a ripple of toggles divides by 8
-* from any start; only the phase of clk_div against ext_clk is unknown, and the logic needs
-* none. Range 100 MHz .. 1 GHz at every corner (design review R8): the first stage's dynamic
-* nodes hold for at most 5 ns at 100 MHz and the last stage's for 20 ns, far under the leakage
-* time at 125 C; the bench finds 25 MHz .. 3 GHz (the ends of its list) at tt, ss and ff.
-*
-* Devices: 1.8 V core devices, L = 0.15 um; drain areas W x 0.29 um.
+* dll_div8: divide-by-8 of ext_clk for the logic
 
 .subckt dll_div8_inv a y vdd vss wn=0.42 wp=0.84
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -41,7 +30,9 @@ Xq qb q vdd vss dll_div8_inv wn=0.42 wp=0.84
 * so it adds no state-dependent load to the PD's ref), a second to square the edges
 Xi1 clk ck1b vdd vss dll_div8_inv wn=0.42 wp=0.84
 Xi2 ck1b ck1 vdd vss dll_div8_inv wn=0.84 wp=1.68
-* three toggle stages
+* three toggle stages, no reset: a toggle stage has no wrong state and settles into the toggle
+* from any start, so only clk_div's phase is unknown, and the logic needs none. Dynamic nodes
+* hold at most 20 ns (last stage at 100 MHz), far under the leakage time at 125 C.
 Xs1 ck1 q1 vdd vss dll_div8_tspc2
 Xs2 q1 q2 vdd vss dll_div8_tspc2
 Xs3 q2 q3 vdd vss dll_div8_tspc2

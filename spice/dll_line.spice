@@ -1,27 +1,15 @@
-* dll_line: the Impasta delay line. 16 differential delay cells in series (tap k = output of
-* cell k), a 17th cell as dummy load on tap 16, and the replica bias that sets the loads' vbp.
-* Cell after Yoo, "Analog Delay Locked Loop with Wide Locking Range", section II.C: an input
-* pair with tail I2 (gate vctrl) and a cross-coupled pair with tail I1 (gate vctrlb) share
-* symmetric loads; I1 + I2 = Ibias = 100 uA (tt) comes from dll_vctrl_buf. More I1 = more
-* latch = longer delay.
-*
-* TAIL GEOMETRY (dll_vctrl_buf's diodes copy these 1:1, conventions "Delay cell and control"):
-*   I2 tail (gate vctrl):  sky130_fd_pr__nfet_01v8 W=4 L=1 m=1
-*   I1 tail (gate vctrlb): sky130_fd_pr__nfet_01v8 W=2 L=1 m=1
-*
-* Wire capacitors (estimates until the line is drawn; the drawn line drops them):
-*   each tap net: 10 fF (cell-to-cell hop plus the line's share of the run to the mux,
-*   ~100 um of metal 2 at 0.1 fF/um); vctrl, vctrlb, vbp: 40 fF each (a rail along 17 cells,
-*   ~400 um).
+* dll_line: 16 delay cells, a dummy load on tap 16 and the replica bias
 
 * ---------------------------------------------------------------------------------------------
-* One delay cell. CML in, CML out, non-inverting p to p. Levels: high = vdd, low = vdd - 0.4 V.
+* One delay cell, after Yoo, "Analog Delay Locked Loop with Wide Locking Range", section II.C.
+* CML in, CML out, non-inverting p to p. Levels: high = vdd, low = vdd - 0.4 V.
 .subckt dll_delay_cell in_p in_n out_p out_n vctrl vctrlb vbp vdd vss
 * input pair: lvt for gm at the 1.4..1.8 V CML levels; minimum length: at L = 0.3 the node
 * capacitance cost the swing at 500 MHz (cell_sweep: 0.35 V at I1 = 0.5 Ibias)
 XM1 out_n in_p s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 out_p in_n s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* I2 tail: L = 1 um for output resistance (supply and common-mode rejection, R9)
+* I2 tail: L = 1 um for output resistance (supply and common-mode rejection, R9). The control
+* buffer's diodes copy both tails 1:1, so a change here goes there too.
 XM5 s2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cross-coupled pair: its gm x load R sets how much delay I1 adds. W = 6, not 8: the buffer
 * reaches I1 = 0.62 Ibias at ff, 125 C, where W = 8 swung 0.35 V and latched at 0.65 Ibias;
@@ -111,7 +99,8 @@ xc16 t15_p t15_n t16_p t16_n vctrl vctrlb vbp vdd vss dll_delay_cell
 * same wire estimate as a tap so it switches like a line cell
 xdum t16_p t16_n d_p d_n vctrl vctrlb vbp vdd vss dll_delay_cell
 xrep ib vbp vdd vss dll_replica_bias
-* estimated wiring (see header)
+* estimated wiring until the line is drawn: 10 fF a tap (about 100 um of metal 2), 40 fF on
+* each rail along the 17 cells
 cw1p t1_p vss 10f
 cw1n t1_n vss 10f
 cw2p t2_p vss 10f

@@ -1,18 +1,4 @@
-* dll_mux16: 16:1 CML tap mux of the Impasta DLL (architecture, section 2).
-* Output = tap (sel + 1): sel = 0 selects t1, sel = 15 selects t16; sel0 is the LSB and
-* steers the first level. A binary tree of 15 identical 2:1 CML muxes in four levels, so
-* every tap passes exactly four equal stages and drives exactly one input pair (equal load
-* on the line). sel0..sel3 are static CMOS levels.
-* Bias: ib takes 20 uA into the reference diode (conventions, Bias); every 2:1 tail mirrors
-* it 7:1, 140 uA, 15 tails = 2.10 mA, 2.12 mA with the reference.
-* Levels: resistive loads from vdd, 140 uA x 2.65 kohm plus the mirror's excess = 0.40 V
-* single-ended swing, high level vdd (conventions). Measured with a constant 20 uA ib: 0.40 V
-* at tt, ss and ff with nominal poly; 0.46 V at ss with res high, 0.34 V at ff with res low
-* (the poly's corner; a bias current that tracks the poly narrows this). Non-inverting from
-* *_p to *_p.
-* Wire capacitors: estimates until the top is drawn. The tree spans the line (16 cells,
-* about 200 um): level-1 outputs are local (3 fF), level 2 crosses a quarter (5 fF),
-* level 3 half the line (10 fF), the output is placed next to the output buffer (3 fF).
+* dll_mux16: 16:1 CML tap mux
 
 * one 2:1 CML mux: s = 0 passes a, s = 1 passes b
 .subckt dll_mux16_m2 a_p a_n b_p b_n s sb vt out_p out_n vdd vss
@@ -49,7 +35,8 @@ XI0 sel0 sb0 vdd vss dll_mux16_inv
 XI1 sel1 sb1 vdd vss dll_mux16_inv
 XI2 sel2 sb2 vdd vss dll_mux16_inv
 XI3 sel3 sb3 vdd vss dll_mux16_inv
-* level 1 (sel0): taps 2j-1, 2j
+* level 1 (sel0): taps 2j-1, 2j. A binary tree, so every tap passes four equal stages and
+* drives one input pair.
 XL1A t1_p t1_n t2_p t2_n sel0 sb0 ib a1_p a1_n vdd vss dll_mux16_m2
 XL1B t3_p t3_n t4_p t4_n sel0 sb0 ib b1_p b1_n vdd vss dll_mux16_m2
 XL1C t5_p t5_n t6_p t6_n sel0 sb0 ib c1_p c1_n vdd vss dll_mux16_m2
@@ -68,7 +55,8 @@ XL3A a2_p a2_n b2_p b2_n sel2 sb2 ib a3_p a3_n vdd vss dll_mux16_m2
 XL3B c2_p c2_n d2_p d2_n sel2 sb2 ib b3_p b3_n vdd vss dll_mux16_m2
 * level 4 (sel3)
 XL4 a3_p a3_n b3_p b3_n sel3 sb3 ib out_p out_n vdd vss dll_mux16_m2
-* estimated wiring (see header), each side alike
+* estimated wiring until the top is drawn, each side alike: level 1 local (3 fF), level 2
+* across a quarter of the line (5 fF), level 3 half (10 fF), the output beside the buffer (3 fF)
 cw1a a1_p vss 3f
 cw1b a1_n vss 3f
 cw1c b1_p vss 3f

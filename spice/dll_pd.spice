@@ -1,31 +1,4 @@
-* dll_pd: self-initialising three-state phase detector of the Impasta DLL.
-*
-* ref = ext_clk, fb = int_clk (CMOS, 0/vdd). Sign (architecture, section 1): fb later than ref
-* gives an up pulse as wide as the lag plus the reset pulse; fb earlier gives a dn pulse.
-* en = 0 holds up = dn = 0 (upb = dnb = 1).
-*
-* Structure
-* - Input stages: ref and fb each pass two identical inverters; every gate hung on them is
-*   doubled with its inputs swapped (the copy drives a dummy of the same load), so the two
-*   paths see the same capacitance and the ref/fb skew is zero by construction.
-* - Arming ("Analog Delay Locked Loop with Wide Locking Range", section II.B, made as the
-*   conventions ask): the two flops are held in reset until a both-low interval of ref and
-*   fb. en is synchronised by two static flops clocked at the end of each both-low interval;
-*   the reset is released at the start of the next one, straight from the input inverters
-*   (NAND3 into a NAND latch), and held released until en falls. The first rising edges the
-*   flops see are then the nearest pair (|error| < T/2 with 50 % duty): a detector enabled
-*   between a ref edge and a late fb edge can't take the fb edge for a lead. A release at an
-*   arbitrary moment of the interval raced the earlier edge (doc/notes/pd-arming-race.md).
-* - Two TSPC set-on-rising-edge flops (D = 1) with an active-high reset rst.
-* - Reset: rst = NAND(armed, NAND(u_i, d_i)); the loop through the flops' clear is the reset
-*   delay: the least pulse on up and dn is 158 ps at ff, 283 ps at ss (>= 100 ps, no dead zone).
-* - Outputs: each flop drives two paths of equal delay, INV-INV to the true output and
-*   TG-INV to the complement, with a weak cross-coupled inverter pair that pulls the two
-*   crossings together; the final inverters drive the pump's steering switch (about 10 fF)
-*   plus the wire estimate.
-*
-* All devices are 1.8 V core devices at L = 0.15 um. Drain areas are given as W x 0.29 um so
-* the schematic carries diffusion capacitance.
+* dll_pd: self-initialising three-state phase detector
 
 * --- helper gates (names prefixed dll_pd_ so that they cannot collide with other blocks) ---
 .subckt dll_pd_inv a y vdd vss wn=0.42 wp=0.84
@@ -126,6 +99,9 @@ Xir2 refb refi vdd vss dll_pd_inv wn=0.84 wp=1.68
 Xif1 fb fbb vdd vss dll_pd_inv wn=0.84 wp=1.68
 Xif2 fbb fbi vdd vss dll_pd_inv wn=0.84 wp=1.68
 
+* The flops stay in reset until a both-low interval of ref and fb ("Analog Delay Locked Loop
+* with Wide Locking Range", section II.B), so the first edges they see are the nearest pair. A
+* release at an arbitrary moment of the interval raced the earlier edge.
 * arming: bl_n = 0 while ref = fb = 0 (refb = fbb = 1). The gate is doubled with refb and
 * fbb swapped so that both input stages carry the same load; the copy drives a dummy load
 * equal to the two flop clock inputs.
@@ -149,7 +125,7 @@ Xasdl set_nd nc_asd vdd vss dll_pd_inv wn=0.84 wp=0.84
 Xl1 set_n arm_n armed vdd vss dll_pd_nand2 wn=0.84 wp=1.68
 Xl2 en armed arm_n vdd vss dll_pd_nand2
 
-* flops: up side clocked by ref, dn side by fb
+* flops: up side clocked by ref, dn side by fb (fb late gives up)
 Xfu refi rst upi_n vdd vss dll_pd_tspc
 Xfd fbi rst dni_n vdd vss dll_pd_tspc
 Xiu upi_n upi vdd vss dll_pd_inv wn=0.84 wp=1.68

@@ -1,24 +1,10 @@
-* dll_rx: input receiver of the Impasta DLL (architecture, section 2): ext_clk (CMOS, 0 to vdd)
-* to CML (conventions: high level vdd, 0.4 V single-ended swing), with selectable inversion.
-* inv = 0: out_p follows clk; inv = 1: out_p falls when clk rises. inv is a static CMOS level.
-* Stages:
-*  1. single-ended to differential: an nfet pair compares clk with vref = 0.66 vdd (a
-*     divider, decoupled). vref sits above the middle for two reasons (see
-*     doc/notes/path-rx-vref.md): with clk low the pair's common source stays clear of
-*     the tail's saturation (at vdd/2 it fell to 0.18 V), and on a falling clk that
-*     common source must slew down to vref - Vgs, which a higher vref shortens; at
-*     0.66 vdd the rising and falling delays agree within 4 ps at every corner for
-*     50 ps clk edges (slower edges shift the two crossings apart).
-*  2. the polarity mux: two pairs on the same loads, one straight and one crossed; inv
-*     steers the tail to one of them. Both polarities pass the same devices' twins, so their
-*     delays match by construction.
-* Drives the first delay cell's input pair (about 10 fF a side) plus 10 fF of wire.
-* Bias: ib takes 20 uA into the reference diode; stage 1 140 uA, stage 2 200 uA, divider
-* 9 uA: 0.36 mA measured with ib (tt).
+* dll_rx: ext_clk receiver, CMOS to CML with selectable inversion
 .subckt dll_rx clk inv ib out_p out_n vdd vss
 * bias reference: the conventions' diode, 20 uA
 XREF ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vref = 0.66 vdd: xhigh-poly resistors in the ratio 12:23 (about 200 kohm, 9 uA)
+* vref = 0.66 vdd: xhigh-poly resistors in the ratio 12:23 (about 200 kohm, 9 uA). Above the
+* middle, so that the pair's common source stays clear of the tail's saturation with clk low
+* and slews less on a falling clk; rising and falling delays then agree within 4 ps.
 XRV1 vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=12
 XRV2 vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=23
 * decoupling: keeps the kick of the pair's common source off vref (about 200 fF)

@@ -1,24 +1,4 @@
-* dll_window: window detector and lock samplers of the Impasta DLL.
-*
-* Every sampler is clocked by int's rising edge after int's own converter pair; t_e is int's
-* edge after ext's at the ports:
-*   early = ext at int rise                       (1 for t_e in [0, T/2))
-*   late  = extClkD at int rise, extClkD = ext delayed by W = 1.25..1.5 td_c
-*   lag   = ext delayed by delta at int rise      (1 when int is late by more than delta)
-*   lead  = NOT(ext at int rise delayed by delta) (1 when int is early by more than delta)
-*   alive = set by int rise, cleared while clr = 1
-*
-*   ext -> CMOS-to-CML -> ext_p/n (CML) --> CML-to-CMOS --> e0 (early D, lead D) --> delta --> e1 (lag D)
-*                                       '-> line cell -> CML-to-CMOS --> e2 (late D)
-*   int -> CMOS-to-CML -> int_p/n (CML) --> CML-to-CMOS --> c0 (clock of early, late, lag; alive)
-*                                       |                                  '-> delta --> c1 (clock of lead)
-*                                       '-> dummy: the cell's input pair alone
-* ext's and int's paths are one converter subcircuit each and carry equal pin loads, so early's
-* zero sits at t_e = 0 up to the flop's aperture. W is one dll_delay_cell (the line's own
-* subcircuit, on the same vctrl / vctrlb, under the line's own dll_replica_bias) with added load:
-* it tracks td_c because it is the line's cell. delta is a current-starved
-* ramp from ib, so it follows ib, C and vdd / 2 rather than gate speed.
-* Nodes e0 and e2 (replica delay = e2's rise minus e0's) are read by the line bench: keep them.
+* dll_window: window detector and lock samplers
 
 * dll_delay_cell and dll_replica_bias; ngspice keeps the first definition, so a deck that also
 * includes the line's file reads them once
@@ -132,7 +112,8 @@ Xrb ib vbp vdd vss dll_replica_bias
 Xce ext ext_p ext_n ib vbp vdd vss dll_window_c2l
 Xci int int_p int_n ib vbp vdd vss dll_window_c2l
 
-* ext side: direct, and through the replica cell (extClkD)
+* ext side: direct, and through the line's own cell (extClkD), so that W tracks td_c. The line
+* bench reads e0 and e2: keep those nodes.
 Xle0 ext_p ext_n e0 ib vdd vss dll_window_l2c
 Xcw ext_p ext_n ew_p ew_n vctrl vctrlb vbp vdd vss dll_delay_cell
 Xle2 ew_p ew_n e2 ib vdd vss dll_window_l2c
