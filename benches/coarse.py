@@ -12,8 +12,8 @@ import numpy as np
 from measure import MeasureError, figure, note
 
 TAPS = 16             # taps 1..16
-FIRST_TAP = 4         # CENTRE sets 4 taps; SEARCH starts there (architecture section 4)
-MIN_POINTS = 11       # architecture section 6, "line": 11+ points over the span
+FIRST_TAP = 4         # CENTRE sets 4 taps; SEARCH starts there
+MIN_POINTS = 11       # control points over the span, at least
 SPAN = (0.0, 100.0)   # %
 FINE_BAND = (20.0, 80.0)        # the locked Vctrl must lie in 20-80 % of the span
 GRID_MHZ = (50.0, 2500.0, 1.01)  # 1 % frequency grid over 50 MHz..2.5 GHz: f_j = 150 * 1.01**j
@@ -267,7 +267,7 @@ def fine_lock(line, k, inv, T):
 
 
 def coarse_lock(line, f_mhz):
-    """Wide mode at f_mhz: CENTRE, INVERT, SEARCH, FINE (architecture sections 3 and 4)."""
+    """Wide mode at f_mhz: CENTRE, INVERT, SEARCH, FINE."""
     T = period_ps(f_mhz)
 
     # CENTRE: Vctrl centred, 4 taps, inv = MODE's start inversion (0).
@@ -304,11 +304,9 @@ def fallback_lock(line, f_mhz=FALLBACK_MHZ):
     Returns (p_f, margin): the lock point, % (extrapolated outside the span), and
     min(p_f, 100 - p_f), negative when p_f lies outside.
 
-    This is stricter than the architecture's "nearest reachable multiple of T": where the
-    nearest-edge target lies outside the span, the loop drives Vctrl to the clamp and stays
-    there, with the error still on; it does not go on to another multiple of T that the span
-    would reach (a second review's case). So such a line fails here even when another multiple
-    lies inside the span.
+    We do not take the nearest reachable multiple of T. Where the nearest-edge target lies
+    outside the span, the loop drives Vctrl to the clamp and stays there with the error still
+    on, so such a line fails here even when another multiple of T lies inside the span.
     """
     _, p_f = fine_lock(line, TAPS, 0, period_ps(f_mhz))
     return p_f, min(p_f - SPAN[0], SPAN[1] - p_f)

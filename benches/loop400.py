@@ -15,7 +15,7 @@ from measure import MeasureError, figure, note  # noqa: E402
 
 F_REF = 400e6
 T = 1 / F_REF
-HOLD_CYCLES = 64          # lock must hold this long (architecture §6, loop400)
+HOLD_CYCLES = 64          # lock must hold this long
 MAX_CYCLES = 1600         # the lock-time limit is 1,500 reference cycles; beyond that it failed
 T_RESET = 30e-9           # rst_n released here
 T_WRITE_END = 110e-9      # the MODE write's reg_we falls here
@@ -132,7 +132,7 @@ class Hold(NamedTuple):
 
 def judge(t, ext_clk, int_clk, locked, vd, vdd, period=T, hold=HOLD_CYCLES, limit=ERROR_LIMIT,
           span=inlock.SPAN):
-    """Lock over the run's last `hold` ext_clk cycles (architecture section 6, loop400; L8).
+    """Lock over the run's last `hold` ext_clk cycles.
 
     Locked needs all four: the logic's flag high over the window, exactly one int_clk rising
     edge in each cycle of it (cycles taken from half a period before each ext_clk edge to half

@@ -227,9 +227,9 @@ def phase_error(t_ref_edges, t_fb_edges, period=None, strict=True):
 def needed_delay(t_ref_edges, t_fb_edges):
     """For each feedback edge, the time to the next reference edge at or after it.
 
-    This is the delay the line must still add (architecture, section 3: the phase error exceeds
-    pi when it exceeds half a period); loop400 prints it in degrees as `start_error_deg`. Feedback
-    edges after the last reference edge are left out.
+    This is the delay the line must still add (the phase error exceeds pi when it exceeds half a
+    period); loop400 prints it in degrees as `start_error_deg`. Feedback edges after the last
+    reference edge are left out.
     """
     ref = _edge_list(t_ref_edges, "reference edges")
     fb = _edge_list(t_fb_edges, "feedback edges")

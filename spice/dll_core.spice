@@ -16,7 +16,7 @@ xmux t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p 
 + sel0 sel1 sel2 sel3 ib_mux mux_p mux_n vdd vss dll_mux16
 * output buffer: drives the int_clk port, the PD's fb and the window's int
 xc2c mux_p mux_n ib_c2c int_clk vdd vss dll_cml2cmos
-* phase detector: ref = ext_clk, fb = int_clk (sign chain, architecture section 1)
+* phase detector: ref = ext_clk, fb = int_clk (sign chain)
 xpd ext_clk int_clk pd_en up upb dn dnb vdd vss dll_pd
 * differential charge pump with its loop capacitors
 xcp up upb dn dnb centre ib_cp vcm vcp_p vcp_n vdd vss dll_cp
