@@ -1,10 +1,4 @@
-"""Pieces of the Impasta decks that the command benches share.
-
-A command bench runs once a corner with SIGNOFF_HEADER (models, temperature, vdd) and
-SIGNOFF_NETLIST (the ten blocks) set; it writes its decks into SIGNOFF_DIR, runs ngspice
-there, one thread, and reads what ngspice wrote. The core's wiring, spice/dll_core.spice, is
-included after the blocks (architecture section 6).
-"""
+"""Pieces of the decks that the command benches share."""
 
 import os
 import resource
@@ -142,6 +136,17 @@ LOCK_OPTIONS = ".options method=trap noopiter chgtol=1e-13\n"
 
 # The last lines of every .control block: the mark that run() looks for.
 DONE = "echo bench_done\n"
+
+
+def transient(saved, stop, step, data):
+    """The deck's end: save `saved`, one transient to `stop` at steps of `step` at most, and
+    wrdata of the saved nodes into `data`."""
+    nodes = " ".join(f"v({n})" for n in saved)
+    return (f".save {nodes}\n"
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + f"tran 2p {stop:.6g} 0 {step:.6g}\n"
+            + f"wrdata {data} {nodes}\n"
+            + DONE + ".endc\n.end\n")
 
 
 def without_subckts(text, names):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""tworun400: the 400 MHz lock in the specification's two-run form, at one corner."""
+"""tworun400: the 400 MHz lock in two runs, at one corner."""
 
 import copy
 import math
@@ -55,11 +55,7 @@ def held(c, taps, centre=0):
 
 
 def control(c, name, stop, steps, saved):
-    return (".save " + " ".join(f"v({n})" for n in saved) + "\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {stop:.6g} 0 {T / steps:.6g}\n"
-            + f"wrdata {name}.txt " + " ".join(f"v({n})" for n in saved) + "\n"
-            + deck.DONE + ".endc\n.end\n")
+    return deck.transient(saved, stop, T / steps, f"{name}.txt")
 
 
 # ---------------------------------------------------------------------------------------------
