@@ -9,14 +9,13 @@ sweep over dll_core fails its Newton step and restarts with gmin stepping (hand 
 `v2/t4.sp`, `v2/t6.sp` in `/tmp/bufrun`: 31 points unfinished after 150-200 s with the mode, 38-46 s
 without it; raising itl1 and itl2 to 1000 did not help).
 
-**Fix.** The vbuf bench runs ngspice with a copy of the sign-off's init less the
-`ngbehavior` line (the deck uses no HSPICE syntax), 10 mV steps, vd from -0.7 to +0.8 V:
-1.3-2.2 CPU minutes a corner. Any other DC sweep over the core (such as the line bench's span
-sweep through `benches/span.py`) will meet the same trouble.
+**First fix, withdrawn.** The bench ran ngspice with a copy of the sign-off's init less the
+`ngbehavior` line. That changed the sign-off's own simulator settings for one bench, and at ff
+(-40 C) every point still restarted with gmin stepping (ngspice reports a near-singular matrix at
+`xcore.xbias.b2` first), so the run passed 6 CPU minutes without finishing its first sweep.
 
-**Still open at ff.** At ff (-40 C) every point restarts with gmin stepping even without the
-compatibility mode (ngspice reports a near-singular matrix at `xcore.xbias.b2` first), and the
-run passed 6 CPU minutes without finishing its first sweep. The hand sweep of bias, buffer and
-line at ff takes seconds. Likely next steps: start the sweep from the operating point at
-vd = 0 (two half sweeps), or give the core's one floating node (`ib_line`, now unconnected) a
-load.
+**Fix.** The DC sweep gave way to the line bench's slow transient ramp of vd, up and back down
+(450 ns each way, the two directions averaged), now in `benches/span.py` for both benches, under
+the sign-off's own init. `signoff sim signoff/impasta.toml vbuf --corner ff` then gave
+`cm_ratio_max` = 0.038 and the span +0.374 / -0.261 V in 3.0 CPU minutes (main after the
+merges, 2026-12-21, schematic).
