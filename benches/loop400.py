@@ -175,7 +175,7 @@ def evaluate(c, mode, cpu, prefix=""):
 
     def report(name, value):
         result[name] = value
-        report(prefix + name, value)
+        figure(prefix + name, value)
 
     w = measure.read_wrdata(os.path.join(c.dir, "loop400.txt"))
     t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd

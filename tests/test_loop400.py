@@ -131,3 +131,30 @@ def test_time_not_increasing():
     t[500] = t[499]
     with pytest.raises(MeasureError, match="does not increase"):
         judge(t, ext, fb, flag, vd)
+
+
+def test_evaluate_prints_each_figure_once(tmp_path, capsys):
+    cycles = 160
+    t, ext, fb, flag, vd = run(cycles=cycles)
+    sel0 = np.where(t > 300e-9, VDD, 0.0)
+    zero = np.zeros_like(t)
+    columns = {"ext_clk": ext, "int_clk": fb, "xcore.vcp_p": 0.8 + vd / 2,
+               "xcore.vcp_n": 0.8 - vd / 2, "sel0": sel0, "sel1": zero, "sel2": zero,
+               "sel3": zero, "inv": zero, "centre": zero, "pd_en": zero, "locked": flag,
+               "cal_fail": zero}
+    with open(tmp_path / "loop400.txt", "w") as out:
+        out.write("time " + " ".join(columns) + "\n")
+        for i in range(t.size):
+            out.write(f"{t[i]:.6e} " + " ".join(f"{v[i]:.6e}" for v in columns.values()) + "\n")
+
+    class Corner:
+        dir = str(tmp_path)
+        vdd = VDD
+        name = "tt"
+
+    result = loop400.evaluate(Corner(), loop400.MODE_AUTO_RELOCK, 120.0, prefix="run_")
+    printed = capsys.readouterr().out
+    assert result["locked"] == 1 and result["taps"] == 2 and result["inv"] == 0
+    assert result["start_error_deg"] == pytest.approx(360 * 20e-12 / T, abs=0.5)
+    assert printed.count("run_locked = 1") == 1
+    assert "run_cpu_minutes = 2" in printed

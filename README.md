@@ -25,7 +25,7 @@ ngspice through `d_cosim` in the closed-loop benches.
             ├──► WINDOW (extClkD via replica cell; early, late, lock samplers, alive; all on int_clk↑) ◄──────────────────┘
             │      │ early, late, lag, lead, alive   ◄ clr
             └──► DIV8 (TSPC) ──► clk_div ──► LOGIC (SystemVerilog): sequencer, lock / loss of lock, registers
- BIAS ──► every analog block (constant-gm reference with start-up)
+ BIAS ──► every analog block (resistorless current reference with start-up)
 ```
 
 Sign chain: `int_clk` late ⇒ UP ⇒ `vcp_p - vcp_n` rises ⇒ more current in the cells' input
@@ -34,34 +34,27 @@ pairs ⇒ shorter delay. Blocks, ports and budgets: `doc/conventions.md` and
 
 ## Results
 
-All figures below are **schematic** (transistor schematics with estimated wire capacitors)
-from `.ci/run` on a clean clone of commit e278a33 (2026-12-20, "CI run e278a33"), read from its
-`signoff run signoff/impasta.toml`; the full table with every block is `doc/datasheet.md`.
+All figures below are **schematic** (transistor schematics with junction areas and estimated
+wire capacitors) or **model** (the phase-domain model fitted at that corner), from `.ci/run` on
+a clean clone of commit 628669c (2026-12-21, "CI run 628669c"), read from its
+`signoff run signoff/impasta.toml`, unless the row names another run. The full table is
+`doc/datasheet.md`; what is open is in `signoff/pending`.
 
-| row (limit) | tt | ss | ff | state |
-|---|---|---|---|---|
-| lock at 400 MHz from centred Vctrl, start above π (locked = 1) | locked, 740 cycles | locked, 772 cycles | locked, 676 cycles | met |
-| start phase error (> 180°) | 344° | 180.5° | 335° | met |
-| edge error over the last 64 cycles at lock | -21.9 ps mean, 9.1 ps pk-pk | -24.8 ps mean, 11.2 ps pk-pk | -17.0 ps mean, 10.9 ps pk-pk | within ±80 ps: part of the lock test |
-| wide range (250-500 MHz with Vctrl in 20-80 %) | 150-798 MHz | 150-798 MHz | 150-798 MHz | met |
-| locked Vctrl over 250-500 MHz (20-80 %) | 33.8-50.4 % | 32.6-50.0 % | 33.5-50.2 % | met |
-| tap-count overlap (≥ 0) | 467 ps | 316 ps | 510 ps | met |
-| fallback at 250 MHz (inside the span) | 41 % | 44 % | 35 % | met |
-| sign chain (sign_ok, project row) | 1 | 1 | 1 | met |
-| window W / td_c (1.25-1.5, project row) | 1.36 | 1.47 | 1.32 | met |
-| lag / lead thresholds (120-160 ps, project rows) | 133 / 143 ps | 128 / 133 ps | 128 / 143 ps | met |
-| logic bench failures (0), too-fast clock flagged (1), unknown outputs after reset (0) | 0, 1, 0 | | | met (runs once) |
-| static phase error, jitter, supply jitter, power, lock time and bandwidth (model), flow | | | | not built: `signoff/pending` |
+RESULTS_TABLE
 
-The lock transient at tt (`doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from CI run
-e278a33's waveform; `make loop` draws it anew): the start inversion, the tap search from 4 to
-9 taps, then the fine loop.
+The lock transient at tt (`doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
+waveform of CI run e278a33, the first loop; `make loop` draws it anew) shows the start
+inversion, the tap search and the fine loop. The tuning curves at tt, 125 °C
+(`doc/plots/tuning_tt.png`, drawn by `benches/plot_tuning.py` from the line bench's table of a
+`signoff sim signoff/impasta.toml line --corner tt --at temp=125` run on the merged circuits)
+show the delay from `ext_clk` to `int_clk` for 4 to 16 taps over the control span.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
-Every figure names the run that made it. "schematic" means transistor schematics with
-estimated wire capacitors; nothing is drawn or extracted yet, and no model row is built.
-What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+![tuning at tt, 125 C](doc/plots/tuning_tt.png)
+
+CI run 628669c took CI_WALL of wall time and CI_CPU CPU minutes on 8 cores
+(`doc/notes/sim-budget.md` lists each bench).
 
 ## Sign-off
 
@@ -77,20 +70,21 @@ sign-off.
 On a fresh machine of the project's kind (SKY130 kit under `$PDK_ROOT`, ngspice 45 with
 d_cosim, Verilator, Icarus Verilog, the `signoff` command), from the repository root:
 
-    python3 -m pip install pytest numpy matplotlib
+    python3 -m pip install pytest numpy scipy matplotlib
     make loop     # the 400 MHz lock at tt: transistors + logic; prints the lock figures and
-                  # writes doc/plots/lock_tt.png (about 45 CPU minutes, one thread)
-    make test     # measurement-code tests, the logic's self-checking bench and reset test
+                  # writes doc/plots/lock_tt.png (about 46 CPU minutes, one thread)
+    make test     # measurement-code tests, the logic's lint, self-checking bench and reset test
 
-`make line` runs the delay-line bench at tt, `make signoff` the whole sign-off, `make pending`
-prints the open items. `.ci/run` is what CI runs: it installs what it uses, builds the logic
+`make line` runs the delay-line bench at tt and draws the tuning curves, `make signoff` the whole
+sign-off, `make lock-corners` the whole transistor lock at every corner (`sweeps/lock.toml`,
+outside CI), `make pending` prints the open items. `.ci/run` is what CI runs: it installs what it uses, builds the logic
 from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`.
 
 ## Layout of the repository
 
 `spice/` blocks · `rtl/` logic · `tb/` logic benches · `benches/` decks, command benches,
-measurement code and the behavioural loop reference (`benches/behav/`) · `signoff/`
-configuration and pending list · `tests/` pytest and its cases · `doc/` datasheet, review
+measurement code and the behavioural loop reference (`benches/behav/`) · `model/` the
+phase-domain model · `signoff/` configuration and pending list · `sweeps/` runs outside CI · `tests/` pytest and its cases · `doc/` datasheet, review
 table (`doc/design_review.rst`), design-failure notes (`doc/notes/`), block pages (`doc/blocks/`),
 plots.
