@@ -122,11 +122,11 @@ def run(corner, name, text, timeout_s=None):
     return out, cpu
 
 
-# Options of every deck: trapezoidal integration (tools notes); noopiter starts the operating
-# point with gmin stepping, because a plain Newton step from zero overflows the kit's poly
-# resistor body expression (ngspice prints "Error: ... out of range for ^" in the bias's
-# resistor and retries), and any ngspice error voids a run here.
-OPTIONS = ".options method=trap noopiter\n"
+# Trapezoidal integration. The operating point goes straight to true gmin stepping (noopiter,
+# gminsteps above 1): a plain Newton step from zero, and ngspice's dynamic gmin stepping too,
+# can overflow the kit's poly resistor body expression ("Error: ... out of range for ^"), and
+# any ngspice error voids a run here.
+OPTIONS = ".options method=trap noopiter gminsteps=20\n"
 
 # A lock run, read to within its +-80 ps limit, takes the charge tolerance 10 times the default
 # (1e-13 C): half the timepoints of the closed loop, and int_clk's edges within 4.7 ps of the
