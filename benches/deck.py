@@ -116,17 +116,28 @@ def run(corner, name, text, timeout_s=None):
     with open(os.path.join(corner.dir, name + ".log")) as log:
         out = log.read()
     errors = [line for line in out.splitlines() if line.startswith("Error")]
+    if any(OVERFLOW in line for line in errors) and OPTIONS in text:
+        print(f"# {name}: the operating point overflowed the kit's resistor expression in dynamic "
+              "gmin stepping; the deck runs again with true gmin stepping")
+        out, again = run(corner, name + "_stepped", text.replace(OPTIONS, STEPPED_OPTIONS), timeout_s)
+        return out, cpu + again
     if result.returncode != 0 or "bench_done" not in out or errors:
         sys.stdout.write("\n".join("# " + line for line in out.splitlines()[-30:]) + "\n")
         sys.exit(f"ngspice failed on {name}.sp (exit {result.returncode})")
     return out, cpu
 
 
-# Trapezoidal integration. The operating point goes straight to true gmin stepping (noopiter,
-# gminsteps above 1): a plain Newton step from zero, and ngspice's dynamic gmin stepping too,
-# can overflow the kit's poly resistor body expression ("Error: ... out of range for ^"), and
-# any ngspice error voids a run here.
-OPTIONS = ".options method=trap noopiter gminsteps=20\n"
+# Options of every deck: trapezoidal integration (tools notes); noopiter starts the operating
+# point with gmin stepping, because a plain Newton step from zero overflows the kit's poly
+# resistor body expression (ngspice prints "Error: ... out of range for ^" in the bias's
+# resistor and retries), and any ngspice error voids a run here.
+OPTIONS = ".options method=trap noopiter\n"
+
+# Dynamic gmin stepping can overflow the same expression at some corners (sign at tt and the
+# model's taps deck at ff in CI run 628669c). run() then repeats the deck once with true gmin
+# stepping, which falls back on source stepping; the voided run gives no figure.
+STEPPED_OPTIONS = ".options method=trap noopiter gminsteps=20\n"
+OVERFLOW = "out of range for ^"
 
 # A lock run, read to within its +-80 ps limit, takes the charge tolerance 10 times the default
 # (1e-13 C): half the timepoints of the closed loop, and int_clk's edges within 4.7 ps of the
