@@ -40,7 +40,34 @@ a clean clone of commit 628669c (2026-12-21, "CI run 628669c"), read from its
 `signoff run signoff/impasta.toml`, unless the row names another run. The full table is
 `doc/datasheet.md`; what is open is in `signoff/pending`.
 
-RESULTS_TABLE
+| row (limit) | tt | ss | ff | state |
+|---|---|---|---|---|
+| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 500 cycles, start 185.7°, taps 5, inv 1 (1) | two-run form not built | two-run form not built | tt met (1); ss, ff pending |
+| edge error over the last 64 cycles at lock, tt | -14.7 ps mean, 1.6 ps pk-pk | | | inside ±80 ps: part of the lock test (1) |
+| fallback pull-in at 250 MHz, transistors (locked = 1) | locked, 111 cycles, -14.9 ps | locked, 111 cycles, -14.0 ps | locked, 127 cycles, -11.9 ps | met |
+| wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz), -40 and 125 °C | 125 °C: 130-2054 MHz; -40 °C: no figure | -40 °C: 147-1823 MHz; 125 °C: no figure | -40 °C: 146-1954; 125 °C: 136-2159 MHz | pending (two runs gave no figure) |
+| locked Vctrl over 250-500 MHz (20-80 %) | 41.6-58.5 % (125 °C) | 40.7-56.2 % (-40 °C) | 44.3-58.8 / 42.2-58.7 % | pending, as above |
+| tap-count overlap (≥ 0) | 441 ps (125 °C) | 419 ps (-40 °C) | 495 / 460 ps | pending, as above |
+| fallback lock point inside the span at 250 MHz (≥ 0 %) | 38.2 % (125 °C) | 30.5 % (-40 °C) | 30.0 / 35.4 % | pending, as above |
+| lock time from reset, worst of 16 phases, 250 / 500 MHz (≤ 1,500 cycles), model | 664 / 664 | 664 / 664 | no figure | pending (ff) |
+| largest loop bandwidth / f_ref (≤ 0.1), model | 0.051 | 0.029 | no figure | pending (ff) |
+| power at 500 MHz at lock (≤ 20 mW) | 11.4 mW | | | met |
+| static phase error, deterministic and supply jitter, model step | | | | benches written, not in CI yet: pending |
+| window W / td_c (1.25-1.5, project row) | 1.31 | 1.44 | 1.20 | pending (ff) |
+| early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 7.4 ps, 146 / 146 ps | 10.3 ps, 137 / 154 ps | -16.4 ps, 121 / 144 ps | met |
+| control buffer: common-mode over vd response (≤ 0.1, project row) | 0.039 | 0.054 | 0.038 | met |
+| sign chain (sign_ok, project row) | 1 (2) | 1 | 1 | met |
+| bias start-up on 1 µs and 100 µs ramps, -40 / 27 / 125 °C, 1.71 / 1.89 V (≥ 0.9) | 1.00 | 1.00 | 1.00 | met |
+| bias output current over temperature and supply (17-23 µA) | 19.7-21.9 µA over all corners | | | met |
+| logic bench failures (0), too-fast clock flagged (1), unknown outputs with reset asserted (0) | 0, 1, 0 | | | met (runs once) |
+| the logic's stock OpenROAD flow | | | | not built: pending |
+
+(1) CI run 628669c's loop400 simulation locked, but its evaluation stopped on a programming
+error before it printed its figures; the figures above are that run's waveform read by the
+corrected evaluation (commit after 628669c), and `lock_400_tt` counts as missed in CI run
+628669c. (2) CI run 628669c lost `sign` at tt to an operating-point error in dynamic gmin
+stepping; `signoff sim signoff/impasta.toml sign --corner tt` with true gmin stepping (the
+corrected `benches/deck.py`) gives sign_ok = 1, vd +193 mV, path -917 ps.
 
 The lock transient at tt (`doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
 waveform of CI run e278a33, the first loop; `make loop` draws it anew) shows the start
@@ -53,8 +80,9 @@ show the delay from `ext_clk` to `int_clk` for 4 to 16 taps over the control spa
 
 ![tuning at tt, 125 C](doc/plots/tuning_tt.png)
 
-CI run 628669c took CI_WALL of wall time and CI_CPU CPU minutes on 8 cores
-(`doc/notes/sim-budget.md` lists each bench).
+CI run 628669c took CI_WALL of wall time on 8 cores, shared with the `make lock-corners` sweep;
+its benches used about 365 CPU minutes (`doc/notes/sim-budget.md` lists each bench), over the
+360-minute budget.
 
 ## Sign-off
 

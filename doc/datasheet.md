@@ -1,68 +1,86 @@
 # Impasta datasheet
 
-Every figure says where it comes from: **schematic** (transistor schematics in `spice/` with
-estimated wire capacitors; nothing is drawn or extracted yet), **extracted** (none yet) or
-**model** (the phase-domain model, not built yet), and the run that made it. "CI run e278a33"
-is `.ci/run` on a clean clone of commit e278a33 (2026-12-20, 8 cores), whose `signoff run`
-wrote every bench's output under `build/signoff/impasta/spec/`. Corners: tt 27 °C 1.80 V;
-ss 125 °C 1.71 V, res/cap high; ff -40 °C 1.89 V, res/cap low.
+Impasta aligns its output clock `int_clk` to the external clock `ext_clk` from 250 to 500 MHz
+in SKY130 at 1.8 V ± 5 % from -40 to 125 °C. Every figure names its source: **schematic**
+(transistor schematics in `spice/` with junction areas and estimated wire capacitors; nothing is
+drawn yet), **model** (the phase-domain model in `model/`, fitted at that corner from the
+corner's own block transients) or **extracted** (none yet), and the run that made it. "CI run
+628669c" is `.ci/run` on a clean clone of commit 628669c (2026-12-21, 8 cores), whose
+`signoff run signoff/impasta.toml` left every bench's output under
+`build/signoff/impasta/spec/`. Corners: tt 27 °C 1.80 V; ss 125 °C 1.71 V, res and cap high;
+ff -40 °C 1.89 V, res and cap low. The line rows are read at -40 and 125 °C at each corner.
 
-## Locking range and lock time, both modes
+## Pins
 
-| | wide mode | fallback mode (16 taps, no inversion) |
+| pin | direction | function |
 |---|---|---|
-| locking range, tt / ss / ff | 150-798 MHz at each corner, the whole 150-800 MHz grid of the `line` bench, lock points inside 20-80 % of the span (schematic, CI run e278a33) | 250 MHz locks 41 / 44 / 35 % inside the span (nearest-edge target; schematic, CI run e278a33); the range around it is not computed yet |
-| locked Vctrl over 250-500 MHz, tt / ss / ff | 33.8-50.4 / 32.6-50.0 / 33.5-50.2 % of the span (schematic, CI run e278a33) | — |
-| lock time from reset at 400 MHz, tt / ss / ff | 740 / 772 / 676 reference cycles from the reset's release to `locked` (schematic, loop400, CI run e278a33) | not run: the fallback lock run is pending |
-| lock time, worst reset phase, 250 and 500 MHz | not built (model) | not built (model) |
+| `ext_clk` | in | external clock, CMOS, 250-500 MHz |
+| `int_clk` | out | aligned clock, CMOS, 50 fF load |
+| `rst_n` | in | asynchronous reset of the logic, active low |
+| `reg_addr[1:0]`, `reg_wdata[7:0]`, `reg_we` | in | register port; `reg_we` is synchronised into `clk_div` |
+| `reg_rdata[7:0]` | out | register read-back |
+| `vdd`, `vss` | supply | 1.71-1.89 V |
 
-The wide range is the `line` bench's reading of architecture section 3 on measured tap delays
-(benches/coarse.py); the lock run at 400 MHz is the closed transistor loop with its logic.
+Registers (details in `doc/blocks/logic.md`):
 
-## Lock at 400 MHz (loop400: transistors and logic, from reset, start above π)
-
-| | tt | ss | ff |
+| addr | name | contents | reset |
 |---|---|---|---|
-| locked (logic's flag high over the last 64 cycles, edge error within ±80 ps) | 1 | 1 | 1 |
-| start phase error (delay still needed, before the first decision) | 344° (start inversion written) | 180.5° (no inversion needed: 182° at 4 taps) | 335° (start inversion written) |
-| sequence | inverted back, 4 → 9 taps, FINE | INVERT kept inv 0 (the start error lies within 1° of π, where either choice serves), 4 → 10 taps, FINE | inverted back, 4 → 8 taps, FINE |
-| reference cycles from reset release to `locked` | 740 | 772 | 676 |
-| edge error over the last 64 cycles, mean (int late > 0) | -21.9 ps | -24.8 ps | -17.0 ps |
-| its peak-to-peak (T/50 steps, loose charge tolerance: not a jitter figure) | 9.1 ps | 11.2 ps | 10.9 ps |
-| CPU minutes | 44.9 | 40.9 | 75.4 |
+| 0 | MODE | [0] fallback, [1] auto-relock, [2] start inversion | 0x02 |
+| 1 | TAP_OVR | [7] enable, [4] inversion, [3:0] taps − 1 | 0x00 |
+| 2 | STATUS | [0] locked, [1] loss of lock (sticky), [2] cal_fail, [4:3] fail code, [5] inversion, [7:6] writes taken | 0x00 |
+| 3 | TAPS | [3:0] taps − 1, [6:4] state, [7] inversion | 0x03 |
 
-All schematic, loop400 in CI run e278a33; `doc/plots/lock_tt.png` shows the tt run.
+A write lands on the third `clk_div` edge after `reg_we` rises; STATUS[7:6] acknowledges it. A
+MODE or TAP_OVR write restarts the calibration with the detector off.
 
-## Delay line (line bench, 500 MHz, schematic, CI run e278a33)
+## Operating modes side by side
 
-| | tt | ss | ff |
-|---|---|---|---|
-| td_c, one cell at the span's centre | 255 ps | 216 ps | 278 ps |
-| td per cell at 0 / 50 / 90 / 100 % of the span | 130 / 255 / 349 / 365 ps | 129 / 216 / 282 / 294 ps | 133 / 278 / 511 / 522 ps (near the latch at the long end) |
-| span (vd = vcp_p - vcp_n) | +0.45 to -0.45 V | same | same |
-| tap 16's least swing over the span | 0.349 V | 0.379 V | 0.340 V |
-| least overlap of adjacent tap counts over 20-80 % | 467 ps | 316 ps | 510 ps |
-| window W, W / td_c | 348 ps, 1.36 | 318 ps, 1.47 | 368 ps, 1.32 |
-| early's zero against the PD's zero | -7.3 ps | -2.2 ps | -7.5 ps |
-| lag / lead thresholds (δ) | 133 / 143 ps | 128 / 133 ps | 128 / 143 ps |
-| sign chain: 24 cycles of UP move vd, tap 16 delay | +255 mV, -1113 ps | +253 mV, -822 ps | +288 mV, -1318 ps |
-
-## Blocks (each block's own bench, schematic)
-
-| block | main figures (tt) | source |
+| | wide mode (default) | fallback mode (MODE[0] = 1) |
 |---|---|---|
-| bias | 20 µA per output (±15 %: 19.8 / 22.4 / 19.5 µA at tt / ss / ff), vcm 0.80 V, 199 µA, starts on 1 µs and 100 µs ramps | doc/blocks/cp_bias.md, `benches/bias_startup.sp` |
-| pump | Icp 39.8 / 39.8 µA up / dn, mismatch ≤ 0.6 % over ±0.4 V, CM error 2 mV | doc/blocks/cp_bias.md, `benches/cp_char.sp` (run cp2) |
-| receiver | 56 ps, inv 0/1 within 0.3 ps, 361 µA | doc/blocks/path.md, `benches/path_char.sp` |
-| mux16 | 110 ps, tap paths within 0.4 ps, 2.09 mA | doc/blocks/path.md |
-| output buffer | 147 ps on the mux into 80 fF, duty 50.1 % | doc/blocks/path.md |
-| phase detector | least pulse 208 ps, offset 0.03 ps, ref/fb skew 0.03 ps, arms on both-low | doc/blocks/pd_div8.md, `benches/pd_char.sp` |
-| divide-by-8 | 25 MHz-3 GHz at every corner, 52 µA at 1 GHz | doc/blocks/pd_div8.md, `benches/div8_char.sp` |
-| window | 199 transistors, 481 µA at 400 MHz | doc/blocks/window.md, `benches/window_char.sp` |
-| line, control buffer | 1.80-1.83 mA line, 195-284 µA buffer, 0.15 ps/mV | doc/blocks/line.md, `benches/line_tune.sp` |
+| sequence | centre Vctrl, inversion from `early`, tap search 4 to 16, fine lock | centre Vctrl, 16 taps, no inversion, fine lock |
+| locking range, line bench (schematic, CI run 628669c) | 130-2159 MHz where read (tt 125 °C, ss -40 °C, ff -40 and 125 °C); no figure at tt -40 °C and ss 125 °C; usable up to the divider's and the logic's 1 GHz | the 250 MHz lock point lies 30.0-38.2 % inside the span where read; the range around it is not computed yet |
+| lock at 400 MHz from reset, transistors and logic | tt: 500 reference cycles, start 185.7° (schematic, CI run 628669c's waveform, see the README's note) | not run |
+| pull-in at 250 MHz on transistors, logic held | — | locked at tt / ss / ff in 111 / 111 / 127 cycles, error -14.9 / -14.0 / -11.9 ps (schematic, CI run 628669c) |
+| lock time from reset, worst of 16 reset phases | 664 cycles at 250 and at 500 MHz at tt and ss (model, CI run 628669c); no figure at ff | 320 cycles at 250 MHz at tt and ss (model, CI run 628669c) |
+| loop bandwidth / f_ref, largest | 0.051 (tt), 0.029 (ss) (model, CI run 628669c) | within the same figure |
+| power at 500 MHz | 11.4 mW at tt (schematic, CI run 628669c) | not run |
+| jitter | not measured yet | not measured yet |
 
-## Not measured yet
+## Every row at tt, ss and ff
 
-Static phase error, deterministic and supply-induced jitter, power at 500 MHz, lock time and
-bandwidth from the model, the line's random jitter, duty under mismatch, and everything drawn
-or extracted: each stands in `signoff/pending` with its reason.
+| row (limit) | tt | ss | ff | source, run |
+|---|---|---|---|---|
+| lock at 400 MHz (locked = 1), start above π | 1, 185.7° | two-run form not built | two-run form not built | schematic, CI run 628669c's waveform |
+| wide range (≤ 250 and ≥ 500 MHz) | 125 °C: 130.5-2054 MHz; -40 °C: no figure | -40 °C: 147-1823 MHz; 125 °C: no figure | -40 °C: 145.6-1954; 125 °C: 135.8-2159 MHz | schematic, CI run 628669c |
+| locked Vctrl (20-80 %) | 41.6-58.5 % | 40.7-56.2 % | 44.3-58.8 / 42.2-58.7 % | schematic, CI run 628669c |
+| tap overlap (≥ 0) | 441 ps | 419 ps | 495 / 460 ps | schematic, CI run 628669c |
+| fallback margin at 250 MHz (≥ 0) | 38.2 % | 30.5 % | 30.0 / 35.4 % | schematic, CI run 628669c |
+| fallback lock on transistors (1) | 1 | 1 | 1 | schematic, CI run 628669c |
+| static phase error (±80 ps) | -10.9 ps without mismatch | not run | not run | schematic, `signoff sim ... spe --corner tt --samples 0` on the merged circuits |
+| deterministic jitter (≤ 12 ps) | not run | not run | not run | |
+| supply-induced jitter (≤ 25 ps, tt) | not run | | | |
+| lock time 250 / 500 MHz (≤ 1,500) | 664 / 664 | 664 / 664 | no figure | model, CI run 628669c |
+| bandwidth / f_ref (≤ 0.1) | 0.051 | 0.029 | no figure | model, CI run 628669c |
+| model against transistors (≤ 20 %) | not run | not run | not run | |
+| power at 500 MHz (≤ 20 mW, tt) | 11.4 mW | | | schematic, CI run 628669c |
+| logic bench, fast clock, reset (0, 1, 0) | 0, 1, 0 | | | RTL, CI run 628669c |
+
+The line's usable range ends where the divider and the logic stop (1 GHz input, 8 ns logic
+clock), well below the line bench's upper figure, which reads the line and window alone.
+
+## Blocks (schematic)
+
+| block | figures | source, run |
+|---|---|---|
+| bias | 19.7-21.9 µA an output over process, temperature and supply; starts on 1 µs and 100 µs ramps at every corner, temperature and supply end | `bias` bench, CI run 628669c |
+| control buffer | I1's common-mode response 0.039 / 0.054 / 0.038 of its vd response; span +0.44 / -0.30 V at tt, +0.53 / -0.37 V at ss, +0.37 / -0.26 V at ff | `vbuf` bench, CI run 628669c |
+| line | td_c 193-218 ps over the six corner-temperature points; tap 16 swing 0.385-0.48 V at 500 MHz | `line` bench, CI run 628669c |
+| window | W / td_c 1.31 / 1.44 / 1.20; early against the PD's zero 7.4 / 10.3 / -16.4 ps | `window` bench, CI run 628669c |
+| pump | Icp 39.9 µA (tt), 40.4 µA (ss); fitted up/dn mismatch -13.5 % (tt) across opposite halves of the span, 2.1 % in the pump's own bench | `model` bench, CI run 628669c; `benches/cp_char.sp` by hand (doc/blocks/cp_bias.md) |
+
+## Not met or not built
+
+Everything open is in `signoff/pending`, which CI prints: the two-run lock at ss and ff, the
+line rows at tt -40 °C and ss 125 °C, W / td_c at ff, the model at ff and its comparison with
+the transistors, static phase error under mismatch, jitter and supply jitter, the flow, the
+drawn line and the stretch rows.

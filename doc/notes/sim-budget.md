@@ -228,3 +228,29 @@ the first check. Neither fits until the loop settles near 96
 cycles (L4 and the pump's CMFB) and the cost of a closed-loop cycle comes down; where that
 cost goes (about 240 timepoints a cycle at the default tolerances, against 50 set by T/50) has
 not been traced.
+
+## CI run 628669c, bench by bench
+
+`.ci/run` on a clean clone of commit 628669c, 8 cores, with the `make lock-corners` sweep running
+beside it at a lower priority (three loop400 runs), so CPU minutes read a little high. CPU
+minutes as each bench printed them (`cpu_minutes`), or ngspice's analysis time where a bench
+stopped before printing.
+
+| bench | runs | CPU minutes a run | total |
+|---|---|---|---|
+| loop400 (tt) | 1 | 43.1 (analysis time; the evaluation then stopped on a programming error) | 43 |
+| line (three corners, -40 and 125 °C) | 6 | 16.4-32.0 where printed (tt 125 °C 18.0, ff -40 °C 32.0, ff 125 °C 16.4, ss -40 °C 27.7); tt -40 °C and ss 125 °C stopped with an error before printing | about 145 |
+| window | 3 | 9.5 / 8.2 / 14.6 | 32 |
+| model | 3 | 10.6 / 8.5 / stopped at ff | about 22 |
+| pullin250fb | 3 | 12.8 / 9.3 / 26.5 | 49 |
+| power (tt) | 1 | 13.9 | 14 |
+| sign, and the fault circuit_sign | 3 + 3 | 3.3-7.9 | about 30 |
+| vbuf | 3 | 1.7 / 1.4 / 3.0 | 6 |
+| bias | 18 | under 0.2 | 3 |
+| logic and its nine faults | 10 | about 1.1 (the Verilator build) | 11 |
+| **all** | | | **about 355-365** |
+
+That is at the 360 CPU minutes a landing may take and far above the 240 it aims at. The line
+bench is the largest share (its taps runs at 500 MHz, 22 a run), then pullin250fb at ff and
+loop400. The spec part of the run took 2,961 s of wall time. Open: the line bench back under
+15 CPU minutes a run, and pullin250fb at ff (127 cycles to settle).
