@@ -70,8 +70,9 @@ stepping; `signoff sim signoff/impasta.toml sign --corner tt` with true gmin ste
 corrected `benches/deck.py`) gives sign_ok = 1, vd +193 mV, path -917 ps.
 
 The lock transient at tt (`doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
-waveform of CI run e278a33, the first loop; `make loop` draws it anew) shows the start
-inversion, the tap search and the fine loop. The tuning curves at tt, 125 °C
+waveform of CI run 628669c's loop400; `make loop` draws it anew) shows the start inversion at
+cycle 120, the tap search from 4 to 5 taps and the fine loop, which settles by cycle 300; the
+logic raises `locked` at cycle 512. The tuning curves at tt, 125 °C
 (`doc/plots/tuning_tt.png`, drawn by `benches/plot_tuning.py` from the line bench's table of a
 `signoff sim signoff/impasta.toml line --corner tt --at temp=125` run on the merged circuits)
 show the delay from `ext_clk` to `int_clk` for 4 to 16 taps over the control span.
