@@ -254,3 +254,15 @@ That is at the 360 CPU minutes a landing may take and far above the 240 it aims 
 bench is the largest share (its taps runs at 500 MHz, 22 a run), then pullin250fb at ff and
 loop400. The spec part of the run took 2,961 s of wall time. Open: the line bench back under
 15 CPU minutes a run, and pullin250fb at ff (127 cycles to settle).
+
+## make lock-corners, first run
+
+`make lock-corners` (`signoff run sweeps/lock.toml`) was started at 00:48 on 2026-12-21 on
+commit 628669c's code, beside CI run 628669c and at a lower priority. That code's loop400
+evaluation called itself (the RecursionError fixed right after), so the sweep printed no
+figure; each run's waveform was read afterwards with the corrected evaluation.
+
+| corner | result | analysis time |
+|---|---|---|
+| tt | locked = 1, start 185.7°, locked flag 500 cycles after reset, -14.7 ps mean and 1.6 ps pk-pk over the last 64 cycles, 5 taps, inverted: the same as CI run 628669c's loop400, to the last digit | 71.4 CPU minutes (4,286 s), slowed by the machine it shared |
+LOCK_CORNERS_ROWS
