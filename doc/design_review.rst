@@ -42,7 +42,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - UP wired to a longer delay (the PLL habit) gives positive feedback: the lag grows to W and FINE fails, while a model fitted with its own sign agrees with itself
      - high
      - the sign chain: int late, UP, vd up, more I2, shorter delay
-     - ``sign`` bench, row ``sign_ok``; fault ``circuit_sign`` (the buffer's inputs swapped) gives sign_ok = 0 at tt
+     - ``sign`` bench, row ``sign_ok`` (met at ss and ff in CI run 628669c; tt lost to an operating-point error there, met by ``signoff sim`` after the fix to ``deck.run``); fault ``circuit_sign`` (the buffer's inputs swapped) gives sign_ok = 0 at tt on a patched copy
    * - R6
      - ss, 800 MHz: the line stops passing the clock and frozen samplers keep (1,0), so the sequencer locks with no output clock; likewise a bias that never starts
      - high
@@ -117,7 +117,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - loop400 took 44.9 / 40.9 / 75.4 CPU minutes at tt / ss / ff
      - medium
      - loop400 in CI at tt; the two-run form at ss and ff; a transistor pull-in for fallback; loop400 at every corner as a recorded sweep
-     - row ``lock_400_tt`` (loop400 at tt, 46 CPU minutes on the merged circuits); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb``; ``make lock-corners`` (not run yet)
+     - row ``lock_400_tt`` (loop400 at tt: locked, 500 cycles, 43-46 CPU minutes on the merged circuits); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb`` locked at tt, ss, ff; ``make lock-corners`` run once (``doc/notes/sim-budget.md``)
    * - L7
      - ss starts 180.5° from lock against 180°; 19 of 400 logic-bench starts within ±2 ps of T/2 ended in FAIL (lock)
      - high
