@@ -22,7 +22,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - ss, 500 MHz, td_c 520 ps: extClkD through CMOS-CML-CMOS conversion gives W of about 1.0 ns, so ``late`` = 1 at lock and FINE ends in FAIL (lock)
      - high
      - ext, extClkD and the sampler clock each pass one identical converter pair; W = 1.25-1.5 td_c and at most 0.8 ns; ``early``'s zero within ±20 ps of the PD's
-     - ``window`` bench, rows ``window_width``, ``window_max``, ``early_zero`` at tt, ss, ff. W / td_c is 1.20 at ff on the merged circuits (pending), 1.29 at tt
+     - ``window`` bench, rows ``window_width``, ``window_max``, ``early_zero`` at tt, ss, ff. W / td_c is 1.31 / 1.44 / 1.20 at tt / ss / ff in CI run 628669c (ff pending)
    * - R2
      - 400 MHz, 100 ps step, m = 1 (tt) or 2 (ss): a model without latency decays at once and differs from the transistors by about 100 %
      - high
@@ -37,7 +37,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - pump current 0: the lag stays up to td_c while ``late`` = 0, so a window-wide timer locks at six times the static limit
      - high
      - narrow ``lag`` and ``lead`` samplers at ±δ; lock after 32 clean cycles, loss after 4; writes restart
-     - logic bench dead-pump case (FAIL lock), row ``logic_bench``; thresholds in the ``window`` bench (lag 140 / 122 ps, lead 140 / 144 ps at tt / ff)
+     - logic bench dead-pump case (FAIL lock), row ``logic_bench``; thresholds in the ``window`` bench (lag 146 / 137 / 121 ps, lead 146 / 154 / 144 ps at tt / ss / ff, CI run 628669c)
    * - R5
      - UP wired to a longer delay (the PLL habit) gives positive feedback: the lag grows to W and FINE fails, while a model fitted with its own sign agrees with itself
      - high
