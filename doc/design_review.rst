@@ -117,7 +117,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - loop400 took 44.9 / 40.9 / 75.4 CPU minutes at tt / ss / ff
      - medium
      - loop400 in CI at tt; the two-run form at ss and ff; a transistor pull-in for fallback; loop400 at every corner as a recorded sweep
-     - row ``lock_400_tt`` (loop400 at tt: locked, 500 cycles, 43-46 CPU minutes on the merged circuits); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb`` locked at tt, ss, ff; ``make lock-corners`` run once (``doc/notes/sim-budget.md``)
+     - row ``lock_400_tt`` (loop400 at tt: locked, 500 cycles, 43-46 CPU minutes on the merged circuits); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb`` locked at tt, ss, ff; ``make lock-corners`` run once: tt and ss locked, ff unfinished (``doc/notes/sim-budget.md``)
    * - L7
      - ss starts 180.5° from lock against 180°; 19 of 400 logic-bench starts within ±2 ps of T/2 ended in FAIL (lock)
      - high
