@@ -42,7 +42,7 @@ a clean clone of commit 628669c (2026-12-21, "CI run 628669c"), read from its
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 500 cycles, start 185.7°, taps 5, inv 1 (1) | two-run form not built | two-run form not built | tt met (1); ss, ff pending |
+| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 500 cycles, start 185.7°, taps 5, inv 1 (1) | two-run form not built; whole loop in `make lock-corners`: locked, 344°, 740 cycles | two-run form not built; `make lock-corners` unfinished | tt met (1); ss, ff pending |
 | edge error over the last 64 cycles at lock, tt | -14.7 ps mean, 1.6 ps pk-pk | | | inside ±80 ps: part of the lock test (1) |
 | fallback pull-in at 250 MHz, transistors (locked = 1) | locked, 111 cycles, -14.9 ps | locked, 111 cycles, -14.0 ps | locked, 127 cycles, -11.9 ps | met |
 | wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz), -40 and 125 °C | 125 °C: 130-2054 MHz; -40 °C: no figure | -40 °C: 147-1823 MHz; 125 °C: no figure | -40 °C: 146-1954; 125 °C: 136-2159 MHz | pending (two runs gave no figure) |

@@ -50,7 +50,7 @@ MODE or TAP_OVR write restarts the calibration with the detector off.
 
 | row (limit) | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| lock at 400 MHz (locked = 1), start above π | 1, 185.7° | two-run form not built | two-run form not built | schematic, CI run 628669c's waveform |
+| lock at 400 MHz (locked = 1), start above π | 1, 185.7° | two-run form not built; the whole loop locked in `make lock-corners` (344°, 740 cycles) | two-run form not built; `make lock-corners` unfinished | schematic, CI run 628669c's waveform; lock-corners run of 2026-12-21 (doc/notes/sim-budget.md) |
 | wide range (≤ 250 and ≥ 500 MHz) | 125 °C: 130.5-2054 MHz; -40 °C: no figure | -40 °C: 147-1823 MHz; 125 °C: no figure | -40 °C: 145.6-1954; 125 °C: 135.8-2159 MHz | schematic, CI run 628669c |
 | locked Vctrl (20-80 %) | 41.6-58.5 % | 40.7-56.2 % | 44.3-58.8 / 42.2-58.7 % | schematic, CI run 628669c |
 | tap overlap (≥ 0) | 441 ps | 419 ps | 495 / 460 ps | schematic, CI run 628669c |
