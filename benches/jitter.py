@@ -13,22 +13,35 @@ from measure import figure, note  # noqa: E402
 F_REF = 400e6
 CYCLES = 64
 STEPS = 200
-# at T/200 a cycle costs about 9.5 CPU seconds: a run that has not settled at its first check
-# ends there rather than pass 30 CPU minutes
-MAX_CYCLES = 96
+# The whole run is at T/200, since ngspice keeps one longest step for a transient. The 64
+# cycles read are the last two of the three windows that the settling test accepted, so no
+# cycle is simulated after it. At about 10.5 CPU seconds a cycle, the settling test runs every
+# 8 cycles rather than 16, and the limit stops a run that does not settle under 30 CPU minutes.
+MAX_CYCLES = 152
+CHECK_CYCLES = 8
+
+
+def read(errors, cycles=CYCLES):
+    """Peak-to-peak and mean of the last `cycles` edge errors, s."""
+    last = measure.window(errors, cycles)
+    return measure.peak_to_peak(last), float(last.mean())
 
 
 def main():
     c = deck.Corner()
+    inlock.CHECK_CYCLES = CHECK_CYCLES
     run = inlock.start(c, "jitter", F_REF, steps=STEPS, max_cycles=MAX_CYCLES)
 
-    t0, w, _, errors = run.run_cycles(CYCLES)
-    errors = measure.window(errors, CYCLES, 0)
-    figure("dj_pp_ps", measure.peak_to_peak(errors) * 1e12)
-    figure("error_ps", errors.mean() * 1e12)
+    w = run.waveforms()
+    ext, errors = run.edge_errors(w)
+    pp, mean = read(errors)
+    figure("dj_pp_ps", pp * 1e12)
+    figure("error_ps", mean * 1e12)
     cm = inlock.pump_figures(w)
-    note(f"jitter: {CYCLES} cycles from {t0 * 1e9:.2f} ns; pump common mode "
-         f"{cm[w.time.searchsorted(run.t_enable)] * 1e3:.1f} mV at the loop's closing")
+    first = ext[errors.size - CYCLES]
+    note(f"jitter: {CYCLES} cycles from {first * 1e9:.2f} ns (the last two settling windows); "
+         f"pump common mode {cm[w.time.searchsorted(run.t_enable)] * 1e3:.1f} mV at the loop's "
+         f"closing")
     run.finish()
 
 

@@ -4,11 +4,13 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import deck                      # noqa: E402
 import inlock                    # noqa: E402
 import measure                   # noqa: E402
-from measure import figure, note  # noqa: E402
+from measure import MeasureError, figure, note  # noqa: E402
 
 F_REF = 400e6
 F_RIPPLE = 10e6
@@ -18,7 +20,23 @@ MEASURED_PERIODS = 3
 # T/50, not the jitter bench's T/200: settling, one skipped and three read ripple periods are
 # 260 cycles or more, over 30 CPU minutes at T/200 or T/100 (doc/notes/sim-budget.md)
 STEPS = 50
-MAX_CYCLES = 96
+MAX_CYCLES = 144
+
+
+def ripple_errors(ext, errors, start, stop, period):
+    """The edge errors of the ext_clk edges from `start` up to `stop`; MeasureError unless
+    there is exactly one a reference cycle over that span. The bench puts both ends near
+    ext_clk's falling edges, half a period from any rising edge, so the count is exact."""
+    ext = np.asarray(ext, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ext.shape != errors.shape:
+        raise MeasureError(f"{ext.size} ext_clk edges against {errors.size} edge errors")
+    inside = (ext >= start) & (ext < stop)
+    expected = round((stop - start) / period)
+    if int(inside.sum()) != expected:
+        raise MeasureError(f"{int(inside.sum())} ext_clk edges between {start * 1e9:.2f} and "
+                           f"{stop * 1e9:.2f} ns, where {expected} are due")
+    return errors[inside]
 
 
 def main():
@@ -43,7 +61,7 @@ def main():
     run.run_to(t_off + period)
     w = run.waveforms()
     ext, errors = run.edge_errors(w, since=t_read)
-    errors = errors[ext < t_off]
+    errors = ripple_errors(ext, errors, t_read, t_off, period)
     figure("sij_pp_ps", measure.peak_to_peak(errors) * 1e12)
     figure("sij_mean_ps", errors.mean() * 1e12)
     note(f"supply: ripple on at {t_on * 1e9:.2f} ns, {errors.size} cycles read from "

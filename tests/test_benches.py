@@ -4,9 +4,11 @@ import numpy as np
 import pytest
 
 import inlock
+import jitter
 import measure
 import power
 import spe
+import supply
 from measure import MeasureError
 
 VDD = 1.8
@@ -119,3 +121,84 @@ def test_run_cycles_runs_two_spare_cycles_and_reads_from_its_start():
     run = Run()
     assert run.run_cycles(32) == (40e-9, "waves", "ext", "errors")
     assert run.calls == [("run_to", pytest.approx(40e-9 + 34 * T)), ("edge_errors", "waves", 40e-9)]
+
+
+# jitter: the last 64 cycles of the settled series
+
+def settled_errors(pp=5e-12, mean=-12e-12, early=40e-12):
+    """100 edge errors: 36 of a loop still moving (a 40 ps excursion), then 64 settled ones
+    with a pattern of exactly `pp` peak-to-peak about `mean`."""
+    pattern = np.sin(2 * np.pi * np.arange(64) / 9.0)
+    pattern = pp * (pattern - pattern.min()) / (pattern.max() - pattern.min())
+    settled = mean + pattern - pattern.mean()
+    moving = mean + early * np.exp(-np.arange(36) / 10.0)
+    return np.concatenate((moving, settled)), settled
+
+
+def test_jitter_reads_the_last_64_cycles():
+    errors, settled = settled_errors()
+    pp, mean = jitter.read(errors)
+    assert pp == pytest.approx(5e-12, abs=1e-16)
+    assert mean == pytest.approx(settled.mean(), abs=1e-16)
+
+
+def test_jitter_larger_first_or_last():
+    # one cycle 3 ps off at either end of the window, above and below
+    _, settled = settled_errors(pp=2e-12)
+    for index, step in [(0, 3e-12), (-1, 3e-12), (0, -3e-12), (-1, -3e-12)]:
+        errors = settled.copy()
+        errors[index] += step
+        top, bottom = max(errors.max(), settled.max()), min(errors.min(), settled.min())
+        assert jitter.read(errors)[0] == pytest.approx(top - bottom, abs=1e-16)
+
+
+def test_jitter_too_few_cycles():
+    _, settled = settled_errors()
+    with pytest.raises(MeasureError):
+        jitter.read(settled[1:])
+
+
+def test_jitter_garbled():
+    errors, _ = settled_errors()
+    errors[80] = np.nan
+    with pytest.raises(MeasureError):
+        jitter.read(errors)
+
+
+# supply: the edges of the three read ripple periods
+
+def ripple_run(first=1.31e-9, count=240, amplitude=6e-12):
+    """ext_clk edges a period apart and edge errors following a 10 MHz ripple, with a 30 ps
+    step before and after the read span so that a wrong span shows."""
+    ext = first + T * np.arange(count)
+    errors = -10e-12 + amplitude * np.sin(2 * np.pi * 10e6 * ext)
+    errors[(ext < 98.75e-9) | (ext >= 398.75e-9)] += 30e-12
+    return ext, errors
+
+
+def test_ripple_errors_three_periods():
+    ext, errors = ripple_run(count=240)
+    read = supply.ripple_errors(ext, errors, 98.75e-9, 398.75e-9, T)
+    assert read.size == 120
+    assert measure.peak_to_peak(read) == pytest.approx(12e-12, abs=0.1e-12)
+    assert read.mean() == pytest.approx(-10e-12, abs=0.05e-12)
+
+
+def test_ripple_errors_missing_edge():
+    ext, errors = ripple_run()
+    keep = np.ones(ext.size, bool)
+    keep[100] = False
+    with pytest.raises(MeasureError):
+        supply.ripple_errors(ext[keep], errors[keep], 98.75e-9, 398.75e-9, T)
+
+
+def test_ripple_errors_run_too_short():
+    ext, errors = ripple_run(count=120)
+    with pytest.raises(MeasureError):
+        supply.ripple_errors(ext, errors, 98.75e-9, 398.75e-9, T)
+
+
+def test_ripple_errors_garbled():
+    ext, errors = ripple_run()
+    with pytest.raises(MeasureError):
+        supply.ripple_errors(ext, errors[:-1], 98.75e-9, 398.75e-9, T)
