@@ -15,7 +15,7 @@ CYCLES = 64
 STEPS = 200
 # The whole run is at T/200, since ngspice keeps one longest step for a transient. The 64
 # cycles read are the last two of the three windows that the settling test accepted, so no
-# cycle is simulated after it. At about 10.5 CPU seconds a cycle, the settling test runs every
+# cycle is simulated after it. At 9 to 10 CPU seconds a cycle, the settling test runs every
 # 8 cycles rather than 16, and the limit stops a run that does not settle under 30 CPU minutes.
 MAX_CYCLES = 152
 CHECK_CYCLES = 8

@@ -50,16 +50,21 @@ the ports, so late is positive.
 | bench | frequency | longest step | cycle limit | figures |
 |---|---|---|---|---|
 | power | 500 MHz | T/50 | 240 | `power_mw` (mean vdd power over 32 cycles, ext_clk edge to edge) |
-| jitter | 400 MHz | T/200 | 96 | `dj_pp_ps` (peak-to-peak error over 64 cycles after settling) |
-| supply | 400 MHz | T/50 | 96 | `sij_pp_ps`, `quiet_pp_ps`, `static_ps_per_mv` |
+| jitter | 400 MHz | T/200 | 152 | `dj_pp_ps` (peak-to-peak error over the last two settling windows, 64 cycles) |
+| supply | 400 MHz | T/50 | 144 | `sij_pp_ps`, `quiet_pp_ps`, `static_ps_per_mv` |
 | spe | 400 MHz | T/50 | 160 | `offset_ps` (mean error over 32 cycles), `pd_skew_ps`, `up_minus_dn_ps` |
 
 Every bench also prints `settle_ps`, `settle_cycles` and `cpu_minutes`. All use ngspice's
-default tolerances. The supply bench takes T/50 rather than the jitter bench's T/200: its
-settling, one skipped and three read ripple periods come to 260 cycles or more, and at about
-9.5 CPU seconds a cycle at T/200 (doc/notes/sim-budget.md) that is over 30 CPU minutes. At the
-default tolerances the closed loop takes about 240 timepoints a cycle, so T/50 binds only
-between edges. The cycle limits keep a run that does not settle near 30 CPU minutes. Where a run has not
+default tolerances. ngspice keeps one longest step for the whole of a transient (a pause and
+resume cannot change it), so the jitter bench runs at T/200 from the loop's closing on. On the
+merged circuits at tt a cycle then takes about 215 timepoints and 9 CPU seconds, against
+about 80 timepoints and 4.5 CPU seconds at T/50. The jitter bench therefore simulates no cycle
+after settling: it reads `dj_pp_ps` over the last two of the three 32-cycle windows that the
+settling test has just accepted, which under the plan's own two-window test are exactly the
+windows found to agree. It runs that test every 8 cycles instead of 16. The supply bench takes
+T/50, because its settling, one skipped and three read ripple periods come to about 300
+cycles, over 50 CPU minutes at T/200. The cycle limits keep a run that does not settle under
+30 CPU minutes. Where a run has not
 settled by its limit, the bench still prints what it reads, marked as unsettled, and exits
 non-zero so that no row passes on it.
 
@@ -177,7 +182,22 @@ input skew (12.9 ps) less about 2 ps (doc/notes/pd-input-skew-in-core.md).
 | spe, spe (+-80 ps, 3 sigma of 8 samples) | `signoff sim ... spe --corner tt --samples 0`, same branch and circuits, stopped at 113 cycles (unsettled) | -22.4 ps over its last 32 cycles (no mismatch), see "Static offset" |
 | spe, the same row | `signoff sim ... spe --corner tt --samples 0`, branch inlock after merging the new buffer, line and window, 2026-12-21, schematic | `offset_ps` = -10.9 (no mismatch), `settle_ps` = 0.74 at `settle_cycles` = 143, `pd_skew_ps` = 12.9, `up_minus_dn_ps` = 0.02, 5 taps inverted, vd +129 mV, common mode 778 mV, 14,289 timepoints, `cpu_minutes` = 17.0 |
 | jitter, dj_400 (<= 12 ps) | not run to the end; the first run stopped at 66 cycles on a fault of the bench (since fixed) | the started-in-lock run at the default tolerances wandered 10.1 ps peak-to-peak over its last 64 cycles (T/50, `tolerance.py`), unsettled |
-| supply, sij_400 (<= 25 ps) | not run | |
+| jitter, the same row | `signoff sim signoff/impasta.toml jitter --corner tt`, branch jitter, 2026-12-21, schematic (the merged circuits; settling test every 16 cycles) | `dj_pp_ps` = 0.21 (met), `settle_ps` = 0.43 at `settle_cycles` = 143, edge error -11.8 ps, 5 taps inverted, vd +125 mV, common mode 772 mV, 31,382 timepoints, `cpu_minutes` = 23.7 |
+| supply, sij_400 (<= 25 ps) | `signoff sim signoff/impasta.toml supply --corner tt`, branch jitter, 2026-12-21, schematic | `sij_pp_ps` = 10.4 (met), `sij_mean_ps` = -10.5, `quiet_pp_ps` = 0.51, `static_ps_per_mv` = -0.243, `settle_ps` = 0.76 at `settle_cycles` = 143, 24,415 timepoints, `cpu_minutes` = 25.6 |
 
-No run with mismatch was made, and none at ss or ff. jitter and supply were not run on the
-merged circuits.
+No run with mismatch was made. spe and power were not run at ss or ff.
+
+**Deterministic jitter.** In the tt run the 64 cycles read are a smooth drift from -11.67 to
+-11.91 ps, with no cycle-to-cycle pattern at 0.01 ps. The pump's common mode is still falling
+(777 to 772 mV over them) and the loop follows it slowly. The pauses every 16 cycles leave no
+mark on the edges (doc/notes/lock-edge-wander.md). The logic's outputs are held, so the
+`clr` pulse that the logic gives the window once every 128 cycles in LOCKED is not in this
+run.
+
+**Supply ripple.** The edge error repeats with the ripple: it rises from -14.4 to about
+-8.6 ps over three quarters of each period and falls back within a few cycles. Near the
+ripple's trough (about 235° of the sine) one or two cycles jump to between -5.7 and -4.0 ps,
+which sets about 3 ps of the 10.4 ps. The loop does not take the ripple out at 10 MHz
+(bandwidth about β f_ref / 2π = 4.5 MHz), and the open-loop path alone would give 0.243 ps/mV
+× 36 mV = 8.8 ps. The supply run's pump starts at a common mode of 791.9 mV, not 800.2 mV,
+because the pre-run reads vcm at its last reading, which is at vdd - 18 mV.

@@ -218,10 +218,12 @@ costs, up to its cycle limit:
 |---|---|---|---|
 | spe (T/50, limit 160, 32 cycles read) | 24 | 17.0 measured (settled at 143, tt) | about 21 |
 | power (T/50 at 500 MHz, limit 240, 32 read) | 1 | 14.0 measured (settled at 127, tt) | 23.3 measured (settled at 223, before the merge) |
-| jitter (T/200, limit 96, 64 read) | 3 | about 29 | about 29 |
-| supply (T/50, limit 96, 161 read) | 1 | about 28 | about 28 |
+| jitter (T/200, limit 152, reads the last two settling windows) | 3 | 23.7 measured (settled at 143, tt, 31,382 timepoints) | about 27 |
+| supply (T/50, limit 144, 161 read after settling) | 1 | 25.6 measured (settled at 143, tt, 24,415 timepoints) | about 26 |
 
-These are estimates from the per-cycle costs above, not runs. spe alone comes to 360-500 CPU
+These are estimates from the per-cycle costs above where no run is named. The jitter and
+supply runs are `signoff sim signoff/impasta.toml jitter --corner tt` and `... supply --corner
+tt` on branch jitter (2026-12-21, schematic, merged circuits, load 11-12 on 8 cores). spe alone comes to 360-500 CPU
 minutes, the whole landing's budget, against the 4-6 CPU minutes a sample aimed at; jitter
 and supply are close to 30 CPU minutes a run, and their cycle limits allow settling only at
 the first check. Neither fits until the loop settles near 96
