@@ -29,7 +29,9 @@ inverters, paused every 10 ns on the source's edges) gives crossings identical t
 without pauses, so what moves the pump needs more of loop400's deck; we did not trace it
 further. The started-in-lock benches hold the logic's outputs by sources and have no code
 model. In CI run 628669c's power run at tt, which pauses every 16 cycles, the edge error did
-not move by more than 0.01 ps at any pause once settled.
+not move by more than 0.01 ps at any pause once settled, and the jitter run at tt (branch
+jitter, 2026-12-21) drifts smoothly from -11.67 to -11.91 ps over its 64 read cycles, across
+four pauses.
 
 loop400 is not changed here: its verdict (edges within ±80 ps) is far from these steps. Its
 `error_pp_ps` is not a jitter figure; pausing it only on the lock and failure flags would
