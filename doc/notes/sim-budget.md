@@ -218,18 +218,18 @@ costs, up to its cycle limit:
 |---|---|---|---|
 | spe (T/50, limit 160, 32 cycles read) | 24 | 17.0 measured (settled at 143, tt) | about 21 |
 | power (T/50 at 500 MHz, limit 240, 32 read) | 1 | 14.0 measured (settled at 127, tt) | 23.3 measured (settled at 223, before the merge) |
-| jitter (T/200, limit 152, reads the last two settling windows) | 3 | 23.7 measured (settled at 143, tt, 31,382 timepoints) | about 27 |
+| jitter (T/200, limit 152, reads the last two settling windows) | 3 | 23.7 / 21.8 / 24.4 measured at tt / ss / ff (settled at 143 / 119 / 111) | about 27 (tt), 29 (ff) |
 | supply (T/50, limit 144, 161 read after settling) | 1 | 25.6 measured (settled at 143, tt, 24,415 timepoints) | about 26 |
 
 These are estimates from the per-cycle costs above where no run is named. The jitter and
-supply runs are `signoff sim signoff/impasta.toml jitter --corner tt` and `... supply --corner
-tt` on branch jitter (2026-12-21, schematic, merged circuits, load 11-12 on 8 cores). spe alone comes to 360-500 CPU
-minutes, the whole landing's budget, against the 4-6 CPU minutes a sample aimed at; jitter
-and supply are close to 30 CPU minutes a run, and their cycle limits allow settling only at
-the first check. Neither fits until the loop settles near 96
-cycles (L4 and the pump's CMFB) and the cost of a closed-loop cycle comes down; where that
-cost goes (about 240 timepoints a cycle at the default tolerances, against 50 set by T/50) has
-not been traced.
+supply runs are `signoff sim signoff/impasta.toml jitter --corner tt` (ss, ff) and `... supply
+--corner tt` on branch jitter (2026-12-21, schematic, merged circuits, load 11-12 on 8 cores). spe alone comes to 360-500 CPU
+minutes, the whole landing's budget, against the 4-6 CPU minutes a sample aimed at. jitter
+and supply now settle and stay under 30 CPU minutes a run, with 3 to 6 minutes to spare: 98
+CPU minutes a landing for the two. On the merged circuits a settled cycle takes about 80
+timepoints at T/50 and 215 at T/200, so the longest step binds between edges. Both benches
+would gain most from a loop that settles sooner: the pump's common mode starts at vcm and
+is still falling 20 to 40 mV later when the settling test passes.
 
 ## CI run 628669c, bench by bench
 
