@@ -225,7 +225,7 @@ These are estimates from the per-cycle costs above where no run is named. The ji
 supply runs are `signoff sim signoff/impasta.toml jitter --corner tt` (ss, ff) and `... supply
 --corner tt` on branch jitter (2026-12-21, schematic, merged circuits, load 11-12 on 8 cores). spe alone comes to 360-500 CPU
 minutes, the whole landing's budget, against the 4-6 CPU minutes a sample aimed at. jitter
-and supply now settle and stay under 30 CPU minutes a run, with 3 to 6 minutes to spare: 98
+and supply now settle and stay under 30 CPU minutes a run, with 4 to 8 minutes to spare: 96
 CPU minutes a landing for the two. On the merged circuits a settled cycle takes about 80
 timepoints at T/50 and 215 at T/200, so the longest step binds between edges. Both benches
 would gain most from a loop that settles sooner: the pump's common mode starts at vcm and
