@@ -201,10 +201,11 @@ run.
 -8.6 ps over three quarters of each period and falls back within a few cycles. Near the
 ripple's trough (about 235° of the sine) one or two cycles jump to between -5.7 and -4.0 ps,
 which sets about 3 ps of the 10.4 ps. Whether that jump is the circuit or the step is not
-known: at T/50 the edges are read across steps of about 20 ps, and elsewhere in the same run
-they scatter by about ±0.5 ps from cycle to cycle, where the jitter bench's T/200 edges lie on
-a smooth curve to 0.01 ps. A supply run at T/200 would cost over 50 CPU minutes and was not
-made. The loop does not take the ripple out at 10 MHz
+known. At T/50 the edges scatter by about ±0.5 ps from cycle to cycle, where the jitter
+bench's T/200 edges lie on a smooth curve to 0.01 ps, and in an open-loop check T/50 read the
+ripple 1 ps higher and the path 5 ps longer than T/200 (doc/notes/supply-step-t50.md). A
+supply run at T/200 would cost over 50 CPU minutes and was not made. The loop does not take
+the ripple out at 10 MHz
 (bandwidth about β f_ref / 2π = 4.5 MHz), and the open-loop path alone would give 0.243 ps/mV
 × 36 mV = 8.8 ps. The supply run's pump starts at a common mode of 791.9 mV, not 800.2 mV,
 because the pre-run reads vcm at its last reading, which is at vdd - 18 mV.
