@@ -183,6 +183,7 @@ input skew (12.9 ps) less about 2 ps (doc/notes/pd-input-skew-in-core.md).
 | spe, the same row | `signoff sim ... spe --corner tt --samples 0`, branch inlock after merging the new buffer, line and window, 2026-12-21, schematic | `offset_ps` = -10.9 (no mismatch), `settle_ps` = 0.74 at `settle_cycles` = 143, `pd_skew_ps` = 12.9, `up_minus_dn_ps` = 0.02, 5 taps inverted, vd +129 mV, common mode 778 mV, 14,289 timepoints, `cpu_minutes` = 17.0 |
 | jitter, dj_400 (<= 12 ps) | not run to the end; the first run stopped at 66 cycles on a fault of the bench (since fixed) | the started-in-lock run at the default tolerances wandered 10.1 ps peak-to-peak over its last 64 cycles (T/50, `tolerance.py`), unsettled |
 | jitter, the same row | `signoff sim signoff/impasta.toml jitter --corner tt`, branch jitter, 2026-12-21, schematic (the merged circuits; settling test every 16 cycles) | `dj_pp_ps` = 0.21 (met), `settle_ps` = 0.43 at `settle_cycles` = 143, edge error -11.8 ps, 5 taps inverted, vd +125 mV, common mode 772 mV, 31,382 timepoints, `cpu_minutes` = 23.7 |
+| jitter, the same row | the same command again, settling test every 8 cycles (the bench as committed) | `dj_pp_ps` = 0.30 (met), `settle_ps` = 0.72 at `settle_cycles` = 135, edge error -11.8 ps, vd +125 mV, common mode 772 mV, `cpu_minutes` = 24.6 |
 | jitter, the same row | `signoff sim signoff/impasta.toml jitter --corner ss`, branch jitter, 2026-12-21, schematic (settling test every 8 cycles) | `dj_pp_ps` = 0.07 (met), `settle_ps` = 0.46 at `settle_cycles` = 119, edge error -13.7 ps, 10 taps, no inversion, vd +73.6 mV, common mode 722 mV (760 mV at the loop's closing), 26,294 timepoints, `cpu_minutes` = 21.8 |
 | jitter, the same row | `signoff sim signoff/impasta.toml jitter --corner ff --out build/signoff/jitter_ff`, branch jitter, 2026-12-21, schematic (settling test every 8 cycles) | `dj_pp_ps` = 0.11 (met), `settle_ps` = 0.64 at `settle_cycles` = 111, edge error -12.5 ps, 5 taps inverted, vd +44.0 mV, common mode 817 mV (840 mV at the loop's closing), 24,598 timepoints, `cpu_minutes` = 24.4 (3.55 of them the pre-run) |
 | supply, sij_400 (<= 25 ps) | `signoff sim signoff/impasta.toml supply --corner tt`, branch jitter, 2026-12-21, schematic | `sij_pp_ps` = 10.4 (met), `sij_mean_ps` = -10.5, `quiet_pp_ps` = 0.51, `static_ps_per_mv` = -0.243, `settle_ps` = 0.76 at `settle_cycles` = 143, 24,415 timepoints, `cpu_minutes` = 25.6 |
