@@ -17,10 +17,11 @@ F_RIPPLE = 10e6
 RIPPLE = 0.018
 QUIET_CYCLES = 64
 MEASURED_PERIODS = 3
-# T/50, not the jitter bench's T/200: settling, one skipped and three read ripple periods are
-# 260 cycles or more, over 30 CPU minutes at T/200 or T/100 (doc/notes/sim-budget.md)
+# T/50, not the jitter bench's T/200: settling, one skipped and three read ripple periods come
+# to about 300 cycles, over 50 CPU minutes at T/200 (doc/notes/supply-step-t50.md). At about
+# 4.5 CPU seconds a cycle, a run that settles at its limit stays under 30 CPU minutes.
 STEPS = 50
-MAX_CYCLES = 144
+MAX_CYCLES = 160
 
 
 def ripple_errors(ext, errors, start, stop, period):

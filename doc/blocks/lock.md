@@ -51,7 +51,7 @@ the ports, so late is positive.
 |---|---|---|---|---|
 | power | 500 MHz | T/50 | 240 | `power_mw` (mean vdd power over 32 cycles, ext_clk edge to edge) |
 | jitter | 400 MHz | T/200 | 152 | `dj_pp_ps` (peak-to-peak error over the last two settling windows, 64 cycles) |
-| supply | 400 MHz | T/50 | 144 | `sij_pp_ps`, `quiet_pp_ps`, `static_ps_per_mv` |
+| supply | 400 MHz | T/50 | 160 | `sij_pp_ps`, `quiet_pp_ps`, `static_ps_per_mv` |
 | spe | 400 MHz | T/50 | 160 | `offset_ps` (mean error over 32 cycles), `pd_skew_ps`, `up_minus_dn_ps` |
 
 Every bench also prints `settle_ps`, `settle_cycles` and `cpu_minutes`. All use ngspice's

@@ -219,7 +219,7 @@ costs, up to its cycle limit:
 | spe (T/50, limit 160, 32 cycles read) | 24 | 17.0 measured (settled at 143, tt) | about 21 |
 | power (T/50 at 500 MHz, limit 240, 32 read) | 1 | 14.0 measured (settled at 127, tt) | 23.3 measured (settled at 223, before the merge) |
 | jitter (T/200, limit 152, reads the last two settling windows) | 3 | 23.7 and 24.6 / 21.8 / 24.4 measured at tt / ss / ff (settled at 143 and 135 / 119 / 111) | about 27 (tt), 29 (ff) |
-| supply (T/50, limit 144, 161 read after settling) | 1 | 25.6 measured (settled at 143, tt, 24,415 timepoints) | about 26 |
+| supply (T/50, limit 160, 161 read after settling) | 1 | 25.6 measured (settled at 143 under a limit of 144, tt, 24,415 timepoints) | about 27 |
 
 These are estimates from the per-cycle costs above where no run is named. The jitter and
 supply runs are `signoff sim signoff/impasta.toml jitter --corner tt` (ss, ff) and `... supply
