@@ -64,9 +64,8 @@ settling test has just accepted, which under the plan's own two-window test are 
 windows found to agree. It runs that test every 8 cycles instead of 16. The supply bench takes
 T/50, because its settling, one skipped and three read ripple periods come to about 300
 cycles, over 50 CPU minutes at T/200. The cycle limits keep a run that does not settle under
-30 CPU minutes. Where a run has not
-settled by its limit, the bench still prints what it reads, marked as unsettled, and exits
-non-zero so that no row passes on it.
+30 CPU minutes. Where a run has not settled by its limit, the bench still prints what it
+reads, marked as unsettled, and exits non-zero so that no row passes on it.
 
 ## Mismatch in the spe samples
 
@@ -183,20 +182,20 @@ input skew (12.9 ps) less about 2 ps (doc/notes/pd-input-skew-in-core.md).
 | spe, the same row | `signoff sim ... spe --corner tt --samples 0`, branch inlock after merging the new buffer, line and window, 2026-12-21, schematic | `offset_ps` = -10.9 (no mismatch), `settle_ps` = 0.74 at `settle_cycles` = 143, `pd_skew_ps` = 12.9, `up_minus_dn_ps` = 0.02, 5 taps inverted, vd +129 mV, common mode 778 mV, 14,289 timepoints, `cpu_minutes` = 17.0 |
 | jitter, dj_400 (<= 12 ps) | not run to the end; the first run stopped at 66 cycles on a fault of the bench (since fixed) | the started-in-lock run at the default tolerances wandered 10.1 ps peak-to-peak over its last 64 cycles (T/50, `tolerance.py`), unsettled |
 | jitter, the same row | `signoff sim signoff/impasta.toml jitter --corner tt`, branch jitter, 2026-12-21, schematic (the merged circuits; settling test every 16 cycles) | `dj_pp_ps` = 0.21 (met), `settle_ps` = 0.43 at `settle_cycles` = 143, edge error -11.8 ps, 5 taps inverted, vd +125 mV, common mode 772 mV, 31,382 timepoints, `cpu_minutes` = 23.7 |
-| jitter, the same row | the same command again, settling test every 8 cycles (the bench as committed) | `dj_pp_ps` = 0.30 (met), `settle_ps` = 0.72 at `settle_cycles` = 135, edge error -11.8 ps, vd +125 mV, common mode 772 mV, `cpu_minutes` = 24.6 |
+| jitter, the same row | the same command again, settling test every 8 cycles (the bench as committed) | `dj_pp_ps` = 0.30 (met), `settle_ps` = 0.72 at `settle_cycles` = 135, edge error -11.8 ps, vd +125 mV, common mode 772 mV, 29,686 timepoints, `cpu_minutes` = 24.6 |
 | jitter, the same row | `signoff sim signoff/impasta.toml jitter --corner ss`, branch jitter, 2026-12-21, schematic (settling test every 8 cycles) | `dj_pp_ps` = 0.07 (met), `settle_ps` = 0.46 at `settle_cycles` = 119, edge error -13.7 ps, 10 taps, no inversion, vd +73.6 mV, common mode 722 mV (760 mV at the loop's closing), 26,294 timepoints, `cpu_minutes` = 21.8 |
 | jitter, the same row | `signoff sim signoff/impasta.toml jitter --corner ff --out build/signoff/jitter_ff`, branch jitter, 2026-12-21, schematic (settling test every 8 cycles) | `dj_pp_ps` = 0.11 (met), `settle_ps` = 0.64 at `settle_cycles` = 111, edge error -12.5 ps, 5 taps inverted, vd +44.0 mV, common mode 817 mV (840 mV at the loop's closing), 24,598 timepoints, `cpu_minutes` = 24.4 (3.55 of them the pre-run) |
 | supply, sij_400 (<= 25 ps) | `signoff sim signoff/impasta.toml supply --corner tt`, branch jitter, 2026-12-21, schematic | `sij_pp_ps` = 10.4 (met), `sij_mean_ps` = -10.5, `quiet_pp_ps` = 0.51, `static_ps_per_mv` = -0.243, `settle_ps` = 0.76 at `settle_cycles` = 143, 24,415 timepoints, `cpu_minutes` = 25.6 |
 
 No run with mismatch was made. spe and power were not run at ss or ff.
 
-**Deterministic jitter.** In the tt run the 64 cycles read are a smooth drift from -11.67 to
--11.91 ps, with no cycle-to-cycle pattern at 0.01 ps; at ss and ff the read cycles drift by
-0.07 and 0.11 ps in the same way. The pump's common mode is still falling
-(777 to 772 mV over them) and the loop follows it slowly. The pauses every 16 cycles leave no
-mark on the edges (doc/notes/lock-edge-wander.md). The logic's outputs are held, so the
-`clr` pulse that the logic gives the window once every 128 cycles in LOCKED is not in this
-run.
+**Deterministic jitter.** In the first tt run the 64 cycles read are a smooth drift from
+-11.67 to -11.91 ps, with no cycle-to-cycle pattern at 0.01 ps, while the pump's common mode
+is still falling (777 to 772 mV over them) and the loop follows it slowly. The other runs read
+the same kind of drift (0.30, 0.07 and 0.11 ps at tt, ss and ff). The pauses every 8 or 16
+cycles leave no mark on the edges (doc/notes/lock-edge-wander.md). The logic's outputs are
+held, so the `clr` pulse that the logic gives the window once every 128 cycles in LOCKED is
+not in these runs.
 
 **Supply ripple.** The edge error repeats with the ripple: it rises from -14.4 to about
 -8.6 ps over three quarters of each period and falls back within a few cycles. Near the
@@ -206,7 +205,6 @@ known. At T/50 the edges scatter by about ±0.5 ps from cycle to cycle, where th
 bench's T/200 edges lie on a smooth curve to 0.01 ps, and in an open-loop check T/50 read the
 ripple 1 ps higher and the path 5 ps longer than T/200 (doc/notes/supply-step-t50.md). A
 supply run at T/200 would cost over 50 CPU minutes and was not made. The loop does not take
-the ripple out at 10 MHz
-(bandwidth about β f_ref / 2π = 4.5 MHz), and the open-loop path alone would give 0.243 ps/mV
-× 36 mV = 8.8 ps. The supply run's pump starts at a common mode of 791.9 mV, not 800.2 mV,
+the ripple out at 10 MHz (bandwidth about β f_ref / 2π = 4.5 MHz), and the open-loop path
+alone would give 0.243 ps/mV × 36 mV = 8.8 ps. The supply run's pump starts at a common mode of 791.9 mV, not 800.2 mV,
 because the pre-run reads vcm at its last reading, which is at vdd - 18 mV.
