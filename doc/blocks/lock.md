@@ -206,5 +206,6 @@ bench's T/200 edges lie on a smooth curve to 0.01 ps, and in an open-loop check 
 ripple 1 ps higher and the path 5 ps longer than T/200 (doc/notes/supply-step-t50.md). A
 supply run at T/200 would cost over 50 CPU minutes and was not made. The loop does not take
 the ripple out at 10 MHz (bandwidth about β f_ref / 2π = 4.5 MHz), and the open-loop path
-alone would give 0.243 ps/mV × 36 mV = 8.8 ps. The supply run's pump starts at a common mode of 791.9 mV, not 800.2 mV,
-because the pre-run reads vcm at its last reading, which is at vdd - 18 mV.
+alone would give 0.243 ps/mV × 36 mV = 8.8 ps. The supply run's pump starts at a common mode
+of 791.9 mV, not 800.2 mV, because the pre-run reads vcm at its last reading, which is at
+vdd - 18 mV (doc/notes/inlock-prerun-vcm.md).
