@@ -3,6 +3,7 @@
 
 import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -10,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import deck                                  # noqa: E402
+import inlock                                # noqa: E402
 import measure                               # noqa: E402
 from measure import figure, note             # noqa: E402
 from model import fit, loop, sequence        # noqa: E402
@@ -26,6 +28,8 @@ PUMP_ARMING = 3
 TWIN_CURRENT = 40e-6
 WINDOW_RATIO = 1.375      # W / td_c: the middle of the window's budget, 1.25..1.5
 STEPS = 100
+# ext_clk's edge followed down the line in the taps deck (the first edges can die at the long end)
+FOLLOWED_EDGE = 2
 
 
 def driver(c, period, delay):
@@ -43,38 +47,80 @@ def held(c, sel, driven=()):
     return "".join(deck.level(n, c.vdd, v) for n, v in values.items() if n not in driven)
 
 
-def control(body):
-    return (deck.OPTIONS + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+def control(body, options=deck.OPTIONS):
+    return (options + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + body + deck.DONE + ".endc\n.end\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# Operating point of the centred core
+
+# Every deck after this one starts its operating point from the centred core's (a .nodeset)
+# with a plain Newton iteration. At ff, gmin stepping from zero overflowed a kit resistor's
+# expression, and true gmin stepping then fell through to the transient operating point.
+NEWTON_OPTIONS = ".options method=trap\n"
+
+
+def operating_point(c):
+    """The centred core's node voltages as a .nodeset, and the CPU seconds it took."""
+    text = ("model bench, operating point: dll_core, Vctrl centred\n"
+            + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + driver(c, 1 / F_TAPS, 1e-9)
+            + deck.core()
+            + held(c, 15, driven=("centre",))
+            + deck.level("centre", c.vdd, 1)
+            + control("op\nprint all\n"))
+    out, cpu = deck.run(c, "op", text)
+    return nodeset(out), cpu
+
+
+def nodeset(out):
+    """A .nodeset of the core's nodes from ngspice's `print all` in `out`, less vcp_p and vcp_n."""
+    values = dict(re.findall(r"^(xcore\.[\w.]+) = ([-+0-9.eE]+)$", out, flags=re.M))
+    if "xcore.vcm" not in values:
+        raise FitError("the centred core's operating point printed no vcm")
+    kept = [n for n in values if n not in ("xcore.vcp_p", "xcore.vcp_n")]
+    return ".nodeset\n" + "".join(f"+ v({n})={float(values[n]):.6g}\n" for n in kept)
 
 
 # ---------------------------------------------------------------------------------------------
 # Deck 1: delay against vd
 
-def taps_deck(c):
+def taps_deck(c, initial):
     T = 1 / F_TAPS
     t_stop = 3 * T + 16 * 0.4e-9 + 1.5e-9
     saved = ["ext_clk", "int_clk"] + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
     runs = ""
     for i, vd in enumerate(VD_POINTS):
-        runs += (f"alter vhold_p dc = {vd / 2:.5f}\nalter vhold_n dc = {vd / 2:.5f}\n"
+        runs += (f"alter @vhold_p[pulse] = [ {hold(vd)} ]\nalter @vhold_n[pulse] = [ {hold(vd)} ]\n"
                  f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
                  f"wrdata taps_{i}.txt " + " ".join(f"v({n})" for n in saved)
                  + " v(xcore.vcp_p) v(xcore.vcp_n)\ndestroy all\n")
     # Hold vcp_p and vcp_n at vcm +- vd/2, as the line's tuning table holds the control
-    # buffer's inputs: a preset by .ic made the operating point's gmin stepping print an
-    # error in the pump's resistor at ff.
+    # buffer's inputs. Each transient starts from the centred core (vd = 0, the .nodeset's own
+    # point) and ramps vd in before ext_clk's first edge: an operating point at the span's ends
+    # needed gmin stepping, which overflowed a kit resistor's expression at ff.
     return ("model bench, taps: dll_core, mux on tap 16, Vctrl held\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
             + driver(c, T, 1e-9)
             + deck.core()
             + held(c, 15)
-            + "vhold_p xcore.vcp_p xcore.vcm 0\nvhold_n xcore.vcm xcore.vcp_n 0\n"
-            + control(runs))
+            + f"vhold_p xcore.vcp_p xcore.vcm pulse({hold(0.0)})\n"
+            + f"vhold_n xcore.vcm xcore.vcp_n pulse({hold(0.0)})\n"
+            + initial
+            + control(runs, NEWTON_OPTIONS))
+
+
+def hold(vd):
+    """A pulse from 0 to vd/2 over 0.2..0.7 ns that stays there."""
+    return f"0 {vd / 2:.5f} 0.2n 0.5n 0.5n 1 2"
 
 
 def read_taps(c, i):
+    """D_k at one control point; vd when ext_clk's followed edge enters the line and at the
+    transient's end; vcm."""
     w = measure.read_wrdata(os.path.join(c.dir, f"taps_{i}.txt"))
     t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
@@ -82,8 +128,9 @@ def read_taps(c, i):
     taps = {k: measure.edges(t, w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], 0.0, "rise",
                              hysteresis=0.08) for k in TAPS}
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
-    cm = (w["xcore.vcp_p"][0] + w["xcore.vcp_n"][0]) / 2
-    return fit.tap_delays(ext, taps, out), float(vd[0]), float(vd[-1]), float(cm)
+    cm = (w["xcore.vcp_p"][-1] + w["xcore.vcp_n"][-1]) / 2
+    delays = fit.tap_delays(ext, taps, out, n=FOLLOWED_EDGE)
+    return delays, float(np.interp(ext[FOLLOWED_EDGE], t, vd)), float(vd[-1]), float(cm)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -101,7 +148,7 @@ def pump_setting(line):
     raise FitError(f"no tap count and period in 2..4 ns put int_clk +-{PUMP_ERROR * 1e12:.0f} ps off")
 
 
-def pump_deck(c, line):
+def pump_deck(c, line, initial):
     taps, periods = pump_setting(line)
     fill = line.delay(16, 0.0) + 4e-9
     runs = ""
@@ -126,7 +173,8 @@ def pump_deck(c, line):
             # twin of one loop capacitor, charged by a known current from 1 to 9 ns
             + "xtwin ct 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33\n"
             + f"itwin 0 ct pwl(0 0 1n 0 1.01n {TWIN_CURRENT:g} 9n {TWIN_CURRENT:g} 9.01n 0)\n"
-            + control(runs))
+            + initial
+            + control(runs, NEWTON_OPTIONS))
     return text, taps, periods, fill
 
 
@@ -210,8 +258,13 @@ def report(c, dll, cap):
 F_COMPARE = 400e6
 F_STEP = 416e6
 PHASE_STEP = 100e-12
-SETTLE_CYCLES = 64
-RESPONSE_CYCLES = 50
+SETTLE_CYCLES = 48
+SETTLE_WINDOW = 16
+RESPONSE_CYCLES = 40
+EDGE = 50e-12
+# The closed loop is read to a tenth of its 100 ps step; the charge tolerance ten times the
+# default halves its timepoints (doc/notes/sim-budget.md).
+COMPARE_OPTIONS = deck.OPTIONS + ".options chgtol=1e-13\n"
 
 
 def split_core():
@@ -233,96 +286,107 @@ def split_core():
 
 
 def pwl_clock(name, c, rises, period_after):
-    """A clock through 50 ohm with 100 ps edges, rising at `rises`, high half of each cycle."""
+    """A source with 50 ps edges rising at `rises`, high half of each cycle, into node
+    `name`_src; the bench's two kit inverters carry it to `name`."""
     points = ["0 0"]
     for i, t in enumerate(rises):
         width = (rises[i + 1] - t if i + 1 < len(rises) else period_after) / 2
-        points += [f"{t:.6g} 0", f"{t + 100e-12:.6g} {c.vdd:.4f}",
-                   f"{t + width:.6g} {c.vdd:.4f}", f"{t + width + 100e-12:.6g} 0"]
+        points += [f"{t:.6g} 0", f"{t + EDGE:.6g} {c.vdd:.4f}",
+                   f"{t + width:.6g} {c.vdd:.4f}", f"{t + width + EDGE:.6g} 0"]
     return (f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")\n"
-            f"r{name} {name}_src {name} 50\n")
+            + deck.driven(name, f"{name}_src"))
 
 
-def compare_edges(point):
-    """ext_clk's and pd_ref's rising edges: pd_en low for m + 2 cycles, the loop settling,
-    then the phase step on pd_ref alone, then 400 -> 416 MHz on both."""
-    k, inv, vd, gain, m = point
+def compare_edges(m):
+    """The sources' rising edges for ext_clk and pd_ref, and the indices of the first edge
+    with the PD on, of the phase step and of the frequency step: pd_en low for m + 2 cycles,
+    the loop settling, then the phase step on pd_ref alone, then 400 -> 416 MHz on both."""
     T, T2 = 1 / F_COMPARE, 1 / F_STEP
-    start = m + 2
+    start = m + 3
     step = start + SETTLE_CYCLES
     freq = step + RESPONSE_CYCLES
     total = freq + RESPONSE_CYCLES + 2
-    ext = [1e-9 + n * T if n <= freq else 1e-9 + freq * T + (n - freq) * T2 for n in range(total)]
+    first = T / 2
+    ext = [first + n * T if n <= freq else first + freq * T + (n - freq) * T2 for n in range(total)]
     ref = [t + (PHASE_STEP if n >= step else 0.0) for n, t in enumerate(ext)]
     return np.array(ext), np.array(ref), start, step, freq
 
 
-def compare_deck(c, vcm, point):
-    k, inv, vd, gain, m = point
-    ext, ref, start, step, freq = compare_edges(point)
+def compare_deck(c, preset):
+    ext, ref, start, step, freq = compare_edges(preset.latency)
     T = 1 / F_COMPARE
     t_on = ext[start] - T / 2
     t_stop = ext[-1] + T / 2
+    saved = ["pd_ref", "ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n"]
     text = ("model bench, compare: transistor loop started in lock, phase step on the PD's ref\n"
             + c.includes()
             + split_core()
+            + deck.DRIVER
             + f"vdd vdd 0 {c.vdd:.4f}\n"
             + pwl_clock("ext_clk", c, ext, 1 / F_STEP)
             + pwl_clock("pd_ref", c, ref, 1 / F_STEP)
             + "xcore pd_ref ext_clk int_clk inv sel0 sel1 sel2 sel3 centre pd_en clr\n"
             + "+ early late lag lead alive clk_div vdd 0 dll_core_pd_ref\n"
             + "cport int_clk 0 50f\n"
-            + held(c, k - 1, driven=("inv", "pd_en"))
-            + deck.level("inv", c.vdd, inv)
-            + f"vpd_en pd_en 0 pwl(0 0 {t_on:.6g} 0 {t_on + 50e-12:.6g} {c.vdd:.4f})\n"
-            + f".ic v(xcore.vcp_p)={vcm + vd / 2:.5f} v(xcore.vcp_n)={vcm - vd / 2:.5f}\n"
-            + control(f"tran 2p {t_stop:.6g} 0 {T / 50:.6g}\n"
-                      "wrdata compare.txt v(pd_ref) v(int_clk) v(xcore.vcp_p) v(xcore.vcp_n)\n"))
+            + inlock.held(preset.taps, preset.inv,
+                          f"pwl(0 0 {t_on:.6g} 0 {t_on + 50e-12:.6g} {c.vdd:.4f})", c.vdd)
+            + inlock.preset_ic(preset.vd, preset.cm)
+            + COMPARE_OPTIONS
+            + deck.transient(saved, t_stop, T / 50, "compare.txt"))
     return text, ext, ref, start, step, freq
 
 
-def compare(c, dll, vcm):
-    point = dll.lock_point(1 / F_COMPARE)
-    if point is None:
-        raise FitError(f"the model finds no lock point at {F_COMPARE / 1e6:.0f} MHz to start from")
-    k, inv, vd, gain, m = point
-    text, ext, ref, start, step, freq = compare_deck(c, vcm, point)
+def compare(c, dll):
+    T = 1 / F_COMPARE
+    preset = inlock.pre_run(c, T, tag="compare_pre")
+    k, inv = preset.taps, preset.inv
+    text, ext, ref, start, step, freq = compare_deck(c, preset)
     _, cpu = deck.run(c, "compare", text)
+    cpu += preset.cpu
     w = measure.read_wrdata(os.path.join(c.dir, "compare.txt"))
     t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
     ref_edges = measure.edges(t, w["pd_ref"], half, "rise", hysteresis=hyst)
+    ext_edges = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
-    if ref_edges.size != ref.size:
-        raise measure.MeasureError(f"pd_ref shows {ref_edges.size} rising edges, the deck drew {ref.size}")
-    errors = measure.phase_error(ref_edges[start:freq + RESPONSE_CYCLES], out, period=1 / F_COMPARE)
+    if ref_edges.size != ref.size or ext_edges.size != ext.size:
+        raise measure.MeasureError(f"pd_ref and ext_clk show {ref_edges.size} and {ext_edges.size} "
+                                   f"rising edges, the deck drew {ref.size}")
+    shift = ref_edges - ext_edges - (ref - ext)
+    if np.abs(shift).max() > 2e-12:
+        raise measure.MeasureError(f"pd_ref's edges stand up to {np.abs(shift).max() * 1e12:.1f} ps "
+                                   "off ext_clk's by more than the step")
+    errors = measure.phase_error(ref_edges[start:freq + RESPONSE_CYCLES], out, period=T)
     errors = np.concatenate([np.full(start, np.nan), errors])
 
-    # settling before the step (R3): the means of the last two 32-cycle windows
+    # settling before the step: three 16-cycle windows
     before = errors[step - SETTLE_CYCLES:step]
-    settle = abs(before[32:].mean() - before[:32].mean())
-    base = before[32:].mean()
+    _, settle = inlock.settled(before, window=SETTLE_WINDOW, count=SETTLE_CYCLES // SETTLE_WINDOW)
+    base = before[-SETTLE_WINDOW:].mean()
+    vd_lock = float(np.interp(ref_edges[step], t, w["xcore.vcp_p"] - w["xcore.vcp_n"]))
 
-    # phase step: the model from the fit at the lock point, pump gain of the error's sign
+    # phase step: the model at the transistor loop's codes and vd, pump gain of the error's sign
+    gain = dll.line.gain(k, vd_lock)
+    m = loop.latency(dll.line.delay(k, vd_lock), T)
     b = dll.pump.dn * gain
     measured = errors[step:step + RESPONSE_CYCLES] - base
     model = loop.first_order(0.0, b, m, RESPONSE_CYCLES, step=-PHASE_STEP)
     step_error = fit.step_error(model, measured, PHASE_STEP)
 
     # frequency step: the needed delay from the edges themselves, the line holding j of them
-    T = 1 / F_COMPARE
-    j = round(dll.line.delay(k, vd) / T + inv / 2)
+    j = round(dll.line.delay(k, vd_lock) / T + inv / 2)
     falls = ext[:-1] + np.diff(ext) / 2
     source = falls if inv else ext[:-1]
     needed = fit.needed_delays(ref, source, j, freq, RESPONSE_CYCLES)
-    settled = errors[freq - 32:freq].mean()
-    measured_f = errors[freq:freq + RESPONSE_CYCLES] - settled
+    settled_f = errors[freq - SETTLE_WINDOW:freq].mean()
+    measured_f = errors[freq:freq + RESPONSE_CYCLES] - settled_f
     b_f = dll.pump.up * gain
     model_f = loop.track(needed, b_f, m, delay0=needed[0])
     swing = abs(needed[-1] - needed[0])
     freq_error = fit.step_error(model_f, measured_f, swing)
 
-    note(f"{c.name}: started at {k} taps, inv {inv}, vd {vd * 1e3:.1f} mV; beta {b:.4f} (dn), "
-         f"{b_f:.4f} (up); m = {m}; error before the step {base * 1e12:.1f} ps")
+    note(f"{c.name}: transistor loop at {k} taps, inv {inv}, preset vd {preset.vd * 1e3:+.1f} mV, "
+         f"vd {vd_lock * 1e3:+.1f} mV before the step; model beta {b:.4f} (dn), {b_f:.4f} (up), "
+         f"m = {m} (pre-run's m = {preset.latency}); error before the step {base * 1e12:+.1f} ps")
     note("phase step, cycle: transistors / model (ps): " + " ".join(
         f"{n}:{measured[n] * 1e12:.0f}/{model[n] * 1e12:.0f}" for n in range(0, RESPONSE_CYCLES, 3)))
     note("frequency step, cycle: transistors / model (ps): " + " ".join(
@@ -349,18 +413,19 @@ def main():
         sys.exit("usage: model_bench.py [compare]")
     counts = sequence.load_counts()
 
-    _, cpu_taps = deck.run(c, "taps", taps_deck(c))
+    start, cpu_op = operating_point(c)
+    _, cpu_taps = deck.run(c, "taps", taps_deck(c, start))
+    cpu_taps += cpu_op
     rows = [read_taps(c, i) for i in range(len(VD_POINTS))]
     drift = max(abs(end - start) for _, start, end, _ in rows)
     note(f"{c.name}: vd moved at most {drift * 1e3:.1f} mV over a taps transient")
     starts = [start for _, start, _, _ in rows]
-    vcm = float(np.mean([cm for *_, cm in rows]))
     line = fit.line(starts, [row[0] for row in rows])
     note(f"{c.name}: vd at the control points (V): " + " ".join(f"{v:+.3f}" for v in starts))
     for k in (1, 4, 8, 16):
         note(f"{c.name}: D_{k} (ps): " + " ".join(f"{line.delay(k, v) * 1e12:.0f}" for v in starts))
 
-    text, taps, periods, fill = pump_deck(c, line)
+    text, taps, periods, fill = pump_deck(c, line, start)
     note(f"{c.name}: pump deck at {taps} taps, periods " + ", ".join(f"{T * 1e12:.0f}" for T in periods) + " ps")
     _, cpu_pump = deck.run(c, "pump", text)
     errors, changes, cap = read_pump(c, periods, fill)
@@ -373,7 +438,7 @@ def main():
     cpu = cpu_taps + cpu_pump
     report(c, dll, cap)
     if comparing:
-        cpu += compare(c, dll, vcm)
+        cpu += compare(c, dll)
     figure("cpu_minutes", cpu / 60)
 
 
