@@ -55,9 +55,10 @@ def control(body, options=deck.OPTIONS):
 # ---------------------------------------------------------------------------------------------
 # Operating point of the centred core
 
-# Every deck after this one starts its operating point from the centred core's (a .nodeset)
-# with a plain Newton iteration. At ff, gmin stepping from zero overflowed a kit resistor's
-# expression, and true gmin stepping then fell through to the transient operating point.
+# The taps deck starts its operating point from the centred core's (a .nodeset) with a plain
+# Newton iteration. At ff, gmin stepping from zero overflowed a kit resistor's expression, and
+# true gmin stepping then fell through to the transient operating point. The pump deck takes
+# the .nodeset with the options of every deck, so that deck.run can retry it.
 NEWTON_OPTIONS = ".options method=trap\n"
 
 
@@ -172,9 +173,12 @@ def pump_deck(c, line, initial):
             + f"vpd_en pd_en 0 {step.format(a='0', b=f'{c.vdd:.4f}')}\n"
             # twin of one loop capacitor, charged by a known current from 1 to 9 ns
             + "xtwin ct 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33\n"
+            # a DC path for the operating point, which found ct floating and fell through to
+            # the transient operating point; it takes 0.2 pA of the 40 uA
+            + "rtwin ct 0 1T\n"
             + f"itwin 0 ct pwl(0 0 1n 0 1.01n {TWIN_CURRENT:g} 9n {TWIN_CURRENT:g} 9.01n 0)\n"
             + initial
-            + control(runs, NEWTON_OPTIONS))
+            + control(runs))
     return text, taps, periods, fill
 
 
