@@ -28,8 +28,12 @@ PUMP_ARMING = 3
 TWIN_CURRENT = 40e-6
 WINDOW_RATIO = 1.375      # W / td_c: the middle of the window's budget, 1.25..1.5
 STEPS = 100
-# ext_clk's edge followed down the line in the taps deck (the first edges can die at the long end)
-FOLLOWED_EDGE = 2
+# The taps deck's steps of vd: a ramp, then the control buffer's settling (its time constant
+# is about 2.6 ns at tt: a vd step read on the next ext_clk edges still moved D_16 by 100 ps),
+# then one edge followed through the line's longest path
+RAMP = 0.5e-9
+SETTLE = 12e-9
+SEGMENT = 22e-9
 
 
 def driver(c, period, delay):
@@ -90,48 +94,56 @@ def nodeset(out):
 
 def taps_deck(c, initial):
     T = 1 / F_TAPS
-    t_stop = 3 * T + 16 * 0.4e-9 + 1.5e-9
     saved = ["ext_clk", "int_clk"] + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
-    runs = ""
-    for i, vd in enumerate(VD_POINTS):
-        runs += (f"alter @vhold_p[pulse] = [ {hold(vd)} ]\nalter @vhold_n[pulse] = [ {hold(vd)} ]\n"
-                 f"tran 2p {t_stop:.6g} 0 {T / STEPS:.6g}\n"
-                 f"wrdata taps_{i}.txt " + " ".join(f"v({n})" for n in saved)
-                 + " v(xcore.vcp_p) v(xcore.vcp_n)\ndestroy all\n")
+    starts = segment_starts()
     # Hold vcp_p and vcp_n at vcm +- vd/2, as the line's tuning table holds the control
-    # buffer's inputs. Each transient starts from the centred core (vd = 0, the .nodeset's own
-    # point) and ramps vd in before ext_clk's first edge: an operating point at the span's ends
-    # needed gmin stepping, which overflowed a kit resistor's expression at ff.
+    # buffer's inputs. One transient from the centred core (vd = 0, the .nodeset's own point)
+    # steps vd from point to point: an operating point at each point needed gmin stepping,
+    # which overflowed a kit resistor's expression at ff and costs 2 CPU minutes there.
+    hold = ["0 0"]
+    for t, vd in zip(starts, VD_POINTS):
+        hold += [f"{t:.6g} {hold[-1].split()[1]}", f"{t + RAMP:.6g} {vd / 2:.5f}"]
+    source = "pwl(" + " ".join(hold) + ")"
+    stop = starts[-1] + SEGMENT
     return ("model bench, taps: dll_core, mux on tap 16, Vctrl held\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
             + driver(c, T, 1e-9)
             + deck.core()
             + held(c, 15)
-            + f"vhold_p xcore.vcp_p xcore.vcm pulse({hold(0.0)})\n"
-            + f"vhold_n xcore.vcm xcore.vcp_n pulse({hold(0.0)})\n"
+            + f"vhold_p xcore.vcp_p xcore.vcm {source}\n"
+            + f"vhold_n xcore.vcm xcore.vcp_n {source}\n"
             + initial
-            + control(runs, NEWTON_OPTIONS))
+            + control(f"tran 2p {stop:.6g} 0 {T / STEPS:.6g}\n"
+                      "wrdata taps.txt " + " ".join(f"v({n})" for n in saved)
+                      + " v(xcore.vcp_p) v(xcore.vcp_n)\n", NEWTON_OPTIONS))
 
 
-def hold(vd):
-    """A pulse from 0 to vd/2 over 0.2..0.7 ns that stays there."""
-    return f"0 {vd / 2:.5f} 0.2n 0.5n 0.5n 1 2"
+def segment_starts():
+    """When vd starts to move to each control point of the taps deck."""
+    return [0.2e-9 + i * SEGMENT for i in range(len(VD_POINTS))]
 
 
-def read_taps(c, i):
-    """D_k at one control point; vd when ext_clk's followed edge enters the line and at the
-    transient's end; vcm."""
-    w = measure.read_wrdata(os.path.join(c.dir, f"taps_{i}.txt"))
+def read_taps(c):
+    """D_k at each control point, each from the first ext_clk edge SETTLE after vd reached
+    it, and vd at that edge."""
+    w = measure.read_wrdata(os.path.join(c.dir, "taps.txt"))
     t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
     taps = {k: measure.edges(t, w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], 0.0, "rise",
                              hysteresis=0.08) for k in TAPS}
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
-    cm = (w["xcore.vcp_p"][-1] + w["xcore.vcp_n"][-1]) / 2
-    delays = fit.tap_delays(ext, taps, out, n=FOLLOWED_EDGE)
-    return delays, float(np.interp(ext[FOLLOWED_EDGE], t, vd)), float(vd[-1]), float(cm)
+    rows = []
+    for start in segment_starts():
+        followed = ext[ext >= start + RAMP + SETTLE]
+        delays = fit.tap_delays(followed, taps, out, n=0)
+        end = followed[0] + delays[16]
+        if end > start + SEGMENT:
+            raise FitError(f"int_clk's edge at {end * 1e9:.2f} ns comes after vd moves on at "
+                           f"{(start + SEGMENT) * 1e9:.2f} ns")
+        rows.append((delays, float(np.interp(followed[0], t, vd)), float(np.interp(end, t, vd))))
+    return rows
 
 
 # ---------------------------------------------------------------------------------------------
@@ -420,10 +432,10 @@ def main():
     start, cpu_op = operating_point(c)
     _, cpu_taps = deck.run(c, "taps", taps_deck(c, start))
     cpu_taps += cpu_op
-    rows = [read_taps(c, i) for i in range(len(VD_POINTS))]
-    drift = max(abs(end - start) for _, start, end, _ in rows)
-    note(f"{c.name}: vd moved at most {drift * 1e3:.1f} mV over a taps transient")
-    starts = [start for _, start, _, _ in rows]
+    rows = read_taps(c)
+    drift = max(abs(end - begin) for _, begin, end in rows)
+    note(f"{c.name}: vd moved at most {drift * 1e3:.1f} mV while an edge crossed the line")
+    starts = [begin for _, begin, _ in rows]
     line = fit.line(starts, [row[0] for row in rows])
     note(f"{c.name}: vd at the control points (V): " + " ".join(f"{v:+.3f}" for v in starts))
     for k in (1, 4, 8, 16):

@@ -114,6 +114,88 @@ def test_nodeset_without_vcm_is_an_error():
         model_bench.nodeset(PRINTED.replace("xcore.vcm", "xcore.vcmx"))
 
 
-def test_hold_ramps_to_half_of_vd():
-    assert model_bench.hold(-0.3) == "0 -0.15000 0.2n 0.5n 0.5n 1 2"
-    assert model_bench.hold(0.45).split()[1] == "0.22500"
+class Wave:
+    """A wrdata result held in memory: `time` and the vectors by name."""
+
+    def __init__(self, time, vectors):
+        self.time = time
+        self.vectors = vectors
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+def pulses(t, rises, width=0.3 * NS, low=0.0, high=1.8):
+    """A signal high for `width` after each of `rises`, with 10 ps edges."""
+    v = np.full(t.size, low)
+    for r in rises:
+        v = np.maximum(v, low + (high - low) * np.clip(np.minimum(t - r, r + width - t) / (10 * PS) + 0.5, 0, 1))
+    return v
+
+
+def taps_wave(delay, vd_of):
+    """The taps deck's waveform for a path whose delay to tap k is delay(k, vd) at the vd of
+    the ext_clk edge entering it; int_clk 100 ps after tap 16."""
+    t = np.arange(0, 154.2 * NS, 5 * PS)
+    ext = 1 * NS + 2 * NS * np.arange(77)
+    ext = ext[ext < 150 * NS]
+    vectors = {"ext_clk": pulses(t, ext)}
+    vds = np.array([vd_of(e) for e in ext])
+    for k in range(1, 17):
+        rises = ext + np.array([delay(k, v) for v in vds])
+        vectors[f"xcore.t{k}_p"] = pulses(t, rises, low=-0.2, high=0.2)
+        vectors[f"xcore.t{k}_n"] = np.zeros(t.size)
+    vectors["int_clk"] = pulses(t, ext + np.array([delay(16, v) for v in vds]) + 100 * PS)
+    level = np.array([vd_of(x) for x in t])
+    vectors["xcore.vcp_p"] = 0.8 + level / 2
+    vectors["xcore.vcp_n"] = 0.8 - level / 2
+    return Wave(t, vectors)
+
+
+def held_vd(time):
+    """vd as the taps deck holds it, ramps taken at their ends."""
+    vd = 0.0
+    for start, point in zip(model_bench.segment_starts(), model_bench.VD_POINTS):
+        if time >= start + model_bench.RAMP:
+            vd = point
+    return vd
+
+
+class Corner:
+    vdd = 1.8
+    dir = "/nonexistent"
+    name = "test"
+
+    def includes(self):
+        return ""
+
+
+def test_read_taps_takes_each_point_after_its_settling(monkeypatch):
+    delay = lambda k, vd: 450 * PS + k * (200 * PS - 150 * PS * vd)
+    monkeypatch.setattr(model_bench.measure, "read_wrdata", lambda path: taps_wave(delay, held_vd))
+    rows = model_bench.read_taps(Corner())
+    assert [r[1] for r in rows] == pytest.approx(model_bench.VD_POINTS)
+    for (delays, start, end), vd in zip(rows, model_bench.VD_POINTS):
+        assert start == end
+        for k in (1, 8, 16):
+            assert delays[k] == pytest.approx(delay(k, vd) + 100 * PS, abs=3 * PS)
+
+
+def test_read_taps_refuses_an_edge_that_outlives_its_point(monkeypatch):
+    slow = lambda k, vd: 450 * PS + k * 600 * PS
+    monkeypatch.setattr(model_bench.measure, "read_wrdata", lambda path: taps_wave(slow, held_vd))
+    with pytest.raises(FitError, match="after vd moves on"):
+        model_bench.read_taps(Corner())
+
+
+def test_taps_deck_holds_each_point_for_a_segment():
+    text = model_bench.taps_deck(Corner(), ".nodeset\n+ v(xcore.vcm)=0.8\n")
+    source = [line for line in text.splitlines() if line.startswith("vhold_p ")][0]
+    values = [float(x) for x in re.search(r"pwl\((.*)\)", source).group(1).split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(t) > 0)
+    for start, vd in zip(model_bench.segment_starts(), model_bench.VD_POINTS):
+        read = start + model_bench.RAMP + model_bench.SETTLE
+        assert np.interp(read, t, v) == pytest.approx(vd / 2)
+        assert np.interp(start + model_bench.SEGMENT - 1 * PS, t, v) == pytest.approx(vd / 2)
+    assert "\n.nodeset\n" in text and ".options method=trap\n" in text
