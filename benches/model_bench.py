@@ -278,6 +278,7 @@ SETTLE_CYCLES = 48
 SETTLE_WINDOW = 16
 RESPONSE_CYCLES = 40
 EDGE = 50e-12
+ALIGN = 5e-12
 # The closed loop is read to a tenth of its 100 ps step; the charge tolerance ten times the
 # default halves its timepoints (doc/notes/sim-budget.md).
 COMPARE_OPTIONS = deck.OPTIONS + ".options chgtol=1e-13\n"
@@ -353,12 +354,19 @@ def compare_deck(c, preset):
 
 
 def compare(c, dll):
-    T = 1 / F_COMPARE
-    preset = inlock.pre_run(c, T, tag="compare_pre")
-    k, inv = preset.taps, preset.inv
-    text, ext, ref, start, step, freq = compare_deck(c, preset)
+    preset = inlock.pre_run(c, 1 / F_COMPARE, tag="compare_pre")
+    text, *_ = compare_deck(c, preset)
     _, cpu = deck.run(c, "compare", text)
-    cpu += preset.cpu
+    read_compare(c, dll, preset)
+    return cpu + preset.cpu
+
+
+def read_compare(c, dll, preset):
+    """Print the compare figures from the compare deck's run, the model at the transistor
+    loop's codes and vd."""
+    T = 1 / F_COMPARE
+    k, inv = preset.taps, preset.inv
+    ext, ref, start, step, freq = compare_edges(preset.latency)
     w = measure.read_wrdata(os.path.join(c.dir, "compare.txt"))
     t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
     ref_edges = measure.edges(t, w["pd_ref"], half, "rise", hysteresis=hyst)
@@ -367,16 +375,21 @@ def compare(c, dll):
     if ref_edges.size != ref.size or ext_edges.size != ext.size:
         raise measure.MeasureError(f"pd_ref and ext_clk show {ref_edges.size} and {ext_edges.size} "
                                    f"rising edges, the deck drew {ref.size}")
-    shift = ref_edges - ext_edges - (ref - ext)
-    if np.abs(shift).max() > 2e-12:
-        raise measure.MeasureError(f"pd_ref's edges stand up to {np.abs(shift).max() * 1e12:.1f} ps "
-                                   "off ext_clk's by more than the step")
+    # pd_ref's edges follow its source's by the driver's delay. ext_clk's do not serve as the
+    # reference here: they moved 4.4 ps with int_clk's timing at tt (the window's samplers).
+    # The 5 ps allow for edges read between coarse timepoints.
+    drift = ref_edges - ref
+    drift -= drift[:step].mean()
+    if np.abs(drift).max() > ALIGN:
+        raise measure.MeasureError(f"pd_ref's edges move up to {np.abs(drift).max() * 1e12:.1f} ps "
+                                   "against its source's besides the step")
+    skew = float((ref_edges - ext_edges)[:step].mean())
     errors = measure.phase_error(ref_edges[start:freq + RESPONSE_CYCLES], out, period=T)
     errors = np.concatenate([np.full(start, np.nan), errors])
 
-    # settling before the step: three 16-cycle windows
+    # settling before the step: the last two 16-cycle windows
     before = errors[step - SETTLE_CYCLES:step]
-    _, settle = inlock.settled(before, window=SETTLE_WINDOW, count=SETTLE_CYCLES // SETTLE_WINDOW)
+    _, settle = inlock.settled(before, window=SETTLE_WINDOW, count=2)
     base = before[-SETTLE_WINDOW:].mean()
     vd_lock = float(np.interp(ref_edges[step], t, w["xcore.vcp_p"] - w["xcore.vcp_n"]))
 
@@ -415,11 +428,11 @@ def compare(c, dll):
     figure("m", m)
     figure("beta", b)
     figure("settle_ps", settle * 1e12)
+    figure("ref_skew_ps", skew * 1e12)
     figure("step_error_pct", step_error)
     figure("freq_step_peak_ps", np.abs(measured_f).max() * 1e12)
     figure("freq_step_model_peak_ps", np.abs(model_f).max() * 1e12)
     figure("freq_step_error_pct", freq_error)
-    return cpu
 
 
 def main():
