@@ -22,6 +22,8 @@ F_TAPS = 500e6
 VD_POINTS = [0.45, 0.3, 0.15, 0.0, -0.15, -0.3, -0.45]   # the span, spice/dll_vctrl_buf.spice
 PUMP_ERROR = 250e-12
 PUMP_CYCLES = 40
+# The compare bench fits its pump on fewer cycles to keep its run under 30 CPU minutes at ff
+COMPARE_PUMP_CYCLES = 24
 # The PD arms on the third ext_clk edge after pd_en rises, or the fourth (doc/blocks/pd_div8.md);
 # the first three are left out of the fit.
 PUMP_ARMING = 3
@@ -161,12 +163,12 @@ def pump_setting(line):
     raise FitError(f"no tap count and period in 2..4 ns put int_clk +-{PUMP_ERROR * 1e12:.0f} ps off")
 
 
-def pump_deck(c, line, initial):
+def pump_deck(c, line, initial, cycles=PUMP_CYCLES):
     taps, periods = pump_setting(line)
     fill = line.delay(16, 0.0) + 4e-9
     runs = ""
     for i, T in enumerate(periods):
-        t_stop = fill + PUMP_CYCLES * T
+        t_stop = fill + cycles * T
         high = T / 2 - 100e-12
         runs += (f"alter @vext[pulse] = [ 0 {c.vdd:.4f} 1n 100p 100p {high:.6g} {T:.6g} ]\n"
                  f"tran 2p {t_stop:.6g} 0 {T / 50:.6g}\n"
@@ -454,7 +456,7 @@ def main():
     for k in (1, 4, 8, 16):
         note(f"{c.name}: D_{k} (ps): " + " ".join(f"{line.delay(k, v) * 1e12:.0f}" for v in starts))
 
-    text, taps, periods, fill = pump_deck(c, line, start)
+    text, taps, periods, fill = pump_deck(c, line, start, COMPARE_PUMP_CYCLES if comparing else PUMP_CYCLES)
     note(f"{c.name}: pump deck at {taps} taps, periods " + ", ".join(f"{T * 1e12:.0f}" for T in periods) + " ps")
     _, cpu_pump = deck.run(c, "pump", text)
     errors, changes, cap = read_pump(c, periods, fill)
