@@ -35,7 +35,10 @@ STEPS = 100
 # then one edge followed through the line's longest path
 RAMP = 0.5e-9
 SETTLE = 12e-9
-SEGMENT = 22e-9
+PATH = 9.5e-9
+# The first step, 0 to +0.45 V, is the largest, and the line's first cycles of switching drift
+# by 10 to 40 ps: the first point waits longer (at ff it read 26 ps long at 12 ns)
+WARM = 8e-9
 
 
 def driver(c, period, delay):
@@ -97,16 +100,16 @@ def nodeset(out):
 def taps_deck(c, initial):
     T = 1 / F_TAPS
     saved = ["ext_clk", "int_clk"] + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
-    starts = segment_starts()
+    parts = segments()
     # Hold vcp_p and vcp_n at vcm +- vd/2, as the line's tuning table holds the control
     # buffer's inputs. One transient from the centred core (vd = 0, the .nodeset's own point)
     # steps vd from point to point: an operating point at each point needed gmin stepping,
     # which overflowed a kit resistor's expression at ff and costs 2 CPU minutes there.
     hold = ["0 0"]
-    for t, vd in zip(starts, VD_POINTS):
+    for (t, _, _), vd in zip(parts, VD_POINTS):
         hold += [f"{t:.6g} {hold[-1].split()[1]}", f"{t + RAMP:.6g} {vd / 2:.5f}"]
     source = "pwl(" + " ".join(hold) + ")"
-    stop = starts[-1] + SEGMENT
+    stop = parts[-1][2]
     return ("model bench, taps: dll_core, mux on tap 16, Vctrl held\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
@@ -121,9 +124,15 @@ def taps_deck(c, initial):
                       + " v(xcore.vcp_p) v(xcore.vcp_n)\n", NEWTON_OPTIONS))
 
 
-def segment_starts():
-    """When vd starts to move to each control point of the taps deck."""
-    return [0.2e-9 + i * SEGMENT for i in range(len(VD_POINTS))]
+def segments():
+    """For each control point of the taps deck: when vd starts to move to it, when its reading
+    may start and when vd moves on."""
+    parts, t = [], 0.2e-9
+    for i in range(len(VD_POINTS)):
+        read = t + RAMP + SETTLE + (WARM if i == 0 else 0.0)
+        parts.append((t, read, read + PATH))
+        t = read + PATH
+    return parts
 
 
 def read_taps(c):
@@ -137,13 +146,13 @@ def read_taps(c):
                              hysteresis=0.08) for k in TAPS}
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
     rows = []
-    for start in segment_starts():
-        followed = ext[ext >= start + RAMP + SETTLE]
+    for _, read, moves in segments():
+        followed = ext[ext >= read]
         delays = fit.tap_delays(followed, taps, out, n=0)
         end = followed[0] + delays[16]
-        if end > start + SEGMENT:
+        if end > moves:
             raise FitError(f"int_clk's edge at {end * 1e9:.2f} ns comes after vd moves on at "
-                           f"{(start + SEGMENT) * 1e9:.2f} ns")
+                           f"{moves * 1e9:.2f} ns")
         rows.append((delays, float(np.interp(followed[0], t, vd)), float(np.interp(end, t, vd))))
     return rows
 

@@ -136,9 +136,9 @@ def pulses(t, rises, width=0.3 * NS, low=0.0, high=1.8):
 def taps_wave(delay, vd_of):
     """The taps deck's waveform for a path whose delay to tap k is delay(k, vd) at the vd of
     the ext_clk edge entering it; int_clk 100 ps after tap 16."""
-    t = np.arange(0, 154.2 * NS, 5 * PS)
-    ext = 1 * NS + 2 * NS * np.arange(77)
-    ext = ext[ext < 150 * NS]
+    t = np.arange(0, model_bench.segments()[-1][2], 5 * PS)
+    ext = 1 * NS + 2 * NS * np.arange(90)
+    ext = ext[ext < model_bench.segments()[-1][2] - 4 * NS]
     vectors = {"ext_clk": pulses(t, ext)}
     vds = np.array([vd_of(e) for e in ext])
     for k in range(1, 17):
@@ -155,7 +155,7 @@ def taps_wave(delay, vd_of):
 def held_vd(time):
     """vd as the taps deck holds it, ramps taken at their ends."""
     vd = 0.0
-    for start, point in zip(model_bench.segment_starts(), model_bench.VD_POINTS):
+    for (start, _, _), point in zip(model_bench.segments(), model_bench.VD_POINTS):
         if time >= start + model_bench.RAMP:
             vd = point
     return vd
@@ -194,8 +194,10 @@ def test_taps_deck_holds_each_point_for_a_segment():
     values = [float(x) for x in re.search(r"pwl\((.*)\)", source).group(1).split()]
     t, v = np.array(values[0::2]), np.array(values[1::2])
     assert np.all(np.diff(t) > 0)
-    for start, vd in zip(model_bench.segment_starts(), model_bench.VD_POINTS):
-        read = start + model_bench.RAMP + model_bench.SETTLE
+    parts = model_bench.segments()
+    assert parts[1][1] - parts[1][0] == pytest.approx(model_bench.RAMP + model_bench.SETTLE)
+    assert parts[0][1] - parts[0][0] > parts[1][1] - parts[1][0]
+    for (start, read, moves), vd in zip(parts, model_bench.VD_POINTS):
         assert np.interp(read, t, v) == pytest.approx(vd / 2)
-        assert np.interp(start + model_bench.SEGMENT - 1 * PS, t, v) == pytest.approx(vd / 2)
+        assert np.interp(moves - 1 * PS, t, v) == pytest.approx(vd / 2)
     assert "\n.nodeset\n" in text and ".options method=trap\n" in text
