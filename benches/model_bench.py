@@ -157,6 +157,19 @@ def read_taps(c):
     return rows
 
 
+def falling(rows):
+    """Indices of the control points less an end point of the span beyond which the delay of
+    some tap no longer falls as vd rises (at ff every tap's rises again from +0.3 to +0.45 V).
+    Any other break in the order is left to the Line's own check."""
+    keep = sorted(range(len(rows)), key=lambda i: rows[i][1])
+    delay = lambda i: np.array([rows[i][0][k] for k in TAPS])
+    if not np.all(delay(keep[-1]) < delay(keep[-2])):
+        keep = keep[:-1]
+    if not np.all(delay(keep[0]) > delay(keep[1])):
+        keep = keep[1:]
+    return sorted(keep)
+
+
 # ---------------------------------------------------------------------------------------------
 # Deck 2: PD and pump
 
@@ -459,6 +472,13 @@ def main():
     rows = read_taps(c)
     drift = max(abs(end - begin) for _, begin, end in rows)
     note(f"{c.name}: vd moved at most {drift * 1e3:.1f} mV while an edge crossed the line")
+    kept = falling(rows)
+    if len(kept) < len(rows):
+        dropped = [f"{rows[i][1]:+.2f}" for i in range(len(rows)) if i not in kept]
+        note(f"{c.name}: the delay stops falling towards the span's end; the model's span leaves "
+             f"out vd = {', '.join(dropped)} V (D_16: "
+             + ", ".join(f"{row[0][16] * 1e12:.0f}" for row in rows) + " ps)")
+    rows = [rows[i] for i in kept]
     starts = [begin for _, begin, _ in rows]
     line = fit.line(starts, [row[0] for row in rows])
     note(f"{c.name}: vd at the control points (V): " + " ".join(f"{v:+.3f}" for v in starts))

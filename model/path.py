@@ -8,10 +8,6 @@ from scipy.optimize import brentq
 
 TAPS = range(1, 17)
 
-# At ff the short taps' delays stop falling at the span's fast end (tap 1: 402 and 403 ps at
-# vd = +0.3 and +0.45 V); a rise this small between neighbouring points is read as flat
-FLAT = 2e-12
-
 
 class FitError(ValueError):
     """Bench data that cannot be fitted."""
@@ -36,10 +32,9 @@ class Line:
                 raise FitError(f"tap {k}: {d.size} finite delays needed, one a control point")
             self.table[k] = d[order]
         for k in TAPS:
-            if np.any(np.diff(self.table[k]) > FLAT):
+            if not np.all(np.diff(self.table[k]) < 0):
                 raise FitError(f"tap {k}: the delay does not fall as vd rises "
                                f"({', '.join(f'{x * 1e12:.0f}' for x in self.table[k])} ps)")
-            self.table[k] = np.minimum.accumulate(self.table[k])
             if k > 1 and not np.all(self.table[k] > self.table[k - 1]):
                 raise FitError(f"tap {k} is not later than tap {k - 1} at every point")
         self.curve = {k: PchipInterpolator(self.vd, self.table[k]) for k in TAPS}

@@ -239,20 +239,6 @@ def test_dll_lock_at_400_mhz():
     assert cycles == sequence.reference_cycles(out.edges, 8)
 
 
-def test_line_reads_a_small_rise_at_the_fast_end_as_flat():
-    vd = np.linspace(0.45, -0.45, 7)
-    delays = {k: [700 * PS + k * (229 * PS - 250 * PS * v) for v in vd] for k in range(1, 17)}
-    delays[1][0] = delays[1][1] + 1.5 * PS
-    line = Line(vd, delays)
-    assert line.delay(1, 0.45) == pytest.approx(delays[1][1])
-    assert line.delay(1, 0.4) == pytest.approx(delays[1][1])
-    assert line.gain(1, 0.4) == pytest.approx(0.0, abs=1e-15)
-    assert line.gain(1, -0.2) > 0
-    delays[1][0] = delays[1][1] + 3 * PS
-    with pytest.raises(FitError, match="does not fall"):
-        Line(vd, delays)
-
-
 def test_line_with_the_wrong_sign_raises():
     vd = np.linspace(0.45, -0.45, 7)
     with pytest.raises(FitError, match="does not fall"):

@@ -201,3 +201,31 @@ def test_taps_deck_holds_each_point_for_a_segment():
         assert np.interp(read, t, v) == pytest.approx(vd / 2)
         assert np.interp(moves - 1 * PS, t, v) == pytest.approx(vd / 2)
     assert "\n.nodeset\n" in text and ".options method=trap\n" in text
+
+
+def table(points, rise_at=None, by=3 * PS):
+    """Rows as read_taps gives them for a line falling with vd, tap k's delay raised by `by`
+    at the point `rise_at`."""
+    rows = []
+    for i, vd in enumerate(points):
+        delays = {k: 450 * PS + k * (200 * PS - 150 * PS * vd) for k in range(1, 17)}
+        if i == rise_at:
+            delays = {k: d + k * 150 * PS * 0.15 + by for k, d in delays.items()}
+        rows.append((delays, vd, vd))
+    return rows
+
+
+def test_falling_keeps_a_monotone_table():
+    assert model_bench.falling(table(model_bench.VD_POINTS)) == list(range(7))
+
+
+@pytest.mark.parametrize("end, kept", [(0, [1, 2, 3, 4, 5, 6]), (6, [0, 1, 2, 3, 4, 5])])
+def test_falling_leaves_out_an_end_where_the_delay_turns(end, kept):
+    # the end point's delay a few ps above its neighbour's, the fast end (+0.45 V) or the slow
+    rows = table(model_bench.VD_POINTS, rise_at=end, by=3 * PS if end == 0 else -80 * PS)
+    assert model_bench.falling(rows) == kept
+
+
+def test_falling_leaves_a_break_inside_the_span_to_the_line():
+    rows = table(model_bench.VD_POINTS, rise_at=3, by=40 * PS)
+    assert model_bench.falling(rows) == list(range(7))
