@@ -56,81 +56,100 @@ edges, and load int_clk with 50 fF.
 
 | deck | what it runs | what it gives |
 |---|---|---|
-| taps | mux on tap 16, PD off; vcp_p, vcp_n held at vcm +- vd/2 for vd = +0.45 to -0.45 V in 0.15 V steps; one 13.9 ns transient at 500 MHz a point, all 16 taps read at once | D_k(vd) for k = 1..16 (receiver, k cells, mux and output buffer), monotone cubic between the points; K_k, td_c and m |
+| taps | mux on tap 16, PD off; vcp_p, vcp_n held at vcm +- vd/2, vd stepped from +0.45 to -0.45 V in 0.15 V steps 22 ns apart in one 154 ns transient at 500 MHz from the centred core's operating point; each point read on the first ext_clk edge 12 ns after vd reached it, all 16 taps at once | D_k(vd) for k = 1..16 (receiver, k cells, mux and output buffer), monotone cubic between the points; K_k, td_c and m |
 | pump | the tap count nearest 8 that allows it, Vctrl centred while the line fills, then centre low and the PD on for 40 cycles, once with int_clk 250 ps late and once 250 ps early (the period set from the taps deck); a twin of one loop capacitor charged by 40 uA | each cycle's error against its change of vd: kcp up and dn and the drift (least squares over \|e\| >= 50 ps), the dead zone (largest \|e\| under 50 ps whose correction is under half the fit's), C; Icp = kcp C / 2 |
 
 The first three ext_clk edges after pd_en are left out, because the PD arms on the third or
 fourth (design note "model: the PD's arming cycles read as a weak UP current"). The taps reader
-follows one ext_clk edge down the line, since the first edges out of the operating point can
-die at the span's long end (design note "model: the first edge died at the line's long end").
+follows one ext_clk edge down the line (design note "model: the first edge died at the line's
+long end"). Both decks start from a `.nodeset` of the centred core's operating point, found
+first in a deck of its own, and the taps deck needs only that one operating point (design
+note "model: the taps deck's operating point at ff"). The control buffer settles with a time
+constant of about 2.6 ns at tt, which sets the 12 ns wait after each step of vd.
 
 ## Results
 
-Schematic blocks, model figures, branch model, 2026-12-20. The tt column is the model part of
-`signoff sim signoff/impasta.toml compare --corner tt` (the compare transient itself ran out
-of time); ss is `signoff sim signoff/impasta.toml model --corner ss`. Both ran on the blocks
-before the merge of main at 00:03 (bias of that time). At ff the bench stopped on the pump fit
-(design note "model: the pump fit at ff gave a negative UP gain"), so the ff rows have no
-value yet.
+Schematic blocks, model figures, branch model, 2026-12-21.
+
+- tt: the model part of `signoff sim signoff/impasta.toml compare --corner tt` at commit
+  8b3e093. That taps deck ramped vd in before each transient and read the line only 4.3 ns
+  later, before the control buffer had settled (D_16 at vd = -0.15 V read 4,699 ps against
+  about 4,890 ps settled), so its delays at the span's ends are some 4 % short.
+- ss: the model part of `signoff sim signoff/impasta.toml compare --corner ss` at commit
+  cd64d22 (taps in one transient, 12 ns of settling a point; pump fit on 24 cycles a half).
+- ff: `signoff sim signoff/impasta.toml model --corner ff` at commit 0be7d29. FF_RESULT
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
-| Icp (uA) | 41.1 | 45.6 | no value |
-| up/dn mismatch (%) | -4.9 | -4.8 | no value |
-| pump drift as an edge error (ps) | 6.9 | 9.5 | no value |
-| dead zone (ps; smallest error sampled) | 0 (0.4) | 0 (0.3) | no value |
-| loop capacitor C (pF) | 2.00 | 2.24 | no value |
-| td_c (ps) | 256 | 216 | 280 (taps deck) |
-| 250 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 7, 1, 46, 2110, 0.089, 1 | 8, 1, 49, 2061, 0.086, 1 | |
-| 400 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 9, 0, 40, 2709, 0.114, 1 | 5, 1, 160, 1121, 0.047, 1 | |
-| 500 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 7, 0, 46, 2110, 0.089, 2 | 8, 0, 49, 2061, 0.086, 2 | |
-| lock time, 250 MHz (cycles; row <= 1,500) | 608 | 664 | no value |
-| lock time, 500 MHz (cycles; row <= 1,500) | 608 | 664 | no value |
-| lock time, fallback at 250 MHz (cycles) | 320 | 320 | no value |
-| largest bandwidth / f_ref over 250-500 MHz (row <= 0.1) | 0.033 | 0.025 | no value |
-| steepest point of the span at 16 taps, bandwidth / f_ref | 0.036 | 0.028 | no value |
-| CPU minutes of the model bench | 11.9 (earlier tt run) | 12.3 | |
-
-After the merge of main (new control buffer and bias), `signoff sim signoff/impasta.toml model
---corner tt` (branch model, 2026-12-21, 13.5 CPU minutes) gave: td_c 209 ps; pump deck at 10
-taps, Icp 39.9 uA, mismatch -13.5 %, drift worth 17.8 ps, dead zone 0 (0.8 ps sampled); 8
-taps with inversion at 250 MHz and without at 500 MHz (vd 7 mV, K 2,920 ps/V, beta 0.124,
-m 1), 5 taps with inversion at 400 MHz (vd 83 mV, beta 0.064); lock time 664 cycles at 250
-and 500 MHz, 320 in fallback at 250 MHz, 776 at worst over 250-500 MHz (at 450 MHz);
-largest bandwidth 0.051 of f_ref (beta 0.32 in fallback at 250 MHz, 16 taps), 0.058 at the
-steepest point of the span. The delay now changes fastest near the span's centre (D_16 from
-3,691 to 4,819 ps between vd = 0 and -0.15 V), so beta at 16 taps passes the plan's 0.3 there,
-though the bandwidth stays within its row.
+| Icp (uA) | 40.2 | 40.1 | FF_ICP |
+| up/dn mismatch (%) | -17.1 | -13.3 | FF_MIS |
+| pump drift as an edge error (ps) | 19.5 | 19.3 | FF_DRIFT |
+| dead zone (ps; smallest error sampled) | 0 (0.8) | 0 (19.5) | FF_DZ |
+| loop capacitor C (pF) | 2.00 | 2.24 | FF_C |
+| td_c (ps) | 209 | 224 | FF_TDC |
+| 250 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 8, 1, 8, 2439, 0.106, 1 | 7, 1, 2, 2121, 0.081, 1 | FF_250 |
+| 400 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 5, 1, 105, 1150, 0.050, 1 | 10, 0, 62, 2740, 0.105, 1 | FF_400 |
+| 500 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 8, 0, 8, 2439, 0.106, 1 | 7, 0, 2, 2121, 0.081, 1 | FF_500 |
+| lock time, 250 MHz (cycles; row <= 1,500) | 664 | 608 | FF_L250 |
+| lock time, 500 MHz (cycles; row <= 1,500) | 664 | 608 | FF_L500 |
+| lock time, fallback at 250 MHz (cycles) | 320 | 320 | FF_LFB |
+| longest lock over 250-500 MHz (cycles) | 776 | 776 | FF_LMAX |
+| largest bandwidth / f_ref over 250-500 MHz (row <= 0.1) | 0.047 | 0.029 | FF_BW |
+| steepest point of the span at 16 taps, bandwidth / f_ref | 0.055 | 0.039 | FF_BWS |
 
 The 250 and 500 MHz sequences are the same one, since both need 2 ns of path (half a 250 MHz
 period with the inversion on). The largest bandwidth comes from fallback at 250 MHz (16 taps,
-beta 0.21 at tt). In wide mode the
-search stops within the first few tap counts at every frequency, so FINE starts with the error
-inside delta and the lock time is the sequence's fixed part.
+beta 0.30 at tt). In wide mode the search stops within the first few tap counts at every
+frequency, so FINE starts with the error inside delta and the lock time is the sequence's
+fixed part.
+
+At ff the delay of every tap stops falling at vd = +0.3 V and rises again towards +0.45 V
+(D_16: 2,123 ps at +0.3 V, 2,145 ps at +0.45 V; 1.3 ps a cell), in two runs with 12 and 20 ns
+of settling before the reading. The loop's gain changes sign there. The bench leaves that end
+point out of the model's span and says so in its log, so at ff the model's vd stops at
++0.3 V.
 
 ## Comparison with the transistor loop (bench `compare`)
 
-The same script, run as `python3 benches/model_bench.py compare`, makes the fits above and
-then starts the corner's transistor loop in lock at 400 MHz: the model's tap count and
-inversion, vd preset by `.ic` at the model's lock point, pd_en low for m + 2 cycles, then 64
-cycles of the free loop (`settle_ps` compares their two 32-cycle means). A 100 ps step then
-delays the PD's ref alone, and 50 cycles later both clocks step from 400 to 416 MHz. Each
-response is the edge error against the PD's ref minus its mean before the step, and the model
-runs the same steps through the fine loop with the fitted beta and m: `step_error_pct` is the
-largest |model - transistors| over 50 cycles in % of the 100 ps step, and `freq_step_error_pct`
-the same in % of the change of the needed delay.
+The same script, run as `python3 benches/model_bench.py compare`, makes the fits above (the
+pump on 24 cycles a half) and then starts the corner's transistor loop in lock at 400 MHz
+from the started-in-lock pre-run (`benches/inlock.py`): its tap count, inversion and vd, the
+vd preset by `.ic`, pd_en low for m + 2 cycles, then 48 cycles of the free loop
+(`settle_ps` compares the last two 16-cycle means). A 100 ps step then delays the PD's ref
+alone, and 40 cycles later both clocks step from 400 to 416 MHz. Each response is the edge
+error against the PD's ref minus its mean before the step. The model runs the same steps
+through the fine loop with beta and m at the transistor loop's tap count and vd:
+`step_error_pct` is the largest |model - transistors| over 40 cycles in % of the 100 ps
+step, and `freq_step_error_pct` the same in % of the change of the needed delay.
 
 The core ties the receiver's input and the PD's ref to the one port ext_clk, so the bench
 reads `spice/dll_core.spice` and renames that one connection (subcircuit `dll_core_pd_ref`,
-port `pd_ref` first), changing nothing else. A `pd_ref` port on `dll_core` itself, tied to
-ext_clk by every other deck, would let the bench instantiate the core unchanged. Both clocks
-come through 50 ohm with 100 ps edges; the PD's ref loses the 15 fF wire estimate of ext_clk.
+port `pd_ref` first), changing nothing else; `spice/dll_core.spice` itself is unchanged and
+every other deck is as before. Each clock comes from a source with 50 ps edges through the
+bench's two kit inverters. pd_ref drives the PD alone, so it leads ext_clk by about 20 ps at
+the PD (`ref_skew_ps`); the loop locks to pd_ref.
 
-No comparison figure exists yet. The one run (`signoff sim signoff/impasta.toml compare
---corner tt`, 2026-12-20, before the merge of main) made its fits and wrote the compare deck
-(169 cycles, 417 ns), then hit the bench's 45-minute limit, counted in wall time on a loaded
-machine, inside that transient. The limit is now 90 minutes. The analysis was checked on a
-synthetic waveform only.
+| figure | tt | ss | ff |
+|---|---:|---:|---:|
+| tap count, inversion, vd before the step (mV) | 5, 1, 152 | 10, 0, 88 | not run |
+| m, model beta (DN) | 1, 0.040 | 1, 0.099 | |
+| settle_ps | 10.1 | 2.4 | |
+| step_error_pct (row model_step <= 20) | 14.3 | 15.8 | |
+| frequency step: peak, transistors / model (ps) | 46 / 48 | 99 / 96 | |
+| freq_step_error_pct | 21.3 | 9.0 | |
+| CPU minutes of the compare bench | not recorded (the run stopped first) | 23.0 | |
+
+ss is `signoff sim signoff/impasta.toml compare --corner ss` (commit cd64d22). The tt
+column comes from the waveform of `signoff sim signoff/impasta.toml compare --corner tt` at
+commit 8b3e093, whose run stopped on its own edge check (design note "compare: the
+transistor run did not finish, then stopped on its own edge check"); the corrected reader
+read that waveform again, with the model refitted from the same run's taps and pump files.
+The transistors answer the phase step about a cycle later than the model, as the control
+buffer's pole delays each correction (below); at tt the loop also settles 14 ps lower after
+the step than before it, as vd moves from 152 to 87 mV, which the linear model does not
+have.
+
+![compare at ss](../plots/compare_ss.png)
 
 ## Not in the model
 
