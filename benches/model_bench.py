@@ -273,13 +273,15 @@ def report(c, dll, cap):
     note(f"{c.name}: longest lock over 250-500 MHz at {worst[1] / 1e6:.0f} MHz")
     figure("lock_cycles_range_max", worst[0])
 
-    # bandwidth at every lock point the search reaches, and fallback's at 250 MHz
+    # bandwidth at every lock point the search reaches, and fallback's at 250 MHz, whether or
+    # not FINE then locks there: a loop too fast to settle fails to lock, and its bandwidth
+    # must not drop out of the largest
     betas = []
     for f in frequency_grid():
-        point = dll.lock_point(1 / f)
+        point = dll.lock_point(1 / f, reached=True)
         if point is not None:
             betas.append((dll.beta(point[0], point[2]), f, point[0]))
-    point = dll.lock_point(1 / 250e6, wide=False)
+    point = dll.lock_point(1 / 250e6, wide=False, reached=True)
     if point is not None:
         betas.append((dll.beta(point[0], point[2]), 250e6, point[0]))
     if not betas:

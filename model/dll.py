@@ -47,10 +47,11 @@ class Dll:
         cycles, index = sequence.worst(times)
         return cycles, outcomes[sequence.reset_phases()[index][1]]
 
-    def lock_point(self, period, wide=True):
-        """(taps, inv, vd, K_k, m) where the loop locks, or None."""
+    def lock_point(self, period, wide=True, reached=False):
+        """(taps, inv, vd, K_k, m) where the loop locks, or None. With reached, also where FINE
+        starts and never locks, as a loop too fast to settle does: its bandwidth still counts."""
         outcome = self.sequence(period, wide)
-        if not outcome.locked:
+        if not (outcome.locked or (reached and outcome.fail == "lock")):
             return None
         k, inv = outcome.taps, outcome.inv
         start = self.line.delay(k, 0.0) + inv * period / 2

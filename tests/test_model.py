@@ -239,6 +239,17 @@ def test_dll_lock_at_400_mhz():
     assert cycles == sequence.reference_cycles(out.edges, 8)
 
 
+def test_lock_point_reached_by_a_loop_too_fast_to_lock():
+    # kcp ten times the usual: beta at 8 taps is 0.8, FINE never locks, yet the codes it
+    # reached and their gain are still given when asked for
+    dll = Dll(linear_line(), loop.Pump(4e8, 4e8), Window(1.375 * 229 * PS), COUNTS)
+    assert not dll.sequence(2.5e-9).locked
+    assert dll.lock_point(2.5e-9) is None
+    k, inv, vd, gain, m = dll.lock_point(2.5e-9, reached=True)
+    assert (k, inv) == (8, 0)
+    assert dll.beta(k, vd) == pytest.approx(4e8 * 8 * 250 * PS)
+
+
 def test_line_with_the_wrong_sign_raises():
     vd = np.linspace(0.45, -0.45, 7)
     with pytest.raises(FitError, match="does not fall"):
