@@ -74,28 +74,30 @@ Schematic blocks, model figures, branch model, 2026-12-21.
 - tt: the model part of `signoff sim signoff/impasta.toml compare --corner tt` at commit
   8b3e093. That taps deck ramped vd in before each transient and read the line only 4.3 ns
   later, before the control buffer had settled (D_16 at vd = -0.15 V read 4,699 ps against
-  about 4,890 ps settled), so its delays at the span's ends are some 4 % short.
+  4,906 ps read settled in the fault check's run at tt, whose patch touches only the loop
+  capacitors), so its delays away from the centre are up to 4 % short.
 - ss: the model part of `signoff sim signoff/impasta.toml compare --corner ss` at commit
   cd64d22 (taps in one transient, 12 ns of settling a point; pump fit on 24 cycles a half).
-- ff: `signoff sim signoff/impasta.toml model --corner ff` at commit 0be7d29. FF_RESULT
+- ff: `signoff sim signoff/impasta.toml model --corner ff` at commit 0be7d29, 28.9 CPU
+  minutes, just under the 30 allowed a run.
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
-| Icp (uA) | 40.2 | 40.1 | FF_ICP |
-| up/dn mismatch (%) | -17.1 | -13.3 | FF_MIS |
-| pump drift as an edge error (ps) | 19.5 | 19.3 | FF_DRIFT |
-| dead zone (ps; smallest error sampled) | 0 (0.8) | 0 (19.5) | FF_DZ |
-| loop capacitor C (pF) | 2.00 | 2.24 | FF_C |
-| td_c (ps) | 209 | 224 | FF_TDC |
-| 250 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 8, 1, 8, 2439, 0.106, 1 | 7, 1, 2, 2121, 0.081, 1 | FF_250 |
-| 400 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 5, 1, 105, 1150, 0.050, 1 | 10, 0, 62, 2740, 0.105, 1 | FF_400 |
-| 500 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 8, 0, 8, 2439, 0.106, 1 | 7, 0, 2, 2121, 0.081, 1 | FF_500 |
-| lock time, 250 MHz (cycles; row <= 1,500) | 664 | 608 | FF_L250 |
-| lock time, 500 MHz (cycles; row <= 1,500) | 664 | 608 | FF_L500 |
-| lock time, fallback at 250 MHz (cycles) | 320 | 320 | FF_LFB |
-| longest lock over 250-500 MHz (cycles) | 776 | 776 | FF_LMAX |
-| largest bandwidth / f_ref over 250-500 MHz (row <= 0.1) | 0.047 | 0.029 | FF_BW |
-| steepest point of the span at 16 taps, bandwidth / f_ref | 0.055 | 0.039 | FF_BWS |
+| Icp (uA) | 40.2 | 40.1 | 42.7 |
+| up/dn mismatch (%) | -17.1 | -13.3 | 4.6 |
+| pump drift as an edge error (ps) | 19.5 | 19.3 | 0.4 |
+| dead zone (ps; smallest error sampled) | 0 (0.8) | 0 (19.5) | 16.9 (0.1) |
+| loop capacitor C (pF) | 2.00 | 2.24 | 1.77 |
+| td_c (ps) | 209 | 224 | 200 |
+| 250 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 8, 1, 8, 2439, 0.106, 1 | 7, 1, 2, 2121, 0.081, 1 | 9, 1, 24, 3792, 0.187, 1 |
+| 400 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 5, 1, 105, 1150, 0.050, 1 | 10, 0, 62, 2740, 0.105, 1 | 5, 1, 21, 2158, 0.107, 1 |
+| 500 MHz: taps, inv, vd (mV), K_k (ps/V), beta, m | 8, 0, 8, 2439, 0.106, 1 | 7, 0, 2, 2121, 0.081, 1 | 9, 0, 24, 3792, 0.187, 2 |
+| lock time, 250 MHz (cycles; row <= 1,500) | 664 | 608 | 720 |
+| lock time, 500 MHz (cycles; row <= 1,500) | 664 | 608 | 720 |
+| lock time, fallback at 250 MHz (cycles) | 320 | 320 | 320 |
+| longest lock over 250-500 MHz (cycles) | 776 | 776 | 776 |
+| largest bandwidth / f_ref over 250-500 MHz (row <= 0.1) | 0.047 | 0.029 | 0.083 |
+| steepest point of the span at 16 taps, bandwidth / f_ref | 0.055 | 0.039 | 0.087 |
 
 The 250 and 500 MHz sequences are the same one, since both need 2 ns of path (half a 250 MHz
 period with the inversion on). The largest bandwidth comes from fallback at 250 MHz (16 taps,

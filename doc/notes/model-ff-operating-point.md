@@ -34,3 +34,10 @@ first ext_clk edge 12 ns after vd reached it (4.6 time constants), and the reade
 bench if int_clk's edge comes after vd moves on. The pump deck, which starts centred, takes
 the same `.nodeset`, and its twin capacitor a 1 Tohm path to ground: the floating node had
 sent its operating point to the transient operating point.
+
+**Result.** The next ff run with a longer first point (20 ns of settling) still read every
+tap's delay longer at +0.45 V than at +0.3 V (D_16 2,145 against 2,123 ps; tap 2 by 3 ps),
+so the turn is the circuit's and not the reading's. The bench now leaves such a span end out
+of the model's span and says so. With that, `signoff sim signoff/impasta.toml model --corner
+ff` (commit 0be7d29, 28.9 CPU minutes) gave lock_cycles_250 = lock_cycles_500 = 720 and
+bw_ratio_max = 0.083 (model figures on schematic blocks).

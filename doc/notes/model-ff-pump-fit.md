@@ -25,3 +25,11 @@ what differs in the bench's run (40 cycles, both halves in one ngspice session).
 **Next.** Rerun at ff with its own output folder (`--out build/signoff/model_ff`), print the
 cycles' errors and vd changes, and keep only cycles with |e| under T/4 in the fit if the
 pairing folds.
+
+**Later** (`signoff sim signoff/impasta.toml model --corner ff`, branch model, 2026-12-21,
+commit 0be7d29). The pump deck's log at tt showed why its operating point was fragile: the
+twin capacitor's node ct had no DC path, so every stepping method failed on a singular
+matrix and the operating point fell through to the transient one. With a 1 Tohm path on ct
+and the centred core's `.nodeset`, the ff fit gave kcp up 4.94e7 V/s and dn 4.72e7 V/s
+(mismatch +4.6 %), a drift of 22 uV a cycle and a dead zone of 16.9 ps. The first reading
+above (a wrong start from the transient operating point) fits, but was not proven.
