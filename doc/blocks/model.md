@@ -153,6 +153,17 @@ have.
 
 ![compare at ss](../plots/compare_ss.png)
 
+## Planted fault
+
+`tests/faults/cp_loop_cap_small.patch` draws the pump's loop capacitors at the dummy holding
+capacitors' 16 x 16 um, about a quarter of their 2 pF (fault `circuit_model`, row
+`loop_bw`). With it, the model bench at tt (commit 7fef5bb applied to a scratch copy,
+`signoff sim signoff/impasta.toml model --corner tt`, 14.0 CPU minutes) fitted kcp at
+1.4e8 to 1.6e8 V/s and gave bw_ratio_max = 0.188, so the row fails. Fallback at 250 MHz then
+reached FINE with beta 1.18 and never locked. Before commit 7fef5bb the bandwidth counted only
+lock points where the loop locked, so that point dropped out and the row read 0.089 and
+passed. It now counts every point where FINE starts.
+
 ## Not in the model
 
 - Element noise and the line's random jitter (row `rj_line`, stretch): not fitted yet; the
