@@ -30,14 +30,14 @@ PUMP_ARMING = 3
 TWIN_CURRENT = 40e-6
 WINDOW_RATIO = 1.375      # W / td_c: the middle of the window's budget, 1.25..1.5
 STEPS = 100
-# The taps deck's steps of vd: a ramp, then the control buffer's settling (its time constant
-# is about 2.6 ns at tt: a vd step read on the next ext_clk edges still moved D_16 by 100 ps),
-# then one edge followed through the line's longest path
+# Each step of vd in the taps deck is a ramp, the control buffer's settling and one edge
+# followed through the line's longest path. The buffer settles with a time constant of about
+# 2.6 ns at tt, and a point read on the next ext_clk edges was still 100 ps off in D_16.
 RAMP = 0.5e-9
 SETTLE = 12e-9
 PATH = 9.5e-9
-# The first step, 0 to +0.45 V, is the largest, and the line's first cycles of switching drift
-# by 10 to 40 ps: the first point waits longer (at ff it read 26 ps long at 12 ns)
+# The first step, 0 to +0.45 V, is the largest, and the line's delays drift by 10 to 40 ps over
+# its first cycles of switching, so the first point waits longer
 WARM = 8e-9
 
 
@@ -209,8 +209,8 @@ def pump_deck(c, line, initial, cycles=PUMP_CYCLES):
             + f"vpd_en pd_en 0 {step.format(a='0', b=f'{c.vdd:.4f}')}\n"
             # twin of one loop capacitor, charged by a known current from 1 to 9 ns
             + "xtwin ct 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33\n"
-            # a DC path for the operating point, which found ct floating and fell through to
-            # the transient operating point; it takes 0.2 pA of the 40 uA
+            # A DC path for the operating point, which found ct floating and fell through to
+            # the transient operating point. It takes 0.2 pA of the 40 uA.
             + "rtwin ct 0 1T\n"
             + f"itwin 0 ct pwl(0 0 1n 0 1.01n {TWIN_CURRENT:g} 9n {TWIN_CURRENT:g} 9.01n 0)\n"
             + initial
@@ -305,8 +305,8 @@ SETTLE_WINDOW = 16
 RESPONSE_CYCLES = 40
 EDGE = 50e-12
 ALIGN = 5e-12
-# The closed loop is read to a tenth of its 100 ps step; the charge tolerance ten times the
-# default halves its timepoints (doc/notes/sim-budget.md).
+# The closed loop is read to a tenth of its 100 ps step, so the charge tolerance of the lock
+# runs serves, at half the timepoints (doc/notes/sim-budget.md)
 COMPARE_OPTIONS = deck.OPTIONS + ".options chgtol=1e-13\n"
 
 
