@@ -1,0 +1,231 @@
+"""Tests of the model bench's deck pieces and readers on known inputs."""
+
+import re
+
+import numpy as np
+import pytest
+
+import deck
+import model_bench
+from model.path import FitError
+
+PS = 1e-12
+NS = 1e-9
+
+CORE = """* dll_core: the analog blocks wired together
+.subckt dll_core ext_clk int_clk inv vdd vss
+xrx ext_clk inv ib_rx rx_p rx_n vdd vss dll_rx
+xpd ext_clk int_clk pd_en up upb dn dnb vdd vss dll_pd
+xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd vss dll_window
+.ends dll_core
+"""
+
+
+class Stub:
+    vdd = 1.8
+
+
+def write_core(tmp_path, text):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "dll_core.spice").write_text(text)
+
+
+# compare: the PD's ref on a port of its own
+
+def test_split_core_renames_only_the_pd_ref(tmp_path, monkeypatch):
+    write_core(tmp_path, CORE)
+    monkeypatch.setattr(deck, "ROOT", str(tmp_path))
+    text = model_bench.split_core()
+    assert ".subckt dll_core_pd_ref pd_ref ext_clk int_clk inv vdd vss" in text
+    assert "\nxpd pd_ref int_clk pd_en" in text
+    assert "\nxrx ext_clk inv" in text
+    assert "\nxwin ext_clk int_clk" in text
+    assert text.rstrip().endswith(".ends dll_core_pd_ref")
+    assert len(text.splitlines()) == len(CORE.splitlines())
+
+
+def test_split_core_on_the_project_core():
+    text = model_bench.split_core()
+    pd = [line for line in text.splitlines() if line.startswith("xpd ")]
+    assert pd and pd[0].split()[1:3] == ["pd_ref", "int_clk"]
+    assert len(re.findall(r"\bpd_ref\b", text)) == 2
+
+
+@pytest.mark.parametrize("garbled", [
+    CORE.replace("xpd ext_clk", "xpd refclk"),
+    CORE + CORE,
+    CORE.replace(".subckt dll_core ext_clk", ".subckt dll_core int_clk ext_clk"),
+])
+def test_split_core_refuses_a_changed_core(tmp_path, monkeypatch, garbled):
+    write_core(tmp_path, garbled)
+    monkeypatch.setattr(deck, "ROOT", str(tmp_path))
+    with pytest.raises(FitError, match="PD's instance"):
+        model_bench.split_core()
+
+
+@pytest.mark.parametrize("m", [1, 2])
+def test_compare_edges_step_only_the_ref_and_then_the_frequency(m):
+    ext, ref, start, step, freq = model_bench.compare_edges(m)
+    T, T2 = 1 / 400e6, 1 / 416e6
+    assert start == m + 3
+    assert step - start == model_bench.SETTLE_CYCLES
+    assert freq - step == model_bench.RESPONSE_CYCLES
+    assert ext.size == freq + model_bench.RESPONSE_CYCLES + 2
+    assert ext[0] == pytest.approx(T / 2)
+    assert np.diff(ext[:freq + 1]) == pytest.approx(np.full(freq, T))
+    assert np.diff(ext[freq:]) == pytest.approx(np.full(ext.size - freq - 1, T2))
+    assert ref[:step] == pytest.approx(ext[:step], abs=1e-18)
+    assert ref[step:] - ext[step:] == pytest.approx(np.full(ext.size - step, 100 * PS))
+
+
+def test_pwl_clock_is_high_half_of_each_cycle():
+    rises = np.array([1, 3.5, 6, 8.4]) * NS
+    text = model_bench.pwl_clock("pd_ref", Stub(), rises, 2.4 * NS)
+    source, driver = text.splitlines()
+    assert driver == "xdrv_pd_ref pd_ref_src pd_ref vdd 0 bench_driver"
+    values = [float(x) for x in re.search(r"pwl\((.*)\)", source).group(1).split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(t) > 0)
+    rise_at = t[1:][(v[1:] == 1.8) & (v[:-1] == 0)]
+    fall_at = t[1:][(v[1:] == 0) & (v[:-1] == 1.8)]
+    assert rise_at == pytest.approx(rises + 50 * PS)
+    assert fall_at == pytest.approx(rises + np.array([1.25, 1.25, 1.2, 1.2]) * NS + 50 * PS)
+
+
+# the taps deck's start
+
+PRINTED = """Node                                   Voltage
+xcore.vcm = 8.4023022357e-01
+xcore.vcp_p = 8.40e-01
+xcore.vcp_n = 8.41e-01
+xcore.xbias.xrb3.t2 = 1.2e+00
+xcore.xline.x1#dbody = 0.5
+ext_clk = 0.000000e+00
+"""
+
+
+def test_nodeset_keeps_the_core_less_the_pump_outputs():
+    text = model_bench.nodeset(PRINTED)
+    assert text.splitlines() == [".nodeset", "+ v(xcore.vcm)=0.84023", "+ v(xcore.xbias.xrb3.t2)=1.2"]
+
+
+def test_nodeset_without_vcm_is_an_error():
+    with pytest.raises(FitError, match="no vcm"):
+        model_bench.nodeset(PRINTED.replace("xcore.vcm", "xcore.vcmx"))
+
+
+class Wave:
+    """A wrdata result held in memory: `time` and the vectors by name."""
+
+    def __init__(self, time, vectors):
+        self.time = time
+        self.vectors = vectors
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+def pulses(t, rises, width=0.3 * NS, low=0.0, high=1.8):
+    """A signal high for `width` after each of `rises`, with 10 ps edges."""
+    v = np.full(t.size, low)
+    for r in rises:
+        v = np.maximum(v, low + (high - low) * np.clip(np.minimum(t - r, r + width - t) / (10 * PS) + 0.5, 0, 1))
+    return v
+
+
+def taps_wave(delay, vd_of):
+    """The taps deck's waveform for a path whose delay to tap k is delay(k, vd) at the vd of
+    the ext_clk edge entering it; int_clk 100 ps after tap 16."""
+    t = np.arange(0, model_bench.segments()[-1][2], 5 * PS)
+    ext = 1 * NS + 2 * NS * np.arange(90)
+    ext = ext[ext < model_bench.segments()[-1][2] - 4 * NS]
+    vectors = {"ext_clk": pulses(t, ext)}
+    vds = np.array([vd_of(e) for e in ext])
+    for k in range(1, 17):
+        rises = ext + np.array([delay(k, v) for v in vds])
+        vectors[f"xcore.t{k}_p"] = pulses(t, rises, low=-0.2, high=0.2)
+        vectors[f"xcore.t{k}_n"] = np.zeros(t.size)
+    vectors["int_clk"] = pulses(t, ext + np.array([delay(16, v) for v in vds]) + 100 * PS)
+    level = np.array([vd_of(x) for x in t])
+    vectors["xcore.vcp_p"] = 0.8 + level / 2
+    vectors["xcore.vcp_n"] = 0.8 - level / 2
+    return Wave(t, vectors)
+
+
+def held_vd(time):
+    """vd as the taps deck holds it, ramps taken at their ends."""
+    vd = 0.0
+    for (start, _, _), point in zip(model_bench.segments(), model_bench.VD_POINTS):
+        if time >= start + model_bench.RAMP:
+            vd = point
+    return vd
+
+
+class Corner:
+    vdd = 1.8
+    dir = "/nonexistent"
+    name = "test"
+
+    def includes(self):
+        return ""
+
+
+def test_read_taps_takes_each_point_after_its_settling(monkeypatch):
+    delay = lambda k, vd: 450 * PS + k * (200 * PS - 150 * PS * vd)
+    monkeypatch.setattr(model_bench.measure, "read_wrdata", lambda path: taps_wave(delay, held_vd))
+    rows = model_bench.read_taps(Corner())
+    assert [r[1] for r in rows] == pytest.approx(model_bench.VD_POINTS)
+    for (delays, start, end), vd in zip(rows, model_bench.VD_POINTS):
+        assert start == end
+        for k in (1, 8, 16):
+            assert delays[k] == pytest.approx(delay(k, vd) + 100 * PS, abs=3 * PS)
+
+
+def test_read_taps_refuses_an_edge_that_outlives_its_point(monkeypatch):
+    slow = lambda k, vd: 450 * PS + k * 600 * PS
+    monkeypatch.setattr(model_bench.measure, "read_wrdata", lambda path: taps_wave(slow, held_vd))
+    with pytest.raises(FitError, match="after vd moves on"):
+        model_bench.read_taps(Corner())
+
+
+def test_taps_deck_holds_each_point_for_a_segment():
+    text = model_bench.taps_deck(Corner(), ".nodeset\n+ v(xcore.vcm)=0.8\n")
+    source = [line for line in text.splitlines() if line.startswith("vhold_p ")][0]
+    values = [float(x) for x in re.search(r"pwl\((.*)\)", source).group(1).split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(t) > 0)
+    parts = model_bench.segments()
+    assert parts[1][1] - parts[1][0] == pytest.approx(model_bench.RAMP + model_bench.SETTLE)
+    assert parts[0][1] - parts[0][0] > parts[1][1] - parts[1][0]
+    for (start, read, moves), vd in zip(parts, model_bench.VD_POINTS):
+        assert np.interp(read, t, v) == pytest.approx(vd / 2)
+        assert np.interp(moves - 1 * PS, t, v) == pytest.approx(vd / 2)
+    assert "\n.nodeset\n" in text and ".options method=trap\n" in text
+
+
+def table(points, rise_at=None, by=3 * PS):
+    """Rows as read_taps gives them for a line falling with vd, tap k's delay raised by `by`
+    at the point `rise_at`."""
+    rows = []
+    for i, vd in enumerate(points):
+        delays = {k: 450 * PS + k * (200 * PS - 150 * PS * vd) for k in range(1, 17)}
+        if i == rise_at:
+            delays = {k: d + k * 150 * PS * 0.15 + by for k, d in delays.items()}
+        rows.append((delays, vd, vd))
+    return rows
+
+
+def test_falling_keeps_a_monotone_table():
+    assert model_bench.falling(table(model_bench.VD_POINTS)) == list(range(7))
+
+
+@pytest.mark.parametrize("end, kept", [(0, [1, 2, 3, 4, 5, 6]), (6, [0, 1, 2, 3, 4, 5])])
+def test_falling_leaves_out_an_end_where_the_delay_turns(end, kept):
+    # the end point's delay a few ps above its neighbour's, the fast end (+0.45 V) or the slow
+    rows = table(model_bench.VD_POINTS, rise_at=end, by=3 * PS if end == 0 else -80 * PS)
+    assert model_bench.falling(rows) == kept
+
+
+def test_falling_leaves_a_break_inside_the_span_to_the_line():
+    rows = table(model_bench.VD_POINTS, rise_at=3, by=40 * PS)
+    assert model_bench.falling(rows) == list(range(7))
