@@ -40,6 +40,24 @@ XML4 out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.
 .ends dll_window_c2l
 
 * ------------------------------------------------------------------------------------------
+* dll_window_cbuf: CML buffer ahead of each l2c, two in a row, 25 uA each with the c2l's
+* quarter-cell loads. The l2c's delay grows with its input's slope, and the replica cell's
+* output is about twice as slow as the c2l's and swings 0.43..0.50 V over the corners: fed
+* straight in, e2's converter ran 27 ps ahead of e0's at ff and 36 ps behind at ss. Two gain
+* stages give every converter the same edge. Pair lvt W = 4 (the line cell's input pair):
+* full steering within about 0.15 V of input, and the replica cell sees a line cell's load.
+* ------------------------------------------------------------------------------------------
+.subckt dll_window_cbuf in_p in_n out_p out_n ib vbp vdd vss
+XM1 out_n in_p t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 out_p in_n t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT t ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XML1 out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2 out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML3 out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML4 out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends dll_window_cbuf
+
+* ------------------------------------------------------------------------------------------
 * dll_window_l2c: CML to CMOS at 30 uA. lvt source followers (5 uA each) take the common mode
 * from vdd - 0.2 V down by one Vgs, so the nmos pair (20 uA) stays in saturation under its
 * pmos mirror; o rises with in_p; INV (minimum) then INV (4x, for the pin load of c0) to y.
@@ -103,10 +121,15 @@ Xqb rn q qb vdd vss dll_window_nand2
 * the block
 * ------------------------------------------------------------------------------------------
 .subckt dll_window ext int vctrl vctrlb ib clr early late lag lead alive vdd vss
-+ cw=2.9 ng=2 wsd=3 wsc=2.6 wd0n=5.6 wd0p=10 wd2n=5.5 wd2p=7.6 wd1n=0.5 wd1p=2.5
++ cw=3.35 ng=2 wsd=3 wsc=2.6 wd0n=5.6 wd0p=10 wd2n=5.5 wd2p=7.6 wd1n=0.5 wd1p=2.5
 * the line's replica bias: its diode on ib is this block's reference device, every current
 * here is mirrored from it, and its vbp biases the replica cell and every CML load here
 Xrb ib vbp vdd vss dll_replica_bias
+* bias decoupling: every converter's tail and load hangs on ib and vbp, and without these the
+* int path's edges kicked them while ext's edges were in flight, which moved W by 26 ps and
+* early's zero by 15 ps at ff (window bench)
+XCib ib vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * input converters, identical
 Xce ext ext_p ext_n ib vbp vdd vss dll_window_c2l
@@ -114,9 +137,13 @@ Xci int int_p int_n ib vbp vdd vss dll_window_c2l
 
 * ext side: direct, and through the line's own cell (extClkD), so that W tracks td_c. The line
 * bench reads e0 and e2: keep those nodes.
-Xle0 ext_p ext_n e0 ib vdd vss dll_window_l2c
+Xbe0a ext_p ext_n ea_p ea_n ib vbp vdd vss dll_window_cbuf
+Xbe0b ea_p ea_n eb_p eb_n ib vbp vdd vss dll_window_cbuf
+Xle0 eb_p eb_n e0 ib vdd vss dll_window_l2c
 Xcw ext_p ext_n ew_p ew_n vctrl vctrlb vbp vdd vss dll_delay_cell
-Xle2 ew_p ew_n e2 ib vdd vss dll_window_l2c
+Xbe2a ew_p ew_n wa_p wa_n ib vbp vdd vss dll_window_cbuf
+Xbe2b wa_p wa_n wb_p wb_n ib vbp vdd vss dll_window_cbuf
+Xle2 wb_p wb_n e2 ib vdd vss dll_window_l2c
 * added load on the replica cell: W = 1.25..1.5 td_c
 XCw1 ew_p vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 XCw2 ew_n vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
@@ -125,7 +152,9 @@ XGw2 vss ew_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=
 
 * int side: direct, and a dummy of the replica cell's input (its input pair on a small tail,
 * drains on vdd), so int_p/n carry about the load of ext_p/n at a fifth of the cell's current
-Xli0 int_p int_n c0 ib vdd vss dll_window_l2c
+Xbi0a int_p int_n ca_p ca_n ib vbp vdd vss dll_window_cbuf
+Xbi0b ca_p ca_n cb_p cb_n ib vbp vdd vss dll_window_cbuf
+Xli0 cb_p cb_n c0 ib vdd vss dll_window_l2c
 XDM1 vdd int_p dms vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDM2 vdd int_n dms vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDMT dms vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
