@@ -13,28 +13,36 @@ from measure import figure, note             # noqa: E402
 
 # The sweep. int_clk comes from the output buffer, so its edge can only move against ext_clk's
 # through ext_clk's period: int's edge from ext edge n meets ext edge n + m (m whole periods of
-# line latency), and t_e = D - (T_n + ... + T_n+m-1). Each period is set to (D - target) / m
-# with the target t_e growing by STEP a cycle, at one tap count and Vctrl centred. Three
-# stretches with jumps between: around zero (early, lag, lead), around W (late, and td_c), both
-# with pd_en low, then around zero again with the PD on. The PD's pulses reach the pump, which
-# centre holds only through its switch's resistance, so they move vd and the line's delay: the
-# loop closes and holds t_e wherever it starts. The PD runs last, on its own stretch, which
-# steps PD_STEP a cycle so that t_e crosses the PD's zero before vd can follow.
+# line latency), and t_e = D - (T_n + ... + T_n+m-1). Each period is set to (D - target) / m,
+# at one tap count and Vctrl centred. Three stretches with jumps between: around zero (early,
+# lag, lead), around W (late, and td_c), both with pd_en low, then around zero again with the
+# PD on. The PD's pulses reach the pump, which centre holds only through its switch's
+# resistance, so they move vd and the line's delay: the loop closes and holds t_e wherever it
+# starts. The PD runs last, on its own stretch, which steps PD_STEP a cycle so that t_e crosses
+# the PD's zero before vd can follow.
 F_NOMINAL = 400e6
-# The line's delay at the sweep's periods comes out up to 75 ps longer than the pre-run's at
-# 400 MHz (t_e above its target), so each stretch reaches that much lower than its thresholds.
-ZERO_SPAN = (-240e-12, 170e-12)   # lead's and lag's thresholds are read out to +-160 ps
-W_SPAN = (0.9, 1.65)          # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
-PD_SPAN = (-150e-12, 150e-12)
-STEP = 10e-12                 # one run stays under 15 CPU minutes at ff (8 ps took 16.6)
+# The pre-run selects a middle tap count, so that int_clk lands near ext_clk as it does in the
+# sweep. With 16 taps it landed about 1 ns after ext_clk, and the line's delay at the sweep's
+# tap count then came out 25-75 ps longer than the pre-run's (the window's and the PD's edges
+# couple into the line's bias when they coincide with its own), which the stretches had to
+# cover. The offset left is about 10 ps, so each stretch covers its thresholds' bands by 10 ps.
+PRE_TAPS = 11
+# Around zero, STEP a cycle across each threshold's band (lead's and lag's 120-160 ps, early's
+# the PD's zero +-20 ps) and coarse steps of at most GAP_STEP between them: one run stays
+# under 10 CPU minutes at ff (-240..+170 ps at 10 ps a cycle took 14.1).
+ZERO_WINDOWS = ((-170e-12, -110e-12), (-45e-12, 25e-12), (110e-12, 170e-12))
+GAP_STEP = 25e-12
+W_SPAN = (1.2, 1.55)          # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
+PD_SPAN = (-75e-12, 25e-12)
+STEP = 10e-12
 PD_STEP = 25e-12              # faster than the pump's pull can follow
-SETTLE = 8                    # cycles at the first target while the line fills and clr is high
+SETTLE = 3                    # cycles at the first target while the line fills and clr is high
 SKIP = 3                      # cycles read after a jump, while the line settles
-PRE_CYCLES = 12               # the pre-run's, at 400 MHz
-ARM = 4                       # more cycles after pd_en rises, while the PD arms
+PRE_CYCLES = 6                # the pre-run's, at 400 MHz; the line has settled from the fifth edge
+ARM = 1                       # one more cycle after pd_en rises, while the PD arms
 PERIOD_BAND = (2.2e-9, 2.8e-9)  # the sweep's mean period is picked inside this band
 EDGE = 50e-12                 # the source's edges, into the two-inverter driver
-STEPS = 50                    # longest time step T / 50
+STEPS = 100                   # longest time step T / 100
 LOAD = 5e-15                  # a synchroniser flop's input and its wire, on each sampler output
 TAPS = range(1, 17)
 MIN_TAPS = 5
@@ -85,20 +93,20 @@ def tap_nodes(k):
 
 
 def pre_deck(c):
-    """16 taps at 400 MHz, open loop: the delay of every tap count, and td_c."""
+    """PRE_TAPS taps at 400 MHz, open loop: the delay of every tap count, and td_c."""
     T = 1 / F_NOMINAL
     n = PRE_CYCLES
     rises = [T * (i + 1) for i in range(n)]
     saved = ["ext_clk", "int_clk"] + [x for k in TAPS for x in tap_nodes(k)]
     clr = deck.level("clr", c.vdd, 0)
-    return core_deck(c, "pre-run: 16 taps at 400 MHz", 16, rises, [T] * n, 0, clr, saved,
-                     T * (n + 1), "pre.txt")
+    return core_deck(c, f"pre-run: {PRE_TAPS} taps at 400 MHz", PRE_TAPS, rises, [T] * n, 0, clr,
+                     saved, T * (n + 1), "pre.txt")
 
 
 def read_pre(path, vdd):
     """(D[k] for k = 1..16, td_c), in s, from the pre-run's last ext_clk edge that reaches
-    int_clk. The first edges through the line come out some 70 ps early at 16 taps, while
-    the line's bias settles from its operating point."""
+    int_clk and tap 16. The first edges through the line come out some 70 ps early at 16 taps,
+    while the line's bias settles from its operating point."""
     w = measure.read_wrdata(path)
     t = w.time
     ext = measure.edges(t, w["ext_clk"], vdd / 2, "rise", hysteresis=0.2 * vdd)
@@ -107,27 +115,42 @@ def read_pre(path, vdd):
     for k in TAPS:
         diff = w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"]
         tap[k] = measure.edges(t, diff, 0.0, "rise", hysteresis=0.1)
-    return delays(ext, out, tap, n=min(out.size, tap[16].size) - 1)
+    return delays(ext, out, tap, n=min(out.size, tap[16].size) - 1, selected=PRE_TAPS)
 
 
-def delays(ext, out, tap, n=1):
+def delays(ext, out, tap, n=1, selected=16):
     """The line started from its operating point, so the n-th rising edge of every tap and of
-    int_clk belongs to ext_clk's n-th: D[k] = tap k's edge - ext's + (int_clk's - tap 16's)."""
+    int_clk belongs to ext_clk's n-th: D[k] = tap k's edge - ext's + (int_clk's - the selected
+    tap's), the mux and output buffer's delay being the same from every tap."""
     for name, e in [("ext_clk", ext), ("int_clk", out)] + [(f"tap {k}", tap[k]) for k in TAPS]:
         if len(e) <= n:
             raise measure.MeasureError(f"pre-run: {name} has {len(e)} rising edges, {n + 1} needed")
-    after = out[n] - tap[16][n]
+    after = out[n] - tap[selected][n]
     D = np.array([tap[k][n] - ext[n] + after for k in TAPS])
     if (np.diff(D) <= 0).any() or after <= 0:
         raise measure.MeasureError("pre-run: tap delays do not grow along the line")
     return D, (D[15] - D[0]) / 15
 
 
+def zero_targets():
+    """The stretch around zero: STEP a cycle across each of ZERO_WINDOWS, and between two
+    windows the fewest equal steps of at most GAP_STEP."""
+    parts = []
+    for i, (low, high) in enumerate(ZERO_WINDOWS):
+        if i:
+            gap = low - ZERO_WINDOWS[i - 1][1]
+            steps = int(np.ceil(gap / GAP_STEP - 1e-9))
+            parts.append(ZERO_WINDOWS[i - 1][1] + gap * np.arange(1, steps) / steps)
+        parts.append(np.arange(low, high + STEP / 2, STEP))
+    return np.concatenate(parts)
+
+
 def targets(td_c):
     """The sweep's t_e, cycle by cycle (SETTLE cycles at the first, then the three stretches),
     and the index where each stretch starts."""
-    parts = [np.arange(ZERO_SPAN[0], ZERO_SPAN[1] + STEP / 2, STEP),
-             np.arange(W_SPAN[0] * td_c, W_SPAN[1] * td_c + STEP / 2, STEP),
+    parts = [zero_targets(),
+             np.concatenate([np.full(SKIP, W_SPAN[0] * td_c),
+                             np.arange(W_SPAN[0] * td_c, W_SPAN[1] * td_c + STEP / 2, STEP)]),
              np.concatenate([np.full(SKIP + ARM, PD_SPAN[0]),
                              np.arange(PD_SPAN[0], PD_SPAN[1] + PD_STEP / 2, PD_STEP)])]
     starts = np.cumsum([SETTLE] + [len(p) for p in parts[:-1]])
@@ -324,7 +347,7 @@ def cell_delay(t, w, start, end):
     n = min(t1.size, t16.size)
     t1, t16 = t1[:n], t16[:n]
     inside = (t1 > start) & (t16 < end)
-    if inside.sum() < 10:
+    if inside.sum() < 6:
         raise measure.MeasureError(f"{inside.sum()} tap 1 / tap 16 edge pairs in the sweep for td_c")
     td = (t16[inside] - t1[inside]) / 15
     if td.min() <= 0 or td.max() > 1.5 * td.min():

@@ -220,10 +220,26 @@ def test_schedule_lands_on_targets(m):
     ok = ~np.isnan(want)
     assert t_e[ok] == pytest.approx(want[ok], abs=1e-15)
     zero, late, pd = starts
-    for a, b, step in ((zero, late, STEP), (late, pd, STEP),
+    for a, b, step in ((late + window.SKIP, pd, STEP),
                        (pd + window.SKIP + window.ARM, target.size, window.PD_STEP)):
         steps = np.diff(t_e[a:b - m + 1])
         assert steps == pytest.approx(step, abs=1e-16)
+    steps = np.diff(t_e[zero:late - m + 1])
+    assert (steps > 0).all() and (steps <= window.GAP_STEP + 1e-16).all()
+
+
+def test_zero_targets_step_across_every_band():
+    t_e = window.zero_targets()
+    steps = np.diff(t_e)
+    assert (steps > 0).all() and steps.max() <= window.GAP_STEP + 1e-16
+    for low, high in window.ZERO_WINDOWS:
+        inside = (t_e >= low - 1e-16) & (t_e <= high + 1e-16)
+        assert t_e[inside][0] == pytest.approx(low, abs=1e-16)
+        assert t_e[inside][-1] == pytest.approx(high, abs=1e-16)
+        assert np.diff(t_e[inside]) == pytest.approx(STEP, abs=1e-16)
+    # lead's and lag's bands, 120-160 ps, and early's around zero lie inside the windows
+    for edge in (-160e-12, -120e-12, -20e-12, 20e-12, 120e-12, 160e-12):
+        assert any(low < edge < high for low, high in window.ZERO_WINDOWS)
 
 
 def test_read_sweep_m1():
@@ -248,7 +264,7 @@ def test_read_sweep_inverted_early():
 
 
 def test_read_sweep_missing_pd_pulse():
-    s = Synthetic(drop=[-6])          # a cycle of the stretch with the PD on
+    s = Synthetic(drop=[-2])          # a cycle of the stretch with the PD on, int late
     r = window.read_sweep(s.w, VDD, s.times)
     assert r["pd_min_width"] == 0.0
 
@@ -285,6 +301,20 @@ def test_delays_and_plan():
     assert m == 2 and taps == 16            # 4.98 ns: two periods of 2.43 ns
     taps, m = window.plan(D * 0.85, 130e-12)
     assert m == 1 and taps == 9             # 16 taps give 2.05 ns a period: one period, 2.53 ns
+
+
+def test_delays_from_a_middle_tap():
+    # int_clk from tap 11: the mux and buffer's delay is int_clk's edge less tap 11's
+    td, d0, after = 230e-12, 1.9e-9, 1.4e-9
+    ext = np.array([2.5e-9, 5e-9, 7.5e-9])
+    tap = {k: ext + d0 - after + k * td for k in window.TAPS}
+    out = tap[11] + after
+    D, td_c = window.delays(ext, out, tap, n=2, selected=11)
+    assert D == pytest.approx(d0 + np.arange(1, 17) * td, abs=1e-15)
+    assert td_c == pytest.approx(td, abs=1e-15)
+    # read against tap 16 instead, the same edges give every delay 5 cells short
+    D16, _ = window.delays(ext, out, tap, n=2, selected=16)
+    assert D16 == pytest.approx(D - 5 * td, abs=1e-15)
 
 
 def test_plan_no_fit():
