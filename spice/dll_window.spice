@@ -121,13 +121,13 @@ Xqb rn q qb vdd vss dll_window_nand2
 * the block
 * ------------------------------------------------------------------------------------------
 .subckt dll_window ext int vctrl vctrlb ib clr early late lag lead alive vdd vss
-+ cw=3.35 ng=2 wsd=3 wsc=2.6 wd0n=5.6 wd0p=10 wd2n=5.5 wd2p=7.6 wd1n=0.5 wd1p=2.5
++ cw=3.2 ng=2 wsd=3 wsc=2.6 wd0n=5.6 wd0p=10 wd2n=5.5 wd2p=7.6 wd1n=0.5 wd1p=2.5
 * the line's replica bias: its diode on ib is this block's reference device, every current
 * here is mirrored from it, and its vbp biases the replica cell and every CML load here
 Xrb ib vbp vdd vss dll_replica_bias
-* bias decoupling: every converter's tail and load hangs on ib and vbp, and without these the
-* int path's edges kicked them while ext's edges were in flight, which moved W by 26 ps and
-* early's zero by 15 ps at ff (window bench)
+* bias decoupling: every converter's tail and load hangs on ib and vbp, so the int path's
+* edges would kick them while ext's are in flight (adding these moved W by 26 ps and early's
+* zero by 15 ps at ff, window bench)
 XCib ib vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
