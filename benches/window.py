@@ -24,16 +24,16 @@ F_NOMINAL = 400e6
 # The pre-run selects a middle tap count, so that int_clk lands near ext_clk as it does in the
 # sweep. With 16 taps it landed about 1 ns after ext_clk, and the line's delay at the sweep's
 # tap count then came out 25-75 ps longer than the pre-run's (the window's and the PD's edges
-# couple into the line's bias when they coincide with its own), which the stretches had to
-# cover. The offset left is about 10 ps, so each stretch covers its thresholds' bands by 10 ps.
+# couple into the line's bias when they coincide with its own). With 11 taps t_e still lands
+# 30 ps below its targets at tt and within 10 ps of them at ss, so each stretch covers its
+# thresholds' bands by 35 ps.
 PRE_TAPS = 11
 # Around zero, STEP a cycle across each threshold's band (lead's and lag's 120-160 ps, early's
-# the PD's zero +-20 ps) and coarse steps of at most GAP_STEP between them: one run stays
-# under 10 CPU minutes at ff (-240..+170 ps at 10 ps a cycle took 14.1).
-ZERO_WINDOWS = ((-170e-12, -110e-12), (-45e-12, 25e-12), (110e-12, 170e-12))
+# the PD's zero +-20 ps) and coarse steps of at most GAP_STEP between them.
+ZERO_WINDOWS = ((-195e-12, -85e-12), (-70e-12, 45e-12), (85e-12, 195e-12))
 GAP_STEP = 25e-12
-W_SPAN = (1.2, 1.55)          # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
-PD_SPAN = (-75e-12, 25e-12)
+W_SPAN = (1.0, 1.7)           # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
+PD_SPAN = (-100e-12, 50e-12)
 STEP = 10e-12
 PD_STEP = 25e-12              # faster than the pump's pull can follow
 SETTLE = 3                    # cycles at the first target while the line fills and clr is high

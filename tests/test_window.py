@@ -235,7 +235,7 @@ def test_zero_targets_step_across_every_band():
     for low, high in window.ZERO_WINDOWS:
         inside = (t_e >= low - 1e-16) & (t_e <= high + 1e-16)
         assert t_e[inside][0] == pytest.approx(low, abs=1e-16)
-        assert t_e[inside][-1] == pytest.approx(high, abs=1e-16)
+        assert high - STEP < t_e[inside][-1] <= high + 1e-16
         assert np.diff(t_e[inside]) == pytest.approx(STEP, abs=1e-16)
     # lead's and lag's bands, 120-160 ps, and early's around zero lie inside the windows
     for edge in (-160e-12, -120e-12, -20e-12, 20e-12, 120e-12, 160e-12):
