@@ -93,10 +93,15 @@ def tune_deck(c, name, vcm, vd, options, nodeset):
 
 
 def read_path(c, name):
-    """One tuning transient: the receiver's delay, each tap's delay after the receiver, the
-    mux's and the output buffer's delays (all in s), and vctrl, vctrlb at the end."""
-    w = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
-    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+    """One tuning transient's path, read from its wrdata (path_delays)."""
+    return path_delays(measure.read_wrdata(os.path.join(c.dir, name + ".txt")), c.vdd, name)
+
+
+def path_delays(w, vdd, name):
+    """The receiver's delay, each tap's delay after the receiver, the mux's and the output
+    buffer's delays (all in s), read on ext_clk's edge READ_EDGE, and vctrl, vctrlb over the
+    last cycle."""
+    t, half, hyst = w.time, vdd / 2, 0.2 * vdd
 
     def after(signal, when, level=0.0, band=0.2 * SWING):
         found = measure.edges(t, signal, level, "rise", hysteresis=band)
@@ -364,14 +369,29 @@ def settle(c, tuned):
     mode = loop400.MODE_AUTO_RELOCK | (loop400.MODE_START_INV if needed <= T / 2 else 0)
     cpu = loop400.main_run(hybrid, mode, options=LOCK_OPTIONS)
     result = loop400.evaluate(hybrid, mode, cpu, prefix="settle_")
-    w = measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt"))
-    end = w.time >= w.time[-1] - 32 * T
-    vd = float((w["xcore.vcp_p"][end] - w["xcore.vcp_n"][end]).mean())
-    cm = float((w["xcore.vcp_p"][end] + w["xcore.vcp_n"][end]).mean() / 2)
+    vd, cm = pump_at_end(measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt")))
     start_inv = int(bool(mode & loop400.MODE_START_INV))
     figure("settle_inverted", int(result["inv"] != start_inv))
     return dict(taps=int(result["taps"]), inv=int(result["inv"]), vd=vd, cm=cm,
                 cpu=cpu, locked=result["locked"])
+
+
+def pump_at_end(w, cycles=32):
+    """The pump's vd and common mode, each the time-weighted mean over the run's last
+    `cycles` reference cycles."""
+    t = w.time
+    if t[-1] - t[0] < cycles * T:
+        raise measure.MeasureError(f"the run lasts {(t[-1] - t[0]) / T:.1f} cycles, under {cycles}")
+    p, n = np.asarray(w["xcore.vcp_p"], dtype=float), np.asarray(w["xcore.vcp_n"], dtype=float)
+    if not (np.isfinite(p).all() and np.isfinite(n).all()):
+        raise measure.MeasureError("the pump's voltages hold NaN or inf")
+    end = t >= t[-1] - cycles * T
+    tt = t[end]
+
+    def mean(v):
+        return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(tt)) / (tt[-1] - tt[0]))
+
+    return mean(p[end] - n[end]), mean((p[end] + n[end]) / 2)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -384,29 +404,47 @@ def ten_cycles(c, name, preset, steps, options, cycles, nodeset):
     run = inlock.Locked(c, name, T, preset, save=["lag", "lead"], steps=steps, options=options,
                         max_cycles=cycles, extra=nodeset)
     run.run_to(run.t_enable + (cycles + 0.5) * T)
-    w = run.waveforms()
-    half, hyst = c.vdd / 2, 0.2 * c.vdd
+    reading = held_cycles(run.waveforms(), run.t_enable, cycles, c.vdd, name)
+    return dict(reading, t_enable=run.t_enable, cpu=run.close())
+
+
+def held_cycles(w, t_enable, cycles, vdd, name):
+    """The first `cycles` ext_clk rising edges after t_enable, int_clk's rising edges, each
+    cycle's edge error (int_clk late positive, NaN where int_clk has no edge within half a
+    cycle) and lag and lead sampled half a cycle after each ext_clk edge."""
+    half, hyst = vdd / 2, 0.2 * vdd
     ext = measure.edges(w.time, w["ext_clk"], half, "rise", hyst)
     out = measure.edges(w.time, w["int_clk"], half, "rise", hyst)
-    ext = ext[ext > run.t_enable][:cycles]
+    ext = ext[ext > t_enable][:cycles]
     if ext.size != cycles:
         raise measure.MeasureError(f"{name}: {ext.size} ext_clk edges after pd_en rose, not {cycles}")
-    errors = measure.phase_error(ext, out, period=T, strict=False)
-    sample = np.minimum(np.searchsorted(w.time, ext + T / 2), w.time.size - 1)
+    if ext[-1] + T / 2 > w.time[-1]:
+        raise measure.MeasureError(f"{name}: the run ends before the last cycle's lag and lead are sampled")
+    errors = (measure.phase_error(ext, out, period=T, strict=False) if out.size
+              else np.full(cycles, np.nan))
+    sample = np.searchsorted(w.time, ext + T / 2)
     levels = {n: (w[n][sample] > half).astype(int) for n in ("lag", "lead")}
-    return dict(ext=ext, out=out, errors=errors, levels=levels, t_enable=run.t_enable,
-                cpu=run.close())
+    return dict(ext=ext, out=out, errors=errors, levels=levels)
+
+
+def path_at(paths, vd):
+    """The path's delay and its slope against vd (s/V) at vd, from a quadratic through the
+    tuning table's points (one delay for each of VD_POINTS)."""
+    paths = np.asarray(paths, dtype=float)
+    if paths.shape != (len(VD_POINTS),) or not np.isfinite(paths).all():
+        raise measure.MeasureError(f"{len(VD_POINTS)} finite path delays needed, one a table point")
+    if not math.isfinite(vd):
+        raise measure.MeasureError(f"vd must be finite (got {vd})")
+    path = np.polyfit(np.array(VD_POINTS), paths, 2)
+    return float(np.polyval(path, vd)), float(np.polyval(np.polyder(path), vd))
 
 
 def transistor(c, tuned, codes):
     k = codes["taps"]
-    vd_axis = np.array(VD_POINTS)
-    path = np.polyfit(vd_axis, tuned["paths"][:, k - 1], 2)
-    gain = float(np.polyval(np.polyder(path), codes["vd"]))
+    delay, gain = path_at(tuned["paths"][:, k - 1], codes["vd"])
     if gain >= 0:
         sys.exit(f"the path at {k} taps does not shorten as vd rises ({gain * 1e9:.1f} ps/mV)")
     step = START_OFFSET / -gain
-    delay = float(np.polyval(path, codes["vd"]))
     latency = math.ceil(delay / T)
     beta = 2 * inlock.ICP * abs(gain) / inlock.CLOOP
     figure("transistor_m", latency)

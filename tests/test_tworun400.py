@@ -1,0 +1,189 @@
+"""Tests of tworun400's readings on synthetic waveforms with known delays and edges."""
+
+import numpy as np
+import pytest
+
+import tworun400
+from measure import MeasureError, Waveforms
+
+VDD = 1.8
+T = tworun400.T
+STEP = 1e-12
+EDGE = 40e-12
+
+
+def ramp(t, rises, low, high, width=T / 2):
+    """Linear edges of EDGE between low and high, rising at each time in `rises`, high for `width`."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v += np.clip((t - r) / EDGE + 0.5, 0, 1) - np.clip((t - r - width) / EDGE + 0.5, 0, 1)
+    return low + (high - low) * np.clip(v, 0, 1)
+
+
+def pair(t, rises):
+    """A CML pair (0.4 V swing below VDD) crossing at each time in `rises`."""
+    p = ramp(t, rises, VDD - tworun400.SWING, VDD)
+    return p, 2 * VDD - tworun400.SWING - p
+
+
+# ---------------------------------------------------------------------------------------------
+# The tuning transient's path
+
+RX, CELL, FIRST, MUX, BUFFER = 60e-12, 230e-12, 222e-12, 170e-12, 215e-12
+
+
+def tuning_run(cell=CELL, skip=None, vctrl=0.99, vctrlb=1.08):
+    t = np.arange(0, 6 * T, STEP)
+    ext = T / 2 + T * np.arange(5)
+    w = {"time": t, "v(ext_clk)": ramp(t, ext, 0, VDD)}
+    rx = ext + RX
+    w["v(xcore.rx_p)"], w["v(xcore.rx_n)"] = pair(t, rx)
+    last = rx
+    for k in tworun400.TAPS:
+        last = last + (FIRST if k == 1 else cell)
+        w[f"v(xcore.t{k}_p)"], w[f"v(xcore.t{k}_n)"] = pair(t, [] if k == skip else last)
+    mux = last + MUX
+    w["v(xcore.mux_p)"], w["v(xcore.mux_n)"] = pair(t, mux)
+    w["v(int_clk)"] = ramp(t, mux + BUFFER, 0, VDD)
+    w["v(xcore.vctrl)"] = np.full_like(t, vctrl)
+    w["v(xcore.vctrlb)"] = np.full_like(t, vctrlb)
+    return Waveforms(w, "synthetic")
+
+
+def test_path_delays_known_path():
+    p = tworun400.path_delays(tuning_run(), VDD, "run")
+    assert p["rx"] == pytest.approx(RX, abs=0.5e-12)
+    expected = FIRST + CELL * np.arange(16)
+    assert p["taps"] == pytest.approx(expected, abs=0.5e-12)
+    assert p["mux"] == pytest.approx(MUX, abs=0.5e-12)
+    assert p["c2c"] == pytest.approx(BUFFER, abs=0.5e-12)
+    assert (p["vctrl"], p["vctrlb"]) == pytest.approx((0.99, 1.08))
+    td, a = tworun400.line_fit(p["taps"])
+    assert td == pytest.approx(CELL, abs=0.1e-12) and a == pytest.approx(FIRST - CELL, abs=1e-12)
+
+
+def test_path_delays_controls_not_swapped():
+    p = tworun400.path_delays(tuning_run(vctrl=0.9, vctrlb=1.2), VDD, "run")
+    assert p["vctrl"] == pytest.approx(0.9) and p["vctrlb"] == pytest.approx(1.2)
+
+
+def test_path_delays_cell_not_doubled():
+    slow = tworun400.path_delays(tuning_run(cell=2 * CELL), VDD, "run")
+    assert tworun400.line_fit(slow["taps"])[0] == pytest.approx(2 * CELL, abs=0.1e-12)
+
+
+def test_path_delays_missing_tap_edge():
+    with pytest.raises(MeasureError, match="no rising edge"):
+        tworun400.path_delays(tuning_run(skip=7), VDD, "run")
+
+
+def test_path_delays_missing_column():
+    w = tuning_run()
+    del w["v(xcore.t3_p)"]
+    with pytest.raises(MeasureError, match="no column"):
+        tworun400.path_delays(w, VDD, "run")
+
+
+# ---------------------------------------------------------------------------------------------
+# The ten held cycles
+
+T_ENABLE = 5 * T
+CYCLES = tworun400.CYCLES
+
+
+def held_run(errors, lag_cycle=None, lead_cycle=None, cycles=CYCLES, end=None):
+    """ext_clk from T/2 every T; int_clk offset by errors[i] on the i-th ext edge after T_ENABLE
+    (the earlier edges at the first error); lag or lead high for the given cycle only."""
+    end = end or T_ENABLE + (cycles + 1) * T
+    t = np.arange(0, end, STEP)
+    ext = T / 2 + T * np.arange(int(end / T) + 1)
+    after = ext > T_ENABLE
+    offset = np.full(ext.size, errors[0])
+    index = np.flatnonzero(after)[:len(errors)]
+    offset[index] = errors[:index.size]
+    w = {"time": t, "v(ext_clk)": ramp(t, ext, 0, VDD), "v(int_clk)": ramp(t, ext + offset, 0, VDD)}
+    first = np.flatnonzero(after)[0]
+    for name, cycle in (("lag", lag_cycle), ("lead", lead_cycle)):
+        v = np.zeros_like(t)
+        if cycle is not None:
+            v[(t > ext[first + cycle]) & (t < ext[first + cycle] + 0.8 * T)] = VDD
+        w[f"v({name})"] = v
+    return Waveforms(w, "synthetic")
+
+
+def test_held_cycles_known_errors_both_signs():
+    errors = np.linspace(-40e-12, 35e-12, CYCLES)
+    r = tworun400.held_cycles(held_run(errors), T_ENABLE, CYCLES, VDD, "run")
+    assert r["errors"] == pytest.approx(errors, abs=0.5e-12)
+    assert r["ext"].size == CYCLES and r["ext"][0] > T_ENABLE
+    assert not r["levels"]["lag"].any() and not r["levels"]["lead"].any()
+
+
+def test_held_cycles_int_clk_late_is_positive():
+    r = tworun400.held_cycles(held_run(np.full(CYCLES, 30e-12)), T_ENABLE, CYCLES, VDD, "run")
+    assert r["errors"] == pytest.approx(np.full(CYCLES, 30e-12), abs=0.5e-12)
+
+
+@pytest.mark.parametrize("which", ["lag", "lead"])
+def test_held_cycles_one_sampler_cycle(which):
+    r = tworun400.held_cycles(held_run(np.zeros(CYCLES), **{f"{which}_cycle": 3}), T_ENABLE,
+                              CYCLES, VDD, "run")
+    expected = np.zeros(CYCLES, dtype=int)
+    expected[3] = 1
+    assert (r["levels"][which] == expected).all()
+    other = "lead" if which == "lag" else "lag"
+    assert not r["levels"][other].any()
+
+
+def test_held_cycles_too_short():
+    with pytest.raises(MeasureError, match="ext_clk edges"):
+        tworun400.held_cycles(held_run(np.zeros(CYCLES), end=T_ENABLE + 6 * T), T_ENABLE,
+                              CYCLES, VDD, "run")
+
+
+def test_held_cycles_no_int_clk():
+    w = held_run(np.zeros(CYCLES))
+    w["v(int_clk)"] = np.zeros_like(w.time)
+    r = tworun400.held_cycles(w, T_ENABLE, CYCLES, VDD, "run")
+    assert np.isnan(r["errors"]).all()
+
+
+# ---------------------------------------------------------------------------------------------
+# The settled pump and the start offsets
+
+def pump_run(vd_early, vd_late, cm=0.78, cycles=100):
+    t = np.linspace(0, cycles * T, 20 * cycles + 1)
+    vd = np.where(t < t[-1] - 32 * T, vd_early, vd_late)
+    return Waveforms({"time": t, "v(xcore.vcp_p)": cm + vd / 2, "v(xcore.vcp_n)": cm - vd / 2},
+                     "synthetic")
+
+
+@pytest.mark.parametrize("vd", [+0.042, -0.042])
+def test_pump_at_end_reads_the_last_cycles_only(vd):
+    got, cm = tworun400.pump_at_end(pump_run(0.2, vd))
+    assert got == pytest.approx(vd, abs=1e-3) and cm == pytest.approx(0.78)
+
+
+def test_pump_at_end_short_or_garbled():
+    with pytest.raises(MeasureError, match="cycles"):
+        tworun400.pump_at_end(pump_run(0, 0, cycles=20))
+    w = pump_run(0, 0)
+    w["v(xcore.vcp_p)"][5] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        tworun400.pump_at_end(w)
+
+
+def test_path_at_known_quadratic():
+    vd = np.array(tworun400.VD_POINTS)
+    paths = 2.2e-9 - 1.5e-9 * vd + 0.8e-9 * vd ** 2
+    delay, gain = tworun400.path_at(paths, 0.05)
+    assert delay == pytest.approx(2.2e-9 - 1.5e-9 * 0.05 + 0.8e-9 * 0.0025)
+    assert gain == pytest.approx(-1.5e-9 + 1.6e-9 * 0.05)
+    # the table's points in the other order give the other slope
+    assert tworun400.path_at(paths[::-1], 0.05)[1] > 0
+
+
+@pytest.mark.parametrize("paths", [np.ones(4), np.array([1, 2, np.nan, 4, 5.0])])
+def test_path_at_garbled(paths):
+    with pytest.raises(MeasureError):
+        tworun400.path_at(paths, 0.0)
