@@ -6,16 +6,17 @@
 * tree) on the tap signals ((t_p - t_n) / 0.4); tap sel + 1 goes out after a
 * fixed delay (budget <= 250 ps; measured 214 ps at vd = 0, 209 to 220 ps over the span, as
 * the tap's edge follows the cell delay), at CML levels. Select inputs threshold at vdd/2.
-* Delay element used here (XSPICE 'delay' samples on the .tran step only and is unusable with
-* a variable step): a ramp integrator. The input is shaped to x = tanh(input / w), a transition
-* spread over several time steps (so that trapezoidal integration resolves sub-step timing);
-* node y (1 pF) integrates x at 1/td per second, moving up only while y < +1 and down only while
-* y > -1 (end stops, gain 20), so after each input crossing y ramps from -1 towards +1 and
-* crosses zero td (plus a fixed fraction of the input's edge) later. Outputs take tanh(y/0.15):
-* edges of about 0.45 td (10-90 %). 1 Gohm on each y keeps the operating point regular.
-* Beyond the end stops a 10 mS limiter (b_h) holds y near +-1: without it y has no DC path
-* there, Newton steps swing it by megavolts, and the operating point of a deck with
-* transistor blocks around the model does not converge. The ramp never reaches it.
+* Delay element: a smooth integrator, as in the line model. The input is shaped to x = tanh(input / w), a
+* transition spread over several time steps (so that trapezoidal integration resolves sub-step
+* timing); node y follows dy/dt = (x - y^3) / tau, which rests at y = +-1 under a full input and
+* after each input crossing runs through zero to the other rail with no corner anywhere. Driven by
+* a CML edge it crosses zero about 0.8458 tau after its input, so tau = td / 0.8458. The cubic term is both the
+* end stop and y's DC path, so Newton steps in the operating point stay bounded. Outputs take
+* tanh(y/0.15). 1 Gohm on each y keeps the operating point regular.
+* The integrating capacitor is 1 fF, a transistor node's size, with the current scaled to
+* match. With 1 pF its charge stood far above the lock runs' chgtol, so the step control held
+* every ramp to reltol: the settling run took four times the Newton iterations of the
+* transistor core, and the end stops' corners added a rejected step at each edge.
 .subckt dll_mux16 t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n
 + t9_p t9_n t10_p t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n t16_p t16_n
 + sel0 sel1 sel2 sel3 ib out_p out_n vdd vss
@@ -48,10 +49,9 @@ b_l3_1 l3_1 0 v = v(s2) > 0.5 ? v(l2_3) : v(l2_2)
 b_l4_0 l4_0 0 v = v(s3) > 0.5 ? v(l3_1) : v(l3_0)
 * the mux's delay, then CML levels
 b_x  x 0 v = tanh(v(l4_0)/0.375)
-b_y  0 y i = {1p/td}*v(x)*(v(x) > 0 ? max(min(20*(1 - v(y)), 1), 0) : max(min(20*(1 + v(y)), 1), 0))
-c_y  y 0 1p
+b_y  0 y i = {0.8458f/td}*(v(x) - v(y)*v(y)*v(y))
+c_y  y 0 1f
 r_y y 0 1G
-b_h y 0 i = 0.01*(max(v(y) - 1, 0) + min(v(y) + 1, 0))
 b_p  out_p vss v = v(vdd,vss) - 0.2 + 0.2*tanh(v(y)/0.15)
 b_n  out_n vss v = v(vdd,vss) - 0.2 - 0.2*tanh(v(y)/0.15)
 .ends dll_mux16

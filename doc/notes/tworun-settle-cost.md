@@ -1,0 +1,50 @@
+# tworun400: the settling run cost more than the transistor loop
+
+**Seen.** tworun400's settling run at ss (line, mux, output buffer and divider behavioural, the
+rest in transistors, the logic in d_cosim) passed 30 CPU minutes without reaching lock, where
+loop400 on transistors alone locks at ss in 41. Short runs of the settling deck from reset
+(40 ns, the ss fit of `signoff sim signoff/impasta.toml probe --corner ss`, a hand-made bench
+that ran tworun400's tuning and kept its files, branch tworun, 2026-12-21, schematic) counted
+with `rusage all`:
+
+| deck, 40 ns from reset | equations | timepoints | rejected | Newton iterations |
+|---|---|---|---|---|
+| every block in transistors (loop400's deck) | 4,613 | 1,274 | 137 | 5,991 |
+| hybrid, behavioural models as they were | 2,799 | 3,112 | 781 | 24,421 |
+| the same, divider in transistors | 3,023 | 3,045 | 743 | 23,581 |
+| the same, line in transistors | 3,695 | 1,772 | 348 | 10,627 |
+| hybrid, smooth integrators (1 pF) | 2,799 | 2,957 | 894 | 12,578 |
+| hybrid, smooth integrators at 1 fF | 2,799 | 1,480 | 217 | 6,967 |
+| as above, ext_clk from a squared sine | 2,799 | 1,292 | 230 | 6,424 |
+| as above, reltol 2e-3 | 2,799 | 1,046 | 107 | 5,439 |
+| as above, chgtol 1e-12 as well (not taken) | 2,799 | 843 | 0 | 4,537 |
+
+CPU seconds are left out of the table: the machine ran 12 jobs on 8 cores, and a Newton
+iteration cost 9 to 21 ms by the load beside it.
+
+**Cause.** The behavioural line, mux and buffer, not the divider and not the transistor blocks.
+Their ramp integrators had two faults. The end stops were corners (a gain of 20 clamped at
+y = 0.95), so each of the 18 integrators broke the step control twice a cycle, and the
+ternaries behind them cost Newton iterations (7.8 a timepoint against 4.7 on transistors).
+And y's 1 pF at 1 V holds 1 pC, ten times the lock runs' chgtol of 0.1 pC. ngspice's charge
+tolerance is reltol times the larger of a node's charge and chgtol, so every ramp was followed
+to reltol and the line, always switching somewhere along its 16 cells, held the step near
+25 ps all cycle. On transistor nodes the charge is a few fC, below chgtol, and the same
+option loosens them.
+
+**Fix.** Each integrator now follows dy/dt = (x - y^3) / tau, smooth everywhere, with its
+own DC path (the 10 mS limiter goes). Its capacitor is 1 fF with the current scaled to
+match. The fitted line alone keeps its cell delays within 0.9 ps of the old model at the five
+table points (158.9 / 185.2 / 224.8 / 279.4 / 330.4 ps against 158.2 / 184.3 / 225.0 /
+279.4 / 330.8 ps at ss, the same fit). The settling run's ext_clk source is a squared sine
+through the same two inverters, since a pulse's corners are breakpoints, and the run takes
+reltol 2e-3 beside loop400's chgtol. Together these take the hybrid from 4.1 to 0.91 times
+the transistor loop's Newton iterations, each on 61 % of the equations.
+
+Tolerances move the start-up's edges more than the lock's. Against the same deck at the
+default reltol, reltol 2e-3 moved int_clk's edges by up to 56 ps over the first 40 ns (the
+first three edges, while the line fills from the operating point) and by up to 30 ps later in
+the reset, when the pump is still centring. The lock run reads its edges to +-80 ps and hands
+its vd to transistor runs that start 40 ps either side of it, so reltol 2e-3 was taken.
+chgtol 1e-12 would have saved 17 % more iterations, but it moves the hybrid's charge
+tolerance onto the transistor nodes' scale and was not measured in lock, so it was left out.
