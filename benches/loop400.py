@@ -29,12 +29,12 @@ SAVED = ["ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n", "sel0", "sel1", "se
          "centre", "pd_en", "locked", "cal_fail"]
 
 
-def pre_run(c, options=None):
+def pre_run(c, options=None, clock=None):
     """Open loop, taps = 4, inv = 0, centred: the delay still needed at the third cycle."""
     text = (f"loop400 pre-run: open loop at taps = 4, inv = 0, Vctrl centred\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + inlock.driver(c.vdd, T, 0)
+            + (clock or inlock.driver(c.vdd, T, 0))
             + deck.core()
             # the logic's outputs held: inv 0, sel 3 (taps 4), centre 1, PD off, clr 0
             + "".join(deck.level(n, c.vdd, v) for n, v in
@@ -57,7 +57,7 @@ def pre_run(c, options=None):
     return needed
 
 
-def main_run(c, mode, options=None):
+def main_run(c, mode, options=None, clock=None):
     write = mode != MODE_AUTO_RELOCK
     # reg_we high for 30 ns up to T_WRITE_END: at least one clk_div edge after the reset's release
     # (the logic leaves reset on the second divided edge); a second write restarts again.
@@ -74,7 +74,7 @@ def main_run(c, mode, options=None):
     text = (f"loop400 main run: transistor loop with the logic, 400 MHz, {c.name}\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + inlock.driver(c.vdd, T, 0)
+            + (clock or inlock.driver(c.vdd, T, 0))
             + deck.core()
             # rst_n starts high and falls at 10 ps: the logic sees the asserting edge
             + f"vrst_n rst_n 0 pwl(0 {c.vdd:.4f} 10p {c.vdd:.4f} 60p 0 {T_RESET:.6g} 0 "

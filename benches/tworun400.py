@@ -35,10 +35,15 @@ TIGHT_STEPS = 400
 # Every deck after the first starts its operating point from the centred core's (a .nodeset)
 # with a plain Newton iteration. Gmin stepping from zero, with the pump preset or the
 # behavioural ramps inside, fails at some corners, and its failed steps print kit resistor
-# errors, which void a run.
-NEWTON_OPTIONS = ".options method=trap\n"
-LOCK_OPTIONS = ".options method=trap chgtol=1e-13\n"
-TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
+# errors, which void a run. Where the plain iteration fails (ff, the settling run), true gmin
+# stepping falls through to source stepping in 1,810 iterations; dynamic gmin stepping took
+# 3,026 and two CPU minutes a tuning deck at ff before it failed over to the same.
+NEWTON_OPTIONS = ".options method=trap gminsteps=20\n"
+# The settling run takes loop400's charge tolerance and reltol 2e-3, which saves 15 % of the
+# hybrid's Newton iterations. On the transistor loop reltol 2e-3 (with abstol and vntol also
+# loosened) moved int_clk's edges by at most 1.5 ps over the first 60 ns.
+LOCK_OPTIONS = ".options method=trap gminsteps=20 chgtol=1e-13 reltol=2e-3\n"
+TIGHT_OPTIONS = ".options method=trap gminsteps=20 reltol=1e-4 chgtol=1e-15\n"
 TIGHT_CYCLES = 4                # cycles after pd_en rises that the tighter run repeats
 SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xcore.mux_p",
                "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"]
@@ -360,14 +365,30 @@ def tune(c):
 # ---------------------------------------------------------------------------------------------
 # The settling run (behavioural line, mux, output buffer and divider; the logic in d_cosim)
 
+def smooth_clock(vdd):
+    """loop400's ext_clk driver with a squared sine in place of its pulse source, rising through
+    vdd/2 where the pulse does (25 ps into each cycle)."""
+    pulse = deck.clock("ext_src", vdd, T, 0)
+    text = inlock.driver(vdd, T, 0)
+    if pulse not in text:
+        sys.exit("the ext_clk driver no longer starts from deck.clock's pulse")
+    source = (f"bext_src ext_src 0 v = {vdd / 2:.4f}*(1 + tanh(12*sin({2 * math.pi * F_REF:.10g}"
+              f"*(time - 25p))))\n")
+    return text.replace(pulse, source)
+
+
 def settle(c, tuned):
     hybrid = hybrid_corner(c, tuned["fit"], tuned["nodeset"])
     hybrid.dir = os.path.join(c.dir, "settle")
     os.makedirs(hybrid.dir, exist_ok=True)
-    needed = loop400.pre_run(hybrid, options=NEWTON_OPTIONS)
+    # A pulse's four corners a cycle are breakpoints, and the step restarts at a tenth after
+    # each. The smooth source saves 8 % of the run's Newton iterations; the two inverters
+    # square its edges as they do the pulse's.
+    clock = smooth_clock(c.vdd)
+    needed = loop400.pre_run(hybrid, options=NEWTON_OPTIONS, clock=clock)
     note(f"settling pre-run: delay still needed at taps = 4, inv = 0: {needed * 1e12:.0f} ps")
     mode = loop400.MODE_AUTO_RELOCK | (loop400.MODE_START_INV if needed <= T / 2 else 0)
-    cpu = loop400.main_run(hybrid, mode, options=LOCK_OPTIONS)
+    cpu = loop400.main_run(hybrid, mode, options=LOCK_OPTIONS, clock=clock)
     result = loop400.evaluate(hybrid, mode, cpu, prefix="settle_")
     vd, cm = pump_at_end(measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt")))
     start_inv = int(bool(mode & loop400.MODE_START_INV))
