@@ -6,13 +6,14 @@
 * tree) on the tap signals ((t_p - t_n) / 0.4); tap sel + 1 goes out after a
 * fixed delay (budget <= 250 ps; measured 214 ps at vd = 0, 209 to 220 ps over the span, as
 * the tap's edge follows the cell delay), at CML levels. Select inputs threshold at vdd/2.
-* Delay element: a smooth integrator, as in the line model. The input is shaped to x = tanh(input / w), a
-* transition spread over several time steps (so that trapezoidal integration resolves sub-step
-* timing); node y follows dy/dt = (x - y^3) / tau, which rests at y = +-1 under a full input and
-* after each input crossing runs through zero to the other rail with no corner anywhere. Driven by
-* a CML edge it crosses zero about 0.8458 tau after its input, so tau = td / 0.8458. The cubic term is both the
-* end stop and y's DC path, so Newton steps in the operating point stay bounded. Outputs take
-* tanh(y/0.15). 1 Gohm on each y keeps the operating point regular.
+* Delay element: a smooth integrator, as in the line model. The input is shaped to x =
+* tanh(input / w), a transition spread over several time steps (so that trapezoidal integration
+* resolves sub-step timing); node y follows dy/dt = (x - y^3) / tau, which rests at y = +-1
+* under a full input and after each input crossing runs through zero to the other rail with no
+* corner anywhere. Driven by a CML edge it crosses zero about 0.8458 tau after its input, so
+* tau = td / 0.8458. The cubic term is both the end stop and y's DC path, so Newton steps in
+* the operating point stay bounded. Outputs take tanh(y/0.15). 1 Gohm on each y keeps the
+* operating point regular.
 * The integrating capacitor is 1 fF, a transistor node's size, with the current scaled to
 * match. With 1 pF its charge stood far above the lock runs' chgtol, so the step control held
 * every ramp to reltol: the settling run took four times the Newton iterations of the
