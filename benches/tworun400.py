@@ -54,6 +54,26 @@ def clock(c):
     return inlock.driver(c.vdd, T, FIRST_EDGE)
 
 
+def op_failed(log):
+    """True when ngspice's operating point gave up: after failed source stepping it goes on
+    from a wrong state (vcm at 2.7 V in one hybrid deck at ss) and prints no error."""
+    return "source stepping failed" in log
+
+
+def checked(c, name):
+    """Stop the bench if the deck c.dir/name.log ran from a failed operating point."""
+    with open(os.path.join(c.dir, name + ".log")) as f:
+        if op_failed(f.read()):
+            sys.exit(f"{name}: the operating point failed (source stepping), so the run is void")
+
+
+def run(c, name, text):
+    out, cpu = deck.run(c, name, text)
+    if op_failed(out):
+        sys.exit(f"{name}: the operating point failed (source stepping), so the run is void")
+    return out, cpu
+
+
 def held(c, taps, centre=0):
     text = inlock.held(taps, 0, vdd=c.vdd)
     return text.replace(deck.level("centre", c.vdd, 0), deck.level("centre", c.vdd, centre))
@@ -75,7 +95,7 @@ def operating_point(c):
             + held(c, 16, centre=1)
             + deck.OPTIONS
             + ".control\nset num_threads=1\nop\nprint all\n" + deck.DONE + ".endc\n.end\n")
-    out, cpu = deck.run(c, "op", text)
+    out, cpu = run(c, "op", text)
     values = dict(re.findall(r"^(xcore\.[\w.]+) = ([-+0-9.eE]+)$", out, flags=re.M))
     if "xcore.vcm" not in values:
         sys.exit("the operating point printed no vcm")
@@ -145,7 +165,7 @@ def divider_delay(c):
             + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c)
             + "xdiv ext_clk clk_div vdd 0 dll_div8\n"
             + deck.OPTIONS + control(c, "divider", stop, TUNE_STEPS, ["ext_clk", "clk_div"]))
-    _, cpu = deck.run(c, "divider", text)
+    _, cpu = run(c, "divider", text)
     w = measure.read_wrdata(os.path.join(c.dir, "divider.txt"))
     half, hyst = c.vdd / 2, 0.2 * c.vdd
     ext = measure.edges(w.time, w["ext_clk"], half, "rise", hysteresis=hyst)
@@ -264,7 +284,7 @@ def line_alone(c, fit, table, name):
             + deck.OPTIONS
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + runs + deck.DONE + ".endc\n.end\n")
-    _, cpu = deck.run(c, name, text)
+    _, cpu = run(c, name, text)
     cells = []
     for i in range(len(table)):
         w = measure.read_wrdata(os.path.join(c.dir, f"{name}_{i}.txt"))
@@ -303,7 +323,7 @@ def tune(c):
     table = []
     for i, vd in enumerate(VD_POINTS):
         name = f"tune_{i}"
-        _, used = deck.run(c, name, tune_deck(c, name, vcm, vd, NEWTON_OPTIONS, full))
+        _, used = run(c, name, tune_deck(c, name, vcm, vd, NEWTON_OPTIONS, full))
         cpu += used
         table.append(read_path(c, name))
     div, used = divider_delay(c)
@@ -331,14 +351,14 @@ def tune(c):
     cell_error = np.abs(model / td - 1).max()
 
     hybrid = hybrid_corner(c, fit, nodeset)
-    _, used = deck.run(hybrid, "hybrid1", hybrid_deck(c, hybrid, "hybrid1"))
+    _, used = run(hybrid, "hybrid1", hybrid_deck(c, hybrid, "hybrid1"))
     cpu += used
     first = read_path(c, "hybrid1")
     fit["tdc"] *= td[centre] / line_fit(first["taps"])[0]
     fit["mux"] += (table[centre]["mux"] + line[centre][1]) - (first["mux"] + line_fit(first["taps"])[1])
     fit["c2c"] += table[centre]["c2c"] - first["c2c"]
     hybrid = hybrid_corner(c, fit, nodeset)
-    _, used = deck.run(hybrid, "hybrid2", hybrid_deck(c, hybrid, "hybrid2"))
+    _, used = run(hybrid, "hybrid2", hybrid_deck(c, hybrid, "hybrid2"))
     cpu += used
     second = read_path(c, "hybrid2")
     error = (path_of(second) - path_of(table[centre]))[[k - 1 for k in FIT_TAPS]]
@@ -386,9 +406,11 @@ def settle(c, tuned):
     # square its edges as they do the pulse's.
     clock = smooth_clock(c.vdd)
     needed = loop400.pre_run(hybrid, options=NEWTON_OPTIONS, clock=clock)
+    checked(hybrid, "pre")
     note(f"settling pre-run: delay still needed at taps = 4, inv = 0: {needed * 1e12:.0f} ps")
     mode = loop400.MODE_AUTO_RELOCK | (loop400.MODE_START_INV if needed <= T / 2 else 0)
     cpu = loop400.main_run(hybrid, mode, options=LOCK_OPTIONS, clock=clock)
+    checked(hybrid, "loop400")
     result = loop400.evaluate(hybrid, mode, cpu, prefix="settle_")
     vd, cm = pump_at_end(measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt")))
     start_inv = int(bool(mode & loop400.MODE_START_INV))
@@ -426,7 +448,9 @@ def ten_cycles(c, name, preset, steps, options, cycles, nodeset):
                         max_cycles=cycles, extra=nodeset)
     run.run_to(run.t_enable + (cycles + 0.5) * T)
     reading = held_cycles(run.waveforms(), run.t_enable, cycles, c.vdd, name)
-    return dict(reading, t_enable=run.t_enable, cpu=run.close())
+    cpu = run.close()
+    checked(c, name)
+    return dict(reading, t_enable=run.t_enable, cpu=cpu)
 
 
 def held_cycles(w, t_enable, cycles, vdd, name):

@@ -187,3 +187,11 @@ def test_path_at_known_quadratic():
 def test_path_at_garbled(paths):
     with pytest.raises(MeasureError):
         tworun400.path_at(paths, 0.0)
+
+
+def test_op_failed_only_when_source_stepping_gives_up():
+    stepped = ("Note: Starting spice3 gmin stepping\nWarning: spice3 gmin stepping failed\n"
+               "Note: Starting source stepping\n")
+    assert tworun400.op_failed(stepped + "Warning: source stepping failed\n")
+    assert not tworun400.op_failed(stepped + "Note: Source stepping completed\n")
+    assert not tworun400.op_failed("Note: True gmin stepping completed\n")

@@ -8,12 +8,12 @@
 * the tap's edge follows the cell delay), at CML levels. Select inputs threshold at vdd/2.
 * Delay element: a smooth integrator, as in the line model. The input is shaped to x =
 * tanh(input / w), a transition spread over several time steps (so that trapezoidal integration
-* resolves sub-step timing); node y follows dy/dt = (x - y^3) / tau, which rests at y = +-1
-* under a full input and after each input crossing runs through zero to the other rail with no
-* corner anywhere. Driven by a CML edge it crosses zero about 0.8458 tau after its input, so
-* tau = td / 0.8458. The cubic term is both the end stop and y's DC path, so Newton steps in
-* the operating point stay bounded. Outputs take tanh(y/0.15). 1 Gohm on each y keeps the
-* operating point regular.
+* resolves sub-step timing); node y follows dy/dt = (x - (y^3 + y)/2) / tau, which rests at y =
+* +-1 under a full input and after each input crossing runs through zero to the other rail with
+* no corner anywhere. Driven by a CML edge it crosses zero about 0.7638 tau after its input, so
+* tau = td / 0.7638. The cubic term is both the end stop and y's DC path, and the linear term
+* keeps Newton's first step from y = 0 finite. Outputs take tanh(y/0.15). 1 Gohm on each y
+* keeps the operating point regular.
 * The integrating capacitor is 1 fF, a transistor node's size, with the current scaled to
 * match. With 1 pF its charge stood far above the lock runs' chgtol, so the step control held
 * every ramp to reltol: the settling run took four times the Newton iterations of the
@@ -50,7 +50,7 @@ b_l3_1 l3_1 0 v = v(s2) > 0.5 ? v(l2_3) : v(l2_2)
 b_l4_0 l4_0 0 v = v(s3) > 0.5 ? v(l3_1) : v(l3_0)
 * the mux's delay, then CML levels
 b_x  x 0 v = tanh(v(l4_0)/0.375)
-b_y  0 y i = {0.8458f/td}*(v(x) - v(y)*v(y)*v(y))
+b_y  0 y i = {0.7638f/td}*(v(x) - 0.5*(v(y)*v(y)*v(y) + v(y)))
 c_y  y 0 1f
 r_y y 0 1G
 b_p  out_p vss v = v(vdd,vss) - 0.2 + 0.2*tanh(v(y)/0.15)

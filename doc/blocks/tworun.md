@@ -36,7 +36,10 @@ The bench runs at one corner in four steps, all in the run folder.
    logic in d_cosim, from reset with Vctrl centred and MODE's start inversion chosen by the
    pre-run so that the start lies above π, until the logic's `locked` flag has held for 64
    cycles. loop400's judgement applies (flag high, one `int_clk` edge a cycle, error within
-   ±80 ps, vd inside the span).
+   ±80 ps, vd inside the span). The run takes chgtol 1e-13 and reltol 2e-3 at a longest step
+   of T/50, and its `ext_clk` source is a squared sine (no breakpoints) through loop400's two
+   inverters. The behavioural integrators are smooth and sit on 1 fF, so that the step control
+   treats them as it treats transistor nodes (doc/notes/tworun-settle-cost.md).
 4. **Transistor run, twice.** Every block in transistors, the logic's outputs held at the
    settled tap count and inversion, the pump preset to the settled vd plus, then minus, the vd
    worth 40 ps (from the tuning table's slope at that tap count), pd_en low for m + 2 cycles,

@@ -32,11 +32,19 @@ to reltol and the line, always switching somewhere along its 16 cells, held the 
 25 ps all cycle. On transistor nodes the charge is a few fC, below chgtol, and the same
 option loosens them.
 
-**Fix.** Each integrator now follows dy/dt = (x - y^3) / tau, smooth everywhere, with its
-own DC path (the 10 mS limiter goes). Its capacitor is 1 fF with the current scaled to
-match. The fitted line alone keeps its cell delays within 0.9 ps of the old model at the five
-table points (158.9 / 185.2 / 224.8 / 279.4 / 330.4 ps against 158.2 / 184.3 / 225.0 /
-279.4 / 330.8 ps at ss, the same fit). The settling run's ext_clk source is a squared sine
+**Fix.** Each integrator now follows dy/dt = (x - (y^3 + y)/2) / tau, smooth everywhere,
+with its own DC path (the 10 mS limiter goes). Its capacitor is 1 fF with the current scaled
+to match. The table's rows for the smooth integrators were run with dy/dt = (x - y^3) / tau;
+the linear term came after the first whole run at ss, whose hybrid deck at vd = 0 could not
+find its operating point with it missing. Newton's first step from y = 0 then has no slope
+to go on, the plain iteration failed, source stepping failed too, and ngspice went on from a
+state with vcm at 2.72 V without printing an error. That hybrid deck's cell came out 2.2 %
+short, the fit took it at face value, and the checking deck then read the hybrid path
+68 ps long at 16 taps. With the linear term the same deck converges in the plain iteration
+(vcm 0.7602 V), and the bench now stops on any deck whose source stepping fails. The fitted
+line alone keeps the delays of the old model within 0.9 ps (1 pF cubic law) and, with the
+linear term on 1 fF, within 6 ps at the slowest point, 324.4 against 330.8 ps at ss, where
+tworun400's own correction of the fit takes over. The settling run's ext_clk source is a squared sine
 through the same two inverters, since a pulse's corners are breakpoints, and the run takes
 reltol 2e-3 beside loop400's chgtol. Together these take the hybrid from 4.1 to 0.91 times
 the transistor loop's Newton iterations, each on 61 % of the equations.
