@@ -88,8 +88,8 @@ settling run's line, mux, output buffer and divider, which are the fitted behavi
 
 ### tworun400 at ss
 
-Run `signoff sim signoff/impasta.toml tworun400 --corner ss`, branch tworun after the merge of
-main's window, pump, buffer, line and bias (2026-12-21):
+Run `signoff sim signoff/impasta.toml tworun400 --corner ss`, branch tworun with the smooth
+behavioural integrators (2026-12-21, 04:45):
 
 | figure | value |
 |---|---|
@@ -98,27 +98,30 @@ main's window, pump, buffer, line and bias (2026-12-21):
 | receiver, mux, output buffer | 59.1, 173.4, 218.4 ps at vd = 0 |
 | path at 4 / 8 / 12 / 16 taps, vd = 0 | 1338 / 2236 / 3135 / 4034 ps |
 | divider, `ext_clk` to `clk_div` | 481.9 ps |
-| fitted line alone, largest cell-delay error | 0.32 % |
-| hybrid core against transistors at vd = 0, 4..16 taps | -4.5 to -18.5 ps (the behavioural path short, more so at more taps) |
-| tuning CPU | 5.6 minutes |
-| settling pre-run: delay still needed at 4 taps | 1167 ps, below T/2, so MODE's start inversion is set |
+| fitted line alone, largest cell-delay error | 0.24 % |
+| hybrid core against transistors at vd = 0, 4..16 taps | -3.2 to -8.7 ps |
+| tuning CPU | 4.6 minutes |
+| settling pre-run: delay still needed at 4 taps | 1169 ps, below T/2, so MODE's start inversion is set |
 
-The settling run of this configuration had used 23.6 CPU minutes and not yet ended when this
-page was written (loop400 on transistors takes 41 at ss); the transistor runs follow it. Their
-figures are still to be entered here.
+SETTLE_RESULTS
 
-Before the merge (same bench, 2026-12-20) the tuning gave a cell of 217.2 ps at vd = 0, a fit
-error of 12.5 ps and 4.9 CPU minutes; its settling run was stopped for the merge.
+The same tuning with the old clamped ramps (same day, before the change) gave a fit error of
+18.5 ps and took 4.0 to 5.6 CPU minutes. Before the merge of main's circuits (2026-12-20) it
+gave a cell of 217.2 ps at vd = 0 and a fit error of 12.5 ps.
 
 ### tworun400 at ff
 
-No complete run. The first run's fit chose a control threshold that put every table point far
-from the model's vd_eq = 0, extrapolated the cell delay there to -153 ps, and the fitted line
-passed no edge (`line_alone1_0`). The fit now centres vd_eq on the table's middle point
-(tdc 284 ps, control law residuals under 0.6 ps on that run's table). The ff run with the fix
-did not fit in the time before the merge; each of its open-loop tuning decks took about
-2 CPU minutes there, against 0.7 at ss, because the operating point fell back on true gmin
-stepping from the nodeset.
+No complete run. The tuning alone, run at ff with the old behavioural models (a hand-made
+bench that stopped after the tuning, `signoff sim signoff/impasta.toml probe --corner ff`,
+2026-12-21), gave a cell of 199.7 ps at vd = 0 (120.6 to 369.0 ps over the table), a divider
+delay of 272.1 ps, a largest cell error of 2.1 % in the fitted line alone, a hybrid path
+7 to 41 ps short over 4 to 16 taps, and took 14.5 CPU minutes. Most of that was the
+operating points: at ff the plain iteration from the centred core's node voltages fails with
+the pump preset, and dynamic gmin stepping spent 3,026 iterations (126 CPU seconds) on each
+deck before it failed over to true gmin stepping. The decks now go straight to true gmin and
+source stepping, 1,810 iterations (48 CPU seconds) on the same deck. The whole run at ff with
+the smooth integrators was started beside the ss run and stopped in its tuning, to leave the
+loaded machine to the ss run before the deadline.
 
 ### pullin250fb
 

@@ -56,3 +56,16 @@ the reset, when the pump is still centring. The lock run reads its edges to +-80
 its vd to transistor runs that start 40 ps either side of it, so reltol 2e-3 was taken.
 chgtol 1e-12 would have saved 17 % more iterations, but it moves the hybrid's charge
 tolerance onto the transistor nodes' scale and was not measured in lock, so it was left out.
+
+## Attempts at the 30-minute budget
+
+The bench must run in 30 CPU minutes at ss and at ff. The attempts so far:
+
+1. Clamped ramps on 1 pF, chgtol 1e-13 (the bench as first written; ss, 2026-12-20 and
+   2026-12-21): the settling run alone passed 30 CPU minutes without reaching lock.
+2. Smooth integrators on 1 fF, ext_clk from a squared sine, reltol 2e-3 (40 ns probes above,
+   ss, 2026-12-21): 0.91 times the transistor loop's Newton iterations on 61 % of its
+   equations, which from loop400's 41 CPU minutes at ss puts the settling run near 23
+   minutes on a machine loaded as CI's was, and the whole bench near 40.
+3. The same with the linear term, in the whole bench (`signoff sim signoff/impasta.toml
+   tworun400 --corner ss`, 2026-12-21, 04:45): ATTEMPT3
