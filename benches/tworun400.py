@@ -37,13 +37,14 @@ TIGHT_STEPS = 400
 # behavioural ramps inside, fails at some corners, and its failed steps print kit resistor
 # errors, which void a run. Where the plain iteration fails (ff, the settling run), true gmin
 # stepping falls through to source stepping in 1,810 iterations; dynamic gmin stepping took
-# 3,026 and two CPU minutes a tuning deck at ff before it failed over to the same.
+# 3,026 and two CPU minutes a tuning deck at ff before it failed over to the same. The tight
+# run keeps dynamic gmin stepping: at reltol 1e-4 source stepping fails there (ss).
 NEWTON_OPTIONS = ".options method=trap gminsteps=20\n"
 # The settling run takes loop400's charge tolerance and reltol 2e-3, which saves 15 % of the
 # hybrid's Newton iterations. On the transistor loop reltol 2e-3 (with abstol and vntol also
 # loosened) moved int_clk's edges by at most 1.5 ps over the first 60 ns.
 LOCK_OPTIONS = ".options method=trap gminsteps=20 chgtol=1e-13 reltol=2e-3\n"
-TIGHT_OPTIONS = ".options method=trap gminsteps=20 reltol=1e-4 chgtol=1e-15\n"
+TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
 TIGHT_CYCLES = 4                # cycles after pd_en rises that the tighter run repeats
 SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xcore.mux_p",
                "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"]
