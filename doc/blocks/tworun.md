@@ -103,7 +103,44 @@ behavioural integrators (2026-12-21, 04:45):
 | tuning CPU | 4.6 minutes |
 | settling pre-run: delay still needed at 4 taps | 1169 ps, below T/2, so MODE's start inversion is set |
 
-SETTLE_RESULTS
+The settling run (schematic, except the four fitted behavioural blocks) locked:
+
+| figure | value |
+|---|---|
+| `settle_locked` | 1 (flag high, one `int_clk` edge a cycle, within ±80 ps, vd in the span over the last 64 cycles) |
+| `settle_start_error_deg` | 346.1° (start inversion set by the pre-run) |
+| `settle_lock_cycles` | 860 cycles from the reset's release to `locked` (2180.7 ns) |
+| `settle_error_ps`, `settle_error_pp_ps` | +4.7 ps mean, 22.3 ps peak-to-peak over the hold window |
+| codes where it locked | 10 taps, inv 0 (`settle_inverted` = 1), vd 55.2 mV |
+| solver work | 59,138 timepoints, 314,250 Newton iterations over 2,343 ns |
+| `settle_cpu_minutes` | 30.7 |
+
+The transistor runs of that bench started from 10 taps, inv 0, m = 2, and vd 55.6 mV plus
+and minus 14.9 mV (the vd worth 40 ps on the tuning table's slope). The early start read
+-13.7 ps in its first cycle and -7.4 ps in its tenth; the late start read +68.5 ps and
++34.0 ps. Both starts sit about 27 ps later than the 40 ps aimed for: the hybrid's lock point
+is that much long against the transistors at 10 taps, though its path at vd = 0 was within
+9 ps. The third, tighter run then stopped the bench: its operating point at reltol 1e-4
+failed in true gmin and source stepping, and the bench voids such a run, so the count and
+sign figures were not printed and signoff read no row. The tighter run now keeps dynamic
+gmin stepping, with which the same deck's operating point converges.
+
+The transistor part was then run by hand on that bench's files (its tuning table, its
+operating point and its settled vd, `benches/tworun400.py`'s own `transistor()` with the
+fixed options, 2026-12-21, 05:39, schematic):
+
+| figure | value |
+|---|---|
+| `transistor_count_ok` | 1 (lag and lead 0, every error inside ±80 ps, both starts) |
+| `transistor_sign_ok` | 0: the early start moved +6.4 ps, under three solver errors (11.5 ps); the late start moved -34.5 ps |
+| `transistor_solver_error_ps` | 3.8 ps (held_tight: 4,441 timepoints, 14,772 iterations) |
+| `transistor_cpu_minutes` | 7.1 (early and late 1,758 timepoints and about 7,300 iterations each) |
+
+The bench as a whole would take 4.6 + 30.7 + 7.1 = 42.4 CPU minutes at ss, over the 30 a run.
+The sign check fails on the start, not on the loop: the early start began 14 ps early of the
+settled edge instead of 40, close to where the transistor loop itself settles, so it had
+little to correct. The starts should be placed from the transistors' own lock point (the
+tuning table's path at the settled taps) rather than from the hybrid's settled vd.
 
 The same tuning with the old clamped ramps (same day, before the change) gave a fit error of
 18.5 ps and took 4.0 to 5.6 CPU minutes. Before the merge of main's circuits (2026-12-20) it

@@ -68,4 +68,7 @@ The bench must run in 30 CPU minutes at ss and at ff. The attempts so far:
    equations, which from loop400's 41 CPU minutes at ss puts the settling run near 23
    minutes on a machine loaded as CI's was, and the whole bench near 40.
 3. The same with the linear term, in the whole bench (`signoff sim signoff/impasta.toml
-   tworun400 --corner ss`, 2026-12-21, 04:45): ATTEMPT3
+   tworun400 --corner ss`, 2026-12-21, 04:45, and its transistor part rerun by hand on the same
+   files): tuning 4.6, settling run 30.7 (2,343 ns, 59,138 timepoints, 314,250 Newton
+   iterations, on a machine at load 9 to 13), transistor runs 7.1, about 42 CPU minutes in
+   all. Not met; the settling run alone is at the budget.
