@@ -35,9 +35,15 @@ TIGHT_STEPS = 400
 # Every deck after the first starts its operating point from the centred core's (a .nodeset)
 # with a plain Newton iteration. Gmin stepping from zero, with the pump preset or the
 # behavioural ramps inside, fails at some corners, and its failed steps print kit resistor
-# errors, which void a run.
-NEWTON_OPTIONS = ".options method=trap\n"
-LOCK_OPTIONS = ".options method=trap chgtol=1e-13\n"
+# errors, which void a run. Where the plain iteration fails (ff, the settling run), true gmin
+# stepping falls through to source stepping in 1,810 iterations; dynamic gmin stepping took
+# 3,026 and two CPU minutes a tuning deck at ff before it failed over to the same. The tight
+# run keeps dynamic gmin stepping: at reltol 1e-4 source stepping fails there (ss).
+NEWTON_OPTIONS = ".options method=trap gminsteps=20\n"
+# The settling run takes loop400's charge tolerance and reltol 2e-3, which saves 15 % of the
+# hybrid's Newton iterations. On the transistor loop reltol 2e-3 (with abstol and vntol also
+# loosened) moved int_clk's edges by at most 1.5 ps over the first 60 ns.
+LOCK_OPTIONS = ".options method=trap gminsteps=20 chgtol=1e-13 reltol=2e-3\n"
 TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
 TIGHT_CYCLES = 4                # cycles after pd_en rises that the tighter run repeats
 SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xcore.mux_p",
@@ -47,6 +53,26 @@ SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xco
 
 def clock(c):
     return inlock.driver(c.vdd, T, FIRST_EDGE)
+
+
+def op_failed(log):
+    """True when ngspice's operating point gave up: after failed source stepping it goes on
+    from a wrong state (vcm at 2.7 V in one hybrid deck at ss) and prints no error."""
+    return "source stepping failed" in log
+
+
+def checked(c, name):
+    """Stop the bench if the deck c.dir/name.log ran from a failed operating point."""
+    with open(os.path.join(c.dir, name + ".log")) as f:
+        if op_failed(f.read()):
+            sys.exit(f"{name}: the operating point failed (source stepping), so the run is void")
+
+
+def run(c, name, text):
+    out, cpu = deck.run(c, name, text)
+    if op_failed(out):
+        sys.exit(f"{name}: the operating point failed (source stepping), so the run is void")
+    return out, cpu
 
 
 def held(c, taps, centre=0):
@@ -70,7 +96,7 @@ def operating_point(c):
             + held(c, 16, centre=1)
             + deck.OPTIONS
             + ".control\nset num_threads=1\nop\nprint all\n" + deck.DONE + ".endc\n.end\n")
-    out, cpu = deck.run(c, "op", text)
+    out, cpu = run(c, "op", text)
     values = dict(re.findall(r"^(xcore\.[\w.]+) = ([-+0-9.eE]+)$", out, flags=re.M))
     if "xcore.vcm" not in values:
         sys.exit("the operating point printed no vcm")
@@ -93,10 +119,15 @@ def tune_deck(c, name, vcm, vd, options, nodeset):
 
 
 def read_path(c, name):
-    """One tuning transient: the receiver's delay, each tap's delay after the receiver, the
-    mux's and the output buffer's delays (all in s), and vctrl, vctrlb at the end."""
-    w = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
-    t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
+    """One tuning transient's path, read from its wrdata (path_delays)."""
+    return path_delays(measure.read_wrdata(os.path.join(c.dir, name + ".txt")), c.vdd, name)
+
+
+def path_delays(w, vdd, name):
+    """The receiver's delay, each tap's delay after the receiver, the mux's and the output
+    buffer's delays (all in s), read on ext_clk's edge READ_EDGE, and vctrl, vctrlb over the
+    last cycle."""
+    t, half, hyst = w.time, vdd / 2, 0.2 * vdd
 
     def after(signal, when, level=0.0, band=0.2 * SWING):
         found = measure.edges(t, signal, level, "rise", hysteresis=band)
@@ -135,7 +166,7 @@ def divider_delay(c):
             + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c)
             + "xdiv ext_clk clk_div vdd 0 dll_div8\n"
             + deck.OPTIONS + control(c, "divider", stop, TUNE_STEPS, ["ext_clk", "clk_div"]))
-    _, cpu = deck.run(c, "divider", text)
+    _, cpu = run(c, "divider", text)
     w = measure.read_wrdata(os.path.join(c.dir, "divider.txt"))
     half, hyst = c.vdd / 2, 0.2 * c.vdd
     ext = measure.edges(w.time, w["ext_clk"], half, "rise", hysteresis=hyst)
@@ -254,7 +285,7 @@ def line_alone(c, fit, table, name):
             + deck.OPTIONS
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + runs + deck.DONE + ".endc\n.end\n")
-    _, cpu = deck.run(c, name, text)
+    _, cpu = run(c, name, text)
     cells = []
     for i in range(len(table)):
         w = measure.read_wrdata(os.path.join(c.dir, f"{name}_{i}.txt"))
@@ -293,7 +324,7 @@ def tune(c):
     table = []
     for i, vd in enumerate(VD_POINTS):
         name = f"tune_{i}"
-        _, used = deck.run(c, name, tune_deck(c, name, vcm, vd, NEWTON_OPTIONS, full))
+        _, used = run(c, name, tune_deck(c, name, vcm, vd, NEWTON_OPTIONS, full))
         cpu += used
         table.append(read_path(c, name))
     div, used = divider_delay(c)
@@ -321,14 +352,14 @@ def tune(c):
     cell_error = np.abs(model / td - 1).max()
 
     hybrid = hybrid_corner(c, fit, nodeset)
-    _, used = deck.run(hybrid, "hybrid1", hybrid_deck(c, hybrid, "hybrid1"))
+    _, used = run(hybrid, "hybrid1", hybrid_deck(c, hybrid, "hybrid1"))
     cpu += used
     first = read_path(c, "hybrid1")
     fit["tdc"] *= td[centre] / line_fit(first["taps"])[0]
     fit["mux"] += (table[centre]["mux"] + line[centre][1]) - (first["mux"] + line_fit(first["taps"])[1])
     fit["c2c"] += table[centre]["c2c"] - first["c2c"]
     hybrid = hybrid_corner(c, fit, nodeset)
-    _, used = deck.run(hybrid, "hybrid2", hybrid_deck(c, hybrid, "hybrid2"))
+    _, used = run(hybrid, "hybrid2", hybrid_deck(c, hybrid, "hybrid2"))
     cpu += used
     second = read_path(c, "hybrid2")
     error = (path_of(second) - path_of(table[centre]))[[k - 1 for k in FIT_TAPS]]
@@ -355,23 +386,56 @@ def tune(c):
 # ---------------------------------------------------------------------------------------------
 # The settling run (behavioural line, mux, output buffer and divider; the logic in d_cosim)
 
+def smooth_clock(vdd):
+    """loop400's ext_clk driver with a squared sine in place of its pulse source, rising through
+    vdd/2 where the pulse does (25 ps into each cycle)."""
+    pulse = deck.clock("ext_src", vdd, T, 0)
+    text = inlock.driver(vdd, T, 0)
+    if pulse not in text:
+        sys.exit("the ext_clk driver no longer starts from deck.clock's pulse")
+    source = (f"bext_src ext_src 0 v = {vdd / 2:.4f}*(1 + tanh(12*sin({2 * math.pi * F_REF:.10g}"
+              f"*(time - 25p))))\n")
+    return text.replace(pulse, source)
+
+
 def settle(c, tuned):
     hybrid = hybrid_corner(c, tuned["fit"], tuned["nodeset"])
     hybrid.dir = os.path.join(c.dir, "settle")
     os.makedirs(hybrid.dir, exist_ok=True)
-    needed = loop400.pre_run(hybrid, options=NEWTON_OPTIONS)
+    # A pulse's four corners a cycle are breakpoints, and the step restarts at a tenth after
+    # each. The smooth source saves 8 % of the run's Newton iterations; the two inverters
+    # square its edges as they do the pulse's.
+    clock = smooth_clock(c.vdd)
+    needed = loop400.pre_run(hybrid, options=NEWTON_OPTIONS, clock=clock)
+    checked(hybrid, "pre")
     note(f"settling pre-run: delay still needed at taps = 4, inv = 0: {needed * 1e12:.0f} ps")
     mode = loop400.MODE_AUTO_RELOCK | (loop400.MODE_START_INV if needed <= T / 2 else 0)
-    cpu = loop400.main_run(hybrid, mode, options=LOCK_OPTIONS)
+    cpu = loop400.main_run(hybrid, mode, options=LOCK_OPTIONS, clock=clock)
+    checked(hybrid, "loop400")
     result = loop400.evaluate(hybrid, mode, cpu, prefix="settle_")
-    w = measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt"))
-    end = w.time >= w.time[-1] - 32 * T
-    vd = float((w["xcore.vcp_p"][end] - w["xcore.vcp_n"][end]).mean())
-    cm = float((w["xcore.vcp_p"][end] + w["xcore.vcp_n"][end]).mean() / 2)
+    vd, cm = pump_at_end(measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt")))
     start_inv = int(bool(mode & loop400.MODE_START_INV))
     figure("settle_inverted", int(result["inv"] != start_inv))
     return dict(taps=int(result["taps"]), inv=int(result["inv"]), vd=vd, cm=cm,
                 cpu=cpu, locked=result["locked"])
+
+
+def pump_at_end(w, cycles=32):
+    """The pump's vd and common mode, each the time-weighted mean over the run's last
+    `cycles` reference cycles."""
+    t = w.time
+    if t[-1] - t[0] < cycles * T:
+        raise measure.MeasureError(f"the run lasts {(t[-1] - t[0]) / T:.1f} cycles, under {cycles}")
+    p, n = np.asarray(w["xcore.vcp_p"], dtype=float), np.asarray(w["xcore.vcp_n"], dtype=float)
+    if not (np.isfinite(p).all() and np.isfinite(n).all()):
+        raise measure.MeasureError("the pump's voltages hold NaN or inf")
+    end = t >= t[-1] - cycles * T
+    tt = t[end]
+
+    def mean(v):
+        return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(tt)) / (tt[-1] - tt[0]))
+
+    return mean(p[end] - n[end]), mean((p[end] + n[end]) / 2)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -384,29 +448,49 @@ def ten_cycles(c, name, preset, steps, options, cycles, nodeset):
     run = inlock.Locked(c, name, T, preset, save=["lag", "lead"], steps=steps, options=options,
                         max_cycles=cycles, extra=nodeset)
     run.run_to(run.t_enable + (cycles + 0.5) * T)
-    w = run.waveforms()
-    half, hyst = c.vdd / 2, 0.2 * c.vdd
+    reading = held_cycles(run.waveforms(), run.t_enable, cycles, c.vdd, name)
+    cpu = run.close()
+    checked(c, name)
+    return dict(reading, t_enable=run.t_enable, cpu=cpu)
+
+
+def held_cycles(w, t_enable, cycles, vdd, name):
+    """The first `cycles` ext_clk rising edges after t_enable, int_clk's rising edges, each
+    cycle's edge error (int_clk late positive, NaN where int_clk has no edge within half a
+    cycle) and lag and lead sampled half a cycle after each ext_clk edge."""
+    half, hyst = vdd / 2, 0.2 * vdd
     ext = measure.edges(w.time, w["ext_clk"], half, "rise", hyst)
     out = measure.edges(w.time, w["int_clk"], half, "rise", hyst)
-    ext = ext[ext > run.t_enable][:cycles]
+    ext = ext[ext > t_enable][:cycles]
     if ext.size != cycles:
         raise measure.MeasureError(f"{name}: {ext.size} ext_clk edges after pd_en rose, not {cycles}")
-    errors = measure.phase_error(ext, out, period=T, strict=False)
-    sample = np.minimum(np.searchsorted(w.time, ext + T / 2), w.time.size - 1)
+    if ext[-1] + T / 2 > w.time[-1]:
+        raise measure.MeasureError(f"{name}: the run ends before the last cycle's lag and lead are sampled")
+    errors = (measure.phase_error(ext, out, period=T, strict=False) if out.size
+              else np.full(cycles, np.nan))
+    sample = np.searchsorted(w.time, ext + T / 2)
     levels = {n: (w[n][sample] > half).astype(int) for n in ("lag", "lead")}
-    return dict(ext=ext, out=out, errors=errors, levels=levels, t_enable=run.t_enable,
-                cpu=run.close())
+    return dict(ext=ext, out=out, errors=errors, levels=levels)
+
+
+def path_at(paths, vd):
+    """The path's delay and its slope against vd (s/V) at vd, from a quadratic through the
+    tuning table's points (one delay for each of VD_POINTS)."""
+    paths = np.asarray(paths, dtype=float)
+    if paths.shape != (len(VD_POINTS),) or not np.isfinite(paths).all():
+        raise measure.MeasureError(f"{len(VD_POINTS)} finite path delays needed, one a table point")
+    if not math.isfinite(vd):
+        raise measure.MeasureError(f"vd must be finite (got {vd})")
+    path = np.polyfit(np.array(VD_POINTS), paths, 2)
+    return float(np.polyval(path, vd)), float(np.polyval(np.polyder(path), vd))
 
 
 def transistor(c, tuned, codes):
     k = codes["taps"]
-    vd_axis = np.array(VD_POINTS)
-    path = np.polyfit(vd_axis, tuned["paths"][:, k - 1], 2)
-    gain = float(np.polyval(np.polyder(path), codes["vd"]))
+    delay, gain = path_at(tuned["paths"][:, k - 1], codes["vd"])
     if gain >= 0:
         sys.exit(f"the path at {k} taps does not shorten as vd rises ({gain * 1e9:.1f} ps/mV)")
     step = START_OFFSET / -gain
-    delay = float(np.polyval(path, codes["vd"]))
     latency = math.ceil(delay / T)
     beta = 2 * inlock.ICP * abs(gain) / inlock.CLOOP
     figure("transistor_m", latency)

@@ -36,7 +36,10 @@ The bench runs at one corner in four steps, all in the run folder.
    logic in d_cosim, from reset with Vctrl centred and MODE's start inversion chosen by the
    pre-run so that the start lies above π, until the logic's `locked` flag has held for 64
    cycles. loop400's judgement applies (flag high, one `int_clk` edge a cycle, error within
-   ±80 ps, vd inside the span).
+   ±80 ps, vd inside the span). The run takes chgtol 1e-13 and reltol 2e-3 at a longest step
+   of T/50, and its `ext_clk` source is a squared sine (no breakpoints) through loop400's two
+   inverters. The behavioural integrators are smooth and sit on 1 fF, so that the step control
+   treats them as it treats transistor nodes (doc/notes/tworun-settle-cost.md).
 4. **Transistor run, twice.** Every block in transistors, the logic's outputs held at the
    settled tap count and inversion, the pump preset to the settled vd plus, then minus, the vd
    worth 40 ps (from the tuning table's slope at that tap count), pd_en low for m + 2 cycles,
@@ -85,8 +88,8 @@ settling run's line, mux, output buffer and divider, which are the fitted behavi
 
 ### tworun400 at ss
 
-Run `signoff sim signoff/impasta.toml tworun400 --corner ss`, branch tworun after the merge of
-main's window, pump, buffer, line and bias (2026-12-21):
+Run `signoff sim signoff/impasta.toml tworun400 --corner ss`, branch tworun with the smooth
+behavioural integrators (2026-12-21, 04:45):
 
 | figure | value |
 |---|---|
@@ -95,27 +98,67 @@ main's window, pump, buffer, line and bias (2026-12-21):
 | receiver, mux, output buffer | 59.1, 173.4, 218.4 ps at vd = 0 |
 | path at 4 / 8 / 12 / 16 taps, vd = 0 | 1338 / 2236 / 3135 / 4034 ps |
 | divider, `ext_clk` to `clk_div` | 481.9 ps |
-| fitted line alone, largest cell-delay error | 0.32 % |
-| hybrid core against transistors at vd = 0, 4..16 taps | -4.5 to -18.5 ps (the behavioural path short, more so at more taps) |
-| tuning CPU | 5.6 minutes |
-| settling pre-run: delay still needed at 4 taps | 1167 ps, below T/2, so MODE's start inversion is set |
+| fitted line alone, largest cell-delay error | 0.24 % |
+| hybrid core against transistors at vd = 0, 4..16 taps | -3.2 to -8.7 ps |
+| tuning CPU | 4.6 minutes |
+| settling pre-run: delay still needed at 4 taps | 1169 ps, below T/2, so MODE's start inversion is set |
 
-The settling run of this configuration had used 23.6 CPU minutes and not yet ended when this
-page was written (loop400 on transistors takes 41 at ss); the transistor runs follow it. Their
-figures are still to be entered here.
+The settling run (schematic, except the four fitted behavioural blocks) locked:
 
-Before the merge (same bench, 2026-12-20) the tuning gave a cell of 217.2 ps at vd = 0, a fit
-error of 12.5 ps and 4.9 CPU minutes; its settling run was stopped for the merge.
+| figure | value |
+|---|---|
+| `settle_locked` | 1 (flag high, one `int_clk` edge a cycle, within ±80 ps, vd in the span over the last 64 cycles) |
+| `settle_start_error_deg` | 346.1° (start inversion set by the pre-run) |
+| `settle_lock_cycles` | 860 cycles from the reset's release to `locked` (2180.7 ns) |
+| `settle_error_ps`, `settle_error_pp_ps` | +4.7 ps mean, 22.3 ps peak-to-peak over the hold window |
+| codes where it locked | 10 taps, inv 0 (`settle_inverted` = 1), vd 55.2 mV |
+| solver work | 59,138 timepoints, 314,250 Newton iterations over 2,343 ns |
+| `settle_cpu_minutes` | 30.7 |
+
+The transistor runs of that bench started from 10 taps, inv 0, m = 2, and vd 55.6 mV plus
+and minus 14.9 mV (the vd worth 40 ps on the tuning table's slope). The early start read
+-13.7 ps in its first cycle and -7.4 ps in its tenth; the late start read +68.5 ps and
++34.0 ps. Both starts sit about 27 ps later than the 40 ps aimed for: the hybrid's lock point
+is that much long against the transistors at 10 taps, though its path at vd = 0 was within
+9 ps. The third, tighter run then stopped the bench: its operating point at reltol 1e-4
+failed in true gmin and source stepping, and the bench voids such a run, so the count and
+sign figures were not printed and signoff read no row. The tighter run now keeps dynamic
+gmin stepping, with which the same deck's operating point converges.
+
+The transistor part was then run by hand on that bench's files (its tuning table, its
+operating point and its settled vd, `benches/tworun400.py`'s own `transistor()` with the
+fixed options, 2026-12-21, 05:39, schematic):
+
+| figure | value |
+|---|---|
+| `transistor_count_ok` | 1 (lag and lead 0, every error inside ±80 ps, both starts) |
+| `transistor_sign_ok` | 0: the early start moved +6.4 ps, under three solver errors (11.5 ps); the late start moved -34.5 ps |
+| `transistor_solver_error_ps` | 3.8 ps (held_tight: 4,441 timepoints, 14,772 iterations) |
+| `transistor_cpu_minutes` | 7.1 (early and late 1,758 timepoints and about 7,300 iterations each) |
+
+The bench as a whole would take 4.6 + 30.7 + 7.1 = 42.4 CPU minutes at ss, over the 30 a run.
+The sign check fails on the start, not on the loop: the early start began 14 ps early of the
+settled edge instead of 40, close to where the transistor loop itself settles, so it had
+little to correct. The starts should be placed from the transistors' own lock point (the
+tuning table's path at the settled taps) rather than from the hybrid's settled vd.
+
+The same tuning with the old clamped ramps (same day, before the change) gave a fit error of
+18.5 ps and took 4.0 to 5.6 CPU minutes. Before the merge of main's circuits (2026-12-20) it
+gave a cell of 217.2 ps at vd = 0 and a fit error of 12.5 ps.
 
 ### tworun400 at ff
 
-No complete run. The first run's fit chose a control threshold that put every table point far
-from the model's vd_eq = 0, extrapolated the cell delay there to -153 ps, and the fitted line
-passed no edge (`line_alone1_0`). The fit now centres vd_eq on the table's middle point
-(tdc 284 ps, control law residuals under 0.6 ps on that run's table). The ff run with the fix
-did not fit in the time before the merge; each of its open-loop tuning decks took about
-2 CPU minutes there, against 0.7 at ss, because the operating point fell back on true gmin
-stepping from the nodeset.
+No complete run. The tuning alone, run at ff with the old behavioural models (a hand-made
+bench that stopped after the tuning, `signoff sim signoff/impasta.toml probe --corner ff`,
+2026-12-21), gave a cell of 199.7 ps at vd = 0 (120.6 to 369.0 ps over the table), a divider
+delay of 272.1 ps, a largest cell error of 2.1 % in the fitted line alone, a hybrid path
+7 to 41 ps short over 4 to 16 taps, and took 14.5 CPU minutes. Most of that was the
+operating points: at ff the plain iteration from the centred core's node voltages fails with
+the pump preset, and dynamic gmin stepping spent 3,026 iterations (126 CPU seconds) on each
+deck before it failed over to true gmin stepping. The decks now go straight to true gmin and
+source stepping, 1,810 iterations (48 CPU seconds) on the same deck. The whole run at ff with
+the smooth integrators was started beside the ss run and stopped in its tuning, to leave the
+loaded machine to the ss run before the deadline.
 
 ### pullin250fb
 
