@@ -37,6 +37,15 @@ PRE_SEL = 7
 # Cycles of switching before the pre-run's first reading
 WARM_CYCLES = 8
 
+# Looser solver tolerances for benches read to a few picoseconds against a limit of tens. On
+# the closed loop at tt they cut the timepoints by 30 % and moved int_clk's edges by at most
+# 1.5 ps (doc/notes/sim-budget.md). The charge tolerance stays at its default, because a
+# larger one damps the pump's common-mode loop and moves the settled edge.
+OFFSET_OPTIONS = deck.OPTIONS + ".options reltol=2e-3 abstol=1e-11 vntol=1e-5\n"
+
+# The detector's inputs after its first inverter pair
+DETECTOR_INPUTS = ["xcore.xpd.refi", "xcore.xpd.fbi"]
+
 
 def driver(vdd, period, delay):
     """ext_clk from a clean source through two kit inverters on the bench's own supply (vdrv)."""
@@ -65,6 +74,24 @@ def held(taps, inv, pd_en=None, vdd=1.8):
 
 def preset_ic(vd, cm):
     return f".ic v(xcore.vcp_p)={cm + vd / 2:.5f} v(xcore.vcp_n)={cm - vd / 2:.5f}\n"
+
+
+def input_skew(w, vdd, period, start, stop):
+    """The delay of the detector's input stages on the int_clk side minus that on the ext_clk
+    side (port's vdd/2 crossing to xcore.xpd.fbi and xcore.xpd.refi), mean over the rising
+    edges from `start` to `stop` that have a half period of waveform after them, s. The loop aligns the detector's flops, so the ports settle
+    this much apart, int_clk early for a positive skew."""
+    half, hyst = vdd / 2, 0.2 * vdd
+    t = w.time
+    delays = []
+    for port, inner in (("ext_clk", "xcore.xpd.refi"), ("int_clk", "xcore.xpd.fbi")):
+        outer = measure.edges(t, w[port], half, "rise", hyst)
+        outer = outer[(outer > start) & (outer < min(stop, t[-1] - period / 2))]
+        if outer.size == 0:
+            raise MeasureError(f"no {port} rising edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        inside = measure.edges(t, w[inner], half, "rise", hyst)
+        delays.append(measure.phase_error(outer, inside[inside > start], period=period).mean())
+    return float(delays[1] - delays[0])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -138,16 +165,20 @@ def pre_run_times(period):
     return [first, second, high, low]
 
 
-def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer"):
+def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=deck.OPTIONS,
+            steps=50, skew=False):
     """Open loop with the pump held: the delays at vd = PRE_VD (preset by .ic) and, after a
     centring pulse, at vd = 0, each read at the vd measured then; with supply_steps, also at
-    vd = 0 and vdd + and - SUPPLY_STEP. Returns the Preset."""
+    vd = 0 and vdd + and - SUPPLY_STEP. With skew, the lock point is taken where int_clk
+    leads by the detector's input skew measured at vd = 0 (`input_skew`), which is where the
+    closed loop settles, instead of on ext_clk's edge. Returns the Preset."""
     cm = 4 * c.vdd / 9
     readings = pre_run_times(period)[:4 if supply_steps else 2]
     centre_on, centre_off = readings[0][1], readings[0][1] + 4e-9
     t_stop = readings[-1][1]
     probes = (["ext_clk", "int_clk", "xcore.vcm", "xcore.vcp_p", "xcore.vcp_n"]
-              + [f"xcore.t{k}_{s}" for k in range(1, 17) for s in "pn"])
+              + [f"xcore.t{k}_{s}" for k in range(1, 17) for s in "pn"]
+              + (DETECTOR_INPUTS if skew else []))
     centre = (f"vcentre centre 0 pwl(0 0 {centre_on:.6g} 0 {centre_on + 50e-12:.6g} {c.vdd:.4f} "
               f"{centre_off:.6g} {c.vdd:.4f} {centre_off + 50e-12:.6g} 0)\n")
     if supply_steps:
@@ -164,8 +195,8 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer"):
             + deck.core()
             + held(PRE_SEL + 1, 0, vdd=c.vdd).replace(deck.level("centre", c.vdd, 0), centre)
             + preset_ic(PRE_VD, cm)
-            + deck.OPTIONS
-            + deck.transient(probes, t_stop, period / 50, f"{tag}.txt"))
+            + options
+            + deck.transient(probes, t_stop, period / steps, f"{tag}.txt"))
     _, cpu = deck.run(c, tag, text)
     w = measure.read_wrdata(os.path.join(c.dir, tag + ".txt"))
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
@@ -174,7 +205,8 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer"):
         inside = (w.time >= start) & (w.time <= stop)
         tables.append(Table(float(vd[inside].mean()), *tap_delays(w, c.vdd, start)))
     vcm = float(w["xcore.vcm"][-1])
-    inv, taps, vd_lock, delay, gain = choose(tables[:2], period, rule=rule)
+    offset = -input_skew(w, c.vdd, period, *readings[1]) if skew else 0.0
+    inv, taps, vd_lock, delay, gain = choose(tables[:2], period, rule=rule, target=offset)
     beta = 2 * ICP * abs(gain) / CLOOP
     latency = math.ceil(delay / period - 1e-6)
     sensitivity = math.nan
@@ -185,12 +217,13 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer"):
     note(f"pre-run: vd {tables[0].vd * 1e3:+.1f} and {tables[1].vd * 1e3:+.1f} mV read; "
          f"inv {inv}, {taps} taps, vd {vd_lock * 1e3:+.1f} mV, delay {delay * 1e12:.0f} ps "
          f"(m = {latency}), gain {gain * 1e12 * 1e-3:.2f} ps/mV, beta {beta:.3f}, "
-         f"vcm {vcm:.4f} V, {cpu / 60:.2f} CPU minutes")
-    return Preset(inv, taps, vd_lock, vcm, delay, gain, latency, beta, cpu, sensitivity)
+         f"vcm {vcm:.4f} V, preset edge error {offset * 1e12:+.1f} ps, {cpu / 60:.2f} CPU minutes")
+    return Preset(inv, taps, vd_lock, vcm, delay, gain, latency, beta, cpu, sensitivity, offset)
 
 
-def choose(tables, period, span=SPAN, rule="sequencer"):
-    """The inversion, tap count and vd that put int_clk's rising edge on ext_clk's.
+def choose(tables, period, span=SPAN, rule="sequencer", target=0.0):
+    """The inversion, tap count and vd that put int_clk's rising edge on ext_clk's (or
+    `target` after it, s).
 
     For each inversion and tap count, the edge error against the nearest ext_clk rising edge
     is fitted in vd through the control points (a line through two, a quadratic through
@@ -198,8 +231,9 @@ def choose(tables, period, span=SPAN, rule="sequencer"):
     inverted when int_clk's edge at 4 taps lies within half a period after ext_clk's, then
     the fewest taps from 4 whose edge is at or after ext_clk's. rule "centre" takes, of every
     inversion and tap count, the lock point nearest the span's centre; rule "fallback" takes
-    16 taps without inversion (fallback mode). Returns (inv, taps, vd,
-    delay, gain); MeasureError where the codes have no lock point inside the span.
+    16 taps without inversion (fallback mode). `target` moves only the lock point's vd, not
+    the codes. Returns (inv, taps, vd, delay, gain); MeasureError where the codes have no lock
+    point inside the span.
     """
     vds = np.array([tab.vd for tab in tables])
     if len(vds) < 2 or np.min(np.abs(np.diff(np.sort(vds)))) < 1e-3:
@@ -208,7 +242,7 @@ def choose(tables, period, span=SPAN, rule="sequencer"):
         raise ValueError(f"rule must be 'sequencer', 'centre' or 'fallback', not {rule!r}")
     degree = min(2, len(vds) - 1)
 
-    def fits(inv, taps):
+    def fits(inv, taps, shift=0.0):
         if inv:
             delay = np.array([tab.fall[taps - 1] + tab.out for tab in tables])
             lead = delay + np.array([tab.half for tab in tables])
@@ -218,10 +252,10 @@ def choose(tables, period, span=SPAN, rule="sequencer"):
         # the edge error against the ext_clk rising edge nearest the centre's edge
         at_centre = np.polyval(np.polyfit(vds, lead, degree), 0.0)
         turns = np.round(at_centre / period)
-        return np.polyfit(vds, lead - turns * period, degree), np.polyfit(vds, delay, degree)
+        return np.polyfit(vds, lead - turns * period - shift, degree), np.polyfit(vds, delay, degree)
 
     def lock_point(inv, taps):
-        error, delay = fits(inv, taps)
+        error, delay = fits(inv, taps, target)
         roots = np.roots(error) if degree > 1 else np.array([-error[1] / error[0]])
         roots = np.real(roots[np.abs(np.imag(roots)) < 1e-12])
         found = []
@@ -271,6 +305,7 @@ class Preset(NamedTuple):
     beta: float      # per-cycle correction 2 Icp |gain| / C
     cpu: float
     supply: float = math.nan   # the path's delay per mV of vdd at vd = 0, s/mV (supply_steps)
+    offset: float = 0.0        # edge error aimed at by the preset, s (skew)
 
 
 def settled(errors, tol=SETTLE_TOL, window=SETTLE_WINDOW, count=SETTLE_WINDOWS):
@@ -291,23 +326,37 @@ def settled(errors, tol=SETTLE_TOL, window=SETTLE_WINDOW, count=SETTLE_WINDOWS):
 # The main run, driven through ngspice's pipe mode so that it can stop once settled
 
 class Ngspice:
-    """One ngspice process in pipe mode: commands in, the log kept, errors stop the bench."""
+    """One ngspice process in pipe mode: commands in, the log kept, errors stop the bench.
+
+    As in deck.run, a deck whose operating point overflows the kit resistor's expression in
+    dynamic gmin stepping is started once more with true gmin stepping, and the commands sent
+    so far are sent again."""
 
     def __init__(self, c, name, text):
         self.c = c
-        self.name = name
-        self.path = os.path.join(c.dir, name + ".sp")
-        with open(self.path, "w") as out:
-            out.write(text)
-        self.log = open(os.path.join(c.dir, name + ".log"), "w")
+        self.text = text
+        self.history = []
+        self.retried = False
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        self.process = subprocess.Popen(["ngspice", "-p", self.path], cwd=c.dir, text=True,
+        self.marks = 0
+        self.open(name)
+
+    def open(self, name):
+        self.name = name
+        self.path = os.path.join(self.c.dir, name + ".sp")
+        with open(self.path, "w") as out:
+            out.write(self.text)
+        self.log = open(os.path.join(self.c.dir, name + ".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.path], cwd=self.c.dir, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
-        self.marks = 0
-        self.command("set num_threads=1\nset wr_singlescale\nset wr_vecnames")
+        self.send("set num_threads=1\nset wr_singlescale\nset wr_vecnames")
 
     def command(self, text):
+        self.history.append(text)
+        return self.send(text)
+
+    def send(self, text):
         self.marks += 1
         mark = f"bench_mark_{self.marks}"
         self.process.stdin.write(text.rstrip("\n") + f"\necho {mark}\n")
@@ -324,17 +373,33 @@ class Ngspice:
         self.log.flush()
         errors = [x for x in lines if x.startswith("Error") or "Timestep too small" in x
                   or "simulation(s) aborted" in x]
+        if errors and not self.retried and deck.OVERFLOW in "".join(errors) and deck.OPTIONS in self.text:
+            note(f"{self.name}: the operating point overflowed the kit's resistor expression in "
+                 "dynamic gmin stepping; the deck runs again with true gmin stepping")
+            self.stop()
+            self.retried = True
+            self.text = self.text.replace(deck.OPTIONS, deck.STEPPED_OPTIONS)
+            self.open(self.name + "_stepped")
+            for earlier in self.history:
+                lines = self.send(earlier)
+            return lines
         if errors:
             self.fail(lines, errors[0].strip())
         return lines
 
+    def stop(self):
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+
     def fail(self, lines, why):
         sys.stdout.write("".join("# " + x for x in lines[-30:]))
-        self.process.kill()
+        self.stop()
         sys.exit(f"ngspice failed on {self.name}.sp: {why}")
 
     def close(self):
-        """End ngspice; returns its CPU seconds, and notes its timepoints and iterations."""
+        """End ngspice; returns its CPU seconds (with a voided first attempt's), and notes its
+        timepoints and iterations."""
         work = measure.solver_work("".join(self.command("rusage all")))
         note(f"{self.name}: {work.timepoints} timepoints, {work.iterations} Newton iterations")
         self.process.stdin.write("quit\n")
@@ -372,6 +437,7 @@ class Locked:
                            f"tran 2p {self.t_end:.6g} 0 {period / steps:.6g}")
         self.now = self.t_enable
         self.settle = None
+        self.errors = None
         self.cpu = None
 
     @staticmethod
@@ -432,6 +498,7 @@ class Locked:
                 continue
             ok, diff = settled(errors)
             self.settle = measure.Settle(ok, errors.size if ok else None, diff)
+            self.errors = errors
             if ok or cycles >= self.max_cycles:
                 break
         figure("settle_ps", diff * 1e12)
@@ -462,11 +529,13 @@ def pump_figures(w):
     return cm
 
 
-def start(c, name, f_ref, supply_steps=False, **options):
+def start(c, name, f_ref, supply_steps=False, pre_options=deck.OPTIONS, pre_steps=50, skew=False,
+          **options):
     """Pre-run, then the main run until settled or its cycle limit; the bench reads its figures
     from there and ends with `finish`, which fails the run if the loop did not settle."""
     period = 1 / f_ref
-    preset = pre_run(c, period, tag=name + "_pre", supply_steps=supply_steps)
+    preset = pre_run(c, period, tag=name + "_pre", supply_steps=supply_steps, options=pre_options,
+                     steps=pre_steps, skew=skew)
     run = Locked(c, name, period, preset, **options)
     if not run.run_until_settled():
         note(f"{name}: NOT SETTLED within {run.max_cycles} cycles; the figures below are read "

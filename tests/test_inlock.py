@@ -1,8 +1,11 @@
 """Tests of the started-in-lock pre-run's readings (benches/inlock.py)."""
 
+import os
+
 import numpy as np
 import pytest
 
+import deck
 import inlock
 import measure
 from measure import MeasureError
@@ -242,3 +245,143 @@ def test_fallback_sixteen_taps_without_inversion():
 def test_fallback_outside_the_span():
     with pytest.raises(MeasureError, match="16 taps without inversion"):
         inlock.choose(tables(half=2e-9), 4e-9, span=(0.05, 0.45), rule="fallback")
+
+
+# ---------------------------------------------------------------------------------------------
+# choose with a target edge error, and the detector's input skew
+
+@pytest.mark.parametrize("target", [-13e-12, 13e-12])
+def test_sequencer_lock_point_at_a_target(target):
+    # the same codes as with no target (inv 0, 10 taps), the lock point moved by target / gain
+    inv, taps, vd, delay, _ = inlock.choose(tables(), T, target=target)
+    assert (inv, taps) == (0, 10)
+    assert vd == pytest.approx((230e-12 - (T + target - RX - OUT) / 10) / 260e-12, abs=1e-4)
+    assert delay == pytest.approx(T + target, abs=0.1e-12)
+
+
+def test_centre_lock_point_at_a_target():
+    _, inv_best, taps_best, vd_best = solutions()[0]
+    inv, taps, vd, _, _ = inlock.choose(tables(), T, rule="centre", target=-10e-12)
+    assert (inv, taps) == (inv_best, taps_best)
+    assert vd == pytest.approx(vd_best + 10e-12 / (taps * 260e-12), abs=1e-4)
+
+
+def skew_waves(ref_delay, fb_delay, lead=-11e-12):
+    t = np.arange(0, 12e-9, 1e-12)
+    ext = [T / 2 + k * T for k in range(4)]
+    fb = [x + lead for x in ext]
+
+    def clock(rises):
+        return VDD * ramp(t, sorted(rises + [r + T / 2 for r in rises]))
+
+    return measure.Waveforms({"time": t, "v(ext_clk)": clock(ext), "v(int_clk)": clock(fb),
+                              "v(xcore.xpd.refi)": clock([x + ref_delay for x in ext]),
+                              "v(xcore.xpd.fbi)": clock([x + fb_delay for x in fb])}, "synthetic")
+
+
+@pytest.mark.parametrize("ref_delay, fb_delay", [(40e-12, 53e-12), (53e-12, 40e-12)])
+def test_input_skew_known_answer_both_orders(ref_delay, fb_delay):
+    skew = inlock.input_skew(skew_waves(ref_delay, fb_delay), VDD, T, 0.0, 11e-9)
+    assert skew == pytest.approx(fb_delay - ref_delay, abs=0.3e-12)
+
+
+def test_input_skew_missing_stage_output():
+    w = skew_waves(40e-12, 53e-12)
+    w["v(xcore.xpd.fbi)"] = np.zeros_like(w.time)
+    with pytest.raises(MeasureError):
+        inlock.input_skew(w, VDD, T, 0.0, 11e-9)
+
+
+def test_input_skew_empty_interval():
+    with pytest.raises(MeasureError, match="no ext_clk rising edge"):
+        inlock.input_skew(skew_waves(40e-12, 53e-12), VDD, T, 11.5e-9, 11.9e-9)
+
+
+# ---------------------------------------------------------------------------------------------
+# Ngspice in pipe mode: one more start with true gmin stepping after an overflow, as deck.run
+
+PIPE_STAND_IN = """#!/usr/bin/env python3
+# stand-in for ngspice -p: tran overflows in dynamic gmin stepping unless the deck asks for true
+# gmin stepping; ALWAYS overflows whatever the options, BROKEN fails otherwise
+import sys
+deck = open(sys.argv[2]).read()
+seen = open(sys.argv[2] + ".commands", "w")
+for line in sys.stdin:
+    line = line.strip()
+    seen.write(line + "\\n")
+    seen.flush()
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+    elif line.startswith("tran") or line == "resume":
+        if "BROKEN" in deck:
+            print("Error: no such vector x", flush=True)
+        elif "ALWAYS" in deck or "gminsteps" not in deck:
+            print("Error: 4.5e+275, 2 out of range for ^", flush=True)
+        else:
+            print("Note: Source stepping completed", flush=True)
+    elif line == "rusage all":
+        print("Transient timepoints = 120", flush=True)
+        print("Transient iterations = 480", flush=True)
+    elif line == "quit":
+        break
+"""
+
+
+class Corner:
+    def __init__(self, folder):
+        self.dir = str(folder)
+
+
+@pytest.fixture
+def pipe(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    tool = bin_dir / "ngspice"
+    tool.write_text(PIPE_STAND_IN)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    return Corner(run_dir)
+
+
+def test_pipe_overflow_runs_again_with_true_gmin_stepping(pipe, capsys):
+    spice = inlock.Ngspice(pipe, "main", "title\n" + deck.OPTIONS + ".end\n")
+    lines = spice.command("stop when time > 1n\ntran 2p 10n")
+    assert any("Source stepping completed" in x for x in lines)
+    stepped = os.path.join(pipe.dir, "main_stepped.sp")
+    assert deck.STEPPED_OPTIONS in open(stepped).read()
+    # the commands sent before the overflow are sent again to the new process, then the next
+    assert "tran 2p 10n" in open(stepped + ".commands").read()
+    spice.command("resume")
+    assert open(stepped + ".commands").read().count("resume") == 1
+    assert spice.close() >= 0
+    assert "true gmin stepping" in capsys.readouterr().out
+
+
+def test_pipe_overflow_twice_fails(pipe):
+    spice = inlock.Ngspice(pipe, "main", "title ALWAYS\n" + deck.OPTIONS + ".end\n")
+    with pytest.raises(SystemExit, match="main_stepped.sp"):
+        spice.command("tran 2p 10n")
+
+
+def test_pipe_overflow_without_the_options_line_fails(pipe):
+    spice = inlock.Ngspice(pipe, "main", "title\n.options method=trap\n.end\n")
+    with pytest.raises(SystemExit, match="main.sp"):
+        spice.command("tran 2p 10n")
+    assert not os.path.exists(os.path.join(pipe.dir, "main_stepped.sp"))
+
+
+def test_pipe_other_errors_fail_without_a_second_run(pipe):
+    spice = inlock.Ngspice(pipe, "main", "title BROKEN\n" + deck.OPTIONS + ".end\n")
+    with pytest.raises(SystemExit, match="no such vector"):
+        spice.command("tran 2p 10n")
+    assert not os.path.exists(os.path.join(pipe.dir, "main_stepped.sp"))
+
+
+def test_input_skew_ignores_an_edge_at_the_end():
+    # the waveform ends 20 ps after the last ext_clk edge, before its stage output switches
+    w = skew_waves(40e-12, 53e-12)
+    cut = w.time <= 3.5 * T + 20e-12
+    short = measure.Waveforms({name: values[cut] for name, values in w.items()}, "synthetic")
+    assert inlock.input_skew(short, VDD, T, 0.0, 12e-9) == pytest.approx(13e-12, abs=0.3e-12)
