@@ -16,41 +16,46 @@ F_REF = 400e6
 CYCLES = 32
 STEPS = 50
 MAX_CYCLES = 160
-# the detector's inputs after its first inverter pair, and its outputs
-PROBES = ["xcore.xpd.refi", "xcore.xpd.fbi", "xcore.up", "xcore.dn"]
+PROBES = inlock.DETECTOR_INPUTS + ["xcore.up", "xcore.dn"]
 
 
 def detector(w, vdd, start, stop):
     """Where the offset sits: the skew that the detector's input stages add (int_clk's path
-    minus ext_clk's, ps) and the mean up minus dn pulse width (area over vdd, ps a cycle)."""
-    half, hyst = vdd / 2, 0.2 * vdd
+    minus ext_clk's, ps, `inlock.input_skew`) and the mean up minus dn pulse width (area over
+    vdd, ps a cycle)."""
     t = w.time
-    ext = measure.edges(t, w["ext_clk"], half, "rise", hyst)
-    fb = measure.edges(t, w["int_clk"], half, "rise", hyst)
-    refi = measure.edges(t, w["xcore.xpd.refi"], half, "rise", hyst)
-    fbi = measure.edges(t, w["xcore.xpd.fbi"], half, "rise", hyst)
-    ext = ext[(ext > start) & (ext < stop)]
-    fb = fb[(fb > start) & (fb < stop)]
-    ref_delay = measure.phase_error(ext, refi[refi > start])
-    fb_delay = measure.phase_error(fb, fbi[fbi > start])
+    ext = measure.edges(t, w["ext_clk"], vdd / 2, "rise", 0.2 * vdd)
+    cycles = int(((ext > start) & (ext < stop)).sum())
+    if cycles == 0:
+        raise measure.MeasureError(f"no ext_clk edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    skew = inlock.input_skew(w, vdd, 1 / F_REF, start, stop)
     inside = (t >= start) & (t <= stop)
     area = np.trapezoid(w["xcore.up"][inside] - w["xcore.dn"][inside], t[inside])
-    return (fb_delay.mean() - ref_delay.mean()) * 1e12, area / vdd / ext.size * 1e12
+    return skew * 1e12, area / vdd / cycles * 1e12
 
 
 def main():
     c = deck.Corner()
-    run = inlock.start(c, "spe", F_REF, steps=STEPS, save=PROBES, max_cycles=MAX_CYCLES)
+    run = inlock.start(c, "spe", F_REF, steps=STEPS, save=PROBES, max_cycles=MAX_CYCLES,
+                       options=inlock.OFFSET_OPTIONS, pre_options=inlock.OFFSET_OPTIONS, skew=True)
 
-    t0, w, _, errors = run.run_cycles(CYCLES)
-    errors = measure.window(errors, CYCLES, 0)
-    figure("offset_ps", errors.mean() * 1e12)
-    figure("offset_pp_ps", measure.peak_to_peak(errors) * 1e12)
-    skew, up_minus_dn = detector(w, c.vdd, t0, run.now)
+    # The offset is read over the last settling window: the loop is settled when that window's
+    # mean agrees with the two before it, so 32 more cycles would read the same mean within 1 ps.
+    w = run.waveforms()
+    ext, errors = run.edge_errors(w)
+    if errors.size != run.errors.size:
+        raise measure.MeasureError(f"spe: {errors.size} edges read back, {run.errors.size} at the settling check")
+    last = measure.window(errors, CYCLES)
+    start, stop = ext[-CYCLES] - run.period / 2, ext[-1] + run.period / 2
+    figure("offset_ps", last.mean() * 1e12)
+    figure("offset_pp_ps", measure.peak_to_peak(last) * 1e12)
+    skew, up_minus_dn = detector(w, c.vdd, start, stop)
     figure("pd_skew_ps", skew)
     figure("up_minus_dn_ps", up_minus_dn)
+    figure("preset_offset_ps", run.preset.offset * 1e12)
     inlock.pump_figures(w)
-    note(f"spe: seed {os.environ.get('SIGNOFF_SEED', 'none')}, {CYCLES} cycles from {t0 * 1e9:.2f} ns")
+    note(f"spe: seed {os.environ.get('SIGNOFF_SEED', 'none')}, the last {CYCLES} of "
+         f"{errors.size} cycles, from {start * 1e9:.2f} ns")
     run.finish()
 
 
