@@ -148,10 +148,10 @@ def tap_delays(w, vdd, start):
     return taps_rise - t_rise, taps_fall - t_fall, out[0] - taps_rise[PRE_SEL], t_fall - t_rise
 
 
-def pre_run_times(period):
+def pre_run_times(period, inverted=False):
     """Start and end of the pre-run's readings: at PRE_VD, then (after a 4 ns centring pulse)
-    at vd = 0, then at vdd + and - SUPPLY_STEP, each after a 1 ns ramp. Returns a list of
-    (start, end).
+    at vd = 0, with `inverted` once more at vd = 0 with the input inverted, then at vdd + and
+    - SUPPLY_STEP, each after a 1 ns ramp. Returns a list of (start, end).
 
     The delays drift by 10 to 40 ps over the first cycles of switching (tt, 13 taps), so the
     first reading waits WARM_CYCLES and each later one two cycles. Every tap's edge comes
@@ -160,27 +160,42 @@ def pre_run_times(period):
     reading = 1.5 * period + 6e-9
     first = (WARM_CYCLES * period, WARM_CYCLES * period + reading)
     second = (first[1] + 4e-9 + 2 * period, first[1] + 4e-9 + 2 * period + reading)
-    high = (second[1] + 2 * period, second[1] + 2 * period + reading)
+    flipped = [(second[1] + 2 * period, second[1] + 2 * period + reading)] if inverted else []
+    last = (flipped or [second])[0]
+    high = (last[1] + 2 * period, last[1] + 2 * period + reading)
     low = (high[1] + 2 * period, high[1] + 2 * period + reading)
-    return [first, second, high, low]
+    return [first, second] + flipped + [high, low]
 
 
 def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=deck.OPTIONS,
-            steps=50, skew=False):
+            steps=50, skew=False, inverted=False):
     """Open loop with the pump held: the delays at vd = PRE_VD (preset by .ic) and, after a
     centring pulse, at vd = 0, each read at the vd measured then; with supply_steps, also at
     vd = 0 and vdd + and - SUPPLY_STEP. With skew, the lock point is taken where int_clk
     leads by the detector's input skew measured at vd = 0 (`input_skew`), which is where the
-    closed loop settles, instead of on ext_clk's edge. Returns the Preset."""
+    closed loop settles, instead of on ext_clk's edge. With inverted, one more reading at
+    vd = 0 with the input inverted gives the inverted path its own delays (see `choose`).
+    Returns the Preset."""
+    if inverted and supply_steps:
+        raise ValueError("the inverted reading and the supply steps do not share a pre-run")
     cm = 4 * c.vdd / 9
-    readings = pre_run_times(period)[:4 if supply_steps else 2]
+    times = pre_run_times(period, inverted)
+    flipped_time = times.pop(2) if inverted else None
+    readings = times[:4 if supply_steps else 2]
     centre_on, centre_off = readings[0][1], readings[0][1] + 4e-9
-    t_stop = readings[-1][1]
+    t_stop = max(readings[-1][1], flipped_time[1] if inverted else 0.0)
     probes = (["ext_clk", "int_clk", "xcore.vcm", "xcore.vcp_p", "xcore.vcp_n"]
               + [f"xcore.t{k}_{s}" for k in range(1, 17) for s in "pn"]
               + (DETECTOR_INPUTS if skew else []))
     centre = (f"vcentre centre 0 pwl(0 0 {centre_on:.6g} 0 {centre_on + 50e-12:.6g} {c.vdd:.4f} "
               f"{centre_off:.6g} {c.vdd:.4f} {centre_off + 50e-12:.6g} 0)\n")
+    held_codes = held(PRE_SEL + 1, 0, vdd=c.vdd).replace(deck.level("centre", c.vdd, 0), centre)
+    if inverted:
+        flip = readings[1][1]
+        held_codes = held_codes.replace(
+            deck.level("inv", c.vdd, 0),
+            f"vinv inv 0 pwl(0 0 {flip:.6g} 0 {flip + 50e-12:.6g} {c.vdd:.4f} "
+            f"{flipped_time[1]:.6g} {c.vdd:.4f} {flipped_time[1] + 50e-12:.6g} 0)\n")
     if supply_steps:
         up, down = readings[1][1], readings[2][1]
         supply = (f"vdd vdd 0 pwl(0 {c.vdd:.4f} {up:.6g} {c.vdd:.4f} {up + 1e-9:.6g} "
@@ -193,7 +208,7 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=
             + supply
             + driver(c.vdd, period, period / 2)
             + deck.core()
-            + held(PRE_SEL + 1, 0, vdd=c.vdd).replace(deck.level("centre", c.vdd, 0), centre)
+            + held_codes
             + preset_ic(PRE_VD, cm)
             + options
             + deck.transient(probes, t_stop, period / steps, f"{tag}.txt"))
@@ -204,9 +219,14 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=
     for start, stop in readings:
         inside = (w.time >= start) & (w.time <= stop)
         tables.append(Table(float(vd[inside].mean()), *tap_delays(w, c.vdd, start)))
+    flipped = None
+    if inverted:
+        inside = (w.time >= flipped_time[0]) & (w.time <= flipped_time[1])
+        flipped = Table(float(vd[inside].mean()), *tap_delays(w, c.vdd, flipped_time[0]))
     vcm = float(w["xcore.vcm"][-1])
     offset = -input_skew(w, c.vdd, period, *readings[1]) if skew else 0.0
-    inv, taps, vd_lock, delay, gain = choose(tables[:2], period, rule=rule, target=offset)
+    inv, taps, vd_lock, delay, gain = choose(tables[:2], period, rule=rule, target=offset,
+                                             flipped=flipped)
     beta = 2 * ICP * abs(gain) / CLOOP
     latency = math.ceil(delay / period - 1e-6)
     sensitivity = math.nan
@@ -221,7 +241,7 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=
     return Preset(inv, taps, vd_lock, vcm, delay, gain, latency, beta, cpu, sensitivity, offset)
 
 
-def choose(tables, period, span=SPAN, rule="sequencer", target=0.0):
+def choose(tables, period, span=SPAN, rule="sequencer", target=0.0, flipped=None):
     """The inversion, tap count and vd that put int_clk's rising edge on ext_clk's (or
     `target` after it, s).
 
@@ -232,7 +252,15 @@ def choose(tables, period, span=SPAN, rule="sequencer", target=0.0):
     the fewest taps from 4 whose edge is at or after ext_clk's. rule "centre" takes, of every
     inversion and tap count, the lock point nearest the span's centre; rule "fallback" takes
     16 taps without inversion (fallback mode). `target` moves only the lock point's vd, not
-    the codes. Returns (inv, taps, vd, delay, gain); MeasureError where the codes have no lock
+    the codes.
+
+    Without `flipped`, the inverted path is taken as ext_clk's falling edge through the
+    falling crossings of the taps. With the input inverted, that edge actually runs through
+    the line as a rising crossing, and under mismatch a tap's rising and falling crossings
+    can differ by 100 ps at 4 taps. `flipped` is a Table read with the input inverted (its
+    `rise` holds ext_clk's rising edge to the tap crossings that its falling edge starts, so
+    half a period plus the inverted path): the inverted path then takes the rising path's
+    shape in vd, moved to pass through that reading. Returns (inv, taps, vd, delay, gain); MeasureError where the codes have no lock
     point inside the span.
     """
     vds = np.array([tab.vd for tab in tables])
@@ -243,7 +271,12 @@ def choose(tables, period, span=SPAN, rule="sequencer", target=0.0):
     degree = min(2, len(vds) - 1)
 
     def fits(inv, taps, shift=0.0):
-        if inv:
+        if inv and flipped is not None:
+            rising = np.array([tab.rise[taps - 1] + tab.out for tab in tables])
+            through = flipped.rise[taps - 1] + flipped.out
+            lead = rising + through - np.polyval(np.polyfit(vds, rising, degree), flipped.vd)
+            delay = lead - np.array([tab.half for tab in tables])
+        elif inv:
             delay = np.array([tab.fall[taps - 1] + tab.out for tab in tables])
             lead = delay + np.array([tab.half for tab in tables])
         else:
@@ -530,12 +563,12 @@ def pump_figures(w):
 
 
 def start(c, name, f_ref, supply_steps=False, pre_options=deck.OPTIONS, pre_steps=50, skew=False,
-          **options):
+          inverted=False, **options):
     """Pre-run, then the main run until settled or its cycle limit; the bench reads its figures
     from there and ends with `finish`, which fails the run if the loop did not settle."""
     period = 1 / f_ref
     preset = pre_run(c, period, tag=name + "_pre", supply_steps=supply_steps, options=pre_options,
-                     steps=pre_steps, skew=skew)
+                     steps=pre_steps, skew=skew, inverted=inverted)
     run = Locked(c, name, period, preset, **options)
     if not run.run_until_settled():
         note(f"{name}: NOT SETTLED within {run.max_cycles} cycles; the figures below are read "

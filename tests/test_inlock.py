@@ -385,3 +385,46 @@ def test_input_skew_ignores_an_edge_at_the_end():
     cut = w.time <= 3.5 * T + 20e-12
     short = measure.Waveforms({name: values[cut] for name, values in w.items()}, "synthetic")
     assert inlock.input_skew(short, VDD, T, 0.0, 12e-9) == pytest.approx(13e-12, abs=0.3e-12)
+
+
+# ---------------------------------------------------------------------------------------------
+# choose with a reading taken with the input inverted
+
+def flipped_table(vd=0.0, rx_inverted=RX + 7e-12, half=T / 2):
+    """With the input inverted, ext_clk's falling edge runs through the taps as a rising crossing."""
+    rise = half + rx_inverted + cell(vd) * np.arange(1, 17)
+    return inlock.Table(vd, rise, rise - half, 100e-12, half)
+
+
+def test_inverted_path_from_the_flipped_reading():
+    # the falling crossings run 200 ps slow, which the flipped reading shows the inverted path
+    # does not see: the lock point is that of the rising path through the inverted receiver
+    misleading = tables(out=100e-12, fall_extra=200e-12)
+    inv, taps, vd, delay, gain = inlock.choose(misleading, T, flipped=flipped_table())
+    assert (inv, taps) == (1, 5)
+    assert vd == pytest.approx((230e-12 - (T / 2 - RX - 7e-12 - 100e-12) / 5) / 260e-12, abs=1e-4)
+    assert delay == pytest.approx(T / 2, abs=0.1e-12)
+    assert gain == pytest.approx(-5 * 260e-12, rel=1e-6)
+    # without it, the falling crossings give another tap count
+    assert inlock.choose(misleading, T)[:2] != (1, 5)
+
+
+def test_inverted_path_reading_away_from_the_centre():
+    # the same answer when the flipped reading is taken at another vd
+    at_centre = inlock.choose(tables(out=100e-12), T, flipped=flipped_table())
+    off_centre = inlock.choose(tables(out=100e-12), T, flipped=flipped_table(vd=0.05))
+    assert off_centre[:2] == at_centre[:2]
+    assert off_centre[2] == pytest.approx(at_centre[2], abs=1e-4)
+
+
+def test_inverted_reading_leaves_the_plain_path_alone():
+    # a clock that needs no inversion keeps its codes and lock point
+    assert inlock.choose(tables(), T, flipped=flipped_table()) == pytest.approx(inlock.choose(tables(), T))
+
+
+def test_pre_run_times_inverted_reading():
+    plain = inlock.pre_run_times(T)
+    times = inlock.pre_run_times(T, inverted=True)
+    assert len(times) == 5 and times[:2] == plain[:2]
+    assert times[2][0] == pytest.approx(plain[1][1] + 2 * T)
+    assert times[3][0] == pytest.approx(times[2][1] + 2 * T)
