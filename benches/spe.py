@@ -15,7 +15,7 @@ from measure import figure, note  # noqa: E402
 F_REF = 400e6
 CYCLES = 32
 STEPS = 50
-MAX_CYCLES = 160
+MAX_CYCLES = 192
 PROBES = inlock.DETECTOR_INPUTS + ["xcore.up", "xcore.dn"]
 
 
