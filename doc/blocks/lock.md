@@ -23,11 +23,14 @@ A bench calls `inlock.start(corner, name, f_ref)`, which runs two ngspice proces
    after ext_clk's. The lock point vd is where that tap count's error crosses zero inside the
    span, which is on the short side of the centre, as the fine loop finds it. The slope there
    gives the loop's per-cycle gain β = 2 Icp |dD/dvd| / C (Icp = 40 uA, C = 2 pF) and the
-   delay gives the latency m = ceil(D/T).
+   delay gives the latency m = ceil(D/T). With `skew` (spe), the lock point is instead taken
+   where `int_clk` leads by the detector's input skew read at vd = 0 (`inlock.input_skew`),
+   since that is where the closed loop settles.
 3. **Main run.** A new deck with those codes as level sources, the pump preset to the lock
    point, and pd_en low for m + 2 cycles while the line fills. ngspice runs in pipe mode
    (`ngspice -p`), so the bench can stop the transient every 16 cycles, read the edges and
-   decide whether to go on. The loop is settled when the mean edge errors of the last three
+   decide whether to go on. As with `deck.run`, a deck whose operating point overflows the kit
+   resistor's expression in dynamic gmin stepping is started once more with true gmin stepping. The loop is settled when the mean edge errors of the last three
    successive 32-cycle windows each agree with the one before within 1 ps, no sooner than 5/β
    cycles after pd_en rises. The bench prints the larger of the two differences as
    `settle_ps` and the cycles since pd_en rose as `settle_cycles`. A run that does not settle
@@ -52,10 +55,13 @@ the ports, so late is positive.
 | power | 500 MHz | T/50 | 240 | `power_mw` (mean vdd power over 32 cycles, ext_clk edge to edge) |
 | jitter | 400 MHz | T/200 | 96 | `dj_pp_ps` (peak-to-peak error over 64 cycles after settling) |
 | supply | 400 MHz | T/50 | 96 | `sij_pp_ps`, `quiet_pp_ps`, `static_ps_per_mv` |
-| spe | 400 MHz | T/50 | 160 | `offset_ps` (mean error over 32 cycles), `pd_skew_ps`, `up_minus_dn_ps` |
+| spe | 400 MHz | T/50 | 192 | `offset_ps` (mean error over the last settling window), `pd_skew_ps`, `up_minus_dn_ps` |
 
-Every bench also prints `settle_ps`, `settle_cycles` and `cpu_minutes`. All use ngspice's
-default tolerances. The supply bench takes T/50 rather than the jitter bench's T/200: its
+Every bench also prints `settle_ps`, `settle_cycles` and `cpu_minutes`. power, jitter and
+supply use ngspice's default tolerances. spe takes `inlock.OFFSET_OPTIONS` (reltol 2e-3,
+abstol 1e-11, vntol 1e-5) in both its runs, aims its preset at the detector's input skew, and
+reads its offset over the last of the three agreeing windows, all to make a run cheap enough to
+repeat for every mismatch sample. The supply bench takes T/50 rather than the jitter bench's T/200: its
 settling, one skipped and three read ripple periods come to 260 cycles or more, and at about
 9.5 CPU seconds a cycle at T/200 (doc/notes/sim-budget.md) that is over 30 CPU minutes. At the
 default tolerances the closed loop takes about 240 timepoints a cycle, so T/50 binds only
@@ -129,44 +135,57 @@ The loop settles where the pump's net charge a cycle is zero, at the detector's 
 the ports. The `spe` bench reads where the offset sits: `pd_skew_ps` is the delay of the
 detector's two input inverters on the `int_clk` side minus that on the `ext_clk` side (from
 each port's vdd/2 crossing to `xcore.xpd.fbi`, `xcore.xpd.refi`), and `up_minus_dn_ps` the mean
-of up's area less dn's over vdd, a cycle.
+of up's area less dn's over vdd, a cycle. With matched flops, the ports settle `pd_skew_ps`
+apart, `int_clk` early, moved by `up_minus_dn_ps` (up wider means `int_clk` later).
 
-The run below is `signoff sim signoff/impasta.toml spe --corner tt --samples 0` on branch
-inlock, 2026-12-20, schematic, before the new buffer, line and window were merged (codes 9
-taps, no inversion, default tolerances, T/50). It was stopped at 113 cycles to free the slot
-for the merged circuits, unsettled; the figures are its last 32 cycles.
+Without mismatch at tt (`signoff sim signoff/impasta.toml spe --corner tt --samples 0`,
+branch spe, 2026-12-21, schematic, 5 taps inverted, settled at 127 cycles) the offset is
+-14.6 ps, and it is almost all detector input skew:
 
-| figure | value |
+| part | figure |
 |---|---|
-| edge error at the ports, mean (peak-to-peak) | -22.4 ps (1.9 ps) |
-| detector input skew, int_clk side later | +13.5 ps |
-| up minus dn, a cycle | -3.5 ps |
-| ext_clk / int_clk rise time, 20-80 % | 43 / 66 ps |
-| pump common mode, its rate | 769.0 mV, -0.20 mV a cycle |
-| vd, its rate | +24.6 mV, -0.37 mV a cycle |
+| offset at the ports | -14.6 ps |
+| detector input skew (`int_clk` side later) | +14.4 ps, so -14.4 ps at the ports |
+| up minus dn a cycle | -0.7 ps (the pump's up/dn mismatch at the lock point's common mode, 757 mV) |
+| pump common mode, vd | 757 mV and still falling, +129.6 mV |
 
-This is the -22 ps that loop400 showed at tt without mismatch, and it splits three ways:
+The skew comes from the two edges the detector sees. `int_clk` carries the port's 50 fF and
+the wiring estimate and rises in about 66 ps; `ext_clk` from the bench's driver rises in
+43 ps, so the detector's first inverters switch later on `int_clk` (doc/notes/pd-input-skew-in-core.md).
+The plan's budget for it is 10 ps. It follows the edge that the customer's driver gives
+`ext_clk`, which the datasheet must state with the offset. The pump was trimmed at 800 mV and
+the common mode settles 40 mV below that, where up and dn still match within 0.3 % of the
+reset width (0.7 ps of 220 ps), so the pump adds under 1 ps. Before the new control buffer the
+line followed the pump's common-mode drift and the offset was -22 ps (doc/notes/lock-cm-drift.md).
 
-- **Detector input skew, -13.5 ps.** `int_clk` carries the port's 50 fF and the wiring
-  estimate and rises in 66 ps; `ext_clk` from the bench's driver rises in 43 ps. The
-  detector's first inverters switch later on the slower edge, so the flops see `int_clk` 13.5
-  ps later than the ports do, and the loop puts it 13.5 ps early at the ports. The plan's
-  budget for this is 10 ps. The skew depends on the edge that the customer's driver gives
-  `ext_clk`; a detector fed from a copy of the output buffer that does not carry the port's
-  load, or input stages with a sharper threshold, would remove most of it.
-- **Tracking of the common-mode drift, about -6 ps.** The common mode was still falling 0.20
-  mV a cycle; at the 30.5 ps per mV a cycle found above, that is about -6 ps.
-- **Pump and detector at the lock point, about -3 ps.** The rest. Up is 3.5 ps narrower than
-  dn while vd still falls 0.37 mV a cycle, which at 40 uA into 2 pF asks 9.3 ps of net dn a
-  cycle: dn delivers about 2.6 % more charge than up at this common mode (769 mV, 31 mV below
-  the 800 mV at which the pump was trimmed to 0.1 %). That part is an estimate from the same
-  32 cycles, not a separate run.
+Under mismatch the skew and the pump's balance move from sample to sample, and their sum no
+longer gives the offset to better than about 10 ps: the flops and the detector's output stages
+have their own mismatch, which shifts up's and dn's widths without moving the edges.
 
-With the new control buffer merged, the same bench gives -10.9 ps at tt (results below). The
-pump's common mode still falls (800 → 778 mV over 177 cycles) but vd no longer follows it
-(+129.2 → +129.3 mV over the last 64 cycles), so the tracking term is gone and the loop settled
-in 143 cycles. Up and dn now match within 0.02 ps a cycle, and the offset is the detector's
-input skew (12.9 ps) less about 2 ps (doc/notes/pd-input-skew-in-core.md).
+### Mismatch samples
+
+`signoff sim signoff/impasta.toml spe --corner tt -j 2` (branch spe, 2026-12-21, schematic,
+8 samples, seeds 1 to 8, cycle limit 160). Samples 1 to 4 took the inverted path from the
+taps' falling crossings, samples 5 to 8 from the pre-run's inverted reading
+(doc/notes/inlock-inverted-preset.md).
+
+| sample | codes | offset (ps) | settled | pd skew (ps) | up - dn (ps) | CPU minutes |
+|---:|---|---:|---|---:|---:|---:|
+| 1 | 5 taps, inverted | -13.7 | 111 cycles | 18.5 | -7.1 | 9.2 |
+| 2 | 5 taps, inverted | -15.8 | 143 cycles | 15.9 | -2.1 | 11.7 |
+| 3 | 4 taps, inverted | -6.5 | no (4.5 ps at 160) | 14.2 | +6.7 | 14.5 |
+| 4 | 5 taps, inverted | -16.0 | 127 cycles | 14.6 | -5.2 | 11.5 |
+| 5 | 9 taps | -28.5 | no (1.9 ps at 160) | 17.8 | -7.5 | 14.5 |
+| 6 | 5 taps, inverted | +2.1 | 111 cycles | 6.5 | +5.2 | 11.4 |
+| 7 | 5 taps, inverted | -32.3 | no (4.2 ps at 160) | 17.5 | +3.6 | 14.5 |
+| 8 | 5 taps, inverted | -17.1 | 127 cycles | 15.7 | -0.3 | 11.8 |
+
+Over all eight the offset is -16.0 ps mean with a standard deviation of 11.0 ps, so the mean
+less three deviations is -49.0 ps, inside the ±80 ps limit. signoff did not judge the row,
+because three runs ended without settling and so gave no value. Sample 3 started 109 ps early
+from the falling-crossing preset. Samples 5 and 7 started within 17 ps of their presets and
+then drifted 10 to 16 ps over about 100 cycles with the pump's common mode, before their last
+two windows agreed within 0.5 ps, one window short of the test. The cycle limit is now 192.
 
 ## Results
 
@@ -174,10 +193,11 @@ input skew (12.9 ps) less about 2 ps (doc/notes/pd-input-skew-in-core.md).
 |---|---|---|
 | power, power_500 (<= 20 mW) | `signoff sim signoff/impasta.toml power --corner tt`, branch inlock, 2026-12-20, schematic, before the new buffer, line and window | `power_mw` = 11.0 (met), `settle_ps` = 0.52 at `settle_cycles` = 223, edge error -10.5 ps, 7 taps, no inversion, `cpu_minutes` = 23.3 |
 | power, the same row | the same command, branch inlock after merging the new buffer, line and window, 2026-12-21, schematic | `power_mw` = 11.4 (met), `settle_ps` = 0.02 at `settle_cycles` = 127, edge error -13.9 ps, 8 taps, no inversion, `cpu_minutes` = 14.0 |
-| spe, spe (+-80 ps, 3 sigma of 8 samples) | `signoff sim ... spe --corner tt --samples 0`, same branch and circuits, stopped at 113 cycles (unsettled) | -22.4 ps over its last 32 cycles (no mismatch), see "Static offset" |
-| spe, the same row | `signoff sim ... spe --corner tt --samples 0`, branch inlock after merging the new buffer, line and window, 2026-12-21, schematic | `offset_ps` = -10.9 (no mismatch), `settle_ps` = 0.74 at `settle_cycles` = 143, `pd_skew_ps` = 12.9, `up_minus_dn_ps` = 0.02, 5 taps inverted, vd +129 mV, common mode 778 mV, 14,289 timepoints, `cpu_minutes` = 17.0 |
+| spe, spe (+-80 ps, 3 sigma of 8 samples) | `signoff sim ... spe --corner tt --samples 0`, branch inlock after merging the new buffer, line and window, 2026-12-21, schematic, default tolerances, 32 cycles read after settling | `offset_ps` = -10.9 (no mismatch), `settle_ps` = 0.74 at `settle_cycles` = 143, `pd_skew_ps` = 12.9, `up_minus_dn_ps` = 0.02, 5 taps inverted, vd +129 mV, common mode 778 mV, 14,289 timepoints, `cpu_minutes` = 17.0 |
+| spe, the same row | `signoff sim ... spe --corner tt --samples 0`, branch spe, 2026-12-21, schematic, `inlock.OFFSET_OPTIONS`, last settling window read | `offset_ps` = -14.6 (no mismatch), `settle_ps` = 0.02 at `settle_cycles` = 127, `pd_skew_ps` = 14.4, `up_minus_dn_ps` = -0.7, 5 taps inverted, vd +129.6 mV, common mode 757 mV, 8,956 timepoints, `cpu_minutes` = 10.1 |
+| spe, the same row | `signoff sim ... spe --corner tt -j 2`, branch spe, 2026-12-21, schematic, 8 samples | -16.0 ps mean, 11.0 ps standard deviation, -49.0 ps at 3 sigma; not judged (3 runs unsettled at 160 cycles); 99 CPU minutes in all |
 | jitter, dj_400 (<= 12 ps) | not run to the end; the first run stopped at 66 cycles on a fault of the bench (since fixed) | the started-in-lock run at the default tolerances wandered 10.1 ps peak-to-peak over its last 64 cycles (T/50, `tolerance.py`), unsettled |
 | supply, sij_400 (<= 25 ps) | not run | |
 
-No run with mismatch was made, and none at ss or ff. jitter and supply were not run on the
+spe's mismatch runs are under "Mismatch samples" above. jitter and supply were not run on the
 merged circuits.

@@ -177,6 +177,9 @@ tolerances takes about 240 timepoints a cycle whatever the longest step:
 | power at 500 MHz, pre-run and main run to settling (223 cycles) and 34 more | T/50, default | 261 | 23.3 | about 4.9 |
 | power at 500 MHz after the merge (new buffer), settled at 127 cycles, 34 more: 11,967 timepoints, 61,748 iterations | T/50, default | 161 | 14.0 | about 4.4 |
 | spe at 400 MHz after the merge (new buffer), settled at 143 cycles, 34 more: 14,289 timepoints, 72,940 iterations | T/50, default | 177 | 17.0 | about 4.9 |
+| spe, branch spe (2026-12-21): pre-run and main run at `inlock.OFFSET_OPTIONS`, preset at the detector's skew, settled at 127 cycles and read over the last window: 8,956 timepoints, 45,089 iterations (1.9 CPU minutes in the pre-run) | T/50, reltol 2e-3, abstol 1e-11, vntol 1e-5 | 131 | 10.1 | about 3.8 |
+| spe, the eight tt mismatch samples of `signoff sim signoff/impasta.toml spe --corner tt -j 2` (branch spe, 2026-12-21), five settled at 111-143 cycles, three ran to the 160-cycle limit | T/50, as above | 115-164 | 9.2-14.5, 99 in all | about 5.5 |
+| the same at T/25 (rejected: `offset_ps` +6.1 against -14.6, doc/notes/spe-run-cost.md): 5,668 timepoints, 31,399 iterations | T/25, as above | 115 | 8.0 | about 3.2 |
 
 Over locked cycles the charge tolerance saves only 14 % (16.2 against 18.8 CPU minutes for
 the same 200 cycles), against 63 % of the timepoints over the first 60 ns of loop400 above.
@@ -216,13 +219,14 @@ costs, up to its cycle limit:
 
 | bench | runs a landing | CPU minutes a run, settled at 96 cycles | at its cycle limit |
 |---|---|---|---|
-| spe (T/50, limit 160, 32 cycles read) | 24 | 17.0 measured (settled at 143, tt) | about 21 |
+| spe (T/50, limit 192, the last settling window read, `inlock.OFFSET_OPTIONS`) | 24 | 9.2-11.8 measured (tt samples that settled at 111-143 cycles) | 14.5 measured at 160 cycles, about 17 at 192 |
 | power (T/50 at 500 MHz, limit 240, 32 read) | 1 | 14.0 measured (settled at 127, tt) | 23.3 measured (settled at 223, before the merge) |
 | jitter (T/200, limit 96, 64 read) | 3 | about 29 | about 29 |
 | supply (T/50, limit 96, 161 read) | 1 | about 28 | about 28 |
 
-These are estimates from the per-cycle costs above, not runs. spe alone comes to 360-500 CPU
-minutes, the whole landing's budget, against the 4-6 CPU minutes a sample aimed at; jitter
+These are estimates from the per-cycle costs above, not runs, except where a row says
+measured. spe alone comes to about 270 CPU minutes at the looser tolerances (360-500 at the
+default), against the 4-6 CPU minutes a sample aimed at (doc/notes/spe-run-cost.md); jitter
 and supply are close to 30 CPU minutes a run, and their cycle limits allow settling only at
 the first check. Neither fits until the loop settles near 96
 cycles (L4 and the pump's CMFB) and the cost of a closed-loop cycle comes down; where that
