@@ -164,6 +164,10 @@ have their own mismatch, which shifts up's and dn's widths without moving the ed
 
 ### Mismatch samples
 
+spe has no `[[bench]]` entry in `signoff/impasta.toml`, because its 24 runs cost too much for
+CI (doc/notes/spe-run-cost.md). The runs below used an entry like power's, with name `spe` and
+command `python3 benches/spe.py`, added for the run.
+
 `signoff sim signoff/impasta.toml spe --corner tt -j 2` (branch spe, 2026-12-21, schematic,
 8 samples, seeds 1 to 8, cycle limit 160). Samples 1 to 4 took the inverted path from the
 taps' falling crossings, samples 5 to 8 from the pre-run's inverted reading
@@ -186,6 +190,21 @@ because three runs ended without settling and so gave no value. Sample 3 started
 from the falling-crossing preset. Samples 5 and 7 started within 17 ps of their presets and
 then drifted 10 to 16 ps over about 100 cycles with the pump's common mode, before their last
 two windows agreed within 0.5 ps, one window short of the test. The cycle limit is now 192.
+
+At ss and ff only a few samples were run, with the cycle limit of 192 and the inverted
+reading (branch spe, 2026-12-21, schematic):
+
+| run | sample | codes | offset (ps) | settled | CPU minutes |
+|---|---:|---|---:|---|---:|
+| `signoff sim ... spe --corner ss --samples 2 -j 1` | 1 | 9 taps | -4.0 | 111 cycles | 8.6 |
+| the same | 2 | 9 taps | -7.4 | 127 cycles | 10.3 |
+| `signoff sim ... spe --corner ff --samples 2 -j 1` | 1 | 5 taps, inverted | about -14.7 | no: stopped by the bench's 30-minute limit at 112 cycles (1.2 ps between windows) | about 30 |
+
+signoff read the two ss samples as -12.8 ps at 3 sigma. The ff sample gave no figure; its
+value is the mean of its last window, read by hand from its waveform. Its edge moved by about
+2 ps from cycle to cycle, and a cycle cost about 12 CPU seconds at -40 °C (4.2 CPU minutes in
+the pre-run), so a ff run does not fit a 30-minute limit. Its second sample was stopped
+unfinished.
 
 ## Results
 

@@ -31,7 +31,9 @@ pre-run costs about 2 CPU minutes more.
 **Where it stands.** The eight tt samples (`signoff sim signoff/impasta.toml spe --corner tt
 -j 2`, same branch and day) took 9.2 to 14.5 CPU minutes each, 99 in all, on a machine loaded
 to 12 on 8 cores; the three that ran to the 160-cycle limit cost 14.5 each. At that rate the 24
-runs take about 270 CPU minutes, well above the 100 that would let spe into CI beside the
+runs take about 270 CPU minutes, more with ff, where one sample (`--corner ff --samples 2
+-j 1`) took 4.2 CPU minutes in the pre-run and about 12 CPU seconds a cycle, and was stopped
+by the 30-minute run limit at 112 cycles. That is well above the 100 that would let spe into CI beside the
 other benches, so spe stays out of the sign-off configuration and its row stays pending. What
 is left to try: a main run that starts from the pre-run's warmed state instead of a new
 operating point (one ngspice process, the codes changed by `alter` after the pre-run), which
