@@ -177,6 +177,9 @@ tolerances takes about 240 timepoints a cycle whatever the longest step:
 | power at 500 MHz, pre-run and main run to settling (223 cycles) and 34 more | T/50, default | 261 | 23.3 | about 4.9 |
 | power at 500 MHz after the merge (new buffer), settled at 127 cycles, 34 more: 11,967 timepoints, 61,748 iterations | T/50, default | 161 | 14.0 | about 4.4 |
 | spe at 400 MHz after the merge (new buffer), settled at 143 cycles, 34 more: 14,289 timepoints, 72,940 iterations | T/50, default | 177 | 17.0 | about 4.9 |
+| spe, branch spe (2026-12-21): pre-run and main run at `inlock.OFFSET_OPTIONS`, preset at the detector's skew, settled at 127 cycles and read over the last window: 8,956 timepoints, 45,089 iterations (1.9 CPU minutes in the pre-run) | T/50, reltol 2e-3, abstol 1e-11, vntol 1e-5 | 131 | 10.1 | about 3.8 |
+| spe, the eight tt mismatch samples of `signoff sim signoff/impasta.toml spe --corner tt -j 2` (branch spe, 2026-12-21), five settled at 111-143 cycles, three ran to the 160-cycle limit | T/50, as above | 115-164 | 9.2-14.5, 99 in all | about 5.5 |
+| the same at T/25 (rejected: `offset_ps` +6.1 against -14.6, doc/notes/spe-run-cost.md): 5,668 timepoints, 31,399 iterations | T/25, as above | 115 | 8.0 | about 3.2 |
 
 Over locked cycles the charge tolerance saves only 14 % (16.2 against 18.8 CPU minutes for
 the same 200 cycles), against 63 % of the timepoints over the first 60 ns of loop400 above.
@@ -216,20 +219,21 @@ costs, up to its cycle limit:
 
 | bench | runs a landing | CPU minutes a run, settled at 96 cycles | at its cycle limit |
 |---|---|---|---|
-| spe (T/50, limit 160, 32 cycles read) | 24 | 17.0 measured (settled at 143, tt) | about 21 |
+| spe (T/50, limit 192, the last settling window read, `inlock.OFFSET_OPTIONS`) | 24 | 9.2-11.8 measured (tt samples that settled at 111-143 cycles) | 14.5 measured at 160 cycles, about 17 at 192 |
 | power (T/50 at 500 MHz, limit 240, 32 read) | 1 | 14.0 measured (settled at 127, tt) | 23.3 measured (settled at 223, before the merge) |
 | jitter (T/200, limit 152, reads the last two settling windows) | 3 | 23.7 and 24.6 / 21.8 / 24.4 measured at tt / ss / ff (settled at 143 and 135 / 119 / 111) | about 27 (tt), 29 (ff) |
 | supply (T/50, limit 160, 161 read after settling) | 1 | 25.6 measured (settled at 143 under a limit of 144, tt, 24,415 timepoints) | about 27 |
 
 These are estimates from the per-cycle costs above where no run is named. The jitter and
 supply runs are `signoff sim signoff/impasta.toml jitter --corner tt` (ss, ff) and `... supply
---corner tt` on branch jitter (2026-12-21, schematic, merged circuits, load 11-12 on 8 cores). spe alone comes to 360-500 CPU
-minutes, the whole landing's budget, against the 4-6 CPU minutes a sample aimed at. jitter
-and supply now settle and stay under 30 CPU minutes a run, with 4 to 8 minutes to spare: 96
-CPU minutes a landing for the two. On the merged circuits a settled cycle takes about 80
-timepoints at T/50 and 215 at T/200, so the longest step binds between edges. Both benches
-would gain most from a loop that settles sooner: the pump's common mode starts at vcm and
-is still falling 20 to 40 mV later when the settling test passes.
+--corner tt` on branch jitter (2026-12-21, schematic, merged circuits, load 11-12 on 8 cores).
+spe alone comes to about 270 CPU minutes at the looser tolerances (360-500 at the default),
+against the 4-6 CPU minutes a sample aimed at (doc/notes/spe-run-cost.md). jitter and supply
+settle and stay under 30 CPU minutes a run, with 4 to 8 minutes to spare: 96 CPU minutes a
+landing for the two. On the merged circuits a settled cycle takes about 80 timepoints at T/50
+and 215 at T/200, so the longest step binds between edges. Every started-in-lock bench would
+gain most from a loop that settles sooner: the pump's common mode starts at vcm and is still
+falling 20 to 40 mV later when the settling test passes.
 
 ## CI run 628669c, bench by bench
 
