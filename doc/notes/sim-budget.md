@@ -272,4 +272,4 @@ figure; each run's waveform was read afterwards with the corrected evaluation.
 |---|---|---|
 | tt | locked = 1, start 185.7°, locked flag 500 cycles after reset, -14.7 ps mean and 1.6 ps pk-pk over the last 64 cycles, 5 taps, inverted: the same as CI run 628669c's loop400, to the last digit | 71.4 CPU minutes (4,286 s), slowed by the machine it shared |
 | ss | locked = 1, start 344.2° (the pre-run found 1159 ps still needed at 4 taps, so MODE's start inversion was written), locked flag 740 cycles after reset, -14.0 ps mean and 3.1 ps pk-pk over the last 64 cycles, 9 taps, not inverted | 86.2 CPU minutes (5,172 s), slowed by the machine it shared |
-| ff | not finished: the pre-run found 1399 ps still needed at 4 taps (201°, no start inversion); at 02:18 the run had reached 900 ns of about 1,900 without a lock flag, and it was still running when the session stopped | more than 90 CPU minutes |
+| ff | not finished in that sweep (at 02:18 it had reached 900 ns of about 1,900 without a lock flag). Run again alone on 2026-12-21 from a clean clone of 6d3225b (`signoff sim sweeps/lock.toml loop400 --corner ff`, beside six helpers' runs): locked = 1, start 200.5° (no start inversion), locked flag 492 cycles after reset, -13.6 ps mean and 2.8 ps pk-pk over the last 64 cycles, 5 taps, inverted, vd +47.4 mV | 88.9 CPU minutes |
