@@ -6,6 +6,8 @@
 #                doc/plots/tuning_tt.png
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
 #   make lock-corners  loop400 at every corner, outside CI (sweeps/lock.toml)
+#   make long-rows     spe, jitter, compare and tworun400 at their corners, outside CI
+#                      (sweeps/rows.toml)
 # Sign-off runs need the project's `signoff` command on PATH (README).
 
 SHELL   := /bin/bash
@@ -14,7 +16,7 @@ CONFIG  := signoff/impasta.toml
 SIMDIR  := build/signoff/impasta.sim.loop400/spec/loop400/tt
 LINEDIR := build/signoff/impasta.sim.line/spec/line
 
-.PHONY: all logic loop line test pytest signoff lock-corners pending clean
+.PHONY: all logic loop line test pytest signoff lock-corners long-rows pending clean
 
 all: logic
 
@@ -42,6 +44,12 @@ signoff: logic-cosim
 
 lock-corners: logic-cosim
 	signoff run sweeps/lock.toml
+
+# each bench at every corner its rows name, one after another; any failed run fails the target
+long-rows: logic-cosim
+	status=0; for bench in jitter compare tworun400 spe; do \
+	  signoff sim sweeps/rows.toml $$bench || status=1; \
+	done; exit $$status
 
 pending:
 	@cat signoff/pending
