@@ -23,11 +23,23 @@ SWING = 0.4                   # V, single-ended CML swing
 STEPS = 100                   # longest step T/100 for delays read to a picosecond
 TAPS = range(1, 17)
 FIRST_EDGE = 0.3e-9           # ext_clk's first causing edge
-FIRST_D16 = 7e-9              # tap 16's delay assumed before any is measured
-ZERO_SWEEP = (-60e-12, 61e-12, 10e-12)    # early's zero: t_e from, to, step
-WINDOW_SWEEP = (1.0, 1.8, 15e-12)         # W: t_e from 1.0 to 1.8 td_c
+READ_EDGE = 1                 # the causing edge read, after one period of warm-up
+FIRST_D16 = 8.5e-9            # tap 16's delay allowed at the long end, before any is measured
+# t_e offsets of the sampler sweeps, 10 ps apart near the expected switching point and wider
+# beyond it: the sampler run's delay has differed from the delay run's by up to 70 ps
+SWEEP_OFFSETS = np.array([0, 10, 20, 30, 45, 65, 90, 120]) * 1e-12
+WINDOW_GUESS = 1.5            # W expected near 1.5 td_c
 SAMPLER_PERIOD = 2e-9         # the shortest period of the sampler run's ext_clk
+SAMPLER_DELAY = 2.2e-9        # the tap count of the sampler run puts its delay just above this
 SAMPLER_STEPS = 50
+HOLD = 40e-9                  # each control point's hold in the stairs run
+SLEW = 2e-9                   # vd's move between holds
+# A taps run holds every node at the stairs run's state while its operating point is found, so
+# a plain Newton iteration converges in a few steps. Gmin stepping from zero took 30 to 40 s a
+# deck at -40 C and once fell through to the transient operating point, which drops the preset.
+PINNED_OPTIONS = ".options method=trap\n"
+# Nodes held by the bench's own sources, given no initial value
+SOURCE_NODES = {"vdd", "inv", "sel0", "sel1", "sel2", "sel3", "pd_en", "clr", "centre", "ext_src"}
 SAMPLER_SKIP = 2              # int_clk edges read before the samplers are trusted
 LOGIC_LEVELS = dict(sel0=1, sel1=1, sel2=1, sel3=1, pd_en=0, clr=0)
 
@@ -85,73 +97,138 @@ def tap_names():
 
 
 def tap_stop(d16):
-    """A taps run ends just after int_clk's second edge, with tap 16's delay allowed to grow
-    20 % from the estimate `d16` (the last point's). Tap 16 has toggled since
-    FIRST_EDGE + D(16), so its last period is a full swing."""
+    """A taps run ends half a period and a little after int_clk's edge for the read causing
+    edge, with `d16` no shorter than tap 16's delay, so tap 16's whole period around it is in."""
     T = 1 / F_TAPS
-    return FIRST_EDGE + T + 1.2 * d16 + 0.6e-9
+    return FIRST_EDGE + READ_EDGE * T + d16 + T / 2 + 0.1e-9
 
 
-def taps_deck(c, inv, vd, vcm, name="taps", d16=FIRST_D16):
+def stairs_deck(c, vds):
+    """vd held at each control point in turn, HOLD each, with inv 0 and ext_clk low; then inv and
+    ext_clk go high and the points are held again from the long end back. The end of each hold
+    is the operating point a taps run starts from."""
+    n = len(vds)
+    starts = [k * (HOLD + SLEW) for k in range(2 * n)]
+    points = [(t, vd) for start, vd in zip(starts, vds + vds[::-1]) for t in (start, start + HOLD)]
+    flip = starts[n] - SLEW / 2
+    stop = starts[-1] + HOLD
+    levels = dict(LOGIC_LEVELS, centre=0)
+    ramp = f"pwl(0 0 {flip:.6g} 0 {flip + 50e-12:.6g} {c.vdd:.4f})"
+    source = f"vext ext_src 0 {ramp}\nvinv inv 0 {ramp}\n"
+    control = f"tran 1n {stop:.6g} 0 {SLEW:.6g}\nwrdata stairs.txt all\n"
+    text = core_deck(c, "stairs", levels, source, control,
+                     span.held_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm", points))
+    captures = [s + HOLD - 1e-9 for s in starts]
+    return text, captures[:n], captures[n:][::-1]
+
+
+def read_states(path, times):
+    """Every node's voltage at each of `times` from a `wrdata ... all` file (the first column
+    time; branch currents, a repeated time column and the span's own nodes left out): a list of
+    {node: V}."""
+    try:
+        with open(path) as f:
+            names = f.readline().split()
+            table = np.loadtxt(f, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: not a table of node voltages ({error})") from None
+    if not names or names[0] != "time" or table.shape[1] != len(names) or table.shape[0] < 2:
+        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} numbers under "
+                           f"{len(names)} names, the first 'time'")
+    t = table[:, 0]
+    if not np.isfinite(table).all() or (np.diff(t) <= 0).any():
+        raise MeasureError(f"{path}: NaN, inf or a time that does not increase")
+    if min(times) < t[0] or max(times) > t[-1]:
+        raise MeasureError(f"{path}: runs {t[0]:.3g}..{t[-1]:.3g} s, the states are wanted at "
+                           f"{min(times):.3g}..{max(times):.3g} s")
+    kept = [i for i, name in enumerate(names) if i and name != "time" and "#" not in name
+            and not name.startswith("span_") and name not in SOURCE_NODES]
+    return [{names[i]: float(np.interp(at, t, table[:, i])) for i in kept} for at in times]
+
+
+def initial_state(state, vd):
+    """A .ic card of every node in `state`, with the state's vd checked against the point. The
+    devices' internal body nodes cannot be named in .ic, so the run keeps its operating point
+    (not uic), which the card pins."""
+    held = state.get("xcore.vcp_p", np.nan) - state.get("xcore.vcp_n", np.nan)
+    if not abs(held - vd) < 1e-3:
+        raise MeasureError(f"the stairs run held vd at {held * 1e3:.1f} mV, not {vd * 1e3:.1f} mV")
+    names = sorted(state)
+    lines = [" ".join(f"v({n})={state[n]:.9g}" for n in names[i:i + 6]) for i in range(0, len(names), 6)]
+    return ".ic " + "\n+ ".join(lines) + "\n"
+
+
+def taps_deck(c, inv, vd, state, name="taps", d16=FIRST_D16):
     """The causing edges (rising for inv 0, falling for inv 1) come at FIRST_EDGE and a period
-    later in both inversions: for inv 1 the source starts high."""
+    later in both inversions: for inv 1 the source starts high. The run starts from the stairs
+    run's state at this point and inversion."""
     T = 1 / F_TAPS
     levels = dict(LOGIC_LEVELS, inv=inv, centre=0)
     saved = (["ext_clk", "int_clk"] + tap_names()
              + ["xcore.vcp_p", "xcore.vcp_n", "xcore.mux_p", "xcore.mux_n"])
-    ic = f".ic v(xcore.vcp_p)={vcm + vd / 2:.5f} v(xcore.vcp_n)={vcm - vd / 2:.5f}\n"
     control = (f"tran 2p {tap_stop(d16):.6g} 0 {T / STEPS:.6g}\n"
                f"wrdata {name}.txt " + " ".join(f"v({n})" for n in saved) + "\n")
     source = deck.clock("ext_src", c.vdd, T, delay=FIRST_EDGE)
     if inv:
         source = source.replace(f"pulse(0 {c.vdd:.4f}", f"pulse({c.vdd:.4f} 0")
-    return core_deck(c, f"taps, inv {inv}, vd {vd:+.3f} V", levels, source, control, ic)
+    return core_deck(c, f"taps, inv {inv}, vd {vd:+.3f} V", levels, source, control,
+                     initial_state(state, vd), PINNED_OPTIONS)
 
 
 def read_taps(w, inv, vdd, period=1 / F_TAPS):
-    """One transient: D[k] for k = 1..16 (s), tap 16's swing over the last period (V), vd at the
-    start and the end (V), and the mux and output buffer's delay (s).
+    """One transient: D[k] for k = 1..16 (s), tap 16's swing over the period around its read
+    edge (V), vd at the start and the end (V), and the mux and output buffer's delay (s).
 
-    The line starts from its operating point, so the n-th rising edge of every tap and of int_clk
-    belongs to the n-th causing edge of ext_clk (rising for inv 0, falling for inv 1); the second
-    is read. int_clk's edge minus tap 16's is the mux and output buffer's delay, added to every tap.
+    The second causing edge of ext_clk (rising for inv 0, falling for inv 1) is followed down the
+    line: tap k's edge is tap k's first rising edge after tap k - 1's, and int_clk's the first after
+    tap 16's. int_clk's edge minus tap 16's is the mux and output buffer's delay, added to every tap.
     """
     t, half, hyst = w.time, vdd / 2, 0.2 * vdd
     ext = measure.edges(t, w["ext_clk"], half, "fall" if inv else "rise", hysteresis=hyst)
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
-    tap = {k: measure.edges(t, w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], 0.0, "rise",
-                            hysteresis=0.2 * SWING) for k in TAPS}
-    n = 1
+    if ext.size <= READ_EDGE:
+        raise ShortRun(f"inv {inv}: ext_clk has {ext.size} causing edges, {READ_EDGE + 1} needed")
+    edge, crossings = ext[READ_EDGE], []
     for k in TAPS:
-        if tap[k].size <= n:
-            raise ShortRun(f"inv {inv}: tap {k} has {tap[k].size} rising edges, {n + 1} needed")
-    if ext.size <= n:
-        raise ShortRun(f"inv {inv}: ext_clk has {ext.size} causing edges, {n + 1} needed")
-    if out.size <= n:
-        raise ShortRun(f"inv {inv}: int_clk has {out.size} rising edges, {n + 1} needed")
-    after = out[n] - tap[16][n]
-    if not 0 < after < period:
+        rising = measure.edges(t, w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], 0.0, "rise",
+                               hysteresis=0.2 * SWING)
+        later = rising[rising > edge]
+        if later.size == 0:
+            raise ShortRun(f"inv {inv}: tap {k} has no rising edge after {edge * 1e9:.3f} ns")
+        # A cell takes well under half a period; a longer step is a pulse lost on the way.
+        if later[0] - edge > period / 2:
+            before = f"tap {k - 1}'s" if k > 1 else "ext_clk's"
+            raise MeasureError(f"inv {inv}: tap {k}'s edge comes {(later[0] - edge) * 1e12:.0f} ps "
+                               f"after {before}: the edge was lost on the way")
+        edge = later[0]
+        crossings.append(edge)
+    later = out[out > edge]
+    if later.size == 0:
+        raise ShortRun(f"inv {inv}: int_clk has no rising edge after tap 16's")
+    after = later[0] - edge
+    if not after < period / 2:
         raise MeasureError(f"inv {inv}: int_clk's edge lies {after * 1e12:.1f} ps after tap 16's, "
-                           "not within one period: the edges are not paired")
-    D = [tap[k][n] - ext[n] + after for k in TAPS]
-    if D[0] <= 0 or any(b <= a for a, b in zip(D, D[1:])):
-        raise MeasureError(f"inv {inv}: tap delays not positive and increasing: "
-                           + " ".join(f"{d * 1e12:.0f}" for d in D) + " ps")
-    last = t >= t[-1] - period
-    swing = float(w["xcore.t16_p"][last].max() - w["xcore.t16_p"][last].min())
+                           "not within half a period: the edges are not paired")
+    D = [c - ext[READ_EDGE] + after for c in crossings]
+    if t[-1] < edge + period / 2:
+        raise ShortRun(f"inv {inv}: the run ends {(edge + period / 2 - t[-1]) * 1e12:.0f} ps before "
+                       "tap 16's high half-period does")
+    around = (t >= edge - period / 2) & (t <= edge + period / 2)
+    swing = float(w["xcore.t16_p"][around].max() - w["xcore.t16_p"][around].min())
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
     return D, swing, float(vd[0]), float(vd[-1]), after
 
 
 def buffer_delay(w, vdd):
-    """The output buffer's delay alone (s): the mux output's second rising crossing to int_clk's
-    second rising edge."""
+    """The output buffer's delay alone (s): int_clk's last rising edge less the mux output's last
+    rising crossing before it."""
     t = w.time
     mux = measure.edges(t, w["xcore.mux_p"] - w["xcore.mux_n"], 0.0, "rise", hysteresis=0.2 * SWING)
     out = measure.edges(t, w["int_clk"], vdd / 2, "rise", hysteresis=0.2 * vdd)
-    if mux.size < 2 or out.size < 2:
-        raise MeasureError(f"the mux output has {mux.size} and int_clk {out.size} rising edges, 2 needed")
-    return out[1] - mux[1]
+    if out.size == 0 or not (mux < out[-1]).any():
+        raise MeasureError(f"no rising edge of the mux output before int_clk's last "
+                           f"({mux.size} mux and {out.size} int_clk edges)")
+    return out[-1] - mux[mux < out[-1]][-1]
 
 
 # 3. the window's samplers
@@ -178,10 +255,10 @@ def sampler_source(edges, vdd, edge=50e-12):
 
 def sampler_targets(td_c):
     """The t_e of each int_clk edge: SAMPLER_SKIP edges at the first, while the samplers leave
-    their operating-point state, then the sweeps across z and W."""
-    zero = np.arange(*ZERO_SWEEP)
-    low, high, step = WINDOW_SWEEP
-    window = np.arange(low * td_c, high * td_c, step)
+    their operating-point state, then the sweeps across z (around 0) and W (around 1.5 td_c)."""
+    offsets = np.concatenate([-SWEEP_OFFSETS[:0:-1], SWEEP_OFFSETS])
+    zero = offsets
+    window = WINDOW_GUESS * td_c + offsets
     return np.concatenate([np.full(SAMPLER_SKIP, zero[0]), zero, window])
 
 
@@ -192,14 +269,29 @@ def sampler_span(delay):
     return m, delay / m
 
 
-def delay_deck(c, d16):
-    """Vctrl centred, 16 taps, inv 0, ext_clk at the sampler run's period: the delay there.
+def sampler_taps(line_delays, td_c):
+    """The fewest taps whose delay at the centre leaves ext_clk's period at 2 ns or more all
+    through the sampler sweep (the period shrinks by each edge's t_e). Fewer taps than 16 shorten
+    the run by up to a third; the window reads int_clk against ext_clk whatever the tap."""
+    longest = SAMPLER_PERIOD + sampler_targets(td_c).max() + 50e-12
+    for k, delay in enumerate(line_delays, start=1):
+        if delay >= longest:
+            return k
+    return len(line_delays)
+
+
+def sel_levels(taps):
+    return {f"sel{b}": (taps - 1) >> b & 1 for b in range(4)}
+
+
+def delay_deck(c, estimate, taps=16):
+    """Vctrl centred, `taps` taps, inv 0, ext_clk at the sampler run's period: the delay there.
 
     Near the span's long end the delay depends on the period (the cells settle further between
     edges), so the table's 500 MHz delay at the centre misses the sampler run's by up to 100 ps."""
-    _, period = sampler_span(d16)
-    levels = dict(LOGIC_LEVELS, inv=0, centre=1)
-    t_stop = FIRST_EDGE + period + 1.3 * d16 + 0.6e-9
+    _, period = sampler_span(estimate)
+    levels = dict(LOGIC_LEVELS, inv=0, centre=1, **sel_levels(taps))
+    t_stop = FIRST_EDGE + period + 1.3 * estimate + 0.6e-9
     control = (f"tran 2p {t_stop:.6g} 0 {period / SAMPLER_STEPS:.6g}\n"
                "wrdata delay.txt v(ext_clk) v(int_clk)\n")
     return core_deck(c, "delay at the centre", levels,
@@ -219,12 +311,12 @@ def read_delay(w, vdd):
     return out[1] - ext[1]
 
 
-def sampler_deck(c, delay, td_c):
-    m, _ = sampler_span(delay)
+def sampler_deck(c, delay, td_c, taps=16):
+    m, period = sampler_span(delay)
     edges = sampler_edges(sampler_targets(td_c), delay, m)
-    levels = dict(LOGIC_LEVELS, inv=0, centre=1)
+    levels = dict(LOGIC_LEVELS, inv=0, centre=1, **sel_levels(taps))
     t_stop = edges[-1] + 0.5e-9
-    control = (f"tran 2p {t_stop:.6g} 0 {SAMPLER_PERIOD / SAMPLER_STEPS:.6g}\n"
+    control = (f"tran 2p {t_stop:.6g} 0 {period / SAMPLER_STEPS:.6g}\n"
                "wrdata samplers.txt v(ext_clk) v(int_clk) v(early) v(late)\n")
     return core_deck(c, "samplers", levels, sampler_source(edges, c.vdd), control)
 
@@ -274,6 +366,7 @@ def main():
 
     _, seconds = deck.run(c, "span", span_deck(c))
     cpu += seconds
+    note(f"span run: {seconds:.0f} s CPU")
     sweep_vd, vcm, sweep_i1 = read_span(measure.read_wrdata(os.path.join(c.dir, "span.txt")))
     vd_short, vd_long = span.ends(sweep_vd, sweep_i1)
     note(f"span: I1 {span.value_at(sweep_vd, sweep_i1, vd_short) * 1e6:.1f} uA at the short end, "
@@ -281,46 +374,64 @@ def main():
          f"{span.value_at(sweep_vd, sweep_i1, 0.0) * 1e6:.1f} uA at vd = 0")
 
     vds = vd_points(vd_short, vd_long)
+    text, *captures = stairs_deck(c, vds)
+    _, seconds = deck.run(c, "stairs", text)
+    cpu += seconds
+    note(f"stairs run: {seconds:.0f} s CPU")
+    states = read_states(os.path.join(c.dir, "stairs.txt"), captures[0] + captures[1])
+    states = [states[:POINTS], states[POINTS:]]
+
     p = [100.0 * i / (POINTS - 1) for i in range(POINTS)]
-    D = {0: {k: [] for k in TAPS}, 1: {k: [] for k in TAPS}}
+    D = {0: {k: [0.0] * POINTS for k in TAPS}, 1: {k: [0.0] * POINTS for k in TAPS}}
     swings, drift, afters, buffers = [], [], [], []
+    bound = FIRST_D16
     for inv in (0, 1):
-        d16 = FIRST_D16
-        for i, vd in enumerate(vds):
+        # From the long end down, each point's tap 16 delay bounds the next one's run.
+        for i in reversed(range(POINTS)):
             name = f"taps_{inv}_{i}"
-            # a run cut short by a steep step in delay (near the latch) is run once more, long
-            for estimate in (d16, max(2 * d16, FIRST_D16)):
-                _, seconds = deck.run(c, name, taps_deck(c, inv, vd, vcm, name, estimate))
-                cpu += seconds
+            used = 0.0
+            for estimate in (bound, 2 * bound):
+                _, seconds = deck.run(c, name, taps_deck(c, inv, vds[i], states[inv][i], name, estimate))
+                used += seconds
                 waves = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
                 try:
                     delays, swing, vd_start, vd_end, after = read_taps(waves, inv, c.vdd)
                     break
                 except ShortRun as error:
-                    if estimate != d16:
+                    if estimate != bound:
                         raise
                     note(f"{name}: {error}; run again with room for twice the delay")
+            cpu += used
+            if not abs(vd_start - vds[i]) < 1e-3:
+                raise MeasureError(f"{name}: vd starts at {vd_start * 1e3:.1f} mV, not at the "
+                                   f"preset {vds[i] * 1e3:.1f} mV")
             buffers.append(buffer_delay(waves, c.vdd))
-            d16 = delays[-1]
+            bound = 1.03 * delays[-1] if i else 1.1 * D[0][16][-1] * 1e-12
             for k in TAPS:
-                D[inv][k].append(delays[k - 1] * 1e12)
+                D[inv][k][i] = delays[k - 1] * 1e12
             swings.append(swing)
             drift.append(vd_end - vd_start)
             afters.append(after)
-            note(f"inv {inv}, {p[i]:.0f} %, vd {vd:+.3f} V: tap 16 swing {swing:.3f} V, "
-                 f"D(16) {delays[-1] * 1e12:.0f} ps, vd moved {(vd_end - vd_start) * 1e3:+.1f} mV")
+            note(f"inv {inv}, {p[i]:.0f} %, vd {vds[i]:+.3f} V: tap 16 swing {swing:.3f} V, "
+                 f"D(16) {delays[-1] * 1e12:.0f} ps, vd moved {(vd_end - vd_start) * 1e3:+.1f} mV, "
+                 f"{used:.0f} s CPU")
 
     # the centre, vd = 0, where centre holds Vctrl during the coarse search
     p_c = 100.0 * vd_short / (vd_short - vd_long)
     td = [(D[0][16][i] - D[0][1][i]) / 15 for i in range(POINTS)]
     td_c = float(np.interp(p_c, p, td))
 
-    _, seconds = deck.run(c, "delay", delay_deck(c, float(np.interp(p_c, p, D[0][16])) * 1e-12))
+    at_centre = [float(np.interp(p_c, p, D[0][k])) * 1e-12 for k in TAPS]
+    taps = sampler_taps(at_centre, td_c * 1e-12)
+    _, seconds = deck.run(c, "delay", delay_deck(c, at_centre[taps - 1], taps))
     cpu += seconds
+    note(f"delay run: {seconds:.0f} s CPU")
     centre_delay = read_delay(measure.read_wrdata(os.path.join(c.dir, "delay.txt")), c.vdd)
-    text = sampler_deck(c, centre_delay, td_c * 1e-12)
+    note(f"samplers: {taps} taps, {centre_delay * 1e12:.0f} ps from ext_clk to int_clk at the centre")
+    text = sampler_deck(c, centre_delay, td_c * 1e-12, taps)
     _, seconds = deck.run(c, "samplers", text)
     cpu += seconds
+    note(f"sampler run: {seconds:.0f} s CPU")
     z, W = read_samplers(measure.read_wrdata(os.path.join(c.dir, "samplers.txt")), c.vdd)
     if not z < W:
         raise MeasureError(f"samplers: early switches at {z * 1e12:.0f} ps, after late at "

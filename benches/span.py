@@ -20,9 +20,17 @@ def sweep_elements(vcp_p="vcp_p", vcp_n="vcp_n", vcm="vcm", cm_offset=0.0, ramp=
     """Element lines that hold vcp_p, vcp_n at vcm + cm_offset +- vd/2, vd = V(SOURCE), which
     ramps from ramp[0] to ramp[1] and back."""
     low, high, time = ramp
+    points = [(0, low), (hold, low), (hold + time, high), (2 * hold + time, high),
+              (2 * hold + 2 * time, low)]
+    return held_elements(vcp_p, vcp_n, vcm, points, cm_offset)
+
+
+def held_elements(vcp_p, vcp_n, vcm, points, cm_offset=0.0):
+    """Element lines that hold vcp_p, vcp_n at vcm + cm_offset +- vd/2, vd = V(SOURCE) following
+    the (time, vd) points."""
+    body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
     return (f"* span ramp: {vcp_p} = {vcm} + dcm + vd/2, {vcp_n} = {vcm} + dcm - vd/2\n"
-            f"{SOURCE} span_vd 0 pwl(0 {low:.6g} {hold:.6g} {low:.6g} {hold + time:.6g} {high:.6g} "
-            f"{2 * hold + time:.6g} {high:.6g} {2 * hold + 2 * time:.6g} {low:.6g})\n"
+            f"{SOURCE} span_vd 0 pwl({body})\n"
             f"{CM_SOURCE} span_cm 0 dc {cm_offset:.6g}\n"
             f"espan_c span_c {vcm} span_cm 0 1\n"
             f"espan_p {vcp_p} span_c span_vd 0 0.5\n"

@@ -31,9 +31,11 @@ def ext_edges(first=1e-9, count=7):
     return rises, rises + T / 2
 
 
-def taps_waves(inv, delays=None, after=AFTER, vd=(0.2, 0.199), stop=15e-9, drop_tap=None):
+def taps_waves(inv, delays=None, after=AFTER, vd=(0.2, 0.199), stop=15e-9, drop_tap=None,
+               lose_first=None):
     """ext_clk at 500 MHz; tap k crosses `delays[k-1]` after each causing ext_clk edge (rising for
-    inv 0, falling for inv 1); int_clk rises `after` behind tap 16 and falls half a period later."""
+    inv 0, falling for inv 1); int_clk rises `after` behind tap 16 and falls half a period later.
+    From tap `lose_first` on, the first pulse is lost (a line starting from rest near its latch)."""
     t = np.arange(0.0, stop, STEP)
     rises, falls = ext_edges()
     cause = (falls if inv else rises) + 25e-12       # ext_clk's 50 % points (50 ps edges)
@@ -44,12 +46,14 @@ def taps_waves(inv, delays=None, after=AFTER, vd=(0.2, 0.199), stop=15e-9, drop_
     for k in range(1, 17):
         up = cause + delays[k - 1] - RAMP / 2
         down = other + delays[k - 1] - RAMP / 2
+        if lose_first is not None and k >= lose_first:
+            up, down = up[1:], down[1:]
         diff = square(t, up, down, -0.2, 0.2)
         if k == drop_tap:
             diff = np.full_like(t, 0.2)
         columns[f"v(xcore.t{k}_p)"] = VDD - 0.2 + diff
         columns[f"v(xcore.t{k}_n)"] = VDD - 0.2 - diff
-    up16 = cause + delays[15] + after - 50e-12 / 2
+    up16 = cause[1 if lose_first else 0:] + delays[15] + after - 50e-12 / 2
     columns["v(int_clk)"] = square(t, up16, up16 + T / 2, 0.0, VDD, 50e-12)
     mux = square(t, up16 + 25e-12 - 150e-12 - RAMP / 2, up16 - 125e-12 - RAMP / 2 + T / 2, -0.2, 0.2)
     columns["v(xcore.mux_p)"], columns["v(xcore.mux_n)"] = VDD - 0.2 + mux, VDD - 0.2 - mux
@@ -80,12 +84,23 @@ def test_taps_unequal_cells_and_mux_delay():
 
 
 def test_taps_inversion_reads_the_falling_edge():
-    # Waves made for inv 1 and read as inv 0 pair each tap with the rising edge T/2 before its
-    # falling one: the delays come out T/2 long, so the reader must be told which edge causes them.
+    # Waves made for inv 1 and read as inv 0 put tap 1's edge T/2 plus its delay after ext_clk's
+    # rising edge: the reader must be told which edge causes them, and says the edge was lost.
     waves = taps_waves(1)
     right, _, _, _, _ = line.read_taps(waves, 1, VDD)
-    wrong, _, _, _, _ = line.read_taps(waves, 0, VDD)
-    assert np.allclose(np.array(wrong) - np.array(right), T / 2, atol=0.5e-12)
+    assert right[0] == pytest.approx(D0 + TD + AFTER, abs=0.5e-12)
+    with pytest.raises(MeasureError, match=r"tap 1's edge comes 1306 ps after ext_clk's"):
+        line.read_taps(waves, 0, VDD)
+
+
+def test_taps_first_pulse_lost_near_the_latch():
+    # tap 16 misses the first pulse (tt, -40 C, 90 % of the span in CI run 628669c); the read
+    # edge is followed down the line, so the delays stay those of the second causing edge
+    delays = [D0 + k * 300e-12 for k in range(1, 17)]
+    D, _, _, _, _ = line.read_taps(taps_waves(1, delays=delays, lose_first=16), 1, VDD)
+    assert np.allclose(D, np.array(delays) + AFTER, atol=0.5e-12)
+    D, _, _, _, _ = line.read_taps(taps_waves(0, delays=delays, lose_first=9), 0, VDD)
+    assert D[15] == pytest.approx(delays[15] + AFTER, abs=0.5e-12)
 
 
 def test_taps_delays_longer_than_a_period():
@@ -96,20 +111,24 @@ def test_taps_delays_longer_than_a_period():
 
 
 def test_taps_garbled():
-    with pytest.raises(line.ShortRun, match=r"tap 7 has 0 rising edges, 2 needed"):
+    with pytest.raises(line.ShortRun, match=r"tap 7 has no rising edge after"):
         line.read_taps(taps_waves(0, drop_tap=7), 0, VDD)
-    with pytest.raises(MeasureError, match=r"int_clk's edge lies .* not within one period"):
-        line.read_taps(taps_waves(0, after=2.5e-9), 0, VDD)
+    with pytest.raises(MeasureError, match=r"int_clk's edge lies 1200.0 ps .* not within half a period"):
+        line.read_taps(taps_waves(0, after=1.2e-9), 0, VDD)
     waves = taps_waves(0)
     del waves["v(xcore.t3_n)"]
     with pytest.raises(MeasureError, match=r"no column 'xcore.t3_n'"):
         line.read_taps(waves, 0, VDD)
     short = taps_waves(0, stop=3.5e-9)
-    with pytest.raises(line.ShortRun, match=r"tap \d+ has 1 rising edges|int_clk has"):
+    with pytest.raises(line.ShortRun, match=r"tap \d+ has no rising edge after"):
         line.read_taps(short, 0, VDD)
+    # int_clk's read edge in, but not tap 16's high half-period after it
+    edge = 1e-9 + T + D0 + 16 * TD + 25e-12
+    with pytest.raises(line.ShortRun, match=r"before tap 16's high half-period does"):
+        line.read_taps(taps_waves(0, stop=edge + AFTER + 0.2e-9), 0, VDD)
     swapped = [D0 + k * TD for k in range(1, 17)]
     swapped[4], swapped[5] = swapped[5], swapped[4]
-    with pytest.raises(MeasureError, match=r"not positive and increasing"):
+    with pytest.raises(MeasureError, match=r"tap 6's edge comes 1750 ps after tap 5's: the edge was lost"):
         line.read_taps(taps_waves(0, delays=swapped), 0, VDD)
 
 
@@ -235,9 +254,15 @@ class Corner:
         return ".include header\n"
 
 
+def state(vd, cm=0.8):
+    return {"xcore.vcp_p": cm + vd / 2, "xcore.vcp_n": cm - vd / 2, "xcore.vctrl": 0.97,
+            "ext_clk": 0.0}
+
+
 def test_decks_hold_the_pump_and_drive_ext_clk():
-    text = line.taps_deck(Corner(), 1, -0.27, 0.8)
-    assert ".ic v(xcore.vcp_p)=0.66500 v(xcore.vcp_n)=0.93500" in text
+    text = line.taps_deck(Corner(), 1, -0.27, state(-0.27))
+    assert ".ic v(ext_clk)=0 v(xcore.vcp_n)=0.935 v(xcore.vcp_p)=0.665 v(xcore.vctrl)=0.97" in text
+    assert " uic" not in text and ".options method=trap\n" in text
     held = line.span_deck(Corner())
     assert "espan_p xcore.vcp_p span_c span_vd 0 0.5" in held
     assert "vspan_vd span_vd 0 pwl(0 -1 2e-08 -1 4.7e-07 1 4.9e-07 1 9.4e-07 -1)" in held
@@ -246,15 +271,76 @@ def test_decks_hold_the_pump_and_drive_ext_clk():
     assert "xdrv_ext_clk ext_src ext_clk vdd 0 bench_driver" in text
     assert "vext_src ext_src 0 pulse" in text and "vext_clk" not in text
     assert "xcore ext_clk int_clk" in text
+    # a state held at another vd than the point's is refused
+    with pytest.raises(MeasureError, match=r"held vd at -250.0 mV, not -270.0 mV"):
+        line.taps_deck(Corner(), 1, -0.27, state(-0.25))
 
 
 def test_inverted_run_starts_high():
     # inv 1: the falling edges cause the taps' rising ones, at the same times as inv 0's rising
-    assert "pulse(1.8000 0 3e-10" in line.taps_deck(Corner(), 1, 0.0, 0.8)
-    assert "pulse(0 1.8000 3e-10" in line.taps_deck(Corner(), 0, 0.0, 0.8)
-    # the run ends after int_clk's second edge, tap 16 allowed 20 % over its estimate
-    assert line.tap_stop(4e-9) == pytest.approx(0.3e-9 + 2e-9 + 4.8e-9 + 0.6e-9)
-    assert "tran 2p 7.7e-09 0 2e-11" in line.taps_deck(Corner(), 0, 0.0, 0.8, d16=4e-9)
+    assert "pulse(1.8000 0 3e-10" in line.taps_deck(Corner(), 1, 0.0, state(0.0))
+    assert "pulse(0 1.8000 3e-10" in line.taps_deck(Corner(), 0, 0.0, state(0.0))
+    # the run ends half a period and 100 ps after int_clk's edge for the second causing edge
+    assert line.tap_stop(4e-9) == pytest.approx(0.3e-9 + 2e-9 + 4e-9 + 1e-9 + 0.1e-9)
+    assert "tran 2p 7.4e-09 0 2e-11\n" in line.taps_deck(Corner(), 0, 0.0, state(0.0), d16=4e-9)
+
+
+def test_stairs_hold_each_point_in_both_inversions():
+    vds = line.vd_points(0.4, -0.3)
+    text, first, second = line.stairs_deck(Corner(), vds)
+    hold, slew = line.HOLD, line.SLEW
+    # the points up with inv 0, then back down with inv 1; each state read 1 ns before its hold ends
+    assert first[0] == pytest.approx(hold - 1e-9) and first[10] == pytest.approx(11 * hold + 10 * slew - 1e-9)
+    assert second[10] == pytest.approx(12 * hold + 11 * slew - 1e-9)
+    assert second[0] == pytest.approx(22 * hold + 21 * slew - 1e-9)
+    flip = 11 * (hold + slew) - slew / 2
+    assert f"vinv inv 0 pwl(0 0 {flip:.6g} 0 {flip + 50e-12:.6g} 1.8000)" in text
+    assert f"vext ext_src 0 pwl(0 0 {flip:.6g} 0" in text
+    source = next(l for l in text.splitlines() if l.startswith("vspan_vd"))
+    pairs = np.array(source[source.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
+    for t in first + second:
+        i = first.index(t) if t in first else second.index(t)
+        assert np.interp(t, pairs[:, 0], pairs[:, 1]) == pytest.approx(vds[i])
+    assert "wrdata stairs.txt all" in text and "vinv inv 0 0" not in text
+
+
+def test_read_states(tmp_path):
+    path = tmp_path / "stairs.txt"
+    t = np.linspace(0.0, 10e-9, 11)
+    columns = {"time": t, "xcore.vcp_p": 0.9 - 0.01 * t / 1e-9, "ext_clk": np.full(11, 1.8),
+               "vdd": np.full(11, 1.8), "span_vd": t, "time ": t, "vdd#branch": -t}
+    header = " ".join(name.strip() for name in columns)
+    rows = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in np.column_stack(list(columns.values())))
+    path.write_text(header + "\n" + rows + "\n")
+    states = line.read_states(path, [2.5e-9, 9e-9])
+    assert states == [{"xcore.vcp_p": pytest.approx(0.875), "ext_clk": pytest.approx(1.8)},
+                      {"xcore.vcp_p": pytest.approx(0.81), "ext_clk": pytest.approx(1.8)}]
+    with pytest.raises(MeasureError, match=r"wanted at .*1.1e-08 s"):
+        line.read_states(path, [2e-9, 11e-9])
+    path.write_text(header + "\n" + rows.replace("1.800000000e+00", "nan", 1) + "\n")
+    with pytest.raises(MeasureError, match=r"NaN, inf"):
+        line.read_states(path, [2e-9])
+    path.write_text("v(a) time\n1 2\n3 4\n")
+    with pytest.raises(MeasureError, match=r"the first 'time'"):
+        line.read_states(path, [2e-9])
+    path.write_text("time a\n0 1\n1e-9 x\n")
+    with pytest.raises(MeasureError, match=r"not a table of node voltages"):
+        line.read_states(path, [2e-10])
+
+
+def test_sampler_sweeps_and_taps():
+    targets = line.sampler_targets(200e-12)
+    assert list(targets[:3]) == pytest.approx([-120e-12] * 3)
+    zero, window = targets[2:17], targets[17:]
+    assert zero.min() == pytest.approx(-120e-12) and zero.max() == pytest.approx(120e-12)
+    assert np.diff(zero).min() == pytest.approx(10e-12) and 0.0 in zero
+    assert window.min() == pytest.approx(180e-12) and window.max() == pytest.approx(420e-12)
+    # the fewest taps whose delay keeps ext_clk's period at 2 ns: 2 ns + 420 ps + 50 ps
+    delays = [0.5e-9 + k * 200e-12 for k in range(16)]
+    assert line.sampler_taps(delays, 200e-12) == 11
+    assert line.sampler_taps(delays[:8], 200e-12) == 8
+    assert line.sel_levels(11) == {"sel0": 0, "sel1": 1, "sel2": 0, "sel3": 1}
+    assert line.sel_levels(1) == {"sel0": 0, "sel1": 0, "sel2": 0, "sel3": 0}
 
 
 def test_plot_tuning_writes_small_png(tmp_path, capsys):
