@@ -24,7 +24,7 @@ STEPS = 100                   # longest step T/100 for delays read to a picoseco
 TAPS = range(1, 17)
 FIRST_EDGE = 0.3e-9           # ext_clk's first causing edge
 READ_EDGE = 1                 # the causing edge read, after one period of warm-up
-FIRST_D16 = 8.5e-9            # tap 16's delay allowed at the long end, before any is measured
+FIRST_D16 = 7e-9              # tap 16's delay allowed at the long end, before any is measured
 # t_e offsets of the sampler sweeps, 10 ps apart near the expected switching point and wider
 # beyond it: the sampler run's delay has differed from the delay run's by up to 70 ps
 SWEEP_OFFSETS = np.array([0, 10, 20, 30, 45, 65, 90, 120]) * 1e-12
@@ -34,6 +34,9 @@ SAMPLER_DELAY = 2.2e-9        # the tap count of the sampler run puts its delay 
 SAMPLER_STEPS = 50
 HOLD = 40e-9                  # each control point's hold in the stairs run
 SLEW = 2e-9                   # vd's move between holds
+LONG_HOLD = 120e-9            # the holds at 10 and 20 % of the span
+SETTLE_CHECK = 10e-9          # the control voltages must be still over a hold's last 10 ns
+LINE_NODES = ("xcore.xline.", "xcore.t", "xcore.vctrl", "xcore.vcp", "xcore.xbuf.", "xcore.xcp.")
 # A taps run holds every node at the stairs run's state while its operating point is found, so
 # a plain Newton iteration converges in a few steps. Gmin stepping from zero took 30 to 40 s a
 # deck at -40 C and once fell through to the transient operating point, which drops the preset.
@@ -104,22 +107,42 @@ def tap_stop(d16):
 
 
 def stairs_deck(c, vds):
-    """vd held at each control point in turn, HOLD each, with inv 0 and ext_clk low; then inv and
-    ext_clk go high and the points are held again from the long end back. The end of each hold
-    is the operating point a taps run starts from."""
-    n = len(vds)
-    starts = [k * (HOLD + SLEW) for k in range(2 * n)]
-    points = [(t, vd) for start, vd in zip(starts, vds + vds[::-1]) for t in (start, start + HOLD)]
-    flip = starts[n] - SLEW / 2
-    stop = starts[-1] + HOLD
+    """vd held at each control point in turn from the short end, with inv 0 and ext_clk low, then
+    at 0 (the centre); there inv and ext_clk go high and vd is held once more. The end of each
+    hold is a state a later run starts from. Returns the deck and the times of the points'
+    states, the centre's and the centre's after the flip.
+
+    Leaving the short end the buffer settles slowly (I1 near 1 uA): those points are held longer.
+    The short end is the run's operating point and is never approached from above, where the
+    buffer took over 150 ns (tt, -40 C)."""
+    held = [(vd, LONG_HOLD if 0 < i <= 2 else HOLD) for i, vd in enumerate(vds)]
+    held += [(0.0, HOLD), (0.0, HOLD)]
+    points, captures, start = [], [], 0.0
+    for vd, hold in held:
+        points += [(start, vd), (start + hold, vd)]
+        captures.append(start + hold - 1e-9)
+        flip = start - SLEW / 2
+        start += hold + SLEW
+    stop = start - SLEW
     levels = dict(LOGIC_LEVELS, centre=0)
     ramp = f"pwl(0 0 {flip:.6g} 0 {flip + 50e-12:.6g} {c.vdd:.4f})"
     source = f"vext ext_src 0 {ramp}\nvinv inv 0 {ramp}\n"
     control = f"tran 1n {stop:.6g} 0 {SLEW:.6g}\nwrdata stairs.txt all\n"
     text = core_deck(c, "stairs", levels, source, control,
                      span.held_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm", points))
-    captures = [s + HOLD - 1e-9 for s in starts]
-    return text, captures[:n], captures[n:][::-1]
+    return text, captures[:-2], captures[-2], captures[-1]
+
+
+def inverted(states, centre, flipped_centre):
+    """The states for inv 1: each point's inv 0 state with the nodes that the flip moved at the
+    centre (the receiver, PD, window, divider and the driver) taken from after the flip. Those
+    blocks see ext_clk and inv but not vd; the line, buffer and pump see neither."""
+    moved = {n for n in centre if abs(flipped_centre[n] - centre[n]) > 1e-3}
+    own = [n for n in moved if n.startswith(LINE_NODES)]
+    if own:
+        raise MeasureError(f"stairs: flipping inv and ext_clk moved the line's own nodes "
+                           f"({', '.join(sorted(own)[:4])})")
+    return [dict(state, **{n: flipped_centre[n] for n in moved}) for state in states]
 
 
 def read_states(path, times):
@@ -146,14 +169,14 @@ def read_states(path, times):
     return [{names[i]: float(np.interp(at, t, table[:, i])) for i in kept} for at in times]
 
 
-def initial_state(state, vd):
-    """A .ic card of every node in `state`, with the state's vd checked against the point. The
-    devices' internal body nodes cannot be named in .ic, so the run keeps its operating point
-    (not uic), which the card pins."""
+def initial_state(state, vd, free=()):
+    """A .ic card of every node in `state` but those under the prefixes `free`, with the state's
+    vd checked against the point. The devices' internal body nodes cannot be named in .ic, so
+    the run keeps its operating point (not uic), which the card pins."""
     held = state.get("xcore.vcp_p", np.nan) - state.get("xcore.vcp_n", np.nan)
     if not abs(held - vd) < 1e-3:
         raise MeasureError(f"the stairs run held vd at {held * 1e3:.1f} mV, not {vd * 1e3:.1f} mV")
-    names = sorted(state)
+    names = sorted(n for n in state if not n.startswith(tuple(free)))
     lines = [" ".join(f"v({n})={state[n]:.9g}" for n in names[i:i + 6]) for i in range(0, len(names), 6)]
     return ".ic " + "\n+ ".join(lines) + "\n"
 
@@ -284,7 +307,12 @@ def sel_levels(taps):
     return {f"sel{b}": (taps - 1) >> b & 1 for b in range(4)}
 
 
-def delay_deck(c, estimate, taps=16):
+# Left free when the centre's state pins a delay or sampler run: the mux (another tap), the
+# output buffer behind it and the pump's centring switch (centre = 1) differ from the stairs run
+CENTRE_FREE = ("xcore.xmux.", "xcore.mux_", "xcore.xc2c.", "int_clk", "xcore.xcp.")
+
+
+def delay_deck(c, estimate, taps, state):
     """Vctrl centred, `taps` taps, inv 0, ext_clk at the sampler run's period: the delay there.
 
     Near the span's long end the delay depends on the period (the cells settle further between
@@ -295,7 +323,8 @@ def delay_deck(c, estimate, taps=16):
     control = (f"tran 2p {t_stop:.6g} 0 {period / SAMPLER_STEPS:.6g}\n"
                "wrdata delay.txt v(ext_clk) v(int_clk)\n")
     return core_deck(c, "delay at the centre", levels,
-                     deck.clock("ext_src", c.vdd, period, delay=FIRST_EDGE), control)
+                     deck.clock("ext_src", c.vdd, period, delay=FIRST_EDGE), control,
+                     initial_state(state, 0.0, CENTRE_FREE), PINNED_OPTIONS)
 
 
 def read_delay(w, vdd):
@@ -311,14 +340,15 @@ def read_delay(w, vdd):
     return out[1] - ext[1]
 
 
-def sampler_deck(c, delay, td_c, taps=16):
+def sampler_deck(c, delay, td_c, taps, state):
     m, period = sampler_span(delay)
     edges = sampler_edges(sampler_targets(td_c), delay, m)
     levels = dict(LOGIC_LEVELS, inv=0, centre=1, **sel_levels(taps))
     t_stop = edges[-1] + 0.5e-9
     control = (f"tran 2p {t_stop:.6g} 0 {period / SAMPLER_STEPS:.6g}\n"
                "wrdata samplers.txt v(ext_clk) v(int_clk) v(early) v(late)\n")
-    return core_deck(c, "samplers", levels, sampler_source(edges, c.vdd), control)
+    return core_deck(c, "samplers", levels, sampler_source(edges, c.vdd), control,
+                     initial_state(state, 0.0, CENTRE_FREE), PINNED_OPTIONS)
 
 
 def switching_point(t_e, bits):
@@ -374,12 +404,21 @@ def main():
          f"{span.value_at(sweep_vd, sweep_i1, 0.0) * 1e6:.1f} uA at vd = 0")
 
     vds = vd_points(vd_short, vd_long)
-    text, *captures = stairs_deck(c, vds)
+    text, captures, at_centre, at_flip = stairs_deck(c, vds)
     _, seconds = deck.run(c, "stairs", text)
     cpu += seconds
     note(f"stairs run: {seconds:.0f} s CPU")
-    states = read_states(os.path.join(c.dir, "stairs.txt"), captures[0] + captures[1])
-    states = [states[:POINTS], states[POINTS:]]
+    times = captures + [at_centre, at_flip]
+    states = read_states(os.path.join(c.dir, "stairs.txt"), times + [t - SETTLE_CHECK for t in times])
+    settling = max(abs(a[n] - b[n]) for a, b in zip(states[:len(times)], states[len(times):])
+                   for n in ("xcore.vctrl", "xcore.vctrlb"))
+    note(f"stairs run: vctrl and vctrlb moved {settling * 1e3:.3f} mV at most over a hold's last "
+         f"{SETTLE_CHECK * 1e9:.0f} ns")
+    if settling > 0.5e-3:
+        raise MeasureError(f"stairs: vctrl or vctrlb still moves {settling * 1e3:.2f} mV in a hold's "
+                           f"last {SETTLE_CHECK * 1e9:.0f} ns: not settled")
+    centre_state = states[POINTS]
+    states = [states[:POINTS], inverted(states[:POINTS], centre_state, states[POINTS + 1])]
 
     p = [100.0 * i / (POINTS - 1) for i in range(POINTS)]
     D = {0: {k: [0.0] * POINTS for k in TAPS}, 1: {k: [0.0] * POINTS for k in TAPS}}
@@ -421,14 +460,14 @@ def main():
     td = [(D[0][16][i] - D[0][1][i]) / 15 for i in range(POINTS)]
     td_c = float(np.interp(p_c, p, td))
 
-    at_centre = [float(np.interp(p_c, p, D[0][k])) * 1e-12 for k in TAPS]
-    taps = sampler_taps(at_centre, td_c * 1e-12)
-    _, seconds = deck.run(c, "delay", delay_deck(c, at_centre[taps - 1], taps))
+    centre_delays = [float(np.interp(p_c, p, D[0][k])) * 1e-12 for k in TAPS]
+    taps = sampler_taps(centre_delays, td_c * 1e-12)
+    _, seconds = deck.run(c, "delay", delay_deck(c, centre_delays[taps - 1], taps, centre_state))
     cpu += seconds
     note(f"delay run: {seconds:.0f} s CPU")
     centre_delay = read_delay(measure.read_wrdata(os.path.join(c.dir, "delay.txt")), c.vdd)
     note(f"samplers: {taps} taps, {centre_delay * 1e12:.0f} ps from ext_clk to int_clk at the centre")
-    text = sampler_deck(c, centre_delay, td_c * 1e-12, taps)
+    text = sampler_deck(c, centre_delay, td_c * 1e-12, taps, centre_state)
     _, seconds = deck.run(c, "samplers", text)
     cpu += seconds
     note(f"sampler run: {seconds:.0f} s CPU")

@@ -285,23 +285,52 @@ def test_inverted_run_starts_high():
     assert "tran 2p 7.4e-09 0 2e-11\n" in line.taps_deck(Corner(), 0, 0.0, state(0.0), d16=4e-9)
 
 
-def test_stairs_hold_each_point_in_both_inversions():
+def test_stairs_hold_each_point_then_the_centre_in_both_inversions():
     vds = line.vd_points(0.4, -0.3)
-    text, first, second = line.stairs_deck(Corner(), vds)
-    hold, slew = line.HOLD, line.SLEW
-    # the points up with inv 0, then back down with inv 1; each state read 1 ns before its hold ends
-    assert first[0] == pytest.approx(hold - 1e-9) and first[10] == pytest.approx(11 * hold + 10 * slew - 1e-9)
-    assert second[10] == pytest.approx(12 * hold + 11 * slew - 1e-9)
-    assert second[0] == pytest.approx(22 * hold + 21 * slew - 1e-9)
-    flip = 11 * (hold + slew) - slew / 2
+    text, points, centre, flipped = line.stairs_deck(Corner(), vds)
+    hold, long, slew = line.HOLD, line.LONG_HOLD, line.SLEW
+    # the points from the short end up (10 and 20 % held longer), then the centre before and
+    # after the flip; each state read 1 ns before its hold ends
+    assert points[0] == pytest.approx(hold - 1e-9)
+    assert points[1] == pytest.approx(hold + long + slew - 1e-9)
+    assert points[10] == pytest.approx(9 * hold + 2 * long + 10 * slew - 1e-9)
+    assert centre == pytest.approx(10 * hold + 2 * long + 11 * slew - 1e-9)
+    assert flipped == pytest.approx(11 * hold + 2 * long + 12 * slew - 1e-9)
+    flip = 10 * hold + 2 * long + 12 * slew - slew / 2
     assert f"vinv inv 0 pwl(0 0 {flip:.6g} 0 {flip + 50e-12:.6g} 1.8000)" in text
     assert f"vext ext_src 0 pwl(0 0 {flip:.6g} 0" in text
     source = next(l for l in text.splitlines() if l.startswith("vspan_vd"))
     pairs = np.array(source[source.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
-    for t in first + second:
-        i = first.index(t) if t in first else second.index(t)
-        assert np.interp(t, pairs[:, 0], pairs[:, 1]) == pytest.approx(vds[i])
+    assert np.interp(centre, pairs[:, 0], pairs[:, 1]) == 0.0
+    assert np.interp(flipped, pairs[:, 0], pairs[:, 1]) == 0.0
+    for t, vd in zip(points, vds):
+        assert np.interp(t, pairs[:, 0], pairs[:, 1]) == pytest.approx(vd)
+    # the short end, the run's operating point, is never approached from above
+    assert (pairs[:, 1] <= vds[0] + 1e-12).all()
     assert "wrdata stairs.txt all" in text and "vinv inv 0 0" not in text
+
+
+def test_inverted_states_take_the_flipped_blocks_only():
+    points = [{"xcore.vctrl": 1.0 - 0.01 * i, "xcore.xrx.invb": 1.8, "ext_clk": 0.0} for i in range(3)]
+    centre = {"xcore.vctrl": 0.97, "xcore.xrx.invb": 1.8, "ext_clk": 0.0}
+    flipped = {"xcore.vctrl": 0.9702, "xcore.xrx.invb": 0.0, "ext_clk": 1.8}
+    states = line.inverted(points, centre, flipped)
+    assert states == [{"xcore.vctrl": 1.0 - 0.01 * i, "xcore.xrx.invb": 0.0, "ext_clk": 1.8} for i in range(3)]
+    assert points[0]["xcore.xrx.invb"] == 1.8
+    with pytest.raises(MeasureError, match=r"moved the line's own nodes \(xcore.vctrl\)"):
+        line.inverted(points, centre, dict(flipped, **{"xcore.vctrl": 0.99}))
+
+
+def test_centre_runs_leave_the_mux_and_centring_switch_free():
+    state = {"xcore.vcp_p": 0.8, "xcore.vcp_n": 0.8, "xcore.xmux.sb0": 1.8, "xcore.xcp.centreb": 1.8,
+             "int_clk": 0.0, "xcore.mux_p": 1.4, "xcore.xline.vbp": 0.8}
+    text = line.delay_deck(Corner(), 2.6e-9, 11, state)
+    assert ".ic v(xcore.vcp_n)=0.8 v(xcore.vcp_p)=0.8 v(xcore.xline.vbp)=0.8\n" in text
+    assert "vsel0 sel0 0 0.0000" in text and "vsel3 sel3 0 1.8000" in text and "vcentre centre 0 1.8000" in text
+    text = line.sampler_deck(Corner(), 2.6e-9, 200e-12, 11, state)
+    assert ".ic v(xcore.vcp_n)=0.8 v(xcore.vcp_p)=0.8 v(xcore.xline.vbp)=0.8\n" in text
+    with pytest.raises(MeasureError, match=r"held vd at 100.0 mV, not 0.0 mV"):
+        line.delay_deck(Corner(), 2.6e-9, 11, dict(state, **{"xcore.vcp_p": 0.9}))
 
 
 def test_read_states(tmp_path):

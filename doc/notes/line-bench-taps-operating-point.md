@@ -22,13 +22,22 @@ check, since they still rose with p.
 
 **Fix.**
 
-- A stairs run holds vd at each of the 11 control points for 40 ns (vcp_p, vcp_n held by the
-  span's elements), first with inv 0 and ext_clk low, then, after flipping both, with inv 1
-  and ext_clk high, and writes every node. Its one operating point is found by gmin stepping
-  as before. Each taps run pins every node to the stairs run's state at its point and
-  inversion with `.ic` (ngspice cannot name the devices' internal body nodes in `.ic`, so the
-  run keeps its operating point rather than `uic`). With everything pinned, a plain Newton
-  iteration converges in about 6 steps instead of 30 to 40 s of gmin stepping.
+- A stairs run holds vd at each of the 11 control points in turn from the short end (vcp_p,
+  vcp_n held by the span's elements, inv 0, ext_clk low), then at vd = 0; there inv and
+  ext_clk go high and vd = 0 is held once more. It writes every node. Its one operating point,
+  at the short end, is found by gmin stepping as before. Each taps run pins every node to the
+  stairs run's state at its point with `.ic` (ngspice cannot name the devices' internal body
+  nodes in `.ic`, so the run keeps its operating point rather than `uic`). With everything
+  pinned, a plain Newton iteration converges in about 6 steps instead of 30 to 40 s of gmin
+  stepping. For inv 1 the nodes that the flip moved (receiver, PD, window, divider, driver;
+  none of the line, buffer or pump, which is checked) are taken from after the flip. The delay
+  and sampler runs start from the centre's state the same way, with the mux, the output
+  buffer and the pump's centring switch left free.
+- Holds are 40 ns, and 120 ns at 10 and 20 % of the span: near the short end I1 is about 1 uA
+  and the buffer settles slowly. A first stairs run that went back down to the short end with
+  inv 1 left vctrlb still falling 14 mV in the last 10 ns of a 40 ns hold (tt, -40 C), so the
+  short end is now only the run's starting point. The bench stops if vctrl or vctrlb moves
+  more than 0.5 mV over the last 10 ns of any hold.
 - A run whose vd starts more than 1 mV from its preset, or whose stairs state was held at
   another vd, stops the bench.
 - The reader follows the second causing edge down the line: tap k's edge is its first rising
