@@ -282,7 +282,7 @@ def test_inverted_run_starts_high():
     assert "pulse(0 1.8000 3e-10" in line.taps_deck(Corner(), 0, 0.0, state(0.0))
     # the run ends half a period and 100 ps after int_clk's edge for the second causing edge
     assert line.tap_stop(4e-9) == pytest.approx(0.3e-9 + 2e-9 + 4e-9 + 1e-9 + 0.1e-9)
-    assert "tran 2p 7.4e-09 0 2e-11\n" in line.taps_deck(Corner(), 0, 0.0, state(0.0), d16=4e-9)
+    assert "tran 2p 7.4e-09 0 4e-11\n" in line.taps_deck(Corner(), 0, 0.0, state(0.0), d16=4e-9)
 
 
 def test_stairs_hold_each_point_then_the_centre_in_both_inversions():
