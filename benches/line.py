@@ -100,10 +100,10 @@ def tap_names():
 
 
 def tap_stop(d16):
-    """A taps run ends half a period and a little after int_clk's edge for the read causing
-    edge, with `d16` no shorter than tap 16's delay, so tap 16's whole period around it is in."""
+    """A taps run ends a period after int_clk's edge for the read causing edge, with `d16` no
+    shorter than tap 16's delay, so tap 16's whole period after its read edge is in."""
     T = 1 / F_TAPS
-    return FIRST_EDGE + READ_EDGE * T + d16 + T / 2 + 0.1e-9
+    return FIRST_EDGE + (READ_EDGE + 1) * T + d16 + 0.05e-9
 
 
 def stairs_deck(c, vds):
@@ -199,8 +199,8 @@ def taps_deck(c, inv, vd, state, name="taps", d16=FIRST_D16):
 
 
 def read_taps(w, inv, vdd, period=1 / F_TAPS):
-    """One transient: D[k] for k = 1..16 (s), tap 16's swing over the period around its read
-    edge (V), vd at the start and the end (V), and the mux and output buffer's delay (s).
+    """One transient: D[k] for k = 1..16 (s), tap 16's swing over the period after its read edge
+    (V), vd at the start and the end (V), and the mux and output buffer's delay (s).
 
     The second causing edge of ext_clk (rising for inv 0, falling for inv 1) is followed down the
     line: tap k's edge is tap k's first rising edge after tap k - 1's, and int_clk's the first after
@@ -233,11 +233,13 @@ def read_taps(w, inv, vdd, period=1 / F_TAPS):
         raise MeasureError(f"inv {inv}: int_clk's edge lies {after * 1e12:.1f} ps after tap 16's, "
                            "not within half a period: the edges are not paired")
     D = [c - ext[READ_EDGE] + after for c in crossings]
-    if t[-1] < edge + period / 2:
-        raise ShortRun(f"inv {inv}: the run ends {(edge + period / 2 - t[-1]) * 1e12:.0f} ps before "
-                       "tap 16's high half-period does")
-    around = (t >= edge - period / 2) & (t <= edge + period / 2)
-    swing = float(w["xcore.t16_p"][around].max() - w["xcore.t16_p"][around].min())
+    if t[-1] < edge + period:
+        raise ShortRun(f"inv {inv}: the run ends {(edge + period - t[-1]) * 1e12:.0f} ps before "
+                       "tap 16's period after its read edge does")
+    # The period after the read edge: the low before it can be the line's rest state, deeper
+    # than at 500 MHz where the first pulse was lost (0.484 V against 0.395 V at tt, -40 C).
+    after_edge = (t >= edge) & (t <= edge + period)
+    swing = float(w["xcore.t16_p"][after_edge].max() - w["xcore.t16_p"][after_edge].min())
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
     return D, swing, float(vd[0]), float(vd[-1]), after
 

@@ -101,6 +101,14 @@ def test_taps_first_pulse_lost_near_the_latch():
     assert np.allclose(D, np.array(delays) + AFTER, atol=0.5e-12)
     D, _, _, _, _ = line.read_taps(taps_waves(0, delays=delays, lose_first=9), 0, VDD)
     assert D[15] == pytest.approx(delays[15] + AFTER, abs=0.5e-12)
+    # the rest state before the read edge sits 50 mV deeper than at 500 MHz: the swing is read
+    # over the period after the edge
+    waves = taps_waves(0, delays=delays, lose_first=16)
+    read_edge = 1e-9 + T + 25e-12 + delays[15]
+    rest = waves.time < read_edge - 0.1e-9
+    waves["v(xcore.t16_p)"] = np.where(rest, waves["v(xcore.t16_p)"] - 0.05, waves["v(xcore.t16_p)"])
+    _, swing, _, _, _ = line.read_taps(waves, 0, VDD)
+    assert swing == pytest.approx(0.4, abs=1e-3)
 
 
 def test_taps_delays_longer_than_a_period():
@@ -124,8 +132,8 @@ def test_taps_garbled():
         line.read_taps(short, 0, VDD)
     # int_clk's read edge in, but not tap 16's high half-period after it
     edge = 1e-9 + T + D0 + 16 * TD + 25e-12
-    with pytest.raises(line.ShortRun, match=r"before tap 16's high half-period does"):
-        line.read_taps(taps_waves(0, stop=edge + AFTER + 0.2e-9), 0, VDD)
+    with pytest.raises(line.ShortRun, match=r"before tap 16's period after its read edge does"):
+        line.read_taps(taps_waves(0, stop=edge + AFTER + 1.2e-9), 0, VDD)
     swapped = [D0 + k * TD for k in range(1, 17)]
     swapped[4], swapped[5] = swapped[5], swapped[4]
     with pytest.raises(MeasureError, match=r"tap 6's edge comes 1750 ps after tap 5's: the edge was lost"):
@@ -280,9 +288,9 @@ def test_inverted_run_starts_high():
     # inv 1: the falling edges cause the taps' rising ones, at the same times as inv 0's rising
     assert "pulse(1.8000 0 3e-10" in line.taps_deck(Corner(), 1, 0.0, state(0.0))
     assert "pulse(0 1.8000 3e-10" in line.taps_deck(Corner(), 0, 0.0, state(0.0))
-    # the run ends half a period and 100 ps after int_clk's edge for the second causing edge
-    assert line.tap_stop(4e-9) == pytest.approx(0.3e-9 + 2e-9 + 4e-9 + 1e-9 + 0.1e-9)
-    assert "tran 2p 7.4e-09 0 4e-11\n" in line.taps_deck(Corner(), 0, 0.0, state(0.0), d16=4e-9)
+    # the run ends a period and 50 ps after int_clk's edge for the second causing edge
+    assert line.tap_stop(4e-9) == pytest.approx(0.3e-9 + 2e-9 + 4e-9 + 2e-9 + 0.05e-9)
+    assert "tran 2p 8.35e-09 0 4e-11\n" in line.taps_deck(Corner(), 0, 0.0, state(0.0), d16=4e-9)
 
 
 def test_stairs_hold_each_point_then_the_centre_in_both_inversions():
