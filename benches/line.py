@@ -27,7 +27,7 @@ READ_EDGE = 1                 # the causing edge read, after one period of warm-
 FIRST_D16 = 7e-9              # tap 16's delay allowed at the long end, before any is measured
 # t_e offsets of the sampler sweeps, 10 ps apart near the expected switching point and wider
 # beyond it: the sampler run's delay has differed from the delay run's by up to 70 ps
-SWEEP_OFFSETS = np.array([0, 10, 20, 30, 45, 65, 90, 120]) * 1e-12
+SWEEP_OFFSETS = np.array([0, 10, 20, 35, 55, 80, 110]) * 1e-12
 WINDOW_GUESS = 1.5            # W expected near 1.5 td_c
 SAMPLER_PERIOD = 2e-9         # the shortest period of the sampler run's ext_clk
 SAMPLER_DELAY = 2.2e-9        # the tap count of the sampler run puts its delay just above this
@@ -170,9 +170,9 @@ def read_states(path, times):
 
 
 def initial_state(state, vd, free=()):
-    """A .ic card of every node in `state` but those under the prefixes `free`, with the state's
-    vd checked against the point. The devices' internal body nodes cannot be named in .ic, so
-    the run keeps its operating point (not uic), which the card pins."""
+    """A .ic card of every node in `state` but those named in, or under a prefix in, `free`,
+    with the state's vd checked against the point. The devices' internal body nodes cannot be
+    named in .ic, so the run keeps its operating point (not uic), which the card pins."""
     held = state.get("xcore.vcp_p", np.nan) - state.get("xcore.vcp_n", np.nan)
     if not abs(held - vd) < 1e-3:
         raise MeasureError(f"the stairs run held vd at {held * 1e3:.1f} mV, not {vd * 1e3:.1f} mV")
@@ -181,21 +181,27 @@ def initial_state(state, vd, free=()):
     return ".ic " + "\n+ ".join(lines) + "\n"
 
 
-def taps_deck(c, inv, vd, state, name="taps", d16=FIRST_D16):
-    """The causing edges (rising for inv 0, falling for inv 1) come at FIRST_EDGE and a period
-    later in both inversions: for inv 1 the source starts high. The run starts from the stairs
-    run's state at this point and inversion."""
+def taps_deck(c, vd, states, name="taps", d16=FIRST_D16):
+    """Both inversions' transients at one point, inv 0 first, in one ngspice run (one netlist
+    load, about 8 s of CPU, for the two). The causing edges (rising for inv 0, falling for inv 1)
+    come at FIRST_EDGE and a period later: for inv 1 the source starts high. Each transient's
+    operating point is pinned to the stairs run's state at this point, less the nodes that the
+    inversion moves (receiver, PD, window, divider, driver), which each finds for itself.
+    Writes NAME_0.txt and NAME_1.txt."""
     T = 1 / F_TAPS
-    levels = dict(LOGIC_LEVELS, inv=inv, centre=0)
-    saved = (["ext_clk", "int_clk"] + tap_names()
-             + ["xcore.vcp_p", "xcore.vcp_n", "xcore.mux_p", "xcore.mux_n"])
-    control = (f"tran 2p {tap_stop(d16):.6g} 0 {T / STEPS:.6g}\n"
-               f"wrdata {name}.txt " + " ".join(f"v({n})" for n in saved) + "\n")
+    levels = dict(LOGIC_LEVELS, inv=0, centre=0)
+    saved = " ".join(f"v({n})" for n in ["ext_clk", "int_clk"] + tap_names()
+                     + ["xcore.vcp_p", "xcore.vcp_n", "xcore.mux_p", "xcore.mux_n"])
     source = deck.clock("ext_src", c.vdd, T, delay=FIRST_EDGE)
-    if inv:
-        source = source.replace(f"pulse(0 {c.vdd:.4f}", f"pulse({c.vdd:.4f} 0")
-    return core_deck(c, f"taps, inv {inv}, vd {vd:+.3f} V", levels, source, control,
-                     initial_state(state, vd), PINNED_OPTIONS)
+    inverted_pulse = source[source.index("pulse(") + 6:-2].split()
+    inverted_pulse[:2] = inverted_pulse[1::-1]
+    run = f"tran 2p {tap_stop(d16):.6g} 0 {T / STEPS:.6g}\n"
+    control = (run + f"wrdata {name}_0.txt {saved}\n"
+               + f"alter vinv dc = {c.vdd:.4f}\n"
+               + f"alter @vext_src[pulse] = [ {' '.join(inverted_pulse)} ]\n"
+               + run + f"wrdata {name}_1.txt {saved}\n")
+    return core_deck(c, f"taps, vd {vd:+.3f} V", levels, source, control,
+                     initial_state(states[0], vd), PINNED_OPTIONS)
 
 
 def read_taps(w, inv, vdd, period=1 / F_TAPS):
@@ -309,11 +315,6 @@ def sel_levels(taps):
     return {f"sel{b}": (taps - 1) >> b & 1 for b in range(4)}
 
 
-# Left free when the centre's state pins a delay or sampler run: the mux (another tap), the
-# output buffer behind it and the pump's centring switch (centre = 1) differ from the stairs run
-CENTRE_FREE = ("xcore.xmux.", "xcore.mux_", "xcore.xc2c.", "int_clk", "xcore.xcp.")
-
-
 def delay_deck(c, estimate, taps, state):
     """Vctrl centred, `taps` taps, inv 0, ext_clk at the sampler run's period: the delay there.
 
@@ -326,15 +327,18 @@ def delay_deck(c, estimate, taps, state):
                "wrdata delay.txt v(ext_clk) v(int_clk)\n")
     return core_deck(c, "delay at the centre", levels,
                      deck.clock("ext_src", c.vdd, period, delay=FIRST_EDGE), control,
-                     initial_state(state, 0.0, CENTRE_FREE), PINNED_OPTIONS)
+                     initial_state(state, 0.0), PINNED_OPTIONS)
 
 
 def read_delay(w, vdd):
-    """ext_clk's second rising edge to int_clk's second (s): the line starts from its
-    operating point, so the n-th edges belong together."""
+    """ext_clk's second rising edge to int_clk's second after ext_clk's first (s): the line
+    starts from its operating point, so the n-th edges belong together. The run is pinned to
+    the stairs run's centre state, taken with 16 taps and centre = 0, so the mux and the
+    centring switch change over at its start; an int_clk edge then is not counted."""
     t, half, hyst = w.time, vdd / 2, 0.2 * vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
+    out = out[out > ext[0]] if ext.size else out
     if ext.size < 2 or out.size < 2:
         raise MeasureError(f"delay: {ext.size} ext_clk and {out.size} int_clk edges, 2 each needed")
     if not out[1] > ext[1]:
@@ -350,7 +354,7 @@ def sampler_deck(c, delay, td_c, taps, state):
     control = (f"tran 2p {t_stop:.6g} 0 {period / SAMPLER_STEPS:.6g}\n"
                "wrdata samplers.txt v(ext_clk) v(int_clk) v(early) v(late)\n")
     return core_deck(c, "samplers", levels, sampler_source(edges, c.vdd), control,
-                     initial_state(state, 0.0, CENTRE_FREE), PINNED_OPTIONS)
+                     initial_state(state, 0.0), PINNED_OPTIONS)
 
 
 def switching_point(t_e, bits):
@@ -426,36 +430,36 @@ def main():
     D = {0: {k: [0.0] * POINTS for k in TAPS}, 1: {k: [0.0] * POINTS for k in TAPS}}
     swings, drift, afters, buffers = [], [], [], []
     bound = FIRST_D16
-    for inv in (0, 1):
-        # From the long end down, each point's tap 16 delay bounds the next one's run.
-        for i in reversed(range(POINTS)):
-            name = f"taps_{inv}_{i}"
-            used = 0.0
-            for estimate in (bound, 2 * bound):
-                _, seconds = deck.run(c, name, taps_deck(c, inv, vds[i], states[inv][i], name, estimate))
-                used += seconds
-                waves = measure.read_wrdata(os.path.join(c.dir, name + ".txt"))
-                try:
-                    delays, swing, vd_start, vd_end, after = read_taps(waves, inv, c.vdd)
-                    break
-                except ShortRun as error:
-                    if estimate != bound:
-                        raise
-                    note(f"{name}: {error}; run again with room for twice the delay")
-            cpu += used
+    # From the long end down, each point's tap 16 delay bounds the next one's runs.
+    for i in reversed(range(POINTS)):
+        name, used = f"taps_{i}", 0.0
+        for estimate in (bound, 2 * bound):
+            _, seconds = deck.run(c, name, taps_deck(c, vds[i], (states[0][i], states[1][i]), name, estimate))
+            used += seconds
+            try:
+                read = [read_taps(measure.read_wrdata(os.path.join(c.dir, f"{name}_{inv}.txt")), inv, c.vdd)
+                        for inv in (0, 1)]
+                break
+            except ShortRun as error:
+                if estimate != bound:
+                    raise
+                note(f"{name}: {error}; run again with room for twice the delay")
+        cpu += used
+        for inv, (delays, swing, vd_start, vd_end, after) in enumerate(read):
             if not abs(vd_start - vds[i]) < 1e-3:
-                raise MeasureError(f"{name}: vd starts at {vd_start * 1e3:.1f} mV, not at the "
-                                   f"preset {vds[i] * 1e3:.1f} mV")
+                raise MeasureError(f"{name}, inv {inv}: vd starts at {vd_start * 1e3:.1f} mV, not at "
+                                   f"the preset {vds[i] * 1e3:.1f} mV")
+            waves = measure.read_wrdata(os.path.join(c.dir, f"{name}_{inv}.txt"))
             buffers.append(buffer_delay(waves, c.vdd))
-            bound = 1.03 * delays[-1] if i else 1.1 * D[0][16][-1] * 1e-12
             for k in TAPS:
                 D[inv][k][i] = delays[k - 1] * 1e12
             swings.append(swing)
             drift.append(vd_end - vd_start)
             afters.append(after)
             note(f"inv {inv}, {p[i]:.0f} %, vd {vds[i]:+.3f} V: tap 16 swing {swing:.3f} V, "
-                 f"D(16) {delays[-1] * 1e12:.0f} ps, vd moved {(vd_end - vd_start) * 1e3:+.1f} mV, "
-                 f"{used:.0f} s CPU")
+                 f"D(16) {delays[-1] * 1e12:.0f} ps, vd moved {(vd_end - vd_start) * 1e3:+.1f} mV")
+        bound = 1.03 * max(read[0][0][-1], read[1][0][-1])
+        note(f"taps at {p[i]:.0f} %: {used:.0f} s CPU for both inversions")
 
     # the centre, vd = 0, where centre holds Vctrl during the coarse search
     p_c = 100.0 * vd_short / (vd_short - vd_long)

@@ -268,29 +268,34 @@ def state(vd, cm=0.8):
 
 
 def test_decks_hold_the_pump_and_drive_ext_clk():
-    text = line.taps_deck(Corner(), 1, -0.27, state(-0.27))
-    assert ".ic v(ext_clk)=0 v(xcore.vcp_n)=0.935 v(xcore.vcp_p)=0.665 v(xcore.vctrl)=0.97" in text
+    flipped = dict(state(-0.27), **{"ext_clk": 1.8})
+    text = line.taps_deck(Corner(), -0.27, (state(-0.27), flipped))
+    assert ".ic v(ext_clk)=0 v(xcore.vcp_n)=0.935 v(xcore.vcp_p)=0.665 v(xcore.vctrl)=0.97\n" in text
     assert " uic" not in text and ".options method=trap\n" in text
     held = line.span_deck(Corner())
     assert "espan_p xcore.vcp_p span_c span_vd 0 0.5" in held
     assert "vspan_vd span_vd 0 pwl(0 -1 2e-08 -1 4.7e-07 1 4.9e-07 1 9.4e-07 -1)" in held
     assert "vpd_en pd_en 0 0.0000" in text and "vcentre centre 0 0.0000" in text
-    assert "vinv inv 0 1.8000" in text
     assert "xdrv_ext_clk ext_src ext_clk vdd 0 bench_driver" in text
     assert "vext_src ext_src 0 pulse" in text and "vext_clk" not in text
     assert "xcore ext_clk int_clk" in text
     # a state held at another vd than the point's is refused
     with pytest.raises(MeasureError, match=r"held vd at -250.0 mV, not -270.0 mV"):
-        line.taps_deck(Corner(), 1, -0.27, state(-0.25))
+        line.taps_deck(Corner(), -0.27, (state(-0.25), state(-0.25)))
 
 
-def test_inverted_run_starts_high():
-    # inv 1: the falling edges cause the taps' rising ones, at the same times as inv 0's rising
-    assert "pulse(1.8000 0 3e-10" in line.taps_deck(Corner(), 1, 0.0, state(0.0))
-    assert "pulse(0 1.8000 3e-10" in line.taps_deck(Corner(), 0, 0.0, state(0.0))
-    # the run ends a period and 50 ps after int_clk's edge for the second causing edge
+def test_both_inversions_in_one_run():
+    text = line.taps_deck(Corner(), 0.0, (state(0.0), state(0.0)), "taps_3", d16=4e-9)
+    control = text[text.index(".control"):]
+    # inv 0 from a low source, then inv 1 from a high one: the falling edges cause the taps'
+    # rising ones at the same times as inv 0's rising
+    assert "vinv inv 0 0.0000" in text and "pulse(0 1.8000 3e-10 5e-11 5e-11 9.5e-10 2e-09)" in text
+    run = "tran 2p 8.35e-09 0 4e-11\n"
+    assert control.index(run) < control.index("wrdata taps_3_0.txt") < control.index("alter vinv dc = 1.8000")
+    assert "alter @vext_src[pulse] = [ 1.8000 0 3e-10 5e-11 5e-11 9.5e-10 2e-09 ]" in control
+    assert control.index("alter @vext_src") < control.rindex(run) < control.index("wrdata taps_3_1.txt")
+    # each run ends a period and 50 ps after int_clk's edge for the second causing edge
     assert line.tap_stop(4e-9) == pytest.approx(0.3e-9 + 2e-9 + 4e-9 + 2e-9 + 0.05e-9)
-    assert "tran 2p 8.35e-09 0 4e-11\n" in line.taps_deck(Corner(), 0, 0.0, state(0.0), d16=4e-9)
 
 
 def test_stairs_hold_each_point_then_the_centre_in_both_inversions():
@@ -329,14 +334,15 @@ def test_inverted_states_take_the_flipped_blocks_only():
         line.inverted(points, centre, dict(flipped, **{"xcore.vctrl": 0.99}))
 
 
-def test_centre_runs_leave_the_mux_and_centring_switch_free():
+def test_centre_runs_pinned_to_the_centre_state():
     state = {"xcore.vcp_p": 0.8, "xcore.vcp_n": 0.8, "xcore.xmux.sb0": 1.8, "xcore.xcp.centreb": 1.8,
              "int_clk": 0.0, "xcore.mux_p": 1.4, "xcore.xline.vbp": 0.8}
     text = line.delay_deck(Corner(), 2.6e-9, 11, state)
-    assert ".ic v(xcore.vcp_n)=0.8 v(xcore.vcp_p)=0.8 v(xcore.xline.vbp)=0.8\n" in text
+    assert (".ic v(int_clk)=0 v(xcore.mux_p)=1.4 v(xcore.vcp_n)=0.8 v(xcore.vcp_p)=0.8 "
+            "v(xcore.xcp.centreb)=1.8 v(xcore.xline.vbp)=0.8\n+ v(xcore.xmux.sb0)=1.8\n" in text)
     assert "vsel0 sel0 0 0.0000" in text and "vsel3 sel3 0 1.8000" in text and "vcentre centre 0 1.8000" in text
     text = line.sampler_deck(Corner(), 2.6e-9, 200e-12, 11, state)
-    assert ".ic v(xcore.vcp_n)=0.8 v(xcore.vcp_p)=0.8 v(xcore.xline.vbp)=0.8\n" in text
+    assert "v(xcore.vcp_p)=0.8 v(xcore.xcp.centreb)=1.8" in text
     with pytest.raises(MeasureError, match=r"held vd at 100.0 mV, not 0.0 mV"):
         line.delay_deck(Corner(), 2.6e-9, 11, dict(state, **{"xcore.vcp_p": 0.9}))
 
@@ -367,12 +373,12 @@ def test_read_states(tmp_path):
 
 def test_sampler_sweeps_and_taps():
     targets = line.sampler_targets(200e-12)
-    assert list(targets[:3]) == pytest.approx([-120e-12] * 3)
-    zero, window = targets[2:17], targets[17:]
-    assert zero.min() == pytest.approx(-120e-12) and zero.max() == pytest.approx(120e-12)
+    assert list(targets[:3]) == pytest.approx([-110e-12] * 3)
+    zero, window = targets[2:15], targets[15:]
+    assert zero.min() == pytest.approx(-110e-12) and zero.max() == pytest.approx(110e-12)
     assert np.diff(zero).min() == pytest.approx(10e-12) and 0.0 in zero
-    assert window.min() == pytest.approx(180e-12) and window.max() == pytest.approx(420e-12)
-    # the fewest taps whose delay keeps ext_clk's period at 2 ns: 2 ns + 420 ps + 50 ps
+    assert window.min() == pytest.approx(190e-12) and window.max() == pytest.approx(410e-12)
+    # the fewest taps whose delay keeps ext_clk's period at 2 ns: 2 ns + 410 ps + 50 ps
     delays = [0.5e-9 + k * 200e-12 for k in range(16)]
     assert line.sampler_taps(delays, 200e-12) == 11
     assert line.sampler_taps(delays[:8], 200e-12) == 8
@@ -403,6 +409,10 @@ def test_read_delay():
     assert line.sampler_span(5.3e-9) == (2, pytest.approx(2.65e-9))
     assert line.sampler_span(3.9e-9) == (1, pytest.approx(3.9e-9))
     assert line.sampler_span(1.2e-9) == (1, pytest.approx(1.2e-9))
+    # an int_clk edge before ext_clk's first (the mux changing over) is not counted
+    early = Waveforms({"time": t, "v(ext_clk)": ext, "v(int_clk)": np.maximum(
+        out, square(t, [0.1e-9], [0.2e-9], 0.0, VDD, 20e-12))}, "glitch")
+    assert line.read_delay(early, VDD) == pytest.approx(5.3e-9, abs=0.5e-12)
     late = Waveforms({"time": t, "v(ext_clk)": ext, "v(int_clk)": np.zeros(t.size)}, "no int_clk")
     with pytest.raises(MeasureError, match=r"0 int_clk edges, 2 each needed"):
         line.read_delay(late, VDD)

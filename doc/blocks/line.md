@@ -27,22 +27,36 @@ long end, where the latch slows the edges.
 
 Each deck is `dll_core` with the logic's outputs held as static levels, `ext_clk` from a pulse
 source through two kit inverters (`bench_driver` in `benches/deck.py`), and `int_clk` from the
-output buffer with its 50 fF port. Three runs make the table:
+output buffer with its 50 fF port. Four kinds of run make the table:
 
 1. **span**: vd is ramped from -1 to +1 V and back (450 ns each way) with vcp_p, vcp_n held at
    the bias's own vcm ± vd/2 by `benches/span.py`'s elements. I1 is read in the middle cell's
    tail; the mean of both ramps cancels the buffer's lag. The span's ends are where I1 meets
    its clamp limits (`span.ends`).
-2. **taps**: the pump is held (pd_en = 0, centre = 0) and its capacitors preset with `.ic` to
-   vcm ± vd/2. One transient per inversion and control point (11 points evenly over the
-   measured span) reads all 16 taps at 500 MHz. The delay for tap k runs from the causing
-   `ext_clk` edge (rising for inv 0, falling for inv 1) to tap k's second crossing, plus the
-   mux and output buffer's delay read on tap 16. vd moved by less than 0.1 mV over any run,
-   so the pump's leakage does not matter here.
-3. **samplers**: Vctrl centred (centre = 1), 16 taps, inv 0. `ext_clk`'s edges are placed so
-   that `int_clk`'s edge walks across `early`'s zero (-60..+60 ps) and then across `late`'s
-   switching point (1.0-1.8 td_c), 10 ps a cycle. The two switching points are z and W at
-   the centre, where the coarse search runs.
+2. **stairs**: the same elements hold vd at each of the 11 control points (evenly over the
+   measured span) in turn from the short end, 40 ns each and 120 ns at 10 and 20 %, where the
+   buffer settles slowly, then at vd = 0. There inv and `ext_clk` go high and vd = 0 is held
+   once more. The state at the end of each hold is the operating point of a later run; the
+   nodes that the flip moved (receiver, PD, window, divider) give inv 1's states. vctrl and
+   vctrlb must move less than 0.5 mV over each hold's last 10 ns.
+3. **taps**: the pump is held (pd_en = 0, centre = 0) and every node pinned with `.ic` to the
+   stairs run's state at the point, so the pump's capacitors start at vcm ± vd/2 and a plain
+   Newton iteration finds the operating point in a few steps
+   (doc/notes/line-bench-taps-operating-point.md). One transient per inversion and control
+   point reads all 16 taps at 500 MHz, longest step T/50. The second causing `ext_clk` edge
+   (rising for inv 0, falling for inv 1) is followed down the line, tap k's edge being its
+   first rising edge after tap k - 1's; the delay for tap k runs from that `ext_clk` edge to
+   tap k's edge, plus the mux and output buffer's delay read on tap 16. Tap 16's swing is read
+   over the period after its edge. The points run from the long end down, each run's length
+   bounded by the previous point's delay. vd moved by less than 0.1 mV over any run, so the
+   pump's leakage does not matter here.
+4. **samplers**: Vctrl centred (centre = 1), inv 0, the fewest taps whose delay at the centre
+   keeps `ext_clk`'s period at 2 ns or more, pinned to the stairs run's centre state. A short
+   run reads the delay at that period; `ext_clk`'s edges are then placed so that `int_clk`'s
+   edge walks across `early`'s zero and `late`'s switching point, each swept ±110 ps around
+   its expected place (0 and 1.5 td_c) in steps of 10 ps near it and up to 30 ps beyond
+   (doc/notes/line-bench-sampler-sweep-hot.md). The two switching points are z and W at the
+   centre, where the coarse search runs.
 
 `benches/coarse.py` then runs the coarse lock of architecture section 3 on the table at every
 point of a 1 % grid from 50 MHz to 2.5 GHz. A range that reaches either end of the grid is an

@@ -13,8 +13,8 @@ the delay run reads the delay from rest while the sampler run is in its steady s
 tt, -40 C early's zero was caught by one point and at ss, -40 C late's by the last.
 
 **Fix.** Both sweeps are centred on the expected switching point, early's at 0 and late's at
-1.5 td_c, and reach +-120 ps from it with steps of 10 ps near the centre widening to 30 ps
-(15 edges each, 30 with the two skipped edges, against 25 before). To keep the run short the
+1.5 td_c, and reach +-110 ps from it with steps of 10 ps near the centre widening to 30 ps
+(13 edges each, 28 with the two skipped edges, against 25 before). To keep the run short the
 sampler and delay runs use the fewest taps whose delay at the centre keeps ext_clk's period at
 2 ns or more all through the sweep, instead of 16 taps (the window compares int_clk with
 ext_clk whatever the tap), and the longest step is the run's own period / 50.
