@@ -133,16 +133,16 @@ def stairs_deck(c, vds):
     return text, captures[:-2], captures[-2], captures[-1]
 
 
-def inverted(states, centre, flipped_centre):
-    """The states for inv 1: each point's inv 0 state with the nodes that the flip moved at the
-    centre (the receiver, PD, window, divider and the driver) taken from after the flip. Those
-    blocks see ext_clk and inv but not vd; the line, buffer and pump see neither."""
-    moved = {n for n in centre if abs(flipped_centre[n] - centre[n]) > 1e-3}
+def flipped_nodes(centre, flipped_centre):
+    """The nodes that flipping inv and ext_clk moved at the centre (the receiver, PD, window,
+    divider and the driver). None may be the line's, the buffer's or the pump's: inv 1's taps
+    run starts from inv 0's state and relies on that."""
+    moved = sorted(n for n in centre if abs(flipped_centre[n] - centre[n]) > 1e-3)
     own = [n for n in moved if n.startswith(LINE_NODES)]
     if own:
         raise MeasureError(f"stairs: flipping inv and ext_clk moved the line's own nodes "
-                           f"({', '.join(sorted(own)[:4])})")
-    return [dict(state, **{n: flipped_centre[n] for n in moved}) for state in states]
+                           f"({', '.join(own[:4])})")
+    return moved
 
 
 def read_states(path, times):
@@ -181,13 +181,13 @@ def initial_state(state, vd, free=()):
     return ".ic " + "\n+ ".join(lines) + "\n"
 
 
-def taps_deck(c, vd, states, name="taps", d16=FIRST_D16):
+def taps_deck(c, vd, state, name="taps", d16=FIRST_D16):
     """Both inversions' transients at one point, inv 0 first, in one ngspice run (one netlist
-    load, about 8 s of CPU, for the two). The causing edges (rising for inv 0, falling for inv 1)
-    come at FIRST_EDGE and a period later: for inv 1 the source starts high. Each transient's
-    operating point is pinned to the stairs run's state at this point, less the nodes that the
-    inversion moves (receiver, PD, window, divider, driver), which each finds for itself.
-    Writes NAME_0.txt and NAME_1.txt."""
+    load for the two). The causing edges (rising for inv 0, falling for inv 1) come at
+    FIRST_EDGE and a period later: for inv 1 the source starts high. Both operating points are
+    pinned to the stairs run's inv 0 state at this point; for inv 1 the receiver, PD, window,
+    divider and driver change over in the first 0.2 ns, long before the read edge. Writes
+    NAME_0.txt and NAME_1.txt."""
     T = 1 / F_TAPS
     levels = dict(LOGIC_LEVELS, inv=0, centre=0)
     saved = " ".join(f"v({n})" for n in ["ext_clk", "int_clk"] + tap_names()
@@ -201,7 +201,7 @@ def taps_deck(c, vd, states, name="taps", d16=FIRST_D16):
                + f"alter @vext_src[pulse] = [ {' '.join(inverted_pulse)} ]\n"
                + run + f"wrdata {name}_1.txt {saved}\n")
     return core_deck(c, f"taps, vd {vd:+.3f} V", levels, source, control,
-                     initial_state(states[0], vd), PINNED_OPTIONS)
+                     initial_state(state, vd), PINNED_OPTIONS)
 
 
 def read_taps(w, inv, vdd, period=1 / F_TAPS):
@@ -424,7 +424,10 @@ def main():
         raise MeasureError(f"stairs: vctrl or vctrlb still moves {settling * 1e3:.2f} mV in a hold's "
                            f"last {SETTLE_CHECK * 1e9:.0f} ns: not settled")
     centre_state = states[POINTS]
-    states = [states[:POINTS], inverted(states[:POINTS], centre_state, states[POINTS + 1])]
+    moved = flipped_nodes(centre_state, states[POINTS + 1])
+    note(f"stairs run: the flip of inv and ext_clk moved {len(moved)} nodes, none of the line, "
+         "buffer or pump")
+    states = states[:POINTS]
 
     p = [100.0 * i / (POINTS - 1) for i in range(POINTS)]
     D = {0: {k: [0.0] * POINTS for k in TAPS}, 1: {k: [0.0] * POINTS for k in TAPS}}
@@ -434,7 +437,7 @@ def main():
     for i in reversed(range(POINTS)):
         name, used = f"taps_{i}", 0.0
         for estimate in (bound, 2 * bound):
-            _, seconds = deck.run(c, name, taps_deck(c, vds[i], (states[0][i], states[1][i]), name, estimate))
+            _, seconds = deck.run(c, name, taps_deck(c, vds[i], states[i], name, estimate))
             used += seconds
             try:
                 read = [read_taps(measure.read_wrdata(os.path.join(c.dir, f"{name}_{inv}.txt")), inv, c.vdd)

@@ -268,8 +268,7 @@ def state(vd, cm=0.8):
 
 
 def test_decks_hold_the_pump_and_drive_ext_clk():
-    flipped = dict(state(-0.27), **{"ext_clk": 1.8})
-    text = line.taps_deck(Corner(), -0.27, (state(-0.27), flipped))
+    text = line.taps_deck(Corner(), -0.27, state(-0.27))
     assert ".ic v(ext_clk)=0 v(xcore.vcp_n)=0.935 v(xcore.vcp_p)=0.665 v(xcore.vctrl)=0.97\n" in text
     assert " uic" not in text and ".options method=trap\n" in text
     held = line.span_deck(Corner())
@@ -281,11 +280,11 @@ def test_decks_hold_the_pump_and_drive_ext_clk():
     assert "xcore ext_clk int_clk" in text
     # a state held at another vd than the point's is refused
     with pytest.raises(MeasureError, match=r"held vd at -250.0 mV, not -270.0 mV"):
-        line.taps_deck(Corner(), -0.27, (state(-0.25), state(-0.25)))
+        line.taps_deck(Corner(), -0.27, state(-0.25))
 
 
 def test_both_inversions_in_one_run():
-    text = line.taps_deck(Corner(), 0.0, (state(0.0), state(0.0)), "taps_3", d16=4e-9)
+    text = line.taps_deck(Corner(), 0.0, state(0.0), "taps_3", d16=4e-9)
     control = text[text.index(".control"):]
     # inv 0 from a low source, then inv 1 from a high one: the falling edges cause the taps'
     # rising ones at the same times as inv 0's rising
@@ -323,15 +322,12 @@ def test_stairs_hold_each_point_then_the_centre_in_both_inversions():
     assert "wrdata stairs.txt all" in text and "vinv inv 0 0" not in text
 
 
-def test_inverted_states_take_the_flipped_blocks_only():
-    points = [{"xcore.vctrl": 1.0 - 0.01 * i, "xcore.xrx.invb": 1.8, "ext_clk": 0.0} for i in range(3)]
-    centre = {"xcore.vctrl": 0.97, "xcore.xrx.invb": 1.8, "ext_clk": 0.0}
-    flipped = {"xcore.vctrl": 0.9702, "xcore.xrx.invb": 0.0, "ext_clk": 1.8}
-    states = line.inverted(points, centre, flipped)
-    assert states == [{"xcore.vctrl": 1.0 - 0.01 * i, "xcore.xrx.invb": 0.0, "ext_clk": 1.8} for i in range(3)]
-    assert points[0]["xcore.xrx.invb"] == 1.8
-    with pytest.raises(MeasureError, match=r"moved the line's own nodes \(xcore.vctrl\)"):
-        line.inverted(points, centre, dict(flipped, **{"xcore.vctrl": 0.99}))
+def test_flipped_nodes_exclude_the_line():
+    centre = {"xcore.vctrl": 0.97, "xcore.xrx.invb": 1.8, "ext_clk": 0.0, "xcore.t3_p": 1.31}
+    flipped = {"xcore.vctrl": 0.9702, "xcore.xrx.invb": 0.0, "ext_clk": 1.8, "xcore.t3_p": 1.31}
+    assert line.flipped_nodes(centre, flipped) == ["ext_clk", "xcore.xrx.invb"]
+    with pytest.raises(MeasureError, match=r"moved the line's own nodes \(xcore.t3_p, xcore.vctrl\)"):
+        line.flipped_nodes(centre, dict(flipped, **{"xcore.vctrl": 0.99, "xcore.t3_p": 1.8}))
 
 
 def test_centre_runs_pinned_to_the_centre_state():

@@ -36,14 +36,17 @@ output buffer with its 50 fF port. Four kinds of run make the table:
 2. **stairs**: the same elements hold vd at each of the 11 control points (evenly over the
    measured span) in turn from the short end, 40 ns each and 120 ns at 10 and 20 %, where the
    buffer settles slowly, then at vd = 0. There inv and `ext_clk` go high and vd = 0 is held
-   once more. The state at the end of each hold is the operating point of a later run; the
-   nodes that the flip moved (receiver, PD, window, divider) give inv 1's states. vctrl and
-   vctrlb must move less than 0.5 mV over each hold's last 10 ns.
+   once more. The state at the end of each hold is the operating point of a later run. The
+   flip must move none of the line's, buffer's or pump's nodes (it moves the receiver, PD,
+   window, divider and driver), and vctrl and vctrlb must move less than 0.5 mV over each
+   hold's last 10 ns.
 3. **taps**: the pump is held (pd_en = 0, centre = 0) and every node pinned with `.ic` to the
    stairs run's state at the point, so the pump's capacitors start at vcm ± vd/2 and a plain
    Newton iteration finds the operating point in a few steps
    (doc/notes/line-bench-taps-operating-point.md). One transient per inversion and control
-   point reads all 16 taps at 500 MHz, longest step T/50. The second causing `ext_clk` edge
+   point reads all 16 taps at 500 MHz, longest step T/50. The two inversions of a point share
+   one ngspice run: inv 1's transient is pinned to the same inv 0 state, with inv and the
+   source flipped, and the receiver and its neighbours change over in its first 0.2 ns. The second causing `ext_clk` edge
    (rising for inv 0, falling for inv 1) is followed down the line, tap k's edge being its
    first rising edge after tap k - 1's; the delay for tap k runs from that `ext_clk` edge to
    tap k's edge, plus the mux and output buffer's delay read on tap 16. Tap 16's swing is read

@@ -29,10 +29,14 @@ check, since they still rose with p.
   stairs run's state at its point with `.ic` (ngspice cannot name the devices' internal body
   nodes in `.ic`, so the run keeps its operating point rather than `uic`). With everything
   pinned, a plain Newton iteration converges in about 6 steps instead of 30 to 40 s of gmin
-  stepping. For inv 1 the nodes that the flip moved (receiver, PD, window, divider, driver;
-  none of the line, buffer or pump, which is checked) are taken from after the flip. The delay
-  and sampler runs start from the centre's state the same way, with the mux, the output
-  buffer and the pump's centring switch left free.
+  stepping. inv 1's transient runs in the same ngspice run as inv 0's, pinned to the same
+  state with inv and the source flipped: the flip at the centre moves only the receiver, PD,
+  window, divider and driver (checked), which change over in the first 0.2 ns. At tt, -40 C,
+  40 % this read D(16) 2765.1 ps and a 0.462 V swing, as inv 1's own pinned run had. The delay
+  and sampler runs are pinned to the centre's state. With the mux, the output buffer and the
+  pump's centring switch left free (they differ there: another tap, centre = 1) the delay
+  run's operating point fell back on gmin stepping and took 107 CPU seconds (tt, -40 C), so
+  every node is pinned and an int_clk edge before ext_clk's first is not counted.
 - Holds are 40 ns, and 120 ns at 10 and 20 % of the span: near the short end I1 is about 1 uA
   and the buffer settles slowly. A first stairs run that went back down to the short end with
   inv 1 left vctrlb still falling 14 mV in the last 10 ns of a 40 ns hold (tt, -40 C), so the
