@@ -18,3 +18,10 @@ tt, -40 C early's zero was caught by one point and at ss, -40 C late's by the la
 sampler and delay runs use the fewest taps whose delay at the centre keeps ext_clk's period at
 2 ns or more all through the sweep, instead of 16 taps (the window compares int_clk with
 ext_clk whatever the tap), and the longest step is the run's own period / 50.
+
+**Seen after the fix.** W now reads 282.5 ps at tt, -40 C with 12 taps at a 2.69 ns period,
+against 324.6 ps in CI run 628669c with 16 taps at about 3.4 ns; at ss, -40 C 254.3 ps (11 taps,
+2.57 ns) against 302 ps, read there on the sweep's last point. So W moves with ext_clk's period
+or with the tap count; we have not separated the two. The likely cause is the period, since the
+window's delay cell settles further between edges in a longer one, as the line's cells do. The
+sampler run now sits at 2.6 to 2.7 ns, nearer the window bench's 400 MHz (2.5 ns).
