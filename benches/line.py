@@ -144,6 +144,16 @@ def flipped_nodes(centre, flipped_centre):
     return moved
 
 
+def check_follows(states):
+    """vctrlb must rise from the short end's state to the long end's: at tt, 125 C the stairs
+    run's operating point at the short end once left the buffer dead, and every later hold kept
+    vctrlb at 0.3745 V whatever vd."""
+    rise = states[-1]["xcore.vctrlb"] - states[0]["xcore.vctrlb"]
+    if not rise > 0.1:
+        raise MeasureError(f"stairs: vctrlb moves {rise * 1e3:.1f} mV from the short end to the long "
+                           "end: the control buffer does not follow vd (a dead operating point)")
+
+
 def read_states(path, times):
     """Every node's voltage at each of `times` from a `wrdata ... all` file (the first column
     time; branch currents, a repeated time column and the span's own nodes left out): a list of
@@ -422,6 +432,7 @@ def main():
     if settling > 0.5e-3:
         raise MeasureError(f"stairs: vctrl or vctrlb still moves {settling * 1e3:.2f} mV in a hold's "
                            f"last {SETTLE_CHECK * 1e9:.0f} ns: not settled")
+    check_follows(states[:POINTS])
     centre_state = states[POINTS]
     moved = flipped_nodes(centre_state, states[POINTS + 1])
     note(f"stairs run: the flip of inv and ext_clk moved {len(moved)} nodes, none of the line, "

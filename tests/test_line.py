@@ -322,6 +322,12 @@ def test_stairs_hold_each_point_then_the_centre_in_both_inversions():
     assert "wrdata stairs.txt all" in text and "vinv inv 0 0" not in text
 
 
+def test_stairs_states_must_follow_vd():
+    line.check_follows([{"xcore.vctrlb": 0.36 + 0.07 * i} for i in range(11)])
+    with pytest.raises(MeasureError, match=r"vctrlb moves 0.0 mV .* does not follow vd"):
+        line.check_follows([{"xcore.vctrlb": 0.3745} for i in range(11)])
+
+
 def test_flipped_nodes_exclude_the_line():
     centre = {"xcore.vctrl": 0.97, "xcore.xrx.invb": 1.8, "ext_clk": 0.0, "xcore.t3_p": 1.31}
     flipped = {"xcore.vctrl": 0.9702, "xcore.xrx.invb": 0.0, "ext_clk": 1.8, "xcore.t3_p": 1.31}
