@@ -35,6 +35,7 @@ HOLD = 40e-9                  # each control point's hold in the stairs run
 SLEW = 2e-9                   # vd's move between holds
 LONG_HOLD = 120e-9            # the holds at 10 and 20 % of the span
 SETTLE_CHECK = 10e-9          # the control voltages must be still over a hold's last 10 ns
+RAMP_IN = 250e-9              # the stairs run's ramp into the short end, and its hold there
 LINE_NODES = ("xcore.xline.", "xcore.t", "xcore.vctrl", "xcore.vcp", "xcore.xbuf.", "xcore.xcp.")
 # A taps run holds every node at the stairs run's state while its operating point is found, so
 # a plain Newton iteration converges in a few steps. Gmin stepping from zero took 30 to 40 s a
@@ -105,7 +106,7 @@ def tap_stop(d16):
     return FIRST_EDGE + (READ_EDGE + 1) * T + d16 + 0.05e-9
 
 
-def stairs_deck(c, vds):
+def stairs_deck(c, vds, from_long_end=False):
     """vd held at each control point in turn from the short end, with inv 0 and ext_clk low, then
     at 0 (the centre); there inv and ext_clk go high and vd is held once more. The end of each
     hold is a state a later run starts from. Returns the deck and the times of the points'
@@ -113,10 +114,15 @@ def stairs_deck(c, vds):
 
     Leaving the short end the buffer settles slowly (I1 near 1 uA): those points are held longer.
     The short end is the run's operating point and is never approached from above, where the
-    buffer took over 150 ns (tt, -40 C)."""
+    buffer took over 150 ns (tt, -40 C). With `from_long_end` the operating point is at the long
+    end instead, and vd ramps to the short end in RAMP_IN and is held there for RAMP_IN too."""
     held = [(vd, LONG_HOLD if 0 < i <= 2 else HOLD) for i, vd in enumerate(vds)]
     held += [(0.0, HOLD), (0.0, HOLD)]
     points, captures, start = [], [], 0.0
+    if from_long_end:
+        points = [(0.0, vds[-1]), (HOLD, vds[-1])]
+        start = HOLD + RAMP_IN
+        held[0] = (vds[0], RAMP_IN)
     for vd, hold in held:
         points += [(start, vd), (start + hold, vd)]
         captures.append(start + hold - 1e-9)
@@ -419,12 +425,22 @@ def main():
          f"{span.value_at(sweep_vd, sweep_i1, 0.0) * 1e6:.1f} uA at vd = 0")
 
     vds = vd_points(vd_short, vd_long)
-    text, captures, at_centre, at_flip = stairs_deck(c, vds)
-    _, seconds = deck.run(c, "stairs", text)
-    cpu += seconds
-    note(f"stairs run: {seconds:.0f} s CPU")
-    times = captures + [at_centre, at_flip]
-    states = read_states(os.path.join(c.dir, "stairs.txt"), times + [t - SETTLE_CHECK for t in times])
+    # The short end's operating point can leave the control buffer dead (tt, 125 C); the stairs
+    # run then starts again from the long end.
+    for from_long_end in (False, True):
+        text, captures, at_centre, at_flip = stairs_deck(c, vds, from_long_end)
+        _, seconds = deck.run(c, "stairs", text)
+        cpu += seconds
+        note(f"stairs run{' from the long end' if from_long_end else ''}: {seconds:.0f} s CPU")
+        times = captures + [at_centre, at_flip]
+        states = read_states(os.path.join(c.dir, "stairs.txt"), times + [t - SETTLE_CHECK for t in times])
+        try:
+            check_follows(states[:POINTS])
+            break
+        except MeasureError as error:
+            if from_long_end:
+                raise
+            note(f"{error}; the stairs run starts again from the long end")
     settling = max(abs(a[n] - b[n]) for a, b in zip(states[:len(times)], states[len(times):])
                    for n in ("xcore.vctrl", "xcore.vctrlb"))
     note(f"stairs run: vctrl and vctrlb moved {settling * 1e3:.3f} mV at most over a hold's last "
@@ -432,7 +448,6 @@ def main():
     if settling > 0.5e-3:
         raise MeasureError(f"stairs: vctrl or vctrlb still moves {settling * 1e3:.2f} mV in a hold's "
                            f"last {SETTLE_CHECK * 1e9:.0f} ns: not settled")
-    check_follows(states[:POINTS])
     centre_state = states[POINTS]
     moved = flipped_nodes(centre_state, states[POINTS + 1])
     note(f"stairs run: the flip of inv and ext_clk moved {len(moved)} nodes, none of the line, "
