@@ -39,7 +39,9 @@ output buffer with its 50 fF port. Four kinds of run make the table:
    once more. The state at the end of each hold is the operating point of a later run. The
    flip must move none of the line's, buffer's or pump's nodes (it moves the receiver, PD,
    window, divider and driver), and vctrl and vctrlb must move less than 0.5 mV over each
-   hold's last 10 ns.
+   hold's last 10 ns. If vctrlb does not rise from the short end to the long end, the run's
+   operating point left the control buffer dead (tt, 125 C), and the run starts again from
+   the long end, ramping into the short end (doc/notes/line-bench-stairs-dead-buffer.md).
 3. **taps**: the pump is held (pd_en = 0, centre = 0) and every node pinned with `.ic` to the
    stairs run's state at the point, so the pump's capacitors start at vcm ± vd/2 and a plain
    Newton iteration finds the operating point in a few steps

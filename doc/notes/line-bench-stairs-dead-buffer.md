@@ -16,9 +16,10 @@ operating point at its own vd, found the live state at tt, 125 C. So the whole c
 solutions at the short end there, and the dead one is a start-up hazard of the buffer that the
 buffer's page should look at.
 
-**Fix so far.** The bench checks that vctrlb rises by more than 0.1 V from the short end's
-state to the long end's and stops with an error otherwise, instead of making a flat table. Not
-yet done: start the stairs run from its live state, with its operating point at the long end
-and a slow ramp to the short end before the holds (about 150 ns more at -40 C, where vctrlb
-falls slowly into the short end). tt, 125 C has no figure from this bench yet; CI run 628669c
-met every line row there with the previous bench.
+**Fix.** The bench checks that vctrlb rises by more than 0.1 V from the short end's state to
+the long end's. When it does not, the stairs run starts again from the long end: its operating
+point there, vd ramped into the short end over 250 ns and held there 250 ns, then the holds as
+before. The other pairs pass the check on the first stairs run and are unchanged. At tt, 125 C
+(`signoff sim ... --corner tt --at temp=125 --out build/tt125`, 2026-12-21) the second stairs
+run settled to 0.12 mV over its holds' last 10 ns and the long end read D(16) = 5764 ps, as
+CI run 628669c's own operating point there had (5761 ps).
