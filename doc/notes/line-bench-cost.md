@@ -34,3 +34,16 @@ at 40 ps steps (2 to 5 wall minutes on the loaded machine), the span run about a
 The taps transients themselves are now the largest part: each is the warm-up period, the
 line's delay and a period after tap 16's edge for its swing, about 6 Newton iterations a
 timepoint, 2.7 CPU seconds a simulated ns at -40 C.
+
+**Result.** With attempts 5 to 7 and the pinned delay and sampler runs (branch line,
+`signoff sim signoff/impasta.toml line --corner C --at temp=T`, 2026-12-21, on a machine
+running about 13 ngspice processes on 8 cores), CPU minutes a run, with span / stairs /
+11 taps runs / delay / samplers in seconds: tt -40 C 16.0 (71 / 52 / 623 / 25 / 185 s); tt 125 C 12.9 (48 / 67 / 510 / 22 / 124 s); ss -40 C 13.6 (75 / 74 / 503 / 22 / 142 s); ss 125 C 12.7 (50 / 34 / 533 / 21 / 127 s); ff -40 C 20.6 (69 / 64 / 801 / 31 / 271 s); ff 125 C 12.2 (44 / 39 / 470 / 23 / 156 s). That is 88 CPU minutes for the
+6 runs, against about 145 in CI run 628669c, but every run is still over 12 minutes.
+
+**Not yet tried.** The sampler run is the next largest part (127 to 271 s): sweeping each
+switching point with fewer, wider steps far from its expected place, or fewer skipped edges,
+would cut it by a fifth or so. The stairs run's own operating point (gmin stepping, about 30 s
+at -40 C) could be pinned to the span run's state at its +1 V hold. A taps run's length could
+be bounded by extrapolating the previous points' delays instead of taking the last one, about
+5 % of each transient.
