@@ -22,17 +22,17 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - ss, 500 MHz, td_c 520 ps: extClkD through CMOS-CML-CMOS conversion gives W of about 1.0 ns, so ``late`` = 1 at lock and FINE ends in FAIL (lock)
      - high
      - ext, extClkD and the sampler clock each pass one identical converter pair; W = 1.25-1.5 td_c and at most 0.8 ns; ``early``'s zero within ±20 ps of the PD's
-     - ``window`` bench, rows ``window_width``, ``window_max``, ``early_zero`` at tt, ss, ff. W / td_c is 1.31 / 1.44 / 1.20 at tt / ss / ff in CI run 628669c (ff pending)
+     - ``window`` bench, rows ``window_width``, ``window_max``, ``early_zero`` at tt, ss, ff. W / td_c was 1.20 at ff in CI run 628669c: the CML-to-CMOS converters' delay followed their inputs' slope. Two CML buffers ahead of each converter: 1.437 / 1.424 / 1.411 at tt / ss / ff (``signoff sim window``, branch window, 2026-12-21)
    * - R2
      - 400 MHz, 100 ps step, m = 1 (tt) or 2 (ss): a model without latency decays at once and differs from the transistors by about 100 %
      - high
      - the model carries m = ceil(D/T); ``compare`` prints m and a frequency step
-     - ``compare`` part of ``benches/model_bench.py``, row ``model_step``: written, no figure yet (pending)
+     - ``compare`` bench, row ``model_step``: m = 1 and 15.8 % at ss (``signoff sim compare --corner ss``, branch model, 2026-12-21); tt 14.3 % read again by hand from a run stopped by its own check; ff not run. In ``make long-rows``, not CI (budget, pending)
    * - R3
      - jitter bench at ss with pd_en high from t = 0 and an empty line: UP held about 5 ns, up to 1.5 ns of delay kick; the walk to the loop's own offset fills the window
      - high
      - pd_en low for m + 2 cycles; run until two successive 32-cycle means agree within 1 ps; print ``settle_ps``
-     - ``benches/inlock.py``: settling needs three agreeing 32-cycle windows, since two agreed across an overshoot once; every started-in-lock bench prints ``settle_ps``
+     - ``benches/inlock.py``: settling needs three agreeing 32-cycle windows, since two agreed across an overshoot once; every started-in-lock bench prints ``settle_ps`` (jitter 135 / 119 / 111 cycles, supply 143, spe 111-143 at tt)
    * - R4
      - pump current 0: the lag stays up to td_c while ``late`` = 0, so a window-wide timer locks at six times the static limit
      - high
@@ -62,7 +62,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - tt: 0.5 ps/mV times 36 mV plus 12 ps deterministic is 30 ps against 25
      - high
      - delay path at most 0.3 ps/mV: tails of 1 µm or longer, or cascoded
-     - ``supply`` bench: no-ripple peak-to-peak and ps/mV, row ``sij_400``: written, not run yet (pending)
+     - ``supply`` bench, row ``sij_400``: 10.4 ps, no-ripple 0.51 ps, static -0.243 ps/mV at tt (``signoff sim supply --corner tt``, branch jitter, 2026-12-21)
    * - R10
      - about 250 points a cycle and 880 cycles: the lock run is 25-37 minutes a corner
      - medium
@@ -72,12 +72,12 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - the search evaluates 13 tap counts and FINE adds two synchroniser cycles: 1,096 reference cycles, not 1,024
      - low
      - arithmetic corrected in the plan
-     - ``model`` bench, rows ``lock_time_250``, ``lock_time_500``: 664 cycles at tt and ss; no figure at ff (pending)
+     - ``model`` bench, rows ``lock_time_250``, ``lock_time_500``: 664 cycles at tt and ss (CI run 628669c), 720 at ff (``signoff sim model --corner ff``, branch model, 2026-12-21)
    * - S1
      - a phase step applied at the receiver's input moves both PD inputs, so the model step row barely exercises the loop
      - medium
      - delay only the PD's ``ref`` by 100 ps, in the model and the transistors
-     - ``compare`` part of ``benches/model_bench.py`` delays only the PD's ref (a copy of dll_core with the PD's ref on a port of its own); no figure yet (pending)
+     - ``compare`` bench delays only the PD's ref (a copy of dll_core with the PD's ref on a port of its own): 15.8 % at ss; in ``make long-rows`` (pending)
    * - S2
      - fallback, 250 MHz: a PD that pairs the wrong edges at start drives away from the only lock point
      - high
@@ -117,7 +117,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - loop400 took 44.9 / 40.9 / 75.4 CPU minutes at tt / ss / ff
      - medium
      - loop400 in CI at tt; the two-run form at ss and ff; a transistor pull-in for fallback; loop400 at every corner as a recorded sweep
-     - row ``lock_400_tt`` (loop400 at tt: locked, 500 cycles, 43-46 CPU minutes on the merged circuits); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb`` locked at tt, ss, ff; ``make lock-corners`` run once: tt and ss locked, ff unfinished (``doc/notes/sim-budget.md``)
+     - row ``lock_400_tt`` (loop400 at tt: locked, 500 cycles, 43-46 CPU minutes on the merged circuits); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb`` locked at tt, ss, ff; ``make lock-corners``: tt and ss locked in the sweep, ff locked when run again alone (200.5°, 492 cycles, 88.9 CPU minutes; ``doc/notes/sim-budget.md``); ``tworun400`` settles and locks at ss (346.1°, 860 cycles) but costs about 42 CPU minutes there, so it runs in ``make long-rows`` (pending)
    * - L7
      - ss starts 180.5° from lock against 180°; 19 of 400 logic-bench starts within ±2 ps of T/2 ended in FAIL (lock)
      - high
@@ -177,7 +177,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - the two-run form's transistor run with pd_en high from t = 0: UP held at least 2.5 ns moves the edge 75 ps, so a -40 ps start reads ``lead`` on a good loop
      - high
      - pd_en low for m + 2 cycles; starts at the settled vd ± the vd worth 40 ps; the sign is right when each start moves toward the settled edge by more than three times the solver's error
-     - ``tworun400`` rows ``lock_400_count``, ``lock_400_sign``: the transistor run is written, never run yet (pending)
+     - ``tworun400`` rows ``lock_400_count``, ``lock_400_sign``: at ss, read by hand on the bench's own files, count 1 and sign 0 (the early start began 14 ps early, not 40, since the starts are aimed from the hybrid's vd; pending)
    * - P2
      - ff at 125 °C with 1.35 times CI's ff current gives td_c 141 ps, and 11 × 141 ps < 2.0 ns: wide mode fails near 250 MHz, a corner CI never ran
      - high
@@ -187,7 +187,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - each two-run corner repeating the line bench and a settle from reset: CI at 60-110 minutes
      - medium
      - the settling run fits from a few transients of its own; two-run at ss and ff only; 360 CPU minutes a landing
-     - ``doc/notes/sim-budget.md``; tworun400's settling run still passes 30 CPU minutes at ss (pending)
+     - ``doc/notes/sim-budget.md``; tworun400's settling run takes 30.7 CPU minutes at ss, so it, compare, jitter and spe run in ``make long-rows`` and CI holds the rest under 360 CPU minutes (pending)
    * - P4
      - the plan still said δ = 100 ± 20 ps
      - low
