@@ -273,3 +273,35 @@ figure; each run's waveform was read afterwards with the corrected evaluation.
 | tt | locked = 1, start 185.7°, locked flag 500 cycles after reset, -14.7 ps mean and 1.6 ps pk-pk over the last 64 cycles, 5 taps, inverted: the same as CI run 628669c's loop400, to the last digit | 71.4 CPU minutes (4,286 s), slowed by the machine it shared |
 | ss | locked = 1, start 344.2° (the pre-run found 1159 ps still needed at 4 taps, so MODE's start inversion was written), locked flag 740 cycles after reset, -14.0 ps mean and 3.1 ps pk-pk over the last 64 cycles, 9 taps, not inverted | 86.2 CPU minutes (5,172 s), slowed by the machine it shared |
 | ff | not finished in that sweep (at 02:18 it had reached 900 ns of about 1,900 without a lock flag). Run again alone on 2026-12-21 from a clean clone of 6d3225b (`signoff sim sweeps/lock.toml loop400 --corner ff`, beside six helpers' runs): locked = 1, start 200.5° (no start inversion), locked flag 492 cycles after reset, -13.6 ps mean and 2.8 ps pk-pk over the last 64 cycles, 5 taps, inverted, vd +47.4 mV | 88.9 CPU minutes |
+
+## What CI holds after the 2026-12-21 work
+
+CPU minutes a run as the helpers' runs of 2026-12-21 printed them (`signoff sim`, schematic, on
+a machine loaded with 11-13 ngspice runs on 8 cores), or CI run 628669c's where a bench did
+not change. Together the benches that each row needs come to far more than the 360 CPU minutes
+a landing may take, so CI holds the first group and `make long-rows` (`sweeps/rows.toml`) the
+second, with their rows in `signoff/pending` and the figures so far.
+
+| bench | runs a landing | CPU minutes | where |
+|---|---|---|---|
+| loop400 | 1 | 43 (CI run 628669c) | CI |
+| line | 6 | 12.3-20.6, 88 in all | CI |
+| window | 3 | 9.7 / 8.4 / 12.4 | CI |
+| model | 3 | 10.6 / 8.5 (CI run 628669c, before the taps deck grew), 28.9 at ff | CI |
+| pullin250fb | 3 | 12.8 / 9.3 / 26.5 (CI run 628669c); 9.7 at tt with `inlock.OFFSET_OPTIONS` | CI |
+| power | 1 | 14.0 | CI |
+| supply | 1 | 25.6 | CI |
+| sign, and the fault circuit_sign | 3 + 3 | about 30 | CI |
+| vbuf, bias, logic and its nine faults | 3 + 18 + 10 | about 20 | CI |
+| **CI** | | **about 330-350** | |
+| jitter | 3 | 24.6 / 21.8 / 24.4 | long-rows |
+| compare | 3 | 23.0 at ss; tt and ff about 25-35 | long-rows |
+| tworun400 | 2 | about 42 at ss (30.7 of it the settling run); ff not run | long-rows |
+| spe | 24 | 9.2-14.5 (tt samples), about 270 in all | long-rows |
+| the fault circuit_model (model at three corners, one after another) | 3 | about 50 | long-rows |
+
+The started-in-lock benches are most of the cost: each needs at least 5/β cycles and three
+agreeing 32-cycle windows, 111-143 cycles at 400 MHz, about 4.5 CPU seconds a cycle at T/50
+and 9 at T/200. What would bring more of them into CI is a loop that settles sooner (the
+pump's common mode still falls 20-40 mV while the test runs) and the main run continuing in
+the pre-run's process instead of starting from a fresh operating point (doc/notes/spe-run-cost.md).
