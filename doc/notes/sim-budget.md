@@ -288,7 +288,7 @@ second, with their rows in `signoff/pending` and the figures so far.
 | line | 6 | 12.3-20.6, 88 in all | CI |
 | window | 3 | 9.7 / 8.4 / 12.4 | CI |
 | model | 3 | 10.6 / 8.5 (CI run 628669c, before the taps deck grew), 28.9 at ff | CI |
-| pullin250fb | 3 | 12.8 / 9.3 / 26.5 (CI run 628669c); 9.7 at tt with `inlock.OFFSET_OPTIONS` | CI |
+| pullin250fb | 3 | with `inlock.OFFSET_OPTIONS`: 9.7 at tt, 25.8 at ff (`signoff sim pullin250fb`, 2026-12-21, two runs on a quiet machine); 9.3 at ss (CI run 628669c, default tolerances) | CI |
 | power | 1 | 14.0 | CI |
 | supply | 1 | 25.6 | CI |
 | sign, and the fault circuit_sign | 3 + 3 | about 30 | CI |
