@@ -1,11 +1,11 @@
 """Tests of deck.run's treatment of ngspice's errors, with a stand-in ngspice."""
 
 import os
-import stat
 
 import pytest
 
 import deck
+from conftest import stand_in_ngspice
 
 STAND_IN = """#!/bin/sh
 # stand-in for ngspice: an overflow in dynamic gmin stepping unless the deck asks for true gmin
@@ -17,22 +17,9 @@ echo bench_done
 """
 
 
-class Corner:
-    def __init__(self, folder):
-        self.dir = str(folder)
-
-
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    tool = bin_dir / "ngspice"
-    tool.write_text(STAND_IN)
-    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    run_dir = tmp_path / "run"
-    run_dir.mkdir()
-    return Corner(run_dir)
+    return stand_in_ngspice(tmp_path, monkeypatch, STAND_IN)
 
 
 def test_overflow_repeats_with_true_gmin_stepping(stand_in, capsys):

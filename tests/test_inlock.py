@@ -9,6 +9,7 @@ import deck
 import inlock
 import measure
 from measure import MeasureError
+from conftest import stand_in_ngspice
 
 T = 2.5e-9
 RX = 56e-12
@@ -327,22 +328,9 @@ for line in sys.stdin:
 """
 
 
-class Corner:
-    def __init__(self, folder):
-        self.dir = str(folder)
-
-
 @pytest.fixture
 def pipe(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    tool = bin_dir / "ngspice"
-    tool.write_text(PIPE_STAND_IN)
-    tool.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    run_dir = tmp_path / "run"
-    run_dir.mkdir()
-    return Corner(run_dir)
+    return stand_in_ngspice(tmp_path, monkeypatch, PIPE_STAND_IN)
 
 
 def test_pipe_overflow_runs_again_with_true_gmin_stepping(pipe, capsys):
