@@ -7,7 +7,7 @@ The plan was reviewed before any circuit existed (findings R1-R11), again by a s
 planted slip that showed it. Severity: **high** stops a binding row or the lock, **medium**
 costs margin on a row or hides a fault from a test, **low** is a record or cost matter. The
 last column names the test or run that covers the finding now, and its state. "CI run e278a33"
-is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where they appear.
+is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where they appear (CI run 2a9a1a9 is the latest).
 
 .. list-table::
    :header-rows: 1
@@ -37,12 +37,12 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - pump current 0: the lag stays up to td_c while ``late`` = 0, so a window-wide timer locks at six times the static limit
      - high
      - narrow ``lag`` and ``lead`` samplers at ±δ; lock after 32 clean cycles, loss after 4; writes restart
-     - logic bench dead-pump case (FAIL lock), row ``logic_bench``; thresholds in the ``window`` bench (lag 146 / 137 / 121 ps, lead 146 / 154 / 144 ps at tt / ss / ff, CI run 628669c)
+     - logic bench dead-pump case (FAIL lock), row ``logic_bench``; thresholds in the ``window`` bench (lag 133 / 138 / 124 ps, lead 157 / 152 / 140 ps at tt / ss / ff, CI run 2a9a1a9)
    * - R5
      - UP wired to a longer delay (the PLL habit) gives positive feedback: the lag grows to W and FINE fails, while a model fitted with its own sign agrees with itself
      - high
      - the sign chain: int late, UP, vd up, more I2, shorter delay
-     - ``sign`` bench, row ``sign_ok`` (met at ss and ff in CI run 628669c; tt lost to an operating-point error there, met by ``signoff sim`` after the fix to ``deck.run``); fault ``circuit_sign`` (the buffer's inputs swapped) gives sign_ok = 0 at tt on a patched copy
+     - ``sign`` bench, row ``sign_ok``: met at tt, ss and ff in CI run 2a9a1a9; fault ``circuit_sign`` (the buffer's inputs swapped) caught there
    * - R6
      - ss, 800 MHz: the line stops passing the clock and frozen samplers keep (1,0), so the sequencer locks with no output clock; likewise a bias that never starts
      - high
@@ -52,7 +52,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - span as the buffer's 5-95 % of Ibias: past I1 of about 0.58 Ibias at 1.71 V the input pair cannot overpower the latch, and the line stops switching
      - high
      - the buffer steers a clamped share (about 0 to 0.5 Ibias) into I1; every cell must switch at full swing over that span
-     - ``line`` bench prints tap 16's least swing and the span ends; row ``line_swing`` with the drawn line. Open: 0.353 V at ss, -40 °C (pending ``line_swing_r7``)
+     - ``line`` bench prints tap 16's least swing and the span ends; row ``line_swing`` with the drawn line. Least 0.368 V (ss, 125 °C) in CI run 2a9a1a9, above 0.36 V; the largest, 0.485 V at ff, -40 °C, is 21 % over 0.4 V (pending ``line_swing_r7``)
    * - R8
      - ss, 625-754 MHz with W at least T/2: SEARCH reads (1,1) as "add a tap" and FAIL (lock) comes much later with the wrong code
      - medium
@@ -67,7 +67,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - about 250 points a cycle and 880 cycles: the lock run is 25-37 minutes a corner
      - medium
      - one transient per (inv, control point); benches print their CPU minutes; the two-run form where a corner exceeds 30 minutes
-     - ``doc/notes/sim-budget.md``
+     - ``doc/notes/sim-budget.md``: CI run 2a9a1a9 took about 310 CPU minutes and 56 minutes of wall time, with jitter, compare, tworun400 and spe in ``make long-rows``
    * - R11
      - the search evaluates 13 tap counts and FINE adds two synchroniser cycles: 1,096 reference cycles, not 1,024
      - low
@@ -82,7 +82,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - fallback, 250 MHz: a PD that pairs the wrong edges at start drives away from the only lock point
      - high
      - the PD arms only at the start of an interval where ref and fb are both low
-     - ``benches/pd_char.sp`` (0 wrong-sign starts of 20 at tt, ss, ff); ``pullin250fb`` bench, row ``fallback_lock``: locked at tt and ss
+     - ``benches/pd_char.sp`` (0 wrong-sign starts of 20 at tt, ss, ff); ``pullin250fb`` bench, row ``fallback_lock``: locked at tt, ss and ff in CI run 2a9a1a9
    * - S3
      - δ = 100 ± 20 ps reaches 80 ps, inside the static-error limit plus jitter, so a good lock can be lost
      - medium
@@ -107,7 +107,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - tt: I1 moves +71 µA/V with the pump's common mode and -43 µA/V with vd; at lock vd drifts 60 to 0 mV over 250 cycles
      - high
      - tails in saturation or a pair whose common-mode response cancels; common-mode gain at most a tenth of the vd gain
-     - level-shift followers and cascoded tails: ``vbuf`` bench, row ``vbuf_cm``, 0.059 / 0.077 / 0.038 at tt / ss / ff; ``settle_ps`` in the started-in-lock benches
+     - level-shift followers and cascoded tails: ``vbuf`` bench, row ``vbuf_cm``, 0.039 / 0.054 / 0.038 at tt / ss / ff (CI run 2a9a1a9); ``settle_ps`` in the started-in-lock benches
    * - L5
      - the replica runs on ``ib_line`` while the cells' Ibias comes from ``ib_buf``: 2-7 % apart within one mismatch sample
      - medium
@@ -117,7 +117,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - loop400 took 44.9 / 40.9 / 75.4 CPU minutes at tt / ss / ff
      - medium
      - loop400 in CI at tt; the two-run form at ss and ff; a transistor pull-in for fallback; loop400 at every corner as a recorded sweep
-     - row ``lock_400_tt`` (loop400 at tt: locked, 500 cycles, 43-46 CPU minutes on the merged circuits); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb`` locked at tt, ss, ff; ``make lock-corners``: tt and ss locked in the sweep, ff locked when run again alone (200.5°, 492 cycles, 88.9 CPU minutes; ``doc/notes/sim-budget.md``); ``tworun400`` settles and locks at ss (346.1°, 860 cycles) but costs about 42 CPU minutes there, so it runs in ``make long-rows`` (pending)
+     - row ``lock_400_tt`` (loop400 at tt: locked, 500 cycles, 38.8 CPU minutes in CI run 2a9a1a9); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb`` locked at tt, ss, ff; ``make lock-corners``: tt and ss locked in the sweep, ff locked when run again alone (200.5°, 492 cycles, 88.9 CPU minutes; ``doc/notes/sim-budget.md``); ``tworun400`` settles and locks at ss (346.1°, 860 cycles) but costs about 42 CPU minutes there, so it runs in ``make long-rows`` (pending)
    * - L7
      - ss starts 180.5° from lock against 180°; 19 of 400 logic-bench starts within ±2 ps of T/2 ended in FAIL (lock)
      - high

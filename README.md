@@ -36,38 +36,40 @@ pairs ⇒ shorter delay. Blocks, ports and budgets: `doc/conventions.md` and
 
 All figures below are **schematic** (transistor schematics with junction areas and estimated
 wire capacitors) or **model** (the phase-domain model fitted at that corner), from `.ci/run` on
-a clean clone of commit 628669c (2026-12-21, "CI run 628669c"), read from its
+a clean clone of commit 2a9a1a9 (2026-12-21, "CI run 2a9a1a9"), read from its
 `signoff run signoff/impasta.toml`, unless the row names another run. The full table is
-`doc/datasheet.md`; what is open is in `signoff/pending`.
+`doc/datasheet.md`; what is open is in `signoff/pending`. The line rows are read at -40 and
+125 °C at each corner; the table gives the worst of the two.
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 500 cycles, start 185.7°, taps 5, inv 1 (1) | two-run form not built; whole loop in `make lock-corners`: locked, 344°, 740 cycles | two-run form not built; `make lock-corners` unfinished | tt met (1); ss, ff pending |
-| edge error over the last 64 cycles at lock, tt | -14.7 ps mean, 1.6 ps pk-pk | | | inside ±80 ps: part of the lock test (1) |
-| fallback pull-in at 250 MHz, transistors (locked = 1) | locked, 111 cycles, -14.9 ps | locked, 111 cycles, -14.0 ps | locked, 127 cycles, -11.9 ps | met |
-| wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz), -40 and 125 °C | 125 °C: 130-2054 MHz; -40 °C: no figure | -40 °C: 147-1823 MHz; 125 °C: no figure | -40 °C: 146-1954; 125 °C: 136-2159 MHz | pending (two runs gave no figure) |
-| locked Vctrl over 250-500 MHz (20-80 %) | 41.6-58.5 % (125 °C) | 40.7-56.2 % (-40 °C) | 44.3-58.8 / 42.2-58.7 % | pending, as above |
-| tap-count overlap (≥ 0) | 441 ps (125 °C) | 419 ps (-40 °C) | 495 / 460 ps | pending, as above |
-| fallback lock point inside the span at 250 MHz (≥ 0 %) | 38.2 % (125 °C) | 30.5 % (-40 °C) | 30.0 / 35.4 % | pending, as above |
-| lock time from reset, worst of 16 phases, 250 / 500 MHz (≤ 1,500 cycles), model | 664 / 664 | 664 / 664 | no figure | pending (ff) |
-| largest loop bandwidth / f_ref (≤ 0.1), model | 0.051 | 0.029 | no figure | pending (ff) |
-| power at 500 MHz at lock (≤ 20 mW) | 11.4 mW | | | met |
-| static phase error, deterministic and supply jitter, model step | | | | benches written, not in CI yet: pending |
-| window W / td_c (1.25-1.5, project row) | 1.31 | 1.44 | 1.20 | pending (ff) |
-| early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 7.4 ps, 146 / 146 ps | 10.3 ps, 137 / 154 ps | -16.4 ps, 121 / 144 ps | met |
+| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 500 cycles, start 185.6°, taps 5, inv 1, -13.2 ps | whole loop in `make lock-corners`: locked, 344°, 740 cycles (1) | whole loop run alone from `sweeps/lock.toml`: locked, 200.5°, 492 cycles (1) | tt met; ss, ff: the two-run form is in `make long-rows`, pending (2) |
+| fallback pull-in at 250 MHz, transistors (locked = 1) | locked, 111 cycles, -13.5 ps | locked, 111 cycles, -9.0 ps | locked, 111 cycles, -16.4 ps | met |
+| wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz) | 145.6 / 1878 MHz | 145.6 / 1586 MHz | 145.6 / 1787 MHz | met |
+| locked Vctrl over 250-500 MHz (20-80 %) | 41.0-61.1 % | 42.1-60.1 % | 41.9-60.2 % | met |
+| tap-count overlap (≥ 0) | 433 ps | 405 ps | 456 ps | met |
+| fallback lock point inside the span at 250 MHz (≥ 0 %) | 28.7 % | 30.7 % | 30.0 % | met |
+| lock time from reset, worst of 16 phases, 250 / 500 MHz (≤ 1,500 cycles), model | 664 / 664 | 608 / 608 | 720 / 720 | met |
+| largest loop bandwidth / f_ref (≤ 0.1), model | 0.050 | 0.029 | 0.084 | met |
+| power at 500 MHz at lock (≤ 20 mW) | 11.7 mW | | | met |
+| supply-induced jitter at 400 MHz (≤ 25 ps) | 10.1 ps (0.73 ps without ripple, -0.25 ps/mV) | | | met |
+| deterministic jitter at 400 MHz (≤ 12 ps) | 0.30 ps (3) | 0.07 ps (3) | 0.11 ps (3) | `make long-rows`, pending (2) |
+| static phase error, 8 mismatch samples (±80 ps, mean ± 3σ) | -49.0 ps at -3σ (3) | -12.8 ps, 2 samples (3) | not run | `make long-rows`, pending (2) |
+| model against transistors, 100 ps step on the PD's ref (≤ 20 %) | 14.3 % (3) | 15.8 % (3) | not run | `make long-rows`, pending (2) |
+| window W / td_c (1.25-1.5, project row) | 1.437 | 1.424 | 1.411 | met |
+| early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 16.7 ps, 133 / 157 ps | 11.2 ps, 138 / 152 ps | 9.9 ps, 124 / 140 ps | met |
 | control buffer: common-mode over vd response (≤ 0.1, project row) | 0.039 | 0.054 | 0.038 | met |
-| sign chain (sign_ok, project row) | 1 (2) | 1 | 1 | met |
+| sign chain (sign_ok, project row) | 1 | 1 | 1 | met |
 | bias start-up on 1 µs and 100 µs ramps, -40 / 27 / 125 °C, 1.71 / 1.89 V (≥ 0.9) | 1.00 | 1.00 | 1.00 | met |
 | bias output current over temperature and supply (17-23 µA) | 19.7-21.9 µA over all corners | | | met |
 | logic bench failures (0), too-fast clock flagged (1), unknown outputs with reset asserted (0) | 0, 1, 0 | | | met (runs once) |
 | the logic's stock OpenROAD flow | | | | not built: pending |
 
-(1) CI run 628669c's loop400 simulation locked, but its evaluation stopped on a programming
-error before it printed its figures; the figures above are that run's waveform read by the
-corrected evaluation (commit after 628669c), and `lock_400_tt` counts as missed in CI run
-628669c. (2) CI run 628669c lost `sign` at tt to an operating-point error in dynamic gmin
-stepping; `signoff sim signoff/impasta.toml sign --corner tt` with true gmin stepping (the
-corrected `benches/deck.py`) gives sign_ok = 1, vd +193 mV, path -917 ps.
+(1) Recorded in `doc/notes/sim-budget.md`. (2) These benches do not fit CI's 360 CPU minutes
+a landing beside the rest; they run in `make long-rows` (`sweeps/rows.toml`), and their rows
+stay in `signoff/pending`. (3) `signoff sim` runs of 2026-12-21 on the helpers' branches,
+before the window's converter buffers were merged, named in `signoff/pending` and
+`doc/blocks/lock.md`; spe at tt counts 8 samples of which 3 had not settled.
 
 The lock transient at tt (`doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
 waveform of CI run 628669c's loop400; `make loop` draws it anew) shows the start inversion at
@@ -81,9 +83,9 @@ show the delay from `ext_clk` to `int_clk` for 4 to 16 taps over the control spa
 
 ![tuning at tt, 125 C](doc/plots/tuning_tt.png)
 
-CI run 628669c took 3,928 s (65 minutes) of wall time on 8 cores, shared with the `make lock-corners` sweep;
-its benches used about 365 CPU minutes (`doc/notes/sim-budget.md` lists each bench), over the
-360-minute budget.
+CI run 2a9a1a9 took about 3,380 s (56 minutes) of wall time on 8 cores with nothing else
+running; its benches and faults used about 310 CPU minutes (`doc/notes/sim-budget.md` lists
+each bench), under the 360 a landing may take and above the 240 it aims at.
 
 ## Sign-off
 
@@ -106,7 +108,7 @@ d_cosim, Verilator, Icarus Verilog, the `signoff` command), from the repository 
 
 `make line` runs the delay-line bench at tt and draws the tuning curves, `make signoff` the whole
 sign-off, `make lock-corners` the whole transistor lock at every corner (`sweeps/lock.toml`,
-outside CI), `make pending` prints the open items. `.ci/run` is what CI runs: it installs what it uses, builds the logic
+outside CI), `make long-rows` the rows that CI cannot hold (`sweeps/rows.toml`), `make pending` prints the open items. `.ci/run` is what CI runs: it installs what it uses, builds the logic
 from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`.
 

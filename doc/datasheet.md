@@ -5,7 +5,7 @@ in SKY130 at 1.8 V ± 5 % from -40 to 125 °C. Every figure names its source: **
 (transistor schematics in `spice/` with junction areas and estimated wire capacitors; nothing is
 drawn yet), **model** (the phase-domain model in `model/`, fitted at that corner from the
 corner's own block transients) or **extracted** (none yet), and the run that made it. "CI run
-628669c" is `.ci/run` on a clean clone of commit 628669c (2026-12-21, 8 cores), whose
+2a9a1a9" is `.ci/run` on a clean clone of commit 2a9a1a9 (2026-12-21, 8 cores), whose
 `signoff run signoff/impasta.toml` left every bench's output under
 `build/signoff/impasta/spec/`. Corners: tt 27 °C 1.80 V; ss 125 °C 1.71 V, res and cap high;
 ff -40 °C 1.89 V, res and cap low. The line rows are read at -40 and 125 °C at each corner.
@@ -38,32 +38,32 @@ MODE or TAP_OVR write restarts the calibration with the detector off.
 | | wide mode (default) | fallback mode (MODE[0] = 1) |
 |---|---|---|
 | sequence | centre Vctrl, inversion from `early`, tap search 4 to 16, fine lock | centre Vctrl, 16 taps, no inversion, fine lock |
-| locking range, line bench (schematic, CI run 628669c) | 130-2159 MHz where read (tt 125 °C, ss -40 °C, ff -40 and 125 °C); no figure at tt -40 °C and ss 125 °C; usable up to the divider's and the logic's 1 GHz | the 250 MHz lock point lies 30.0-38.2 % inside the span where read; the range around it is not computed yet |
-| lock at 400 MHz from reset, transistors and logic | tt: 500 reference cycles, start 185.7° (schematic, CI run 628669c's waveform, see the README's note) | not run |
-| pull-in at 250 MHz on transistors, logic held | — | locked at tt / ss / ff in 111 / 111 / 127 cycles, error -14.9 / -14.0 / -11.9 ps (schematic, CI run 628669c) |
-| lock time from reset, worst of 16 reset phases | 664 cycles at 250 and at 500 MHz at tt and ss (model, CI run 628669c); no figure at ff | 320 cycles at 250 MHz at tt and ss (model, CI run 628669c) |
-| loop bandwidth / f_ref, largest | 0.051 (tt), 0.029 (ss) (model, CI run 628669c) | within the same figure |
-| power at 500 MHz | 11.4 mW at tt (schematic, CI run 628669c) | not run |
-| jitter | not measured yet | not measured yet |
+| locking range, line bench (schematic, CI run 2a9a1a9) | 145.6 MHz to 1586-2159 MHz, worst of -40 and 125 °C at every corner; usable up to the divider's and the logic's 1 GHz | the 250 MHz lock point lies 28.7-40.9 % inside the span; the range around it is not computed yet |
+| lock at 400 MHz from reset, transistors and logic | tt: 500 reference cycles, start 185.6° (schematic, CI run 2a9a1a9); ss 740 and ff 492 cycles in the whole-loop sweep (doc/notes/sim-budget.md) | not run |
+| pull-in at 250 MHz on transistors, logic held | — | locked at tt / ss / ff in 111 cycles each, error -13.5 / -9.0 / -16.4 ps (schematic, CI run 2a9a1a9) |
+| lock time from reset, worst of 16 reset phases | 664 / 608 / 720 cycles at 250 and at 500 MHz at tt / ss / ff (model, CI run 2a9a1a9) | 320 cycles at 250 MHz at tt (model, CI run 2a9a1a9) |
+| loop bandwidth / f_ref, largest | 0.050 / 0.029 / 0.084 at tt / ss / ff, fallback at 250 MHz included (model, CI run 2a9a1a9) | within the same figure |
+| power at 500 MHz | 11.7 mW at tt (schematic, CI run 2a9a1a9) | not run |
+| jitter at 400 MHz | deterministic 0.30 / 0.07 / 0.11 ps at tt / ss / ff; with supply ripple 10.1 ps at tt (schematic; runs named below) | not run |
 
 ## Every row at tt, ss and ff
 
 | row (limit) | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| lock at 400 MHz (locked = 1), start above π | 1, 185.7° | two-run form not built; the whole loop locked in `make lock-corners` (344°, 740 cycles) | two-run form not built; `make lock-corners` unfinished | schematic, CI run 628669c's waveform; lock-corners run of 2026-12-21 (doc/notes/sim-budget.md) |
-| wide range (≤ 250 and ≥ 500 MHz) | 125 °C: 130.5-2054 MHz; -40 °C: no figure | -40 °C: 147-1823 MHz; 125 °C: no figure | -40 °C: 145.6-1954; 125 °C: 135.8-2159 MHz | schematic, CI run 628669c |
-| locked Vctrl (20-80 %) | 41.6-58.5 % | 40.7-56.2 % | 44.3-58.8 / 42.2-58.7 % | schematic, CI run 628669c |
-| tap overlap (≥ 0) | 441 ps | 419 ps | 495 / 460 ps | schematic, CI run 628669c |
-| fallback margin at 250 MHz (≥ 0) | 38.2 % | 30.5 % | 30.0 / 35.4 % | schematic, CI run 628669c |
-| fallback lock on transistors (1) | 1 | 1 | 1 | schematic, CI run 628669c |
-| static phase error (±80 ps) | -10.9 ps without mismatch | not run | not run | schematic, `signoff sim ... spe --corner tt --samples 0` on the merged circuits |
-| deterministic jitter (≤ 12 ps) | not run | not run | not run | |
-| supply-induced jitter (≤ 25 ps, tt) | not run | | | |
-| lock time 250 / 500 MHz (≤ 1,500) | 664 / 664 | 664 / 664 | no figure | model, CI run 628669c |
-| bandwidth / f_ref (≤ 0.1) | 0.051 | 0.029 | no figure | model, CI run 628669c |
-| model against transistors (≤ 20 %) | not run | not run | not run | |
-| power at 500 MHz (≤ 20 mW, tt) | 11.4 mW | | | schematic, CI run 628669c |
-| logic bench, fast clock, reset (0, 1, 0) | 0, 1, 0 | | | RTL, CI run 628669c |
+| lock at 400 MHz (locked = 1), start above π | 1, 185.6° | whole loop locked in `make lock-corners` (344°, 740 cycles); two-run form not complete | whole loop locked from `sweeps/lock.toml` (200.5°, 492 cycles); two-run form not run | schematic; tt CI run 2a9a1a9, ss and ff doc/notes/sim-budget.md |
+| wide range (≤ 250 and ≥ 500 MHz), worst of -40 and 125 °C | 145.6-1878 MHz | 145.6-1586 MHz | 145.6-1787 MHz | schematic, CI run 2a9a1a9 |
+| locked Vctrl (20-80 %) | 41.0-61.1 % | 42.1-60.1 % | 41.9-60.2 % | schematic, CI run 2a9a1a9 |
+| tap overlap (≥ 0) | 433 ps | 405 ps | 456 ps | schematic, CI run 2a9a1a9 |
+| fallback margin at 250 MHz (≥ 0) | 28.7 % | 30.7 % | 30.0 % | schematic, CI run 2a9a1a9 |
+| fallback lock on transistors (1) | 1 | 1 | 1 | schematic, CI run 2a9a1a9 |
+| static phase error (±80 ps, mean ± 3σ of 8 samples) | -16.0 ps mean, 11.0 ps σ, -49.0 ps at -3σ; 3 of 8 samples unsettled | 2 samples: -4.0, -7.4 ps | not run | schematic, `signoff sim ... spe` on branch spe (signoff/pending) |
+| deterministic jitter (≤ 12 ps) | 0.30 ps | 0.07 ps | 0.11 ps | schematic, `signoff sim ... jitter` on branch jitter (signoff/pending) |
+| supply-induced jitter (≤ 25 ps, tt) | 10.1 ps | | | schematic, CI run 2a9a1a9 |
+| lock time 250 / 500 MHz (≤ 1,500) | 664 / 664 | 608 / 608 | 720 / 720 | model, CI run 2a9a1a9 |
+| bandwidth / f_ref (≤ 0.1) | 0.050 | 0.029 | 0.084 | model, CI run 2a9a1a9 |
+| model against transistors (≤ 20 %) | 14.3 % (a stopped run's waveform read again) | 15.8 % | not run | schematic and model, `signoff sim ... compare` on branch model (signoff/pending) |
+| power at 500 MHz (≤ 20 mW, tt) | 11.7 mW | | | schematic, CI run 2a9a1a9 |
+| logic bench, fast clock, reset (0, 1, 0) | 0, 1, 0 | | | RTL, CI run 2a9a1a9 |
 
 The line's usable range ends where the divider and the logic stop (1 GHz input, 8 ns logic
 clock), well below the line bench's upper figure, which reads the line and window alone.
@@ -72,15 +72,16 @@ clock), well below the line bench's upper figure, which reads the line and windo
 
 | block | figures | source, run |
 |---|---|---|
-| bias | 19.7-21.9 µA an output over process, temperature and supply; starts on 1 µs and 100 µs ramps at every corner, temperature and supply end | `bias` bench, CI run 628669c |
-| control buffer | I1's common-mode response 0.039 / 0.054 / 0.038 of its vd response; span +0.44 / -0.30 V at tt, +0.53 / -0.37 V at ss, +0.37 / -0.26 V at ff | `vbuf` bench, CI run 628669c |
-| line | td_c 193-218 ps over the six corner-temperature points; tap 16 swing 0.385-0.48 V at 500 MHz | `line` bench, CI run 628669c |
-| window | W / td_c 1.31 / 1.44 / 1.20; early against the PD's zero 7.4 / 10.3 / -16.4 ps | `window` bench, CI run 628669c |
-| pump | Icp 39.9 µA (tt), 40.4 µA (ss); fitted up/dn mismatch -13.5 % (tt) across opposite halves of the span, 2.1 % in the pump's own bench | `model` bench, CI run 628669c; `benches/cp_char.sp` by hand (doc/blocks/cp_bias.md) |
+| bias | 19.7-21.9 µA an output over process, temperature and supply; starts on 1 µs and 100 µs ramps at every corner, temperature and supply end | `bias` bench, CI run 2a9a1a9 |
+| control buffer | I1's common-mode response 0.039 / 0.054 / 0.038 of its vd response | `vbuf` bench, CI run 2a9a1a9 |
+| line | td_c 187-222 ps over the six corner-temperature points; span +0.37 to +0.53 V / -0.26 to -0.37 V; tap 16 swing 0.368-0.485 V at 500 MHz | `line` bench, CI run 2a9a1a9 |
+| window | W 305 / 326 / 287 ps, W / td_c 1.437 / 1.424 / 1.411; early against the PD's zero 16.7 / 11.2 / 9.9 ps | `window` bench, CI run 2a9a1a9 |
+| pump | Icp 40.0 / 40.2 / 43.5 µA at tt / ss / ff; fitted up/dn mismatch -8.5 / -11.5 / +3.0 % across opposite halves of the span (the pump's own bench gives 2.1 % at tt, doc/blocks/cp_bias.md); dead zone 10.2 / 6.5 / 14.2 ps | `model` bench, CI run 2a9a1a9 |
 
 ## Not met or not built
 
-Everything open is in `signoff/pending`, which CI prints: the two-run lock at ss and ff, the
-line rows at tt -40 °C and ss 125 °C, W / td_c at ff, the model at ff and its comparison with
-the transistors, static phase error under mismatch, jitter and supply jitter, the flow, the
-drawn line and the stretch rows.
+Everything open is in `signoff/pending`, which CI prints: the two-run lock at ss and ff, static
+phase error under mismatch, deterministic jitter and the model's comparison with the
+transistors (each run outside CI for its cost), the flow, the drawn line, the stretch rows,
+tap 16's largest swing, the line's reversed gain at ff's fast span end and the control
+buffer's dead state at tt, 125 °C.

@@ -305,3 +305,31 @@ agreeing 32-cycle windows, 111-143 cycles at 400 MHz, about 4.5 CPU seconds a cy
 and 9 at T/200. What would bring more of them into CI is a loop that settles sooner (the
 pump's common mode still falls 20-40 mV while the test runs) and the main run continuing in
 the pre-run's process instead of starting from a fresh operating point (doc/notes/spe-run-cost.md).
+
+## CI run 2a9a1a9, bench by bench
+
+`.ci/run` on a clean clone of commit 2a9a1a9, 8 cores, nothing else running: about 3,380 s of
+wall time (spec 2,394 s, faults 953 s), SIGNOFF OPEN with every row in CI met. CPU minutes as
+each bench printed them (`cpu_minutes`); bias and the logic print none, and their figures are
+the earlier runs'.
+
+| bench | runs | CPU minutes a run | CPU minutes |
+|---|---|---|---|
+| loop400 (tt) | 1 | 38.8 | 39 |
+| line | 6 | 11.5 / 10.2 (tt -40 / 125 °C), 10.1 / 9.2 (ss), 16.8 / 10.0 (ff) | 68 |
+| window | 3 | 7.2 / 6.2 / 11.1 | 25 |
+| model | 3 | 13.1 / 11.7 / 24.0 | 49 |
+| pullin250fb | 3 | 9.5 / 8.4 / 25.6 | 44 |
+| power (tt) | 1 | 11.3 | 11 |
+| supply (tt) | 1 | 23.9 | 24 |
+| sign | 3 | 3.8 / 2.9 / 6.5 | 13 |
+| fault circuit_sign (sign at three corners) | 3 | 4.3 / 3.0 / 7.2 | 15 |
+| vbuf | 3 | 2.2 / 1.8 / 3.4 | 7 |
+| bias | 18 | under 0.2 | about 3 |
+| logic and its nine faults | 10 | about 1.1 | about 11 |
+| **all** | | | **about 310** |
+
+The line bench's six runs came down from about 145 to 68 CPU minutes (doc/notes/line-bench-cost.md).
+With about 50 CPU minutes left under 360, none of the benches in `make long-rows` fits yet:
+jitter needs about 72 at its three corners, compare about 75, tworun400 about 90 and spe about
+270.
