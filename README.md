@@ -103,7 +103,7 @@ d_cosim, Verilator, Icarus Verilog, the `signoff` command), from the repository 
 
     python3 -m pip install pytest numpy scipy matplotlib
     make loop     # the 400 MHz lock at tt: transistors + logic; prints the lock figures and
-                  # writes doc/plots/lock_tt.png (about 46 CPU minutes, one thread)
+                  # writes doc/plots/lock_tt.png (about 39-46 CPU minutes, one thread)
     make test     # measurement-code tests, the logic's lint, self-checking bench and reset test
 
 `make line` runs the delay-line bench at tt and draws the tuning curves, `make signoff` the whole
