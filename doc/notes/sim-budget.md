@@ -333,3 +333,17 @@ The line bench's six runs came down from about 145 to 68 CPU minutes (doc/notes/
 With about 50 CPU minutes left under 360, none of the benches in `make long-rows` fits yet:
 jitter needs about 72 at its three corners, compare about 75, tworun400 about 90 and spe about
 270.
+
+## make long-rows, a part run after CI run 2a9a1a9
+
+Started at 07:25 on 2026-12-21 on a clean clone of 8bb45a7 (the code of CI run 2a9a1a9 plus
+its records), each bench and corner as its own `signoff sim sweeps/rows.toml BENCH --corner X`,
+five at once on the otherwise idle machine. tworun400 and spe were not run.
+
+| bench | corner | result | CPU minutes |
+|---|---|---|---|
+| jitter | tt | dj 0.296 ps, settled at 135 cycles, -11.8 ps | 22.8 |
+| jitter | ss | dj 0.069 ps, settled at 119 cycles, -13.7 ps | 18.2 |
+| jitter | ff | dj 0.097 ps, settled at 111 cycles, -12.5 ps | 21.2 |
+| compare | tt | step error 11.5 %, m = 1, frequency step 22.4 %; settle_ps 10.6 before the step | 22.9 |
+| compare | ff | stopped unfinished at 08:12, 47 wall minutes in, its transistor run 23 CPU minutes in | over 30 |
