@@ -53,9 +53,9 @@ a clean clone of commit 2a9a1a9 (2026-12-21, "CI run 2a9a1a9"), read from its
 | largest loop bandwidth / f_ref (≤ 0.1), model | 0.050 | 0.029 | 0.084 | met |
 | power at 500 MHz at lock (≤ 20 mW) | 11.7 mW | | | met |
 | supply-induced jitter at 400 MHz (≤ 25 ps) | 10.1 ps (0.73 ps without ripple, -0.25 ps/mV) | | | met |
-| deterministic jitter at 400 MHz (≤ 12 ps) | 0.30 ps (3) | 0.07 ps (3) | 0.11 ps (3) | `make long-rows`, pending (2) |
+| deterministic jitter at 400 MHz (≤ 12 ps) | 0.30 ps (4) | 0.07 ps (4) | 0.10 ps (4) | `make long-rows`, pending (2) |
 | static phase error, 8 mismatch samples (±80 ps, mean ± 3σ) | -49.0 ps at -3σ (3) | -12.8 ps, 2 samples (3) | not run | `make long-rows`, pending (2) |
-| model against transistors, 100 ps step on the PD's ref (≤ 20 %) | 14.3 % (3) | 15.8 % (3) | not run | `make long-rows`, pending (2) |
+| model against transistors, 100 ps step on the PD's ref (≤ 20 %) | 11.5 % (4) | 15.8 % (3) | over 30 CPU minutes, unfinished (4) | `make long-rows`, pending (2) |
 | window W / td_c (1.25-1.5, project row) | 1.437 | 1.424 | 1.411 | met |
 | early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 16.7 ps, 133 / 157 ps | 11.2 ps, 138 / 152 ps | 9.9 ps, 124 / 140 ps | met |
 | control buffer: common-mode over vd response (≤ 0.1, project row) | 0.039 | 0.054 | 0.038 | met |
@@ -69,7 +69,8 @@ a clean clone of commit 2a9a1a9 (2026-12-21, "CI run 2a9a1a9"), read from its
 a landing beside the rest; they run in `make long-rows` (`sweeps/rows.toml`), and their rows
 stay in `signoff/pending`. (3) `signoff sim` runs of 2026-12-21 on the helpers' branches,
 before the window's converter buffers were merged, named in `signoff/pending` and
-`doc/blocks/lock.md`; spe at tt counts 8 samples of which 3 had not settled.
+`doc/blocks/lock.md`; spe at tt counts 8 samples of which 3 had not settled. (4) A part run of
+`make long-rows` on commit 8bb45a7 after CI run 2a9a1a9 (`doc/notes/sim-budget.md`).
 
 The lock transient at tt (`doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
 waveform of CI run 628669c's loop400; `make loop` draws it anew) shows the start inversion at

@@ -44,7 +44,7 @@ MODE or TAP_OVR write restarts the calibration with the detector off.
 | lock time from reset, worst of 16 reset phases | 664 / 608 / 720 cycles at 250 and at 500 MHz at tt / ss / ff (model, CI run 2a9a1a9) | 320 cycles at 250 MHz at tt (model, CI run 2a9a1a9) |
 | loop bandwidth / f_ref, largest | 0.050 / 0.029 / 0.084 at tt / ss / ff, fallback at 250 MHz included (model, CI run 2a9a1a9) | within the same figure |
 | power at 500 MHz | 11.7 mW at tt (schematic, CI run 2a9a1a9) | not run |
-| jitter at 400 MHz | deterministic 0.30 / 0.07 / 0.11 ps at tt / ss / ff; with supply ripple 10.1 ps at tt (schematic; runs named below) | not run |
+| jitter at 400 MHz | deterministic 0.30 / 0.07 / 0.10 ps at tt / ss / ff; with supply ripple 10.1 ps at tt (schematic; runs named below) | not run |
 
 ## Every row at tt, ss and ff
 
@@ -57,11 +57,11 @@ MODE or TAP_OVR write restarts the calibration with the detector off.
 | fallback margin at 250 MHz (≥ 0) | 28.7 % | 30.7 % | 30.0 % | schematic, CI run 2a9a1a9 |
 | fallback lock on transistors (1) | 1 | 1 | 1 | schematic, CI run 2a9a1a9 |
 | static phase error (±80 ps, mean ± 3σ of 8 samples) | -16.0 ps mean, 11.0 ps σ, -49.0 ps at -3σ; 3 of 8 samples unsettled | 2 samples: -4.0, -7.4 ps | not run | schematic, `signoff sim ... spe` on branch spe (signoff/pending) |
-| deterministic jitter (≤ 12 ps) | 0.30 ps | 0.07 ps | 0.11 ps | schematic, `signoff sim ... jitter` on branch jitter (signoff/pending) |
+| deterministic jitter (≤ 12 ps) | 0.296 ps | 0.069 ps | 0.097 ps | schematic, part run of `make long-rows` on 8bb45a7 (doc/notes/sim-budget.md) |
 | supply-induced jitter (≤ 25 ps, tt) | 10.1 ps | | | schematic, CI run 2a9a1a9 |
 | lock time 250 / 500 MHz (≤ 1,500) | 664 / 664 | 608 / 608 | 720 / 720 | model, CI run 2a9a1a9 |
 | bandwidth / f_ref (≤ 0.1) | 0.050 | 0.029 | 0.084 | model, CI run 2a9a1a9 |
-| model against transistors (≤ 20 %) | 14.3 % (a stopped run's waveform read again) | 15.8 % | not run | schematic and model, `signoff sim ... compare` on branch model (signoff/pending) |
+| model against transistors (≤ 20 %) | 11.5 % | 15.8 % | unfinished after 30 CPU minutes | schematic and model; tt and ff a part run of `make long-rows` on 8bb45a7, ss `signoff sim ... compare` on branch model (signoff/pending) |
 | power at 500 MHz (≤ 20 mW, tt) | 11.7 mW | | | schematic, CI run 2a9a1a9 |
 | logic bench, fast clock, reset (0, 1, 0) | 0, 1, 0 | | | RTL, CI run 2a9a1a9 |
 
