@@ -1,6 +1,7 @@
 """Pieces of the decks that the command benches share."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -179,3 +180,14 @@ def without_subckts(text, names):
     if skipping or found != names:
         raise ValueError(f"subcircuits not found whole in the netlist: {', '.join(sorted(names - found)) or 'an .ends'}")
     return "".join(kept)
+
+
+def printed_core_nodes(out):
+    """The core's node voltages from ngspice's `print all` in `out`: {name: V}."""
+    return {name: float(value) for name, value in
+            re.findall(r"^(xcore\.[\w.]+) = ([-+0-9.eE]+)$", out, flags=re.M)}
+
+
+def nodeset(values, names):
+    """A .nodeset card of the nodes `names` at their `values`."""
+    return ".nodeset\n" + "".join(f"+ v({n})={values[n]:.6g}\n" for n in names)

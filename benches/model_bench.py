@@ -3,7 +3,6 @@
 
 import json
 import os
-import re
 import sys
 
 import numpy as np
@@ -87,11 +86,10 @@ def operating_point(c):
 
 def nodeset(out):
     """A .nodeset of the core's nodes from ngspice's `print all` in `out`, less vcp_p and vcp_n."""
-    values = dict(re.findall(r"^(xcore\.[\w.]+) = ([-+0-9.eE]+)$", out, flags=re.M))
+    values = deck.printed_core_nodes(out)
     if "xcore.vcm" not in values:
         raise FitError("the centred core's operating point printed no vcm")
-    kept = [n for n in values if n not in ("xcore.vcp_p", "xcore.vcp_n")]
-    return ".nodeset\n" + "".join(f"+ v({n})={float(values[n]):.6g}\n" for n in kept)
+    return deck.nodeset(values, [n for n in values if n not in ("xcore.vcp_p", "xcore.vcp_n")])
 
 
 # ---------------------------------------------------------------------------------------------

@@ -97,16 +97,12 @@ def operating_point(c):
             + deck.OPTIONS
             + ".control\nset num_threads=1\nop\nprint all\n" + deck.DONE + ".endc\n.end\n")
     out, cpu = run(c, "op", text)
-    values = dict(re.findall(r"^(xcore\.[\w.]+) = ([-+0-9.eE]+)$", out, flags=re.M))
+    values = deck.printed_core_nodes(out)
     if "xcore.vcm" not in values:
         sys.exit("the operating point printed no vcm")
     inside = tuple(f"xcore.{x}." for x in ("xline", "xmux", "xc2c", "xdiv"))
-
-    def nodeset(names):
-        return ".nodeset\n" + "".join(f"+ v({n})={float(values[n]):.6g}\n" for n in names)
-
-    return (float(values["xcore.vcm"]), nodeset(values),
-            nodeset([n for n in values if not n.startswith(inside)]), cpu)
+    return (values["xcore.vcm"], deck.nodeset(values, values),
+            deck.nodeset(values, [n for n in values if not n.startswith(inside)]), cpu)
 
 
 def tune_deck(c, name, vcm, vd, options, nodeset):
