@@ -446,9 +446,10 @@ class Locked:
     """A main run started in lock, driven to settled; benches run on from `now` and read `errors`."""
 
     def __init__(self, c, name, period, preset, save=(), supply=None, extra="", steps=200,
-                 options=deck.OPTIONS, max_cycles=MAX_CYCLES):
+                 options=deck.OPTIONS, max_cycles=MAX_CYCLES, check_cycles=CHECK_CYCLES):
         self.c, self.name, self.period, self.preset = c, name, period, preset
         self.max_cycles = max_cycles
+        self.check_cycles = check_cycles
         self.t_first = period / 2
         self.t_enable = self.t_first + (preset.latency + 2) * period + period / 2
         self.vectors = ["ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n"] + list(save)
@@ -515,13 +516,13 @@ class Locked:
         return start, w, ext, errors
 
     def run_until_settled(self):
-        """Run in steps of CHECK_CYCLES until the loop has settled (see `settled`), no sooner
+        """Run in steps of check_cycles until the loop has settled (see `settled`), no sooner
         than 5/beta cycles after the loop closes, or until max_cycles; prints settle_ps and
         settle_cycles and returns whether it settled."""
         needed = max(math.ceil(5 / self.preset.beta), SETTLE_WINDOWS * SETTLE_WINDOW)
         cycles = 0
         while True:
-            step = max(1, min(CHECK_CYCLES, self.max_cycles - cycles))
+            step = max(1, min(self.check_cycles, self.max_cycles - cycles))
             self.run_to(self.now + step * self.period)
             cycles += step
             if cycles < needed and cycles < self.max_cycles:

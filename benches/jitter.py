@@ -29,8 +29,8 @@ def read(errors, cycles=CYCLES):
 
 def main():
     c = deck.Corner()
-    inlock.CHECK_CYCLES = CHECK_CYCLES
-    run = inlock.start(c, "jitter", F_REF, steps=STEPS, max_cycles=MAX_CYCLES)
+    run = inlock.start(c, "jitter", F_REF, steps=STEPS, max_cycles=MAX_CYCLES,
+                       check_cycles=CHECK_CYCLES)
 
     w = run.waveforms()
     ext, errors = run.edge_errors(w)
