@@ -4,6 +4,7 @@
 #   make test    measurement-code tests, the logic's lint, self-checking bench and reset test
 #   make line    the delay-line bench at the typical corner, both temperature ends, and
 #                doc/plots/tuning_tt.png
+#   make flow    the logic through the kit's stock OpenROAD flow (build/flow) and its figures
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
 #   make lock-corners  loop400 at every corner, outside CI (sweeps/lock.toml)
 #   make long-rows     spe, jitter, compare and tworun400 at their corners, outside CI
@@ -16,7 +17,7 @@ CONFIG  := signoff/impasta.toml
 SIMDIR  := build/signoff/impasta.sim.loop400/spec/loop400/tt
 LINEDIR := build/signoff/impasta.sim.line/spec/line
 
-.PHONY: all logic loop line test pytest signoff lock-corners long-rows pending clean
+.PHONY: all logic loop line flow test pytest signoff lock-corners long-rows pending clean
 
 all: logic
 
@@ -33,6 +34,9 @@ line:
 	signoff sim $(CONFIG) line --corner tt
 	$(PYTHON) benches/plot_tuning.py $(LINEDIR)/tt_temp_125/line_table.json -o doc/plots/tuning_tt.png \
 		--title "line bench, tt, 125 C: ext_clk to int_clk against span position"
+
+flow:
+	tclsh flow/flow.tcl
 
 pytest:
 	$(PYTHON) -m pytest -q tests
