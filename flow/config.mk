@@ -22,13 +22,13 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# The sequencer's gates crowd the core's middle. Without padding the detailed router took
-# four to ten slow iterations to clear their met1 shorts, and once never finished.
+# Padding spreads the sequencer's gates in the core's middle, where the detailed router's met1
+# shorts gathered. One run without it never finished routing.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# hold repair above the 5 % derate's share of the clock tree
+# repair margins above the few tens of ps between the flow's last slack and the final report's
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.2

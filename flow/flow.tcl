@@ -186,7 +186,6 @@ proc run_flow {} {
         puts stderr [exec tail -40 $log]
         fail "the stock flow failed (log $log)"
     }
-    set results $work/results/sky130hd/dll_logic/base
     set reports $work/reports/sky130hd/dll_logic/base
     set logs $work/logs/sky130hd/dll_logic/base
     set timing_report $reports/7_derated_timing.rpt
