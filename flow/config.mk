@@ -12,8 +12,8 @@ export VERILOG_FILES = $(RTL_DIR)/dll_logic.sv $(RTL_DIR)/dll_seq.sv \
                        $(RTL_DIR)/dll_sync2.sv $(RTL_DIR)/dll_reset_sync.sv
 export SDC_FILE      = $(FLOW_DIR)/dll_logic.sdc
 
-# ABC maps against the typical view, which runs about three times as fast as the slow one
-# the flow closes at, so its target is a third of the 8 ns period (in ps).
+# ABC maps against the typical view, about twice as fast as the slow one the flow closes at.
+# A target of a third of the 8 ns period (in ps) keeps it mapping for speed.
 export ABC_CLOCK_PERIOD_IN_PS = 2700
 
 # Repair and sign off at both ends of the supply and temperature range. The kit has no

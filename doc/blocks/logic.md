@@ -199,3 +199,61 @@ a second reset with no clock edge, taps 4 and cal_fail 0. The run took 1 s.
 Yosys (`read_slang`, generic `synth`, by hand, branch logic, 2026-12-20): 90 flops, all with an
 asynchronous reset or set, 588 cells, no warnings. The ORFS flow and its timing at 8 ns are the
 flow script's.
+
+## Flow (`make flow`, bench `flow`)
+
+`flow/flow.tcl` runs the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform sky130hd)
+on `dll_logic` from the RTL to the GDS, in a fresh folder under `build/` (`build/flow`, or
+`orfs/` in the bench's run folder under signoff). Yosys reads the RTL through its built-in
+`read_slang`. The script then loads the final design with its extracted parasitics into
+OpenROAD through the flow's own `run` target, applies the 5 % derate again, and writes
+`7_derated_timing.rpt` (the clock's period and, for each corner, the worst setup and hold
+slack of each path group). The figures come from that report and the detailed router's log.
+A missing report, a line of the timing report that is not one of its known forms, a corner
+without slacks, a report without the derate, or a router log that does not end its routing
+after its last count stops the script with an error, never a figure. `tests/test_flow.py`
+holds the reading to extracts in `tests/cases/flow/`.
+
+The flow repairs and times two corners. The kit has no view at the supply's ends, so each end
+takes the next view outside the range.
+
+| corner | Liberty (`sky130_fd_sc_hd__*.lib`) | checks |
+|---|---|---|
+| slow | `ss_100C_1v60` | setup, recovery |
+| fast | `ff_n40C_1v95` | hold, removal |
+
+Both corners are checked for both, and the worst of the two is reported.
+
+**Constraints** (`flow/dll_logic.sdc`). `clk_div` has an 8 ns period, the divided clock of a
+1 GHz input. Every other input has 1.6 ns (a fifth of the cycle) as its latest and 0 as its
+earliest delay on `clk_div`, driven by a `inv_2`, and every output 1.6 ns and 0 into 20 fF.
+The window's samplers, `reg_we` and `rst_n` are asynchronous and `reg_addr` and `reg_wdata`
+are steady for four cycles, so only setup matters on them. Their hold is checked all the
+same, which costs 47 delay cells against the clock tree's latency. Recovery and removal of the
+asynchronous resets count as setup and hold. The derate (0.95 early, 1.05 late, on cells and
+wires, data and clock) is in the SDC, so the flow's repairs see it, with margins of 0.2 ns
+(setup) and 0.1 ns (hold).
+
+**Floorplan** (`flow/config.mk`). 40 % utilisation, placement density 0.55, and two sites of
+padding on each cell in global placement and one in detailed placement. Without the padding
+the detailed router once never finished (`doc/notes/flow-route-hang.md`). ABC maps for a
+2.7 ns target at the typical view (`doc/notes/flow-setup-margin.md`).
+
+| figure | value | where |
+|---|---|---|
+| `period_ns` | 8.00 | `clk_div` in the final SDC |
+| `router_violations` | 0 | after the 4th iteration |
+| `setup_slack_ns` | 0.700 | slow, `clk_div` (1.062 without the derate) |
+| `hold_slack_ns` | 0.123 | fast, removal at an asynchronous reset (0.155 without the derate) |
+| die | 117.6 µm square | 628 cells with the 47 delay cells, 90 flops |
+| CPU minutes | 8.28 | 7.73 wall minutes, 2 threads |
+
+Run: `signoff sim signoff/impasta.toml flow`, branch flow4, 2026-12-21, routed layout with
+parasitics from OpenRCX; the figures without the derate come from the same design with the
+derate set to 1. The detailed router takes about 200 s of the run and global routing, with
+its timing repair, about 100 s.
+
+**LVS.** The flow's `make lvs` fails as installed. KLayout's netlist reader stops in the
+platform's `sky130hd.cdl` at `sky130_fd_sc_hd__conb_1`, whose two resistors have the value
+`short` ("Can't find a value for a R, C or L device"). No workaround is used, so the logic's
+layout has no LVS from the flow.
