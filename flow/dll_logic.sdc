@@ -4,7 +4,7 @@ create_clock -name clk_div -period 8.0 [get_ports clk_div]
 # Every other port is timed as if launched and caught on clk_div, a fifth of the cycle
 # outside. The window's samplers, reg_we and rst_n are asynchronous and reg_addr and reg_wdata
 # stay still for four cycles, so only their setup matters. They are timed for hold all the same,
-# which costs some 40 delay cells against the clock tree's latency and keeps the check whole.
+# at the cost of a dozen or so delay cells against the clock tree's latency.
 set inputs [all_inputs -no_clocks]
 set_input_delay  -clock clk_div -max 1.6 $inputs
 set_input_delay  -clock clk_div -min 0.0 $inputs

@@ -217,19 +217,20 @@ holds the reading to extracts in `tests/cases/flow/`.
 The flow repairs and times two corners. The kit has no view at the supply's ends, so each end
 takes the next view outside the range.
 
-| corner | Liberty (`sky130_fd_sc_hd__*.lib`) | checks |
+| corner | Liberty (`sky130_fd_sc_hd__*.lib`) | binds |
 |---|---|---|
-| slow | `ss_100C_1v60` | setup, recovery |
-| fast | `ff_n40C_1v95` | hold, removal |
+| slow | `ss_100C_1v60` | setup and recovery |
+| fast | `ff_n40C_1v95` | hold and removal |
 
-Both corners are checked for both, and the worst of the two is reported.
+Every check is made at both corners, and each figure is the worse of the two.
 
 **Constraints** (`flow/dll_logic.sdc`). `clk_div` has an 8 ns period, the divided clock of a
 1 GHz input. Every other input has 1.6 ns (a fifth of the cycle) as its latest and 0 as its
-earliest delay on `clk_div`, driven by a `inv_2`, and every output 1.6 ns and 0 into 20 fF.
+earliest delay on `clk_div`, driven by an `inv_2`, and every output 1.6 ns and 0 into 20 fF.
 The window's samplers, `reg_we` and `rst_n` are asynchronous and `reg_addr` and `reg_wdata`
 are steady for four cycles, so only setup matters on them. Their hold is checked all the
-same, which costs 47 delay cells against the clock tree's latency. Recovery and removal of the
+same, which costs 14 delay cells (`dlygate4sd3_1`) on the inputs against the clock tree's
+latency. Recovery and removal of the
 asynchronous resets count as setup and hold. The derate (0.95 early, 1.05 late, on cells and
 wires, data and clock) is in the SDC, so the flow's repairs see it, with margins of 0.2 ns
 (setup) and 0.1 ns (hold).
@@ -245,7 +246,7 @@ the detailed router once never finished (`doc/notes/flow-route-hang.md`). ABC ma
 | `router_violations` | 0 | after the 4th iteration |
 | `setup_slack_ns` | 0.700 | slow, `clk_div` (1.062 without the derate) |
 | `hold_slack_ns` | 0.123 | fast, removal at an asynchronous reset (0.155 without the derate) |
-| die | 117.6 µm square | 628 cells with the 47 delay cells, 90 flops |
+| die | 117.6 µm square | 628 cells with the 14 delay cells, 90 flops |
 | CPU minutes | 8.28 | 7.73 wall minutes, 2 threads |
 
 Run: `signoff sim signoff/impasta.toml flow`, branch flow4, 2026-12-21, routed layout with
