@@ -230,8 +230,7 @@ earliest delay on `clk_div`, driven by an `inv_2`, and every output 1.6 ns and 0
 The window's samplers, `reg_we` and `rst_n` are asynchronous and `reg_addr` and `reg_wdata`
 are steady for four cycles, so only setup matters on them. Their hold is checked all the
 same, which costs 14 delay cells (`dlygate4sd3_1`) on the inputs against the clock tree's
-latency. Recovery and removal of the
-asynchronous resets count as setup and hold. The derate (0.95 early, 1.05 late, on cells and
+latency. Recovery and removal of the asynchronous resets count as setup and hold. The derate (0.95 early, 1.05 late, on cells and
 wires, data and clock) is in the SDC, so the flow's repairs see it, with margins of 0.2 ns
 (setup) and 0.1 ns (hold).
 
@@ -251,8 +250,9 @@ the detailed router once never finished (`doc/notes/flow-route-hang.md`). ABC ma
 
 Run: `signoff sim signoff/impasta.toml flow`, branch flow4, 2026-12-21, routed layout with
 parasitics from OpenRCX; the figures without the derate come from the same design with the
-derate set to 1. The detailed router takes about 200 s of the run and global routing, with
-its timing repair, about 100 s.
+derate set to 1. `make flow` on the same sources gave the same figures in 6.68 CPU minutes
+(branch flow4, 2026-12-21). The detailed router takes about 200 s of a run, and global routing
+with its timing repair about 100 s.
 
 **LVS.** The flow's `make lvs` fails as installed. KLayout's netlist reader stops in the
 platform's `sky130hd.cdl` at `sky130_fd_sc_hd__conb_1`, whose two resistors have the value
