@@ -4,6 +4,7 @@
 #   make test    measurement-code tests, the logic's lint, self-checking bench and reset test
 #   make line    the delay-line bench at the typical corner, both temperature ends, and
 #                doc/plots/tuning_tt.png
+#   make layout  the delay line's GDS from layout/dll_line.tcl (Magic, batch), for signoff/line.toml
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
 #   make lock-corners  loop400 at every corner, outside CI (sweeps/lock.toml)
 #   make long-rows     spe, jitter, compare and tworun400 at their corners, outside CI
@@ -16,7 +17,7 @@ CONFIG  := signoff/impasta.toml
 SIMDIR  := build/signoff/impasta.sim.loop400/spec/loop400/tt
 LINEDIR := build/signoff/impasta.sim.line/spec/line
 
-.PHONY: all logic loop line test pytest signoff lock-corners long-rows pending clean
+.PHONY: all logic loop line layout test pytest signoff lock-corners long-rows pending clean
 
 all: logic
 
@@ -33,6 +34,12 @@ line:
 	signoff sim $(CONFIG) line --corner tt
 	$(PYTHON) benches/plot_tuning.py $(LINEDIR)/tt_temp_125/line_table.json -o doc/plots/tuning_tt.png \
 		--title "line bench, tt, 125 C: ext_clk to int_clk against span position"
+
+# Magic in batch draws the line from the kit's device generators and writes the GDS only
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/dll_line.tcl dll_line.gds </dev/null
 
 pytest:
 	$(PYTHON) -m pytest -q tests

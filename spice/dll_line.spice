@@ -95,47 +95,7 @@ xc13 t12_p t12_n t13_p t13_n vctrl vctrlb vbp vdd vss dll_delay_cell
 xc14 t13_p t13_n t14_p t14_n vctrl vctrlb vbp vdd vss dll_delay_cell
 xc15 t14_p t14_n t15_p t15_n vctrl vctrlb vbp vdd vss dll_delay_cell
 xc16 t15_p t15_n t16_p t16_n vctrl vctrlb vbp vdd vss dll_delay_cell
-* dummy: loads tap 16 as every other tap is loaded by the next cell; its outputs carry the
-* same wire estimate as a tap so it switches like a line cell
+* dummy: loads tap 16 as every other tap is loaded by the next cell
 xdum t16_p t16_n d_p d_n vctrl vctrlb vbp vdd vss dll_delay_cell
 xrep ib vbp vdd vss dll_replica_bias
-* estimated wiring until the line is drawn: 10 fF a tap (about 100 um of metal 2), 40 fF on
-* each rail along the 17 cells
-cw1p t1_p vss 10f
-cw1n t1_n vss 10f
-cw2p t2_p vss 10f
-cw2n t2_n vss 10f
-cw3p t3_p vss 10f
-cw3n t3_n vss 10f
-cw4p t4_p vss 10f
-cw4n t4_n vss 10f
-cw5p t5_p vss 10f
-cw5n t5_n vss 10f
-cw6p t6_p vss 10f
-cw6n t6_n vss 10f
-cw7p t7_p vss 10f
-cw7n t7_n vss 10f
-cw8p t8_p vss 10f
-cw8n t8_n vss 10f
-cw9p t9_p vss 10f
-cw9n t9_n vss 10f
-cw10p t10_p vss 10f
-cw10n t10_n vss 10f
-cw11p t11_p vss 10f
-cw11n t11_n vss 10f
-cw12p t12_p vss 10f
-cw12n t12_n vss 10f
-cw13p t13_p vss 10f
-cw13n t13_n vss 10f
-cw14p t14_p vss 10f
-cw14n t14_n vss 10f
-cw15p t15_p vss 10f
-cw15n t15_n vss 10f
-cw16p t16_p vss 10f
-cw16n t16_n vss 10f
-cwdp d_p vss 10f
-cwdn d_n vss 10f
-cwvc vctrl vss 40f
-cwvcb vctrlb vss 40f
-cwvbp vbp vss 40f
 .ends dll_line

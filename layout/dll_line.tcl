@@ -1,0 +1,406 @@
+# Magic script of the delay line: 17 delay cells and the replica bias, from the kit's generators
+
+# Every block has the same plan, bottom to top: the vss rail on a substrate tap, channel A, the
+# nmos row (gates on top), channel B, the pmos row (gates below), channel C and the vdd rail on
+# an n-tap. Device contacts are vertical metal 1 strips, every channel track is a horizontal
+# metal 3 line and each drop from a device to its track is metal 2. A net found in more than
+# one channel has a metal 2 column at the block's edge. Sources on vss or vdd run straight to
+# their rail in metal 1, the only metal 1 that leaves a device.
+
+set out [lindex $argv end]
+if {$out eq "" || ![string match *.gds $out]} {
+    puts stderr "usage: magic ... layout/dll_line.tcl build/layout/dll_line.gds"
+    quit -noprompt
+}
+
+# geometry in um, snapped to Magic's 5 nm grid
+proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via {layer x y {size 0.30}} {
+    set half [expr {$size / 2.0}]
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# channel and rail constants
+set pitch 0.7
+set track_width 0.34
+set drop_width 0.26
+set rail_height 0.6
+
+# kit device cells, one for each size
+array set made {}
+proc device_cell {kind w l gate_top} {
+    global made
+    set key "$kind/$w/$l/$gate_top"
+    if {![info exists made($key)]} {
+        if {$gate_top} { set top 1; set bottom 0 } else { set top 0; set bottom 1 }
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
+            w $w l $l nf 1 m 1 guard 0 topc $top botc $bottom]
+    }
+    return $made($key)
+}
+
+# place a device with its channel's centre line at x and its diffusion's lower edge at y
+proc place {name kind w l x y gate_top} {
+    set cell [device_cell $kind $w $l $gate_top]
+    box values [um $x] [um [expr {$y + $w / 2.0}]] [um $x] [um [expr {$y + $w / 2.0}]]
+    getcell $cell child 0 0
+    identify $name
+}
+
+# Block plan
+# A block is described by the global arrays below, then drawn by draw_block:
+#   devices  name -> {kind w l row x left gate right}, row n or p
+#   track    channel,net -> y of its metal 3 line (channel A, B or C)
+#   column   net -> x of its metal 2 column
+#   rail     name -> x extent to draw the rails and wells over
+proc reset_block {} {
+    global devices track column spans
+    array unset devices
+    array unset track
+    array unset column
+    array unset spans
+}
+
+proc extend {net channel x} {
+    global spans
+    set key "$channel,$net"
+    if {[info exists spans($key)]} {
+        lassign $spans($key) low high
+        set spans($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set spans($key) [list $x $x]
+    }
+}
+
+# drop from a contact on metal 1 to the net's track in a channel; a contact on a diffusion
+# strip gets its extra metal 1 along the strip, one on a gate pad across it
+proc drop {net channel x y {along 1}} {
+    global track drop_width
+    set key "$channel,$net"
+    if {![info exists track($key)]} { error "no track for $net in channel $channel" }
+    set ty $track($key)
+    via via1 $x $y 0.26
+    if {$along} {
+        paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    set half [expr {$drop_width / 2.0}]
+    paint_box metal2 [expr {$x - $half}] [expr {min($y - 0.16, $ty - 0.2)}] [expr {$x + $half}] [expr {max($y + 0.16, $ty + 0.2)}]
+    via via2 $x $ty 0.28
+    paint_box metal2 [expr {$x - 0.14}] [expr {$ty - 0.2}] [expr {$x + 0.14}] [expr {$ty + 0.2}]
+    extend $net $channel $x
+}
+
+proc draw_block {width yn yp vdd_y {well_end 0}} {
+    global devices track column spans track_width rail_height
+
+    foreach name [array names devices] {
+        lassign $devices($name) kind w l row x left gate right
+        set nmos [expr {$row eq "n"}]
+        set y [expr {$nmos ? $yn : $yp}]
+        place $name $kind $w $l $x $y $nmos
+        set offset [expr {$l / 2.0 + 0.145}]
+        set strip_end [expr {$nmos ? $y + 0.16 : $y + $w - 0.16}]
+        foreach {side net} [list -1 $left 1 $right] {
+            set sx [expr {$x + $side * $offset}]
+            if {$nmos && $net eq "vss"} {
+                paint_box metal1 [expr {$sx - 0.115}] [expr {$rail_height - 0.1}] [expr {$sx + 0.115}] [expr {$y + 0.1}]
+            } elseif {!$nmos && $net eq "vdd"} {
+                paint_box metal1 [expr {$sx - 0.115}] [expr {$y + $w - 0.1}] [expr {$sx + 0.115}] [expr {$vdd_y + 0.1}]
+            } else {
+                drop $net [expr {$nmos ? "A" : "C"}] $sx $strip_end
+            }
+        }
+        if {$nmos} {
+            drop $gate Bn $x [expr {$y + $w + 0.275}] 0
+        } else {
+            drop $gate Bp $x [expr {$y - 0.32}] 0
+        }
+    }
+
+    # columns: one metal 2 line through every channel that holds the net; those of vdd and
+    # vss end on their rail
+    foreach net [array names column] {
+        set cx $column($net)
+        set ys {}
+        foreach key [array names track "*,$net"] {
+            lappend ys $track($key)
+            via via2 $cx $track($key) 0.28
+            extend $net [lindex [split $key ,] 0] $cx
+        }
+        if {$net eq "vdd"} {
+            lappend ys [expr {$vdd_y + 0.3}]
+            via via1 $cx [expr {$vdd_y + 0.3}] 0.26
+        } elseif {$net eq "vss"} {
+            lappend ys 0.3
+            via via1 $cx 0.3 0.26
+        }
+        set ys [lsort -real $ys]
+        paint_box metal2 [expr {$cx - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$cx + 0.15}] [expr {[lindex $ys end] + 0.2}]
+    }
+
+    # tracks from their first to their last connection
+    set half [expr {$track_width / 2.0}]
+    foreach key [array names spans] {
+        lassign $spans($key) low high
+        set ty $track($key)
+        paint_box metal3 [expr {$low - 0.2}] [expr {$ty - $half}] [expr {$high + 0.2}] [expr {$ty + $half}]
+    }
+
+    # well of the pmos row and its rail
+    if {$well_end == 0} { set well_end $width }
+    paint_box nwell 0 [expr {$yp - 0.7}] $well_end [expr {$vdd_y + $rail_height + 0.3}]
+
+    # rails: vss on a substrate tap, vdd on an n-tap in the pmos row's well
+    paint_box metal1 0 0 $width $rail_height
+    paint_box psd 0.30 0.10 [expr {$width - 0.30}] 0.50
+    paint_box psc 0.45 0.215 [expr {$width - 0.45}] 0.385
+    paint_box locali 0.35 0.17 [expr {$width - 0.35}] 0.43
+    paint_box mcon 0.50 0.215 [expr {$width - 0.50}] 0.385
+    set top [expr {$vdd_y + $rail_height}]
+    paint_box metal1 0 $vdd_y $width $top
+    paint_box nsd 0.30 [expr {$vdd_y + 0.10}] [expr {$well_end - 0.30}] [expr {$top - 0.10}]
+    paint_box nsc 0.45 [expr {$vdd_y + 0.215}] [expr {$well_end - 0.45}] [expr {$vdd_y + 0.385}]
+    paint_box locali 0.35 [expr {$vdd_y + 0.17}] [expr {$well_end - 0.35}] [expr {$vdd_y + 0.43}]
+    paint_box mcon 0.50 [expr {$vdd_y + 0.215}] [expr {$well_end - 0.50}] [expr {$vdd_y + 0.385}]
+}
+
+# Delay cell
+# Matched pairs side by side in the nmos row (tails at the ends), the loads of out_p on the
+# left half of the pmos row and those of out_n on the right. Each tap leaves on the track that
+# feeds the next cell's input gate (in_p's y for out_p), so the top cell only bridges the gap.
+set cell_width 11.8
+set cell_yn 3.8
+set cell_yp 15.6
+set cell_vdd 19.4
+
+proc delay_cell_plan {} {
+    global devices track column
+    reset_block
+    # name          kind          w   l     row x    left  gate   right
+    set devices(xm5)  {nfet_01v8     4   1     n  1.0  vss   vctrl  s2}
+    set devices(xm1)  {nfet_01v8_lvt 4   0.15  n  2.8  out_n in_p   s2}
+    set devices(xm2)  {nfet_01v8_lvt 4   0.15  n  3.8  s2    in_n   out_p}
+    set devices(xm3)  {nfet_01v8_lvt 6   0.15  n  4.8  out_p out_n  s1}
+    set devices(xm4)  {nfet_01v8_lvt 6   0.15  n  5.8  s1    out_p  out_n}
+    set devices(xm6)  {nfet_01v8     2   1     n  7.6  s1    vctrlb vss}
+    set devices(xm7a) {pfet_01v8_lvt 2   0.35  p  0.8  vdd   vbp    out_p}
+    set devices(xm8a) {pfet_01v8_lvt 1   0.35  p  2.05 vdd   out_p  out_p}
+    set devices(xm8b) {pfet_01v8_lvt 1   0.35  p  3.3  vdd   out_p  out_p}
+    set devices(xm7b) {pfet_01v8_lvt 2   0.35  p  4.55 vdd   vbp    out_p}
+    set devices(xm9a) {pfet_01v8_lvt 2   0.35  p  5.8  vdd   vbp    out_n}
+    set devices(xm10a) {pfet_01v8_lvt 1  0.35  p  7.05 vdd   out_n  out_n}
+    set devices(xm10b) {pfet_01v8_lvt 1  0.35  p  8.3  vdd   out_n  out_n}
+    set devices(xm9b) {pfet_01v8_lvt 2   0.35  p  9.55 vdd   vbp    out_n}
+    # channel A, under the nmos row
+    set track(A,s2) 1.1
+    set track(A,out_p) 1.8
+    set track(A,s1) 2.5
+    set track(A,out_n) 3.2
+    # channel B: nmos gates below, pmos gates above
+    set track(Bn,vctrl) 10.7
+    set track(Bn,in_p) 11.4
+    set track(Bn,out_p) 11.4
+    set track(Bn,in_n) 12.1
+    set track(Bn,out_n) 12.1
+    set track(Bn,vctrlb) 12.8
+    set track(Bp,out_p) 13.5
+    set track(Bp,out_n) 14.2
+    set track(Bp,vbp) 14.9
+    # channel C, over the pmos row
+    set track(C,out_p) 18.2
+    set track(C,out_n) 18.9
+    set column(out_p) 10.6
+    set column(out_n) 11.2
+}
+
+
+# Replica bias
+# The OTA, the replica half cell and the mirrors share the nmos row; the pmos row holds the
+# loads, the swing reference's diodes and 16 um devices as four 4 um parts each. The follower
+# XPF sits in a well of its own tied to y, beyond the main well's spacing, and the two
+# resistors stand at the right end, off the wells.
+set replica_width 49.7
+set replica_yn 6.6
+set replica_yp 18.8
+set replica_vdd 28.2
+set replica_well_end 42.2
+
+proc replica_plan {} {
+    global devices track column
+    reset_block
+    # name          kind          w    l     row x     left  gate  right
+    set devices(xmb0) {nfet_01v8     2    1     n  9.0   vss   ib    ib}
+    set devices(xmb1) {nfet_01v8     4.8  1     n  11.0  vss   ib    rt}
+    set devices(xmr1) {nfet_01v8_lvt 2    0.15  n  13.0  rt    vdd   rep}
+    set devices(xmb5) {nfet_01v8     2    1     n  15.0  vss   ib    a}
+    set devices(xmb6) {nfet_01v8     2    1     n  17.0  vss   ib    p}
+    set devices(xmb2) {nfet_01v8     2    1     n  19.0  vss   ib    vref}
+    set devices(xmb3) {nfet_01v8     1    1     n  21.0  vss   ib    ot}
+    set devices(xma1) {nfet_01v8     1    2     n  23.5  om    rep   ot}
+    set devices(xma2) {nfet_01v8     1    2     n  26.5  ot    vref  vbp}
+    set devices(xmr7) {pfet_01v8_lvt 2    0.35  p  9.0   vdd   vbp   rep}
+    set devices(xmr8) {pfet_01v8_lvt 1    0.35  p  10.3  vdd   rep   rep}
+    set devices(xpa)  {pfet_01v8     2    1     p  12.4  vdd   a     a}
+    set devices(xpp1) {pfet_01v8_lvt 4    2     p  15.3  vdd   p     p}
+    set devices(xpp2) {pfet_01v8_lvt 4    2     p  18.3  vdd   p     p}
+    set devices(xpp3) {pfet_01v8_lvt 4    2     p  21.3  vdd   p     p}
+    set devices(xpp4) {pfet_01v8_lvt 4    2     p  24.3  vdd   p     p}
+    set devices(xps1) {pfet_01v8_lvt 4    2     p  27.3  vdd   p     y}
+    set devices(xps2) {pfet_01v8_lvt 4    2     p  30.3  vdd   p     y}
+    set devices(xps3) {pfet_01v8_lvt 4    2     p  33.3  vdd   p     y}
+    set devices(xps4) {pfet_01v8_lvt 4    2     p  36.3  vdd   p     y}
+    set devices(xma3) {pfet_01v8_lvt 2    1     p  38.8  vdd   om    om}
+    set devices(xma4) {pfet_01v8_lvt 2    1     p  40.8  vdd   om    vbp}
+    set devices(xpf)  {pfet_01v8_lvt 2    1     p  44.6  y     a     vss}
+    # channel A
+    set track(A,ib) 1.1
+    set track(A,rep) 1.8
+    set track(A,a) 2.5
+    set track(A,p) 3.2
+    set track(A,vref) 3.9
+    set track(A,om) 4.6
+    set track(A,vbp) 5.3
+    set track(A,rt) 6.0
+    set track(A,ot) 6.0
+    # channel B
+    set track(Bn,ib) 12.15
+    set track(Bn,rep) 12.8
+    set track(Bn,vref) 13.45
+    set track(Bn,vdd) 14.1
+    set track(Bp,vbp) 14.9
+    set track(Bp,rep) 15.6
+    set track(Bp,a) 16.3
+    set track(Bp,p) 17.0
+    set track(Bp,om) 17.7
+    # channel C
+    set track(C,rep) 23.5
+    set track(C,a) 24.2
+    set track(C,p) 24.9
+    set track(C,y) 25.6
+    set track(C,om) 26.3
+    set track(C,vbp) 27.0
+    set track(C,vss) 27.7
+    # columns, vbp outermost for the line's rail
+    set column(vbp) 0.5
+    set column(rep) 1.3
+    set column(ib) 2.1
+    set column(a) 2.9
+    set column(p) 3.7
+    set column(vref) 4.5
+    set column(om) 5.3
+    set column(vdd) 6.1
+    set column(vss) 6.9
+}
+
+# a kit resistor standing upright, its lower end at y
+proc resistor {name l x y} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p69 \
+        w 0.69 l $l m 1 nx 1 guard 0]
+    set half [expr {($l - 0.16) / 2.0 + 2.16}]
+    box values [um $x] [um [expr {$y + $half}]] [um $x] [um [expr {$y + $half}]]
+    getcell $cell child 0 0
+    identify $name
+    return [list [expr {$y + $half - ($l - 0.16) / 2.0 - 1.08}] [expr {$y + $half + ($l - 0.16) / 2.0 + 1.08}]]
+}
+
+proc draw_replica {} {
+    global replica_width replica_yn replica_yp replica_vdd replica_well_end
+    replica_plan
+
+    # swing reference: R1 from vdd to vref, R2 from vref to y
+    lassign [resistor xr1 6.5 47.0 $replica_yn] r1_low r1_high
+    lassign [resistor xr2 4.5 48.5 $replica_yn] r2_low r2_high
+    drop vref A 47.0 $r1_low
+    drop vref A 48.5 $r2_low
+    drop y C 48.5 $r2_high
+    paint_box metal1 46.8 [expr {$r1_high - 0.2}] 47.2 [expr {$replica_vdd + 0.1}]
+
+    draw_block $replica_width $replica_yn $replica_yp $replica_vdd $replica_well_end
+
+    # the follower's own well, tied to y over its source
+    set x 44.6
+    set top [expr {$replica_yp + 2}]
+    set source [expr {$x - 0.645}]
+    paint_box nwell [expr {$x - 1.1}] [expr {$replica_yp - 0.6}] [expr {$x + 1.05}] [expr {$top + 1.6}]
+    paint_box metal1 [expr {$source - 0.115}] [expr {$top - 0.1}] [expr {$source + 0.115}] [expr {$top + 1.2}]
+    paint_box nsd [expr {$source - 0.25}] [expr {$top + 0.6}] [expr {$source + 0.25}] [expr {$top + 1.2}]
+    paint_box nsc [expr {$source - 0.085}] [expr {$top + 0.815}] [expr {$source + 0.085}] [expr {$top + 0.985}]
+    paint_box locali [expr {$source - 0.17}] [expr {$top + 0.75}] [expr {$source + 0.17}] [expr {$top + 1.05}]
+    paint_box mcon [expr {$source - 0.085}] [expr {$top + 0.815}] [expr {$source + 0.085}] [expr {$top + 0.985}]
+}
+
+# a labelled port on metal in the top cell
+proc pin {name layer x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Build
+box 0 0 0 0
+load dll_delay_cell
+delay_cell_plan
+foreach net {vctrl vctrlb} {
+    extend $net Bn 0.15
+    extend $net Bn [expr {$cell_width - 0.15}]
+}
+extend vbp Bp 0.15
+extend vbp Bp [expr {$cell_width - 0.15}]
+extend in_p Bn 0.15
+extend in_n Bn 0.15
+draw_block $cell_width $cell_yn $cell_yp $cell_vdd
+
+load dll_replica_bias
+draw_replica
+
+# Top cell: 16 line cells and the dummy in a row, the replica bias at the right end
+load dll_line
+for {set k 1} {$k <= 17} {incr k} {
+    set x [expr {($k - 1) * $cell_width}]
+    box values [um $x] 0um [um $x] 0um
+    getcell dll_delay_cell child 0 0
+    identify [expr {$k == 17 ? "xdum" : "xc$k"}]
+}
+set replica_x [expr {17 * $cell_width}]
+box values [um $replica_x] 0um [um $replica_x] 0um
+getcell dll_replica_bias child 0 0
+identify xrep
+
+# taps: cell k's out_p and out_n tracks to cell k + 1's input tracks
+set half [expr {$track_width / 2.0}]
+set yp_track 11.4
+set yn_track 12.1
+for {set k 1} {$k <= 16} {incr k} {
+    set x [expr {($k - 1) * $cell_width}]
+    set next [expr {$k * $cell_width + 0.2}]
+    pin t${k}_p metal3 [expr {$x + 10.6}] [expr {$yp_track - $half}] $next [expr {$yp_track + $half}]
+    pin t${k}_n metal3 [expr {$x + 11.2}] [expr {$yn_track - $half}] $next [expr {$yn_track + $half}]
+}
+
+# inputs, control lines and rails at the line's left end
+pin in_p metal3 -1.0 [expr {$yp_track - $half}] 0.2 [expr {$yp_track + $half}]
+pin in_n metal3 -1.0 [expr {$yn_track - $half}] 0.2 [expr {$yn_track + $half}]
+pin vctrl metal3 -1.0 [expr {10.7 - $half}] 0.2 [expr {10.7 + $half}]
+pin vctrlb metal3 -1.0 [expr {12.8 - $half}] 0.2 [expr {12.8 + $half}]
+pin vss metal1 -1.0 0 0.2 $rail_height
+pin vdd metal1 -1.0 $cell_vdd 0.2 [expr {$cell_vdd + $rail_height}]
+
+# vbp from the replica's track along the cells, the replica's taller vdd rail down to the cells'
+paint_box metal3 [expr {$replica_x - 0.6}] [expr {14.9 - $half}] [expr {$replica_x + 0.6}] [expr {14.9 + $half}]
+paint_box metal1 $replica_x $cell_vdd [expr {$replica_x + 0.4}] [expr {$replica_vdd + $rail_height}]
+pin ib metal2 [expr {$replica_x + 1.95}] 0.95 [expr {$replica_x + 2.25}] 1.6
+
+select top cell
+drc check
+drc catchup
+puts "layout: dll_line, Magic DRC errors [drc list count total]"
+gds write $out
+quit -noprompt
