@@ -32,23 +32,35 @@ set track_width 0.34
 set drop_width 0.26
 set rail_height 0.6
 
-# kit device cells, one for each size
+# kit device cells, one for each size, and the height of the diffusion's lower edge above the
+# cell's origin: the generator centres the device with its one gate contact, not the channel
 array set made {}
+array set diffusion_low {}
 proc device_cell {kind w l gate_top} {
-    global made
+    global made diffusion_low
     set key "$kind/$w/$l/$gate_top"
     if {![info exists made($key)]} {
         if {$gate_top} { set top 1; set bottom 0 } else { set top 0; set bottom 1 }
-        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
             w $w l $l nf 1 m 1 guard 0 topc $top botc $bottom]
+        pushstack $cell
+        box values -100um -100um 100um 100um
+        select clear
+        select area "ndiff,pdiff,ndiffc,pdiffc,nmos,pmos,nmoslvt,pmoslvt"
+        set diffusion_low($cell) [expr {[lindex [select bbox] 1] * 0.005}]
+        select clear
+        popstack
+        set made($key) $cell
     }
     return $made($key)
 }
 
 # place a device with its channel's centre line at x and its diffusion's lower edge at y
 proc place {name kind w l x y gate_top} {
+    global diffusion_low
     set cell [device_cell $kind $w $l $gate_top]
-    box values [um $x] [um [expr {$y + $w / 2.0}]] [um $x] [um [expr {$y + $w / 2.0}]]
+    set origin [expr {$y - $diffusion_low($cell)}]
+    box values [um $x] [um $origin] [um $x] [um $origin]
     getcell $cell child 0 0
     identify $name
 }
@@ -98,30 +110,75 @@ proc drop {net channel x y {along 1}} {
     extend $net $channel $x
 }
 
-proc draw_block {width yn yp vdd_y {well_end 0}} {
+# a source strip's drop to its rail
+proc to_rail {x y rail_y} {
+    via via1 $x $y 0.26
+    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint_box metal2 [expr {$x - 0.13}] [expr {min($y, $rail_y) - 0.16}] [expr {$x + 0.13}] [expr {max($y, $rail_y) + 0.16}]
+    via via1 $x $rail_y 0.26
+}
+
+# Rows face apart (nmos gates up into channel B, pmos gates down into it, drains out to channels
+# A and C) or together (gates out to A and C, drains in to B and D between the rows, diode loads
+# tied on the spot).
+proc draw_block {width yn yp vdd_y facing {well_end 0}} {
     global devices track column spans track_width rail_height
+    set apart [expr {$facing eq "apart"}]
 
     foreach name [array names devices] {
         lassign $devices($name) kind w l row x left gate right
         set nmos [expr {$row eq "n"}]
         set y [expr {$nmos ? $yn : $yp}]
-        place $name $kind $w $l $x $y $nmos
+        set gate_top [expr {$nmos == $apart}]
+        place $name $kind $w $l $x $y $gate_top
         set offset [expr {$l / 2.0 + 0.145}]
-        set strip_end [expr {$nmos ? $y + 0.16 : $y + $w - 0.16}]
+        set low_end [expr {$y + 0.16}]
+        set high_end [expr {$y + $w - 0.16}]
+        if {$apart} {
+            set channel [expr {$nmos ? "A" : "C"}]
+            set strip_end [expr {$nmos ? $low_end : $high_end}]
+        } else {
+            set channel [expr {$nmos ? "B" : "D"}]
+            set strip_end [expr {$nmos ? $high_end : $low_end}]
+        }
         foreach {side net} [list -1 $left 1 $right] {
             set sx [expr {$x + $side * $offset}]
             if {$nmos && $net eq "vss"} {
-                paint_box metal1 [expr {$sx - 0.115}] [expr {$rail_height - 0.1}] [expr {$sx + 0.115}] [expr {$y + 0.1}]
+                if {$apart} {
+                    paint_box metal1 [expr {$sx - 0.115}] [expr {$rail_height - 0.1}] [expr {$sx + 0.115}] [expr {$y + 0.1}]
+                } else {
+                    to_rail $sx $low_end 0.3
+                }
             } elseif {!$nmos && $net eq "vdd"} {
-                paint_box metal1 [expr {$sx - 0.115}] [expr {$y + $w - 0.1}] [expr {$sx + 0.115}] [expr {$vdd_y + 0.1}]
+                if {$apart} {
+                    paint_box metal1 [expr {$sx - 0.115}] [expr {$y + $w - 0.1}] [expr {$sx + 0.115}] [expr {$vdd_y + 0.1}]
+                } else {
+                    to_rail $sx $high_end [expr {$vdd_y + 0.3}]
+                }
             } else {
-                drop $net [expr {$nmos ? "A" : "C"}] $sx $strip_end
+                drop $net $channel $sx $strip_end
             }
         }
-        if {$nmos} {
-            drop $gate Bn $x [expr {$y + $w + 0.275}] 0
+        if {!$apart && !$nmos && $gate eq $right} {
+            # diode load: the gate pad joins the drain strip over the channel's end
+            set sx [expr {$x + $offset}]
+            paint_box metal1 [expr {$sx - 0.115}] [expr {$y + $w - 0.1}] [expr {$sx + 0.115}] [expr {$y + $w + 0.435}]
+            paint_box metal1 $x [expr {$y + $w + 0.205}] [expr {$sx + 0.115}] [expr {$y + $w + 0.435}]
+        } elseif {$apart} {
+            if {$nmos} {
+                drop $gate Bn $x [expr {$y + $w + 0.275}] 0
+            } else {
+                drop $gate Bp $x [expr {$y - 0.32}] 0
+            }
         } else {
-            drop $gate Bp $x [expr {$y - 0.32}] 0
+            if {$nmos} {
+                drop $gate A $x [expr {$y - 0.275}] 0
+            } else {
+                # the pad's contact moves off the source strip's drop, over the drain's end
+                set pad [expr {$y + $w + 0.32}]
+                paint_box metal1 $x [expr {$pad - 0.115}] [expr {$x + 0.5}] [expr {$pad + 0.115}]
+                drop $gate C [expr {$x + 0.5}] $pad 0
+            }
         }
     }
 
@@ -173,54 +230,55 @@ proc draw_block {width yn yp vdd_y {well_end 0}} {
 }
 
 # Delay cell
-# Matched pairs side by side in the nmos row (tails at the ends), the loads of out_p on the
-# left half of the pmos row and those of out_n on the right. Each tap leaves on the track that
-# feeds the next cell's input gate (in_p's y for out_p), so the top cell only bridges the gap.
-set cell_width 11.8
-set cell_yn 3.8
-set cell_yp 15.6
-set cell_vdd 19.4
+# The rows face each other, so the drains meet between them: the nmos drains on channel B, the
+# loads' on D above it. The input pair sits in the middle, the cross-coupled pair on either side
+# and the tails at the ends; the loads of out_p take the left half of the pmos row and those of
+# out_n the right, so out_p and out_n share D's one track. Channel A holds the nmos gates, C
+# the loads' vbp. The output tracks are kept apart by s2 and s1 in B and by the control lines
+# in A, which cuts their coupling.
+set cell_width 10.4
+set cell_yn 5.3
+set cell_yp 15.3
+set cell_vdd 18.9
 
 proc delay_cell_plan {} {
     global devices track column
     reset_block
-    # name          kind          w   l     row x    left  gate   right
-    set devices(xm5)  {nfet_01v8     4   1     n  1.0  vss   vctrl  s2}
-    set devices(xm1)  {nfet_01v8_lvt 4   0.15  n  2.8  out_n in_p   s2}
-    set devices(xm2)  {nfet_01v8_lvt 4   0.15  n  3.8  s2    in_n   out_p}
-    set devices(xm3)  {nfet_01v8_lvt 6   0.15  n  4.8  out_p out_n  s1}
-    set devices(xm4)  {nfet_01v8_lvt 6   0.15  n  5.8  s1    out_p  out_n}
-    set devices(xm6)  {nfet_01v8     2   1     n  7.6  s1    vctrlb vss}
-    set devices(xm7a) {pfet_01v8_lvt 2   0.35  p  0.8  vdd   vbp    out_p}
-    set devices(xm8a) {pfet_01v8_lvt 1   0.35  p  2.05 vdd   out_p  out_p}
-    set devices(xm8b) {pfet_01v8_lvt 1   0.35  p  3.3  vdd   out_p  out_p}
-    set devices(xm7b) {pfet_01v8_lvt 2   0.35  p  4.55 vdd   vbp    out_p}
-    set devices(xm9a) {pfet_01v8_lvt 2   0.35  p  5.8  vdd   vbp    out_n}
-    set devices(xm10a) {pfet_01v8_lvt 1  0.35  p  7.05 vdd   out_n  out_n}
-    set devices(xm10b) {pfet_01v8_lvt 1  0.35  p  8.3  vdd   out_n  out_n}
-    set devices(xm9b) {pfet_01v8_lvt 2   0.35  p  9.55 vdd   vbp    out_n}
-    # channel A, under the nmos row
-    set track(A,s2) 1.1
-    set track(A,out_p) 1.8
-    set track(A,s1) 2.5
-    set track(A,out_n) 3.2
-    # channel B: nmos gates below, pmos gates above
-    set track(Bn,vctrl) 10.7
-    set track(Bn,in_p) 11.4
-    set track(Bn,out_p) 11.4
-    set track(Bn,in_n) 12.1
-    set track(Bn,out_n) 12.1
-    set track(Bn,vctrlb) 12.8
-    set track(Bp,out_p) 13.5
-    set track(Bp,out_n) 14.2
-    set track(Bp,vbp) 14.9
-    # channel C, over the pmos row
-    set track(C,out_p) 18.2
-    set track(C,out_n) 18.9
-    set column(out_p) 10.6
-    set column(out_n) 11.2
+    # name           kind          w   l     row x    left  gate   right
+    set devices(xm5)   {nfet_01v8     4   1     n  1.2  vss   vctrl  s2}
+    set devices(xm3)   {nfet_01v8_lvt 6   0.15  n  3.4  out_p out_n  s1}
+    set devices(xm2)   {nfet_01v8_lvt 4   0.15  n  4.4  out_p in_n   s2}
+    set devices(xm1)   {nfet_01v8_lvt 4   0.15  n  5.4  s2    in_p   out_n}
+    set devices(xm4)   {nfet_01v8_lvt 6   0.15  n  6.4  s1    out_p  out_n}
+    set devices(xm6)   {nfet_01v8     2   1     n  8.4  s1    vctrlb vss}
+    set devices(xm7a)  {pfet_01v8_lvt 2   0.35  p  0.7  vdd   vbp    out_p}
+    set devices(xm8a)  {pfet_01v8_lvt 1   0.35  p  1.95 vdd   out_p  out_p}
+    set devices(xm8b)  {pfet_01v8_lvt 1   0.35  p  3.2  vdd   out_p  out_p}
+    set devices(xm7b)  {pfet_01v8_lvt 2   0.35  p  4.45 vdd   vbp    out_p}
+    set devices(xm9a)  {pfet_01v8_lvt 2   0.35  p  5.7  vdd   vbp    out_n}
+    set devices(xm10a) {pfet_01v8_lvt 1   0.35  p  6.95 vdd   out_n  out_n}
+    set devices(xm10b) {pfet_01v8_lvt 1   0.35  p  8.2  vdd   out_n  out_n}
+    set devices(xm9b)  {pfet_01v8_lvt 2   0.35  p  9.45 vdd   vbp    out_n}
+    # channel A: the inputs from the cell before, the outputs' gate taps, the control lines
+    set track(A,in_p) 1.2
+    set track(A,out_p) 1.9
+    set track(A,vctrl) 2.6
+    set track(A,vctrlb) 3.3
+    set track(A,out_n) 4.0
+    set track(A,in_n) 4.7
+    # channel B: the nmos drains; channel D: the loads' drains
+    set track(B,out_p) 11.9
+    set track(B,s2) 12.6
+    set track(B,s1) 13.3
+    set track(B,out_n) 14.0
+    set track(D,out_p) 14.7
+    set track(D,out_n) 14.7
+    # channel C
+    set track(C,vbp) 18.3
+    # the columns line up with a load's drain
+    set column(out_p) 2.3
+    set column(out_n) 7.27
 }
-
 
 # Replica bias
 # The OTA, the replica half cell and the mirrors share the nmos row; the pmos row holds the
@@ -323,7 +381,7 @@ proc draw_replica {} {
     drop y C 48.5 $r2_high
     paint_box metal1 46.8 [expr {$r1_high - 0.2}] 47.2 [expr {$replica_vdd + 0.1}]
 
-    draw_block $replica_width $replica_yn $replica_yp $replica_vdd $replica_well_end
+    draw_block $replica_width $replica_yn $replica_yp $replica_vdd apart $replica_well_end
 
     # the follower's own well, tied to y over its source
     set x 44.6
@@ -348,15 +406,14 @@ proc pin {name layer x1 y1 x2 y2} {
 box 0 0 0 0
 load dll_delay_cell
 delay_cell_plan
-foreach net {vctrl vctrlb} {
-    extend $net Bn 0.15
-    extend $net Bn [expr {$cell_width - 0.15}]
+foreach {net channel} {vctrl A vctrlb A vbp C} {
+    extend $net $channel 0.15
+    extend $net $channel [expr {$cell_width - 0.15}]
 }
-extend vbp Bp 0.15
-extend vbp Bp [expr {$cell_width - 0.15}]
-extend in_p Bn 0.15
-extend in_n Bn 0.15
-draw_block $cell_width $cell_yn $cell_yp $cell_vdd
+foreach net {in_p in_n out_p out_n} {
+    extend $net A [expr {[string match in* $net] ? 0.15 : $cell_width - 0.15}]
+}
+draw_block $cell_width $cell_yn $cell_yp $cell_vdd together
 
 load dll_replica_bias
 draw_replica
@@ -374,27 +431,35 @@ box values [um $replica_x] 0um [um $replica_x] 0um
 getcell dll_replica_bias child 0 0
 identify xrep
 
-# taps: cell k's out_p and out_n tracks to cell k + 1's input tracks
+# taps: cell k's out_p and out_n, which end at its right edge, step over to cell k + 1's input
+# tracks on a metal 2 jog at the boundary
 set half [expr {$track_width / 2.0}]
-set yp_track 11.4
-set yn_track 12.1
+proc jog {name x from to} {
+    global half
+    via via2 $x $from 0.28
+    via via2 $x $to 0.28
+    paint_box metal2 [expr {$x - 0.15}] [expr {min($from, $to) - 0.2}] [expr {$x + 0.15}] [expr {max($from, $to) + 0.2}]
+    pin $name metal3 [expr {$x - 0.3}] [expr {$from - $half}] [expr {$x + 0.3}] [expr {$from + $half}]
+    paint_box metal3 [expr {$x - 0.3}] [expr {$to - $half}] [expr {$x + 0.3}] [expr {$to + $half}]
+}
 for {set k 1} {$k <= 16} {incr k} {
-    set x [expr {($k - 1) * $cell_width}]
-    set next [expr {$k * $cell_width + 0.2}]
-    pin t${k}_p metal3 [expr {$x + 10.6}] [expr {$yp_track - $half}] $next [expr {$yp_track + $half}]
-    pin t${k}_n metal3 [expr {$x + 11.2}] [expr {$yn_track - $half}] $next [expr {$yn_track + $half}]
+    set x [expr {$k * $cell_width}]
+    jog t${k}_p $x 1.9 1.2
+    jog t${k}_n $x 4.0 4.7
 }
 
 # inputs, control lines and rails at the line's left end
-pin in_p metal3 -1.0 [expr {$yp_track - $half}] 0.2 [expr {$yp_track + $half}]
-pin in_n metal3 -1.0 [expr {$yn_track - $half}] 0.2 [expr {$yn_track + $half}]
-pin vctrl metal3 -1.0 [expr {10.7 - $half}] 0.2 [expr {10.7 + $half}]
-pin vctrlb metal3 -1.0 [expr {12.8 - $half}] 0.2 [expr {12.8 + $half}]
+pin in_p metal3 -1.0 [expr {1.2 - $half}] 0.2 [expr {1.2 + $half}]
+pin in_n metal3 -1.0 [expr {4.7 - $half}] 0.2 [expr {4.7 + $half}]
+pin vctrl metal3 -1.0 [expr {2.6 - $half}] 0.2 [expr {2.6 + $half}]
+pin vctrlb metal3 -1.0 [expr {3.3 - $half}] 0.2 [expr {3.3 + $half}]
 pin vss metal1 -1.0 0 0.2 $rail_height
 pin vdd metal1 -1.0 $cell_vdd 0.2 [expr {$cell_vdd + $rail_height}]
 
-# vbp from the replica's track along the cells, the replica's taller vdd rail down to the cells'
-paint_box metal3 [expr {$replica_x - 0.6}] [expr {14.9 - $half}] [expr {$replica_x + 0.6}] [expr {14.9 + $half}]
+# vbp from the cells' track to the replica's column, the replica's taller vdd rail down to the
+# cells'
+paint_box metal3 [expr {$replica_x - 0.6}] [expr {18.3 - $half}] [expr {$replica_x + 0.7}] [expr {18.3 + $half}]
+via via2 [expr {$replica_x + 0.5}] 18.3 0.28
 paint_box metal1 $replica_x $cell_vdd [expr {$replica_x + 0.4}] [expr {$replica_vdd + $rail_height}]
 pin ib metal2 [expr {$replica_x + 1.95}] 0.95 [expr {$replica_x + 2.25}] 1.6
 
