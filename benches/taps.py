@@ -24,13 +24,12 @@ STOP = 13e-9                  # room for 16 cells of 0.5 ns after the read edge,
 PROBE_DRAIN = 0.5             # V on the tail copies that read I1 and I2
 TAPS = range(1, 17)
 
-# Every tap drives one input pair of the mux's first level, as in the core, and the core's
-# 10 fF wire estimate to the mux. sel0 = 1 steers the leaves' current into the even taps'
-# pairs, as for tap 16.
+# Every tap drives one input pair of the mux's first level, as in the core. The core's 10 fF
+# wire estimate on each tap is left out: it stands for the wiring that the extracted line now
+# carries. sel0 = 1 steers the leaves' current into the even taps' pairs, as for tap 16.
 LOADS = "".join(
     f"xleaf{j} t{2 * j - 1}_p t{2 * j - 1}_n t{2 * j}_p t{2 * j}_n sel selb mux_vt "
-    f"leaf{j}_p leaf{j}_n vdd 0 dll_mux16_m2\n" for j in range(1, 9)) + "".join(
-    f"cw_t{k}_p t{k}_p 0 10f\ncw_t{k}_n t{k}_n 0 10f\n" for k in TAPS)
+    f"leaf{j}_p leaf{j}_n vdd 0 dll_mux16_m2\n" for j in range(1, 9))
 
 
 def points(short, long):
@@ -58,11 +57,12 @@ def circuit(c, hold, clocked=True):
                f"vsrc_p src_p 0 {high:.4f}\nvsrc_n src_n 0 {low:.4f}\n")
             + "xrs_p src_p in_p 0 sky130_fd_pr__res_high_po w=1 l=5\n"
             + "xrs_n src_n in_n 0 sky130_fd_pr__res_high_po w=1 l=5\n"
-            # control: the buffer as in the core, its wire estimates, the replica on its ib_rep
+            # control: the buffer as in the core with the core's 15 fF wire estimate on each
+            # control line, the replica on its ib_rep
             + f"vcm vcm 0 {VCM}\n" + hold
             + f"ibuf vdd ib_buf dc {IB:.6g}\n"
             + "xbuf vcp_p vcp_n ib_buf vctrl vctrlb ib_rep vdd 0 dll_vctrl_buf\n"
-            + "cw_vctrl vctrl 0 55f\ncw_vctrlb vctrlb 0 55f\n"
+            + "cw_vctrl vctrl 0 15f\ncw_vctrlb vctrlb 0 15f\n"
             + f"xline in_p in_n {taps} vctrl vctrlb ib_rep vdd 0 dll_line\n"
             # copies of a cell's tails read I1 and I2
             + f"vprobe probe 0 {PROBE_DRAIN}\n"
@@ -182,25 +182,34 @@ def main():
     # the span's points from the short end, then vd = 0 for td_c
     vds = points(short, long) + [0.0]
     _, cpu = deck.run(c, "taps", taps_deck(c, vds))
+    figure("cpu_minutes", (cpu_span + cpu) / 60)
 
-    delays, swings = [], []
+    # every point is read; a point whose edge is lost on the way has no swing, and the bench
+    # fails after noting them all
+    delays, swings, lost = {}, {}, []
     for i, vd_i in enumerate(vds):
-        delay, swing = read_point(measure.read_wrdata(os.path.join(c.dir, f"taps_{i}.txt")), period)
         share = tail_share(os.path.join(c.dir, f"taps_{i}_tails.txt"))
-        delays.append(delay)
-        swings.append(swing)
-        note(f"vd {vd_i:+.3f} V, I1 {share:.3f} Ibias: cell delay {delay * 1e12:.1f} ps, "
-             f"tap 16 swing {swing:.3f} V")
+        try:
+            delays[i], swings[i] = read_point(
+                measure.read_wrdata(os.path.join(c.dir, f"taps_{i}.txt")), period)
+        except MeasureError as error:
+            lost.append(f"vd {vd_i:+.3f} V")
+            note(f"vd {vd_i:+.3f} V, I1 {share:.3f} Ibias: {error}")
+            continue
+        note(f"vd {vd_i:+.3f} V, I1 {share:.3f} Ibias: cell delay {delays[i] * 1e12:.1f} ps, "
+             f"tap 16 swing {swings[i]:.3f} V")
 
-    span_swings = swings[:POINTS]
-    figure("swing_min_v", min(span_swings))
-    figure("swing_max_v", max(span_swings))
-    figure("td_c_ps", delays[POINTS] * 1e12)
-    figure("td_short_ps", delays[0] * 1e12)
-    figure("td_long_ps", delays[POINTS - 1] * 1e12)
     figure("span_vd_short", short)
     figure("span_vd_long", long)
-    figure("cpu_minutes", (cpu_span + cpu) / 60)
+    if POINTS in delays:
+        figure("td_c_ps", delays[POINTS] * 1e12)
+    if lost:
+        raise MeasureError(f"the line lost its pulse at {len(lost)} of {POINTS + 1} points "
+                           f"({', '.join(lost)}): no least swing over the span")
+    figure("swing_min_v", min(swings[i] for i in range(POINTS)))
+    figure("swing_max_v", max(swings[i] for i in range(POINTS)))
+    figure("td_short_ps", delays[0] * 1e12)
+    figure("td_long_ps", delays[POINTS - 1] * 1e12)
 
 
 if __name__ == "__main__":

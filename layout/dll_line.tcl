@@ -237,9 +237,9 @@ proc draw_block {width yn yp vdd_y facing {well_end 0}} {
 # the loads' vbp. The output tracks are kept apart by s2 and s1 in B and by the control lines
 # in A, which cuts their coupling.
 set cell_width 10.4
-set cell_yn 5.3
-set cell_yp 15.3
-set cell_vdd 18.9
+set cell_yn 5.7
+set cell_yp 16.0
+set cell_vdd 19.6
 
 proc delay_cell_plan {} {
     global devices track column
@@ -250,7 +250,7 @@ proc delay_cell_plan {} {
     set devices(xm2)   {nfet_01v8_lvt 4   0.15  n  4.4  out_p in_n   s2}
     set devices(xm1)   {nfet_01v8_lvt 4   0.15  n  5.4  s2    in_p   out_n}
     set devices(xm4)   {nfet_01v8_lvt 6   0.15  n  6.4  s1    out_p  out_n}
-    set devices(xm6)   {nfet_01v8     2   1     n  8.4  s1    vctrlb vss}
+    set devices(xm6)   {nfet_01v8     2   1     n  8.6  s1    vctrlb vss}
     set devices(xm7a)  {pfet_01v8_lvt 2   0.35  p  0.7  vdd   vbp    out_p}
     set devices(xm8a)  {pfet_01v8_lvt 1   0.35  p  1.95 vdd   out_p  out_p}
     set devices(xm8b)  {pfet_01v8_lvt 1   0.35  p  3.2  vdd   out_p  out_p}
@@ -259,25 +259,26 @@ proc delay_cell_plan {} {
     set devices(xm10a) {pfet_01v8_lvt 1   0.35  p  6.95 vdd   out_n  out_n}
     set devices(xm10b) {pfet_01v8_lvt 1   0.35  p  8.2  vdd   out_n  out_n}
     set devices(xm9b)  {pfet_01v8_lvt 2   0.35  p  9.45 vdd   vbp    out_n}
-    # channel A: the inputs from the cell before, the outputs' gate taps, the control lines
+    # channel A: the inputs from the cell before, the outputs' gate taps, the control lines;
+    # the output tracks keep a wider gap to their neighbours
     set track(A,in_p) 1.2
-    set track(A,out_p) 1.9
-    set track(A,vctrl) 2.6
-    set track(A,vctrlb) 3.3
-    set track(A,out_n) 4.0
-    set track(A,in_n) 4.7
+    set track(A,out_p) 2.0
+    set track(A,vctrl) 2.8
+    set track(A,vctrlb) 3.5
+    set track(A,out_n) 4.3
+    set track(A,in_n) 5.1
     # channel B: the nmos drains; channel D: the loads' drains
-    set track(B,out_p) 11.9
-    set track(B,s2) 12.6
-    set track(B,s1) 13.3
-    set track(B,out_n) 14.0
-    set track(D,out_p) 14.7
-    set track(D,out_n) 14.7
+    set track(B,out_p) 12.3
+    set track(B,s2) 13.1
+    set track(B,s1) 13.8
+    set track(B,out_n) 14.6
+    set track(D,out_p) 15.4
+    set track(D,out_n) 15.4
     # channel C
-    set track(C,vbp) 18.3
-    # the columns line up with a load's drain
-    set column(out_p) 2.3
-    set column(out_n) 7.27
+    set track(C,vbp) 19.0
+    # the columns run midway between the tails' and the pairs' drains, over a load's drain
+    set column(out_p) 2.5
+    set column(out_n) 7.29
 }
 
 # Replica bias
@@ -432,7 +433,8 @@ getcell dll_replica_bias child 0 0
 identify xrep
 
 # taps: cell k's out_p and out_n, which end at its right edge, step over to cell k + 1's input
-# tracks on a metal 2 jog at the boundary
+# tracks on a metal 2 jog at the boundary (the cell's plan gives the tracks again)
+delay_cell_plan
 set half [expr {$track_width / 2.0}]
 proc jog {name x from to} {
     global half
@@ -444,22 +446,23 @@ proc jog {name x from to} {
 }
 for {set k 1} {$k <= 16} {incr k} {
     set x [expr {$k * $cell_width}]
-    jog t${k}_p $x 1.9 1.2
-    jog t${k}_n $x 4.0 4.7
+    jog t${k}_p $x $track(A,out_p) $track(A,in_p)
+    jog t${k}_n $x $track(A,out_n) $track(A,in_n)
 }
 
 # inputs, control lines and rails at the line's left end
-pin in_p metal3 -1.0 [expr {1.2 - $half}] 0.2 [expr {1.2 + $half}]
-pin in_n metal3 -1.0 [expr {4.7 - $half}] 0.2 [expr {4.7 + $half}]
-pin vctrl metal3 -1.0 [expr {2.6 - $half}] 0.2 [expr {2.6 + $half}]
-pin vctrlb metal3 -1.0 [expr {3.3 - $half}] 0.2 [expr {3.3 + $half}]
+foreach net {in_p in_n vctrl vctrlb} {
+    set y $track(A,$net)
+    pin $net metal3 -1.0 [expr {$y - $half}] 0.2 [expr {$y + $half}]
+}
 pin vss metal1 -1.0 0 0.2 $rail_height
 pin vdd metal1 -1.0 $cell_vdd 0.2 [expr {$cell_vdd + $rail_height}]
 
 # vbp from the cells' track to the replica's column, the replica's taller vdd rail down to the
 # cells'
-paint_box metal3 [expr {$replica_x - 0.6}] [expr {18.3 - $half}] [expr {$replica_x + 0.7}] [expr {18.3 + $half}]
-via via2 [expr {$replica_x + 0.5}] 18.3 0.28
+set y $track(C,vbp)
+paint_box metal3 [expr {$replica_x - 0.6}] [expr {$y - $half}] [expr {$replica_x + 0.7}] [expr {$y + $half}]
+via via2 [expr {$replica_x + 0.5}] $y 0.28
 paint_box metal1 $replica_x $cell_vdd [expr {$replica_x + 0.4}] [expr {$replica_vdd + $rail_height}]
 pin ib metal2 [expr {$replica_x + 1.95}] 0.95 [expr {$replica_x + 2.25}] 1.6
 

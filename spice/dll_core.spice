@@ -34,9 +34,9 @@ cw_vctrl vctrl vss 15f
 cw_vctrlb vctrlb vss 15f
 cw_up up vss 5f
 cw_dn dn vss 5f
-* the line's wiring, which its schematic no longer carries: 10 fF a tap (about 100 um of metal 2
-* to the mux) and 40 fF on each control line along the 17 cells. They stand for the undrawn
-* wiring until the extracted line goes into the loop.
+* the line's wiring, which its schematic no longer carries: 10 fF a tap (about 100 um of metal 2)
+* and 40 fF on each control line along the 17 cells. They stand for the undrawn wiring until the
+* extracted line goes into the loop.
 cw_t1_p t1_p vss 10f
 cw_t1_n t1_n vss 10f
 cw_t2_p t2_p vss 10f
