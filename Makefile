@@ -5,6 +5,7 @@
 #   make line    the delay-line bench at the typical corner, both temperature ends, and
 #                doc/plots/tuning_tt.png
 #   make layout  the delay line's GDS from layout/dll_line.tcl (Magic, batch), for signoff/line.toml
+#   make layout-plot  doc/plots/line_layout.png from that GDS (KLayout's Python module)
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
 #   make lock-corners  loop400 at every corner, outside CI (sweeps/lock.toml)
 #   make long-rows     spe, jitter, compare and tworun400 at their corners, outside CI
@@ -17,7 +18,7 @@ CONFIG  := signoff/impasta.toml
 SIMDIR  := build/signoff/impasta.sim.loop400/spec/loop400/tt
 LINEDIR := build/signoff/impasta.sim.line/spec/line
 
-.PHONY: all logic loop line layout test pytest signoff lock-corners long-rows pending clean
+.PHONY: all logic loop line layout layout-plot test pytest signoff lock-corners long-rows pending clean
 
 all: logic
 
@@ -40,6 +41,9 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/dll_line.tcl dll_line.gds </dev/null
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/dll_line.gds -o doc/plots/line_layout.png --width 1400
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,9 +1,10 @@
 # Delay line (`dll_line`) and its bench
 
 The line is 16 differential delay cells in series, a 17th cell as the dummy load of tap 16,
-and a replica bias that holds the cells' swing. It is a schematic with estimated wire
-capacitors (10 fF a tap net, 40 fF on vctrl, vctrlb and vbp) until it is drawn, and every
-device carries its junction areas and perimeters. The control buffer that feeds it
+and a replica bias that holds the cells' swing. Every device carries its junction areas and
+perimeters. The line is drawn (see Layout below); until the extracted line goes into the loop,
+`spice/dll_core.spice` carries the estimated wire capacitors on the line's ports (10 fF a tap,
+40 fF on vctrl and vctrlb). The control buffer that feeds it
 (`dll_vctrl_buf`, doc/blocks/vctrl_buf.md) has its own page; its span is measured again here
 because the line's rows are read over it.
 
@@ -156,6 +157,101 @@ swing reference and the replica trim (doc/notes/line-swing-temperature.md) raise
 0.377-0.446 V at ff, 125 C and 0.353-0.390 V at ss, -40 C, where the long end still misses
 0.36 V by 7 mV.
 
+## Layout
+
+The line is drawn in Magic by `layout/dll_line.tcl` from the kit's device generators, one
+device a generated cell, with no router. The script draws one delay cell, steps it 17 times (16
+line cells and the dummy), places the replica bias at the right end, and wires the taps, rails
+and control lines in the top cell, where every port is labelled on metal. `make layout` writes
+`build/layout/dll_line.gds`; `make layout-plot` draws `doc/plots/line_layout.png` from it.
+Device lengths are the schematic's. Every device is a single finger, so the drawn junction
+areas equal the schematic's 0.29 W; the m = 2 loads and the 16 um devices of the swing
+reference are drawn as separate devices, which LVS merges.
+
+![line layout](../plots/line_layout.png)
+
+Each block has one plan, bottom to top: the vss rail over a substrate tap, channel A, the nmos
+row, channels B and D, the pmos row, channel C and the vdd rail over an n-tap. Device contacts
+are vertical metal 1, channel tracks horizontal metal 3, and each drop from a device to its
+track metal 2. A net found in two channels has one metal 2 column.
+
+| part | size (um) | plan |
+|---|---|---|
+| delay cell | 10.4 x 20.5 | tails at the row's ends, the cross-coupled pair either side of the input pair; gates down to A, nmos drains up to B, the loads' drains down to D, vbp up to C; out_p's loads on the left half, out_n's on the right |
+| replica bias | 49.7 x 29.1 | rows facing apart (gates into B, drains out to A and C); the follower XPF in a well of its own tied to y, 1.3 um from the main well; R1 and R2 upright at the right end |
+| line | 227.5 x 29.1 | 17 cells at a 10.4 um pitch, the replica at 176.8 um |
+
+Each cell's out_p and out_n leave at its right edge on channel A and step on a metal 2 jog at
+the boundary to the next cell's in_p and in_n tracks; the jogs are drawn in the top cell and
+carry the tap labels. The output tracks are kept apart by s1, s2 and the control lines, so
+t_p and t_n couple by 0.7 fF. vbp runs along channel C of every cell into the replica's
+column; the replica's vdd rail is taller and steps down to the cells' with a metal 1 strap.
+Substrate taps run under the vss rail and n-taps under the vdd rail along the whole line, so
+no device is more than 12 um from a tap. The generators' guard rings are not used: a ring
+around each device would double the cell's width and the outputs' wire length.
+
+Moving to the drawn line changed the schematic in one way. Its estimated wire capacitors were
+ideal elements, which LVS refuses, so the taps', vctrl's and vctrlb's went to
+`spice/dll_core.spice` on the same nets with the same values, and every loop bench simulates
+the same circuit on those nets. The estimates on the line's inner nets cannot move there: 40 fF
+on vbp and 10 fF on each of the dummy's outputs (d_p, d_n) are dropped. vbp is a bias line
+held by the replica's OTA, loaded by 68 load gates; the dummy's outputs drive nothing. The taps
+bench's deck at tt, 125 C, run by hand on the schematic with 10 fF on each tap, with and without
+the three (ngspice, branch layout4, 2026-12-21, about 1 CPU minute each), moved the cell delay
+by 0.4 ps and tap 16's swing by 0.9 mV at most over the span.
+
+Sign-off of the block (`signoff run signoff/line.toml -j 2`, branch layout4, 2026-12-21):
+
+| check or figure | result |
+|---|---|
+| DRC (the kit's KLayout deck and Magic's full rules) | 0 errors |
+| LVS (netgen) | match |
+| `dll_line.area_um2` | 6625.9 um2 |
+| `dll_line.wiring_fF` (all nets) | 806.9 fF |
+| wiring on one tap (t8_p), on s1 and s2 of one cell | 12.7 fF, 6.7 fF, 4.5 fF |
+| wiring on vbp, vctrl, vctrlb | 82 fF, 61 fF, 55 fF |
+| layout fault (replica sink drawn at 5 um) | caught by LVS |
+| CPU time of the whole run | 11.0 minutes (9.6 wall on the loaded machine), of which 10.4 in the six taps runs |
+
+### The taps bench (`benches/taps.py`)
+
+The bench holds the extracted line alone. A CML source (vdd and vdd - 0.4 V, 100 ps edges)
+drives it through the receiver's load resistance (high-resistance poly, w = 1, l = 5 um). Each
+tap drives one input pair of the mux's first level (the mux's own `dll_mux16_m2`, sel0 = 1), as
+in the core. The core's 10 fF tap estimates are left out, since they stand for the wiring that
+the extracted line now carries. The control buffer (`dll_vctrl_buf`) drives vctrl and vctrlb as
+in the core, with 20 uA into its ib and the pump's outputs held at 0.8 V +- vd/2. The pump's
+common mode is fixed because I1 moves by less than 0.1 of its vd response with it. A slow vd
+ramp gives the span's ends (`benches/span.py`), and one ngspice run holds a transient at
+500 MHz at each of eleven points from the short end to the long end, then one at vd = 0.
+
+The source's second rising edge is followed down the line as in the line bench. The bench
+reads the cell delay as tap 1 to tap 16 over 15, and tap 16's swing over the period after its
+edge, the least of t16_p and t16_n. A point where the edge comes half a period or more after the
+tap before it has lost its pulse; the bench notes every point and then fails without a least
+swing. `td_c_ps` is read at vd = 0.
+
+Results, extracted (`signoff run signoff/line.toml -j 2`, branch layout4, 2026-12-21, the same run):
+
+| pair | span ends, vd (V) | td_c (ps) | cell delay, short / long end (ps) | tap 16 swing, least (V) | below 0.36 V from | CPU (min) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt, -40 C | +0.391 / -0.267 | 198.0 | 121.3 / lost | lost at 100 % (0.295 at 90 %) | 90 % | 2.08 |
+| tt, 125 C | +0.509 / -0.352 | 219.8 | 140.5 / 337.1 | 0.362 | | 1.74 |
+| ss, -40 C | +0.483 / -0.387 | 191.8 | 119.9 / 311.5 | 0.299 | 80 % | 1.86 |
+| ss, 125 C | +0.532 / -0.359 | 224.3 | 143.2 / 338.2 | 0.343 | 100 % | 1.68 |
+| ff, -40 C | +0.359 / -0.252 | 198.8 | 120.7 / lost | lost at 100 % (0.319 at 90 %) | 90 % | 1.65 |
+| ff, 125 C | +0.505 / -0.349 | 213.0 | 136.1 / 329.4 | 0.374 | | 1.43 |
+
+The largest swing is 0.406-0.465 V, near 20-40 % of the span. Span positions are in vd from the
+short end, as in the line bench; I1 at the long end is 0.513-0.531 Ibias.
+
+The same bench on the schematic line (`signoff sim signoff/line.toml taps --corner C
+--schematic`, branch layout4, 2026-12-21), which now has no wire capacitance at all, reads a
+least swing of 0.408-0.458 V and td_c of 143.6-171.0 ps at the six pairs. With the core's 10 fF
+added on each tap (an earlier form of the bench, tt only) it read td_c 198.4 ps and 0.341 V at
+tt, -40 C, and 219.1 ps and 0.378 V at tt, 125 C. The extracted line's td_c is within
+1 % of that estimate, but its long end swings less (doc/notes/layout-extracted-long-end.md).
+
 ## Open
 
 - The window and the line must be read together on the merged circuits at every corner and
@@ -175,3 +271,8 @@ swing reference and the replica trim (doc/notes/line-swing-temperature.md) raise
   hazard for the buffer's page.
 - Pairs at minimum length: noise and mismatch not yet checked against sigma(td) <= 0.7 ps per
   cell.
+- The extracted line misses line_swing (0.36 V) over the last 10-20 % of the span at four of
+  the six pairs and loses its pulse at the long end at tt, -40 C and ff, -40 C
+  (doc/notes/layout-extracted-long-end.md). Three layouts were tried.
+- The extracted line is not yet in the loop: `signoff/impasta.toml` has no layout key, and the
+  loop benches simulate the schematic with the estimates in `spice/dll_core.spice`.
