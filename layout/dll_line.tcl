@@ -1,11 +1,11 @@
 # Magic script of the delay line: 17 delay cells and the replica bias, from the kit's generators
 
 # Every block has the same plan, bottom to top: the vss rail on a substrate tap, channel A, the
-# nmos row (gates on top), channel B, the pmos row (gates below), channel C and the vdd rail on
-# an n-tap. Device contacts are vertical metal 1 strips, every channel track is a horizontal
-# metal 3 line and each drop from a device to its track is metal 2. A net found in more than
-# one channel has a metal 2 column at the block's edge. Sources on vss or vdd run straight to
-# their rail in metal 1, the only metal 1 that leaves a device.
+# nmos row, the channels between the rows, the pmos row, channel C and the vdd rail on an
+# n-tap. Device contacts are vertical metal 1 strips, every channel track is a horizontal
+# metal 3 line and each drop from a device to its track or rail is metal 2. A net found in
+# more than one channel has one metal 2 column. The script places the kit's generated devices
+# and draws only wires, taps and labels itself.
 
 set out [lindex $argv end]
 if {$out eq "" || ![string match *.gds $out]} {
@@ -26,8 +26,7 @@ proc via {layer x y {size 0.30}} {
     paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# channel and rail constants
-set pitch 0.7
+# wire and rail sizes
 set track_width 0.34
 set drop_width 0.26
 set rail_height 0.6
@@ -47,6 +46,7 @@ proc device_cell {kind w l gate_top} {
         box values -100um -100um 100um 100um
         select clear
         select area "ndiff,pdiff,ndiffc,pdiffc,nmos,pmos,nmoslvt,pmoslvt"
+        # select bbox answers in Magic's internal units of 5 nm
         set diffusion_low($cell) [expr {[lindex [select bbox] 1] * 0.005}]
         select clear
         popstack
@@ -68,9 +68,8 @@ proc place {name kind w l x y gate_top} {
 # Block plan
 # A block is described by the global arrays below, then drawn by draw_block:
 #   devices  name -> {kind w l row x left gate right}, row n or p
-#   track    channel,net -> y of its metal 3 line (channel A, B or C)
+#   track    channel,net -> y of its metal 3 line
 #   column   net -> x of its metal 2 column
-#   rail     name -> x extent to draw the rails and wells over
 proc reset_block {} {
     global devices track column spans
     array unset devices
@@ -405,7 +404,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Build
 box 0 0 0 0
-load dll_delay_cell
+load dll_delay_cell -silent
 delay_cell_plan
 foreach {net channel} {vctrl A vctrlb A vbp C} {
     extend $net $channel 0.15
@@ -416,11 +415,11 @@ foreach net {in_p in_n out_p out_n} {
 }
 draw_block $cell_width $cell_yn $cell_yp $cell_vdd together
 
-load dll_replica_bias
+load dll_replica_bias -silent
 draw_replica
 
 # Top cell: 16 line cells and the dummy in a row, the replica bias at the right end
-load dll_line
+load dll_line -silent
 for {set k 1} {$k <= 17} {incr k} {
     set x [expr {($k - 1) * $cell_width}]
     box values [um $x] 0um [um $x] 0um

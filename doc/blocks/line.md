@@ -163,7 +163,8 @@ The line is drawn in Magic by `layout/dll_line.tcl` from the kit's device genera
 device a generated cell, with no router. The script draws one delay cell, steps it 17 times (16
 line cells and the dummy), places the replica bias at the right end, and wires the taps, rails
 and control lines in the top cell, where every port is labelled on metal. `make layout` writes
-`build/layout/dll_line.gds`; `make layout-plot` draws `doc/plots/line_layout.png` from it.
+`build/layout/dll_line.gds`, which CI must build before `signoff run signoff/line.toml`;
+`make layout-plot` draws `doc/plots/line_layout.png` from it.
 Device lengths are the schematic's. Every device is a single finger, so the drawn junction
 areas equal the schematic's 0.29 W; the m = 2 loads and the 16 um devices of the swing
 reference are drawn as separate devices, which LVS merges.
@@ -191,7 +192,7 @@ no device is more than 12 um from a tap. The generators' guard rings are not use
 around each device would double the cell's width and the outputs' wire length.
 
 Moving to the drawn line changed the schematic in one way. Its estimated wire capacitors were
-ideal elements, which LVS refuses, so the taps', vctrl's and vctrlb's went to
+ideal elements, which LVS refuses, so those on the taps, vctrl and vctrlb moved to
 `spice/dll_core.spice` on the same nets with the same values, and every loop bench simulates
 the same circuit on those nets. The estimates on the line's inner nets cannot move there: 40 fF
 on vbp and 10 fF on each of the dummy's outputs (d_p, d_n) are dropped. vbp is a bias line
@@ -211,7 +212,7 @@ Sign-off of the block (`signoff run signoff/line.toml -j 2`, branch layout4, 202
 | wiring on one tap (t8_p), on s1 and s2 of one cell | 12.7 fF, 6.7 fF, 4.5 fF |
 | wiring on vbp, vctrl, vctrlb | 82 fF, 61 fF, 55 fF |
 | layout fault (replica sink drawn at 5 um) | caught by LVS |
-| CPU time of the whole run | 11.0 minutes (9.6 wall on the loaded machine), of which 10.4 in the six taps runs |
+| CPU time of the whole run | 7.4 minutes (5.2 wall), of which 6.9 in the six taps runs; 11.0 (9.6 wall) in an earlier run on the loaded machine |
 
 ### The taps bench (`benches/taps.py`)
 
@@ -235,12 +236,12 @@ Results, extracted (`signoff run signoff/line.toml -j 2`, branch layout4, 2026-1
 
 | pair | span ends, vd (V) | td_c (ps) | cell delay, short / long end (ps) | tap 16 swing, least (V) | below 0.36 V from | CPU (min) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt, -40 C | +0.391 / -0.267 | 198.0 | 121.3 / lost | lost at 100 % (0.295 at 90 %) | 90 % | 2.08 |
-| tt, 125 C | +0.509 / -0.352 | 219.8 | 140.5 / 337.1 | 0.362 | | 1.74 |
-| ss, -40 C | +0.483 / -0.387 | 191.8 | 119.9 / 311.5 | 0.299 | 80 % | 1.86 |
-| ss, 125 C | +0.532 / -0.359 | 224.3 | 143.2 / 338.2 | 0.343 | 100 % | 1.68 |
-| ff, -40 C | +0.359 / -0.252 | 198.8 | 120.7 / lost | lost at 100 % (0.319 at 90 %) | 90 % | 1.65 |
-| ff, 125 C | +0.505 / -0.349 | 213.0 | 136.1 / 329.4 | 0.374 | | 1.43 |
+| tt, -40 C | +0.391 / -0.267 | 198.0 | 121.3 / lost | lost at 100 % (0.295 at 90 %) | 90 % | 1.24 |
+| tt, 125 C | +0.509 / -0.352 | 219.8 | 140.5 / 337.1 | 0.362 | | 1.10 |
+| ss, -40 C | +0.483 / -0.387 | 191.8 | 119.9 / 311.5 | 0.299 | 80 % | 1.12 |
+| ss, 125 C | +0.532 / -0.359 | 224.3 | 143.2 / 338.2 | 0.343 | 100 % | 1.05 |
+| ff, -40 C | +0.359 / -0.252 | 198.8 | 120.7 / lost | lost at 100 % (0.319 at 90 %) | 90 % | 1.26 |
+| ff, 125 C | +0.505 / -0.349 | 213.0 | 136.1 / 329.4 | 0.374 | | 1.17 |
 
 The largest swing is 0.406-0.465 V, near 20-40 % of the span. Span positions are in vd from the
 short end, as in the line bench; I1 at the long end is 0.513-0.531 Ibias.
