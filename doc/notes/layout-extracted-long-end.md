@@ -34,8 +34,19 @@ whole configuration, branch layout4, 2026-12-21):
    0.362 V (tt, 125 C), 0.343 V (ss, 125 C), 0.299 V (ss, -40 C), 0.374 V (ff, 125 C); pulse lost
    at the long end at tt, -40 C and ff, -40 C (0.295 and 0.319 V at 90 % of the span). This is
    the layout signed off; its figures are in the block page.
+4. The pairs' gates taken up into channel B beside their drains, so that no output needs
+   channel A or a column through the nmos row: 11.0 fF on t_p and 12.9 fF on t_n, because
+   the input gates' drops now ran beside the output columns (1.7 fF from t7_n to t8_p), and a
+   well notch at the replica failed DRC. Not kept.
+
+A hand run of the taps deck on the schematic at ss, -40 C with 13 fF added on each tap alone
+read 0.309 V at the long end (the extracted line 0.299 V), and with the extracted s1 and s2
+capacitance alone 0.421 V (the bare schematic 0.408 V): the taps' wiring is what costs the
+swing, about 7.6 mV for each fF there.
 
 **Fix.** Not found in the layout: what is left is mostly the length of metal that each output
-needs to reach both rows, its cross-coupled gate and the next cell. The long end of the span
-needs either less capacitance on the outputs than any drawing of this cell gives, or a clamp
-of I1 a little lower (about 0.47 Ibias instead of 0.53) in the control buffer.
+needs to reach both rows, its cross-coupled gate and the next cell, about 30 um. Meeting
+0.36 V at ss, -40 C needs about 6 fF on each tap. The long end of the span
+needs either less capacitance on the outputs than these four drawings gave, or a lower clamp of
+I1 in the control buffer: tap 16 keeps 0.36 V at every pair up to about 0.45 Ibias (0.372 V at
+0.434 Ibias, 0.353 V at 0.474 Ibias at ss, -40 C), where the span now ends at 0.51-0.53 Ibias.
