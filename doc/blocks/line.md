@@ -274,6 +274,7 @@ tt, -40 C, and 219.1 ps and 0.378 V at tt, 125 C. The extracted line's td_c is w
   cell.
 - The extracted line misses line_swing (0.36 V) over the last 10-20 % of the span at four of
   the six pairs and loses its pulse at the long end at tt, -40 C and ff, -40 C
-  (doc/notes/layout-extracted-long-end.md). Three layouts were tried.
+  (doc/notes/layout-extracted-long-end.md). Four layouts were tried; a clamp of I1 near
+  0.45 Ibias in the control buffer would keep 0.36 V at every pair.
 - The extracted line is not yet in the loop: `signoff/impasta.toml` has no layout key, and the
   loop benches simulate the schematic with the estimates in `spice/dll_core.spice`.
