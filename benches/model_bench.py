@@ -2,6 +2,7 @@
 """model: the phase-domain model at one corner, fitted to block benches run here."""
 
 import json
+import math
 import os
 import sys
 
@@ -29,6 +30,9 @@ PUMP_ARMING = 3
 TWIN_CURRENT = 40e-6
 WINDOW_RATIO = 1.375      # W / td_c: the middle of the window's budget, 1.25..1.5
 STEPS = 100
+# The compare bench reads its taps deck at T/50, where the line bench found the delays within
+# 2 ps of T/100's, to keep its run under 30 CPU minutes
+COMPARE_TAPS_STEPS = 50
 # Each step of vd in the taps deck is a ramp, the control buffer's settling and one edge
 # followed through the line's longest path. The buffer settles with a time constant of about
 # 2.6 ns at tt, and a point read on the next ext_clk edges was still 100 ps off in D_16.
@@ -95,7 +99,7 @@ def nodeset(out):
 # ---------------------------------------------------------------------------------------------
 # Deck 1: delay against vd
 
-def taps_deck(c, initial):
+def taps_deck(c, initial, steps=STEPS):
     T = 1 / F_TAPS
     saved = ["ext_clk", "int_clk"] + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
     parts = segments()
@@ -117,7 +121,7 @@ def taps_deck(c, initial):
             + f"vhold_p xcore.vcp_p xcore.vcm {source}\n"
             + f"vhold_n xcore.vcm xcore.vcp_n {source}\n"
             + initial
-            + control(f"tran 2p {stop:.6g} 0 {T / STEPS:.6g}\n"
+            + control(f"tran 2p {stop:.6g} 0 {T / steps:.6g}\n"
                       "wrdata taps.txt " + " ".join(f"v({n})" for n in saved)
                       + " v(xcore.vcp_p) v(xcore.vcp_n)\n", NEWTON_OPTIONS))
 
@@ -298,14 +302,19 @@ def report(c, dll, cap):
 F_COMPARE = 400e6
 F_STEP = 416e6
 PHASE_STEP = 100e-12
-SETTLE_CYCLES = 48
-SETTLE_WINDOW = 16
-RESPONSE_CYCLES = 40
+PHASE_CYCLES = 50
+FREQUENCY_CYCLES = 40
+COMPARE_STEPS = 50
 EDGE = 50e-12
 ALIGN = 5e-12
-# The closed loop is read to a tenth of its 100 ps step, so the charge tolerance of the lock
-# runs serves, at half the timepoints (doc/notes/sim-budget.md)
-COMPARE_OPTIONS = deck.OPTIONS + ".options chgtol=1e-13\n"
+# The settling test runs every 8 cycles, and a loop still unsettled after 160 stops the bench,
+# which at ff is already the whole 30 CPU minutes of a run.
+CHECK_CYCLES = 8
+SETTLE_LIMIT = 160
+# The started-in-lock benches' tolerances, without the lock runs' chgtol of 1e-13. That one
+# damps the pump's common-mode loop, moved the edges 5 ps in 25 cycles at ff and saved no
+# time there (doc/notes/compare-settling.md).
+COMPARE_OPTIONS = inlock.OFFSET_OPTIONS
 
 
 def split_core():
@@ -326,46 +335,56 @@ def split_core():
             .replace(pd, "\nxpd pd_ref int_clk ").replace(end, ".ends dll_core_pd_ref"))
 
 
-def pwl_clock(name, c, rises, period_after):
-    """A source with 50 ps edges rising at `rises`, high half of each cycle, into node
-    `name`_src; the bench's two kit inverters carry it to `name`."""
-    points = ["0 0"]
-    for i, t in enumerate(rises):
-        width = (rises[i + 1] - t if i + 1 < len(rises) else period_after) / 2
-        points += [f"{t:.6g} 0", f"{t + EDGE:.6g} {c.vdd:.4f}",
-                   f"{t + width:.6g} {c.vdd:.4f}", f"{t + width + EDGE:.6g} 0"]
-    return (f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")\n"
+def pulse(vdd, delay, period):
+    """The parameters of a clock source with 50 ps edges, high half of each cycle, first rising
+    at `delay`."""
+    return f"0 {vdd:.4f} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g}"
+
+
+def clock(name, vdd, delay, period):
+    """A source into node `name`_src and the bench's two kit inverters from there to `name`."""
+    return (f"v{name} {name}_src 0 pulse({pulse(vdd, delay, period)})\n"
             + deck.driven(name, f"{name}_src"))
 
 
-def compare_edges(m):
+def retime(name, vdd, delay, period):
+    """The ngspice command that gives clock `name` a new first edge and period."""
+    return f"alter @v{name}[pulse] = [ {pulse(vdd, delay, period)} ]"
+
+
+def compare_edges(m, settle_cycles):
     """The sources' rising edges for ext_clk and pd_ref, and the indices of the first edge
     with the PD on, of the phase step and of the frequency step: pd_en low for m + 2 cycles,
     the loop settling, then the phase step on pd_ref alone, then 400 -> 416 MHz on both."""
     T, T2 = 1 / F_COMPARE, 1 / F_STEP
     start = m + 3
-    step = start + SETTLE_CYCLES
-    freq = step + RESPONSE_CYCLES
-    total = freq + RESPONSE_CYCLES + 2
+    step = start + settle_cycles
+    freq = step + PHASE_CYCLES
+    total = freq + FREQUENCY_CYCLES + 2
     first = T / 2
     ext = [first + n * T if n <= freq else first + freq * T + (n - freq) * T2 for n in range(total)]
     ref = [t + (PHASE_STEP if n >= step else 0.0) for n, t in enumerate(ext)]
     return np.array(ext), np.array(ref), start, step, freq
 
 
-def compare_deck(c, preset):
-    ext, ref, start, step, freq = compare_edges(preset.latency)
+def quiet(n):
+    """A quarter period before 400 MHz edge n, when both clocks are low, with or without the
+    phase step: the time to stop the run and retime a source."""
     T = 1 / F_COMPARE
-    t_on = ext[start] - T / 2
-    t_stop = ext[-1] + T / 2
+    return T / 2 + n * T - T / 4
+
+
+def compare_deck(c, preset):
+    T = 1 / F_COMPARE
+    t_on = quiet(preset.latency + 3) - T / 4
     saved = ["pd_ref", "ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n"]
-    text = ("model bench, compare: transistor loop started in lock, phase step on the PD's ref\n"
+    return ("model bench, compare: transistor loop started in lock, phase step on the PD's ref\n"
             + c.includes()
             + split_core()
             + deck.DRIVER
             + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + pwl_clock("ext_clk", c, ext, 1 / F_STEP)
-            + pwl_clock("pd_ref", c, ref, 1 / F_STEP)
+            + clock("ext_clk", c.vdd, T / 2, T)
+            + clock("pd_ref", c.vdd, T / 2, T)
             + "xcore pd_ref ext_clk int_clk inv sel0 sel1 sel2 sel3 centre pd_en clr\n"
             + "+ early late lag lead alive clk_div vdd 0 dll_core_pd_ref\n"
             + "cport int_clk 0 50f\n"
@@ -373,32 +392,107 @@ def compare_deck(c, preset):
                           f"pwl(0 0 {t_on:.6g} 0 {t_on + 50e-12:.6g} {c.vdd:.4f})", c.vdd)
             + inlock.preset_ic(preset.vd, preset.cm)
             + COMPARE_OPTIONS
-            + deck.transient(saved, t_stop, T / 50, "compare.txt"))
-    return text, ext, ref, start, step, freq
+            + ".save " + " ".join(f"v({n})" for n in saved) + "\n"
+            + ".end\n"), saved
+
+
+def process_cpu(pid):
+    """CPU seconds a running process has used so far."""
+    with open(f"/proc/{pid}/stat") as file:
+        fields = file.read().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class CompareRun:
+    """The transistor loop in one ngspice process in pipe mode, stopped between edges to test
+    its settling and to retime the clocks."""
+
+    def __init__(self, c, preset):
+        self.c, self.preset = c, preset
+        self.period = 1 / F_COMPARE
+        self.start = preset.latency + 3
+        text, self.saved = compare_deck(c, preset)
+        self.spice = inlock.Ngspice(c, "compare", text)
+        cycles = self.start + SETTLE_LIMIT + PHASE_CYCLES + FREQUENCY_CYCLES + 4
+        self.spice.command(f"stop when time > {quiet(self.start):.6g}\n"
+                           f"tran 2p {cycles * self.period:.6g} 0 {self.period / COMPARE_STEPS:.6g}")
+
+    def run_to(self, t_stop):
+        self.spice.command(f"delete all\nstop when time > {t_stop:.6g}\nresume")
+
+    def waveforms(self):
+        path = os.path.join(self.c.dir, "compare.txt")
+        self.spice.command(f"wrdata {path} " + " ".join(f"v({n})" for n in self.saved))
+        return measure.read_wrdata(path)
+
+    def errors(self, count):
+        """The edge errors of the first `count` pd_ref edges from the loop's closing."""
+        w = self.waveforms()
+        ref, out = edges_of(w, self.c.vdd)
+        return measure.phase_error(ref[self.start:self.start + count], out, period=self.period)
+
+    def settle(self):
+        """Run until the loop meets the started-in-lock settling test, no sooner than 5/beta
+        cycles, or until SETTLE_LIMIT; returns (settled, cycles, largest window difference)."""
+        needed = max(math.ceil(5 / self.preset.beta), inlock.SETTLE_WINDOW * inlock.SETTLE_WINDOWS)
+        cycles = 0
+        while True:
+            cycles += CHECK_CYCLES
+            self.run_to(quiet(self.start + cycles))
+            if cycles < needed and cycles < SETTLE_LIMIT:
+                continue
+            ok, diff = inlock.settled(self.errors(cycles))
+            if ok or cycles >= SETTLE_LIMIT:
+                return ok, cycles, diff
+
+    def steps(self, settle_cycles):
+        """The phase step on pd_ref alone, then 400 -> 416 MHz on both clocks; returns the
+        waveforms."""
+        vdd, T = self.c.vdd, self.period
+        ext, _, _, step, freq = compare_edges(self.preset.latency, settle_cycles)
+        self.spice.command(retime("pd_ref", vdd, T / 2 + PHASE_STEP, T))
+        self.run_to(quiet(freq))
+        self.spice.command(retime("ext_clk", vdd, ext[freq], 1 / F_STEP) + "\n"
+                           + retime("pd_ref", vdd, ext[freq] + PHASE_STEP, 1 / F_STEP))
+        self.run_to(ext[-1] + T / 2)
+        return self.waveforms()
+
+
+def edges_of(w, vdd):
+    """pd_ref's and int_clk's rising edges."""
+    half, hyst = vdd / 2, 0.2 * vdd
+    return (measure.edges(w.time, w["pd_ref"], half, "rise", hysteresis=hyst),
+            measure.edges(w.time, w["int_clk"], half, "rise", hysteresis=hyst))
 
 
 def compare(c, dll):
+    """The transistor run and the comparison; returns (CPU seconds, settled)."""
     preset = inlock.pre_run(c, 1 / F_COMPARE, tag="compare_pre")
-    text, *_ = compare_deck(c, preset)
-    _, cpu = deck.run(c, "compare", text)
-    read_compare(c, dll, preset)
-    return cpu + preset.cpu
+    run = CompareRun(c, preset)
+    settled, cycles, diff = run.settle()
+    figure("settle_ps", diff * 1e12)
+    figure("settle_cycles", cycles)
+    note(f"compare: {'settled' if settled else 'NOT SETTLED'} after {cycles} cycles, "
+         f"{process_cpu(run.spice.process.pid) / 60:.2f} CPU minutes into the transistor run")
+    w = run.steps(cycles)
+    cpu = run.spice.close()
+    note(f"compare: transistor run {cpu / 60:.2f} CPU minutes, pre-run {preset.cpu / 60:.2f}")
+    read_compare(c, dll, preset, cycles, w)
+    return cpu + preset.cpu, settled
 
 
-def read_compare(c, dll, preset):
-    """Print the compare figures from the compare deck's run, the model at the transistor
-    loop's codes and vd."""
+def read_compare(c, dll, preset, settle_cycles, w):
+    """Print the compare figures from the transistor run's waveforms `w`, the model at the
+    transistor loop's codes and vd."""
     T = 1 / F_COMPARE
     k, inv = preset.taps, preset.inv
-    ext, ref, start, step, freq = compare_edges(preset.latency)
-    w = measure.read_wrdata(os.path.join(c.dir, "compare.txt"))
+    ext, ref, start, step, freq = compare_edges(preset.latency, settle_cycles)
     t, half, hyst = w.time, c.vdd / 2, 0.2 * c.vdd
-    ref_edges = measure.edges(t, w["pd_ref"], half, "rise", hysteresis=hyst)
+    ref_edges, out = edges_of(w, c.vdd)
     ext_edges = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
-    out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
     if ref_edges.size != ref.size or ext_edges.size != ext.size:
         raise measure.MeasureError(f"pd_ref and ext_clk show {ref_edges.size} and {ext_edges.size} "
-                                   f"rising edges, the deck drew {ref.size}")
+                                   f"rising edges, the sources drew {ref.size}")
     # pd_ref's edges follow its source's by the driver's delay. ext_clk's do not serve as the
     # reference here: they moved 4.4 ps with int_clk's timing at tt (the window's samplers).
     # The 5 ps allow for edges read between coarse timepoints.
@@ -408,30 +502,27 @@ def read_compare(c, dll, preset):
         raise measure.MeasureError(f"pd_ref's edges move up to {np.abs(drift).max() * 1e12:.1f} ps "
                                    "against its source's besides the step")
     skew = float((ref_edges - ext_edges)[:step].mean())
-    errors = measure.phase_error(ref_edges[start:freq + RESPONSE_CYCLES], out, period=T)
+    errors = measure.phase_error(ref_edges[start:freq + FREQUENCY_CYCLES], out, period=T)
     errors = np.concatenate([np.full(start, np.nan), errors])
 
-    # settling before the step: the last two 16-cycle windows
-    before = errors[step - SETTLE_CYCLES:step]
-    _, settle = inlock.settled(before, window=SETTLE_WINDOW, count=2)
-    base = before[-SETTLE_WINDOW:].mean()
+    base = errors[step - inlock.SETTLE_WINDOW:step].mean()
     vd_lock = float(np.interp(ref_edges[step], t, w["xcore.vcp_p"] - w["xcore.vcp_n"]))
 
     # phase step: the model at the transistor loop's codes and vd, pump gain of the error's sign
     gain = dll.line.gain(k, vd_lock)
     m = loop.latency(dll.line.delay(k, vd_lock), T)
     b = dll.pump.dn * gain
-    measured = errors[step:step + RESPONSE_CYCLES] - base
-    model = loop.first_order(0.0, b, m, RESPONSE_CYCLES, step=-PHASE_STEP)
+    measured = errors[step:step + PHASE_CYCLES] - base
+    model = loop.first_order(0.0, b, m, PHASE_CYCLES, step=-PHASE_STEP)
     step_error = fit.step_error(model, measured, PHASE_STEP)
 
     # frequency step: the needed delay from the edges themselves, the line holding j of them
     j = round(dll.line.delay(k, vd_lock) / T + inv / 2)
     falls = ext[:-1] + np.diff(ext) / 2
     source = falls if inv else ext[:-1]
-    needed = fit.needed_delays(ref, source, j, freq, RESPONSE_CYCLES)
-    settled_f = errors[freq - SETTLE_WINDOW:freq].mean()
-    measured_f = errors[freq:freq + RESPONSE_CYCLES] - settled_f
+    needed = fit.needed_delays(ref, source, j, freq, FREQUENCY_CYCLES)
+    settled_f = errors[freq - 16:freq].mean()
+    measured_f = errors[freq:freq + FREQUENCY_CYCLES] - settled_f
     b_f = dll.pump.up * gain
     model_f = loop.track(needed, b_f, m, delay0=needed[0])
     swing = abs(needed[-1] - needed[0])
@@ -441,9 +532,9 @@ def read_compare(c, dll, preset):
          f"vd {vd_lock * 1e3:+.1f} mV before the step; model beta {b:.4f} (dn), {b_f:.4f} (up), "
          f"m = {m} (pre-run's m = {preset.latency}); error before the step {base * 1e12:+.1f} ps")
     note("phase step, cycle: transistors / model (ps): " + " ".join(
-        f"{n}:{measured[n] * 1e12:.0f}/{model[n] * 1e12:.0f}" for n in range(0, RESPONSE_CYCLES, 3)))
+        f"{n}:{measured[n] * 1e12:.0f}/{model[n] * 1e12:.0f}" for n in range(0, PHASE_CYCLES, 3)))
     note("frequency step, cycle: transistors / model (ps): " + " ".join(
-        f"{n}:{measured_f[n] * 1e12:.0f}/{model_f[n] * 1e12:.0f}" for n in range(0, RESPONSE_CYCLES, 3)))
+        f"{n}:{measured_f[n] * 1e12:.0f}/{model_f[n] * 1e12:.0f}" for n in range(0, FREQUENCY_CYCLES, 3)))
     with open(os.path.join(c.dir, "compare_response.json"), "w") as file:
         json.dump({"corner": c.name, "taps": k, "inv": inv, "m": m, "beta": b,
                    "phase_ps": {"transistors": list(measured * 1e12), "model": list(model * 1e12)},
@@ -451,7 +542,6 @@ def read_compare(c, dll, preset):
                                     "model": list(model_f * 1e12)}}, file, indent=1)
     figure("m", m)
     figure("beta", b)
-    figure("settle_ps", settle * 1e12)
     figure("ref_skew_ps", skew * 1e12)
     figure("step_error_pct", step_error)
     figure("freq_step_peak_ps", np.abs(measured_f).max() * 1e12)
@@ -467,7 +557,7 @@ def main():
     counts = sequence.load_counts()
 
     start, cpu_op = operating_point(c)
-    _, cpu_taps = deck.run(c, "taps", taps_deck(c, start))
+    _, cpu_taps = deck.run(c, "taps", taps_deck(c, start, COMPARE_TAPS_STEPS if comparing else STEPS))
     cpu_taps += cpu_op
     rows = read_taps(c)
     drift = max(abs(end - begin) for _, begin, end in rows)
@@ -497,9 +587,15 @@ def main():
     dll = Dll(line, pump, Window(WINDOW_RATIO * line.cell_delay(0.0)), counts)
     cpu = cpu_taps + cpu_pump
     report(c, dll, cap)
+    note(f"{c.name}: the model's decks took {cpu / 60:.2f} CPU minutes")
+    settled = True
     if comparing:
-        cpu += compare(c, dll)
+        more, settled = compare(c, dll)
+        cpu += more
     figure("cpu_minutes", cpu / 60)
+    if not settled:
+        sys.exit(f"compare: the transistor loop did not settle to {inlock.SETTLE_TOL * 1e12:.0f} ps "
+                 f"within {SETTLE_LIMIT} cycles; its figures pass no row")
 
 
 if __name__ == "__main__":

@@ -63,14 +63,14 @@ def test_split_core_refuses_a_changed_core(tmp_path, monkeypatch, garbled):
         model_bench.split_core()
 
 
-@pytest.mark.parametrize("m", [1, 2])
-def test_compare_edges_step_only_the_ref_and_then_the_frequency(m):
-    ext, ref, start, step, freq = model_bench.compare_edges(m)
+@pytest.mark.parametrize("m, settle", [(1, 96), (2, 104)])
+def test_compare_edges_step_only_the_ref_and_then_the_frequency(m, settle):
+    ext, ref, start, step, freq = model_bench.compare_edges(m, settle)
     T, T2 = 1 / 400e6, 1 / 416e6
     assert start == m + 3
-    assert step - start == model_bench.SETTLE_CYCLES
-    assert freq - step == model_bench.RESPONSE_CYCLES
-    assert ext.size == freq + model_bench.RESPONSE_CYCLES + 2
+    assert step - start == settle
+    assert freq - step == model_bench.PHASE_CYCLES == 50
+    assert ext.size == freq + model_bench.FREQUENCY_CYCLES + 2
     assert ext[0] == pytest.approx(T / 2)
     assert np.diff(ext[:freq + 1]) == pytest.approx(np.full(freq, T))
     assert np.diff(ext[freq:]) == pytest.approx(np.full(ext.size - freq - 1, T2))
@@ -78,18 +78,40 @@ def test_compare_edges_step_only_the_ref_and_then_the_frequency(m):
     assert ref[step:] - ext[step:] == pytest.approx(np.full(ext.size - step, 100 * PS))
 
 
-def test_pwl_clock_is_high_half_of_each_cycle():
-    rises = np.array([1, 3.5, 6, 8.4]) * NS
-    text = model_bench.pwl_clock("pd_ref", Stub(), rises, 2.4 * NS)
-    source, driver = text.splitlines()
+def pulse_of(text):
+    return [float(x) for x in re.search(r"pulse\(([^)]*)\)", text).group(1).split()]
+
+
+def test_clock_is_high_half_of_each_cycle_through_the_driver():
+    source, driver = model_bench.clock("pd_ref", 1.8, 1.25 * NS, 2.5 * NS).splitlines()
+    assert source.startswith("vpd_ref pd_ref_src 0 pulse(")
     assert driver == "xdrv_pd_ref pd_ref_src pd_ref vdd 0 bench_driver"
-    values = [float(x) for x in re.search(r"pwl\((.*)\)", source).group(1).split()]
-    t, v = np.array(values[0::2]), np.array(values[1::2])
-    assert np.all(np.diff(t) > 0)
-    rise_at = t[1:][(v[1:] == 1.8) & (v[:-1] == 0)]
-    fall_at = t[1:][(v[1:] == 0) & (v[:-1] == 1.8)]
-    assert rise_at == pytest.approx(rises + 50 * PS)
-    assert fall_at == pytest.approx(rises + np.array([1.25, 1.25, 1.2, 1.2]) * NS + 50 * PS)
+    low, high, delay, rise, fall, width, period = pulse_of(source)
+    assert (low, high) == (0, 1.8)
+    assert delay == pytest.approx(1.25 * NS)
+    assert period == pytest.approx(2.5 * NS)
+    assert rise + width == pytest.approx(period / 2)
+    assert rise == fall == pytest.approx(50 * PS)
+
+
+def test_retime_gives_the_source_new_edges_of_the_same_shape():
+    command = model_bench.retime("ext_clk", 1.8, 101.25 * NS, 1 / 416e6)
+    assert command.startswith("alter @vext_clk[pulse] = [ ")
+    values = [float(x) for x in command.split("[ ")[1].rstrip(" ]").split()]
+    first = pulse_of(model_bench.clock("ext_clk", 1.8, 101.25 * NS, 1 / 416e6))
+    assert values == pytest.approx(first)
+    assert values[2] == pytest.approx(101.25 * NS)
+    assert values[6] == pytest.approx(1 / 416e6)
+
+
+@pytest.mark.parametrize("n", [4, 57, 200])
+def test_quiet_lies_where_both_clocks_are_low_with_or_without_the_step(n):
+    T = 1 / 400e6
+    t = model_bench.quiet(n)
+    rise = T / 2 + n * T
+    previous_fall_ends = rise - T / 2 + 50 * PS + 100 * PS
+    assert previous_fall_ends < t < rise
+    assert rise - t == pytest.approx(T / 4)
 
 
 # the taps deck's start
@@ -202,6 +224,13 @@ def test_taps_deck_holds_each_point_for_a_segment():
         assert np.interp(moves - 1 * PS, t, v) == pytest.approx(vd / 2)
     assert "\n.nodeset\n" in text and ".options method=trap\n" in text
 
+
+
+@pytest.mark.parametrize("steps, longest", [(model_bench.STEPS, 20 * PS), (model_bench.COMPARE_TAPS_STEPS, 40 * PS)])
+def test_taps_deck_longest_step(steps, longest):
+    text = model_bench.taps_deck(Corner(), "", steps)
+    words = [line for line in text.splitlines() if line.startswith("tran ")][0].split()
+    assert float(words[4]) == pytest.approx(longest)
 
 def table(points, rise_at=None, by=3 * PS):
     """Rows as read_taps gives them for a line falling with vd, tap k's delay raised by `by`
