@@ -73,6 +73,10 @@ def control(body, options=deck.OPTIONS):
 # the .nodeset with the options of every deck, so that deck.run can retry it.
 NEWTON_OPTIONS = ".options method=trap\n"
 
+# The compare bench's decks solve with KLU: the same timepoints and edges as the default
+# solver, and at ff about a fifth less factor and solve time
+KLU = ".options klu\n"
+
 
 def operating_point(c):
     """The centred core's node voltages as a .nodeset, and the CPU seconds it took."""
@@ -99,7 +103,7 @@ def nodeset(out):
 # ---------------------------------------------------------------------------------------------
 # Deck 1: delay against vd
 
-def taps_deck(c, initial, steps=STEPS):
+def taps_deck(c, initial, steps=STEPS, options=NEWTON_OPTIONS):
     T = 1 / F_TAPS
     saved = ["ext_clk", "int_clk"] + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"]
     parts = segments()
@@ -123,7 +127,7 @@ def taps_deck(c, initial, steps=STEPS):
             + initial
             + control(f"tran 2p {stop:.6g} 0 {T / steps:.6g}\n"
                       "wrdata taps.txt " + " ".join(f"v({n})" for n in saved)
-                      + " v(xcore.vcp_p) v(xcore.vcp_n)\n", NEWTON_OPTIONS))
+                      + " v(xcore.vcp_p) v(xcore.vcp_n)\n", options))
 
 
 def segments():
@@ -187,7 +191,7 @@ def pump_setting(line):
     raise FitError(f"no tap count and period in 2..4 ns put int_clk +-{PUMP_ERROR * 1e12:.0f} ps off")
 
 
-def pump_deck(c, line, initial, cycles=PUMP_CYCLES):
+def pump_deck(c, line, initial, cycles=PUMP_CYCLES, options=deck.OPTIONS):
     taps, periods = pump_setting(line)
     fill = line.delay(16, 0.0) + 4e-9
     runs = ""
@@ -216,7 +220,7 @@ def pump_deck(c, line, initial, cycles=PUMP_CYCLES):
             + "rtwin ct 0 1T\n"
             + f"itwin 0 ct pwl(0 0 1n 0 1.01n {TWIN_CURRENT:g} 9n {TWIN_CURRENT:g} 9.01n 0)\n"
             + initial
-            + control(runs))
+            + control(runs, options))
     return text, taps, periods, fill
 
 
@@ -314,7 +318,7 @@ SETTLE_LIMIT = 160
 # The started-in-lock benches' tolerances, without the lock runs' chgtol of 1e-13. That one
 # damps the pump's common-mode loop, moved the edges 5 ps in 25 cycles at ff and saved no
 # time there (doc/notes/compare-settling.md).
-COMPARE_OPTIONS = inlock.OFFSET_OPTIONS
+COMPARE_OPTIONS = inlock.OFFSET_OPTIONS + KLU
 
 
 def split_core():
@@ -557,7 +561,11 @@ def main():
     counts = sequence.load_counts()
 
     start, cpu_op = operating_point(c)
-    _, cpu_taps = deck.run(c, "taps", taps_deck(c, start, COMPARE_TAPS_STEPS if comparing else STEPS))
+    if comparing:
+        taps = taps_deck(c, start, COMPARE_TAPS_STEPS, NEWTON_OPTIONS + KLU)
+    else:
+        taps = taps_deck(c, start)
+    _, cpu_taps = deck.run(c, "taps", taps)
     cpu_taps += cpu_op
     rows = read_taps(c)
     drift = max(abs(end - begin) for _, begin, end in rows)
@@ -575,7 +583,10 @@ def main():
     for k in (1, 4, 8, 16):
         note(f"{c.name}: D_{k} (ps): " + " ".join(f"{line.delay(k, v) * 1e12:.0f}" for v in starts))
 
-    text, taps, periods, fill = pump_deck(c, line, start, COMPARE_PUMP_CYCLES if comparing else PUMP_CYCLES)
+    if comparing:
+        text, taps, periods, fill = pump_deck(c, line, start, COMPARE_PUMP_CYCLES, deck.OPTIONS + KLU)
+    else:
+        text, taps, periods, fill = pump_deck(c, line, start)
     note(f"{c.name}: pump deck at {taps} taps, periods " + ", ".join(f"{T * 1e12:.0f}" for T in periods) + " ps")
     _, cpu_pump = deck.run(c, "pump", text)
     errors, changes, cap = read_pump(c, periods, fill)
