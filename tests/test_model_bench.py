@@ -1,12 +1,16 @@
 """Tests of the model bench's deck pieces and readers on known inputs."""
 
 import re
+import types
 
 import numpy as np
 import pytest
 
 import deck
+import inlock
+import measure
 import model_bench
+from model import fit, loop
 from model.path import FitError
 
 PS = 1e-12
@@ -258,3 +262,97 @@ def test_falling_leaves_out_an_end_where_the_delay_turns(end, kept):
 def test_falling_leaves_a_break_inside_the_span_to_the_line():
     rows = table(model_bench.VD_POINTS, rise_at=3, by=40 * PS)
     assert model_bench.falling(rows) == list(range(7))
+
+
+# compare: the reader on synthetic clocks
+
+class Run:
+    vdd = 1.8
+    name = "tt"
+
+    def __init__(self, folder):
+        self.dir = str(folder)
+
+
+SETTLE = 96
+GAIN = 1.5e-9           # s/V
+KCP = 4e7               # V/s
+PRESET = inlock.Preset(1, 5, 0.1, 0.8, 2.2e-9, -GAIN, 1, 0.12, 0.0)
+
+
+def stub_dll():
+    line = types.SimpleNamespace(gain=lambda k, vd: GAIN, delay=lambda k, vd: 2.2e-9)
+    return types.SimpleNamespace(line=line, pump=types.SimpleNamespace(dn=KCP, up=KCP))
+
+
+def square(rises, high=1.2 * NS, vdd=1.8):
+    points = []
+    for r in rises:
+        points += [(r - 10 * PS, 0.0), (r + 10 * PS, vdd), (r + high - 10 * PS, vdd), (r + high + 10 * PS, 0.0)]
+    return np.array(points)
+
+
+def waveforms(ref_delay=30 * PS, bumps=(), moved=None, drop_ext=None):
+    """Clocks as the compare run would give them: pd_ref and ext_clk behind their sources,
+    int_clk settled 20 ps early, then following the model's phase response plus `bumps`
+    ({cycle after the step: ps}) and, after the frequency step, the model's response."""
+    ext, ref, start, step, freq = model_bench.compare_edges(PRESET.latency, SETTLE)
+    ref_at = ref + ref_delay
+    if moved is not None:
+        ref_at[moved] += 8 * PS
+    ext_at = ext + 50 * PS
+    if drop_ext is not None:
+        ext_at = np.delete(ext_at, drop_ext)
+    b = KCP * GAIN
+    error = np.full(ref.size, -20 * PS)
+    phase = loop.first_order(0.0, b, 1, model_bench.PHASE_CYCLES, step=-100 * PS)
+    for cycle, size in dict(bumps).items():
+        phase[cycle] += size * PS
+    error[step:freq] += phase
+    base = error[freq - 16:freq].mean()
+    j = round(2.2e-9 / (1 / 400e6) + 0.5)
+    falls = ext[:-1] + np.diff(ext) / 2
+    needed = fit.needed_delays(ref, falls, j, freq, model_bench.FREQUENCY_CYCLES)
+    error[freq:freq + model_bench.FREQUENCY_CYCLES] = base + loop.track(needed, b, 1, needed[0])
+    signals = {"v(pd_ref)": square(ref_at), "v(ext_clk)": square(ext_at),
+               "v(int_clk)": square(ref_at[start:freq + model_bench.FREQUENCY_CYCLES]
+                                    + error[start:freq + model_bench.FREQUENCY_CYCLES])}
+    t = np.unique(np.concatenate([0.0, ext[-1] + 2 * NS], axis=None).tolist()
+                  + [p[0] for s in signals.values() for p in s])
+    columns = {"time": t}
+    for name, points in signals.items():
+        columns[name] = np.interp(t, points[:, 0], points[:, 1], left=0.0, right=0.0)
+    columns["v(xcore.vcp_p)"] = np.full(t.size, 0.85)
+    columns["v(xcore.vcp_n)"] = np.full(t.size, 0.75)
+    return measure.Waveforms(columns, "synthetic")
+
+
+def figures(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_read_compare_matches_the_model_exactly(tmp_path, capsys):
+    model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms())
+    got = figures(capsys.readouterr().out)
+    assert got["m"] == 1
+    assert got["beta"] == pytest.approx(0.06)
+    assert got["step_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert got["freq_step_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert got["ref_skew_ps"] == pytest.approx(-20.0, abs=0.05)
+    assert (tmp_path / "compare_response.json").exists()
+
+
+@pytest.mark.parametrize("bumps", [{10: 15, 30: -8}, {10: 8, 30: -15}])
+def test_read_compare_takes_the_largest_difference_in_percent_of_the_step(tmp_path, capsys, bumps):
+    model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms(bumps=bumps))
+    assert figures(capsys.readouterr().out)["step_error_pct"] == pytest.approx(15.0, abs=0.05)
+
+
+def test_read_compare_refuses_a_ref_that_moves_besides_the_step(tmp_path):
+    with pytest.raises(measure.MeasureError, match="move up to 7.9 ps"):
+        model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms(moved=60))
+
+
+def test_read_compare_refuses_a_missing_clock_edge(tmp_path):
+    with pytest.raises(measure.MeasureError, match="rising edges, the sources drew"):
+        model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms(drop_ext=40))
