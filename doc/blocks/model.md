@@ -116,13 +116,24 @@ point out of the model's span and says so in its log, so at ff the model's vd st
 The same script, run as `python3 benches/model_bench.py compare`, makes the fits above (the
 pump on 24 cycles a half) and then starts the corner's transistor loop in lock at 400 MHz
 from the started-in-lock pre-run (`benches/inlock.py`): its tap count, inversion and vd, the
-vd preset by `.ic`, pd_en low for m + 2 cycles, then 48 cycles of the free loop
-(`settle_ps` compares the last two 16-cycle means). A 100 ps step then delays the PD's ref
-alone, and 40 cycles later both clocks step from 400 to 416 MHz. Each response is the edge
-error against the PD's ref minus its mean before the step. The model runs the same steps
-through the fine loop with beta and m at the transistor loop's tap count and vd:
-`step_error_pct` is the largest |model - transistors| over 40 cycles in % of the 100 ps
-step, and `freq_step_error_pct` the same in % of the change of the needed delay.
+vd preset by `.ic`, pd_en low for m + 2 cycles. The free loop then runs in one ngspice process
+in pipe mode until it meets the started-in-lock settling test (`inlock.settled`: successive
+32-cycle means within 1 ps, and at least 5/beta cycles), checked every 8 cycles up to 160.
+The bench stops the run a quarter period before a pd_ref edge, where both clocks are low
+with or without the step, and retimes the sources there with `alter`. A 100 ps step delays
+the PD's ref alone, and 50 cycles later both clocks step from 400 to 416 MHz and run 40 more.
+Each response is the edge error against the PD's ref minus its mean before the step (the last
+32 cycles before the phase step, the last 16 before the frequency step). The model runs the
+same steps through the fine loop with beta and m at the transistor loop's tap count and vd:
+`step_error_pct` is the largest |model - transistors| over 50 cycles in % of the 100 ps
+step, and `freq_step_error_pct` the same over 40 cycles in % of the change of the needed
+delay. A loop that has not settled after 160 cycles still prints its figures, and the bench
+then exits with an error.
+
+The transistor run takes the started-in-lock benches' tolerances (`inlock.OFFSET_OPTIONS`)
+and a longest step of T/50, and every deck of the compare bench solves with KLU. Its taps deck
+runs at T/50 rather than the model bench's T/100 (design note "compare: the loop had not
+settled before the step, and the run cost over 30 CPU minutes").
 
 The core ties the receiver's input and the PD's ref to the one port ext_clk, so the bench
 reads `spice/dll_core.spice` and renames that one connection (subcircuit `dll_core_pd_ref`,
@@ -131,27 +142,38 @@ every other deck is as before. Each clock comes from a source with 50 ps edges t
 bench's two kit inverters. pd_ref drives the PD alone, so it leads ext_clk by about 20 ps at
 the PD (`ref_skew_ps`); the loop locks to pd_ref.
 
+Schematic blocks, model against transistors, from `signoff sim sweeps/rows.toml compare
+--corner X` on branch compare4, 2026-12-21: ss and ff at commit bfb9906, tt at a07608e (the
+same bench code), on a machine loaded to 8-11 on its 8 cores.
+
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
-| tap count, inversion, vd before the step (mV) | 5, 1, 152 | 10, 0, 88 | not run |
-| m, model beta (DN) | 1, 0.040 | 1, 0.099 | |
-| settle_ps | 10.1 | 2.4 | |
-| step_error_pct (row model_step <= 20) | 14.3 | 15.8 | |
-| frequency step: peak, transistors / model (ps) | 46 / 48 | 99 / 96 | |
-| freq_step_error_pct | 21.3 | 9.0 | |
-| CPU minutes of the compare bench | not recorded (the run stopped first) | 23.0 | |
+| tap count, inversion, vd before the step (mV) | 5, 1, 154 | 10, 0, 92 | 5, 1, 57 |
+| m, model beta (dn) | 1, 0.057 | 1, 0.097 | 1, 0.087 |
+| settled after (cycles), settle_ps | 152, 0.55 | 136, 0.89 | 112, 0.90 |
+| step_error_pct (row model_step <= 20) | 8.9 | 19.9 | 11.0 |
+| frequency step: peak, transistors / model (ps) | 50 / 48 | 93 / 96 | 45 / 48 |
+| freq_step_error_pct | 9.1 | 10.3 | 19.9 |
+| CPU minutes: model's decks, pre-run, transistor run | 6.5, 2.2, 11.4 | 5.4, 1.6, 10.0 | 16.8, 3.5, 23.6 |
+| cpu_minutes (30 a run) | 20.1 | 17.1 | 43.9 |
 
-ss is `signoff sim signoff/impasta.toml compare --corner ss` (commit cd64d22). The tt
-column comes from the waveform of `signoff sim signoff/impasta.toml compare --corner tt` at
-commit 8b3e093, whose run stopped on its own edge check (design note "compare: the
-transistor run did not finish, then stopped on its own edge check"); the corrected reader
-read that waveform again, with the model refitted from the same run's taps and pump files.
 The transistors answer the phase step about a cycle later than the model, as the control
-buffer's pole delays each correction (below); at tt the loop also settles 14 ps lower after
-the step than before it, as vd moves from 152 to 87 mV, which the linear model does not
-have.
+buffer's pole delays each correction (below). At ss the error also grows by 12 ps in the
+cycle after the step before the loop turns it, and these two set the 19.9 % within the first
+four cycles. At ff the loop stops 5 ps short of its old edge, inside the pump's 14 ps dead
+zone, which the linear model does not have. In every run the settling test passed with 0.9
+to 1.0 ps between windows while the pump's common mode was still falling (from 800 to 760 mV
+over 140 cycles at tt), and the edge followed it.
 
+The run at ff passes its 30 CPU minutes. A closed-loop cycle costs there about 95 timepoints
+of 11 Newton iterations each, against 75 of 5 at tt. With the ff models at 27 °C the same
+deck takes 5.4 iterations a timepoint, so it is the cold, not the process corner, that
+doubles the cost (design note "compare: the loop had not settled before the step, and the
+run cost over 30 CPU minutes").
+
+![compare at tt](../plots/compare_tt.png)
 ![compare at ss](../plots/compare_ss.png)
+![compare at ff](../plots/compare_ff.png)
 
 ## Planted fault
 

@@ -41,3 +41,27 @@ Bench runs, schematic, 2026-12-21, with a load average of 9 to 11 on the 8 cores
   still at T/100 and without KLU: settled at 144 cycles (`settle_ps` 0.98), `step_error_pct`
   9.0, m = 1, frequency step 8.7 %. 36.8 CPU minutes: the model's decks 13.3, the pre-run 2.3,
   the transistor run 21.2 (239 cycles, 18,016 timepoints, 92,317 iterations).
+- ss, `signoff sim sweeps/rows.toml compare --corner ss` at bfb9906 (taps at T/50, KLU):
+  settled at 136 cycles (0.89 ps), `step_error_pct` 19.9, m = 1, frequency step 10.3 %.
+  17.1 CPU minutes: the model's decks 5.4, the pre-run 1.6, the transistor run 10.0 (226 cycles,
+  16,649 timepoints, 78,075 iterations).
+- ff, `signoff sim sweeps/rows.toml compare --corner ff` at bfb9906: settled at 112 cycles
+  (0.90 ps), `step_error_pct` 11.0, m = 1, frequency step 19.9 %. 43.9 CPU minutes: the model's
+  decks 16.8, the pre-run 3.5, the transistor run 23.6 (207 cycles, 19,630 timepoints, 210,573
+  iterations). An earlier ff run at the tt run's code was stopped in its taps deck to free a
+  core for the KLU trial above.
+- The first hand run's deck with the ff models at 27 °C instead of -40 °C: 1,918 timepoints,
+  10,439 iterations (5.4 a timepoint), 99 CPU s. The cold doubles the Newton iterations.
+- tt, `signoff sim sweeps/rows.toml compare --corner tt` at a07608e (the code of the ss and ff
+  runs): settled at 152 cycles (0.55 ps), `step_error_pct` 8.9, m = 1, frequency step 9.1 %.
+  20.1 CPU minutes: the model's decks 6.5, the pre-run 2.2, the transistor run 11.4 (247
+  cycles, 18,581 timepoints, 95,310 iterations). Against the first tt run, the taps deck at
+  T/50 read the delays within 4 ps near the lock point and 24 ps at the long end of D_16, and
+  the model's gain at 400 MHz came out 2 % lower (1,468 against 1,497 ps/V).
+
+**Where it stands.** tt and ss run under 30 CPU minutes, ff does not (43.9). At ff the model's
+decks alone take 16.8 and the transistor run 23.6, because every timepoint at -40 °C needs
+twice the Newton iterations. What is left to try: the started-in-lock warm start of branch
+inlock4 (the main run going on in the pre-run's process, its preset trimmed to the loop's own
+zero), which needs a hook for the compare bench's own core and clocks, and finding why Newton
+converges slowly in the cold.
