@@ -308,11 +308,12 @@ F_STEP = 416e6
 PHASE_STEP = 100e-12
 PHASE_CYCLES = 50
 FREQUENCY_CYCLES = 40
+# The frequency step's response is taken against the mean of the 16 cycles before it
+FREQUENCY_BASE = 16
 COMPARE_STEPS = 50
 EDGE = 50e-12
 ALIGN = 5e-12
-# The settling test runs every 8 cycles, and a loop still unsettled after 160 stops the bench,
-# which at ff is already the whole 30 CPU minutes of a run.
+# The settling test runs every 8 cycles, and a loop not settled after 160 fails the bench
 CHECK_CYCLES = 8
 SETTLE_LIMIT = 160
 # The started-in-lock benches' tolerances, without the lock runs' chgtol of 1e-13. That one
@@ -453,7 +454,7 @@ class CompareRun:
         """The phase step on pd_ref alone, then 400 -> 416 MHz on both clocks; returns the
         waveforms."""
         vdd, T = self.c.vdd, self.period
-        ext, _, _, step, freq = compare_edges(self.preset.latency, settle_cycles)
+        ext, _, _, _, freq = compare_edges(self.preset.latency, settle_cycles)
         self.spice.command(retime("pd_ref", vdd, T / 2 + PHASE_STEP, T))
         self.run_to(quiet(freq))
         self.spice.command(retime("ext_clk", vdd, ext[freq], 1 / F_STEP) + "\n"
@@ -525,7 +526,7 @@ def read_compare(c, dll, preset, settle_cycles, w):
     falls = ext[:-1] + np.diff(ext) / 2
     source = falls if inv else ext[:-1]
     needed = fit.needed_delays(ref, source, j, freq, FREQUENCY_CYCLES)
-    settled_f = errors[freq - 16:freq].mean()
+    settled_f = errors[freq - FREQUENCY_BASE:freq].mean()
     measured_f = errors[freq:freq + FREQUENCY_CYCLES] - settled_f
     b_f = dll.pump.up * gain
     model_f = loop.track(needed, b_f, m, delay0=needed[0])

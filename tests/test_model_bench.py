@@ -309,7 +309,7 @@ def waveforms(ref_delay=30 * PS, bumps=(), moved=None, drop_ext=None):
     for cycle, size in dict(bumps).items():
         phase[cycle] += size * PS
     error[step:freq] += phase
-    base = error[freq - 16:freq].mean()
+    base = error[freq - model_bench.FREQUENCY_BASE:freq].mean()
     j = round(2.2e-9 / (1 / 400e6) + 0.5)
     falls = ext[:-1] + np.diff(ext) / 2
     needed = fit.needed_delays(ref, falls, j, freq, model_bench.FREQUENCY_CYCLES)
