@@ -52,6 +52,9 @@ Bench runs, schematic, 2026-12-21, with a load average of 9 to 11 on the 8 cores
   core for the KLU trial above.
 - The first hand run's deck with the ff models at 27 °C instead of -40 °C: 1,918 timepoints,
   10,439 iterations (5.4 a timepoint), 99 CPU s. The cold doubles the Newton iterations.
+- The first hand run at -40 °C with KLU and `gmin=1e-10`, then with KLU and `rshunt=1e12`:
+  24,514 and 24,409 iterations for 2,347 and 2,345 timepoints, so nodes left floating by the
+  cold's low leakage are not what slows Newton down.
 - tt, `signoff sim sweeps/rows.toml compare --corner tt` at a07608e (the code of the ss and ff
   runs): settled at 152 cycles (0.55 ps), `step_error_pct` 8.9, m = 1, frequency step 9.1 %.
   20.1 CPU minutes: the model's decks 6.5, the pre-run 2.2, the transistor run 11.4 (247
