@@ -1,12 +1,16 @@
 """Tests of the model bench's deck pieces and readers on known inputs."""
 
 import re
+import types
 
 import numpy as np
 import pytest
 
 import deck
+import inlock
+import measure
 import model_bench
+from model import fit, loop
 from model.path import FitError
 
 PS = 1e-12
@@ -63,14 +67,14 @@ def test_split_core_refuses_a_changed_core(tmp_path, monkeypatch, garbled):
         model_bench.split_core()
 
 
-@pytest.mark.parametrize("m", [1, 2])
-def test_compare_edges_step_only_the_ref_and_then_the_frequency(m):
-    ext, ref, start, step, freq = model_bench.compare_edges(m)
+@pytest.mark.parametrize("m, settle", [(1, 96), (2, 104)])
+def test_compare_edges_step_only_the_ref_and_then_the_frequency(m, settle):
+    ext, ref, start, step, freq = model_bench.compare_edges(m, settle)
     T, T2 = 1 / 400e6, 1 / 416e6
     assert start == m + 3
-    assert step - start == model_bench.SETTLE_CYCLES
-    assert freq - step == model_bench.RESPONSE_CYCLES
-    assert ext.size == freq + model_bench.RESPONSE_CYCLES + 2
+    assert step - start == settle
+    assert freq - step == model_bench.PHASE_CYCLES == 50
+    assert ext.size == freq + model_bench.FREQUENCY_CYCLES + 2
     assert ext[0] == pytest.approx(T / 2)
     assert np.diff(ext[:freq + 1]) == pytest.approx(np.full(freq, T))
     assert np.diff(ext[freq:]) == pytest.approx(np.full(ext.size - freq - 1, T2))
@@ -78,18 +82,40 @@ def test_compare_edges_step_only_the_ref_and_then_the_frequency(m):
     assert ref[step:] - ext[step:] == pytest.approx(np.full(ext.size - step, 100 * PS))
 
 
-def test_pwl_clock_is_high_half_of_each_cycle():
-    rises = np.array([1, 3.5, 6, 8.4]) * NS
-    text = model_bench.pwl_clock("pd_ref", Stub(), rises, 2.4 * NS)
-    source, driver = text.splitlines()
+def pulse_of(text):
+    return [float(x) for x in re.search(r"pulse\(([^)]*)\)", text).group(1).split()]
+
+
+def test_clock_is_high_half_of_each_cycle_through_the_driver():
+    source, driver = model_bench.clock("pd_ref", 1.8, 1.25 * NS, 2.5 * NS).splitlines()
+    assert source.startswith("vpd_ref pd_ref_src 0 pulse(")
     assert driver == "xdrv_pd_ref pd_ref_src pd_ref vdd 0 bench_driver"
-    values = [float(x) for x in re.search(r"pwl\((.*)\)", source).group(1).split()]
-    t, v = np.array(values[0::2]), np.array(values[1::2])
-    assert np.all(np.diff(t) > 0)
-    rise_at = t[1:][(v[1:] == 1.8) & (v[:-1] == 0)]
-    fall_at = t[1:][(v[1:] == 0) & (v[:-1] == 1.8)]
-    assert rise_at == pytest.approx(rises + 50 * PS)
-    assert fall_at == pytest.approx(rises + np.array([1.25, 1.25, 1.2, 1.2]) * NS + 50 * PS)
+    low, high, delay, rise, fall, width, period = pulse_of(source)
+    assert (low, high) == (0, 1.8)
+    assert delay == pytest.approx(1.25 * NS)
+    assert period == pytest.approx(2.5 * NS)
+    assert rise + width == pytest.approx(period / 2)
+    assert rise == fall == pytest.approx(50 * PS)
+
+
+def test_retime_gives_the_source_new_edges_of_the_same_shape():
+    command = model_bench.retime("ext_clk", 1.8, 101.25 * NS, 1 / 416e6)
+    assert command.startswith("alter @vext_clk[pulse] = [ ")
+    values = [float(x) for x in command.split("[ ")[1].rstrip(" ]").split()]
+    first = pulse_of(model_bench.clock("ext_clk", 1.8, 101.25 * NS, 1 / 416e6))
+    assert values == pytest.approx(first)
+    assert values[2] == pytest.approx(101.25 * NS)
+    assert values[6] == pytest.approx(1 / 416e6)
+
+
+@pytest.mark.parametrize("n", [4, 57, 200])
+def test_quiet_lies_where_both_clocks_are_low_with_or_without_the_step(n):
+    T = 1 / 400e6
+    t = model_bench.quiet(n)
+    rise = T / 2 + n * T
+    previous_fall_ends = rise - T / 2 + 50 * PS + 100 * PS
+    assert previous_fall_ends < t < rise
+    assert rise - t == pytest.approx(T / 4)
 
 
 # the taps deck's start
@@ -203,6 +229,13 @@ def test_taps_deck_holds_each_point_for_a_segment():
     assert "\n.nodeset\n" in text and ".options method=trap\n" in text
 
 
+
+@pytest.mark.parametrize("steps, longest", [(model_bench.STEPS, 20 * PS), (model_bench.COMPARE_TAPS_STEPS, 40 * PS)])
+def test_taps_deck_longest_step(steps, longest):
+    text = model_bench.taps_deck(Corner(), "", steps)
+    words = [line for line in text.splitlines() if line.startswith("tran ")][0].split()
+    assert float(words[4]) == pytest.approx(longest)
+
 def table(points, rise_at=None, by=3 * PS):
     """Rows as read_taps gives them for a line falling with vd, tap k's delay raised by `by`
     at the point `rise_at`."""
@@ -229,3 +262,97 @@ def test_falling_leaves_out_an_end_where_the_delay_turns(end, kept):
 def test_falling_leaves_a_break_inside_the_span_to_the_line():
     rows = table(model_bench.VD_POINTS, rise_at=3, by=40 * PS)
     assert model_bench.falling(rows) == list(range(7))
+
+
+# compare: the reader on synthetic clocks
+
+class Run:
+    vdd = 1.8
+    name = "tt"
+
+    def __init__(self, folder):
+        self.dir = str(folder)
+
+
+SETTLE = 96
+GAIN = 1.5e-9           # s/V
+KCP = 4e7               # V/s
+PRESET = inlock.Preset(1, 5, 0.1, 0.8, 2.2e-9, -GAIN, 1, 0.12, 0.0)
+
+
+def stub_dll():
+    line = types.SimpleNamespace(gain=lambda k, vd: GAIN, delay=lambda k, vd: 2.2e-9)
+    return types.SimpleNamespace(line=line, pump=types.SimpleNamespace(dn=KCP, up=KCP))
+
+
+def square(rises, high=1.2 * NS, vdd=1.8):
+    points = []
+    for r in rises:
+        points += [(r - 10 * PS, 0.0), (r + 10 * PS, vdd), (r + high - 10 * PS, vdd), (r + high + 10 * PS, 0.0)]
+    return np.array(points)
+
+
+def waveforms(ref_delay=30 * PS, bumps=(), moved=None, drop_ext=None):
+    """Clocks as the compare run would give them: pd_ref and ext_clk behind their sources,
+    int_clk settled 20 ps early, then following the model's phase response plus `bumps`
+    ({cycle after the step: ps}) and, after the frequency step, the model's response."""
+    ext, ref, start, step, freq = model_bench.compare_edges(PRESET.latency, SETTLE)
+    ref_at = ref + ref_delay
+    if moved is not None:
+        ref_at[moved] += 8 * PS
+    ext_at = ext + 50 * PS
+    if drop_ext is not None:
+        ext_at = np.delete(ext_at, drop_ext)
+    b = KCP * GAIN
+    error = np.full(ref.size, -20 * PS)
+    phase = loop.first_order(0.0, b, 1, model_bench.PHASE_CYCLES, step=-100 * PS)
+    for cycle, size in dict(bumps).items():
+        phase[cycle] += size * PS
+    error[step:freq] += phase
+    base = error[freq - model_bench.FREQUENCY_BASE:freq].mean()
+    j = round(2.2e-9 / (1 / 400e6) + 0.5)
+    falls = ext[:-1] + np.diff(ext) / 2
+    needed = fit.needed_delays(ref, falls, j, freq, model_bench.FREQUENCY_CYCLES)
+    error[freq:freq + model_bench.FREQUENCY_CYCLES] = base + loop.track(needed, b, 1, needed[0])
+    signals = {"v(pd_ref)": square(ref_at), "v(ext_clk)": square(ext_at),
+               "v(int_clk)": square(ref_at[start:freq + model_bench.FREQUENCY_CYCLES]
+                                    + error[start:freq + model_bench.FREQUENCY_CYCLES])}
+    t = np.unique(np.concatenate([0.0, ext[-1] + 2 * NS], axis=None).tolist()
+                  + [p[0] for s in signals.values() for p in s])
+    columns = {"time": t}
+    for name, points in signals.items():
+        columns[name] = np.interp(t, points[:, 0], points[:, 1], left=0.0, right=0.0)
+    columns["v(xcore.vcp_p)"] = np.full(t.size, 0.85)
+    columns["v(xcore.vcp_n)"] = np.full(t.size, 0.75)
+    return measure.Waveforms(columns, "synthetic")
+
+
+def figures(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_read_compare_matches_the_model_exactly(tmp_path, capsys):
+    model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms())
+    got = figures(capsys.readouterr().out)
+    assert got["m"] == 1
+    assert got["beta"] == pytest.approx(0.06)
+    assert got["step_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert got["freq_step_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert got["ref_skew_ps"] == pytest.approx(-20.0, abs=0.05)
+    assert (tmp_path / "compare_response.json").exists()
+
+
+@pytest.mark.parametrize("bumps", [{10: 15, 30: -8}, {10: 8, 30: -15}])
+def test_read_compare_takes_the_largest_difference_in_percent_of_the_step(tmp_path, capsys, bumps):
+    model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms(bumps=bumps))
+    assert figures(capsys.readouterr().out)["step_error_pct"] == pytest.approx(15.0, abs=0.05)
+
+
+def test_read_compare_refuses_a_ref_that_moves_besides_the_step(tmp_path):
+    with pytest.raises(measure.MeasureError, match="move up to 7.9 ps"):
+        model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms(moved=60))
+
+
+def test_read_compare_refuses_a_missing_clock_edge(tmp_path):
+    with pytest.raises(measure.MeasureError, match="rising edges, the sources drew"):
+        model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms(drop_ext=40))
