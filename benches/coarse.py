@@ -312,6 +312,53 @@ def fallback_lock(line, f_mhz=FALLBACK_MHZ):
     return p_f, min(p_f - SPAN[0], SPAN[1] - p_f)
 
 
+def fallback_multiple(line, f_mhz):
+    """The multiple of T that the fallback loop goes for from Vctrl centred: the nearest to
+    D[0][16](p_c), as the PD pairs the nearest edges."""
+    T = period_ps(f_mhz)
+    d = line.delay(0, TAPS, line.p_c)
+    return round((d - nearest_edge_error(d, T)) / T)
+
+
+def fallback_range(line):
+    """The fallback mode's locking range: the continuous run of grid points around the one
+    nearest 250 MHz at which the fallback loop, from Vctrl centred, goes for the same multiple
+    of T as there and locks inside the span. Returns (lowest, highest, why_low, why_high) in MHz,
+    each why saying what ends the run on that side, or None when the point nearest 250 MHz
+    itself fails.
+
+    We count one multiple only. Above some frequency every period puts some multiple of T
+    within T/2 of D[0][16](p_c), so the run of any lock at all would always reach the grid's end;
+    a jump to another multiple is a harmonic lock and ends the run."""
+    grid = frequency_grid()
+    centre = min(range(len(grid)), key=lambda j: abs(grid[j] - FALLBACK_MHZ))
+    n = fallback_multiple(line, grid[centre])
+
+    def why(j):
+        """'' when grid point j locks on multiple n inside the span, else the reason it fails."""
+        multiple = fallback_multiple(line, grid[j])
+        if multiple != n:
+            return f"the loop goes for {multiple} T at {grid[j]:.1f} MHz"
+        p_f, _ = fallback_lock(line, grid[j])
+        if not SPAN[0] <= p_f <= SPAN[1]:
+            return f"the lock point leaves the span at {grid[j]:.1f} MHz ({p_f:.1f} %)"
+        return ""
+
+    if n < 1 or why(centre):
+        return None
+    ends = []
+    for step in (-1, 1):
+        j = centre
+        while 0 <= j + step < len(grid) and not why(j + step):
+            j += step
+        if not 0 <= j + step < len(grid):
+            raise MeasureError(f"the fallback range reaches the end of the {grid[0]:.1f}-{grid[-1]:.1f} "
+                               "MHz grid: its end is the grid's, not the line's")
+        ends.append((grid[j], why(j + step)))
+    (low, why_low), (high, why_high) = ends
+    return low, high, why_low, why_high
+
+
 def overlap_min(line):
     """Least overlap of adjacent tap counts over the fine band: the least, over k = 4..15 and
     inv 0 and 1, of D[inv][k](80 %) - D[inv][k+1](20 %), ps (negative: a gap between the
@@ -357,6 +404,8 @@ def report(line, file=None):
       number of those grid points that end in FAIL (each noted);
     - overlap_min_ps: see overlap_min();
     - fallback_lock_pct, fallback_margin_pct: see fallback_lock(), at 250 MHz;
+    - fallback_fmin_mhz, fallback_fmax_mhz: see fallback_range() (250 for both, with a note, if
+      the point nearest 250 MHz fails);
     - taps_400, inv_400, lock_pct_400 (this one only if 400 MHz reaches FINE), and a note for
       each of 250, 375, 400 and 500 MHz.
     """
@@ -412,6 +461,17 @@ def report(line, file=None):
         + ("" if SPAN[0] <= p_f <= SPAN[1] else " (nearest-edge target outside the span: clamps)"))
     figure("fallback_lock_pct", p_f, file=file)
     figure("fallback_margin_pct", margin, file=file)
+
+    band = fallback_range(line)
+    if band is None:
+        say(f"fallback fails at {FALLBACK_MHZ:g} MHz; fallback range printed as "
+            f"{FALLBACK_MHZ:g}..{FALLBACK_MHZ:g}")
+        band = (FALLBACK_MHZ, FALLBACK_MHZ)
+    else:
+        say(f"fallback range on {fallback_multiple(line, FALLBACK_MHZ)} T: below it {band[2]}, "
+            f"above it {band[3]}")
+    figure("fallback_fmin_mhz", band[0], file=file)
+    figure("fallback_fmax_mhz", band[1], file=file)
 
     for f in OF_INTEREST_MHZ:
         r = coarse_lock(line, f)

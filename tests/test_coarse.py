@@ -210,6 +210,58 @@ def test_fallback_above_the_span():
     assert margin == pytest.approx(100 - ideal_pct(468.75), abs=1e-9)
 
 
+# The fallback range: grid points near 250 MHz whose lock, on 250 MHz's multiple, lies in the span
+
+def test_fallback_range_ideal(ideal):
+    # D(16) runs 3140..7700 ps over the span, 5420 at p_c. At 250 MHz the loop goes for T (e =
+    # +1420). On T it locks inside the span while 3140 <= T <= 7700, so from 129.87 MHz up; the
+    # nearest multiple becomes 2 T once T < 5420 / 1.5 = 3613.3 ps (above 276.75 MHz), where the
+    # lock on 2 T (7226 ps, 89.9 %) is a harmonic lock and ends the run.
+    grid = frequency_grid()
+    low, high, why_low, why_high = coarse.fallback_range(ideal)
+    assert low == min(f for f in grid if f >= 1e6 / 7700)
+    assert high == max(f for f in grid if f <= 1e6 / (5420 / 1.5))
+    assert "leaves the span" in why_low and "goes for 2 T" in why_high
+
+
+def test_fallback_range_both_ends_at_the_span():
+    # td(p) = 200 + 0.5 p, D = 500 + k td: D(16) = 3700..4500 ps, 4100 at p_c. On T from 250 MHz
+    # on, inside the span for 3700 <= T <= 4500 ps: 222.22..270.27 MHz; the multiple stays 1 from
+    # 97.6 to 365.9 MHz, so both ends are the span's.
+    grid = frequency_grid()
+    low, high, why_low, why_high = coarse.fallback_range(line(td=lambda p: 200 + 0.5 * p))
+    assert (low, high) == (min(f for f in grid if f >= 1e6 / 4500), max(f for f in grid if f <= 1e6 / 3700))
+    assert 222.22 < low < 224.5 and 267.6 < high < 270.27
+    assert "leaves the span" in why_low and "leaves the span" in why_high
+    # the same line shifted 300 ps later: 4000..4800 ps, 208.33..250 MHz, the ends move with it
+    low, high, _, _ = coarse.fallback_range(line(td=lambda p: 200 + 0.5 * p, d0=800.0))
+    assert (low, high) == (min(f for f in grid if f >= 1e6 / 4800), max(f for f in grid if f <= 250.0))
+
+
+@pytest.mark.parametrize("grid_mhz, side", [((150.0, 260.0, 1.01), "high"), ((230.0, 800.0, 1.01), "low")])
+def test_fallback_range_on_the_grid_end_is_an_error(monkeypatch, grid_mhz, side):
+    # The run of test_fallback_range_both_ends_at_the_span, 222..270 MHz, on a grid that stops
+    # inside it on one side.
+    monkeypatch.setattr(coarse, "GRID_MHZ", grid_mhz)
+    with pytest.raises(MeasureError, match=r"fallback range reaches the end of the .* MHz grid"):
+        coarse.fallback_range(line(td=lambda p: 200 + 0.5 * p))
+
+
+@pytest.mark.parametrize("kw", [
+    # D(16) = 4980..5780, 5380 at p_c: the loop goes for T = 4000, below the span
+    dict(td=lambda p: 280 + 0.5 * p),
+    # the short line, D(16) = 1120 at p_c: the nearest multiple of 4000 ps is 0
+    SHORT,
+])
+def test_fallback_range_failing_at_250(kw, capsys):
+    assert coarse.fallback_range(line(**kw)) is None
+    coarse.report(line(**kw))
+    out = capsys.readouterr().out
+    got = figures(out)
+    assert got["fallback_fmin_mhz"] == 250 and got["fallback_fmax_mhz"] == 250
+    assert "# fallback fails at 250 MHz" in out
+
+
 # ---------------------------------------------------------------------------------------------
 # Wide range and the printed figures
 
@@ -273,6 +325,8 @@ def test_report_ideal(ideal, capsys):
         "lock_vctrl_min_pct": min(row), "lock_vctrl_max_pct": max(row), "wide_fail_count": 0,
         "overlap_min_ps": 462,
         "fallback_lock_pct": ideal_pct(218.75), "fallback_margin_pct": ideal_pct(218.75),
+        "fallback_fmin_mhz": min(f for f in grid if f >= 1e6 / 7700),
+        "fallback_fmax_mhz": max(f for f in grid if f <= 1e6 / (5420 / 1.5)),
         "taps_400": 7, "inv_400": 0, "lock_pct_400": ideal_pct(2000 / 7),
     }
     assert set(got) == set(expected) | {"wide_fmax_mhz"}
