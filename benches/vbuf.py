@@ -17,6 +17,15 @@ I1 = "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
 I2 = "@m.xcore.xline.xc8.xm5.msky130_fd_pr__nfet_01v8[id]"
 OFFSETS = {"mid": 0.0, "up": CM_STEP, "down": -CM_STEP}
 
+# The dead state that gmin stepping found on the whole core at tt, 125 C, at the span's short
+# end, with the steering resistor's own nodes left to the operating point. vdd stands for the
+# corner's supply.
+DEAD_STATE = {"xcore.xbuf.sa": 37.54, "xcore.xbuf.sb": -0.779, "xcore.xbuf.ta": 0.259,
+              "xcore.xbuf.tb": -0.578, "xcore.xbuf.da": "vdd", "xcore.vctrlb": 0.3745,
+              "xcore.vctrl": 1.0895}
+DEAD_RUN = 100e-9
+DEAD_TOLERANCE = 0.02         # of Ibias, between the dead start's end and the ramp at vd = 0
+
 
 def vbuf_deck(c):
     runs = "".join(f"alter {span.CM_SOURCE} dc = {dcm}\n"
@@ -35,6 +44,48 @@ def vbuf_deck(c):
             + deck.OPTIONS
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + f"save v(span_vd) {I1} {I2}\n" + runs + deck.DONE + ".endc\n.end\n")
+
+
+def dead_deck(c):
+    """The core with vd held at 0, every buffer node of DEAD_STATE pinned there for the
+    operating point and let go at t = 0."""
+    pinned = " ".join(f"v({n})={c.vdd if v == 'vdd' else v:.6g}" for n, v in DEAD_STATE.items())
+    return ("vbuf: control buffer started in its dead state, vd held at 0\n"
+            + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + deck.core()
+            + deck.DRIVER + deck.driven("ext_clk", "ext_src")
+            + "vext ext_src 0 0\n"
+            + "".join(deck.level(n, c.vdd, v) for n, v in
+                      [("inv", 0), ("sel0", 1), ("sel1", 1), ("sel2", 1), ("sel3", 1),
+                       ("centre", 0), ("pd_en", 0), ("clr", 0)])
+            + span.held_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm", [(0.0, 0.0), (DEAD_RUN, 0.0)])
+            + f".ic {pinned}\n"
+            + deck.OPTIONS
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + f"save v(xcore.xbuf.sa) v(xcore.vctrlb) {I1}\n"
+            + f"tran 0.2n {DEAD_RUN:.6g} 0 1n\n"
+            + f"let i1 = {I1}\n"
+            + "wrdata vbuf_dead.txt v(xcore.xbuf.sa) v(xcore.vctrlb) i1\n"
+            + deck.DONE + ".endc\n.end\n")
+
+
+def dead_exit(t, sa, i1, i1_live, ibias, vdd):
+    """(left, ns): whether I1 ends within DEAD_TOLERANCE of Ibias of its live value at vd = 0,
+    and the time from which it stays there (NaN when it does not). The run must start in the
+    dead state: sa far above vdd."""
+    t, sa, i1 = (np.asarray(a, dtype=float) for a in (t, sa, i1))
+    if t.ndim != 1 or t.size < 10 or sa.shape != t.shape or i1.shape != t.shape:
+        raise measure.MeasureError("vbuf_dead.txt: fewer than 10 points, or columns of unequal length")
+    if not (np.isfinite(sa).all() and np.isfinite(i1).all()):
+        raise measure.MeasureError("vbuf_dead.txt: NaN or inf")
+    if not sa[0] > 2 * vdd:
+        raise measure.MeasureError(f"the dead start did not take: sa starts at {sa[0]:.3f} V")
+    off = np.abs(i1 - i1_live) > DEAD_TOLERANCE * ibias
+    if off[-1]:
+        return False, float("nan")
+    last = np.flatnonzero(off)
+    return True, float(t[last[-1] + 1] if last.size else t[0]) * 1e9
 
 
 def read(c, name):
@@ -82,6 +133,17 @@ def main():
     figure("i1_short_share", share_short)
     figure("i1_long_share", share_long)
     figure("ibias_ua", float(np.interp(0.0, vd, ibias)) * 1e6)
+
+    _, seconds = deck.run(c, "vbuf_dead", dead_deck(c))
+    cpu += seconds
+    w = measure.read_wrdata(os.path.join(c.dir, "vbuf_dead.txt"))
+    live = float(np.interp(0.0, vd, i1))
+    left, ns = dead_exit(w.time, w["xcore.xbuf.sa"], w["i1"], live, float(np.interp(0.0, vd, ibias)), c.vdd)
+    note(f"dead start: sa {w['xcore.xbuf.sa'][0]:.2f} V at t = 0, I1 {w['i1'][-1] * 1e6:.2f} uA after "
+         f"{DEAD_RUN * 1e9:.0f} ns against {live * 1e6:.2f} uA on the ramp; {seconds:.0f} s CPU")
+    figure("dead_exit_ok", int(left))
+    if left:
+        figure("dead_exit_ns", ns)
     figure("cpu_minutes", cpu / 60)
 
 

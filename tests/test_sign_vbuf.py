@@ -74,3 +74,49 @@ def test_cm_ratio_needs_points_inside():
     i1 = 50e-6 - 80e-6 * vd
     with pytest.raises(MeasureError, match="inside"):
         vbuf.cm_ratio(vd, i1, i1, i1, 0.005, -0.005)
+
+
+def dead_run(i1_end=36e-6, settle=20e-9, sa0=37.5, n=201):
+    """A dead start: I1 from 0 to i1_end with a 1/e time of settle/4, sa from sa0 to 0.5 V."""
+    t = np.linspace(0, 100e-9, n)
+    i1 = i1_end * (1 - np.exp(-4 * t / settle))
+    sa = np.where(t > 0, 0.5, sa0)
+    return t, sa, i1
+
+
+def test_dead_exit_reads_the_time_it_stays_within_tolerance():
+    # within 2 % of 100 uA of 36 uA once 36 exp(-4 t / 20 ns) < 2: t > 14.45 ns
+    left, ns = vbuf.dead_exit(*dead_run(), i1_live=36e-6, ibias=100e-6, vdd=1.8)
+    assert left and 14.45 <= ns <= 14.45 + 0.5
+    # twice the settling, twice the time
+    left, ns = vbuf.dead_exit(*dead_run(settle=40e-9), i1_live=36e-6, ibias=100e-6, vdd=1.8)
+    assert left and 28.9 <= ns <= 28.9 + 0.5
+
+
+def test_dead_exit_stuck_or_elsewhere_is_not_left():
+    t, sa, _ = dead_run()
+    stuck = np.zeros_like(t)
+    left, ns = vbuf.dead_exit(t, sa, stuck, i1_live=36e-6, ibias=100e-6, vdd=1.8)
+    assert not left and np.isnan(ns)
+    # live, but 3 uA off the ramp's value (more than 2 % of Ibias), either way
+    for i1_end in (33e-6, 39e-6):
+        assert not vbuf.dead_exit(*dead_run(i1_end=i1_end), i1_live=36e-6, ibias=100e-6, vdd=1.8)[0]
+
+
+def test_dead_exit_needs_a_dead_start():
+    with pytest.raises(MeasureError, match="did not take"):
+        vbuf.dead_exit(*dead_run(sa0=0.6), i1_live=36e-6, ibias=100e-6, vdd=1.8)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "ragged"])
+def test_dead_exit_garbled_input_raises(bad):
+    t, sa, i1 = dead_run()
+    if bad == "nan":
+        i1 = i1.copy()
+        i1[50] = np.nan
+    elif bad == "short":
+        t, sa, i1 = t[:5], sa[:5], i1[:5]
+    else:
+        i1 = i1[:-1]
+    with pytest.raises(MeasureError):
+        vbuf.dead_exit(t, sa, i1, i1_live=36e-6, ibias=100e-6, vdd=1.8)
