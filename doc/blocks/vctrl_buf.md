@@ -18,8 +18,10 @@ drawn. File `spice/dll_vctrl_buf.spice`; benches `vbuf` (DC, this page) and `sig
 ## Circuit
 
 Two lvt pmos followers, bulk on source, lift `vcp_p` and `vcp_n` by 0.45-0.55 V. They drive an
-nmos pair with unequal, cascoded tails (57 and 19 uA) and a resistor of about 6.5 kohm between
-the sources. The I1 side's drain current Ia, less a fixed Ioff of 10 uA, goes through a 1:1 lvt
+nmos pair with unequal, cascoded tails (57 and 19 uA) and a 4.7 kohm `res_high_po` resistor
+between the sources. The resistor was `res_xhigh_po` until that model's body resistance, which
+turns negative past about 16 V across it, gave the DC solver a dead state
+(`doc/notes/vbuf-dead-state.md`). The I1 side's drain current Ia, less a fixed Ioff of 10 uA, goes through a 1:1 lvt
 pmos mirror into the `vctrlb` diode, so I1 = Ia - Ioff. The mirror cannot carry negative current,
 which clamps I1 at 0 at the short end; at the long end the other device turns off and I1 stops
 at Ta + Tb - Ioff, about 0.54 Ibias. I2 is a fixed 5 x 20 uA into `vctrl` less a copy of I1,
@@ -49,8 +51,8 @@ in the span, so such a settling moves `vd` by under 3 mV.
 
 ## Figures
 
-Hand DC sweeps, bias + buffer + line (run folder `/tmp/bufrun`, `red.py`, branch buf,
-2026-12-20), schematic, the pump's outputs forced at vcm ± vd/2 and ±20 mV of common mode,
+Hand DC sweeps of the buffer with `res_xhigh_po`, bias + buffer + line (run folder
+`/tmp/bufrun`, `red.py`, branch buf, 2026-12-20), schematic, the pump's outputs forced at vcm ± vd/2 and ±20 mV of common mode,
 I1 and I2 read in the tails of cell 8:
 
 | figure | tt | ss | ff |
@@ -65,22 +67,25 @@ I1 and I2 read in the tails of cell 8:
 | I1 + I2 over the span (uA) | 99.5-101.5 | 109.4-112.6 | 100.0-101.8 |
 | vcm (V) | 0.800 | 0.760 | 0.840 |
 
-The bench `vbuf` reads the same figures on the whole core with the pump held (`signoff sim
-signoff/impasta.toml vbuf`, branch buf, 2026-12-20, schematic):
+The bench `vbuf` reads the same figures on the whole core with the pump held. It then starts
+the core with the buffer's nodes pinned to the old dead state (`sa` at 37.5 V) and vd at 0, and
+prints when I1 has come within 2 % of Ibias of its value on the ramp. On the present buffer
+(`signoff sim signoff/impasta.toml vbuf --corner C`, branch vbuf4, 2026-12-21, schematic):
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
-| `cm_ratio_max` (row `vbuf_cm`, at most 0.1) | 0.059 | 0.077 | not finished |
-| `span_short_vd` (V) | +0.404 | +0.550 |  |
-| `span_long_vd` (V) | -0.326 | -0.410 |  |
-| `i1_short_share` (I1 / Ibias) | 0.001 | 0.002 |  |
-| `i1_long_share` (I1 / Ibias) | 0.536 | 0.526 |  |
-| `ibias_ua` at vd = 0 | 100.8 | 111.7 |  |
-| CPU minutes | 2.2 | 1.3 | over 6 |
+| `cm_ratio_max` (row `vbuf_cm`, at most 0.1) | 0.039 | 0.060 | 0.033 |
+| `span_short_vd` (V) | +0.436 | +0.539 | +0.372 |
+| `span_long_vd` (V) | -0.302 | -0.371 | -0.260 |
+| `i1_short_share` (I1 / Ibias) | 0.009 | 0.008 | 0.010 |
+| `i1_long_share` (I1 / Ibias) | 0.532 | 0.525 | 0.533 |
+| `ibias_ua` at vd = 0 | 101.7 | 100.3 | 110.4 |
+| `dead_exit_ok` (row `vbuf_dead_exit`, at least 1) | 1 | 1 | 1 |
+| `dead_exit_ns` | 24.4 | 24.3 | 22.5 |
+| CPU minutes (of which the dead start) | 3.2 (0.3) | 2.6 (0.5) | 5.8 (1.2) |
 
-At ff (-40 C) the whole core's DC sweep still restarts with gmin stepping at every point, and
-the bench had not finished when this page was written (`doc/notes/vbuf-bench-timeout.md`); the
-hand sweep above (bias, buffer and line) gives 0.058 there.
+The same dead start on the buffer with `res_xhigh_po` (tt, by hand) kept `sa` at 37.9 V and I1
+at 4 nA for the whole 100 ns.
 
 The `sign` bench clocks at T = D / (n + 0.3), so that `int_clk` starts 0.3 T late and the PD
 gives UP pulses only, and raises `pd_en` after ten centred cycles for 24 cycles, over which vd
@@ -94,6 +99,16 @@ Poles, AC with the 17 cells attached (run folder `/tmp/bufrun`, `pole.py`), -3 d
 vctrl: at vd = 0 75/56 MHz (tt), 63/47 (ss), 89/67 (ff); near the short end (tt, +0.35 V)
 24/22 MHz; near the long end 224/79 (tt), 100/56 (ss), 251/89 (ff). The target of 125 MHz is
 not met (`doc/notes/line-buffer-pole.md`).
+
+## Near the short end
+
+Past the span's short end the I1 mirror is off and I1 falls below 1 uA, where the mirror's gate
+node and the vctrlb diode take tens of ns to move. Leaving the short end, I1 needs about 35 ns to
+reach its new value, and a step onto it leaves I1 near 1 uA for 20 ns
+(`doc/notes/line-ff-fast-end-reversal.md`). Settled, the delay stops falling at the span's
+short end and stays flat beyond it at ff (both temperature ends) and tt, 125 C, so the loop's
+gain there is zero and never reversed. Benches that read the delay near the short end wait
+about 60 ns after a step.
 
 ## Open
 
