@@ -52,8 +52,8 @@ in the span, so such a settling moves `vd` by under 3 mV.
 ## Figures
 
 Hand DC sweeps of the buffer with `res_xhigh_po`, bias + buffer + line (run folder
-`/tmp/bufrun`, `red.py`, branch buf, 2026-12-20), schematic, the pump's outputs forced at vcm ± vd/2 and ±20 mV of common mode,
-I1 and I2 read in the tails of cell 8:
+`/tmp/bufrun`, `red.py`, branch buf, 2026-12-20), schematic, the pump's outputs forced at
+vcm ± vd/2 and ±20 mV of common mode, I1 and I2 read in the tails of cell 8:
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
@@ -90,10 +90,12 @@ at 4 nA for the whole 100 ns.
 The `sign` bench clocks at T = D / (n + 0.3), so that `int_clk` starts 0.3 T late and the PD
 gives UP pulses only, and raises `pd_en` after ten centred cycles for 24 cycles, over which vd
 must rise and the path shorten.
-The bench `sign` at tt (same branch and date): `sign_ok` = 1, vd rose 184 mV and the path
-shortened by 833 ps over 24 cycles of UP, 5.7 CPU minutes. With the fault
-`tests/faults/vctrl_buf_swapped.patch` applied to a copy, the same run gave `sign_ok` = 0
-(vd +596 mV, path +2278 ps), 5.4 CPU minutes.
+On the present buffer the bench `sign` at tt (`signoff sim signoff/impasta.toml sign --corner
+tt`, branch vbuf4, 2026-12-21, schematic) gave `sign_ok` = 1, with vd rising 192 mV and the path
+shortening by 916 ps over 24 cycles of UP, in 4.5 CPU minutes. With the fault
+`tests/faults/vctrl_buf_swapped.patch` applied to a copy, the run on the buffer with
+`res_xhigh_po` (branch buf, 2026-12-20) gave `sign_ok` = 0 (vd +596 mV, path +2278 ps),
+5.4 CPU minutes.
 
 Poles, AC with the 17 cells attached (run folder `/tmp/bufrun`, `pole.py`), -3 dB of vctrlb /
 vctrl: at vd = 0 75/56 MHz (tt), 63/47 (ss), 89/67 (ff); near the short end (tt, +0.35 V)
