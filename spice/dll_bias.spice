@@ -45,13 +45,16 @@ xo7 ib_win  pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * --- vcm: 5 + 4 matched 10 kohm units from vdd to vss: vcm = 4/9 vdd = 0.80 V at 1.80 V --------
 * 20 uA, 22 kohm source resistance; the ratio holds over corners, so the pump's output
 * range keeps its share of headroom on both sides.
-xrt1 vdd t1  vss sky130_fd_pr__res_xhigh_po w=1 l=4.7
-xrt2 t1  t2  vss sky130_fd_pr__res_xhigh_po w=1 l=4.7
-xrt3 t2  t3  vss sky130_fd_pr__res_xhigh_po w=1 l=4.7
-xrt4 t3  t4  vss sky130_fd_pr__res_xhigh_po w=1 l=4.7
-xrt5 t4  vcm vss sky130_fd_pr__res_xhigh_po w=1 l=4.7
-xrb1 vcm b1  vss sky130_fd_pr__res_xhigh_po w=1 l=4.7
-xrb2 b1  b2  vss sky130_fd_pr__res_xhigh_po w=1 l=4.7
-xrb3 b2  b3  vss sky130_fd_pr__res_xhigh_po w=1 l=4.7
-xrb4 b3  vss vss sky130_fd_pr__res_xhigh_po w=1 l=4.7
+* high_po, not xhigh_po: xhigh_po's model turns negative past ~16 V across a body, and the
+* core's operating point at tt, 125 C found this divider at +-77 V with vcm at 2.59 V
+* (doc/notes/vbuf-dead-state.md). high_po's model is linear.
+xrt1 vdd t1  vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrt2 t1  t2  vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrt3 t2  t3  vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrt4 t3  t4  vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrt5 t4  vcm vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrb1 vcm b1  vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrb2 b1  b2  vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrb3 b2  b3  vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrb4 b3  vss vss sky130_fd_pr__res_high_po w=1 l=29.6
 .ends dll_bias

@@ -1,4 +1,4 @@
-# Control buffer: a dead operating point held by the steering resistor's model
+# Control buffer and bias: dead operating points held by the xhigh_po model
 
 **Seen.** The line bench's stairs run at tt, 125 C found an operating point at the span's short
 end in which vctrl and vctrlb stayed at 1.0895 and 0.3745 V whatever vd
@@ -35,3 +35,13 @@ xhigh_po stayed within 1 % in these models, so the span at 125 C widens a little
 The `vbuf` bench now also starts the whole core with the buffer's nodes pinned to the dead state
 and vd at 0, lets them go, and prints `dead_exit_ok` and `dead_exit_ns`, the time after which
 I1 stays within 2 % of Ibias of its value on the ramp at vd = 0.
+
+**The bias's divider.** With the buffer on high_po, the line bench's span run at tt, 125 C
+(`signoff sim signoff/impasta.toml line --corner tt --at temp=125 --out build/tt125`, branch
+vbuf4, 2026-12-21) found I1 flat at 37.5 uA over the whole ramp. Its operating point at
+vd = -1 V had put the bias's vcm divider, nine xhigh_po units, at up to 77 V, with vcm at
+2.59 V. The same deck found the live state with the buffer on xhigh_po, so which state gmin
+stepping reaches is chaotic and the model must go. The divider's units are now high_po, w = 1,
+l = 29.6 um (10.0 kohm at tt, 27 C against 9.99 kohm), and the same operating point finds vcm at
+0.800 V. vcm is a ratio of matched units, so high_po's temperature coefficient does not reach
+it. The line's replica bias still has two xhigh_po resistors with the same hazard.
