@@ -69,12 +69,13 @@ vcm ± vd/2 and ±20 mV of common mode, I1 and I2 read in the tails of cell 8:
 
 The bench `vbuf` reads the same figures on the whole core with the pump held. It then starts
 the core with the buffer's nodes pinned to the old dead state (`sa` at 37.5 V) and vd at 0, and
-prints when I1 has come within 2 % of Ibias of its value on the ramp. On the present buffer
-(`signoff sim signoff/impasta.toml vbuf --corner C`, branch vbuf4, 2026-12-21, schematic):
+prints when I1 has come within 2 % of Ibias of its value on the ramp. On the present buffer and
+bias (`signoff sim signoff/impasta.toml vbuf --corner C`, branch vbuf4 at f8bc18c, 2026-12-21,
+schematic):
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
-| `cm_ratio_max` (row `vbuf_cm`, at most 0.1) | 0.039 | 0.060 | 0.033 |
+| `cm_ratio_max` (row `vbuf_cm`, at most 0.1) | 0.039 | 0.059 | 0.033 |
 | `span_short_vd` (V) | +0.436 | +0.539 | +0.372 |
 | `span_long_vd` (V) | -0.302 | -0.371 | -0.260 |
 | `i1_short_share` (I1 / Ibias) | 0.009 | 0.008 | 0.010 |
@@ -82,7 +83,7 @@ prints when I1 has come within 2 % of Ibias of its value on the ramp. On the pre
 | `ibias_ua` at vd = 0 | 101.7 | 100.3 | 110.4 |
 | `dead_exit_ok` (row `vbuf_dead_exit`, at least 1) | 1 | 1 | 1 |
 | `dead_exit_ns` | 24.4 | 24.3 | 22.5 |
-| CPU minutes (of which the dead start) | 3.2 (0.3) | 2.6 (0.5) | 5.8 (1.2) |
+| CPU minutes (of which the dead start) | 2.1 (0.8) | 1.9 (0.2) | 4.1 (1.1) |
 
 The same dead start on the buffer with `res_xhigh_po` (tt, by hand) kept `sa` at 37.9 V and I1
 at 4 nA for the whole 100 ns.
@@ -101,6 +102,30 @@ Poles, AC with the 17 cells attached (run folder `/tmp/bufrun`, `pole.py`), -3 d
 vctrl: at vd = 0 75/56 MHz (tt), 63/47 (ss), 89/67 (ff); near the short end (tt, +0.35 V)
 24/22 MHz; near the long end 224/79 (tt), 100/56 (ss), 251/89 (ff). The target of 125 MHz is
 not met (`doc/notes/line-buffer-pole.md`).
+
+## Line rows on this buffer
+
+The line bench on the present buffer and bias (`signoff sim signoff/impasta.toml line --corner C
+--at temp=T`, branch vbuf4, 2026-12-21, schematic) met every line row at the pairs it ran. The
+stairs run at tt, 125 C found the live state on its first operating point. The fallback range
+is the run of the 1 % grid around 250 MHz on which the fallback loop goes for T and locks inside
+the span. Below it the lock point leaves the span's long end, and above it the loop goes for
+2 T (a harmonic lock).
+
+| figure | tt, -40 C | tt, 125 C | ff, -40 C | ff, 125 C |
+|---|---:|---:|---:|---:|
+| span ends, vd (V) | +0.404 / -0.276 | +0.528 / -0.370 | +0.372 / -0.260 | +0.529 / -0.367 |
+| td_c (ps) | 192.4 | 218.1 | 195.3 | 211.2 |
+| locked Vctrl over 250-500 MHz (%) | 46.0-61.0 | 41.1-58.3 | 44.0-58.7 | 42.0-58.7 |
+| wide range (MHz) | 145.6-1878.1 | 130.5-2033.7 | 147.0-1954.4 | 135.8-1787.0 |
+| least overlap (ps) | 436.1 | 434.7 | 489.7 | 453.3 |
+| fallback at 250 MHz: lock point / margin (%) | 71.2 / 28.8 | 61.7 / 38.3 | 70.0 / 30.0 | 64.6 / 35.4 |
+| fallback range (MHz) | 175.9-435.0 | 174.2-386.0 | 170.7-435.0 | 179.4-401.7 |
+| tap 16 swing (V) | 0.391-0.464 | 0.384-0.435 | 0.421-0.485 | 0.392-0.439 |
+| CPU minutes | 12.1 | 10.4 | 17.3 | 9.9 |
+
+The tt, -40 C run had the bias's divider still on xhigh_po (same ratio, 9.99 against 10.0 kohm
+a unit).
 
 ## Near the short end
 
