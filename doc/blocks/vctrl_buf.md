@@ -91,9 +91,9 @@ at 4 nA for the whole 100 ns.
 The `sign` bench clocks at T = D / (n + 0.3), so that `int_clk` starts 0.3 T late and the PD
 gives UP pulses only, and raises `pd_en` after ten centred cycles for 24 cycles, over which vd
 must rise and the path shorten.
-On the present buffer the bench `sign` at tt (`signoff sim signoff/impasta.toml sign --corner
-tt`, branch vbuf4, 2026-12-21, schematic) gave `sign_ok` = 1, with vd rising 192 mV and the path
-shortening by 916 ps over 24 cycles of UP, in 4.5 CPU minutes. With the fault
+On the present buffer and bias the bench `sign` at tt (`signoff sim signoff/impasta.toml sign
+--corner tt`, branch vbuf4 at f8bc18c, 2026-12-21, schematic) gave `sign_ok` = 1, with vd
+rising 192 mV and the path shortening by 916 ps over 24 cycles of UP, in 3.6 CPU minutes. With the fault
 `tests/faults/vctrl_buf_swapped.patch` applied to a copy, the run on the buffer with
 `res_xhigh_po` (branch buf, 2026-12-20) gave `sign_ok` = 0 (vd +596 mV, path +2278 ps),
 5.4 CPU minutes.
