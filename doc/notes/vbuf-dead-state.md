@@ -44,4 +44,7 @@ vd = -1 V had put the bias's vcm divider, nine xhigh_po units, at up to 77 V, wi
 stepping reaches is chaotic and the model must go. The divider's units are now high_po, w = 1,
 l = 29.6 um (10.0 kohm at tt, 27 C against 9.99 kohm), and the same operating point finds vcm at
 0.800 V. vcm is a ratio of matched units, so high_po's temperature coefficient does not reach
-it. The line's replica bias still has two xhigh_po resistors with the same hazard.
+it. The bias bench's rows stay met with the new divider (`signoff sim signoff/impasta.toml bias
+--corner tt` and `--corner ss,ff`, branch vbuf4, 2026-12-21, schematic): both start ratios 1
+at every temperature and supply end, and `bias_current` 19.8-21.6 uA at tt and 19.7-21.9 uA
+over ss and ff. The line's replica bias still has two xhigh_po resistors with the same hazard.
