@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -47,7 +48,7 @@ LOCK_OPTIONS = ".options method=trap gminsteps=20 chgtol=1e-13 reltol=2e-3\n"
 TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
 TIGHT_CYCLES = 4                # cycles after pd_en rises that the tighter run repeats
 SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xcore.mux_p",
-               "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"]
+               "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"] + inlock.DETECTOR_INPUTS
               + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"])
 
 
@@ -121,15 +122,17 @@ def read_path(c, name):
 
 def path_delays(w, vdd, name):
     """The receiver's delay, each tap's delay after the receiver, the mux's and the output
-    buffer's delays (all in s), read on ext_clk's edge READ_EDGE, and vctrl, vctrlb over the
-    last cycle."""
+    buffer's delays (all in s), read on ext_clk's rising edge READ_EDGE; each tap's crossing
+    after the falling edge that follows it (`fall`, from that edge, receiver included) and the
+    time from the rising to the falling edge (`half`); and vctrl, vctrlb over the last cycle."""
     t, half, hyst = w.time, vdd / 2, 0.2 * vdd
 
-    def after(signal, when, level=0.0, band=0.2 * SWING):
-        found = measure.edges(t, signal, level, "rise", hysteresis=band)
+    def after(signal, when, kind="rise", level=0.0, band=0.2 * SWING):
+        found = measure.edges(t, signal, level, kind, hysteresis=band)
         found = found[found > when]
         if found.size == 0:
-            raise measure.MeasureError(f"{name}: no rising edge after {when * 1e9:.3f} ns")
+            raise measure.MeasureError(f"{name}: no {'rising' if kind == 'rise' else 'falling'} "
+                                       f"edge after {when * 1e9:.3f} ns")
         return found[0]
 
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
@@ -142,9 +145,17 @@ def path_delays(w, vdd, name):
         last = after(w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], last)
         taps.append(last - rx)
     mux = after(w["xcore.mux_p"] - w["xcore.mux_n"], last)
-    out = after(w["int_clk"], mux, half, hyst)
+    out = after(w["int_clk"], mux, level=half, band=hyst)
+    mux_delay = mux - last
+
+    down = after(w["ext_clk"], start, "fall", half, hyst)
+    fall, last = [], down
+    for k in TAPS:
+        last = after(w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], last, "fall")
+        fall.append(last - down)
     end = t >= t[-1] - T
-    return dict(rx=rx - start, taps=np.array(taps), mux=mux - last, c2c=out - mux,
+    return dict(rx=rx - start, taps=np.array(taps), mux=mux_delay, c2c=out - mux,
+                fall=np.array(fall), half=down - start,
                 vctrl=float(w["xcore.vctrl"][end].mean()), vctrlb=float(w["xcore.vctrlb"][end].mean()))
 
 
@@ -311,6 +322,13 @@ def path_of(p):
     return np.array([p["rx"] + p["taps"][k - 1] + p["mux"] + p["c2c"] for k in TAPS])
 
 
+def inverted_path_of(p):
+    """ext_clk's falling edge to int_clk's rising edge with the input inverted, taken as the
+    taps' falling crossings without inversion: the line is differential and carries no
+    mismatch here, so its rising and falling crossings differ by the receiver alone."""
+    return np.array([p["fall"][k - 1] + p["mux"] + p["c2c"] for k in TAPS])
+
+
 def tune(c):
     """Transistor table; the behavioural line fitted and checked alone at every point; its
     scale and the mux and buffer offsets fitted and checked in the hybrid core at vd = 0."""
@@ -325,6 +343,10 @@ def tune(c):
         table.append(read_path(c, name))
     div, used = divider_delay(c)
     cpu += used
+    # the detector's input skew, which sets where the transistor loop settles
+    centre_run = measure.read_wrdata(os.path.join(c.dir, f"tune_{VD_POINTS.index(0.0)}.txt"))
+    skew = inlock.input_skew(centre_run, c.vdd, T, FIRST_EDGE + (READ_EDGE - 0.25) * T,
+                             centre_run.time[-1])
 
     vctrl = np.array([p["vctrl"] for p in table])
     vctrlb = np.array([p["vctrlb"] for p in table])
@@ -371,12 +393,16 @@ def tune(c):
          f"(its d_fdiv delay {fit['div'] * 1e12:.1f} ps)")
     note("hybrid at vd = 0 against transistors, 4..16 taps: "
          + " ".join(f"{e * 1e12:+.1f}" for e in error) + " ps")
+    figure("tune_pd_skew_ps", skew * 1e12)
     figure("tune_cell_ps", td[centre] * 1e12)
     figure("tune_divider_ps", div * 1e12)
     figure("tune_cell_error_pct", cell_error * 100)
     figure("tune_fit_error_ps", np.abs(error).max() * 1e12)
     figure("tune_cpu_minutes", cpu / 60)
-    return dict(fit=fit, vcm=vcm, full=full, nodeset=nodeset, paths=np.array([path_of(p) for p in table]), cpu=cpu)
+    return dict(fit=fit, vcm=vcm, full=full, nodeset=nodeset, skew=skew,
+                paths=np.array([path_of(p) for p in table]),
+                inverted=np.array([inverted_path_of(p) for p in table]),
+                halves=np.array([p["half"] for p in table]), cpu=cpu)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -469,24 +495,61 @@ def held_cycles(w, t_enable, cycles, vdd, name):
     return dict(ext=ext, out=out, errors=errors, levels=levels)
 
 
-def path_at(paths, vd):
-    """The path's delay and its slope against vd (s/V) at vd, from a quadratic through the
-    tuning table's points (one delay for each of VD_POINTS)."""
-    paths = np.asarray(paths, dtype=float)
-    if paths.shape != (len(VD_POINTS),) or not np.isfinite(paths).all():
-        raise measure.MeasureError(f"{len(VD_POINTS)} finite path delays needed, one a table point")
-    if not math.isfinite(vd):
-        raise measure.MeasureError(f"vd must be finite (got {vd})")
-    path = np.polyfit(np.array(VD_POINTS), paths, 2)
-    return float(np.polyval(path, vd)), float(np.polyval(np.polyder(path), vd))
+class LockPoint(NamedTuple):
+    vd: float        # V
+    delay: float     # ext_clk's edge (falling, when inverted) to int_clk's rising edge, s
+    gain: float      # the edge's move with vd, s/V
+    error: float     # int_clk's edge after ext_clk's at the hybrid's vd, s
+
+
+def lock_point(leads, delays, target, near, span=inlock.SPAN):
+    """Where the transistor path puts int_clk's rising edge `target` after ext_clk's, from the
+    tuning table: `leads` are ext_clk's rising edge to int_clk's at each of VD_POINTS (half a
+    period more than `delays` when inverted), each fitted as a quadratic in vd. Of the roots
+    inside the span on which the delay falls as vd rises, the one nearest the hybrid's settled
+    vd `near` is taken; `error` is the edge error at `near` itself."""
+    leads = np.asarray(leads, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    for what, values in (("leads", leads), ("delays", delays)):
+        if values.shape != (len(VD_POINTS),) or not np.isfinite(values).all():
+            raise measure.MeasureError(f"{len(VD_POINTS)} finite {what} needed, one a table point")
+    if not (math.isfinite(target) and math.isfinite(near)):
+        raise measure.MeasureError(f"target and vd must be finite (got {target}, {near})")
+    vds = np.array(VD_POINTS)
+    lead = np.polyfit(vds, leads, 2)
+    turns = np.round((np.polyval(lead, near) - target) / T)
+    error = lead - np.array([0, 0, turns * T + target])
+    roots = np.roots(error)
+    roots = np.real(roots[np.abs(np.imag(roots)) < 1e-12])
+    roots = [x for x in roots if span[0] <= x <= span[1] and np.polyval(np.polyder(lead), x) < 0]
+    if not roots:
+        raise measure.MeasureError(f"the path reaches {target * 1e12:+.1f} ps nowhere inside the span "
+                                   "on a falling slope")
+    vd = float(min(roots, key=lambda x: abs(x - near)))
+    delay = np.polyfit(vds, delays, 2)
+    return LockPoint(vd, float(np.polyval(delay, vd)), float(np.polyval(np.polyder(lead), vd)),
+                     float(np.polyval(lead, near) - turns * T))
 
 
 def transistor(c, tuned, codes):
     k = codes["taps"]
-    delay, gain = path_at(tuned["paths"][:, k - 1], codes["vd"])
-    if gain >= 0:
-        sys.exit(f"the path at {k} taps does not shorten as vd rises ({gain * 1e9:.1f} ps/mV)")
+    if codes["inv"]:
+        delays = tuned["inverted"][:, k - 1]
+        leads = delays + tuned["halves"]
+    else:
+        delays = leads = tuned["paths"][:, k - 1]
+
+    # The starts are aimed at the transistor loop's own lock point: int_clk early of ext_clk by
+    # the detector's input skew, on the transistor path. The hybrid's settled vd only picks
+    # the root, since its path differs from the transistors' by tens of picoseconds there.
+    point = lock_point(leads, delays, -tuned["skew"], codes["vd"])
+    delay, gain = point.delay, point.gain
     step = START_OFFSET / -gain
+    note(f"transistor lock point at {k} taps, inv {codes['inv']}: vd {point.vd * 1e3:+.1f} mV "
+         f"(hybrid settled at {codes['vd'] * 1e3:+.1f} mV, where the transistor edge sits "
+         f"{point.error * 1e12:+.1f} ps from ext_clk's), "
+         f"gain {gain * 1e9:.2f} ps/mV")
+    figure("transistor_lock_vd_mv", point.vd * 1e3)
     latency = math.ceil(delay / T)
     beta = 2 * inlock.ICP * abs(gain) / inlock.CLOOP
     figure("transistor_m", latency)
@@ -498,15 +561,15 @@ def transistor(c, tuned, codes):
     cpu = 0.0
     runs = {}
     for side, sign in (("early", +1), ("late", -1)):
-        runs[side] = ten_cycles(c, f"held_{side}", preset(codes["vd"] + sign * step), HELD_STEPS,
+        runs[side] = ten_cycles(c, f"held_{side}", preset(point.vd + sign * step), HELD_STEPS,
                                 NEWTON_OPTIONS, CYCLES, tuned["full"])
         cpu += runs[side]["cpu"]
-        note(f"{side} start, vd {(codes['vd'] + sign * step) * 1e3:+.1f} mV: edge errors "
+        note(f"{side} start, vd {(point.vd + sign * step) * 1e3:+.1f} mV: edge errors "
              + " ".join(f"{e * 1e12:+.1f}" for e in runs[side]["errors"]) + " ps")
 
     # the solver's edge error: the early start again over its first cycles with reltol 1e-4,
     # chgtol 1e-15 and a T/400 step, int_clk's edges compared with the bench's own
-    tight = ten_cycles(c, "held_tight", preset(codes["vd"] + step), TIGHT_STEPS, TIGHT_OPTIONS,
+    tight = ten_cycles(c, "held_tight", preset(point.vd + step), TIGHT_STEPS, TIGHT_OPTIONS,
                        TIGHT_CYCLES, tuned["full"])
     cpu += tight["cpu"]
     solver = lockcheck.edge_difference(runs["early"]["out"], tight["out"], FIRST_EDGE + 2 * T,

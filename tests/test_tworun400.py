@@ -20,9 +20,9 @@ def ramp(t, rises, low, high, width=T / 2):
     return low + (high - low) * np.clip(v, 0, 1)
 
 
-def pair(t, rises):
-    """A CML pair (0.4 V swing below VDD) crossing at each time in `rises`."""
-    p = ramp(t, rises, VDD - tworun400.SWING, VDD)
+def pair(t, rises, width=T / 2):
+    """A CML pair (0.4 V swing below VDD) crossing up at each time in `rises`, down `width` later."""
+    p = ramp(t, rises, VDD - tworun400.SWING, VDD, width)
     return p, 2 * VDD - tworun400.SWING - p
 
 
@@ -32,16 +32,19 @@ def pair(t, rises):
 RX, CELL, FIRST, MUX, BUFFER = 60e-12, 230e-12, 222e-12, 170e-12, 215e-12
 
 
-def tuning_run(cell=CELL, skip=None, vctrl=0.99, vctrlb=1.08):
+def tuning_run(cell=CELL, skip=None, vctrl=0.99, vctrlb=1.08, high=T / 2, stretch=0.0):
+    """ext_clk high for `high`; each tap's falling crossing `stretch` later per tap than its
+    rising crossing's half period."""
     t = np.arange(0, 6 * T, STEP)
     ext = T / 2 + T * np.arange(5)
-    w = {"time": t, "v(ext_clk)": ramp(t, ext, 0, VDD)}
+    w = {"time": t, "v(ext_clk)": ramp(t, ext, 0, VDD, high)}
     rx = ext + RX
-    w["v(xcore.rx_p)"], w["v(xcore.rx_n)"] = pair(t, rx)
+    w["v(xcore.rx_p)"], w["v(xcore.rx_n)"] = pair(t, rx, high)
     last = rx
     for k in tworun400.TAPS:
         last = last + (FIRST if k == 1 else cell)
-        w[f"v(xcore.t{k}_p)"], w[f"v(xcore.t{k}_n)"] = pair(t, [] if k == skip else last)
+        w[f"v(xcore.t{k}_p)"], w[f"v(xcore.t{k}_n)"] = pair(t, [] if k == skip else last,
+                                                            high + k * stretch)
     mux = last + MUX
     w["v(xcore.mux_p)"], w["v(xcore.mux_n)"] = pair(t, mux)
     w["v(int_clk)"] = ramp(t, mux + BUFFER, 0, VDD)
@@ -60,6 +63,18 @@ def test_path_delays_known_path():
     assert (p["vctrl"], p["vctrlb"]) == pytest.approx((0.99, 1.08))
     td, a = tworun400.line_fit(p["taps"])
     assert td == pytest.approx(CELL, abs=0.1e-12) and a == pytest.approx(FIRST - CELL, abs=1e-12)
+
+
+@pytest.mark.parametrize("high, stretch", [(0.45 * T, 3e-12), (0.55 * T, -3e-12)])
+def test_path_delays_falling_path(high, stretch):
+    p = tworun400.path_delays(tuning_run(high=high, stretch=stretch), VDD, "run")
+    k = np.arange(1, 17)
+    assert p["half"] == pytest.approx(high, abs=0.5e-12)
+    assert p["fall"] == pytest.approx(RX + FIRST + CELL * (k - 1) + stretch * k, abs=0.5e-12)
+    assert p["taps"] == pytest.approx(FIRST + CELL * (k - 1), abs=0.5e-12)
+    inverted = tworun400.inverted_path_of(p)
+    assert inverted == pytest.approx(p["fall"] + MUX + BUFFER, abs=0.5e-12)
+    assert tworun400.path_of(p) - inverted == pytest.approx(-stretch * k, abs=1e-12)
 
 
 def test_path_delays_controls_not_swapped():
@@ -173,20 +188,67 @@ def test_pump_at_end_short_or_garbled():
         tworun400.pump_at_end(w)
 
 
-def test_path_at_known_quadratic():
-    vd = np.array(tworun400.VD_POINTS)
-    paths = 2.2e-9 - 1.5e-9 * vd + 0.8e-9 * vd ** 2
-    delay, gain = tworun400.path_at(paths, 0.05)
-    assert delay == pytest.approx(2.2e-9 - 1.5e-9 * 0.05 + 0.8e-9 * 0.0025)
-    assert gain == pytest.approx(-1.5e-9 + 1.6e-9 * 0.05)
-    # the table's points in the other order give the other slope
-    assert tworun400.path_at(paths[::-1], 0.05)[1] > 0
+# ---------------------------------------------------------------------------------------------
+# The transistor loop's lock point
+
+VDS = np.array(tworun400.VD_POINTS)
 
 
-@pytest.mark.parametrize("paths", [np.ones(4), np.array([1, 2, np.nan, 4, 5.0])])
-def test_path_at_garbled(paths):
-    with pytest.raises(MeasureError):
-        tworun400.path_at(paths, 0.0)
+def quadratic(vd, at0=2 * T + 20e-12, slope=-1.5e-9, curve=0.8e-9):
+    return at0 + slope * vd + curve * vd ** 2
+
+
+@pytest.mark.parametrize("target", [-14e-12, +14e-12])
+def test_lock_point_known_quadratic(target):
+    p = tworun400.lock_point(quadratic(VDS), quadratic(VDS), target, 0.05)
+    assert quadratic(p.vd) - 2 * T == pytest.approx(target, abs=0.01e-12)
+    assert p.gain == pytest.approx(-1.5e-9 + 1.6e-9 * p.vd, rel=1e-6)
+    assert p.delay == pytest.approx(quadratic(p.vd), abs=0.01e-12)
+    assert p.error == pytest.approx(quadratic(0.05) - 2 * T, abs=0.01e-12)
+
+
+def test_lock_point_skew_moves_the_vd_the_right_way():
+    early = tworun400.lock_point(quadratic(VDS), quadratic(VDS), -14e-12, 0.0)
+    late = tworun400.lock_point(quadratic(VDS), quadratic(VDS), +14e-12, 0.0)
+    # int_clk earlier needs a shorter path, so more vd
+    assert early.vd > late.vd
+    assert (early.vd - late.vd) * 1.5e-9 == pytest.approx(28e-12, rel=0.1)
+
+
+def test_lock_point_inverted_takes_the_delay_apart_from_the_lead():
+    delays = quadratic(VDS, at0=1.5 * T + 10e-12)
+    halves = np.full(VDS.size, T / 2)
+    p = tworun400.lock_point(delays + halves, delays, 0.0, 0.0)
+    assert quadratic(p.vd, at0=1.5 * T + 10e-12) == pytest.approx(1.5 * T, abs=0.01e-12)
+    assert p.delay == pytest.approx(1.5 * T, abs=0.01e-12)
+
+
+def test_lock_point_rising_slope_is_no_lock():
+    # the path has its least delay at vd = 0.1 V: the root above it is on the wrong slope,
+    # even where the hybrid's vd lies nearer to it
+    leads = 2 * T + 1e-9 * (VDS - 0.1) ** 2 - 5e-12
+    p = tworun400.lock_point(leads, leads, 0.0, 0.2)
+    assert p.vd == pytest.approx(0.1 - np.sqrt(5e-12 / 1e-9), abs=1e-6)
+
+
+def test_lock_point_nearest_turn_of_the_period():
+    # a path a whole period longer locks at the same vd
+    one = tworun400.lock_point(quadratic(VDS), quadratic(VDS), 0.0, 0.0)
+    two = tworun400.lock_point(quadratic(VDS) + T, quadratic(VDS) + T, 0.0, 0.0)
+    assert two.vd == pytest.approx(one.vd, abs=1e-9)
+    assert two.delay - one.delay == pytest.approx(T, abs=0.01e-12)
+
+
+def test_lock_point_outside_the_span():
+    with pytest.raises(MeasureError, match="nowhere inside the span"):
+        tworun400.lock_point(quadratic(VDS, slope=-0.05e-9, curve=0), quadratic(VDS), -0.6 * T / 2, 0.0)
+
+
+@pytest.mark.parametrize("leads, near", [(np.ones(4), 0.0), (np.array([1, 2, np.nan, 4, 5.0]), 0.0),
+                                         (quadratic(VDS), np.nan)])
+def test_lock_point_garbled(leads, near):
+    with pytest.raises(MeasureError, match="finite"):
+        tworun400.lock_point(leads, quadratic(VDS), 0.0, near)
 
 
 def test_op_failed_only_when_source_stepping_gives_up():
