@@ -46,6 +46,12 @@ NEWTON_OPTIONS = ".options method=trap gminsteps=20\n"
 # loosened) moved int_clk's edges by at most 1.5 ps over the first 60 ns.
 LOCK_OPTIONS = ".options method=trap gminsteps=20 chgtol=1e-13 reltol=2e-3\n"
 TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
+# At ff (-40 C) the plain iteration from the centred core's voltages fails on every deck with
+# the pump preset, and so do true gmin and source stepping after it. Such decks then start from
+# zero with dynamic gmin stepping, as the started-in-lock benches do, which converged there in
+# 3,084 iterations. The first failure switches every later preset deck of the run over.
+ZERO_OPTIONS = {NEWTON_OPTIONS: deck.OPTIONS, TIGHT_OPTIONS: deck.OPTIONS + ".options reltol=1e-4 chgtol=1e-15\n"}
+from_zero = False
 TIGHT_CYCLES = 4                # cycles after pd_en rises that the tighter run repeats
 SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xcore.mux_p",
                "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"] + inlock.DETECTOR_INPUTS
@@ -74,6 +80,23 @@ def run(c, name, text):
     if op_failed(out):
         sys.exit(f"{name}: the operating point failed (source stepping), so the run is void")
     return out, cpu
+
+
+def preset_run(c, name, make, nodeset):
+    """Run the deck make(options, nodeset), which has the pump preset, from the centred core's
+    voltages, or from zero once that has failed in this run."""
+    global from_zero
+    if not from_zero:
+        out, cpu = deck.run(c, name, make(NEWTON_OPTIONS, nodeset))
+        if not op_failed(out):
+            return out, cpu
+        from_zero = True
+        note(f"{name}: no operating point from the centred core's voltages; this and every later "
+             "preset deck start from zero")
+    else:
+        cpu = 0.0
+    out, used = run(c, name, make(ZERO_OPTIONS[NEWTON_OPTIONS], ""))
+    return out, cpu + used
 
 
 def held(c, taps, centre=0):
@@ -338,7 +361,8 @@ def tune(c):
     table = []
     for i, vd in enumerate(VD_POINTS):
         name = f"tune_{i}"
-        _, used = run(c, name, tune_deck(c, name, vcm, vd, NEWTON_OPTIONS, full))
+        _, used = preset_run(c, name, lambda options, nodeset: tune_deck(c, name, vcm, vd, options, nodeset),
+                             full)
         cpu += used
         table.append(read_path(c, name))
     div, used = divider_delay(c)
@@ -467,6 +491,8 @@ def ten_cycles(c, name, preset, steps, options, cycles, nodeset):
     """The core on transistors with the logic's outputs held, started from a preset vd, pd_en
     low for m + 2 cycles, then `cycles` reference cycles: ext_clk's edges, int_clk's edge
     errors and lag and lead half a cycle after each ext_clk edge."""
+    if from_zero:
+        options, nodeset = ZERO_OPTIONS[options], ""
     run = inlock.Locked(c, name, T, preset, save=["lag", "lead"], steps=steps, options=options,
                         max_cycles=cycles, extra=nodeset)
     run.run_to(run.t_enable + (cycles + 0.5) * T)
