@@ -257,3 +257,55 @@ def test_op_failed_only_when_source_stepping_gives_up():
     assert tworun400.op_failed(stepped + "Warning: source stepping failed\n")
     assert not tworun400.op_failed(stepped + "Note: Source stepping completed\n")
     assert not tworun400.op_failed("Note: True gmin stepping completed\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# Preset decks: from the centred core's voltages, else from zero
+
+STAND_IN = """#!/bin/sh
+echo "$2" >> calls
+if grep -q "^.nodeset" "$2"; then echo "Warning: source stepping failed"; fi
+if grep -q "^* zero fails" "$2" && ! grep -q "^.nodeset" "$2"; then echo "Warning: source stepping failed"; fi
+echo bench_done
+"""
+
+
+def preset_deck(fails=False):
+    def make(options, nodeset):
+        return "preset deck\n" + ("* zero fails\n" if fails else "") + nodeset + options + ".end\n"
+    return make
+
+
+def test_preset_run_falls_back_once_then_starts_from_zero(tmp_path, monkeypatch):
+    from conftest import stand_in_ngspice
+    folder = stand_in_ngspice(tmp_path, monkeypatch, STAND_IN)
+    monkeypatch.setattr(tworun400, "from_zero", False)
+    monkeypatch.chdir(folder.dir)
+    tworun400.preset_run(folder, "tune_0", preset_deck(), ".nodeset v(a)=1\n")
+    assert tworun400.from_zero
+    with open("tune_0.sp") as f:
+        text = f.read()
+    assert ".nodeset" not in text and tworun400.deck.OPTIONS in text
+    tworun400.preset_run(folder, "tune_1", preset_deck(), ".nodeset v(a)=1\n")
+    with open("calls") as f:
+        assert [line.rsplit("/", 1)[-1] for line in f.read().split()] == ["tune_0.sp", "tune_0.sp", "tune_1.sp"]
+
+
+def test_preset_run_keeps_the_centred_start_where_it_works(tmp_path, monkeypatch):
+    from conftest import stand_in_ngspice
+    folder = stand_in_ngspice(tmp_path, monkeypatch, STAND_IN.replace("^.nodeset", "^never"))
+    monkeypatch.setattr(tworun400, "from_zero", False)
+    monkeypatch.chdir(folder.dir)
+    tworun400.preset_run(folder, "tune_0", preset_deck(), ".nodeset v(a)=1\n")
+    assert not tworun400.from_zero
+    with open("tune_0.sp") as f:
+        assert ".nodeset" in f.read()
+
+
+def test_preset_run_stops_where_zero_fails_too(tmp_path, monkeypatch):
+    from conftest import stand_in_ngspice
+    folder = stand_in_ngspice(tmp_path, monkeypatch, STAND_IN)
+    monkeypatch.setattr(tworun400, "from_zero", False)
+    monkeypatch.chdir(folder.dir)
+    with pytest.raises(SystemExit, match="operating point failed"):
+        tworun400.preset_run(folder, "tune_0", preset_deck(fails=True), ".nodeset v(a)=1\n")
