@@ -30,3 +30,21 @@ the first deck prints all node voltages, the later ones carry them as a `.nodese
 the four replaced blocks' inner nodes in the hybrid decks) and use a plain Newton iteration
 (no `noopiter`). The op of the hybrid deck then converges in the first iteration, with vcm
 0.7602 V and vctrl / vctrlb 0.988 / 1.077 V at ss, as on transistors, and no error line.
+
+## The preset decks at ff
+
+**Seen.** The first whole run at ff after the smooth integrators (`signoff sim sweeps/rows.toml
+tworun400 --corner ff`, branch tworun4, 2026-12-21, 09:23) lost its first tuning deck (vd preset
+to +0.30 V) at the operating point. From the centred core's `.nodeset` the plain iteration
+failed, true gmin stepping failed, and source stepping failed on a singular matrix at
+`xcore.xbias.xrt5.t1`; ngspice then went on with its transient operating point, which ignores
+`.ic`. Leaving the pump's and the control buffer's nodes out of the `.nodeset` failed the same
+way (an `op` of the same deck by hand, 6,888 iterations). The ff corner runs at -40 °C, where
+the centred core's bias sits further from the preset one than at ss.
+
+**Fix.** Dynamic gmin stepping from zero, without the `.nodeset`, as the started-in-lock
+benches start their preset decks, found the same deck's operating point in 3,084 iterations
+(19 CPU seconds of analysis). The bench keeps the `.nodeset` start while it works and, on the
+first preset deck whose operating point fails, reruns that deck from zero and starts every
+later preset deck of the run (tuning, early, late and tight) from zero. ss never falls back;
+ff pays one failed deck (about 1.5 CPU minutes).
