@@ -5,6 +5,7 @@ import copy
 import math
 import os
 import re
+import resource
 import sys
 from typing import NamedTuple
 
@@ -50,8 +51,11 @@ TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
 # the pump preset, and so do true gmin and source stepping after it. Such decks then start from
 # zero with dynamic gmin stepping, as the started-in-lock benches do, which converged there in
 # 3,084 iterations. The first failure switches every later preset deck of the run over.
-ZERO_OPTIONS = {NEWTON_OPTIONS: deck.OPTIONS, TIGHT_OPTIONS: deck.OPTIONS + ".options reltol=1e-4 chgtol=1e-15\n"}
+ZERO_OPTIONS = {NEWTON_OPTIONS: deck.OPTIONS, TIGHT_OPTIONS: deck.OPTIONS + ".options reltol=1e-4 chgtol=1e-15\n",
+                LOCK_OPTIONS: deck.OPTIONS + ".options chgtol=1e-13 reltol=2e-3\n"}
 from_zero = False
+# The hybrid decks (Vctrl centred, no preset) fall back in the same way, on their own.
+hybrid_from_zero = False
 TIGHT_CYCLES = 4                # cycles after pd_en rises that the tighter run repeats
 SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xcore.mux_p",
                "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"] + inlock.DETECTOR_INPUTS
@@ -332,13 +336,31 @@ def line_alone(c, fit, table, name):
     return np.array(cells), cpu
 
 
-def hybrid_deck(c, hybrid, name):
+def hybrid_run(c, fit, nodeset, name):
+    """The hybrid deck `name`, from the centred core's voltages, or from zero once that has
+    failed in this run; returns its CPU seconds."""
+    global hybrid_from_zero
+    cpu = 0.0
+    if not hybrid_from_zero:
+        hybrid = hybrid_corner(c, fit, nodeset)
+        out, cpu = deck.run(hybrid, name, hybrid_deck(c, hybrid, name, LOCK_OPTIONS))
+        if not op_failed(out):
+            return cpu
+        hybrid_from_zero = True
+        note(f"{name}: no operating point from the centred core's voltages; the hybrid decks "
+             "start from zero")
+    hybrid = hybrid_corner(c, fit, "")
+    _, used = run(hybrid, name, hybrid_deck(c, hybrid, name, ZERO_OPTIONS[LOCK_OPTIONS]))
+    return cpu + used
+
+
+def hybrid_deck(c, hybrid, name, options):
     """The hybrid core open loop at vd = 0, held there by the pump's centring switch."""
     stop = FIRST_EDGE + READ_EDGE * T + 8e-9
     return (f"tworun400 tuning: behavioural line, mux, buffer and divider, vd = 0\n" + hybrid.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c) + deck.core()
             + held(c, 16, centre=1)
-            + LOCK_OPTIONS + control(c, name, stop, TUNE_STEPS, SAVED_TUNE))
+            + options + control(c, name, stop, TUNE_STEPS, SAVED_TUNE))
 
 
 def path_of(p):
@@ -393,16 +415,12 @@ def tune(c):
     cpu += used
     cell_error = np.abs(model / td - 1).max()
 
-    hybrid = hybrid_corner(c, fit, nodeset)
-    _, used = run(hybrid, "hybrid1", hybrid_deck(c, hybrid, "hybrid1"))
-    cpu += used
+    cpu += hybrid_run(c, fit, nodeset, "hybrid1")
     first = read_path(c, "hybrid1")
     fit["tdc"] *= td[centre] / line_fit(first["taps"])[0]
     fit["mux"] += (table[centre]["mux"] + line[centre][1]) - (first["mux"] + line_fit(first["taps"])[1])
     fit["c2c"] += table[centre]["c2c"] - first["c2c"]
-    hybrid = hybrid_corner(c, fit, nodeset)
-    _, used = run(hybrid, "hybrid2", hybrid_deck(c, hybrid, "hybrid2"))
-    cpu += used
+    cpu += hybrid_run(c, fit, nodeset, "hybrid2")
     second = read_path(c, "hybrid2")
     error = (path_of(second) - path_of(table[centre]))[[k - 1 for k in FIT_TAPS]]
 
@@ -444,19 +462,43 @@ def smooth_clock(vdd):
     return text.replace(pulse, source)
 
 
+def children_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def settle(c, tuned):
-    hybrid = hybrid_corner(c, tuned["fit"], tuned["nodeset"])
-    hybrid.dir = os.path.join(c.dir, "settle")
-    os.makedirs(hybrid.dir, exist_ok=True)
+    global hybrid_from_zero
+    before = children_cpu()
+    folder = os.path.join(c.dir, "settle")
+    os.makedirs(folder, exist_ok=True)
+
+    def corner():
+        hybrid = hybrid_corner(c, tuned["fit"], "" if hybrid_from_zero else tuned["nodeset"])
+        hybrid.dir = folder
+        return hybrid
+
+    def options(text):
+        return ZERO_OPTIONS[text] if hybrid_from_zero else text
+
     # A pulse's four corners a cycle are breakpoints, and the step restarts at a tenth after
     # each. The smooth source saves 8 % of the run's Newton iterations; the two inverters
     # square its edges as they do the pulse's.
     clock = smooth_clock(c.vdd)
-    needed = loop400.pre_run(hybrid, options=NEWTON_OPTIONS, clock=clock)
+    hybrid = corner()
+    needed = loop400.pre_run(hybrid, options=options(NEWTON_OPTIONS), clock=clock)
+    with open(os.path.join(folder, "pre.log")) as f:
+        failed = op_failed(f.read())
+    if failed and not hybrid_from_zero:
+        hybrid_from_zero = True
+        note("settling pre-run: no operating point from the centred core's voltages; it and the "
+             "main run start from zero")
+        hybrid = corner()
+        needed = loop400.pre_run(hybrid, options=options(NEWTON_OPTIONS), clock=clock)
     checked(hybrid, "pre")
     note(f"settling pre-run: delay still needed at taps = 4, inv = 0: {needed * 1e12:.0f} ps")
     mode = loop400.MODE_AUTO_RELOCK | (loop400.MODE_START_INV if needed <= T / 2 else 0)
-    cpu = loop400.main_run(hybrid, mode, options=LOCK_OPTIONS, clock=clock)
+    loop400.main_run(hybrid, mode, options=options(LOCK_OPTIONS), clock=clock)
+    cpu = children_cpu() - before
     checked(hybrid, "loop400")
     result = loop400.evaluate(hybrid, mode, cpu, prefix="settle_")
     vd, cm = pump_at_end(measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt")))
@@ -626,10 +668,11 @@ def transistor(c, tuned, codes):
 def main():
     c = deck.Corner()
     deck.build_logic()
+    before = children_cpu()
     tuned = tune(c)
     codes = settle(c, tuned)
-    cpu = transistor(c, tuned, codes)
-    figure("cpu_minutes", (tuned["cpu"] + codes["cpu"] + cpu) / 60)
+    transistor(c, tuned, codes)
+    figure("cpu_minutes", (children_cpu() - before) / 60)
 
 
 if __name__ == "__main__":

@@ -309,3 +309,49 @@ def test_preset_run_stops_where_zero_fails_too(tmp_path, monkeypatch):
     monkeypatch.chdir(folder.dir)
     with pytest.raises(SystemExit, match="operating point failed"):
         tworun400.preset_run(folder, "tune_0", preset_deck(fails=True), ".nodeset v(a)=1\n")
+
+
+HYBRID_STAND_IN = """#!/bin/sh
+echo "$2" >> calls
+for f in $(sed -n 's/^\\.include //p' "$2"); do
+  if [ -f "$f" ] && grep -q "^.nodeset" "$f"; then echo "Warning: source stepping failed"; fi
+done
+echo bench_done
+"""
+FIT = dict(tdc=225e-12, vt=0.3, ratio=1.2, a1=-1.0, a2=0.8, a3=-1.1, mux=160e-12, c2c=210e-12,
+           div=466e-12)
+
+
+class HybridFolder:
+    """The part of deck.Corner that the hybrid decks use."""
+
+    def __init__(self, folder):
+        self.dir = str(folder)
+        self.name = "tt"
+        self.vdd = VDD
+        self.header = str(folder / "header.spice")
+        self.netlist = str(folder / "netlist.spice")
+        with open(self.header, "w") as f:
+            f.write("* stand-in\n")
+        with open(self.netlist, "w") as f:
+            f.write("".join(f".subckt {name} a b\n.ends\n" for name in tworun400.BEHAV))
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def test_hybrid_run_falls_back_once(tmp_path, monkeypatch):
+    from conftest import stand_in_ngspice
+    stand_in_ngspice(tmp_path, monkeypatch, HYBRID_STAND_IN)
+    folder = HybridFolder(tmp_path / "run")
+    monkeypatch.setattr(tworun400, "hybrid_from_zero", False)
+    monkeypatch.chdir(folder.dir)
+    tworun400.hybrid_run(folder, FIT, ".nodeset v(xcore.vcm)=0.76\n", "hybrid1")
+    assert tworun400.hybrid_from_zero
+    with open("hybrid_netlist.spice") as f:
+        assert ".nodeset" not in f.read()
+    with open("hybrid1.sp") as f:
+        assert tworun400.ZERO_OPTIONS[tworun400.LOCK_OPTIONS] in f.read()
+    tworun400.hybrid_run(folder, FIT, ".nodeset v(xcore.vcm)=0.76\n", "hybrid2")
+    with open("calls") as f:
+        assert [line.rsplit("/", 1)[-1] for line in f.read().split()] == ["hybrid1.sp", "hybrid1.sp", "hybrid2.sp"]
