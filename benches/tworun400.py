@@ -29,18 +29,15 @@ READ_EDGE = 2                   # the ext_clk edge whose way through the line is
 SWING = 0.4
 TUNE_STEPS = 100                # T/100: delays read to a picosecond
 BEHAV = ("dll_line", "dll_mux16", "dll_cml2cmos", "dll_div8")
-START_OFFSET = 40e-12           # the transistor run's start, either side of the settled edge
+START_OFFSET = 40e-12           # the transistor runs' starts, either side of their lock point
 CYCLES = 10
 ERROR_LIMIT = 80e-12
 HELD_STEPS = 100
 TIGHT_STEPS = 400
 # Every deck after the first starts its operating point from the centred core's (a .nodeset)
-# with a plain Newton iteration. Gmin stepping from zero, with the pump preset or the
-# behavioural ramps inside, fails at some corners, and its failed steps print kit resistor
-# errors, which void a run. Where the plain iteration fails (ff, the settling run), true gmin
-# stepping falls through to source stepping in 1,810 iterations; dynamic gmin stepping took
-# 3,026 and two CPU minutes a tuning deck at ff before it failed over to the same. The tight
-# run keeps dynamic gmin stepping: at reltol 1e-4 source stepping fails there (ss).
+# with a plain Newton iteration, which at ss converges at once. Where it fails, true gmin
+# stepping falls through to source stepping. The tight run keeps dynamic gmin stepping: at
+# reltol 1e-4 source stepping fails there (ss).
 NEWTON_OPTIONS = ".options method=trap gminsteps=20\n"
 # The settling run takes loop400's charge tolerance and reltol 2e-3, which saves 15 % of the
 # hybrid's Newton iterations. On the transistor loop reltol 2e-3 (with abstol and vntol also
@@ -49,10 +46,13 @@ LOCK_OPTIONS = ".options method=trap gminsteps=20 chgtol=1e-13 reltol=2e-3\n"
 TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
 # At ff (-40 C) the plain iteration from the centred core's voltages fails on every deck with
 # the pump preset, and so do true gmin and source stepping after it. Such decks then start from
-# zero with dynamic gmin stepping, as the started-in-lock benches do, which converged there in
-# 3,084 iterations. The first failure switches every later preset deck of the run over.
-ZERO_OPTIONS = {NEWTON_OPTIONS: deck.OPTIONS, TIGHT_OPTIONS: deck.OPTIONS + ".options reltol=1e-4 chgtol=1e-15\n",
-                LOCK_OPTIONS: deck.OPTIONS + ".options chgtol=1e-13 reltol=2e-3\n"}
+# zero with gmin stepping, as the started-in-lock benches do. Dynamic gmin stepping from zero
+# fails there every time before true gmin stepping converges, so they go to true gmin stepping
+# at once, except the tight run, for the reason above. The first failure switches every later
+# preset deck of the run over.
+ZERO_OPTIONS = {NEWTON_OPTIONS: deck.STEPPED_OPTIONS,
+                TIGHT_OPTIONS: deck.OPTIONS + ".options reltol=1e-4 chgtol=1e-15\n",
+                LOCK_OPTIONS: deck.STEPPED_OPTIONS + ".options chgtol=1e-13 reltol=2e-3\n"}
 from_zero = False
 # The hybrid decks (Vctrl centred, no preset) fall back in the same way, on their own.
 hybrid_from_zero = False

@@ -285,7 +285,7 @@ def test_preset_run_falls_back_once_then_starts_from_zero(tmp_path, monkeypatch)
     assert tworun400.from_zero
     with open("tune_0.sp") as f:
         text = f.read()
-    assert ".nodeset" not in text and tworun400.deck.OPTIONS in text
+    assert ".nodeset" not in text and tworun400.ZERO_OPTIONS[tworun400.NEWTON_OPTIONS] in text
     tworun400.preset_run(folder, "tune_1", preset_deck(), ".nodeset v(a)=1\n")
     with open("calls") as f:
         assert [line.rsplit("/", 1)[-1] for line in f.read().split()] == ["tune_0.sp", "tune_0.sp", "tune_1.sp"]
