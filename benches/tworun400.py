@@ -599,6 +599,15 @@ def lock_point(leads, delays, target, near, span=inlock.SPAN):
                      float(np.polyval(lead, near) - turns * T))
 
 
+def read_point(leads, delays, target, near, reading):
+    """The lock point with the table's path moved to pass through `reading`, the edge error read
+    on transistors from vd = `near` at the pump's settled common mode."""
+    if not math.isfinite(reading):
+        raise measure.MeasureError(f"the edge error read at the settled vd must be finite (got {reading})")
+    shift = reading - lock_point(leads, delays, target, near).error
+    return lock_point(np.asarray(leads) + shift, np.asarray(delays) + shift, target, near)
+
+
 def transistor(c, tuned, codes):
     k = codes["taps"]
     if codes["inv"]:
@@ -608,28 +617,38 @@ def transistor(c, tuned, codes):
         delays = leads = tuned["paths"][:, k - 1]
 
     # The starts are aimed at the transistor loop's own lock point: int_clk early of ext_clk by
-    # the detector's input skew, on the transistor path. The hybrid's settled vd only picks
-    # the root, since its path differs from the transistors' by tens of picoseconds there.
-    point = lock_point(leads, delays, -tuned["skew"], codes["vd"])
-    delay, gain = point.delay, point.gain
-    step = START_OFFSET / -gain
-    note(f"transistor lock point at {k} taps, inv {codes['inv']}: vd {point.vd * 1e3:+.1f} mV "
-         f"(hybrid settled at {codes['vd'] * 1e3:+.1f} mV, where the transistor edge sits "
-         f"{point.error * 1e12:+.1f} ps from ext_clk's), "
-         f"gain {gain * 1e9:.2f} ps/mV")
-    figure("transistor_lock_vd_mv", point.vd * 1e3)
-    latency = math.ceil(delay / T)
-    beta = 2 * inlock.ICP * abs(gain) / inlock.CLOOP
+    # the detector's input skew, on the transistor path. The table holds the pump's common
+    # mode at vcm, but the loop settles some 45 mV below it (ss), which the line reads as about
+    # 20 ps. So the path is read once more on transistors from the hybrid's settled vd and
+    # common mode (pd_en low, the first cycle as the starts read it), and the table's path is
+    # moved to pass through that reading.
+    target = -tuned["skew"]
+    table = lock_point(leads, delays, target, codes["vd"])
+    latency = math.ceil(table.delay / T)
     figure("transistor_m", latency)
+
+    def preset(vd, gain):
+        beta = 2 * inlock.ICP * abs(gain) / inlock.CLOOP
+        return inlock.Preset(codes["inv"], k, vd, codes["cm"], table.delay, gain, latency, beta, 0.0)
+
+    probe = ten_cycles(c, "held_probe", preset(codes["vd"], table.gain), HELD_STEPS, NEWTON_OPTIONS,
+                       1, tuned["full"])
+    cpu = probe["cpu"]
+    point = read_point(leads, delays, target, codes["vd"], probe["errors"][0])
+    gain = point.gain
+    step = START_OFFSET / -gain
+    note(f"transistor lock point at {k} taps, inv {codes['inv']}: the table puts it at vd "
+         f"{table.vd * 1e3:+.1f} mV and the edge at the hybrid's settled vd {codes['vd'] * 1e3:+.1f} mV "
+         f"(common mode {codes['cm'] * 1e3:.1f} mV) at {table.error * 1e12:+.1f} ps; read there on "
+         f"transistors {probe['errors'][0] * 1e12:+.1f} ps, so vd {point.vd * 1e3:+.1f} mV; "
+         f"gain {gain * 1e9:.2f} ps/mV")
+    figure("transistor_probe_error_ps", probe["errors"][0] * 1e12)
+    figure("transistor_lock_vd_mv", point.vd * 1e3)
     figure("transistor_start_vd_mv", step * 1e3)
 
-    def preset(vd):
-        return inlock.Preset(codes["inv"], k, vd, codes["cm"], delay, gain, latency, beta, 0.0)
-
-    cpu = 0.0
     runs = {}
     for side, sign in (("early", +1), ("late", -1)):
-        runs[side] = ten_cycles(c, f"held_{side}", preset(point.vd + sign * step), HELD_STEPS,
+        runs[side] = ten_cycles(c, f"held_{side}", preset(point.vd + sign * step, gain), HELD_STEPS,
                                 NEWTON_OPTIONS, CYCLES, tuned["full"])
         cpu += runs[side]["cpu"]
         note(f"{side} start, vd {(point.vd + sign * step) * 1e3:+.1f} mV: edge errors "
@@ -637,7 +656,7 @@ def transistor(c, tuned, codes):
 
     # the solver's edge error: the early start again over its first cycles with reltol 1e-4,
     # chgtol 1e-15 and a T/400 step, int_clk's edges compared with the bench's own
-    tight = ten_cycles(c, "held_tight", preset(point.vd + step), TIGHT_STEPS, TIGHT_OPTIONS,
+    tight = ten_cycles(c, "held_tight", preset(point.vd + step, gain), TIGHT_STEPS, TIGHT_OPTIONS,
                        TIGHT_CYCLES, tuned["full"])
     cpu += tight["cpu"]
     solver = lockcheck.edge_difference(runs["early"]["out"], tight["out"], FIRST_EDGE + 2 * T,

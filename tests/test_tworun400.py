@@ -239,6 +239,22 @@ def test_lock_point_nearest_turn_of_the_period():
     assert two.delay - one.delay == pytest.approx(T, abs=0.01e-12)
 
 
+@pytest.mark.parametrize("moved", [+20e-12, -20e-12])
+def test_read_point_moves_the_path_through_the_reading(moved):
+    table = tworun400.lock_point(quadratic(VDS), quadratic(VDS), -14e-12, 0.05)
+    p = tworun400.read_point(quadratic(VDS), quadratic(VDS), -14e-12, 0.05, table.error + moved)
+    assert p.error == pytest.approx(table.error + moved, abs=0.01e-12)
+    assert quadratic(p.vd) + moved - 2 * T == pytest.approx(-14e-12, abs=0.01e-12)
+    # a path read longer than the table's needs more vd to lock
+    assert (p.vd - table.vd) * moved > 0
+    assert p.delay == pytest.approx(quadratic(p.vd) + moved, abs=0.01e-12)
+
+
+def test_read_point_garbled_reading():
+    with pytest.raises(MeasureError, match="finite"):
+        tworun400.read_point(quadratic(VDS), quadratic(VDS), 0.0, 0.0, np.nan)
+
+
 def test_lock_point_outside_the_span():
     with pytest.raises(MeasureError, match="nowhere inside the span"):
         tworun400.lock_point(quadratic(VDS, slope=-0.05e-9, curve=0), quadratic(VDS), -0.6 * T / 2, 0.0)

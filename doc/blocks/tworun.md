@@ -20,8 +20,9 @@ The bench runs at one corner in four steps, all in the run folder.
    core node's voltage. Then five open-loop transients with the pump preset to vd = +0.30,
    +0.15, 0, -0.15 and -0.30 V (the logic's outputs held at 16 taps, no inversion) each read
    one `ext_clk` edge through the receiver, all 16 taps, the mux and the output buffer, and
-   the control voltages `vctrl` and `vctrlb`. The divider alone gives its delay from `ext_clk`
-   to `clk_div`.
+   the control voltages `vctrl` and `vctrlb`. Each tap's crossing after the falling edge that
+   follows gives the inverted path, and the centred point also gives the detector's input
+   skew (`inlock.input_skew`). The divider alone gives its delay from `ext_clk` to `clk_div`.
 2. **Fit.** The behavioural blocks of `benches/behav/` are fitted to the table. The line's
    cell delay is the least-squares slope over taps 4 to 16, and the model's delay factor is a
    cubic in its vd_eq, computed from the measured `vctrl` and `vctrlb` with a threshold chosen
@@ -41,19 +42,27 @@ The bench runs at one corner in four steps, all in the run folder.
    inverters. The behavioural integrators are smooth and sit on 1 fF, so that the step control
    treats them as it treats transistor nodes (doc/notes/tworun-settle-cost.md).
 4. **Transistor run, twice.** Every block in transistors, the logic's outputs held at the
-   settled tap count and inversion, the pump preset to the settled vd plus, then minus, the vd
-   worth 40 ps (from the tuning table's slope at that tap count), pd_en low for m + 2 cycles,
-   then ten reference cycles at T/100 with ngspice's default tolerances. The solver's edge
+   settled tap count and inversion. The starts are aimed at the transistor loop's own lock
+   point, not at the hybrid's settled vd, whose edge sits tens of picoseconds off on
+   transistors. The tuning table's path at the settled taps (the falling-edge path plus half a
+   period when inverted), a quadratic in vd, gives the vd at which `int_clk` leads `ext_clk`
+   by the detector's input skew, which is where the transistor loop settles (doc/blocks/lock.md).
+   The hybrid's vd only picks the nearest such root. The pump is preset to that vd plus, then
+   minus, the vd worth 40 ps on the path's slope there, pd_en is low for m + 2 cycles, then
+   ten reference cycles run at T/100 with ngspice's default tolerances. The solver's edge
    error is the largest difference of `int_clk`'s edges between the early start and the same
    start rerun at reltol 1e-4, chgtol 1e-15 and T/400, over the line's fill and the first four
    cycles of the loop.
 
-Every deck after the first starts its operating point from the centred core's node voltages
+Every deck after the first starts its operating point from the centred core's node voltages.
+Where that fails, as it does for the preset decks at ff, the deck is run again from zero with
+true gmin stepping, and so is every later deck of its kind in the run
 (doc/notes/tworun-operating-point.md).
 
 | figure | meaning |
 |---|---|
 | `tune_cell_ps` | transistor cell delay at vd = 0 |
+| `tune_pd_skew_ps` | detector input skew at vd = 0 (`int_clk` side later) |
 | `tune_divider_ps` | divider delay, `ext_clk` to `clk_div` |
 | `tune_cell_error_pct` | largest cell-delay error of the fitted line over the five points |
 | `tune_fit_error_ps` | largest path error of the hybrid core at vd = 0, 4 to 16 taps |
@@ -62,11 +71,12 @@ Every deck after the first starts its operating point from the centred core's no
 | `settle_inverted` | 1 when INVERT changed the inversion it started with |
 | `settle_lock_cycles` | reference cycles from the reset's release to `locked` |
 | `settle_taps`, `settle_inv`, `settle_vd_mv` | the codes and vd where it locked |
+| `transistor_lock_vd_mv`, `transistor_start_vd_mv`, `transistor_m` | the transistor lock point, the vd worth 40 ps, and the latency |
 | `transistor_count_ok` | 1 when `lag` and `lead` stay 0 and every error stays within ±80 ps, both starts (row `lock_400_count`) |
 | `transistor_sign_ok` | 1 when the early start moves later and the late start earlier, each by more than three solver errors (row `lock_400_sign`) |
 | `transistor_*_start_ps`, `transistor_*_moved_ps` | each start's first error and its move over the ten cycles |
 | `transistor_solver_error_ps` | the solver's edge error |
-| `tune_cpu_minutes`, `settle_cpu_minutes`, `transistor_cpu_minutes`, `cpu_minutes` | CPU time of each part and of the bench |
+| `tune_cpu_minutes`, `settle_cpu_minutes`, `transistor_cpu_minutes`, `cpu_minutes` | CPU time of each part (the settling pre-run in the settling part) and of the whole bench |
 
 A move counts from the cycle in which pd_en rises to the tenth; the line's latency m delays
 the first correction by m cycles, so about 10 - m cycles of correction show.
@@ -131,6 +141,7 @@ fixed options, 2026-12-21, 05:39, schematic):
 
 | figure | value |
 |---|---|
+| `transistor_lock_vd_mv`, `transistor_start_vd_mv`, `transistor_m` | the transistor lock point, the vd worth 40 ps, and the latency |
 | `transistor_count_ok` | 1 (lag and lead 0, every error inside ±80 ps, both starts) |
 | `transistor_sign_ok` | 0: the early start moved +6.4 ps, under three solver errors (11.5 ps); the late start moved -34.5 ps |
 | `transistor_solver_error_ps` | 3.8 ps (held_tight: 4,441 timepoints, 14,772 iterations) |
