@@ -532,16 +532,29 @@ def pump_at_end(w, cycles=32):
 def ten_cycles(c, name, preset, steps, options, cycles, nodeset):
     """The core on transistors with the logic's outputs held, started from a preset vd, pd_en
     low for m + 2 cycles, then `cycles` reference cycles: ext_clk's edges, int_clk's edge
-    errors and lag and lead half a cycle after each ext_clk edge."""
-    if from_zero:
-        options, nodeset = ZERO_OPTIONS[options], ""
-    run = inlock.Locked(c, name, T, preset, save=["lag", "lead"], steps=steps, options=options,
-                        max_cycles=cycles, extra=nodeset)
-    run.run_to(run.t_enable + (cycles + 0.5) * T)
-    reading = held_cycles(run.waveforms(), run.t_enable, cycles, c.vdd, name)
-    cpu = run.close()
-    checked(c, name)
-    return dict(reading, t_enable=run.t_enable, cpu=cpu)
+    errors and lag and lead half a cycle after each ext_clk edge. Where its operating point
+    fails from the centred core's voltages, the run is repeated from zero, as every later
+    preset deck will be."""
+    global from_zero
+    spent = 0.0
+    while True:
+        zero = from_zero
+        run = inlock.Locked(c, name, T, preset, save=["lag", "lead"], steps=steps,
+                            options=ZERO_OPTIONS[options] if zero else options,
+                            max_cycles=cycles, extra="" if zero else nodeset)
+        run.run_to(run.t_enable + (cycles + 0.5) * T)
+        w = run.waveforms()
+        spent += run.close()
+        with open(os.path.join(c.dir, run.spice.name + ".log")) as f:
+            failed = op_failed(f.read())
+        if failed and not zero:
+            from_zero = True
+            note(f"{name}: no operating point from the centred core's voltages; this and every "
+                 "later preset deck start from zero")
+            continue
+        checked(c, run.spice.name)
+        reading = held_cycles(w, run.t_enable, cycles, c.vdd, name)
+        return dict(reading, t_enable=run.t_enable, cpu=spent)
 
 
 def held_cycles(w, t_enable, cycles, vdd, name):
