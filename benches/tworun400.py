@@ -34,25 +34,25 @@ CYCLES = 10
 ERROR_LIMIT = 80e-12
 HELD_STEPS = 100
 TIGHT_STEPS = 400
-# Every deck after the first starts its operating point from the centred core's (a .nodeset)
-# with a plain Newton iteration, which at ss converges at once. Where it fails, true gmin
-# stepping falls through to source stepping. The tight run keeps dynamic gmin stepping: at
-# reltol 1e-4 source stepping fails there (ss).
+# The tuning and hybrid decks start their operating point from the centred core's voltages
+# (a .nodeset) with a plain Newton iteration, which at ss converges at once. Where it fails,
+# true gmin stepping falls through to source stepping.
 NEWTON_OPTIONS = ".options method=trap gminsteps=20\n"
 # The settling run takes loop400's charge tolerance and reltol 2e-3, which saves 15 % of the
 # hybrid's Newton iterations. On the transistor loop reltol 2e-3 (with abstol and vntol also
 # loosened) moved int_clk's edges by at most 1.5 ps over the first 60 ns.
 LOCK_OPTIONS = ".options method=trap gminsteps=20 chgtol=1e-13 reltol=2e-3\n"
-TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
-# At ff (-40 C) the plain iteration from the centred core's voltages fails on every deck with
-# the pump preset, and so do true gmin and source stepping after it. Such decks then start from
-# zero with gmin stepping, as the started-in-lock benches do. Dynamic gmin stepping from zero
-# fails there every time before true gmin stepping converges, so they go to true gmin stepping
-# at once, except the tight run, for the reason above. The first failure switches every later
-# preset deck of the run over.
-ZERO_OPTIONS = {NEWTON_OPTIONS: deck.STEPPED_OPTIONS,
-                TIGHT_OPTIONS: deck.OPTIONS + ".options reltol=1e-4 chgtol=1e-15\n",
-                LOCK_OPTIONS: deck.STEPPED_OPTIONS + ".options chgtol=1e-13 reltol=2e-3\n"}
+# At ff (-40 C) the plain iteration from the centred core's voltages fails on every tuning deck
+# with the pump preset, and so do true gmin and source stepping after it. Such decks then start
+# from zero with dynamic gmin stepping, as the started-in-lock benches do, and the first failure
+# switches every later deck of its kind in the run over.
+ZERO_OPTIONS = {NEWTON_OPTIONS: deck.OPTIONS,
+                LOCK_OPTIONS: deck.OPTIONS + ".options chgtol=1e-13 reltol=2e-3\n"}
+# The held runs always start from zero: their preset common mode lies some 45 mV below vcm
+# (ss), where the centred core's voltages lead nowhere but source stepping, which failed on
+# one of them, while dynamic gmin stepping from zero took 639 iterations.
+HELD_OPTIONS = deck.OPTIONS
+TIGHT_OPTIONS = deck.OPTIONS + ".options reltol=1e-4 chgtol=1e-15\n"
 from_zero = False
 # The hybrid decks (Vctrl centred, no preset) fall back in the same way, on their own.
 hybrid_from_zero = False
@@ -96,7 +96,7 @@ def preset_run(c, name, make, nodeset):
             return out, cpu
         from_zero = True
         note(f"{name}: no operating point from the centred core's voltages; this and every later "
-             "preset deck start from zero")
+             "tuning deck start from zero")
     else:
         cpu = 0.0
     out, used = run(c, name, make(ZERO_OPTIONS[NEWTON_OPTIONS], ""))
@@ -441,7 +441,7 @@ def tune(c):
     figure("tune_cell_error_pct", cell_error * 100)
     figure("tune_fit_error_ps", np.abs(error).max() * 1e12)
     figure("tune_cpu_minutes", cpu / 60)
-    return dict(fit=fit, vcm=vcm, full=full, nodeset=nodeset, skew=skew,
+    return dict(fit=fit, vcm=vcm, nodeset=nodeset, skew=skew,
                 paths=np.array([path_of(p) for p in table]),
                 inverted=np.array([inverted_path_of(p) for p in table]),
                 halves=np.array([p["half"] for p in table]), cpu=cpu)
@@ -529,32 +529,17 @@ def pump_at_end(w, cycles=32):
 # ---------------------------------------------------------------------------------------------
 # The transistor run, twice, from the settled codes
 
-def ten_cycles(c, name, preset, steps, options, cycles, nodeset):
+def ten_cycles(c, name, preset, steps, options, cycles):
     """The core on transistors with the logic's outputs held, started from a preset vd, pd_en
     low for m + 2 cycles, then `cycles` reference cycles: ext_clk's edges, int_clk's edge
-    errors and lag and lead half a cycle after each ext_clk edge. Where its operating point
-    fails from the centred core's voltages, the run is repeated from zero, as every later
-    preset deck will be."""
-    global from_zero
-    spent = 0.0
-    while True:
-        zero = from_zero
-        run = inlock.Locked(c, name, T, preset, save=["lag", "lead"], steps=steps,
-                            options=ZERO_OPTIONS[options] if zero else options,
-                            max_cycles=cycles, extra="" if zero else nodeset)
-        run.run_to(run.t_enable + (cycles + 0.5) * T)
-        w = run.waveforms()
-        spent += run.close()
-        with open(os.path.join(c.dir, run.spice.name + ".log")) as f:
-            failed = op_failed(f.read())
-        if failed and not zero:
-            from_zero = True
-            note(f"{name}: no operating point from the centred core's voltages; this and every "
-                 "later preset deck start from zero")
-            continue
-        checked(c, run.spice.name)
-        reading = held_cycles(w, run.t_enable, cycles, c.vdd, name)
-        return dict(reading, t_enable=run.t_enable, cpu=spent)
+    errors and lag and lead half a cycle after each ext_clk edge."""
+    run = inlock.Locked(c, name, T, preset, save=["lag", "lead"], steps=steps, options=options,
+                        max_cycles=cycles)
+    run.run_to(run.t_enable + (cycles + 0.5) * T)
+    reading = held_cycles(run.waveforms(), run.t_enable, cycles, c.vdd, name)
+    cpu = run.close()
+    checked(c, run.spice.name)
+    return dict(reading, t_enable=run.t_enable, cpu=cpu)
 
 
 def held_cycles(w, t_enable, cycles, vdd, name):
@@ -644,8 +629,7 @@ def transistor(c, tuned, codes):
         beta = 2 * inlock.ICP * abs(gain) / inlock.CLOOP
         return inlock.Preset(codes["inv"], k, vd, codes["cm"], table.delay, gain, latency, beta, 0.0)
 
-    probe = ten_cycles(c, "held_probe", preset(codes["vd"], table.gain), HELD_STEPS, NEWTON_OPTIONS,
-                       1, tuned["full"])
+    probe = ten_cycles(c, "held_probe", preset(codes["vd"], table.gain), HELD_STEPS, HELD_OPTIONS, 1)
     cpu = probe["cpu"]
     point = read_point(leads, delays, target, codes["vd"], probe["errors"][0])
     gain = point.gain
@@ -662,7 +646,7 @@ def transistor(c, tuned, codes):
     runs = {}
     for side, sign in (("early", +1), ("late", -1)):
         runs[side] = ten_cycles(c, f"held_{side}", preset(point.vd + sign * step, gain), HELD_STEPS,
-                                NEWTON_OPTIONS, CYCLES, tuned["full"])
+                                HELD_OPTIONS, CYCLES)
         cpu += runs[side]["cpu"]
         note(f"{side} start, vd {(point.vd + sign * step) * 1e3:+.1f} mV: edge errors "
              + " ".join(f"{e * 1e12:+.1f}" for e in runs[side]["errors"]) + " ps")
@@ -670,7 +654,7 @@ def transistor(c, tuned, codes):
     # the solver's edge error: the early start again over its first cycles with reltol 1e-4,
     # chgtol 1e-15 and a T/400 step, int_clk's edges compared with the bench's own
     tight = ten_cycles(c, "held_tight", preset(point.vd + step, gain), TIGHT_STEPS, TIGHT_OPTIONS,
-                       TIGHT_CYCLES, tuned["full"])
+                       TIGHT_CYCLES)
     cpu += tight["cpu"]
     solver = lockcheck.edge_difference(runs["early"]["out"], tight["out"], FIRST_EDGE + 2 * T,
                                        tight["ext"][-1] + T / 4)
