@@ -31,20 +31,27 @@ the four replaced blocks' inner nodes in the hybrid decks) and use a plain Newto
 (no `noopiter`). The op of the hybrid deck then converges in the first iteration, with vcm
 0.7602 V and vctrl / vctrlb 0.988 / 1.077 V at ss, as on transistors, and no error line.
 
-## The preset decks at ff
+## The preset decks at ff, and the held runs
 
 **Seen.** The first whole run at ff after the smooth integrators (`signoff sim sweeps/rows.toml
 tworun400 --corner ff`, branch tworun4, 2026-12-21, 09:23) lost its first tuning deck (vd preset
 to +0.30 V) at the operating point. From the centred core's `.nodeset` the plain iteration
 failed, true gmin stepping failed, and source stepping failed on a singular matrix at
-`xcore.xbias.xrt5.t1`; ngspice then went on with its transient operating point, which ignores
-`.ic`. Leaving the pump's and the control buffer's nodes out of the `.nodeset` failed the same
-way (an `op` of the same deck by hand, 6,888 iterations). The ff corner runs at -40 °C, where
-the centred core's bias sits further from the preset one than at ss.
+`xcore.xbias.xrt5.t1`. ngspice then went on with its transient operating point, which ignores
+`.ic`. The ff corner runs at -40 °C. A later run that retried such decks from zero with true
+gmin stepping alone failed the same way (09:12 run of branch tworun4, commit e23d60a). At ss the
+held runs, preset to the hybrid's settled vd and its common mode some 45 mV below vcm, needed
+source stepping from the `.nodeset`, and one of them (the probe at the settled vd, run by hand
+on the files of the 09:22 ss run) failed it.
+
+**Cause.** The `.nodeset` holds the centred core, with the pump at vcm and vd = 0. A preset far
+from that (vd = +0.30 V at -40 °C, or a common mode 45 mV low) starts the plain iteration far
+from the answer, and the steps that follow start from the same place.
 
 **Fix.** Dynamic gmin stepping from zero, without the `.nodeset`, as the started-in-lock
-benches start their preset decks, found the same deck's operating point in 3,084 iterations
-(19 CPU seconds of analysis). The bench keeps the `.nodeset` start while it works and, on the
-first preset deck whose operating point fails, reruns that deck from zero and starts every
-later preset deck of the run (tuning, early, late and tight) from zero. ss never falls back;
-ff pays one failed deck (about 1.5 CPU minutes).
+benches start their preset decks. On the ff tuning deck it failed and handed over to true gmin
+stepping, which converged; on the ss probe it converged alone in 639 iterations. The held runs
+now always start that way. The tuning and hybrid decks keep the `.nodeset` start, which at ss
+converges at once, and on the first failure of a kind the bench reruns that deck from zero and
+starts every later deck of that kind in the run from zero. ss does not fall back; ff pays one
+failed tuning deck, about 3.5 minutes of wall time.
