@@ -39,7 +39,7 @@ to +0.30 V) at the operating point. From the centred core's `.nodeset` the plain
 failed, true gmin stepping failed, and source stepping failed on a singular matrix at
 `xcore.xbias.xrt5.t1`. ngspice then went on with its transient operating point, which ignores
 `.ic`. The ff corner runs at -40 °C. A later run that retried such decks from zero with true
-gmin stepping alone failed the same way (09:12 run of branch tworun4, commit e23d60a). At ss the
+gmin stepping alone failed the same way (the 10:12 run, commit e23d60a). At ss the
 held runs, preset to the hybrid's settled vd and its common mode some 45 mV below vcm, needed
 source stepping from the `.nodeset`, and one of them (the probe at the settled vd, run by hand
 on the files of the 09:22 ss run) failed it.
