@@ -422,6 +422,9 @@ def tune(c):
     fit["c2c"] += table[centre]["c2c"] - first["c2c"]
     cpu += hybrid_run(c, fit, nodeset, "hybrid2")
     second = read_path(c, "hybrid2")
+    second_run = measure.read_wrdata(os.path.join(c.dir, "hybrid2.txt"))
+    hybrid_skew = inlock.input_skew(second_run, c.vdd, T, FIRST_EDGE + (READ_EDGE - 0.25) * T,
+                                    second_run.time[-1])
     error = (path_of(second) - path_of(table[centre]))[[k - 1 for k in FIT_TAPS]]
 
     note(f"tuning, {c.name}: vcm {vcm:.4f} V; behavioural line vt {vt:.3f} V, k2/k1 {ratio:.3f}")
@@ -436,12 +439,13 @@ def tune(c):
     note("hybrid at vd = 0 against transistors, 4..16 taps: "
          + " ".join(f"{e * 1e12:+.1f}" for e in error) + " ps")
     figure("tune_pd_skew_ps", skew * 1e12)
+    figure("tune_hybrid_pd_skew_ps", hybrid_skew * 1e12)
     figure("tune_cell_ps", td[centre] * 1e12)
     figure("tune_divider_ps", div * 1e12)
     figure("tune_cell_error_pct", cell_error * 100)
     figure("tune_fit_error_ps", np.abs(error).max() * 1e12)
     figure("tune_cpu_minutes", cpu / 60)
-    return dict(fit=fit, vcm=vcm, nodeset=nodeset, skew=skew,
+    return dict(fit=fit, vcm=vcm, nodeset=nodeset, skew=skew, hybrid_skew=hybrid_skew,
                 paths=np.array([path_of(p) for p in table]),
                 inverted=np.array([inverted_path_of(p) for p in table]),
                 halves=np.array([p["half"] for p in table]), cpu=cpu)
@@ -505,7 +509,7 @@ def settle(c, tuned):
     start_inv = int(bool(mode & loop400.MODE_START_INV))
     figure("settle_inverted", int(result["inv"] != start_inv))
     return dict(taps=int(result["taps"]), inv=int(result["inv"]), vd=vd, cm=cm,
-                cpu=cpu, locked=result["locked"])
+                error=result.get("error_ps", math.nan) * 1e-12, cpu=cpu, locked=result["locked"])
 
 
 def pump_at_end(w, cycles=32):
@@ -597,6 +601,16 @@ def lock_point(leads, delays, target, near, span=inlock.SPAN):
                      float(np.polyval(lead, near) - turns * T))
 
 
+def loop_target(settled_error, hybrid_skew, skew):
+    """The edge error at which the transistor loop settles: the hybrid's settled error less its
+    detector's input skew is the pump's own offset, common to both, and the transistor loop
+    adds its own skew (each skew with the int_clk side later positive)."""
+    for what, value in (("settled error", settled_error), ("hybrid skew", hybrid_skew), ("skew", skew)):
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"the {what} must be finite (got {value})")
+    return settled_error + hybrid_skew - skew
+
+
 def read_point(leads, delays, target, near, reading):
     """The lock point with the table's path moved to pass through `reading`, the edge error read
     on transistors from vd = `near` at the pump's settled common mode."""
@@ -614,13 +628,13 @@ def transistor(c, tuned, codes):
     else:
         delays = leads = tuned["paths"][:, k - 1]
 
-    # The starts are aimed at the transistor loop's own lock point: int_clk early of ext_clk by
-    # the detector's input skew, on the transistor path. The table holds the pump's common
-    # mode at vcm, but the loop settles some 45 mV below it (ss), which the line reads as about
-    # 20 ps. So the path is read once more on transistors from the hybrid's settled vd and
-    # common mode (pd_en low, the first cycle as the starts read it), and the table's path is
-    # moved to pass through that reading.
-    target = -tuned["skew"]
+    # The starts are aimed at the transistor loop's own lock point (loop_target) on the
+    # transistor path. The table holds the pump's common mode at vcm, but the loop settles some
+    # 45 mV below it (ss), which the line reads as about 15 ps. So the path is read once more
+    # on transistors from the hybrid's settled vd and common mode (pd_en low, the first cycle
+    # as the starts read it), and the table's path is moved to pass through that reading.
+    target = loop_target(codes["error"], tuned["hybrid_skew"], tuned["skew"])
+    figure("transistor_target_ps", target * 1e12)
     table = lock_point(leads, delays, target, codes["vd"])
     latency = math.ceil(table.delay / T)
     figure("transistor_m", latency)

@@ -255,6 +255,18 @@ def test_read_point_garbled_reading():
         tworun400.read_point(quadratic(VDS), quadratic(VDS), 0.0, 0.0, np.nan)
 
 
+def test_loop_target_signs():
+    # hybrid settled 4.6 ps late with its int_clk side 1.7 ps early; transistor skew 16.9 ps
+    assert tworun400.loop_target(4.6e-12, -1.7e-12, 16.9e-12) == pytest.approx(-14.0e-12)
+    assert tworun400.loop_target(0.0, 0.0, 16.9e-12) == pytest.approx(-16.9e-12)
+    assert tworun400.loop_target(0.0, 5e-12, 0.0) == pytest.approx(5e-12)
+
+
+def test_loop_target_garbled():
+    with pytest.raises(MeasureError, match="settled error"):
+        tworun400.loop_target(np.nan, 0.0, 0.0)
+
+
 def test_lock_point_outside_the_span():
     with pytest.raises(MeasureError, match="nowhere inside the span"):
         tworun400.lock_point(quadratic(VDS, slope=-0.05e-9, curve=0), quadratic(VDS), -0.6 * T / 2, 0.0)
