@@ -72,3 +72,11 @@ The bench must run in 30 CPU minutes at ss and at ff. The attempts so far:
    files): tuning 4.6, settling run 30.7 (2,343 ns, 59,138 timepoints, 314,250 Newton
    iterations, on a machine at load 9 to 13), transistor runs 7.1, about 42 CPU minutes in
    all. Not met; the settling run alone is at the budget.
+4. The same bench with the starts aimed from the transistor table (`signoff sim
+   sweeps/rows.toml tworun400 --corner ss`, branch tworun4, commit e63ef64, 2026-12-21, 09:22,
+   load 8 to 12 on 8 cores): tuning 3.6, settling main run 29.9 (55,011 timepoints, 288,439
+   Newton iterations, the flag 796 cycles after reset and the run ended 873 cycles in),
+   transistor runs 8.0, 41.5 CPU minutes in all. Not met. The settling run alone is at the
+   budget: about 63 timepoints a cycle, of which the T/50 step alone forces 50, at 5.2
+   iterations a timepoint, and the sequencer's own counts put the lock flag some 800 cycles
+   after reset.
