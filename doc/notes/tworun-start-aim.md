@@ -33,7 +33,9 @@ detector's skew. At ss that is +4.6 - 1.7 - 16.9 = -14.0 ps, against -16.9 ps be
 
 With the probe but the skew alone as target (the transistor part of `benches/tworun400.py` run
 by hand on the files of the 09:22 run, 2026-12-21, 10:20, schematic) the starts read as aimed,
-but the late start still moved too little:
+but the late start still moved too little. That hand run lacked the ngspice initialisation that
+signoff gives its runs (HSPICE compatibility among it), and the same probe deck read 5.9 ps later
+there than in the signoff run below, so its figures show the trend only:
 
 | start | vd | aimed | first error | tenth error | move |
 |---|---|---|---|---|---|
@@ -44,3 +46,17 @@ The early start's correction, about 4 ps a cycle at -40 ps, and the late start's
 a cycle at +20 ps, place the loop's own lock point near -8 ps rather than -17 ps, so the late
 start was some 31 ps from it and the early one 51 ps. The offset-aware target moves both starts
 3 ps later.
+
+**Result.** `signoff sim sweeps/rows.toml tworun400 --corner ss` (branch tworun4, commit 230a11a,
+2026-12-21, 10:29, schematic) met all four rows. The target came to -14.0 ps (hybrid error
++4.6 ps, hybrid skew -1.7 ps, transistor skew 16.9 ps), the probe read +24.6 ps at the
+hybrid's vd where the table said +44.7 ps, and the lock point moved from +77.7 to +70.0 mV:
+
+| start | vd | aimed | first error | tenth error | move |
+|---|---|---|---|---|---|
+| early | +85.2 mV | -54.0 ps | -55.3 ps | -27.7 ps | +27.6 ps |
+| late | +54.8 mV | +26.0 ps | +26.6 ps | +14.4 ps | -12.1 ps |
+
+Three solver errors come to 11.0 ps (3.68 ps each), so the late start passes by 1.1 ps. The
+margin is thin because both starts drift later over their first cycles, which the early start's
+move gains and the late start's loses.
