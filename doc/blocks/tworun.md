@@ -98,64 +98,50 @@ settling run's line, mux, output buffer and divider, which are the fitted behavi
 
 ### tworun400 at ss
 
-Run `signoff sim signoff/impasta.toml tworun400 --corner ss`, branch tworun with the smooth
-behavioural integrators (2026-12-21, 04:45):
+Run `signoff sim sweeps/rows.toml tworun400 --corner ss`, branch tworun4, commit 230a11a
+(2026-12-21, 10:29), all four rows met:
 
 | figure | value |
 |---|---|
 | cell delay at vd = 0 (transistors) | 224.6 ps |
 | cell delay over vd = +0.30 .. -0.30 V | 158.7 .. 330.3 ps |
-| receiver, mux, output buffer | 59.1, 173.4, 218.4 ps at vd = 0 |
-| path at 4 / 8 / 12 / 16 taps, vd = 0 | 1338 / 2236 / 3135 / 4034 ps |
+| receiver, mux, output buffer | 59.1, 173.3, 218.4 ps at vd = 0 |
 | divider, `ext_clk` to `clk_div` | 481.9 ps |
+| detector input skew, transistors / hybrid | 16.9 / -1.7 ps |
 | fitted line alone, largest cell-delay error | 0.24 % |
-| hybrid core against transistors at vd = 0, 4..16 taps | -3.2 to -8.7 ps |
-| tuning CPU | 4.6 minutes |
-| settling pre-run: delay still needed at 4 taps | 1169 ps, below T/2, so MODE's start inversion is set |
+| hybrid core against transistors at vd = 0, 4..16 taps | -3.1 to -8.7 ps |
+| `tune_cpu_minutes` | 4.1 |
 
-The settling run (schematic, except the four fitted behavioural blocks) locked:
+The settling run (schematic, except the four fitted behavioural blocks):
 
 | figure | value |
 |---|---|
 | `settle_locked` | 1 (flag high, one `int_clk` edge a cycle, within ±80 ps, vd in the span over the last 64 cycles) |
-| `settle_start_error_deg` | 346.1° (start inversion set by the pre-run) |
-| `settle_lock_cycles` | 860 cycles from the reset's release to `locked` (2180.7 ns) |
-| `settle_error_ps`, `settle_error_pp_ps` | +4.7 ps mean, 22.3 ps peak-to-peak over the hold window |
-| codes where it locked | 10 taps, inv 0 (`settle_inverted` = 1), vd 55.2 mV |
-| solver work | 59,138 timepoints, 314,250 Newton iterations over 2,343 ns |
-| `settle_cpu_minutes` | 30.7 |
+| `settle_start_error_deg` | 344.0° (the pre-run found 1172 ps still needed at 4 taps, so MODE's start inversion was set) |
+| `settle_lock_cycles` | 796 cycles from the reset's release to `locked` |
+| `settle_error_ps`, `settle_error_pp_ps` | +4.6 ps mean, 28.9 ps peak-to-peak over the hold window |
+| codes where it locked | 10 taps, inv 0 (`settle_inverted` = 1), vd 55.8 mV, common mode 715.6 mV |
+| solver work | 55,011 timepoints, 288,439 Newton iterations over 2,183 ns |
+| `settle_cpu_minutes` | 26.3 (pre-run included) |
 
-The transistor runs of that bench started from 10 taps, inv 0, m = 2, and vd 55.6 mV plus
-and minus 14.9 mV (the vd worth 40 ps on the tuning table's slope). The early start read
--13.7 ps in its first cycle and -7.4 ps in its tenth; the late start read +68.5 ps and
-+34.0 ps. Both starts sit about 27 ps later than the 40 ps aimed for: the hybrid's lock point
-is that much long against the transistors at 10 taps, though its path at vd = 0 was within
-9 ps. The third, tighter run then stopped the bench: its operating point at reltol 1e-4
-failed in true gmin and source stepping, and the bench voids such a run, so the count and
-sign figures were not printed and signoff read no row. The tighter run now keeps dynamic
-gmin stepping, with which the same deck's operating point converges.
-
-The transistor part was then run by hand on that bench's files (its tuning table, its
-operating point and its settled vd, `benches/tworun400.py`'s own `transistor()` with the
-fixed options, 2026-12-21, 05:39, schematic):
+The transistor runs (schematic), from 10 taps, inv 0, m = 1:
 
 | figure | value |
 |---|---|
-| `transistor_lock_vd_mv`, `transistor_start_vd_mv`, `transistor_m` | the transistor lock point, the vd worth 40 ps, and the latency |
-| `transistor_count_ok` | 1 (lag and lead 0, every error inside ±80 ps, both starts) |
-| `transistor_sign_ok` | 0: the early start moved +6.4 ps, under three solver errors (11.5 ps); the late start moved -34.5 ps |
-| `transistor_solver_error_ps` | 3.8 ps (held_tight: 4,441 timepoints, 14,772 iterations) |
-| `transistor_cpu_minutes` | 7.1 (early and late 1,758 timepoints and about 7,300 iterations each) |
+| `transistor_target_ps` | -14.0 (hybrid error +4.6, plus its skew -1.7, less the transistor skew 16.9) |
+| `transistor_probe_error_ps` | +24.6 at the hybrid's vd, where the table (at vcm) said +44.7 |
+| `transistor_lock_vd_mv`, `transistor_start_vd_mv` | 70.0, 15.2 (2.63 ps/mV) |
+| early start, vd 85.2 mV | -55.3 ps in its first cycle, -27.7 ps in its tenth, moved +27.6 ps |
+| late start, vd 54.8 mV | +26.6 ps, then +14.4 ps, moved -12.1 ps |
+| `transistor_solver_error_ps` | 3.68 (three of them 11.0 ps) |
+| `transistor_count_ok`, `transistor_sign_ok` | 1, 1 |
+| `transistor_cpu_minutes` | 5.5 (probe, early, late and tight runs) |
 
-The bench as a whole would take 4.6 + 30.7 + 7.1 = 42.4 CPU minutes at ss, over the 30 a run.
-The sign check fails on the start, not on the loop: the early start began 14 ps early of the
-settled edge instead of 40, close to where the transistor loop itself settles, so it had
-little to correct. The starts should be placed from the transistors' own lock point (the
-tuning table's path at the settled taps) rather than from the hybrid's settled vd.
-
-The same tuning with the old clamped ramps (same day, before the change) gave a fit error of
-18.5 ps and took 4.0 to 5.6 CPU minutes. Before the merge of main's circuits (2026-12-20) it
-gave a cell of 217.2 ps at vd = 0 and a fit error of 12.5 ps.
+`cpu_minutes` = 36.0 for the whole bench, on a machine loaded to 10-13 on 8 cores: 6 over the
+30 a run may take. The settling run alone takes 26 of them, and it cannot shrink without
+shortening the sequencer's counts or lengthening the step (doc/notes/tworun-settle-cost.md).
+The late start clears its three solver errors by only 1.1 ps, because both starts drift later
+over their first cycles (doc/notes/tworun-start-aim.md).
 
 ### tworun400 at ff
 
