@@ -80,3 +80,12 @@ The bench must run in 30 CPU minutes at ss and at ff. The attempts so far:
    budget: about 63 timepoints a cycle, of which the T/50 step alone forces 50, at 5.2
    iterations a timepoint, and the sequencer's own counts put the lock flag some 800 cycles
    after reset.
+5. The bench as it stands, with the probe of the transistor path (`signoff sim
+   sweeps/rows.toml tworun400 --corner ss`, commit 230a11a, 2026-12-21, 10:29, load 10 to 13
+   on 8 cores): tuning 4.1, settling run 26.3 with its pre-run (the same 55,011 timepoints and
+   288,439 iterations as attempt 4), transistor runs 5.5 (the held runs now start from zero
+   with dynamic gmin stepping, which converges sooner than source stepping from the
+   `.nodeset`), 36.0 CPU minutes in all. Not met, by 6 minutes. What is left is the settling
+   run: a longest step of T/25 would drop most of the forced timepoints, but on the transistor
+   loop it misread the detector's pulses by 51 ps (doc/notes/spe-run-cost.md), and the tools
+   notes ask 50 steps a cycle for a frequency run, so it was not tried here.
