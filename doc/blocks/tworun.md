@@ -145,17 +145,39 @@ over their first cycles (doc/notes/tworun-start-aim.md).
 
 ### tworun400 at ff
 
-No complete run. The tuning alone, run at ff with the old behavioural models (a hand-made
-bench that stopped after the tuning, `signoff sim signoff/impasta.toml probe --corner ff`,
-2026-12-21), gave a cell of 199.7 ps at vd = 0 (120.6 to 369.0 ps over the table), a divider
-delay of 272.1 ps, a largest cell error of 2.1 % in the fitted line alone, a hybrid path
-7 to 41 ps short over 4 to 16 taps, and took 14.5 CPU minutes. Most of that was the
-operating points: at ff the plain iteration from the centred core's node voltages fails with
-the pump preset, and dynamic gmin stepping spent 3,026 iterations (126 CPU seconds) on each
-deck before it failed over to true gmin stepping. The decks now go straight to true gmin and
-source stepping, 1,810 iterations (48 CPU seconds) on the same deck. The whole run at ff with
-the smooth integrators was started beside the ss run and stopped in its tuning, to leave the
-loaded machine to the ss run before the deadline.
+Run `signoff sim sweeps/rows.toml tworun400 --corner ff` (ff at -40 °C), branch tworun4, commit
+230a11a (2026-12-21, 10:29), all four rows met. Every tuning deck started from zero after the
+first failed from the centred core's voltages (doc/notes/tworun-operating-point.md).
+
+| figure | value |
+|---|---|
+| cell delay at vd = 0 (transistors) | 199.7 ps |
+| cell delay over vd = +0.30 .. -0.30 V | 120.6 .. 369.0 ps |
+| receiver, mux, output buffer | 40.6, 111.8, 132.3 ps at vd = 0 |
+| divider, `ext_clk` to `clk_div` | 272.1 ps |
+| detector input skew, transistors / hybrid | 8.8 / -5.3 ps |
+| fitted line alone, largest cell-delay error | 1.56 % |
+| hybrid core against transistors at vd = 0, 4..16 taps | -3.3 to -14.7 ps |
+| `tune_cpu_minutes` | 11.9 |
+| `settle_locked` | 1 |
+| `settle_start_error_deg` | 200.4° (1410 ps still needed at 4 taps, no start inversion) |
+| `settle_lock_cycles` | 492 |
+| `settle_error_ps`, `settle_error_pp_ps` | +1.1 ps mean, 33.5 ps peak-to-peak over the hold window |
+| codes where it locked | 5 taps, inv 1 (`settle_inverted` = 1), vd 31.5 mV, common mode 809.3 mV |
+| solver work | 46,771 timepoints, 489,603 Newton iterations over 1,423 ns |
+| `settle_cpu_minutes` | 40.3 (pre-run included) |
+| `transistor_target_ps` | -13.0 (hybrid error +1.1, plus its skew -5.3, less the transistor skew 8.8) |
+| `transistor_probe_error_ps` | +9.6 at the hybrid's vd (+32.2 mV), where the table said +21.6 |
+| `transistor_lock_vd_mv`, `transistor_start_vd_mv` | 43.5, 20.3 (1.97 ps/mV) |
+| early start, vd 63.8 mV | -55.7 ps in its first cycle, -32.4 ps in its tenth, moved +23.3 ps |
+| late start, vd 23.3 mV | +29.6 ps, then +6.0 ps, moved -23.6 ps |
+| `transistor_solver_error_ps` | 5.29 (three of them 15.9 ps) |
+| `transistor_count_ok`, `transistor_sign_ok` | 1, 1 |
+| `transistor_cpu_minutes` | 10.3 |
+
+`cpu_minutes` = 62.5, more than twice the 30 a run may take. At -40 °C the settling run needs
+10.5 Newton iterations a timepoint against 5.2 at ss, so it costs more than at ss in 40 % fewer
+cycles, and the tuning decks' operating points from zero cost about 1.5 CPU minutes each.
 
 ### pullin250fb
 
