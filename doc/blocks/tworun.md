@@ -177,7 +177,7 @@ first failed from the centred core's voltages (doc/notes/tworun-operating-point.
 
 `cpu_minutes` = 62.5, more than twice the 30 a run may take. At -40 °C the settling run needs
 10.5 Newton iterations a timepoint against 5.2 at ss, so it costs more than at ss in 40 % fewer
-cycles, and the tuning decks' operating points from zero cost about 1.5 CPU minutes each.
+cycles, and the tuning, its decks started from zero, takes 11.9 CPU minutes against 4.1.
 
 ### pullin250fb
 

@@ -89,3 +89,7 @@ The bench must run in 30 CPU minutes at ss and at ff. The attempts so far:
    run: a longest step of T/25 would drop most of the forced timepoints, but on the transistor
    loop it misread the detector's pulses by 51 ps (doc/notes/spe-run-cost.md), and the tools
    notes ask 50 steps a cycle for a frequency run, so it was not tried here.
+6. The same bench at ff (`signoff sim sweeps/rows.toml tworun400 --corner ff`, commit 230a11a,
+   2026-12-21, 10:29, load 10 to 13): tuning 11.9 (every tuning deck from zero), settling run
+   40.3 (46,771 timepoints and 489,603 iterations, 10.5 a timepoint, over 569 cycles), transistor
+   runs 10.3, 62.5 CPU minutes in all. Not met, by 32.5 minutes.
