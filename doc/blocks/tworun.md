@@ -43,26 +43,28 @@ The bench runs at one corner in four steps, all in the run folder.
    treats them as it treats transistor nodes (doc/notes/tworun-settle-cost.md).
 4. **Transistor run, twice.** Every block in transistors, the logic's outputs held at the
    settled tap count and inversion. The starts are aimed at the transistor loop's own lock
-   point, not at the hybrid's settled vd, whose edge sits tens of picoseconds off on
-   transistors. The tuning table's path at the settled taps (the falling-edge path plus half a
-   period when inverted), a quadratic in vd, gives the vd at which `int_clk` leads `ext_clk`
-   by the detector's input skew, which is where the transistor loop settles (doc/blocks/lock.md).
-   The hybrid's vd only picks the nearest such root. The pump is preset to that vd plus, then
-   minus, the vd worth 40 ps on the path's slope there, pd_en is low for m + 2 cycles, then
-   ten reference cycles run at T/100 with ngspice's default tolerances. The solver's edge
+   point, not at the hybrid's settled vd. The loop settles where `int_clk` sits at the pump's
+   offset less the detector's input skew; the pump's offset is the hybrid's settled error plus
+   the hybrid's own skew (`transistor_target_ps`). The tuning table's path at the settled taps
+   (the falling-edge path plus half a period when inverted), a quadratic in vd, is moved to
+   pass through one reading on transistors from the hybrid's settled vd and common mode
+   (`held_probe`, pd_en low for m + 2 cycles, the first error after it rises), since the table
+   holds the common mode at vcm and the loop does not. The pump is then preset to the lock
+   point's vd plus, then minus, the vd worth 40 ps on that path, pd_en is low for m + 2 cycles,
+   and ten reference cycles run at T/100 with ngspice's default tolerances. The solver's edge
    error is the largest difference of `int_clk`'s edges between the early start and the same
    start rerun at reltol 1e-4, chgtol 1e-15 and T/400, over the line's fill and the first four
    cycles of the loop.
 
-Every deck after the first starts its operating point from the centred core's node voltages.
-Where that fails, as it does for the preset decks at ff, the deck is run again from zero with
-true gmin stepping, and so is every later deck of its kind in the run
-(doc/notes/tworun-operating-point.md).
+The tuning and hybrid decks start their operating point from the centred core's node voltages.
+Where that fails, as it does for the preset tuning decks at ff, the deck is run again from zero
+with dynamic gmin stepping, and so is every later deck of its kind in the run. The held runs
+always start from zero (doc/notes/tworun-operating-point.md).
 
 | figure | meaning |
 |---|---|
 | `tune_cell_ps` | transistor cell delay at vd = 0 |
-| `tune_pd_skew_ps` | detector input skew at vd = 0 (`int_clk` side later) |
+| `tune_pd_skew_ps`, `tune_hybrid_pd_skew_ps` | detector input skew at vd = 0 (`int_clk` side later), transistors and hybrid |
 | `tune_divider_ps` | divider delay, `ext_clk` to `clk_div` |
 | `tune_cell_error_pct` | largest cell-delay error of the fitted line over the five points |
 | `tune_fit_error_ps` | largest path error of the hybrid core at vd = 0, 4 to 16 taps |
@@ -71,6 +73,8 @@ true gmin stepping, and so is every later deck of its kind in the run
 | `settle_inverted` | 1 when INVERT changed the inversion it started with |
 | `settle_lock_cycles` | reference cycles from the reset's release to `locked` |
 | `settle_taps`, `settle_inv`, `settle_vd_mv` | the codes and vd where it locked |
+| `transistor_target_ps` | the edge error at which the transistor loop settles |
+| `transistor_probe_error_ps` | the transistor edge error from the hybrid's settled vd and common mode |
 | `transistor_lock_vd_mv`, `transistor_start_vd_mv`, `transistor_m` | the transistor lock point, the vd worth 40 ps, and the latency |
 | `transistor_count_ok` | 1 when `lag` and `lead` stay 0 and every error stays within ±80 ps, both starts (row `lock_400_count`) |
 | `transistor_sign_ok` | 1 when the early start moves later and the late start earlier, each by more than three solver errors (row `lock_400_sign`) |
