@@ -5,7 +5,9 @@ import copy
 import math
 import os
 import re
+import resource
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -27,27 +29,36 @@ READ_EDGE = 2                   # the ext_clk edge whose way through the line is
 SWING = 0.4
 TUNE_STEPS = 100                # T/100: delays read to a picosecond
 BEHAV = ("dll_line", "dll_mux16", "dll_cml2cmos", "dll_div8")
-START_OFFSET = 40e-12           # the transistor run's start, either side of the settled edge
+START_OFFSET = 40e-12           # the transistor runs' starts, either side of their lock point
 CYCLES = 10
 ERROR_LIMIT = 80e-12
 HELD_STEPS = 100
 TIGHT_STEPS = 400
-# Every deck after the first starts its operating point from the centred core's (a .nodeset)
-# with a plain Newton iteration. Gmin stepping from zero, with the pump preset or the
-# behavioural ramps inside, fails at some corners, and its failed steps print kit resistor
-# errors, which void a run. Where the plain iteration fails (ff, the settling run), true gmin
-# stepping falls through to source stepping in 1,810 iterations; dynamic gmin stepping took
-# 3,026 and two CPU minutes a tuning deck at ff before it failed over to the same. The tight
-# run keeps dynamic gmin stepping: at reltol 1e-4 source stepping fails there (ss).
+# The tuning and hybrid decks start their operating point from the centred core's voltages
+# (a .nodeset) with a plain Newton iteration, which at ss converges at once. Where it fails,
+# true gmin stepping falls through to source stepping.
 NEWTON_OPTIONS = ".options method=trap gminsteps=20\n"
 # The settling run takes loop400's charge tolerance and reltol 2e-3, which saves 15 % of the
 # hybrid's Newton iterations. On the transistor loop reltol 2e-3 (with abstol and vntol also
 # loosened) moved int_clk's edges by at most 1.5 ps over the first 60 ns.
 LOCK_OPTIONS = ".options method=trap gminsteps=20 chgtol=1e-13 reltol=2e-3\n"
-TIGHT_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15\n"
+# At ff (-40 C) the plain iteration from the centred core's voltages fails on every tuning deck
+# with the pump preset, and so do true gmin and source stepping after it. Such decks then start
+# from zero with dynamic gmin stepping, as the started-in-lock benches do, and the first failure
+# switches every later deck of its kind in the run over.
+ZERO_OPTIONS = {NEWTON_OPTIONS: deck.OPTIONS,
+                LOCK_OPTIONS: deck.OPTIONS + ".options chgtol=1e-13 reltol=2e-3\n"}
+# The held runs always start from zero: their preset common mode lies some 45 mV below vcm
+# (ss), where the centred core's voltages lead nowhere but source stepping, which failed on
+# one of them, while dynamic gmin stepping from zero took 639 iterations.
+HELD_OPTIONS = deck.OPTIONS
+TIGHT_OPTIONS = deck.OPTIONS + ".options reltol=1e-4 chgtol=1e-15\n"
+from_zero = False
+# The hybrid decks (Vctrl centred, no preset) fall back in the same way, on their own.
+hybrid_from_zero = False
 TIGHT_CYCLES = 4                # cycles after pd_en rises that the tighter run repeats
 SAVED_TUNE = (["ext_clk", "int_clk", "clk_div", "xcore.rx_p", "xcore.rx_n", "xcore.mux_p",
-               "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"]
+               "xcore.mux_n", "xcore.vctrl", "xcore.vctrlb"] + inlock.DETECTOR_INPUTS
               + [f"xcore.t{k}_{s}" for k in TAPS for s in "pn"])
 
 
@@ -73,6 +84,23 @@ def run(c, name, text):
     if op_failed(out):
         sys.exit(f"{name}: the operating point failed (source stepping), so the run is void")
     return out, cpu
+
+
+def preset_run(c, name, make, nodeset):
+    """Run the deck make(options, nodeset), which has the pump preset, from the centred core's
+    voltages, or from zero once that has failed in this run."""
+    global from_zero
+    if not from_zero:
+        out, cpu = deck.run(c, name, make(NEWTON_OPTIONS, nodeset))
+        if not op_failed(out):
+            return out, cpu
+        from_zero = True
+        note(f"{name}: no operating point from the centred core's voltages; this and every later "
+             "tuning deck start from zero")
+    else:
+        cpu = 0.0
+    out, used = run(c, name, make(ZERO_OPTIONS[NEWTON_OPTIONS], ""))
+    return out, cpu + used
 
 
 def held(c, taps, centre=0):
@@ -121,15 +149,17 @@ def read_path(c, name):
 
 def path_delays(w, vdd, name):
     """The receiver's delay, each tap's delay after the receiver, the mux's and the output
-    buffer's delays (all in s), read on ext_clk's edge READ_EDGE, and vctrl, vctrlb over the
-    last cycle."""
+    buffer's delays (all in s), read on ext_clk's rising edge READ_EDGE; each tap's crossing
+    after the falling edge that follows it (`fall`, from that edge, receiver included) and the
+    time from the rising to the falling edge (`half`); and vctrl, vctrlb over the last cycle."""
     t, half, hyst = w.time, vdd / 2, 0.2 * vdd
 
-    def after(signal, when, level=0.0, band=0.2 * SWING):
-        found = measure.edges(t, signal, level, "rise", hysteresis=band)
+    def after(signal, when, kind="rise", level=0.0, band=0.2 * SWING):
+        found = measure.edges(t, signal, level, kind, hysteresis=band)
         found = found[found > when]
         if found.size == 0:
-            raise measure.MeasureError(f"{name}: no rising edge after {when * 1e9:.3f} ns")
+            raise measure.MeasureError(f"{name}: no {'rising' if kind == 'rise' else 'falling'} "
+                                       f"edge after {when * 1e9:.3f} ns")
         return found[0]
 
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
@@ -142,9 +172,17 @@ def path_delays(w, vdd, name):
         last = after(w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], last)
         taps.append(last - rx)
     mux = after(w["xcore.mux_p"] - w["xcore.mux_n"], last)
-    out = after(w["int_clk"], mux, half, hyst)
+    out = after(w["int_clk"], mux, level=half, band=hyst)
+    mux_delay = mux - last
+
+    down = after(w["ext_clk"], start, "fall", half, hyst)
+    fall, last = [], down
+    for k in TAPS:
+        last = after(w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"], last, "fall")
+        fall.append(last - down)
     end = t >= t[-1] - T
-    return dict(rx=rx - start, taps=np.array(taps), mux=mux - last, c2c=out - mux,
+    return dict(rx=rx - start, taps=np.array(taps), mux=mux_delay, c2c=out - mux,
+                fall=np.array(fall), half=down - start,
                 vctrl=float(w["xcore.vctrl"][end].mean()), vctrlb=float(w["xcore.vctrlb"][end].mean()))
 
 
@@ -298,17 +336,42 @@ def line_alone(c, fit, table, name):
     return np.array(cells), cpu
 
 
-def hybrid_deck(c, hybrid, name):
+def hybrid_run(c, fit, nodeset, name):
+    """The hybrid deck `name`, from the centred core's voltages, or from zero once that has
+    failed in this run; returns its CPU seconds."""
+    global hybrid_from_zero
+    cpu = 0.0
+    if not hybrid_from_zero:
+        hybrid = hybrid_corner(c, fit, nodeset)
+        out, cpu = deck.run(hybrid, name, hybrid_deck(c, hybrid, name, LOCK_OPTIONS))
+        if not op_failed(out):
+            return cpu
+        hybrid_from_zero = True
+        note(f"{name}: no operating point from the centred core's voltages; the hybrid decks "
+             "start from zero")
+    hybrid = hybrid_corner(c, fit, "")
+    _, used = run(hybrid, name, hybrid_deck(c, hybrid, name, ZERO_OPTIONS[LOCK_OPTIONS]))
+    return cpu + used
+
+
+def hybrid_deck(c, hybrid, name, options):
     """The hybrid core open loop at vd = 0, held there by the pump's centring switch."""
     stop = FIRST_EDGE + READ_EDGE * T + 8e-9
     return (f"tworun400 tuning: behavioural line, mux, buffer and divider, vd = 0\n" + hybrid.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n" + clock(c) + deck.core()
             + held(c, 16, centre=1)
-            + LOCK_OPTIONS + control(c, name, stop, TUNE_STEPS, SAVED_TUNE))
+            + options + control(c, name, stop, TUNE_STEPS, SAVED_TUNE))
 
 
 def path_of(p):
     return np.array([p["rx"] + p["taps"][k - 1] + p["mux"] + p["c2c"] for k in TAPS])
+
+
+def inverted_path_of(p):
+    """ext_clk's falling edge to int_clk's rising edge with the input inverted, taken as the
+    taps' falling crossings without inversion: the line is differential and carries no
+    mismatch here, so its rising and falling crossings differ by the receiver alone."""
+    return np.array([p["fall"][k - 1] + p["mux"] + p["c2c"] for k in TAPS])
 
 
 def tune(c):
@@ -320,11 +383,16 @@ def tune(c):
     table = []
     for i, vd in enumerate(VD_POINTS):
         name = f"tune_{i}"
-        _, used = run(c, name, tune_deck(c, name, vcm, vd, NEWTON_OPTIONS, full))
+        _, used = preset_run(c, name, lambda options, nodeset: tune_deck(c, name, vcm, vd, options, nodeset),
+                             full)
         cpu += used
         table.append(read_path(c, name))
     div, used = divider_delay(c)
     cpu += used
+    # the detector's input skew, which sets where the transistor loop settles
+    centre_run = measure.read_wrdata(os.path.join(c.dir, f"tune_{VD_POINTS.index(0.0)}.txt"))
+    skew = inlock.input_skew(centre_run, c.vdd, T, FIRST_EDGE + (READ_EDGE - 0.25) * T,
+                             centre_run.time[-1])
 
     vctrl = np.array([p["vctrl"] for p in table])
     vctrlb = np.array([p["vctrlb"] for p in table])
@@ -347,17 +415,16 @@ def tune(c):
     cpu += used
     cell_error = np.abs(model / td - 1).max()
 
-    hybrid = hybrid_corner(c, fit, nodeset)
-    _, used = run(hybrid, "hybrid1", hybrid_deck(c, hybrid, "hybrid1"))
-    cpu += used
+    cpu += hybrid_run(c, fit, nodeset, "hybrid1")
     first = read_path(c, "hybrid1")
     fit["tdc"] *= td[centre] / line_fit(first["taps"])[0]
     fit["mux"] += (table[centre]["mux"] + line[centre][1]) - (first["mux"] + line_fit(first["taps"])[1])
     fit["c2c"] += table[centre]["c2c"] - first["c2c"]
-    hybrid = hybrid_corner(c, fit, nodeset)
-    _, used = run(hybrid, "hybrid2", hybrid_deck(c, hybrid, "hybrid2"))
-    cpu += used
+    cpu += hybrid_run(c, fit, nodeset, "hybrid2")
     second = read_path(c, "hybrid2")
+    second_run = measure.read_wrdata(os.path.join(c.dir, "hybrid2.txt"))
+    hybrid_skew = inlock.input_skew(second_run, c.vdd, T, FIRST_EDGE + (READ_EDGE - 0.25) * T,
+                                    second_run.time[-1])
     error = (path_of(second) - path_of(table[centre]))[[k - 1 for k in FIT_TAPS]]
 
     note(f"tuning, {c.name}: vcm {vcm:.4f} V; behavioural line vt {vt:.3f} V, k2/k1 {ratio:.3f}")
@@ -371,12 +438,17 @@ def tune(c):
          f"(its d_fdiv delay {fit['div'] * 1e12:.1f} ps)")
     note("hybrid at vd = 0 against transistors, 4..16 taps: "
          + " ".join(f"{e * 1e12:+.1f}" for e in error) + " ps")
+    figure("tune_pd_skew_ps", skew * 1e12)
+    figure("tune_hybrid_pd_skew_ps", hybrid_skew * 1e12)
     figure("tune_cell_ps", td[centre] * 1e12)
     figure("tune_divider_ps", div * 1e12)
     figure("tune_cell_error_pct", cell_error * 100)
     figure("tune_fit_error_ps", np.abs(error).max() * 1e12)
     figure("tune_cpu_minutes", cpu / 60)
-    return dict(fit=fit, vcm=vcm, full=full, nodeset=nodeset, paths=np.array([path_of(p) for p in table]), cpu=cpu)
+    return dict(fit=fit, vcm=vcm, nodeset=nodeset, skew=skew, hybrid_skew=hybrid_skew,
+                paths=np.array([path_of(p) for p in table]),
+                inverted=np.array([inverted_path_of(p) for p in table]),
+                halves=np.array([p["half"] for p in table]), cpu=cpu)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -394,26 +466,50 @@ def smooth_clock(vdd):
     return text.replace(pulse, source)
 
 
+def children_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def settle(c, tuned):
-    hybrid = hybrid_corner(c, tuned["fit"], tuned["nodeset"])
-    hybrid.dir = os.path.join(c.dir, "settle")
-    os.makedirs(hybrid.dir, exist_ok=True)
+    global hybrid_from_zero
+    before = children_cpu()
+    folder = os.path.join(c.dir, "settle")
+    os.makedirs(folder, exist_ok=True)
+
+    def corner():
+        hybrid = hybrid_corner(c, tuned["fit"], "" if hybrid_from_zero else tuned["nodeset"])
+        hybrid.dir = folder
+        return hybrid
+
+    def options(text):
+        return ZERO_OPTIONS[text] if hybrid_from_zero else text
+
     # A pulse's four corners a cycle are breakpoints, and the step restarts at a tenth after
     # each. The smooth source saves 8 % of the run's Newton iterations; the two inverters
     # square its edges as they do the pulse's.
     clock = smooth_clock(c.vdd)
-    needed = loop400.pre_run(hybrid, options=NEWTON_OPTIONS, clock=clock)
+    hybrid = corner()
+    needed = loop400.pre_run(hybrid, options=options(NEWTON_OPTIONS), clock=clock)
+    with open(os.path.join(folder, "pre.log")) as f:
+        failed = op_failed(f.read())
+    if failed and not hybrid_from_zero:
+        hybrid_from_zero = True
+        note("settling pre-run: no operating point from the centred core's voltages; it and the "
+             "main run start from zero")
+        hybrid = corner()
+        needed = loop400.pre_run(hybrid, options=options(NEWTON_OPTIONS), clock=clock)
     checked(hybrid, "pre")
     note(f"settling pre-run: delay still needed at taps = 4, inv = 0: {needed * 1e12:.0f} ps")
     mode = loop400.MODE_AUTO_RELOCK | (loop400.MODE_START_INV if needed <= T / 2 else 0)
-    cpu = loop400.main_run(hybrid, mode, options=LOCK_OPTIONS, clock=clock)
+    loop400.main_run(hybrid, mode, options=options(LOCK_OPTIONS), clock=clock)
+    cpu = children_cpu() - before
     checked(hybrid, "loop400")
     result = loop400.evaluate(hybrid, mode, cpu, prefix="settle_")
     vd, cm = pump_at_end(measure.read_wrdata(os.path.join(hybrid.dir, "loop400.txt")))
     start_inv = int(bool(mode & loop400.MODE_START_INV))
     figure("settle_inverted", int(result["inv"] != start_inv))
     return dict(taps=int(result["taps"]), inv=int(result["inv"]), vd=vd, cm=cm,
-                cpu=cpu, locked=result["locked"])
+                error=result.get("error_ps", math.nan) * 1e-12, cpu=cpu, locked=result["locked"])
 
 
 def pump_at_end(w, cycles=32):
@@ -437,16 +533,16 @@ def pump_at_end(w, cycles=32):
 # ---------------------------------------------------------------------------------------------
 # The transistor run, twice, from the settled codes
 
-def ten_cycles(c, name, preset, steps, options, cycles, nodeset):
+def ten_cycles(c, name, preset, steps, options, cycles):
     """The core on transistors with the logic's outputs held, started from a preset vd, pd_en
     low for m + 2 cycles, then `cycles` reference cycles: ext_clk's edges, int_clk's edge
     errors and lag and lead half a cycle after each ext_clk edge."""
     run = inlock.Locked(c, name, T, preset, save=["lag", "lead"], steps=steps, options=options,
-                        max_cycles=cycles, extra=nodeset)
+                        max_cycles=cycles)
     run.run_to(run.t_enable + (cycles + 0.5) * T)
     reading = held_cycles(run.waveforms(), run.t_enable, cycles, c.vdd, name)
     cpu = run.close()
-    checked(c, name)
+    checked(c, run.spice.name)
     return dict(reading, t_enable=run.t_enable, cpu=cpu)
 
 
@@ -469,45 +565,110 @@ def held_cycles(w, t_enable, cycles, vdd, name):
     return dict(ext=ext, out=out, errors=errors, levels=levels)
 
 
-def path_at(paths, vd):
-    """The path's delay and its slope against vd (s/V) at vd, from a quadratic through the
-    tuning table's points (one delay for each of VD_POINTS)."""
-    paths = np.asarray(paths, dtype=float)
-    if paths.shape != (len(VD_POINTS),) or not np.isfinite(paths).all():
-        raise measure.MeasureError(f"{len(VD_POINTS)} finite path delays needed, one a table point")
-    if not math.isfinite(vd):
-        raise measure.MeasureError(f"vd must be finite (got {vd})")
-    path = np.polyfit(np.array(VD_POINTS), paths, 2)
-    return float(np.polyval(path, vd)), float(np.polyval(np.polyder(path), vd))
+class LockPoint(NamedTuple):
+    vd: float        # V
+    delay: float     # ext_clk's edge (falling, when inverted) to int_clk's rising edge, s
+    gain: float      # the edge's move with vd, s/V
+    error: float     # int_clk's edge after ext_clk's at the hybrid's vd, s
+
+
+def lock_point(leads, delays, target, near, span=inlock.SPAN):
+    """Where the transistor path puts int_clk's rising edge `target` after ext_clk's, from the
+    tuning table: `leads` are ext_clk's rising edge to int_clk's at each of VD_POINTS (half a
+    period more than `delays` when inverted), each fitted as a quadratic in vd. Of the roots
+    inside the span on which the delay falls as vd rises, the one nearest the hybrid's settled
+    vd `near` is taken; `error` is the edge error at `near` itself."""
+    leads = np.asarray(leads, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    for what, values in (("leads", leads), ("delays", delays)):
+        if values.shape != (len(VD_POINTS),) or not np.isfinite(values).all():
+            raise measure.MeasureError(f"{len(VD_POINTS)} finite {what} needed, one a table point")
+    if not (math.isfinite(target) and math.isfinite(near)):
+        raise measure.MeasureError(f"target and vd must be finite (got {target}, {near})")
+    vds = np.array(VD_POINTS)
+    lead = np.polyfit(vds, leads, 2)
+    turns = np.round((np.polyval(lead, near) - target) / T)
+    error = lead - np.array([0, 0, turns * T + target])
+    roots = np.roots(error)
+    roots = np.real(roots[np.abs(np.imag(roots)) < 1e-12])
+    roots = [x for x in roots if span[0] <= x <= span[1] and np.polyval(np.polyder(lead), x) < 0]
+    if not roots:
+        raise measure.MeasureError(f"the path reaches {target * 1e12:+.1f} ps nowhere inside the span "
+                                   "on a falling slope")
+    vd = float(min(roots, key=lambda x: abs(x - near)))
+    delay = np.polyfit(vds, delays, 2)
+    return LockPoint(vd, float(np.polyval(delay, vd)), float(np.polyval(np.polyder(lead), vd)),
+                     float(np.polyval(lead, near) - turns * T))
+
+
+def loop_target(settled_error, hybrid_skew, skew):
+    """The edge error at which the transistor loop settles: the hybrid's settled error less its
+    detector's input skew is the pump's own offset, common to both, and the transistor loop
+    adds its own skew (each skew with the int_clk side later positive)."""
+    for what, value in (("settled error", settled_error), ("hybrid skew", hybrid_skew), ("skew", skew)):
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"the {what} must be finite (got {value})")
+    return settled_error + hybrid_skew - skew
+
+
+def read_point(leads, delays, target, near, reading):
+    """The lock point with the table's path moved to pass through `reading`, the edge error read
+    on transistors from vd = `near` at the pump's settled common mode."""
+    if not math.isfinite(reading):
+        raise measure.MeasureError(f"the edge error read at the settled vd must be finite (got {reading})")
+    shift = reading - lock_point(leads, delays, target, near).error
+    return lock_point(np.asarray(leads) + shift, np.asarray(delays) + shift, target, near)
 
 
 def transistor(c, tuned, codes):
     k = codes["taps"]
-    delay, gain = path_at(tuned["paths"][:, k - 1], codes["vd"])
-    if gain >= 0:
-        sys.exit(f"the path at {k} taps does not shorten as vd rises ({gain * 1e9:.1f} ps/mV)")
-    step = START_OFFSET / -gain
-    latency = math.ceil(delay / T)
-    beta = 2 * inlock.ICP * abs(gain) / inlock.CLOOP
+    if codes["inv"]:
+        delays = tuned["inverted"][:, k - 1]
+        leads = delays + tuned["halves"]
+    else:
+        delays = leads = tuned["paths"][:, k - 1]
+
+    # The starts are aimed at the transistor loop's own lock point (loop_target) on the
+    # transistor path. The table holds the pump's common mode at vcm, but the loop settles some
+    # 45 mV below it (ss), which the line reads as about 15 ps. So the path is read once more
+    # on transistors from the hybrid's settled vd and common mode (pd_en low, the first cycle
+    # as the starts read it), and the table's path is moved to pass through that reading.
+    target = loop_target(codes["error"], tuned["hybrid_skew"], tuned["skew"])
+    figure("transistor_target_ps", target * 1e12)
+    table = lock_point(leads, delays, target, codes["vd"])
+    latency = math.ceil(table.delay / T)
     figure("transistor_m", latency)
+
+    def preset(vd, gain):
+        beta = 2 * inlock.ICP * abs(gain) / inlock.CLOOP
+        return inlock.Preset(codes["inv"], k, vd, codes["cm"], table.delay, gain, latency, beta, 0.0)
+
+    probe = ten_cycles(c, "held_probe", preset(codes["vd"], table.gain), HELD_STEPS, HELD_OPTIONS, 1)
+    cpu = probe["cpu"]
+    point = read_point(leads, delays, target, codes["vd"], probe["errors"][0])
+    gain = point.gain
+    step = START_OFFSET / -gain
+    note(f"transistor lock point at {k} taps, inv {codes['inv']}: the table puts it at vd "
+         f"{table.vd * 1e3:+.1f} mV and the edge at the hybrid's settled vd {codes['vd'] * 1e3:+.1f} mV "
+         f"(common mode {codes['cm'] * 1e3:.1f} mV) at {table.error * 1e12:+.1f} ps; read there on "
+         f"transistors {probe['errors'][0] * 1e12:+.1f} ps, so vd {point.vd * 1e3:+.1f} mV; "
+         f"gain {gain * 1e9:.2f} ps/mV")
+    figure("transistor_probe_error_ps", probe["errors"][0] * 1e12)
+    figure("transistor_lock_vd_mv", point.vd * 1e3)
     figure("transistor_start_vd_mv", step * 1e3)
 
-    def preset(vd):
-        return inlock.Preset(codes["inv"], k, vd, codes["cm"], delay, gain, latency, beta, 0.0)
-
-    cpu = 0.0
     runs = {}
     for side, sign in (("early", +1), ("late", -1)):
-        runs[side] = ten_cycles(c, f"held_{side}", preset(codes["vd"] + sign * step), HELD_STEPS,
-                                NEWTON_OPTIONS, CYCLES, tuned["full"])
+        runs[side] = ten_cycles(c, f"held_{side}", preset(point.vd + sign * step, gain), HELD_STEPS,
+                                HELD_OPTIONS, CYCLES)
         cpu += runs[side]["cpu"]
-        note(f"{side} start, vd {(codes['vd'] + sign * step) * 1e3:+.1f} mV: edge errors "
+        note(f"{side} start, vd {(point.vd + sign * step) * 1e3:+.1f} mV: edge errors "
              + " ".join(f"{e * 1e12:+.1f}" for e in runs[side]["errors"]) + " ps")
 
     # the solver's edge error: the early start again over its first cycles with reltol 1e-4,
     # chgtol 1e-15 and a T/400 step, int_clk's edges compared with the bench's own
-    tight = ten_cycles(c, "held_tight", preset(codes["vd"] + step), TIGHT_STEPS, TIGHT_OPTIONS,
-                       TIGHT_CYCLES, tuned["full"])
+    tight = ten_cycles(c, "held_tight", preset(point.vd + step, gain), TIGHT_STEPS, TIGHT_OPTIONS,
+                       TIGHT_CYCLES)
     cpu += tight["cpu"]
     solver = lockcheck.edge_difference(runs["early"]["out"], tight["out"], FIRST_EDGE + 2 * T,
                                        tight["ext"][-1] + T / 4)
@@ -537,10 +698,11 @@ def transistor(c, tuned, codes):
 def main():
     c = deck.Corner()
     deck.build_logic()
+    before = children_cpu()
     tuned = tune(c)
     codes = settle(c, tuned)
-    cpu = transistor(c, tuned, codes)
-    figure("cpu_minutes", (tuned["cpu"] + codes["cpu"] + cpu) / 60)
+    transistor(c, tuned, codes)
+    figure("cpu_minutes", (children_cpu() - before) / 60)
 
 
 if __name__ == "__main__":

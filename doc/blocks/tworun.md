@@ -20,8 +20,9 @@ The bench runs at one corner in four steps, all in the run folder.
    core node's voltage. Then five open-loop transients with the pump preset to vd = +0.30,
    +0.15, 0, -0.15 and -0.30 V (the logic's outputs held at 16 taps, no inversion) each read
    one `ext_clk` edge through the receiver, all 16 taps, the mux and the output buffer, and
-   the control voltages `vctrl` and `vctrlb`. The divider alone gives its delay from `ext_clk`
-   to `clk_div`.
+   the control voltages `vctrl` and `vctrlb`. Each tap's crossing after the falling edge that
+   follows gives the inverted path, and the centred point also gives the detector's input
+   skew (`inlock.input_skew`). The divider alone gives its delay from `ext_clk` to `clk_div`.
 2. **Fit.** The behavioural blocks of `benches/behav/` are fitted to the table. The line's
    cell delay is the least-squares slope over taps 4 to 16, and the model's delay factor is a
    cubic in its vd_eq, computed from the measured `vctrl` and `vctrlb` with a threshold chosen
@@ -41,19 +42,29 @@ The bench runs at one corner in four steps, all in the run folder.
    inverters. The behavioural integrators are smooth and sit on 1 fF, so that the step control
    treats them as it treats transistor nodes (doc/notes/tworun-settle-cost.md).
 4. **Transistor run, twice.** Every block in transistors, the logic's outputs held at the
-   settled tap count and inversion, the pump preset to the settled vd plus, then minus, the vd
-   worth 40 ps (from the tuning table's slope at that tap count), pd_en low for m + 2 cycles,
-   then ten reference cycles at T/100 with ngspice's default tolerances. The solver's edge
+   settled tap count and inversion. The starts are aimed at the transistor loop's own lock
+   point, not at the hybrid's settled vd. The loop settles where `int_clk` sits at the pump's
+   offset less the detector's input skew; the pump's offset is the hybrid's settled error plus
+   the hybrid's own skew (`transistor_target_ps`). The tuning table's path at the settled taps
+   (the falling-edge path plus half a period when inverted), a quadratic in vd, is moved to
+   pass through one reading on transistors from the hybrid's settled vd and common mode
+   (`held_probe`, pd_en low for m + 2 cycles, the first error after it rises), since the table
+   holds the common mode at vcm and the loop does not. The pump is then preset to the lock
+   point's vd plus, then minus, the vd worth 40 ps on that path, pd_en is low for m + 2 cycles,
+   and ten reference cycles run at T/100 with ngspice's default tolerances. The solver's edge
    error is the largest difference of `int_clk`'s edges between the early start and the same
    start rerun at reltol 1e-4, chgtol 1e-15 and T/400, over the line's fill and the first four
    cycles of the loop.
 
-Every deck after the first starts its operating point from the centred core's node voltages
-(doc/notes/tworun-operating-point.md).
+The tuning and hybrid decks start their operating point from the centred core's node voltages.
+Where that fails, as it does for the preset tuning decks at ff, the deck is run again from zero
+with dynamic gmin stepping, and so is every later deck of its kind in the run. The held runs
+always start from zero (doc/notes/tworun-operating-point.md).
 
 | figure | meaning |
 |---|---|
 | `tune_cell_ps` | transistor cell delay at vd = 0 |
+| `tune_pd_skew_ps`, `tune_hybrid_pd_skew_ps` | detector input skew at vd = 0 (`int_clk` side later), transistors and hybrid |
 | `tune_divider_ps` | divider delay, `ext_clk` to `clk_div` |
 | `tune_cell_error_pct` | largest cell-delay error of the fitted line over the five points |
 | `tune_fit_error_ps` | largest path error of the hybrid core at vd = 0, 4 to 16 taps |
@@ -62,11 +73,14 @@ Every deck after the first starts its operating point from the centred core's no
 | `settle_inverted` | 1 when INVERT changed the inversion it started with |
 | `settle_lock_cycles` | reference cycles from the reset's release to `locked` |
 | `settle_taps`, `settle_inv`, `settle_vd_mv` | the codes and vd where it locked |
+| `transistor_target_ps` | the edge error at which the transistor loop settles |
+| `transistor_probe_error_ps` | the transistor edge error from the hybrid's settled vd and common mode |
+| `transistor_lock_vd_mv`, `transistor_start_vd_mv`, `transistor_m` | the transistor lock point, the vd worth 40 ps, and the latency |
 | `transistor_count_ok` | 1 when `lag` and `lead` stay 0 and every error stays within ±80 ps, both starts (row `lock_400_count`) |
 | `transistor_sign_ok` | 1 when the early start moves later and the late start earlier, each by more than three solver errors (row `lock_400_sign`) |
 | `transistor_*_start_ps`, `transistor_*_moved_ps` | each start's first error and its move over the ten cycles |
 | `transistor_solver_error_ps` | the solver's edge error |
-| `tune_cpu_minutes`, `settle_cpu_minutes`, `transistor_cpu_minutes`, `cpu_minutes` | CPU time of each part and of the bench |
+| `tune_cpu_minutes`, `settle_cpu_minutes`, `transistor_cpu_minutes`, `cpu_minutes` | CPU time of each part (the settling pre-run in the settling part) and of the whole bench |
 
 A move counts from the cycle in which pd_en rises to the tenth; the line's latency m delays
 the first correction by m cycles, so about 10 - m cycles of correction show.
@@ -88,77 +102,86 @@ settling run's line, mux, output buffer and divider, which are the fitted behavi
 
 ### tworun400 at ss
 
-Run `signoff sim signoff/impasta.toml tworun400 --corner ss`, branch tworun with the smooth
-behavioural integrators (2026-12-21, 04:45):
+Run `signoff sim sweeps/rows.toml tworun400 --corner ss`, branch tworun4, commit 230a11a
+(2026-12-21, 10:29), all four rows met:
 
 | figure | value |
 |---|---|
 | cell delay at vd = 0 (transistors) | 224.6 ps |
 | cell delay over vd = +0.30 .. -0.30 V | 158.7 .. 330.3 ps |
-| receiver, mux, output buffer | 59.1, 173.4, 218.4 ps at vd = 0 |
-| path at 4 / 8 / 12 / 16 taps, vd = 0 | 1338 / 2236 / 3135 / 4034 ps |
+| receiver, mux, output buffer | 59.1, 173.3, 218.4 ps at vd = 0 |
 | divider, `ext_clk` to `clk_div` | 481.9 ps |
+| detector input skew, transistors / hybrid | 16.9 / -1.7 ps |
 | fitted line alone, largest cell-delay error | 0.24 % |
-| hybrid core against transistors at vd = 0, 4..16 taps | -3.2 to -8.7 ps |
-| tuning CPU | 4.6 minutes |
-| settling pre-run: delay still needed at 4 taps | 1169 ps, below T/2, so MODE's start inversion is set |
+| hybrid core against transistors at vd = 0, 4..16 taps | -3.1 to -8.7 ps |
+| `tune_cpu_minutes` | 4.1 |
 
-The settling run (schematic, except the four fitted behavioural blocks) locked:
+The settling run (schematic, except the four fitted behavioural blocks):
 
 | figure | value |
 |---|---|
 | `settle_locked` | 1 (flag high, one `int_clk` edge a cycle, within ±80 ps, vd in the span over the last 64 cycles) |
-| `settle_start_error_deg` | 346.1° (start inversion set by the pre-run) |
-| `settle_lock_cycles` | 860 cycles from the reset's release to `locked` (2180.7 ns) |
-| `settle_error_ps`, `settle_error_pp_ps` | +4.7 ps mean, 22.3 ps peak-to-peak over the hold window |
-| codes where it locked | 10 taps, inv 0 (`settle_inverted` = 1), vd 55.2 mV |
-| solver work | 59,138 timepoints, 314,250 Newton iterations over 2,343 ns |
-| `settle_cpu_minutes` | 30.7 |
+| `settle_start_error_deg` | 344.0° (the pre-run found 1172 ps still needed at 4 taps, so MODE's start inversion was set) |
+| `settle_lock_cycles` | 796 cycles from the reset's release to `locked` |
+| `settle_error_ps`, `settle_error_pp_ps` | +4.6 ps mean, 28.9 ps peak-to-peak over the hold window |
+| codes where it locked | 10 taps, inv 0 (`settle_inverted` = 1), vd 55.8 mV, common mode 715.6 mV |
+| solver work | 55,011 timepoints, 288,439 Newton iterations over 2,183 ns |
+| `settle_cpu_minutes` | 26.3 (pre-run included) |
 
-The transistor runs of that bench started from 10 taps, inv 0, m = 2, and vd 55.6 mV plus
-and minus 14.9 mV (the vd worth 40 ps on the tuning table's slope). The early start read
--13.7 ps in its first cycle and -7.4 ps in its tenth; the late start read +68.5 ps and
-+34.0 ps. Both starts sit about 27 ps later than the 40 ps aimed for: the hybrid's lock point
-is that much long against the transistors at 10 taps, though its path at vd = 0 was within
-9 ps. The third, tighter run then stopped the bench: its operating point at reltol 1e-4
-failed in true gmin and source stepping, and the bench voids such a run, so the count and
-sign figures were not printed and signoff read no row. The tighter run now keeps dynamic
-gmin stepping, with which the same deck's operating point converges.
-
-The transistor part was then run by hand on that bench's files (its tuning table, its
-operating point and its settled vd, `benches/tworun400.py`'s own `transistor()` with the
-fixed options, 2026-12-21, 05:39, schematic):
+The transistor runs (schematic), from 10 taps, inv 0, m = 1:
 
 | figure | value |
 |---|---|
-| `transistor_count_ok` | 1 (lag and lead 0, every error inside ±80 ps, both starts) |
-| `transistor_sign_ok` | 0: the early start moved +6.4 ps, under three solver errors (11.5 ps); the late start moved -34.5 ps |
-| `transistor_solver_error_ps` | 3.8 ps (held_tight: 4,441 timepoints, 14,772 iterations) |
-| `transistor_cpu_minutes` | 7.1 (early and late 1,758 timepoints and about 7,300 iterations each) |
+| `transistor_target_ps` | -14.0 (hybrid error +4.6, plus its skew -1.7, less the transistor skew 16.9) |
+| `transistor_probe_error_ps` | +24.6 at the hybrid's vd, where the table (at vcm) said +44.7 |
+| `transistor_lock_vd_mv`, `transistor_start_vd_mv` | 70.0, 15.2 (2.63 ps/mV) |
+| early start, vd 85.2 mV | -55.3 ps in its first cycle, -27.7 ps in its tenth, moved +27.6 ps |
+| late start, vd 54.8 mV | +26.6 ps, then +14.4 ps, moved -12.1 ps |
+| `transistor_solver_error_ps` | 3.68 (three of them 11.0 ps) |
+| `transistor_count_ok`, `transistor_sign_ok` | 1, 1 |
+| `transistor_cpu_minutes` | 5.5 (probe, early, late and tight runs) |
 
-The bench as a whole would take 4.6 + 30.7 + 7.1 = 42.4 CPU minutes at ss, over the 30 a run.
-The sign check fails on the start, not on the loop: the early start began 14 ps early of the
-settled edge instead of 40, close to where the transistor loop itself settles, so it had
-little to correct. The starts should be placed from the transistors' own lock point (the
-tuning table's path at the settled taps) rather than from the hybrid's settled vd.
-
-The same tuning with the old clamped ramps (same day, before the change) gave a fit error of
-18.5 ps and took 4.0 to 5.6 CPU minutes. Before the merge of main's circuits (2026-12-20) it
-gave a cell of 217.2 ps at vd = 0 and a fit error of 12.5 ps.
+`cpu_minutes` = 36.0 for the whole bench, on a machine loaded to 10-13 on 8 cores: 6 over the
+30 a run may take. The settling run alone takes 26 of them, and it cannot shrink without
+shortening the sequencer's counts or lengthening the step (doc/notes/tworun-settle-cost.md).
+The late start clears its three solver errors by only 1.1 ps, because both starts drift later
+over their first cycles (doc/notes/tworun-start-aim.md).
 
 ### tworun400 at ff
 
-No complete run. The tuning alone, run at ff with the old behavioural models (a hand-made
-bench that stopped after the tuning, `signoff sim signoff/impasta.toml probe --corner ff`,
-2026-12-21), gave a cell of 199.7 ps at vd = 0 (120.6 to 369.0 ps over the table), a divider
-delay of 272.1 ps, a largest cell error of 2.1 % in the fitted line alone, a hybrid path
-7 to 41 ps short over 4 to 16 taps, and took 14.5 CPU minutes. Most of that was the
-operating points: at ff the plain iteration from the centred core's node voltages fails with
-the pump preset, and dynamic gmin stepping spent 3,026 iterations (126 CPU seconds) on each
-deck before it failed over to true gmin stepping. The decks now go straight to true gmin and
-source stepping, 1,810 iterations (48 CPU seconds) on the same deck. The whole run at ff with
-the smooth integrators was started beside the ss run and stopped in its tuning, to leave the
-loaded machine to the ss run before the deadline.
+Run `signoff sim sweeps/rows.toml tworun400 --corner ff` (ff at -40 °C), branch tworun4, commit
+230a11a (2026-12-21, 10:29), all four rows met. Every tuning deck started from zero after the
+first failed from the centred core's voltages (doc/notes/tworun-operating-point.md).
+
+| figure | value |
+|---|---|
+| cell delay at vd = 0 (transistors) | 199.7 ps |
+| cell delay over vd = +0.30 .. -0.30 V | 120.6 .. 369.0 ps |
+| receiver, mux, output buffer | 40.6, 111.8, 132.3 ps at vd = 0 |
+| divider, `ext_clk` to `clk_div` | 272.1 ps |
+| detector input skew, transistors / hybrid | 8.8 / -5.3 ps |
+| fitted line alone, largest cell-delay error | 1.56 % |
+| hybrid core against transistors at vd = 0, 4..16 taps | -3.3 to -14.7 ps |
+| `tune_cpu_minutes` | 11.9 |
+| `settle_locked` | 1 |
+| `settle_start_error_deg` | 200.4° (1410 ps still needed at 4 taps, no start inversion) |
+| `settle_lock_cycles` | 492 |
+| `settle_error_ps`, `settle_error_pp_ps` | +1.1 ps mean, 33.5 ps peak-to-peak over the hold window |
+| codes where it locked | 5 taps, inv 1 (`settle_inverted` = 1), vd 31.5 mV, common mode 809.3 mV |
+| solver work | 46,771 timepoints, 489,603 Newton iterations over 1,423 ns |
+| `settle_cpu_minutes` | 40.3 (pre-run included) |
+| `transistor_target_ps` | -13.0 (hybrid error +1.1, plus its skew -5.3, less the transistor skew 8.8) |
+| `transistor_probe_error_ps` | +9.6 at the hybrid's vd (+32.2 mV), where the table said +21.6 |
+| `transistor_lock_vd_mv`, `transistor_start_vd_mv` | 43.5, 20.3 (1.97 ps/mV) |
+| early start, vd 63.8 mV | -55.7 ps in its first cycle, -32.4 ps in its tenth, moved +23.3 ps |
+| late start, vd 23.3 mV | +29.6 ps, then +6.0 ps, moved -23.6 ps |
+| `transistor_solver_error_ps` | 5.29 (three of them 15.9 ps) |
+| `transistor_count_ok`, `transistor_sign_ok` | 1, 1 |
+| `transistor_cpu_minutes` | 10.3 |
+
+`cpu_minutes` = 62.5, more than twice the 30 a run may take. At -40 °C the settling run needs
+10.5 Newton iterations a timepoint against 5.2 at ss, so it costs more than at ss in 40 % fewer
+cycles, and the tuning, its decks started from zero, takes 11.9 CPU minutes against 4.1.
 
 ### pullin250fb
 

@@ -72,3 +72,24 @@ The bench must run in 30 CPU minutes at ss and at ff. The attempts so far:
    files): tuning 4.6, settling run 30.7 (2,343 ns, 59,138 timepoints, 314,250 Newton
    iterations, on a machine at load 9 to 13), transistor runs 7.1, about 42 CPU minutes in
    all. Not met; the settling run alone is at the budget.
+4. The same bench with the starts aimed from the transistor table (`signoff sim
+   sweeps/rows.toml tworun400 --corner ss`, branch tworun4, commit e63ef64, 2026-12-21, 09:22,
+   load 8 to 12 on 8 cores): tuning 3.6, settling main run 29.9 (55,011 timepoints, 288,439
+   Newton iterations, the flag 796 cycles after reset and the run ended 873 cycles in),
+   transistor runs 8.0, 41.5 CPU minutes in all. Not met. The settling run alone is at the
+   budget: about 63 timepoints a cycle, of which the T/50 step alone forces 50, at 5.2
+   iterations a timepoint, and the sequencer's own counts put the lock flag some 800 cycles
+   after reset.
+5. The bench as it stands, with the probe of the transistor path (`signoff sim
+   sweeps/rows.toml tworun400 --corner ss`, commit 230a11a, 2026-12-21, 10:29, load 10 to 13
+   on 8 cores): tuning 4.1, settling run 26.3 with its pre-run (the same 55,011 timepoints and
+   288,439 iterations as attempt 4), transistor runs 5.5 (the held runs now start from zero
+   with dynamic gmin stepping, which converges sooner than source stepping from the
+   `.nodeset`), 36.0 CPU minutes in all. Not met, by 6 minutes. What is left is the settling
+   run: a longest step of T/25 would drop most of the forced timepoints, but on the transistor
+   loop it misread the detector's pulses by 51 ps (doc/notes/spe-run-cost.md), and the tools
+   notes ask 50 steps a cycle for a frequency run, so it was not tried here.
+6. The same bench at ff (`signoff sim sweeps/rows.toml tworun400 --corner ff`, commit 230a11a,
+   2026-12-21, 10:29, load 10 to 13): tuning 11.9 (every tuning deck from zero), settling run
+   40.3 (46,771 timepoints and 489,603 iterations, 10.5 a timepoint, over 569 cycles), transistor
+   runs 10.3, 62.5 CPU minutes in all. Not met, by 32.5 minutes.
