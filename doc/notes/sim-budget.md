@@ -295,8 +295,8 @@ second, with their rows in `signoff/pending` and the figures so far.
 | vbuf, bias, logic and its nine faults | 3 + 18 + 10 | about 20 | CI |
 | **CI** | | **about 330-350** | |
 | jitter | 3 | 24.6 / 21.8 / 24.4 | long-rows |
-| compare | 3 | 23.0 at ss; tt and ff about 25-35 | long-rows |
-| tworun400 | 2 | about 42 at ss (30.7 of it the settling run); ff not run | long-rows |
+| compare | 3 | 20.1 / 17.1 / 43.9 at tt / ss / ff, settled by inlock's test before the step (`signoff sim sweeps/rows.toml compare`, branch compare4, 2026-12-21); ff over the 30 a run | long-rows |
+| tworun400 | 2 | 36.0 at ss (26.3 of it the settling run), 62.5 at ff (40.3) (`signoff sim sweeps/rows.toml tworun400`, branch tworun4, 2026-12-21); both over the 30 a run | long-rows |
 | spe | 24 | 9.2-14.5 (tt samples), about 270 in all | long-rows |
 | the fault circuit_model (model at three corners, one after another) | 3 | about 50 | long-rows |
 
