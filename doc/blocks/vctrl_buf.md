@@ -126,3 +126,17 @@ about 60 ns after a step.
 - Supply current: the buffer now has seven 10-20 uA branches besides Ibias and I1, more than the
   first buffer's 0.20-0.28 mA; not yet measured against the 1.1 mW budget for pump, buffer and
   bias.
+
+## Long-end clamp
+
+Ioff is 18 uA (XOFF W = 14.4), up from 10 uA, so that I1 stops at 0.44-0.46 Ibias at the
+span's long end instead of 0.51-0.53. The drawn line's extra wiring on the taps slows the cell
+most where the cross-coupled pair carries most of Ibias, and above about 0.46 Ibias tap 16 of
+the extracted line swings less than 0.36 V at ss, -40 C (row line_swing). The clamp cannot go
+much lower, because the fallback mode at 250 MHz needs the line's longest delay: at 20 uA its
+lock point left the span at ss, -40 C (doc/notes/clamp-long-end.md). The tails and the pair
+are unchanged, so Ioff moves I1 down by the same 8 uA at every vd. The span's short end moves
+towards vd = 0 (from +0.44 to +0.34 V at tt), the long end stays, and vd = 0 now lies near the
+span's middle with I1 at 0.28 Ibias there (0.36 before). td_c is 12-14 % shorter than with the
+old clamp. The figures of the extracted line and of the loop's line rows at the six pairs are
+in the note.
