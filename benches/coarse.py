@@ -16,7 +16,7 @@ FIRST_TAP = 4         # CENTRE sets 4 taps; SEARCH starts there
 MIN_POINTS = 11       # control points over the span, at least
 SPAN = (0.0, 100.0)   # %
 FINE_BAND = (20.0, 80.0)        # the locked Vctrl must lie in 20-80 % of the span
-GRID_MHZ = (50.0, 2500.0, 1.01)  # 1 % frequency grid over 50 MHz..2.5 GHz: f_j = 150 * 1.01**j
+GRID_MHZ = (50.0, 5000.0, 1.01)  # 1 % frequency grid over 50 MHz..5 GHz: f_j = 150 * 1.01**j
 GRID_ANCHOR_MHZ = 150.0
 CENTRE_MHZ = 375.0              # the wide range is the run of good grid points around it
 ROW_MHZ = (250.0, 500.0)        # the binding row's range
@@ -369,7 +369,7 @@ def overlap_min(line):
 
 
 def frequency_grid():
-    """The 1 % grid f_j = 150 * 1.01**j, MHz, over 50..2500 MHz (j from -110 to 282)."""
+    """The 1 % grid f_j = 150 * 1.01**j, MHz, over 50..5000 MHz (j from -110 to 352)."""
     start, stop, ratio = GRID_MHZ
     low = math.ceil(math.log(start / GRID_ANCHOR_MHZ) / math.log(ratio) - 1e-9)
     high = math.floor(math.log(stop / GRID_ANCHOR_MHZ) / math.log(ratio) + 1e-9)

@@ -279,11 +279,11 @@ def figures(text):
 
 def test_grid():
     grid = frequency_grid()
-    # 150 * 1.01**j over 50..2500 MHz: j from ceil(ln(1/3) / ln(1.01)) = -110 to
-    # floor(ln(16.67) / ln(1.01)) = 282, 393 points; 150 MHz itself is one of them.
-    assert len(grid) == 393 and 150.0 in grid
+    # 150 * 1.01**j over 50..5000 MHz: j from ceil(ln(1/3) / ln(1.01)) = -110 to
+    # floor(ln(33.33) / ln(1.01)) = 352, 463 points; 150 MHz itself is one of them.
+    assert len(grid) == 463 and 150.0 in grid
     assert grid[0] == pytest.approx(150 * 1.01 ** -110) and grid[0] / 1.01 < 50 < grid[0]
-    assert grid[-1] == pytest.approx(150 * 1.01 ** 282) and grid[-1] < 2500 < grid[-1] * 1.01
+    assert grid[-1] == pytest.approx(150 * 1.01 ** 352) and grid[-1] < 5000 < grid[-1] * 1.01
 
 
 def test_range_on_the_grid_end_is_an_error(monkeypatch, ideal):
