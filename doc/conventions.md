@@ -35,7 +35,7 @@ the blocks' designers so that the blocks fit together. Every block and bench kee
 - `vd = vcp_p - vcp_n` is the loop's control voltage. Sign chain (architecture §1): `int_clk`
   late ⇒ UP ⇒ `vd` rises ⇒ I2 up, I1 down ⇒ delay falls.
 - Span: the range of `vd` over which the buffer moves I1 between its clamp limits, about 0 and
-  0.54 Ibias. Its ends are measured at each corner (`benches/span.py`, bench `vbuf`): on a DC
+  0.45 Ibias. Its ends are measured at each corner (`benches/span.py`, bench `vbuf`): on a DC
   sweep of `vd` at the pump's own common mode, the short end is where dI1/dvd, above the
   steepest point, has fallen to 10 % of its largest value, the long end the same below it.
   Span position in % is taken along the delay: 0 % = the short end (shortest delay), 100 % =

@@ -21,10 +21,10 @@ Two lvt pmos followers, bulk on source, lift `vcp_p` and `vcp_n` by 0.45-0.55 V.
 nmos pair with unequal, cascoded tails (57 and 19 uA) and a 4.7 kohm `res_high_po` resistor
 between the sources. The resistor was `res_xhigh_po` until that model's body resistance, which
 turns negative past about 16 V across it, gave the DC solver a dead state
-(`doc/notes/vbuf-dead-state.md`). The I1 side's drain current Ia, less a fixed Ioff of 10 uA, goes through a 1:1 lvt
+(`doc/notes/vbuf-dead-state.md`). The I1 side's drain current Ia, less a fixed Ioff of 18 uA, goes through a 1:1 lvt
 pmos mirror into the `vctrlb` diode, so I1 = Ia - Ioff. The mirror cannot carry negative current,
 which clamps I1 at 0 at the short end; at the long end the other device turns off and I1 stops
-at Ta + Tb - Ioff, about 0.54 Ibias. I2 is a fixed 5 x 20 uA into `vctrl` less a copy of I1,
+at Ta + Tb - Ioff, about 0.45 Ibias (long-end clamp, below). I2 is a fixed 5 x 20 uA into `vctrl` less a copy of I1,
 so I1 + I2 = Ibias holds up to one mirror error.
 
 Because the tails stay in saturation, cascoded, over the whole span, a change of the pump's
