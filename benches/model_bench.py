@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import deck                                  # noqa: E402
 import inlock                                # noqa: E402
 import measure                               # noqa: E402
+import noise_line                            # noqa: E402
 from measure import figure, note             # noqa: E402
 from model import fit, loop, sequence        # noqa: E402
 from model.dll import FAILED, Dll, frequency_grid  # noqa: E402
@@ -497,6 +498,8 @@ def main():
     dll = Dll(line, pump, Window(WINDOW_RATIO * line.cell_delay(0.0)), counts)
     cpu = cpu_taps + cpu_pump
     report(c, dll, cap)
+    if not comparing:
+        cpu += noise_line.line_jitter(c, dll, start)
     if comparing:
         cpu += compare(c, dll)
     figure("cpu_minutes", cpu / 60)
