@@ -40,7 +40,7 @@ def main():
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, ncol=2, loc="lower right")
     figure.tight_layout()
-    figure.savefig(args.output, dpi=90)
+    figure.savefig(args.output, dpi=80)
 
 
 if __name__ == "__main__":

@@ -164,10 +164,81 @@ reached FINE with beta 1.18 and never locked. Before commit 7fef5bb the bandwidt
 lock points where the loop locked, so that point dropped out and the row read 0.089 and
 passed. It now counts every point where FINE starts.
 
+## Random jitter
+
+ngspice's devices are silent in a transient, so the line's random jitter is an estimate: an
+impulse sensitivity function (ISF, after Hajimiri and Lee, "A General Theory of Phase Noise in
+Electrical Oscillators") taken from charge kicks in one noiseless transient, combined with the
+device noise that `.noise` gives at a few bias points of the cell (`benches/noise_line.py`,
+equations in `model/noise.py`). It runs in the model bench after the fits, at the corner's
+400 MHz lock point (taps, inversion and vd from the model), and never in `compare`.
+
+Cell 3 stands for all 16, since the cells are identical: it is driven by a line cell and
+loaded by one. We kick its output pair differentially and read the shift of the selected
+tap's rising edge. The tail nodes are not kicked on their own. The tails' noise is taken as
+the differential current it puts across the outputs at each bias point, which is what moves
+the crossing.
+
+| deck | what it runs | what it gives |
+|---|---|---|
+| isf_pre | the core at the lock point's codes with vd held, 4.5 cycles, no kicks | the cell's and the tap's crossing times, and the operating point that the other two decks start from |
+| isf | 20 kicks of 0.5 fC (4 ps wide), one a cycle, four kicked cycles then a clean one; 16 kicks from 500 ps before the cell's crossing to 200 ps after it, 4 over the rest of the cycle | h(tau), the tap's shift per coulomb against the kick's phase, each shift read against the clean edges (a slow drift interpolated out) |
+| noise | `.noise` across the cell's outputs (sparse solver, as KLU breaks `.noise`) with its input held at 0.4, 0.2, 0.1, 0.05 and 0.01 V, at 0.1, 1, 10 and 100 MHz | each device's noise current across the outputs, flicker (the model's 1/f term) and thermal (all other terms) apart |
+
+Each kick's phase is mapped to a bias point by the cell's input difference at that moment in
+the isf run. The devices fall into groups: the cell's input pair, cross-coupled pair, tails
+and loads, the next stage (cell 4 and the mux input on tap 3), and the bias and control
+devices shared by every cell (bias generator, replica bias, control buffer). The cell's own
+groups are broadband. Their thermal part gives an edge variance of (1/2) integral h^2 S dtau
+over the cycle and their flicker part a delay density (integral h sqrt(K) dtau)^2 / f. The
+shared group reaches the cell through the bias rails, which roll it off inside the band, so it
+is taken as slow against the cycle at each of the four frequencies: (integral h sqrt(S) dtau)^2,
+interpolated between them. With k cells at lock the cell groups' variances add k times and the
+shared group's k^2 times, since it moves every cell together. The loop then high-passes the
+line's delay noise, e[n+1] = e[n] - beta e[n-m] + d[n+1] - d[n], with beta and m at the lock
+point, and the result is integrated from 10 kHz to 200 MHz. `rj_cell_sigma_ps` is the same
+for one cell.
+
+### Results
+
+Model estimates on schematic blocks, branch rj4, 2026-12-21. tt is `signoff sim
+signoff/impasta.toml model --corner tt` on the working tree just before commit 604ac94, which
+differs from it only in the shared group's flicker (read at 100 kHz alone) and in two log
+lines. It printed 4.03 ps, and its isf and noise files read again with the code of 604ac94 give
+the 4.00 ps below. ss and ff are `signoff sim signoff/impasta.toml model --corner ss` and
+`--corner ff` at commit 604ac94.
+
+| figure | tt | ss | ff |
+|---|---:|---:|---:|
+| lock point at 400 MHz: taps, inversion, vd (mV), beta, m | 5, 1, 93, 0.062, 1 | SS_POINT | FF_POINT |
+| ISF peak, mean over the cycle (ps/fC) | 22.9, -3.35 | SS_ISF | FF_ISF |
+| one cell in band, thermal / flicker (fs): tails | 678 / 116 | SS_TAILS | FF_TAILS |
+| loads | 388 / 31 | SS_LOADS | FF_LOADS |
+| input pair | 175 / 3 | SS_INPUT | FF_INPUT |
+| cross-coupled pair | 9 / 0 | SS_CROSS | FF_CROSS |
+| bias and control, shared | 631 / 335 | SS_SHARED | FF_SHARED |
+| `rj_cell_sigma_ps` (budget 0.7) | 1.08 | SS_CELL | FF_CELL |
+| `rj_rms_ps` (row `rj_line` <= 3, stretch) | 4.00 | SS_RMS | FF_RMS |
+| CPU minutes of the noise part, of the whole bench | 4.6, 17.4 | SS_CPU | FF_CPU |
+
+The row is missed at tt. The shared group alone gives 3.6 ps there, because its delay moves
+all five cells together, and 64 % of it at 10 MHz comes from the line's replica bias (its
+reference diode and sink, through vbp into every load), the rest from the control buffer. The
+cell's own tails come next. The estimate leans on how the shared noise is read: taken as
+broadband like the cell's own, it would give 13.9 ps at tt (design note "rj: the line's random
+jitter over 3 ps"). The noise part costs 4.6 CPU minutes at tt, over the 3 it was given
+(design note "rj: the noise part's cost").
+
+![phase noise by source at tt](../plots/phase_noise_by_source.png)
+
+The plot is drawn by `python3 benches/plot_noise.py RUN/noise_spectra.json -o
+doc/plots/phase_noise_by_source.png` from the tt run's folder. It shows the phase noise that
+the line adds to int_clk with the loop closed, each group's thermal and flicker parts apart.
+
 ## Not in the model
 
-- Element noise and the line's random jitter (row `rj_line`, stretch): not fitted yet; the
-  bench prints no `rj_rms_ps`.
+- The random jitter of the receiver, mux and output buffer: the estimate covers the line's
+  cells alone.
 - The control buffer's pole (31-106 MHz at tt, doc/blocks/line.md) and the spread of a
   correction over the edges already in the line: the model takes the whole correction m cycles
   late.

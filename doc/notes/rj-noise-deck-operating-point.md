@@ -1,0 +1,21 @@
+# Random jitter: the noise deck's operating point and its missing contributions
+
+**Seen.** The first noise deck (hand runs of `benches/noise_line.py` at tt, 5 taps, inversion
+on, vd +105 mV) started from the centred core's `.nodeset`. Newton failed at once, dynamic and
+true gmin stepping failed (a kit resistor's body expression overflowed, "out of range for ^"),
+and source stepping failed too, so ngspice fell back to a transient operating point. Once the
+operating point converged, the noise plot held only `inoise_spectrum` and `onoise_spectrum`
+and no device's contribution.
+
+**Cause.** The centred core's operating point is taken with no inversion and ext_clk low. With
+the inversion on, every tap of the line sits the other way round, so the `.nodeset` pulled the
+line towards a state that is not a solution. The contributions were missing because ngspice
+keeps them only when `noise` is given its summary argument.
+
+**Fix.** A short pre-run at the lock point's codes and vd takes its own operating point (with
+the gmin stepping of every deck) and prints it, and the kicked run and the noise deck start
+from that. In the noise deck ext_clk is held at the level that leaves the line as the pre-run
+had it, and the forced input of cell 3 starts at 0.4 V of the pre-run's polarity and walks
+towards balance. Exact balance is left out: it is a metastable point of the cross-coupled pair,
+and 0.05 V already needed source stepping. `noise ... dec 1 1e5 1e8 1` keeps every device's
+contribution. The noise deck then converged at all five bias points in 83 CPU seconds at tt.
