@@ -44,8 +44,9 @@ VIN = [0.4, 0.2, 0.1, 0.05, 0.01]
 FREQUENCIES = np.array([1e5, 1e6, 1e7, 1e8])
 F_FLICKER, F_WHITE = FREQUENCIES[0], FREQUENCIES[1]
 
-# The kicked run and the noise deck start a plain Newton iteration from the pre-run's operating
-# point (a .nodeset). The noise deck names the sparse solver, because KLU breaks .noise.
+# The kicked run and the noise deck start from the pre-run's operating point (a .nodeset). The
+# kicked run converges from it by plain Newton; the noise deck's forced input still takes gmin
+# stepping at each bias point. The noise deck names the sparse solver, because KLU breaks .noise.
 NEWTON_OPTIONS = ".options method=trap\n"
 NOISE_OPTIONS = ".options method=trap sparse\n"
 
@@ -137,18 +138,18 @@ def kick_times(cell_edge, lag, first_cycle, count_near=KICKS_NEAR, count_far=KIC
 
 
 def impulse_sensitivity(c, point, initial):
-    """The ISF of the cell's output pair, the cell's input difference at each kick, and CPU s."""
+    """The ISF of the cell's output pair, the cell's input difference at each kick, the tap's
+    lag behind the cell, the pre-run's operating point as a .nodeset, and the CPU seconds."""
     k = point[0]
     T = 1 / F_NOISE
     warm = 1e-9 + (WARM_CYCLES + 1.5) * T
-    # The pre-run's operating point, at the lock point's codes and vd, is the .nodeset of the
-    # kicked run and of the noise deck, which then need no gmin stepping of their own.
+    # the pre-run's operating point, at the lock point's codes and vd, starts the other decks
     out, cpu_pre = deck.run(c, "isf_pre", transient_deck(c, "isf_pre", "isf_pre: the line at lock, no kicks",
                                                          point, initial, warm, options=deck.OPTIONS))
     values = deck.printed_core_nodes(out)
     initial = deck.nodeset(values, list(values))
     w = measure.read_wrdata(os.path.join(c.dir, "isf_pre.txt"))
-    ext, cell, out = crossings(w, k, c)
+    _, cell, out = crossings(w, k, c)
     cell_edge = cell[-1]
     after = out[out > cell_edge]
     if after.size == 0 or after[0] - cell_edge > T:
