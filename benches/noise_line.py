@@ -137,7 +137,7 @@ def kick_times(cell_edge, lag, first_cycle, count_near=KICKS_NEAR, count_far=KIC
     return np.array(times), cycle + 2
 
 
-def impulse_sensitivity(c, point, initial):
+def impulse_sensitivity(c, point, initial, lag_estimate):
     """The ISF of the cell's output pair, the cell's input difference at each kick, the tap's
     lag behind the cell, the pre-run's operating point as a .nodeset, and the CPU seconds."""
     k = point[0]
@@ -150,13 +150,19 @@ def impulse_sensitivity(c, point, initial):
     initial = deck.nodeset(values, list(values))
     w = measure.read_wrdata(os.path.join(c.dir, "isf_pre.txt"))
     _, cell, out = crossings(w, k, c)
-    cell_edge = cell[-1]
-    after = out[out > cell_edge]
-    if after.size == 0 or after[0] - cell_edge > T:
-        raise noise.NoiseError(f"tap {k} shows no edge within a period of cell {CELL}'s")
-    lag = after[0] - cell_edge
+
+    # the last of the cell's edges whose own edge at tap k, the model's lag later, is in the run;
+    # with ten taps or more the lag passes a period, so the next tap edge is not that one
+    for cell_edge in cell[::-1]:
+        near = out[np.abs(out - cell_edge - lag_estimate) < T / 4]
+        if near.size:
+            break
+    else:
+        raise noise.NoiseError(f"tap {k} shows no edge {lag_estimate * 1e12:.0f} ps after any of "
+                               f"cell {CELL}'s")
+    lag = near[0] - cell_edge
     kicks, cycles = kick_times(cell_edge, lag, 1)
-    stop = cell_edge + cycles * T
+    stop = cell_edge + cycles * T + lag
     _, cpu = deck.run(c, "isf", transient_deck(c, "isf", "isf: the line at lock, charge kicks on one cell",
                                                point, initial, stop, kicks))
     w = measure.read_wrdata(os.path.join(c.dir, "isf.txt"))
@@ -292,7 +298,8 @@ def line_jitter(c, dll, initial):
         raise noise.NoiseError(f"{c.name}: no 400 MHz lock point for the jitter estimate")
     k, inv, vd, _, m = point
     beta = dll.beta(k, vd)
-    isf, vin, lag, locked, cpu_isf = impulse_sensitivity(c, (k, inv, vd), initial)
+    lag = dll.line.delay(k, vd) - dll.line.delay(CELL, vd)
+    isf, vin, lag, locked, cpu_isf = impulse_sensitivity(c, (k, inv, vd), initial, lag)
     sources, exponents, cpu_noise = device_noise(c, (k, inv, vd), locked)
     note(f"{c.name}: random jitter is an estimate: the ISF from {isf.phase.size} charge kicks of "
          f"{CHARGE * 1e15:g} fC on cell {CELL}'s outputs in one transient, with the noise of "
