@@ -46,9 +46,10 @@ F_FLICKER, F_WHITE = FREQUENCIES[0], FREQUENCIES[1]
 
 # The kicked run and the noise deck start from the pre-run's operating point (a .nodeset). The
 # kicked run converges from it by plain Newton; the noise deck's forced input still takes gmin
-# stepping at each bias point. The noise deck names the sparse solver, because KLU breaks .noise.
+# stepping at each bias point, and takes true gmin stepping because the dynamic kind overflowed a
+# kit resistor's expression at ff. It names the sparse solver, because KLU breaks .noise.
 NEWTON_OPTIONS = ".options method=trap\n"
-NOISE_OPTIONS = ".options method=trap sparse\n"
+NOISE_OPTIONS = ".options method=trap gminsteps=20 sparse\n"
 
 GROUPS = {"input pair": ("xm1", "xm2"), "cross-coupled pair": ("xm3", "xm4"),
           "tails": ("xm5", "xm6"), "loads": ("xm7", "xm8", "xm9", "xm10")}

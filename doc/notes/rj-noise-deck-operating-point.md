@@ -19,3 +19,11 @@ had it, and the forced input of cell 3 starts at 0.4 V of the pre-run's polarity
 towards balance. Exact balance is left out: it is a metastable point of the cross-coupled pair,
 and 0.05 V already needed source stepping. `noise ... dec 1 1e5 1e8 1` keeps every device's
 contribution. The noise deck then converged at all five bias points in 83 CPU seconds at tt.
+
+**Seen again at ff.** The model bench at ff (`signoff sim signoff/impasta.toml model --corner
+ff`, commit 604ac94, 2026-12-21) stopped in the noise deck: at one bias point dynamic gmin
+stepping overflowed the bias resistor XRB4's body expression ("out of range for ^"), true gmin
+stepping then converged and all five noise plots were written, but the error line voids a deck
+run, so the bench exited with 1. **Fix:** the noise deck asks for true gmin stepping
+(`gminsteps=20`) from the start, as the decks' retry does. This fix has not been run at ff yet.
+The ff figures below come from that run's own isf and noise files, read again.
