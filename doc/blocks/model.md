@@ -187,8 +187,9 @@ the crossing.
 
 Each kick's phase is mapped to a bias point by the cell's input difference at that moment in
 the isf run. The devices fall into groups: the cell's input pair, cross-coupled pair, tails
-and loads, the next stage (cell 4 and the mux input on tap 3), and the bias and control
-devices shared by every cell (bias generator, replica bias, control buffer). The cell's own
+and loads, the next stage (cell 4 and the mux), and the rest of the core, counted as shared
+by every cell ("bias and control": mainly the bias generator, the replica bias and the control
+buffer). The cell's own
 groups are broadband. Their thermal part gives an edge variance of (1/2) integral h^2 S dtau
 over the cycle and their flicker part a delay density (integral h sqrt(K) dtau)^2 / f. The
 shared group reaches the cell through the bias rails, which roll it off inside the band, so it
