@@ -215,7 +215,8 @@ clean bench run yet:
 - ff: the bench at commit 604ac94 ran the noise part to the end but voided its noise deck for
   an error line of a gmin step that then recovered (design note "Random jitter: the noise
   deck's operating point and its missing contributions"). The column is that run's isf and
-  noise files read again.
+  noise files read again. A hand run of the noise part at that lock point with the fix gave
+  4.41 ps (1.17 ps a cell) in 8.9 CPU minutes.
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
@@ -229,7 +230,7 @@ clean bench run yet:
 | bias and control, shared | 631 / 335 | 745 / 305 | 769 / 424 |
 | `rj_cell_sigma_ps` (budget 0.7) | 1.08 | 1.35 | 1.26 |
 | `rj_rms_ps` (row `rj_line` <= 3, stretch) | 4.00 | 8.75 | 4.83 |
-| CPU minutes of the noise part, of the whole bench | 4.6, 17.4 | 3.4, not run whole | not recorded |
+| CPU minutes of the noise part, of the whole bench | 4.6, 17.4 | 3.4, not run whole | 8.9 (hand run), not recorded |
 
 The row is missed at every corner, worst at ss, where the lock point uses 10 taps. The shared
 group alone gives 3.6 ps at tt, because its delay moves all five cells together. At 10 MHz

@@ -25,5 +25,8 @@ ff`, commit 604ac94, 2026-12-21) stopped in the noise deck: at one bias point dy
 stepping overflowed the bias resistor XRB4's body expression ("out of range for ^"), true gmin
 stepping then converged and all five noise plots were written, but the error line voids a deck
 run, so the bench exited with 1. **Fix:** the noise deck asks for true gmin stepping
-(`gminsteps=20`) from the start, as the decks' retry does. This fix has not been run at ff yet.
-The ff figures below come from that run's own isf and noise files, read again.
+(`gminsteps=20`) from the start, as the decks' retry does. A hand run of the noise part at that
+run's lock point with the fix (commit 2b3e19d) wrote no error line, but true gmin stepping
+failed at three bias points and source stepping took over, so the part cost 8.9 CPU minutes
+and gave 4.41 ps (4.83 ps from the voided run's files, whose ISF mean differed by 14 %). A
+cheaper start for the noise deck's operating points is still needed.
