@@ -202,16 +202,15 @@ for one cell.
 
 ### Results
 
-Model estimates on schematic blocks, branch rj4, 2026-12-21. None of the three columns is a
-clean bench run yet:
+Model estimates on schematic blocks, branch rj4, 2026-12-21:
 
 - tt: `signoff sim signoff/impasta.toml model --corner tt` on the working tree just before
   commit 604ac94, which differs from it only in the shared group's flicker (read at 100 kHz
   alone) and in two log lines. It printed 4.03 ps; its isf and noise files read again with the
   code of 604ac94 give the 4.00 ps below.
-- ss: the bench at commit 604ac94 made its fits and stopped in the noise part (design note
-  "rj: the kicked cell's edge paired with the wrong tap edge at ss"). The column is a hand run
-  of the noise part alone at commit ab89179, at that run's lock point and with its netlist.
+- ss: `signoff sim signoff/impasta.toml model --corner ss` at commit ab89179, a clean run
+  (14.5 CPU minutes). The run at 604ac94 had stopped in the noise part (design note "rj: the
+  kicked cell's edge paired with the wrong tap edge at ss").
 - ff: the bench at commit 604ac94 ran the noise part to the end but voided its noise deck for
   an error line of a gmin step that then recovered (design note "Random jitter: the noise
   deck's operating point and its missing contributions"). The column is that run's isf and
@@ -221,16 +220,16 @@ clean bench run yet:
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
 | lock point at 400 MHz: taps, inversion, vd (mV), beta, m | 5, 1, 93, 0.062, 1 | 10, 0, 62, 0.104, 1 | 5, 1, 21, 0.108, 1 |
-| tap k's edge after cell 3's (ps) | 365 | 1455 | 386 |
-| ISF peak, mean over the cycle (ps/fC) | 22.9, -3.35 | 24.2, -4.78 | 26.8, -3.47 |
-| one cell in band, thermal / flicker (fs): tails | 678 / 116 | 817 / 118 | 776 / 142 |
-| loads | 388 / 31 | 555 / 32 | 411 / 37 |
-| input pair | 175 / 3 | 423 / 8 | 117 / 2 |
-| cross-coupled pair | 9 / 0 | 52 / 0 | 4 / 0 |
-| bias and control, shared | 631 / 335 | 745 / 305 | 769 / 424 |
-| `rj_cell_sigma_ps` (budget 0.7) | 1.08 | 1.35 | 1.26 |
-| `rj_rms_ps` (row `rj_line` <= 3, stretch) | 4.00 | 8.75 | 4.83 |
-| CPU minutes of the noise part, of the whole bench | 4.6, 17.4 | 3.4, not run whole | 8.9 (hand run), not recorded |
+| tap k's edge after cell 3's (ps) | 365 | 1451 | 386 |
+| ISF peak, mean over the cycle (ps/fC) | 22.9, -3.35 | 24.1, -4.74 | 26.8, -3.47 |
+| one cell in band, thermal / flicker (fs): tails | 678 / 116 | 813 / 117 | 776 / 142 |
+| loads | 388 / 31 | 553 / 32 | 411 / 37 |
+| input pair | 175 / 3 | 420 / 8 | 117 / 2 |
+| cross-coupled pair | 9 / 0 | 51 / 0 | 4 / 0 |
+| bias and control, shared | 631 / 335 | 740 / 304 | 769 / 424 |
+| `rj_cell_sigma_ps` (budget 0.7) | 1.08 | 1.34 | 1.26 |
+| `rj_rms_ps` (row `rj_line` <= 3, stretch) | 4.00 | 8.70 | 4.83 |
+| CPU minutes of the noise part, of the whole bench | 4.6, 17.4 | 3.9, 14.5 | 8.9 (hand run), not recorded |
 
 The row is missed at every corner, worst at ss, where the lock point uses 10 taps. The shared
 group alone gives 3.6 ps at tt, because its delay moves all five cells together. At 10 MHz
@@ -238,7 +237,7 @@ group alone gives 3.6 ps at tt, because its delay moves all five cells together.
 every load) and most of the rest from the control buffer. The cell's own tails come next. The estimate leans on how the shared noise is read: taken as
 broadband like the cell's own, it would give 13.9 ps at tt (design note "rj: the line's random
 jitter over 3 ps"). The noise part costs 4.6 CPU minutes at tt, over the 3 it was given, and
-3.4 at ss (design note "rj: the noise part's cost").
+3.9 at ss (design note "rj: the noise part's cost").
 
 ![phase noise by source at tt](../plots/phase_noise_by_source.png)
 

@@ -5,7 +5,7 @@ rj4, 2026-12-21, schematic, model estimate) printed `rj_rms_ps` = 4.03 against t
 row's 3 ps, and `rj_cell_sigma_ps` = 1.08 against the architecture's 0.7 ps a cell.
 
 The other corners, on the same code (design notes on the ss lag and the ff noise deck say how
-they were taken): 8.75 ps at ss (10 taps at lock, 1.35 ps a cell) and 4.83 ps at ff (5 taps,
+they were taken): 8.70 ps at ss (10 taps at lock, 1.34 ps a cell) and 4.83 ps at ff (5 taps,
 1.26 ps a cell).
 
 **Cause.** Two sources carry it. The bias and control devices that every cell shares move all

@@ -17,7 +17,7 @@ gmin stepping, as does the pre-run.
   its missing contributions").
 - 20 kicks in 25 cycles at T/100, the kicked run started from the pre-run's operating point:
   178 CPU seconds for both transients, 83 for the noise deck.
-- The same in the model bench (run above): 4.6 CPU minutes.
+- The same in the model bench (run above): 4.6 CPU minutes; 3.9 at ss (commit ab89179).
 
 **Open.** The next steps are fewer bias points in the noise deck, a pre-run of fewer cycles,
 or two kicks a cycle read on the tap's rising and falling edges.

@@ -12,6 +12,6 @@ cell edge belongs to the cell's previous edge.
 
 **Fix.** The tap edge is looked for at the model's lag, D_k - D_3 at the lock point, from the
 last of the cell's edges for which it lies inside the pre-run, and the kicked run ends a lag
-after its last kicked cycle. The ss figures were then taken by a hand run of the noise part at
-that run's lock point (10 taps, no inversion, vd +62 mV, beta 0.104): 8.75 ps, 3.4 CPU
-minutes.
+after its last kicked cycle. A hand run of the noise part at that run's lock point (10 taps, no
+inversion, vd +62 mV, beta 0.104) gave 8.75 ps, and the bench rerun at commit ab89179
+finished cleanly with 8.70 ps (3.9 CPU minutes for the noise part, 14.5 for the bench).
