@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import deck                                  # noqa: E402
 import inlock                                # noqa: E402
 import measure                               # noqa: E402
+import noise_line                            # noqa: E402
 from measure import figure, note             # noqa: E402
 from model import fit, loop, sequence        # noqa: E402
 from model.dll import FAILED, Dll, frequency_grid  # noqa: E402
@@ -601,6 +602,8 @@ def main():
     report(c, dll, cap)
     note(f"{c.name}: the model's decks took {cpu / 60:.2f} CPU minutes")
     settled = True
+    if not comparing:
+        cpu += noise_line.line_jitter(c, dll, start)
     if comparing:
         more, settled = compare(c, dll)
         cpu += more
