@@ -43,6 +43,10 @@ WARM_CYCLES = 8
 # larger one damps the pump's common-mode loop and moves the settled edge.
 OFFSET_OPTIONS = deck.OPTIONS + ".options reltol=2e-3 abstol=1e-11 vntol=1e-5\n"
 
+# KLU in place of the default sparse solver: the same timepoints and iterations on the closed
+# core at tt, in 0.6 of the transient's CPU time. Not for .noise, which KLU breaks.
+KLU_OPTIONS = OFFSET_OPTIONS + ".options klu\n"
+
 # The detector's inputs after its first inverter pair
 DETECTOR_INPUTS = ["xcore.xpd.refi", "xcore.xpd.fbi"]
 
@@ -167,6 +171,74 @@ def pre_run_times(period, inverted=False):
     return [first, second] + flipped + [high, low]
 
 
+class Plan(NamedTuple):
+    """Where a pre-run reads and what drives it."""
+    readings: list      # (start, end) of each Table of `choose`, then of the supply steps
+    flipped: tuple      # (start, end) of the reading with the input inverted, or None
+    stop: float
+    probes: list
+    levels: dict        # vdd and the logic's outputs: name -> [(time, V), ...]
+
+
+def pre_run_plan(c, period, supply_steps=False, skew=False, inverted=False):
+    """The pre-run's readings and sources (see `pre_run`)."""
+    if inverted and supply_steps:
+        raise ValueError("the inverted reading and the supply steps do not share a pre-run")
+    times = pre_run_times(period, inverted)
+    flipped_time = times.pop(2) if inverted else None
+    readings = times[:4 if supply_steps else 2]
+    t_stop = max(readings[-1][1], flipped_time[1] if inverted else 0.0)
+    probes = (["ext_clk", "int_clk", "xcore.vcm", "xcore.vcp_p", "xcore.vcp_n"]
+              + [f"xcore.t{k}_{s}" for k in range(1, 17) for s in "pn"]
+              + (DETECTOR_INPUTS if skew else []))
+    vdd, sel = c.vdd, PRE_SEL
+    levels = {"vdd": [(0.0, vdd)]}
+    if supply_steps:
+        up, down = readings[1][1], readings[2][1]
+        levels["vdd"] += [(up, vdd), (up + 1e-9, vdd + SUPPLY_STEP),
+                          (down, vdd + SUPPLY_STEP), (down + 1e-9, vdd - SUPPLY_STEP)]
+    for i in range(4):
+        levels[f"sel{i}"] = [(0.0, vdd * ((sel >> i) & 1))]
+    levels["inv"] = [(0.0, 0.0)]
+    if inverted:
+        flip = readings[1][1]
+        levels["inv"] += [(flip, 0.0), (flip + 50e-12, vdd),
+                          (flipped_time[1], vdd), (flipped_time[1] + 50e-12, 0.0)]
+    centre_on, centre_off = readings[0][1], readings[0][1] + 4e-9
+    levels["centre"] = [(0.0, 0.0), (centre_on, 0.0), (centre_on + 50e-12, vdd),
+                        (centre_off, vdd), (centre_off + 50e-12, 0.0)]
+    levels["clr"] = [(0.0, 0.0)]
+    levels["pd_en"] = [(0.0, 0.0)]
+    return Plan(readings, flipped_time, t_stop, probes, levels)
+
+
+def sources(levels, names, changing=()):
+    """Sources for `names` of a Plan's levels: a constant as a DC level, unless the name is in
+    `changing`, which keeps a PWL that `alter` can rewrite."""
+    text = ""
+    for name in names:
+        points = levels[name]
+        label = source_name(name)
+        if len(points) == 1 and name not in changing:
+            text += f"{label} {name} 0 {points[0][1]:.4f}\n"
+        else:
+            text += f"{label} {name} 0 pwl({pwl_points(points)})\n"
+    return text
+
+
+def source_name(node):
+    return node if node == "vdd" else f"v{node}"
+
+
+def pwl_points(points, unit=".4f"):
+    if len(points) == 1:
+        points = points + [(points[0][0] + 1.0, points[0][1])]
+    return " ".join(f"{t:.6g} {v:{unit}}" for t, v in points)
+
+
+LOGIC_LEVELS = ["sel0", "sel1", "sel2", "sel3", "inv", "centre", "clr", "pd_en"]
+
+
 def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=deck.OPTIONS,
             steps=50, skew=False, inverted=False):
     """Open loop with the pump held: the delays at vd = PRE_VD (preset by .ic) and, after a
@@ -176,61 +248,40 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=
     closed loop settles, instead of on ext_clk's edge. With inverted, one more reading at
     vd = 0 with the input inverted gives the inverted path its own delays (see `choose`).
     Returns the Preset."""
-    if inverted and supply_steps:
-        raise ValueError("the inverted reading and the supply steps do not share a pre-run")
-    cm = 4 * c.vdd / 9
-    times = pre_run_times(period, inverted)
-    flipped_time = times.pop(2) if inverted else None
-    readings = times[:4 if supply_steps else 2]
-    centre_on, centre_off = readings[0][1], readings[0][1] + 4e-9
-    t_stop = max(readings[-1][1], flipped_time[1] if inverted else 0.0)
-    probes = (["ext_clk", "int_clk", "xcore.vcm", "xcore.vcp_p", "xcore.vcp_n"]
-              + [f"xcore.t{k}_{s}" for k in range(1, 17) for s in "pn"]
-              + (DETECTOR_INPUTS if skew else []))
-    centre = (f"vcentre centre 0 pwl(0 0 {centre_on:.6g} 0 {centre_on + 50e-12:.6g} {c.vdd:.4f} "
-              f"{centre_off:.6g} {c.vdd:.4f} {centre_off + 50e-12:.6g} 0)\n")
-    held_codes = held(PRE_SEL + 1, 0, vdd=c.vdd).replace(deck.level("centre", c.vdd, 0), centre)
-    if inverted:
-        flip = readings[1][1]
-        held_codes = held_codes.replace(
-            deck.level("inv", c.vdd, 0),
-            f"vinv inv 0 pwl(0 0 {flip:.6g} 0 {flip + 50e-12:.6g} {c.vdd:.4f} "
-            f"{flipped_time[1]:.6g} {c.vdd:.4f} {flipped_time[1] + 50e-12:.6g} 0)\n")
-    if supply_steps:
-        up, down = readings[1][1], readings[2][1]
-        supply = (f"vdd vdd 0 pwl(0 {c.vdd:.4f} {up:.6g} {c.vdd:.4f} {up + 1e-9:.6g} "
-                  f"{c.vdd + SUPPLY_STEP:.4f} {down:.6g} {c.vdd + SUPPLY_STEP:.4f} "
-                  f"{down + 1e-9:.6g} {c.vdd - SUPPLY_STEP:.4f})\n")
-    else:
-        supply = f"vdd vdd 0 {c.vdd:.4f}\n"
+    plan = pre_run_plan(c, period, supply_steps, skew, inverted)
     text = (f"started-in-lock pre-run: open loop at vd = {PRE_VD * 1e3:+.0f} mV, then centred\n"
             + c.includes()
-            + supply
+            + sources(plan.levels, ["vdd"])
             + driver(c.vdd, period, period / 2)
             + deck.core()
-            + held_codes
-            + preset_ic(PRE_VD, cm)
+            + sources(plan.levels, LOGIC_LEVELS)
+            + preset_ic(PRE_VD, 4 * c.vdd / 9)
             + options
-            + deck.transient(probes, t_stop, period / steps, f"{tag}.txt"))
+            + deck.transient(plan.probes, plan.stop, period / steps, f"{tag}.txt"))
     _, cpu = deck.run(c, tag, text)
     w = measure.read_wrdata(os.path.join(c.dir, tag + ".txt"))
+    return read_pre_run(w, c.vdd, period, plan, rule, skew, cpu)
+
+
+def read_pre_run(w, vdd, period, plan, rule="sequencer", skew=False, cpu=0.0):
+    """The Preset from a pre-run's waveforms; notes what it read."""
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
     tables = []
-    for start, stop in readings:
+    for start, stop in plan.readings:
         inside = (w.time >= start) & (w.time <= stop)
-        tables.append(Table(float(vd[inside].mean()), *tap_delays(w, c.vdd, start)))
+        tables.append(Table(float(vd[inside].mean()), *tap_delays(w, vdd, start)))
     flipped = None
-    if inverted:
-        inside = (w.time >= flipped_time[0]) & (w.time <= flipped_time[1])
-        flipped = Table(float(vd[inside].mean()), *tap_delays(w, c.vdd, flipped_time[0]))
+    if plan.flipped:
+        inside = (w.time >= plan.flipped[0]) & (w.time <= plan.flipped[1])
+        flipped = Table(float(vd[inside].mean()), *tap_delays(w, vdd, plan.flipped[0]))
     vcm = float(w["xcore.vcm"][-1])
-    offset = -input_skew(w, c.vdd, period, *readings[1]) if skew else 0.0
+    offset = -input_skew(w, vdd, period, *plan.readings[1]) if skew else 0.0
     inv, taps, vd_lock, delay, gain = choose(tables[:2], period, rule=rule, target=offset,
                                              flipped=flipped)
     beta = 2 * ICP * abs(gain) / CLOOP
     latency = math.ceil(delay / period - 1e-6)
     sensitivity = math.nan
-    if supply_steps:
+    if len(tables) == 4:
         high, low = tables[2], tables[3]
         path = (lambda tab: tab.fall[taps - 1] + tab.out) if inv else (lambda tab: tab.rise[taps - 1] + tab.out)
         sensitivity = (path(high) - path(low)) / (2 * SUPPLY_STEP * 1e3)
@@ -420,6 +471,20 @@ class Ngspice:
             self.fail(lines, errors[0].strip())
         return lines
 
+    def cpu_so_far(self):
+        """CPU seconds of the running ngspice process so far (user time, as `close` counts)."""
+        with open(f"/proc/{self.process.pid}/stat") as stat:
+            fields = stat.read().rsplit(")", 1)[1].split()
+        return int(fields[11]) / os.sysconf("SC_CLK_TCK")
+
+    def last(self, expression):
+        """The value of a vector expression at the latest timepoint."""
+        self.command(f"let bench_value = {expression}\nlet bench_last = length(bench_value) - 1")
+        for line in self.command("print bench_value[bench_last]"):
+            if line.startswith("bench_value[bench_last]"):
+                return float(line.split("=")[1])
+        self.fail([], f"no value printed for {expression}")
+
     def stop(self):
         self.process.kill()
         self.process.wait()
@@ -554,6 +619,182 @@ class Locked:
                      f"{self.max_cycles} cycles (last difference {self.settle.diff * 1e12:.2f} ps)")
 
 
+# Edges after pd_en rises before the detector pumps, and after it falls before it stops
+ARMING_CYCLES = 2
+
+
+class Zero(NamedTuple):
+    vd: float        # vd that puts the open-loop edge on the zero, V
+    zero: float      # edge error at which the pump's charge nets to zero, s
+    slope: float     # vd step a cycle per second of edge error, V/s
+    before: float    # open-loop edge error just before the loop closed, s
+    vd_open: float
+    cycles: int
+    first: float
+    last: float
+
+
+def loop_zero(time, vd, ext, errors, t_close, t_open, period, gain):
+    """Where a loop closed from t_close to t_open (each half a period from an ext_clk edge)
+    nets its pump charge to zero, from its edge errors (at the ext_clk edges `ext`) and vd.
+    The detector pumps from the third edge after pd_en rises, once it has armed, so the first
+    ARMING_CYCLES edges are left out.
+
+    Each closed cycle's vd step, read half a period either side of its edge, is slope * (error
+    - zero). The slope is fitted where the errors spread over 2 ps, within half and twice
+    2 Icp / C, since Icp moves with corner and mismatch; otherwise it takes that nominal
+    value. The open-loop edge just before t_close and `gain` (s/V) then give the vd of the
+    zero."""
+    ext, errors = np.asarray(ext, float), np.asarray(errors, float)
+    open_loop = (ext > t_close - period) & (ext < t_close)
+    closed = (ext > t_close + ARMING_CYCLES * period) & (ext < t_open)
+    if not open_loop.any():
+        raise MeasureError(f"no ext_clk edge in the period before the loop closed at {t_close * 1e9:.3f} ns")
+    if closed.sum() < 3:
+        raise MeasureError(f"{int(closed.sum())} closed cycles between {t_close * 1e9:.3f} and "
+                           f"{t_open * 1e9:.3f} ns: the loop's zero needs 3 or more")
+    if ext[closed][-1] + period / 2 > time[-1]:
+        raise MeasureError("the waveform ends before the last closed cycle's vd step")
+    before = float(errors[open_loop][-1])
+    vd_open = float(np.interp(t_close, time, vd))
+    late, edges = errors[closed], ext[closed]
+    steps = np.interp(edges + period / 2, time, vd) - np.interp(edges - period / 2, time, vd)
+    nominal = 2 * ICP / CLOOP
+    slope = nominal
+    if np.ptp(late) > 2e-12:
+        fitted = float(np.polyfit(late, steps, 1)[0])
+        if 0.5 * nominal < fitted < 2 * nominal:
+            slope = fitted
+    zero = float(np.mean(late - steps / slope))
+    return Zero(vd_open + (zero - before) / gain, zero, slope, before, vd_open, int(closed.sum()),
+                float(late[0]), float(late[-1]))
+
+
+# Charge moved into the loop capacitors at most a pulse, C (1 pF moves vd by 1 V)
+PRESET_CHARGE = 1e-12
+PRESET_PULSE = 1e-9
+PRESET_TOL = 0.1e-3
+PRESET_PULSES = 4
+TRIM_CYCLES = 10
+
+
+class Warm(Locked):
+    """A started-in-lock main run that goes on in its own pre-run's ngspice process.
+
+    The pre-run leaves the line switching for some 25 cycles, so the main run starts warm and
+    has no operating point of its own. After the readings a bench current source across the
+    loop capacitors moves vd to the lock point in a few 1 ns pulses, the codes switch a
+    quarter period before an ext_clk edge, and pd_en rises m + 2 cycles after that edge."""
+
+    def __init__(self, c, name, period, save=(), rule="sequencer", skew=False, inverted=False,
+                 steps=200, options=deck.OPTIONS, max_cycles=MAX_CYCLES, check_cycles=CHECK_CYCLES):
+        self.c, self.name, self.period = c, name, period
+        self.max_cycles = max_cycles
+        self.check_cycles = check_cycles
+        self.t_first = period / 2
+        plan = pre_run_plan(c, period, skew=skew, inverted=inverted)
+        self.levels = {name: list(points) for name, points in plan.levels.items()}
+        self.vectors = ["ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n"] + list(save)
+        saved = list(dict.fromkeys(self.vectors + plan.probes))
+        changing = ["sel0", "sel1", "sel2", "sel3", "inv", "pd_en"]
+
+        # The source is open at zero current, so outside its pulses it leaves the loop
+        # capacitors as alone as the .ic preset of a cold start does.
+        self.charge_points = [(0.0, 0.0)]
+        text = (f"{name}: pre-run, then started in lock at {1e-6 / period:.0f} MHz, {c.name}\n"
+                + c.includes()
+                + sources(self.levels, ["vdd"])
+                + driver(c.vdd, period, self.t_first)
+                + deck.core()
+                + sources(self.levels, LOGIC_LEVELS, changing)
+                + preset_ic(PRE_VD, 4 * c.vdd / 9)
+                + f"ipreset xcore.vcp_n xcore.vcp_p pwl({pwl_points(self.charge_points)})\n"
+                + options
+                + ".save " + " ".join(self.save_name(v) for v in saved) + "\n"
+                + ".end\n")
+        self.spice = Ngspice(c, name, text)
+        self.t_end = plan.stop + (40 + max_cycles + 200) * period
+        self.spice.command(f"stop when time > {plan.stop:.6g}\n"
+                           f"tran 2p {self.t_end:.6g} 0 {period / steps:.6g}")
+        self.now = plan.stop
+
+        # pre-run readings
+        path = os.path.join(c.dir, name + "_pre.txt")
+        self.spice.command(f"wrdata {path} " + " ".join(f"v({v})" for v in plan.probes))
+        w = measure.read_wrdata(path)
+        preset = read_pre_run(w, c.vdd, period, plan, rule, skew, self.spice.cpu_so_far())
+        self.preset = preset._replace(cpu=0.0)
+
+        # codes and vd from the pre-run, pd_en low for m + 2 cycles
+        self.preset_vd(preset.vd)
+        edge = self.next_edge(self.now + period / 4)
+        for i in range(4):
+            self.set_level(f"sel{i}", c.vdd * (((preset.taps - 1) >> i) & 1), edge - period / 4)
+        self.set_level("inv", c.vdd * preset.inv, edge - period / 4)
+        t_close = edge + (preset.latency + 2) * period - period / 2
+
+        # the loop's own zero over a few closed cycles
+        t_open = t_close + TRIM_CYCLES * period
+        self.set_level("pd_en", c.vdd, t_close)
+        self.set_level("pd_en", 0.0, t_open)
+        self.run_to(t_open + (ARMING_CYCLES + 1) * period)
+        target = self.loop_zero(t_close, t_open)
+
+        # vd to that zero, pd_en low for m + 2 cycles, then closed for good
+        self.preset_vd(target)
+        edge = self.next_edge(self.now + period / 4)
+        self.t_enable = edge + (preset.latency + 2) * period - period / 2
+        self.set_level("pd_en", c.vdd, self.t_enable)
+        self.run_to(self.t_enable)
+        self.settle = None
+        self.errors = None
+        self.cpu = None
+
+    def next_edge(self, after):
+        """The first ext_clk source edge after `after`."""
+        return self.t_first + math.ceil((after - self.t_first) / self.period) * self.period
+
+    def loop_zero(self, t_close, t_open):
+        """The vd of the closed loop's zero (see `loop_zero`); notes what it read."""
+        w = self.waveforms()
+        ext, errors = self.edge_errors(w, since=t_close - self.period)
+        found = loop_zero(w.time, w["xcore.vcp_p"] - w["xcore.vcp_n"], ext, errors, t_close,
+                          t_open, self.period, self.preset.gain)
+        note(f"{self.name}: open-loop edge error {found.before * 1e12:+.2f} ps at vd "
+             f"{found.vd_open * 1e3:+.2f} mV; closed, {found.cycles} cycles from "
+             f"{found.first * 1e12:+.2f} to {found.last * 1e12:+.2f} ps, pump "
+             f"{found.slope * 1e-6:.1f} uV/ps of error ({found.slope / (2 * ICP / CLOOP):.2f} of "
+             f"nominal); the loop's zero at {found.zero * 1e12:+.2f} ps, vd {found.vd * 1e3:+.2f} mV")
+        return found.vd
+
+    def set_level(self, node, value, at):
+        points = self.levels[node]
+        if points[-1][1] != value:
+            points += [(at, points[-1][1]), (at + 50e-12, value)]
+            self.alter(f"alter @{source_name(node)}[pwl] = [ {pwl_points(points)} ]")
+
+    def preset_vd(self, target):
+        """Move vd to `target` with charge pulses, each sized from the response to the last."""
+        vd = self.spice.last("v(xcore.vcp_p) - v(xcore.vcp_n)")
+        per_volt = CLOOP / 2
+        for _ in range(PRESET_PULSES):
+            if abs(target - vd) <= PRESET_TOL:
+                break
+            charge = float(np.clip((target - vd) * per_volt, -PRESET_CHARGE, PRESET_CHARGE))
+            current = charge / PRESET_PULSE
+            t0 = self.now + 20e-12
+            self.charge_points += [(t0, 0.0), (t0 + 20e-12, current),
+                                   (t0 + PRESET_PULSE, current), (t0 + PRESET_PULSE + 20e-12, 0.0)]
+            self.alter(f"alter @ipreset[pwl] = [ {pwl_points(self.charge_points, '.6g')} ]")
+            self.run_to(t0 + PRESET_PULSE + 500e-12)
+            moved = self.spice.last("v(xcore.vcp_p) - v(xcore.vcp_n)")
+            if abs(moved - vd) > 5e-3:
+                per_volt = charge / (moved - vd)
+            vd = moved
+        note(f"{self.name}: vd preset to {vd * 1e3:+.2f} mV against {target * 1e3:+.2f} mV, "
+             f"{self.now * 1e9:.2f} ns")
+
+
 def pump_figures(w):
     """Print vd and the pump's common mode at the run's end; returns the common mode."""
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
@@ -564,13 +805,19 @@ def pump_figures(w):
 
 
 def start(c, name, f_ref, supply_steps=False, pre_options=deck.OPTIONS, pre_steps=50, skew=False,
-          inverted=False, **options):
+          inverted=False, warm=False, **options):
     """Pre-run, then the main run until settled or its cycle limit; the bench reads its figures
-    from there and ends with `finish`, which fails the run if the loop did not settle."""
+    from there and ends with `finish`, which fails the run if the loop did not settle. With
+    warm, both run in one ngspice process (`Warm`), at the main run's options and steps."""
     period = 1 / f_ref
-    preset = pre_run(c, period, tag=name + "_pre", supply_steps=supply_steps, options=pre_options,
-                     steps=pre_steps, skew=skew, inverted=inverted)
-    run = Locked(c, name, period, preset, **options)
+    if warm:
+        if supply_steps:
+            raise ValueError("a warm start has no supply steps in its pre-run")
+        run = Warm(c, name, period, skew=skew, inverted=inverted, **options)
+    else:
+        preset = pre_run(c, period, tag=name + "_pre", supply_steps=supply_steps, options=pre_options,
+                         steps=pre_steps, skew=skew, inverted=inverted)
+        run = Locked(c, name, period, preset, **options)
     if not run.run_until_settled():
         note(f"{name}: NOT SETTLED within {run.max_cycles} cycles; the figures below are read "
              f"all the same and the bench ends with an error")

@@ -37,8 +37,7 @@ def detector(w, vdd, start, stop):
 def main():
     c = deck.Corner()
     run = inlock.start(c, "spe", F_REF, steps=STEPS, save=PROBES, max_cycles=MAX_CYCLES,
-                       options=inlock.OFFSET_OPTIONS, pre_options=inlock.OFFSET_OPTIONS, skew=True,
-                       inverted=True)
+                       options=inlock.KLU_OPTIONS, skew=True, inverted=True, warm=True)
 
     # The offset is read over the last settling window: the loop is settled when that window's
     # mean agrees with the two before it, so 32 more cycles would read the same mean within 1 ps.

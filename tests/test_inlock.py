@@ -416,3 +416,68 @@ def test_pre_run_times_inverted_reading():
     assert len(times) == 5 and times[:2] == plain[:2]
     assert times[2][0] == pytest.approx(plain[1][1] + 2 * T)
     assert times[3][0] == pytest.approx(times[2][1] + 2 * T)
+
+
+# ---------------------------------------------------------------------------------------------
+# The loop's own zero from a few closed cycles (warm start)
+
+NOMINAL = 2 * inlock.ICP / inlock.CLOOP
+
+
+def closed_loop(before, zero, slope=NOMINAL, gain=-1.7e-9, vd_open=0.115, cycles=10):
+    """A loop with latency 1: open until the edge at index 3; from the third edge after that
+    (the detector arming) each edge's error e moves vd by slope * (e - zero) a quarter period
+    later, and the next edge by gain times that step. Returns (time, vd, ext, errors, t_close,
+    t_open)."""
+    ext = np.arange(20) * T + 30e-12
+    t_close, t_open = ext[3] + T / 2, ext[3 + cycles] + T / 2
+    errors = np.full(ext.size, before)
+    step_times, steps = [], []
+    for k in range(4, 4 + cycles):
+        errors[k] = errors[k - 1] + gain * (steps[-1] if steps else 0.0)
+        steps.append(slope * (errors[k] - zero) if k >= 6 else 0.0)
+        step_times.append(ext[k] + T / 4)
+    errors[4 + cycles:] = errors[3 + cycles] + gain * steps[-1]
+    time = np.arange(0, ext[-1] + T, 1e-12)
+    vd = vd_open + np.array([sum(s for ts, s in zip(step_times, steps) if ts <= t) for t in time[::500]])
+    vd = np.repeat(vd, 500)[:time.size]
+    return time, vd, ext, errors, t_close, t_open
+
+
+@pytest.mark.parametrize("before, zero", [(+8e-12, -14e-12), (-30e-12, -12e-12), (+5e-12, +20e-12)])
+def test_loop_zero_fits_the_pump(before, zero):
+    # the pump 30 % strong: the fitted slope finds the zero, the nominal one would not
+    time, vd, ext, errors, t_close, t_open = closed_loop(before, zero, slope=1.3 * NOMINAL)
+    found = inlock.loop_zero(time, vd, ext, errors, t_close, t_open, T, -1.7e-9)
+    assert found.slope == pytest.approx(1.3 * NOMINAL, rel=0.02)
+    assert found.zero == pytest.approx(zero, abs=0.3e-12)
+    assert found.before == pytest.approx(before)
+    assert found.vd == pytest.approx(0.115 + (zero - before) / -1.7e-9, abs=0.2e-3)
+    assert found.cycles == 8
+    assert found.first == pytest.approx(before)
+
+
+def test_loop_zero_nominal_slope_near_the_zero():
+    # errors within 1 ps of the zero: too little spread to fit, the nominal slope serves
+    time, vd, ext, errors, t_close, t_open = closed_loop(-14.5e-12, -14e-12)
+    found = inlock.loop_zero(time, vd, ext, errors, t_close, t_open, T, -1.7e-9)
+    assert found.slope == NOMINAL
+    assert found.zero == pytest.approx(-14e-12, abs=0.05e-12)
+    assert found.vd == pytest.approx(0.115 - 0.5e-12 / 1.7e-9, abs=0.05e-3)
+
+
+def test_loop_zero_rejects_a_wild_fit():
+    # a slope five times the nominal is not believed
+    time, vd, ext, errors, t_close, t_open = closed_loop(+20e-12, -10e-12, slope=5 * NOMINAL)
+    assert inlock.loop_zero(time, vd, ext, errors, t_close, t_open, T, -1.7e-9).slope == NOMINAL
+
+
+def test_loop_zero_garbled():
+    time, vd, ext, errors, t_close, t_open = closed_loop(+8e-12, -14e-12)
+    with pytest.raises(MeasureError, match="closed cycles"):
+        inlock.loop_zero(time, vd, ext, errors, t_close, t_close + 2 * T, T, -1.7e-9)
+    with pytest.raises(MeasureError, match="before the loop closed"):
+        inlock.loop_zero(time, vd, ext[4:], errors[4:], t_close, t_open, T, -1.7e-9)
+    cut = time < t_open - T
+    with pytest.raises(MeasureError, match="waveform ends"):
+        inlock.loop_zero(time[cut], vd[cut], ext, errors, t_close, t_open, T, -1.7e-9)
