@@ -233,7 +233,7 @@ def source_name(node):
 def pwl_points(points, unit=".4f"):
     if len(points) == 1:
         points = points + [(points[0][0] + 1.0, points[0][1])]
-    return " ".join(f"{t:.6g} {v:{unit}}" for t, v in points)
+    return " ".join(f"{t:.6g} {v:{unit}}" if v else f"{t:.6g} 0" for t, v in points)
 
 
 LOGIC_LEVELS = ["sel0", "sel1", "sel2", "sel3", "inv", "centre", "clr", "pd_en"]

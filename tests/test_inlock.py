@@ -481,3 +481,42 @@ def test_loop_zero_garbled():
     cut = time < t_open - T
     with pytest.raises(MeasureError, match="waveform ends"):
         inlock.loop_zero(time[cut], vd[cut], ext, errors, t_close, t_open, T, -1.7e-9)
+
+
+# ---------------------------------------------------------------------------------------------
+# The pre-run's sources
+
+class Vdd:
+    vdd = VDD
+
+
+def test_pre_run_plan_sources():
+    plan = inlock.pre_run_plan(Vdd(), T, skew=True, inverted=True)
+    times = inlock.pre_run_times(T, inverted=True)
+    assert plan.flipped == times[2] and plan.readings == times[:2]
+    assert plan.stop == times[2][1]
+    text = inlock.sources(plan.levels, inlock.LOGIC_LEVELS)
+    # tap 8: sel = 7, held as DC levels; pd_en low
+    assert "vsel0 sel0 0 1.8000\n" in text and "vsel3 sel3 0 0.0000\n" in text
+    assert "vpd_en pd_en 0 0.0000\n" in text
+    on = times[0][1]
+    assert f"vcentre centre 0 pwl(0 0 {on:.6g} 0 {on + 50e-12:.6g} 1.8000 {on + 4e-9:.6g} 1.8000" in text
+    flip = times[1][1]
+    assert f"vinv inv 0 pwl(0 0 {flip:.6g} 0 {flip + 50e-12:.6g} 1.8000" in text
+    assert set(inlock.DETECTOR_INPUTS) <= set(plan.probes)
+
+
+def test_sources_changing_levels_are_pwl():
+    plan = inlock.pre_run_plan(Vdd(), T)
+    text = inlock.sources(plan.levels, ["vdd", "sel0", "pd_en"], changing=["pd_en"])
+    assert text == "vdd vdd 0 1.8000\nvsel0 sel0 0 1.8000\nvpd_en pd_en 0 pwl(0 0 1 0)\n"
+
+
+def test_pre_run_plan_supply_steps():
+    plan = inlock.pre_run_plan(Vdd(), T, supply_steps=True)
+    assert len(plan.readings) == 4
+    up, down = plan.readings[1][1], plan.readings[2][1]
+    assert plan.levels["vdd"] == [(0.0, VDD), (up, VDD), (up + 1e-9, VDD + inlock.SUPPLY_STEP),
+                                  (down, VDD + inlock.SUPPLY_STEP), (down + 1e-9, VDD - inlock.SUPPLY_STEP)]
+    with pytest.raises(ValueError, match="do not share"):
+        inlock.pre_run_plan(Vdd(), T, supply_steps=True, inverted=True)
