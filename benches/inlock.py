@@ -510,6 +510,11 @@ class Ngspice:
 class Locked:
     """A main run started in lock, driven to settled; benches run on from `now` and read `errors`."""
 
+    # Time run past each check's last cycle, s. At 0 the check after n cycles reads n - 1
+    # edges, since pd_en rises half a period before ext_clk's source edge and the port's edge
+    # comes later than that, so the first check at 3 windows never has its 96 edges.
+    margin = 0.0
+
     def __init__(self, c, name, period, preset, save=(), supply=None, extra="", steps=200,
                  options=deck.OPTIONS, max_cycles=MAX_CYCLES, check_cycles=CHECK_CYCLES):
         self.c, self.name, self.period, self.preset = c, name, period, preset
@@ -588,7 +593,7 @@ class Locked:
         cycles = 0
         while True:
             step = max(1, min(self.check_cycles, self.max_cycles - cycles))
-            self.run_to(self.now + step * self.period)
+            self.run_to(self.now + step * self.period + (self.margin if cycles == 0 else 0.0))
             cycles += step
             if cycles < needed and cycles < self.max_cycles:
                 continue
@@ -744,6 +749,7 @@ class Warm(Locked):
         self.preset_vd(target)
         edge = self.next_edge(self.now + period / 4)
         self.t_enable = edge + (preset.latency + 2) * period - period / 2
+        self.margin = period / 4
         self.set_level("pd_en", c.vdd, self.t_enable)
         self.run_to(self.t_enable)
         self.settle = None

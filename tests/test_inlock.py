@@ -520,3 +520,33 @@ def test_pre_run_plan_supply_steps():
                                   (down, VDD + inlock.SUPPLY_STEP), (down + 1e-9, VDD - inlock.SUPPLY_STEP)]
     with pytest.raises(ValueError, match="do not share"):
         inlock.pre_run_plan(Vdd(), T, supply_steps=True, inverted=True)
+
+
+# ---------------------------------------------------------------------------------------------
+# The settling checks' edge count
+
+class Steady(inlock.Locked):
+    """A loop already settled at -14 ps: port edges 120 ps after each source edge, pd_en half a
+    period before the first source edge, the run advanced without ngspice."""
+
+    def __init__(self, margin):
+        self.period, self.name, self.max_cycles, self.check_cycles = T, "steady", 192, 16
+        self.preset = inlock.Preset(1, 5, 0.1, 0.8, 1.2e-9, -1.7e-9, 1, 0.068, 0.0)
+        self.t_enable = self.now = 10.25e-9
+        self.margin = margin
+
+    def run_to(self, t_stop):
+        self.now = max(self.now, t_stop)
+
+    def edge_errors(self, w=None, since=None):
+        ext = self.t_enable + T / 2 + 120e-12 + np.arange(400) * T
+        ext = ext[ext < self.now - T / 2]
+        return ext, np.full(ext.size, -14e-12)
+
+
+@pytest.mark.parametrize("margin, cycles", [(0.0, 111), (T / 4, 96)])
+def test_first_check_reads_its_windows(margin, cycles, capsys):
+    run = Steady(margin)
+    assert run.run_until_settled()
+    assert run.settle.cycle == cycles
+    assert f"settle_cycles = {cycles}" in capsys.readouterr().out

@@ -40,6 +40,25 @@ A bench calls `inlock.start(corner, name, f_ref)`, which runs two ngspice proces
    0.61 ps at 80 cycles in the first power run at tt, while the error went on to move 5 ps, so
    the benches ask for a third window.
 
+**Warm start (spe).** With `warm=True`, `inlock.start` runs the pre-run and the main run in
+one ngspice process (`inlock.Warm`), at the main run's options and longest step. The line has
+then been switching for about 25 cycles when the codes change, and the main run needs no
+operating point of its own. After the readings:
+
+1. A bench current source across the loop capacitors (`ipreset`) moves vd to the pre-run's
+   lock point in 1 ns pulses, each sized from the response to the one before, to within
+   0.1 mV. At zero current it is an open circuit, so outside its pulses it leaves the
+   capacitors as alone as the `.ic` preset of a cold start does.
+2. The codes change by `alter` a quarter period before an ext_clk edge, and pd_en stays low
+   for m + 2 cycles.
+3. The loop closes for 10 cycles. From the third edge on (the detector arms on the second,
+   doc/notes/inlock-trim-arming.md), each cycle's vd step against its edge error gives the
+   pump's slope and the error at which its charge nets to zero (`inlock.loop_zero`). The
+   pre-run's gain turns the open-loop error just before the loop closed into the vd of that
+   zero, which carries the sample's own detector skew and pump mismatch.
+4. pd_en falls, vd moves to that zero, pd_en stays low for m + 2 cycles, and the loop closes
+   for good. The settling test counts from there, as in a cold start.
+
 The bench then runs on from the settled point (`Locked.run_to`), can change a source between
 pieces (`Locked.alter`, used for the supply ripple) and reads its figures from the same
 waveform.
@@ -58,10 +77,10 @@ the ports, so late is positive.
 | spe | 400 MHz | T/50 | 192 | `offset_ps` (mean error over the last settling window), `pd_skew_ps`, `up_minus_dn_ps` |
 
 Every bench also prints `settle_ps`, `settle_cycles` and `cpu_minutes`. power, jitter and
-supply use ngspice's default tolerances. spe takes `inlock.OFFSET_OPTIONS` (reltol 2e-3,
-abstol 1e-11, vntol 1e-5) in both its runs, aims its preset at the detector's input skew, and
-reads its offset over the last of the three agreeing windows, all to make a run cheap enough to
-repeat for every mismatch sample. ngspice keeps one longest step for the whole of a transient
+supply use ngspice's default tolerances. spe takes `inlock.KLU_OPTIONS` (reltol 2e-3,
+abstol 1e-11, vntol 1e-5 and the KLU solver), starts warm, and reads its offset over the last
+of the three agreeing windows, all to make a run cheap enough to repeat for every mismatch
+sample. ngspice keeps one longest step for the whole of a transient
 (a pause and resume cannot change it), so the jitter bench runs at T/200 from the loop's
 closing on. On the merged circuits at tt a cycle then takes about 215 timepoints and 9 CPU
 seconds, against about 80 timepoints and 4.5 CPU seconds at T/50. The jitter bench therefore
