@@ -632,7 +632,7 @@ class Zero(NamedTuple):
     vd: float        # vd that puts the open-loop edge on the zero, V
     zero: float      # edge error at which the pump's charge nets to zero, s
     slope: float     # vd step a cycle per second of edge error, V/s
-    before: float    # open-loop edge error just before the loop closed, s
+    before: float    # mean open-loop edge error before the detector armed, s
     vd_open: float
     cycles: int
     first: float
@@ -648,19 +648,20 @@ def loop_zero(time, vd, ext, errors, t_close, t_open, period, gain):
     Each closed cycle's vd step, read half a period either side of its edge, is slope * (error
     - zero). The slope is fitted where the errors spread over 2 ps, within half and twice
     2 Icp / C, since Icp moves with corner and mismatch; otherwise it takes that nominal
-    value. The open-loop edge just before t_close and `gain` (s/V) then give the vd of the
-    zero."""
+    value. The open-loop edges, the one before t_close and those before the detector arms,
+    whose mean evens out the line's settling after the codes change, and `gain` (s/V) then
+    give the vd of the zero."""
     ext, errors = np.asarray(ext, float), np.asarray(errors, float)
-    open_loop = (ext > t_close - period) & (ext < t_close)
+    open_loop = (ext > t_close - period) & (ext < t_close + ARMING_CYCLES * period)
     closed = (ext > t_close + ARMING_CYCLES * period) & (ext < t_open)
     if not open_loop.any():
-        raise MeasureError(f"no ext_clk edge in the period before the loop closed at {t_close * 1e9:.3f} ns")
+        raise MeasureError(f"no ext_clk edge while the loop was open, around its closing at {t_close * 1e9:.3f} ns")
     if closed.sum() < 3:
         raise MeasureError(f"{int(closed.sum())} closed cycles between {t_close * 1e9:.3f} and "
                            f"{t_open * 1e9:.3f} ns: the loop's zero needs 3 or more")
     if ext[closed][-1] + period / 2 > time[-1]:
         raise MeasureError("the waveform ends before the last closed cycle's vd step")
-    before = float(errors[open_loop][-1])
+    before = float(errors[open_loop].mean())
     vd_open = float(np.interp(t_close, time, vd))
     late, edges = errors[closed], ext[closed]
     steps = np.interp(edges + period / 2, time, vd) - np.interp(edges - period / 2, time, vd)
@@ -766,7 +767,7 @@ class Warm(Locked):
         ext, errors = self.edge_errors(w, since=t_close - self.period)
         found = loop_zero(w.time, w["xcore.vcp_p"] - w["xcore.vcp_n"], ext, errors, t_close,
                           t_open, self.period, self.preset.gain)
-        note(f"{self.name}: open-loop edge error {found.before * 1e12:+.2f} ps at vd "
+        note(f"{self.name}: open-loop edge error {found.before * 1e12:+.2f} ps (mean of 3) at vd "
              f"{found.vd_open * 1e3:+.2f} mV; closed, {found.cycles} cycles from "
              f"{found.first * 1e12:+.2f} to {found.last * 1e12:+.2f} ps, pump "
              f"{found.slope * 1e-6:.1f} uV/ps of error ({found.slope / (2 * ICP / CLOOP):.2f} of "

@@ -466,6 +466,15 @@ def test_loop_zero_nominal_slope_near_the_zero():
     assert found.vd == pytest.approx(0.115 - 0.5e-12 / 1.7e-9, abs=0.05e-3)
 
 
+def test_loop_zero_open_loop_mean():
+    # the line still settling after the codes changed: the open-loop edges read -19, -16 and
+    # -15 ps at the same vd, and their mean serves
+    time, vd, ext, errors, t_close, t_open = closed_loop(-16e-12, -14e-12)
+    errors[3:6] = [-19e-12, -16e-12, -15e-12]
+    found = inlock.loop_zero(time, vd, ext, errors, t_close, t_open, T, -1.7e-9)
+    assert found.before == pytest.approx(-50e-12 / 3)
+
+
 def test_loop_zero_rejects_a_wild_fit():
     # a slope five times the nominal is not believed
     time, vd, ext, errors, t_close, t_open = closed_loop(+20e-12, -10e-12, slope=5 * NOMINAL)
@@ -476,8 +485,8 @@ def test_loop_zero_garbled():
     time, vd, ext, errors, t_close, t_open = closed_loop(+8e-12, -14e-12)
     with pytest.raises(MeasureError, match="closed cycles"):
         inlock.loop_zero(time, vd, ext, errors, t_close, t_close + 2 * T, T, -1.7e-9)
-    with pytest.raises(MeasureError, match="before the loop closed"):
-        inlock.loop_zero(time, vd, ext[4:], errors[4:], t_close, t_open, T, -1.7e-9)
+    with pytest.raises(MeasureError, match="while the loop was open"):
+        inlock.loop_zero(time, vd, ext[6:], errors[6:], t_close, t_open, T, -1.7e-9)
     cut = time < t_open - T
     with pytest.raises(MeasureError, match="waveform ends"):
         inlock.loop_zero(time[cut], vd[cut], ext, errors, t_close, t_open, T, -1.7e-9)
