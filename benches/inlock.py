@@ -646,9 +646,9 @@ def loop_zero(time, vd, ext, errors, t_close, t_open, period, gain):
     ARMING_CYCLES edges are left out.
 
     Each closed cycle's vd step, read half a period either side of its edge, is slope * (error
-    - zero). The slope is fitted where the errors spread over 2 ps, within half and twice
-    2 Icp / C, since Icp moves with corner and mismatch; otherwise it takes that nominal
-    value. The open-loop edges, the one before t_close and those before the detector arms,
+    - zero). The slope is fitted where the errors spread over 2 ps, within half and four times
+    2 Icp / C (the samples at tt fitted 1.5 to 2.2 times), since the pump's gain moves with
+    corner and mismatch; otherwise it takes that nominal value. The open-loop edges, the one before t_close and those before the detector arms,
     whose mean evens out the line's settling after the codes change, and `gain` (s/V) then
     give the vd of the zero."""
     ext, errors = np.asarray(ext, float), np.asarray(errors, float)
@@ -669,7 +669,7 @@ def loop_zero(time, vd, ext, errors, t_close, t_open, period, gain):
     slope = nominal
     if np.ptp(late) > 2e-12:
         fitted = float(np.polyfit(late, steps, 1)[0])
-        if 0.5 * nominal < fitted < 2 * nominal:
+        if 0.5 * nominal < fitted < 4 * nominal:
             slope = fitted
     zero = float(np.mean(late - steps / slope))
     return Zero(vd_open + (zero - before) / gain, zero, slope, before, vd_open, int(closed.sum()),

@@ -444,12 +444,13 @@ def closed_loop(before, zero, slope=NOMINAL, gain=-1.7e-9, vd_open=0.115, cycles
     return time, vd, ext, errors, t_close, t_open
 
 
-@pytest.mark.parametrize("before, zero", [(+8e-12, -14e-12), (-30e-12, -12e-12), (+5e-12, +20e-12)])
-def test_loop_zero_fits_the_pump(before, zero):
-    # the pump 30 % strong: the fitted slope finds the zero, the nominal one would not
-    time, vd, ext, errors, t_close, t_open = closed_loop(before, zero, slope=1.3 * NOMINAL)
+@pytest.mark.parametrize("before, zero, strength", [(+8e-12, -14e-12, 1.3), (-30e-12, -12e-12, 1.3),
+                                                    (+5e-12, +20e-12, 1.3), (+3.5e-12, -7.4e-12, 2.2)])
+def test_loop_zero_fits_the_pump(before, zero, strength):
+    # a strong pump: the fitted slope finds the zero, the nominal one would not
+    time, vd, ext, errors, t_close, t_open = closed_loop(before, zero, slope=strength * NOMINAL)
     found = inlock.loop_zero(time, vd, ext, errors, t_close, t_open, T, -1.7e-9)
-    assert found.slope == pytest.approx(1.3 * NOMINAL, rel=0.02)
+    assert found.slope == pytest.approx(strength * NOMINAL, rel=0.02)
     assert found.zero == pytest.approx(zero, abs=0.3e-12)
     assert found.before == pytest.approx(before)
     assert found.vd == pytest.approx(0.115 + (zero - before) / -1.7e-9, abs=0.2e-3)
