@@ -39,3 +39,46 @@ is left to try: a main run that starts from the pre-run's warmed state instead o
 operating point (one ngspice process, the codes changed by `alter` after the pre-run), which
 would remove the warm-up kick, and a pump whose common mode holds between pulses, which would
 remove the slow drift that kept two tt samples from settling (doc/notes/lock-cm-drift.md).
+
+## Warm start (branch inlock4)
+
+Each line is one run without mismatch, 2026-12-21, schematic, on a machine loaded to 9 to 11
+on 8 cores. "The spe copy" is a copy of sweeps/rows.toml holding only the spe bench, run as
+`signoff sim COPY spe --corner tt --samples 0 -j 1`.
+
+- Reference, the bench as it was (`signoff sim sweeps/rows.toml spe --corner tt --samples 0
+  -j 1`, at a72eb16): settled at 127 cycles, `offset_ps` = -14.62, 8,955 timepoints and 46,522
+  iterations in the main run, 10.8 CPU minutes (2.1 in the pre-run).
+- Warm start, the main run going on in the pre-run's process with vd moved by charge pulses
+  and the codes by `alter` (the spe copy, tt): settled at 127 cycles, `offset_ps` = -14.63,
+  10,914 timepoints with the pre-run's, 11.8 CPU minutes. The warm-up kick went, but the
+  pre-run's lock point was 20 ps off the loop's (open-loop edge +7.7 ps against the -11.9 ps
+  aimed at), which the loop took about 40 cycles to take out. No gain on its own.
+- KLU in place of ngspice's sparse solver, 60 ns of the reference's main deck at tt by hand:
+  the same 1,613 timepoints and 8,352 iterations, 64 s of transient against 104 s (factoring
+  5.4 s against 23.2 s, solving 1.7 s against 12.8 s). The pre-run fell from 2.1 to 1.2-1.5
+  CPU minutes in the runs below.
+- `.options bypass=1` on the same 60 ns: 9,173 iterations against 8,352 and 102 s against 104 s,
+  so it was dropped.
+- Warm start with KLU and a trim to the loop's own zero (the loop closed 8 cycles, vd moved to
+  where its pump charge nets to zero, pd_en low m + 2 cycles again; the spe copy, tt): settled
+  at 111 cycles, `offset_ps` = -14.65, 10,677 timepoints, 6.7 CPU minutes. The trim put the
+  zero at -18.9 ps, because it read two cycles in which the detector had not armed
+  (doc/notes/inlock-trim-arming.md).
+- The trim's pump slope: the tt samples fitted 1.5 to 2.2 times the nominal 2 Icp / C, and tt
+  sample 3, whose fit of 2.2 fell outside the bound of 2 then set, was trimmed at the nominal
+  slope to -15.9 ps and settled at -7.4 ps after 128 cycles. Its own fit gives -7.5 ps. The
+  bound is now 4.
+- Common-mode preset, looked at on the run above with the pump's inner nodes saved: the common
+  mode falls from 800 to 757 mV over about 130 cycles once the loop closes (a time constant of
+  about 57 cycles), and its end point cannot be read from the held pump, where cm_s stays
+  within 5 mV of vcm while the dummy followers' offsets grow from 5 to 15 mV. No preset was
+  made.
+- Timepoints: at tt a cycle takes 65, of which about 50 sit at the T/50 limit between the
+  clock's edges and about 8 at each edge; at ff (-40 C) 72 to 74 in the same pattern. The ff
+  cost is in the Newton iterations: ff sample 1 below took 158,952 iterations for 14,159
+  timepoints (11.2 a timepoint) where tt sample 1 took 56,558 for 10,729 (5.3), so ff reaches
+  ngspice's limit of 10 iterations at many timepoints. Where it fails to converge was not
+  found in the time left.
+- Settling test: no started-in-lock run could settle before 111 cycles, since the first check
+  read 95 edges (doc/notes/inlock-first-check.md). The warm start now reads 96 there.
