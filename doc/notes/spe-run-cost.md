@@ -77,8 +77,7 @@ on 8 cores. "The spe copy" is a copy of sweeps/rows.toml holding only the spe be
 - Timepoints: at tt a cycle takes 65, of which about 50 sit at the T/50 limit between the
   clock's edges and about 8 at each edge; at ff (-40 C) 72 to 74 in the same pattern. The ff
   cost is in the Newton iterations: ff sample 1 below took 158,952 iterations for 14,159
-  timepoints (11.2 a timepoint) where tt sample 1 took 56,558 for 10,729 (5.3), so ff reaches
-  ngspice's limit of 10 iterations at many timepoints. Where it fails to converge was not
-  found in the time left.
+  timepoints (11.2 a timepoint) where tt sample 1 took 56,558 for 10,729 (5.3). Why Newton
+  converges so slowly at ff was not found in the time left.
 - Settling test: no started-in-lock run could settle before 111 cycles, since the first check
   read 95 edges (doc/notes/inlock-first-check.md). The warm start now reads 96 there.
