@@ -228,6 +228,37 @@ value is the mean of its last window, read by hand from its waveform. Its edge m
 the pre-run), so a ff run does not fit a 30-minute limit. Its second sample was stopped
 unfinished.
 
+### Mismatch samples with the warm start
+
+The same row run with the warm start (`benches/spe.py` as on branch inlock4, 2026-12-21,
+schematic, seeds 1 to 8, cycle limit 192) from its entry in sweeps/rows.toml. The first tt
+samples ran before two fixes to the start, which change how soon a run can settle but not what
+it reads: tt samples 1 and 2 and ff sample 1 could not settle before 111 cycles
+(doc/notes/inlock-first-check.md), and tt samples 3 and 4 and ff sample 2 took the nominal pump
+slope where their fit exceeded twice it. "Trim" is the loop's zero that the start read before
+closing the loop for good.
+
+`signoff sim sweeps/rows.toml spe --corner tt --samples 8 -j 1`:
+
+| sample | codes | trim (ps) | offset (ps) | settled | pd skew (ps) | up - dn (ps) | CPU minutes |
+|---:|---|---:|---:|---|---:|---:|---:|
+| 1 | 5 taps, inverted | -14.6 | -14.7 | 111 cycles | 18.7 | -5.8 | 7.7 |
+| 2 | 10 taps | -11.9 | -14.9 | 111 cycles | 15.6 | -0.9 | 8.1 |
+| 3 | 5 taps, inverted | -15.9 | -7.4 | 128 cycles | 14.2 | +5.5 | 7.1 |
+| 4 | 4 taps, inverted | -20.2 | -16.0 | 112 cycles | 14.6 | -4.6 | 7.5 |
+| 5 | 9 taps | -22.4 | -28.9 | 112 cycles | 17.6 | -8.4 | 6.5 |
+| 6 | 5 taps, inverted | +2.4 | +2.0 | 96 cycles | 6.5 | +4.9 | 5.7 |
+| 7 | 5 taps, inverted | -26.0 | -27.4 | 128 cycles | 19.4 | +0.8 | 7.1 |
+| 8 | 5 taps, inverted | -26.9 | -17.8 | 112 cycles | 15.1 | -2.8 | 7.0 |
+
+All eight settled. The offset is -15.6 ps mean with a standard deviation of 10.0 ps, and
+signoff read the row as met at tt on the schematic, -45.6 ps at 3 sigma (+14.3 ps on the other
+side). The eight runs took 56.7 CPU minutes, against 99 for the cold start's eight on the same
+seeds, of which three did not settle. Where both starts settled they agree within 1.0 ps
+(samples 1, 4, 6, 8); sample 2 picked 10 taps where the cold start had picked 5 inverted.
+Sample 2's edge wanders by 9.3 ps peak to peak over its last window at 10 taps, where the
+line's gain is 3.6 ps/mV, although its window means agree within 0.55 ps.
+
 ## Results
 
 | bench, row (limit) | run | figures |
