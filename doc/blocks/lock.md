@@ -259,6 +259,48 @@ seeds, of which three did not settle. Where both starts settled they agree withi
 Sample 2's edge wanders by 9.3 ps peak to peak over its last window at 10 taps, where the
 line's gain is 3.6 ps/mV, although its window means agree within 0.55 ps.
 
+`signoff sim sweeps/rows.toml spe --corner ss --samples 8 -j 1 --out build/signoff/rows.sim.spe.ss`:
+
+| sample | codes | trim (ps) | offset (ps) | settled | pd skew (ps) | up - dn (ps) | CPU minutes |
+|---:|---|---:|---:|---|---:|---:|---:|
+| 1 | 10 taps | -3.5 | -3.6 | 112 cycles | 17.5 | -9.2 | 5.6 |
+| 2 | 9 taps | -19.0 | -7.5 | 144 cycles | 14.8 | +0.2 | 7.2 |
+| 3 | 10 taps | -40.9 | -2.2 | 128 cycles | 13.3 | +2.8 | 6.5 |
+| 4 | 9 taps | -7.4 | -13.2 | 128 cycles | 12.9 | -4.2 | 6.8 |
+| 5 | 9 taps | -12.1 | -18.3 | 112 cycles | 20.0 | +2.0 | 5.4 |
+| 6 | 10 taps | +13.1 | +12.8 | 96 cycles | 3.5 | +8.8 | 5.4 |
+| 7 | 10 taps | -30.3 | -41.9 | 112 cycles | 21.6 | -1.9 | 5.7 |
+| 8 | 10 taps | -26.7 | -25.8 | 144 cycles | 16.6 | -0.2 | 7.2 |
+
+All eight settled. The offset is -12.5 ps mean with a standard deviation of 16.6 ps, and signoff
+read the row as met at ss on the schematic, -62.3 ps at 3 sigma (+37.3 ps on the other side),
+in 49.8 CPU minutes.
+
+`signoff sim sweeps/rows.toml spe --corner ff --samples 8 -j 1 --out build/signoff/rows.sim.spe.ff`
+(ff is at -40 C):
+
+| sample | codes | trim (ps) | offset (ps) | settled | pd skew (ps) | up - dn (ps) | CPU minutes |
+|---:|---|---:|---:|---|---:|---:|---:|
+| 1 | 5 taps, inverted | -12.7 | -13.9 | 111 cycles | 14.7 | -7.1 | 18.6 |
+| 2 | 5 taps, inverted | -11.6 | -13.8 | 96 cycles | 14.0 | +0.7 | 13.8 |
+| 3 | 6 taps, inverted | -6.2 | -6.8 | 112 cycles | 12.8 | +10.5 | 17.3 |
+| 4 | 5 taps, inverted | -6.0 | -11.8 | 96 cycles | 13.1 | -0.4 | 14.2 |
+| 5 | 10 taps | -21.3 | -19.8 | 96 cycles | 16.4 | -2.7 | 14.6 |
+| 6 | 5 taps, inverted | +10.4 | +8.4 | 96 cycles | 6.2 | +23.2 | 14.9 |
+| 7 | 5 taps, inverted | -18.2 | -17.5 | 112 cycles | 17.7 | +3.6 | 15.9 |
+
+The eighth sample was still running when the session ended and was stopped. Over the
+seven, the offset is -10.8 ps mean with a standard deviation of 9.4 ps, -38.9 ps at 3 sigma
+(+17.4 ps on the other side), all settled, in 109.2 CPU minutes (13.8 to 18.6 a run).
+
+The trim lands within 3 ps of the settled offset in 13 of the 23 samples. How long a run then
+takes does not follow that miss closely (ss sample 8 missed by 0.9 ps and took 144 cycles, ff
+sample 4 missed by 5.8 ps and took 96), since the pump's common mode goes on drifting after
+the loop closes for good. A ff run costs about twice a tt run per cycle,
+in Newton iterations rather than timepoints (11,998 timepoints and 119,993 iterations in ff
+sample 2 against 10,437 and 50,389 in ss sample 1), and 2.1 to 3.0 CPU minutes of it is the
+pre-run's 25 cycles.
+
 ## Results
 
 | bench, row (limit) | run | figures |

@@ -81,3 +81,16 @@ on 8 cores. "The spe copy" is a copy of sweeps/rows.toml holding only the spe be
   converges so slowly at ff was not found in the time left.
 - Settling test: no started-in-lock run could settle before 111 cycles, since the first check
   read 95 edges (doc/notes/inlock-first-check.md). The warm start now reads 96 there.
+
+## Where it stands with the warm start
+
+The mismatch samples with the warm start, KLU and the trim (doc/blocks/lock.md, "Mismatch
+samples with the warm start") all settled: tt 8 of 8 in 56.7 CPU minutes (5.7 to 8.1 a run),
+ss 8 of 8 in 49.8 (5.4 to 7.2), ff 7 of 8 in 109.2 (13.8 to 18.6), the eighth stopped unfinished at the session's end. The plan's 5 CPU minutes a run is not reached. A
+run is now 25 pre-run cycles, about 20 cycles of preset and trim, and 96 to 144 cycles after
+the loop closes, at about 2.5 CPU seconds a cycle at tt on this loaded machine and twice that
+at ff. Three things still hold it up: the pump's common mode, which falls by up to 60 mV over
+more than 100 cycles once the loop closes and keeps the windows apart (doc/notes/lock-cm-drift.md);
+the trim, which reads the loop's zero while that drift starts and misses it by more than 3 ps
+in 10 of the 23 samples; and ff's Newton iterations. The 24 runs take about 230 CPU minutes, so
+spe still does not fit beside the other benches in CI.
