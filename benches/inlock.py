@@ -647,7 +647,7 @@ def loop_zero(time, vd, ext, errors, t_close, t_open, period, gain):
 
     Each closed cycle's vd step, read half a period either side of its edge, is slope * (error
     - zero). The slope is fitted where the errors spread over 2 ps, within half and four times
-    2 Icp / C (the samples at tt fitted 1.5 to 2.2 times), since the pump's gain moves with
+    2 Icp / C (the spe samples fitted up to 2.8 times), since the pump's gain moves with
     corner and mismatch; otherwise it takes that nominal value. The open-loop edges, the one before t_close and those before the detector arms,
     whose mean evens out the line's settling after the codes change, and `gain` (s/V) then
     give the vd of the zero."""

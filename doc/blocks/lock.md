@@ -231,12 +231,13 @@ unfinished.
 ### Mismatch samples with the warm start
 
 The same row run with the warm start (`benches/spe.py` as on branch inlock4, 2026-12-21,
-schematic, seeds 1 to 8, cycle limit 192) from its entry in sweeps/rows.toml. The first tt
-samples ran before two fixes to the start, which change how soon a run can settle but not what
-it reads: tt samples 1 and 2 and ff sample 1 could not settle before 111 cycles
-(doc/notes/inlock-first-check.md), and tt samples 3 and 4 and ff sample 2 took the nominal pump
-slope where their fit exceeded twice it. "Trim" is the loop's zero that the start read before
-closing the loop for good.
+schematic, seeds 1 to 8, cycle limit 192) from its entry in sweeps/rows.toml. The first
+samples ran before three fixes to the start, which change how soon a run can settle but not
+what it reads. tt samples 1 and 2 and ff sample 1 could not settle before 111 cycles
+(doc/notes/inlock-first-check.md) and took the open-loop error from one edge instead of three,
+and tt samples 1 to 4 and ff samples 1 and 2 took the nominal pump slope where their fit
+exceeded twice it. "Trim" is the loop's zero that the start read before closing the loop for
+good.
 
 `signoff sim sweeps/rows.toml spe --corner tt --samples 8 -j 1`:
 

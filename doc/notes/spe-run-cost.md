@@ -42,8 +42,8 @@ remove the slow drift that kept two tt samples from settling (doc/notes/lock-cm-
 
 ## Warm start (branch inlock4)
 
-Each line is one run without mismatch, 2026-12-21, schematic, on a machine loaded to 9 to 11
-on 8 cores. "The spe copy" is a copy of sweeps/rows.toml holding only the spe bench, run as
+Each line is one run at tt without mismatch unless it names a sample, 2026-12-21, schematic,
+on a machine loaded to 9 to 11 on 8 cores. "The spe copy" is a copy of sweeps/rows.toml holding only the spe bench, run as
 `signoff sim COPY spe --corner tt --samples 0 -j 1`.
 
 - Reference, the bench as it was (`signoff sim sweeps/rows.toml spe --corner tt --samples 0
@@ -56,8 +56,8 @@ on 8 cores. "The spe copy" is a copy of sweeps/rows.toml holding only the spe be
   aimed at), which the loop took about 40 cycles to take out. No gain on its own.
 - KLU in place of ngspice's sparse solver, 60 ns of the reference's main deck at tt by hand:
   the same 1,613 timepoints and 8,352 iterations, 64 s of transient against 104 s (factoring
-  5.4 s against 23.2 s, solving 1.7 s against 12.8 s). The pre-run fell from 2.1 to 1.2-1.5
-  CPU minutes in the runs below.
+  5.4 s against 23.2 s, solving 1.7 s against 12.8 s). The pre-run at tt fell from 2.1 to
+  1.1-1.6 CPU minutes in the runs below.
 - `.options bypass=1` on the same 60 ns: 9,173 iterations against 8,352 and 102 s against 104 s,
   so it was dropped.
 - Warm start with KLU and a trim to the loop's own zero (the loop closed 8 cycles, vd moved to
@@ -65,10 +65,10 @@ on 8 cores. "The spe copy" is a copy of sweeps/rows.toml holding only the spe be
   at 111 cycles, `offset_ps` = -14.65, 10,677 timepoints, 6.7 CPU minutes. The trim put the
   zero at -18.9 ps, because it read two cycles in which the detector had not armed
   (doc/notes/inlock-trim-arming.md).
-- The trim's pump slope: the tt samples fitted 1.5 to 2.2 times the nominal 2 Icp / C, and tt
-  sample 3, whose fit of 2.2 fell outside the bound of 2 then set, was trimmed at the nominal
-  slope to -15.9 ps and settled at -7.4 ps after 128 cycles. Its own fit gives -7.5 ps. The
-  bound is now 4.
+- The trim's pump slope: the samples fitted 0.5 to 2.8 times the nominal 2 Icp / C, and tt
+  sample 3, whose fit of about 2.2 fell outside the bound of 2 then set, was trimmed at the
+  nominal slope to -15.9 ps and settled at -7.4 ps after 128 cycles. Its own fit gives
+  -7.5 ps. The bound is now 4.
 - Common-mode preset, looked at on the run above with the pump's inner nodes saved: the common
   mode falls from 800 to 757 mV over about 130 cycles once the loop closes (a time constant of
   about 57 cycles), and its end point cannot be read from the held pump, where cm_s stays
@@ -86,11 +86,12 @@ on 8 cores. "The spe copy" is a copy of sweeps/rows.toml holding only the spe be
 
 The mismatch samples with the warm start, KLU and the trim (doc/blocks/lock.md, "Mismatch
 samples with the warm start") all settled: tt 8 of 8 in 56.7 CPU minutes (5.7 to 8.1 a run),
-ss 8 of 8 in 49.8 (5.4 to 7.2), ff 7 of 8 in 109.2 (13.8 to 18.6), the eighth stopped unfinished at the session's end. The plan's 5 CPU minutes a run is not reached. A
-run is now 25 pre-run cycles, about 20 cycles of preset and trim, and 96 to 144 cycles after
+ss 8 of 8 in 49.8 (5.4 to 7.2), and ff 7 of 8 in 109.2 (13.8 to 18.6), the eighth stopped
+unfinished at the session's end. The plan's 5 CPU minutes a run is not reached. A run is now 25 pre-run cycles, about 20 cycles of preset and trim, and 96 to 144 cycles after
 the loop closes, at about 2.5 CPU seconds a cycle at tt on this loaded machine and twice that
 at ff. Three things still hold it up: the pump's common mode, which falls by up to 60 mV over
 more than 100 cycles once the loop closes and keeps the windows apart (doc/notes/lock-cm-drift.md);
 the trim, which reads the loop's zero while that drift starts and misses it by more than 3 ps
-in 10 of the 23 samples; and ff's Newton iterations. The 24 runs take about 230 CPU minutes, so
-spe still does not fit beside the other benches in CI.
+in 10 of the 23 samples; and ff's Newton iterations. The 24 runs take about 230 CPU minutes
+(the eighth ff run taken at the other seven's mean), so spe still does not fit beside the
+other benches in CI.
