@@ -689,8 +689,9 @@ class Warm(Locked):
 
     The pre-run leaves the line switching for some 25 cycles, so the main run starts warm and
     has no operating point of its own. After the readings a bench current source across the
-    loop capacitors moves vd to the lock point in a few 1 ns pulses, the codes switch a
-    quarter period before an ext_clk edge, and pd_en rises m + 2 cycles after that edge."""
+    loop capacitors moves vd to the pre-run's lock point in a few 1 ns pulses and the codes
+    switch. The loop then closes for TRIM_CYCLES to find its own zero (`loop_zero`), opens, has
+    vd moved there, and closes for good m + 2 cycles later."""
 
     def __init__(self, c, name, period, save=(), rule="sequencer", skew=False, inverted=False,
                  steps=200, options=deck.OPTIONS, max_cycles=MAX_CYCLES, check_cycles=CHECK_CYCLES):

@@ -51,11 +51,11 @@ operating point of its own. After the readings:
    capacitors as alone as the `.ic` preset of a cold start does.
 2. The codes change by `alter` a quarter period before an ext_clk edge, and pd_en stays low
    for m + 2 cycles.
-3. The loop closes for 10 cycles. From the third edge on (the detector arms on the second,
-   doc/notes/inlock-trim-arming.md), each cycle's vd step against its edge error gives the
+3. The loop closes for 10 cycles. From the third edge on (the detector pumps only from
+   there, doc/notes/inlock-trim-arming.md), each cycle's vd step against its edge error gives the
    pump's slope and the error at which its charge nets to zero (`inlock.loop_zero`). The
-   pre-run's gain turns the open-loop error just before the loop closed into the vd of that
-   zero, which carries the sample's own detector skew and pump mismatch.
+   pre-run's gain turns the mean open-loop error of the edges before the detector pumps into
+   the vd of that zero, which carries the sample's own detector skew and pump mismatch.
 4. pd_en falls, vd moves to that zero, pd_en stays low for m + 2 cycles, and the loop closes
    for good. The settling test counts from there, as in a cold start.
 
