@@ -416,3 +416,147 @@ def test_pre_run_times_inverted_reading():
     assert len(times) == 5 and times[:2] == plain[:2]
     assert times[2][0] == pytest.approx(plain[1][1] + 2 * T)
     assert times[3][0] == pytest.approx(times[2][1] + 2 * T)
+
+
+# ---------------------------------------------------------------------------------------------
+# The loop's own zero from a few closed cycles (warm start)
+
+NOMINAL = 2 * inlock.ICP / inlock.CLOOP
+
+
+def closed_loop(before, zero, slope=NOMINAL, gain=-1.7e-9, vd_open=0.115, cycles=10):
+    """A loop with latency 1: open until the edge at index 3; from the third edge after that
+    (the detector arming) each edge's error e moves vd by slope * (e - zero) a quarter period
+    later, and the next edge by gain times that step. Returns (time, vd, ext, errors, t_close,
+    t_open)."""
+    ext = np.arange(20) * T + 30e-12
+    t_close, t_open = ext[3] + T / 2, ext[3 + cycles] + T / 2
+    errors = np.full(ext.size, before)
+    step_times, steps = [], []
+    for k in range(4, 4 + cycles):
+        errors[k] = errors[k - 1] + gain * (steps[-1] if steps else 0.0)
+        steps.append(slope * (errors[k] - zero) if k >= 6 else 0.0)
+        step_times.append(ext[k] + T / 4)
+    errors[4 + cycles:] = errors[3 + cycles] + gain * steps[-1]
+    time = np.arange(0, ext[-1] + T, 1e-12)
+    vd = vd_open + np.array([sum(s for ts, s in zip(step_times, steps) if ts <= t) for t in time[::500]])
+    vd = np.repeat(vd, 500)[:time.size]
+    return time, vd, ext, errors, t_close, t_open
+
+
+@pytest.mark.parametrize("before, zero, strength", [(+8e-12, -14e-12, 1.3), (-30e-12, -12e-12, 1.3),
+                                                    (+5e-12, +20e-12, 1.3), (+3.5e-12, -7.4e-12, 2.2)])
+def test_loop_zero_fits_the_pump(before, zero, strength):
+    # a strong pump: the fitted slope finds the zero, the nominal one would not
+    time, vd, ext, errors, t_close, t_open = closed_loop(before, zero, slope=strength * NOMINAL)
+    found = inlock.loop_zero(time, vd, ext, errors, t_close, t_open, T, -1.7e-9)
+    assert found.slope == pytest.approx(strength * NOMINAL, rel=0.02)
+    assert found.zero == pytest.approx(zero, abs=0.3e-12)
+    assert found.before == pytest.approx(before)
+    assert found.vd == pytest.approx(0.115 + (zero - before) / -1.7e-9, abs=0.2e-3)
+    assert found.cycles == 8
+    assert found.first == pytest.approx(before)
+
+
+def test_loop_zero_nominal_slope_near_the_zero():
+    # errors within 1 ps of the zero: too little spread to fit, the nominal slope serves
+    time, vd, ext, errors, t_close, t_open = closed_loop(-14.5e-12, -14e-12)
+    found = inlock.loop_zero(time, vd, ext, errors, t_close, t_open, T, -1.7e-9)
+    assert found.slope == NOMINAL
+    assert found.zero == pytest.approx(-14e-12, abs=0.05e-12)
+    assert found.vd == pytest.approx(0.115 - 0.5e-12 / 1.7e-9, abs=0.05e-3)
+
+
+def test_loop_zero_open_loop_mean():
+    # the line still settling after the codes changed: the open-loop edges read -19, -16 and
+    # -15 ps at the same vd, and their mean serves
+    time, vd, ext, errors, t_close, t_open = closed_loop(-16e-12, -14e-12)
+    errors[3:6] = [-19e-12, -16e-12, -15e-12]
+    found = inlock.loop_zero(time, vd, ext, errors, t_close, t_open, T, -1.7e-9)
+    assert found.before == pytest.approx(-50e-12 / 3)
+
+
+def test_loop_zero_rejects_a_wild_fit():
+    # a slope five times the nominal is not believed
+    time, vd, ext, errors, t_close, t_open = closed_loop(+20e-12, -10e-12, slope=5 * NOMINAL)
+    assert inlock.loop_zero(time, vd, ext, errors, t_close, t_open, T, -1.7e-9).slope == NOMINAL
+
+
+def test_loop_zero_garbled():
+    time, vd, ext, errors, t_close, t_open = closed_loop(+8e-12, -14e-12)
+    with pytest.raises(MeasureError, match="closed cycles"):
+        inlock.loop_zero(time, vd, ext, errors, t_close, t_close + 2 * T, T, -1.7e-9)
+    with pytest.raises(MeasureError, match="while the loop was open"):
+        inlock.loop_zero(time, vd, ext[6:], errors[6:], t_close, t_open, T, -1.7e-9)
+    cut = time < t_open - T
+    with pytest.raises(MeasureError, match="waveform ends"):
+        inlock.loop_zero(time[cut], vd[cut], ext, errors, t_close, t_open, T, -1.7e-9)
+
+
+# ---------------------------------------------------------------------------------------------
+# The pre-run's sources
+
+class Vdd:
+    vdd = VDD
+
+
+def test_pre_run_plan_sources():
+    plan = inlock.pre_run_plan(Vdd(), T, skew=True, inverted=True)
+    times = inlock.pre_run_times(T, inverted=True)
+    assert plan.flipped == times[2] and plan.readings == times[:2]
+    assert plan.stop == times[2][1]
+    text = inlock.sources(plan.levels, inlock.LOGIC_LEVELS)
+    # tap 8: sel = 7, held as DC levels; pd_en low
+    assert "vsel0 sel0 0 1.8000\n" in text and "vsel3 sel3 0 0.0000\n" in text
+    assert "vpd_en pd_en 0 0.0000\n" in text
+    on = times[0][1]
+    assert f"vcentre centre 0 pwl(0 0 {on:.6g} 0 {on + 50e-12:.6g} 1.8000 {on + 4e-9:.6g} 1.8000" in text
+    flip = times[1][1]
+    assert f"vinv inv 0 pwl(0 0 {flip:.6g} 0 {flip + 50e-12:.6g} 1.8000" in text
+    assert set(inlock.DETECTOR_INPUTS) <= set(plan.probes)
+
+
+def test_sources_changing_levels_are_pwl():
+    plan = inlock.pre_run_plan(Vdd(), T)
+    text = inlock.sources(plan.levels, ["vdd", "sel0", "pd_en"], changing=["pd_en"])
+    assert text == "vdd vdd 0 1.8000\nvsel0 sel0 0 1.8000\nvpd_en pd_en 0 pwl(0 0 1 0)\n"
+
+
+def test_pre_run_plan_supply_steps():
+    plan = inlock.pre_run_plan(Vdd(), T, supply_steps=True)
+    assert len(plan.readings) == 4
+    up, down = plan.readings[1][1], plan.readings[2][1]
+    assert plan.levels["vdd"] == [(0.0, VDD), (up, VDD), (up + 1e-9, VDD + inlock.SUPPLY_STEP),
+                                  (down, VDD + inlock.SUPPLY_STEP), (down + 1e-9, VDD - inlock.SUPPLY_STEP)]
+    with pytest.raises(ValueError, match="do not share"):
+        inlock.pre_run_plan(Vdd(), T, supply_steps=True, inverted=True)
+
+
+# ---------------------------------------------------------------------------------------------
+# The settling checks' edge count
+
+class Steady(inlock.Locked):
+    """A loop already settled at -14 ps: port edges 120 ps after each source edge, pd_en half a
+    period before the first source edge, the run advanced without ngspice."""
+
+    def __init__(self, margin):
+        self.period, self.name, self.max_cycles, self.check_cycles = T, "steady", 192, 16
+        self.preset = inlock.Preset(1, 5, 0.1, 0.8, 1.2e-9, -1.7e-9, 1, 0.068, 0.0)
+        self.t_enable = self.now = 10.25e-9
+        self.margin = margin
+
+    def run_to(self, t_stop):
+        self.now = max(self.now, t_stop)
+
+    def edge_errors(self, w=None, since=None):
+        ext = self.t_enable + T / 2 + 120e-12 + np.arange(400) * T
+        ext = ext[ext < self.now - T / 2]
+        return ext, np.full(ext.size, -14e-12)
+
+
+@pytest.mark.parametrize("margin, cycles", [(0.0, 111), (T / 4, 96)])
+def test_first_check_reads_its_windows(margin, cycles, capsys):
+    run = Steady(margin)
+    assert run.run_until_settled()
+    assert run.settle.cycle == cycles
+    assert f"settle_cycles = {cycles}" in capsys.readouterr().out

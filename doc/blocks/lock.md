@@ -40,6 +40,25 @@ A bench calls `inlock.start(corner, name, f_ref)`, which runs two ngspice proces
    0.61 ps at 80 cycles in the first power run at tt, while the error went on to move 5 ps, so
    the benches ask for a third window.
 
+**Warm start (spe).** With `warm=True`, `inlock.start` runs the pre-run and the main run in
+one ngspice process (`inlock.Warm`), at the main run's options and longest step. The line has
+then been switching for about 25 cycles when the codes change, and the main run needs no
+operating point of its own. After the readings:
+
+1. A bench current source across the loop capacitors (`ipreset`) moves vd to the pre-run's
+   lock point in 1 ns pulses, each sized from the response to the one before, to within
+   0.1 mV. At zero current it is an open circuit, so outside its pulses it leaves the
+   capacitors as alone as the `.ic` preset of a cold start does.
+2. The codes change by `alter` a quarter period before an ext_clk edge, and pd_en stays low
+   for m + 2 cycles.
+3. The loop closes for 10 cycles. From the third edge on (the detector pumps only from
+   there, doc/notes/inlock-trim-arming.md), each cycle's vd step against its edge error gives the
+   pump's slope and the error at which its charge nets to zero (`inlock.loop_zero`). The
+   pre-run's gain turns the mean open-loop error of the edges before the detector pumps into
+   the vd of that zero, which carries the sample's own detector skew and pump mismatch.
+4. pd_en falls, vd moves to that zero, pd_en stays low for m + 2 cycles, and the loop closes
+   for good. The settling test counts from there, as in a cold start.
+
 The bench then runs on from the settled point (`Locked.run_to`), can change a source between
 pieces (`Locked.alter`, used for the supply ripple) and reads its figures from the same
 waveform.
@@ -58,10 +77,10 @@ the ports, so late is positive.
 | spe | 400 MHz | T/50 | 192 | `offset_ps` (mean error over the last settling window), `pd_skew_ps`, `up_minus_dn_ps` |
 
 Every bench also prints `settle_ps`, `settle_cycles` and `cpu_minutes`. power, jitter and
-supply use ngspice's default tolerances. spe takes `inlock.OFFSET_OPTIONS` (reltol 2e-3,
-abstol 1e-11, vntol 1e-5) in both its runs, aims its preset at the detector's input skew, and
-reads its offset over the last of the three agreeing windows, all to make a run cheap enough to
-repeat for every mismatch sample. ngspice keeps one longest step for the whole of a transient
+supply use ngspice's default tolerances. spe takes `inlock.KLU_OPTIONS` (reltol 2e-3,
+abstol 1e-11, vntol 1e-5 and the KLU solver), starts warm, and reads its offset over the last
+of the three agreeing windows, all to make a run cheap enough to repeat for every mismatch
+sample. ngspice keeps one longest step for the whole of a transient
 (a pause and resume cannot change it), so the jitter bench runs at T/200 from the loop's
 closing on. On the merged circuits at tt a cycle then takes about 215 timepoints and 9 CPU
 seconds, against about 80 timepoints and 4.5 CPU seconds at T/50. The jitter bench therefore
@@ -208,6 +227,80 @@ value is the mean of its last window, read by hand from its waveform. Its edge m
 2 ps from cycle to cycle, and a cycle cost about 12 CPU seconds at -40 °C (4.2 CPU minutes in
 the pre-run), so a ff run does not fit a 30-minute limit. Its second sample was stopped
 unfinished.
+
+### Mismatch samples with the warm start
+
+The same row run with the warm start (`benches/spe.py` as on branch inlock4, 2026-12-21,
+schematic, seeds 1 to 8, cycle limit 192) from its entry in sweeps/rows.toml. The first
+samples ran before three fixes to the start, which change how soon a run can settle but not
+what it reads. tt samples 1 and 2 and ff sample 1 could not settle before 111 cycles
+(doc/notes/inlock-first-check.md) and took the open-loop error from one edge instead of three,
+and tt samples 1 to 4 and ff samples 1 and 2 took the nominal pump slope where their fit
+exceeded twice it. "Trim" is the loop's zero that the start read before closing the loop for
+good.
+
+`signoff sim sweeps/rows.toml spe --corner tt --samples 8 -j 1`:
+
+| sample | codes | trim (ps) | offset (ps) | settled | pd skew (ps) | up - dn (ps) | CPU minutes |
+|---:|---|---:|---:|---|---:|---:|---:|
+| 1 | 5 taps, inverted | -14.6 | -14.7 | 111 cycles | 18.7 | -5.8 | 7.7 |
+| 2 | 10 taps | -11.9 | -14.9 | 111 cycles | 15.6 | -0.9 | 8.1 |
+| 3 | 5 taps, inverted | -15.9 | -7.4 | 128 cycles | 14.2 | +5.5 | 7.1 |
+| 4 | 4 taps, inverted | -20.2 | -16.0 | 112 cycles | 14.6 | -4.6 | 7.5 |
+| 5 | 9 taps | -22.4 | -28.9 | 112 cycles | 17.6 | -8.4 | 6.5 |
+| 6 | 5 taps, inverted | +2.4 | +2.0 | 96 cycles | 6.5 | +4.9 | 5.7 |
+| 7 | 5 taps, inverted | -26.0 | -27.4 | 128 cycles | 19.4 | +0.8 | 7.1 |
+| 8 | 5 taps, inverted | -26.9 | -17.8 | 112 cycles | 15.1 | -2.8 | 7.0 |
+
+All eight settled. The offset is -15.6 ps mean with a standard deviation of 10.0 ps, and
+signoff read the row as met at tt on the schematic, -45.6 ps at 3 sigma (+14.3 ps on the other
+side). The eight runs took 56.7 CPU minutes, against 99 for the cold start's eight on the same
+seeds, of which three did not settle. Where both starts settled they agree within 1.0 ps
+(samples 1, 4, 6, 8); sample 2 picked 10 taps where the cold start had picked 5 inverted.
+Sample 2's edge wanders by 9.3 ps peak to peak over its last window at 10 taps, where the
+line's gain is 3.6 ps/mV, although its window means agree within 0.55 ps.
+
+`signoff sim sweeps/rows.toml spe --corner ss --samples 8 -j 1 --out build/signoff/rows.sim.spe.ss`:
+
+| sample | codes | trim (ps) | offset (ps) | settled | pd skew (ps) | up - dn (ps) | CPU minutes |
+|---:|---|---:|---:|---|---:|---:|---:|
+| 1 | 10 taps | -3.5 | -3.6 | 112 cycles | 17.5 | -9.2 | 5.6 |
+| 2 | 9 taps | -19.0 | -7.5 | 144 cycles | 14.8 | +0.2 | 7.2 |
+| 3 | 10 taps | -40.9 | -2.2 | 128 cycles | 13.3 | +2.8 | 6.5 |
+| 4 | 9 taps | -7.4 | -13.2 | 128 cycles | 12.9 | -4.2 | 6.8 |
+| 5 | 9 taps | -12.1 | -18.3 | 112 cycles | 20.0 | +2.0 | 5.4 |
+| 6 | 10 taps | +13.1 | +12.8 | 96 cycles | 3.5 | +8.8 | 5.4 |
+| 7 | 10 taps | -30.3 | -41.9 | 112 cycles | 21.6 | -1.9 | 5.7 |
+| 8 | 10 taps | -26.7 | -25.8 | 144 cycles | 16.6 | -0.2 | 7.2 |
+
+All eight settled. The offset is -12.5 ps mean with a standard deviation of 16.6 ps, and signoff
+read the row as met at ss on the schematic, -62.3 ps at 3 sigma (+37.3 ps on the other side),
+in 49.8 CPU minutes.
+
+`signoff sim sweeps/rows.toml spe --corner ff --samples 8 -j 1 --out build/signoff/rows.sim.spe.ff`
+(ff is at -40 C):
+
+| sample | codes | trim (ps) | offset (ps) | settled | pd skew (ps) | up - dn (ps) | CPU minutes |
+|---:|---|---:|---:|---|---:|---:|---:|
+| 1 | 5 taps, inverted | -12.7 | -13.9 | 111 cycles | 14.7 | -7.1 | 18.6 |
+| 2 | 5 taps, inverted | -11.6 | -13.8 | 96 cycles | 14.0 | +0.7 | 13.8 |
+| 3 | 6 taps, inverted | -6.2 | -6.8 | 112 cycles | 12.8 | +10.5 | 17.3 |
+| 4 | 5 taps, inverted | -6.0 | -11.8 | 96 cycles | 13.1 | -0.4 | 14.2 |
+| 5 | 10 taps | -21.3 | -19.8 | 96 cycles | 16.4 | -2.7 | 14.6 |
+| 6 | 5 taps, inverted | +10.4 | +8.4 | 96 cycles | 6.2 | +23.2 | 14.9 |
+| 7 | 5 taps, inverted | -18.2 | -17.5 | 112 cycles | 17.7 | +3.6 | 15.9 |
+
+The eighth sample was still running when the session ended and was stopped. Over the
+seven, the offset is -10.8 ps mean with a standard deviation of 9.4 ps, -38.9 ps at 3 sigma
+(+17.4 ps on the other side), all settled, in 109.2 CPU minutes (13.8 to 18.6 a run).
+
+The trim lands within 3 ps of the settled offset in 13 of the 23 samples. How long a run then
+takes does not follow that miss closely (ss sample 8 missed by 0.9 ps and took 144 cycles, ff
+sample 4 missed by 5.8 ps and took 96), since the pump's common mode goes on drifting after
+the loop closes for good. A ff run costs about twice a tt run per cycle,
+in Newton iterations rather than timepoints (11,998 timepoints and 119,993 iterations in ff
+sample 2 against 10,437 and 50,389 in ss sample 1), and 2.1 to 3.0 CPU minutes of it is the
+pre-run's 25 cycles.
 
 ## Results
 
