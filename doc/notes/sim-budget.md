@@ -297,7 +297,7 @@ second, with their rows in `signoff/pending` and the figures so far.
 | jitter | 3 | 24.6 / 21.8 / 24.4 | long-rows |
 | compare | 3 | 20.1 / 17.1 / 43.9 at tt / ss / ff, settled by inlock's test before the step (`signoff sim sweeps/rows.toml compare`, branch compare4, 2026-12-21); ff over the 30 a run | long-rows |
 | tworun400 | 2 | 36.0 at ss (26.3 of it the settling run), 62.5 at ff (40.3) (`signoff sim sweeps/rows.toml tworun400`, branch tworun4, 2026-12-21); both over the 30 a run | long-rows |
-| spe | 24 | 9.2-14.5 (tt samples), about 270 in all | long-rows |
+| spe | 24 | with the warm start (one ngspice process from the pre-run, KLU): 5.7-8.1 at tt, 5.4-7.2 at ss, 13.8-18.6 at ff (`signoff sim sweeps/rows.toml spe --samples 8`, branch inlock4, 2026-12-21), about 230 in all | long-rows |
 | the fault circuit_model (model at three corners, one after another) | 3 | about 50 | long-rows |
 
 The started-in-lock benches are most of the cost: each needs at least 5/β cycles and three
