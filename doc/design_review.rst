@@ -3,7 +3,8 @@ Impasta design review
 
 The plan was reviewed before any circuit existed (findings R1-R11), again by a second reader
 (cases S1-S3), on the first closed loop (L1-L17), and on the plan as revised after that loop
-(P1-P4). Each finding is a case worked through the plan or the circuits, with the run or
+(P1-P4). Failures that our own runs found on the way, in the layout among them, follow as
+D1-D5. Each finding is a case worked through the plan or the circuits, with the run or
 planted slip that showed it. Severity: **high** stops a binding row or the lock, **medium**
 costs margin on a row or hides a fault from a test, **low** is a record or cost matter. The
 last column names the test or run that covers the finding now, and its state. "CI run e278a33"
@@ -27,12 +28,12 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - 400 MHz, 100 ps step, m = 1 (tt) or 2 (ss): a model without latency decays at once and differs from the transistors by about 100 %
      - high
      - the model carries m = ceil(D/T); ``compare`` prints m and a frequency step
-     - ``compare`` bench, row ``model_step``: m = 1 and 15.8 % at ss (``signoff sim compare --corner ss``, branch model, 2026-12-21); tt 14.3 % read again by hand from a run stopped by its own check; ff not run. In ``make long-rows``, not CI (budget, pending)
+     - ``compare`` bench, row ``model_step``, the transistor loop settled by inlock's test before the step: 8.86 / 19.86 / 11.05 % at tt / ss / ff, m = 1 at each (``signoff sim sweeps/rows.toml compare``, branch compare4, 2026-12-21). In ``make long-rows``, not CI: 20.1 / 17.1 / 43.9 CPU minutes, ff over the 30 a run may take (pending)
    * - R3
      - jitter bench at ss with pd_en high from t = 0 and an empty line: UP held about 5 ns, up to 1.5 ns of delay kick; the walk to the loop's own offset fills the window
      - high
      - pd_en low for m + 2 cycles; run until two successive 32-cycle means agree within 1 ps; print ``settle_ps``
-     - ``benches/inlock.py``: settling needs three agreeing 32-cycle windows, since two agreed across an overshoot once; every started-in-lock bench prints ``settle_ps`` (jitter 135 / 119 / 111 cycles, supply 143, spe 111-143 at tt)
+     - ``benches/inlock.py``: settling needs three agreeing 32-cycle windows, since two agreed across an overshoot once; every started-in-lock bench prints ``settle_ps`` (jitter 135 / 119 / 111 cycles, supply 143). spe's warm start runs the main run on in the pre-run's process and trims vd to the loop's own zero: its 24 samples settled at 96-144 cycles (branch inlock4, 2026-12-21)
    * - R4
      - pump current 0: the lag stays up to td_c while ``late`` = 0, so a window-wide timer locks at six times the static limit
      - high
@@ -52,7 +53,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - span as the buffer's 5-95 % of Ibias: past I1 of about 0.58 Ibias at 1.71 V the input pair cannot overpower the latch, and the line stops switching
      - high
      - the buffer steers a clamped share (about 0 to 0.5 Ibias) into I1; every cell must switch at full swing over that span
-     - ``line`` bench prints tap 16's least swing and the span ends; row ``line_swing`` with the drawn line. Least 0.368 V (ss, 125 °C) in CI run 2a9a1a9, above 0.36 V; the largest, 0.485 V at ff, -40 °C, is 21 % over 0.4 V (pending ``line_swing_r7``)
+     - ``line`` bench prints tap 16's least swing and the span ends; row ``line_swing`` with the drawn line. On the drawn line (``signoff/line.toml``, bench ``taps``, extracted) the long end lost its swing until the buffer's clamp came down to about 0.45 Ibias (D2): least 0.368 V at ss, -40 °C (branch clamp4, 2026-12-21). The largest swing on the schematic, 0.486 V at ff, -40 °C, is still 22 % over 0.4 V (pending ``line_swing_r7``)
    * - R8
      - ss, 625-754 MHz with W at least T/2: SEARCH reads (1,1) as "add a tap" and FAIL (lock) comes much later with the wrong code
      - medium
@@ -77,7 +78,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - a phase step applied at the receiver's input moves both PD inputs, so the model step row barely exercises the loop
      - medium
      - delay only the PD's ``ref`` by 100 ps, in the model and the transistors
-     - ``compare`` bench delays only the PD's ref (a copy of dll_core with the PD's ref on a port of its own): 15.8 % at ss; in ``make long-rows`` (pending)
+     - ``compare`` bench delays only the PD's ref (a copy of dll_core with the PD's ref on a port of its own): met at tt, ss and ff (R2); in ``make long-rows`` (pending)
    * - S2
      - fallback, 250 MHz: a PD that pairs the wrong edges at start drives away from the only lock point
      - high
@@ -117,7 +118,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - loop400 took 44.9 / 40.9 / 75.4 CPU minutes at tt / ss / ff
      - medium
      - loop400 in CI at tt; the two-run form at ss and ff; a transistor pull-in for fallback; loop400 at every corner as a recorded sweep
-     - row ``lock_400_tt`` (loop400 at tt: locked, 500 cycles, 38.8 CPU minutes in CI run 2a9a1a9); ``tworun400`` written but over 30 CPU minutes at ss without finishing (pending); ``pullin250fb`` locked at tt, ss, ff; ``make lock-corners``: tt and ss locked in the sweep, ff locked when run again alone (200.5°, 492 cycles, 88.9 CPU minutes; ``doc/notes/sim-budget.md``); ``tworun400`` settles and locks at ss (346.1°, 860 cycles) but costs about 42 CPU minutes there, so it runs in ``make long-rows`` (pending)
+     - row ``lock_400_tt`` (loop400 at tt: locked, 500 cycles, 38.8 CPU minutes in CI run 2a9a1a9); ``pullin250fb`` locked at tt, ss, ff; ``make lock-corners``: tt and ss locked in the sweep, ff locked when run again alone (200.5°, 492 cycles, 88.9 CPU minutes; ``doc/notes/sim-budget.md``); ``tworun400`` meets its four rows at ss and ff (``signoff sim sweeps/rows.toml tworun400``, branch tworun4, 2026-12-21) but costs 36.0 / 62.5 CPU minutes there, so it runs in ``make long-rows`` (pending)
    * - L7
      - ss starts 180.5° from lock against 180°; 19 of 400 logic-bench starts within ±2 ps of T/2 ended in FAIL (lock)
      - high
@@ -137,7 +138,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - 150-798 MHz at every corner is the frequency grid, not a limit
      - medium
      - widen the grid until both ends fail; a figure on the grid's end is an error
-     - ``tests/test_coarse.py``: a table that locks everywhere raises an error; grid 50 MHz-2.5 GHz
+     - ``tests/test_coarse.py``: a table that locks everywhere raises an error; grid 50 MHz-5 GHz since the 18 µA clamp (D2) shortened td_c and the range's top came within two steps of 2.5 GHz
    * - L11
      - ext_clk from a zero-impedance source; the sampler sweep's int_clk ideal; the line bench leaves out dll_core's wire loads
      - medium
@@ -147,7 +148,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - ±0.45 V is printed as the span at every corner although it moves with corner and common mode
      - medium
      - the span's ends measured where I1 meets its clamp limits, at each corner
-     - ``benches/span.py`` (a ramp up and back at the pump's common mode); ``vbuf`` and ``line`` benches print the span ends
+     - ``benches/span.py`` (a ramp up and back at the pump's common mode); ``vbuf`` and ``line`` benches print the span ends. The model bench's reversal at ff's fast end is its taps deck reading the buffer 12-20 ns after a step that needs 35-60 ns past the short end; settled, the delay is flat there (hand runs, branch vbuf4; pending ``span_fast_end_ff``)
    * - L13
      - planted slips that passed all 214 checks: lock ignoring lead, clean cycles not in a row, loss counter not cleared, fewer search samples, no settle time, (1,1) after a step ignored
      - high
@@ -177,7 +178,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - the two-run form's transistor run with pd_en high from t = 0: UP held at least 2.5 ns moves the edge 75 ps, so a -40 ps start reads ``lead`` on a good loop
      - high
      - pd_en low for m + 2 cycles; starts at the settled vd ± the vd worth 40 ps; the sign is right when each start moves toward the settled edge by more than three times the solver's error
-     - ``tworun400`` rows ``lock_400_count``, ``lock_400_sign``: at ss, read by hand on the bench's own files, count 1 and sign 0 (the early start began 14 ps early, not 40, since the starts are aimed from the hybrid's vd; pending)
+     - ``tworun400`` rows ``lock_400_count``, ``lock_400_sign``: the starts are now aimed at the transistor loop's own lock point from the tuning table (the hybrid's vd aimed them 27 ps off). Count 1 and sign 1 at ss and ff: moves +27.6 / -12.1 ps at ss and +23.3 / -23.6 ps at ff against three solver errors of 11.0 and 15.9 ps (branch tworun4, 2026-12-21); in ``make long-rows`` (pending)
    * - P2
      - ff at 125 °C with 1.35 times CI's ff current gives td_c 141 ps, and 11 × 141 ps < 2.0 ns: wide mode fails near 250 MHz, a corner CI never ran
      - high
@@ -187,9 +188,34 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - each two-run corner repeating the line bench and a settle from reset: CI at 60-110 minutes
      - medium
      - the settling run fits from a few transients of its own; two-run at ss and ff only; 360 CPU minutes a landing
-     - ``doc/notes/sim-budget.md``; tworun400's settling run takes 30.7 CPU minutes at ss, so it, compare, jitter and spe run in ``make long-rows`` and CI holds the rest under 360 CPU minutes (pending)
+     - ``doc/notes/sim-budget.md``; tworun400's settling run takes 26.3 / 40.3 CPU minutes at ss / ff, so it, compare, jitter and spe run in ``make long-rows`` and CI holds the rest under 360 CPU minutes (pending)
    * - P4
      - the plan still said δ = 100 ± 20 ps
      - low
      - δ = 140 ± 20 ps in the plan, as built
      - logic-bench case with an 80 ps offset and 12 ps of periodic jitter that holds lock
+   * - D1
+     - tt, 125 °C: the core's DC solution held the control buffer dead (vctrl 1.09 V at every vd), with the steering resistor's node at 37.5 V; later the bias's vcm divider at 2.59 V
+     - medium
+     - the kit's xhigh_po body model turns negative past about 16 V across it, so gmin stepping can find such states; the buffer's steering resistor and the vcm divider moved to high_po, whose model is linear. The line's replica still has two xhigh_po resistors
+     - ``vbuf`` bench starts the core in the old dead state: row ``vbuf_dead_exit`` met at tt, ss, ff (branch vbuf4, 2026-12-21); ``doc/notes/vbuf-dead-state.md``
+   * - D2
+     - the drawn line, extracted, at the span's long end (I1 0.53 Ibias): tap 16 swings 0.30 V at ss, -40 °C, and the pulse is lost at tt and ff, -40 °C
+     - high
+     - 12.7 fF of wiring on each tap after four floorplans; the buffer's Ioff from 10 to 18 µA clamps I1 at about 0.45 Ibias (20 µA lost fallback at ss, -40 °C)
+     - ``signoff/line.toml``, row ``line_swing``: least 0.368 V at ss, -40 °C, every pair met; the loop's line rows met at the six pairs (branch clamp4, 2026-12-21; ``doc/notes/layout-extracted-long-end.md``, ``doc/notes/clamp-long-end.md``)
+   * - D3
+     - tworun400's transistor starts aimed from the hybrid's settled vd began 14 ps early instead of 40, so the sign judgement read 0 on a good loop
+     - high
+     - aim at the transistor loop's own lock point: the tuning table's path shifted through one short transistor reading at the settled vd and common mode, and the two detectors' skews
+     - ``tworun400`` at ss and ff (P1); ``doc/notes/tworun-start-aim.md``
+   * - D4
+     - the started-in-lock settling check saw only 95 edges at its first check, so no run could settle before 111 cycles
+     - low
+     - fixed for the warm start (spe); the cold-start benches keep the old check until they are run again
+     - ``tests/test_inlock.py``; ``doc/notes/inlock-first-check.md``
+   * - D5
+     - the line's random jitter estimate (ISF from charge kicks, ``.noise`` at the cycle's bias points): 4.0 / 8.7 / 4.8 ps rms at tt / ss / ff against the stretch row's 3 ps
+     - medium
+     - the bias and control noise common to every cell adds coherently, about 64 % of it from the replica's vbp at tt; a capacitor on vbp and on the buffer's outputs is the next step
+     - ``model`` bench, row ``rj_line`` (stretch; branch rj4, 2026-12-21, ff read from a run that stopped after its noise part); ``doc/notes/rj-line-over-budget.md``
