@@ -27,19 +27,24 @@ DEAD_RUN = 100e-9
 DEAD_TOLERANCE = 0.02         # of Ibias, between the dead start's end and the ramp at vd = 0
 
 
-def vbuf_deck(c):
-    runs = "".join(f"alter {span.CM_SOURCE} dc = {dcm}\n"
-                   + span.ramp_command()
-                   + f"wrdata vbuf_{name}.txt v(span_vd) {I1} {I2}\n" for name, dcm in OFFSETS.items())
-    return ("vbuf: control buffer on the line's tails, pump held, vd ramped\n"
-            + c.includes()
+def quiet_core(c):
+    """The core on the corner's supply with ext_clk still, 16 taps, the pump and detector off."""
+    return (c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
             + deck.core()
             + deck.DRIVER + deck.driven("ext_clk", "ext_src")
             + "vext ext_src 0 0\n"
             + "".join(deck.level(n, c.vdd, v) for n, v in
                       [("inv", 0), ("sel0", 1), ("sel1", 1), ("sel2", 1), ("sel3", 1),
-                       ("centre", 0), ("pd_en", 0), ("clr", 0)])
+                       ("centre", 0), ("pd_en", 0), ("clr", 0)]))
+
+
+def vbuf_deck(c):
+    runs = "".join(f"alter {span.CM_SOURCE} dc = {dcm}\n"
+                   + span.ramp_command()
+                   + f"wrdata vbuf_{name}.txt v(span_vd) {I1} {I2}\n" for name, dcm in OFFSETS.items())
+    return ("vbuf: control buffer on the line's tails, pump held, vd ramped\n"
+            + quiet_core(c)
             + span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm")
             + deck.OPTIONS
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
@@ -51,14 +56,7 @@ def dead_deck(c):
     operating point and let go at t = 0."""
     pinned = " ".join(f"v({n})={c.vdd if v == 'vdd' else v:.6g}" for n, v in DEAD_STATE.items())
     return ("vbuf: control buffer started in its dead state, vd held at 0\n"
-            + c.includes()
-            + f"vdd vdd 0 {c.vdd:.4f}\n"
-            + deck.core()
-            + deck.DRIVER + deck.driven("ext_clk", "ext_src")
-            + "vext ext_src 0 0\n"
-            + "".join(deck.level(n, c.vdd, v) for n, v in
-                      [("inv", 0), ("sel0", 1), ("sel1", 1), ("sel2", 1), ("sel3", 1),
-                       ("centre", 0), ("pd_en", 0), ("clr", 0)])
+            + quiet_core(c)
             + span.held_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm", [(0.0, 0.0), (DEAD_RUN, 0.0)])
             + f".ic {pinned}\n"
             + deck.OPTIONS
