@@ -6,14 +6,14 @@ from .path import TAPS, FitError, Line
 from .loop import Pump
 
 
-def _array(values, what, minimum=1):
+def _array(values, what, minimum=1, error=FitError):
     a = np.asarray(values, dtype=float)
     if a.ndim != 1:
-        raise FitError(f"{what}: a 1-D array is needed, got shape {a.shape}")
+        raise error(f"{what}: a 1-D array is needed, got shape {a.shape}")
     if a.size < minimum:
-        raise FitError(f"{what}: {a.size} values, at least {minimum} needed")
+        raise error(f"{what}: {a.size} values, at least {minimum} needed")
     if not np.isfinite(a).all():
-        raise FitError(f"{what}: holds NaN or inf")
+        raise error(f"{what}: holds NaN or inf")
     return a
 
 

@@ -5,20 +5,15 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import fit
+
 
 class NoiseError(ValueError):
     """Kicks, edges or densities that cannot be combined as asked."""
 
 
 def _array(values, what, minimum=1):
-    a = np.asarray(values, dtype=float)
-    if a.ndim != 1:
-        raise NoiseError(f"{what}: a 1-D array is needed, got shape {a.shape}")
-    if a.size < minimum:
-        raise NoiseError(f"{what}: {a.size} values, at least {minimum} needed")
-    if not np.isfinite(a).all():
-        raise NoiseError(f"{what}: holds NaN or inf")
-    return a
+    return fit._array(values, what, minimum, NoiseError)
 
 
 # ---------------------------------------------------------------------------------------------
