@@ -121,7 +121,7 @@ Xqb rn q qb vdd vss dll_window_nand2
 * the block
 * ------------------------------------------------------------------------------------------
 .subckt dll_window ext int vctrl vctrlb ib clr early late lag lead alive vdd vss
-+ cw=3.2 ng=2 wsd=3 wsc=2.6 wd0n=5.6 wd0p=10 wd2n=5.5 wd2p=7.6 wd1n=0.5 wd1p=2.5
++ cw=3.2 ng=2 wsd=3 wsc=2.8 wd0n=5.1 wd0p=9.1 wd2n=5.5 wd2p=7.6 wd1n=0.5 wd1p=2.5
 * the line's replica bias: its diode on ib is this block's reference device, every current
 * here is mirrored from it, and its vbp biases the replica cell and every CML load here
 Xrb ib vbp vdd vss dll_replica_bias
@@ -161,7 +161,8 @@ XDMT dms vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 
 * delta: e1 = e0 + delta (lag's data), c1 = c0 + delta (lead's clock). The lead side's element
 * is starved harder (wsc < wsd): with equal elements lead's threshold came out about 35 ps
-* nearer zero than lag's (window bench, tt)
+* nearer zero than lag's (window bench, tt). wsc = 2.8, not 2.6: once the buffer's clamp moved
+* td_c, lead's threshold read 160.3 ps at ss (doc/notes/window-after-clamp.md)
 Xde e0 e1 re ib vdd vss dll_window_dly ws={wsd}
 Xdc c0 c1 rc ib vdd vss dll_window_dly ws={wsc}
 
@@ -181,6 +182,8 @@ Xfd c1 e0 e0b nc_d lead vdd vss dll_window_saff
 * + inverter) is made up to c1's load (one flop clock + alive's inverter). e0 carries more than
 * c0's load: with ext_clk from its driver and int_clk from the output buffer, early's zero sat
 * 30 ps early at tt, 17 ps ahead of the PD's (window bench); the extra gate delays e0 toward it
+* (5.1 / 9.1 um, not 5.6 / 10, since the buffer's clamp moved td_c: early's zero came 10 ps
+* nearer the PD's at ss, doc/notes/window-after-clamp.md)
 XQe0n vss e0 vss vss sky130_fd_pr__nfet_01v8 w={wd0n} l=0.15 ad={0.29*wd0n} as={0.29*wd0n} pd={2*(wd0n+0.29)} ps={2*(wd0n+0.29)}
 XQe0p vdd e0 vdd vdd sky130_fd_pr__pfet_01v8 w={wd0p} l=0.15 ad={0.29*wd0p} as={0.29*wd0p} pd={2*(wd0p+0.29)} ps={2*(wd0p+0.29)}
 XQe2n vss e2 vss vss sky130_fd_pr__nfet_01v8 w={wd2n} l=0.15 ad={0.29*wd2n} as={0.29*wd2n} pd={2*(wd2n+0.29)} ps={2*(wd2n+0.29)}
