@@ -35,58 +35,84 @@ pairs ⇒ shorter delay. Blocks, ports and budgets: `doc/conventions.md` and
 ## Results
 
 All figures below are **schematic** (transistor schematics with junction areas and estimated
-wire capacitors) or **model** (the phase-domain model fitted at that corner), from `.ci/run` on
-a clean clone of commit 2a9a1a9 (2026-12-21, "CI run 2a9a1a9"), read from its
-`signoff run signoff/impasta.toml`, unless the row names another run. The full table is
-`doc/datasheet.md`; what is open is in `signoff/pending`. The line rows are read at -40 and
-125 °C at each corner; the table gives the worst of the two.
+wire capacitors), **model** (the phase-domain model fitted at that corner) or **extracted**
+(the drawn line), from `.ci/run` on a clean clone of commit a31f1d7 (2026-12-21, "CI run
+a31f1d7"), read from its `signoff run` of each configuration, unless the row names another
+run. The full table is `doc/datasheet.md`; what is open is in `signoff/pending`. The line rows
+are read at -40 and 125 °C at each corner; the table gives the worst of the two.
+
+CI run a31f1d7 ended **SIGNOFF FAIL** on `signoff/impasta.toml`: two of the window's own rows,
+met in CI run 2a9a1a9, were missed after the control buffer's long-end clamp moved (Ioff 10 to
+18 µA, which the drawn line needs, see below): early's zero against the PD's reads 21.8 ps at ff
+(±20 ps) and lead's threshold 160.3 ps at ss (120-160 ps). They are not on the pending list,
+since a row once met fails CI when missed. After that run the window's e0 load and lead's delta
+were retuned (commit f2d9c53): in the window bench alone at tt, ss and ff lead's threshold is met
+again (141 / 149 / 135 ps), and early's zero at ff still reads 21.9 ps
+(`doc/notes/window-after-clamp.md`, two attempts); loop400, the line bench and the faults have
+not run on it. `signoff/line.toml` ended **SIGNOFF PASS**.
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 500 cycles, start 185.6°, taps 5, inv 1, -13.2 ps | whole loop in `make lock-corners`: locked, 344°, 740 cycles (1) | whole loop run alone from `sweeps/lock.toml`: locked, 200.5°, 492 cycles (1) | tt met; ss, ff: the two-run form is in `make long-rows`, pending (2) |
-| fallback pull-in at 250 MHz, transistors (locked = 1) | locked, 111 cycles, -13.5 ps | locked, 111 cycles, -9.0 ps | locked, 111 cycles, -16.4 ps | met |
-| wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz) | 145.6 / 1878 MHz | 145.6 / 1586 MHz | 145.6 / 1787 MHz | met |
-| locked Vctrl over 250-500 MHz (20-80 %) | 41.0-61.1 % | 42.1-60.1 % | 41.9-60.2 % | met |
-| tap-count overlap (≥ 0) | 433 ps | 405 ps | 456 ps | met |
-| fallback lock point inside the span at 250 MHz (≥ 0 %) | 28.7 % | 30.7 % | 30.0 % | met |
-| lock time from reset, worst of 16 phases, 250 / 500 MHz (≤ 1,500 cycles), model | 664 / 664 | 608 / 608 | 720 / 720 | met |
-| largest loop bandwidth / f_ref (≤ 0.1), model | 0.050 | 0.029 | 0.084 | met |
-| power at 500 MHz at lock (≤ 20 mW) | 11.7 mW | | | met |
-| supply-induced jitter at 400 MHz (≤ 25 ps) | 10.1 ps (0.73 ps without ripple, -0.25 ps/mV) | | | met |
-| deterministic jitter at 400 MHz (≤ 12 ps) | 0.30 ps (4) | 0.07 ps (4) | 0.10 ps (4) | `make long-rows`, pending (2) |
-| static phase error, 8 mismatch samples (±80 ps, mean ± 3σ) | -49.0 ps at -3σ (3) | -12.8 ps, 2 samples (3) | not run | `make long-rows`, pending (2) |
-| model against transistors, 100 ps step on the PD's ref (≤ 20 %) | 11.5 % (4) | 15.8 % (3) | over 30 CPU minutes, unfinished (4) | `make long-rows`, pending (2) |
-| window W / td_c (1.25-1.5, project row) | 1.437 | 1.424 | 1.411 | met |
-| early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 16.7 ps, 133 / 157 ps | 11.2 ps, 138 / 152 ps | 9.9 ps, 124 / 140 ps | met |
-| control buffer: common-mode over vd response (≤ 0.1, project row) | 0.039 | 0.054 | 0.038 | met |
+| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 492 cycles, start 203.6° | two-run form: locked, 344.0°, flag at 796 cycles; count 1, sign 1 (2) | two-run form: locked, 200.4°, 492 cycles; count 1, sign 1 (2) | tt met; ss, ff met in `make long-rows`, pending (1) |
+| fallback pull-in at 250 MHz, transistors (locked = 1) | locked, -14.2 ps | locked, -32.1 ps | locked, -9.9 ps | met |
+| wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz) | 169.0 / 1878 MHz | 165.7 / 1734 MHz | 170.7 / 2224 MHz | met |
+| locked Vctrl over 250-500 MHz (20-80 %) | 30.5-53.3 % | 30.3-54.4 % | 33.3-54.7 % | met |
+| tap-count overlap (≥ 0) | 253 ps | 230 ps | 286 ps | met |
+| fallback lock point inside the span at 250 MHz (≥ 0 %) | 13.5 % | 11.1 % | 16.0 % | met |
+| fallback locking range, 16 taps | 232-398 MHz | 239-378 MHz | 228-414 MHz | project figure |
+| lock time from reset, worst of 16 phases, 250 / 500 MHz (≤ 1,500 cycles), model | 776 / 776 | 664 / 664 | 832 / 496 | met |
+| largest loop bandwidth / f_ref (≤ 0.1), model | 0.035 | 0.025 | 0.042 | met |
+| power at 500 MHz at lock (≤ 20 mW) | 11.6 mW | | | met |
+| supply-induced jitter at 400 MHz (≤ 25 ps) | 9.8 ps (0.12 ps without ripple, -0.07 ps/mV) | | | met |
+| deterministic jitter at 400 MHz (≤ 12 ps) | 0.30 ps (3) | 0.07 ps (3) | 0.10 ps (3) | `make long-rows`, pending (1) |
+| static phase error, 8 mismatch samples (±80 ps, mean ± 3σ) | -45.6 ps (4) | -62.3 ps (4) | -38.9 ps, 7 of 8 samples (4) | `make long-rows`, pending (1) |
+| model against transistors, 100 ps step on the PD's ref (≤ 20 %) | 8.9 % (5) | 19.9 % (5) | 11.0 % (5) | `make long-rows`, pending (1) |
+| line's random jitter, 10 kHz-200 MHz at 400 MHz (≤ 3 ps, stretch), model estimate | 4.0 ps | 2.7 ps | 3.7 ps | missed at tt and ff (stretch) |
+| drawn line alone, tap 16's least swing at 500 MHz (≥ 0.36 V), extracted | 0.382 V | 0.368 V | 0.405 V | met (6) |
+| window W / td_c (1.25-1.5, project row) | 1.424 | 1.424 | 1.431 | met |
+| early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 13.3 ps, 135 / 151 ps | 14.7 ps, 132 / **160.3** ps | **21.8** ps, 131 / 135 ps | **missed**: lead at ss, early at ff |
+| control buffer: common-mode over vd response (≤ 0.1), leaves its old dead state (1), project rows | 0.040, 1 | 0.061, 1 | 0.039, 1 | met |
 | sign chain (sign_ok, project row) | 1 | 1 | 1 | met |
 | bias start-up on 1 µs and 100 µs ramps, -40 / 27 / 125 °C, 1.71 / 1.89 V (≥ 0.9) | 1.00 | 1.00 | 1.00 | met |
 | bias output current over temperature and supply (17-23 µA) | 19.7-21.9 µA over all corners | | | met |
 | logic bench failures (0), too-fast clock flagged (1), unknown outputs with reset asserted (0) | 0, 1, 0 | | | met (runs once) |
-| the logic's stock OpenROAD flow | | | | not built: pending |
+| the logic's stock OpenROAD flow at 8 ns: routing violations (0), setup / hold slack with a 5 % derate (≥ 0) | 0; 0.700 / 0.123 ns at the slow / fast corner | | | met |
 
-(1) Recorded in `doc/notes/sim-budget.md`. (2) These benches do not fit CI's 360 CPU minutes
-a landing beside the rest; they run in `make long-rows` (`sweeps/rows.toml`), and their rows
-stay in `signoff/pending`. (3) `signoff sim` runs of 2026-12-21 on the helpers' branches,
-before the window's converter buffers were merged, named in `signoff/pending` and
-`doc/blocks/lock.md`; spe at tt counts 8 samples of which 3 had not settled. (4) A part run of
-`make long-rows` on commit 8bb45a7 after CI run 2a9a1a9 (`doc/notes/sim-budget.md`).
+(1) These benches do not fit CI's 360 CPU minutes a landing beside the rest; they run in
+`make long-rows` (`sweeps/rows.toml`), and their rows stay in `signoff/pending`. (2) `signoff sim
+sweeps/rows.toml tworun400` on branch tworun4 (2026-12-21), before the clamp moved. (3) A part
+run of `make long-rows` on commit 8bb45a7 after CI run 2a9a1a9 (`doc/notes/sim-budget.md`).
+(4) `signoff sim sweeps/rows.toml spe --samples 8` on branch inlock4 (2026-12-21), before the
+clamp moved. (5) `signoff sim sweeps/rows.toml compare` on branch compare4 (2026-12-21), before
+the clamp moved. (6) The worst pair at each corner (tt -40 °C, ss -40 °C, ff 125 °C) from
+`signoff run signoff/line.toml -j 1` on branch clamp4 (2026-12-21); CI run a31f1d7 passed the
+same row.
+
+The line is drawn in Magic by `layout/dll_line.tcl` (`make layout`, 6,626 µm², 807 fF of
+wiring) and passes DRC and LVS (`doc/plots/line_layout.png`, `doc/blocks/line.md`). It is
+signed off as a block but not yet simulated inside the loop: every loop bench still runs the
+schematic line with its wire estimates, so the rows that say "extracted" are judged on the
+schematic (pending `line_drawn`).
 
 The lock transient at tt (`doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
 waveform of CI run 628669c's loop400; `make loop` draws it anew) shows the start inversion at
 cycle 120, the tap search from 4 to 5 taps and the fine loop, which settles by cycle 300; the
 logic raises `locked` at cycle 512. The tuning curves at tt, 125 °C
 (`doc/plots/tuning_tt.png`, drawn by `benches/plot_tuning.py` from the line bench's table of a
-`signoff sim signoff/impasta.toml line --corner tt --at temp=125` run on the merged circuits)
-show the delay from `ext_clk` to `int_clk` for 4 to 16 taps over the control span.
+`signoff sim signoff/impasta.toml line --corner tt --at temp=125` run before the clamp moved)
+show the delay from `ext_clk` to `int_clk` for 4 to 16 taps over the control span. The line's
+phase noise by source at tt (`doc/plots/phase_noise_by_source.png`, from the model bench on
+branch rj4) is an estimate from the impulse sensitivity and `.noise`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
 ![tuning at tt, 125 C](doc/plots/tuning_tt.png)
 
-CI run 2a9a1a9 took about 3,380 s (56 minutes) of wall time on 8 cores with nothing else
-running; its benches and faults used about 310 CPU minutes (`doc/notes/sim-budget.md` lists
-each bench), under the 360 a landing may take and above the 240 it aims at.
+![line layout](doc/plots/line_layout.png)
+
+CI run a31f1d7 took 3,630 s (61 minutes) of wall time on 8 cores with nothing else running
+for most of it; its benches and faults used about 330 CPU minutes (`doc/notes/sim-budget.md`
+lists each bench), under the 360 a landing may take and above the 240 it aims at.
 
 ## Sign-off
 
@@ -107,16 +133,17 @@ d_cosim, Verilator, Icarus Verilog, the `signoff` command), from the repository 
                   # writes doc/plots/lock_tt.png (about 39-46 CPU minutes, one thread)
     make test     # measurement-code tests, the logic's lint, self-checking bench and reset test
 
-`make line` runs the delay-line bench at tt and draws the tuning curves, `make signoff` the whole
-sign-off, `make lock-corners` the whole transistor lock at every corner (`sweeps/lock.toml`,
+`make line` runs the delay-line bench at tt and draws the tuning curves, `make layout` draws
+the line in Magic, `make flow` runs the logic through the stock OpenROAD flow, `make signoff`
+the whole sign-off, `make lock-corners` the whole transistor lock at every corner (`sweeps/lock.toml`,
 outside CI), `make long-rows` the rows that CI cannot hold (`sweeps/rows.toml`), `make pending` prints the open items. `.ci/run` is what CI runs: it installs what it uses, builds the logic
-from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and
+and the line's layout from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`.
 
 ## Layout of the repository
 
 `spice/` blocks · `rtl/` logic · `tb/` logic benches · `benches/` decks, command benches,
 measurement code and the behavioural loop reference (`benches/behav/`) · `model/` the
-phase-domain model · `signoff/` configuration and pending list · `sweeps/` runs outside CI · `tests/` pytest and its cases · `doc/` datasheet, review
+phase-domain model · `layout/` the line's Magic script · `flow/` the logic's OpenROAD flow · `signoff/` configuration and pending list · `sweeps/` runs outside CI · `tests/` pytest and its cases · `doc/` datasheet, review
 table (`doc/design_review.rst`), design-failure notes (`doc/notes/`), block pages (`doc/blocks/`),
 plots.
