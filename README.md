@@ -111,7 +111,7 @@ branch rj4) is an estimate from the impulse sensitivity and `.noise`.
 ![line layout](doc/plots/line_layout.png)
 
 CI run a31f1d7 took 3,630 s (61 minutes) of wall time on 8 cores with nothing else running
-for most of it; its benches and faults used about 330 CPU minutes (`doc/notes/sim-budget.md`
+for most of it; its benches and faults used about 320 CPU minutes (`doc/notes/sim-budget.md`
 lists each bench), under the 360 a landing may take and above the 240 it aims at.
 
 ## Sign-off

@@ -83,7 +83,7 @@ The rows marked "before the clamp moved" ran before the control buffer's Ioff we
 | line | td_c 160.6-194.8 ps over the six corner-temperature points; span ends +0.29 to +0.45 V / -0.26 to -0.37 V; tap 16 swing 0.391-0.485 V at 500 MHz | schematic, `line` bench, CI run a31f1d7 |
 | line, drawn | 6,626 µm², 807 fF of wiring (12.7 fF a tap); DRC clean, LVS match; td_c 167.4-197.9 ps, tap 16's least swing 0.368-0.410 V over the six points | extracted, `signoff/line.toml`, CI run a31f1d7 |
 | window | W 260 / 285 / 246 ps, W / td_c 1.424 / 1.424 / 1.431; early against the PD's zero 13.3 / 14.7 / 21.8 ps; lag 135 / 132 / 131 ps, lead 151 / 160 / 135 ps | schematic, `window` bench, CI run a31f1d7 (retuned since: `doc/notes/window-after-clamp.md`) |
-| logic | 628 cells, 90 flops, 117.6 µm square die at 8 ns | stock OpenROAD flow, CI run a31f1d7 (`doc/blocks/logic.md`) |
+| logic | 628 cells, 90 flops, 117.6 µm square die at 8 ns | stock OpenROAD flow, `signoff sim signoff/impasta.toml flow` on branch flow4 (`doc/blocks/logic.md`) |
 
 ## Not met or not built
 

@@ -347,3 +347,34 @@ five at once on the otherwise idle machine. tworun400 and spe were not run.
 | jitter | ff | dj 0.097 ps, settled at 111 cycles, -12.5 ps | 21.2 |
 | compare | tt | step error 11.5 %, m = 1, frequency step 22.4 %; settle_ps 10.6 before the step | 22.9 |
 | compare | ff | stopped unfinished at 08:12, 47 wall minutes in, its transistor run 23 CPU minutes in | over 30 |
+
+## CI run a31f1d7, bench by bench
+
+`.ci/run` on a clean clone of commit a31f1d7 (2026-12-21), 8 cores, three window runs of
+branch window5 beside it for its last 20 minutes: 3,630 s of wall time (spec 2,664 s, faults
+749 s, then `signoff/line.toml`), SIGNOFF FAIL on two window rows (early's zero at ff, lead's
+threshold at ss; doc/notes/window-after-clamp.md), SIGNOFF PASS on the drawn line. CPU minutes
+as each bench printed them.
+
+| bench | runs | CPU minutes a run | CPU minutes |
+|---|---|---|---|
+| loop400 (tt) | 1 | 35.3 | 35 |
+| line | 6 | 11.6 / 9.8 (tt -40 / 125 °C), 10.4 / 8.9 (ss), 15.9 / 10.1 (ff) | 67 |
+| window | 3 | 6.7 / 6.0 / 9.2 | 22 |
+| model, with the noise estimate | 3 | 16.0 / 13.6 / 31.7 (of which noise 4.5 / 3.1 / about 9) | 61 |
+| pullin250fb | 3 | 11.0 / 7.5 / 28.0 | 47 |
+| power (tt) | 1 | 9.6 | 10 |
+| supply (tt) | 1 | 20.7 | 21 |
+| sign | 3 | 3.3 / 2.3 / 6.0 | 12 |
+| vbuf | 3 | 2.2 / 1.4 / 3.5 | 7 |
+| flow | 1 | 6.5 | 7 |
+| bias, logic | 18 + 1 | | about 4 |
+| fault circuit_sign | 3 | 3.0 / 2.6 / 5.7 | 11 |
+| logic's nine faults | 9 | about 1 | about 9 |
+| `signoff/line.toml`: taps at six points, extraction, layout fault | 6 + 1 | 1.2-1.4 | about 9 |
+| **all** | | | **about 320** |
+
+The model bench at ff takes 31.7 CPU minutes with the noise estimate, over the 30 a run may
+take: its noise decks at ff need source stepping at three bias points
+(doc/notes/rj-noise-cost.md).
+
