@@ -4,7 +4,7 @@ Impasta design review
 The plan was reviewed before any circuit existed (findings R1-R11), again by a second reader
 (cases S1-S3), on the first closed loop (L1-L17), and on the plan as revised after that loop
 (P1-P4). Failures that our own runs found on the way, in the layout among them, follow as
-D1-D5. Each finding is a case worked through the plan or the circuits, with the run or
+D1-D6. Each finding is a case worked through the plan or the circuits, with the run or
 planted slip that showed it. Severity: **high** stops a binding row or the lock, **medium**
 costs margin on a row or hides a fault from a test, **low** is a record or cost matter. The
 last column names the test or run that covers the finding now, and its state. "CI run e278a33"
@@ -219,3 +219,8 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - medium
      - the bias and control noise common to every cell adds coherently, about 64 % of it from the replica's vbp at tt; a capacitor on vbp and on the buffer's outputs is the next step
      - ``model`` bench, row ``rj_line`` (stretch; branch rj4, 2026-12-21, ff read from a run that stopped after its noise part); ``doc/notes/rj-line-over-budget.md``
+   * - D6
+     - after the long-end clamp (D2) shortened td_c by 12-14 %, CI run a31f1d7 read early's zero 21.8 ps after the PD's at ff (±20 ps) and lead's threshold 160.3 ps at ss (≤ 160 ps)
+     - medium
+     - e0's dummy gates 5.1 / 9.1 µm and lead's delta element at 2.8 µm: lead's threshold met again; at ff early's own switching point did not move with e0's load in two attempts (not understood yet)
+     - ``window`` bench at tt, ss, ff on branch window5 (2026-12-21): early's zero 13.3 / 4.9 / 21.9 ps, lag 125 / 132 / 131 ps, lead 141 / 149 / 135 ps; early's zero at ff still missed (``doc/notes/window-after-clamp.md``)

@@ -80,6 +80,7 @@ error, not a figure (doc/notes/line-grid-end.md). `benches/plot_tuning.py` draws
 | `sampler_w_ps`, `sampler_z_ps` | W and early's zero at the centre |
 | `vd_drift_max_mv` | the largest move of vd over a taps run |
 | `wide_fmin_mhz`, `wide_fmax_mhz`, `lock_vctrl_min_pct`, `lock_vctrl_max_pct`, `overlap_min_ps`, `fallback_margin_pct` | the line rows |
+| `fallback_fmin_mhz`, `fallback_fmax_mhz` | the fallback mode's locking range: the band around 250 MHz where the loop goes for the same multiple of T and locks inside the span |
 | `cpu_minutes` | ngspice CPU time of the whole run |
 
 The window's full sampler sweep (W / td_c, the lag and lead thresholds, alive) is the
