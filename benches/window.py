@@ -28,9 +28,12 @@ F_NOMINAL = 400e6
 # 30 ps below its targets at tt and within 10 ps of them at ss, so each stretch covers its
 # thresholds' bands by 35 ps.
 PRE_TAPS = 11
-# Around zero, STEP a cycle across each threshold's band (lead's and lag's 120-160 ps, early's
-# the PD's zero +-20 ps) and coarse steps of at most GAP_STEP between them.
+# Around zero, a fine step a cycle across each threshold's band (lead's and lag's 120-160 ps,
+# early's the PD's zero +-20 ps) and coarse steps of at most GAP_STEP between them.
 ZERO_WINDOWS = ((-195e-12, -85e-12), (-70e-12, 45e-12), (85e-12, 195e-12))
+# Early's band steps 5 ps, not 10: its row is +-20 ps, and at 10 ps the midpoint reading hid
+# shifts of up to 10 ps (doc/notes/window-after-clamp.md)
+ZERO_STEPS = (10e-12, 5e-12, 10e-12)
 GAP_STEP = 25e-12
 W_SPAN = (1.0, 1.7)           # x td_c (the pre-run's): W is read from 1.25 to 1.5 td_c
 PD_SPAN = (-100e-12, 50e-12)
@@ -133,15 +136,15 @@ def delays(ext, out, tap, n=1, selected=16):
 
 
 def zero_targets():
-    """The stretch around zero: STEP a cycle across each of ZERO_WINDOWS, and between two
-    windows the fewest equal steps of at most GAP_STEP."""
+    """The stretch around zero: each of ZERO_WINDOWS at its ZERO_STEPS step a cycle, and
+    between two windows the fewest equal steps of at most GAP_STEP."""
     parts = []
-    for i, (low, high) in enumerate(ZERO_WINDOWS):
+    for i, ((low, high), step) in enumerate(zip(ZERO_WINDOWS, ZERO_STEPS)):
         if i:
             gap = low - ZERO_WINDOWS[i - 1][1]
             steps = int(np.ceil(gap / GAP_STEP - 1e-9))
             parts.append(ZERO_WINDOWS[i - 1][1] + gap * np.arange(1, steps) / steps)
-        parts.append(np.arange(low, high + STEP / 2, STEP))
+        parts.append(np.arange(low, high + step / 2, step))
     return np.concatenate(parts)
 
 

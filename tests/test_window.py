@@ -232,11 +232,13 @@ def test_zero_targets_step_across_every_band():
     t_e = window.zero_targets()
     steps = np.diff(t_e)
     assert (steps > 0).all() and steps.max() <= window.GAP_STEP + 1e-16
-    for low, high in window.ZERO_WINDOWS:
+    for (low, high), step in zip(window.ZERO_WINDOWS, window.ZERO_STEPS):
         inside = (t_e >= low - 1e-16) & (t_e <= high + 1e-16)
         assert t_e[inside][0] == pytest.approx(low, abs=1e-16)
-        assert high - STEP < t_e[inside][-1] <= high + 1e-16
-        assert np.diff(t_e[inside]) == pytest.approx(STEP, abs=1e-16)
+        assert high - step < t_e[inside][-1] <= high + 1e-16
+        assert np.diff(t_e[inside]) == pytest.approx(step, abs=1e-16)
+    # early's band, around zero, is read at the finer step
+    assert window.ZERO_STEPS[1] < window.ZERO_STEPS[0] == window.ZERO_STEPS[2]
     # lead's and lag's bands, 120-160 ps, and early's around zero lie inside the windows
     for edge in (-160e-12, -120e-12, -20e-12, 20e-12, 120e-12, 160e-12):
         assert any(low < edge < high for low, high in window.ZERO_WINDOWS)
