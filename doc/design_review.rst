@@ -222,5 +222,5 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
    * - D6
      - after the long-end clamp (D2) shortened td_c by 12-14 %, CI run a31f1d7 read early's zero 21.8 ps after the PD's at ff (±20 ps) and lead's threshold 160.3 ps at ss (≤ 160 ps)
      - medium
-     - e0's dummy gates 5.1 / 9.1 µm and lead's delta element at 2.8 µm: lead's threshold met again; at ff early's own switching point did not move with e0's load in two attempts (not understood yet)
-     - ``window`` bench at tt, ss, ff on branch window5 (2026-12-21): early's zero 13.3 / 4.9 / 21.9 ps, lag 125 / 132 / 131 ps, lead 141 / 149 / 135 ps; early's zero at ff still missed (``doc/notes/window-after-clamp.md``)
+     - e0's dummy gates 5.1 / 9.1 µm and lead's delta element at 2.8 µm; the bench reads early's band at 5 ps a cycle, since at 10 ps its midpoint reading hid moves under 10 ps (at ff early's reading stayed at +5.8 ps through two circuit changes)
+     - ``window`` bench at tt, ss, ff (branch win7, 2026-12-21): early's zero 11.2 / 7.6 / 15.0 ps, lag 133 / 133 / 131 ps, lead 141 / 149 / 135 ps, all met; no CI run yet (``doc/notes/window-after-clamp.md``)

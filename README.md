@@ -46,10 +46,11 @@ met in CI run 2a9a1a9, were missed after the control buffer's long-end clamp mov
 18 µA, which the drawn line needs, see below): early's zero against the PD's reads 21.8 ps at ff
 (±20 ps) and lead's threshold 160.3 ps at ss (120-160 ps). They are not on the pending list,
 since a row once met fails CI when missed. After that run the window's e0 load and lead's delta
-were retuned (commit f2d9c53): in the window bench alone at tt, ss and ff lead's threshold is met
-again (141 / 149 / 135 ps), and early's zero at ff still reads 21.9 ps
-(`doc/notes/window-after-clamp.md`, two attempts); loop400, the line bench and the faults have
-not run on it. `signoff/line.toml` ended **SIGNOFF PASS**.
+were retuned (commit f2d9c53) and the window bench reads early's band at 5 ps a cycle instead of
+10: in the window bench alone at tt, ss and ff every window row is met (early's zero 11.2 / 7.6 /
+15.0 ps from the PD's, lag 133 / 133 / 131 ps, lead 141 / 149 / 135 ps;
+`doc/notes/window-after-clamp.md`, three attempts). loop400, the line bench and the faults have
+not run on it, and no CI has. `signoff/line.toml` ended **SIGNOFF PASS**.
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|

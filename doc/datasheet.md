@@ -89,8 +89,9 @@ The rows marked "before the clamp moved" ran before the control buffer's Ioff we
 
 Everything open is in `signoff/pending`, which CI prints. Met but outside CI for their cost:
 the two-run lock at ss and ff, static phase error under mismatch, deterministic jitter and the
-model's comparison with the transistors (`make long-rows`). Open: early's zero at ff (21.9 ps
-against ±20 ps after the window's retune, window bench only), the extracted line inside the
+model's comparison with the transistors (`make long-rows`). Open: a CI run on the window's
+retune (every window row met in the window bench alone: `doc/notes/window-after-clamp.md`),
+the extracted line inside the
 loop, tap 16's largest swing (0.485 V at ff, -40 °C, over the replica's 10 % budget), the
 line's random jitter (estimate over 3 ps at tt and ff), the model bench's false reversal at
 ff's fast span end, and the duty-cycle bench (not built).

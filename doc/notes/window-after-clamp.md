@@ -26,8 +26,14 @@ expected. At ff early's own switching point stayed at +5.8 ps in all three runs 
 stayed at -16.1 ps, so the e0 load that moves it at the other corners does not reach it there.
 That is not understood yet.
 
-**Where it stands.** Attempt 2 is kept: lead's threshold is met at every corner again, and
-early's zero at ff is still 1.9 ps over. Only the window bench has run on it: loop400, the line
-bench and the faults, which read the window's samplers too, have not. Next: find what holds
-early's switching point at ff (the sweep's step, the sampler's aperture against e0's slope at
-ff), and a finer step across early's band.
+| 3: attempt 2's circuit, early's band read at 5 ps a cycle (commit after f2d9c53) | 11.2, 133.5, 141.1 ps | 7.6, 132.7, 148.9 ps | 15.0, 130.9, 135.0 ps |
+
+**Where it stands.** The bench read early's switching point as the midpoint between two
+samples 10 ps apart, so a move of the zero under 10 ps could leave the reading where it was,
+which is what ff showed. Read at 5 ps a cycle across early's band (attempt 3), every window
+row is met at tt, ss and ff. Lag's threshold at tt moved 9 ps between attempts 2 and 3 with the
+same circuit and the same 10 ps step in its band, since the longer early band shifts where in
+the sweep the line's delay has settled: the thresholds carry that much reading spread. The
+finer band costs the bench 8.9 / 7.9 / 14.3 CPU minutes at tt / ss / ff (6.7 / 6.0 / 9.2 in CI
+run a31f1d7, a quieter machine). Only the window bench has run on this circuit and bench:
+loop400, the line bench and the faults, which read the window's samplers too, have not.
