@@ -378,3 +378,6 @@ The model bench at ff takes 31.7 CPU minutes with the noise estimate, over the 3
 take: its noise decks at ff need source stepping at three bias points
 (doc/notes/rj-noise-cost.md).
 
+After CI run a31f1d7 the window bench reads early's band at 5 ps a cycle: 8.9 / 7.9 / 14.3 CPU
+minutes at tt / ss / ff on a machine loaded with three window runs and CI's last faults
+(branch win7, 2026-12-21), about 9 CPU minutes more a landing than in CI run a31f1d7.
