@@ -150,6 +150,12 @@ LOCK_OPTIONS = ".options method=trap noopiter chgtol=1e-13\n"
 DONE = "echo bench_done\n"
 
 
+def control(body, options=OPTIONS):
+    """The deck's end: `options`, then a .control block of `body` that ends with DONE."""
+    return (options + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + body + DONE + ".endc\n.end\n")
+
+
 def transient(saved, stop, step, data):
     """The deck's end: save `saved`, one transient to `stop` at steps of `step` at most, and
     wrdata of the saved nodes into `data`."""

@@ -60,11 +60,6 @@ def held(c, sel, driven=()):
     return "".join(deck.level(n, c.vdd, v) for n, v in values.items() if n not in driven)
 
 
-def control(body, options=deck.OPTIONS):
-    return (options + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + body + deck.DONE + ".endc\n.end\n")
-
-
 # ---------------------------------------------------------------------------------------------
 # Operating point of the centred core
 
@@ -88,7 +83,7 @@ def operating_point(c):
             + deck.core()
             + held(c, 15, driven=("centre",))
             + deck.level("centre", c.vdd, 1)
-            + control("op\nprint all\n"))
+            + deck.control("op\nprint all\n"))
     out, cpu = deck.run(c, "op", text)
     return nodeset(out), cpu
 
@@ -126,7 +121,7 @@ def taps_deck(c, initial, steps=STEPS, options=NEWTON_OPTIONS):
             + f"vhold_p xcore.vcp_p xcore.vcm {source}\n"
             + f"vhold_n xcore.vcm xcore.vcp_n {source}\n"
             + initial
-            + control(f"tran 2p {stop:.6g} 0 {T / steps:.6g}\n"
+            + deck.control(f"tran 2p {stop:.6g} 0 {T / steps:.6g}\n"
                       "wrdata taps.txt " + " ".join(f"v({n})" for n in saved)
                       + " v(xcore.vcp_p) v(xcore.vcp_n)\n", options))
 
@@ -221,7 +216,7 @@ def pump_deck(c, line, initial, cycles=PUMP_CYCLES, options=deck.OPTIONS):
             + "rtwin ct 0 1T\n"
             + f"itwin 0 ct pwl(0 0 1n 0 1.01n {TWIN_CURRENT:g} 9n {TWIN_CURRENT:g} 9.01n 0)\n"
             + initial
-            + control(runs, options))
+            + deck.control(runs, options))
     return text, taps, periods, fill
 
 

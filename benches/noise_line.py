@@ -80,8 +80,7 @@ def held(c, k, inv, vd):
 
 
 def control(body, options=NEWTON_OPTIONS):
-    return (options + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + body + deck.DONE + ".endc\n.end\n")
+    return deck.control(body, options)
 
 
 # ---------------------------------------------------------------------------------------------
