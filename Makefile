@@ -5,7 +5,8 @@
 #   make line    the delay-line bench at the typical corner, both temperature ends, and
 #                doc/plots/tuning_tt.png
 #   make flow    the logic through the kit's stock OpenROAD flow (build/flow) and its figures
-#   make layout  the delay line's GDS from layout/dll_line.tcl (Magic, batch), for signoff/line.toml
+#   make layout  the delay line's GDS from layout/dll_line.tcl (Magic, batch); every sign-off
+#                configuration simulates it extracted
 #   make layout-plot  doc/plots/line_layout.png from that GDS (KLayout's Python module)
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
 #   make lock-corners  loop400 at every corner, outside CI (sweeps/lock.toml)
@@ -27,12 +28,12 @@ include logic.mk
 
 logic: logic-cosim
 
-loop: logic-cosim
+loop: logic-cosim layout
 	signoff sim $(CONFIG) loop400 --corner tt
 	$(PYTHON) benches/plot_lock.py $(SIMDIR)/loop400.txt -o doc/plots/lock_tt.png \
 		--vcp-p xcore.vcp_p --vcp-n xcore.vcp_n --title "loop400, tt: transistor loop with its logic"
 
-line:
+line: layout
 	signoff sim $(CONFIG) line --corner tt
 	$(PYTHON) benches/plot_tuning.py $(LINEDIR)/tt_temp_125/line_table.json -o doc/plots/tuning_tt.png \
 		--title "line bench, tt, 125 C: ext_clk to int_clk against span position"
@@ -54,14 +55,14 @@ pytest:
 
 test: pytest logic-lint logic-bench logic-reset
 
-signoff: logic-cosim
+signoff: logic-cosim layout
 	signoff run $(CONFIG)
 
-lock-corners: logic-cosim
+lock-corners: logic-cosim layout
 	signoff run sweeps/lock.toml
 
 # each bench at every corner its rows name, one after another; any failed run fails the target
-long-rows: logic-cosim
+long-rows: logic-cosim layout
 	status=0; for bench in jitter compare tworun400 spe; do \
 	  signoff sim sweeps/rows.toml $$bench || status=1; \
 	done; exit $$status

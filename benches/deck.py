@@ -29,6 +29,46 @@ class Corner:
                 f".include {ROOT}/spice/dll_core.spice\n")
 
 
+# The two tail devices of a delay cell: (schematic instance, gate net, tail node).
+LINE_TAILS = {"i1": ("xm6", "vctrlb", "s1"), "i2": ("xm5", "vctrl", "s2")}
+
+
+def subckt_lines(netlist, name):
+    """The element lines of subcircuit `name` in a netlist file, continuations joined."""
+    lines, inside = [], False
+    with open(netlist) as f:
+        for raw in f:
+            line = raw.strip()
+            low = line.lower()
+            if low.startswith(".subckt ") and low.split()[1] == name:
+                inside = True
+            elif inside and low.startswith(".ends"):
+                return lines
+            elif inside and line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif inside and line and not line.startswith("*"):
+                lines.append(line)
+    raise ValueError(f"{netlist}: no complete .subckt {name}")
+
+
+def line_tail(netlist, which, cell=8):
+    """The probe of cell `cell`'s I1 or I2 tail nfet in dll_line as simulated. The schematic
+    names it xc<cell>.xm6 (xm5); the extracted line is flat, so there it is the one
+    sky130_fd_pr__nfet_01v8 whose gate is the tail's control and whose channel joins the cell's
+    tail node to vss. The extraction may name either end the drain: read the current's abs."""
+    device, gate, node = LINE_TAILS[which]
+    lines = subckt_lines(netlist, "dll_line")
+    if any(line.lower().split()[0] == f"xc{cell}" for line in lines):
+        return f"@m.xcore.xline.xc{cell}.{device}.msky130_fd_pr__nfet_01v8[id]"
+    ends = {"vss", f"xc{cell}_{node}"}
+    found = [line.split()[0].lower() for line in lines
+             if len(line.split()) > 5 and line.split()[5].lower() == "sky130_fd_pr__nfet_01v8"
+             and line.split()[2].lower() == gate and {t.lower() for t in line.split()[1:4:2]} == ends]
+    if len(found) != 1:
+        raise ValueError(f"{netlist}: {len(found)} nfets on {gate} between xc{cell}_{node} and vss, not one")
+    return f"@m.xcore.xline.{found[0]}.msky130_fd_pr__nfet_01v8[id]"
+
+
 # The logic's vectors (rtl/dll_logic_cosim.sv), most significant bit first, as d_cosim lists
 # them: din = {reg_we, reg_wdata[7:0], reg_addr[1:0], alive, lead, lag, late, early, rst_n,
 # clk_div}, dout = {reg_rdata[7:0], cal_fail, locked, clr, pd_en, centre, sel[3:0], inv}.

@@ -17,7 +17,6 @@ from measure import MeasureError, figure, note  # noqa: E402
 F_TAPS = 500e6
 SPAN_RAMP = span.RAMP
 SPAN_HOLD = span.HOLD
-I1_TAIL = "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
 POINTS = 11
 SWING = 0.4                   # V, single-ended CML swing
 STEPS = 50                    # longest step T/50: delays within 2 ps of T/100's
@@ -79,9 +78,10 @@ def span_deck(c):
     (benches/span.py); I1 is read in the middle cell's I1 tail."""
     levels = dict(LOGIC_LEVELS, inv=0, centre=0)
     elements = span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm")
-    control = (f"save v(span_vd) v(xcore.vcm) {I1_TAIL}\n"
+    tail = deck.line_tail(c.netlist, "i1")
+    control = (f"save v(span_vd) v(xcore.vcm) {tail}\n"
                + span.ramp_command()
-               + f"let i1 = {I1_TAIL}\n"
+               + f"let i1 = abs({tail})\n"
                "wrdata span.txt v(span_vd) v(xcore.vcm) i1\n")
     return core_deck(c, "span", levels, "vext ext_src 0 0\n", control, elements)
 

@@ -225,8 +225,43 @@ def read_raw(path):
     return {name: table[:, i] for i, name in enumerate(names)}
 
 
-def group_of(device):
-    """The source group of a noisy element's path (xcore.xline.xc3.xm1 and so on)."""
+def line_parts(netlist):
+    """{device path: (cell, schematic part)} for a flat, extracted dll_line, read from each
+    device's terminals: a cell's tail nodes xc<k>_s1, xc<k>_s2 mark its pairs and tails, its
+    outputs t<k>_p, t<k>_n its loads. The schematic's line, whose paths name their cells, gives {}."""
+    lines = deck.subckt_lines(netlist, "dll_line")
+    if any(re.fullmatch(r"xc\d+", line.split()[0].lower()) for line in lines):
+        return {}
+    parts = {}
+    for line in lines:
+        terms = line.lower().split()
+        if len(terms) < 6 or not terms[0].startswith("x"):
+            continue
+        name, drain, gate, source, model = terms[0], terms[1], terms[2], terms[3], terms[5]
+        tails = [n for n in (drain, source) if re.fullmatch(r"xc\d+_s[12]", n)]
+        outputs = [n for n in (drain, source) if re.fullmatch(r"t\d+_[pn]", n)]
+        if tails:
+            k, node = int(tails[0][2:].split("_")[0]), tails[0][-2:]
+            if model == "sky130_fd_pr__nfet_01v8_lvt":
+                part = "xm1" if node == "s2" else "xm3"
+            elif model == "sky130_fd_pr__nfet_01v8":
+                part = "xm5" if node == "s2" else "xm6"
+            else:
+                continue
+        elif outputs and model == "sky130_fd_pr__pfet_01v8_lvt":
+            k, part = int(outputs[0][1:].split("_")[0]), ("xm7" if gate == "vbp" else "xm8")
+        else:
+            continue
+        parts[f"xcore.xline.{name}"] = (k, part)
+    return parts
+
+
+def group_of(device, parts=None):
+    """The source group of a noisy element's path (xcore.xline.xc3.xm1 and so on; an extracted
+    line's devices are first named by their cell and part from `parts`)."""
+    if parts and device in parts:
+        k, part = parts[device]
+        device = f"xcore.xline.xc{k}.{part}"
     cell = f"xcore.xline.xc{CELL}."
     if device.startswith(cell):
         part = device[len(cell):].split(".")[0]
@@ -238,7 +273,7 @@ def group_of(device):
     return "bias and control"
 
 
-def split_sources(vectors):
+def split_sources(vectors, parts=None):
     """Per group, the thermal and flicker densities at each of FREQUENCIES of the noise current
     across the cell's outputs (A^2/Hz), and each group's flicker exponent between the first two."""
     f = vectors["frequency"]
@@ -257,7 +292,7 @@ def split_sources(vectors):
             kind = "id" if kind == "thermal" else kind
         else:
             continue
-        group = group_of(path)
+        group = group_of(path, parts)
         current = density ** 2 / gain
         if kind == "1overf":
             flicker[group] = flicker.get(group, 0.0) + current
@@ -273,8 +308,9 @@ def device_noise(c, point, initial):
     _, cpu = deck.run(c, "noise", noise_deck(c, point, initial))
     table, exponents = {}, {}
     zero = np.zeros(FREQUENCIES.size)
+    parts = line_parts(c.netlist)
     for i, vin in enumerate(VIN):
-        white, flicker, seen = split_sources(read_raw(os.path.join(c.dir, f"noise_{i}.raw")))
+        white, flicker, seen = split_sources(read_raw(os.path.join(c.dir, f"noise_{i}.raw")), parts)
         if i == 0:
             exponents = seen
         for group in set(white) | set(flicker):

@@ -13,8 +13,6 @@ import span                                  # noqa: E402
 from measure import figure, note             # noqa: E402
 
 CM_STEP = 0.02
-I1 = "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
-I2 = "@m.xcore.xline.xc8.xm5.msky130_fd_pr__nfet_01v8[id]"
 OFFSETS = {"mid": 0.0, "up": CM_STEP, "down": -CM_STEP}
 
 # The dead state that gmin stepping found on the whole core at tt, 125 C, at the span's short
@@ -40,20 +38,22 @@ def quiet_core(c):
 
 
 def vbuf_deck(c):
+    i1, i2 = deck.line_tail(c.netlist, "i1"), deck.line_tail(c.netlist, "i2")
     runs = "".join(f"alter {span.CM_SOURCE} dc = {dcm}\n"
                    + span.ramp_command()
-                   + f"wrdata vbuf_{name}.txt v(span_vd) {I1} {I2}\n" for name, dcm in OFFSETS.items())
+                   + f"wrdata vbuf_{name}.txt v(span_vd) {i1} {i2}\n" for name, dcm in OFFSETS.items())
     return ("vbuf: control buffer on the line's tails, pump held, vd ramped\n"
             + quiet_core(c)
             + span.sweep_elements("xcore.vcp_p", "xcore.vcp_n", "xcore.vcm")
             + deck.OPTIONS
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"save v(span_vd) {I1} {I2}\n" + runs + deck.DONE + ".endc\n.end\n")
+            + f"save v(span_vd) {i1} {i2}\n" + runs + deck.DONE + ".endc\n.end\n")
 
 
 def dead_deck(c):
     """The core with vd held at 0, every buffer node of DEAD_STATE pinned there for the
     operating point and let go at t = 0."""
+    i1 = deck.line_tail(c.netlist, "i1")
     pinned = " ".join(f"v({n})={c.vdd if v == 'vdd' else v:.6g}" for n, v in DEAD_STATE.items())
     return ("vbuf: control buffer started in its dead state, vd held at 0\n"
             + quiet_core(c)
@@ -61,9 +61,9 @@ def dead_deck(c):
             + f".ic {pinned}\n"
             + deck.OPTIONS
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + f"save v(xcore.xbuf.sa) v(xcore.vctrlb) {I1}\n"
+            + f"save v(xcore.xbuf.sa) v(xcore.vctrlb) {i1}\n"
             + f"tran 0.2n {DEAD_RUN:.6g} 0 1n\n"
-            + f"let i1 = {I1}\n"
+            + f"let i1 = abs({i1})\n"
             + "wrdata vbuf_dead.txt v(xcore.xbuf.sa) v(xcore.vctrlb) i1\n"
             + deck.DONE + ".endc\n.end\n")
 
@@ -92,8 +92,9 @@ def read(c, name):
     names = [n for n in list(w)[1:] if n.lower() not in ("span_vd", "v(span_vd)")]
     if len(names) != 2:
         raise measure.MeasureError(f"vbuf_{name}.txt: columns {list(w)}, not vd, I1, I2")
-    vd, i1 = span.read_ramp(w.time, w["span_vd"], w[names[0]])
-    _, i2 = span.read_ramp(w.time, w["span_vd"], w[names[1]])
+    # the extracted line may name either end of a tail the drain, so its current's sign varies
+    vd, i1 = span.read_ramp(w.time, w["span_vd"], np.abs(w[names[0]]))
+    _, i2 = span.read_ramp(w.time, w["span_vd"], np.abs(w[names[1]]))
     return vd, i1, i2
 
 

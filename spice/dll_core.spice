@@ -34,41 +34,4 @@ cw_vctrl vctrl vss 15f
 cw_vctrlb vctrlb vss 15f
 cw_up up vss 5f
 cw_dn dn vss 5f
-* the line's wiring, which its schematic no longer carries: 10 fF a tap (about 100 um of metal 2)
-* and 40 fF on each control line along the 17 cells. They stand for the undrawn wiring until the
-* extracted line goes into the loop.
-cw_t1_p t1_p vss 10f
-cw_t1_n t1_n vss 10f
-cw_t2_p t2_p vss 10f
-cw_t2_n t2_n vss 10f
-cw_t3_p t3_p vss 10f
-cw_t3_n t3_n vss 10f
-cw_t4_p t4_p vss 10f
-cw_t4_n t4_n vss 10f
-cw_t5_p t5_p vss 10f
-cw_t5_n t5_n vss 10f
-cw_t6_p t6_p vss 10f
-cw_t6_n t6_n vss 10f
-cw_t7_p t7_p vss 10f
-cw_t7_n t7_n vss 10f
-cw_t8_p t8_p vss 10f
-cw_t8_n t8_n vss 10f
-cw_t9_p t9_p vss 10f
-cw_t9_n t9_n vss 10f
-cw_t10_p t10_p vss 10f
-cw_t10_n t10_n vss 10f
-cw_t11_p t11_p vss 10f
-cw_t11_n t11_n vss 10f
-cw_t12_p t12_p vss 10f
-cw_t12_n t12_n vss 10f
-cw_t13_p t13_p vss 10f
-cw_t13_n t13_n vss 10f
-cw_t14_p t14_p vss 10f
-cw_t14_n t14_n vss 10f
-cw_t15_p t15_p vss 10f
-cw_t15_n t15_n vss 10f
-cw_t16_p t16_p vss 10f
-cw_t16_n t16_n vss 10f
-cw_line_vctrl vctrl vss 40f
-cw_line_vctrlb vctrlb vss 40f
 .ends dll_core

@@ -1,11 +1,14 @@
 """Tests of deck.run's treatment of ngspice's errors, with a stand-in ngspice."""
 
 import os
+from pathlib import Path
 
 import pytest
 
 import deck
 from conftest import stand_in_ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 STAND_IN = """#!/bin/sh
 # stand-in for ngspice: an overflow in dynamic gmin stepping unless the deck asks for true gmin
@@ -37,3 +40,27 @@ def test_overflow_without_the_options_line_fails(stand_in):
 def test_other_errors_fail(stand_in):
     with pytest.raises(SystemExit, match="probe.sp"):
         deck.run(stand_in, "probe", "title BROKEN\n" + deck.OPTIONS + ".end\n")
+
+
+EXTRACTED = ROOT / "tests" / "cases" / "line_extracted_part.spice"
+
+
+def test_line_tail_in_the_schematic_names_the_cells_device():
+    assert deck.line_tail(ROOT / "spice" / "dll_line.spice", "i1") == \
+        "@m.xcore.xline.xc8.xm6.msky130_fd_pr__nfet_01v8[id]"
+
+
+def test_line_tail_in_the_extracted_line_finds_the_device_by_its_nets():
+    # drawn drain-first and source-first
+    assert deck.line_tail(EXTRACTED, "i1") == "@m.xcore.xline.x11.msky130_fd_pr__nfet_01v8[id]"
+    assert deck.line_tail(EXTRACTED, "i2") == "@m.xcore.xline.x12.msky130_fd_pr__nfet_01v8[id]"
+    assert deck.line_tail(EXTRACTED, "i1", cell=3) == "@m.xcore.xline.x6.msky130_fd_pr__nfet_01v8[id]"
+
+
+def test_line_tail_refuses_a_missing_device_or_subcircuit(tmp_path):
+    with pytest.raises(ValueError, match="not one"):
+        deck.line_tail(EXTRACTED, "i1", cell=5)
+    cut = tmp_path / "cut.spice"
+    cut.write_text(".subckt dll_line a b\nX1 a b vss vss sky130_fd_pr__nfet_01v8\n")
+    with pytest.raises(ValueError, match="no complete"):
+        deck.line_tail(cut, "i1")

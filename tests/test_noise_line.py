@@ -62,3 +62,25 @@ def test_kicks_fall_between_the_tap_edges_they_belong_to():
     cycle = np.floor((kicks - 10e-9 - lag) / T) + 1
     assert np.unique(cycle).size == kicks.size
     assert cycles > cycle.max()
+
+
+EXTRACTED = ROOT / "tests" / "cases" / "line_extracted_part.spice"
+
+
+def test_line_parts_names_each_extracted_device_by_cell_and_part():
+    parts = noise_line.line_parts(EXTRACTED)
+    assert parts["xcore.xline.x1"] == (3, "xm1") and parts["xcore.xline.x2"] == (3, "xm1")
+    assert parts["xcore.xline.x3"] == (3, "xm5") and parts["xcore.xline.x6"] == (3, "xm6")
+    assert parts["xcore.xline.x4"] == (3, "xm3") and parts["xcore.xline.x5"] == (3, "xm3")
+    assert parts["xcore.xline.x7"] == (3, "xm7") and parts["xcore.xline.x10"] == (3, "xm8")
+    # a diode drawn with its source first is still the cell's diode load
+    assert parts["xcore.xline.x8"] == (3, "xm8")
+    # replica, dummy and wiring belong to no cell
+    assert not {"xcore.xline.x0", "xcore.xline.x13", "xcore.xline.x14"} & set(parts)
+    assert noise_line.group_of("xcore.xline.x6", parts) == "tails"
+    assert noise_line.group_of("xcore.xline.x12", parts) == "bias and control"
+    assert noise_line.group_of("xcore.xline.x14", parts) == "bias and control"
+
+
+def test_line_parts_of_the_schematic_is_empty():
+    assert noise_line.line_parts(ROOT / "spice" / "dll_line.spice") == {}
