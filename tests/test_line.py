@@ -1,10 +1,14 @@
 """Tests of the line bench's readers (benches/line.py) on synthetic waveforms."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import line
 from measure import MeasureError, Waveforms
+
+ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 1.8
 T = 2e-9
@@ -257,6 +261,7 @@ def test_control_points_run_from_the_short_end():
 class Corner:
     vdd = 1.8
     name = "tt"
+    netlist = str(ROOT / "spice" / "dll_line.spice")
 
     def includes(self):
         return ".include header\n"
