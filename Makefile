@@ -4,6 +4,8 @@
 #   make test    measurement-code tests, the logic's lint, self-checking bench and reset test
 #   make line    the delay-line bench at the typical corner, both temperature ends, and
 #                doc/plots/tuning_tt.png
+#   make line-compare  the same at 125 C on the extracted line and its bare schematic, and
+#                doc/plots/tuning_extracted_tt.png
 #   make flow    the logic through the kit's stock OpenROAD flow (build/flow) and its figures
 #   make layout  the delay line's GDS from layout/dll_line.tcl (Magic, batch); every sign-off
 #                configuration simulates it extracted
@@ -20,7 +22,7 @@ CONFIG  := signoff/impasta.toml
 SIMDIR  := build/signoff/impasta.sim.loop400/spec/loop400/tt
 LINEDIR := build/signoff/impasta.sim.line/spec/line
 
-.PHONY: all logic loop line flow layout layout-plot test pytest signoff lock-corners long-rows pending clean
+.PHONY: all logic loop line line-compare flow layout layout-plot test pytest signoff lock-corners long-rows pending clean
 
 all: logic
 
@@ -37,6 +39,16 @@ line: layout
 	signoff sim $(CONFIG) line --corner tt
 	$(PYTHON) benches/plot_tuning.py $(LINEDIR)/tt_temp_125/line_table.json -o doc/plots/tuning_tt.png \
 		--title "line bench, tt, 125 C: ext_clk to int_clk against span position"
+
+# the line bench at tt, 125 C on the extracted line and on its bare schematic, and their tuning
+# curves
+line-compare: layout
+	signoff sim $(CONFIG) line --corner tt --at temp=125 --out build/line-extracted
+	signoff sim $(CONFIG) line --corner tt --at temp=125 --schematic --out build/line-schematic
+	$(PYTHON) benches/plot_tuning.py build/line-extracted/spec/line/tt_temp_125/line_table.json \
+		--against build/line-schematic/spec/line/tt_temp_125/line_table.json \
+		--labels "extracted line" "schematic line, no wiring" -o doc/plots/tuning_extracted_tt.png \
+		--title "line bench, tt, 125 C: extracted line against its bare schematic"
 
 flow:
 	tclsh flow/flow.tcl

@@ -47,6 +47,13 @@ OFFSET_OPTIONS = deck.OPTIONS + ".options reltol=2e-3 abstol=1e-11 vntol=1e-5\n"
 # core at tt, in 0.6 of the transient's CPU time. Not for .noise, which KLU breaks.
 KLU_OPTIONS = OFFSET_OPTIONS + ".options klu\n"
 
+# KLU at the default tolerances, for runs read over hundreds of cycles: in the fallback pull-in
+# at ff, reltol = 2e-3 left 7.8 ps rms of numerical edge scatter a cycle, so 32-cycle means
+# could not agree to 1 ps, and now and then a kick of 500-650 ps that the detector alone,
+# replayed with the same inputs, did not make; the default gave 2.7 ps, no kick, and fewer
+# Newton iterations a timepoint (doc/notes/pullin-ff-solver-noise.md)
+KLU_DEFAULT_OPTIONS = deck.OPTIONS + ".options klu\n"
+
 # The detector's inputs after its first inverter pair
 DETECTOR_INPUTS = ["xcore.xpd.refi", "xcore.xpd.fbi"]
 

@@ -20,10 +20,10 @@ ERROR_LIMIT = 80e-12
 
 def main():
     c = deck.Corner()
-    found = inlock.pre_run(c, T, tag="pullin_pre", rule="fallback", options=inlock.OFFSET_OPTIONS)
+    found = inlock.pre_run(c, T, tag="pullin_pre", rule="fallback", options=inlock.KLU_DEFAULT_OPTIONS)
     # the pre-run's latency and gain belong to the lock point; the run itself starts centred
     run = inlock.Locked(c, "pullin", T, found._replace(vd=0.0), steps=STEPS, max_cycles=MAX_CYCLES,
-                         options=inlock.OFFSET_OPTIONS)
+                         options=inlock.KLU_DEFAULT_OPTIONS)
     settled = run.run_until_settled()
     w = run.waveforms()
     half, hyst = c.vdd / 2, 0.2 * c.vdd

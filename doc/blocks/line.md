@@ -2,11 +2,10 @@
 
 The line is 16 differential delay cells in series, a 17th cell as the dummy load of tap 16,
 and a replica bias that holds the cells' swing. Every device carries its junction areas and
-perimeters. The line is drawn (see Layout below); until the extracted line goes into the loop,
-`spice/dll_core.spice` carries the estimated wire capacitors on the line's ports (10 fF a tap,
-40 fF on vctrl and vctrlb). The control buffer that feeds it
-(`dll_vctrl_buf`, doc/blocks/vctrl_buf.md) has its own page; its span is measured again here
-because the line's rows are read over it.
+perimeters. The line is drawn (see Layout below), and every bench simulates it as Magic
+extracts it from that layout. The control buffer that feeds it (`dll_vctrl_buf`,
+doc/blocks/vctrl_buf.md) has its own page; its span is measured again here because the line's
+rows are read over it.
 
 ## Circuit
 
@@ -254,6 +253,38 @@ added on each tap (an earlier form of the bench, tt only) it read td_c 198.4 ps 
 tt, -40 C, and 219.1 ps and 0.378 V at tt, 125 C. The extracted line's td_c is within
 1 % of that estimate, but its long end swings less (doc/notes/layout-extracted-long-end.md).
 
+## The extracted line in the loop
+
+`dll_line` has its layout key in `signoff/impasta.toml` and in the sweeps, so every bench
+simulates the line extracted (C only) from `build/layout/dll_line.gds`, and the line's wire
+estimates have left `spice/dll_core.spice`. Benches that read a tail current find the device
+by its nets in the flat extraction (`benches/deck.py`, `line_tail`), and the noise estimate
+names each extracted device by its cell and part the same way.
+
+The extracted line is 1.31-1.35 times slower than its bare schematic at every corner and
+temperature end (taps bench, `signoff sim signoff/line.toml taps --corner C` with and without
+`--schematic`, branch ext5, 2026-12-21, about 1 CPU minute a pair):
+
+| pair | td_c, bare schematic (ps) | td_c, extracted (ps) | extracted / schematic |
+|---|---:|---:|---:|
+| tt, -40 C | 127.0 | 170.9 | 1.35 |
+| tt, 125 C | 147.2 | 193.6 | 1.31 |
+| ss, -40 C | 124.9 | 167.4 | 1.34 |
+| ss, 125 C | 150.3 | 197.9 | 1.32 |
+| ff, -40 C | 126.5 | 170.5 | 1.35 |
+| ff, 125 C | 143.2 | 187.8 | 1.31 |
+
+The loop was designed on the schematic with 10 fF on each tap and 40 fF on each control line,
+and that estimate was close. In the core the line bench at tt reads td_c 165.7 ps at -40 C and
+192.3 ps at 125 C extracted (`signoff sim signoff/impasta.toml line --corner tt`, branch ext5),
+against 164.7 and 190.2 ps with the estimates (CI run a31f1d7), within 1.1 %. The pump
+current, the loop capacitors, the window's W and delta and the search were therefore kept.
+`doc/plots/tuning_extracted_tt.png` draws the tuning curves at tt, 125 C, extracted against
+the bare schematic (the same bench with `--schematic`; plotted by `benches/plot_tuning.py
+--against`). The bare schematic's run at tt, -40 C stopped on its table check: tap 1's delay
+falls by 0.5 ps between 20 and 30 % of the span with the inversion set, which the extracted
+line does not do.
+
 ## Open
 
 - The window and the line must be read together on the merged circuits at every corner and
@@ -277,5 +308,3 @@ tt, -40 C, and 219.1 ps and 0.378 V at tt, 125 C. The extracted line's td_c is w
   the six pairs and loses its pulse at the long end at tt, -40 C and ff, -40 C
   (doc/notes/layout-extracted-long-end.md). Four layouts were tried; a clamp of I1 near
   0.45 Ibias in the control buffer would keep 0.36 V at every pair.
-- The extracted line is not yet in the loop: `signoff/impasta.toml` has no layout key, and the
-  loop benches simulate the schematic with the estimates in `spice/dll_core.spice`.
