@@ -4,7 +4,7 @@ Impasta design review
 The plan was reviewed before any circuit existed (findings R1-R11), again by a second reader
 (cases S1-S3), on the first closed loop (L1-L17), and on the plan as revised after that loop
 (P1-P4). Failures that our own runs found on the way, in the layout among them, follow as
-D1-D6. Each finding is a case worked through the plan or the circuits, with the run or
+D1-D8. Each finding is a case worked through the plan or the circuits, with the run or
 planted slip that showed it. Severity: **high** stops a binding row or the lock, **medium**
 costs margin on a row or hides a fault from a test, **low** is a record or cost matter. The
 last column names the test or run that covers the finding now, and its state. "CI run e278a33"
@@ -224,3 +224,13 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - medium
      - e0's dummy gates 5.1 / 9.1 µm and lead's delta element at 2.8 µm; the bench reads early's band at 5 ps a cycle, since at 10 ps its midpoint reading hid moves under 10 ps (at ff early's reading stayed at +5.8 ps through two circuit changes)
      - ``window`` bench at tt, ss, ff (branch win7, 2026-12-21): early's zero 11.2 / 7.6 / 15.0 ps, lag 133 / 133 / 131 ps, lead 141 / 149 / 135 ps, all met; no CI run yet (``doc/notes/window-after-clamp.md``)
+   * - D7
+     - the loop was designed on the schematic line with estimated wiring (10 fF a tap, 40 fF on each control line); the extracted line could have moved the gain, the search and the window by the 0.45-0.8 speed ratio a bare schematic gives
+     - high
+     - ``dll_line`` gets its layout key in every configuration and the estimates leave the core; the extracted line is 1.31-1.35 times slower than its bare schematic but within 1.1 % of the estimate at tt, so Icp, the loop capacitors, W, delta and the search stay; benches find the line's tail devices and noise groups by their nets in the flat extraction
+     - taps bench with and without ``--schematic`` at every corner and both temperature ends, line bench at tt (branch ext5, 2026-12-21); every row of the loop in CI on the extracted line; the long rows in ``make long-rows`` (``doc/blocks/line.md``, "The extracted line in the loop")
+   * - D8
+     - CI on commit 9562f83: ``pullin250fb`` at ff did not finish in its 40 minutes, so ``fallback_lock`` had no value; at reltol = 2e-3 the edge error scattered by 7.8 ps a cycle and took kicks of up to +702 ps, and the 1 ps settling test of 32-cycle means could pass only by chance
+     - high
+     - the bench runs at the default tolerances with KLU: 2.7 ps of scatter, no kick, settled at 111 cycles in 17.3 CPU minutes at ff; the detector alone, replayed with the run's own inputs over the first kick, gave ordinary pulses
+     - ``pullin250fb`` at tt, ss, ff (branch ext5, 2026-12-21) and in CI; ``doc/notes/pullin-ff-solver-noise.md``
