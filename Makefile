@@ -12,6 +12,8 @@
 #   make lock-corners  loop400 at every corner, outside CI (sweeps/lock.toml)
 #   make long-rows     spe, jitter, compare and tworun400 at their corners, outside CI
 #                      (sweeps/rows.toml)
+#   make crossings     every block's shortest bench, the line bench and tworun400 at the four
+#                      crossings of the specification's ranges, outside CI (sweeps/crossings.toml)
 # Sign-off runs need the project's `signoff` command on PATH (README).
 
 SHELL   := /bin/bash
@@ -20,7 +22,7 @@ CONFIG  := signoff/impasta.toml
 SIMDIR  := build/signoff/impasta.sim.loop400/spec/loop400/tt
 LINEDIR := build/signoff/impasta.sim.line/spec/line
 
-.PHONY: all logic loop line flow layout layout-plot test pytest signoff lock-corners long-rows pending clean
+.PHONY: all logic loop line flow layout layout-plot test pytest signoff lock-corners long-rows crossings pending clean
 
 all: logic
 
@@ -66,6 +68,10 @@ long-rows: logic-cosim layout
 	status=0; for bench in jitter compare tworun400 spe; do \
 	  signoff sim sweeps/rows.toml $$bench || status=1; \
 	done; exit $$status
+
+# about 300 CPU minutes, most of it tworun400's four runs: three benches at a time
+crossings: logic-cosim layout
+	signoff run sweeps/crossings.toml -j 3
 
 pending:
 	@cat signoff/pending
