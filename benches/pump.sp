@@ -13,14 +13,18 @@ vvcm vcm 0 {4/9*vdd}
 * pulse trains at 400 MHz
 * 500 ps pulses with 40 ps edges start 0.5 ns into each 2.5 ns cycle. Cycle k starts at
 * 100 ns + k x 2.5 ns: DN for k = 0..27, UP for 28..83, DN for 84..111, which carries vd from 0
-* to about -0.5 V, then to about +0.5 V and back.
+* to about -0.5 V, then to about +0.5 V and back. Then UP for 112..131, UP and DN alternating
+* for 132..171 (as near lock), DN for 172..211 and alternating again for 212..251.
 .param tc=2.5n tr=40p t0=100.5n
 vclk clk 0 pulse(0 1 {t0} {tr} {tr} {500p-tr} {tc})
-vend1 end1 0 pwl(0 0 100n 0 100.1n 1 170n 1 170.1n 0)
-venu enu 0 pwl(0 0 170n 0 170.1n 1 310n 1 310.1n 0)
-vend2 end2 0 pwl(0 0 310n 0 310.1n 1 380n 1 380.1n 0)
-bup up 0 v = {vdd} * v(clk) * v(enu)
-bdn dn 0 v = {vdd} * v(clk) * (v(end1) + v(end2))
+vodd odd 0 pulse(0 1 {t0+tc} {tr} {tr} {500p-tr} {2*tc})
+veven even 0 pulse(0 1 {t0} {tr} {tr} {500p-tr} {2*tc})
+vdnon dn_on 0 pwl(0 0 100n 0 100.1n 1 170n 1 170.1n 0 310n 0 310.1n 1 380n 1 380.1n 0
++ 530n 0 530.1n 1 630n 1 630.1n 0)
+vupon up_on 0 pwl(0 0 170n 0 170.1n 1 310n 1 310.1n 0 380n 0 380.1n 1 430n 1 430.1n 0)
+valton alt_on 0 pwl(0 0 430n 0 430.1n 1 530n 1 530.1n 0 630n 0 630.1n 1 730n 1 730.1n 0)
+bup up 0 v = {vdd} * (v(clk) * v(up_on) + v(even) * v(alt_on))
+bdn dn 0 v = {vdd} * (v(clk) * v(dn_on) + v(odd) * v(alt_on))
 bupb upb 0 v = {vdd} - v(up)
 bdnb dnb 0 v = {vdd} - v(dn)
 vctr centre 0 pwl(0 {vdd} 99.9n {vdd} 100n 0)
@@ -33,7 +37,7 @@ ict 0 ct pwl(0 0 10n 0 10.01n 40u 20n 40u 20.01n 0)
 
 .control
 set num_threads=1
-tran 5p 385n 0 20p
+tran 5p 735n 0 20p
 meas tran vct1 find v(ct) at=11n
 meas tran vct2 find v(ct) at=19n
 let cap = 40u*8n/(vct2 - vct1)
@@ -42,7 +46,7 @@ echo "loop_cap_pf = $&loop_cap_pf"
 
 * vd between pulses
 let vd = v(vp) - v(vn)
-let nk = 113
+let nk = 253
 let vdk = vector(nk)
 let k = 0
 while k < nk
@@ -51,12 +55,12 @@ while k < nk
   let vdk[k] = vdtmp
   let k = k + 1
 end
-let dv = vdk[1,112] - vdk[0,111]
-let vmid = (vdk[1,112] + vdk[0,111])/2
+let dv = vdk[1,252] - vdk[0,251]
+let vmid = (vdk[1,252] + vdk[0,251])/2
 let icpk = abs(dv)*cap/(2*500p)
-let kk = vector(112)
+let kk = vector(252)
 let isup = (kk ge 28) * (kk lt 84)
-let isdn = (kk lt 28) + (kk ge 84)
+let isdn = (kk lt 28) + (kk ge 84) * (kk lt 112)
 
 * the sign of every pulse
 let up_step_min_mv = vecmin(dv[28,83])*1e3
@@ -94,6 +98,25 @@ let mms[1] = abs(mmh)
 let mms[2] = abs(mml)
 let mismatch_max_pct = vecmax(mms)
 echo "mismatch_max_pct = $&mismatch_max_pct"
+
+* alternating pulses near either end of the span
+* the first ten cycles of each alternating stretch are left out
+let iseven = (kk/2 - floor(kk/2)) lt 0.25
+let isodd = 1 - iseven
+let wa = (kk ge 142) * (kk lt 172)
+let wb = (kk ge 222) * (kk lt 252)
+let iupa = mean(icpk*wa*iseven)/mean(wa*iseven)
+let idna = mean(icpk*wa*isodd)/mean(wa*isodd)
+let iupb = mean(icpk*wb*iseven)/mean(wb*iseven)
+let idnb = mean(icpk*wb*isodd)/mean(wb*isodd)
+let alt_mismatch_high_pct = (iupa - idna)/((iupa + idna)/2)*100
+let alt_mismatch_low_pct = (iupb - idnb)/((iupb + idnb)/2)*100
+let alt_vd_high_v = vdk[157]
+let alt_vd_low_v = vdk[237]
+echo "alt_mismatch_high_pct = $&alt_mismatch_high_pct"
+echo "alt_mismatch_low_pct = $&alt_mismatch_low_pct"
+echo "alt_vd_high_v = $&alt_vd_high_v"
+echo "alt_vd_low_v = $&alt_vd_low_v"
 
 * least pulse current over the span, % of the centre band's, each direction
 let big = 1
