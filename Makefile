@@ -69,7 +69,7 @@ long-rows: logic-cosim layout
 	  signoff sim sweeps/rows.toml $$bench || status=1; \
 	done; exit $$status
 
-# about 300 CPU minutes, most of it tworun400's four runs: three benches at a time
+# about 260 CPU minutes, half of it tworun400's four runs: three benches at a time
 crossings: logic-cosim layout
 	signoff run sweeps/crossings.toml -j 3
 
