@@ -58,7 +58,7 @@ Missed rows are in bold. "Not run" means the bench stopped before it printed the
 | line | 12.2 | stopped after 1.4 | stopped after 1.2 | 18.5 | `--out build/cross/line_X` |
 | window | stopped after 10.2 | 10.9 | 10.7 | 13.7 | `--out build/cross/window_X` |
 | vbuf | 5.0 | 3.2 | 2.9 | 3.7 | `vbuf --corner` all four, `--out build/cross/vbuf_all` |
-| bias, div8 | 6.3 for the eight runs (bias a few seconds each) | | | | `bias div8 pump --corner` all four, `--out build/cross/short1` |
+| bias, div8 | 6.3 for these eight runs and four of an earlier pump deck (bias a few seconds each) | | | | `bias div8 pump --corner` all four, `--out build/cross/short1` |
 | pump | 1.8 for the four runs | | | | `--out build/cross/pump2` (the deck as committed) |
 | pd | 14.0 for ss_cold, ff_hot, ss_rc_low | | | 4.8 | `--out build/cross/short2`; ff_rc_high again alone in `build/cross/pd_ffrch`, after a time limit of ours stopped the first |
 
