@@ -381,3 +381,28 @@ take: its noise decks at ff need source stepping at three bias points
 After CI run a31f1d7 the window bench reads early's band at 5 ps a cycle: 8.9 / 7.9 / 14.3 CPU
 minutes at tt / ss / ff on a machine loaded with three window runs and CI's last faults
 (branch win7, 2026-12-21), about 9 CPU minutes more a landing than in CI run a31f1d7.
+
+## Long rows on the extracted line
+
+Each bench and corner of `make long-rows` was run once on commit b871a6a (branch rows5, from
+ext5), where every configuration simulates the drawn line extracted from
+`build/layout/dll_line.gds`: `signoff sim sweeps/rows.toml BENCH --corner X --out
+build/rows/BENCH_X`, spe with `--samples 8 -j 1`, four runs at once beside another helper's
+three, 2026-12-21 from 16:03. The figures are extracted for the line and schematic for the
+other nine blocks. In tworun400 the tuning decks ran on the extracted netlist, so its settling
+run's behavioural line, mux, buffer and divider were fitted to the extracted line's transients
+(cell delay at vd = 0 of 199.9 ps at ss and 169.4 ps at ff, the fitted line alone within 0.13 %
+and 0.85 %). The hybrid core reads the transistor path up to 17.2 ps short at vd = 0 at both
+corners, against 8.7 and 14.7 ps on the schematic, most likely because the taps' wiring now
+leaves the hybrid with the transistor line, where the core's estimates stayed in it before.
+
+| bench | corner | result | CPU minutes |
+|---|---|---|---|
+| tworun400 | ss | settling run locked (`settle_locked` 1), start 184.0°, flag 516 cycles after reset, 5 taps, inv 1, vd +211.6 mV; transistors: `transistor_count_ok` 1, `transistor_sign_ok` 0 (early start -38.6 ps moved +4.6 ps, late start +31.3 ps moved -1.3 ps, three solver errors 10.2 ps) | 26.3 (tuning 4.4, settling 15.5, transistors 6.5) |
+| tworun400 | ff | settling run locked, start 216.8°, flag 548 cycles after reset, 6 taps, inv 1, vd +32.5 mV; transistors: count 1, sign 0 (early start -59.7 ps moved +16.9 ps, late start +23.4 ps moved -15.9 ps, three solver errors 16.2 ps) | 66.5 (13.5, 40.3, 12.7) |
+| jitter | tt | `dj_pp_ps` 0.35, settled at 143 cycles, -12.8 ps, 5 taps, inv 1 | 25.3 |
+| jitter | ss | not settled to 1 ps within 152 cycles (3.2 ps), so no figure; 2.9 ps read unsettled, 5 taps, inv 1, vd +276 mV | 25.1 |
+| jitter | ff | `dj_pp_ps` 0.21, settled at 103 cycles, -12.5 ps, 6 taps, inv 1 | 21.5 |
+| compare | tt | `step_error_pct` 4.9, m = 1, frequency step 10.9 %, settled at 160 cycles | 20.9 |
+| compare | ss | not settled to 1 ps within 160 cycles (7.3 ps), so no figure; 19.5 % read unsettled, vd +347.5 mV before the step | 18.0 |
+| compare | ff | `step_error_pct` 4.4, m = 1, frequency step 10.3 %, settled at 128 cycles | 48.3 (model's decks 14.3, pre-run 3.4, transistor run 30.6) |
