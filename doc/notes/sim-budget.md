@@ -406,3 +406,15 @@ leaves the hybrid with the transistor line, where the core's estimates stayed in
 | compare | tt | `step_error_pct` 4.9, m = 1, frequency step 10.9 %, settled at 160 cycles | 20.9 |
 | compare | ss | not settled to 1 ps within 160 cycles (7.3 ps), so no figure; 19.5 % read unsettled, vd +347.5 mV before the step | 18.0 |
 | compare | ff | `step_error_pct` 4.4, m = 1, frequency step 10.3 %, settled at 128 cycles | 48.3 (model's decks 14.3, pre-run 3.4, transistor run 30.6) |
+| spe, 8 samples | tt | `offset_ps` -33.5 at 3 sigma (-18.0 mean, 5.2 sigma), all settled at 112-144 cycles | 6.7-9.9 a run, 63.4 in all |
+| spe, 8 samples | ss | -57.6 at 3 sigma (-27.0 mean, 10.2 sigma), all settled at 96-192 cycles | 6.6-10.3 a run, 62.1 in all |
+| spe, 8 samples | ff | not finished: two samples (-20.6 and -16.0 ps, settled at 96 and 112 cycles), the third stopped at the session's end, so the row has no value at ff | 16.9 and 21.2 a run, 38.1 for the two |
+
+Met on the extracted line: `lock_400`, `lock_400_start` and `lock_400_count` at ss and ff,
+`dj_400` at tt and ff, `model_step` at tt and ff, and `spe` at tt and ss. Missed:
+`lock_400_sign` at ss and ff (doc/notes/ss-400-fast-end.md,
+doc/notes/tworun-sign-ff-extracted.md). Not measured: `dj_400` and `model_step` at ss, where the
+loop, at 5 taps inverted near the line's fast end, did not settle within the benches' cycle
+limits, and `spe` at ff (six samples not run). A landing of these benches would take about 72
+(jitter), 87 (compare), 93 (tworun400) and 280 (spe, ff's six missing samples at about 19 each)
+CPU minutes. tworun400 at ff (66.5) and compare at ff (48.3) are over the 30 a run may take.
