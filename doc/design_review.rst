@@ -4,7 +4,7 @@ Impasta design review
 The plan was reviewed before any circuit existed (findings R1-R11), again by a second reader
 (cases S1-S3), on the first closed loop (L1-L17), and on the plan as revised after that loop
 (P1-P4). Failures that our own runs found on the way, in the layout among them, follow as
-D1-D8. Each finding is a case worked through the plan or the circuits, with the run or
+D1-D10. Each finding is a case worked through the plan or the circuits, with the run or
 planted slip that showed it. Severity: **high** stops a binding row or the lock, **medium**
 costs margin on a row or hides a fault from a test, **low** is a record or cost matter. The
 last column names the test or run that covers the finding now, and its state. "CI run e278a33"
@@ -234,3 +234,13 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - high
      - the bench runs at the default tolerances with KLU: 2.7 ps of scatter, no kick, settled at 111 cycles in 17.3 CPU minutes at ff; the detector alone, replayed with the run's own inputs over the first kick, gave ordinary pulses
      - ``pullin250fb`` at tt, ss, ff (branch ext5, 2026-12-21) and in CI; ``doc/notes/pullin-ff-solver-noise.md``
+   * - D9
+     - the long rows on the extracted line (branch rows5): at ss the 400 MHz loop now locks at 5 taps inverted at vd +210 to +350 mV, where the path moves 0.65-0.86 ps/mV and beta is 0.024-0.034, so tworun400's sign check moves the edges by +4.6 / -1.3 ps against 10.2 ps, and jitter and compare do not settle to 1 ps within their cycle limits; at ff the sign check misses by 0.3 ps (6 taps, 1.39 ps/mV)
+     - high
+     - none yet: the line is 11-15 % faster at vd = 0 than when these rows were met, through the control buffer's clamp (D2) and the blocks merged with it, not through the extraction (hand runs on the schematic line with the old estimates read within 1.5 %); the search could prefer the lock point nearest the span's centre (10 taps without inversion near vd = -25 mV at ss), or the line's ss delay could come back near 225 ps
+     - ``make long-rows`` parts (branch rows5, 2026-12-21): ``lock_400_sign`` missed at ss and ff, ``dj_400`` and ``model_step`` without a value at ss, all in ``signoff/pending``; ``doc/notes/ss-400-fast-end.md``, ``doc/notes/tworun-sign-ff-extracted.md``
+   * - D10
+     - the crossings (ss_cold, ff_hot, ss_rc_low, ff_rc_high): the pump's mismatch over 2 % near the span's ends at three of them, the divider dividing by 4 at 100 MHz at ff_hot, the window's W / td_c, lag and early's zero outside their budgets at three, the control buffer's common-mode ratio at 1.081 at ss_cold and 0.136 at ff_hot, and the line bench stopping on its own 1 mV check at ff_hot and ss_rc_low
+     - medium
+     - none yet, each listed in ``signoff/pending`` with its figure; the two-run lock, the bias, the pump's current and the PD meet every row at all four, and the line rows are met at ss_cold and ff_rc_high
+     - ``make crossings`` parts, bench by bench (branch cross5, 2026-12-21); ``doc/notes/crossings.md``

@@ -418,3 +418,17 @@ loop, at 5 taps inverted near the line's fast end, did not settle within the ben
 limits, and `spe` at ff (six samples not run). A landing of these benches would take about 72
 (jitter), 87 (compare), 93 (tworun400) and 280 (spe, ff's six missing samples at about 19 each)
 CPU minutes. tworun400 at ff (66.5) and compare at ff (48.3) are over the 30 a run may take.
+
+## The fallback pull-in at the default tolerances with KLU
+
+`pullin250fb` moved from `inlock.OFFSET_OPTIONS` (reltol 2e-3) to the default tolerances with
+KLU after it timed out at ff in the CI run on 9562f83 (doc/notes/pullin-ff-solver-noise.md).
+On the extracted line (`signoff sim signoff/impasta.toml pullin250fb --corner X`, branch ext5,
+2026-12-21, machine loaded to 8-10 on 8 cores) it reads 7.95 / 7.93 / 17.3 CPU minutes at tt /
+ss / ff, settled at 111 / 127 / 111 cycles, against 11.0 / 7.5 / 28.0 in CI run a31f1d7: about
+13 CPU minutes less a landing.
+
+The same change was tried on loop400 at tt (`deck.LOCK_OPTIONS` with KLU, a scratch copy of
+branch ext5): 28.2 CPU minutes had carried it to 1.2 of its 1.42 us, against about 36 for the
+whole run without KLU, so at best some 10 % less. The run was stopped there and loop400 keeps
+its options.
