@@ -8,7 +8,7 @@ D1-D10. Each finding is a case worked through the plan or the circuits, with the
 planted slip that showed it. Severity: **high** stops a binding row or the lock, **medium**
 costs margin on a row or hides a fault from a test, **low** is a record or cost matter. The
 last column names the test or run that covers the finding now, and its state. "CI run e278a33"
-is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where they appear (CI run 2a9a1a9 is the latest).
+is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where they appear (CI run 884a2bf is the latest).
 
 .. list-table::
    :header-rows: 1
@@ -228,17 +228,17 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - the loop was designed on the schematic line with estimated wiring (10 fF a tap, 40 fF on each control line); the extracted line could have moved the gain, the search and the window by the 0.45-0.8 speed ratio a bare schematic gives
      - high
      - ``dll_line`` gets its layout key in every configuration and the estimates leave the core; the extracted line is 1.31-1.35 times slower than its bare schematic but within 1.1 % of the estimate at tt, so Icp, the loop capacitors, W, delta and the search stay; benches find the line's tail devices and noise groups by their nets in the flat extraction
-     - taps bench with and without ``--schematic`` at every corner and both temperature ends, line bench at tt (branch ext5, 2026-12-21); every row of the loop in CI on the extracted line; the long rows in ``make long-rows`` (``doc/blocks/line.md``, "The extracted line in the loop")
+     - taps bench with and without ``--schematic`` at every corner and both temperature ends, line bench at tt (branch ext5, 2026-12-21); CI run 884a2bf on the extracted line: every CI row met except ``sij_400`` (D9); the long rows in ``make long-rows`` (D9) (``doc/blocks/line.md``, "The extracted line in the loop")
    * - D8
      - CI on commit 9562f83: ``pullin250fb`` at ff did not finish in its 40 minutes, so ``fallback_lock`` had no value; at reltol = 2e-3 the edge error scattered by 7.8 ps a cycle and took kicks of up to +702 ps, and the 1 ps settling test of 32-cycle means could pass only by chance
      - high
      - the bench runs at the default tolerances with KLU: 2.7 ps of scatter, no kick, settled at 111 cycles in 17.3 CPU minutes at ff; the detector alone, replayed with the run's own inputs over the first kick, gave ordinary pulses
-     - ``pullin250fb`` at tt, ss, ff (branch ext5, 2026-12-21) and in CI; ``doc/notes/pullin-ff-solver-noise.md``
+     - ``pullin250fb`` at tt, ss, ff (branch ext5, 2026-12-21) and in CI run 884a2bf: locked at all three, 8.1 / 7.4 / 17.1 CPU minutes; ``doc/notes/pullin-ff-solver-noise.md``
    * - D9
-     - the long rows on the extracted line (branch rows5): at ss the 400 MHz loop now locks at 5 taps inverted at vd +210 to +350 mV, where the path moves 0.65-0.86 ps/mV and beta is 0.024-0.034, so tworun400's sign check moves the edges by +4.6 / -1.3 ps against 10.2 ps, and jitter and compare do not settle to 1 ps within their cycle limits; at ff the sign check misses by 0.3 ps (6 taps, 1.39 ps/mV)
+     - the long rows on the extracted line (branch rows5): at ss the 400 MHz loop now locks at 5 taps inverted at vd +210 to +350 mV, where the path moves 0.65-0.86 ps/mV and beta is 0.024-0.034, so tworun400's sign check moves the edges by +4.6 / -1.3 ps against 10.2 ps, and jitter and compare do not settle to 1 ps within their cycle limits; at ff the sign check misses by 0.3 ps (6 taps, 1.39 ps/mV); in CI run 884a2bf the supply bench at tt (5 taps inverted, 1.06 ps/mV, beta 0.043) did not settle to 1 ps in 160 cycles (1.38 ps), so ``sij_400`` had no value
      - high
      - none yet: the line is 11-15 % faster at vd = 0 than when these rows were met, through the control buffer's clamp (D2) and the blocks merged with it, not through the extraction (hand runs on the schematic line with the old estimates read within 1.5 %); the search could prefer the lock point nearest the span's centre (10 taps without inversion near vd = -25 mV at ss), or the line's ss delay could come back near 225 ps
-     - ``make long-rows`` parts (branch rows5, 2026-12-21): ``lock_400_sign`` missed at ss and ff, ``dj_400`` and ``model_step`` without a value at ss, all in ``signoff/pending``; ``doc/notes/ss-400-fast-end.md``, ``doc/notes/tworun-sign-ff-extracted.md``
+     - ``make long-rows`` parts (branch rows5, 2026-12-21): ``lock_400_sign`` missed at ss and ff, ``dj_400`` and ``model_step`` without a value at ss; CI run 884a2bf, ``sij_400`` without a value at tt; all in ``signoff/pending``; ``doc/notes/ss-400-fast-end.md``, ``doc/notes/tworun-sign-ff-extracted.md``
    * - D10
      - the crossings (ss_cold, ff_hot, ss_rc_low, ff_rc_high): the pump's mismatch over 2 % near the span's ends at three of them, the divider dividing by 4 at 100 MHz at ff_hot, the window's W / td_c, lag and early's zero outside their budgets at three, the control buffer's common-mode ratio at 1.081 at ss_cold and 0.136 at ff_hot, and the line bench stopping on its own 1 mV check at ff_hot and ss_rc_low
      - medium

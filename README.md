@@ -34,44 +34,42 @@ pairs ⇒ shorter delay. Blocks, ports and budgets: `doc/conventions.md` and
 
 ## Results
 
-All figures below are **schematic** (transistor schematics with junction areas and estimated
-wire capacitors), **model** (the phase-domain model fitted at that corner) or **extracted**
-(the drawn line), from `.ci/run` on a clean clone of commit a31f1d7 (2026-12-21, "CI run
-a31f1d7"), read from its `signoff run` of each configuration, unless the row names another
-run. The full table is `doc/datasheet.md`; what is open is in `signoff/pending`. The line rows
-are read at -40 and 125 °C at each corner; the table gives the worst of the two.
+The line is simulated **extracted** in every bench (the drawn line, C extraction), every other
+block as its **schematic** (transistor schematics with junction areas and estimated wire
+capacitors on the core's long nets); **model** rows come from the phase-domain model fitted at
+that corner. Figures are from `.ci/run` on a clean clone of commit 884a2bf (2026-12-21, "CI run
+884a2bf"), read from its `signoff run` of each configuration, unless the row names another run.
+The full table is `doc/datasheet.md`; what is open is in `signoff/pending`. The line rows are
+read at -40 and 125 °C at each corner; the table gives the worst of the two.
 
-CI run a31f1d7 ended **SIGNOFF FAIL** on `signoff/impasta.toml`: two of the window's own rows,
-met in CI run 2a9a1a9, were missed after the control buffer's long-end clamp moved (Ioff 10 to
-18 µA, which the drawn line needs, see below): early's zero against the PD's reads 21.8 ps at ff
-(±20 ps) and lead's threshold 160.3 ps at ss (120-160 ps). They are not on the pending list,
-since a row once met fails CI when missed. After that run the window's e0 load and lead's delta
-were retuned (commit f2d9c53) and the window bench reads early's band at 5 ps a cycle instead of
-10: in the window bench alone at tt, ss and ff every window row is met (early's zero 11.2 / 7.6 /
-15.0 ps from the PD's, lag 133 / 133 / 131 ps, lead 141 / 149 / 135 ps;
-`doc/notes/window-after-clamp.md`, three attempts). loop400, the line bench and the faults have
-not run on it, and no CI has. `signoff/line.toml` ended **SIGNOFF PASS**.
+CI run 884a2bf ended **SIGNOFF FAIL** on `signoff/impasta.toml` on one item that was not yet on
+the pending list: the supply bench's loop did not settle to 1 ps within its 160 cycles at tt,
+so `sij_400` had no value (7.65 ps read unsettled, against 25 ps). On the extracted line the
+400 MHz lock point sits at 5 taps inverted, where the loop's gain is low; the same cause keeps
+two long rows from settling at ss and the two-run sign check from passing at ss and ff
+(`doc/design_review.rst`, D9). The row is now pending with that reason; every other row of the
+run was met or was already pending. `signoff/line.toml` ended **SIGNOFF PASS**.
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 492 cycles, start 203.6° | two-run form: locked, 344.0°, flag at 796 cycles; count 1, sign 1 (2) | two-run form: locked, 200.4°, 492 cycles; count 1, sign 1 (2) | tt met; ss, ff met in `make long-rows`, pending (1) |
-| fallback pull-in at 250 MHz, transistors (locked = 1) | locked, -14.2 ps | locked, -32.1 ps | locked, -9.9 ps | met |
-| wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz) | 169.0 / 1878 MHz | 165.7 / 1734 MHz | 170.7 / 2224 MHz | met |
-| locked Vctrl over 250-500 MHz (20-80 %) | 30.5-53.3 % | 30.3-54.4 % | 33.3-54.7 % | met |
-| tap-count overlap (≥ 0) | 253 ps | 230 ps | 286 ps | met |
-| fallback lock point inside the span at 250 MHz (≥ 0 %) | 13.5 % | 11.1 % | 16.0 % | met |
-| fallback locking range, 16 taps | 232-398 MHz | 239-378 MHz | 228-414 MHz | project figure |
-| lock time from reset, worst of 16 phases, 250 / 500 MHz (≤ 1,500 cycles), model | 776 / 776 | 664 / 664 | 832 / 496 | met |
-| largest loop bandwidth / f_ref (≤ 0.1), model | 0.035 | 0.025 | 0.042 | met |
+| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 492 cycles, start 201.7° | two-run form: locked, 184.0°, flag at 516 cycles; count 1, **sign 0** (2) | two-run form: locked, 216.8°, 548 cycles; count 1, **sign 0** (2) | tt met; ss, ff in `make long-rows`, sign missed, pending (1) |
+| fallback pull-in at 250 MHz, transistors (locked = 1) | locked, -17.6 ps | locked, -18.7 ps | locked, -13.8 ps | met |
+| wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz) | 165.7 / 1841 MHz | 164.1 / 1717 MHz | 170.7 / 2224 MHz | met |
+| locked Vctrl over 250-500 MHz (20-80 %) | 29.7-55.7 % | 26.0-55.2 % | 29.0-54.5 % | met |
+| tap-count overlap (≥ 0) | 224 ps | 199 ps | 257 ps | met |
+| fallback lock point inside the span at 250 MHz (≥ 0 %) | 13.2 % | 10.9 % | 14.9 % | met |
+| fallback locking range, 16 taps | 232-382 MHz | 242-364 MHz | 230-402 MHz | project figure |
+| lock time from reset, worst of 16 phases, 250 / 500 MHz (≤ 1,500 cycles), model | 720 / 720 | 664 / 664 | 832 / 496 | met |
+| largest loop bandwidth / f_ref (≤ 0.1), model | 0.036 | 0.024 | 0.042 | met |
 | power at 500 MHz at lock (≤ 20 mW) | 11.6 mW | | | met |
-| supply-induced jitter at 400 MHz (≤ 25 ps) | 9.8 ps (0.12 ps without ripple, -0.07 ps/mV) | | | met |
-| deterministic jitter at 400 MHz (≤ 12 ps) | 0.30 ps (3) | 0.07 ps (3) | 0.10 ps (3) | `make long-rows`, pending (1) |
-| static phase error, 8 mismatch samples (±80 ps, mean ± 3σ) | -45.6 ps (4) | -62.3 ps (4) | -38.9 ps, 7 of 8 samples (4) | `make long-rows`, pending (1) |
-| model against transistors, 100 ps step on the PD's ref (≤ 20 %) | 8.9 % (5) | 19.9 % (5) | 11.0 % (5) | `make long-rows`, pending (1) |
-| line's random jitter, 10 kHz-200 MHz at 400 MHz (≤ 3 ps, stretch), model estimate | 4.0 ps | 2.7 ps | 3.7 ps | missed at tt and ff (stretch) |
-| drawn line alone, tap 16's least swing at 500 MHz (≥ 0.36 V), extracted | 0.382 V | 0.368 V | 0.405 V | met (6) |
-| window W / td_c (1.25-1.5, project row) | 1.424 | 1.424 | 1.431 | met |
-| early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 13.3 ps, 135 / 151 ps | 14.7 ps, 132 / **160.3** ps | **21.8** ps, 131 / 135 ps | **missed**: lead at ss, early at ff |
+| supply-induced jitter at 400 MHz (≤ 25 ps) | **no value**: 7.65 ps read unsettled | | | pending |
+| deterministic jitter at 400 MHz (≤ 12 ps) | 0.35 ps (3) | **no value** (3) | 0.21 ps (3) | `make long-rows`, pending (1) |
+| static phase error, 8 mismatch samples (±80 ps, mean ± 3σ) | -33.5 ps (3) | -57.6 ps (3) | 2 of 8 samples (3) | `make long-rows`, pending (1) |
+| model against transistors, 100 ps step on the PD's ref (≤ 20 %) | 4.9 % (3) | **no value** (3) | 4.4 % (3) | `make long-rows`, pending (1) |
+| line's random jitter, 10 kHz-200 MHz at 400 MHz (≤ 3 ps, stretch), model estimate | 3.7 ps | 2.7 ps | 3.5 ps | missed at tt and ff (stretch) |
+| drawn line alone, tap 16's least swing at 500 MHz (≥ 0.36 V), extracted | 0.382 V | 0.368 V | 0.405 V | met (4) |
+| window W / td_c (1.25-1.5, project row) | 1.449 | 1.429 | 1.450 | met |
+| early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 9.7 ps, 128 / 139 ps | 6.8 ps, 132 / 147 ps | 16.0 ps, 133 / 134 ps | met |
 | control buffer: common-mode over vd response (≤ 0.1), leaves its old dead state (1), project rows | 0.040, 1 | 0.061, 1 | 0.039, 1 | met |
 | sign chain (sign_ok, project row) | 1 | 1 | 1 | met |
 | bias start-up on 1 µs and 100 µs ramps, -40 / 27 / 125 °C, 1.71 / 1.89 V (≥ 0.9) | 1.00 | 1.00 | 1.00 | met |
@@ -81,33 +79,42 @@ not run on it, and no CI has. `signoff/line.toml` ended **SIGNOFF PASS**.
 
 (1) These benches do not fit CI's 360 CPU minutes a landing beside the rest; they run in
 `make long-rows` (`sweeps/rows.toml`), and their rows stay in `signoff/pending`. (2) `signoff sim
-sweeps/rows.toml tworun400` on branch tworun4 (2026-12-21), before the clamp moved. (3) A part
-run of `make long-rows` on commit 8bb45a7 after CI run 2a9a1a9 (`doc/notes/sim-budget.md`).
-(4) `signoff sim sweeps/rows.toml spe --samples 8` on branch inlock4 (2026-12-21), before the
-clamp moved. (5) `signoff sim sweeps/rows.toml compare` on branch compare4 (2026-12-21), before
-the clamp moved. (6) The worst pair at each corner (tt -40 °C, ss -40 °C, ff 125 °C) from
-`signoff run signoff/line.toml -j 1` on branch clamp4 (2026-12-21); CI run a31f1d7 passed the
-same row.
+sweeps/rows.toml tworun400` on branch rows5 (commit b871a6a, 2026-12-21, extracted line). (3)
+`signoff sim sweeps/rows.toml` jitter, spe (`--samples 8`) and compare on branch rows5, the same
+commit; at ss jitter and compare did not settle within their cycle limits (D9), and spe at ff
+was stopped after two samples (`doc/notes/sim-budget.md`). (4) `signoff run signoff/line.toml
+-j 2` (branch ext5, 2026-12-21, with `--release`); CI run 884a2bf passed the same row.
+
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and
+passives against transistors both ways) were run once with `make crossings`' configuration
+(`doc/notes/crossings.md`, branch cross5). The two-run lock, the bias, the pump's current and
+the PD meet every row at all four; the pump's mismatch, the divider at 100 MHz, the window,
+the control buffer's common-mode ratio and the line bench miss at some of them, each listed in
+`signoff/pending`.
 
 The line is drawn in Magic by `layout/dll_line.tcl` (`make layout`, 6,626 µm², 807 fF of
-wiring) and passes DRC and LVS (`doc/plots/line_layout.png`, `doc/blocks/line.md`). It is
-signed off as a block but not yet simulated inside the loop: every loop bench still runs the
-schematic line with its wire estimates, so the rows that say "extracted" are judged on the
-schematic (pending `line_drawn`).
+wiring) and passes DRC and LVS (`doc/plots/line_layout.png`, `doc/blocks/line.md`). Every
+bench simulates it as Magic extracts it, with every other block as its schematic. The
+extracted line is 1.31-1.35 times slower than its bare schematic but within 1.1 % of the wire
+estimates the loop was designed with (`doc/plots/tuning_extracted_tt.png`).
 
 The lock transient at tt (`doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
 waveform of CI run 628669c's loop400; `make loop` draws it anew) shows the start inversion at
 cycle 120, the tap search from 4 to 5 taps and the fine loop, which settles by cycle 300; the
 logic raises `locked` at cycle 512. The tuning curves at tt, 125 °C
 (`doc/plots/tuning_tt.png`, drawn by `benches/plot_tuning.py` from the line bench's table of a
-`signoff sim signoff/impasta.toml line --corner tt --at temp=125` run before the clamp moved)
-show the delay from `ext_clk` to `int_clk` for 4 to 16 taps over the control span. The line's
+`signoff sim signoff/impasta.toml line --corner tt` run on the extracted line, branch ext5)
+show the delay from `ext_clk` to `int_clk` for 4 to 16 taps over the control span, and
+`doc/plots/tuning_extracted_tt.png` draws them against the bare schematic line's
+(`make line-compare`). The line's
 phase noise by source at tt (`doc/plots/phase_noise_by_source.png`, from the model bench on
 branch rj4) is an estimate from the impulse sensitivity and `.noise`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
 ![tuning at tt, 125 C](doc/plots/tuning_tt.png)
+
+![tuning at tt, 125 C, extracted against schematic](doc/plots/tuning_extracted_tt.png)
 
 ![line layout](doc/plots/line_layout.png)
 
@@ -134,10 +141,13 @@ d_cosim, Verilator, Icarus Verilog, the `signoff` command), from the repository 
                   # writes doc/plots/lock_tt.png (about 39-46 CPU minutes, one thread)
     make test     # measurement-code tests, the logic's lint, self-checking bench and reset test
 
-`make line` runs the delay-line bench at tt and draws the tuning curves, `make layout` draws
+`make line` runs the delay-line bench at tt and draws the tuning curves, `make line-compare`
+draws them for the extracted line against its bare schematic, `make layout` draws
 the line in Magic, `make flow` runs the logic through the stock OpenROAD flow, `make signoff`
 the whole sign-off, `make lock-corners` the whole transistor lock at every corner (`sweeps/lock.toml`,
-outside CI), `make long-rows` the rows that CI cannot hold (`sweeps/rows.toml`), `make pending` prints the open items. `.ci/run` is what CI runs: it installs what it uses, builds the logic
+outside CI), `make long-rows` the rows that CI cannot hold (`sweeps/rows.toml`), `make crossings` every
+block's shortest bench, the line bench and the two-run lock at the four crossings
+(`sweeps/crossings.toml`), `make pending` prints the open items. `.ci/run` is what CI runs: it installs what it uses, builds the logic
 and the line's layout from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`.
 

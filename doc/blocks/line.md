@@ -275,10 +275,21 @@ temperature end (taps bench, `signoff sim signoff/line.toml taps --corner C` wit
 | ff, 125 C | 143.2 | 187.8 | 1.31 |
 
 The loop was designed on the schematic with 10 fF on each tap and 40 fF on each control line,
-and that estimate was close. In the core the line bench at tt reads td_c 165.7 ps at -40 C and
-192.3 ps at 125 C extracted (`signoff sim signoff/impasta.toml line --corner tt`, branch ext5),
-against 164.7 and 190.2 ps with the estimates (CI run a31f1d7), within 1.1 %. The pump
-current, the loop capacitors, the window's W and delta and the search were therefore kept.
+and that estimate was close. In the core the line bench reads td_c within 1.4 % of the
+estimate's at every pair (CI run 884a2bf, extracted, against CI run a31f1d7, schematic with the
+estimates):
+
+| pair | td_c, estimate (ps) | td_c, extracted (ps) | extracted / estimate |
+|---|---:|---:|---:|
+| tt, -40 C | 164.7 | 165.7 | 1.006 |
+| tt, 125 C | 190.2 | 192.3 | 1.011 |
+| ss, -40 C | 160.6 | 162.2 | 1.010 |
+| ss, 125 C | 194.8 | 197.6 | 1.014 |
+| ff, -40 C | 165.6 | 165.5 | 0.999 |
+| ff, 125 C | 184.5 | 186.3 | 1.010 |
+
+The pump current, the loop capacitors, the window's W and delta and the search were therefore
+kept, and every line row is met at the six pairs on the extracted line (CI run 884a2bf).
 `doc/plots/tuning_extracted_tt.png` draws the tuning curves at tt, 125 C, extracted against
 the bare schematic (the same bench with `--schematic`; plotted by `benches/plot_tuning.py
 --against`). The bare schematic's run at tt, -40 C stopped on its table check: tap 1's delay

@@ -432,3 +432,27 @@ The same change was tried on loop400 at tt (`deck.LOCK_OPTIONS` with KLU, a scra
 branch ext5): 28.2 CPU minutes had carried it to 1.2 of its 1.42 us, against about 36 for the
 whole run without KLU, so at best some 10 % less. The run was stopped there and loop400 keeps
 its options.
+
+## CI run 884a2bf (the extracted line in every bench)
+
+CPU minutes a run as each bench printed them (`cpu_minutes`), `.ci/run` on a clean clone of
+884a2bf, 8 cores, nothing else running:
+
+| bench | tt | ss | ff |
+|---|---:|---:|---:|
+| loop400 | 42.8 | | |
+| line, -40 / 125 C | 12.9 / 11.1 | 11.8 / 10.7 | 18.1 / 11.8 |
+| model | 21.0 | 17.6 | 35.8 |
+| window | 8.3 | 7.6 | 11.8 |
+| pullin250fb | 8.1 | 7.4 | 17.1 |
+| supply | 26.9 | | |
+| power | 13.4 | | |
+| sign | 3.9 | 3.1 | 6.9 |
+| vbuf | 2.3 | 2.1 | 4.1 |
+| flow | 7.4 | | |
+
+These come to about 324 CPU minutes before the bias deck, the logic bench, the faults and
+`signoff/line.toml`, against about 320 for the whole of CI run a31f1d7, so the landing is near
+the 360 it may take. The pull-in saved about 13 minutes; the extracted line's 725 capacitors,
+the window's finer band and a loaded machine (eight runs at once on eight cores) took more.
+loop400 (42.8) and the model bench at ff (35.8, its noise part about 10) are over 30.
