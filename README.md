@@ -118,9 +118,10 @@ branch rj4) is an estimate from the impulse sensitivity and `.noise`.
 
 ![line layout](doc/plots/line_layout.png)
 
-CI run a31f1d7 took 3,630 s (61 minutes) of wall time on 8 cores with nothing else running
-for most of it; its benches and faults used about 320 CPU minutes (`doc/notes/sim-budget.md`
-lists each bench), under the 360 a landing may take and above the 240 it aims at.
+CI run 884a2bf took 3,936 s (66 minutes) of wall time on 8 cores with nothing else running;
+the whole of `.ci/run` used 358 CPU minutes (user and system time of the run), at the 360 a
+landing may take and well above the 240 it aims at (`doc/notes/sim-budget.md` lists each
+bench).
 
 ## Sign-off
 

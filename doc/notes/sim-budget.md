@@ -451,8 +451,9 @@ CPU minutes a run as each bench printed them (`cpu_minutes`), `.ci/run` on a cle
 | vbuf | 2.3 | 2.1 | 4.1 |
 | flow | 7.4 | | |
 
-These come to about 324 CPU minutes before the bias deck, the logic bench, the faults and
-`signoff/line.toml`, against about 320 for the whole of CI run a31f1d7, so the landing is near
-the 360 it may take. The pull-in saved about 13 minutes; the extracted line's 725 capacitors,
+These come to about 324 CPU minutes before the bias deck, the logic bench, the faults (733 s of
+wall time for the ten) and `signoff/line.toml`. The whole `.ci/run` took 3,936 s of wall time and
+358 CPU minutes (21,253 s user and 206 s system time under `/usr/bin/time`), against about 320
+for CI run a31f1d7: at the 360 a landing may take. The pull-in saved about 13 minutes; the extracted line's 725 capacitors,
 the window's finer band and a loaded machine (eight runs at once on eight cores) took more.
 loop400 (42.8) and the model bench at ff (35.8, its noise part about 10) are over 30.
