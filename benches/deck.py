@@ -29,8 +29,8 @@ class Corner:
                 f".include {ROOT}/spice/dll_core.spice\n")
 
 
-# The two tail devices of a delay cell: (schematic instance, gate net, tail node).
-LINE_TAILS = {"i1": ("xm6", "vctrlb", "s1"), "i2": ("xm5", "vctrl", "s2")}
+# The schematic instance of each tail of a delay cell
+LINE_TAILS = {"i1": "xm6", "i2": "xm5"}
 
 
 def subckt_lines(netlist, name):
@@ -51,22 +51,49 @@ def subckt_lines(netlist, name):
     raise ValueError(f"{netlist}: no complete .subckt {name}")
 
 
-def line_tail(netlist, which, cell=8):
-    """The probe of cell `cell`'s I1 or I2 tail nfet in dll_line as simulated. The schematic
-    names it xc<cell>.xm6 (xm5); the extracted line is flat, so there it is the one
-    sky130_fd_pr__nfet_01v8 whose gate is the tail's control and whose channel joins the cell's
-    tail node to vss. The extraction may name either end the drain: read the current's abs."""
-    device, gate, node = LINE_TAILS[which]
+def line_parts(netlist):
+    """{device path: (cell, schematic part)} for a flat, extracted dll_line, read from each
+    device's terminals: a cell's tail nodes xc<k>_s1, xc<k>_s2 mark its pairs and tails, its
+    outputs t<k>_p, t<k>_n its loads. The schematic's line, whose paths name their cells, gives {}."""
     lines = subckt_lines(netlist, "dll_line")
-    if any(line.lower().split()[0] == f"xc{cell}" for line in lines):
+    if any(re.fullmatch(r"xc\d+", line.split()[0].lower()) for line in lines):
+        return {}
+    parts = {}
+    for line in lines:
+        terms = line.lower().split()
+        if len(terms) < 6 or not terms[0].startswith("x"):
+            continue
+        name, drain, gate, source, model = terms[0], terms[1], terms[2], terms[3], terms[5]
+        tails = [n for n in (drain, source) if re.fullmatch(r"xc\d+_s[12]", n)]
+        outputs = [n for n in (drain, source) if re.fullmatch(r"t\d+_[pn]", n)]
+        if tails:
+            k, node = int(tails[0][2:].split("_")[0]), tails[0][-2:]
+            if model == "sky130_fd_pr__nfet_01v8_lvt":
+                part = "xm1" if node == "s2" else "xm3"
+            elif model == "sky130_fd_pr__nfet_01v8":
+                part = "xm5" if node == "s2" else "xm6"
+            else:
+                continue
+        elif outputs and model == "sky130_fd_pr__pfet_01v8_lvt":
+            k, part = int(outputs[0][1:].split("_")[0]), ("xm7" if gate == "vbp" else "xm8")
+        else:
+            continue
+        parts[f"xcore.xline.{name}"] = (k, part)
+    return parts
+
+
+def line_tail(netlist, which, cell=8):
+    """The probe of cell `cell`'s I1 or I2 tail nfet in dll_line as simulated: the schematic's
+    xc<cell>.xm6 (xm5), or the one device `line_parts` names so in the flat extracted line. The
+    extraction may name either end the drain: read the current's abs."""
+    device = LINE_TAILS[which]
+    parts = line_parts(netlist)
+    if not parts:
         return f"@m.xcore.xline.xc{cell}.{device}.msky130_fd_pr__nfet_01v8[id]"
-    ends = {"vss", f"xc{cell}_{node}"}
-    found = [line.split()[0].lower() for line in lines
-             if len(line.split()) > 5 and line.split()[5].lower() == "sky130_fd_pr__nfet_01v8"
-             and line.split()[2].lower() == gate and {t.lower() for t in line.split()[1:4:2]} == ends]
+    found = [path for path, part in parts.items() if part == (cell, device)]
     if len(found) != 1:
-        raise ValueError(f"{netlist}: {len(found)} nfets on {gate} between xc{cell}_{node} and vss, not one")
-    return f"@m.xcore.xline.{found[0]}.msky130_fd_pr__nfet_01v8[id]"
+        raise ValueError(f"{netlist}: {len(found)} nfets for cell {cell}'s {device}, not one")
+    return f"@m.{found[0]}.msky130_fd_pr__nfet_01v8[id]"
 
 
 # The logic's vectors (rtl/dll_logic_cosim.sv), most significant bit first, as d_cosim lists

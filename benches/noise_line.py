@@ -225,37 +225,6 @@ def read_raw(path):
     return {name: table[:, i] for i, name in enumerate(names)}
 
 
-def line_parts(netlist):
-    """{device path: (cell, schematic part)} for a flat, extracted dll_line, read from each
-    device's terminals: a cell's tail nodes xc<k>_s1, xc<k>_s2 mark its pairs and tails, its
-    outputs t<k>_p, t<k>_n its loads. The schematic's line, whose paths name their cells, gives {}."""
-    lines = deck.subckt_lines(netlist, "dll_line")
-    if any(re.fullmatch(r"xc\d+", line.split()[0].lower()) for line in lines):
-        return {}
-    parts = {}
-    for line in lines:
-        terms = line.lower().split()
-        if len(terms) < 6 or not terms[0].startswith("x"):
-            continue
-        name, drain, gate, source, model = terms[0], terms[1], terms[2], terms[3], terms[5]
-        tails = [n for n in (drain, source) if re.fullmatch(r"xc\d+_s[12]", n)]
-        outputs = [n for n in (drain, source) if re.fullmatch(r"t\d+_[pn]", n)]
-        if tails:
-            k, node = int(tails[0][2:].split("_")[0]), tails[0][-2:]
-            if model == "sky130_fd_pr__nfet_01v8_lvt":
-                part = "xm1" if node == "s2" else "xm3"
-            elif model == "sky130_fd_pr__nfet_01v8":
-                part = "xm5" if node == "s2" else "xm6"
-            else:
-                continue
-        elif outputs and model == "sky130_fd_pr__pfet_01v8_lvt":
-            k, part = int(outputs[0][1:].split("_")[0]), ("xm7" if gate == "vbp" else "xm8")
-        else:
-            continue
-        parts[f"xcore.xline.{name}"] = (k, part)
-    return parts
-
-
 def group_of(device, parts=None):
     """The source group of a noisy element's path (xcore.xline.xc3.xm1 and so on; an extracted
     line's devices are first named by their cell and part from `parts`)."""
@@ -308,7 +277,7 @@ def device_noise(c, point, initial):
     _, cpu = deck.run(c, "noise", noise_deck(c, point, initial))
     table, exponents = {}, {}
     zero = np.zeros(FREQUENCIES.size)
-    parts = line_parts(c.netlist)
+    parts = deck.line_parts(c.netlist)
     for i, vin in enumerate(VIN):
         white, flicker, seen = split_sources(read_raw(os.path.join(c.dir, f"noise_{i}.raw")), parts)
         if i == 0:

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import deck                                            # noqa: E402
 import noise_line                                      # noqa: E402
 from model.noise import NoiseError                     # noqa: E402
 
@@ -68,7 +69,7 @@ EXTRACTED = ROOT / "tests" / "cases" / "line_extracted_part.spice"
 
 
 def test_line_parts_names_each_extracted_device_by_cell_and_part():
-    parts = noise_line.line_parts(EXTRACTED)
+    parts = deck.line_parts(EXTRACTED)
     assert parts["xcore.xline.x1"] == (3, "xm1") and parts["xcore.xline.x2"] == (3, "xm1")
     assert parts["xcore.xline.x3"] == (3, "xm5") and parts["xcore.xline.x6"] == (3, "xm6")
     assert parts["xcore.xline.x4"] == (3, "xm3") and parts["xcore.xline.x5"] == (3, "xm3")
@@ -83,4 +84,4 @@ def test_line_parts_names_each_extracted_device_by_cell_and_part():
 
 
 def test_line_parts_of_the_schematic_is_empty():
-    assert noise_line.line_parts(ROOT / "spice" / "dll_line.spice") == {}
+    assert deck.line_parts(ROOT / "spice" / "dll_line.spice") == {}
