@@ -238,7 +238,7 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - the long rows on the extracted line (branch rows5): at ss the 400 MHz loop now locks at 5 taps inverted at vd +210 to +350 mV, where the path moves 0.65-0.86 ps/mV and beta is 0.024-0.034, so tworun400's sign check moves the edges by +4.6 / -1.3 ps against 10.2 ps, and jitter and compare do not settle to 1 ps within their cycle limits; at ff the sign check misses by 0.3 ps (6 taps, 1.39 ps/mV); in CI run 884a2bf the supply bench at tt (5 taps inverted, 1.06 ps/mV, beta 0.043) did not settle to 1 ps in 160 cycles (1.38 ps), so ``sij_400`` had no value
      - high
      - none yet: the line is 11-15 % faster at vd = 0 than when these rows were met, through the control buffer's clamp (D2) and the blocks merged with it, not through the extraction (hand runs on the schematic line with the old estimates read within 1.5 %); the search could prefer the lock point nearest the span's centre (10 taps without inversion near vd = -25 mV at ss), or the line's ss delay could come back near 225 ps
-     - ``make long-rows`` parts (branch rows5, 2026-12-21): ``lock_400_sign`` missed at ss and ff, ``dj_400`` and ``model_step`` without a value at ss; CI run 884a2bf, ``sij_400`` without a value at tt; all in ``signoff/pending``; ``doc/notes/ss-400-fast-end.md``, ``doc/notes/tworun-sign-ff-extracted.md``
+     - ``make long-rows`` parts (branch rows5, 2026-12-21): ``lock_400_sign`` missed at ss and ff, ``dj_400`` and ``model_step`` without a value at ss; CI run 884a2bf, ``sij_400`` without a value at tt; all in ``signoff/pending``; ``doc/notes/ss-400-fast-end.md``, ``doc/notes/supply-tt-settle.md``, ``doc/notes/tworun-sign-ff-extracted.md``
    * - D10
      - the crossings (ss_cold, ff_hot, ss_rc_low, ff_rc_high): the pump's mismatch over 2 % near the span's ends at three of them, the divider dividing by 4 at 100 MHz at ff_hot, the window's W / td_c, lag and early's zero outside their budgets at three, the control buffer's common-mode ratio at 1.081 at ss_cold and 0.136 at ff_hot, and the line bench stopping on its own 1 mV check at ff_hot and ss_rc_low
      - medium
