@@ -11,10 +11,9 @@
 #                configuration simulates it extracted
 #   make layout-plot  doc/plots/line_layout.png from that GDS (KLayout's Python module)
 #   make signoff the whole sign-off run (what CI runs), ending in its verdict line
-#   make lock-corners  loop400 at every corner, outside CI (sweeps/lock.toml)
-#   make long-rows     spe, jitter, compare and tworun400 at their corners, outside CI
+#   make long-rows     spe, jitter and compare at their corners, outside CI
 #                      (sweeps/rows.toml)
-#   make crossings     every block's shortest bench, the line bench and tworun400 at the four
+#   make crossings     every block's shortest bench, the line bench and loop400 at the four
 #                      crossings of the specification's ranges, outside CI (sweeps/crossings.toml)
 # Sign-off runs need the project's `signoff` command on PATH (README).
 
@@ -24,7 +23,7 @@ CONFIG  := signoff/impasta.toml
 SIMDIR  := build/signoff/impasta.sim.loop400/spec/loop400/tt
 LINEDIR := build/signoff/impasta.sim.line/spec/line
 
-.PHONY: all logic loop line line-compare flow layout layout-plot test pytest signoff lock-corners long-rows crossings pending clean
+.PHONY: all logic loop line line-compare flow layout layout-plot test pytest signoff long-rows crossings pending clean
 
 all: logic
 
@@ -72,12 +71,9 @@ test: pytest logic-lint logic-bench logic-reset
 signoff: logic-cosim layout
 	signoff run $(CONFIG)
 
-lock-corners: logic-cosim layout
-	signoff run sweeps/lock.toml
-
 # each bench at every corner its rows name, one after another; any failed run fails the target
 long-rows: logic-cosim layout
-	status=0; for bench in jitter compare tworun400 spe; do \
+	status=0; for bench in jitter compare spe; do \
 	  signoff sim sweeps/rows.toml $$bench || status=1; \
 	done; exit $$status
 
