@@ -17,7 +17,8 @@ OFFSETS = {"mid": 0.0, "up": CM_STEP, "down": -CM_STEP}
 
 # The dead state that gmin stepping found on the whole core at tt, 125 C, at the span's short
 # end, with the steering resistor's own nodes left to the operating point. vdd stands for the
-# corner's supply.
+# corner's supply. The folded buffer keeps the node names for the same places: the I1 side's
+# source sa and drain da, the other side's source sb, the tails' inner nodes ta and tb.
 DEAD_STATE = {"xcore.xbuf.sa": 37.54, "xcore.xbuf.sb": -0.779, "xcore.xbuf.ta": 0.259,
               "xcore.xbuf.tb": -0.578, "xcore.xbuf.da": "vdd", "xcore.vctrlb": 0.3745,
               "xcore.vctrl": 1.0895}
