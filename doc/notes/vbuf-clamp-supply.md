@@ -1,9 +1,9 @@
 # vbuf: the folded buffer's long-end clamp did not follow Ibias at ff
 
 **Seen in.** The line bench on the folded buffer with Ifold mirrored from `pb`
-(`signoff sim signoff/impasta.toml line --corner ff --at temp=-40` and `--corner tt`,
-branch vbuf at 387a3b3, 2026-12-21, schematic buffer, extracted line): every line row met, but
-the fallback margin at 250 MHz was 6.1 % at ff, -40 C and 9.5 % at tt, -40 C, against 14.9 %
+(`signoff sim signoff/impasta.toml line --corner ff --at temp=-40` and `--corner tt`, branch
+vbuf with the buffer of a35df49, 2026-12-21, schematic buffer, extracted line): every line
+row met, but the fallback margin at 250 MHz was 6.1 % at ff, -40 C and 9.5 % at tt, -40 C, against 14.9 %
 and 13.2 % for the follower buffer in the same bench (a copy of 75f6a7e, the same day). The
 `vbuf` bench read I1 at the long end at 0.441 Ibias at ff, -40 C and 0.456 at ss, -40 C,
 against 0.460 and 0.448 for the follower buffer.
@@ -21,4 +21,6 @@ as Ibias does. In the same hand sweeps the share at the long end spans 0.450-0.4
 six corner and temperature pairs (0.433-0.456 before), and 0.435-0.456 over the crossings. XF
 was then set 0.6 uA lower, so that ss, -40 C reads about 0.453. A replica of the 100 uA source
 feeding a second mirror was tried first and widened the spread (0.451 at ff, -40 C against
-0.481 at ss, -40 C). The benches on the fixed buffer are in `doc/blocks/vctrl_buf.md`.
+0.481 at ss, -40 C). On the fixed buffer (branch vbuf at eddbac1) the line bench's fallback
+margin is 10.4 % at ff, -40 C and 10.7 % at tt, -40 C; the other figures are in
+`doc/blocks/vctrl_buf.md`.

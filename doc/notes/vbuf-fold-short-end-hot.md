@@ -27,7 +27,8 @@ differently with temperature.
    from the long end to the short end instead of about 0.29 V.
 
 Worst ratio of the hand sweeps over the six corners and four crossings after the three
-changes: 0.030 (ff_hot). The benches' figures are in `doc/blocks/vctrl_buf.md`.
+changes: 0.030 (ff_hot), and 0.029 (ss, 125 C) after Ifold was taken from `nb`
+(`doc/notes/vbuf-clamp-supply.md`). The benches' figures are in `doc/blocks/vctrl_buf.md`.
 
 A cascode gate referred to ground instead of vdd was tried to let Ifold follow the supply the
 way the fixed 100 uA does. It failed the row at 1.89 V, hot (0.22 at ff, 125 C), because the
