@@ -108,8 +108,8 @@ that commit (`--at temp=T` at each pair, 2026-12-21), and the common-mode ratio 
 | ff, 125 C | +0.453 → +0.455 | -0.370 → -0.327 | 0.463 → 0.453 | **0.107** |
 
 The short end moves out by 0.03-0.065 V (0.002 V at ff, 125 C). The long end moves in by up to
-0.043 V (ff, 125 C) and out by 0.012 V at tt, -40 C. The span is up to 0.065 V wider at every
-pair but ff, 125 C, where it is 0.041 V narrower, and unchanged at ss, -40 C.
+0.043 V (ff, 125 C) and out by 0.012 V at tt, -40 C. The span is 0.02-0.065 V wider at tt, at
+ss, 125 C and at ff, -40 C, unchanged at ss, -40 C and 0.041 V narrower at ff, 125 C.
 
 Hot, the worst ratio sits just inside the short end, where P1 carries most of the tails and
 its drain is lowest; cold, it sits near vd = +0.2 V and is about half as large. Hand DC sweeps
@@ -137,8 +137,8 @@ follower buffer swapped into the same decks, 2026-12-21):
 | 0 | 106 / 67 MHz | 79 / 60 MHz | 67 / 45 MHz | 53 / 40 MHz |
 | +0.25 V | 50 / 45 MHz | 28 / 27 MHz | 47 / 38 MHz | 32 / 28 MHz |
 
-The follower buffer's poles and their own stages are gone, so `vctrlb` is faster everywhere
-and most near the short end. The 125 MHz target is still not met at `vctrl`, which reaches `vd`
+Without the followers and the I1 mirror's diode, `vctrlb` is faster everywhere, most of all
+near the short end. The 125 MHz target is still not met at `vctrl`, which reaches `vd`
 only through `vctrlb` (`doc/notes/line-buffer-pole.md`).
 
 ## Line rows on this buffer
