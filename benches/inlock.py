@@ -18,6 +18,15 @@ from measure import MeasureError, figure, note  # noqa: E402
 PRE_VD = 0.10
 SPAN = (-0.45, 0.45)
 
+# The two control points only pick the codes and a first guess at the lock. The lock itself is
+# read with those codes at points LOCK_STEP either side of the guess and then fitted through
+# three that lie around it. At ss the guess from vd = 0 and +0.1 V fell 40 mV short of a lock
+# at +0.27 V, where the path's slope was 0.65 ps/mV against 0.86 between the two points.
+LOCK_STEP = 0.04
+GUESS_SPAN = (-0.6, 0.6)
+READ_LIMIT = 0.55
+LOCK_READINGS = 6
+
 # Pump and loop capacitor as the conventions give them, for the loop's per-cycle gain beta
 ICP = 40e-6
 CLOOP = 2e-12
@@ -26,8 +35,8 @@ CLOOP = 2e-12
 SUPPLY_STEP = 0.018
 
 SETTLE_TOL = 1e-12
-SETTLE_WINDOW = 32
 SETTLE_WINDOWS = 3
+SETTLE_LEAST_WINDOW = 8
 CHECK_CYCLES = 16
 MAX_CYCLES = 400
 
@@ -119,10 +128,11 @@ class Table(NamedTuple):
     half: float     # ext_clk's falling edge after its rising edge at the port
 
 
-def tap_delays(w, vdd, start):
-    """Read one control point of a pre-run waveform: the tap crossings that follow the first
-    ext_clk rising edge after `start`, and its next falling edge, each tap chained to the one
-    before (a tap may lag ext_clk by more than a period). Returns (rise, fall, out, half)."""
+def tap_delays(w, vdd, start, sel=PRE_SEL, taps=16):
+    """Read one control point of a pre-run waveform: the crossings of taps 1 to `taps` that
+    follow the first ext_clk rising edge after `start`, and its next falling edge, each tap
+    chained to the one before (a tap may lag ext_clk by more than a period), and int_clk's
+    edge after tap sel + 1's. Returns (rise, fall, out, half)."""
     t = w.time
     hyst = 0.2 * vdd
     rise = measure.edges(t, w["ext_clk"], vdd / 2, "rise", hyst)
@@ -139,7 +149,7 @@ def tap_delays(w, vdd, start):
     def chain(first, kind):
         times = []
         last = first
-        for k in range(1, 17):
+        for k in range(1, taps + 1):
             diff = w[f"xcore.t{k}_p"] - w[f"xcore.t{k}_n"]
             cross = measure.edges(t, diff, 0.0, kind, 0.1)
             cross = cross[cross > last]
@@ -153,10 +163,10 @@ def tap_delays(w, vdd, start):
     taps_rise = chain(t_rise, "rise")
     taps_fall = chain(t_fall, "fall")
     out = measure.edges(t, w["int_clk"], vdd / 2, "rise", hyst)
-    out = out[out > taps_rise[PRE_SEL]]
+    out = out[out > taps_rise[sel]]
     if out.size == 0:
         raise MeasureError("pre-run: no int_clk edge after the selected tap's")
-    return taps_rise - t_rise, taps_fall - t_fall, out[0] - taps_rise[PRE_SEL], t_fall - t_rise
+    return taps_rise - t_rise, taps_fall - t_fall, out[0] - taps_rise[sel], t_fall - t_rise
 
 
 def pre_run_times(period, inverted=False):
@@ -250,28 +260,36 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=
             steps=50, skew=False, inverted=False):
     """Open loop with the pump held: the delays at vd = PRE_VD (preset by .ic) and, after a
     centring pulse, at vd = 0, each read at the vd measured then; with supply_steps, also at
-    vd = 0 and vdd + and - SUPPLY_STEP. With skew, the lock point is taken where int_clk
-    leads by the detector's input skew measured at vd = 0 (`input_skew`), which is where the
-    closed loop settles, instead of on ext_clk's edge. With inverted, one more reading at
-    vd = 0 with the input inverted gives the inverted path its own delays (see `choose`).
-    Returns the Preset."""
+    vd = 0 and vdd + and - SUPPLY_STEP. These pick the codes. The lock point is then read with
+    those codes around its first guess (`PreRun.preset`). With skew, the lock point is taken
+    where int_clk leads by the detector's input skew measured at vd = 0 (`input_skew`), which
+    is where the closed loop settles, instead of on ext_clk's edge. With inverted, one more
+    reading at vd = 0 with the input inverted gives the sequencer the inverted path's own delays
+    (see `choose`). Returns the Preset."""
     plan = pre_run_plan(c, period, supply_steps, skew, inverted)
-    text = (f"started-in-lock pre-run: open loop at vd = {PRE_VD * 1e3:+.0f} mV, then centred\n"
-            + c.includes()
-            + sources(plan.levels, ["vdd"])
-            + driver(c.vdd, period, period / 2)
-            + deck.core()
-            + sources(plan.levels, LOGIC_LEVELS)
-            + preset_ic(PRE_VD, 4 * c.vdd / 9)
-            + options
-            + deck.transient(plan.probes, plan.stop, period / steps, f"{tag}.txt"))
-    _, cpu = deck.run(c, tag, text)
-    w = measure.read_wrdata(os.path.join(c.dir, tag + ".txt"))
-    return read_pre_run(w, c.vdd, period, plan, rule, skew, cpu)
+    run = PreRun(c, tag, period, plan, options, steps)
+    preset = run.preset(rule, skew)
+    cpu = run.spice.close()
+    work = run.spice.work
+    return preset._replace(cpu=cpu, timepoints=work.timepoints, iterations=work.iterations)
 
 
-def read_pre_run(w, vdd, period, plan, rule="sequencer", skew=False, cpu=0.0):
-    """The Preset from a pre-run's waveforms; notes what it read."""
+class Guess(NamedTuple):
+    """What the pre-run's plan gives: the codes and a first guess at their lock point."""
+    inv: int
+    taps: int
+    vd: float
+    delay: float
+    gain: float
+    cm: float
+    half: float
+    supply: float
+    offset: float
+
+
+def read_plan(w, vdd, period, plan, rule="sequencer", skew=False):
+    """The codes and the first guess at their lock point from the plan's readings (`choose`
+    through its two control points); notes what it read."""
     vd = w["xcore.vcp_p"] - w["xcore.vcp_n"]
     tables = []
     for start, stop in plan.readings:
@@ -281,22 +299,130 @@ def read_pre_run(w, vdd, period, plan, rule="sequencer", skew=False, cpu=0.0):
     if plan.flipped:
         inside = (w.time >= plan.flipped[0]) & (w.time <= plan.flipped[1])
         flipped = Table(float(vd[inside].mean()), *tap_delays(w, vdd, plan.flipped[0]))
-    vcm = float(w["xcore.vcm"][-1])
+
+    # the common mode at vd = 0 and the nominal supply
+    centred = (w.time >= plan.readings[1][0]) & (w.time <= plan.readings[1][1])
+    vcm = float(w["xcore.vcm"][centred].mean())
     offset = -input_skew(w, vdd, period, *plan.readings[1]) if skew else 0.0
-    inv, taps, vd_lock, delay, gain = choose(tables[:2], period, rule=rule, target=offset,
-                                             flipped=flipped)
-    beta = 2 * ICP * abs(gain) / CLOOP
-    latency = math.ceil(delay / period - 1e-6)
+    inv, taps, vd_guess, delay, gain = choose(tables[:2], period, span=GUESS_SPAN, rule=rule,
+                                              target=offset, flipped=flipped)
     sensitivity = math.nan
     if len(tables) == 4:
         high, low = tables[2], tables[3]
         path = (lambda tab: tab.fall[taps - 1] + tab.out) if inv else (lambda tab: tab.rise[taps - 1] + tab.out)
         sensitivity = (path(high) - path(low)) / (2 * SUPPLY_STEP * 1e3)
     note(f"pre-run: vd {tables[0].vd * 1e3:+.1f} and {tables[1].vd * 1e3:+.1f} mV read; "
-         f"inv {inv}, {taps} taps, vd {vd_lock * 1e3:+.1f} mV, delay {delay * 1e12:.0f} ps "
-         f"(m = {latency}), gain {gain * 1e12 * 1e-3:.2f} ps/mV, beta {beta:.3f}, "
-         f"vcm {vcm:.4f} V, preset edge error {offset * 1e12:+.1f} ps, {cpu / 60:.2f} CPU minutes")
-    return Preset(inv, taps, vd_lock, vcm, delay, gain, latency, beta, cpu, sensitivity, offset)
+         f"inv {inv}, {taps} taps, first guess vd {vd_guess * 1e3:+.1f} mV, "
+         f"{gain * 1e12 * 1e-3:.2f} ps/mV between the two, vcm {vcm:.4f} V, "
+         f"preset edge error {offset * 1e12:+.1f} ps")
+    return Guess(inv, taps, vd_guess, delay, gain, vcm, tables[1].half, sensitivity, offset)
+
+
+def _points(vds, errors, delays=None):
+    """Control points sorted by vd, checked: finite, as many errors as points, distinct."""
+    vds = np.asarray(vds, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    delays = errors if delays is None else np.asarray(delays, dtype=float)
+    if vds.ndim != 1 or vds.shape != errors.shape or vds.shape != delays.shape:
+        raise MeasureError(f"{vds.size} control points against {errors.size} edge errors "
+                           f"and {delays.size} delays")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(errors)) and np.all(np.isfinite(delays))):
+        raise MeasureError("a control point, edge error or delay is not a number")
+    order = np.argsort(vds)
+    vds, errors, delays = vds[order], errors[order], delays[order]
+    if vds.size > 1 and np.min(np.diff(vds)) < 1e-3:
+        raise MeasureError(f"two control points within 1 mV (vd {list(np.round(vds * 1e3, 1))} mV)")
+    return vds, errors, delays
+
+
+def _crossing(vds, errors):
+    """Index i of the first pair of points with the edge error falling through zero from
+    vds[i] to vds[i + 1], or None; MeasureError where it only rises through zero."""
+    for i in range(vds.size - 1):
+        if errors[i] > 0 >= errors[i + 1]:
+            return i
+    if any(errors[i] <= 0 < errors[i + 1] for i in range(vds.size - 1)):
+        raise MeasureError("the edge error rises through zero as vd rises: the codes' path does "
+                           "not shorten with vd there")
+    return None
+
+
+def _third(vds, i, step):
+    """Index of the point next to the pair (i, i + 1) nearer to it, if within 2 step."""
+    near = []
+    if i > 0 and vds[i] - vds[i - 1] <= 2 * step:
+        near.append((vds[i] - vds[i - 1], i - 1))
+    if i + 2 < vds.size and vds[i + 2] - vds[i + 1] <= 2 * step:
+        near.append((vds[i + 2] - vds[i + 1], i + 2))
+    return min(near)[1] if near else None
+
+
+def next_reading(vds, errors, step=LOCK_STEP, limit=READ_LIMIT):
+    """The control point to read next for the lock fit, or None once three points lie around
+    the lock: a pair at most 1.5 step apart with the edge error falling through zero between
+    them, and a third within 2 step of the pair. The error falls as vd rises (more vd, less
+    delay). A pair further apart is split at its straight-line zero. Without a pair, the next
+    point lies half a step past the zero that the two nearest points point to, so that it
+    brackets; a point past `limit` (V) is not read."""
+    vds, errors, _ = _points(vds, errors)
+    if vds.size == 0:
+        raise MeasureError("the lock fit needs a first control point")
+    i = _crossing(vds, errors)
+    if i is not None:
+        lo, hi = vds[i], vds[i + 1]
+        zero = lo + (hi - lo) * errors[i] / (errors[i] - errors[i + 1])
+        if hi - lo > 1.5 * step:
+            return float(np.clip(zero, lo + step / 4, hi - step / 4))
+        if _third(vds, i, step) is not None:
+            return None
+        after = lo - step if zero - lo < hi - zero else hi + step
+    else:
+        late = errors[0] > 0
+        ends = vds[-2:] if late else vds[:2]
+        edge = vds[-1] if late else vds[0]
+        slope = np.nan
+        if ends.size == 2:
+            pair = errors[-2:] if late else errors[:2]
+            slope = (pair[1] - pair[0]) / (ends[1] - ends[0])
+        if slope < 0:
+            zero = edge - errors[-1 if late else 0] / slope
+            after = max(zero + step / 2, edge + step / 4) if late else min(zero - step / 2, edge - step / 4)
+        else:
+            after = edge + step if late else edge - step
+    if abs(after) > limit:
+        raise MeasureError(f"the lock fit would read vd {after * 1e3:+.0f} mV, past +-{limit * 1e3:.0f} mV "
+                           f"(points at {list(np.round(vds * 1e3, 1))} mV)")
+    return float(after)
+
+
+def lock_fit(vds, errors, delays, step=LOCK_STEP):
+    """The lock point from edge errors read around it: the root of the quadratic through the
+    pair of points either side of the zero and the third next to them (`next_reading`), and
+    that quadratic's slope there. Returns (vd, gain, delay): V, s/V and the delays' own
+    quadratic at the root, s. MeasureError unless the points bracket the lock: the fit never
+    extrapolates."""
+    vds, errors, delays = _points(vds, errors, delays)
+    i = _crossing(vds, errors)
+    if i is None:
+        raise MeasureError(f"no two control points bracket the lock (edge errors "
+                           f"{list(np.round(errors * 1e12, 1))} ps at {list(np.round(vds * 1e3, 1))} mV)")
+    third = _third(vds, i, step)
+    if vds[i + 1] - vds[i] > 1.5 * step or third is None:
+        raise MeasureError(f"fewer than three control points around the lock between "
+                           f"{vds[i] * 1e3:+.1f} and {vds[i + 1] * 1e3:+.1f} mV")
+    used = sorted((i, i + 1, third))
+    error = np.polyfit(vds[used], errors[used], 2)
+    roots = np.roots(error)
+    roots = np.real(roots[np.abs(np.imag(roots)) < 1e-9])
+    inside = [r for r in roots if vds[i] - 1e-9 <= r <= vds[i + 1] + 1e-9
+              and np.polyval(np.polyder(error), r) < 0]
+    if not inside:
+        raise MeasureError(f"the quadratic through {list(np.round(vds[used] * 1e3, 1))} mV has no "
+                           f"falling zero between {vds[i] * 1e3:+.1f} and {vds[i + 1] * 1e3:+.1f} mV")
+    vd = float(inside[0])
+    gain = float(np.polyval(np.polyder(error), vd))
+    delay = float(np.polyval(np.polyfit(vds[used], delays[used], 2), vd))
+    return vd, gain, delay
 
 
 def choose(tables, period, span=SPAN, rule="sequencer", target=0.0, flipped=None):
@@ -397,9 +523,25 @@ class Preset(NamedTuple):
     cpu: float
     supply: float = math.nan   # the path's delay per mV of vdd at vd = 0, s/mV (supply_steps)
     offset: float = 0.0        # edge error aimed at by the preset, s (skew)
+    timepoints: int = 0        # the pre-run's, where it ran in an ngspice of its own
+    iterations: int = 0
 
 
-def settled(errors, tol=SETTLE_TOL, window=SETTLE_WINDOW, count=SETTLE_WINDOWS):
+def settle_window(beta):
+    """Cycles in one settling window: three of them fill the 5/beta cycles that the loop needs
+    to take out its starting error, so the test can pass as soon as the loop may have settled."""
+    if not beta > 0:
+        raise MeasureError(f"the loop's per-cycle gain must be positive (got {beta})")
+    return max(SETTLE_LEAST_WINDOW, math.ceil(5 / (SETTLE_WINDOWS * beta)))
+
+
+def settle_needed(beta, least=0):
+    """Cycles after the loop closes before the settling test may pass: 5/beta, and at least
+    its three windows and `least`."""
+    return max(math.ceil(5 / beta), SETTLE_WINDOWS * settle_window(beta), least)
+
+
+def settled(errors, window, tol=SETTLE_TOL, count=SETTLE_WINDOWS):
     """Whether the means of the last `count` successive `window`-cycle windows of an error
     series each agree with the one before within tol; returns (settled, the largest of those
     differences).
@@ -428,6 +570,7 @@ class Ngspice:
         self.text = text
         self.history = []
         self.retried = False
+        self.work = measure.Work(0, 0)
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         self.marks = 0
         self.open(name)
@@ -507,6 +650,7 @@ class Ngspice:
         timepoints and iterations."""
         work = measure.solver_work("".join(self.command("rusage all")))
         note(f"{self.name}: {work.timepoints} timepoints, {work.iterations} Newton iterations")
+        self.work = work
         self.process.stdin.write("quit\n")
         self.process.stdin.close()
         self.process.wait()
@@ -514,19 +658,39 @@ class Ngspice:
         return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.before
 
 
-class Locked:
+class Session:
+    """A transient in one ngspice process in pipe mode, stopped to be read and altered."""
+
+    def run_to(self, t_stop):
+        """Run on until t_stop."""
+        if t_stop <= self.now:
+            return
+        self.spice.command(f"delete all\nstop when time > {t_stop:.6g}\nresume")
+        self.now = t_stop
+
+    def alter(self, text):
+        self.spice.command(text)
+
+    @staticmethod
+    def save_name(vector):
+        return vector if vector.startswith(("i(", "@")) else f"v({vector})"
+
+    def waveforms(self):
+        path = os.path.join(self.c.dir, self.name + ".txt")
+        self.spice.command(f"wrdata {path} " + " ".join(self.save_name(v) for v in self.vectors))
+        return measure.read_wrdata(path)
+
+
+class Locked(Session):
     """A main run started in lock, driven to settled; benches run on from `now` and read `errors`."""
 
-    # Time run past each check's last cycle, s. At 0 the check after n cycles reads n - 1
-    # edges, since pd_en rises half a period before ext_clk's source edge and the port's edge
-    # comes later than that, so the first check at 3 windows never has its 96 edges.
-    margin = 0.0
-
     def __init__(self, c, name, period, preset, save=(), supply=None, extra="", steps=200,
-                 options=deck.OPTIONS, max_cycles=MAX_CYCLES, check_cycles=CHECK_CYCLES):
+                 options=deck.OPTIONS, max_cycles=MAX_CYCLES, check_cycles=CHECK_CYCLES, least=0):
         self.c, self.name, self.period, self.preset = c, name, period, preset
         self.max_cycles = max_cycles
         self.check_cycles = check_cycles
+        self.least = least
+        self.margin = period / 4
         self.t_first = period / 2
         self.t_enable = self.t_first + (preset.latency + 2) * period + period / 2
         self.vectors = ["ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n"] + list(save)
@@ -551,25 +715,6 @@ class Locked:
         self.errors = None
         self.cpu = None
 
-    @staticmethod
-    def save_name(vector):
-        return vector if vector.startswith(("i(", "@")) else f"v({vector})"
-
-    def run_to(self, t_stop):
-        """Run on until t_stop."""
-        if t_stop <= self.now:
-            return
-        self.spice.command(f"delete all\nstop when time > {t_stop:.6g}\nresume")
-        self.now = t_stop
-
-    def alter(self, text):
-        self.spice.command(text)
-
-    def waveforms(self):
-        path = os.path.join(self.c.dir, self.name + ".txt")
-        self.spice.command(f"wrdata {path} " + " ".join(self.save_name(v) for v in self.vectors))
-        return measure.read_wrdata(path)
-
     def edge_errors(self, w=None, since=None):
         """int_clk minus ext_clk edge error for each ext_clk rising edge from `since` (default:
         the loop's closing) up to a half period before the run's end; returns (ext edges, errors)."""
@@ -593,42 +738,61 @@ class Locked:
         return start, w, ext, errors
 
     def run_until_settled(self):
-        """Run in steps of check_cycles until the loop has settled (see `settled`), no sooner
-        than 5/beta cycles after the loop closes, or until max_cycles; prints settle_ps and
-        settle_cycles and returns whether it settled."""
-        needed = max(math.ceil(5 / self.preset.beta), SETTLE_WINDOWS * SETTLE_WINDOW)
-        cycles = 0
+        """Run until the loop has settled (see `settled`, windows of `settle_window` cycles),
+        testing first after `settle_needed` cycles from the loop's closing and then every
+        check_cycles (or one window, if shorter), or until max_cycles; prints settle_ps and
+        settle_cycles and returns whether it settled.
+
+        Each check runs `margin` past its last cycle: pd_en rises half a period before
+        ext_clk's source edge and the port's edge comes later than that, so at no margin the
+        check after n cycles would read n - 1 edges (doc/notes/inlock-first-check.md)."""
+        beta = self.preset.beta
+        self.window = settle_window(beta)
+        needed = settle_needed(beta, self.least)
+        step = min(self.check_cycles, self.window)
+        cycles = min(needed, self.max_cycles)
+        self.run_to(self.now + cycles * self.period + self.margin)
         while True:
-            step = max(1, min(self.check_cycles, self.max_cycles - cycles))
-            self.run_to(self.now + step * self.period + (self.margin if cycles == 0 else 0.0))
-            cycles += step
-            if cycles < needed and cycles < self.max_cycles:
-                continue
             _, errors = self.edge_errors()
-            if errors.size < needed and cycles < self.max_cycles:
-                continue
-            ok, diff = settled(errors)
-            self.settle = measure.Settle(ok, errors.size if ok else None, diff)
-            self.errors = errors
-            if ok or cycles >= self.max_cycles:
-                break
+            if errors.size >= min(needed, self.max_cycles):
+                ok, diff = settled(errors, self.window)
+                self.settle = measure.Settle(ok, errors.size if ok else None, diff)
+                self.errors = errors
+                if ok or cycles >= self.max_cycles:
+                    break
+            elif cycles >= self.max_cycles:
+                raise MeasureError(f"{self.name}: {errors.size} edges read after {cycles} cycles")
+            more = min(step, self.max_cycles - cycles)
+            self.run_to(self.now + more * self.period)
+            cycles += more
         figure("settle_ps", diff * 1e12)
         figure("settle_cycles", errors.size)
-        note(f"{self.name}: mean edge error {errors[-SETTLE_WINDOW:].mean() * 1e12:+.2f} ps over "
-             f"the last {SETTLE_WINDOW} cycles; 5/beta = {5 / self.preset.beta:.0f} cycles")
+        note(f"{self.name}: mean edge error {errors[-self.window:].mean() * 1e12:+.2f} ps over "
+             f"the last {self.window} cycles; windows of {self.window} cycles, 5/beta = "
+             f"{5 / beta:.0f} cycles (beta {beta:.3f})")
         return ok
 
     def close(self):
         self.cpu = self.spice.close() + self.preset.cpu
+        self.timepoints = self.spice.work.timepoints + self.preset.timepoints
+        self.iterations = self.spice.work.iterations + self.preset.iterations
         return self.cpu
 
     def finish(self):
-        """End the run: print cpu_minutes, and exit non-zero where the loop did not settle (the
-        figures printed before are then those of an unsettled loop and pass no row)."""
-        figure("cpu_minutes", self.close() / 60)
+        """End the run: print cpu_minutes, timepoints and newton_iterations (the pre-run's
+        included), and exit non-zero where the loop did not settle (the figures printed before
+        are then those of an unsettled loop and pass no row)."""
+        work_figures(self.close(), self.timepoints, self.iterations)
         if not self.settle.settled:
             sys.exit(f"{self.name}: the loop did not settle to {SETTLE_TOL * 1e12:.0f} ps within "
                      f"{self.max_cycles} cycles (last difference {self.settle.diff * 1e12:.2f} ps)")
+
+
+def work_figures(cpu, timepoints, iterations):
+    """The run's cost: CPU minutes, and the solver's timepoints and Newton iterations."""
+    figure("cpu_minutes", cpu / 60)
+    figure("timepoints", timepoints)
+    figure("newton_iterations", iterations)
 
 
 # Edges after pd_en rises before the detector pumps, and after it falls before it stops
@@ -691,31 +855,25 @@ PRESET_PULSES = 4
 TRIM_CYCLES = 10
 
 
-class Warm(Locked):
-    """A started-in-lock main run that goes on in its own pre-run's ngspice process.
+class PreRun(Session):
+    """The pre-run in a process of its own (`pre_run`) or ahead of the main run (`Warm`): the
+    plan's open-loop readings, then the chosen codes read around their lock (`read_preset`).
 
-    The pre-run leaves the line switching for some 25 cycles, so the main run starts warm and
-    has no operating point of its own. After the readings a bench current source across the
-    loop capacitors moves vd to the pre-run's lock point in a few 1 ns pulses and the codes
-    switch. The loop then closes for TRIM_CYCLES to find its own zero (`loop_zero`), opens, has
-    vd moved there, and closes for good m + 2 cycles later."""
+    The logic's outputs that change are PWL sources rewritten with `alter`, and a bench current
+    source across the loop capacitors moves vd in a few 1 ns pulses (`preset_vd`). The source
+    is open at zero current, so outside its pulses it leaves the loop capacitors as alone as the
+    .ic preset does."""
 
-    def __init__(self, c, name, period, save=(), rule="sequencer", skew=False, inverted=False,
-                 steps=200, options=deck.OPTIONS, max_cycles=MAX_CYCLES, check_cycles=CHECK_CYCLES):
-        self.c, self.name, self.period = c, name, period
-        self.max_cycles = max_cycles
-        self.check_cycles = check_cycles
+    def __init__(self, c, name, period, plan, options=deck.OPTIONS, steps=50, save=(), cycles=0,
+                 title=None):
+        self.c, self.name, self.period, self.plan = c, name, period, plan
         self.t_first = period / 2
-        plan = pre_run_plan(c, period, skew=skew, inverted=inverted)
-        self.levels = {name: list(points) for name, points in plan.levels.items()}
+        self.levels = {node: list(points) for node, points in plan.levels.items()}
         self.vectors = ["ext_clk", "int_clk", "xcore.vcp_p", "xcore.vcp_n"] + list(save)
         saved = list(dict.fromkeys(self.vectors + plan.probes))
         changing = ["sel0", "sel1", "sel2", "sel3", "inv", "pd_en"]
-
-        # The source is open at zero current, so outside its pulses it leaves the loop
-        # capacitors as alone as the .ic preset of a cold start does.
         self.charge_points = [(0.0, 0.0)]
-        text = (f"{name}: pre-run, then started in lock at {1e-6 / period:.0f} MHz, {c.name}\n"
+        text = ((title or f"started-in-lock pre-run at {1e-6 / period:.0f} MHz, {c.name}") + "\n"
                 + c.includes()
                 + sources(self.levels, ["vdd"])
                 + driver(c.vdd, period, self.t_first)
@@ -727,60 +885,82 @@ class Warm(Locked):
                 + ".save " + " ".join(self.save_name(v) for v in saved) + "\n"
                 + ".end\n")
         self.spice = Ngspice(c, name, text)
-        self.t_end = plan.stop + (40 + max_cycles + 200) * period
+        reading = PRESET_PULSES * (PRESET_PULSE + 540e-12) + 4 * period + 10e-9
+        self.t_end = plan.stop + LOCK_READINGS * reading + cycles * period
         self.spice.command(f"stop when time > {plan.stop:.6g}\n"
                            f"tran 2p {self.t_end:.6g} 0 {period / steps:.6g}")
         self.now = plan.stop
 
-        # pre-run readings
-        path = os.path.join(c.dir, name + "_pre.txt")
-        self.spice.command(f"wrdata {path} " + " ".join(f"v({v})" for v in plan.probes))
-        w = measure.read_wrdata(path)
-        preset = read_pre_run(w, c.vdd, period, plan, rule, skew, self.spice.cpu_so_far())
-        self.preset = preset._replace(cpu=0.0)
+    def probes(self, suffix):
+        """The pre-run's probes so far."""
+        path = os.path.join(self.c.dir, f"{self.name}_{suffix}.txt")
+        self.spice.command(f"wrdata {path} " + " ".join(f"v({v})" for v in self.plan.probes))
+        return measure.read_wrdata(path)
 
-        # codes and vd from the pre-run, pd_en low for m + 2 cycles
-        self.preset_vd(preset.vd)
-        edge = self.next_edge(self.now + period / 4)
+    def read_preset(self, rule="sequencer", skew=False):
+        """The plan's codes and first guess (`read_plan`), then the codes' edge read at
+        LOCK_STEP either side of the guess and further points until three bracket the lock
+        (`next_reading`), fitted there (`lock_fit`). The codes stay set and the supply at its
+        nominal value. Returns the Preset; notes what it read."""
+        c, period = self.c, self.period
+        guess = read_plan(self.probes("pre"), c.vdd, period, self.plan, rule, skew)
+
+        # the chosen codes at the nominal supply
+        at = self.now + 20e-12
         for i in range(4):
-            self.set_level(f"sel{i}", c.vdd * (((preset.taps - 1) >> i) & 1), edge - period / 4)
-        self.set_level("inv", c.vdd * preset.inv, edge - period / 4)
-        t_close = edge + (preset.latency + 2) * period - period / 2
+            self.set_level(f"sel{i}", c.vdd * (((guess.taps - 1) >> i) & 1), at)
+        self.set_level("inv", c.vdd * guess.inv, at)
+        self.set_level("vdd", c.vdd, at)
 
-        # the loop's own zero over a few closed cycles
-        t_open = t_close + TRIM_CYCLES * period
-        self.set_level("pd_en", c.vdd, t_close)
-        self.set_level("pd_en", 0.0, t_open)
-        self.run_to(t_open + (ARMING_CYCLES + 1) * period)
-        target = self.loop_zero(t_close, t_open)
+        # the edge error against the same ext_clk edge at every point
+        turns = round((guess.delay + guess.inv * guess.half - guess.offset) / period)
+        length = 1.5 * period + 1.3 * guess.delay + 1e-9
+        vds, errors, delays = [], [], []
+        wanted = [guess.vd - LOCK_STEP, guess.vd + LOCK_STEP]
+        while True:
+            vd = wanted.pop(0) if wanted else next_reading(vds, errors)
+            if vd is None:
+                break
+            if len(vds) == LOCK_READINGS:
+                raise MeasureError(f"pre-run: {LOCK_READINGS} control points read and still no "
+                                   f"three around the lock (vd {list(np.round(np.array(vds) * 1e3, 1))} mV)")
+            table = self.lock_reading(vd, guess.taps, length)
+            lead = table.rise[-1] + table.out
+            vds.append(table.vd)
+            errors.append(lead - turns * period - guess.offset)
+            delays.append(lead - guess.inv * table.half)
+        vd, gain, delay = lock_fit(vds, errors, delays)
+        if not SPAN[0] <= vd <= SPAN[1]:
+            raise MeasureError(f"pre-run: the lock of inv {guess.inv}, {guess.taps} taps lies at vd "
+                               f"{vd * 1e3:+.1f} mV, outside the span")
+        beta = 2 * ICP * abs(gain) / CLOOP
+        latency = math.ceil(delay / period - 1e-6)
+        cpu = self.spice.cpu_so_far()
+        note(f"pre-run: the codes read at " + ", ".join(
+            f"{v * 1e3:+.1f} mV ({e * 1e12:+.1f} ps)" for v, e in sorted(zip(vds, errors)))
+             + f"; lock at vd {vd * 1e3:+.1f} mV ({(vd - guess.vd) * 1e3:+.1f} mV from the guess), "
+             f"delay {delay * 1e12:.0f} ps (m = {latency}), gain {gain * 1e12 * 1e-3:.2f} ps/mV, "
+             f"beta {beta:.3f}, {cpu / 60:.2f} CPU minutes")
+        return Preset(guess.inv, guess.taps, vd, guess.cm, delay, gain, latency, beta, cpu,
+                      guess.supply, guess.offset)
 
-        # vd to that zero, pd_en low for m + 2 cycles, then closed for good
-        self.preset_vd(target)
-        edge = self.next_edge(self.now + period / 4)
-        self.t_enable = edge + (preset.latency + 2) * period - period / 2
-        self.margin = period / 4
-        self.set_level("pd_en", c.vdd, self.t_enable)
-        self.run_to(self.t_enable)
-        self.settle = None
-        self.errors = None
-        self.cpu = None
+    def lock_reading(self, vd, taps, length):
+        """The selected path at one control point: vd moved there, two cycles to settle, then
+        one Table of taps 1 to `taps` and int_clk's edge after the last."""
+        if abs(vd) > READ_LIMIT:
+            raise MeasureError(f"pre-run: a control point at vd {vd * 1e3:+.0f} mV is past "
+                               f"+-{READ_LIMIT * 1e3:.0f} mV")
+        self.preset_vd(vd)
+        start = self.now + 2 * self.period
+        self.run_to(start + length)
+        w = self.probes("lock")
+        inside = w.time >= start
+        read = w["xcore.vcp_p"][inside] - w["xcore.vcp_n"][inside]
+        return Table(float(read.mean()), *tap_delays(w, self.c.vdd, start, sel=taps - 1, taps=taps))
 
     def next_edge(self, after):
         """The first ext_clk source edge after `after`."""
         return self.t_first + math.ceil((after - self.t_first) / self.period) * self.period
-
-    def loop_zero(self, t_close, t_open):
-        """The vd of the closed loop's zero (see `loop_zero`); notes what it read."""
-        w = self.waveforms()
-        ext, errors = self.edge_errors(w, since=t_close - self.period)
-        found = loop_zero(w.time, w["xcore.vcp_p"] - w["xcore.vcp_n"], ext, errors, t_close,
-                          t_open, self.period, self.preset.gain)
-        note(f"{self.name}: open-loop edge error {found.before * 1e12:+.2f} ps (mean of 3) at vd "
-             f"{found.vd_open * 1e3:+.2f} mV; closed, {found.cycles} cycles from "
-             f"{found.first * 1e12:+.2f} to {found.last * 1e12:+.2f} ps, pump "
-             f"{found.slope * 1e-6:.1f} uV/ps of error ({found.slope / (2 * ICP / CLOOP):.2f} of "
-             f"nominal); the loop's zero at {found.zero * 1e12:+.2f} ps, vd {found.vd * 1e3:+.2f} mV")
-        return found.vd
 
     def set_level(self, node, value, at):
         points = self.levels[node]
@@ -808,6 +988,63 @@ class Warm(Locked):
             vd = moved
         note(f"{self.name}: vd preset to {vd * 1e3:+.2f} mV against {target * 1e3:+.2f} mV, "
              f"{self.now * 1e9:.2f} ns")
+
+
+class Warm(PreRun, Locked):
+    """A started-in-lock main run that goes on in its own pre-run's process.
+
+    The pre-run leaves the line switching, so the main run starts warm and has no operating
+    point of its own. After the readings vd is moved to the pre-run's lock
+    point. The loop then closes for TRIM_CYCLES to find its own zero (`loop_zero`), opens, has
+    vd moved there, and closes for good m + 2 cycles later."""
+
+    def __init__(self, c, name, period, save=(), rule="sequencer", skew=False, inverted=False,
+                 steps=200, options=deck.OPTIONS, max_cycles=MAX_CYCLES, check_cycles=CHECK_CYCLES,
+                 least=0):
+        plan = pre_run_plan(c, period, skew=skew, inverted=inverted)
+        PreRun.__init__(self, c, name, period, plan, options, steps, save, 40 + max_cycles + 200,
+                        f"{name}: pre-run, then started in lock at {1e-6 / period:.0f} MHz, {c.name}")
+        self.max_cycles = max_cycles
+        self.check_cycles = check_cycles
+        self.least = least
+        self.margin = period / 4
+        preset = self.read_preset(rule, skew)
+        self.preset = preset._replace(cpu=0.0)
+
+        # vd to the lock point, pd_en low for m + 2 cycles after the codes were last set
+        self.preset_vd(preset.vd)
+        edge = self.next_edge(self.now + period / 4)
+        t_close = edge + (preset.latency + 2) * period - period / 2
+
+        # the loop's own zero over a few closed cycles
+        t_open = t_close + TRIM_CYCLES * period
+        self.set_level("pd_en", c.vdd, t_close)
+        self.set_level("pd_en", 0.0, t_open)
+        self.run_to(t_open + (ARMING_CYCLES + 1) * period)
+        target = self.loop_zero(t_close, t_open)
+
+        # vd to that zero, pd_en low for m + 2 cycles, then closed for good
+        self.preset_vd(target)
+        edge = self.next_edge(self.now + period / 4)
+        self.t_enable = edge + (preset.latency + 2) * period - period / 2
+        self.set_level("pd_en", c.vdd, self.t_enable)
+        self.run_to(self.t_enable)
+        self.settle = None
+        self.errors = None
+        self.cpu = None
+
+    def loop_zero(self, t_close, t_open):
+        """The vd of the closed loop's zero (see `loop_zero`); notes what it read."""
+        w = self.waveforms()
+        ext, errors = self.edge_errors(w, since=t_close - self.period)
+        found = loop_zero(w.time, w["xcore.vcp_p"] - w["xcore.vcp_n"], ext, errors, t_close,
+                          t_open, self.period, self.preset.gain)
+        note(f"{self.name}: open-loop edge error {found.before * 1e12:+.2f} ps (mean of 3) at vd "
+             f"{found.vd_open * 1e3:+.2f} mV; closed, {found.cycles} cycles from "
+             f"{found.first * 1e12:+.2f} to {found.last * 1e12:+.2f} ps, pump "
+             f"{found.slope * 1e-6:.1f} uV/ps of error ({found.slope / (2 * ICP / CLOOP):.2f} of "
+             f"nominal); the loop's zero at {found.zero * 1e12:+.2f} ps, vd {found.vd * 1e3:+.2f} mV")
+        return found.vd
 
 
 def pump_figures(w):

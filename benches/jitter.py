@@ -14,9 +14,9 @@ F_REF = 400e6
 CYCLES = 64
 STEPS = 200
 # The whole run is at T/200, since ngspice keeps one longest step for a transient. The 64
-# cycles read are the last two of the three windows that the settling test accepted, so no
-# cycle is simulated after it. At 9 to 10 CPU seconds a cycle, the settling test runs every
-# 8 cycles rather than 16, and the limit stops a run that does not settle under 30 CPU minutes.
+# cycles read are the last of those that the settling test accepted, so no cycle is simulated
+# after it. At 9 to 10 CPU seconds a cycle, the settling test runs every 8 cycles rather than
+# 16, and the limit stops a run that does not settle under 30 CPU minutes.
 MAX_CYCLES = 152
 CHECK_CYCLES = 8
 
@@ -30,7 +30,7 @@ def read(errors, cycles=CYCLES):
 def main():
     c = deck.Corner()
     run = inlock.start(c, "jitter", F_REF, steps=STEPS, max_cycles=MAX_CYCLES,
-                       check_cycles=CHECK_CYCLES)
+                       check_cycles=CHECK_CYCLES, least=CYCLES)
 
     w = run.waveforms()
     ext, errors = run.edge_errors(w)
@@ -39,7 +39,7 @@ def main():
     figure("error_ps", mean * 1e12)
     cm = inlock.pump_figures(w)
     first = ext[errors.size - CYCLES]
-    note(f"jitter: {CYCLES} cycles from {first * 1e9:.2f} ns (the last two settling windows); "
+    note(f"jitter: {CYCLES} cycles from {first * 1e9:.2f} ns (the last that the settling test read); "
          f"pump common mode {cm[w.time.searchsorted(run.t_enable)] * 1e3:.1f} mV at the loop's "
          f"closing")
     run.finish()

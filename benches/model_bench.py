@@ -433,18 +433,17 @@ class CompareRun:
         return measure.phase_error(ref[self.start:self.start + count], out, period=self.period)
 
     def settle(self):
-        """Run until the loop meets the started-in-lock settling test, no sooner than 5/beta
-        cycles, or until SETTLE_LIMIT; returns (settled, cycles, largest window difference)."""
-        needed = max(math.ceil(5 / self.preset.beta), inlock.SETTLE_WINDOW * inlock.SETTLE_WINDOWS)
-        cycles = 0
+        """Run until the loop meets the started-in-lock settling test (`inlock.settled`),
+        testing first after `inlock.settle_needed` cycles and then every CHECK_CYCLES, or until
+        SETTLE_LIMIT; returns (settled, cycles, largest window difference)."""
+        window = inlock.settle_window(self.preset.beta)
+        cycles = min(inlock.settle_needed(self.preset.beta), SETTLE_LIMIT)
         while True:
-            cycles += CHECK_CYCLES
             self.run_to(quiet(self.start + cycles))
-            if cycles < needed and cycles < SETTLE_LIMIT:
-                continue
-            ok, diff = inlock.settled(self.errors(cycles))
+            ok, diff = inlock.settled(self.errors(cycles), window)
             if ok or cycles >= SETTLE_LIMIT:
                 return ok, cycles, diff
+            cycles = min(cycles + CHECK_CYCLES, SETTLE_LIMIT)
 
     def steps(self, settle_cycles):
         """The phase step on pd_ref alone, then 400 -> 416 MHz on both clocks; returns the
@@ -478,6 +477,8 @@ def compare(c, dll):
     w = run.steps(cycles)
     cpu = run.spice.close()
     note(f"compare: transistor run {cpu / 60:.2f} CPU minutes, pre-run {preset.cpu / 60:.2f}")
+    figure("timepoints", run.spice.work.timepoints + preset.timepoints)
+    figure("newton_iterations", run.spice.work.iterations + preset.iterations)
     read_compare(c, dll, preset, cycles, w)
     return cpu + preset.cpu, settled
 
@@ -506,7 +507,7 @@ def read_compare(c, dll, preset, settle_cycles, w):
     errors = measure.phase_error(ref_edges[start:freq + FREQUENCY_CYCLES], out, period=T)
     errors = np.concatenate([np.full(start, np.nan), errors])
 
-    base = errors[step - inlock.SETTLE_WINDOW:step].mean()
+    base = errors[step - inlock.settle_window(preset.beta):step].mean()
     vd_lock = float(np.interp(ref_edges[step], t, w["xcore.vcp_p"] - w["xcore.vcp_n"]))
 
     # phase step: the model at the transistor loop's codes and vd, pump gain of the error's sign

@@ -30,7 +30,7 @@ def main():
     ext = measure.edges(w.time, w["ext_clk"], half, "rise", hyst)
     out = measure.edges(w.time, w["int_clk"], half, "rise", hyst)
     ext = ext[(ext > run.t_enable) & (ext < w.time[-1] - T / 2)]
-    window = inlock.SETTLE_WINDOW * inlock.SETTLE_WINDOWS
+    window = run.window * inlock.SETTLE_WINDOWS
     hold = lockcheck.hold(ext[-window:], out, T, ERROR_LIMIT)
     first = measure.phase_error(ext[:1], out, period=T, strict=False)[0]
     figure("locked", int(settled and hold.ok))
@@ -38,7 +38,7 @@ def main():
     figure("cycles", ext.size)
     figure("m", found.latency)
     figure("vd_mv", (w["xcore.vcp_p"][-1] - w["xcore.vcp_n"][-1]) * 1e3)
-    figure("cpu_minutes", run.close() / 60)
+    inlock.work_figures(run.close(), run.timepoints, run.iterations)
     note(f"{c.name}: edge error {first * 1e12:+.0f} ps when pd_en rose; the pre-run's lock point "
          f"{found.vd * 1e3:+.1f} mV; over the last {window} cycles one int_clk edge a cycle "
          f"{int(hold.single)}, within +-{ERROR_LIMIT * 1e12:.0f} ps {int(hold.within)}")

@@ -37,10 +37,10 @@ def detector(w, vdd, start, stop):
 def main():
     c = deck.Corner()
     run = inlock.start(c, "spe", F_REF, steps=STEPS, save=PROBES, max_cycles=MAX_CYCLES,
-                       options=inlock.KLU_OPTIONS, skew=True, inverted=True, warm=True)
+                       options=inlock.KLU_OPTIONS, skew=True, inverted=True, warm=True, least=CYCLES)
 
-    # The offset is read over the last settling window: the loop is settled when that window's
-    # mean agrees with the two before it, so 32 more cycles would read the same mean within 1 ps.
+    # The offset is read over the last 32 settled cycles: the settling test's windows agreed
+    # there within 1 ps, so 32 more cycles would read about the same mean.
     w = run.waveforms()
     ext, errors = run.edge_errors(w)
     if errors.size != run.errors.size:

@@ -47,10 +47,10 @@ def main():
     supply = (f"vdd vdd_dc 0 {c.vdd:.4f}\n"
               f"vripple vdd vdd_dc sin(0 0 {F_RIPPLE:.6g} 0)\n")
     run = inlock.start(c, "supply", F_REF, supply_steps=True, steps=STEPS, supply=supply,
-                       max_cycles=MAX_CYCLES)
+                       max_cycles=MAX_CYCLES, least=QUIET_CYCLES)
     figure("static_ps_per_mv", run.preset.supply * 1e12)
 
-    # no ripple: the last 64 cycles before it, which hold the two settling windows
+    # no ripple: the last 64 cycles before it, read by the settling test
     _, errors = run.edge_errors()
     figure("quiet_pp_ps", measure.peak_to_peak(measure.window(errors, QUIET_CYCLES)) * 1e12)
 
