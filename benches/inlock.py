@@ -268,7 +268,7 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=
     (see `choose`). Returns the Preset."""
     plan = pre_run_plan(c, period, supply_steps, skew, inverted)
     run = PreRun(c, tag, period, plan, options, steps)
-    preset = run.preset(rule, skew)
+    preset = run.read_preset(rule, skew)
     cpu = run.spice.close()
     work = run.spice.work
     return preset._replace(cpu=cpu, timepoints=work.timepoints, iterations=work.iterations)
