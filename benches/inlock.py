@@ -36,7 +36,15 @@ SUPPLY_STEP = 0.018
 
 SETTLE_TOL = 1e-12
 SETTLE_WINDOWS = 3
-SETTLE_LEAST_WINDOW = 8
+
+# Windows shorter than 16 cycles would let the solver's edge scatter into the means: 2 to 3 ps
+# a cycle in the fallback pull-in at the default tolerances.
+SETTLE_LEAST_WINDOW = 16
+
+# Short windows hold only once the pump's common mode has settled, since it is the loop's
+# slowest state (54 cycles at tt) and moves the edge with it, by 0.05 to 0.5 ps/mV in the
+# jitter and spe runs. The test asks that what is left of its travel be under 2 mV.
+CM_TOL = 2e-3
 CHECK_CYCLES = 16
 MAX_CYCLES = 400
 
@@ -357,13 +365,14 @@ def _third(vds, i, step):
     return min(near)[1] if near else None
 
 
-def next_reading(vds, errors, step=LOCK_STEP, limit=READ_LIMIT):
+def next_reading(vds, errors, step=LOCK_STEP, limit=None):
     """The control point to read next for the lock fit, or None once three points lie around
     the lock: a pair at most 1.5 step apart with the edge error falling through zero between
     them, and a third within 2 step of the pair. The error falls as vd rises (more vd, less
     delay). A pair further apart is split at its straight-line zero. Without a pair, the next
     point lies half a step past the zero that the two nearest points point to, so that it
-    brackets; a point past `limit` (V) is not read."""
+    brackets; a point past `limit` (V, default READ_LIMIT) is not read."""
+    limit = READ_LIMIT if limit is None else limit
     vds, errors, _ = _points(vds, errors)
     if vds.size == 0:
         raise MeasureError("the lock fit needs a first control point")
@@ -539,6 +548,20 @@ def settle_needed(beta, least=0):
     """Cycles after the loop closes before the settling test may pass: 5/beta, and at least
     its three windows and `least`."""
     return max(math.ceil(5 / beta), SETTLE_WINDOWS * settle_window(beta), least)
+
+
+def cm_settled(cm, window, tol=CM_TOL, count=SETTLE_WINDOWS):
+    """Whether the pump's common mode, sampled once a cycle, has settled: the travel still to
+    come, read from the steps between its last `count` window means as a geometric series, is
+    within tol. A ratio of the last step to the one before of 0.9 or more counts as 0.9 (nine
+    times the last step to come); a step of the other sign, a common mode that rings, leaves
+    the last step's size to come. Returns (settled, that travel, V)."""
+    cm = measure.window(cm, window * count)
+    steps = np.diff(cm.reshape(count, window).mean(axis=1))
+    last = abs(float(steps[-1]))
+    ratio = float(steps[-1] / steps[-2]) if steps[-2] != 0 else math.inf
+    travel = last * min(ratio, 0.9) / (1 - min(ratio, 0.9)) if ratio > 0 else last
+    return travel <= tol, travel
 
 
 def settled(errors, window, tol=SETTLE_TOL, count=SETTLE_WINDOWS):
@@ -737,11 +760,20 @@ class Locked(Session):
         ext, errors = self.edge_errors(w, since=start)
         return start, w, ext, errors
 
+    def settling_series(self):
+        """The edge errors since the loop closed, and the pump's common mode at each of their
+        ext_clk edges."""
+        w = self.waveforms()
+        ext, errors = self.edge_errors(w)
+        return errors, np.interp(ext, w.time, (w["xcore.vcp_p"] + w["xcore.vcp_n"]) / 2)
+
     def run_until_settled(self):
-        """Run until the loop has settled (see `settled`, windows of `settle_window` cycles),
-        testing first after `settle_needed` cycles from the loop's closing and then every
-        check_cycles (or one window, if shorter), or until max_cycles; prints settle_ps and
-        settle_cycles and returns whether it settled.
+        """Run until the loop has settled, or until max_cycles: windows of `settle_window`
+        cycles whose edge means agree (`settled`) with the pump's common mode settled
+        (`cm_settled`), tested first after `settle_needed` cycles from the loop's closing and
+        then every check_cycles (or one window, if shorter). Prints settle_ps, settle_cm_mv and
+        settle_cycles and returns whether it settled. A run whose cycle limit does not hold
+        three whole windows is tested, unsettled, on three windows that fit.
 
         Each check runs `margin` past its last cycle: pd_en rises half a period before
         ext_clk's source edge and the port's edge comes later than that, so at no margin the
@@ -753,9 +785,12 @@ class Locked(Session):
         cycles = min(needed, self.max_cycles)
         self.run_to(self.now + cycles * self.period + self.margin)
         while True:
-            _, errors = self.edge_errors()
+            errors, cm = self.settling_series()
             if errors.size >= min(needed, self.max_cycles):
-                ok, diff = settled(errors, self.window)
+                window = min(self.window, errors.size // SETTLE_WINDOWS)
+                edge_ok, diff = settled(errors, window)
+                cm_ok, travel = cm_settled(cm, window)
+                ok = edge_ok and cm_ok and window == self.window and errors.size >= needed
                 self.settle = measure.Settle(ok, errors.size if ok else None, diff)
                 self.errors = errors
                 if ok or cycles >= self.max_cycles:
@@ -766,10 +801,11 @@ class Locked(Session):
             self.run_to(self.now + more * self.period)
             cycles += more
         figure("settle_ps", diff * 1e12)
+        figure("settle_cm_mv", travel * 1e3)
         figure("settle_cycles", errors.size)
-        note(f"{self.name}: mean edge error {errors[-self.window:].mean() * 1e12:+.2f} ps over "
-             f"the last {self.window} cycles; windows of {self.window} cycles, 5/beta = "
-             f"{5 / beta:.0f} cycles (beta {beta:.3f})")
+        note(f"{self.name}: mean edge error {errors[-window:].mean() * 1e12:+.2f} ps and pump common "
+             f"mode {cm[-window:].mean() * 1e3:.1f} mV over the last {window} cycles; windows of "
+             f"{window} cycles, 5/beta = {5 / beta:.0f} cycles (beta {beta:.3f})")
         return ok
 
     def close(self):

@@ -427,22 +427,30 @@ class CompareRun:
         return measure.read_wrdata(path)
 
     def errors(self, count):
-        """The edge errors of the first `count` pd_ref edges from the loop's closing."""
+        """The edge errors of the first `count` pd_ref edges from the loop's closing, and the
+        pump's common mode at those edges."""
         w = self.waveforms()
         ref, out = edges_of(w, self.c.vdd)
-        return measure.phase_error(ref[self.start:self.start + count], out, period=self.period)
+        ref = ref[self.start:self.start + count]
+        cm = np.interp(ref, w.time, (w["xcore.vcp_p"] + w["xcore.vcp_n"]) / 2)
+        return measure.phase_error(ref, out, period=self.period), cm
 
     def settle(self):
-        """Run until the loop meets the started-in-lock settling test (`inlock.settled`),
-        testing first after `inlock.settle_needed` cycles and then every CHECK_CYCLES, or until
-        SETTLE_LIMIT; returns (settled, cycles, largest window difference)."""
-        window = inlock.settle_window(self.preset.beta)
-        cycles = min(inlock.settle_needed(self.preset.beta), SETTLE_LIMIT)
+        """Run until the loop meets the started-in-lock settling test (`inlock.settled` with
+        `inlock.cm_settled`), testing first after `inlock.settle_needed` cycles and then every
+        CHECK_CYCLES, or until SETTLE_LIMIT; returns (settled, cycles, largest window
+        difference, the common mode's travel still to come)."""
+        needed = inlock.settle_needed(self.preset.beta)
+        cycles = min(needed, SETTLE_LIMIT)
         while True:
             self.run_to(quiet(self.start + cycles))
-            ok, diff = inlock.settled(self.errors(cycles), window)
+            errors, cm = self.errors(cycles)
+            window = min(inlock.settle_window(self.preset.beta), cycles // inlock.SETTLE_WINDOWS)
+            edge_ok, diff = inlock.settled(errors, window)
+            cm_ok, travel = inlock.cm_settled(cm, window)
+            ok = edge_ok and cm_ok and cycles >= needed
             if ok or cycles >= SETTLE_LIMIT:
-                return ok, cycles, diff
+                return ok, cycles, diff, travel
             cycles = min(cycles + CHECK_CYCLES, SETTLE_LIMIT)
 
     def steps(self, settle_cycles):
@@ -469,8 +477,9 @@ def compare(c, dll):
     """The transistor run and the comparison; returns (CPU seconds, settled)."""
     preset = inlock.pre_run(c, 1 / F_COMPARE, tag="compare_pre")
     run = CompareRun(c, preset)
-    settled, cycles, diff = run.settle()
+    settled, cycles, diff, travel = run.settle()
     figure("settle_ps", diff * 1e12)
+    figure("settle_cm_mv", travel * 1e3)
     figure("settle_cycles", cycles)
     note(f"compare: {'settled' if settled else 'NOT SETTLED'} after {cycles} cycles, "
          f"{process_cpu(run.spice.process.pid) / 60:.2f} CPU minutes into the transistor run")

@@ -186,25 +186,25 @@ def test_tap_delays_missing_column():
 
 
 # ---------------------------------------------------------------------------------------------
-# settled: three successive 32-cycle windows
+# settled: three successive windows, here of 32 cycles
 
 def test_settled_constant_offset():
-    ok, diff = inlock.settled(np.full(100, -22e-12))
+    ok, diff = inlock.settled(np.full(100, -22e-12), 32)
     assert ok and diff == pytest.approx(0.0, abs=1e-18)
 
 
 def test_settled_reads_the_last_windows():
     # a 200 ps start that decays with beta = 0.1 is settled by cycle 150, not by cycle 100
     errors = -15e-12 + 200e-12 * np.exp(-0.1 * np.arange(150))
-    assert inlock.settled(errors)[0]
-    ok, diff = inlock.settled(errors[:100])
+    assert inlock.settled(errors, 32)[0]
+    ok, diff = inlock.settled(errors[:100], 32)
     assert not ok and diff > 1e-12
 
 
 def test_settled_drift_of_one_ps_per_window_and_a_half():
     # 1.5 ps between window means: not settled; 0.5 ps: settled
-    assert not inlock.settled(np.arange(96) * 1.5e-12 / 32)[0]
-    assert inlock.settled(np.arange(96) * 0.5e-12 / 32)[0]
+    assert not inlock.settled(np.arange(96) * 1.5e-12 / 32, 32)[0]
+    assert inlock.settled(np.arange(96) * 0.5e-12 / 32, 32)[0]
 
 
 def test_settled_overshoot_fools_two_windows_not_three():
@@ -213,26 +213,26 @@ def test_settled_overshoot_fools_two_windows_not_three():
     errors = -17e-12 + 0.004e-12 * (n - 32) ** 2
     first, second, third = errors.reshape(3, 32).mean(axis=1)
     assert abs(second - first) < 1e-12 < abs(third - second)
-    assert not inlock.settled(errors)[0]
+    assert not inlock.settled(errors, 32)[0]
 
 
 def test_settled_picks_the_larger_difference_in_either_order():
     up = np.concatenate([np.zeros(32), np.full(32, 0.3e-12), np.full(32, 2.0e-12)])
     down = up[::-1].copy()
-    assert inlock.settled(up)[1] == pytest.approx(1.7e-12)
-    assert inlock.settled(down)[1] == pytest.approx(1.7e-12)
+    assert inlock.settled(up, 32)[1] == pytest.approx(1.7e-12)
+    assert inlock.settled(down, 32)[1] == pytest.approx(1.7e-12)
 
 
 def test_settled_too_few_cycles():
     with pytest.raises(MeasureError, match="does not fit"):
-        inlock.settled(np.zeros(95))
+        inlock.settled(np.zeros(95), 32)
 
 
 def test_settled_garbled():
     errors = np.zeros(96)
     errors[50] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
-        inlock.settled(errors)
+        inlock.settled(errors, 32)
 
 
 def test_fallback_sixteen_taps_without_inversion():
@@ -541,6 +541,7 @@ class Steady(inlock.Locked):
 
     def __init__(self, margin):
         self.period, self.name, self.max_cycles, self.check_cycles = T, "steady", 192, 16
+        self.least = 0
         self.preset = inlock.Preset(1, 5, 0.1, 0.8, 1.2e-9, -1.7e-9, 1, 0.068, 0.0)
         self.t_enable = self.now = 10.25e-9
         self.margin = margin
@@ -553,10 +554,262 @@ class Steady(inlock.Locked):
         ext = ext[ext < self.now - T / 2]
         return ext, np.full(ext.size, -14e-12)
 
+    def settling_series(self):
+        _, errors = self.edge_errors()
+        return errors, self.common_mode(np.arange(errors.size))
 
-@pytest.mark.parametrize("margin, cycles", [(0.0, 111), (T / 4, 96)])
+    @staticmethod
+    def common_mode(cycles):
+        return np.full(cycles.size, 0.78)
+
+
+@pytest.mark.parametrize("margin, cycles", [(0.0, 90), (T / 4, 75)])
 def test_first_check_reads_its_windows(margin, cycles, capsys):
+    # beta 0.068: windows of 25 cycles, the first check after 75; at no margin it reads 74
+    # edges and the next check, one window of 16 cycles later, 90
     run = Steady(margin)
     assert run.run_until_settled()
     assert run.settle.cycle == cycles
     assert f"settle_cycles = {cycles}" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------------------------
+# The lock point read around itself
+
+def path_error(vd, offset=0.0):
+    """The edge error of a 5-tap path like the inverted one at ss: +200 ps at vd = 0 and
+    0.86 ps/mV there, flattening to 0.65 ps/mV at its lock near +265 mV."""
+    return (200 - 860 * vd + 400 * vd ** 2) * 1e-12 - offset
+
+
+LOCK = min(r for r in np.roots([400, -860, 200]) if r > 0)
+SLOPE = (-860 + 800 * LOCK) * 1e-12
+
+
+def read_around(guess, error=path_error):
+    """The control points that next_reading asks for from a guess, and their edge errors."""
+    vds = [guess - inlock.LOCK_STEP, guess + inlock.LOCK_STEP]
+    errors = [error(v) for v in vds]
+    while (vd := inlock.next_reading(vds, errors)) is not None:
+        vds.append(vd)
+        errors.append(error(vd))
+        assert len(vds) <= inlock.LOCK_READINGS
+    return vds, errors
+
+
+@pytest.mark.parametrize("guess, count", [(0.228, 3), (0.265, 3), (0.30, 3), (0.10, 5), (0.42, 5)])
+def test_lock_fit_known_answer(guess, count):
+    # the quadratic through three points around the lock is the path itself
+    vds, errors = read_around(guess)
+    assert len(vds) == count
+    vd, gain, delay = inlock.lock_fit(vds, errors, [1.25e-9 + e for e in errors])
+    assert LOCK == pytest.approx(0.2653, abs=1e-4)
+    assert vd == pytest.approx(LOCK, abs=1e-6)
+    assert gain == pytest.approx(SLOPE, rel=1e-6)
+    assert delay == pytest.approx(1.25e-9, abs=1e-15)
+    assert min(vds) < vd < max(vds)
+
+
+def test_lock_fit_on_a_cubic_path():
+    # a path with a cubic term: within 0.2 mV and 1 % of its slope at the lock
+    def error(vd):
+        return path_error(vd) + 300e-12 * vd ** 3
+
+    lock = min(r.real for r in np.roots([300, 400, -860, 200]) if abs(r.imag) < 1e-12 and r.real > 0)
+    vds, errors = read_around(0.228, error)
+    vd, gain, _ = inlock.lock_fit(vds, errors, errors)
+    assert vd == pytest.approx(lock, abs=0.2e-3)
+    assert gain == pytest.approx((-860 + 800 * lock + 900 * lock ** 2) * 1e-12, rel=0.01)
+
+
+def test_lock_fit_beta_at_the_lock_not_between_the_first_points():
+    # the slope between vd = 0 and +0.1 V is 0.82 ps/mV; at the lock it is 0.65
+    vds, errors = read_around(0.228)
+    gain = inlock.lock_fit(vds, errors, errors)[1]
+    between = (path_error(0.1) - path_error(0.0)) / 0.1
+    assert between == pytest.approx(-0.82e-9)
+    assert gain == pytest.approx(-0.648e-9, abs=0.001e-9)
+
+
+def test_lock_fit_either_order():
+    vds, errors = read_around(0.10)
+    forward = inlock.lock_fit(vds, errors, errors)
+    for order in (np.argsort(vds), np.argsort(vds)[::-1]):
+        v, e = np.array(vds)[order], np.array(errors)[order]
+        assert inlock.next_reading(v, e) is None
+        assert inlock.lock_fit(v, e, e) == pytest.approx(forward, rel=1e-12)
+
+
+def test_lock_fit_never_extrapolates():
+    # every point on the late side: the lock lies past them
+    vds = [0.0, 0.1, 0.15]
+    errors = [path_error(v) for v in vds]
+    with pytest.raises(MeasureError, match="bracket"):
+        inlock.lock_fit(vds, errors, errors)
+    # a pair around the lock with no third near it, or a pair too far apart
+    for vds in ([0.0, 0.25, 0.28], [0.1, 0.4, 0.45]):
+        errors = [path_error(v) for v in vds]
+        assert inlock.next_reading(vds, errors) is not None
+        with pytest.raises(MeasureError, match="fewer than three"):
+            inlock.lock_fit(vds, errors, errors)
+
+
+def test_next_reading_toward_the_lock():
+    step = inlock.LOCK_STEP
+    # late at both: half a step past the straight line's zero; early at both: before it
+    assert inlock.next_reading([0.0, 0.1], [200e-12, 100e-12]) == pytest.approx(0.2 + step / 2)
+    assert inlock.next_reading([0.5, 0.4], [-100e-12, -50e-12]) == pytest.approx(0.3 - step / 2)
+    # one point: a step toward the lock
+    assert inlock.next_reading([0.1], [30e-12]) == pytest.approx(0.1 + step)
+    # a pair too far apart is split at its straight line's zero
+    assert inlock.next_reading([0.0, 0.2], [50e-12, -150e-12]) == pytest.approx(0.05)
+    # a close pair gets its third on the side nearer the zero
+    assert inlock.next_reading([0.0, 0.05], [10e-12, -40e-12]) == pytest.approx(-step)
+    assert inlock.next_reading([0.0, 0.05], [40e-12, -10e-12]) == pytest.approx(0.05 + step)
+
+
+def test_next_reading_stops_at_its_limit():
+    with pytest.raises(MeasureError, match="past"):
+        inlock.next_reading([0.4, 0.5], [200e-12, 150e-12])
+
+
+def test_lock_fit_garbled():
+    vds, errors = read_around(0.228)
+    with pytest.raises(MeasureError, match="not a number"):
+        inlock.lock_fit(vds, errors[:-1] + [np.nan], errors)
+    with pytest.raises(MeasureError, match="against"):
+        inlock.lock_fit(vds, errors[:-1], errors)
+    with pytest.raises(MeasureError, match="within 1 mV"):
+        inlock.lock_fit(vds + [vds[0] + 0.2e-3], errors + [errors[0]], errors + [errors[0]])
+    with pytest.raises(MeasureError, match="rises through zero"):
+        inlock.lock_fit(vds, [-e for e in errors], errors)
+    with pytest.raises(MeasureError, match="first control point"):
+        inlock.next_reading([], [])
+
+
+# ---------------------------------------------------------------------------------------------
+# The pre-run's lock readings, without ngspice
+
+class Path(inlock.PreRun):
+    """A pre-run whose chosen codes give `path_error` against the ext_clk edge a period after
+    the one read from (inverted: half a period after its falling edge), vd landing 0.3 mV
+    above each point asked for."""
+
+    def __init__(self):
+        self.c, self.period, self.now, self.plan, self.name = Vdd(), T, 0.0, None, "path"
+        self.asked, self.levels = [], []
+        self.spice = type("Spice", (), {"cpu_so_far": staticmethod(lambda: 90.0)})()
+
+    def probes(self, suffix):
+        return None
+
+    def set_level(self, node, value, at):
+        self.levels.append((node, value))
+
+    def lock_reading(self, vd, taps, length):
+        self.asked.append(vd)
+        vd += 0.3e-3
+        rise = np.full(taps, T + path_error(vd) - OUT)
+        return inlock.Table(vd, rise, rise, OUT, T / 2)
+
+
+@pytest.mark.parametrize("inv, offset", [(1, 0.0), (0, 0.0), (1, -14e-12)])
+def test_read_preset_at_the_lock(monkeypatch, inv, offset):
+    # the guess from the first two points: 0.86 ps/mV, 37 mV short of the lock
+    guess = inlock.Guess(inv, 5, 0.228, T - inv * T / 2, -0.86e-9, 0.78, T / 2, np.nan, offset)
+    monkeypatch.setattr(inlock, "read_plan", lambda *args: guess)
+    preset = Path().read_preset()
+    lock = min(r for r in np.roots([400, -860, 200 - offset * 1e12]) if r > 0)
+    assert (preset.inv, preset.taps, preset.cm, preset.offset) == (inv, 5, 0.78, offset)
+    assert preset.vd == pytest.approx(lock, abs=1e-6)
+    assert preset.gain == pytest.approx((-860 + 800 * lock) * 1e-12, rel=1e-6)
+    assert preset.beta == pytest.approx(2 * inlock.ICP * abs(preset.gain) / inlock.CLOOP)
+    assert preset.delay == pytest.approx(T - inv * T / 2 + offset, abs=1e-15)
+    assert preset.latency == 1 and preset.cpu == 90.0
+
+
+def test_read_preset_sets_the_codes(monkeypatch):
+    guess = inlock.Guess(1, 6, 0.228, T / 2, -0.86e-9, 0.78, T / 2, np.nan, 0.0)
+    monkeypatch.setattr(inlock, "read_plan", lambda *args: guess)
+    run = Path()
+    run.read_preset()
+    assert run.levels == [("sel0", VDD), ("sel1", 0.0), ("sel2", VDD), ("sel3", 0.0),
+                          ("inv", VDD), ("vdd", VDD)]
+    assert run.asked[:2] == pytest.approx([0.228 - inlock.LOCK_STEP, 0.228 + inlock.LOCK_STEP])
+
+
+def test_read_preset_lock_outside_the_span(monkeypatch):
+    # the same path moved 0.3 V along vd: its lock at +0.565 V
+    guess = inlock.Guess(1, 5, 0.5, T / 2, -0.86e-9, 0.78, T / 2, np.nan, 0.0)
+    monkeypatch.setattr(inlock, "read_plan", lambda *args: guess)
+    monkeypatch.setattr(inlock, "READ_LIMIT", 0.7)
+    run = Path()
+    run.lock_reading = lambda vd, taps, length: inlock.Table(
+        vd, np.full(taps, T + path_error(vd - 0.3) - OUT), np.zeros(taps), OUT, T / 2)
+    with pytest.raises(MeasureError, match="outside the span"):
+        run.read_preset()
+
+
+# ---------------------------------------------------------------------------------------------
+# The settling windows
+
+@pytest.mark.parametrize("beta, window, needed", [(0.043, 39, 117), (0.024, 70, 210), (0.0834, 20, 60),
+                                                  (0.2, 16, 48), (0.5, 16, 48)])
+def test_settle_window_and_cycles(beta, window, needed):
+    assert inlock.settle_window(beta) == window
+    assert inlock.settle_needed(beta) == needed
+    assert inlock.settle_needed(beta, least=64) == max(needed, 64)
+
+
+@pytest.mark.parametrize("beta", [0.0, -0.03, np.nan])
+def test_settle_window_garbled(beta):
+    with pytest.raises(MeasureError, match="positive"):
+        inlock.settle_window(beta)
+
+
+class Falling(Steady):
+    """The same loop with the pump's common mode falling 30 mV, time constant 54 cycles."""
+
+    @staticmethod
+    def common_mode(cycles):
+        return 0.77 + 0.03 * np.exp(-cycles / 54)
+
+
+def test_settling_waits_for_the_common_mode(capsys):
+    # edges settled from the first cycle; after n cycles the common mode's travel still to
+    # come is 30 mV e^(-(n - 25)/54) times a window's mean of e^(-j/54), j < 25: 2.18 mV at
+    # the check after 155 cycles, 1.62 mV at the next, after 171
+    def left(n):
+        return 30 * np.exp(-(n - 25) / 54) * np.exp(-np.arange(25) / 54).mean()
+
+    run = Falling(T / 4)
+    assert run.run_until_settled()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert int(figures["settle_cycles"]) == 171
+    assert left(155) > 2.0 >= left(171)
+    assert float(figures["settle_cm_mv"]) == pytest.approx(left(171), rel=1e-3)
+
+
+def test_cm_settled_known_answers():
+    n = np.arange(60, 135)
+    decay = 0.77 + 0.03 * np.exp(-n / 54)
+    ok, travel = inlock.cm_settled(decay, 25)
+    assert travel == pytest.approx(0.03 * np.exp(-110 / 54) * np.exp(-np.arange(25) / 54).mean(), rel=1e-9)
+    assert ok == (travel <= inlock.CM_TOL)
+    # flat: nothing to come; a ramp of 0.1 mV a window: nine steps; ringing: the last step
+    assert inlock.cm_settled(np.full(48, 0.78), 16) == (True, 0.0)
+    ramp = 0.78 - 0.1e-3 / 16 * np.arange(48)
+    assert inlock.cm_settled(ramp, 16)[1] == pytest.approx(0.9e-3)
+    ringing = np.repeat([0.780, 0.783, 0.781], 16)
+    assert inlock.cm_settled(ringing, 16)[1] == pytest.approx(2e-3)
+    # either direction of travel
+    assert inlock.cm_settled(1.55 - decay, 25)[1] == pytest.approx(travel, rel=1e-9)
+
+
+def test_cm_settled_garbled():
+    with pytest.raises(MeasureError):
+        inlock.cm_settled(np.full(47, 0.78), 16)
+    cm = np.full(48, 0.78)
+    cm[5] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        inlock.cm_settled(cm, 16)
