@@ -356,3 +356,40 @@ def test_read_compare_refuses_a_ref_that_moves_besides_the_step(tmp_path):
 def test_read_compare_refuses_a_missing_clock_edge(tmp_path):
     with pytest.raises(measure.MeasureError, match="rising edges, the sources drew"):
         model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms(drop_ext=40))
+
+
+class Settling(model_bench.CompareRun):
+    """The compare run's settling checks on the synthetic clocks: edges settled 20 ps early
+    from the loop's closing, the pump's common mode falling 30 mV with a time constant of
+    `tau` cycles."""
+
+    def __init__(self, folder, tau):
+        self.c, self.preset, self.period = Run(folder), PRESET, 1 / model_bench.F_COMPARE
+        self.start = PRESET.latency + 3
+        self.tau, self.stops = tau, []
+
+    def run_to(self, t_stop):
+        self.stops.append(t_stop)
+
+    def waveforms(self):
+        w = waveforms()
+        cycles = (w.time - self.start / model_bench.F_COMPARE) * model_bench.F_COMPARE
+        cm = 0.77 + 0.03 * np.exp(-np.clip(cycles, 0, None) / self.tau)
+        w["v(xcore.vcp_p)"], w["v(xcore.vcp_n)"] = cm + 0.05, cm - 0.05
+        return w
+
+
+@pytest.mark.parametrize("tau, cycles", [(2.0, 48), (20.0, 64)])
+def test_compare_settles_once_the_common_mode_has(tmp_path, tau, cycles):
+    # beta 0.12: windows of 16 cycles, the first check after 48, then every 8; with a time
+    # constant of 20 cycles the common mode's travel to come is 30 mV e^(-(n - 16)/20) times
+    # a window's mean of e^(-j/20): 4.3 mV after 48 cycles, 2.9 after 56, 1.9 after 64 (the
+    # edges lie a little after whole cycles)
+    run = Settling(tmp_path, tau)
+    ok, settled_at, diff, travel = run.settle()
+    assert ok and settled_at == cycles
+    assert diff == pytest.approx(0.0, abs=0.05e-12)
+    left = 30e-3 * np.exp(-(cycles - 16) / tau) * np.exp(-np.arange(16) / tau).mean()
+    assert travel == pytest.approx(left, rel=0.05, abs=1e-6)
+    assert run.stops[0] == pytest.approx(model_bench.quiet(run.start + 48))
+    assert len(run.stops) == 1 + (cycles - 48) // model_bench.CHECK_CYCLES

@@ -7,50 +7,66 @@ transistors through `dll_core`, and only the logic is replaced by level sources.
 
 ## Started in lock
 
-A bench calls `inlock.start(corner, name, f_ref)`, which runs two ngspice processes.
+A bench calls `inlock.start(corner, name, f_ref)`, which runs two ngspice processes, both in
+pipe mode (`ngspice -p`), so that the bench can stop a transient, read it, rewrite a source
+with `alter` and go on. As with `deck.run`, a deck whose operating point overflows the kit
+resistor's expression in dynamic gmin stepping is started once more with true gmin stepping.
 
-1. **Pre-run.** One open-loop transient with the logic's outputs held (tap 8 selected, no
+1. **Pre-run.** An open-loop transient with the logic's outputs as sources (tap 8 selected, no
    inversion, centre and pd_en low, clr low) and the pump's capacitors preset by `.ic` on
-   `xcore.vcp_p` and `xcore.vcp_n` to vd = +150 mV about 4/9 vdd (the bias's vcm). One
-   ext_clk edge is read through all 16 taps at once (rising edge to each tap's rising
-   crossing, falling edge to each falling crossing, the selected tap to `int_clk`). A 4 ns
-   `centre` pulse then brings vd to 0 and the reading is repeated. The vd of each reading is
-   measured, not assumed. With `supply_steps`, two more readings follow at vdd + 18 mV and
-   vdd - 18 mV.
+   `xcore.vcp_p` and `xcore.vcp_n` to vd = +100 mV about 4/9 vdd (the bias's vcm). After 8
+   cycles of switching, one ext_clk edge is read through all 16 taps at once (rising edge to
+   each tap's rising crossing, falling edge to each falling crossing, the selected tap to
+   `int_clk`). A 4 ns `centre` pulse then brings vd to 0 and the reading is repeated. The vd
+   of each reading is measured, not assumed. With `supply_steps`, two more readings follow at
+   vdd + 18 mV and vdd - 18 mV; with `inverted`, one at vd = 0 with the input inverted.
 2. **Codes.** `inlock.choose` fits each tap count's edge error in vd through the two readings
    and takes the codes the sequencer would reach from vd = 0: inverted when the edge at 4 taps
    lies within half a period after ext_clk's, then the fewest taps from 4 whose edge is at or
-   after ext_clk's. The lock point vd is where that tap count's error crosses zero inside the
-   span, which is on the short side of the centre, as the fine loop finds it. The slope there
-   gives the loop's per-cycle gain β = 2 Icp |dD/dvd| / C (Icp = 40 uA, C = 2 pF) and the
-   delay gives the latency m = ceil(D/T). With `skew` (spe), the lock point is instead taken
-   where `int_clk` leads by the detector's input skew read at vd = 0 (`inlock.input_skew`),
-   since that is where the closed loop settles.
-3. **Main run.** A new deck with those codes as level sources, the pump preset to the lock
-   point, and pd_en low for m + 2 cycles while the line fills. ngspice runs in pipe mode
-   (`ngspice -p`), so the bench can stop the transient every 16 cycles, read the edges and
-   decide whether to go on. As with `deck.run`, a deck whose operating point overflows the kit
-   resistor's expression in dynamic gmin stepping is started once more with true gmin stepping. The loop is settled when the mean edge errors of the last three
-   successive 32-cycle windows each agree with the one before within 1 ps, no sooner than 5/β
-   cycles after pd_en rises. The bench prints the larger of the two differences as
-   `settle_ps` and the cycles since pd_en rose as `settle_cycles`. A run that does not settle
-   within its cycle limit prints both, says so and exits non-zero.
+   after ext_clk's. Where that tap count's line crosses zero is only a first guess at the lock
+   point.
+3. **Lock point.** The same transient goes on with those codes set (tap, inversion, nominal
+   supply). A bench current source across the loop capacitors (`ipreset`) moves vd in 1 ns
+   pulses, each sized from the response to the one before, to within 0.1 mV; two cycles
+   later one edge is read through the selected path. The first two points lie 40 mV either
+   side of the guess. `inlock.next_reading` then asks for more until a pair at most 60 mV apart
+   has the edge error falling through zero between them and a third point lies within 80 mV
+   of the pair: a pair further apart is split at its straight line's zero, and points all on
+   one side lead to one half a step past the zero they point to. `inlock.lock_fit` takes the
+   root of the quadratic through those three points, so the lock point is always interpolated.
+   Its slope there gives the loop's per-cycle gain β = 2 Icp |dD/dvd| / C (Icp = 40 uA,
+   C = 2 pF), and the delay at the root the latency m = ceil(D/T). The fit fails where the lock
+   lies outside the ±0.45 V span, where a point would lie past ±0.55 V, or after six points.
+   With `skew` (spe), the lock point is taken where `int_clk` leads by the detector's input
+   skew read at vd = 0 (`inlock.input_skew`), since that is where the closed loop settles.
+4. **Main run.** A new deck with those codes as level sources, the pump preset to the lock
+   point at the common mode read at vd = 0, and pd_en low for m + 2 cycles while the line
+   fills. The loop is settled when the mean edge errors of three successive windows each agree
+   with the one before within 1 ps (`settle_ps`), and the pump's common mode has settled. A
+   window is 5/(3β) cycles, so that the three fill the 5/β cycles the loop needs to take out
+   its starting error, and at least 16, since shorter means let the solver's edge scatter
+   through. The common mode is sampled at every edge; the steps between its three window
+   means, read as a geometric series, give the travel still to come, which must be under
+   2 mV (`settle_cm_mv`). The first test comes 5/β cycles after pd_en rises (or after as many
+   cycles as the bench reads, if more), the next ones every 16 cycles, or every window if that
+   is shorter. The bench prints the cycles since pd_en rose as `settle_cycles`. A run that does
+   not settle within its cycle limit prints the same figures, says so and exits non-zero; where
+   the limit does not hold three whole windows, the figures come from three windows that fit.
 
    The plan asks for two windows. A pair either side of the loop's overshoot agreed within
    0.61 ps at 80 cycles in the first power run at tt, while the error went on to move 5 ps, so
-   the benches ask for a third window.
+   the benches ask for a third window. The common mode is the loop's slowest state, and the
+   edge follows it by 0.05 to 0.5 ps/mV, so windows shorter than its time constant of about
+   50 cycles would pass a loop that is still moving (doc/notes/inlock-short-windows-cm.md).
 
 **Warm start (spe).** With `warm=True`, `inlock.start` runs the pre-run and the main run in
 one ngspice process (`inlock.Warm`), at the main run's options and longest step. The line has
-then been switching for about 25 cycles when the codes change, and the main run needs no
-operating point of its own. After the readings:
+then been switching with the chosen codes since the lock point's readings, and the main run
+needs no operating point of its own. After the readings:
 
-1. A bench current source across the loop capacitors (`ipreset`) moves vd to the pre-run's
-   lock point in 1 ns pulses, each sized from the response to the one before, to within
-   0.1 mV. At zero current it is an open circuit, so outside its pulses it leaves the
-   capacitors as alone as the `.ic` preset of a cold start does.
-2. The codes change by `alter` a quarter period before an ext_clk edge, and pd_en stays low
-   for m + 2 cycles.
+1. `ipreset` moves vd to the lock point. At zero current it is an open circuit, so outside its
+   pulses it leaves the capacitors as alone as the `.ic` preset of a cold start does.
+2. pd_en stays low for m + 2 cycles from the next ext_clk edge.
 3. The loop closes for 10 cycles. From the third edge on (the detector pumps only from
    there, doc/notes/inlock-trim-arming.md), each cycle's vd step against its edge error gives the
    pump's slope and the error at which its charge nets to zero (`inlock.loop_zero`). The
@@ -72,21 +88,21 @@ the ports, so late is positive.
 | bench | frequency | longest step | cycle limit | figures |
 |---|---|---|---|---|
 | power | 500 MHz | T/50 | 240 | `power_mw` (mean vdd power over 32 cycles, ext_clk edge to edge) |
-| jitter | 400 MHz | T/200 | 152 | `dj_pp_ps` (peak-to-peak error over the last two settling windows, 64 cycles) |
+| jitter | 400 MHz | T/200 | 152 | `dj_pp_ps` (peak-to-peak error over the last 64 cycles that the settling test read) |
 | supply | 400 MHz | T/50 | 160 | `sij_pp_ps`, `quiet_pp_ps`, `static_ps_per_mv` |
-| spe | 400 MHz | T/50 | 192 | `offset_ps` (mean error over the last settling window), `pd_skew_ps`, `up_minus_dn_ps` |
+| spe | 400 MHz | T/50 | 192 | `offset_ps` (mean error over the last 32 settled cycles), `pd_skew_ps`, `up_minus_dn_ps` |
 
-Every bench also prints `settle_ps`, `settle_cycles` and `cpu_minutes`. power, jitter and
+Every bench also prints `settle_ps`, `settle_cm_mv`, `settle_cycles`, and the run's cost as
+`cpu_minutes`, `timepoints` and `newton_iterations` (pre-run included). power, jitter and
 supply use ngspice's default tolerances. spe takes `inlock.KLU_OPTIONS` (reltol 2e-3,
 abstol 1e-11, vntol 1e-5 and the KLU solver), starts warm, and reads its offset over the last
-of the three agreeing windows, all to make a run cheap enough to repeat for every mismatch
+32 cycles of the settling test, all to make a run cheap enough to repeat for every mismatch
 sample. ngspice keeps one longest step for the whole of a transient
 (a pause and resume cannot change it), so the jitter bench runs at T/200 from the loop's
 closing on. On the merged circuits at tt a cycle then takes about 215 timepoints and 9 CPU
 seconds, against about 80 timepoints and 4.5 CPU seconds at T/50. The jitter bench therefore
-simulates no cycle after settling: it reads `dj_pp_ps` over the last two of the three 32-cycle
-windows that the settling test has just accepted, and runs that test every 8 cycles instead of
-16. The supply bench takes T/50, because its settling, one skipped and three read ripple
+simulates no cycle after settling: it reads `dj_pp_ps` over the last 64 cycles that the
+settling test has just accepted, and runs that test every 8 cycles instead of 16. The supply bench takes T/50, because its settling, one skipped and three read ripple
 periods come to about 300 cycles, over 50 CPU minutes at T/200. The cycle limits keep a run
 that does not settle under 30 CPU minutes. Where a run has not settled by its limit, the bench
 still prints what it reads, marked as unsettled, and exits non-zero so that no row passes on it.
