@@ -29,6 +29,8 @@ at about +63 ps. How the 32 ps split between the two causes was not measured.
 **Fix.** The plan's two points only pick the codes and a first guess. The pre-run then sets
 the codes, moves vd to 40 mV either side of the guess with charge pulses, reads the selected
 path, and adds points until three lie around the lock (`inlock.next_reading`). The lock is the
-root of the quadratic through them and β comes from its slope there (`inlock.lock_fit`). The
-main run of the supply bench then closed its loop with the edge at -1.4 ps. Three to five
-readings add 0.3 to 0.6 CPU minutes to a pre-run at 400 MHz.
+root of the quadratic through them and β comes from its slope there (`inlock.lock_fit`). In
+the supply bench's main run the edges then read between -7.8 and +1.2 ps over the cycles just
+before and after the loop closed (the line still warming up from its operating point), where
+the old preset would have put them about 20 ps late. Three to five readings add 0.3 to
+0.6 CPU minutes to a pre-run at 400 MHz.
