@@ -37,9 +37,14 @@ SUPPLY_STEP = 0.018
 SETTLE_TOL = 1e-12
 SETTLE_WINDOWS = 3
 
-# Windows shorter than 16 cycles would let the solver's edge scatter into the means: 2 to 3 ps
-# a cycle in the fallback pull-in at the default tolerances.
-SETTLE_LEAST_WINDOW = 16
+SETTLE_LEAST_WINDOW = 8
+
+# The solver scatters the edges from cycle to cycle (2 to 3 ps rms in the fallback pull-in at
+# the default tolerances, 0.01 ps in the jitter bench at T/200). A window is made long enough
+# that this scatter moves the difference of two window means by at most SETTLE_TOL / 1.5 (one
+# standard deviation), or 16-cycle windows at ff would pass or fail by chance.
+SCATTER_SHARE = 1 / 1.5
+SCATTER_CYCLES = 64
 
 # Short windows hold only once the pump's common mode has settled, since it is the loop's
 # slowest state (54 cycles at tt) and moves the edge with it, by 0.05 to 0.5 ps/mV in the
@@ -536,12 +541,30 @@ class Preset(NamedTuple):
     iterations: int = 0
 
 
-def settle_window(beta):
+def edge_scatter(errors):
+    """The edges' rms scatter from cycle to cycle, s, from the median absolute second
+    difference of an error series, which a smooth drift or a few kicks hardly move (a
+    second difference of white noise has sqrt(6) times its rms)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 8 or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"the edge scatter needs 8 or more finite edge errors (got {errors.size})")
+    second = np.diff(errors, 2)
+    return float(1.4826 * np.median(np.abs(second - np.median(second))) / math.sqrt(6))
+
+
+def settle_window(beta, errors=None):
     """Cycles in one settling window: three of them fill the 5/beta cycles that the loop needs
-    to take out its starting error, so the test can pass as soon as the loop may have settled."""
+    to take out its starting error, so the test can pass as soon as the loop may have settled.
+    With `errors`, also long enough for their scatter (`edge_scatter`, SCATTER_SHARE), read
+    over their last SCATTER_CYCLES, or three windows of the first length if more."""
     if not beta > 0:
         raise MeasureError(f"the loop's per-cycle gain must be positive (got {beta})")
-    return max(SETTLE_LEAST_WINDOW, math.ceil(5 / (SETTLE_WINDOWS * beta)))
+    window = max(SETTLE_LEAST_WINDOW, math.ceil(5 / (SETTLE_WINDOWS * beta)))
+    if errors is None:
+        return window
+    count = max(SETTLE_WINDOWS * window, SCATTER_CYCLES)
+    scatter = edge_scatter(measure.window(errors, min(len(errors), count)))
+    return max(window, math.ceil(2 * (scatter / (SCATTER_SHARE * SETTLE_TOL)) ** 2))
 
 
 def settle_needed(beta, least=0):
@@ -779,14 +802,14 @@ class Locked(Session):
         ext_clk's source edge and the port's edge comes later than that, so at no margin the
         check after n cycles would read n - 1 edges (doc/notes/inlock-first-check.md)."""
         beta = self.preset.beta
-        self.window = settle_window(beta)
         needed = settle_needed(beta, self.least)
-        step = min(self.check_cycles, self.window)
+        step = min(self.check_cycles, settle_window(beta))
         cycles = min(needed, self.max_cycles)
         self.run_to(self.now + cycles * self.period + self.margin)
         while True:
             errors, cm = self.settling_series()
             if errors.size >= min(needed, self.max_cycles):
+                self.window = settle_window(beta, errors)
                 window = min(self.window, errors.size // SETTLE_WINDOWS)
                 edge_ok, diff = settled(errors, window)
                 cm_ok, travel = cm_settled(cm, window)
@@ -805,7 +828,8 @@ class Locked(Session):
         figure("settle_cycles", errors.size)
         note(f"{self.name}: mean edge error {errors[-window:].mean() * 1e12:+.2f} ps and pump common "
              f"mode {cm[-window:].mean() * 1e3:.1f} mV over the last {window} cycles; windows of "
-             f"{window} cycles, 5/beta = {5 / beta:.0f} cycles (beta {beta:.3f})")
+             f"{window} cycles, 5/beta = {5 / beta:.0f} cycles (beta {beta:.3f}), edge scatter "
+             f"{edge_scatter(errors[-SETTLE_WINDOWS * window:]) * 1e12:.2f} ps rms")
         return ok
 
     def close(self):

@@ -445,10 +445,11 @@ class CompareRun:
         while True:
             self.run_to(quiet(self.start + cycles))
             errors, cm = self.errors(cycles)
-            window = min(inlock.settle_window(self.preset.beta), cycles // inlock.SETTLE_WINDOWS)
+            full = inlock.settle_window(self.preset.beta, errors)
+            window = min(full, cycles // inlock.SETTLE_WINDOWS)
             edge_ok, diff = inlock.settled(errors, window)
             cm_ok, travel = inlock.cm_settled(cm, window)
-            ok = edge_ok and cm_ok and cycles >= needed
+            ok = edge_ok and cm_ok and cycles >= needed and window == full
             if ok or cycles >= SETTLE_LIMIT:
                 return ok, cycles, diff, travel
             cycles = min(cycles + CHECK_CYCLES, SETTLE_LIMIT)

@@ -1,5 +1,6 @@
 """Tests of the started-in-lock pre-run's readings (benches/inlock.py)."""
 
+import math
 import os
 
 import numpy as np
@@ -754,7 +755,7 @@ def test_read_preset_lock_outside_the_span(monkeypatch):
 # The settling windows
 
 @pytest.mark.parametrize("beta, window, needed", [(0.043, 39, 117), (0.024, 70, 210), (0.0834, 20, 60),
-                                                  (0.2, 16, 48), (0.5, 16, 48)])
+                                                  (0.2, 9, 27), (0.5, 8, 24)])
 def test_settle_window_and_cycles(beta, window, needed):
     assert inlock.settle_window(beta) == window
     assert inlock.settle_needed(beta) == needed
@@ -813,3 +814,65 @@ def test_cm_settled_garbled():
     cm[5] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         inlock.cm_settled(cm, 16)
+
+
+# ---------------------------------------------------------------------------------------------
+# Windows long enough for the solver's edge scatter
+
+def scattered(count=300, rms=2.7e-12, seed=5):
+    return -14e-12 + np.random.default_rng(seed).normal(0.0, rms, count)
+
+
+def test_edge_scatter_known_answer():
+    assert inlock.edge_scatter(scattered(3000)) == pytest.approx(2.7e-12, rel=0.05)
+    # a smooth drift adds nothing, a few kicks of 500 ps hardly anything
+    drift = 40e-12 * np.exp(-np.arange(300) / 30)
+    assert inlock.edge_scatter(drift) < 0.05e-12
+    kicked = scattered(3000)
+    kicked[[100, 1200, 2500]] += 500e-12
+    assert inlock.edge_scatter(kicked) == pytest.approx(2.7e-12, rel=0.07)
+
+
+def test_settle_window_grows_with_the_scatter():
+    # edges alternating +-1 ps about -14 ps: second differences of +-4 ps, read as
+    # 1.4826 x 4 / sqrt(6) = 2.42 ps rms; the difference of two 27-cycle means then has
+    # 0.66 ps rms, two thirds of 1 ps
+    errors = -14e-12 + 1e-12 * (-1.0) ** np.arange(300)
+    assert inlock.edge_scatter(errors) == pytest.approx(1.4826 * 4e-12 / math.sqrt(6))
+    assert inlock.settle_window(0.215, errors) == 27
+    assert inlock.settle_window(0.043, errors) == 39
+    # without scatter the loop's own window stands
+    assert inlock.settle_window(0.215, np.full(300, -14e-12)) == 8
+    # random scatter of 2.7 ps rms read over the last 64 edges
+    errors = scattered()
+    scatter = inlock.edge_scatter(errors[-64:])
+    assert inlock.settle_window(0.215, errors) == math.ceil(2 * (scatter / (inlock.SETTLE_TOL / 1.5)) ** 2)
+
+
+def test_edge_scatter_garbled():
+    with pytest.raises(MeasureError, match="8 or more"):
+        inlock.edge_scatter(np.zeros(7))
+    errors = scattered()
+    errors[10] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        inlock.edge_scatter(errors)
+
+
+class Scattered(Steady):
+    """The settled loop with 2.7 ps rms of solver scatter on its edges and beta 0.215."""
+
+    def __init__(self):
+        super().__init__(T / 4)
+        self.preset = self.preset._replace(beta=0.215)
+
+    def edge_errors(self, w=None, since=None):
+        ext, _ = super().edge_errors()
+        return ext, scattered(400)[:ext.size]
+
+
+def test_settling_windows_hold_the_scatter(capsys):
+    run = Scattered()
+    run.run_until_settled()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert run.window > 8
+    assert int(figures["settle_cycles"]) >= 3 * run.window

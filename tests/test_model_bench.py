@@ -379,17 +379,17 @@ class Settling(model_bench.CompareRun):
         return w
 
 
-@pytest.mark.parametrize("tau, cycles", [(2.0, 48), (20.0, 64)])
+@pytest.mark.parametrize("tau, cycles", [(2.0, 42), (20.0, 66)])
 def test_compare_settles_once_the_common_mode_has(tmp_path, tau, cycles):
-    # beta 0.12: windows of 16 cycles, the first check after 48, then every 8; with a time
-    # constant of 20 cycles the common mode's travel to come is 30 mV e^(-(n - 16)/20) times
-    # a window's mean of e^(-j/20): 4.3 mV after 48 cycles, 2.9 after 56, 1.9 after 64 (the
-    # edges lie a little after whole cycles)
+    # beta 0.12: windows of 14 cycles, the first check after 42, then every 8; with a time
+    # constant of 20 cycles the common mode's travel to come is 30 mV e^(-(n - 14)/20) times
+    # a window's mean of e^(-j/20): 5.5 mV after 42 cycles, 3.7 after 50, 2.5 after 58 and
+    # 1.6 after 66 (the edges lie a little after whole cycles)
     run = Settling(tmp_path, tau)
     ok, settled_at, diff, travel = run.settle()
     assert ok and settled_at == cycles
     assert diff == pytest.approx(0.0, abs=0.05e-12)
-    left = 30e-3 * np.exp(-(cycles - 16) / tau) * np.exp(-np.arange(16) / tau).mean()
+    left = 30e-3 * np.exp(-(cycles - 14) / tau) * np.exp(-np.arange(14) / tau).mean()
     assert travel == pytest.approx(left, rel=0.05, abs=1e-6)
-    assert run.stops[0] == pytest.approx(model_bench.quiet(run.start + 48))
-    assert len(run.stops) == 1 + (cycles - 48) // model_bench.CHECK_CYCLES
+    assert run.stops[0] == pytest.approx(model_bench.quiet(run.start + 42))
+    assert len(run.stops) == 1 + (cycles - 42) // model_bench.CHECK_CYCLES
