@@ -43,13 +43,16 @@ resistor's expression in dynamic gmin stepping is started once more with true gm
    point at the common mode read at vd = 0, and pd_en low for m + 2 cycles while the line
    fills. The loop is settled when the mean edge errors of three successive windows each agree
    with the one before within 1 ps (`settle_ps`), and the pump's common mode has settled. A
-   window is 5/(3β) cycles, so that the three fill the 5/β cycles the loop needs to take out
-   its starting error, and at least 16, since shorter means let the solver's edge scatter
-   through. The common mode is sampled at every edge; the steps between its three window
+   window is 5/(3β) cycles (at least 8), so that the three fill the 5/β cycles the loop needs
+   to take out its starting error. It is made longer where the solver scatters the edges from
+   cycle to cycle: the scatter is read from the median absolute second difference of the last
+   64 edge errors, and the window then holds enough cycles that it moves the difference of two
+   window means by at most 0.67 ps rms (2.7 ps of scatter gives 33 cycles; the jitter
+   bench's edges at T/200 scatter by 0.01 ps). The common mode is sampled at every edge; the steps between its three window
    means, read as a geometric series, give the travel still to come, which must be under
    2 mV (`settle_cm_mv`). The first test comes 5/β cycles after pd_en rises (or after as many
-   cycles as the bench reads, if more), the next ones every 16 cycles, or every window if that
-   is shorter. The bench prints the cycles since pd_en rose as `settle_cycles`. A run that does
+   cycles as the bench reads, if more), the next ones every 16 cycles, or every 5/(3β) cycles
+   if that is shorter. The bench prints the cycles since pd_en rose as `settle_cycles`. A run that does
    not settle within its cycle limit prints the same figures, says so and exits non-zero; where
    the limit does not hold three whole windows, the figures come from three windows that fit.
 
