@@ -542,14 +542,18 @@ class Preset(NamedTuple):
 
 
 def edge_scatter(errors):
-    """The edges' rms scatter from cycle to cycle, s, from the median absolute second
-    difference of an error series, which a smooth drift or a few kicks hardly move (a
-    second difference of white noise has sqrt(6) times its rms)."""
+    """The edges' rms scatter about their drift, s: the median absolute deviation of an error
+    series from a quadratic fitted to it, as a Gaussian's rms, which a few kicks hardly move.
+
+    Differences from cycle to cycle would miss the solver's slower wander: in the fallback
+    pull-in at tt the second differences read 0.95 ps rms where the edges scattered by 2.1 ps
+    and 8-cycle means by 1.4 ps."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 8 or not np.all(np.isfinite(errors)):
         raise MeasureError(f"the edge scatter needs 8 or more finite edge errors (got {errors.size})")
-    second = np.diff(errors, 2)
-    return float(1.4826 * np.median(np.abs(second - np.median(second))) / math.sqrt(6))
+    cycles = np.arange(errors.size)
+    left = errors - np.polyval(np.polyfit(cycles, errors, 2), cycles)
+    return float(1.4826 * np.median(np.abs(left - np.median(left))))
 
 
 def settle_window(beta, errors=None):

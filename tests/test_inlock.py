@@ -825,8 +825,9 @@ def scattered(count=300, rms=2.7e-12, seed=5):
 
 def test_edge_scatter_known_answer():
     assert inlock.edge_scatter(scattered(3000)) == pytest.approx(2.7e-12, rel=0.05)
-    # a smooth drift adds nothing, a few kicks of 500 ps hardly anything
-    drift = 40e-12 * np.exp(-np.arange(300) / 30)
+    # a drift like the common mode's over 64 cycles adds nothing, a few kicks of 500 ps
+    # hardly anything
+    drift = 10e-12 * np.exp(-np.arange(64) / 54)
     assert inlock.edge_scatter(drift) < 0.05e-12
     kicked = scattered(3000)
     kicked[[100, 1200, 2500]] += 500e-12
@@ -834,12 +835,12 @@ def test_edge_scatter_known_answer():
 
 
 def test_settle_window_grows_with_the_scatter():
-    # edges alternating +-1 ps about -14 ps: second differences of +-4 ps, read as
-    # 1.4826 x 4 / sqrt(6) = 2.42 ps rms; the difference of two 27-cycle means then has
-    # 0.66 ps rms, two thirds of 1 ps
-    errors = -14e-12 + 1e-12 * (-1.0) ** np.arange(300)
-    assert inlock.edge_scatter(errors) == pytest.approx(1.4826 * 4e-12 / math.sqrt(6))
-    assert inlock.settle_window(0.215, errors) == 27
+    # edges alternating +-1.6 ps about a drift: read as 1.4826 x 1.6 = 2.37 ps rms; the
+    # difference of two 26-cycle means then has 0.66 ps rms, two thirds of 1 ps
+    cycles = np.arange(300)
+    errors = -14e-12 + 0.01e-12 * cycles + 1.6e-12 * (-1.0) ** cycles
+    assert inlock.edge_scatter(errors) == pytest.approx(1.4826 * 1.6e-12, rel=1e-3)
+    assert inlock.settle_window(0.215, errors) == 26
     assert inlock.settle_window(0.043, errors) == 39
     # without scatter the loop's own window stands
     assert inlock.settle_window(0.215, np.full(300, -14e-12)) == 8
