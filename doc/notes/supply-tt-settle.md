@@ -17,14 +17,14 @@ the reason here.
 400 MHz). The row is pending with the figures above.
 
 **Seen again with the lock read around itself.** `signoff sim signoff/impasta.toml supply
---corner tt --out build/runs/supply_tt2` (branch inlock, commit f8ad2e7, 2026-12-21,
-extracted line). The pre-run now reads the lock at vd +46.2 mV, 1.19 ps/mV, β 0.048
+--corner tt` (branch inlock, commits f8ad2e7 and 942e38e, 2026-12-21, extracted line; the
+two runs printed the same figures). The pre-run now reads the lock at vd +46.2 mV, 1.19 ps/mV, β 0.048
 (doc/notes/inlock-preset-extrapolated.md), and the edges read -7.8 to +1.2 ps around the
 loop's closing. The loop's own response is down to e^-3 within 60 cycles, but the edge went
 on moving with the pump's common mode: over the last 72 cycles before the test at 160 it went
 from -10.6 to -11.8 ps while the common mode fell from 779.9 to 776.4 mV, about 0.36 ps/mV. At 160 cycles the 35-cycle windows
 still differed by 1.20 ps, with 1.4 mV of the common mode's travel to come, so the bench
 failed again. Read unsettled: 7.59 ps peak-to-peak with the ripple, 1.01 ps without it,
--0.148 ps/mV; 9.0 CPU minutes, 29,755 timepoints and 153,873 Newton iterations, pre-run
-included. What is left is review V2's slow common mode, not the loop's gain: with a
+-0.148 ps/mV; 29,755 timepoints and 153,873 Newton iterations, pre-run included (9.0 and
+12.2 CPU minutes, the second on a busier machine). What is left is review V2's slow common mode, not the loop's gain: with a
 common mode that settles in 20 cycles, this loop would settle in about 105 cycles, its 5/β.
