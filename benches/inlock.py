@@ -274,7 +274,7 @@ def pre_run(c, period, tag="pre", supply_steps=False, rule="sequencer", options=
     """Open loop with the pump held: the delays at vd = PRE_VD (preset by .ic) and, after a
     centring pulse, at vd = 0, each read at the vd measured then; with supply_steps, also at
     vd = 0 and vdd + and - SUPPLY_STEP. These pick the codes. The lock point is then read with
-    those codes around its first guess (`PreRun.preset`). With skew, the lock point is taken
+    those codes around its first guess (`PreRun.read_preset`). With skew, the lock point is taken
     where int_clk leads by the detector's input skew measured at vd = 0 (`input_skew`), which
     is where the closed loop settles, instead of on ext_clk's edge. With inverted, one more
     reading at vd = 0 with the input inverted gives the sequencer the inverted path's own delays
@@ -445,7 +445,8 @@ def choose(tables, period, span=SPAN, rule="sequencer", target=0.0, flipped=None
 
     For each inversion and tap count, the edge error against the nearest ext_clk rising edge
     is fitted in vd through the control points (a line through two, a quadratic through
-    three). rule "sequencer" takes the codes that the logic's coarse lock reaches from vd = 0:
+    three). With the plan's two points the vd it returns is only a first guess, which
+    `PreRun.read_preset` replaces with the codes' lock read around itself. rule "sequencer" takes the codes that the logic's coarse lock reaches from vd = 0:
     inverted when int_clk's edge at 4 taps lies within half a period after ext_clk's, then
     the fewest taps from 4 whose edge is at or after ext_clk's. rule "centre" takes, of every
     inversion and tap count, the lock point nearest the span's centre; rule "fallback" takes

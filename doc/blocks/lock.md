@@ -321,6 +321,39 @@ in Newton iterations rather than timepoints (11,998 timepoints and 119,993 itera
 sample 2 against 10,437 and 50,389 in ss sample 1), and 2.1 to 3.0 CPU minutes of it is the
 pre-run's 25 cycles.
 
+## Settling with the lock read around itself
+
+Every figure below is from `signoff sim` on branch inlock, 2026-12-21, on the extracted line
+with every other block as its schematic. The runs marked 942e38e used the bench code as
+committed; the others came before the edge-scatter window (commit f8ad2e7), which does not
+change their windows, since their edges scatter by under 0.1 ps. "Guess" is the lock point of
+the plan's two control points, "lock" the one read around itself; every run below read the
+lock between three points.
+
+| run | codes | guess, lock (mV) | ps/mV at the lock, β | 5/β, window | settled at (cycles) | `settle_ps`, `settle_cm_mv` | row | CPU min, timepoints, Newton iterations |
+|---|---|---|---|---|---|---|---|---|
+| `pullin250fb --corner tt`, 942e38e | 16, not inverted | -175.0, -127.7 | 5.37, 0.215 | 23, 13 | 144 | 0.13, 1.41 | `fallback_lock` met, -17.5 ps | 5.11, 18,124, 93,002 |
+| `pullin250fb --corner ss`, f8ad2e7 (16-cycle windows) | 16, not inverted | -100.3, -77.5 | 4.06, 0.163 | 31, 16 | 192 | 0.35, 1.00 | met, -19.0 ps | 4.46, 19,120, 93,254 |
+| `pullin250fb --corner ff`, 942e38e | 16, not inverted | -234.4, -151.1 | 6.59, 0.264 | 19, 32 | 144 | 0.54, 1.41 | met, -13.4 ps | 10.58, 22,963, 210,936 |
+| `power --corner tt`, f8ad2e7 | 10, not inverted (500 MHz) | +82.0, +79.8 | 2.02, 0.081 | 62, 21 | 127 | 0.09, 1.75 | `power_500` met, 11.64 mW | 5.21, 15,071, 77,799 |
+| `supply --corner tt`, 942e38e | 5, inverted | +29.1, +46.2 | 1.19, 0.048 | 105, 35 | not settled at 160 | 1.20, 1.36 | `sij_400` no value, 7.59 ps read unsettled | 12.24, 29,755, 153,873 |
+| `jitter --corner tt` (sweeps/rows.toml), 942e38e | 5, inverted | +29.1, +47.0 | 1.26, 0.051 | 99, 33 | 152 (its limit) | 0.20, 1.97 | `dj_400` met, 0.10 ps | 10.89, 36,295, 142,961 |
+| `jitter --corner ss` (sweeps/rows.toml), f8ad2e7 | 5, inverted | +228.0, +289.6 | 0.42, 0.017 | 295, 50 of 99 | not settled at 152 | 3.34, 3.83 | `dj_400` no value, 0.58 ps read unsettled | 8.04, 36,078, 136,892 |
+| `spe --corner tt --samples 0` (sweeps/rows.toml), f8ad2e7 | 5, inverted | +49.6, +56.3 | 1.16, 0.046 | 108, 36 | 188 | 0.02, 1.93 | offset -14.8 ps | 3.71, 17,466, 90,005 |
+
+No bench settles within 60 cycles at any corner. Where β is 0.16 or more (the fallback
+pull-in) the loop's own response is down to a few picoseconds within 30 cycles, and the common
+mode then holds the test to 144-192 cycles (at ff the edge scatter as well): it starts at vcm
+and falls 30 to 60 mV with a time constant of about 50 cycles (review V2). At 400 MHz β is 0.046-0.051 at tt, so 5/β alone is 99-108 cycles, and
+at ss the lock lies at +290 mV, where the path moves only 0.42 ps/mV and 5/β is 295 cycles,
+twice the jitter bench's limit. There the guess of the two control points (+228 mV,
+0.86 ps/mV) gave β = 0.034; the slope at the lock is half that.
+
+The lock readings took three or four points (five where the guess is more than a step off).
+The pull-in's guess was 23 to 83 mV off at 16 taps, the 400 MHz guesses 2 to 62 mV. With its
+lock readings a pre-run took 0.6 to 1.9 CPU minutes (1.93 for supply at tt on a busy machine
+and for the pull-in at ff).
+
 ## Results
 
 | bench, row (limit) | run | figures |

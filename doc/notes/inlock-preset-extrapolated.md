@@ -32,5 +32,5 @@ path, and adds points until three lie around the lock (`inlock.next_reading`). T
 root of the quadratic through them and β comes from its slope there (`inlock.lock_fit`). In
 the supply bench's main run the edges then read between -7.8 and +1.2 ps over the cycles just
 before and after the loop closed (the line still warming up from its operating point), where
-the old preset would have put them about 20 ps late. Three to five readings add 0.3 to
-0.6 CPU minutes to a pre-run at 400 MHz.
+the old preset would have put them about 20 ps late. With its four lock readings the supply
+bench's pre-run took 4,563 timepoints and 1.3 to 1.9 CPU minutes.
