@@ -333,7 +333,7 @@ lock between three points.
 | run | codes | guess, lock (mV) | ps/mV at the lock, β | 5/β, window | settled at (cycles) | `settle_ps`, `settle_cm_mv` | row | CPU min, timepoints, Newton iterations |
 |---|---|---|---|---|---|---|---|---|
 | `pullin250fb --corner tt`, 942e38e | 16, not inverted | -175.0, -127.7 | 5.37, 0.215 | 23, 13 | 144 | 0.13, 1.41 | `fallback_lock` met, -17.5 ps | 5.11, 18,124, 93,002 |
-| `pullin250fb --corner ss`, f8ad2e7 (16-cycle windows) | 16, not inverted | -100.3, -77.5 | 4.06, 0.163 | 31, 16 | 192 | 0.35, 1.00 | met, -19.0 ps | 4.46, 19,120, 93,254 |
+| `pullin250fb --corner ss`, 942e38e | 16, not inverted | -100.3, -77.5 | 4.06, 0.163 | 31, 11 | 187 | 0.27, 0.70 | met, -19.0 ps | 4.85, 18,716, 91,195 |
 | `pullin250fb --corner ff`, 942e38e | 16, not inverted | -234.4, -151.1 | 6.59, 0.264 | 19, 32 | 144 | 0.54, 1.41 | met, -13.4 ps | 10.58, 22,963, 210,936 |
 | `power --corner tt`, f8ad2e7 | 10, not inverted (500 MHz) | +82.0, +79.8 | 2.02, 0.081 | 62, 21 | 127 | 0.09, 1.75 | `power_500` met, 11.64 mW | 5.21, 15,071, 77,799 |
 | `supply --corner tt`, 942e38e | 5, inverted | +29.1, +46.2 | 1.19, 0.048 | 105, 35 | not settled at 160 | 1.20, 1.36 | `sij_400` no value, 7.59 ps read unsettled | 12.24, 29,755, 153,873 |
@@ -343,7 +343,7 @@ lock between three points.
 
 No bench settles within 60 cycles at any corner. Where β is 0.16 or more (the fallback
 pull-in) the loop's own response is down to a few picoseconds within 30 cycles, and the common
-mode then holds the test to 144-192 cycles (at ff the edge scatter as well): it starts at vcm
+mode then holds the test to 144-187 cycles (at ff the edge scatter as well): it starts at vcm
 and falls 30 to 60 mV with a time constant of about 50 cycles (review V2). At 400 MHz β is 0.046-0.051 at tt, so 5/β alone is 99-108 cycles, and
 at ss the lock lies at +290 mV, where the path moves only 0.42 ps/mV and 5/β is 295 cycles,
 twice the jitter bench's limit. There the guess of the two control points (+228 mV,
