@@ -335,7 +335,7 @@ lock between three points.
 | `pullin250fb --corner tt`, 942e38e | 16, not inverted | -175.0, -127.7 | 5.37, 0.215 | 23, 13 | 144 | 0.13, 1.41 | `fallback_lock` met, -17.5 ps | 5.11, 18,124, 93,002 |
 | `pullin250fb --corner ss`, 942e38e | 16, not inverted | -100.3, -77.5 | 4.06, 0.163 | 31, 11 | 187 | 0.27, 0.70 | met, -19.0 ps | 4.85, 18,716, 91,195 |
 | `pullin250fb --corner ff`, 942e38e | 16, not inverted | -234.4, -151.1 | 6.59, 0.264 | 19, 32 | 144 | 0.54, 1.41 | met, -13.4 ps | 10.58, 22,963, 210,936 |
-| `power --corner tt`, f8ad2e7 | 10, not inverted (500 MHz) | +82.0, +79.8 | 2.02, 0.081 | 62, 21 | 127 | 0.09, 1.75 | `power_500` met, 11.64 mW | 5.21, 15,071, 77,799 |
+| `power --corner tt`, 942e38e | 10, not inverted (500 MHz) | +82.0, +79.8 | 2.02, 0.081 | 62, 21 | 127 | 0.09, 1.75 | `power_500` met, 11.64 mW | 5.79, 15,071, 77,799 |
 | `supply --corner tt`, 942e38e | 5, inverted | +29.1, +46.2 | 1.19, 0.048 | 105, 35 | not settled at 160 | 1.20, 1.36 | `sij_400` no value, 7.59 ps read unsettled | 12.24, 29,755, 153,873 |
 | `jitter --corner tt` (sweeps/rows.toml), 942e38e | 5, inverted | +29.1, +47.0 | 1.26, 0.051 | 99, 33 | 152 (its limit) | 0.20, 1.97 | `dj_400` met, 0.10 ps | 10.89, 36,295, 142,961 |
 | `jitter --corner ss` (sweeps/rows.toml), f8ad2e7 | 5, inverted | +228.0, +289.6 | 0.42, 0.017 | 295, 50 of 99 | not settled at 152 | 3.34, 3.83 | `dj_400` no value, 0.58 ps read unsettled | 8.04, 36,078, 136,892 |
