@@ -325,8 +325,9 @@ pre-run's 25 cycles.
 
 Every figure below is from `signoff sim` on branch inlock, 2026-12-21, on the extracted line
 with every other block as its schematic. The runs marked 942e38e used the bench code as
-committed; the others came before the edge-scatter window (commit f8ad2e7), which does not
-change their windows, since their edges scatter by under 0.1 ps. "Guess" is the lock point of
+committed (that commit, or a later one that changed only documents and docstrings); the
+others came before the edge-scatter window (commit f8ad2e7), which does not change their
+windows, since their edges scatter by under 0.1 ps. "Guess" is the lock point of
 the plan's two control points, "lock" the one read around itself; every run below read the
 lock between three points.
 
@@ -339,7 +340,8 @@ lock between three points.
 | `supply --corner tt`, 942e38e | 5, inverted | +29.1, +46.2 | 1.19, 0.048 | 105, 35 | not settled at 160 | 1.20, 1.36 | `sij_400` no value, 7.59 ps read unsettled | 12.24, 29,755, 153,873 |
 | `jitter --corner tt` (sweeps/rows.toml), 942e38e | 5, inverted | +29.1, +47.0 | 1.26, 0.051 | 99, 33 | 152 (its limit) | 0.20, 1.97 | `dj_400` met, 0.10 ps | 10.89, 36,295, 142,961 |
 | `jitter --corner ss` (sweeps/rows.toml), f8ad2e7 | 5, inverted | +228.0, +289.6 | 0.42, 0.017 | 295, 50 of 99 | not settled at 152 | 3.34, 3.83 | `dj_400` no value, 0.58 ps read unsettled | 8.04, 36,078, 136,892 |
-| `spe --corner tt --samples 0` (sweeps/rows.toml), f8ad2e7 | 5, inverted | +49.6, +56.3 | 1.16, 0.046 | 108, 36 | 188 | 0.02, 1.93 | offset -14.8 ps | 3.71, 17,466, 90,005 |
+| `spe --corner tt --samples 0` (sweeps/rows.toml), 942e38e | 5, inverted | +49.6, +56.3 | 1.16, 0.046 | 108, 36 | 188 | 0.02, 1.93 | offset -14.8 ps | 4.76, 17,466, 90,005 |
+| `compare --corner tt` (sweeps/rows.toml), 942e38e | 5, inverted | +29.1, +47.0 | 1.26, 0.051 | 99, 33 | 155 | 0.81, 1.14 | `model_step` no value: one pd_ref edge read 12 ps off (doc/notes/compare-ref-edge-coarse-step.md) | 6.78 (transistor run and pre-run), 21,850, 111,925 |
 
 No bench settles within 60 cycles at any corner. Where β is 0.16 or more (the fallback
 pull-in) the loop's own response is down to a few picoseconds within 30 cycles, and the common
