@@ -1,7 +1,7 @@
 # Compare at tt: one pd_ref edge read 12 ps off where the solver stepped across it
 
 **Seen in.** `signoff sim sweeps/rows.toml compare --corner tt --out build/runs/compare_tt`
-(branch inlock, commit f5138f9, 2026-12-21, extracted line). The transistor loop settled by
+(branch inlock, commit 0d04030, 2026-12-21, extracted line). The transistor loop settled by
 the started-in-lock test at 155 cycles (`settle_ps` 0.81, `settle_cm_mv` 1.14, lock read at
 vd +47.0 mV, β 0.051), and the run went on through the phase and frequency steps (21,850
 timepoints and 111,925 Newton iterations, pre-run included). The bench then stopped with
