@@ -427,24 +427,32 @@ class CompareRun:
         return measure.read_wrdata(path)
 
     def errors(self, count):
-        """The edge errors of the first `count` pd_ref edges from the loop's closing."""
+        """The edge errors of the first `count` pd_ref edges from the loop's closing, and the
+        pump's common mode at those edges."""
         w = self.waveforms()
         ref, out = edges_of(w, self.c.vdd)
-        return measure.phase_error(ref[self.start:self.start + count], out, period=self.period)
+        ref = ref[self.start:self.start + count]
+        cm = np.interp(ref, w.time, (w["xcore.vcp_p"] + w["xcore.vcp_n"]) / 2)
+        return measure.phase_error(ref, out, period=self.period), cm
 
     def settle(self):
-        """Run until the loop meets the started-in-lock settling test, no sooner than 5/beta
-        cycles, or until SETTLE_LIMIT; returns (settled, cycles, largest window difference)."""
-        needed = max(math.ceil(5 / self.preset.beta), inlock.SETTLE_WINDOW * inlock.SETTLE_WINDOWS)
-        cycles = 0
+        """Run until the loop meets the started-in-lock settling test (`inlock.settled` with
+        `inlock.cm_settled`), testing first after `inlock.settle_needed` cycles and then every
+        CHECK_CYCLES, or until SETTLE_LIMIT; returns (settled, cycles, largest window
+        difference, the common mode's travel still to come)."""
+        needed = inlock.settle_needed(self.preset.beta)
+        cycles = min(needed, SETTLE_LIMIT)
         while True:
-            cycles += CHECK_CYCLES
             self.run_to(quiet(self.start + cycles))
-            if cycles < needed and cycles < SETTLE_LIMIT:
-                continue
-            ok, diff = inlock.settled(self.errors(cycles))
+            errors, cm = self.errors(cycles)
+            full = inlock.settle_window(self.preset.beta, errors)
+            window = min(full, cycles // inlock.SETTLE_WINDOWS)
+            edge_ok, diff = inlock.settled(errors, window)
+            cm_ok, travel = inlock.cm_settled(cm, window)
+            ok = edge_ok and cm_ok and cycles >= needed and window == full
             if ok or cycles >= SETTLE_LIMIT:
-                return ok, cycles, diff
+                return ok, cycles, diff, travel
+            cycles = min(cycles + CHECK_CYCLES, SETTLE_LIMIT)
 
     def steps(self, settle_cycles):
         """The phase step on pd_ref alone, then 400 -> 416 MHz on both clocks; returns the
@@ -470,14 +478,17 @@ def compare(c, dll):
     """The transistor run and the comparison; returns (CPU seconds, settled)."""
     preset = inlock.pre_run(c, 1 / F_COMPARE, tag="compare_pre")
     run = CompareRun(c, preset)
-    settled, cycles, diff = run.settle()
+    settled, cycles, diff, travel = run.settle()
     figure("settle_ps", diff * 1e12)
+    figure("settle_cm_mv", travel * 1e3)
     figure("settle_cycles", cycles)
     note(f"compare: {'settled' if settled else 'NOT SETTLED'} after {cycles} cycles, "
          f"{process_cpu(run.spice.process.pid) / 60:.2f} CPU minutes into the transistor run")
     w = run.steps(cycles)
     cpu = run.spice.close()
     note(f"compare: transistor run {cpu / 60:.2f} CPU minutes, pre-run {preset.cpu / 60:.2f}")
+    figure("timepoints", run.spice.work.timepoints + preset.timepoints)
+    figure("newton_iterations", run.spice.work.iterations + preset.iterations)
     read_compare(c, dll, preset, cycles, w)
     return cpu + preset.cpu, settled
 
@@ -506,7 +517,7 @@ def read_compare(c, dll, preset, settle_cycles, w):
     errors = measure.phase_error(ref_edges[start:freq + FREQUENCY_CYCLES], out, period=T)
     errors = np.concatenate([np.full(start, np.nan), errors])
 
-    base = errors[step - inlock.SETTLE_WINDOW:step].mean()
+    base = errors[step - inlock.settle_window(preset.beta):step].mean()
     vd_lock = float(np.interp(ref_edges[step], t, w["xcore.vcp_p"] - w["xcore.vcp_n"]))
 
     # phase step: the model at the transistor loop's codes and vd, pump gain of the error's sign
