@@ -24,12 +24,29 @@ STOP = 13e-9                  # room for 16 cells of 0.5 ns after the read edge,
 PROBE_DRAIN = 0.5             # V on the tail copies that read I1 and I2
 TAPS = range(1, 17)
 
-# Every tap drives one input pair of the mux's first level, as in the core. The core's 10 fF
-# wire estimate on each tap is left out: it stands for the wiring that the extracted line now
-# carries. sel0 = 1 steers the leaves' current into the even taps' pairs, as for tap 16.
+# Every tap drives one input pair of the mux's first level, as in the core. sel0 = 1 steers the
+# leaves' current into the even taps' pairs, as for tap 16.
 LOADS = "".join(
     f"xleaf{j} t{2 * j - 1}_p t{2 * j - 1}_n t{2 * j}_p t{2 * j}_n sel selb mux_vt "
     f"leaf{j}_p leaf{j}_n vdd 0 dll_mux16_m2\n" for j in range(1, 9))
+CORE = os.path.join(deck.ROOT, "spice", "dll_core.spice")
+
+
+def tap_routes(core=CORE):
+    """The core's route estimate from each tap pin to the mux, as capacitor lines to ground.
+
+    The extracted line holds only what is drawn; the route to the mux is not, so the bench takes
+    the core's own capacitors on t1_p ... t16_n. A tap without one is an error."""
+    routes = {}
+    for line in deck.subckt_lines(core, "dll_core"):
+        terms = line.split()
+        if terms[0].lower().startswith("c") and len(terms) == 4 and terms[2].lower() == "vss":
+            routes[terms[1].lower()] = terms[3]
+    wanted = [f"t{k}_{side}" for k in TAPS for side in "pn"]
+    missing = [net for net in wanted if net not in routes]
+    if missing:
+        raise MeasureError(f"{core}: no route estimate on {', '.join(missing)}")
+    return "".join(f"cw_{net} {net} 0 {routes[net]}\n" for net in wanted)
 
 
 def points(short, long):
@@ -39,7 +56,8 @@ def points(short, long):
 
 def circuit(c, hold, clocked=True):
     """The line, its control buffer on the pump's outputs held at VCM +- vd/2 by `hold`, the
-    CML source (held at in_p high when not `clocked`) and the taps' loads."""
+    CML source (held at in_p high when not `clocked`) and the taps' loads (the mux's first
+    level and the core's route estimate)."""
     vdd, period = c.vdd, 1 / F_TAPS
     low, high = vdd - SWING, vdd
     width = period / 2 - EDGE_TIME
@@ -70,6 +88,7 @@ def circuit(c, hold, clocked=True):
             + "xi2 probe vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             # the mux's first level: its reference diode on 20 uA, select levels for tap 16
             + "imux vdd mux_vt dc 20u\n"
+            + tap_routes()
             + "xmux_ref mux_vt mux_vt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
             + f"vsel sel 0 {vdd:.4f}\nvselb selb 0 0\n"
             + LOADS)

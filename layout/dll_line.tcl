@@ -237,19 +237,19 @@ proc draw_block {width yn yp vdd_y facing {well_end 0}} {
 # in A, which cuts their coupling.
 set cell_width 10.4
 set cell_yn 5.7
-set cell_yp 16.0
-set cell_vdd 19.6
+set cell_yp 14.3
+set cell_vdd 17.9
 
 proc delay_cell_plan {} {
     global devices track column
     reset_block
     # name           kind          w   l     row x    left  gate   right
-    set devices(xm5)   {nfet_01v8     4   1     n  1.2  vss   vctrl  s2}
-    set devices(xm3)   {nfet_01v8_lvt 6   0.15  n  3.4  out_p out_n  s1}
+    set devices(xm5)   {nfet_01v8     4   1     n  1.2  s2    vctrl  vss}
+    set devices(xm3)   {nfet_01v8_lvt 5   0.15  n  3.4  out_p out_n  s1}
     set devices(xm2)   {nfet_01v8_lvt 4   0.15  n  4.4  out_p in_n   s2}
     set devices(xm1)   {nfet_01v8_lvt 4   0.15  n  5.4  s2    in_p   out_n}
-    set devices(xm4)   {nfet_01v8_lvt 6   0.15  n  6.4  s1    out_p  out_n}
-    set devices(xm6)   {nfet_01v8     2   1     n  8.6  s1    vctrlb vss}
+    set devices(xm4)   {nfet_01v8_lvt 5   0.15  n  6.4  s1    out_p  out_n}
+    set devices(xm6)   {nfet_01v8     2   1     n  8.6  vss   vctrlb s1}
     set devices(xm7a)  {pfet_01v8_lvt 2   0.35  p  0.7  vdd   vbp    out_p}
     set devices(xm8a)  {pfet_01v8_lvt 1   0.35  p  1.95 vdd   out_p  out_p}
     set devices(xm8b)  {pfet_01v8_lvt 1   0.35  p  3.2  vdd   out_p  out_p}
@@ -258,8 +258,9 @@ proc delay_cell_plan {} {
     set devices(xm10a) {pfet_01v8_lvt 1   0.35  p  6.95 vdd   out_n  out_n}
     set devices(xm10b) {pfet_01v8_lvt 1   0.35  p  8.2  vdd   out_n  out_n}
     set devices(xm9b)  {pfet_01v8_lvt 2   0.35  p  9.45 vdd   vbp    out_n}
-    # channel A: the inputs from the cell before, the outputs' gate taps, the control lines;
-    # the output tracks keep a wider gap to their neighbours
+    # channel A: the inputs from the cell before, the outputs' gate taps, the control lines.
+    # Each side has one track near the gate pads and one far from them, so t_p and t_n carry
+    # the same length of drop and column.
     set track(A,in_p) 1.2
     set track(A,out_p) 2.0
     set track(A,vctrl) 2.8
@@ -267,17 +268,17 @@ proc delay_cell_plan {} {
     set track(A,out_n) 4.3
     set track(A,in_n) 5.1
     # channel B: the nmos drains; channel D: the loads' drains
-    set track(B,out_p) 12.3
-    set track(B,s2) 13.1
-    set track(B,s1) 13.8
-    set track(B,out_n) 14.6
-    set track(D,out_p) 15.4
-    set track(D,out_n) 15.4
+    set track(B,out_p) 11.3
+    set track(B,out_n) 11.3
+    set track(B,s2) 12.1
+    set track(B,s1) 12.8
+    set track(D,out_p) 13.7
+    set track(D,out_n) 13.7
     # channel C
-    set track(C,vbp) 19.0
+    set track(C,vbp) 17.3
     # the columns run midway between the tails' and the pairs' drains, over a load's drain
-    set column(out_p) 2.5
-    set column(out_n) 7.29
+    set column(out_p) 2.75
+    set column(out_n) 7.05
 }
 
 # Replica bias
@@ -413,12 +414,19 @@ foreach {net channel} {vctrl A vctrlb A vbp C} {
 foreach net {in_p in_n out_p out_n} {
     extend $net A [expr {[string match in* $net] ? 0.15 : $cell_width - 0.15}]
 }
+# The tails' tracks run the cell's whole width, short of the next cell's, so that out_p's and
+# out_n's pieces in channels B and D each see the same tail nodes.
+foreach net {s1 s2} {
+    extend $net B 0.35
+    extend $net B [expr {$cell_width - 0.35}]
+}
 draw_block $cell_width $cell_yn $cell_yp $cell_vdd together
 
 load dll_replica_bias -silent
 draw_replica
 
-# Top cell: 16 line cells and the dummy in a row, the replica bias at the right end
+# Top cell: a dummy cell at the left end, 16 line cells, the load dummy on tap 16 and the
+# replica bias at the right end, inside a substrate ring, with supply straps on metal 4
 load dll_line -silent
 for {set k 1} {$k <= 17} {incr k} {
     set x [expr {($k - 1) * $cell_width}]
@@ -431,31 +439,153 @@ box values [um $replica_x] 0um [um $replica_x] 0um
 getcell dll_replica_bias child 0 0
 identify xrep
 
-# taps: cell k's out_p and out_n, which end at its right edge, step over to cell k + 1's input
-# tracks on a metal 2 jog at the boundary (the cell's plan gives the tracks again)
+# The end dummy stands 1.2 um before cell 1, so that its tracks stay apart from the line's and
+# the line's inputs and control lines have their pins in the gap. Its inputs and tails are tied
+# to vss and its loads' gates to vdd: it draws no current.
+set gap 1.2
+set dummy_x [expr {-$cell_width - $gap}]
+box values [um $dummy_x] 0um [um $dummy_x] 0um
+getcell dll_delay_cell child 0 0
+identify xdum0
+
+set cell_well_low [expr {$cell_yp - 0.7}]
+set cell_top [expr {$cell_vdd + $rail_height}]
+set cell_well_top [expr {$cell_top + 0.3}]
+paint_box metal1 -$gap 0 0 $rail_height
+paint_box metal1 -$gap $cell_vdd 0 $cell_top
+paint_box nwell -$gap $cell_well_low 0 $cell_well_top
+
 delay_cell_plan
 set half [expr {$track_width / 2.0}]
-proc jog {name x from to} {
+set tie_x [expr {$dummy_x - 0.5}]
+foreach net {in_p vctrl vctrlb in_n} {
+    set y $track(A,$net)
+    paint_box metal3 [expr {$tie_x - 0.3}] [expr {$y - $half}] [expr {$dummy_x + 0.2}] [expr {$y + $half}]
+    via via2 $tie_x $y 0.28
+}
+paint_box metal2 [expr {$tie_x - 0.15}] 0.14 [expr {$tie_x + 0.15}] [expr {$track(A,in_n) + 0.2}]
+via via1 $tie_x 0.3 0.26
+set y $track(C,vbp)
+paint_box metal3 [expr {$tie_x - 0.3}] [expr {$y - $half}] [expr {$dummy_x + 0.2}] [expr {$y + $half}]
+via via2 $tie_x $y 0.28
+paint_box metal2 [expr {$tie_x - 0.15}] [expr {$y - 0.2}] [expr {$tie_x + 0.15}] [expr {$cell_vdd + 0.46}]
+via via1 $tie_x [expr {$cell_vdd + 0.3}] 0.26
+paint_box metal1 [expr {$tie_x - 0.4}] 0 $dummy_x $rail_height
+paint_box metal1 [expr {$tie_x - 0.4}] $cell_vdd $dummy_x $cell_top
+
+# taps: cell k's out_p and out_n, which end at its right edge, step over to cell k + 1's input
+# tracks on a metal 2 jog at the boundary (the cell's plan gives the tracks again)
+proc jog {x from to} {
     global half
     via via2 $x $from 0.28
     via via2 $x $to 0.28
     paint_box metal2 [expr {$x - 0.15}] [expr {min($from, $to) - 0.2}] [expr {$x + 0.15}] [expr {max($from, $to) + 0.2}]
-    pin $name metal3 [expr {$x - 0.3}] [expr {$from - $half}] [expr {$x + 0.3}] [expr {$from + $half}]
+    paint_box metal3 [expr {$x - 0.3}] [expr {$from - $half}] [expr {$x + 0.3}] [expr {$from + $half}]
     paint_box metal3 [expr {$x - 0.3}] [expr {$to - $half}] [expr {$x + 0.3}] [expr {$to + $half}]
 }
-for {set k 1} {$k <= 16} {incr k} {
-    set x [expr {$k * $cell_width}]
-    jog t${k}_p $x $track(A,out_p) $track(A,in_p)
-    jog t${k}_n $x $track(A,out_n) $track(A,in_n)
+
+# Ring and straps. The ring is a substrate tap around the block, tied to vss at both ends of the
+# rail. It steps up over the replica, whose well is taller than the cells'.
+set ring_left -14.0
+set ring_right [expr {$replica_x + $replica_width + 1.1}]
+set ring_bottom -1.4
+set ring_cells_top [expr {$cell_well_top + 0.7}]
+set ring_replica_top [expr {$replica_vdd + $rail_height + 1.0}]
+set ring_step [expr {$replica_x - 1.4}]
+# one side of the ring; its contacts stop short of the corners, where two sides meet
+proc ring_side {x1 y1 x2 y2} {
+    paint_box metal1 $x1 $y1 $x2 $y2
+    paint_box psd [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    paint_box locali [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        set cx1 [expr {$x1 + 0.8}]; set cx2 [expr {$x2 - 0.8}]
+        set cy1 [expr {$y1 + 0.215}]; set cy2 [expr {$y2 - 0.215}]
+    } else {
+        set cx1 [expr {$x1 + 0.215}]; set cx2 [expr {$x2 - 0.215}]
+        set cy1 [expr {$y1 + 0.8}]; set cy2 [expr {$y2 - 0.8}]
+    }
+    paint_box psc $cx1 $cy1 $cx2 $cy2
+    paint_box mcon $cx1 $cy1 $cx2 $cy2
+}
+set w $rail_height
+ring_side $ring_left $ring_bottom $ring_right [expr {$ring_bottom + $w}]
+ring_side $ring_left $ring_bottom [expr {$ring_left + $w}] [expr {$ring_cells_top + $w}]
+ring_side $ring_left $ring_cells_top [expr {$ring_step + $w}] [expr {$ring_cells_top + $w}]
+ring_side $ring_step $ring_cells_top [expr {$ring_step + $w}] [expr {$ring_replica_top + $w}]
+ring_side $ring_step $ring_replica_top $ring_right [expr {$ring_replica_top + $w}]
+ring_side [expr {$ring_right - $w}] $ring_bottom $ring_right [expr {$ring_replica_top + $w}]
+paint_box metal1 [expr {$ring_left + $w}] 0 [expr {$tie_x - 0.4}] $rail_height
+paint_box metal1 [expr {$replica_x + $replica_width}] 0 [expr {$ring_right - $w}] $rail_height
+
+# The rails carry 1.8 mA. Each is strapped on metal 4, 3 um wide from end to end, with a via
+# stack down to the rail at two places in every cell and every 5 um of the replica, and the vss
+# strap also to the ring. The cells' vdd strap climbs to the replica's rail beside the step of
+# the ring, off the replica's bias nodes.
+proc stack {x y} {
+    via via1 $x $y 0.26
+    paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via2 $x $y 0.28
+    paint_box metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via3 $x $y 0.32
+}
+set strap 3.0
+set vss_strap_low -2.6
+set vdd_strap_high [expr {$cell_vdd + $strap}]
+set climb [expr {$replica_x - 3.8}]
+paint_box metal4 $ring_left $vss_strap_low $ring_right 0.55
+paint_box metal4 $ring_left $cell_vdd [expr {$climb + $strap}] $vdd_strap_high
+paint_box metal4 $climb $cell_vdd [expr {$climb + $strap}] [expr {$replica_vdd + $strap}]
+paint_box metal4 $climb $replica_vdd $ring_right [expr {$replica_vdd + $strap}]
+for {set k 0} {$k <= 17} {incr k} {
+    set x [expr {$k == 0 ? $dummy_x : ($k - 1) * $cell_width}]
+    foreach dx {3.5 6.0} {
+        stack [expr {$x + $dx}] 0.3
+        stack [expr {$x + $dx}] [expr {$ring_bottom + 0.3}]
+    }
+    foreach dx {3.505 8.505} {
+        stack [expr {$x + $dx}] [expr {$cell_vdd + 0.3}]
+    }
+}
+for {set dx 10} {$dx <= 40} {incr dx 5} {
+    stack [expr {$replica_x + $dx}] 0.3
+    stack [expr {$replica_x + $dx}] [expr {$ring_bottom + 0.3}]
+    stack [expr {$replica_x + $dx}] [expr {$replica_vdd + 0.3}]
 }
 
-# inputs, control lines and rails at the line's left end
+# Each tap leaves the block at its bottom edge, where the mux's first level sits: t_p straight
+# down from its jog, t_n down beside it from a stub on its output track. Both cross the rail,
+# the ring and the vss strap on metal 2. t_n's wiring inside the cells is shorter than t_p's,
+# so its route folds once under the strap to carry the same capacitance.
+set pin_low [expr {$vss_strap_low - 0.4}]
+set fold_length 9.0
+set fold_high -1.95
+set fold_low -2.55
+for {set k 1} {$k <= 16} {incr k} {
+    set x [expr {$k * $cell_width}]
+    jog $x $track(A,out_p) $track(A,in_p)
+    jog $x $track(A,out_n) $track(A,in_n)
+    paint_box metal2 [expr {$x - 0.15}] [expr {$pin_low + 0.3}] [expr {$x + 0.15}] $track(A,in_p)
+    pin t${k}_p metal2 [expr {$x - 0.15}] $pin_low [expr {$x + 0.15}] [expr {$pin_low + 0.3}]
+    set xn [expr {$x + 0.5}]
+    set y $track(A,out_n)
+    paint_box metal3 [expr {$x + 0.3}] [expr {$y - $half}] [expr {$xn + 0.2}] [expr {$y + $half}]
+    via via2 $xn $y 0.28
+    paint_box metal2 [expr {$xn - 0.15}] [expr {$fold_high - 0.15}] [expr {$xn + 0.15}] [expr {$y + 0.2}]
+    set xf [expr {$xn + $fold_length}]
+    paint_box metal2 [expr {$xn - 0.15}] [expr {$fold_high - 0.15}] [expr {$xf + 0.15}] [expr {$fold_high + 0.15}]
+    paint_box metal2 [expr {$xf - 0.15}] [expr {$fold_low - 0.15}] [expr {$xf + 0.15}] [expr {$fold_high + 0.15}]
+    set xe [expr {$xn + 0.45}]
+    paint_box metal2 [expr {$xe - 0.15}] [expr {$fold_low - 0.15}] [expr {$xf + 0.15}] [expr {$fold_low + 0.15}]
+    pin t${k}_n metal2 [expr {$xe - 0.15}] $pin_low [expr {$xe + 0.15}] [expr {$fold_low - 0.15}]
+}
+
+# inputs and control lines in the gap before cell 1, supplies at the straps' left ends
 foreach net {in_p in_n vctrl vctrlb} {
     set y $track(A,$net)
-    pin $net metal3 -1.0 [expr {$y - $half}] 0.2 [expr {$y + $half}]
+    pin $net metal3 -0.8 [expr {$y - $half}] 0.2 [expr {$y + $half}]
 }
-pin vss metal1 -1.0 0 0.2 $rail_height
-pin vdd metal1 -1.0 $cell_vdd 0.2 [expr {$cell_vdd + $rail_height}]
+pin vss metal4 $ring_left $vss_strap_low [expr {$ring_left + 1.0}] 0.55
+pin vdd metal4 $ring_left $cell_vdd [expr {$ring_left + 1.0}] $vdd_strap_high
 
 # vbp from the cells' track to the replica's column, the replica's taller vdd rail down to the
 # cells'
@@ -463,6 +593,7 @@ set y $track(C,vbp)
 paint_box metal3 [expr {$replica_x - 0.6}] [expr {$y - $half}] [expr {$replica_x + 0.7}] [expr {$y + $half}]
 via via2 [expr {$replica_x + 0.5}] $y 0.28
 paint_box metal1 $replica_x $cell_vdd [expr {$replica_x + 0.4}] [expr {$replica_vdd + $rail_height}]
+paint_box nwell [expr {$replica_x - 0.9}] [expr {$cell_well_top - 0.8}] $replica_x [expr {$cell_well_top + 0.2}]
 pin ib metal2 [expr {$replica_x + 1.95}] 0.95 [expr {$replica_x + 2.25}] 1.6
 
 select top cell

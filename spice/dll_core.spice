@@ -26,6 +26,44 @@ xbuf vcp_p vcp_n ib_buf vctrl vctrlb ib_rep vdd vss dll_vctrl_buf
 xwin ext_clk int_clk vctrl vctrlb ib_win clr early late lag lead alive vdd vss dll_window
 * divide-by-8 of ext_clk for the logic
 xdiv ext_clk clk_div vdd vss dll_div8
+* taps to the mux: the line's taps leave its bottom edge on metal 2 (t_p at the cell boundary,
+* t_n 0.95 um right of it), drawn there with equal wiring on both sides. The mux's first level
+* is placed in a row below that edge, one 2:1 cell under each pair of line cells, with each input
+* pair's gates 2 um into the row and within 2.5 um of its pins. Each tap then has 5.5 um of metal
+* 2 to go, 0.079 fF/um (a Magic extraction of a 0.14 um test wire), and 0.07 fF where it enters
+* the mux cell.
+cw_t1_p t1_p vss 0.5f
+cw_t1_n t1_n vss 0.5f
+cw_t2_p t2_p vss 0.5f
+cw_t2_n t2_n vss 0.5f
+cw_t3_p t3_p vss 0.5f
+cw_t3_n t3_n vss 0.5f
+cw_t4_p t4_p vss 0.5f
+cw_t4_n t4_n vss 0.5f
+cw_t5_p t5_p vss 0.5f
+cw_t5_n t5_n vss 0.5f
+cw_t6_p t6_p vss 0.5f
+cw_t6_n t6_n vss 0.5f
+cw_t7_p t7_p vss 0.5f
+cw_t7_n t7_n vss 0.5f
+cw_t8_p t8_p vss 0.5f
+cw_t8_n t8_n vss 0.5f
+cw_t9_p t9_p vss 0.5f
+cw_t9_n t9_n vss 0.5f
+cw_t10_p t10_p vss 0.5f
+cw_t10_n t10_n vss 0.5f
+cw_t11_p t11_p vss 0.5f
+cw_t11_n t11_n vss 0.5f
+cw_t12_p t12_p vss 0.5f
+cw_t12_n t12_n vss 0.5f
+cw_t13_p t13_p vss 0.5f
+cw_t13_n t13_n vss 0.5f
+cw_t14_p t14_p vss 0.5f
+cw_t14_n t14_n vss 0.5f
+cw_t15_p t15_p vss 0.5f
+cw_t15_n t15_n vss 0.5f
+cw_t16_p t16_p vss 0.5f
+cw_t16_n t16_n vss 0.5f
 * estimated wiring until the top is drawn: a net crossing the macro is about 150 um of metal 2
 * at 0.1 fF/um plus vias; local nets get nothing extra
 cw_int int_clk vss 15f

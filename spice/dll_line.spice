@@ -11,12 +11,13 @@ XM2 out_p in_n s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=
 * I2 tail: L = 1 um for output resistance (supply and common-mode rejection, R9). The control
 * buffer's diodes copy both tails 1:1, so a change here goes there too.
 XM5 s2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cross-coupled pair: its gm x load R sets how much delay I1 adds. W = 6, not 8: the buffer
-* reaches I1 = 0.62 Ibias at ff, 125 C, where W = 8 swung 0.35 V and latched at 0.65 Ibias;
-* W = 6 swings 0.37 V at 0.6 Ibias there and 0.35 V at ss, -40 C (cell_sweep); minimum length
-* as for the input pair
-XM3 out_p out_n s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM4 out_n out_p s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cross-coupled pair: its gm x load R sets how much delay I1 adds. W = 5: the drawn line's
+* taps carry 14 fF of wire and the route to the mux, and at W = 6 the cell ran 5 % slower than
+* with the 12 fF of the first drawing; W = 5 takes the pair's own drain and gate capacitance off
+* each output and brings td_c back within 1 % at every corner (taps bench, extracted). W = 8 had
+* latched at 0.65 Ibias at ff, 125 C; minimum length as for the input pair.
+XM3 out_p out_n s1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM4 out_n out_p s1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * I1 tail: I1 <= ~0.58 Ibias, half the I2 tail's width keeps vctrlb's load small
 XM6 s1 vctrlb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * symmetric loads, lvt pfets (|Vt| ~0.3 V, so both conduct within a 0.4 V swing; the regular
@@ -79,6 +80,8 @@ XMA4 vbp om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 + t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n
 + t9_p t9_n t10_p t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n t16_p t16_n
 + vctrl vctrlb ib vdd vss
+* end dummy before cell 1, as drawn: inputs and tails on vss, loads' gates on vdd, no current
+xdum0 vss vss d0_p d0_n vss vss vdd vdd vss dll_delay_cell
 xc1 in_p in_n t1_p t1_n vctrl vctrlb vbp vdd vss dll_delay_cell
 xc2 t1_p t1_n t2_p t2_n vctrl vctrlb vbp vdd vss dll_delay_cell
 xc3 t2_p t2_n t3_p t3_n vctrl vctrlb vbp vdd vss dll_delay_cell

@@ -152,3 +152,26 @@ def test_tail_share_without_current_raises(tmp_path):
     path.write_text("time a b\n0 0 0\n1e-9 0 0\n")
     with pytest.raises(MeasureError, match="no tail current"):
         taps.tail_share(path)
+
+
+def test_tap_routes_take_the_cores_estimate_on_every_tap(tmp_path):
+    lines = "".join(f"cw_t{k}_{side} t{k}_{side} vss 0.5f\n" for k in range(1, 17) for side in "pn")
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt dll_core a vdd vss\n" + lines + "cw_int int_clk vss 15f\n.ends dll_core\n")
+    routes = taps.tap_routes(str(core))
+    assert routes.count("\n") == 32
+    assert "cw_t16_n t16_n 0 0.5f\n" in routes
+    assert "int_clk" not in routes
+
+
+def test_tap_routes_fail_on_a_tap_without_an_estimate(tmp_path):
+    lines = "".join(f"cw_t{k}_{side} t{k}_{side} vss 0.5f\n" for k in range(1, 17) for side in "pn"
+                    if (k, side) != (9, "n"))
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt dll_core a vdd vss\n" + lines + ".ends dll_core\n")
+    with pytest.raises(MeasureError, match="t9_n"):
+        taps.tap_routes(str(core))
+
+
+def test_the_core_carries_a_route_estimate_on_every_tap():
+    assert taps.tap_routes().count("\n") == 32
