@@ -55,8 +55,12 @@ XL3A a2_p a2_n b2_p b2_n sel2 sb2 ib a3_p a3_n vdd vss dll_mux16_m2
 XL3B c2_p c2_n d2_p d2_n sel2 sb2 ib b3_p b3_n vdd vss dll_mux16_m2
 * level 4 (sel3)
 XL4 a3_p a3_n b3_p b3_n sel3 sb3 ib out_p out_n vdd vss dll_mux16_m2
-* estimated wiring until the top is drawn, each side alike: level 1 local (3 fF), level 2
-* across a quarter of the line (5 fF), level 3 half (10 fF), the output beside the buffer (3 fF)
+* estimated wiring until the top is drawn, each side alike. Level 1 is a row of 2:1 cells along
+* the line, each 20.8 um wide under the two line cells whose taps it takes; levels 2 to 4 sit in
+* a second row below it, each cell centred under the pair it joins. On metal 2 at 0.079 fF/um,
+* level 1 to 2 is about 22 um (1.7 fF), level 2 to 3 about 33 um (2.6 fF) and level 3 to 4 about
+* 54 um (4.3 fF). The earlier estimates (3, 5 and 10 fF, and 3 fF from the output to the buffer
+* beside it) cover these with their crossings and are kept, so the loop stays as tuned.
 cw1a a1_p vss 3f
 cw1b a1_n vss 3f
 cw1c b1_p vss 3f
