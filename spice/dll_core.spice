@@ -30,8 +30,8 @@ xdiv ext_clk clk_div vdd vss dll_div8
 * t_n 0.95 um right of it), drawn there with equal wiring on both sides. The mux's first level
 * is placed in a row below that edge, one 2:1 cell under each pair of line cells, with each input
 * pair's gates 2 um into the row and within 2.5 um of its pins. Each tap then has 5.5 um of metal
-* 2 to go, 0.079 fF/um (a Magic extraction of a 0.14 um test wire), and 0.07 fF where it enters
-* the mux cell.
+* 2 to go at 0.079 fF/um (a Magic extraction of a 0.14 um test wire), 0.43 fF, rounded up for
+* the entry into the mux cell.
 cw_t1_p t1_p vss 0.5f
 cw_t1_n t1_n vss 0.5f
 cw_t2_p t2_p vss 0.5f

@@ -12,7 +12,7 @@ rows are read over it.
 | part | devices | why |
 |---|---|---|
 | input pair | `nfet_01v8_lvt` W = 4 / L = 0.15, tail I2 (`nfet_01v8` W = 4 / L = 1, gate vctrl) | gm at the CML levels; minimum length for swing at 500 MHz |
-| cross-coupled pair | `nfet_01v8_lvt` W = 6 / L = 0.15, tail I1 (`nfet_01v8` W = 2 / L = 1, gate vctrlb) | more I1, more latch, longer delay; W = 6 still switches at the buffer's largest I1 |
+| cross-coupled pair | `nfet_01v8_lvt` W = 5 / L = 0.15, tail I1 (`nfet_01v8` W = 2 / L = 1, gate vctrlb) | more I1, more latch, longer delay; W = 5 (6 before the taps' route was drawn) keeps td_c where it was with the drawn line's load and switches at the buffer's largest I1 |
 | loads | `pfet_01v8_lvt` triode on vbp (2 x W = 2 / L = 0.35) beside a diode (2 x W = 1 / L = 0.35) | symmetric load, both conduct within the swing |
 | replica | half a cell at half scale (50 uA, sink W = 4.8 / L = 1), OTA holding its low level at vref; its 20 uA is the control buffer's `ib_rep`, from the pmos reference that also sources Ibias (L5) | sets vbp for every load |
 | swing reference | vdd - vref = dV R1/(R1+R2) + 20 uA (R1 ∥ R2), dV = Vsg(`pfet_01v8`) - Vsg(`pfet_01v8_lvt`) at 20 uA, R1 = 6.5 um, R2 = 4.5 um of `res_xhigh_po_0p69` | flat over temperature; dV and the resistor term move oppositely with process |
@@ -161,70 +161,106 @@ swing reference and the replica trim (doc/notes/line-swing-temperature.md) raise
 
 The line is drawn in Magic by `layout/dll_line.tcl` from the kit's device generators, one
 device a generated cell, with no router. The script draws one delay cell, steps it 17 times (16
-line cells and the dummy), places the replica bias at the right end, and wires the taps, rails
-and control lines in the top cell, where every port is labelled on metal. `make layout` writes
-`build/layout/dll_line.gds`, which CI must build before `signoff run signoff/line.toml`;
-`make layout-plot` draws `doc/plots/line_layout.png` from it.
-Device lengths are the schematic's. Every device is a single finger, so the drawn junction
-areas equal the schematic's 0.29 W; the m = 2 loads and the 16 um devices of the swing
-reference are drawn as separate devices, which LVS merges.
+line cells and the load dummy on tap 16), places a second dummy 1.2 um before cell 1 and the
+replica bias at the right end, and wires the taps, rails, ring and control lines in the top
+cell, where every port is labelled on metal. `make layout` writes `build/layout/dll_line.gds`,
+which CI must build before `signoff run signoff/line.toml`; `make layout-plot` draws
+`doc/plots/line_layout.png` from it. Device lengths are the schematic's. Every device is a
+single finger, so the drawn junction areas equal the schematic's 0.29 W; the m = 2 loads and
+the 16 um devices of the swing reference are drawn as separate devices, which LVS merges.
 
 ![line layout](../plots/line_layout.png)
+
+### Floorplan
+
+The line is a row 241.6 um long and 34.2 um high. The mux's first level is meant to sit in a
+row directly below it, one 2:1 cell under each pair of line cells, and levels 2 to 4 in a second
+row below that, so every tap leaves the line at its bottom edge and has about 5.5 um left to its
+mux input. Until the mux is drawn, that rest is an estimate in `spice/dll_core.spice` (0.5 fF on
+every tap: 5.5 um of metal 2 at 0.079 fF/um from a Magic extraction of a 0.14 um test wire,
+rounded up for the entry into the mux cell), and the routes between the mux's levels are wire
+estimates inside `dll_mux16`. The receiver feeds the inputs and the control buffer the control
+lines at the left end, whose pins sit in the gap between the end dummy and cell 1.
+
+| part | size (um) | plan |
+|---|---|---|
+| delay cell | 10.4 x 18.5 | tails at the row's ends with their vss side inward, the cross-coupled pair either side of the input pair; gates down to A, nmos drains up to B, the loads' drains down to D, vbp up to C; out_p's loads on the left half, out_n's on the right |
+| replica bias | 49.7 x 29.1 | rows facing apart (gates into B, drains out to A and C); the follower XPF in a well of its own tied to y, 1.3 um from the main well; R1 and R2 upright at the right end |
+| line | 241.6 x 34.2 | end dummy at -11.6 um, 17 cells at a 10.4 um pitch from 0, the replica at 176.8 um; the ring from -14.0 to 227.6 um; tap pins at the bottom edge (y = -3.0 um) |
 
 Each block has one plan, bottom to top: the vss rail over a substrate tap, channel A, the nmos
 row, channels B and D, the pmos row, channel C and the vdd rail over an n-tap. Device contacts
 are vertical metal 1, channel tracks horizontal metal 3, and each drop from a device to its
 track metal 2. A net found in two channels has one metal 2 column.
 
-| part | size (um) | plan |
-|---|---|---|
-| delay cell | 10.4 x 20.5 | tails at the row's ends, the cross-coupled pair either side of the input pair; gates down to A, nmos drains up to B, the loads' drains down to D, vbp up to C; out_p's loads on the left half, out_n's on the right |
-| replica bias | 49.7 x 29.1 | rows facing apart (gates into B, drains out to A and C); the follower XPF in a well of its own tied to y, 1.3 um from the main well; R1 and R2 upright at the right end |
-| line | 227.5 x 29.1 | 17 cells at a 10.4 um pitch, the replica at 176.8 um |
+### Taps
 
-Each cell's out_p and out_n leave at its right edge on channel A and step on a metal 2 jog at
-the boundary to the next cell's in_p and in_n tracks; the jogs are drawn in the top cell and
-carry the tap labels. The output tracks are kept apart by s1, s2 and the control lines, so
-t_p and t_n couple by 0.7 fF. vbp runs along channel C of every cell into the replica's
-column; the replica's vdd rail is taller and steps down to the cells' with a metal 1 strap.
-Substrate taps run under the vss rail and n-taps under the vdd rail along the whole line, so
-no device is more than 12 um from a tap. The generators' guard rings are not used: a ring
-around each device would double the cell's width and the outputs' wire length.
+Channel A holds, bottom to top, in_p, out_p, vctrl, vctrlb, out_n and in_n. Each cell's
+out_p and out_n leave at its right edge and step on a metal 2 jog at the boundary to the next
+cell's in_p and in_n tracks. From there t_p runs straight down on metal 2 to the bottom edge,
+and t_n leaves its output track on a stub to a drop 0.5 um to the right. Inside the cell t_p
+has about 8.5 um more drop and column than t_n, so t_n's drop folds once under the vss strap (9
+um out and back) and both sides carry the same wiring. In channel B out_p and out_n share one
+track (their pieces do not overlap), and the tail tracks s2 and s1 above it run the cell's whole
+width, so each output sees the same tail nodes (doc/notes/layout-tap-balance.md).
+
+### Rails, ring and dummies
+
+The rails carry 1.8 mA. Each is strapped on metal 4, 3 um wide from one end of the block to the
+other, with a via stack (via 1 to via 3, one cut each) down to the rail at two places in every
+cell and every 5 um along the replica. The straps' ends at both sides of the block are its feed
+points; the supply pins are labelled at the left ends. The vss strap also covers the ring's
+bottom side. The cells' vdd strap climbs beside the ring's step to the replica's taller vdd
+rail and runs along it, so the replica is fed from the same straps as the cells, and its bias
+nodes stay clear of metal 4. At 0.047 ohm a square, a strap has 3.8 ohm end to end: fed from
+both ends, 1.8 mA spread along the cells drops about 1 mV in the middle, and fed from one end
+about 3 mV at the far end.
+
+A substrate ring (p+ tap under local interconnect and metal 1, 0.6 um wide) runs around the
+block at 0.7 um or more from every well, stepping up over the replica; it is tied to the vss
+rail at both ends and to the strap. The end dummy before cell 1 is the line's own cell with its
+inputs and tails on vss and its loads' gates on vdd, so it draws no current; it gives cell 1
+the same neighbour as every other cell, as the load dummy does for cell 16. The schematic
+(`spice/dll_line.spice`) carries it, and LVS matches the two.
 
 Moving to the drawn line changed the schematic in one way. Its estimated wire capacitors were
-ideal elements, which LVS refuses, so those on the taps, vctrl and vctrlb moved to
-`spice/dll_core.spice` on the same nets with the same values, and every loop bench simulates
-the same circuit on those nets. The estimates on the line's inner nets cannot move there: 40 fF
-on vbp and 10 fF on each of the dummy's outputs (d_p, d_n) are dropped. vbp is a bias line
-held by the replica's OTA, loaded by 68 load gates; the dummy's outputs drive nothing. The taps
-bench's deck at tt, 125 C, run by hand on the schematic with 10 fF on each tap, with and without
-the three (ngspice, branch layout4, 2026-12-21, about 1 CPU minute each), moved the cell delay
-by 0.4 ps and tap 16's swing by 0.9 mV at most over the span.
+ideal elements, which LVS refuses, so those on vctrl and vctrlb moved to `spice/dll_core.spice`
+on the same nets with the same values. The estimates on the line's inner nets cannot move there:
+40 fF on vbp and 10 fF on each of the load dummy's outputs (d_p, d_n) are dropped. vbp is a bias
+line held by the replica's OTA, loaded by 68 load gates; the dummy's outputs drive nothing. The
+taps bench's deck at tt, 125 C, run by hand on the schematic with 10 fF on each tap, with and
+without the three (ngspice, branch layout4, 2026-12-21, about 1 CPU minute each), moved the
+cell delay by 0.4 ps and tap 16's swing by 0.9 mV at most over the span.
 
-Sign-off of the block (`signoff run signoff/line.toml -j 2`, branch layout4, 2026-12-21):
+### Sign-off of the block
+
+`signoff run signoff/line.toml -j 2` (branch line, 2026-12-21, extracted, C only) ended SIGNOFF
+PASS:
 
 | check or figure | result |
 |---|---|
 | DRC (the kit's KLayout deck and Magic's full rules) | 0 errors |
 | LVS (netgen) | match |
-| `dll_line.area_um2` | 6625.9 um2 |
-| `dll_line.wiring_fF` (all nets) | 806.9 fF |
-| wiring on one tap (t8_p), on s1 and s2 of one cell | 12.7 fF, 6.7 fF, 4.5 fF |
-| wiring on vbp, vctrl, vctrlb | 82 fF, 61 fF, 55 fF |
+| `dll_line.area_um2` | 8264.4 um2 (6625.9 before the ring, straps, end dummy and tap routes) |
+| `dll_line.wiring_fF` (all nets) | 921.0 fF |
+| wiring on every tap, t_p / t_n, to the bottom edge | 13.40 / 13.27 fF (t1 to t16 within 0.01 fF); 1.25 fF of it between t_p and t_n |
+| wiring on s1 and s2 of one cell | 7.1 fF, 5.2 fF |
+| wiring on vbp, vctrl, vctrlb | 90 fF, 63 fF, 56 fF |
 | layout fault (replica sink drawn at 5 um) | caught by LVS |
-| CPU time of the whole run | 7.4 minutes (5.2 wall), of which 6.9 in the six taps runs; 11.0 (9.6 wall) in an earlier run on the loaded machine |
+| time | DRC 13 s, LVS 4 s, the six taps runs 2.7 CPU minutes (114 s of wall time) |
 
 ### The taps bench (`benches/taps.py`)
 
 The bench holds the extracted line alone. A CML source (vdd and vdd - 0.4 V, 100 ps edges)
 drives it through the receiver's load resistance (high-resistance poly, w = 1, l = 5 um). Each
-tap drives one input pair of the mux's first level (the mux's own `dll_mux16_m2`, sel0 = 1), as
-in the core. The core's 10 fF tap estimates are left out, since they stand for the wiring that
-the extracted line now carries. The control buffer (`dll_vctrl_buf`) drives vctrl and vctrlb as
-in the core, with 20 uA into its ib and the pump's outputs held at 0.8 V +- vd/2. The pump's
-common mode is fixed because I1 moves by less than 0.1 of its vd response with it. A slow vd
-ramp gives the span's ends (`benches/span.py`), and one ngspice run holds a transient at
-500 MHz at each of eleven points from the short end to the long end, then one at vd = 0.
+tap drives one input pair of the mux's first level (the mux's own `dll_mux16_m2`, sel0 = 1) and
+carries the core's route estimate, which the bench reads from `spice/dll_core.spice`, so the
+line sees the load it has in the core; a tap without an estimate there is an error. The control
+buffer (`dll_vctrl_buf`) drives vctrl and vctrlb as in the core, with 20 uA into its ib and the
+pump's outputs held at 0.8 V +- vd/2. The pump's common mode is fixed because I1 moves by less
+than 0.1 of its vd response with it. A slow vd ramp gives the span's ends (`benches/span.py`),
+and one ngspice run holds a transient at 500 MHz at each of eleven points from the short end to
+the long end, then one at vd = 0.
 
 The source's second rising edge is followed down the line as in the line bench. The bench
 reads the cell delay as tap 1 to tap 16 over 15, and tap 16's swing over the period after its
@@ -232,26 +268,23 @@ edge, the least of t16_p and t16_n. A point where the edge comes half a period o
 tap before it has lost its pulse; the bench notes every point and then fails without a least
 swing. `td_c_ps` is read at vd = 0.
 
-Results, extracted (`signoff run signoff/line.toml -j 2`, branch layout4, 2026-12-21, the same run):
+Results, extracted, from the same run:
 
-| pair | span ends, vd (V) | td_c (ps) | cell delay, short / long end (ps) | tap 16 swing, least (V) | below 0.36 V from | CPU (min) |
+| pair | span ends, vd (V) | td_c (ps) | cell delay, short / long end (ps) | tap 16 swing, least / largest (V) | I1 at the long end (Ibias) | CPU (min) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt, -40 C | +0.391 / -0.267 | 198.0 | 121.3 / lost | lost at 100 % (0.295 at 90 %) | 90 % | 1.24 |
-| tt, 125 C | +0.509 / -0.352 | 219.8 | 140.5 / 337.1 | 0.362 | | 1.10 |
-| ss, -40 C | +0.483 / -0.387 | 191.8 | 119.9 / 311.5 | 0.299 | 80 % | 1.12 |
-| ss, 125 C | +0.532 / -0.359 | 224.3 | 143.2 / 338.2 | 0.343 | 100 % | 1.05 |
-| ff, -40 C | +0.359 / -0.252 | 198.8 | 120.7 / lost | lost at 100 % (0.319 at 90 %) | 90 % | 1.26 |
-| ff, 125 C | +0.505 / -0.349 | 213.0 | 136.1 / 329.4 | 0.374 | | 1.17 |
+| tt, -40 C | +0.303 / -0.264 | 169.7 | 121.3 / 249.5 | 0.404 / 0.440 | 0.455 | 0.52 |
+| tt, 125 C | +0.429 / -0.365 | 193.4 | 140.9 / 271.6 | 0.402 / 0.430 | 0.450 | 0.40 |
+| ss, -40 C | +0.349 / -0.344 | 166.6 | 120.1 / 235.4 | 0.380 / 0.405 | 0.444 | 0.53 |
+| ss, 125 C | +0.431 / -0.367 | 197.7 | 143.6 / 273.8 | 0.389 / 0.417 | 0.447 | 0.40 |
+| ff, -40 C | +0.281 / -0.251 | 169.2 | 120.7 / 254.0 | 0.430 / 0.463 | 0.457 | 0.46 |
+| ff, 125 C | +0.448 / -0.362 | 187.4 | 136.3 / 265.6 | 0.407 / 0.434 | 0.454 | 0.42 |
 
-The largest swing is 0.406-0.465 V, near 20-40 % of the span. Span positions are in vd from the
-short end, as in the line bench; I1 at the long end is 0.513-0.531 Ibias.
-
-The same bench on the schematic line (`signoff sim signoff/line.toml taps --corner C
---schematic`, branch layout4, 2026-12-21), which now has no wire capacitance at all, reads a
-least swing of 0.408-0.458 V and td_c of 143.6-171.0 ps at the six pairs. With the core's 10 fF
-added on each tap (an earlier form of the bench, tt only) it read td_c 198.4 ps and 0.341 V at
-tt, -40 C, and 219.1 ps and 0.378 V at tt, 125 C. The extracted line's td_c is within
-1 % of that estimate, but its long end swings less (doc/notes/layout-extracted-long-end.md).
+The first drawing read td_c 170.9, 193.6, 167.4, 197.9, 170.5 and 187.8 ps at the same pairs
+(`signoff sim signoff/line.toml taps --corner C`, branch ext5, 2026-12-21), so td_c moved by
+-0.7 to -0.1 %. The least swing was 0.368 V at ss, -40 C there. At the long end of that pair the
+swing along the line is 0.407 V at tap 1, 0.384 V at tap 2 and 0.375-0.380 V from tap 3 to tap
+16. An RC extraction of the same drawing, run once, is recorded in
+doc/notes/layout-rails-rc.md.
 
 ## The extracted line in the loop
 
@@ -315,7 +348,10 @@ line does not do.
   hazard for the buffer's page.
 - Pairs at minimum length: noise and mismatch not yet checked against sigma(td) <= 0.7 ps per
   cell.
-- The extracted line misses line_swing (0.36 V) over the last 10-20 % of the span at four of
-  the six pairs and loses its pulse at the long end at tt, -40 C and ff, -40 C
-  (doc/notes/layout-extracted-long-end.md). Four layouts were tried; a clamp of I1 near
-  0.45 Ibias in the control buffer would keep 0.36 V at every pair.
+- The taps' route from the line's bottom edge to the mux is an estimate (0.5 fF a tap) until
+  the mux is drawn in the row below the line as its wire estimates assume; the drawn mux must
+  keep each route within about 5.5 um of metal 2, or the estimate and line_swing must be read
+  again.
+- The line meets line_swing at all six pairs with that load (least 0.380 V at ss, -40 C); the
+  first drawing's misses at the long end (doc/notes/layout-extracted-long-end.md) ended with the
+  control buffer's clamp near 0.45 Ibias.
