@@ -1,4 +1,4 @@
-# Magic script of the delay line: 17 delay cells and the replica bias, from the kit's generators
+# Magic script of the delay line: 16 cells, two end dummies and the replica bias, from kit generators
 
 # Every block has the same plan, bottom to top: the vss rail on a substrate tap, channel A, the
 # nmos row, the channels between the rows, the pmos row, channel C and the vdd rail on an
