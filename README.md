@@ -67,7 +67,7 @@ run was met or was already pending. `signoff/line.toml` ended **SIGNOFF PASS**.
 | static phase error, 8 mismatch samples (±80 ps, mean ± 3σ) | -33.5 ps (3) | -57.6 ps (3) | 2 of 8 samples (3) | `make long-rows`, pending (1) |
 | model against transistors, 100 ps step on the PD's ref (≤ 20 %) | 4.9 % (3) | **no value** (3) | 4.4 % (3) | `make long-rows`, pending (1) |
 | line's random jitter, 10 kHz-200 MHz at 400 MHz (≤ 3 ps, stretch), model estimate | 3.7 ps | 2.7 ps | 3.5 ps | missed at tt and ff (stretch) |
-| drawn line alone, tap 16's least swing at 500 MHz (≥ 0.36 V), extracted | 0.382 V | 0.368 V | 0.405 V | met (4) |
+| drawn line alone, tap 16's least swing at 500 MHz (≥ 0.36 V), extracted, with the taps' route to the mux | 0.402 V | 0.380 V | 0.407 V | met (4) |
 | window W / td_c (1.25-1.5, project row) | 1.449 | 1.429 | 1.450 | met |
 | early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 9.7 ps, 128 / 139 ps | 6.8 ps, 132 / 147 ps | 16.0 ps, 133 / 134 ps | met |
 | control buffer: common-mode over vd response (≤ 0.1), leaves its old dead state (1), project rows | 0.040, 1 | 0.061, 1 | 0.039, 1 | met |
@@ -83,7 +83,8 @@ sweeps/rows.toml tworun400` on branch rows5 (commit b871a6a, 2026-12-21, extract
 `signoff sim sweeps/rows.toml` jitter, spe (`--samples 8`) and compare on branch rows5, the same
 commit; at ss jitter and compare did not settle within their cycle limits (D9), and spe at ff
 was stopped after two samples (`doc/notes/sim-budget.md`). (4) `signoff run signoff/line.toml
--j 2` (branch ext5, 2026-12-21, with `--release`); CI run 884a2bf passed the same row.
+-j 2` (branch line, 2026-12-21), with 0.5 fF on each tap for its route from the line's edge to
+the mux (`doc/blocks/line.md`); CI run 884a2bf passed the same row on the first drawing.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and
 passives against transistors both ways) were run once with `make crossings`' configuration
@@ -92,8 +93,8 @@ the PD meet every row at all four; the pump's mismatch, the divider at 100 MHz, 
 the control buffer's common-mode ratio and the line bench miss at some of them, each listed in
 `signoff/pending`.
 
-The line is drawn in Magic by `layout/dll_line.tcl` (`make layout`, 6,626 µm², 807 fF of
-wiring) and passes DRC and LVS (`doc/plots/line_layout.png`, `doc/blocks/line.md`). Every
+The line is drawn in Magic by `layout/dll_line.tcl` (`make layout`, 8,264 µm², 921 fF of
+wiring, with a substrate ring, metal 4 supply straps and a dummy cell at each end) and passes DRC and LVS (`doc/plots/line_layout.png`, `doc/blocks/line.md`). Every
 bench simulates it as Magic extracts it, with every other block as its schematic. The
 extracted line is 1.31-1.35 times slower than its bare schematic but within 1.1 % of the wire
 estimates the loop was designed with (`doc/plots/tuning_extracted_tt.png`).

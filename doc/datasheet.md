@@ -65,7 +65,7 @@ MODE or TAP_OVR write restarts the calibration with the detector off.
 | model against transistors (≤ 20 %) | 4.9 % | not settled in 160 cycles | 4.4 % | extracted and model, `signoff sim sweeps/rows.toml compare`, branch rows5 |
 | power at 500 MHz (≤ 20 mW, tt) | 11.6 mW | | | extracted, CI run 884a2bf |
 | line's random jitter (≤ 3 ps, stretch) | 3.7 ps | 2.7 ps | 3.5 ps | model estimate (impulse sensitivity and `.noise`) on the extracted line, CI run 884a2bf |
-| drawn line alone, tap 16's least swing (≥ 0.36 V) | 0.382 V | 0.368 V | 0.405 V | extracted, `signoff run signoff/line.toml --release`, branch ext5; CI run 884a2bf |
+| drawn line alone, tap 16's least swing (≥ 0.36 V) | 0.402 V | 0.380 V | 0.407 V | extracted, with the taps' route to the mux estimated, `signoff run signoff/line.toml -j 2`, branch line |
 | logic bench, fast clock, reset (0, 1, 0) | 0, 1, 0 | | | RTL, CI run 884a2bf |
 | logic flow at 8 ns: routing violations, setup / hold slack with 5 % derate | 0; 0.700 / 0.123 ns | | | stock OpenROAD flow, sky130hd slow and fast corners, CI run 884a2bf |
 
@@ -100,7 +100,7 @@ switch inside the bench's sweep.
 | bias | 19.7-21.9 µA an output over process, temperature and supply; starts on 1 µs and 100 µs ramps at every corner, temperature and supply end | schematic, `bias` bench, CI run 884a2bf |
 | control buffer | I1's common-mode response 0.040 / 0.061 / 0.039 of its vd response; leaves its old dead state at every corner; I1 clamped at 0.45-0.46 Ibias at the long end | schematic buffer on the extracted line, `vbuf` bench, CI run 884a2bf |
 | line in the core | td_c 162.2-197.6 ps over the six corner-temperature points, within 1.4 % of the schematic with wire estimates the loop was designed on; span ends +0.29 to +0.45 V / -0.26 to -0.37 V; tap 16 swing 0.397-0.484 V at 500 MHz | extracted, `line` bench, CI run 884a2bf |
-| line, drawn | 6,626 µm², 807 fF of wiring (12.7 fF a tap); DRC clean, LVS match; 1.31-1.35 times the bare schematic's delay; tap 16's least swing 0.368-0.410 V over the six points | extracted, `signoff/line.toml` and its taps bench with and without `--schematic`, branch ext5 (`doc/blocks/line.md`) |
+| line, drawn | 8,264 µm², 921 fF of wiring (13.40 / 13.27 fF on each tap's t_p / t_n to the line's edge, 0.5 fF more estimated to the mux); substrate ring, metal 4 straps, a dummy cell at each end; DRC clean, LVS match; td_c 166.6-197.7 ps and tap 16's least swing 0.380-0.430 V over the six points | extracted, `signoff run signoff/line.toml -j 2`, branch line (`doc/blocks/line.md`) |
 | window | W 268 / 288 / 250 ps, W / td_c 1.449 / 1.429 / 1.450; early against the PD's zero 9.7 / 6.8 / 16.0 ps; lag 128 / 132 / 133 ps, lead 139 / 147 / 134 ps | schematic window in the extracted core, `window` bench, CI run 884a2bf |
 | logic | 628 cells, 90 flops, 117.6 µm square die at 8 ns | stock OpenROAD flow, `signoff sim signoff/impasta.toml flow` on branch flow4 (`doc/blocks/logic.md`) |
 
