@@ -212,9 +212,9 @@ cell and every 5 um along the replica. The straps' ends at both sides of the blo
 points; the supply pins are labelled at the left ends. The vss strap also covers the ring's
 bottom side. The cells' vdd strap climbs beside the ring's step to the replica's taller vdd
 rail and runs along it, so the replica is fed from the same straps as the cells, and its bias
-nodes stay clear of metal 4. At 0.047 ohm a square, a strap has 3.8 ohm end to end: fed from
-both ends, 1.8 mA spread along the cells drops about 1 mV in the middle, and fed from one end
-about 3 mV at the far end.
+nodes stay clear of metal 4. At 0.047 ohm a square, a strap has 3.8 ohm end to end. On an RC
+extraction fed from the left end only, the rails drop 2.1 mV (vdd) and 2.0 mV (vss) from cell 1
+to cell 16 at 1.8 mA (doc/notes/layout-rails-rc.md).
 
 A substrate ring (p+ tap under local interconnect and metal 1, 0.6 um wide) runs around the
 block at 0.7 um or more from every well, stepping up over the replica; it is tied to the vss
@@ -283,8 +283,10 @@ The first drawing read td_c 170.9, 193.6, 167.4, 197.9, 170.5 and 187.8 ps at th
 (`signoff sim signoff/line.toml taps --corner C`, branch ext5, 2026-12-21), so td_c moved by
 -0.7 to -0.1 %. The least swing was 0.368 V at ss, -40 C there. At the long end of that pair the
 swing along the line is 0.407 V at tap 1, 0.384 V at tap 2 and 0.375-0.380 V from tap 3 to tap
-16. An RC extraction of the same drawing, run once, is recorded in
-doc/notes/layout-rails-rc.md.
+16. The same bench on an RC extraction of this drawing, run once at ss, -40 C, reads td_c
+177.6 ps and a least swing of 0.367 V, flat along the line from tap 3 (scratch configuration
+with `parasitics = "rc"`, branch line, 2026-12-21, 14.0 CPU minutes;
+doc/notes/layout-rails-rc.md).
 
 ## The extracted line in the loop
 
@@ -328,6 +330,27 @@ the bare schematic (the same bench with `--schematic`; plotted by `benches/plot_
 --against`). The bare schematic's run at tt, -40 C stopped on its table check: tap 1's delay
 falls by 0.5 ps between 20 and 30 % of the span with the inversion set, which the extracted
 line does not do.
+
+With this drawing in the core, the line bench at tt reads every line row met (`signoff sim
+signoff/impasta.toml line --corner tt -j 2`, branch line, 2026-12-21, the line extracted, the
+other blocks schematic), against CI run 884a2bf on the first drawing:
+
+| figure | tt, -40 C | tt, 125 C | CI run 884a2bf, tt (-40 / 125 C) |
+|---|---:|---:|---:|
+| td_c (ps) | 164.6 | 192.1 | 165.7 / 192.3 |
+| span ends, vd (V) | +0.318 / -0.274 | +0.433 / -0.374 | |
+| td(0 / 20 / 80 / 100 %) / td_c | 0.71 / 0.79 / 1.28 / 1.47 | 0.73 / 0.78 / 1.28 / 1.40 | |
+| tap 16 swing (V) | 0.429-0.462 | 0.408-0.434 | |
+| W / z at the centre (ps) | 259.4 / 6.7 | 279.0 / -17.3 | |
+| wide range (MHz) | 169.0-2158.8 | 144.2-1841.1 | 165.7-1841 (worst of both) |
+| locked Vctrl over 250-500 MHz (%) | 25.5-52.8 | 30.6-55.1 | 29.7-55.7 |
+| least overlap (ps) | 214.1 | 242.9 | 224 |
+| fallback at 250 MHz: margin (%) | 10.6 | 28.9 | 13.2 |
+| 400 MHz pick: taps, inversion | 6, inverted | 5, inverted | |
+| CPU minutes | 4.55 | 3.92 | |
+
+td_c moved by -0.7 and -0.1 %, so the window, pump and model keep their tuning. The span's
+ends are the control buffer's and did not move.
 
 ## Open
 
