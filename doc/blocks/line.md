@@ -331,26 +331,49 @@ the bare schematic (the same bench with `--schematic`; plotted by `benches/plot_
 falls by 0.5 ps between 20 and 30 % of the span with the inversion set, which the extracted
 line does not do.
 
-With this drawing in the core, the line bench at tt reads every line row met (`signoff sim
-signoff/impasta.toml line --corner tt -j 2`, branch line, 2026-12-21, the line extracted, the
-other blocks schematic), against CI run 884a2bf on the first drawing:
+With this drawing in the core, the line bench reads every line row met at tt and ss (`signoff
+sim signoff/impasta.toml line --corner C`, branch line, 2026-12-21, the line extracted, the other
+blocks schematic). CI run 884a2bf read the first drawing; its columns give the worse of the two
+temperature ends.
 
-| figure | tt, -40 C | tt, 125 C | CI run 884a2bf, tt (-40 / 125 C) |
-|---|---:|---:|---:|
-| td_c (ps) | 164.6 | 192.1 | 165.7 / 192.3 |
-| span ends, vd (V) | +0.318 / -0.274 | +0.433 / -0.374 | |
-| td(0 / 20 / 80 / 100 %) / td_c | 0.71 / 0.79 / 1.28 / 1.47 | 0.73 / 0.78 / 1.28 / 1.40 | |
-| tap 16 swing (V) | 0.429-0.462 | 0.408-0.434 | |
-| W / z at the centre (ps) | 259.4 / 6.7 | 279.0 / -17.3 | |
-| wide range (MHz) | 169.0-2158.8 | 144.2-1841.1 | 165.7-1841 (worst of both) |
-| locked Vctrl over 250-500 MHz (%) | 25.5-52.8 | 30.6-55.1 | 29.7-55.7 |
-| least overlap (ps) | 214.1 | 242.9 | 224 |
-| fallback at 250 MHz: margin (%) | 10.6 | 28.9 | 13.2 |
-| 400 MHz pick: taps, inversion | 6, inverted | 5, inverted | |
-| CPU minutes | 4.55 | 3.92 | |
+| figure | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | CI run 884a2bf, tt / ss |
+|---|---:|---:|---:|---:|---:|
+| td_c (ps) | 164.6 | 192.1 | 161.4 | 197.5 | 165.7, 192.3 / 162.2, 197.6 |
+| span ends, vd (V) | +0.318 / -0.274 | +0.433 / -0.374 | +0.356 / -0.334 | +0.431 / -0.373 | |
+| td(0 / 20 / 80 / 100 %) / td_c | 0.71 / 0.79 / 1.28 / 1.47 | 0.73 / 0.78 / 1.28 / 1.40 | 0.72 / 0.80 / 1.28 / 1.42 | 0.73 / 0.79 / 1.26 / 1.38 | |
+| tap 16 swing (V) | 0.429-0.462 | 0.408-0.434 | 0.400-0.423 | 0.391-0.418 | |
+| W / z at the centre (ps) | 259.4 / 6.7 | 279.0 / -17.3 | 234.8 / -11.5 | 281.0 / -18.6 | |
+| wide range (MHz) | 169.0-2158.8 | 144.2-1841.1 | 165.7-2384.7 | 138.5-1717.2 | 165.7-1841 / 164.1-1717 |
+| locked Vctrl over 250-500 MHz (%) | 25.5-52.8 | 30.6-55.1 | 26.9-52.4 | 28.1-55.4 | 29.7-55.7 / 26.0-55.2 |
+| least overlap (ps) | 214.1 | 242.9 | 192.8 | 222.1 | 224 / 199 |
+| fallback at 250 MHz: margin (%) | 10.6 | 28.9 | 7.5 | 32.8 | 13.2 / 10.9 |
+| 400 MHz pick: taps, inversion | 6, inverted | 5, inverted | 5, inverted | 11, not inverted | |
+| CPU minutes | 4.55 | 3.92 | 5.28 | 4.53 | |
 
-td_c moved by -0.7 and -0.1 %, so the window, pump and model keep their tuning. The span's
-ends are the control buffer's and did not move.
+td_c moved by -0.7 to -0.0 %, so the pump and the model keep their tuning. The span's ends are
+the control buffer's and did not move. The fallback margin at ss, -40 C fell from 10.9 to 7.5 %.
+
+The window's extClkD path runs through the line's own cell, so the window moved with the
+cross-coupled pair's width (`signoff sim signoff/impasta.toml window --corner C`, branch line,
+2026-12-21, schematic window in the extracted core; the first drawing's column is the same
+bench on an export of main):
+
+| figure | tt | ss | ff | ss, first drawing | CI run 884a2bf, tt / ss / ff |
+|---|---:|---:|---:|---:|---:|
+| W (ps) | 257.4 | 282.0 | 237.0 | 288.2 | 268 / 288 / 250 |
+| W / td_c | 1.395 | 1.382 | 1.386 | 1.429 | 1.449 / 1.429 / 1.450 |
+| early against the PD's zero (ps) | 11.1 | 7.8 | 17.0 | 6.8 | 9.7 / 6.8 / 16.0 |
+| lag / lead threshold (ps) | 127.8 / 138.2 | 134.6 / 159.5 | 131.7 / 134.7 | 132.3 / 147.4 | 128 / 139, 132 / 147, 133 / 134 |
+| CPU minutes | 4.02 | 3.56 | 5.76 | 3.51 | |
+
+Every window row is met. W / td_c fell by 3-4 % because the window's cell lost the same
+capacitance as the line's while its added load stayed; with the window's copy of the cell at
+W = 6 (a scratch export of the branch) the bench read 1.431 at ss. Lead's threshold at ss is
+0.5 ps under its 160 ps limit, 12 ps later than on the first drawing, and that is the bench's
+operating point rather than the line: D(k) in the pre-run moved by 3-4 ps (648-3695 against
+645-3691 ps), which took the sweep from 10 to 11 taps and its periods from about 2.59 to
+2.83 ns at lead's band. The scratch export read 159.5 ps with the window's cell at W = 6 and
+160.3 ps without the taps' route estimate, both at 11 taps.
 
 ## Open
 
