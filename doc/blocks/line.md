@@ -353,6 +353,15 @@ temperature ends.
 td_c moved by -0.7 to -0.0 %, so the pump and the model keep their tuning. The span's ends are
 the control buffer's and did not move. The fallback margin at ss, -40 C fell from 10.9 to 7.5 %.
 
+At ff, -40 C the same bench met every line row (td_c 164.2 ps, wide range 170.7-2202.2 MHz,
+locked Vctrl 34.1-54.3 %, least overlap 242.8 ps, fallback margin 12.0 %, tap 16 swing
+0.454-0.483 V, 7.6 CPU minutes). At ff, 125 C it stopped on its stairs check, so the line rows
+have no value there on this branch: the whole core's operating point put the bias's vcm (a
+4/9 divider of vdd, 840 mV) at 891 mV, and vcm then wandered between 743 and 806 mV through
+the run, so the flip of inv and ext_clk at the end found vcp_p and vcp_n 10.8 mV apart from
+where they were. An export of main read 840.0 mV throughout at the same point and went on.
+The taps bench, with the line alone, met line_swing at ff, 125 C (0.407 V). Cause not found.
+
 The window's extClkD path runs through the line's own cell, so the window moved with the
 cross-coupled pair's width (`signoff sim signoff/impasta.toml window --corner C`, branch line,
 2026-12-21, schematic window in the extracted core; the first drawing's column is the same
