@@ -359,7 +359,8 @@ locked Vctrl 34.1-54.3 %, least overlap 242.8 ps, fallback margin 12.0 %, tap 16
 have no value there on this branch: the whole core's operating point put the bias's vcm (a
 4/9 divider of vdd, 840 mV) at 891 mV, and vcm then wandered between 743 and 806 mV through
 the run, so the flip of inv and ext_clk at the end found vcp_p and vcp_n 10.8 mV apart from
-where they were. An export of main read 840.0 mV throughout at the same point and went on.
+where they were. An export of the branch's base (75f6a7e) read 840.0 mV throughout at the
+same point and went on.
 The cause is the deck's operating point, in which the pump's outputs drive 129 uA against the
 bench's held sources (doc/notes/line-bench-ff-hot-pump-state.md). The taps bench, with the line
 alone, met line_swing at ff, 125 C (0.407 V).
@@ -367,7 +368,7 @@ alone, met line_swing at ff, 125 C (0.407 V).
 The window's extClkD path runs through the line's own cell, so the window moved with the
 cross-coupled pair's width (`signoff sim signoff/impasta.toml window --corner C`, branch line,
 2026-12-21, schematic window in the extracted core; the first drawing's column is the same
-bench on an export of main):
+bench on an export of the branch's base, 75f6a7e):
 
 | figure | tt | ss | ff | ss, first drawing | CI run 884a2bf, tt / ss / ff |
 |---|---:|---:|---:|---:|---:|
