@@ -376,7 +376,7 @@ bench on an export of the branch's base, 75f6a7e):
 | W / td_c | 1.395 | 1.382 | 1.386 | 1.429 | 1.449 / 1.429 / 1.450 |
 | early against the PD's zero (ps) | 11.1 | 7.8 | 17.0 | 6.8 | 9.7 / 6.8 / 16.0 |
 | lag / lead threshold (ps) | 127.8 / 138.2 | 134.6 / 159.5 | 131.7 / 134.7 | 132.3 / 147.4 | 128 / 139, 132 / 147, 133 / 134 |
-| CPU minutes | 4.02 | 3.56 | 5.76 | 3.51 | |
+| CPU minutes | 4.02 | 3.56 | 5.76 | 3.00 | |
 
 Every window row is met. W / td_c fell by 3-4 % because the window's cell lost the same
 capacitance as the line's while its added load stayed; with the window's copy of the cell at
