@@ -1,8 +1,8 @@
 `timescale 1ps/1ps
 // Start-up sequencer and lock detector of the DLL, on clk_div. From reset or a register write
 // it centres the control, picks the inversion from `early` and steps the tap count until the
-// window reads (1,0), then runs the fine loop until lag and lead stay clear for 32 cycles in a
-// row. A loss of lock goes back to the fine loop with taps, inversion and control kept, and
+// window reads (1,0), one tap back if `lag` reads 1 there, then runs the fine loop until lag and
+// lead stay clear for 32 cycles in a row. A loss of lock goes back to the fine loop with taps, inversion and control kept, and
 // only a fine loop that then times out with auto-relock set starts again from CENTRE.
 module dll_seq (
     input  logic       clk,
@@ -70,8 +70,10 @@ module dll_seq (
     logic [2:0] agree,    agree_d;
     logic       ref_e,    ref_e_d;
     logic       ref_l,    ref_l_d;
+    logic       ref_g,    ref_g_d;
     logic [5:0] ones_e,   ones_e_d;
     logic [5:0] ones_l,   ones_l_d;
+    logic [5:0] ones_g,   ones_g_d;
     logic       stepped,  stepped_d;
     logic [8:0] timer,    timer_d;
     logic [5:0] clean,    clean_d;
@@ -104,23 +106,28 @@ module dll_seq (
     end
 
     // one INVERT or SEARCH sample
-    logic       smp_e, smp_l;
+    logic       smp_e, smp_l, smp_g;
     logic [2:0] agree_n;
-    logic [5:0] ones_e_n, ones_l_n;
-    logic       agreed, out_of_samples, dec_e, dec_l;
+    logic [5:0] ones_e_n, ones_l_n, ones_g_n;
+    logic       agreed, out_of_samples, dec_e, dec_l, dec_g;
 
     always_comb begin
         smp_e    = early;
         smp_l    = (state == S_SEARCH) ? late : 1'b0;
-        agree_n  = (agree != 3'd0 && smp_e == ref_e && smp_l == ref_l) ? agree + 3'd1 : 3'd1;
+        // lag counts only in a (1,0) sample, so that it cannot lengthen any other decision
+        smp_g    = (state == S_SEARCH) ? (early & ~late & lag) : 1'b0;
+        agree_n  = (agree != 3'd0 && smp_e == ref_e && smp_l == ref_l && smp_g == ref_g)
+                   ? agree + 3'd1 : 3'd1;
         agreed   = (state == S_INVERT) ? (agree_n == INV_AGREE) : (agree_n == SEARCH_AGREE);
         ones_e_n = ones_e + {5'd0, smp_e};
         ones_l_n = ones_l + {5'd0, smp_l};
+        ones_g_n = ones_g + {5'd0, smp_g};
         out_of_samples = (cnt == LAST_SAMPLE);
 
         // the samples agreed, or the majority of all 32
         dec_e = agreed ? smp_e : (ones_e_n > MAJORITY);
         dec_l = agreed ? smp_l : (ones_l_n > MAJORITY);
+        dec_g = agreed ? smp_g : (ones_g_n > MAJORITY);
     end
 
     always_comb begin
@@ -129,8 +136,10 @@ module dll_seq (
         agree_d     = agree;
         ref_e_d     = ref_e;
         ref_l_d     = ref_l;
+        ref_g_d     = ref_g;
         ones_e_d    = ones_e;
         ones_l_d    = ones_l;
+        ones_g_d    = ones_g;
         stepped_d   = stepped;
         timer_d     = timer;
         clean_d     = clean;
@@ -171,6 +180,7 @@ module dll_seq (
                         agree_d  = 3'd0;
                         ones_e_d = 6'd0;
                         ones_l_d = 6'd0;
+                        ones_g_d = 6'd0;
                         clr_d    = 1'b1;
                         if (c_skip) begin
                             state_d    = S_FINE;
@@ -193,14 +203,17 @@ module dll_seq (
                         agree_d  = agree_n;
                         ref_e_d  = smp_e;
                         ref_l_d  = smp_l;
+                        ref_g_d  = smp_g;
                         ones_e_d = ones_e_n;
                         ones_l_d = ones_l_n;
+                        ones_g_d = ones_g_n;
                         if (agreed || out_of_samples) begin
                             // next decision, unless this one leaves the search
                             cnt_d    = 6'd0;
                             agree_d  = 3'd0;
                             ones_e_d = 6'd0;
                             ones_l_d = 6'd0;
+                            ones_g_d = 6'd0;
                             clr_d    = 1'b1;
                             if (!alive) begin
                                 state_d     = S_FAIL;
@@ -209,6 +222,9 @@ module dll_seq (
                                 inv_d   = inv ^ dec_e;
                                 state_d = S_SEARCH;
                             end else if (dec_e && !dec_l) begin
+                                // A lag over delta leaves the edge nearer the lock one tap
+                                // back, so FINE starts near the span's centre.
+                                if (dec_g && sel != SEL_MIN) sel_d = sel - 4'd1;
                                 state_d    = S_FINE;
                                 centre_d   = 1'b0;
                                 pd_en_d    = 1'b1;
@@ -306,8 +322,10 @@ module dll_seq (
             agree     <= 3'd0;
             ref_e     <= 1'b0;
             ref_l     <= 1'b0;
+            ref_g     <= 1'b0;
             ones_e    <= 6'd0;
             ones_l    <= 6'd0;
+            ones_g    <= 6'd0;
             stepped   <= 1'b0;
             timer     <= 9'd0;
             clean     <= 6'd0;
@@ -330,8 +348,10 @@ module dll_seq (
             agree     <= agree_d;
             ref_e     <= ref_e_d;
             ref_l     <= ref_l_d;
+            ref_g     <= ref_g_d;
             ones_e    <= ones_e_d;
             ones_l    <= ones_l_d;
+            ones_g    <= ones_g_d;
             stepped   <= stepped_d;
             timer     <= timer_d;
             clean     <= clean_d;

@@ -144,11 +144,18 @@ module dll_loop_model (
         return 100.0 * (vspan - vd) / (2.0 * vspan);
     endfunction
 
-    // window reading of a tap count at the span centre, without jitter: {early, late}
-    function automatic logic [1:0] region(input int taps, input logic inv_in);
+    // window reading of a tap count at the span centre, without jitter: {early, late, lag}
+    function automatic logic [2:0] region(input int taps, input logic inv_in);
         real te, w;
         te = wrap(d0_ps + real'(taps) * tdc_ps + (inv_in ? T_ps / 2.0 : 0.0), T_ps);
         w  = wk * tdc_ps;
-        return {te < T_ps / 2.0, wrap(te - w, T_ps) < T_ps / 2.0};
+        return {te < T_ps / 2.0, wrap(te - w, T_ps) < T_ps / 2.0, wrap(te - delta_ps, T_ps) < T_ps / 2.0};
+    endfunction
+
+    // edge error of a tap count at the span centre, without jitter, int late > 0
+    function automatic real centre_error(input int taps, input logic inv_in);
+        real te;
+        te = wrap(d0_ps + real'(taps) * tdc_ps + (inv_in ? T_ps / 2.0 : 0.0), T_ps);
+        return (te >= T_ps / 2.0) ? te - T_ps : te;
     endfunction
 endmodule

@@ -73,6 +73,7 @@ module tb_dll_logic;
     int   max_len[6] = '{0, 0, 0, 0, 0, 0};
     int   majority_decisions = 0;
     int   restarts = 0;
+    int   step_backs = 0;
 
     task automatic dec_error(input string what);
         dec_errors++;
@@ -89,30 +90,33 @@ module tb_dll_logic;
         hist.delete();
     endtask
 
-    // INVERT and SEARCH: length and (early, late) read
+    // INVERT and SEARCH: length and (early, late, lag) read; lag counts in a (1,0) sample only
     task automatic ref_sample(input bit is_invert, output int len, output bit e, output bit l,
-                              output bit by_majority);
-        int  need, run, ones_e, ones_l;
-        bit  pe, pl;
+                              output bit g, output bit by_majority);
+        int  need, run, ones_e, ones_l, ones_g;
+        bit  pe, pl, pg;
         need = is_invert ? INVERT_AGREE : SEARCH_AGREE;
-        run = 0; ones_e = 0; ones_l = 0; pe = 1'b0; pl = 1'b0;
-        len = -1; e = 1'b0; l = 1'b0; by_majority = 1'b0;
+        run = 0; ones_e = 0; ones_l = 0; ones_g = 0; pe = 1'b0; pl = 1'b0; pg = 1'b0;
+        len = -1; e = 1'b0; l = 1'b0; g = 1'b0; by_majority = 1'b0;
         for (int j = FIRST_SAMPLE; j < FIRST_SAMPLE + INVERT_MAX_SAMPLES && j < hist.size(); j++) begin
-            bit se, sl;
+            bit se, sl, sg;
             se = hist[j][4];
             sl = is_invert ? 1'b0 : hist[j][3];
-            run = (run > 0 && se == pe && sl == pl) ? run + 1 : 1;
-            pe = se; pl = sl;
+            sg = is_invert ? 1'b0 : (se && !sl && hist[j][2]);
+            run = (run > 0 && se == pe && sl == pl && sg == pg) ? run + 1 : 1;
+            pe = se; pl = sl; pg = sg;
             ones_e += int'(se);
             ones_l += int'(sl);
+            ones_g += int'(sg);
             if (run == need) begin
-                len = j + 1; e = se; l = sl;
+                len = j + 1; e = se; l = sl; g = sg;
                 return;
             end
             if (j == FIRST_SAMPLE + INVERT_MAX_SAMPLES - 1) begin
                 len = j + 1;
                 e = ones_e > INVERT_MAX_SAMPLES / 2;
                 l = ones_l > INVERT_MAX_SAMPLES / 2;
+                g = ones_g > INVERT_MAX_SAMPLES / 2;
                 by_majority = 1'b1;
             end
         end
@@ -145,7 +149,7 @@ module tb_dll_logic;
 
     task automatic dec_check(input int st);
         int  len, exp_len, exp_state, exp_sel;
-        bit  e, l, maj, exp_inv, alive_at;
+        bit  e, l, g, maj, exp_inv, alive_at;
         int  code;
         string nm;
         len  = neg_n - d_entry;
@@ -179,7 +183,7 @@ module tb_dll_logic;
                 return;
             end
             S_INVERT, S_SEARCH: begin
-                ref_sample(d_state == S_INVERT, exp_len, e, l, maj);
+                ref_sample(d_state == S_INVERT, exp_len, e, l, g, maj);
                 if (exp_len < 0) begin
                     dec_error({nm, ": decided before its samples"});
                     return;
@@ -193,6 +197,10 @@ module tb_dll_logic;
                     exp_inv   = d_inv ^ e;
                 end else if (e && !l) begin
                     exp_state = S_FINE;
+                    if (g && d_sel > 3) begin
+                        exp_sel = d_sel - 1;
+                        step_backs++;
+                    end
                 end else if (d_stepped && e && l) begin
                     exp_state = S_FAIL;
                 end else if (d_sel == 15) begin
@@ -202,10 +210,11 @@ module tb_dll_logic;
                     exp_sel   = d_sel + 1;
                 end
                 if (len != exp_len)
-                    dec_error({nm, $sformatf(": wants %0d (read %0d%0d%s)", exp_len, e, l, maj ? " by majority" : "")});
+                    dec_error({nm, $sformatf(": wants %0d (read %0d%0d, lag %0d%s)", exp_len, e, l, g,
+                                             maj ? " by majority" : "")});
                 if (st != exp_state)
-                    dec_error({nm, $sformatf(": next state %0d, wants %0d (read %0d%0d, stepped %0d)",
-                                             st, exp_state, e, l, d_stepped)});
+                    dec_error({nm, $sformatf(": next state %0d, wants %0d (read %0d%0d, lag %0d, stepped %0d)",
+                                             st, exp_state, e, l, g, d_stepped)});
                 if (exp_state == S_FAIL) begin
                     int want;
                     want = !alive_at ? F_NOCLK : (d_stepped && e && l) ? F_FAST : F_RANGE;
@@ -285,6 +294,9 @@ module tb_dll_logic;
     int pd_to_lock = -1;
     int clr_at_fine = -1;
     int sel_at_fine = -1;
+    bit back_at_fine = 1'b0;     // FINE entered one tap back from the search's last count
+    real err_at_fine = 0.0;      // the edge error there with Vctrl centred, no jitter
+    int sel_prev    = 3;
     bit clr_at_pd   = 1'b0;
     bit locked_fell = 1'b0;
     bit centre_rose = 1'b0;
@@ -299,6 +311,8 @@ module tb_dll_logic;
             pd_rise_at  = div_count;
             clr_at_fine = clr_pulses;
             sel_at_fine = int'(sel);
+            back_at_fine = int'(sel) == sel_prev - 1;
+            err_at_fine = m.centre_error(int'(sel) + 1, inv);
             clr_at_pd   = clr;
         end
         if (clr && !clr_q) clr_pulses++;
@@ -311,6 +325,7 @@ module tb_dll_logic;
         if (centre && !ct_q) centre_rose = 1'b1;
         if (cal_fail && fail_at < 0) fail_at = div_count;
         if (pd_en) fine_err = m.err_ps;
+        sel_prev = int'(sel);
         pd_q  = pd_en;
         lk_q  = locked;
         clr_q = clr;
@@ -326,6 +341,7 @@ module tb_dll_logic;
         pd_to_lock  = -1;
         clr_at_fine = -1;
         sel_at_fine = -1;
+        back_at_fine = 1'b0;
         clr_at_pd   = 1'b0;
         locked_fell = 1'b0;
         centre_rose = 1'b0;
@@ -442,15 +458,21 @@ module tb_dll_logic;
 
     task automatic expect_lock_wide(input string name, input int limit);
         run_until_done(limit);
-        $display("  %s: taps %0d inv %0d span %.0f %% m %0d, lock after %0d ref cycles, %0d cycles of FINE",
-                 name, int'(sel) + 1, inv, m.span_pct(), m.latency, lock_ext, pd_to_lock);
+        $display("  %s: taps %0d inv %0d span %.0f %% m %0d, lock after %0d ref cycles, %0d cycles of FINE; FINE from %.0f ps, stepped back %0d",
+                 name, int'(sel) + 1, inv, m.span_pct(), m.latency, lock_ext, pd_to_lock, err_at_fine,
+                 back_at_fine);
         check(locked && !cal_fail, $sformatf("%s: locked, no cal_fail", name));
         check(lock_ext > 0 && lock_ext <= 1500,
               $sformatf("%s: lock within 1500 reference cycles (%0d)", name, lock_ext));
         check(clr_at_pd, $sformatf("%s: clr pulses as FINE begins", name));
-        check(clr_at_fine == 2 + sel_at_fine - 3,
+        check(clr_at_fine == 2 + sel_at_fine + int'(back_at_fine) - 3,
               $sformatf("%s: one clr pulse before each decision (%0d pulses, %0d decisions)",
-                        name, clr_at_fine, 2 + sel_at_fine - 3));
+                        name, clr_at_fine, 2 + sel_at_fine + int'(back_at_fine) - 3));
+        // FINE starts with the edge in [delta - td_c, delta], jitter aside: the search's
+        // (1,0) left it in [0, td_c), one tap back when lag read it past delta.
+        check(err_at_fine >= m.delta_ps - m.tdc_ps - 2.0 * m.jit_ps && err_at_fine <= m.delta_ps + 2.0 * m.jit_ps,
+              $sformatf("%s: FINE starts %.0f ps from lock, inside [%.0f, %.0f] ps", name, err_at_fine,
+                        m.delta_ps - m.tdc_ps, m.delta_ps));
         reg_read(2'd2, st);
         check(st[0] == 1'b1 && st[2] == 1'b0 && st[5] == inv,
               $sformatf("%s: STATUS 0x%02h shows locked, inv", name, st));
@@ -490,14 +512,16 @@ module tb_dll_logic;
     endfunction
 
     // The search on the model's regions at the span centre, without jitter: the tap count
-    // where it ends and its fail code (-1 for FINE). clear = 0 when a tap count it visits
-    // reads within `margin` of a region's boundary.
+    // where it ends (for FINE, after any step back) and its fail code (-1 for FINE). clear = 0
+    // when a tap count it visits reads within `margin` of a region's or lag's boundary.
     task automatic predict_search(input bit start_inv, input real margin, output int taps,
-                                  output bit inv_out, output int outcome, output bit clear);
+                                  output bit inv_out, output int outcome, output bit clear,
+                                  output bit back);
         real te, w;
-        logic [1:0] r;
+        logic [2:0] r;
         bit stepped;
         clear = 1'b1;
+        back = 1'b0;
         w = m.wk * m.tdc_ps;
         te = m.wrap(m.d0_ps + 4.0 * m.tdc_ps + (start_inv ? m.T_ps / 2.0 : 0.0), m.T_ps);
         inv_out = start_inv ^ (te < m.T_ps / 2.0);
@@ -506,11 +530,16 @@ module tb_dll_logic;
         for (taps = 4; taps <= 16; taps++) begin
             te = m.wrap(m.d0_ps + real'(taps) * m.tdc_ps + (inv_out ? m.T_ps / 2.0 : 0.0), m.T_ps);
             if (circ_dist(te, 0.0) < margin || circ_dist(te, m.T_ps / 2.0) < margin ||
-                circ_dist(te, w) < margin || circ_dist(te, w + m.T_ps / 2.0) < margin)
+                circ_dist(te, w) < margin || circ_dist(te, w + m.T_ps / 2.0) < margin ||
+                circ_dist(te, m.delta_ps) < margin)
                 clear = 1'b0;
             r = m.region(taps, inv_out);
-            if (r == 2'b10) return;
-            if (r == 2'b11 && stepped) begin outcome = F_FAST; return; end
+            if (r[2:1] == 2'b10) begin
+                back = r[0] && taps > 4;
+                if (back) taps--;
+                return;
+            end
+            if (r[2:1] == 2'b11 && stepped) begin outcome = F_FAST; return; end
             if (taps == 16) begin outcome = F_RANGE; return; end
             stepped = 1'b1;
         end
@@ -566,6 +595,49 @@ module tb_dll_logic;
         expect_lock_wide("start inversion", 3000);
         dec_report("start inversion");
 
+        // ---- the search's step back at its first (1,0), by lag ----
+        // A path delay whose first (1,0) reads lag = 1 must end one tap back; one that reads
+        // lag = 0 must not step back.
+        for (int k = 0; k < 2; k++) begin
+            int taps, outcome, found;
+            bit inv_p, clear, back;
+            string nm;
+            nm = k == 0 ? "step back, lag = 1" : "no step back, lag = 0";
+            reset_case(400.0, "tt");
+            found = 0;
+            for (int d = 300; d < 2800 && found == 0; d += 10) begin
+                m.d0_ps = real'(d);
+                predict_search(1'b0, 30.0, taps, inv_p, outcome, clear, back);
+                if (clear && outcome < 0 && back == (k == 0)) found = d;
+            end
+            $display("case %s: tt 400 MHz, d0 %0d ps, FINE expected at %0d taps inv %0d", nm, found, taps, inv_p);
+            check(found > 0, {nm, ": a path delay found that reads it"});
+            reset_case(400.0, "tt");
+            m.d0_ps = real'(found);
+            mark();
+            expect_lock_wide(nm, 3000);
+            check(int'(sel) + 1 == taps && inv == inv_p && back_at_fine == (k == 0),
+                  $sformatf("%s: FINE at %0d taps inv %0d, stepped back %0d (want %0d taps inv %0d, %0d)",
+                            nm, int'(sel) + 1, inv, back_at_fine, taps, inv_p, k == 0));
+            dec_report(nm);
+        end
+
+        // A first count that reads (1,0) with lag = 1 stays at 4 taps: the path delay moves
+        // once INVERT has decided, so that 4 taps reads 250 ps late.
+        begin
+            $display("case no step back below 4 taps: tt 400 MHz, the path moved in SEARCH");
+            reset_case(400.0, "tt");
+            while (int'(dut.u_seq.state) != S_SEARCH && !cal_fail) @(negedge clk_div);
+            m.d0_ps = m.d0_ps + m.wrap(250.0 - m.centre_error(4, inv), m.T_ps);
+            $display("  the edge at 4 taps now %.0f ps late", m.centre_error(4, inv));
+            run_until_done(3000);
+            check(locked && !cal_fail && sel == 4'd3 && pd_rise_at > 0 && sel_at_fine == 3,
+                  $sformatf("no step back below 4 taps: locked on 4 taps (FINE at %0d, now %0d)",
+                            sel_at_fine + 1, int'(sel) + 1));
+            check_held("4 taps, lag at FINE");
+            dec_report("no step back below 4 taps");
+        end
+
         // ---- fallback lock at 250 MHz ----
         foreach (cs[i]) begin
             string nm;
@@ -614,12 +686,12 @@ module tb_dll_logic;
         // (1,1) after a tap step: the search itself must flag it, before FINE
         begin
             int taps, outcome, found;
-            bit inv_p, clear;
+            bit inv_p, clear, back;
             found = 0;
             reset_case(1000.0, "ss");
             for (int d = 300; d < 1300 && found == 0; d += 10) begin
                 m.d0_ps = real'(d);
-                predict_search(1'b0, 30.0, taps, inv_p, outcome, clear);
+                predict_search(1'b0, 30.0, taps, inv_p, outcome, clear, back);
                 if (clear && outcome == F_FAST) found = d;
             end
             $display("case too fast, (1,1) after a step: ss 1000 MHz, d0 %0d ps, expected at %0d taps",
@@ -655,8 +727,28 @@ module tb_dll_logic;
         end
 
         // ---- dead pump ----
-        $display("case dead pump: tt 400 MHz");
-        reset_case(400.0, "tt");
+        // FINE must start with the edge outside delta, or a dead pump reads as a true lock
+        // (inside delta). After the step back that is the lead side, [delta - td_c, -delta),
+        // which ss's long cell leaves 240 ps wide: the case aims at its middle.
+        begin
+            int taps, outcome, found;
+            bit inv_p, clear, back;
+            reset_case(400.0, "ss");
+            found = 0;
+            for (int d = 300; d < 2800 && found == 0; d += 10) begin
+                m.d0_ps = real'(d);
+                predict_search(1'b0, 30.0, taps, inv_p, outcome, clear, back);
+                if (clear && outcome < 0 && back && m.centre_error(taps, inv_p) < -m.delta_ps - 60.0 &&
+                    m.centre_error(taps, inv_p) > m.delta_ps - m.tdc_ps + 60.0)
+                    found = d;
+            end
+            $display("case dead pump: ss 400 MHz, d0 %0d ps, FINE expected at %0d taps, %.0f ps from lock",
+                     found, taps, m.centre_error(taps, inv_p));
+            check(found > 0, "dead pump: a path delay found whose FINE starts outside delta");
+            reset_case(400.0, "ss");
+            m.d0_ps = real'(found);
+            mark();
+        end
         m.kcp = 0.0;
         expect_fail("dead pump", F_LOCK, 3000);
         check(pd_rise_at > 0 && fail_at - pd_rise_at == FINE_TIMEOUT,
@@ -1061,6 +1153,7 @@ module tb_dll_logic;
               $sformatf("a loss of lock takes %0d cycles of lag or lead in a row", LOSS_CYCLES));
         check(dec_errors == 0,
               $sformatf("all %0d decisions match the counts and samples (%0d mismatched)", dec_checked, dec_errors));
+        check(step_backs > 0, $sformatf("the search stepped back at %0d of its first (1,0) reads", step_backs));
 
         summary();
     end
