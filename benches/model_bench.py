@@ -16,7 +16,7 @@ import measure                               # noqa: E402
 import noise_line                            # noqa: E402
 from measure import figure, note             # noqa: E402
 from model import fit, loop, sequence        # noqa: E402
-from model.dll import FAILED, Dll, frequency_grid  # noqa: E402
+from model.dll import FAILED, Dll, band_frequencies, beta_band, frequency_grid  # noqa: E402
 from model.path import TAPS, FitError, Window      # noqa: E402
 
 F_TAPS = 500e6
@@ -237,6 +237,40 @@ def read_pump(c, periods, fill):
 
 # ---------------------------------------------------------------------------------------------
 # The model on the fits
+
+def icp_by_taps_from_one_current(pump, cap):
+    """The pump's current at every tap count the sequencer can set, A.
+
+    The pump deck fits one current, at the tap count pump_setting() picks; until the pump's fit
+    gives one a tap count, that current stands for every count here and nowhere else.
+    """
+    return {k: pump.kcp * cap / 2 for k in range(sequence.TAPS_FIRST, sequence.TAPS_LAST + 1)}
+
+
+def report_band(c, dll):
+    """beta and the span position over every lock point the sequence reaches."""
+    points, missing = beta_band(dll, band_frequencies())
+    for f, mode, why in missing:
+        note(f"{c.name}, {mode} {f / 1e6:.0f} MHz: {why}; not a lock point of the band")
+    if not points:
+        raise FitError("the sequence reaches no lock point: no beta band to give")
+    low, high = min(points), max(points)
+    near, far = min(points, key=lambda p: p[1]), max(points, key=lambda p: p[1])
+    describe = lambda p: f"{p[5]} {p[2] / 1e6:.0f} MHz, {p[3]} taps, inv {p[4]}"
+    note(f"{c.name}: {len(points)} lock points (wide 250-500 MHz every 10 MHz from both start "
+         f"inversions, fallback 250 MHz); least beta {low[0]:.3f} ({describe(low)}, {low[1]:.1f} %), "
+         f"largest {high[0]:.3f} ({describe(high)}, {high[1]:.1f} %)")
+    note(f"{c.name}: lock points from {near[1]:.1f} % ({describe(near)}) to {far[1]:.1f} % "
+         f"({describe(far)}) of the span")
+    backs = sum(dll.sequence(1 / f, True, s).stepped_back for f in band_frequencies() for s in (0, 1))
+    note(f"{c.name}: the search stepped back one tap at {backs} of {2 * len(band_frequencies())} wide starts")
+    figure("beta_min", low[0])
+    figure("beta_max", high[0])
+    figure("lock_pos_min_pct", near[1])
+    figure("lock_pos_max_pct", far[1])
+    figure("beta_points", len(points))
+    figure("beta_missing", len(missing))
+
 
 def report(c, dll, cap):
     pump = dll.pump
@@ -592,9 +626,12 @@ def main():
          f"a cycle; smallest error sampled {resolution * 1e12:.1f} ps")
     figure("dead_zone_resolution_ps", resolution * 1e12)
 
-    dll = Dll(line, pump, Window(WINDOW_RATIO * line.cell_delay(0.0)), counts)
+    dll = Dll(line, pump, Window(WINDOW_RATIO * line.cell_delay(0.0)), counts,
+              icp_by_taps=icp_by_taps_from_one_current(pump, cap), cap=cap)
     cpu = cpu_taps + cpu_pump
     report(c, dll, cap)
+    if not comparing:
+        report_band(c, dll)
     note(f"{c.name}: the model's decks took {cpu / 60:.2f} CPU minutes")
     settled = True
     if not comparing:

@@ -62,6 +62,7 @@ class Outcome:
     fail: str = ""
     fine_edges: int = 0
     fine_error: Optional[np.ndarray] = None
+    stepped_back: bool = False
 
 
 def fine_edges(errors, delta, counts):
@@ -88,20 +89,24 @@ def fine_edges(errors, delta, counts):
 def run(sample: Callable, fine: Callable, counts: Counts, wide=True, start_inv=0, delta=140e-12):
     """The sequence from the sequencer's first edge.
 
-    sample(taps, inv) gives the window's (early, late) with Vctrl centred; fine(taps, inv)
-    gives the fine loop's errors, one a reference cycle from pd_en's rise.
+    sample(taps, inv) gives the window's (early, late, lag) with Vctrl centred; fine(taps, inv)
+    gives the fine loop's errors, one a reference cycle from pd_en's rise. At the first (1, 0)
+    with lag = 1 the search steps back one tap, never below 4, on the same edge that enters FINE.
     """
     edges = counts.centre_cycles
+    back = False
     if wide:
         taps, inv = TAPS_FIRST, start_inv
-        early, _ = sample(taps, inv)
+        early, _, _ = sample(taps, inv)
         inv ^= int(early)
         edges += counts.invert_cycles
         stepped = False
         while True:
             edges += counts.search_cycles
-            early, late = sample(taps, inv)
+            early, late, lag = sample(taps, inv)
             if early and not late:
+                back = bool(lag) and taps > TAPS_FIRST
+                taps -= int(back)
                 break
             if early and late and stepped:
                 return Outcome(False, edges, taps, inv, "too fast")
@@ -115,8 +120,8 @@ def run(sample: Callable, fine: Callable, counts: Counts, wide=True, start_inv=0
     spent = fine_edges(errors, delta, counts)
     if spent is None:
         return Outcome(False, edges + counts.fine_timeout, taps, inv, "lock",
-                       counts.fine_timeout, errors)
-    return Outcome(True, edges + spent, taps, inv, "", spent, errors)
+                       counts.fine_timeout, errors, back)
+    return Outcome(True, edges + spent, taps, inv, "", spent, errors, back)
 
 
 def reference_cycles(edges, divider_phase):

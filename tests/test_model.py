@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop, sequence                      # noqa: E402
-from model.dll import Dll                              # noqa: E402
+from model.dll import Dll, band_frequencies, beta_band  # noqa: E402
 from model.path import FitError, Line, Window          # noqa: E402
 
 PS = 1e-12
@@ -141,13 +141,13 @@ def test_garbled_counts_raise(tmp_path, change):
         sequence.load_counts(path)
 
 
-def searching(last_taps, start_early=0):
-    """(early, late): early = start_early at 4 taps before inversion, (0, 0) after it until
-    last_taps, where (1, 0)."""
+def searching(last_taps, start_early=0, lag=0):
+    """(early, late, lag): early = start_early at 4 taps before inversion, (0, 0) after it until
+    last_taps, where (1, 0) with the given lag."""
     def sample(taps, inv):
         if inv == 0 and start_early:
-            return 1, 1
-        return (1, 0) if taps >= last_taps else (0, 0)
+            return 1, 1, 1
+        return (1, 0, lag) if taps >= last_taps else (0, 0, 0)
     return sample
 
 
@@ -187,12 +187,32 @@ def test_fine_lock_waits_for_clean_samples():
 
 
 def test_failures_end_the_search():
-    never = sequence.run(lambda k, inv: (0, 0), clean, COUNTS)
+    never = sequence.run(lambda k, inv: (0, 0, 0), clean, COUNTS)
     assert not never.locked and never.fail == "range" and never.taps == 16
-    fast = sequence.run(lambda k, inv: (1, 1) if k > 4 else (0, 0), clean, COUNTS)
+    fast = sequence.run(lambda k, inv: (1, 1, 1) if k > 4 else (0, 0, 0), clean, COUNTS)
     assert not fast.locked and fast.fail == "too fast" and fast.taps == 5
     stuck = sequence.run(searching(4), lambda k, inv: np.full(8 * 600, 300 * PS), COUNTS)
     assert not stuck.locked and stuck.fail == "lock"
+
+
+def test_search_steps_back_one_tap_on_lag():
+    back = sequence.run(searching(9, lag=1), clean, COUNTS)
+    assert back.locked and back.taps == 8 and back.stepped_back
+    # the step back costs no edge of its own: the same edges as a search ending at 9 taps
+    assert back.edges == 4 + 8 + 6 * 7 + 34
+    stay = sequence.run(searching(9, lag=0), clean, COUNTS)
+    assert stay.taps == 9 and not stay.stepped_back and stay.edges == back.edges
+    # never below 4 taps
+    first = sequence.run(searching(4, lag=1), clean, COUNTS)
+    assert first.taps == 4 and not first.stepped_back
+    # fallback has no search to step back from
+    fallback = sequence.run(searching(4, lag=1), clean, COUNTS, wide=False)
+    assert fallback.taps == 16 and not fallback.stepped_back
+
+
+def test_search_needs_all_three_samplers():
+    with pytest.raises(ValueError):
+        sequence.run(lambda k, inv: (1, 0), clean, COUNTS)
 
 
 def test_worst_picks_the_largest_in_both_orders():
@@ -237,6 +257,86 @@ def test_dll_lock_at_400_mhz():
     cycles, out = dll.lock_time(2.5e-9)
     assert out.edges == 4 + 8 + 5 * 7 + 34
     assert cycles == sequence.reference_cycles(out.edges, 8)
+
+
+def test_dll_steps_back_when_the_first_window_reading_lags():
+    # d0 = 868 ps: D_8(0) = 2700 ps, t_e = 200 ps at 400 MHz, past delta; D_7(0) = 2471 ps
+    # reads (0, 0), so the search steps back to 7 taps and locks 29 ps further out
+    dll = Dll(linear_line(d0=868 * PS), loop.Pump(4e7, 4e7), Window(1.375 * 229 * PS), COUNTS)
+    out = dll.sequence(2.5e-9)
+    assert out.locked and out.stepped_back and (out.taps, out.inv) == (7, 0)
+    k, inv, vd, gain, m = dll.lock_point(2.5e-9)
+    assert (k, inv) == (7, 0)
+    assert vd == pytest.approx(-29 * PS / (7 * 250 * PS))
+    # 80 ps short of delta: no step back, the lock at 8 taps
+    dll = Dll(linear_line(d0=728 * PS), loop.Pump(4e7, 4e7), Window(1.375 * 229 * PS), COUNTS)
+    out = dll.sequence(2.5e-9)
+    assert out.locked and not out.stepped_back and out.taps == 8
+
+
+def test_beta_from_the_current_per_tap_count():
+    icp = {k: 10e-6 * k for k in range(4, 17)}
+    dll = Dll(linear_line(), loop.Pump(4e7, 4e7), Window(1.375 * 229 * PS), COUNTS, icp_by_taps=icp,
+              cap=2e-12)
+    # 2 Icp K / C at 8 taps: 2 * 80 uA * 2 ns/V / 2 pF
+    assert dll.loop_beta(8, 0.0) == pytest.approx(2 * 80e-6 * 8 * 250 * PS / 2e-12)
+    # the fitted pump (Icp 40 uA on 2 pF) scales by the current at each tap count
+    assert dll.pump_at(8).up == pytest.approx(4e7 * 80e-6 / 40e-6)
+    assert dll.beta(4, 0.0) == pytest.approx(4e7 * 1.0 * 4 * 250 * PS)
+    assert dll.span_position(0.45) == pytest.approx(0.0)
+    assert dll.span_position(-0.45) == pytest.approx(100.0)
+    assert dll.span_position(0.0) == pytest.approx(50.0)
+
+
+def test_current_per_tap_count_is_checked():
+    args = (linear_line(), loop.Pump(4e7, 4e7), Window(1.375 * 229 * PS), COUNTS)
+    with pytest.raises(ValueError, match="no current"):
+        Dll(*args, icp_by_taps={k: 40e-6 for k in range(5, 17)}, cap=2e-12)
+    with pytest.raises(ValueError, match="positive"):
+        Dll(*args, icp_by_taps={k: (-40e-6 if k == 9 else 40e-6) for k in range(4, 17)}, cap=2e-12)
+    with pytest.raises(ValueError, match="positive"):
+        Dll(*args, icp_by_taps={k: float("nan") for k in range(4, 17)}, cap=2e-12)
+    with pytest.raises(ValueError, match="together"):
+        Dll(*args, icp_by_taps={k: 40e-6 for k in range(4, 17)})
+    with pytest.raises(ValueError, match="needs"):
+        Dll(*args).loop_beta(8, 0.0)
+
+
+def test_beta_band_over_the_lock_points():
+    icp = {k: 40e-6 for k in range(4, 17)}
+    dll = Dll(linear_line(), loop.Pump(4e7, 4e7), Window(1.375 * 229 * PS), COUNTS, icp_by_taps=icp,
+              cap=2e-12)
+    points, missing = beta_band(dll, [400e6])
+    # two start inversions at 400 MHz and fallback at 250 MHz
+    assert len(points) == 3 and not missing
+    wide = [p for p in points if p[5] == "wide"]
+    assert all(p[3] == 8 and p[4] == 0 for p in wide)
+    k, inv, vd, gain, m = dll.lock_point(2.5e-9)
+    assert wide[0][0] == pytest.approx(2 * 40e-6 * gain / 2e-12)
+    assert wide[0][1] == pytest.approx(dll.span_position(vd))
+    fallback = [p for p in points if p[5] == "fallback"]
+    assert fallback[0][3] == 16 and fallback[0][4] == 0 and fallback[0][2] == 250e6
+
+
+def test_beta_band_lists_what_has_no_lock_point():
+    icp = {k: 40e-6 for k in range(4, 17)}
+    dll = Dll(linear_line(), loop.Pump(4e7, 4e7), Window(1.375 * 229 * PS), COUNTS, icp_by_taps=icp,
+              cap=2e-12)
+    # 60 MHz: 16 taps reach no (1, 0)
+    points, missing = beta_band(dll, [60e6])
+    assert all(p[5] == "fallback" for p in points)
+    assert [(f, mode) for f, mode, _ in missing] == [(60e6, "wide"), (60e6, "wide")]
+    assert all(why == "FAIL (range)" for _, _, why in missing)
+
+
+def test_band_frequencies_include_both_ends():
+    f = band_frequencies()
+    assert f[0] == 250e6 and f[-1] == pytest.approx(500e6) and len(f) == 26
+    assert band_frequencies(500e6, 520e6, 10e6) == pytest.approx([500e6, 510e6, 520e6])
+    with pytest.raises(ValueError):
+        band_frequencies(250e6, 505e6)
+    with pytest.raises(ValueError):
+        band_frequencies(500e6, 250e6)
 
 
 def test_lock_point_reached_by_a_loop_too_fast_to_lock():
