@@ -37,6 +37,7 @@ class LineTable:
     W: float         # window, ps, at p_c
     z: float         # early's zero, ps, at p_c
     p_c: float       # the centre's position, %
+    lag: float       # lag's threshold, ps, at p_c
     corner: str = ""
 
     def __post_init__(self):
@@ -45,8 +46,12 @@ class LineTable:
         self.vd = _series(self.vd, "vd", n)
         self.W = _number(self.W, "W")
         self.z = _number(self.z, "z")
+        self.lag = _number(self.lag, "lag")
         if self.W <= 0:
             raise MeasureError(f"W = {self.W:g} ps: the window must be positive")
+        if not self.z < self.lag < self.W:
+            raise MeasureError(f"lag's threshold {self.lag:g} ps does not lie between early's zero "
+                               f"{self.z:g} ps and W = {self.W:g} ps")
         self.p_c = _number(self.p_c, "p_c")
         if not SPAN[0] <= self.p_c <= SPAN[1]:
             raise MeasureError(f"p_c = {self.p_c:g} % lies outside the span 0..100 %")
@@ -81,7 +86,7 @@ class LineTable:
         """A LineTable from a dict with the names of the JSON layout."""
         if not isinstance(data, Mapping):
             raise MeasureError(f"{where}: not a JSON object of named entries")
-        needed = ("p", "vd", "D", "W", "z", "p_c")
+        needed = ("p", "vd", "D", "W", "z", "p_c", "lag")
         missing = [name for name in needed if name not in data]
         if missing:
             raise MeasureError(f"{where}: no {', '.join(repr(name) for name in missing)}")
@@ -96,8 +101,8 @@ class LineTable:
 
 # JSON layout (tests/cases/coarse_ideal.json):
 #   {"corner": "tt", "p": [0, ..., 100], "vd": [...], "W": 415.1, "z": 0.0, "p_c": 48.7,
-#    "D": {"0": {"1": [...], ..., "16": [...]}, "1": {...}}}
-# p and p_c in % of the span, vd in V, W, z and D in ps; corner is optional.
+#    "lag": 140.0, "D": {"0": {"1": [...], ..., "16": [...]}, "1": {...}}}
+# p and p_c in % of the span, vd in V, W, z, lag and D in ps; corner is optional.
 
 def read_table(path):
     """Read a LineTable from a JSON file."""
@@ -212,6 +217,7 @@ class Coarse:
     inv: int
     lag_ps: float = math.nan   # the error the fine loop removes (int late = positive)
     lock_pct: float = math.nan  # the lock point, % (extrapolated outside the span)
+    stepped_back: bool = False  # FINE one tap below the search's first (1, 0)
 
     @property
     def locks_in_span(self):
@@ -227,7 +233,8 @@ class Coarse:
         if self.state == "FAIL":
             return f"{head} ({self.reason}) at taps {self.taps}, inv {self.inv}"
         where = "" if self.locks_in_span else " (outside the span: unlockable)"
-        return (f"{head}, taps {self.taps}, inv {self.inv}, lag {self.lag_ps:.1f} ps, "
+        back = " (one tap back)" if self.stepped_back else ""
+        return (f"{head}, taps {self.taps}{back}, inv {self.inv}, lag {self.lag_ps:.1f} ps, "
                 f"lock point {self.lock_pct:.2f} %{where}")
 
 
@@ -248,11 +255,13 @@ def edge_time(line, k, inv, T):
 
 
 def samplers(line, k, inv, T):
-    """(early, late) at taps k and inversion inv, with Vctrl centred (W and z at p_c)."""
+    """(early, late, lag) at taps k and inversion inv, with Vctrl centred (W, z and lag's
+    threshold at p_c)."""
     t_e = edge_time(line, k, inv, T)
     early = (t_e - line.z) % T < T / 2
     late = (t_e - line.W) % T < T / 2
-    return int(early), int(late)
+    lag = (t_e - line.lag) % T < T / 2
+    return int(early), int(late), int(lag)
 
 
 def fine_lock(line, k, inv, T):
@@ -274,13 +283,16 @@ def coarse_lock(line, f_mhz):
     taps, inv = FIRST_TAP, 0
 
     # INVERT: early = 1 means more than T/2 of delay is still needed (phase error above pi).
-    early, _ = samplers(line, taps, inv, T)
+    early, _, _ = samplers(line, taps, inv, T)
     inv ^= early
 
-    # SEARCH: add taps until the edge falls in [0, W), i.e. (early, late) = (1, 0).
+    # SEARCH: add taps until the edge falls in [0, W), i.e. (early, late) = (1, 0); one tap
+    # back when lag reads it past lag's threshold, never below 4 taps.
     while True:
-        early, late = samplers(line, taps, inv, T)
+        early, late, lag = samplers(line, taps, inv, T)
         if (early, late) == (1, 0):
+            back = bool(lag) and taps > FIRST_TAP
+            taps -= int(back)
             break
         if (early, late) == (1, 1) and taps > FIRST_TAP:
             # While td_c < W < T/2 a step of one cell cannot jump over [0, W) (R8).
@@ -291,9 +303,10 @@ def coarse_lock(line, f_mhz):
             return Coarse(f_mhz, "FAIL", "range", taps, inv)
         taps += 1
 
-    # FINE: the lag, under td_c, is removed by lowering the delay.
-    lag, lock_pct = fine_lock(line, taps, inv, T)
-    return Coarse(f_mhz, "FINE", "", taps, inv, lag, lock_pct)
+    # FINE: the error left, lag under lag's threshold or lead under td_c minus it, is removed
+    # by the fine loop.
+    error, lock_pct = fine_lock(line, taps, inv, T)
+    return Coarse(f_mhz, "FINE", "", taps, inv, error, lock_pct, back)
 
 
 def fallback_lock(line, f_mhz=FALLBACK_MHZ):

@@ -28,6 +28,7 @@ FIRST_D16 = 7e-9              # tap 16's delay allowed at the long end, before a
 # beyond it: the sampler run's delay has differed from the delay run's by up to 70 ps
 SWEEP_OFFSETS = np.array([0, 10, 20, 35, 55, 80, 110]) * 1e-12
 WINDOW_GUESS = 1.5            # W expected near 1.5 td_c
+LAG_GUESS = 140e-12           # lag's threshold expected near delta
 SAMPLER_PERIOD = 2e-9         # the shortest period of the sampler run's ext_clk
 SAMPLER_STEPS = 50
 HOLD = 40e-9                  # each control point's hold in the stairs run
@@ -301,11 +302,13 @@ def sampler_source(edges, vdd, edge=50e-12):
 
 def sampler_targets(td_c):
     """The t_e of each int_clk edge: SAMPLER_SKIP edges at the first, while the samplers leave
-    their operating-point state, then the sweeps across z (around 0) and W (around 1.5 td_c)."""
+    their operating-point state, then the sweeps across z (around 0), lag's threshold (around
+    delta) and W (around 1.5 td_c)."""
     offsets = np.concatenate([-SWEEP_OFFSETS[:0:-1], SWEEP_OFFSETS])
     zero = offsets
+    lag = LAG_GUESS + offsets
     window = WINDOW_GUESS * td_c + offsets
-    return np.concatenate([np.full(SAMPLER_SKIP, zero[0]), zero, window])
+    return np.concatenate([np.full(SAMPLER_SKIP, zero[0]), zero, lag, window])
 
 
 def sampler_span(delay):
@@ -367,7 +370,7 @@ def sampler_deck(c, delay, td_c, taps, state):
     levels = dict(LOGIC_LEVELS, inv=0, centre=1, **sel_levels(taps))
     t_stop = edges[-1] + 0.5e-9
     control = (f"tran 2p {t_stop:.6g} 0 {period / SAMPLER_STEPS:.6g}\n"
-               "wrdata samplers.txt v(ext_clk) v(int_clk) v(early) v(late)\n")
+               "wrdata samplers.txt v(ext_clk) v(int_clk) v(early) v(late) v(lag)\n")
     return core_deck(c, "samplers", levels, sampler_source(edges, c.vdd), control,
                      initial_state(state, 0.0), PINNED_OPTIONS)
 
@@ -391,8 +394,9 @@ def switching_point(t_e, bits):
 
 
 def read_samplers(w, vdd):
-    """(z, W), s: early's and late's switching points against t_e, int_clk's rising edge minus
-    the nearest ext_clk rising edge. Each sampler's output is read midway to the next int_clk edge."""
+    """(z, lag, W), s: early's, lag's and late's switching points against t_e, int_clk's rising
+    edge minus the nearest ext_clk rising edge. Each sampler's output is read midway to the next
+    int_clk edge."""
     t, half, hyst = w.time, vdd / 2, 0.2 * vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
@@ -405,8 +409,8 @@ def read_samplers(w, vdd):
     t_e = -measure.phase_error(out, ext, period=float(np.median(np.diff(ext))))
     read_at = np.append((out[:-1] + out[1:]) / 2, min(out[-1] + np.median(np.diff(out)) / 2, t[-1]))
     idx = np.minimum(np.searchsorted(t, read_at), t.size - 1)
-    bits = {name: (w[name][idx] > half).astype(int) for name in ("early", "late")}
-    return switching_point(t_e, bits["early"]), switching_point(t_e, bits["late"])
+    bits = {name: (w[name][idx] > half).astype(int) for name in ("early", "late", "lag")}
+    return tuple(switching_point(t_e, bits[name]) for name in ("early", "lag", "late"))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -505,13 +509,13 @@ def main():
     _, seconds = deck.run(c, "samplers", text)
     cpu += seconds
     note(f"sampler run: {seconds:.0f} s CPU")
-    z, W = read_samplers(measure.read_wrdata(os.path.join(c.dir, "samplers.txt")), c.vdd)
-    if not z < W:
-        raise MeasureError(f"samplers: early switches at {z * 1e12:.0f} ps, after late at "
-                           f"{W * 1e12:.0f} ps")
+    z, lag, W = read_samplers(measure.read_wrdata(os.path.join(c.dir, "samplers.txt")), c.vdd)
+    if not z < lag < W:
+        raise MeasureError(f"samplers: early switches at {z * 1e12:.0f} ps, lag at {lag * 1e12:.0f} ps "
+                           f"and late at {W * 1e12:.0f} ps, not in that order")
 
     table = {"corner": c.name, "p": p, "vd": vds, "D": D, "W": W * 1e12, "z": z * 1e12,
-             "p_c": p_c}
+             "p_c": p_c, "lag": lag * 1e12}
     with open(os.path.join(c.dir, "line_table.json"), "w") as out:
         json.dump(table, out, indent=1)
 
@@ -529,6 +533,7 @@ def main():
     figure("c2c_max_ps", max(buffers) * 1e12)
     figure("sampler_w_ps", W * 1e12)
     figure("sampler_z_ps", z * 1e12)
+    figure("sampler_lag_ps", lag * 1e12)
     coarse.report(coarse.LineTable.from_dict(table, where="line table"))
     figure("cpu_minutes", cpu / 60)
 

@@ -22,9 +22,10 @@ P = [10.0 * i for i in range(11)]   # 11 control points, 0..100 %
 # writes T for the period, t_e = (D + inv T/2) mod T and (e, l) for (early, late).
 
 
-def table(td, d0=500.0, p_c=50.0, W=None, z=0.0, shift1=0.0, td1=None):
+def table(td, d0=500.0, p_c=50.0, W=None, z=0.0, shift1=0.0, td1=None, lag=140.0):
     """A table dict: D[inv][k](p) = d0 + k td(p) (+ shift1 for inv 1; td1 instead of td for inv 1
-    if given), W = 1.35 td(p_c) unless given, z at p_c, vd falling 6 mV a % from +0.3 V."""
+    if given), W = 1.35 td(p_c) unless given, z and lag's threshold at p_c, vd falling 6 mV a %
+    from +0.3 V."""
     cell = {0: td, 1: td1 or td}
     return {
         "p": list(P),
@@ -34,6 +35,7 @@ def table(td, d0=500.0, p_c=50.0, W=None, z=0.0, shift1=0.0, td1=None):
         "W": 1.35 * td(p_c) if W is None else W,
         "z": z,
         "p_c": p_c,
+        "lag": lag,
     }
 
 
@@ -64,28 +66,50 @@ def ideal():
 # ---------------------------------------------------------------------------------------------
 # Wide mode on the ideal line
 
-@pytest.mark.parametrize("f, taps, inv, lag, lock_td", [
+@pytest.mark.parametrize("f, taps, inv, lag, lock_td, back", [
     # 250 MHz, T = 4000: t_e(4,0) = 1730 < T/2 -> early -> inv 1; t_e(4,1) = 3730: (0,0);
-    # t_e(5,1) = 4037.5 mod T = 37.5: (1,0) -> FINE, lag 37.5; 500 + 5 td = 2000: td = 300.
-    (250, 5, 1, 37.5, 300.0),
+    # t_e(5,1) = 4037.5 mod T = 37.5: (1,0), lag 37.5 under 140 -> FINE; 500 + 5 td = 2000:
+    # td = 300.
+    (250, 5, 1, 37.5, 300.0, False),
     # 375 MHz, T = 2666.67: t_e(4,0) = 1730 >= T/2: inv 0; (4) 1730 - 415 < T/2: (0,1);
-    # (5) 2037.5, (6) 2345, (7) 2652.5: (0,0); (8) 2960 - T = 293.33: (1,0); 500 + 8 td = T.
-    (375, 8, 0, 2960 - 1e6 / 375, (1e6 / 375 - 500) / 8),
-    # 400 MHz, T = 2500: inv 0; (4) 1730, (5) 2037.5, (6) 2345: (0,0); (7) 152.5: (1,0);
-    # 500 + 7 td = 2500: td = 285.714.
-    (400, 7, 0, 152.5, 2000 / 7),
+    # (5) 2037.5, (6) 2345, (7) 2652.5: (0,0); (8) 2960 - T = 293.33: (1,0) with lag past 140:
+    # back to 7 taps, 14.17 ps early; 500 + 7 td = T.
+    (375, 7, 0, 2652.5 - 1e6 / 375, (1e6 / 375 - 500) / 7, True),
+    # 400 MHz, T = 2500: inv 0; (4) 1730, (5) 2037.5, (6) 2345: (0,0); (7) 152.5: (1,0) with
+    # lag past 140: back to 6 taps, 155 ps early; 500 + 6 td = 2500: td = 333.33.
+    (400, 6, 0, -155.0, 2000 / 6, True),
     # 500 MHz, T = 2000: inv 0; (4) 1730: (0,0) (1730 - 415 = 1315 >= T/2); (5) 37.5: (1,0);
     # 500 + 5 td = 2000: td = 300.
-    (500, 5, 0, 37.5, 300.0),
+    (500, 5, 0, 37.5, 300.0, False),
 ])
-def test_ideal_line_taps_inv_and_lock_points(ideal, f, taps, inv, lag, lock_td):
+def test_ideal_line_taps_inv_and_lock_points(ideal, f, taps, inv, lag, lock_td, back):
     r = coarse_lock(ideal, f)
-    assert (r.state, r.taps, r.inv) == ("FINE", taps, inv)
+    assert (r.state, r.taps, r.inv, r.stepped_back) == ("FINE", taps, inv, back)
     assert r.lag_ps == pytest.approx(lag, abs=1e-9)
     assert r.lock_pct == pytest.approx(ideal_pct(lock_td), abs=1e-9)
     assert r.locks_in_band
-    # At 250 and 500 MHz: td = 300 -> p = 135 / 2.85 = 47.368 %; 400 MHz: 42.356 %.
-    assert {250: 47.368, 375: 37.135, 400: 42.356, 500: 47.368}[f] == pytest.approx(r.lock_pct, abs=1e-3)
+    # At 250 and 500 MHz: td = 300 -> p = 135 / 2.85 = 47.368 %; 375 MHz: 309.52 ps, 50.710 %;
+    # 400 MHz: 59.064 %.
+    assert {250: 47.368, 375: 50.710, 400: 59.064, 500: 47.368}[f] == pytest.approx(r.lock_pct, abs=1e-3)
+
+
+def test_step_back_follows_lags_threshold(ideal):
+    # 400 MHz reads (1,0) at 7 taps with t_e = 152.5 ps: a threshold just above it keeps 7 taps
+    r = coarse_lock(line(td=IDEAL_TD, lag=153.0), 400)
+    assert (r.taps, r.stepped_back) == (7, False) and r.lag_ps == pytest.approx(152.5)
+    assert r.lock_pct == pytest.approx(ideal_pct(2000 / 7), abs=1e-9)
+    r = coarse_lock(line(td=IDEAL_TD, lag=152.5), 400)           # on the threshold: lag = 1
+    assert (r.taps, r.stepped_back) == (6, True)
+    assert "taps 6 (one tap back)" in r.describe()
+
+
+def test_no_step_back_below_four_taps():
+    # shift1 = -1000 ps at 500 MHz cancels the inversion's T/2, so 4 taps read the same edge
+    # either way: t_e(4) = 970 + 4 * 307.5 = 2200 mod 2000 = 200 ps, early -> inv 1, then (1,0)
+    # with lag past 140 at the first count: FINE at 4 taps, 200 ps late.
+    r = coarse_lock(line(td=IDEAL_TD, d0=970.0, shift1=-1000.0), 500)
+    assert (r.state, r.taps, r.inv, r.stepped_back) == ("FINE", 4, 1, False)
+    assert r.lag_ps == pytest.approx(200.0, abs=1e-9)
 
 
 def test_lag_from_a_negative_zero_is_negative(ideal):
@@ -112,17 +136,18 @@ def test_one_one_before_any_step_adds_a_tap():
     # inv 1 adds exactly T/2 at 250 MHz (shift1 = 2000 ps: an inversion that does not invert).
     # t_e(4,0) = 1730: early -> inv 1; t_e(4,1) = (3730 + 2000) mod 4000 = 1730: (1,1) at the
     # first count: not a failure, add a tap (as the logic does). (5) 2037.5, (6) 2345: (0,1);
-    # (7)..(11) 2652.5..3882.5: (0,0); (12) 4190 mod 4000 = 190: (1,0) -> FINE at 12 taps, inv 1.
-    # Lock: 2500 + 12 td = 6190 - 190: td = 290.833 ps, p = 44.152 %.
+    # (7)..(11) 2652.5..3882.5: (0,0); (12) 4190 mod 4000 = 190: (1,0) with lag past 140 ->
+    # FINE one tap back at 11 taps, inv 1, 117.5 ps early. Lock: 2500 + 11 td + 2000 = 8000:
+    # td = 318.18 ps, p = 53.75 %.
     r = coarse_lock(line(td=IDEAL_TD, shift1=2000.0), 250)
-    assert (r.state, r.taps, r.inv) == ("FINE", 12, 1)
-    assert r.lag_ps == pytest.approx(190.0, abs=1e-9)
-    assert r.lock_pct == pytest.approx(ideal_pct(3500 / 12), abs=1e-9)
+    assert (r.state, r.taps, r.inv, r.stepped_back) == ("FINE", 11, 1, True)
+    assert r.lag_ps == pytest.approx(-117.5, abs=1e-9)
+    assert r.lock_pct == pytest.approx(ideal_pct(3500 / 11), abs=1e-9)
 
 
 # A short (fast) line: td(p) = 50 (0.55 + 0.95 p/100), D = 300 + k td: td_c = 51.25,
-# D(4) = 505, D(16) = 1120 ps at the centre, W(p_c) = 69.19 ps.
-SHORT = dict(td=lambda p: 50 * (0.55 + 0.95 * p / 100), d0=300.0)
+# D(4) = 505, D(16) = 1120 ps at the centre, W(p_c) = 69.19 ps, lag's threshold 30 ps.
+SHORT = dict(td=lambda p: 50 * (0.55 + 0.95 * p / 100), d0=300.0, lag=30.0)
 
 
 def test_too_slow_ends_in_fail_range():
@@ -158,13 +183,18 @@ def test_sampler_ties():
     # t_e exactly at z reads early = 1 and exactly at W reads late = 1: each window is closed at
     # its start. 500 MHz, T = 2000; td(p) = 290 + 0.4 p, td_c = 310, D(4) = d0 + 1240 at p_c.
     td = lambda p: 290 + 0.4 * p   # noqa: E731
-    assert coarse.samplers(line(td=td, d0=760.0, W=300.0), 4, 0, 2000.0) == (1, 0)    # t_e = 0
-    assert coarse.samplers(line(td=td, d0=759.0, W=300.0), 4, 0, 2000.0) == (0, 0)    # T - 1
-    assert coarse.samplers(line(td=td, d0=1360.0, W=600.0), 4, 0, 2000.0) == (1, 1)   # t_e = W
-    assert coarse.samplers(line(td=td, d0=1359.0, W=600.0), 4, 0, 2000.0) == (1, 0)   # W - 1
+    assert coarse.samplers(line(td=td, d0=760.0, W=300.0), 4, 0, 2000.0) == (1, 0, 0)    # t_e = 0
+    assert coarse.samplers(line(td=td, d0=759.0, W=300.0), 4, 0, 2000.0) == (0, 0, 0)    # T - 1
+    assert coarse.samplers(line(td=td, d0=1360.0, W=600.0), 4, 0, 2000.0) == (1, 1, 1)   # t_e = W
+    assert coarse.samplers(line(td=td, d0=1359.0, W=600.0), 4, 0, 2000.0) == (1, 0, 1)   # W - 1
     # with z = 20 ps the early window starts there
-    assert coarse.samplers(line(td=td, d0=780.0, W=300.0, z=20.0), 4, 0, 2000.0) == (1, 0)
-    assert coarse.samplers(line(td=td, d0=779.0, W=300.0, z=20.0), 4, 0, 2000.0) == (0, 0)
+    assert coarse.samplers(line(td=td, d0=780.0, W=300.0, z=20.0), 4, 0, 2000.0) == (1, 0, 0)
+    assert coarse.samplers(line(td=td, d0=779.0, W=300.0, z=20.0), 4, 0, 2000.0) == (0, 0, 0)
+    # lag reads 1 from its threshold (140 ps) to T/2 past it
+    assert coarse.samplers(line(td=td, d0=900.0, W=300.0), 4, 0, 2000.0) == (1, 0, 1)    # t_e = 140
+    assert coarse.samplers(line(td=td, d0=899.0, W=300.0), 4, 0, 2000.0) == (1, 0, 0)
+    assert coarse.samplers(line(td=td, d0=1899.0, W=300.0), 4, 0, 2000.0) == (0, 1, 1)   # 1139
+    assert coarse.samplers(line(td=td, d0=1900.0, W=300.0), 4, 0, 2000.0) == (0, 1, 0)   # 1140
 
 
 def test_nearest_edge_tie_reads_early():
@@ -302,10 +332,11 @@ def test_range_on_the_grid_end_is_an_error(monkeypatch, ideal):
 def ideal_lock_pct(f):
     """The ideal line's lock point over 250..500 MHz, by hand (see test_report_ideal)."""
     T = 1e6 / f
-    if T > 3460:                              # D(4) = 1730 < T/2: inv 1, 5 taps, D = T/2
-        return ideal_pct((T / 2 - 500) / 5)
-    k = math.ceil((T - 500) / 307.5)          # inv 0: the first k with D(k) >= T
-    return ideal_pct((T - 500) / k)
+    target = T / 2 if T > 3460 else T          # D(4) = 1730 < T/2: inv 1, D = T/2
+    k = math.ceil((target - 500) / 307.5)      # the first k with D(k) >= target
+    if 500 + 307.5 * k - target >= 140:        # lag past its threshold: one tap back
+        k -= 1
+    return ideal_pct((target - 500) / k)
 
 
 def test_report_ideal(ideal, capsys):
@@ -315,7 +346,8 @@ def test_report_ideal(ideal, capsys):
     # 307.5 (k - 1)/k >= 230.6 ps (k >= 4), inside 20..80 % (222..393 ps), as long as 16 taps
     # reach T/2: 500 + 16 * 307.5 = 5420 >= T/2, f >= 92.25 MHz. Below that FAIL (range), so the
     # range starts at the first grid point above 92.25 MHz. The extremes over 250..500 MHz follow
-    # ideal_lock_pct on the grid (least just under 289 MHz, where inv 1 starts at 5 taps).
+    # ideal_lock_pct on the grid. With the step back a lock point lies within 140 ps late or
+    # 167.5 ps early of the centre's delay: td in [307.5 - 140/k, 307.5 + 167.5/(k - 1)].
     coarse.report(ideal)
     got = figures(capsys.readouterr().out)
     grid = frequency_grid()
@@ -327,33 +359,37 @@ def test_report_ideal(ideal, capsys):
         "fallback_lock_pct": ideal_pct(218.75), "fallback_margin_pct": ideal_pct(218.75),
         "fallback_fmin_mhz": min(f for f in grid if f >= 1e6 / 7700),
         "fallback_fmax_mhz": max(f for f in grid if f <= 1e6 / (5420 / 1.5)),
-        "taps_400": 7, "inv_400": 0, "lock_pct_400": ideal_pct(2000 / 7),
+        "taps_400": 6, "inv_400": 0, "lock_pct_400": ideal_pct(2000 / 6),
     }
     assert set(got) == set(expected) | {"wide_fmax_mhz"}
     for name, value in expected.items():
         assert got[name] == pytest.approx(value, rel=1e-5), name   # figure() prints 6 digits
-    assert 28.4 < min(row) < 30 and max(row) < 50
+    assert ideal_pct(307.5 - 140 / 5) < min(row) < 50 < max(row) < ideal_pct(307.5 + 167.5 / 4)
     assert 500 < got["wide_fmax_mhz"] < grid[-1]
     assert coarse_lock(ideal, grid[grid.index(min(f for f in grid if f >= 92.25)) - 1]).reason == "range"
 
 
 def test_wide_range_ends_inside_the_grid(capsys):
-    # td(p) = 250 + 1.25 p (td_c = 312.5, td(20) = 275, td(80) = 350), D = 500 + k td.
-    # With inv 0 the first k with 500 + 312.5 k >= T locks at td = (T - 500)/k. Around 375 MHz
-    # (T = 2666.7) k = 7 while 2375 < T <= 2687.5, in the band while td >= 275: T >= 2425, so up
-    # to 412.37 MHz. Just above T = 2687.5 (below 372.09 MHz) k = 8 locks at 2187.5/8 = 273.4 ps,
-    # under 275: the band ends. Figures: the grid points nearest inside 372.09..412.37 MHz.
+    # td(p) = 250 + 1.25 p (td_c = 312.5, td(20) = 275, td(80) = 350), D = 500 + k td, and the
+    # target delay T (inv 0) or T/2 (inv 1, T > 3500). The first k with D(k) >= target reads
+    # (1,0); with lag = D(k) - target under 140 it locks at td = (target - 500)/k >= 312.5 - 140/4,
+    # inside the band; past 140 one tap back at td = (target - 500)/(k - 1), up to
+    # 312.5 + 172.5/(k - 1), which leaves the band (350) only at k - 1 = 4: targets in
+    # (1900, 1922.5]. So the band breaks at T in (1900, 1922.5] (520.16..526.32 MHz) and at
+    # T/2 in (1900, 1922.5] (260.08..263.16 MHz). Figures: the grid points nearest inside
+    # 263.16..520.16 MHz.
     coarse.report(line(td=lambda p: 250 + 1.25 * p))
     got = figures(capsys.readouterr().out)
     grid = frequency_grid()
-    assert got["wide_fmin_mhz"] == pytest.approx(min(f for f in grid if f >= 1e6 / 2687.5), rel=1e-5)
-    assert got["wide_fmax_mhz"] == pytest.approx(max(f for f in grid if f <= 1e6 / 2425), rel=1e-5)
+    assert got["wide_fmin_mhz"] == pytest.approx(min(f for f in grid if f > 1e6 / 3800), rel=1e-5)
+    assert got["wide_fmax_mhz"] == pytest.approx(max(f for f in grid if f < 1e6 / 1922.5), rel=1e-5)
 
 
 def test_375_failing_prints_375(capsys):
-    # td(p) = 280 + 0.5 p: at the grid point 374.68 MHz (T = 2668.9) k = 8 (D(8) = 2940) locks at
-    # td = (T - 500)/8 = 271.1 ps, below td(0) = 280: p = -17.8 %, outside 20..80.
-    coarse.report(line(td=lambda p: 280 + 0.5 * p))
+    # td(p) = 300 + 0.1 p, a span of 10 ps a cell: at the grid point 374.68 MHz (T = 2668.9)
+    # k = 8 (D(8) = 2940) reads lag 271.1 ps and steps back to 7 taps (D(7) = 2635, 33.9 ps
+    # early), which lock at td = (T - 500)/7 = 309.8 ps: p = 98.4 %, outside 20..80.
+    coarse.report(line(td=lambda p: 300 + 0.1 * p))
     out = capsys.readouterr().out
     got = figures(out)
     assert got["wide_fmin_mhz"] == 375 and got["wide_fmax_mhz"] == 375
@@ -391,7 +427,7 @@ def test_json_case_is_the_ideal_line():
 def test_command(capsys):
     assert coarse.main([str(CASES / "coarse_ideal.json")]) == 0
     got = figures(capsys.readouterr().out)
-    assert (got["taps_400"], got["inv_400"], got["overlap_min_ps"]) == (7, 0, 462)
+    assert (got["taps_400"], got["inv_400"], got["overlap_min_ps"]) == (6, 0, 462)
 
 
 def test_command_as_a_script():
@@ -399,7 +435,7 @@ def test_command_as_a_script():
     run = subprocess.run([sys.executable, str(BENCHES / "coarse.py"), str(CASES / "coarse_ideal.json")],
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
-    assert "lock_pct_400 = 42.3559" in run.stdout
+    assert "lock_pct_400 = 59.0643" in run.stdout
 
 
 @pytest.mark.parametrize("text, message", [

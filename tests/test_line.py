@@ -147,10 +147,10 @@ def test_taps_garbled():
 # ---------------------------------------------------------------------------------------------
 # The window's samplers
 
-def sampler_waves(targets, z, W, delay=4.4e-9, m=2, flop=80e-12):
-    """ext_clk from line.sampler_edges; int_clk rises delay after each ext_clk edge; early and
-    late switch `flop` after each int_clk edge to ext's level then (t_e >= z) and extClkD's
-    (t_e >= W), t_e against the nearest ext_clk edge."""
+def sampler_waves(targets, z, W, delay=4.4e-9, m=2, flop=80e-12, g=140e-12):
+    """ext_clk from line.sampler_edges; int_clk rises delay after each ext_clk edge; early, lag
+    and late switch `flop` after each int_clk edge to ext's level then (t_e >= z), its level g
+    before (t_e >= g) and extClkD's (t_e >= W), t_e against the nearest ext_clk edge."""
     edges = line.sampler_edges(np.asarray(targets), delay, m)
     periods = np.diff(edges)
     falls = edges[:-1] + periods / 2
@@ -161,9 +161,10 @@ def sampler_waves(targets, z, W, delay=4.4e-9, m=2, flop=80e-12):
     t_e = ints - nearest
     early = square(t, ints[t_e >= z] + flop, ints[t_e < z] + flop, 0.0, VDD, 30e-12)
     late = square(t, ints[t_e >= W] + flop, ints[t_e < W] + flop, 0.0, VDD, 30e-12)
+    lag = square(t, ints[t_e >= g] + flop, ints[t_e < g] + flop, 0.0, VDD, 30e-12)
     columns = {"time": t, "v(ext_clk)": square(t, edges[:-1], falls, 0.0, VDD, 50e-12),
                "v(int_clk)": square(t, ints, ints + 1e-9, 0.0, VDD, 50e-12),
-               "v(early)": early, "v(late)": late}
+               "v(early)": early, "v(late)": late, "v(lag)": lag}
     return Waveforms(columns, "synthetic")
 
 
@@ -175,26 +176,33 @@ def test_sampler_edges_place_the_targets():
     assert (np.diff(e) > 1.8e-9).all()
 
 
-@pytest.mark.parametrize("z, W", [(-12e-12, 331e-12), (17e-12, 287e-12)])
-def test_samplers_known_switching_points(z, W):
-    # 5 ps steps around the zero and 6 ps steps from 270 ps: each point read midway between the
-    # sweep's neighbours around it
-    targets = np.concatenate([np.arange(-80e-12, 81e-12, 5e-12), 270e-12 + 6e-12 * np.arange(20)])
-    got_z, got_W = line.read_samplers(sampler_waves(targets, z, W), VDD)
-    below_z = targets[targets < z].max()
-    above_z = targets[targets >= z].min()
-    below_W = targets[targets < W].max()
-    above_W = targets[targets >= W].min()
-    assert got_z == pytest.approx((below_z + above_z) / 2, abs=0.2e-12)
-    assert got_W == pytest.approx((below_W + above_W) / 2, abs=0.2e-12)
+@pytest.mark.parametrize("z, g, W", [(-12e-12, 131e-12, 331e-12), (17e-12, 152e-12, 287e-12)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_samplers_known_switching_points(z, g, W, order):
+    # 5 ps steps around the zero, 4 ps steps from 100 ps and 6 ps steps from 270 ps, swept up
+    # and down: each point read midway between the sweep's neighbours around it
+    targets = np.concatenate([np.arange(-80e-12, 81e-12, 5e-12), 100e-12 + 4e-12 * np.arange(20),
+                              270e-12 + 6e-12 * np.arange(20)])[::order]
+    got_z, got_g, got_W = line.read_samplers(sampler_waves(targets, z, W, g=g), VDD)
+    for got, x in ((got_z, z), (got_g, g), (got_W, W)):
+        below = targets[targets < x].max()
+        above = targets[targets >= x].min()
+        assert got == pytest.approx((below + above) / 2, abs=0.2e-12)
 
 
 def test_samplers_swapped_or_flat():
     targets = np.concatenate([np.arange(-80e-12, 81e-12, 5e-12), 270e-12 + 6e-12 * np.arange(20)])
     waves = sampler_waves(targets, 0.0, 300e-12)
     swapped = Waveforms(dict(waves, **{"v(early)": waves["v(late)"], "v(late)": waves["v(early)"]}), "swapped")
-    z, W = line.read_samplers(swapped, VDD)
+    z, _, W = line.read_samplers(swapped, VDD)
     assert z > W                     # the caller's check: a window must lie after the zero
+    # lag that never switches inside the sweep is no threshold
+    with pytest.raises(MeasureError, match=r"reads 0 over the whole sweep"):
+        line.read_samplers(sampler_waves(targets, 0.0, 300e-12, g=900e-12), VDD)
+    # lag with more than one switch
+    flipped = np.where(waves.time > waves.time[-1] / 2, 0.0, waves["v(early)"])
+    with pytest.raises(MeasureError, match=r"does not switch once"):
+        line.read_samplers(Waveforms(dict(waves, **{"v(lag)": flipped}), "twice"), VDD)
     with pytest.raises(MeasureError, match=r"reads 0 over the whole sweep"):
         line.read_samplers(sampler_waves(targets, 0.0, 900e-12), VDD)
     with pytest.raises(MeasureError, match=r"reads 1 over the whole sweep"):
@@ -381,9 +389,10 @@ def test_read_states(tmp_path):
 def test_sampler_sweeps_and_taps():
     targets = line.sampler_targets(200e-12)
     assert list(targets[:3]) == pytest.approx([-110e-12] * 3)
-    zero, window = targets[2:15], targets[15:]
+    zero, lag, window = targets[2:15], targets[15:28], targets[28:]
     assert zero.min() == pytest.approx(-110e-12) and zero.max() == pytest.approx(110e-12)
     assert np.diff(zero).min() == pytest.approx(10e-12) and 0.0 in zero
+    assert lag.min() == pytest.approx(30e-12) and lag.max() == pytest.approx(250e-12)
     assert window.min() == pytest.approx(190e-12) and window.max() == pytest.approx(410e-12)
     # the fewest taps whose delay keeps ext_clk's period at 2 ns: 2 ns + 410 ps + 50 ps
     delays = [0.5e-9 + k * 200e-12 for k in range(16)]
