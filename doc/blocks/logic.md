@@ -2,8 +2,8 @@
 
 The logic runs on `clk_div` (`ext_clk` / 8, 8 ns at the divider's 1 GHz limit). From reset or
 a register write it centres the control, picks the inversion from `early`, steps the tap count
-until the window reads (1,0), and then runs the fine loop until `lag` and `lead` have stayed
-clear for 32 cycles in a row. A loss of lock returns to the fine loop with taps, inversion and
+until the window reads (1,0), takes one tap back if `lag` reads 1 there, and then runs the fine
+loop until `lag` and `lead` have stayed clear for 32 cycles in a row. A loss of lock returns to the fine loop with taps, inversion and
 control kept; only a fine loop that then times out starts the calibration again, and only with
 auto-relock set. Every output comes from a flop with an asynchronous reset, except `reg_rdata`,
 which is a multiplexer of such flops.
@@ -73,7 +73,7 @@ count is in `model/sequencer_counts.json`, which the phase-domain model and the 
 |---|---|---|---|
 | CENTRE (0) | centre 1, pd_en 0; taps and inv from the registers (wide 4 taps, inv = MODE[2]; fallback 16 taps, inv 0; TAP_OVR enabled: its taps and inv) | 4 cycles | INVERT (wide); FINE (fallback or override) |
 | INVERT (1) | clr in the first cycle | settle 2, synchroniser 2, then `early` samples until 4 agree in a row (8 cycles at the soonest); after 32 samples, the majority | inv ^= early → SEARCH |
-| SEARCH (2) | clr in the first cycle of each tap count | settle 2, synchroniser 2, then (early, late) samples until 3 agree (7 cycles a count at the soonest); after 32 samples, the majority of each bit | (1,0) → FINE; (1,1) after a tap step → FAIL (too fast); else one tap more; no (1,0) at 16 taps → FAIL (range) |
+| SEARCH (2) | clr in the first cycle of each tap count | settle 2, synchroniser 2, then (early, late, lag) samples until 3 agree (7 cycles a count at the soonest); after 32 samples, the majority of each bit; lag counts only in a (1,0) sample | (1,0) → FINE, one tap back when lag = 1 above 4 taps; (1,1) after a tap step → FAIL (too fast); else one tap more; no (1,0) at 16 taps → FAIL (range) |
 | FINE (3) | centre 0, pd_en 1 | from the third cycle (synchroniser), counts cycles with lag = lead = 0 in a row | 32 in a row → LOCKED (FAIL (too fast) if late = 1 then); 512 cycles → FAIL (lock), or CENTRE after a loss of lock with auto-relock |
 | LOCKED (4) | locked 1 | counts cycles with lag or lead in a row | 4 → loss of lock: sticky flag, locked 0, back to FINE with taps, inv and Vctrl kept |
 | FAIL (5) | cal_fail 1, centre 1, pd_en 0; taps and inv kept | waits | reset or a MODE or TAP_OVR write |
@@ -82,6 +82,17 @@ Worst lock time from reset in wide mode, the fine loop clean at once: 2 (reset r
 8 + 13 · 7 + 34 = 139 cycles, 1,112 reference cycles (1,096 plus the release). The fine loop's
 pull-in comes on top. A decision that takes the majority costs 28 cycles more (INVERT) or 29
 (a SEARCH count).
+
+**The step back.** At the first (1,0) the edge lies in [0, td_c) after `ext_clk`'s, since the
+count before read outside the window. Left there, the fine loop would have to absorb up to a
+whole cell, and it would settle far from the span's centre. When `lag` reads 1 (the edge more
+than δ = 140 ps late) the search instead enters FINE one tap back, on the same edge and with
+no extra cycle, so FINE starts with the edge in [δ − td_c, δ]: 160 ps early to 140 ps late at
+td_c = 300 ps. Every sampler stays on `int_clk`↑, so the window's rows, the inversion at π and
+the too-fast flag are unchanged. `lag` passes the same synchronisers as `early` and `late` and
+joins the search's agreeing samples, but only in a (1,0) sample; elsewhere it reads as 0, so
+it cannot lengthen a decision that does not end the search. The search never steps below
+4 taps: a first count that reads (1,0) with `lag` = 1 enters FINE there.
 
 **alive and clr.** Every INVERT and SEARCH decision pulses clr in its first cycle and reads
 alive with its last sample, at least 6 cycles later. FINE and LOCKED pulse clr on entering FINE
@@ -110,21 +121,24 @@ while pd_en = 1; centre = 1 holds vd at 0. Corner-like sets: ff (td_c 190 ps, d0
 (300, 600), ss (520, 900).
 
 A decision checker replays every decision from the synchronised samples the sequencer saw
-and the counts of `tb/dll_counts.svh`, and compares its length, its outcome, the taps,
-inversion and fail code with the logic's; a state that outstays its longest decision (CENTRE
+(lag included, and counted in a (1,0) sample only) and the counts of `tb/dll_counts.svh`, and
+compares its length, its outcome, the taps after any step back, inversion and fail code with
+the logic's; a state that outstays its longest decision (CENTRE
 4, INVERT and SEARCH 36, FINE 512 cycles) is an error too. Each case reports its decisions as one check, and
 the run ends with the shortest and longest length of each kind against the counts.
 
 | case | expected |
 |---|---|
 | reset values, read-back | MODE 0x02, TAP_OVR 0x00, STATUS 0x00, TAPS 0x03; read-back; STATUS counts writes |
-| wide lock, ff/tt/ss × 250/400/500 MHz; MODE start inversion | locked within 1,500 reference cycles, one clr a decision, held 64 cycles inside δ, probed every 16 |
+| wide lock, ff/tt/ss × 250/400/500 MHz; MODE start inversion | locked within 1,500 reference cycles, one clr a decision, FINE started in [δ − td_c, δ] of lock, held 64 cycles inside δ, probed every 16 |
+| a path delay whose first (1,0) reads lag = 1, and one that reads lag = 0 (tt, 400 MHz) | FINE one tap back at the predicted count, or at the (1,0) count itself |
+| the path moved after INVERT so that 4 taps read (1,0) 250 ps late | FINE and lock at 4 taps, no step below 4 |
 | fallback 250 MHz, ff/tt/ss | locked on 16 taps, inv 0, no search |
 | too slow (ff, 100 MHz) | FAIL (range) at 16 taps |
 | too fast (ss, 1 GHz, W ≥ T/2), at 8 path delays | FAIL (too fast), never locked: sets `fast_clock_flagged` |
 | too fast, a path delay whose search reads (1,1) after a step | FAIL (too fast) from SEARCH at the predicted tap count, FINE never entered |
 | ss 714, 800, 900 MHz (W ≥ T/2 at the span centre only) | a true lock or FAIL (too fast), never a false lock |
-| dead pump | FAIL (lock) after 512 cycles of FINE |
+| dead pump, ss 400 MHz, a path delay whose FINE starts 310 ps early | FAIL (lock) after 512 cycles of FINE |
 | pump offset −200 ps (lead) and +200 ps (lag) | FAIL (lock), edge settled outside δ |
 | offset ±80 ps with 12 ps pk-pk periodic jitter | locked and held 1,024 cycles, no loss of lock |
 | int_clk stopped from reset, while locked, in FINE after a loss | FAIL (no int_clk), within 24 cycles once running |
@@ -140,11 +154,18 @@ the run ends with the shortest and longest length of each kind against the count
 | 400 starts at π (edge within ±2 ps of T/2 at 4 taps) | none ends in FAIL |
 | asynchronous reset while locked | outputs at reset values with no clock edge; relocks |
 
+The dead-pump case needs a start outside δ. With the step back most starts lie inside it, and
+a dead pump there reads as locked, which is the lock flag's meaning (the edge within δ), so the
+case takes the lead side after a step back at ss, where [δ − td_c, −δ) is 240 ps wide
+(`doc/notes/logic-step-back-dead-pump.md`).
+
 The last three lines are `failures = N`, `fast_clock_flagged = 1|0` and `N passed, N failed`.
-Last run (`make -f logic.mk logic-bench`, branch logic, 2026-12-20, model): 318 passed,
-0 failed, `fast_clock_flagged = 1`; 3,203 decisions matched; lengths CENTRE 4, INVERT 8..36,
-SEARCH 7..33, FINE 34..512, loss of lock 4; wide lock in 496-719 reference cycles, fallback in
-288-304; 14 of the 400 starts at π decided INVERT by majority, none failed. The bench and the
+Last run (`make -f logic.mk logic-bench`, branch seq, 2026-12-21, model): 358 passed,
+0 failed, `fast_clock_flagged = 1`; 3,270 decisions matched; lengths CENTRE 4, INVERT 8..36,
+SEARCH 7..32, FINE 34..512, loss of lock 4; the search stepped back at 404 of its first (1,0)
+reads; wide lock in 496-719 reference cycles at 37-62 % of the span, FINE started from 250 ps
+early to 110 ps late; fallback in 296-304; 18 of the 400 starts at π decided INVERT by
+majority, none failed. The bench and the
 reset test take 1.1 CPU minutes with the Verilator build, 1 s to run.
 
 ## Reset test (`make -f logic.mk logic-reset`)
@@ -161,17 +182,18 @@ wrong or unknown. Last run (branch logic, 2026-12-20): 594 checks, `unknown_outp
 
 Each patch in `tests/faults/` is a slip a designer could make; signoff applies it to a copy and
 the row must fail. Results from applying each patch with `patch -p1` to a copy and running
-`make -s -f logic.mk logic-figures` (branch logic, 2026-12-20):
+`make -s -f logic.mk logic-figures` (branch seq, 2026-12-21):
 
 | fault | slip | row | result |
 |---|---|---|---|
-| `logic_lock_count` | lock after 8 clean cycles | logic_bench | 47 failures |
-| `logic_lock_lead` | FINE's clean count ignores lead | logic_bench | 9 failures |
+| `logic_lock_count` | lock after 8 clean cycles | logic_bench | 49 failures |
+| `logic_lock_lead` | FINE's clean count ignores lead | logic_bench | 15 failures |
 | `logic_clean_in_row` | a lag or lead cycle holds the clean count instead of clearing it | logic_bench | 6 failures |
 | `logic_loss_count` | a clean cycle in LOCKED does not clear the loss count | logic_bench | 5 failures |
-| `logic_search_samples` | SEARCH on 2 agreeing samples | logic_bench | 48 failures |
-| `logic_settle` | no settle time before INVERT and SEARCH samples | logic_bench | 50 failures |
-| `logic_fast_step` | (1,1) after a tap step taken as one more step | logic_bench | 6 failures, `fast_clock_flagged = 0` |
+| `logic_search_samples` | SEARCH on 2 agreeing samples | logic_bench | 52 failures |
+| `logic_settle` | no settle time before INVERT and SEARCH samples | logic_bench | 53 failures |
+| `logic_fast_step` | (1,1) after a tap step taken as one more step | logic_bench | 7 failures, `fast_clock_flagged = 0` |
+| `logic_step_back` | the search enters FINE at its first (1,0) without the step back | logic_bench | 43 failures |
 | `logic_reset_async` | the reset synchroniser asserts on a clock edge only | logic_reset_x | `unknown_outputs = 35` |
 | `logic_reset_state` | the sequencer's state left out of reset | logic_reset_x | `unknown_outputs = 3` |
 
