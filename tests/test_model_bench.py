@@ -356,3 +356,47 @@ def test_read_compare_refuses_a_ref_that_moves_besides_the_step(tmp_path):
 def test_read_compare_refuses_a_missing_clock_edge(tmp_path):
     with pytest.raises(measure.MeasureError, match="rising edges, the sources drew"):
         model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms(drop_ext=40))
+
+
+# the loop gain over the lock points
+
+def band_dll(d0=700 * PS, kcp=4e7):
+    from model import sequence
+    from model.dll import Dll
+    from model.path import Line, Window
+    vd = np.linspace(0.45, -0.45, 7)
+    line = Line(vd, {k: [d0 + k * (229 * PS - 250 * PS * v) for v in vd] for k in range(1, 17)})
+    pump = loop.Pump(kcp, kcp)
+    cap = 2e-12
+    return Dll(line, pump, Window(1.375 * 229 * PS), sequence.load_counts(),
+               icp_by_taps=model_bench.icp_by_taps_from_one_current(pump, cap), cap=cap)
+
+
+def test_one_current_fills_every_tap_count():
+    icp = model_bench.icp_by_taps_from_one_current(loop.Pump(3e7, 5e7), 2e-12)
+    assert sorted(icp) == list(range(4, 17))
+    assert all(i == pytest.approx(40e-6) for i in icp.values())     # kcp C / 2, kcp the mean
+
+
+def test_report_band_prints_the_extremes(capsys):
+    from model.dll import band_frequencies, beta_band
+    dll = band_dll()
+    model_bench.report_band(types.SimpleNamespace(name="synthetic"), dll)
+    got = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M)}
+    points, missing = beta_band(dll, band_frequencies())
+    assert got["beta_points"] == len(points) == 2 * 26 + 1 and got["beta_missing"] == len(missing) == 0
+    betas = [p[0] for p in points]
+    assert got["beta_min"] == pytest.approx(min(betas), rel=1e-5)
+    assert got["beta_max"] == pytest.approx(max(betas), rel=1e-5)
+    # on the linear line beta = 2 Icp k 250 ps/V / C = 0.01 k: 16 taps in fallback is the largest
+    assert got["beta_max"] == pytest.approx(0.16, rel=1e-5)
+    assert got["lock_pos_min_pct"] == pytest.approx(min(p[1] for p in points), rel=1e-5)
+    assert got["lock_pos_max_pct"] == pytest.approx(max(p[1] for p in points), rel=1e-5)
+    assert 0 <= got["lock_pos_min_pct"] < got["lock_pos_max_pct"] <= 100
+
+
+def test_report_band_with_no_lock_point_is_an_error(monkeypatch):
+    dll = band_dll()
+    monkeypatch.setattr(model_bench, "beta_band", lambda d, f: ([], [(250e6, "wide", "FAIL (range)")]))
+    with pytest.raises(FitError, match="no lock point"):
+        model_bench.report_band(types.SimpleNamespace(name="synthetic"), dll)

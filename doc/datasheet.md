@@ -34,6 +34,11 @@ Registers (details in `doc/blocks/logic.md`):
 A write lands on the third `clk_div` edge after `reg_we` rises; STATUS[7:6] acknowledges it. A
 MODE or TAP_OVR write restarts the calibration with the detector off.
 
+A lock on TAP_OVR's taps and inversion lies wherever they put the edge in the span, so the
+loop's gain there is outside the band that wide and fallback mode keep (0.08 ≤ β ≤ 0.3, the
+design rows `beta_min` and `beta_max`); its settling time and bandwidth are then the user's
+to check.
+
 ## Operating modes side by side
 
 | | wide mode (default) | fallback mode (MODE[0] = 1) |

@@ -218,8 +218,10 @@ a second reset with no clock edge, taps 4 and cal_fail 0. The run took 1 s.
 
 ## Synthesis
 
-Yosys (`read_slang`, generic `synth`, by hand, branch logic, 2026-12-20): 90 flops, all with an
-asynchronous reset or set, 588 cells, no warnings. The ORFS flow and its timing at 8 ns are the
+Yosys (`read_slang`, generic `synth`, by hand, branch seq, 2026-12-21): 97 flops, all with an
+asynchronous reset or set, 653 cells, no warnings from the reader (the step back's lag sample
+and count added 7 flops and 65 cells to branch logic's 90 and 588). The ORFS flow below has
+not been run again on it. The ORFS flow and its timing at 8 ns are the
 flow script's.
 
 ## Flow (`make flow`, bench `flow`)

@@ -34,12 +34,14 @@ span and vd stops at the span's ends (the buffer's clamp).
 |---|---|
 | CENTRE | 4 |
 | INVERT | settle 2 + synchroniser 2 + 4 agreeing samples = 8 |
-| SEARCH | 2 + 2 + 3 = 7 at each tap count, from 4 taps until (early, late) = (1, 0) |
+| SEARCH | 2 + 2 + 3 = 7 at each tap count, from 4 taps until (early, late) = (1, 0); one tap back there when lag = 1, above 4 taps, on the same edge |
 | FINE | until 32 clean samples in a row, each read 2 cycles after it was taken; 34 at the soonest |
 
 The samples agree at once in a noiseless model. The window's samplers are evaluated on the
 fitted delays with Vctrl centred, the window W taken as 1.375 td_c (the middle of its budget;
-the search's end does not depend on W while td_c < W < T/2). A FINE sample is the lag and
+the search's end does not depend on W while td_c < W < T/2) and lag's threshold as delta =
+140 ps. The step back leaves FINE with the edge in [delta - td_c, delta] of lock, so the fine
+loop ends near the span's centre. A FINE sample is the lag and
 lead samplers' state (|e| > delta = 140 ps) after the last int_clk edge before a divided edge,
 so the loop has had 8 cycles before the first one. One divided cycle is 8 reference cycles;
 the reset's release comes 1 to 8 reference cycles before the first clk_div edge, and the
@@ -48,6 +50,28 @@ divider's 8 alignments, each with MODE's start inversion 0 and 1 (the start take
 above pi). A sequence that ends in FAIL prints 1,000,000 cycles. The worst search (13 tap
 counts, FINE at once) comes to 32 + 64 + 13 x 56 + 34 x 8 = 1,096 reference cycles after the
 synchroniser, 1,112 with the worst alignment (`tests/test_model.py`).
+
+## Loop gain over the lock points
+
+The fine loop's per-cycle correction at a lock point is beta = 2 Icp(k) K_k / C, with K_k the
+slope of the fitted D_k(vd) at the lock's vd and C the loop capacitor as the pump deck's twin
+measures it (2 pF a side). The model bench prints its least and largest value, `beta_min` and
+`beta_max` (project rows, 0.08 to 0.3), over every lock point the sequence can reach: wide
+mode from 250 to 500 MHz every 10 MHz, each from the 16 reset phases, and fallback (16 taps,
+no inversion) at 250 MHz. The divider's phase moves only when each decision falls, not what
+it reads, so the 16 phases give the lock points of the two start inversions. A lock point
+where the loop is too fast to settle still counts. A frequency whose sequence ends in FAIL,
+or whose lock point lies outside the span, has no lock point; the bench names it in its log
+and counts it in `beta_missing`. The bench also prints where the lock points lie in the
+model's span, `lock_pos_min_pct` and `lock_pos_max_pct`, 0 % at the shortest delay (the
+span's end at the highest vd the fit keeps). A TAP_OVR lock lies wherever the user puts it,
+so it is outside the band, and the datasheet says so.
+
+The pump's current per tap count comes in as `icp_by_taps` (A, a tap count each, 4 to 16).
+The pump deck fits one current, at the tap count it picks, and until the pump's fit gives one
+a tap count, `icp_by_taps_from_one_current` in `benches/model_bench.py` gives that current to
+every count. The fine loop and the bandwidth use the same table: the fitted pump is scaled by
+icp_by_taps[k] over its own current.
 
 ## Fits
 
