@@ -58,13 +58,14 @@ output buffer with its 50 fF port. Four kinds of run make the table:
 4. **samplers**: Vctrl centred (centre = 1), inv 0, the fewest taps whose delay at the centre
    keeps `ext_clk`'s period at 2 ns or more, pinned to the stairs run's centre state. A short
    run reads the delay at that period; `ext_clk`'s edges are then placed so that `int_clk`'s
-   edge walks across `early`'s zero and `late`'s switching point, each swept ±110 ps around
-   its expected place (0 and 1.5 td_c) in steps of 10 ps near it and up to 30 ps beyond
-   (doc/notes/line-bench-sampler-sweep-hot.md). The two switching points are z and W at the
-   centre, where the coarse search runs.
+   edge walks across `early`'s zero, `lag`'s threshold and `late`'s switching point, each
+   swept ±110 ps around its expected place (0, δ = 140 ps and 1.5 td_c) in steps of 10 ps near
+   it and up to 30 ps beyond (doc/notes/line-bench-sampler-sweep-hot.md). The three switching
+   points are z, lag and W at the centre, where the coarse search runs.
 
 `benches/coarse.py` then runs the coarse lock of architecture section 3 on the table at every
-point of a 1 % grid from 50 MHz to 2.5 GHz. A range that reaches either end of the grid is an
+point of a 1 % grid from 50 MHz to 2.5 GHz, with the sequencer's step back: at the first
+(1,0), when the edge lies past lag's threshold, FINE starts one tap back (never below 4 taps). A range that reaches either end of the grid is an
 error, not a figure (doc/notes/line-grid-end.md). `benches/plot_tuning.py` draws the table
 (`make line` writes `doc/plots/tuning_tt.png`).
 
@@ -76,7 +77,7 @@ error, not a figure (doc/notes/line-grid-end.md). `benches/plot_tuning.py` draws
 | `td_0_over_td_c` ... `td_100_over_td_c` | fine and fallback reach (architecture section 3) |
 | `t16_swing_min_v`, `t16_swing_max_v` | tap 16's single-ended swing over both inversions and all points |
 | `mux_c2c_max_ps`, `c2c_max_ps` | tap 16 to `int_clk`, and the output buffer alone |
-| `sampler_w_ps`, `sampler_z_ps` | W and early's zero at the centre |
+| `sampler_w_ps`, `sampler_z_ps`, `sampler_lag_ps` | W, early's zero and lag's threshold at the centre |
 | `vd_drift_max_mv` | the largest move of vd over a taps run |
 | `wide_fmin_mhz`, `wide_fmax_mhz`, `lock_vctrl_min_pct`, `lock_vctrl_max_pct`, `overlap_min_ps`, `fallback_margin_pct` | the line rows |
 | `fallback_fmin_mhz`, `fallback_fmax_mhz` | the fallback mode's locking range: the band around 250 MHz where the loop goes for the same multiple of T and locks inside the span |
@@ -84,6 +85,14 @@ error, not a figure (doc/notes/line-grid-end.md). `benches/plot_tuning.py` draws
 
 The window's full sampler sweep (W / td_c, the lag and lead thresholds, alive) is the
 `window` bench's, and the sign chain the `sign` bench's.
+
+With the step back, `signoff sim signoff/impasta.toml line --corner tt --at temp=125` (branch
+seq, 2026-12-21, the line extracted, every other block schematic, 4.4 CPU minutes) met every
+line row: wide range 144.1-1841 MHz, lock points over 250-500 MHz at 38.6-61.0 % of the span,
+least overlap 249 ps, fallback 29.3 % inside the span; z -16.4 ps, lag's threshold 130.8 ps,
+W 280.9 ps. The coarse lock of main's `benches/coarse.py`, run on the same table without the
+step back, puts the lock points at 30.4-55.0 %. At 400 MHz both take 5 taps inverted, 90.9 ps
+late, below lag's threshold.
 
 ## Results
 

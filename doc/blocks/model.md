@@ -73,6 +73,18 @@ a tap count, `icp_by_taps_from_one_current` in `benches/model_bench.py` gives th
 every count. The fine loop and the bandwidth use the same table: the fitted pump is scaled by
 icp_by_taps[k] over its own current.
 
+At tt the band misses its lower end with the one current. `signoff sim signoff/impasta.toml
+model --corner tt` (branch seq, 2026-12-21, the line extracted, every other block schematic,
+6.8 CPU minutes for the whole bench, 4.6 of them in the decks) found 53 lock points and no
+missing one, beta from 0.044 (wide mode at 440 MHz, 5 taps inverted) to 0.209 (fallback at
+250 MHz), so `beta_min` reads 0.044 against 0.08 and `beta_max` is met. The lock points lie
+at 25.6-57.7 % of the model's span (+0.30 to -0.45 V, where the fit dropped the +0.45 V point,
+so vd = 0 sits at 40 %), and the search stepped back at 14 of the 52 wide starts. The same run
+printed lock times of 720 cycles at 250 and 500 MHz, `bw_ratio_max` 0.036 and `rj_rms_ps`
+3.72, as CI run 884a2bf did without the step back. The least beta comes from the fewest taps:
+with Icp the same at 5 taps as at 16, K_5 is a third of K_16, which is what the pump's
+current per tap count is for.
+
 ## Fits
 
 Both decks hold the logic's outputs as levels, drive ext_clk through 50 ohm with 100 ps
