@@ -166,7 +166,8 @@ SEARCH 7..32, FINE 34..512, loss of lock 4; the search stepped back at 404 of it
 reads; wide lock in 496-719 reference cycles at 37-62 % of the span, FINE started from 250 ps
 early to 110 ps late; fallback in 296-304; 18 of the 400 starts at π decided INVERT by
 majority, none failed. The bench and the
-reset test take 1.1 CPU minutes with the Verilator build, 1 s to run.
+reset test take 0.46 CPU minutes with the Verilator build (`make -s -f logic.mk
+logic-figures` from a clean `build/logic`, branch seq), 0.4 s to run.
 
 ## Reset test (`make -f logic.mk logic-reset`)
 
