@@ -2,8 +2,9 @@
 // Start-up sequencer and lock detector of the DLL, on clk_div. From reset or a register write
 // it centres the control, picks the inversion from `early` and steps the tap count until the
 // window reads (1,0), one tap back if `lag` reads 1 there, then runs the fine loop until lag and
-// lead stay clear for 32 cycles in a row. A loss of lock goes back to the fine loop with taps, inversion and control kept, and
-// only a fine loop that then times out with auto-relock set starts again from CENTRE.
+// lead stay clear for 32 cycles in a row. A loss of lock goes back to the fine loop with taps,
+// inversion and control kept, and only a fine loop that then times out with auto-relock set
+// starts again from CENTRE.
 module dll_seq (
     input  logic       clk,
     input  logic       rst_n,
