@@ -85,6 +85,26 @@ printed lock times of 720 cycles at 250 and 500 MHz, `bw_ratio_max` 0.036 and `r
 with Icp the same at 5 taps as at 16, K_5 is a third of K_16, which is what the pump's
 current per tap count is for.
 
+The same bench at the other corners (branch seq, 2026-12-21, the line extracted, every other
+block schematic) missed the lower end too:
+
+| figure | tt | ss | ff |
+|---|---:|---:|---:|
+| `beta_min` (row >= 0.08) and its lock point | 0.044, 440 MHz, 5 taps inv 1 | 0.032, 380 MHz, 5 taps inv 1 | 0.066, 490 MHz, 5 taps inv 1 |
+| `beta_max` (row <= 0.3), fallback at 250 MHz | 0.209 | 0.151 | 0.262 |
+| `lock_pos_min_pct`, `lock_pos_max_pct` | 25.6, 57.7 | 36.2, 59.9 | 28.8, 60.5 |
+| wide starts that stepped back, of 52 | 14 | 16 | 12 |
+| 400 MHz lock point: taps, inv, vd (mV), beta | 5, 1, +18, 0.060 | 4, 1, -7, 0.033 | 6, 1, +38, 0.093 |
+| lock time 250 / 500 MHz (cycles) | 720 / 720 | 664 / 664 | 832 / 496 |
+| `bw_ratio_max`, `rj_rms_ps` | 0.036, 3.72 | 0.024, 3.03 | 0.042, 3.51 |
+| CPU minutes of the run (user and system) | 6.8 | 7.2 | 16.1 |
+
+Commands: `signoff sim signoff/impasta.toml model --corner X`. At ss the step back moves the
+400 MHz lock from 5 taps inverted (+276 mV in the jitter run of D9) to 4 taps near the
+centre; with one pump current its beta is then lower still, and the line's random jitter
+estimate there rises from 2.67 ps (CI run 884a2bf) to 3.03 ps, since the loop high-passes
+less of the line's noise.
+
 ## Fits
 
 Both decks hold the logic's outputs as levels, drive ext_clk through 50 ohm with 100 ps
