@@ -221,9 +221,8 @@ a second reset with no clock edge, taps 4 and cal_fail 0. The run took 1 s.
 
 Yosys (`read_slang`, generic `synth`, by hand, branch seq, 2026-12-21): 97 flops, all with an
 asynchronous reset or set, 653 cells, no warnings from the reader (the step back's lag sample
-and count added 7 flops and 65 cells to branch logic's 90 and 588). The ORFS flow below has
-not been run again on it. The ORFS flow and its timing at 8 ns are the
-flow script's.
+and count added 7 flops and 65 cells to branch logic's 90 and 588). The ORFS flow and its
+timing at 8 ns are the flow script's.
 
 ## Flow (`make flow`, bench `flow`)
 
@@ -268,12 +267,16 @@ the detailed router once never finished (`doc/notes/flow-route-hang.md`). ABC ma
 |---|---|---|
 | `period_ns` | 8.00 | `clk_div` in the final SDC |
 | `router_violations` | 0 | after the 4th iteration |
-| `setup_slack_ns` | 0.700 | slow, `clk_div` (1.062 without the derate) |
-| `hold_slack_ns` | 0.123 | fast, removal at an asynchronous reset (0.155 without the derate) |
-| die | 117.6 µm square | 628 cells with the 14 delay cells, 90 flops |
-| CPU minutes | 8.28 | 7.73 wall minutes, 2 threads |
+| `setup_slack_ns` | 0.453 | slow, `clk_div` |
+| `hold_slack_ns` | 0.160 | fast, removal at an asynchronous reset |
+| die | 122.9 µm square | 618 cells out of synthesis, 97 flops |
+| CPU minutes | 3.28 | 2.59 wall minutes, 2 threads |
 
-Run: `signoff sim signoff/impasta.toml flow`, branch flow4, 2026-12-21, routed layout with
+Run: `signoff sim signoff/impasta.toml flow`, branch seq, 2026-12-21, with the step back's
+7 flops; the slack without the derate was not read again. Before it (branch flow4,
+2026-12-21, 90 flops, 628 cells with the 14 delay cells, 117.6 µm square) the setup slack was
+0.700 ns (1.062 without the derate) and the hold slack 0.123 ns (0.155), in 8.28 CPU minutes.
+The rest of this paragraph is from that run: routed layout with
 parasitics from OpenRCX; the figures without the derate come from the same design with the
 derate set to 1. `make flow` on the same sources gave the same figures in 6.68 CPU minutes
 (branch flow4, 2026-12-21). The detailed router takes about 200 s of a run, and global routing

@@ -100,7 +100,7 @@ block schematic) missed the lower end too:
 | CPU minutes of the run (user and system) | 6.8 | 7.2 | 16.1 |
 
 Commands: `signoff sim signoff/impasta.toml model --corner X`. At ss the step back moves the
-400 MHz lock from 5 taps inverted (+276 mV in the jitter run of D9) to 4 taps near the
+400 MHz lock from 5 taps inverted (vd +276 mV in the jitter bench at ss, branch rows5, D9) to 4 taps near the
 centre; with one pump current its beta is then lower still, and the line's random jitter
 estimate there rises from 2.67 ps (CI run 884a2bf) to 3.03 ps, since the loop high-passes
 less of the line's noise.
