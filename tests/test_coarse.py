@@ -441,7 +441,7 @@ def test_command_as_a_script():
 @pytest.mark.parametrize("text, message", [
     ("{", r"not JSON: .* at line 1, column 2"),
     ("[]", r"not a JSON object"),
-    ('{"p": []}', r"no 'vd', 'D', 'W', 'z', 'p_c'"),
+    ('{"p": []}', r"no 'vd', 'D', 'W', 'z', 'p_c', 'lag'"),
 ])
 def test_command_bad_files(tmp_path, capsys, text, message):
     path = tmp_path / "table.json"
@@ -537,6 +537,19 @@ def _word_for_number(d):
     d["z"] = "zero"
 
 
+def _nan_lag(d):
+    d["lag"] = float("nan")
+
+
+def _lag_past_window(d):
+    d["lag"] = 500.0
+
+
+def _lag_before_zero(d):
+    d["z"] = 20.0
+    d["lag"] = 10.0
+
+
 @pytest.mark.parametrize("change, message", [
     (_drop_tap, r"D\[inv=1\] has no tap 9 \(taps 1..16 are all needed\)"),
     (_repeat_point, r"control points do not increase at p\[5\] \(40 % after 40 %\)"),
@@ -556,6 +569,9 @@ def _word_for_number(d):
     (_no_inv_1, r"D: inv 1 is missing"),
     (_tap_17, r"D\[inv=0\] has tap 17: taps run 1..16"),
     (_word_for_number, r"z: 'zero' is not a number"),
+    (_nan_lag, r"lag is nan \(not a finite number\)"),
+    (_lag_past_window, r"lag's threshold 500 ps does not lie between early's zero 0 ps and W = 415.125 ps"),
+    (_lag_before_zero, r"lag's threshold 10 ps does not lie between early's zero 20 ps"),
 ])
 def test_bad_input(change, message):
     with pytest.raises(MeasureError, match=message):
