@@ -44,6 +44,7 @@ PINNED_OPTIONS = ".options method=trap\n"
 # Nodes held by the bench's own sources, given no initial value
 SOURCE_NODES = {"vdd", "inv", "sel0", "sel1", "sel2", "sel3", "pd_en", "clr", "centre", "ext_src"}
 SAMPLER_SKIP = 2              # int_clk edges read before the samplers are trusted
+SWEEP_POINTS = 2 * len(SWEEP_OFFSETS) - 1   # int_clk edges in each sampler sweep
 LOGIC_LEVELS = dict(sel0=1, sel1=1, sel2=1, sel3=1, pd_en=0, clr=0)
 
 
@@ -395,8 +396,9 @@ def switching_point(t_e, bits):
 
 def read_samplers(w, vdd):
     """(z, lag, W), s: early's, lag's and late's switching points against t_e, int_clk's rising
-    edge minus the nearest ext_clk rising edge. Each sampler's output is read midway to the next
-    int_clk edge."""
+    edge minus the nearest ext_clk rising edge, each on its own sweep (the edges after the
+    SAMPLER_SKIP first, SWEEP_POINTS a sweep, in sampler_targets' order; the last sweep may lose
+    edges at the run's end). Each sampler's output is read midway to the next int_clk edge."""
     t, half, hyst = w.time, vdd / 2, 0.2 * vdd
     ext = measure.edges(t, w["ext_clk"], half, "rise", hysteresis=hyst)
     out = measure.edges(t, w["int_clk"], half, "rise", hysteresis=hyst)
@@ -409,8 +411,15 @@ def read_samplers(w, vdd):
     t_e = -measure.phase_error(out, ext, period=float(np.median(np.diff(ext))))
     read_at = np.append((out[:-1] + out[1:]) / 2, min(out[-1] + np.median(np.diff(out)) / 2, t[-1]))
     idx = np.minimum(np.searchsorted(t, read_at), t.size - 1)
-    bits = {name: (w[name][idx] > half).astype(int) for name in ("early", "late", "lag")}
-    return tuple(switching_point(t_e, bits[name]) for name in ("early", "lag", "late"))
+    if t_e.size < 2 * SWEEP_POINTS + 2:
+        raise MeasureError(f"samplers: {t_e.size} int_clk edges read, the three sweeps need "
+                           f"{2 * SWEEP_POINTS + 2} or more")
+    # Each sampler is read on its own sweep only. At ff, -40 C lag read 1 at 125 ps at the end
+    # of the zero sweep and 0 at 131 ps in its own sweep: a few ps of history between sweeps.
+    sweeps = {"early": slice(0, SWEEP_POINTS), "lag": slice(SWEEP_POINTS, 2 * SWEEP_POINTS),
+              "late": slice(2 * SWEEP_POINTS, None)}
+    return tuple(switching_point(t_e[sweeps[name]], (w[name][idx] > half).astype(int)[sweeps[name]])
+                 for name in ("early", "lag", "late"))
 
 
 # ---------------------------------------------------------------------------------------------

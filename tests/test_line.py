@@ -176,26 +176,58 @@ def test_sampler_edges_place_the_targets():
     assert (np.diff(e) > 1.8e-9).all()
 
 
+def sweeps(zero=0.0, lag=140e-12, window=300e-12, step=10e-12, order=1):
+    """The skipped edges, then three sweeps of SWEEP_POINTS edges around zero, lag and window."""
+    n = line.SWEEP_POINTS
+    offsets = step * (np.arange(n) - n // 2)[::order]
+    return np.concatenate([np.full(line.SAMPLER_SKIP, zero + offsets[0]), zero + offsets,
+                           lag + offsets, window + offsets])
+
+
 @pytest.mark.parametrize("z, g, W", [(-12e-12, 131e-12, 331e-12), (17e-12, 152e-12, 287e-12)])
 @pytest.mark.parametrize("order", [1, -1])
 def test_samplers_known_switching_points(z, g, W, order):
-    # 5 ps steps around the zero, 4 ps steps from 100 ps and 6 ps steps from 270 ps, swept up
-    # and down: each point read midway between the sweep's neighbours around it
-    targets = np.concatenate([np.arange(-80e-12, 81e-12, 5e-12), 100e-12 + 4e-12 * np.arange(20),
-                              270e-12 + 6e-12 * np.arange(20)])[::order]
+    # 7 ps steps in each sweep, swept up and down: each point read midway between the sweep's
+    # neighbours around it
+    targets = sweeps(0.0, 140e-12, 310e-12, 7e-12, order)
     got_z, got_g, got_W = line.read_samplers(sampler_waves(targets, z, W, g=g), VDD)
-    for got, x in ((got_z, z), (got_g, g), (got_W, W)):
-        below = targets[targets < x].max()
-        above = targets[targets >= x].min()
+    own = targets[line.SAMPLER_SKIP:].reshape(3, line.SWEEP_POINTS)
+    for got, x, sweep in ((got_z, z, own[0]), (got_g, g, own[1]), (got_W, W, own[2])):
+        below = sweep[sweep < x].max()
+        above = sweep[sweep >= x].min()
         assert got == pytest.approx((below + above) / 2, abs=0.2e-12)
 
 
+def test_samplers_read_each_on_its_own_sweep():
+    # The zero sweep reaches past lag's threshold and reads lag = 1 there (as at ff, -40 C,
+    # where lag read 1 at 125 ps at the zero sweep's end and 0 at 131 ps in its own sweep):
+    # lag's own sweep alone gives its threshold.
+    targets = sweeps(20e-12, 140e-12, 300e-12, 10e-12)
+    waves = sampler_waves(targets, 0.0, 300e-12, g=135e-12)
+    own = sampler_waves(targets, 0.0, 300e-12, g=145e-12)
+    n = line.SAMPLER_SKIP + line.SWEEP_POINTS
+    cut = sampler_edges_time(targets, n)
+    mixed = np.where(waves.time < cut, waves["v(lag)"], own["v(lag)"])
+    _, got, _ = line.read_samplers(Waveforms(dict(waves, **{"v(lag)": mixed}), "mixed"), VDD)
+    assert got == pytest.approx(145e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError, match=r"the three sweeps need"):
+        line.read_samplers(sampler_waves(targets[:-line.SWEEP_POINTS], 0.0, 300e-12), VDD)
+
+
+def sampler_edges_time(targets, n, delay=4.4e-9, m=2):
+    """A time between the int_clk edges n - 1 and n of sampler_waves' run."""
+    edges = line.sampler_edges(np.asarray(targets), delay, m)
+    ints = edges[:len(targets)] + delay
+    return (ints[n - 1] + ints[n]) / 2
+
+
 def test_samplers_swapped_or_flat():
-    targets = np.concatenate([np.arange(-80e-12, 81e-12, 5e-12), 270e-12 + 6e-12 * np.arange(20)])
+    targets = sweeps(0.0, 140e-12, 300e-12, 10e-12)
     waves = sampler_waves(targets, 0.0, 300e-12)
     swapped = Waveforms(dict(waves, **{"v(early)": waves["v(late)"], "v(late)": waves["v(early)"]}), "swapped")
-    z, _, W = line.read_samplers(swapped, VDD)
-    assert z > W                     # the caller's check: a window must lie after the zero
+    # read on its own sweep, the swapped early never switches around the zero
+    with pytest.raises(MeasureError, match=r"reads 0 over the whole sweep \(-60 to 60 ps\)"):
+        line.read_samplers(swapped, VDD)
     # lag that never switches inside the sweep is no threshold
     with pytest.raises(MeasureError, match=r"reads 0 over the whole sweep"):
         line.read_samplers(sampler_waves(targets, 0.0, 300e-12, g=900e-12), VDD)
