@@ -86,13 +86,27 @@ error, not a figure (doc/notes/line-grid-end.md). `benches/plot_tuning.py` draws
 The window's full sampler sweep (W / td_c, the lag and lead thresholds, alive) is the
 `window` bench's, and the sign chain the `sign` bench's.
 
-With the step back, `signoff sim signoff/impasta.toml line --corner tt --at temp=125` (branch
-seq, 2026-12-21, the line extracted, every other block schematic, 4.4 CPU minutes) met every
-line row: wide range 144.1-1841 MHz, lock points over 250-500 MHz at 38.6-61.0 % of the span,
-least overlap 249 ps, fallback 29.3 % inside the span; z -16.4 ps, lag's threshold 130.8 ps,
-W 280.9 ps. The coarse lock of main's `benches/coarse.py`, run on the same table without the
-step back, puts the lock points at 30.4-55.0 %. At 400 MHz both take 5 taps inverted, 90.9 ps
-late, below lag's threshold.
+With the step back, `signoff sim signoff/impasta.toml line --corner X --at temp=T` at each
+corner and temperature end (branch seq, 2026-12-21, the line extracted, every other block
+schematic) met every line row. The lock points over 250-500 MHz are given beside those of
+main's `benches/coarse.py`, which has no step back, run on the same measured table.
+
+| figure | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---:|---:|---:|---:|---:|---:|
+| z, lag's threshold, W (ps) | -17.7, 147.5, 260.3 | -16.4, 130.8, 283.7 | -10.9, 147.9, 233.9 | -18.5, 126.0, 283.9 | 6.9, 142.2, 251.0 | 6.3, 111.8, 254.1 |
+| lock points over 250-500 MHz (%) | 29.7-55.9 | 38.6-61.0 | 26.0-53.5 | 36.8-61.8 | 35.1-55.0 | 42.6-62.7 |
+| the same without the step back (%) | 29.7-55.7 | 30.4-55.0 | 26.0-52.7 | 27.9-55.2 | 31.4-52.2 | 29.0-54.5 |
+| wide range (MHz) | 165.7-2095 | 144.1-1841 | 164.1-2385 | 138.5-1717 | 170.7-2224 | 151.5-2361 |
+| least overlap (ps) | 224 | 249 | 199 | 228 | 257 | 261 |
+| 400 MHz: taps, inv, lock point (%) | 6, 1, 43.3 | 5, 1, 42.7 | 5, 1, 52.6 | 11, 0, 47.5 | 6, 1, 48.7 | 5, 1, 53.2 |
+| CPU minutes of the run | 6.3 | 5.4 | 5.5 | 5.1 | 8.4 | 5.5 |
+
+Hot, the step back lifts the lowest lock point by 8-14 % of the span. Cold it moves it little:
+the cell is faster there (td_c 162-166 ps against 186-198 ps hot) while lag's threshold rises
+to 142-148 ps (112-131 ps hot), so most first (1,0) readings lie under the threshold and keep
+their count, and the lowest lock point comes from an edge just under it. At 400 MHz no corner steps back in the line bench.
+The sampler run now sweeps lag's threshold between the zero and W, and each sampler is read
+on its own sweep (`doc/notes/line-bench-sampler-sweeps-apart.md`).
 
 ## Results
 
