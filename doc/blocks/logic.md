@@ -1,12 +1,12 @@
 # Logic: sequencer, lock detection, registers
 
-The logic runs on `clk_div` (`ext_clk` / 8, 8 ns at the divider's 1 GHz limit). From reset or
-a register write it centres the control, picks the inversion from `early`, steps the tap count
+The logic runs on `clk_div` (`ext_clk` / 8, 8 ns at the divider's 1 GHz limit). From reset or a
+register write it centres the control, picks the inversion from `early`, steps the tap count
 until the window reads (1,0), takes one tap back if `lag` reads 1 there, and then runs the fine
-loop until `lag` and `lead` have stayed clear for 32 cycles in a row. A loss of lock returns to the fine loop with taps, inversion and
-control kept; only a fine loop that then times out starts the calibration again, and only with
-auto-relock set. Every output comes from a flop with an asynchronous reset, except `reg_rdata`,
-which is a multiplexer of such flops.
+loop until `lag` and `lead` have stayed clear for 32 cycles in a row. A loss of lock returns to
+the fine loop with taps, inversion and control kept; only a fine loop that then times out starts
+the calibration again, and only with auto-relock set. Every output comes from a flop with an
+asynchronous reset, except `reg_rdata`, which is a multiplexer of such flops.
 
 | file | module | what |
 |---|---|---|
@@ -160,14 +160,13 @@ case takes the lead side after a step back at ss, where [δ − td_c, −δ) is 
 (`doc/notes/logic-step-back-dead-pump.md`).
 
 The last three lines are `failures = N`, `fast_clock_flagged = 1|0` and `N passed, N failed`.
-Last run (`make -f logic.mk logic-bench`, branch seq, 2026-12-21, model): 358 passed,
-0 failed, `fast_clock_flagged = 1`; 3,270 decisions matched; lengths CENTRE 4, INVERT 8..36,
-SEARCH 7..32, FINE 34..512, loss of lock 4; the search stepped back at 404 of its first (1,0)
-reads; wide lock in 496-719 reference cycles at 37-62 % of the span, FINE started from 250 ps
-early to 110 ps late; fallback in 296-304; 18 of the 400 starts at π decided INVERT by
-majority, none failed. The bench and the
-reset test take 0.46 CPU minutes with the Verilator build (`make -s -f logic.mk
-logic-figures` from a clean `build/logic`, branch seq), 0.4 s to run.
+Last run (`make -f logic.mk logic-bench`, branch seq, 2026-12-21, model): 358 passed, 0 failed,
+`fast_clock_flagged = 1`; 3,270 decisions matched; lengths CENTRE 4, INVERT 8..36, SEARCH 7..32,
+FINE 34..512, loss of lock 4; the search stepped back at 404 of its first (1,0) reads; wide lock
+in 496-719 reference cycles at 37-62 % of the span, FINE started from 250 ps early to 110 ps
+late; fallback in 296-304; 18 of the 400 starts at π decided INVERT by majority, none failed.
+The bench and the reset test take 0.46 CPU minutes with the Verilator build (`make -s -f
+logic.mk logic-figures` from a clean `build/logic`, branch seq), 0.4 s to run.
 
 ## Reset test (`make -f logic.mk logic-reset`)
 
@@ -272,15 +271,14 @@ the detailed router once never finished (`doc/notes/flow-route-hang.md`). ABC ma
 | die | 122.9 µm square | 618 cells out of synthesis, 97 flops |
 | CPU minutes | 3.28 | 2.59 wall minutes, 2 threads |
 
-Run: `signoff sim signoff/impasta.toml flow`, branch seq, 2026-12-21, with the step back's
-7 flops; the slack without the derate was not read again. Before it (branch flow4,
-2026-12-21, 90 flops, 628 cells with the 14 delay cells, 117.6 µm square) the setup slack was
-0.700 ns (1.062 without the derate) and the hold slack 0.123 ns (0.155), in 8.28 CPU minutes.
-The rest of this paragraph is from that run: routed layout with
-parasitics from OpenRCX; the figures without the derate come from the same design with the
-derate set to 1. `make flow` on the same sources gave the same figures in 6.68 CPU minutes
-(branch flow4, 2026-12-21). The detailed router takes about 200 s of a run, and global routing
-with its timing repair about 100 s.
+Run: `signoff sim signoff/impasta.toml flow`, branch seq, 2026-12-21, with the step back's 7
+flops; the slack without the derate was not read again. Before it (branch flow4, 2026-12-21, 90
+flops, 628 cells with the 14 delay cells, 117.6 µm square) the setup slack was 0.700 ns (1.062
+without the derate) and the hold slack 0.123 ns (0.155), in 8.28 CPU minutes. The rest of this
+paragraph is from that run: routed layout with parasitics from OpenRCX; the figures without the
+derate come from the same design with the derate set to 1. `make flow` on the same sources gave
+the same figures in 6.68 CPU minutes (branch flow4, 2026-12-21). The detailed router takes about
+200 s of a run, and global routing with its timing repair about 100 s.
 
 **LVS.** The flow's `make lvs` fails as installed. KLayout's netlist reader stops in the
 platform's `sky130hd.cdl` at `sky130_fd_sc_hd__conb_1`, whose two resistors have the value
