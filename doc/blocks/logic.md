@@ -216,6 +216,13 @@ search runs through every tap count and ends in FAIL (range). Last run (a copy u
 16 at 1.2 µs with cal_fail high and STATUS 0x04; cal_fail rose at 866 ns; 14 clr pulses; after
 a second reset with no clock edge, taps 4 and cal_fail 0. The run took 1 s.
 
+With the step back, the whole transistor loop at 400 MHz (`signoff sim signoff/impasta.toml
+loop400 --corner tt`, branch seq, 2026-12-21, the line extracted, every other block schematic,
+18.7 CPU minutes, 45,787 timepoints, 239,226 Newton iterations) locked as in CI run 884a2bf:
+start 201.7°, flag at 492 cycles, 5 taps inverted, vd +57.7 mV, error -14.2 ps. At tt the
+first (1,0) at 400 MHz reads lag = 0, so this run does not step back; no transistor run has
+stepped back yet.
+
 ## Synthesis
 
 Yosys (`read_slang`, generic `synth`, by hand, branch seq, 2026-12-21): 97 flops, all with an
