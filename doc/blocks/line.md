@@ -58,13 +58,14 @@ output buffer with its 50 fF port. Four kinds of run make the table:
 4. **samplers**: Vctrl centred (centre = 1), inv 0, the fewest taps whose delay at the centre
    keeps `ext_clk`'s period at 2 ns or more, pinned to the stairs run's centre state. A short
    run reads the delay at that period; `ext_clk`'s edges are then placed so that `int_clk`'s
-   edge walks across `early`'s zero and `late`'s switching point, each swept ±110 ps around
-   its expected place (0 and 1.5 td_c) in steps of 10 ps near it and up to 30 ps beyond
-   (doc/notes/line-bench-sampler-sweep-hot.md). The two switching points are z and W at the
-   centre, where the coarse search runs.
+   edge walks across `early`'s zero, `lag`'s threshold and `late`'s switching point, each
+   swept ±110 ps around its expected place (0, δ = 140 ps and 1.5 td_c) in steps of 10 ps near
+   it and up to 30 ps beyond (doc/notes/line-bench-sampler-sweep-hot.md). The three switching
+   points are z, lag and W at the centre, where the coarse search runs.
 
 `benches/coarse.py` then runs the coarse lock of architecture section 3 on the table at every
-point of a 1 % grid from 50 MHz to 2.5 GHz. A range that reaches either end of the grid is an
+point of a 1 % grid from 50 MHz to 2.5 GHz, with the sequencer's step back: at the first
+(1,0), when the edge lies past lag's threshold, FINE starts one tap back (never below 4 taps). A range that reaches either end of the grid is an
 error, not a figure (doc/notes/line-grid-end.md). `benches/plot_tuning.py` draws the table
 (`make line` writes `doc/plots/tuning_tt.png`).
 
@@ -76,7 +77,7 @@ error, not a figure (doc/notes/line-grid-end.md). `benches/plot_tuning.py` draws
 | `td_0_over_td_c` ... `td_100_over_td_c` | fine and fallback reach (architecture section 3) |
 | `t16_swing_min_v`, `t16_swing_max_v` | tap 16's single-ended swing over both inversions and all points |
 | `mux_c2c_max_ps`, `c2c_max_ps` | tap 16 to `int_clk`, and the output buffer alone |
-| `sampler_w_ps`, `sampler_z_ps` | W and early's zero at the centre |
+| `sampler_w_ps`, `sampler_z_ps`, `sampler_lag_ps` | W, early's zero and lag's threshold at the centre |
 | `vd_drift_max_mv` | the largest move of vd over a taps run |
 | `wide_fmin_mhz`, `wide_fmax_mhz`, `lock_vctrl_min_pct`, `lock_vctrl_max_pct`, `overlap_min_ps`, `fallback_margin_pct` | the line rows |
 | `fallback_fmin_mhz`, `fallback_fmax_mhz` | the fallback mode's locking range: the band around 250 MHz where the loop goes for the same multiple of T and locks inside the span |
@@ -84,6 +85,28 @@ error, not a figure (doc/notes/line-grid-end.md). `benches/plot_tuning.py` draws
 
 The window's full sampler sweep (W / td_c, the lag and lead thresholds, alive) is the
 `window` bench's, and the sign chain the `sign` bench's.
+
+With the step back, `signoff sim signoff/impasta.toml line --corner X --at temp=T` at each
+corner and temperature end (branch seq, 2026-12-21, the line extracted, every other block
+schematic) met every line row. The lock points over 250-500 MHz are given beside those of
+main's `benches/coarse.py`, which has no step back, run on the same measured table.
+
+| figure | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---:|---:|---:|---:|---:|---:|
+| z, lag's threshold, W (ps) | -17.7, 147.5, 260.3 | -16.4, 130.8, 283.7 | -10.9, 147.9, 233.9 | -18.5, 126.0, 283.9 | 6.9, 142.2, 251.0 | 6.3, 111.8, 254.1 |
+| lock points over 250-500 MHz (%) | 29.7-55.9 | 38.6-61.0 | 26.0-53.5 | 36.8-61.8 | 35.1-55.0 | 42.6-62.7 |
+| the same without the step back (%) | 29.7-55.7 | 30.4-55.0 | 26.0-52.7 | 27.9-55.2 | 31.4-52.2 | 29.0-54.5 |
+| wide range (MHz) | 165.7-2095 | 144.1-1841 | 164.1-2385 | 138.5-1717 | 170.7-2224 | 151.5-2361 |
+| least overlap (ps) | 224 | 249 | 199 | 228 | 257 | 261 |
+| 400 MHz: taps, inv, lock point (%) | 6, 1, 43.3 | 5, 1, 42.7 | 5, 1, 52.6 | 11, 0, 47.5 | 6, 1, 48.7 | 5, 1, 53.2 |
+| CPU minutes of the run | 6.3 | 5.4 | 5.5 | 5.1 | 8.4 | 5.5 |
+
+Hot, the step back lifts the lowest lock point by 8-14 % of the span. Cold it moves it little:
+the cell is faster there (td_c 162-166 ps against 186-198 ps hot) while lag's threshold rises
+to 142-148 ps (112-131 ps hot), so most first (1,0) readings lie under the threshold and keep
+their count, and the lowest lock point comes from an edge just under it. At 400 MHz no corner steps back in the line bench.
+The sampler run now sweeps lag's threshold between the zero and W, and each sampler is read
+on its own sweep (`doc/notes/line-bench-sampler-sweeps-apart.md`).
 
 ## Results
 
