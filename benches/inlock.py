@@ -439,6 +439,9 @@ def lock_fit(vds, errors, delays, step=LOCK_STEP):
     return vd, gain, delay
 
 
+LAG_THRESHOLD = 140e-12   # the lag sampler's threshold delta, s (window rows: 120-160 ps)
+
+
 def choose(tables, period, span=SPAN, rule="sequencer", target=0.0, flipped=None):
     """The inversion, tap count and vd that put int_clk's rising edge on ext_clk's (or
     `target` after it, s).
@@ -448,7 +451,8 @@ def choose(tables, period, span=SPAN, rule="sequencer", target=0.0, flipped=None
     three). With the plan's two points the vd it returns is only a first guess, which
     `PreRun.read_preset` replaces with the codes' lock read around itself. rule "sequencer" takes the codes that the logic's coarse lock reaches from vd = 0:
     inverted when int_clk's edge at 4 taps lies within half a period after ext_clk's, then
-    the fewest taps from 4 whose edge is at or after ext_clk's. rule "centre" takes, of every
+    the fewest taps from 4 whose edge is at or after ext_clk's, one tap fewer where that edge
+    lies past lag's threshold (the search's step back, never below 4 taps). rule "centre" takes, of every
     inversion and tap count, the lock point nearest the span's centre; rule "fallback" takes
     16 taps without inversion (fallback mode). `target` moves only the lock point's vd, not
     the codes.
@@ -516,7 +520,11 @@ def choose(tables, period, span=SPAN, rule="sequencer", target=0.0, flipped=None
     start = np.polyval(fits(0, 4)[0], 0.0) % period
     inv = int(start < period / 2)
     for taps in range(4, 17):
-        if np.polyval(fits(inv, taps)[0], 0.0) >= 0:
+        late = np.polyval(fits(inv, taps)[0], 0.0)
+        if late >= 0:
+            # the search's step back: lag reads 1 past its threshold, never below 4 taps
+            if late > LAG_THRESHOLD and taps > 4:
+                taps -= 1
             point = lock_point(inv, taps)
             if point is None:
                 raise MeasureError(f"the sequencer's codes (inv {inv}, {taps} taps) have no lock "

@@ -43,13 +43,23 @@ def solutions(fall_extra=0.0, half=T / 2, span=0.45):
 
 def test_sequencer_without_inversion():
     # at 4 taps the edge is 1,276 ps after ext_clk's, past half a period: no inversion; the
-    # edge error at vd = 0 first turns positive at 10 taps (+156 ps), locked at
-    # 356 ps + 10 td = 2.5 ns, td = 214.4 ps, vd = +60 mV (the short side, as the fine loop finds it)
+    # edge error at vd = 0 first turns positive at 10 taps (+156 ps), past lag's 140 ps, so
+    # the search steps back to 9 taps, locked at 356 ps + 9 td = 2.5 ns, td = 238.2 ps,
+    # vd = -32 mV (the long side, as the fine loop finds it)
     inv, taps, vd, delay, gain = inlock.choose(tables(), T)
-    assert (inv, taps) == (0, 10)
-    assert vd == pytest.approx((230e-12 - (T - RX - OUT) / 10) / 260e-12, abs=1e-4)
+    assert (inv, taps) == (0, 9)
+    assert vd == pytest.approx((230e-12 - (T - RX - OUT) / 9) / 260e-12, abs=1e-4)
     assert delay == pytest.approx(T, abs=0.1e-12)
-    assert gain == pytest.approx(-10 * 260e-12, rel=1e-6)
+    assert gain == pytest.approx(-9 * 260e-12, rel=1e-6)
+
+
+def test_sequencer_keeps_the_taps_under_lags_threshold():
+    # a period of 2,536 ps: at 4 taps the edge is still past half a period (1,276 > 1,268 ps),
+    # and at 10 taps it is +120 ps late, under lag's 140 ps, so the search keeps 10 taps
+    period = 2.536e-9
+    inv, taps, vd, _, _ = inlock.choose(tables(half=period / 2), period)
+    assert (inv, taps) == (0, 10)
+    assert vd == pytest.approx((230e-12 - (period - RX - OUT) / 10) / 260e-12, abs=1e-4)
 
 
 def test_sequencer_with_inversion():
@@ -72,7 +82,7 @@ def test_sequencer_reads_the_falling_delays_when_inverted():
 
 def test_sequencer_lock_point_outside_the_span():
     with pytest.raises(MeasureError, match="no lock point"):
-        inlock.choose(tables(), T, span=(-0.05, 0.05))
+        inlock.choose(tables(), T, span=(-0.02, 0.02))
 
 
 def test_sequencer_clock_too_slow():
@@ -254,10 +264,11 @@ def test_fallback_outside_the_span():
 
 @pytest.mark.parametrize("target", [-13e-12, 13e-12])
 def test_sequencer_lock_point_at_a_target(target):
-    # the same codes as with no target (inv 0, 10 taps), the lock point moved by target / gain
+    # the same codes as with no target (inv 0, 9 taps after the step back), the lock point
+    # moved by target / gain
     inv, taps, vd, delay, _ = inlock.choose(tables(), T, target=target)
-    assert (inv, taps) == (0, 10)
-    assert vd == pytest.approx((230e-12 - (T + target - RX - OUT) / 10) / 260e-12, abs=1e-4)
+    assert (inv, taps) == (0, 9)
+    assert vd == pytest.approx((230e-12 - (T + target - RX - OUT) / 9) / 260e-12, abs=1e-4)
     assert delay == pytest.approx(T + target, abs=0.1e-12)
 
 
