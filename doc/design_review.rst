@@ -3,8 +3,8 @@ Impasta design review
 
 The plan was reviewed before any circuit existed (findings R1-R11), again by a second reader
 (cases S1-S3), on the first closed loop (L1-L17), and on the plan as revised after that loop
-(P1-P4). Failures that our own runs found on the way, in the layout among them, follow as
-D1-D10. Each finding is a case worked through the plan or the circuits, with the run or
+(P1-P4); the extracted loop (V1-V15) and the plan revised after it (P5-P9) follow. Failures that our own runs found on the way, in the layout among them, follow as
+D1-D14. Each finding is a case worked through the plan or the circuits, with the run or
 planted slip that showed it. Severity: **high** stops a binding row or the lock, **medium**
 costs margin on a row or hides a fault from a test, **low** is a record or cost matter. The
 last column names the test or run that covers the finding now, and its state. "CI run e278a33"
@@ -244,3 +244,53 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - medium
      - none yet, each listed in ``signoff/pending`` with its figure; the two-run lock, the bias, the pump's current and the PD meet every row at all four, and the line rows are met at ss_cold and ff_rc_high
      - ``make crossings`` parts, bench by bench (branch cross5, 2026-12-21); ``doc/notes/crossings.md``
+   * - V3
+     - ss, 1.71 V, -40 °C: the lvt followers lifted vcp by 0.73 V, XP1 sat in triode for vd ≤ -0.1 V and the follower source left saturation above +0.2 V, so the buffer's common-mode response read 0.56 of its vd response at -0.2 V and 1.08 at -0.33 V (1.081 at the crossing ss_cold, 0.136 at ff_hot, 0.107 at ff, 125 °C)
+     - high
+     - the followers are gone: a native 3.3 V nmos pair takes vcp_p and vcp_n directly, its tails cascoded and joined by a resistor, and the I1 side is folded through a pmos cascode, with both clamps set by ratios of the reference so the common mode cannot move them; the fold's source is mirrored from nb, since from pb the fallback margin at ff, -40 °C fell to 6.1 % (``doc/notes/vbuf-cold-low-supply.md``, ``vbuf-fold-short-end-hot.md``, ``vbuf-clamp-supply.md``)
+     - ``vbuf`` rows now read at both temperature ends of every corner in CI; ``signoff sim vbuf`` at the six pairs (branch vbuf, 2026-12-21): worst 0.030, ``vbuf_dead_exit`` 1 at all six; crossings ss_cold / ff_hot / ss_rc_low / ff_rc_high 0.013 / 0.029 / 0.017 / 0.016; line rows met at all six pairs on the same branch
+   * - V4
+     - ss, -40 °C, 10 fF added to each tap for the route to the mux: td_c +23 %, tap 16's least swing 0.274 V against 0.36 V
+     - high
+     - the taps leave the line's bottom edge, where the mux's first level of 2:1 cells sits in a row; the core carries 0.5 fF on each of the 32 tap nets (5.5 µm of metal 2 at 0.079 fF/µm from a Magic extraction of a test wire) and the mux its level-to-level routes; the taps bench loads every tap the same way and fails where a tap has none; the cross-coupled pair went from W = 6 to 5 to bring td_c back within 1 % (``doc/notes/layout-tap-route.md``)
+     - ``signoff run signoff/line.toml -j 2`` (branch line, 2026-12-21): SIGNOFF PASS, ``line_swing`` least 0.380 V at ss, -40 °C; line bench in the core met every row at tt, ss and ff, -40 °C (ff, 125 °C: see D12)
+   * - V5
+     - the line's 1.8 mA on 0.6 µm of metal 1 fed from one end, about 37 Ω: the far cells 40 mV short of the supply, tap 16's swing 0.274 V on an RC extraction at ss, -40 °C
+     - high
+     - metal 4 straps 3 µm wide on both rails from end to end, via stacks in every cell and every 5 µm of the replica, the replica fed from the same straps (``doc/notes/layout-rails-rc.md``)
+     - once, a scratch configuration with RC extraction, taps bench at ss, -40 °C (branch line, 2026-12-21, 14.0 CPU minutes): rails drop 2.1 mV (vdd) and 2.0 mV (vss) from cell 1 to cell 16 fed from one end, swing flat at 0.365-0.367 V from tap 3 to 16, td_c 177.6 ps against 166.6 ps capacitance only; CI stays capacitance-only
+   * - V7
+     - the started-in-lock preset fitted the lock through vd = 0 and +0.1 V and took beta from the pre-run's slope: supply at tt guessed +29.1 mV at 1.06 ps/mV where the lock lies at +46.2 mV at 1.19 ps/mV; jitter at ss guessed +228 mV where it lies at +289.6 mV with half the slope
+     - medium
+     - the pre-run sets the chosen codes and moves vd by charge pulses until two readings bracket the lock and a third lies beside them; the lock is the root of the quadratic through them, never extrapolated, and beta its slope there; windows of 5/(3 beta) cycles, longer where the solver scatters the edges, and the pump's common mode settled to under 2 mV of travel (``doc/notes/inlock-preset-extrapolated.md``, ``inlock-short-windows-cm.md``); the presets take the search's step back
+     - ``benches/inlock.py`` tests; supply, pullin250fb, power, jitter, spe and compare at tt (branch inlock, 2026-12-21): every bench prints ``settle_cycles``; none settles within 60 cycles yet (144-188 at tt), which needs the loop gain of V1 and the pump's continuous common-mode feedback (V2)
+   * - V13
+     - the drawn line had no guard ring and no end dummies, and t_p carried 12.72 fF on every tap against 11.50 fF on t_n
+     - medium
+     - a p+ substrate ring round the block, a dummy cell tied off before cell 1 (the dummy load after tap 16 was there already), t_n's route folded once under the vss strap: 13.40 / 13.27 fF; the schematic carries the dummy, so LVS matches
+     - ``signoff run signoff/line.toml -j 2`` (branch line, 2026-12-21): DRC clean, LVS match, the layout fault caught; CI runs it
+   * - P5
+     - ss, 400 MHz: the search stopped at the first (1,0) at 5 taps inverted and left the fine loop at 72 % of the span, where beta is 0.024-0.034; moving the window's samplers to centre it would break lag, lead and early's zero
+     - high
+     - every sampler stays on int_clk's rising edge; at the first (1,0) with lag = 1 the search steps back one tap (never below 4) and enters FINE on the same edge, in the RTL, the logic bench's loop model, the model's sequence, the line bench's coarse lock and the started-in-lock presets alike
+     - logic bench directed cases (steps back with lag = 1, not with lag = 0, not below 4 taps) and fault ``logic_step_back`` (43 failures); line bench at the six pairs (branch seq, 2026-12-21): lock points 36.8-62.7 % of the span hot, against 27.9-55.2 % without the step back
+   * - D11
+     - with the taps' route in, t16_n swung 0.360 V and t16_p 0.393 V at ss, -40 °C: the two outputs coupled unequally to the tail nodes
+     - medium
+     - both tails turned to the vss side, the tail tracks across the whole cell, one shared track channel for out_p and out_n (``doc/notes/layout-tap-balance.md``)
+     - taps bench at the six pairs (branch line, 2026-12-21)
+   * - D12
+     - the line bench at ff, 125 °C on branch line (follower buffer): the deck's starting point had the pump driving about 129 µA against the bench's held control sources, vcm at 891 mV instead of 840 mV, and the stairs check stopped the run
+     - medium
+     - none needed on the merged design: with the folded buffer the same point starts at vcm 0.840 V and meets every line row (``doc/notes/line-bench-ff-hot-pump-state.md``)
+     - ``signoff sim signoff/impasta.toml line --corner ff --at temp=125`` on main after merging the line, buffer and started-in-lock branches (2026-12-21): every row met, 4.6 CPU minutes
+   * - D13
+     - after the step back the logic bench's dead-pump case (tt, 400 MHz) started FINE 100 ps early, inside delta, so a dead pump read as a true lock
+     - medium
+     - the case aims at an ss path whose FINE starts 310 ps early, where a dead pump must end in FAIL (lock); the lock flag still never rises with the edge outside ±delta (``doc/notes/logic-step-back-dead-pump.md``)
+     - logic bench (branch seq, 2026-12-21): 358 checks passed, 0 failed
+   * - D14
+     - the line bench at ff, -40 °C stopped on "sampler does not switch once": readings of different samplers across one sweep disagreed by a few ps
+     - low
+     - each sampler is read on its own sweep (``doc/notes/line-bench-sampler-sweeps-apart.md``)
+     - line bench at the six pairs (branch seq, 2026-12-21)

@@ -23,3 +23,8 @@ against the held sources.
 holding sources' currents after the operating point and start again from a nodeset of the pump's
 nodes when they exceed a few nA, as it does for the dead buffer. Until then the line rows at
 ff, 125 C have no value on this branch.
+
+**After the merge.** On main with the folded control buffer (after merging the line, buffer
+and started-in-lock branches, 2026-12-21), `signoff sim signoff/impasta.toml line --corner ff
+--at temp=125` starts at vcm 0.840 V and meets every line row (td_c 187.9 ps, fallback margin
+20.2 %, 4.6 CPU minutes, run folder `/work/runs/m-line-ff125`).
