@@ -1,5 +1,6 @@
 * cp_char: dll_cp characterisation (architecture section 2, dll_cp; conventions "Phase detector,
-* pump"). The pump is fed by dll_bias (ib_* and vcm), as in the core.
+* pump"). The pump is fed by dll_bias (ib_* and vcm), as in the core, and runs at code 15
+* (16 taps, 40 uA), the current of the fixed-Icp pump these figures were first taken on.
 *
 * How to run (by hand, from the benches/ folder; about 4 minutes):
 *   ngspice -b cp_char.sp
@@ -55,7 +56,7 @@ vlo lo 0 0
 vx x 0 {4/9*vsup}
 ep vp1 x vdx 0 0.5
 en vn1 x vdx 0 -0.5
-xcp1 hi lo hi lo lo ib1 vcm vp1 vn1 vddp 0 dll_cp
+xcp1 hi lo hi lo lo hi hi hi hi ib1 vcm vp1 vn1 vddp 0 dll_cp
 
 * ---- part 2: transient ------------------------------------------------------------------
 .param tc=2.5n tr=40p t0=100.5n
@@ -75,7 +76,7 @@ bdn dn 0 v = {vsup} * (v(clk5)*(v(enD1)+v(enD2)) + v(clk1)*(v(enR1)+v(enR2)))
 bupb upb 0 v = {vsup} - v(up)
 bdnb dnb 0 v = {vsup} - v(dn)
 vctr centre 0 pwl(0 {vsup} 99.9n {vsup} 100n 0 640n 0 640.1n {vsup})
-xcp5 up upb dn dnb centre ib5 vcm vp vn vdd 0 dll_cp
+xcp5 up upb dn dnb centre vdd vdd vdd vdd ib5 vcm vp vn vdd 0 dll_cp
 * the PD's and wiring's load on the pump's inputs is left to the core
 * twin of one loop capacitor, charged by an ideal 40 uA for 10 ns: C = 40 uA x 10 ns / dv
 xct ct 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33

@@ -19,7 +19,7 @@ xc2c mux_p mux_n ib_c2c int_clk vdd vss dll_cml2cmos
 * phase detector: ref = ext_clk, fb = int_clk (sign chain)
 xpd ext_clk int_clk pd_en up upb dn dnb vdd vss dll_pd
 * differential charge pump with its loop capacitors
-xcp up upb dn dnb centre ib_cp vcm vcp_p vcp_n vdd vss dll_cp
+xcp up upb dn dnb centre sel0 sel1 sel2 sel3 ib_cp vcm vcp_p vcp_n vdd vss dll_cp
 * control buffer: vcp_p - vcp_n to the cells' tail gates, I1 + I2 constant
 xbuf vcp_p vcp_n ib_buf vctrl vctrlb ib_rep vdd vss dll_vctrl_buf
 * window detector and lock samplers, clocked by int_clk

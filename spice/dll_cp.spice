@@ -1,73 +1,158 @@
-* dll_cp: differential charge pump
-.subckt dll_cp up upb dn dnb centre ib vcm vcp_p vcp_n vdd vss
-* ---- bias -----------------------------------------------------------------------------
+* dll_cp: differential charge pump, Icp set by the tap code
+.subckt dll_cp up upb dn dnb centre sel0 sel1 sel2 sel3 ib vcm vcp_p vcp_n vdd vss
+* ---- fixed bias -----------------------------------------------------------------------
 * reference diode (the block's ib device, conventions "Bias")
 xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * copy of ib into pb (same device as the reference: 1:1)
 xmcp pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pb: PMOS lvt diode, 20 uA; W/L = 8 keeps |Vgs| - |Vth| near 0.2 V for the tails' headroom,
-* L = 2 um for the copies' output resistance
+* pb: PMOS lvt diode, 20 uA
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* nb2: wide NMOS diode fed 20 uA from pb (Vdsat ~ 0.15 V). Trimmed to W15: the W16 L2 sinks
-* (m = 2) then run at 2 x 16/15 of its current; at W16 the pulsed Icp was 37.3 uA at tt (3 %
-* lost to the sinks' lower Vds against the diode's, 4 % at the pulses' edges). The CMFB tail
-* and the vpc branch hang on nb2 too and scale with it (21.3 uA), so the PMOS sources' master
-* keeps the same ratio to the sinks (no new CM offset)
+* nb2: NMOS diode at 20 uA for the CMFB's tail and the fixed sinks
 xmpn nb2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* vpc: PMOS cascode gate, a narrow lvt diode (W/L = 4) at 20 uA: |Vgs| exceeds the cascode's
-* by about 0.25 V, which is the sources' drain-source voltage
+xmn2 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* vpc: PMOS cascode gate, a narrow lvt diode at a fixed 20 uA. At the largest Icp it sits
+* about 0.2 V below the cascodes' gate voltage, which is the sources' drain-source voltage;
+* at smaller codes the cascodes need less and the sources get more
 xmnc vpc nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- current sources (L = 2 um for output resistance and matching; 4 x W16 lvt units for P,
-* 2 x W16 units for N) --------------------------------------------------------------------
-* P1, P2: 40 uA each, gates on vbp (CMFB master diode at 10 uA, ratio 4), lvt cascodes
-xp1 p1s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
-xp1c p1d vpc p1s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xp2 p2s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
-xp2c p2d vpc p2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-* N1, N2: 40 uA each from nb2, lvt cascodes on nb (the reference diode's gate, ~0.87 V: the
-* sinks keep ~0.3 V across them)
-xn1 n1s nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xn1c n1d ib n1s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-xn2 n2s nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xn2c n2d ib n2s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-* Each source steers to a dummy node that follows its output, so its drain sits at the
-* output's voltage on or off: no charge sharing that grows with vd, and no source ever stops.
-* ---- steering switches: lvt so that they conduct over the whole output span; W = 4 (P) and
-* 2 (N) keep the drop under ~0.1 V at 40 uA, headroom the cascodes need at vdd 1.71 V ------
-* (pfet_01v8_lvt has no bin below L = 0.35 um)
-* UP: P1 to vcp_p (gate upb) or dum_p (gate up); N1 from vcp_n (gate up) or dum_n (gate upb)
-xsp1o p1d upb vcp_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp1d p1d up  dum_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn1o n1d up  vcp_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn1d n1d upb dum_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* DN: P2 to vcp_n (gate dnb) or dum_n (gate dn); N2 from vcp_p (gate dn) or dum_p (gate dnb)
-xsp2o p2d dnb vcp_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp2d p2d dn  dum_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn2o n2d dn  vcp_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn2d n2d dnb dum_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- dummy-node buffers: PMOS-input (lvt) unity followers, 40 uA tails -------------------
-* (input range to ~1.05 V at vdd 1.71 V; they carry the idle mismatch and, with the 0.5 pF
-* holding caps, ride out the 40 uA a pulse takes from a dummy node: ~50 mV per 500 ps)
-xbp vcp_p dum_p pb vdd vss cp_follower
-xbn vcp_n dum_n pb vdd vss cp_follower
-xcdp dum_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcdn dum_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* ---- common-mode sense and feedback ----------------------------------------------------
-* two matched xhigh_po resistors (about 100 kohm each; 2.5 uA of buffer current at vd = 0.5 V)
-xrcp dum_p cm_s vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
-xrcn dum_n cm_s vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
-* NMOS lvt pair (inputs ~0.8 V), 20 uA tail from nb2; vcm side drives the sources' master vbp.
-* The outputs are driven only during pulses, so the common mode is corrected only then.
-xmca cma cm_s cmt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcb vbp vcm  cmt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmct cmt nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* loads: lvt diodes at 10 uA, the sources' unit (W16 L2) narrowed to W15: the diode runs at
-* |Vds| ~ 0.7 V, the cascoded sources at ~0.3 V, and W15 makes up the 7 % that costs, so the
-* sources meet the sinks' 41 uA (DC, run cp2) with the pair balanced (no standing CM offset)
-xmla cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmlb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vnc: NMOS cascode gate, a copy of the reference diode at 20 uA (~0.87 V: the sinks keep
+* ~0.2 V across them)
+xmvf vnc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmvn vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Every pulse swings the cascodes' sources by about 0.2 V, and their gate capacitance kicks the
+* two cascode gates; 2 pF of MOS capacitance on each holds them (on ib itself the kicks cut
+* the sinks' current by 10 % after each pulse)
+xdcp vdd vpc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+xdcn vss vnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+
+* ---- tap code to Icp -------------------------------------------------------------------
+* A fixed 20 uA runs into k = sel + 1 parallel W4 L2 diode units (nk), so every copy of nk
+* carries 20 uA x m / k. Codes 0-2 select code 3's units, and code 15 adds two units (Icp
+* 40 uA in place of 45 uA) because fallback locks at 16 taps far from the span's centre,
+* where the cells' gain is highest.
+xmsf nk pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xic23 sel2 sel3 low23 vdd vss cp_nor2
+xic0 sel0 low23 e0b vdd vss cp_nor2
+xie0 e0 e0b vdd vss cp_inv
+xic1 sel1 low23 e1b vdd vss cp_nor2
+xie1 e1 e1b vdd vss cp_inv
+xic16 sel0 sel1 sel2 sel3 e16b vdd vss cp_nand4
+xie16 e16 e16b vdd vss cp_inv
+* unit switches: 5 uA at most through each W1 unit switch, a few mV
+xuk u0 nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwk u0 vdd nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu0 u1 nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xw0 u1 e0 nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu1 u2 nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xw1 u2 e1 nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xu2 u4 nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xw2 u4 sel2 nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xu3 u8 nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xw3 u8 sel3 nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xu16 u16 nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xw16 u16 e16 nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* the units' cascode: their drains sit near the sinks' (~0.2 V), not at a diode's 0.7 V, so
+* that the copies keep their ratio (without it P ran 5-15 % above N, and the common mode drifted)
+xnsc nk vnc nd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pk: the PMOS sources' master, 220 uA / k into four cascoded W16 L2 lvt units (160 uA / k
+* from xmkc, 60 uA / k from the trim pair at balance); the cascodes match the sources' own.
+* A quarter of Icp keeps pk's time constant near 10 ns at 4 taps and 40 ns at 16 with the
+* sources' and followers' 9 pF of gate on it.
+xmkc kc nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xmkcc pk vnc kc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpk pm pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+xmpkc pk vpc pm vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4
+* P trim: a pair on 120 uA / k moves the master by up to +-27 % so that the sources' pulses
+* match the sinks' on average. At lock the PD's reset pulses turn on P and N together, and
+* the P switches conduct longer than the N ones (in the bench, 238 against 165 ps of a 220 ps
+* pulse at 4 taps), a common-mode current of 3 % of Icp that the continuous correction alone
+* could only hold 40 mV off vcm
+xtrt tt nk vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4
+xtra pk vcm tt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtrb vdd cm_s tt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---- current sources: Icp = 720 uA / k (180 uA at 4 taps) ------------------------------
+* same current density as the masters (0.625 uA/um P, 1.25 uA/um N)
+xp1 p1s pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=13
+xp2 p2s pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=13
+xn1 n1s nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=36
+xn2 n2s nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=36
+
+* ---- steering: switches under the cascodes ---------------------------------------------
+* Each source steers between two lvt cascodes, one to its output and one to a dummy node that
+* follows that output. The switches sit between the source and the cascodes' sources, whose
+* voltage does not move with vd, so their channel charge and timing are the same for UP and DN
+* at any vd. Plain switches on the outputs, sized for 180 uA, put a vd-dependent charge on
+* them (7 % mismatch at vd = 0.4 V, doc/notes/cp-switch-charge.md).
+* P switches are plain pfet at minimum length: their source sits near 1.4 V, and the lvt
+* ones at L = 0.35 um loaded the drivers with 60 fF, which slowed the edges and left the N
+* switches 25 % short of the P ones at each reset pulse (a common-mode current of 3 % of Icp)
+* UP: P1 to vcp_p (switch on upbi) or dum_p (on upi); N1 from vcp_n (on upi) or dum_n (on upbi)
+xsp1o p1s upbi p1o vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xsp1d p1s upi p1m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp1o vcp_p vpc p1o vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12
+xp1d dum_p vpc p1m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12
+xsn1o n1s upi n1o vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xsn1d n1s upbi n1m vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xn1o vcp_n vnc n1o vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
+xn1d dum_n vnc n1m vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
+* DN: P2 to vcp_n (on dnbi) or dum_n (on dni); N2 from vcp_p (on dni) or dum_p (on dnbi)
+xsp2o p2s dnbi p2o vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xsp2d p2s dni p2m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp2o vcp_n vpc p2o vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12
+xp2d dum_n vpc p2m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12
+xsn2o n2s dni n2o vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xsn2d n2s dnbi n2m vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xn2o vcp_p vnc n2o vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
+xn2d dum_p vnc n2m vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
+
+* ---- switch drivers --------------------------------------------------------------------
+* two inverters from each PD output keep the PD's load at about 5 fF and its alignment
+xdu1 up up1 vdd vss cp_inv_s
+xdu2 up1 upi vdd vss cp_inv_s
+xdub1 upb upb1 vdd vss cp_inv_s
+xdub2 upb1 upbi vdd vss cp_inv_s
+xdd1 dn dn1 vdd vss cp_inv_s
+xdd2 dn1 dni vdd vss cp_inv_s
+xddb1 dnb dnb1 vdd vss cp_inv_s
+xddb2 dnb1 dnbi vdd vss cp_inv_s
+
+* ---- dummy-node followers --------------------------------------------------------------
+* A one-sided pulse takes one source's Icp from a dummy node, and the follower must supply
+* it. Their tails run at about 2.2 Icp from pk, so that the dummy node stays within a few
+* mV of its output at every code (a tail of Icp let it drift 50-90 mV)
+xbp vcp_p dum_p pk vdd vss cp_follower
+xbn vcp_n dum_n pk vdd vss cp_follower
+xcdp dum_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdn dum_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---- common-mode feedback, continuous --------------------------------------------------
+* sense: two matched xhigh_po resistors (about 50 kohm each) between the dummy nodes, which
+* the followers drive, so the sense draws nothing from the loop capacitors
+xrcp dum_p cm_s vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.5
+xrcn dum_n cm_s vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.5
+* NMOS lvt pair, 40 uA tail
+xmca cma cm_s cmt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcb cmb vcm  cmt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmct cmt nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
+xmla cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
+* cmb: a fixed 11 uA beside a diode that carries the other 9 uA, so the whole of the
+* pair's signal current reaches the correction sources on a small standing current; the
+* diode is small so that its pole stays well above the loop's 12 MHz
+xmlf cmb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmlb cmb cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* correction: a cascoded 7.5 uA source (a copy of cmb's diode) and a cascoded 7.5 uA sink on
+* each output. The cascodes keep the two sides' currents equal at any vd, so the correction
+* moves the common mode only and leaks no charge into vd
+xqp1 qp1 cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xqp1c vcp_p vpc qp1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xqp2 qp2 cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xqp2c vcp_n vpc qp2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xqn1 qn1 nb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xqn1c vcp_p vnc qn1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn2 qn2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xqn2c vcp_n vnc qn2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ---- loop capacitors: 2 pF each, cap_mim_m3_1 (about 2 fF/um2) -------------------------
 xcp vcp_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 xcn vcp_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
@@ -78,14 +163,14 @@ xtpc vcp_p centre centreb vcm vdd vss cp_tg
 xtnc vcp_n centre centreb vcm vdd vss cp_tg
 .ends dll_cp
 
-* unity follower: PMOS lvt input pair (W16 L1, near weak inversion: low |Vgs| for headroom,
-* gm ~ 0.5 mS), 40 uA tail (two pb units), NMOS mirror load W4 L1; out follows in
-.subckt cp_follower in out pb vdd vss
-xt tl pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xi1 a in tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xi2 out out tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xl1 a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl2 out a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unity follower: PMOS lvt input pair, tail from pk at about 2.2 Icp, NMOS mirror load;
+* every device at the current density of the 40 uA design, out follows in
+.subckt cp_follower in out pk vdd vss
+xt tl pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16
+xi1 a in tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
+xi2 out out tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
+xl1 a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xl2 out a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 .ends cp_follower
 
 * transmission gate a-b, on for en = 1
@@ -98,3 +183,28 @@ xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cp_inv
+
+* switch drivers, P/N = 2.6 as in the PD's output stages
+.subckt cp_inv_s in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+.ends cp_inv_s
+
+
+.subckt cp_nor2 a b y vdd vss
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends cp_nor2
+
+.subckt cp_nand4 a b c d y vdd vss
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc m2 c m3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd m3 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends cp_nand4

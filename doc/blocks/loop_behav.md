@@ -21,7 +21,7 @@ is a transistor or a sign-off figure.
 | `dll_mux16` | tree of 15 ideal 2:1 (sel0 first), ramp delay | 214 ps (209-220 over the span) |
 | `dll_cml2cmos` | switch at the pair's crossing, ramp delay, 100 Ω rail-to-rail driver | 166 ps into 65 fF, duty 50.00 % |
 | `dll_pd` | XSPICE three-state PFD: arms only while ref and fb are both low; reset = UP·DN delayed 100 ps; en = 0 clears | — |
-| `dll_cp` | ±40 µA into 2 pF each side, compliance taper, 10 µS CMFB, centre = 1 kΩ to vcm | — |
+| `dll_cp` | ±Icp into 2 pF each side, Icp from the tap code as in the product (180 µA × 4 / k, 40 µA at 16 taps), compliance taper, 10 µS CMFB, centre = 1 kΩ to vcm | — |
 | `dll_vctrl_buf` | I1 = clamp(0.25 − vd/1.6, 0, 0.5) · 100 µA, I2 = rest; vctrl/vctrlb = diode gate voltages of the tail geometry; 2 kΩ / 0.5 pF pole | vctrl 0.983 V, vctrlb 0.907 V at vd = 0 |
 | `dll_window` | XSPICE samplers on int↑; extClkD through a ramp of W = 1.35 td(vd); δ = 140 ps; alive flop cleared by clr | W 405.0 ps = 1.350 td (1.365 td at +0.4 V, 1.338 td at −0.4 V) |
 | `dll_div8` | XSPICE d_fdiv ÷8, 50 % duty | 20.00 ns period |
