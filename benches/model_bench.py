@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model: the phase-domain model at one corner, fitted to block benches run here."""
 
+import dataclasses
 import json
 import math
 import os
@@ -233,6 +234,83 @@ def read_pump(c, periods, fill):
         changes.append(dvd)
         caps.append(fit.capacitance(t, w["ct"], TWIN_CURRENT, 2e-9, 8e-9))
     return errors, changes, float(np.mean(caps))
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck 3: the pump's current at every code
+
+# The pump alone on the bias, as in the core, with ideal UP and DN pulses: for each code, the
+# outputs centred while the code's masters settle, then four UP and four DN pulses of 500 ps at
+# 400 MHz; the first pulse of each direction is left out (an idle cascode's source node takes
+# part of its charge, doc/blocks/cp_bias.md).
+CODE_PERIOD = 2.5e-9
+CODE_WIDTH = 500e-12
+CODE_SETTLE = 60
+CODE_PULSES = 4
+CODE_START = 20e-9
+
+
+def code_cycle(code, n):
+    """Start of cycle n (0-based) of `code`'s pulses."""
+    span = CODE_SETTLE + 2 * CODE_PULSES
+    return CODE_START + (code * span + CODE_SETTLE + n) * CODE_PERIOD
+
+
+def codes_deck(c):
+    span = CODE_SETTLE + 2 * CODE_PULSES
+    stop = code_cycle(15, 2 * CODE_PULSES) + 0.5e-9
+
+    def pwl(points):
+        words = [f"{t:.6g} {v:.4f}" for t, v in points]
+        lines = [" ".join(words[i:i + 6]) for i in range(0, len(words), 6)]
+        return "pwl(" + "\n+ ".join(lines) + ")"
+
+    # sel bits, centre and the two pulse enables, switched at cycle starts while no pulse is on
+    sel = {i: [(0.0, 0.0)] for i in range(4)}
+    centre, up_on, dn_on = [(0.0, c.vdd)], [(0.0, 0.0)], [(0.0, 0.0)]
+    for code in range(16):
+        begin = CODE_START + code * span * CODE_PERIOD
+        release = code_cycle(code, 0)
+        for i in range(4):
+            level = c.vdd * ((code >> i) & 1)
+            sel[i] += [(begin, sel[i][-1][1]), (begin + 0.1e-9, level)]
+        centre += [(begin, centre[-1][1]), (begin + 0.1e-9, c.vdd),
+                   (release, c.vdd), (release + 0.1e-9, 0.0)]
+        middle = code_cycle(code, CODE_PULSES)
+        end = code_cycle(code, 2 * CODE_PULSES)
+        up_on += [(release, 0.0), (release + 0.1e-9, 1.0), (middle, 1.0), (middle + 0.1e-9, 0.0)]
+        dn_on += [(middle, 0.0), (middle + 0.1e-9, 1.0), (end, 1.0), (end + 0.1e-9, 0.0)]
+    first = CODE_START + (CODE_SETTLE + 0.2) * CODE_PERIOD
+    text = ("model bench, codes: dll_cp on dll_bias, ideal pulses at every code\n"
+            + c.includes()
+            + f"vdd vdd 0 {c.vdd:.4f}\n"
+            + "xbias ib_rx ib_line ib_mux ib_c2c ib_cp ib_buf ib_win vcm vdd 0 dll_bias\n"
+            + "xcp up upb dn dnb centre sel0 sel1 sel2 sel3 ib_cp vcm vcp_p vcp_n vdd 0 dll_cp\n"
+            + f"vclk clk 0 pulse(0 1 {first:.6g} 40p 40p {CODE_WIDTH - 40e-12:.6g} {CODE_PERIOD:.6g})\n"
+            + f"vup_on up_on 0 {pwl(up_on)}\n"
+            + f"vdn_on dn_on 0 {pwl(dn_on)}\n"
+            + f"bup up 0 v = {c.vdd:.4f} * v(clk) * v(up_on)\n"
+            + f"bdn dn 0 v = {c.vdd:.4f} * v(clk) * v(dn_on)\n"
+            + f"bupb upb 0 v = {c.vdd:.4f} - v(up)\n"
+            + f"bdnb dnb 0 v = {c.vdd:.4f} - v(dn)\n"
+            + f"vcentre centre 0 {pwl(centre)}\n"
+            + "".join(f"vsel{i} sel{i} 0 {pwl(sel[i])}\n" for i in range(4))
+            + deck.control(f"tran 5p {stop:.6g} 0 50p\n"
+                           "wrdata codes.txt v(vcp_p) v(vcp_n)\n"))
+    return text
+
+
+def read_codes(c, cap):
+    """Icp (A) of each code from the codes deck's waveform."""
+    w = measure.read_wrdata(os.path.join(c.dir, "codes.txt"))
+    vd = w["vcp_p"] - w["vcp_n"]
+    sample = 0.25e-9
+    windows = {}
+    for code in range(16):
+        pairs = [(code_cycle(code, n) + sample, code_cycle(code, n + 1) + sample)
+                 for n in range(2 * CODE_PULSES)]
+        windows[code] = (pairs[1:CODE_PULSES], pairs[CODE_PULSES + 1:])
+    return fit.code_currents(w.time, vd, windows, cap, CODE_WIDTH)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -591,9 +669,16 @@ def main():
     note(f"{c.name}: kcp up {pump.up:.4g} V/s, dn {pump.dn:.4g} V/s, drift {pump.drift * 1e6:.1f} uV "
          f"a cycle; smallest error sampled {resolution * 1e12:.1f} ps")
     figure("dead_zone_resolution_ps", resolution * 1e12)
+    _, cpu_codes = deck.run(c, "codes", codes_deck(c))
+    alone = read_codes(c, cap)
+    pump = dataclasses.replace(pump, icp_by_taps=fit.icp_by_taps(alone, taps, pump.kcp * cap / 2))
+    note(f"{c.name}: Icp by tap count (uA), scaled to the core's {taps} taps: "
+         + " ".join(f"{k}:{i * 1e6:.1f}" for k, i in sorted(pump.icp_by_taps.items())))
+    for k in (4, 8, 16):
+        figure(f"icp_k{k}_ua", pump.icp_by_taps[k] * 1e6)
 
     dll = Dll(line, pump, Window(WINDOW_RATIO * line.cell_delay(0.0)), counts)
-    cpu = cpu_taps + cpu_pump
+    cpu = cpu_taps + cpu_pump + cpu_codes
     report(c, dll, cap)
     note(f"{c.name}: the model's decks took {cpu / 60:.2f} CPU minutes")
     settled = True

@@ -117,6 +117,46 @@ def pump(errors, dvd, linear_from=50e-12, moving=0.5):
     return Pump(float(up), float(dn), float(drift), dead_zone), resolution
 
 
+def code_currents(t, vd, windows, cap, width):
+    """Pump current (A) of each code from one-sided pulse trains on the pump alone.
+
+    `windows` maps a code to its (up, dn) lists of sample-time pairs: vd before and after each
+    pulse of that direction. A pulse of `width` s moves vd by 2 Icp width / cap (both sides
+    change by Icp width / cap); the code's current is the mean over its UP and DN pulses.
+    """
+    t = _array(t, "time", 2)
+    vd = _array(vd, "vd", t.size)
+    if cap <= 0 or width <= 0:
+        raise FitError(f"capacitance {cap:g} F and pulse width {width:g} s must be positive")
+    currents = {}
+    for code, (up, dn) in sorted(windows.items()):
+        if not up or not dn:
+            raise FitError(f"code {code}: no pulses of one direction")
+        steps = []
+        for pairs, sign in ((up, 1.0), (dn, -1.0)):
+            for before, after in pairs:
+                if not t[0] <= before < after <= t[-1]:
+                    raise FitError(f"code {code}: {before:g}..{after:g} s lies outside the waveform")
+                step = sign * (np.interp(after, t, vd) - np.interp(before, t, vd))
+                if step <= 0:
+                    raise FitError(f"code {code}: a pulse moved vd the wrong way ({step * 1e3:.2f} mV)")
+                steps.append(step)
+        currents[code] = float(np.mean(steps)) * cap / (2 * width)
+    return currents
+
+
+def icp_by_taps(currents, taps, icp):
+    """Pump current at each tap count (code + 1), scaled so that the tap count the core's
+    pump deck ran at carries that deck's fitted current `icp`: the core's deck gives the
+    level with the PD's own pulses, the pump alone the ratios between codes."""
+    if taps - 1 not in currents:
+        raise FitError(f"no current for code {taps - 1}, the core's pump deck's tap count {taps}")
+    reference = currents[taps - 1]
+    if reference <= 0 or icp <= 0:
+        raise FitError(f"currents must be positive: {reference:g} A alone, {icp:g} A in the core")
+    return {code + 1: icp * current / reference for code, current in sorted(currents.items())}
+
+
 def capacitance(t, v, current, t1, t2):
     """C of a capacitor charged by a constant current between t1 and t2."""
     t = _array(t, "time", 2)

@@ -1,7 +1,7 @@
 """The fine loop, sampled once a reference cycle."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -33,12 +33,14 @@ class Pump:
     """The PD and pump as the loop sees them, in volts of vd per second of edge error.
 
     up and dn are kcp for each sign of the error; drift is what the reset pulse's up/dn
-    mismatch adds to vd every cycle (V); errors inside +-dead_zone move nothing.
+    mismatch adds to vd every cycle (V); errors inside +-dead_zone move nothing. icp_by_taps
+    is the pump current (A) at each tap count, 1..16, as the pump's own decoder sets it.
     """
     up: float
     dn: float
     drift: float = 0.0
     dead_zone: float = 0.0
+    icp_by_taps: dict = field(default_factory=dict)
 
     @property
     def kcp(self):

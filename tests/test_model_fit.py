@@ -125,6 +125,50 @@ def test_pump_fit_garbled():
         fit.per_cycle(t, vd, ext, ext + 1.2e-9, T)
 
 
+def code_waveform(currents, cap=2e-12, width=500 * PS, period=2.5e-9, pulses=4):
+    """vd of the codes deck: for each code, `pulses` UP then `pulses` DN pulses of its current."""
+    t, vd, windows, now, level = [0.0], [0.0], {}, 1e-9, 0.0
+    for code, icp in currents.items():
+        pairs = []
+        for n in range(2 * pulses):
+            level += (1 if n < pulses else -1) * 2 * icp * width / cap
+            t += [now + 0.5e-9, now + 0.5e-9 + width]
+            vd += [vd[-1], level]
+            pairs.append((now + 0.25e-9, now + period + 0.25e-9))
+            now += period
+        windows[code] = (pairs[1:pulses], pairs[pulses + 1:])
+    t.append(now + 1e-9)
+    vd.append(level)
+    return np.array(t), np.array(vd), windows
+
+
+def test_code_currents_and_icp_by_taps():
+    currents = {c: 720e-6 / max(c + 1, 4) for c in range(15)}
+    currents[15] = 40e-6
+    t, vd, windows = code_waveform(currents)
+    found = fit.code_currents(t, vd, windows, 2e-12, 500 * PS)
+    for code, icp in currents.items():
+        assert found[code] == pytest.approx(icp, rel=1e-9)
+    by_taps = fit.icp_by_taps(found, 8, 81e-6)
+    assert sorted(by_taps) == list(range(1, 17))
+    assert by_taps[8] == pytest.approx(81e-6)
+    assert by_taps[4] == pytest.approx(81e-6 * 2)
+    assert by_taps[1] == pytest.approx(by_taps[4])
+    assert by_taps[16] == pytest.approx(81e-6 * 40 / 90)
+
+
+def test_code_currents_garbled():
+    t, vd, windows = code_waveform({3: 180e-6, 15: 40e-6})
+    with pytest.raises(FitError, match="wrong way"):
+        fit.code_currents(t, -vd, windows, 2e-12, 500 * PS)
+    with pytest.raises(FitError, match="no pulses"):
+        fit.code_currents(t, vd, {3: ([], windows[3][1])}, 2e-12, 500 * PS)
+    with pytest.raises(FitError, match="outside"):
+        fit.code_currents(t[:5], vd[:5], windows, 2e-12, 500 * PS)
+    with pytest.raises(FitError, match="code 7"):
+        fit.icp_by_taps({3: 180e-6}, 8, 90e-6)
+
+
 def test_capacitance():
     t = np.linspace(0, 10e-9, 1001)
     v = np.clip(t - 1e-9, 0, 8e-9) * 40e-6 / 2.1e-12
