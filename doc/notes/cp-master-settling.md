@@ -1,0 +1,16 @@
+# cp: Icp took longer than the bench's 120 ns to follow a code change
+
+**Seen.** Code 0 read 126-140 uA against 180 uA when the bench measured it 120 ns after code 15
+(16 taps), while codes 1-3 read 145-166 uA (tt, both temperature ends); the code-15 sweep read
+-8 to -11 % of up/dn mismatch at its low end, which its DN pulses crossed right after the
+change from code 3.
+
+**Cause.** The P sources' master `pk` carried Icp / 18 (2.2 uA at 16 taps) into about 9 pF of
+the sources' and followers' gates, a time constant of 100-150 ns.
+
+**Fix.** The master runs at a quarter of Icp (four cascoded units), which brings the time
+constant to about 10 ns at 4 taps and 40 ns at 16. The bench measures the codes from 15 down
+to 0, so that each step is small, and waits 60 cycles (150 ns) after the change to code 15.
+
+**Runs.** `signoff sim signoff/impasta.toml pump --corner tt --out build/pump/tt4` and `tt5` (seen), `tt6` (after the fix: codes 0-3 within 0.2 uA of each other);
+branch pump, 2026-12-21, schematic.
