@@ -10,9 +10,8 @@ xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 * nb2: NMOS diode at 20 uA for the CMFB's tail and the fixed sinks
 xmpn nb2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn2 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* vpc: PMOS cascode gate, a narrow lvt diode at a fixed 20 uA. At the largest Icp it sits
-* about 0.2 V below the cascodes' gate voltage, which is the sources' drain-source voltage;
-* at smaller codes the cascodes need less and the sources get more
+* vpc: PMOS cascode gate, a narrow lvt diode at a fixed 20 uA; it leaves the sources about
+* 0.35 V at 4 taps (tt), and more at smaller currents
 xmnc vpc nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vnc: NMOS cascode gate, a copy of the reference diode at 20 uA (~0.87 V: the sinks keep
@@ -64,15 +63,15 @@ xmpk pm pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 xmpkc pk vpc pm vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4
 * P trim: a pair on 120 uA / k moves the master by up to +-27 % so that the sources' pulses
 * match the sinks' on average. At lock the PD's reset pulses turn on P and N together, and
-* the P switches conduct longer than the N ones (in the bench, 238 against 165 ps of a 220 ps
-* pulse at 4 taps), a common-mode current of 3 % of Icp that the continuous correction alone
-* could only hold 40 mV off vcm
+* whatever their charges differ by is a common-mode current: 3 % of Icp at 4 taps held the
+* common mode 40 mV off vcm with the continuous correction alone
+* (doc/notes/cp-cm-pulse-imbalance.md)
 xtrt tt nk vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4
 xtra pk vcm tt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtrb vdd cm_s tt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- current sources: Icp = 720 uA / k (180 uA at 4 taps) ------------------------------
-* same current density as the masters (0.625 uA/um P, 1.25 uA/um N)
+* the masters' current density (0.86 uA/um P, 1.25 uA/um N at 4 taps)
 xp1 p1s pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=13
 xp2 p2s pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=13
 xn1 n1s nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=36
@@ -119,8 +118,8 @@ xddb2 dnb1 dnbi vdd vss cp_inv_s
 
 * ---- dummy-node followers --------------------------------------------------------------
 * A one-sided pulse takes one source's Icp from a dummy node, and the follower must supply
-* it. Their tails run at about 2.2 Icp from pk, so that the dummy node stays within a few
-* mV of its output at every code (a tail of Icp let it drift 50-90 mV)
+* it. Their tails run at about 2.4 Icp from pk, so that the dummy node stays within 15 mV
+* of its output at every code (a tail of Icp let it drift 50-90 mV)
 xbp vcp_p dum_p pk vdd vss cp_follower
 xbn vcp_n dum_n pk vdd vss cp_follower
 xcdp dum_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -136,12 +135,13 @@ xmca cma cm_s cmt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32
 xmcb cmb vcm  cmt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmct cmt nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 xmla cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-* cmb: a fixed 11 uA beside a diode that carries the other 9 uA, so the whole of the
-* pair's signal current reaches the correction sources on a small standing current; the
-* diode is small so that its pole stays well above the loop's 12 MHz
+* cmb: a fixed 11 uA beside a diode that carries the rest of the pair's 20 uA side, so the
+* whole of the pair's signal current reaches the correction sources on a small standing
+* current; the diode is small so that its pole stays well above the loop's crossover
+* (doc/notes/cp-cmfb-ringing.md)
 xmlf cmb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmlb cmb cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* correction: a cascoded 7.5 uA source (a copy of cmb's diode) and a cascoded 7.5 uA sink on
+* correction: a cascoded source copied 1:1 from cmb's diode and a cascoded 7.5 uA sink on
 * each output. The cascodes keep the two sides' currents equal at any vd, so the correction
 * moves the common mode only and leaks no charge into vd
 xqp1 qp1 cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -163,8 +163,8 @@ xtpc vcp_p centre centreb vcm vdd vss cp_tg
 xtnc vcp_n centre centreb vcm vdd vss cp_tg
 .ends dll_cp
 
-* unity follower: PMOS lvt input pair, tail from pk at about 2.2 Icp, NMOS mirror load;
-* every device at the current density of the 40 uA design, out follows in
+* unity follower: PMOS lvt input pair, tail from pk at about 2.4 Icp, NMOS mirror load;
+* every device near the current density of the 40 uA design at 4 taps, out follows in
 .subckt cp_follower in out pk vdd vss
 xt tl pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16
 xi1 a in tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
@@ -189,7 +189,6 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 .ends cp_inv_s
-
 
 .subckt cp_nor2 a b y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
