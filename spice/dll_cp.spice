@@ -10,9 +10,11 @@ xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 * nb2: NMOS diode at 20 uA for the CMFB's tail and the fixed sinks
 xmpn nb2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn2 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* vpc: PMOS cascode gate, a narrow lvt diode at a fixed 20 uA; it leaves the sources about
-* 0.35 V at 4 taps (tt), and more at smaller currents
-xmnc vpc nb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* vpc: PMOS cascode gate, a narrow lvt diode on 80 uA / k from nk (20 uA at 4 taps). It
+* leaves the sources about 0.3 V at 4 taps (tt), and it rises with smaller codes as the
+* cascodes' own gate voltage falls: on a fixed current, 16 taps at ff, 125 C, 1.71 V left the
+* cascodes 85 mV at the top of the span, and 2.9 % of mismatch
+xmnc vpc nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xmpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vnc: NMOS cascode gate, a copy of the reference diode at 20 uA (~0.87 V: the sinks keep
 * ~0.2 V across them)
