@@ -18,7 +18,8 @@ vvcm vcm 0 {4/9*vdd}
 *     (about -0.43 V), UP 152-163
 *   k 164-243, code 3, UP and DN together for 220 ps every cycle (the PD's reset pulses at
 *     lock), the common mode kicked 100 mV up just before 164 and down just before 204
-*   k 244-303 code 15 (16 taps), centred; 304-403, 500 ps pulses (about 20 mV each): DN 304-328,
+*   k 244-303 code 15 (16 taps), centred for 20 cycles, then 40 cycles of reset pulses, in
+*     which the P trim settles; 304-403, 500 ps pulses (about 20 mV each): DN 304-328,
 *     UP 329-378, DN 379-403
 *   k 404 + 56 i, i = 0..15: code 15 - i, centred for 48 cycles, then 4 UP and 4 DN pulses of
 *     500 ps
@@ -34,7 +35,7 @@ ven_d2 en_d2 0 pwl(0 0 100.0n 0 100.1n 1 135.0n 1 135.1n 0 205.0n 0 205.1n 1 240
 ven_u2 en_u2 0 pwl(0 0 135.0n 0 135.1n 1 205.0n 1 205.1n 0 240.0n 0 240.1n 1 270.0n 1 270.1n 0
 + 480.0n 0 480.1n 1 510.0n 1 510.1n 0)
 ven_a2 en_a2 0 pwl(0 0 270.0n 0 270.1n 1 345.0n 1 345.1n 0 405.0n 0 405.1n 1 480.0n 1 480.1n 0)
-ven_r en_r 0 pwl(0 0 510.0n 0 510.1n 1 710.0n 1 710.1n 0)
+ven_r en_r 0 pwl(0 0 510.0n 0 510.1n 1 710.0n 1 710.1n 0 760.0n 0 760.1n 1 860.0n 1 860.1n 0)
 ven_d5 en_d5 0 pwl(0 0 860.0n 0 860.1n 1 922.5n 1 922.6n 0 1047.5n 0 1047.6n 1 1110.0n 1
 + 1110.1n 0 1240.0n 0 1240.1n 1 1250.0n 1 1250.1n 0 1380.0n 0 1380.1n 1 1390.0n 1 1390.1n 0
 + 1520.0n 0 1520.1n 1 1530.0n 1 1530.1n 0 1660.0n 0 1660.1n 1 1670.0n 1 1670.1n 0 1800.0n 0
@@ -57,7 +58,7 @@ bup up 0 v = {vdd} * (v(c2)*v(en_u2) + v(e2)*v(en_a2) + v(cr)*v(en_r) + v(c5)*v(
 bdn dn 0 v = {vdd} * (v(c2)*v(en_d2) + v(o2)*v(en_a2) + v(cr)*v(en_r) + v(c5)*v(en_d5))
 bupb upb 0 v = {vdd} - v(up)
 bdnb dnb 0 v = {vdd} - v(dn)
-vctr centre 0 pwl(0 {vdd} 99.9n {vdd} 100.0n 0 710.0n 0 710.1n {vdd} 860.0n {vdd} 860.1n 0
+vctr centre 0 pwl(0 {vdd} 99.9n {vdd} 100.0n 0 710.0n 0 710.1n {vdd} 760.0n {vdd} 760.1n 0
 + 1110.0n 0 1110.1n {vdd} 1230.0n {vdd} 1230.1n 0 1250.0n 0 1250.1n {vdd} 1370.0n {vdd} 1370.1n
 + 0 1390.0n 0 1390.1n {vdd} 1510.0n {vdd} 1510.1n 0 1530.0n 0 1530.1n {vdd} 1650.0n {vdd}
 + 1650.1n 0 1670.0n 0 1670.1n {vdd} 1790.0n {vdd} 1790.1n 0 1810.0n 0 1810.1n {vdd} 1930.0n

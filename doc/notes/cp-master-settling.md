@@ -14,3 +14,10 @@ to 0, so that each step is small, and waits 60 cycles (150 ns) after the change 
 
 **Runs.** `signoff sim signoff/impasta.toml pump --corner tt --out build/pump/tt4` and `tt5` (seen), `tt6` (after the fix: codes 0-3 within 0.2 uA of each other);
 branch pump, 2026-12-21, schematic.
+
+**Seen again, with the P trim.** After the change from code 3 to code 15 the trim moves the P
+master for some 20 cycles once the pulses start, so the first DN train at 16 taps ran 1.7 %
+weaker than the later ones (20.6 against 21.0 mV a pulse, hand run of the bench to 1115 ns at
+tt, -40 C, `build/hand/c15.sp`), and the bench read it as 1.5-1.8 % of mismatch at the span's
+low end (`build/pump/tt8`, `ss2`, `ff2`). The bench now gives the new code 40 cycles of reset
+pulses, as FINE does at lock, before its trains.

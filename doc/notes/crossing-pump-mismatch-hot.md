@@ -25,3 +25,11 @@ capacitor corner. At +-0.45 V the alternating pulses miss too, so it is not the 
 **Fix (not done in this task).** As that note proposes: more headroom for the PMOS source at
 the top of the range (lower switch drop, vpc moved down) and a follower that holds the dummy
 nodes in one-sided trains.
+
+**Fixed.** The pump that sets Icp from the tap code steers its sources below the cascodes, so
+the outputs see only saturated drains, and its followers run at about 2.4 Icp
+(doc/notes/cp-switch-charge.md, cp-cascode-bias-ff-hot.md). With it the row reads 0.50 % at
+ss_cold (the ss, -40 C run of `signoff sim signoff/impasta.toml pump --corner ss`, the same
+corner), 1.41 % at ff_hot and 0.83 % at ss_rc_low, over 0.2-0.45 V of vd at 4 and at 16 taps
+(`signoff sim sweeps/crossings.toml pump --corner ff_hot --out build/pump/x_ff_hot2`,
+`... --corner ss_rc_low --out build/pump/x_ss_rc_low`, branch pump, 2026-12-21, schematic).
