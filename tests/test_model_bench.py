@@ -356,3 +356,20 @@ def test_read_compare_refuses_a_ref_that_moves_besides_the_step(tmp_path):
 def test_read_compare_refuses_a_missing_clock_edge(tmp_path):
     with pytest.raises(measure.MeasureError, match="rising edges, the sources drew"):
         model_bench.read_compare(Run(tmp_path), stub_dll(), PRESET, SETTLE, waveforms(drop_ext=40))
+
+
+# codes deck: every code's pulses fall on the clock, and each code's enables and levels
+
+def test_codes_deck_pulses_on_the_clock():
+    c = types.SimpleNamespace(vdd=1.8, includes=lambda: ".include cells\n")
+    text = model_bench.codes_deck(c)
+    first = float(re.search(r"vclk clk 0 pulse\(0 1 (\S+) ", text).group(1))
+    for code in (0, 7, 15):
+        for n in range(2 * model_bench.CODE_PULSES):
+            start = model_bench.code_cycle(code, n) + 0.5 * NS
+            cycles = (start - first) / model_bench.CODE_PERIOD
+            assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    sel3 = re.search(r"vsel3 sel3 0 pwl\((.*?)\)", text, re.S).group(1).replace("\n+", " ").split()
+    levels = [float(v) for v in sel3[1::2]]
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(1.8)
+    assert "xcp up upb dn dnb centre sel0 sel1 sel2 sel3 ib_cp vcm" in text

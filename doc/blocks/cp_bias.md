@@ -2,10 +2,10 @@
 
 Blocks `dll_bias` (spice/dll_bias.spice) and `dll_cp` (spice/dll_cp.spice). The bias has the
 sign-off bench `bias` (benches/bias_startup.sp, run by `signoff sim signoff/impasta.toml bias
---corner CORNER`) and the by-hand sweep benches/bias_spread.py; the pump has the plain ngspice
-deck benches/cp_char.sp (corner chosen by the marked lines at the top). Corners: tt 27 C 1.80 V;
-ss 125 C 1.71 V, res and cap high; ff -40 C 1.89 V, res and cap low. Every figure below is
-schematic (no layout), ngspice 45, one thread.
+--corner CORNER`) and the by-hand sweep benches/bias_spread.py; the pump has the sign-off bench
+`pump` (benches/pump.sp) and the by-hand deck benches/cp_char.sp (corner chosen by the marked
+lines at the top). Corners: tt 27 C 1.80 V; ss 125 C 1.71 V, res and cap high; ff -40 C
+1.89 V, res and cap low. Every figure below is schematic (no layout), ngspice 45, one thread.
 
 ## dll_bias
 
@@ -83,8 +83,8 @@ On both ramps the outputs follow the supply and reach 90 % by the end of the ram
 1 us ramp, 0.02 us after it). At the CI
 corners' own points the outputs carry 20.00 uA (tt, from the sweep), 20.00 uA (ss, 125 C,
 1.71 V) and 21.38 uA (ff, -40 C, 1.89 V); the constant-gm core gave 19.79 / 22.44 / 19.48 uA,
-so the pump's ss and ff figures below, and those of other blocks taken with the old bias, had
-about 12 % more (ss) and 9 % less (ff) current than they now get. One run is 7-9 s of CPU
+so figures of other blocks taken with the old bias had about 12 % more (ss) and 9 % less (ff)
+current than they now get (the pump's bench below runs on an ideal 20 uA). One run is 7-9 s of CPU
 (ngspice, the models' loading included); a corner's six runs took 43-75 CPU seconds through
 signoff over several runs on a shared machine, at most about 3.5 CPU minutes for the three
 corners.
@@ -95,125 +95,134 @@ the cold stick.
 
 ## dll_cp
 
-Four cascoded 40 uA sources (P1, P2 lvt W16 L2 x 4; N1, N2 W16 L2 x 2), each steered between
-its output and a dummy node that a unity follower holds at that output's voltage; CMFB from the
-dummy nodes' midpoint (two 100 kohm xhigh_po) through an NMOS lvt pair whose vcm-side diode is
-the PMOS sources' master; 2 x cap_mim_m3_1 30 x 33 um; centring by three lvt transmission
-gates (p-n, p-vcm, n-vcm).
+The pump sets its current from the tap code, so the loop's per-cycle correction
+β = 2 Icp K_k / C stays in its band (0.08-0.3) at every lock point the sequence can reach. The
+cells' gain near the span's centre hardly depends on the tap count, so K_k grows as k and Icp
+falls as 1/k: Icp = 720 uA / k. The mux selects tap sel + 1, so k = sel + 1. Codes 0-2 decode to
+code 3's current, and code 15 gives 40 uA in place of 45 uA, because fallback locks at 16 taps
+far from the span's centre, where the cells' gain is highest.
 
-Trim (run cp2): the sinks' reference diode nb2 (`xmn2`) narrowed from W16 to W15, so the sinks
-(W16 L2 x 2) run at 2 x 16/15 of its 20 uA; the CMFB tail and the PMOS cascode gate's branch
-hang on nb2 as well and scale with it, so the sources' master keeps its ratio to the sinks.
-Every figure below is from run cp2: `benches/cp_char.sp` unchanged but for the corner lines and
-its includes pointed at the repository's `spice/` (decks /work/runs/cp2/cc_tt.sp, cc_ss.sp,
-cc_ff.sp; netlist as run kept as /work/runs/cp2/dll_cp_w15.spice.used). Before the trim (run cp,
-W16) the centre-band Icp was 37.35 / 42.06 / 36.92 uA at tt / ss / ff.
+| code | 0-3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tap count k | 1-4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+| design Icp (uA) | 180 | 144 | 120 | 102.9 | 90 | 80 | 72 | 65.5 | 60 | 55.4 | 51.4 | 48 | 40 |
 
-**With junction areas (L1).** Every device of the pump now carries ad = as = 0.29 W and
-pd = ps = 2 (W + 0.29). The tables below are still run cp2's (no areas). The same bench, run
-again by hand with the areas (branch window, 2026-12-20, schematic; run folders `build/runs/cp`
-and `build/runs/cpchk/prevcp` of the worktree), gives:
+### Circuit
 
-| figure | tt | ss | tt, bias of branch bias | budget |
-|---|---|---|---|---|
-| Icp up / dn, centre band, uA | 39.14 / 39.16 | 43.91 / 43.98 | 39.56 / 39.58 | 40 |
-| up/dn mismatch, centre band | -0.06 % | -0.17 % | -0.05 % | <= 2 % |
-| up/dn mismatch, outer span (+ / -) | **-2.16 / +2.12 %** | **-2.94 / +3.17 %** | **-2.08 / +2.04 %** | <= 2 % |
-| least pulse current over the span, % of centre (up / dn) | 97.9 / 97.8 | 96.8 / 96.3 | | >= 90 % |
-| common-mode error after release, mV | 5.9 | 11.3 | 6.1 | +-20 |
-| DC Icp at vd = 0, uA; worst DC mismatch over the span | 41.49; 0.27 % | 45.97; 0.30 % | | |
-| pump supply current, uA | 243.7 | 261.2 | | |
-| CPU minutes of the bench | 2.2 | 2.1 | not timed | |
+| part | devices | why |
+|---|---|---|
+| code to current | a fixed 20 uA into k parallel nfet W4 L2 units (`nk`), each behind a small switch; a NOR and a NAND4 force codes 0-2 to code 3's four units and add two units at code 15; one lvt cascode on `vnc` above them | every copy of `nk` carries 20 uA x m / k; the cascode holds the units' drains near the sinks' |
+| sinks N1, N2 | 36 `nk` units each (144 um, 1.25 uA/um at 4 taps) | 720 uA / k |
+| P master `pk` | four pfet lvt W16 L2 units with cascodes on `vpc`, fed 160 uA / k from `nk` and 60 uA / k from the trim pair | a quarter of Icp, so `pk` settles in 10-40 ns after a code change with 9 pF of gate on it |
+| sources P1, P2 | 13 `pk` units each | 715 uA / k at balance |
+| steering | each source feeds two lvt cascodes (to its output and to a dummy node); the switches sit between the source and the cascodes' sources (P: pfet W4 L0.15 x 2, N: nfet lvt W2 L0.15 x 2) | the switches work at a voltage that does not move with vd, and the outputs see only saturated drains |
+| switch drivers | two small inverters from each of up, upb, dn, dnb (P/N 2.6) | about 5 fF on each PD output; the alignment of up and upb is kept |
+| dummy-node followers | PMOS lvt input (W16 L0.5 x 5), tail about 2.4 Icp from `pk`, 1 pF MIM on each dummy node | a one-sided pulse takes one source's Icp from a dummy node; the node stays within 15 mV of its output |
+| common-mode feedback | sense from the dummy nodes (two 50 kohm xhigh_po); NMOS lvt pair on 40 uA; on the vcm side a fixed 11 uA beside a diode; a cascoded source copied from the diode and a cascoded 7.5 uA sink on each output | acts all the time, on the common mode only: the cascodes keep both sides' currents equal at any vd |
+| P trim | an NMOS lvt pair on 120 uA / k between `pk` and vdd, driven by the sensed common mode against vcm | moves P1, P2 by up to +-27 % so that the P and N halves of the PD's reset pulses carry equal charge |
+| bias | `vpc`, an lvt diode W2 L1 on 80 uA / k from `nk`, so that it rises as the cascodes' own gate voltage falls with Icp; `vnc`, a copy of the reference diode at 20 uA; 2 pF of MOS capacitance on each | the cascodes' sources swing about 0.2 V at each pulse, and the gates must not follow |
+| loop capacitors, centring | 2 x cap_mim_m3_1 30 x 33 um; three lvt transmission gates (p-n, p-vcm, n-vcm) | as before |
 
-The first two columns use this branch's constant-gm bias, the third the resistorless bias of
-branch bias (20.0 uA at tt). The junction charge on the steering nodes doubled the pulsed
-mismatch of one-sided pulse trains, which now misses 2 % over the span's outer parts at tt and
-ss. Four attempts and why the best of them was taken back out are in
-doc/notes/cp-junction-mismatch.md. In the third column's run the bench's DC part read a least DC
-current of 49.8 % over the span, which its transient does not show; it was not looked into.
+At lock the PD's reset pulses turn P and N on together for about 220 ps each cycle, so their
+net charge lands on the common mode, not on vd. The continuous correction alone held a 3 %
+imbalance 40 mV off vcm; the trim removes it at the sources, and the continuous loop handles
+kicks and one-sided trains. An idle cascode's source node floats down to cut-off, so the first
+pulse after a long idle stretch charges it (72 % of a steady pulse at 4 taps, tt, -40 C); the
+charge comes back when that path next goes idle. In the loop every cycle carries a reset pulse,
+so no path stays idle for long.
 
-Pulsed figures (transient part of the bench): 400 MHz cycles, 500 ps pulses (40 ps edges) swept
-vd 0 -> negative end -> positive end -> 0; Icp of a pulse = C dvd / (2 x 500 ps), C measured in
-the same run. Bands of vd: centre |vd| < 0.1 V; outer span 0.2 < |vd| <= 0.4 V; range ends
-0.4 < |vd| < 0.5 V. With 40 uA the bench's fixed pulse counts now carry vd to about +-0.55 V
-(tt, ss) and +-0.62 V (ff); the bands above stop at 0.5 V, but the reset-drift and centring
-rows start from a higher vd than before (given in the row).
+The pump draws 1.6 mA at 4 taps (tt, -40 C, the bench's operating point, centred), most of it in
+the followers' tails and the sources; the architecture's 1.1 mW line for pump, buffer and bias
+does not hold at the smaller tap counts.
 
-| figure | tt | ss | ff | target |
-|---|---|---|---|---|
-| loop capacitor (each), pF | 2.00 | 2.24 | 1.77 | 2 |
-| Icp up / dn, centre band, uA | 39.80 / 39.77 | 44.78 / 44.73 | 39.40 / 39.38 | 40 (tt +-2 %) |
-| Icp up / dn, vd +0.2..+0.4, uA | 39.52 / 39.74 | 44.22 / 44.76 | 39.16 / 39.44 | |
-| Icp up / dn, vd -0.4..-0.2, uA | 39.76 / 39.54 | 44.66 / 44.06 | 39.49 / 39.26 | |
-| up/dn mismatch, centre band | +0.09 % | +0.12 % | +0.05 % | <= 2 % |
-| up/dn mismatch, outer span (+ / -) | -0.56 / +0.54 % | -1.22 / +1.35 % | -0.71 / +0.59 % | <= 2 % |
-| up/dn mismatch, range ends 0.4..0.5 V (+ / -) | -1.79 / +1.76 % | -3.86 / +4.03 % | -0.25 / +0.31 % | |
-| up/dn mismatch, 0.40 < abs(vd) <= 0.45 V (+ / -), from cp_pulses.dat (a) | -1.11 / +1.12 % | **-2.80 / +3.31 %** | -0.23 / +0.15 % | <= 2 % |
-| least pulse current over the span, % of centre (up / dn) | 99.1 / 99.2 | 98.0 / 97.9 | 99.2 / 99.3 | >= 90 % |
-| least pulse current over abs(vd) < 0.5 V, % (up / dn) | 98.8 / 98.9 | 96.7 / 96.8 | 99.1 / 99.3 | >= 90 % |
-| reset-only cycles (100 ps up + dn) at vd ~ 0: drift, ps of a 40 uA pulse | +0.02 | +0.11 | -0.05 | |
-| the same at vd = +0.48 V (ff +0.53 V) | -3.58 | -7.38 | -3.83 | |
-| common-mode error after release, largest, mV | 2.03 | 7.98 | 3.65 | +-20 |
-| centring time from vd = 0.47 V (ff 0.52 V) to abs(vd) < 4 mV, ns | 2.96 | 5.41 | 1.67 | 100 (aim) |
-| CM after centring, mV | -0.00 | -0.12 | +0.01 | |
+Design notes: doc/notes/cp-switch-charge.md, cp-cm-pulse-imbalance.md, cp-cmfb-ringing.md,
+cp-master-settling.md, cp-cascode-bias-ff-hot.md. Notes on the 40 uA pump before it stay for its history.
 
-(a) The line's span is vd = -0.45..+0.45 V (doc/blocks/line.md), wider than the bench's
-"span" (abs(vd) <= 0.4 V). Mean UP against mean DN pulse current over the pulses whose mid-point
-lies in the band (2-3 pulses each way), computed by /work/runs/cp2/bands.py from the bench's
-cp_pulses.dat. ss fails 2 % there (doc/notes/cp-span-end-mismatch.md); before the trim it was
--3.52 / +3.73 % in the same band (run cp data), so the trim did not cause it. The bench sweeps
-with 28-56 pulses of one direction in a row, which leaves the dummy nodes 50-90 mV off their
-outputs; with UP and DN pulses alternating at a held vd (as near lock; ss, run cp2, deck
-/work/runs/cp2/alt_ss.sp) the mismatch is -1.38 % at vd = +0.43 V, +1.26 % at -0.43 V and
--0.03 % at 0 (Icp 44.0-44.6 uA).
+### The pump bench
 
-DC figures (all four sources on their outputs, outputs held at vcm +- vd/2, a fresh operating
-point every 50 mV of vd; currents read at the source devices; CMFB pair balanced, so the PMOS
-sources sit at their untrimmed level):
+`benches/pump.sp` holds the pump alone on an ideal 20 uA reference at 400 MHz (cycle k starts at
+100 ns + k x 2.5 ns):
 
-| figure | tt | ss | ff | target |
-|---|---|---|---|---|
-| Iup = Idn at vd = 0, uA | 41.38 | 45.93 | 41.25 | |
-| least Iup / Idn over abs(vd) <= 0.4, % of vd = 0 | 99.99 / 99.99 | 99.98 / 99.98 | 99.88 / 99.88 | >= 90 % |
-| least over abs(vd) <= 0.5, % | 99.99 / 99.99 | 99.98 / 99.98 | 99.88 / 99.88 | >= 90 % |
-| worst up/dn mismatch over abs(vd) <= 0.4 | 0.27 % | 0.30 % | 0.28 % | <= 2 % |
-| worst up/dn mismatch over abs(vd) <= 0.5 | 0.34 % | 0.42 % | 0.36 % | |
-| untrimmed gap of the PMOS sources to the sinks (the CMFB removes it) | +1.2 % | -2.9 % | +2.4 % | |
-| pump supply current (steered sources: the same idle, up or dn), uA | 236.2 | 264.2 | 240.8 | |
+1. code 3 (4 taps, the largest Icp), 200 ps pulses of about 36 mV each: one-sided trains from 0
+   to -0.5 V, to +0.5 V and back, then UP and DN alternating at about +-0.4 V;
+2. code 3, UP and DN together for 220 ps every cycle (the PD's reset pulses at lock), with the
+   common mode kicked 100 mV up and then 100 mV down by equal ideal currents into both outputs;
+3. code 15 (16 taps), 40 cycles of reset pulses for the P trim to settle, then 500 ps pulses
+   of about 20 mV: one-sided trains over the span;
+4. every code from 15 down to 0: 48 cycles centred, then four UP and four DN pulses of 500 ps.
 
-The DC current sits 2.6-4.7 % above the pulsed one (41.4 against 39.8 uA at tt): the pulses lose
-that at their edges. The bench's cp_dc.dat holds only its first row (wrdata writes the length of
-the current scale); the DC figures above are the ones the bench prints.
+Icp of a pulse is C dvd / (2 x width), C from a twin capacitor in the same run. The first two
+pulses of each train are left out (the idle cascode node above).
 
-Mismatch (run cp, before the trim: tt_mm, device mismatch on, 12 samples, seeds 1-12; one pump,
-ideal 20 uA ib, all four sources on, outputs held): up/dn mismatch at vd = 0 mean -0.45 %, sigma
-1.10 % (3 sigma 3.3 %); at vd = -0.4 V mean -0.17 %, sigma 1.10 %; at +0.4 V mean -0.72 %, sigma
-1.10 %. Icp over the samples 36.5-41.4 uA (the nb2 branch's mismatch, common to up and dn).
-Deck: /work/runs/cp/mc/mc_cp.sp (run folder, not in the repository). Not rerun after the trim:
-the narrower nb2 diode changes neither the up/dn pairs nor their ratio, but Icp's spread moves up
-with its mean (about 6.7 %).
+| figure | meaning |
+|---|---|
+| `mismatch_max_pct` | largest up/dn mismatch of one-sided trains in the centre band (abs(vd) < 0.1 V) and at 0.2-0.45 V either side, at 4 and 16 taps (row `pump_mismatch`, <= 2 %) |
+| `span_current_min_pct` | least pulse current over abs(vd) <= 0.45 V, % of the centre band's (row `pump_span_current`, >= 90 %) |
+| `icp_error_max_pct` | largest deviation of a code's current from the table above (row `pump_icp_code`, <= 15 %) |
+| `cm_offset_mv` | common mode against vcm over the last 8 cycles of each alternating or reset stretch, the largest (row `pump_cm_offset`, +-20 mV) |
+| `cm_settle_cycles` | cycles from either kick until the common mode stays within 20 mV of vcm (row `pump_cm_settle`, <= 20) |
+| `icp_code0_ua` ... `icp_code15_ua` | each code's current |
 
-## What this means for the loop, and what is open
+Results (`signoff sim signoff/impasta.toml pump --corner C`, both temperature ends in one
+command, branch pump, 2026-12-21, schematic; run folders build/pump/tt7, ss1, ff1):
 
-- Icp (pulsed, centre band) is 39.8 uA at tt (-0.5 %), 39.4 at ff, 44.8 at ss (+12 %, it follows
-  ib: +12.2 % at ss), run cp2. The model fits Icp per corner from this bench.
-- The reset pulse's net charge near the range's ends is worth 3.6-7.4 ps of a 40 uA pulse (at
-  vd = 0.48-0.53 V, past the line's span): the static phase error budget's "pump mismatch x reset
-  width" line is 15 ps.
-- Up/dn mismatch meets 2 % over abs(vd) <= 0.4 V at every corner. Over the line's span
-  (abs(vd) <= 0.45 V) it meets it at tt and ff but not at ss (-2.80 / +3.31 % for
-  0.40 < abs(vd) <= 0.45 V), and at the range ends (0.4 < abs(vd) < 0.5 V) it reaches 4.0 % at
-  ss, in the bench's one-sided pulse trains (dummy nodes 50-90 mV off their outputs, least
-  headroom at the high output). With alternating pulses at +-0.43 V, ss, it is 1.4 %
-  (doc/notes/cp-dummy-tracking.md, doc/notes/cp-span-end-mismatch.md). Open: the bench figure
-  over the line's span at ss.
-- A UP or DN pulse held much longer than ~1 ns (not produced by the PD in normal operation)
-  lets the dummy node drift about 0.1 V/ns; the pump recovers over a few cycles.
-- Supply: bias 0.32 mW (about 176 uA at 1.80 V, 27 C, from the bias bench's 173 and 178 uA at
-  1.71 and 1.89 V) and pump 0.43 mW (236 uA) at tt leave ~0.35 mW of the architecture's 1.1 mW
-  "CP + buffer + bias" line for dll_vctrl_buf.
-- Not run: pump supply rejection, a transient with the real PD driving up/dn (ideal 40 ps
-  edges here), a long hold at ss for leakage, the mismatch run after the trim.
+| figure | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
+|---|---:|---:|---:|---:|---:|---:|
+| largest up/dn mismatch, one-sided (<= 2 %) | 0.57 % | 0.94 % | 0.50 % | 0.90 % | 0.64 % | 0.93 % |
+| 4 taps, 0.2-0.45 V, + / - side | -0.11 / -0.06 % | +0.00 / -0.17 % | -0.12 / +0.02 % | -0.27 / +0.14 % | -0.03 / -0.26 % | +0.06 / -0.43 % |
+| 16 taps, 0.2-0.45 V, + / - side | -0.02 / -0.33 % | -0.94 / -0.30 % | +0.41 / -0.50 % | -0.90 / +0.29 % | -0.28 / -0.29 % | -0.93 / -0.85 % |
+| 4 taps, UP and DN alternating at about +-0.4 V | -0.60 / +0.54 % | -1.73 / +1.50 % | -0.67 / +0.60 % | -1.75 / +1.51 % | -0.47 / +0.43 % | -1.90 / +1.68 % |
+| least pulse current over the span (>= 90 %) | 98.4 % | 96.5 % | 97.9 % | 95.8 % | 98.8 % | 95.4 % |
+| Icp at codes 3 / 7 / 15 (uA) | 171.1 / 87.2 / 40.3 | 178.6 / 91.4 / 43.3 | 166.1 / 85.5 / 39.4 | 173.8 / 90.1 / 42.5 | 174.5 / 88.7 / 41.0 | 181.8 / 92.9 / 44.0 |
+| Icp against design, every code (+-15 %) | -4.9 to +0.8 % | -0.8 to +8.3 % | -7.7 to -1.6 % | -3.4 to +6.1 % | -3.1 to +2.5 % | +1.0 to +10.1 % |
+| common mode at lock (+-20 mV) | -3.4 mV | +5.5 mV | -11.0 mV | -8.3 mV | +3.7 mV | +12.7 mV |
+| cycles back within 20 mV of vcm after a 100 mV kick (<= 20) | 10 | 12 | 13 | 15 | 10 | 12 |
+| loop capacitor (pF) | 2.00 | 2.00 | 2.24 | 2.24 | 1.77 | 1.77 |
+| timepoints / Newton iterations | 200528 / 464642 | 200528 / 471591 | 200528 / 466159 | 200528 / 466713 | 200688 / 473037 | 200528 / 470506 |
+| ngspice analysis time (s) | 151 | 156 | 164 | 166 | 146 | 147 |
+
+The one-sided trains and the alternating pulses at 4 taps are the cases the 40 uA pump missed
+(2.7-3.8 % at the crossings, design review V12); the figures at the crossings are in
+doc/notes/crossings.md.
+
+### Loop gain
+
+The cells' gain was read from the taps bench (`signoff sim signoff/line.toml taps --corner C
+--at temp=T`, the extracted line alone, eleven points over the span, branch pump, 2026-12-21,
+run folders build/gain/C_T, about 0.4 CPU minutes each). K_k = k x dtd/dvd, with dtd/dvd the
+slope between neighbouring points; the lock points are the span's centre, the band within half a
+cell of it (the path's delay within td_c / 2 of the centre's, so the cell's within td_c / 2k), and
+fallback's 16 taps at 250 MHz at the line bench's lock point (CI run 884a2bf, 86.8 / 89.1 /
+85.1 % of the span at tt / ss / ff). β uses each code's measured Icp and the corner's loop
+capacitor from the pump runs above.
+
+| pair | cell gain at the centre (ps/mV) | within half a cell, 4 taps (ps/mV) | β at the centre, 4-16 taps | β within half a cell, 4-16 taps | β fallback, 16 taps |
+|---|---:|---:|---:|---:|---:|
+| tt, -40 C | 0.253 | 0.164-0.326 | 0.163-0.181 | 0.112-0.223 | 0.212 (vd -0.19 V) |
+| tt, 125 C | 0.211 | 0.139-0.254 | 0.146-0.160 | 0.100-0.182 | 0.137 (vd -0.26 V) |
+| ss, -40 C | 0.296 | 0.145-0.299 | 0.166-0.185 | 0.086-0.187 | 0.099 (vd -0.27 V) |
+| ss, 125 C | 0.201 | 0.134-0.241 | 0.122-0.134 | 0.083-0.150 | 0.107 (vd -0.28 V) |
+| ff, -40 C | 0.297 | 0.190-0.368 | 0.220-0.244 | 0.150-0.291 | 0.291 (vd -0.17 V) |
+| ff, 125 C | 0.210 | 0.136-0.260 | 0.167-0.183 | 0.112-0.214 | 0.170 (vd -0.24 V) |
+
+The least and the largest β both fall at 4 taps, at the two edges of the half-cell band, where
+the cell's slope changes fastest: 0.083 at ss, 125 C and 0.291 at ff, -40 C, against 0.08 and
+0.3. The loop capacitor's corner moves β by -11 % (ss) and +13 % (ff); no choice of the
+constant 720 uA moves both ends inside the band by more than a few per cent, so a sequencer that
+leaves FINE nearer the centre than half a cell at 4 taps is what would widen the margin.
+
+### What is open
+
+- β's margin at 4 taps is 4 % (ss, 125 C) and 3 % (ff, -40 C) on the taps bench's gain; the
+  model bench's own fit of K_k and Icp per code (`icp_by_taps`) is what the sequence rows read.
+- Mismatch of the correction's 7.5 uA sources and sinks leaks into vd: 1 % of them is 75 nA,
+  7.5 ps at 250 MHz and 40 uA. It belongs to the offset bench's mismatch row, which does not
+  exist yet (spe_mismatch).
+- The DC operating point with all four sources steered one way leaves the idle cascodes' source
+  nodes floating; a plain operating point at code 7 found a false solution in a hand deck. The
+  bench's own operating point (centred, code 3) and every transient found the right one.
+- Not run: supply rejection, the pump driven by the real PD in the core at every code, and a
+  layout.
 
 ## Bias mismatch
 

@@ -20,4 +20,9 @@ master for some 20 cycles once the pulses start, so the first DN train at 16 tap
 weaker than the later ones (20.6 against 21.0 mV a pulse, hand run of the bench to 1115 ns at
 tt, -40 C, `build/hand/c15.sp`), and the bench read it as 1.5-1.8 % of mismatch at the span's
 low end (`build/pump/tt8`, `ss2`, `ff2`). The bench now gives the new code 40 cycles of reset
-pulses, as FINE does at lock, before its trains.
+pulses, as FINE does at lock, before its trains, which took tt, -40 C from 1.62 to 1.44 %
+(`build/pump/tt9`). The rest is the trim answering the trains themselves: one-sided pulses
+carry a different P/N balance from reset pulses, and the trim follows it over tens of cycles,
+so the first train after a change of pattern runs about 1.5 % off the later ones. It stays
+inside the 2 % row at every corner and crossing run, and it does not arise at lock, where the
+pattern does not change.
