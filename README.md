@@ -87,10 +87,10 @@ was stopped after two samples (`doc/notes/sim-budget.md`). (4) `signoff run sign
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and
 passives against transistors both ways) were run once with `make crossings`' configuration
-(`doc/notes/crossings.md`, branch cross5). The two-run lock, the bias, the pump's current and
-the PD meet every row at all four; the pump's mismatch, the divider at 100 MHz, the window,
-the control buffer's common-mode ratio and the line bench miss at some of them, each listed in
-`signoff/pending`.
+(`doc/notes/crossings.md`, branch cross5). The two-run lock, the bias and the PD meet every
+row at all four, and so does the pump with Icp set by the tap code (branch pump); the divider
+at 100 MHz, the window, the control buffer's common-mode ratio and the line bench miss at some
+of them, each listed in `signoff/pending`.
 
 The line is drawn in Magic by `layout/dll_line.tcl` (`make layout`, 6,626 µm², 807 fF of
 wiring) and passes DRC and LVS (`doc/plots/line_layout.png`, `doc/blocks/line.md`). Every

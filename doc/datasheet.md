@@ -82,7 +82,7 @@ the four crossings (`doc/notes/crossings.md`, branch cross5, 2026-12-21, extract
 | lock at 400 MHz, two-run form: locked, count, sign (1) | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | wide range (≤ 250 / ≥ 500 MHz) | 164.1 / 2385 MHz | not run (1) | not run (1) | 151.5 / 1954 MHz |
 | bias current (17-23 µA) | 21.4 µA | 20.0 µA | 20.0 µA | 21.0 µA |
-| pump current (34-46 µA), mismatch (≤ 2 %) | 37.8 µA, **2.71 %** | 40.3 µA, **3.67 %** | 39.1 µA, **3.79 %** | 39.0 µA, 1.22 % |
+| pump Icp against its code's design value (±15 %), mismatch (≤ 2 %), branch pump | 7.5 %, 1.11 % | 8.9 %, 1.41 % | 7.2 %, 1.02 % | 5.0 %, 1.37 % |
 | PD least pulse (≥ 100 ps), dead zone (0) | 251 ps, 0 | 209 ps, 0 | 284 ps, 0 | 185 ps, 0 |
 | divider at 1 GHz / 100 MHz (1) | 1 / 1 | 1 / **0** | 1 / 1 | 1 / 1 |
 | window W / td_c (1.25-1.5), early's zero (±20 ps) | not run (2) | 1.342, 11.3 ps | **1.228**, 4.2 ps | **1.582**, **22.8 ps** |

@@ -131,9 +131,9 @@ pulse after a long idle stretch charges it (72 % of a steady pulse at 4 taps, tt
 charge comes back when that path next goes idle. In the loop every cycle carries a reset pulse,
 so no path stays idle for long.
 
-The pump draws 1.6 mA at 4 taps (tt, -40 C, the bench's operating point, centred), most of it in
-the followers' tails and the sources; the architecture's 1.1 mW line for pump, buffer and bias
-does not hold at the smaller tap counts.
+The pump draws 1.4-1.8 mA at 4 taps (the pump bench's centred operating point at tt, ss and ff,
+both temperature ends, runs below), most of it in the followers' tails and the sources, so the
+architecture's 1.1 mW line for pump, buffer and bias does not hold at the smaller tap counts.
 
 Design notes: doc/notes/cp-switch-charge.md, cp-cm-pulse-imbalance.md, cp-cmfb-ringing.md,
 cp-master-settling.md, cp-cascode-bias-ff-hot.md. Notes on the 40 uA pump before it stay for its history.
@@ -164,22 +164,22 @@ pulses of each train are left out (the idle cascode node above).
 | `icp_code0_ua` ... `icp_code15_ua` | each code's current |
 
 Results (`signoff sim signoff/impasta.toml pump --corner C`, both temperature ends in one
-command, branch pump, 2026-12-21, schematic; run folders build/pump/tt7, ss1, ff1):
+command, branch pump, 2026-12-21, schematic; run folders build/pump/tt9, ss3, ff3):
 
 | figure | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---:|---:|---:|---:|---:|---:|
-| largest up/dn mismatch, one-sided (<= 2 %) | 0.57 % | 0.94 % | 0.50 % | 0.90 % | 0.64 % | 0.93 % |
-| 4 taps, 0.2-0.45 V, + / - side | -0.11 / -0.06 % | +0.00 / -0.17 % | -0.12 / +0.02 % | -0.27 / +0.14 % | -0.03 / -0.26 % | +0.06 / -0.43 % |
-| 16 taps, 0.2-0.45 V, + / - side | -0.02 / -0.33 % | -0.94 / -0.30 % | +0.41 / -0.50 % | -0.90 / +0.29 % | -0.28 / -0.29 % | -0.93 / -0.85 % |
-| 4 taps, UP and DN alternating at about +-0.4 V | -0.60 / +0.54 % | -1.73 / +1.50 % | -0.67 / +0.60 % | -1.75 / +1.51 % | -0.47 / +0.43 % | -1.90 / +1.68 % |
-| least pulse current over the span (>= 90 %) | 98.4 % | 96.5 % | 97.9 % | 95.8 % | 98.8 % | 95.4 % |
-| Icp at codes 3 / 7 / 15 (uA) | 171.1 / 87.2 / 40.3 | 178.6 / 91.4 / 43.3 | 166.1 / 85.5 / 39.4 | 173.8 / 90.1 / 42.5 | 174.5 / 88.7 / 41.0 | 181.8 / 92.9 / 44.0 |
-| Icp against design, every code (+-15 %) | -4.9 to +0.8 % | -0.8 to +8.3 % | -7.7 to -1.6 % | -3.4 to +6.1 % | -3.1 to +2.5 % | +1.0 to +10.1 % |
-| common mode at lock (+-20 mV) | -3.4 mV | +5.5 mV | -11.0 mV | -8.3 mV | +3.7 mV | +12.7 mV |
-| cycles back within 20 mV of vcm after a 100 mV kick (<= 20) | 10 | 12 | 13 | 15 | 10 | 12 |
+| largest up/dn mismatch, one-sided (<= 2 %) | 1.44 % | 1.02 % | 1.11 % | 0.63 % | 1.77 % | 1.23 % |
+| 4 taps, 0.2-0.45 V, + / - side | -0.06 / -0.11 % | -0.26 / +0.12 % | -0.05 / -0.04 % | -0.58 / +0.55 % | +0.01 / -0.30 % | -0.33 / -0.19 % |
+| 16 taps, 0.2-0.45 V, + / - side | -0.98 / +1.44 % | -0.48 / +1.02 % | -0.74 / +1.11 % | -0.35 / +0.63 % | -1.17 / +1.77 % | -0.69 / +1.23 % |
+| 4 taps, UP and DN alternating at about +-0.4 V | -0.54 / +0.48 % | -1.97 / +1.76 % | -0.58 / +0.51 % | -2.09 / +1.86 % | -0.42 / +0.38 % | -2.18 / +1.97 % |
+| least pulse current over the span (>= 90 %) | 97.5 % | 97.0 % | 98.0 % | 96.8 % | 96.6 % | 96.7 % |
+| Icp at codes 3 / 7 / 15 (uA) | 171.2 / 87.4 / 40.9 | 178.4 / 91.7 / 44.1 | 166.5 / 85.6 / 40.1 | 173.8 / 90.5 / 43.5 | 174.5 / 88.9 / 41.5 | 181.6 / 93.1 / 44.7 |
+| Icp against design, every code (+-15 %) | -4.9 to +2.2 % | -0.9 to +10.3 % | -7.5 to +0.4 % | -3.5 to +8.9 % | -3.1 to +3.7 % | +0.9 to +11.9 % |
+| common mode at lock (+-20 mV) | -3.1 mV | +5.0 mV | -10.9 mV | -9.3 mV | +3.9 mV | +12.4 mV |
+| cycles back within 20 mV of vcm after a 100 mV kick (<= 20) | 9 | 12 | 13 | 14 | 9 | 12 |
 | loop capacitor (pF) | 2.00 | 2.00 | 2.24 | 2.24 | 1.77 | 1.77 |
-| timepoints / Newton iterations | 200528 / 464642 | 200528 / 471591 | 200528 / 466159 | 200528 / 466713 | 200688 / 473037 | 200528 / 470506 |
-| ngspice analysis time (s) | 151 | 156 | 164 | 166 | 146 | 147 |
+| timepoints / Newton iterations | 200534 / 468671 | 200534 / 475924 | 200534 / 470128 | 200534 / 471493 | 200774 / 479476 | 200534 / 475583 |
+| ngspice analysis time (s) | 136 | 139 | 135 | 136 | 141 | 140 |
 
 The one-sided trains and the alternating pulses at 4 taps are the cases the 40 uA pump missed
 (2.7-3.8 % at the crossings, design review V12); the figures at the crossings are in
@@ -198,18 +198,19 @@ capacitor from the pump runs above.
 
 | pair | cell gain at the centre (ps/mV) | within half a cell, 4 taps (ps/mV) | β at the centre, 4-16 taps | β within half a cell, 4-16 taps | β fallback, 16 taps |
 |---|---:|---:|---:|---:|---:|
-| tt, -40 C | 0.253 | 0.164-0.326 | 0.163-0.181 | 0.112-0.223 | 0.212 (vd -0.19 V) |
-| tt, 125 C | 0.211 | 0.139-0.254 | 0.146-0.160 | 0.100-0.182 | 0.137 (vd -0.26 V) |
-| ss, -40 C | 0.296 | 0.145-0.299 | 0.166-0.185 | 0.086-0.187 | 0.099 (vd -0.27 V) |
-| ss, 125 C | 0.201 | 0.134-0.241 | 0.122-0.134 | 0.083-0.150 | 0.107 (vd -0.28 V) |
-| ff, -40 C | 0.297 | 0.190-0.368 | 0.220-0.244 | 0.150-0.291 | 0.291 (vd -0.17 V) |
-| ff, 125 C | 0.210 | 0.136-0.260 | 0.167-0.183 | 0.112-0.214 | 0.170 (vd -0.24 V) |
+| tt, -40 C | 0.253 | 0.164-0.326 | 0.166-0.183 | 0.112-0.223 | 0.215 (vd -0.19 V) |
+| tt, 125 C | 0.211 | 0.139-0.254 | 0.149-0.162 | 0.099-0.182 | 0.139 (vd -0.26 V) |
+| ss, -40 C | 0.296 | 0.145-0.299 | 0.170-0.187 | 0.086-0.190 | 0.101 (vd -0.27 V) |
+| ss, 125 C | 0.201 | 0.134-0.241 | 0.125-0.136 | 0.083-0.150 | 0.110 (vd -0.28 V) |
+| ff, -40 C | 0.297 | 0.190-0.368 | 0.223-0.246 | 0.150-0.291 | 0.294 (vd -0.17 V) |
+| ff, 125 C | 0.210 | 0.136-0.260 | 0.170-0.185 | 0.111-0.214 | 0.173 (vd -0.24 V) |
 
 The least and the largest β both fall at 4 taps, at the two edges of the half-cell band, where
 the cell's slope changes fastest: 0.083 at ss, 125 C and 0.291 at ff, -40 C, against 0.08 and
-0.3. The loop capacitor's corner moves β by -11 % (ss) and +13 % (ff); no choice of the
-constant 720 uA moves both ends inside the band by more than a few per cent, so a sequencer that
-leaves FINE nearer the centre than half a cell at 4 taps is what would widen the margin.
+0.3; fallback at ff, -40 C reads 0.294. The loop capacitor's corner moves β by -11 % (ss) and
++13 % (ff). No choice of the constant 720 uA moves both ends inside the band by more than a few
+per cent, so a sequencer that leaves FINE nearer the centre than half a cell at 4 taps is what
+would widen the margin.
 
 ### What is open
 
@@ -221,6 +222,12 @@ leaves FINE nearer the centre than half a cell at 4 taps is what would widen the
 - The DC operating point with all four sources steered one way leaves the idle cascodes' source
   nodes floating; a plain operating point at code 7 found a false solution in a hand deck. The
   bench's own operating point (centred, code 3) and every transient found the right one.
+- With UP and DN alternating at the span's ends at 125 C (vd about +-0.44-0.5 V, 4 taps) the
+  mismatch reads 1.8-2.2 %; it is not a row (the loop at lock sees reset pulses, and the row's
+  one-sided trains stay within 0.6 % at 4 taps), but it is the case the 40 uA pump also missed.
+- The first one-sided train at 16 taps after a change of pulse pattern runs about 1.5 % off the
+  later ones while the P trim follows (doc/notes/cp-master-settling.md); it is what the row's
+  1.0-1.8 % at 16 taps reads.
 - Not run: supply rejection, the pump driven by the real PD in the core at every code, and a
   layout.
 

@@ -140,3 +140,25 @@ runs on an ideal 20 uA reference and vcm of 4/9 vdd (the bias's nominal), so its
 pump's own and the bias's spread stays in the bias rows. The PD's dead zone is the largest
 error of 2, 5, 10 or 20 ps, either sign, whose net width (from the zero-error offset) is under
 half the error or of the wrong sign.
+
+## The pump with Icp set by the tap code
+
+The pump was redesigned after these runs (doc/blocks/cp_bias.md) and its bench now has five rows
+(mismatch, span current, Icp per code, common mode at lock, its settling). Run again at all
+four crossings with `signoff sim sweeps/crossings.toml pump --corner X --out build/pump/y_X`
+(branch pump, 2026-12-21, schematic; about 2.2 CPU minutes, 200,534 timepoints and 464,000-478,000
+Newton iterations each), every row is met:
+
+| row | limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| pump_mismatch (%) | max 2 | 1.11 | 1.41 | 1.02 | 1.37 |
+| pump_span_current (%) | min 90 | 98.0 | 95.1 | 95.8 | 97.7 |
+| pump_icp_code (%) | max 15 | 7.5 | 8.9 | 7.2 | 5.0 |
+| pump_cm_offset (mV) | -20..20 | -10.9 | -5.6 | -9.9 | -4.8 |
+| pump_cm_settle (cycles) | max 20 | 13 | 11 | 13 | 10 |
+| Icp at 4 / 16 taps (uA) | | 166.5 / 40.1 | 174.1 / 43.6 | 170.0 / 42.9 | 171.1 / 40.7 |
+| alternating UP and DN at 4 taps, + / - (%) | | -0.58 / +0.51 | **-3.92 / +3.69** | **-3.27 / +2.96** | -0.50 / +0.44 |
+
+The alternating figure is no row; at the two hot crossings it is read at vd = +0.48 / -0.50 V
+(ff_hot) and +0.46 / -0.48 V (ss_rc_low), at or past the span's short end, where the P
+cascodes have the least room at 180 uA and 1.71 V.
