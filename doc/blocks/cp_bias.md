@@ -131,9 +131,13 @@ pulse after a long idle stretch charges it (72 % of a steady pulse at 4 taps, tt
 charge comes back when that path next goes idle. In the loop every cycle carries a reset pulse,
 so no path stays idle for long.
 
-The pump draws 1.4-1.8 mA at 4 taps (the pump bench's centred operating point at tt, ss and ff,
-both temperature ends, runs below), most of it in the followers' tails and the sources, so the
-architecture's 1.1 mW line for pump, buffer and bias does not hold at the smaller tap counts.
+The pump draws 1.64 / 0.93 / 0.51 mA at 4 / 8 / 16 taps (tt, 27 C, 1.80 V, outputs held at vcm,
+UP on; hand operating points `build/hand/dc1.py`, branch pump, 2026-12-21), against 0.24 mA for
+the 40 uA pump, most of it in the followers' tails and the sources; 1.4-1.8 mA at 4 taps over
+the bench's six corner and temperature points. The architecture's 1.1 mW line for pump, buffer
+and bias therefore does not hold below about 12 taps; at 500 MHz the model's lock point at tt is
+10 taps, about 0.7 mA (1.3 mW), against the power row's margin of 8.4 mW (11.6 mW in CI run
+884a2bf).
 
 Design notes: doc/notes/cp-switch-charge.md, cp-cm-pulse-imbalance.md, cp-cmfb-ringing.md,
 cp-master-settling.md, cp-cascode-bias-ff-hot.md. Notes on the 40 uA pump before it stay for its history.
