@@ -242,12 +242,15 @@ def read_pump(c, periods, fill):
 # The pump alone on the bias, as in the core, with ideal UP and DN pulses: for each code, the
 # outputs centred while the code's masters settle, then four UP and four DN pulses of 500 ps at
 # 400 MHz; the first pulse of each direction is left out (an idle cascode's source node takes
-# part of its charge, doc/blocks/cp_bias.md).
+# part of its charge, doc/blocks/cp_bias.md). Before code 0, 30 cycles of reset pulses with the
+# outputs free let the pump's P trim settle, as it does at lock: without them codes 0-2 read
+# 2-4 % under code 3.
 CODE_PERIOD = 2.5e-9
 CODE_WIDTH = 500e-12
 CODE_SETTLE = 60
 CODE_PULSES = 4
 CODE_START = 20e-9
+CODE_WARM = (20, 50)
 
 
 def code_cycle(code, n):
@@ -268,19 +271,26 @@ def codes_deck(c):
     # sel bits, centre and the two pulse enables, switched at cycle starts while no pulse is on
     sel = {i: [(0.0, 0.0)] for i in range(4)}
     centre, up_on, dn_on = [(0.0, c.vdd)], [(0.0, 0.0)], [(0.0, 0.0)]
+    warm = [CODE_START + n * CODE_PERIOD for n in CODE_WARM]
+    reset_on = [(0.0, 0.0), (warm[0], 0.0), (warm[0] + 0.1e-9, 1.0), (warm[1], 1.0),
+                (warm[1] + 0.1e-9, 0.0)]
     for code in range(16):
         begin = CODE_START + code * span * CODE_PERIOD
         release = code_cycle(code, 0)
         for i in range(4):
             level = c.vdd * ((code >> i) & 1)
             sel[i] += [(begin, sel[i][-1][1]), (begin + 0.1e-9, level)]
-        centre += [(begin, centre[-1][1]), (begin + 0.1e-9, c.vdd),
-                   (release, c.vdd), (release + 0.1e-9, 0.0)]
+        if code == 0:
+            centre += [(warm[0], c.vdd), (warm[0] + 0.1e-9, 0.0), (warm[1], 0.0),
+                       (warm[1] + 0.1e-9, c.vdd)]
+        else:
+            centre += [(begin, centre[-1][1]), (begin + 0.1e-9, c.vdd)]
+        centre += [(release, c.vdd), (release + 0.1e-9, 0.0)]
         middle = code_cycle(code, CODE_PULSES)
         end = code_cycle(code, 2 * CODE_PULSES)
         up_on += [(release, 0.0), (release + 0.1e-9, 1.0), (middle, 1.0), (middle + 0.1e-9, 0.0)]
         dn_on += [(middle, 0.0), (middle + 0.1e-9, 1.0), (end, 1.0), (end + 0.1e-9, 0.0)]
-    first = CODE_START + (CODE_SETTLE + 0.2) * CODE_PERIOD
+    first = CODE_START + (CODE_WARM[0] + 0.2) * CODE_PERIOD
     text = ("model bench, codes: dll_cp on dll_bias, ideal pulses at every code\n"
             + c.includes()
             + f"vdd vdd 0 {c.vdd:.4f}\n"
@@ -289,8 +299,9 @@ def codes_deck(c):
             + f"vclk clk 0 pulse(0 1 {first:.6g} 40p 40p {CODE_WIDTH - 40e-12:.6g} {CODE_PERIOD:.6g})\n"
             + f"vup_on up_on 0 {pwl(up_on)}\n"
             + f"vdn_on dn_on 0 {pwl(dn_on)}\n"
-            + f"bup up 0 v = {c.vdd:.4f} * v(clk) * v(up_on)\n"
-            + f"bdn dn 0 v = {c.vdd:.4f} * v(clk) * v(dn_on)\n"
+            + f"vreset_on reset_on 0 {pwl(reset_on)}\n"
+            + f"bup up 0 v = {c.vdd:.4f} * v(clk) * (v(up_on) + v(reset_on))\n"
+            + f"bdn dn 0 v = {c.vdd:.4f} * v(clk) * (v(dn_on) + v(reset_on))\n"
             + f"bupb upb 0 v = {c.vdd:.4f} - v(up)\n"
             + f"bdnb dnb 0 v = {c.vdd:.4f} - v(dn)\n"
             + f"vcentre centre 0 {pwl(centre)}\n"

@@ -58,7 +58,7 @@ edges, and load int_clk with 50 fF.
 |---|---|---|
 | taps | mux on tap 16, PD off; vcp_p, vcp_n held at vcm +- vd/2, vd stepped from +0.45 to -0.45 V in 0.15 V steps 22 ns apart in one 154 ns transient at 500 MHz from the centred core's operating point; each point read on the first ext_clk edge 12 ns after vd reached it, all 16 taps at once | D_k(vd) for k = 1..16 (receiver, k cells, mux and output buffer), monotone cubic between the points; K_k, td_c and m |
 | pump | the tap count nearest 8 that allows it, Vctrl centred while the line fills, then centre low and the PD on for 40 cycles, once with int_clk 250 ps late and once 250 ps early (the period set from the taps deck); a twin of one loop capacitor charged by 40 uA | each cycle's error against its change of vd: kcp up and dn and the drift (least squares over \|e\| >= 50 ps), the dead zone (largest \|e\| under 50 ps whose correction is under half the fit's), C; Icp = kcp C / 2 |
-| codes | dll_cp on dll_bias alone: for each code 0-15, the outputs centred for 60 cycles at 400 MHz, then four UP and four DN ideal pulses of 500 ps | each code's current from the last three pulses of each direction, scaled so that the pump deck's tap count carries that deck's Icp: `icp_by_taps` on the fitted Pump (tap count 1-16 to A) |
+| codes | dll_cp on dll_bias alone: 30 cycles of reset pulses with the outputs free (the pump's P trim settles), then for each code 0-15 the outputs centred for 60 cycles at 400 MHz and four UP and four DN ideal pulses of 500 ps | each code's current from the last three pulses of each direction, scaled so that the pump deck's tap count carries that deck's Icp: `icp_by_taps` on the fitted Pump (tap count 1-16 to A) |
 
 The first three ext_clk edges after pd_en are left out, because the PD arms on the third or
 fourth (design note "model: the PD's arming cycles read as a weak UP current"). The taps reader
