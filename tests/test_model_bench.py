@@ -406,13 +406,7 @@ def band_dll(d0=700 * PS, kcp=4e7):
     pump = loop.Pump(kcp, kcp)
     cap = 2e-12
     return Dll(line, pump, Window(1.375 * 229 * PS), sequence.load_counts(),
-               icp_by_taps=model_bench.icp_by_taps_from_one_current(pump, cap), cap=cap)
-
-
-def test_one_current_fills_every_tap_count():
-    icp = model_bench.icp_by_taps_from_one_current(loop.Pump(3e7, 5e7), 2e-12)
-    assert sorted(icp) == list(range(4, 17))
-    assert all(i == pytest.approx(40e-6) for i in icp.values())     # kcp C / 2, kcp the mean
+               icp_by_taps={k: pump.kcp * cap / 2 for k in range(4, 17)}, cap=cap)
 
 
 def test_report_band_prints_the_extremes(capsys):
@@ -437,3 +431,20 @@ def test_report_band_with_no_lock_point_is_an_error(monkeypatch):
     monkeypatch.setattr(model_bench, "beta_band", lambda d, f: ([], [(250e6, "wide", "FAIL (range)")]))
     with pytest.raises(FitError, match="no lock point"):
         model_bench.report_band(types.SimpleNamespace(name="synthetic"), dll)
+
+
+# codes deck: every code's pulses fall on the clock, and each code's enables and levels
+
+def test_codes_deck_pulses_on_the_clock():
+    c = types.SimpleNamespace(vdd=1.8, includes=lambda: ".include cells\n")
+    text = model_bench.codes_deck(c)
+    first = float(re.search(r"vclk clk 0 pulse\(0 1 (\S+) ", text).group(1))
+    for code in (0, 7, 15):
+        for n in range(2 * model_bench.CODE_PULSES):
+            start = model_bench.code_cycle(code, n) + 0.5 * NS
+            cycles = (start - first) / model_bench.CODE_PERIOD
+            assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    sel3 = re.search(r"vsel3 sel3 0 pwl\((.*?)\)", text, re.S).group(1).replace("\n+", " ").split()
+    levels = [float(v) for v in sel3[1::2]]
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(1.8)
+    assert "xcp up upb dn dnb centre sel0 sel1 sel2 sel3 ib_cp vcm" in text

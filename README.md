@@ -88,10 +88,10 @@ the mux (`doc/blocks/line.md`); CI run 884a2bf passed the same row on the first 
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and
 passives against transistors both ways) were run once with `make crossings`' configuration
-(`doc/notes/crossings.md`, branch cross5). The two-run lock, the bias, the pump's current and
-the PD meet every row at all four; the pump's mismatch, the divider at 100 MHz, the window,
-the control buffer's common-mode ratio and the line bench miss at some of them, each listed in
-`signoff/pending`.
+(`doc/notes/crossings.md`, branch cross5). The two-run lock, the bias and the PD meet every
+row at all four, and so does the pump with Icp set by the tap code (branch pump); the divider
+at 100 MHz, the window, the control buffer's common-mode ratio and the line bench miss at some
+of them, each listed in `signoff/pending`.
 
 The line is drawn in Magic by `layout/dll_line.tcl` (`make layout`, 8,264 µm², 921 fF of
 wiring, with a substrate ring, metal 4 supply straps and a dummy cell at each end) and passes DRC and LVS (`doc/plots/line_layout.png`, `doc/blocks/line.md`). Every
