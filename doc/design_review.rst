@@ -294,3 +294,38 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - low
      - each sampler is read on its own sweep (``doc/notes/line-bench-sampler-sweeps-apart.md``)
      - line bench at the six pairs (branch seq, 2026-12-21)
+   * - V1
+     - beta = 2 Icp K_k / C ran 0.006-0.55 over tap counts and span positions with one fixed Icp; at ss, 400 MHz the loop locked at 5 taps inverted near the span's fast end with beta 0.024-0.034, so the started-in-lock benches did not settle in 152-160 cycles
+     - high
+     - the pump decodes ``sel[3:0]`` itself, Icp = 720 µA / k (180 µA at 4 taps, 40 µA at 16), so every bench that holds the codes gets the right current; the search steps back one tap (P5), leaving the lock near the span's centre; the model fits Icp per code from a codes deck and prints ``beta_min`` and ``beta_max`` over every lock point the sequence reaches, with project rows at 0.08 and 0.3
+     - pump bench row ``pump_icp_code`` at tt, ss, ff, both temperature ends (branch pump, 2026-12-21: every code within -7.5 to +11.9 % of its design value); from the line's own taps bench gain, beta 0.083-0.291 within half a cell of the centre and 0.101-0.294 in fallback; model rows ``beta_min`` / ``beta_max`` in CI (see the datasheet for the run)
+   * - V2
+     - tt, reset pulses of 220 ps overlapping: the pump's common mode was corrected only during pulses, a time constant of 54 reference cycles, and sat 20-40 mV low at lock at every corner
+     - high
+     - small cascoded sources and sinks on each output correct the common mode continuously, a slow trim of the P sources takes up the rest, the masters are cascoded and decoupled (``doc/notes/cp-cmfb-ringing.md``, ``cp-cm-pulse-imbalance.md``, ``cp-master-settling.md``)
+     - pump bench rows ``pump_cm_offset`` (±20 mV) and ``pump_cm_settle`` (20 cycles after a ±100 mV kick) at both temperature ends of every corner in CI; branch pump, 2026-12-21: -10.9 to +12.4 mV, 9-14 cycles
+   * - V6
+     - tworun400's count check aimed its transistor starts at a lock point it computed on transistors, so a loop with its sign reversed read count 1 at beta ≤ 0.056
+     - high
+     - the two-run form is dropped: it cost about as much as the whole loop it stood for, and the locked limits now hold ``lock_400`` and ``lock_400_start`` on loop400 at every corner in CI
+     - loop400 at tt, ss, ff in CI; the whole loop locked at ff (548 cycles, 33.2 CPU minutes) and ss (836 cycles, 23.6 CPU minutes) on commit 75f6a7e (``doc/notes/loop400-ff-cost.md``)
+   * - V12
+     - the dummy-node followers' tails equalled Icp, so a one-sided train took all of it and the dummy node drifted 50-90 mV: 2.7-3.8 % of mismatch near the span's ends at three crossings
+     - medium
+     - follower tails of about 2.4 Icp, the steering switches moved under the cascodes (on the outputs they gave 7 % at vd = 0.4 V at 180 µA, ``doc/notes/cp-switch-charge.md``), the P cascode's bias following the code (2.94 % at ff_hot, 16 taps before, ``doc/notes/cp-cascode-bias-ff-hot.md``)
+     - pump bench row ``pump_mismatch`` at both temperature ends of every corner in CI (branch pump, 2026-12-21: 0.63-1.77 %); crossings ss_cold / ff_hot / ss_rc_low / ff_rc_high 1.11 / 1.41 / 1.02 / 1.37 %; alternating pulses at 4 taps past ±0.46 V still read 3.0-3.9 % at ff_hot and ss_rc_low (listed in ``signoff/pending``)
+   * - P6
+     - a continuous common-mode correction can leak differential charge, an offset (ΔI + g vd) T / Icp(k): ff, 250 MHz, 9 taps, vd 0.15 V, 1 µS a side gives 27 ps
+     - medium
+     - the correction acts on the common mode alone through cascoded sources, about 35 nA of differential current at vd = 0.4 V (DC); the fallback pull-in prints its settled offset
+     - ``pullin250fb`` at tt on the new pump (branch pump, 2026-12-21): locked, -17.1 ps; the offset bench at the corner's largest T/Icp (``spe_mismatch``) is not built yet
+   * - P7
+     - the two-run sign check as written depended on the behavioural fit: at ss, beta 0.08, a sound loop's near start moved 10.6 ps, under three solver errors
+     - medium
+     - resolved with V6: the two-run form is dropped
+     - loop400 at every corner in CI
+   * - P8
+     - the pump-current code had no wire: benches that hold the logic's outputs would run the pump at one code
+     - high
+     - ``dll_cp`` takes ``sel0``-``sel3`` from the core and decodes them; ``dll_core`` wires them; the model fits Icp per code
+     - pump bench ``pump_icp_code`` reads every code; model bench ``icp_k4_ua``, ``icp_k8_ua``, ``icp_k16_ua`` (branch pump, tt: 161.9 / 82.7 / 39.4 µA)
