@@ -264,3 +264,12 @@ def printed_core_nodes(out):
 def nodeset(values, names):
     """A .nodeset card of the nodes `names` at their `values`."""
     return ".nodeset\n" + "".join(f"+ v({n})={values[n]:.6g}\n" for n in names)
+
+
+def held_about_vcm(source):
+    """vcp_p and vcp_n held at vcm +- source / 2 through a buffered copy of vcm. The pump's
+    common-mode loop cannot act on held outputs, so its current must land in an ideal source
+    and not in the bias's vcm, which it would pull from 0.80 to 1.02 V at tt."""
+    return ("ehold_c hold_c 0 xcore.vcm 0 1\n"
+            f"vhold_p xcore.vcp_p hold_c {source}\n"
+            f"vhold_n hold_c xcore.vcp_n {source}\n")

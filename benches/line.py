@@ -43,6 +43,10 @@ LINE_NODES = ("xcore.xline.", "xcore.t", "xcore.vctrl", "xcore.vcp", "xcore.xbuf
 PINNED_OPTIONS = ".options method=trap\n"
 # Nodes held by the bench's own sources, given no initial value
 SOURCE_NODES = {"vdd", "inv", "sel0", "sel1", "sel2", "sel3", "pd_en", "clr", "centre", "ext_src"}
+# The pump's output-side steering nodes while pd_en is low: each lies between an open switch and
+# its cascode, so it floats and may move by millivolts when ext_clk flips, while the cascode
+# passes no current to vcp_p or vcp_n
+FLOATING_PUMP_NODES = {"xcore.xcp.p1o", "xcore.xcp.n1o", "xcore.xcp.p2o", "xcore.xcp.n2o"}
 SAMPLER_SKIP = 2              # int_clk edges read before the samplers are trusted
 SWEEP_POINTS = 2 * len(SWEEP_OFFSETS) - 1   # int_clk edges in each sampler sweep
 LOGIC_LEVELS = dict(sel0=1, sel1=1, sel2=1, sel3=1, pd_en=0, clr=0)
@@ -145,7 +149,7 @@ def flipped_nodes(centre, flipped_centre):
     divider and the driver). None may be the line's, the buffer's or the pump's: inv 1's taps
     run starts from inv 0's state and relies on that."""
     moved = sorted(n for n in centre if abs(flipped_centre[n] - centre[n]) > 1e-3)
-    own = [n for n in moved if n.startswith(LINE_NODES)]
+    own = [n for n in moved if n.startswith(LINE_NODES) and n not in FLOATING_PUMP_NODES]
     if own:
         raise MeasureError(f"stairs: flipping inv and ext_clk moved the line's own nodes "
                            f"({', '.join(own[:4])})")

@@ -119,8 +119,7 @@ def taps_deck(c, initial, steps=STEPS, options=NEWTON_OPTIONS):
             + driver(c, T, 1e-9)
             + deck.core()
             + held(c, 15)
-            + f"vhold_p xcore.vcp_p xcore.vcm {source}\n"
-            + f"vhold_n xcore.vcm xcore.vcp_n {source}\n"
+            + deck.held_about_vcm(source)
             + initial
             + deck.control(f"tran 2p {stop:.6g} 0 {T / steps:.6g}\n"
                       "wrdata taps.txt " + " ".join(f"v({n})" for n in saved)

@@ -75,8 +75,7 @@ def held(c, k, inv, vd):
     values = {f"sel{i}": ((k - 1) >> i) & 1 for i in range(4)}
     values.update(inv=inv, centre=0, pd_en=0, clr=0)
     return ("".join(deck.level(n, c.vdd, v) for n, v in values.items())
-            + f"vhold_p xcore.vcp_p xcore.vcm {vd / 2:.5f}\n"
-            + f"vhold_n xcore.vcm xcore.vcp_n {vd / 2:.5f}\n")
+            + deck.held_about_vcm(f"{vd / 2:.5f}"))
 
 
 def control(body, options=NEWTON_OPTIONS):

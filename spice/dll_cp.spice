@@ -161,8 +161,9 @@ xcn vcp_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 * ---- centring switch: lvt transmission gates, on for centre = 1 ------------------------
 xic centreb centre vdd vss cp_inv
 xtpn vcp_p centre centreb vcp_n vdd vss cp_tg
-xtpc vcp_p centre centreb vcm vdd vss cp_tg
-xtnc vcp_n centre centreb vcm vdd vss cp_tg
+* Centring shorts vcp_p to vcp_n only, and the continuous common-mode loop puts the pair at
+* vcm. Tying both to vcm as well made the loop's sense equal its reference, so its residual
+* current flowed into the bias's vcm and pulled it from 0.80 to 1.02 V at tt.
 .ends dll_cp
 
 * unity follower: PMOS lvt input pair, tail from pk at about 2.4 Icp, NMOS mirror load;

@@ -381,6 +381,14 @@ def test_flipped_nodes_exclude_the_line():
         line.flipped_nodes(centre, dict(flipped, **{"xcore.vctrl": 0.99, "xcore.t3_p": 1.8}))
 
 
+def test_flipped_nodes_pass_the_pumps_open_steering_nodes_only():
+    centre = {"xcore.xcp.n1o": 0.30, "xcore.xcp.p2o": 1.40, "xcore.xcp.pk": 0.95}
+    flipped = {"xcore.xcp.n1o": 0.303, "xcore.xcp.p2o": 1.395, "xcore.xcp.pk": 0.95}
+    assert line.flipped_nodes(centre, flipped) == ["xcore.xcp.n1o", "xcore.xcp.p2o"]
+    with pytest.raises(MeasureError, match=r"moved the line's own nodes \(xcore.xcp.pk\)"):
+        line.flipped_nodes(centre, dict(flipped, **{"xcore.xcp.pk": 0.96}))
+
+
 def test_centre_runs_pinned_to_the_centre_state():
     state = {"xcore.vcp_p": 0.8, "xcore.vcp_n": 0.8, "xcore.xmux.sb0": 1.8, "xcore.xcp.centreb": 1.8,
              "int_clk": 0.0, "xcore.mux_p": 1.4, "xcore.xline.vbp": 0.8}
