@@ -4,7 +4,7 @@ Impasta design review
 The plan was reviewed before any circuit existed (findings R1-R11), again by a second reader
 (cases S1-S3), on the first closed loop (L1-L17), and on the plan as revised after that loop
 (P1-P4); the extracted loop (V1-V15) and the plan revised after it (P5-P9) follow. Failures that our own runs found on the way, in the layout among them, follow as
-D1-D14. Each finding is a case worked through the plan or the circuits, with the run or
+D1-D16. Each finding is a case worked through the plan or the circuits, with the run or
 planted slip that showed it. Severity: **high** stops a binding row or the lock, **medium**
 costs margin on a row or hides a fault from a test, **low** is a record or cost matter. The
 last column names the test or run that covers the finding now, and its state. "CI run e278a33"
@@ -329,3 +329,13 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - high
      - ``dll_cp`` takes ``sel0``-``sel3`` from the core and decodes them; ``dll_core`` wires them; the model fits Icp per code
      - pump bench ``pump_icp_code`` reads every code; model bench ``icp_k4_ua``, ``icp_k8_ua``, ``icp_k16_ua`` (branch pump, tt: 161.9 / 82.7 / 39.4 µA)
+   * - D15
+     - the model bench at tt on main after the pump's merge stopped at the taps deck's first transient point: with centre = 1 the pump tied vcp_p and vcp_n to vcm, its continuous common-mode loop then sensed its own reference, and its left-over current pulled the bias's vcm from 0.80 to 1.02 V; the deck's held sources did the same
+     - high
+     - centring shorts vcp_p to vcp_n only and the common-mode loop sets their level; held decks hold vcp about a buffered copy of vcm (``doc/notes/cp-centre-vcm.md``)
+     - ``signoff sim signoff/impasta.toml model --corner tt`` after the fix (2026-12-21): every model row met, ``beta_min`` 0.115, ``beta_max`` 0.174; the window and the fallback pull-in at tt met (pull-in settled at 90 cycles)
+   * - D16
+     - the line bench at ff, 125 °C after the pump's merge stopped in its stairs run: the inversion flip moved the pump's open steering nodes (n1o, n2o) by over 1 mV
+     - low
+     - those four nodes float between an open switch and a cascode that passes nothing, so the flip check passes them and still holds every other node of the line, buffer and pump to 1 mV (``doc/notes/line-bench-pump-steering-nodes.md``)
+     - ``tests/test_line.py``; ``signoff sim signoff/impasta.toml line --corner ff --at temp=125`` after the fix (2026-12-21): every line row met
