@@ -36,7 +36,8 @@ def main():
     ext, errors = run.edge_errors(w)
     pp, mean = read(errors)
     figure("dj_pp_ps", pp * 1e12)
-    figure("error_ps", mean * 1e12)
+    # the loop's own static phase error (row spe_loop): int_clk's port against ext_clk's
+    figure("offset_ps", mean * 1e12)
     cm = inlock.pump_figures(w)
     first = ext[errors.size - CYCLES]
     note(f"jitter: {CYCLES} cycles from {first * 1e9:.2f} ns (the last that the settling test read); "
