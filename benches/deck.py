@@ -184,9 +184,12 @@ def run(corner, name, text, timeout_s=None):
     with open(os.path.join(corner.dir, name + ".log")) as log:
         out = log.read()
     errors = [line for line in out.splitlines() if line.startswith("Error")]
-    if any(OVERFLOW in line for line in errors) and OPTIONS in text:
-        print(f"# {name}: the operating point overflowed the kit's resistor expression in dynamic "
-              "gmin stepping; the deck runs again with true gmin stepping")
+    overflow = any(OVERFLOW in line for line in errors)
+    if (overflow or FALSE_START in out) and OPTIONS in text:
+        why = ("overflowed the kit's resistor expression" if overflow
+               else "left the transient no first step")
+        print(f"# {name}: the operating point {why} in dynamic gmin stepping; the deck runs "
+              "again with true gmin stepping")
         out, again = run(corner, name + "_stepped", text.replace(OPTIONS, STEPPED_OPTIONS), timeout_s)
         return out, cpu + again
     if result.returncode != 0 or "bench_done" not in out or errors:
@@ -206,6 +209,10 @@ OPTIONS = ".options method=trap noopiter\n"
 # stepping, which falls back on source stepping; the voided run gives no figure.
 STEPPED_OPTIONS = ".options method=trap noopiter gminsteps=20\n"
 OVERFLOW = "out of range for ^"
+# Dynamic gmin stepping has also ended on a false operating point from which the transient
+# cannot take its first step (the pump's common-mode sense node at -1e15 V in the supply bench
+# at tt, doc/notes/cp-false-operating-point.md); true gmin stepping finds the right one.
+FALSE_START = "Timestep too small; initial timepoint"
 
 # A lock run, read to within its +-80 ps limit, takes the charge tolerance 10 times the default
 # (1e-13 C): half the timepoints of the closed loop, and int_clk's edges within 4.7 ps of the

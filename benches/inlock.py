@@ -676,9 +676,13 @@ class Ngspice:
         self.log.flush()
         errors = [x for x in lines if x.startswith("Error") or "Timestep too small" in x
                   or "simulation(s) aborted" in x]
-        if errors and not self.retried and deck.OVERFLOW in "".join(errors) and deck.OPTIONS in self.text:
-            note(f"{self.name}: the operating point overflowed the kit's resistor expression in "
-                 "dynamic gmin stepping; the deck runs again with true gmin stepping")
+        said = "".join(errors)
+        if (errors and not self.retried and (deck.OVERFLOW in said or deck.FALSE_START in said)
+                and deck.OPTIONS in self.text):
+            why = ("overflowed the kit's resistor expression" if deck.OVERFLOW in said
+                   else "left the transient no first step")
+            note(f"{self.name}: the operating point {why} in dynamic gmin stepping; the deck runs "
+                 "again with true gmin stepping")
             self.stop()
             self.retried = True
             self.text = self.text.replace(deck.OPTIONS, deck.STEPPED_OPTIONS)

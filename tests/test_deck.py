@@ -11,10 +11,15 @@ from conftest import stand_in_ngspice
 ROOT = Path(__file__).resolve().parent.parent
 
 STAND_IN = """#!/bin/sh
-# stand-in for ngspice: an overflow in dynamic gmin stepping unless the deck asks for true gmin
-# stepping; a deck that holds BROKEN fails whatever its options
+# stand-in for ngspice: an overflow in dynamic gmin stepping (a transient with no first step
+# for FALSE) unless the deck asks for true gmin stepping; a deck that holds BROKEN fails
+# whatever its options
 if grep -q BROKEN "$2"; then echo "Error: no such vector x"; echo bench_done; exit 0; fi
 if grep -q gminsteps "$2"; then echo "Note: Source stepping completed"; echo bench_done; exit 0; fi
+if grep -q FALSE "$2"; then
+  echo "doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded."
+  echo "Error: incomplete or empty netlist"; echo bench_done; exit 0
+fi
 echo "Error: 4.5e+275, 2 out of range for ^"
 echo bench_done
 """
@@ -30,6 +35,17 @@ def test_overflow_repeats_with_true_gmin_stepping(stand_in, capsys):
     assert "Source stepping completed" in out
     assert os.path.exists(os.path.join(stand_in.dir, "probe_stepped.sp"))
     assert "true gmin stepping" in capsys.readouterr().out
+
+
+def test_false_start_repeats_with_true_gmin_stepping(stand_in, capsys):
+    out, _ = deck.run(stand_in, "probe", "title FALSE\n" + deck.OPTIONS + ".end\n")
+    assert "Source stepping completed" in out
+    assert "left the transient no first step" in capsys.readouterr().out
+
+
+def test_false_start_without_the_options_line_fails(stand_in):
+    with pytest.raises(SystemExit, match="probe.sp"):
+        deck.run(stand_in, "probe", "title FALSE\n.options method=trap\n.end\n")
 
 
 def test_overflow_without_the_options_line_fails(stand_in):

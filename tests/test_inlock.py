@@ -328,6 +328,11 @@ for line in sys.stdin:
     elif line.startswith("tran") or line == "resume":
         if "BROKEN" in deck:
             print("Error: no such vector x", flush=True)
+        elif "FALSE" in deck and "gminsteps" not in deck:
+            print("doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.", flush=True)
+            print("tran simulation(s) aborted", flush=True)
+        elif "FALSE" in deck:
+            print("Note: Source stepping completed", flush=True)
         elif "ALWAYS" in deck or "gminsteps" not in deck:
             print("Error: 4.5e+275, 2 out of range for ^", flush=True)
         else:
@@ -357,6 +362,14 @@ def test_pipe_overflow_runs_again_with_true_gmin_stepping(pipe, capsys):
     assert open(stepped + ".commands").read().count("resume") == 1
     assert spice.close() >= 0
     assert "true gmin stepping" in capsys.readouterr().out
+
+
+def test_pipe_false_start_runs_again_with_true_gmin_stepping(pipe, capsys):
+    spice = inlock.Ngspice(pipe, "main", "title FALSE\n" + deck.OPTIONS + ".end\n")
+    lines = spice.command("tran 2p 10n")
+    assert any("Source stepping completed" in x for x in lines)
+    assert deck.STEPPED_OPTIONS in open(os.path.join(pipe.dir, "main_stepped.sp")).read()
+    assert "left the transient no first step" in capsys.readouterr().out
 
 
 def test_pipe_overflow_twice_fails(pipe):
