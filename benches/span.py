@@ -27,12 +27,14 @@ def sweep_elements(vcp_p="vcp_p", vcp_n="vcp_n", vcm="vcm", cm_offset=0.0, ramp=
 
 def held_elements(vcp_p, vcp_n, vcm, points, cm_offset=0.0):
     """Element lines that hold vcp_p, vcp_n at vcm + cm_offset +- vd/2, vd = V(SOURCE) following
-    the (time, vd) points."""
+    the (time, vd) points. The copy of vcm stands on the offset's source, so the current that
+    the pump's common-mode loop pushes into its held outputs lands there, not in the bias's vcm
+    (it pulled vcm from 0.80 to about 0.50 V in the line bench at tt)."""
     body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
     return (f"* span ramp: {vcp_p} = {vcm} + dcm + vd/2, {vcp_n} = {vcm} + dcm - vd/2\n"
             f"{SOURCE} span_vd 0 pwl({body})\n"
             f"{CM_SOURCE} span_cm 0 dc {cm_offset:.6g}\n"
-            f"espan_c span_c {vcm} span_cm 0 1\n"
+            f"espan_c span_c span_cm {vcm} 0 1\n"
             f"espan_p {vcp_p} span_c span_vd 0 0.5\n"
             f"espan_n span_c {vcp_n} span_vd 0 0.5\n")
 

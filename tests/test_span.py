@@ -129,7 +129,8 @@ def test_ramp_text():
                                ramp=(-0.5, 0.5, 100e-9), hold=10e-9)
     assert "espan_p xcore.vcp_p span_c span_vd 0 0.5" in text
     assert "espan_n span_c xcore.vcp_n span_vd 0 0.5" in text
-    assert "espan_c span_c xcore.vcm span_cm 0 1" in text
+    # vcm copied onto the offset source: no current into the bias's vcm
+    assert "espan_c span_c span_cm xcore.vcm 0 1" in text
     assert "vspan_cm span_cm 0 dc 0.02" in text
     assert "vspan_vd span_vd 0 pwl(0 -0.5 1e-08 -0.5 1.1e-07 0.5 1.2e-07 0.5 2.2e-07 -0.5)" in text
     assert span.ramp_command((-0.5, 0.5, 100e-9), 10e-9) == "tran 1n 2.2e-07 0 1n\n"
