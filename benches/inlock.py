@@ -30,16 +30,6 @@ LOCK_READINGS = 6
 # Pump and loop capacitor as the conventions give them, for the loop's per-cycle gain beta
 ICP = 40e-6
 CLOOP = 2e-12
-# the pump's current law: its decoder sets 720 uA over the tap count (dll_cp, row pump_icp_code)
-ICP_TAPS = 720e-6
-
-
-def icp(taps):
-    """The pump's design current at `taps` taps (codes below 4 taps run as 4, and 16 taps
-    run at 40 uA in place of 45), A."""
-    if not 1 <= taps <= 16:
-        raise ValueError(f"no pump code for {taps} taps")
-    return 40e-6 if taps == 16 else ICP_TAPS / max(taps, 4)
 
 # Supply steps of the pre-run, V
 SUPPLY_STEP = 0.018
@@ -897,7 +887,7 @@ class Zero(NamedTuple):
     last: float
 
 
-def loop_zero(time, vd, ext, errors, t_close, t_open, period, gain, pump=ICP):
+def loop_zero(time, vd, ext, errors, t_close, t_open, period, gain):
     """Where a loop closed from t_close to t_open (each half a period from an ext_clk edge)
     nets its pump charge to zero, from its edge errors (at the ext_clk edges `ext`) and vd.
     The detector pumps from the third edge after pd_en rises, once it has armed, so the first
@@ -923,7 +913,7 @@ def loop_zero(time, vd, ext, errors, t_close, t_open, period, gain, pump=ICP):
     vd_open = float(np.interp(t_close, time, vd))
     late, edges = errors[closed], ext[closed]
     steps = np.interp(edges + period / 2, time, vd) - np.interp(edges - period / 2, time, vd)
-    nominal = 2 * pump / CLOOP
+    nominal = 2 * ICP / CLOOP
     slope = nominal
     if np.ptp(late) > 2e-12:
         fitted = float(np.polyfit(late, steps, 1)[0])
@@ -1020,7 +1010,7 @@ class PreRun(Session):
         if not SPAN[0] <= vd <= SPAN[1]:
             raise MeasureError(f"pre-run: the lock of inv {guess.inv}, {guess.taps} taps lies at vd "
                                f"{vd * 1e3:+.1f} mV, outside the span")
-        beta = 2 * icp(guess.taps) * abs(gain) / CLOOP
+        beta = 2 * ICP * abs(gain) / CLOOP
         latency = math.ceil(delay / period - 1e-6)
         cpu = self.spice.cpu_so_far()
         note(f"pre-run: the codes read at " + ", ".join(
@@ -1125,11 +1115,11 @@ class Warm(PreRun, Locked):
         w = self.waveforms()
         ext, errors = self.edge_errors(w, since=t_close - self.period)
         found = loop_zero(w.time, w["xcore.vcp_p"] - w["xcore.vcp_n"], ext, errors, t_close,
-                          t_open, self.period, self.preset.gain, icp(self.preset.taps))
+                          t_open, self.period, self.preset.gain)
         note(f"{self.name}: open-loop edge error {found.before * 1e12:+.2f} ps (mean of 3) at vd "
              f"{found.vd_open * 1e3:+.2f} mV; closed, {found.cycles} cycles from "
              f"{found.first * 1e12:+.2f} to {found.last * 1e12:+.2f} ps, pump "
-             f"{found.slope * 1e-6:.1f} uV/ps of error ({found.slope / (2 * icp(self.preset.taps) / CLOOP):.2f} of "
+             f"{found.slope * 1e-6:.1f} uV/ps of error ({found.slope / (2 * ICP / CLOOP):.2f} of "
              f"nominal); the loop's zero at {found.zero * 1e12:+.2f} ps, vd {found.vd * 1e3:+.2f} mV")
         return found.vd
 

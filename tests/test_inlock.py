@@ -748,8 +748,7 @@ def test_read_preset_at_the_lock(monkeypatch, inv, offset):
     assert (preset.inv, preset.taps, preset.cm, preset.offset) == (inv, 5, 0.78, offset)
     assert preset.vd == pytest.approx(lock, abs=1e-6)
     assert preset.gain == pytest.approx((-860 + 800 * lock) * 1e-12, rel=1e-6)
-    # the pump's code at 5 taps: 720 uA / 5 = 144 uA
-    assert preset.beta == pytest.approx(2 * 144e-6 * abs(preset.gain) / inlock.CLOOP)
+    assert preset.beta == pytest.approx(2 * inlock.ICP * abs(preset.gain) / inlock.CLOOP)
     assert preset.delay == pytest.approx(T - inv * T / 2 + offset, abs=1e-15)
     assert preset.latency == 1 and preset.cpu == 90.0
 
@@ -902,13 +901,3 @@ def test_settling_windows_hold_the_scatter(capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert run.window > 8
     assert int(figures["settle_cycles"]) >= 3 * run.window
-
-
-def test_pump_current_follows_the_tap_count():
-    assert inlock.icp(4) == pytest.approx(180e-6)
-    assert inlock.icp(9) == pytest.approx(80e-6)
-    assert inlock.icp(16) == pytest.approx(40e-6)       # fallback's code: 40 uA, not 45
-    assert inlock.icp(2) == pytest.approx(180e-6)       # codes below 4 taps run as 4
-    for taps in (0, 17):
-        with pytest.raises(ValueError, match="no pump code"):
-            inlock.icp(taps)
