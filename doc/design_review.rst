@@ -4,11 +4,11 @@ Impasta design review
 The plan was reviewed before any circuit existed (findings R1-R11), again by a second reader
 (cases S1-S3), on the first closed loop (L1-L17), and on the plan as revised after that loop
 (P1-P4); the extracted loop (V1-V15) and the plan revised after it (P5-P9) follow. Failures that our own runs found on the way, in the layout among them, follow as
-D1-D16. Each finding is a case worked through the plan or the circuits, with the run or
+D1-D18. Each finding is a case worked through the plan or the circuits, with the run or
 planted slip that showed it. Severity: **high** stops a binding row or the lock, **medium**
 costs margin on a row or hides a fault from a test, **low** is a record or cost matter. The
 last column names the test or run that covers the finding now, and its state. "CI run e278a33"
-is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where they appear (CI run 884a2bf is the latest).
+is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where they appear (CI run c3f50d6 is the latest).
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +339,13 @@ is ``.ci/run`` on a clean clone of commit e278a33; later runs are named where th
      - low
      - those four nodes float between an open switch and a cascode that passes nothing, so the flip check passes them and still holds every other node of the line, buffer and pump to 1 mV (``doc/notes/line-bench-pump-steering-nodes.md``)
      - ``tests/test_line.py``; ``signoff sim signoff/impasta.toml line --corner ff --at temp=125`` after the fix (2026-12-21): every line row met
+   * - D17
+     - CI run c3f50d6: the line bench at ss, 125 °C stopped on its flip check and the vbuf bench read a common-mode ratio of 3.93 there; the held decks' copy of vcm returned the held outputs' current into the bias's vcm, which the pump's continuous common-mode correction now fills (vcm read 0.50-0.78 V)
+     - high
+     - the copy of vcm stands on the offset's ideal source (``doc/notes/span-hold-vcm-loading.md``)
+     - ``tests/test_span.py``; ``signoff sim`` vbuf at tt, ss, ff (both temperature ends) and line at ss, 125 °C on the final benches (2026-12-21): every row met; CI after this session
+   * - D18
+     - CI run c3f50d6: the supply bench at tt stopped at its main run's first transient point; dynamic gmin stepping had left the pump's sense node at -9.7e14 V
+     - high
+     - such a run is repeated once with true gmin stepping, as an overflow already was (``doc/notes/cp-false-operating-point.md``)
+     - ``tests/test_deck.py``, ``tests/test_inlock.py``; ``signoff sim signoff/impasta.toml supply --corner tt`` on the final benches (2026-12-21): settled at 133 cycles, ``sij_400`` 6.30 ps
