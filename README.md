@@ -37,58 +37,64 @@ pairs ⇒ shorter delay. Blocks, ports and budgets: `doc/conventions.md` and
 The line is simulated **extracted** in every bench (the drawn line, C extraction), every other
 block as its **schematic** (transistor schematics with junction areas and estimated wire
 capacitors on the core's long nets); **model** rows come from the phase-domain model fitted at
-that corner. Figures are from `.ci/run` on a clean clone of commit 884a2bf (2026-12-21, "CI run
-884a2bf"), read from its `signoff run` of each configuration, unless the row names another run.
+that corner. Figures are from `.ci/run` on a clean clone of commit c3f50d6 (2026-12-21, "CI run
+c3f50d6"), read from its `signoff run` of each configuration, unless the row names another run.
 The full table is `doc/datasheet.md`; what is open is in `signoff/pending`. The line rows are
 read at -40 and 125 °C at each corner; the table gives the worst of the two.
 
-CI run 884a2bf ended **SIGNOFF FAIL** on `signoff/impasta.toml` on one item that was not yet on
-the pending list: the supply bench's loop did not settle to 1 ps within its 160 cycles at tt,
-so `sij_400` had no value (7.65 ps read unsettled, against 25 ps). On the extracted line the
-400 MHz lock point sits at 5 taps inverted, where the loop's gain is low; the same cause keeps
-two long rows from settling at ss and the two-run sign check from passing at ss and ff
-(`doc/design_review.rst`, D9). The row is now pending with that reason; every other row of the
-run was met or was already pending. `signoff/line.toml` ended **SIGNOFF PASS**.
+In this design the pump's current follows the tap code (Icp = 720 µA / k), its common mode is
+corrected continuously, and the search steps back one tap at the first (1,0) when `lag` reads
+1, so the loop locks near the span's centre with a per-cycle gain beta of 0.09-0.23 at every
+lock point the model finds. The control buffer is folded on a native input pair, and the drawn
+line has metal 4 rails, a substrate ring, end dummies and its taps' route to the mux.
+
+CI run c3f50d6 ended **SIGNOFF FAIL** on `signoff/impasta.toml` on three benches that its
+commit's held decks and operating point broke: the line bench and the vbuf bench at ss, 125 °C
+(the held decks' copy of vcm took the pump's common-mode current, D17) and the supply bench at
+tt (a false operating point, D18). Both are mended on the final commit, where those benches
+were run again one at a time (1). `signoff/line.toml` ended **SIGNOFF PASS**, and all eleven
+faults were caught.
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1) | locked, 492 cycles, start 201.7° | two-run form: locked, 184.0°, flag at 516 cycles; count 1, **sign 0** (2) | two-run form: locked, 216.8°, 548 cycles; count 1, **sign 0** (2) | tt met; ss, ff in `make long-rows`, sign missed, pending (1) |
-| fallback pull-in at 250 MHz, transistors (locked = 1) | locked, -17.6 ps | locked, -18.7 ps | locked, -13.8 ps | met |
-| wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz) | 165.7 / 1841 MHz | 164.1 / 1717 MHz | 170.7 / 2224 MHz | met |
-| locked Vctrl over 250-500 MHz (20-80 %) | 29.7-55.7 % | 26.0-55.2 % | 29.0-54.5 % | met |
-| tap-count overlap (≥ 0) | 224 ps | 199 ps | 257 ps | met |
-| fallback lock point inside the span at 250 MHz (≥ 0 %) | 13.2 % | 10.9 % | 14.9 % | met |
-| fallback locking range, 16 taps | 232-382 MHz | 242-364 MHz | 230-402 MHz | project figure |
+| lock at 400 MHz from reset, whole transistor loop with its logic (locked = 1, start above 180°) | locked, flag at 492 cycles, start 201.7°, 5 taps inverted | locked, flag at 796 cycles, start 356.5°, 10 taps, vd +3.7 mV | locked, flag at 548 cycles, start 219.3°, 6 taps inverted | met |
+| fallback pull-in at 250 MHz, transistors (locked = 1) | locked, -16.9 ps, 90 cycles | locked, -19.1 ps, 120 cycles | locked, -14.4 ps, 108 cycles | met |
+| wide range, lowest / highest frequency (≤ 250 / ≥ 500 MHz) | 169.0 / 1823 MHz | 165.7 / 1700 MHz (1) | 170.7 / 2202 MHz | met |
+| locked Vctrl over 250-500 MHz (20-80 %) | 32.6-65.6 % | 26.2-65.8 % (1) | 40.2-67.5 % | met |
+| tap-count overlap (≥ 0) | 192 ps | 171 ps | 207 ps | met |
+| fallback lock point inside the span at 250 MHz (≥ 0 %) | 7.2 % | 7.2 % | 6.9 % | met |
+| fallback locking range, 16 taps | 242-386 MHz | 242-367 MHz (1) | 242-402 MHz | project figure |
 | lock time from reset, worst of 16 phases, 250 / 500 MHz (≤ 1,500 cycles), model | 720 / 720 | 664 / 664 | 832 / 496 | met |
-| largest loop bandwidth / f_ref (≤ 0.1), model | 0.036 | 0.024 | 0.042 | met |
-| power at 500 MHz at lock (≤ 20 mW) | 11.6 mW | | | met |
-| supply-induced jitter at 400 MHz (≤ 25 ps) | **no value**: 7.65 ps read unsettled | | | pending |
-| deterministic jitter at 400 MHz (≤ 12 ps) | 0.35 ps (3) | **no value** (3) | 0.21 ps (3) | `make long-rows`, pending (1) |
-| static phase error, 8 mismatch samples (±80 ps, mean ± 3σ) | -33.5 ps (3) | -57.6 ps (3) | 2 of 8 samples (3) | `make long-rows`, pending (1) |
-| model against transistors, 100 ps step on the PD's ref (≤ 20 %) | 4.9 % (3) | **no value** (3) | 4.4 % (3) | `make long-rows`, pending (1) |
-| line's random jitter, 10 kHz-200 MHz at 400 MHz (≤ 3 ps, stretch), model estimate | 3.7 ps | 2.7 ps | 3.5 ps | missed at tt and ff (stretch) |
-| drawn line alone, tap 16's least swing at 500 MHz (≥ 0.36 V), extracted, with the taps' route to the mux | 0.402 V | 0.380 V | 0.407 V | met (4) |
-| window W / td_c (1.25-1.5, project row) | 1.449 | 1.429 | 1.450 | met |
-| early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 9.7 ps, 128 / 139 ps | 6.8 ps, 132 / 147 ps | 16.0 ps, 133 / 134 ps | met |
-| control buffer: common-mode over vd response (≤ 0.1), leaves its old dead state (1), project rows | 0.040, 1 | 0.061, 1 | 0.039, 1 | met |
+| largest loop bandwidth / f_ref (≤ 0.1), model | 0.029 | 0.024 | 0.036 | met |
+| loop gain beta over every reachable lock point (0.08-0.3, project rows), model | 0.115-0.174 | 0.090-0.147 | 0.154-0.226 | met |
+| power at 500 MHz at lock (≤ 20 mW) | 12.9 mW | | | met |
+| supply-induced jitter at 400 MHz (≤ 25 ps) | 6.30 ps (1) | | | met on the final commit |
+| deterministic jitter at 400 MHz (≤ 12 ps) | | 2.75 ps (2) | | not in CI yet, pending |
+| static phase error: the loop's own (±40 ps); mismatch σ (≤ 13.3 ps) | | -14.3 ps (2); no bench yet | | pending |
+| model against transistors, 100 ps step on the PD's ref (≤ 20 %) | not rerun | not rerun | not rerun | not in CI yet, pending |
+| line's random jitter, 10 kHz-200 MHz at 400 MHz (≤ 3 ps, stretch), model estimate | 3.65 ps | 8.52 ps | 3.37 ps | missed (stretch) |
+| drawn line alone, tap 16's least swing at 500 MHz (≥ 0.36 V), extracted, with the taps' route to the mux | 0.402 V | 0.379 V | 0.409 V | met |
+| window W / td_c (1.25-1.5, project row) | 1.395 | 1.418 | 1.385 | met |
+| early's zero against the PD's (±20 ps), lag / lead thresholds (120-160 ps) | 11.5 ps, 128 / 138 ps | 6.7 ps, 132 / 147 ps | 15.9 ps, 132 / 135 ps | met |
+| pump: up/dn mismatch (≤ 2 %), Icp against its code (±15 %), common mode at lock (±20 mV) and back after a kick (≤ 20 cycles), both temperature ends, project rows | 1.40 %, 12.9 %, +5.0 mV, 12 | 1.06 %, 12.0 %, -10.9 mV, 14 | 1.73 %, 14.1 %, +12.5 mV, 12 | met |
+| control buffer: common-mode over vd response (≤ 0.1), leaves its old dead state (1), both temperature ends, project rows | 0.025, 1 (1) | 0.030, 1 (1) | 0.023, 1 (1) | met on the final commit |
 | sign chain (sign_ok, project row) | 1 | 1 | 1 | met |
 | bias start-up on 1 µs and 100 µs ramps, -40 / 27 / 125 °C, 1.71 / 1.89 V (≥ 0.9) | 1.00 | 1.00 | 1.00 | met |
-| bias output current over temperature and supply (17-23 µA) | 19.7-21.9 µA over all corners | | | met |
+| bias output current over temperature and supply (17-23 µA) | 19.7-21.8 µA over all corners | | | met |
 | logic bench failures (0), too-fast clock flagged (1), unknown outputs with reset asserted (0) | 0, 1, 0 | | | met (runs once) |
-| the logic's stock OpenROAD flow at 8 ns: routing violations (0), setup / hold slack with a 5 % derate (≥ 0) | 0; 0.700 / 0.123 ns at the slow / fast corner | | | met |
+| the logic's stock OpenROAD flow at 8 ns: routing violations (0), setup / hold slack with a 5 % derate (≥ 0) | 0; 0.453 / 0.160 ns at the slow / fast corner | | | met |
 
-(1) These benches do not fit CI's 360 CPU minutes a landing beside the rest; they run in
-`make long-rows` (`sweeps/rows.toml`), and their rows stay in `signoff/pending`. (2) `signoff sim
-sweeps/rows.toml tworun400` on branch rows5 (commit b871a6a, 2026-12-21, extracted line). (3)
-`signoff sim sweeps/rows.toml` jitter, spe (`--samples 8`) and compare on branch rows5, the same
-commit; at ss jitter and compare did not settle within their cycle limits (D9), and spe at ff
-was stopped after two samples (`doc/notes/sim-budget.md`). (4) `signoff run signoff/line.toml
--j 2` (branch line, 2026-12-21), with 0.5 fF on each tap for its route from the line's edge to
-the mux (`doc/blocks/line.md`); CI run 884a2bf passed the same row on the first drawing.
+(1) On the final benches, one bench at one corner each (`signoff sim signoff/impasta.toml
+BENCH --corner X`, 2026-12-21, run folders `/work/runs/m6` and `/work/runs/m7`): the line bench
+at ss, 125 °C, the vbuf bench at every corner and both temperature ends, and the supply bench
+at tt (settled at 133 cycles). (2) `signoff sim sweeps/rows.toml jitter --corner ss` on commit
+c3f50d6 (settled at 80 cycles, extracted line); the jitter and compare benches are still
+outside `signoff/impasta.toml`, and the offset bench of the mismatch row is not built.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and
 passives against transistors both ways) were run once with `make crossings`' configuration
-(`doc/notes/crossings.md`, branch cross5). The two-run lock, the bias and the PD meet every
+(`doc/notes/crossings.md`, branch cross5, before this design's pump, buffer and line; they
+have not run again since). The two-run lock, the bias and the PD met every
 row at all four, and so does the pump with Icp set by the tap code (branch pump); the divider
 at 100 MHz, the window, the control buffer's common-mode ratio and the line bench miss at some
 of them, each listed in `signoff/pending`.
@@ -119,10 +125,9 @@ branch rj4) is an estimate from the impulse sensitivity and `.noise`.
 
 ![line layout](doc/plots/line_layout.png)
 
-CI run 884a2bf took 3,936 s (66 minutes) of wall time on 8 cores with nothing else running;
-the whole of `.ci/run` used 358 CPU minutes (user and system time of the run), at the 360 a
-landing may take and well above the 240 it aims at (`doc/notes/sim-budget.md` lists each
-bench).
+CI run c3f50d6 took 3,944 s (66 minutes) of wall time on 8 cores, with up to six hand runs
+beside it, and 317 CPU minutes (user and system time of the run); loop400 at ff, the longest
+run, took 52.6 CPU minutes (`doc/notes/sim-budget.md` lists each bench).
 
 ## Sign-off
 
@@ -146,9 +151,9 @@ d_cosim, Verilator, Icarus Verilog, the `signoff` command), from the repository 
 `make line` runs the delay-line bench at tt and draws the tuning curves, `make line-compare`
 draws them for the extracted line against its bare schematic, `make layout` draws
 the line in Magic, `make flow` runs the logic through the stock OpenROAD flow, `make signoff`
-the whole sign-off, `make lock-corners` the whole transistor lock at every corner (`sweeps/lock.toml`,
-outside CI), `make long-rows` the rows that CI cannot hold (`sweeps/rows.toml`), `make crossings` every
-block's shortest bench, the line bench and the two-run lock at the four crossings
+the whole sign-off, `make long-rows` the jitter, comparison and whole-loop mismatch benches, which are
+not in CI's configuration yet (`sweeps/rows.toml`), `make crossings` every
+block's shortest bench, the line bench and loop400 at the four crossings
 (`sweeps/crossings.toml`), `make pending` prints the open items. `.ci/run` is what CI runs: it installs what it uses, builds the logic
 and the line's layout from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`.
