@@ -94,10 +94,10 @@ outside `signoff/impasta.toml`, and the offset bench of the mismatch row is not 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and
 passives against transistors both ways) were run once with `make crossings`' configuration
 (`doc/notes/crossings.md`, branch cross5, before this design's pump, buffer and line; they
-have not run again since). The two-run lock, the bias and the PD met every
-row at all four, and so does the pump with Icp set by the tap code (branch pump); the divider
-at 100 MHz, the window, the control buffer's common-mode ratio and the line bench miss at some
-of them, each listed in `signoff/pending`.
+have not run again whole since). The two-run lock, the bias and the PD met every row at all
+four; the divider at 100 MHz, the window and the line bench missed at some of them, each listed
+in `signoff/pending`. The pump with Icp set by the tap code (branch pump) and the folded control
+buffer (branch vbuf) were run again at all four and meet their rows there.
 
 The line is drawn in Magic by `layout/dll_line.tcl` (`make layout`, 8,264 µm², 921 fF of
 wiring, with a substrate ring, metal 4 supply straps and a dummy cell at each end) and passes DRC and LVS (`doc/plots/line_layout.png`, `doc/blocks/line.md`). Every
