@@ -457,3 +457,34 @@ wall time for the ten) and `signoff/line.toml`. The whole `.ci/run` took 3,936 s
 for CI run a31f1d7: at the 360 a landing may take. The pull-in saved about 13 minutes; the extracted line's 725 capacitors,
 the window's finer band and a loaded machine (eight runs at once on eight cores) took more.
 loop400 (42.8) and the model bench at ff (35.8, its noise part about 10) are over 30.
+
+## CI run c3f50d6 (Icp by tap code, continuous common mode, folded buffer, rewired line)
+
+`.ci/run` on a clean clone of commit c3f50d6 (2026-12-21), 8 cores, with up to six hand runs
+beside it for most of its length, so CPU minutes read high. The whole run took 3,944 s of wall
+time (spec 3,465 s, faults 408 s; `signoff/line.toml` ran beside `signoff/impasta.toml` on two
+cores and took 155 s of spec) and 317 CPU minutes (18,864 s user, 181 s system). CPU minutes
+a run as each bench printed them; timepoints and Newton iterations where the bench prints
+them (loop400 in its log, the started-in-lock benches as figures, the pump bench from
+ngspice's `rusage`).
+
+| bench | tt | ss | ff |
+|---|---:|---:|---:|
+| loop400 (timepoints / iterations) | 26.2 (45,904 / 238,058) | 34.6 (67,481 / 325,762) | 52.6 (65,209 / 555,834) |
+| line, -40 / 125 C | 9.0 / 8.0 | 8.2 / stopped (D17) | 13.5 / 7.9 |
+| model | 12.7 | 11.0 | 24.0 |
+| window | 5.0 | 4.8 | 7.4 |
+| pullin250fb (timepoints / iterations) | 5.4 (13,160 / 67,576) | 5.5 (13,663 / 66,693) | 13.1 (18,912 / 173,259) |
+| power (timepoints / iterations) | 7.8 (13,231 / 68,285) | | |
+| supply | stopped (D18) | | |
+| sign | 1.9 | 1.7 | 3.9 |
+| vbuf, -40 / 125 C | 1.6 / 1.2 | 2.1 / 1.4 | 2.9 / 1.2 |
+| pump, each temperature end (about 200,500 timepoints, 468,000-478,000 iterations) | 2.2-2.4 | 2.2-2.4 | 2.2-2.4 |
+| flow | 3.6 | | |
+
+loop400 now runs at every corner. At ff it takes about 8.5 Newton iterations a timepoint
+against 5.2 at tt, which the cold end causes (`doc/notes/loop400-ff-cost.md`); it is the
+longest run and starts first, and the spec phase took 58 minutes of wall time with it. On the
+final benches the supply bench at tt took 11.4 CPU minutes (27,505 timepoints, 141,500
+iterations), the line bench at ss, 125 C 5.1, and the vbuf bench 1.0-1.8 a temperature end
+(run folders `/work/runs/m6`, `/work/runs/m7`).
