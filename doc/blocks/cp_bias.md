@@ -121,7 +121,7 @@ far from the span's centre, where the cells' gain is highest.
 | common-mode feedback | sense from the dummy nodes (two 50 kohm xhigh_po); NMOS lvt pair on 40 uA; on the vcm side a fixed 11 uA beside a diode; a cascoded source copied from the diode and a cascoded 7.5 uA sink on each output | acts all the time, on the common mode only: the cascodes keep both sides' currents equal at any vd |
 | P trim | an NMOS lvt pair on 120 uA / k between `pk` and vdd, driven by the sensed common mode against vcm | moves P1, P2 by up to +-27 % so that the P and N halves of the PD's reset pulses carry equal charge |
 | bias | `vpc`, an lvt diode W2 L1 on 80 uA / k from `nk`, so that it rises as the cascodes' own gate voltage falls with Icp; `vnc`, a copy of the reference diode at 20 uA; 2 pF of MOS capacitance on each | the cascodes' sources swing about 0.2 V at each pulse, and the gates must not follow |
-| loop capacitors, centring | 2 x cap_mim_m3_1 30 x 33 um; three lvt transmission gates (p-n, p-vcm, n-vcm) | as before |
+| loop capacitors, centring | 2 x cap_mim_m3_1 30 x 33 um; one lvt transmission gate from vcp_p to vcp_n | the continuous common-mode loop sets the pair's level at vcm; gates to vcm as well opened that loop and pulled the bias's vcm (`doc/notes/cp-centre-vcm.md`) |
 
 At lock the PD's reset pulses turn P and N on together for about 220 ps each cycle, so their
 net charge lands on the common mode, not on vd. The continuous correction alone held a 3 %
