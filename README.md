@@ -53,7 +53,12 @@ commit's held decks and operating point broke: the line bench and the vbuf bench
 (the held decks' copy of vcm took the pump's common-mode current, D17) and the supply bench at
 tt (a false operating point, D18). Both are mended on the final commit, where those benches
 were run again one at a time (1). `signoff/line.toml` ended **SIGNOFF PASS**, and all eleven
-faults were caught.
+faults were caught. CI run 4938b20, on the code of the final commit (only records changed
+after it), ended **SIGNOFF OPEN** on `signoff/impasta.toml`: 39 of 43 rows met, the four
+others (`spe_loop`, `spe_mismatch`, `dj_400`, `model_step`) pending because their benches
+are not in CI's configuration yet; every fault caught; `signoff/line.toml` SIGNOFF PASS. Its
+figures match the table (loop400 locked at every corner as above, `sij_400` 6.30 ps, the
+vbuf rows 0.009-0.030, line at ss, 125 °C as in (1)).
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
@@ -125,9 +130,10 @@ branch rj4) is an estimate from the impulse sensitivity and `.noise`.
 
 ![line layout](doc/plots/line_layout.png)
 
-CI run c3f50d6 took 3,944 s (66 minutes) of wall time on 8 cores, with up to six hand runs
-beside it, and 317 CPU minutes (user and system time of the run); loop400 at ff, the longest
-run, took 52.6 CPU minutes (`doc/notes/sim-budget.md` lists each bench).
+CI run 4938b20 took 3,761 s (63 minutes) of wall time on 8 cores with nothing else running,
+and 289 CPU minutes (17,191 s user, 171 s system); loop400 at ff, the longest run, took 47.9
+CPU minutes and set the spec phase's 3,255 s. CI run c3f50d6, with up to six hand runs
+beside it, took 3,944 s and 317 CPU minutes (`doc/notes/sim-budget.md` lists each bench).
 
 ## Sign-off
 

@@ -488,3 +488,8 @@ longest run and starts first, and the spec phase took 58 minutes of wall time wi
 final benches the supply bench at tt took 11.4 CPU minutes (27,505 timepoints, 141,500
 iterations), the line bench at ss, 125 C 5.1, and the vbuf bench 1.0-1.8 a temperature end
 (run folders `/work/runs/m6`, `/work/runs/m7`).
+
+CI run 4938b20, on the final code of this design with nothing else running: 3,761 s of wall
+time (spec 3,255 s, faults 450 s, `signoff/line.toml` beside it), 289 CPU minutes (17,191 s
+user, 171 s system), SIGNOFF OPEN with only the four rows whose benches are not in CI yet.
+loop400 took 47.9 CPU minutes at ff and 29.9 at ss.
