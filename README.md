@@ -58,7 +58,7 @@ after it), ended **SIGNOFF OPEN** on `signoff/impasta.toml`: 39 of 43 rows met, 
 others (`spe_loop`, `spe_mismatch`, `dj_400`, `model_step`) pending because their benches
 are not in CI's configuration yet; every fault caught; `signoff/line.toml` SIGNOFF PASS. Its
 figures match the table (loop400 locked at every corner as above, `sij_400` 6.30 ps, the
-vbuf rows 0.009-0.030, line at ss, 125 °C as in (1)).
+vbuf rows 0.013-0.030, line at ss, 125 °C as in (1)).
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
