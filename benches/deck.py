@@ -184,10 +184,8 @@ def run(corner, name, text, timeout_s=None):
     with open(os.path.join(corner.dir, name + ".log")) as log:
         out = log.read()
     errors = [line for line in out.splitlines() if line.startswith("Error")]
-    overflow = any(OVERFLOW in line for line in errors)
-    if (overflow or FALSE_START in out) and OPTIONS in text:
-        why = ("overflowed the kit's resistor expression" if overflow
-               else "left the transient no first step")
+    why = stepping_retry("\n".join(errors), out)
+    if why and OPTIONS in text:
         print(f"# {name}: the operating point {why} in dynamic gmin stepping; the deck runs "
               "again with true gmin stepping")
         out, again = run(corner, name + "_stepped", text.replace(OPTIONS, STEPPED_OPTIONS), timeout_s)
@@ -213,6 +211,16 @@ OVERFLOW = "out of range for ^"
 # cannot take its first step (the pump's common-mode sense node at -1e15 V in the supply bench
 # at tt, doc/notes/cp-false-operating-point.md); true gmin stepping finds the right one.
 FALSE_START = "Timestep too small; initial timepoint"
+
+
+def stepping_retry(errors, log):
+    """Why a run is to be repeated with true gmin stepping, from its error lines and its whole
+    log; None where neither an overflow nor a false start voided it."""
+    if OVERFLOW in errors:
+        return "overflowed the kit's resistor expression"
+    if FALSE_START in log:
+        return "left the transient no first step"
+    return None
 
 # A lock run, read to within its +-80 ps limit, takes the charge tolerance 10 times the default
 # (1e-13 C): half the timepoints of the closed loop, and int_clk's edges within 4.7 ps of the

@@ -667,10 +667,8 @@ class Ngspice:
         errors = [x for x in lines if x.startswith("Error") or "Timestep too small" in x
                   or "simulation(s) aborted" in x]
         said = "".join(errors)
-        if (errors and not self.retried and (deck.OVERFLOW in said or deck.FALSE_START in said)
-                and deck.OPTIONS in self.text):
-            why = ("overflowed the kit's resistor expression" if deck.OVERFLOW in said
-                   else "left the transient no first step")
+        why = deck.stepping_retry(said, said)
+        if errors and not self.retried and why and deck.OPTIONS in self.text:
             note(f"{self.name}: the operating point {why} in dynamic gmin stepping; the deck runs "
                  "again with true gmin stepping")
             self.stop()
